@@ -1,0 +1,154 @@
+* arc.sp: one arc state over one table, both output edges
+*
+* Each point's windows come from the point run before it. A window that has
+* not let the output settle within 1% of the rail is doubled and the point
+* run again, and after {{tries}} tries the point fails.
+
+.include "{{models}}"
+.temp {{temp}}
+.param vdd={{vdd}} slew={{first_slew}} load={{first_load}} ramp={slew*{{ramp_per_slew}}} wrise=100p
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+
+* cell
+{{netlist}}
+
+* supplies and side inputs
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{{side_sources}}
+
+* active input, rising at 10 ps and falling after the first window
+vin {{input}} 0 pwl(0 0 10e-12 0 {10e-12+ramp} {vdd} {10e-12+ramp+wrise} {vdd} {10e-12+2*ramp+wrise} 0)
+
+xdut {{ports}} {{cell}}
+
+* loads
+{{load_caps}}
+
+.control
+set noaskquit
+set slews = ( {{slews}} )
+set loads = ( {{loads}} )
+let ltop = {{vdd}} * 0.99
+let lbot = {{vdd}} * 0.01
+set ltop = "$&ltop"
+set lbot = "$&lbot"
+
+* first estimates
+set d1 = {{guess}}
+set s1 = {{guess}}
+set d2 = {{guess}}
+set s2 = {{guess}}
+set row_d1 = $d1
+set row_s1 = $s1
+set row_d2 = $d2
+set row_s2 = $s2
+set last_load = {{first_load}}
+set last_slew = {{first_slew}}
+
+set i = 0
+foreach slew $slews
+  set j = 0
+  foreach load $loads
+
+    * windows: a heavier load scales the neighbour, a new row starts from
+    * the first point of the row before plus the longer ramp
+    if $j = 0
+      let add = ($slew - $last_slew) * {{ramp_per_slew}}
+      let e1 = $row_d1 + add
+      let e2 = $row_d2 + add
+      let f1 = $row_s1
+      let f2 = $row_s2
+    else
+      let grow = $load / $last_load
+      let e1 = $d1 * grow
+      let e2 = $d2 * grow
+      let f1 = $s1 * grow
+      let f2 = $s2 * grow
+    end
+    let w1 = 1.3 * (abs(e1) + 2 * f1) + 5e-12
+    let w2 = 1.3 * (abs(e2) + 2 * f2) + 5e-12
+    set w1 = "$&w1"
+    set w2 = "$&w2"
+
+    * run, lengthening the windows until the output settles
+    set tries = 0
+    set done = 0
+    while $done = 0
+      let tries = $tries + 1
+      set tries = "$&tries"
+      let t2 = 10e-12 + $slew * {{ramp_per_slew}} + $w1
+      let tstop = t2 + $slew * {{ramp_per_slew}} + $w2
+      set t2 = "$&t2"
+      set tstop = "$&tstop"
+      alterparam slew = $slew
+      alterparam load = $load
+      alterparam wrise = $w1
+      reset
+      echo "@run $i $j $tries"
+      tran {{step}} $tstop 0 {{max_step}}
+      let tend = time[length(time) - 1]
+      if tend < $tstop * 0.999
+        echo "@aborted $i $j $&tend"
+        quit 1
+      end
+      let vstart = v({{output}})[0]
+      let vend = v({{output}})[length(time) - 1]
+      meas tran vmid find v({{output}}) at=$t2
+      let settled = 1
+      if {{first_high}} = 1
+        if vmid > $lbot
+          let settled = 0
+        end
+        if vend < $ltop
+          let settled = 0
+        end
+      else
+        if vmid < $ltop
+          let settled = 0
+        end
+        if vend > $lbot
+          let settled = 0
+        end
+      end
+      if settled = 1
+        set done = 1
+      else
+        if $tries >= {{tries}}
+          echo "@unsettled $i $j $&vstart $&vmid $&vend"
+          quit 1
+        end
+        let w1 = $w1 * 2
+        let w2 = $w2 * 2
+        set w1 = "$&w1"
+        set w2 = "$&w2"
+        destroy all
+      end
+    end
+
+    * delays and slews of both output edges
+    {{measures}}
+    echo "@point $i $j $slew $load $&vstart $&d1 $&s1 $&d2 $&s2 $tries"
+    set d1 = "$&d1"
+    set s1 = "$&s1"
+    set d2 = "$&d2"
+    set s2 = "$&s2"
+    if $j = 0
+      set row_d1 = $d1
+      set row_s1 = $s1
+      set row_d2 = $d2
+      set row_s2 = $s2
+      set last_slew = $slew
+    end
+    set last_load = $load
+    destroy all
+    let jn = $j + 1
+    set j = "$&jn"
+  end
+  let in = $i + 1
+  set i = "$&in"
+end
+echo "@done"
+quit
+.endc
+.end

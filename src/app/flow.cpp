@@ -1,0 +1,173 @@
+// ---------------------------------------------------------------------------
+// flow.cpp  the stages behind the epoch-arcs subcommands
+// ---------------------------------------------------------------------------
+#include "app/flow.h"
+
+#include <chrono>
+#include <filesystem>
+#include <iostream>
+#include <set>
+
+#include "base/error.h"
+#include "base/text.h"
+#include "characterise/tables.h"
+#include "liberty/kit.h"
+#include "liberty/writer.h"
+#include "netlist/cell.h"
+#include "netlist/spice_reader.h"
+#include "spice/pool.h"
+
+namespace epoch {
+
+namespace {
+
+std::string discovery_path(const Paths& paths, const std::string& flavour, const std::string& cell) {
+    return paths.build + "/discover/" + flavour + "/" + cell + ".json";
+}
+
+std::string prepared_path(const Paths& paths, const std::string& flavour, const std::string& cell) {
+    return paths.build + "/netlist/" + flavour + "/" + cell + ".sp";
+}
+
+std::string tables_path(const Paths& paths, const std::string& corner, const std::string& cell) {
+    return paths.build + "/tables/" + corner + "/" + cell + ".json";
+}
+
+
+double corner_supply(const Corner& corner, const LibraryHeader& header) { return corner.supply_from_header ? header.nom_voltage : corner.supply; }
+
+}  // namespace
+
+std::string cell_name(const Config& config, const std::string& cell, const std::string& flavour) {
+    if (cell.find("_ASAP7_75t_") != std::string::npos) return cell;
+    return config.full_name(cell, flavour);
+}
+
+std::string library_name(const std::string& flavour, const std::string& corner) { return "epoch_arcs_" + flavour + "_" + corner; }
+
+std::string library_path(const Paths& paths, const std::string& flavour, const std::string& corner) {
+    return paths.build + "/lib/" + corner + "/" + library_name(flavour, corner) + ".lib";
+}
+
+Discovery discover_cell(const Config& config, const Paths& paths, const std::string& cell, const std::string& flavour) {
+    std::string name = cell_name(config, cell, flavour);
+    SpiceLibrary library = SpiceLibrary::read(config.netlist(flavour));
+    Cell flat = flatten(library, name);
+    Discovery found = discover(flat);
+    write_file_atomic(prepared_path(paths, flavour, name), prepare_for_ngspice(library, name));
+    write_file_atomic(discovery_path(paths, flavour, name), to_json(found).dump(1) + "\n");
+    return found;
+}
+
+StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
+                               const std::vector<std::string>& cells) {
+    auto start = std::chrono::steady_clock::now();
+    const Corner& corner = config.corner(corner_name);
+    if (corner.age != "fresh") throw Error("corner " + corner_name + " is aged, and aged netlists are not built yet");
+
+    std::vector<std::string> names;
+    for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
+    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
+
+    DeckContext context;
+    context.decks_folder = paths.decks;
+    context.models_path = config.models(corner.process);
+    context.header = kit.header();
+    context.vdd = corner_supply(corner, kit.header());
+    context.temperature = corner.temperature;
+    context.max_step = config.max_step;
+    context.first_guess = config.first_guess;
+    context.tries = config.tries;
+    context.corner = corner_name;
+
+    std::vector<CellContext> contexts;
+    for (const std::string& name : names) {
+        CellContext cell;
+        std::string found_path = discovery_path(paths, flavour, name);
+        try {
+            cell.found = discovery_from_json(nlohmann::json::parse(read_file(found_path)));
+        } catch (const nlohmann::json::exception& error) {
+            throw Error(found_path + ": " + error.what());
+        }
+        std::string prepared = prepared_path(paths, flavour, name);
+        cell.netlist = read_file(prepared);
+        cell.ports = SpiceLibrary::parse(cell.netlist, prepared).ports(name);
+        contexts.push_back(cell);
+    }
+
+    PoolSettings settings;
+    settings.runs_folder = paths.build + "/runs";
+    settings.cache_folder = paths.build + "/cache";
+    settings.workers = config.workers;
+    settings.max_points = config.max_points;
+    settings.osdi_path = config.osdi_path();
+    settings.model_source = context.models_path;
+    settings.model_text = read_file(context.models_path);
+    Pool pool(settings);
+
+    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool);
+    for (const CellTables& cell : tables) write_file_atomic(tables_path(paths, corner_name, cell.cell), to_json(cell).dump(1) + "\n");
+
+    StageTotals totals;
+    totals.jobs = pool.totals().jobs;
+    totals.hits = pool.totals().hits;
+    totals.misses = pool.totals().misses;
+    totals.simulated_points = pool.totals().simulated_points;
+    totals.simulated_seconds = pool.totals().simulated_seconds;
+    totals.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return totals;
+}
+
+std::string write_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
+                        const std::vector<std::string>& cells) {
+    const Corner& corner = config.corner(corner_name);
+    std::vector<std::string> names;
+    for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
+    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
+    std::string lef_path = config.lef(flavour);
+    std::string lef = read_file(lef_path);
+
+    LibraryInfo info;
+    info.name = library_name(flavour, corner_name);
+    info.corner = corner_name;
+    info.header = kit.header();
+    info.vdd = corner_supply(corner, kit.header());
+    info.temperature = corner.temperature;
+    info.comment = {
+        "Generated by epoch-arcs (epoch-arcs write) from its own ngspice runs of the",
+        "kit's transistor netlists. Do not edit; run the write stage again.",
+        "",
+        "corner       " + corner_name,
+        "process      " + corner.process,
+        "supply       " + general(info.vdd, 6) + " V",
+        "temperature  " + general(corner.temperature, 6) + " C",
+        "age          " + corner.age,
+        "thresholds   delay at " + general(info.header.input_threshold_rise, 4) + "% in and out, slew " +
+            general(info.header.slew_lower_rise, 4) + "% to " + general(info.header.slew_upper_rise, 4) + "%, straight input ramp",
+    };
+
+    std::vector<CellView> views;
+    for (const std::string& name : names) {
+        CellView view;
+        std::string found_path = discovery_path(paths, flavour, name);
+        std::string table_path = tables_path(paths, corner_name, name);
+        try {
+            view.found = discovery_from_json(nlohmann::json::parse(read_file(found_path)));
+            view.tables = cell_tables_from_json(nlohmann::json::parse(read_file(table_path)), table_path);
+        } catch (const nlohmann::json::exception& error) {
+            throw Error(name + ": " + error.what());
+        }
+        if (view.tables.corner != corner_name || view.tables.flavour != flavour)
+            throw Error(table_path + ": tables of another corner or flavour");
+        view.area = lef_area(lef, name, lef_path);
+        views.push_back(view);
+
+        // the netlist that was simulated, beside the library
+        write_file_atomic(paths.build + "/netlists/" + corner_name + "/" + name + ".sp", read_file(prepared_path(paths, flavour, name)));
+    }
+    std::string path = library_path(paths, flavour, corner_name);
+    write_file_atomic(path, write_liberty(info, views));
+    return path;
+}
+
+}  // namespace epoch

@@ -1,0 +1,166 @@
+// ---------------------------------------------------------------------------
+// main.cpp  the epoch-arcs command
+// ---------------------------------------------------------------------------
+#include <CLI/CLI.hpp>
+
+#include <chrono>
+#include <iostream>
+
+#include "app/flow.h"
+#include "app/pending.h"
+#include "base/config.h"
+#include "base/error.h"
+#include "base/text.h"
+#include "netlist/cell.h"
+#include "netlist/spice_reader.h"
+
+using namespace epoch;
+
+namespace {
+
+void print_totals(const std::string& what, const StageTotals& totals) {
+    std::cout << what << ": " << totals.jobs << " decks, " << totals.hits << " from the cache, " << totals.misses << " simulated";
+    if (totals.misses > 0) {
+        std::cout << "; " << totals.simulated_points << " transients in " << fixed(totals.wall_seconds, 1) << " s wall ("
+                  << fixed(totals.simulated_points / std::max(totals.wall_seconds, 1e-9), 2) << " transients/s)";
+    }
+    std::cout << std::endl;
+}
+
+std::vector<std::string> or_all(const std::vector<std::string>& given, const std::vector<std::string>& all) { return given.empty() ? all : given; }
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    CLI::App app{"epoch-arcs: fresh and NBTI-aged Liberty for ASAP7 cells from the kit's transistor netlists"};
+    app.require_subcommand(1);
+    Paths paths;
+    app.add_option("--config", paths.config, "configuration file")->capture_default_str();
+    app.add_option("--build", paths.build, "build folder")->capture_default_str();
+    app.add_option("--decks", paths.decks, "deck template folder")->capture_default_str();
+
+    // discover
+    auto* discover_command = app.add_subcommand("discover", "arcs, side states, senses, functions and PMOS gate-low states");
+    std::vector<std::string> discover_cells, discover_flavours;
+    bool discover_json = false;
+    discover_command->add_option("cells", discover_cells, "cells, by base or full name (default: every configured cell)");
+    discover_command->add_option("--flavour", discover_flavours, "R, L or SL (default: all)");
+    discover_command->add_flag("--json", discover_json, "print the discovery as JSON");
+
+    // netlist
+    auto* netlist_command = app.add_subcommand("netlist", "print a cell prepared for ngspice");
+    std::string netlist_cell, netlist_flavour = "R";
+    netlist_command->add_option("cell", netlist_cell)->required();
+    netlist_command->add_option("--flavour", netlist_flavour)->capture_default_str();
+
+    // characterise and write
+    auto* characterise_command = app.add_subcommand("characterise", "delay, slew and capacitance tables through the pool");
+    auto* write_command = app.add_subcommand("write", "Liberty from the characterised tables");
+    std::string flavour, corner;
+    std::vector<std::string> stage_cells;
+    bool require_hits = false;
+    for (auto* command : {characterise_command, write_command}) {
+        command->add_option("--flavour", flavour)->required();
+        command->add_option("--corner", corner)->required();
+        command->add_option("--cells", stage_cells, "cells (default: every configured cell)");
+    }
+    characterise_command->add_flag("--require-hits", require_hits, "fail unless every deck comes from the cache");
+
+    // sample
+    auto* sample_command = app.add_subcommand("sample", "the CI sample: discovery, characterisation and libraries");
+    bool sample_require_hits = false;
+    sample_command->add_flag("--require-hits", sample_require_hits, "fail unless every deck comes from the cache");
+
+    // pending
+    auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
+    std::string pending_path = "signoff/pending";
+    pending_command->add_option("file", pending_path)->capture_default_str();
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (*pending_command) {
+            std::vector<PendingRow> rows = read_pending(read_file(pending_path), pending_path);
+            int gates = 0;
+            for (const PendingRow& row : rows) {
+                bool gate = is_accuracy_gate(row);
+                gates += gate;
+                std::cout << (gate ? "GATE  " : "      ") << row.key << "  " << row.reason << "\n";
+            }
+            std::cout << rows.size() << " open items";
+            if (gates) {
+                std::cout << ", " << gates << " of them accuracy gates, which may never be pending" << std::endl;
+                return 1;
+            }
+            std::cout << std::endl;
+            return 0;
+        }
+
+        Config config = Config::load(paths.config);
+
+        if (*netlist_command) {
+            SpiceLibrary library = SpiceLibrary::read(config.netlist(netlist_flavour));
+            std::cout << prepare_for_ngspice(library, cell_name(config, netlist_cell, netlist_flavour));
+            return 0;
+        }
+
+        if (*discover_command) {
+            std::vector<std::string> flavours;
+            for (auto& [name, kind] : config.flavours) flavours.push_back(name);
+            for (const std::string& each_flavour : or_all(discover_flavours, flavours)) {
+                for (const std::string& cell : or_all(discover_cells, config.cells)) {
+                    Discovery found = discover_cell(config, paths, cell, each_flavour);
+                    std::cout << (discover_json ? to_json(found).dump(1) + "\n" : describe(found)) << std::endl;
+                }
+            }
+            return 0;
+        }
+
+        if (*characterise_command) {
+            StageTotals totals = characterise_stage(config, paths, flavour, corner, or_all(stage_cells, config.cells));
+            print_totals("characterise " + flavour + " " + corner, totals);
+            if (require_hits && totals.misses > 0) {
+                std::cerr << "epoch-arcs: " << totals.misses << " decks missed the cache" << std::endl;
+                return 1;
+            }
+            return 0;
+        }
+
+        if (*write_command) {
+            std::cout << write_stage(config, paths, flavour, corner, or_all(stage_cells, config.cells)) << std::endl;
+            return 0;
+        }
+
+        if (*sample_command) {
+            auto start = std::chrono::steady_clock::now();
+            int misses = 0;
+            std::vector<std::string> flavours;
+            for (auto& [name, kind] : config.flavours) flavours.push_back(name);
+            for (const std::string& each_flavour : flavours)
+                for (const std::string& cell : config.sample_cells) discover_cell(config, paths, cell, each_flavour);
+            std::cout << "discovered " << config.sample_cells.size() << " cells in " << flavours.size() << " flavours" << std::endl;
+            for (const std::string& each_flavour : config.sample_flavours) {
+                for (const std::string& each_corner : config.sample_corners) {
+                    StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, config.sample_cells);
+                    print_totals("characterise " + each_flavour + " " + each_corner, totals);
+                    misses += totals.misses;
+                    std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, config.sample_cells) << std::endl;
+                }
+            }
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::cout << "sample done in " << fixed(seconds, 1) << " s" << std::endl;
+            if (sample_require_hits && misses > 0) {
+                std::cerr << "epoch-arcs: " << misses << " decks missed the cache" << std::endl;
+                return 1;
+            }
+            return 0;
+        }
+    } catch (const Error& error) {
+        std::cerr << "epoch-arcs: " << error.what() << std::endl;
+        return 1;
+    } catch (const std::exception& error) {
+        std::cerr << "epoch-arcs: " << error.what() << std::endl;
+        return 1;
+    }
+    return 0;
+}

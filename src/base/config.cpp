@@ -1,0 +1,153 @@
+// ---------------------------------------------------------------------------
+// config.cpp  kit paths, cells, corners and run settings
+// ---------------------------------------------------------------------------
+#include "base/config.h"
+
+#include <toml++/toml.hpp>
+
+#include <cctype>
+
+#include "base/error.h"
+#include "base/text.h"
+
+namespace epoch {
+
+std::string substitute(std::string text, const std::string& key, const std::string& value) {
+    std::string token = "{" + key + "}";
+    for (size_t at = text.find(token); at != std::string::npos; at = text.find(token, at + value.size()))
+        text.replace(at, token.size(), value);
+    return text;
+}
+
+namespace {
+
+std::string need_string(const toml::table& table, const std::string& key, const std::string& where) {
+    auto value = table[key].value<std::string>();
+    if (!value) throw Error(where + ": " + key + " must be a string");
+    return *value;
+}
+
+std::vector<std::string> need_strings(const toml::table& table, const std::string& key, const std::string& where) {
+    const toml::array* array = table[key].as_array();
+    if (!array) throw Error(where + ": " + key + " must be a list of strings");
+    std::vector<std::string> out;
+    for (const auto& item : *array) {
+        auto value = item.value<std::string>();
+        if (!value) throw Error(where + ": " + key + " must be a list of strings");
+        out.push_back(*value);
+    }
+    return out;
+}
+
+double need_number(const toml::table& table, const std::string& key, const std::string& where) {
+    auto value = table[key].value<double>();
+    if (!value) throw Error(where + ": " + key + " must be a number");
+    return *value;
+}
+
+const toml::table& need_table(const toml::table& table, const std::string& key, const std::string& where) {
+    const toml::table* inner = table[key].as_table();
+    if (!inner) throw Error(where + ": no [" + key + "] table");
+    return *inner;
+}
+
+}  // namespace
+
+Config Config::load(const std::string& path) {
+    toml::table root;
+    try {
+        root = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw Error(path + ": " + std::string(error.description()));
+    }
+    Config config;
+    config.path = path;
+
+    const toml::table& kit = need_table(root, "kit", path);
+    config.netlist_pattern = need_string(kit, "netlist", path + " [kit]");
+    config.models_pattern = need_string(kit, "models", path + " [kit]");
+    config.osdi = need_string(kit, "osdi", path + " [kit]");
+    config.liberty_patterns = need_strings(kit, "liberty", path + " [kit]");
+    config.lef_pattern = need_string(kit, "lef", path + " [kit]");
+
+    for (auto&& [key, value] : need_table(root, "flavours", path)) {
+        auto text = value.value<std::string>();
+        if (!text) throw Error(path + " [flavours]: " + std::string(key.str()) + " must name a threshold kind");
+        config.flavours[std::string(key.str())] = *text;
+    }
+    config.cells = need_strings(need_table(root, "cells", path), "names", path + " [cells]");
+
+    const toml::array* corners = root["corner"].as_array();
+    if (!corners || corners->empty()) throw Error(path + ": no [[corner]]");
+    for (const auto& entry : *corners) {
+        const toml::table* table = entry.as_table();
+        if (!table) throw Error(path + ": [[corner]] must be a table");
+        Corner corner;
+        corner.name = need_string(*table, "name", path + " [[corner]]");
+        std::string where = path + " corner " + corner.name;
+        corner.process = need_string(*table, "process", where);
+        corner.temperature = need_number(*table, "temperature", where);
+        corner.age = need_string(*table, "age", where);
+        if (corner.age != "fresh" && corner.age != "aged") throw Error(where + ": age is fresh or aged");
+        if (auto text = (*table)["supply"].value<std::string>()) {
+            if (*text != "nom_voltage") throw Error(where + ": supply is a number or \"nom_voltage\"");
+            corner.supply_from_header = true;
+        } else {
+            corner.supply = need_number(*table, "supply", where);
+            if (corner.supply <= 0) throw Error(where + ": supply must be above 0");
+        }
+        config.corners.push_back(corner);
+    }
+
+    const toml::table& run = need_table(root, "characterise", path);
+    config.workers = static_cast<int>(need_number(run, "workers", path + " [characterise]"));
+    config.max_points = static_cast<int>(need_number(run, "max_points", path + " [characterise]"));
+    config.tries = static_cast<int>(need_number(run, "tries", path + " [characterise]"));
+    config.max_step = need_number(run, "max_step_ps", path + " [characterise]") * 1e-12;
+    config.first_guess = need_number(run, "first_guess_ps", path + " [characterise]") * 1e-12;
+    if (config.workers < 1 || config.max_points < 1 || config.tries < 1 || config.max_step <= 0 || config.first_guess <= 0)
+        throw Error(path + " [characterise]: every setting must be above 0");
+
+    const toml::table& sample = need_table(root, "sample", path);
+    config.sample_flavours = need_strings(sample, "flavours", path + " [sample]");
+    config.sample_cells = need_strings(sample, "cells", path + " [sample]");
+    config.sample_corners = need_strings(sample, "corners", path + " [sample]");
+    for (const std::string& flavour : config.sample_flavours)
+        if (!config.flavours.count(flavour)) throw Error(path + " [sample]: unknown flavour " + flavour);
+    for (const std::string& corner : config.sample_corners) config.corner(corner);
+    return config;
+}
+
+const Corner& Config::corner(const std::string& name) const {
+    for (const Corner& corner : corners)
+        if (corner.name == name) return corner;
+    throw Error(path + ": no corner " + name);
+}
+
+std::string Config::full_name(const std::string& cell, const std::string& flavour) const {
+    return cell + "_ASAP7_75t_" + flavour;
+}
+
+std::string Config::netlist(const std::string& flavour) const {
+    return expand_environment(substitute(netlist_pattern, "flavour", flavour));
+}
+
+std::string Config::models(const std::string& process) const {
+    std::string upper = process;
+    for (char& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return expand_environment(substitute(models_pattern, "process", upper));
+}
+
+std::vector<std::string> Config::liberty(const std::string& flavour) const {
+    auto found = flavours.find(flavour);
+    if (found == flavours.end()) throw Error(path + ": unknown flavour " + flavour);
+    std::vector<std::string> paths;
+    for (const std::string& pattern : liberty_patterns) paths.push_back(expand_environment(substitute(pattern, "vt", found->second)));
+    return paths;
+}
+
+std::string Config::lef(const std::string& flavour) const { return expand_environment(substitute(lef_pattern, "flavour", flavour)); }
+
+std::string Config::osdi_path() const { return expand_environment(osdi); }
+
+}  // namespace epoch

@@ -1,0 +1,60 @@
+// ---------------------------------------------------------------------------
+// config.h  kit paths, cells, corners and run settings
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace epoch {
+
+struct Corner {
+    std::string name;
+    std::string process;       // tt
+    double supply = 0;         // volts; 0 until the header gives nom_voltage
+    bool supply_from_header = false;
+    double temperature = 0;    // Celsius
+    std::string age;           // fresh or aged
+};
+
+struct Config {
+    std::string path;
+
+    // kit
+    std::string netlist_pattern;   // {flavour}
+    std::string models_pattern;    // {process}
+    std::string osdi;
+    std::vector<std::string> liberty_patterns;  // {vt}
+    std::string lef_pattern;       // {flavour}
+    std::map<std::string, std::string> flavours;  // R -> RVT
+
+    std::vector<std::string> cells;   // base names, INVx8
+    std::vector<Corner> corners;
+
+    // characterisation
+    int workers = 2;
+    int max_points = 64;
+    int tries = 4;
+    double max_step = 2e-12;
+    double first_guess = 20e-12;
+
+    // the CI sample
+    std::vector<std::string> sample_flavours;
+    std::vector<std::string> sample_cells;
+    std::vector<std::string> sample_corners;
+
+    static Config load(const std::string& path);
+
+    const Corner& corner(const std::string& name) const;
+    std::string full_name(const std::string& cell, const std::string& flavour) const;
+    std::string netlist(const std::string& flavour) const;
+    std::string models(const std::string& process) const;
+    std::vector<std::string> liberty(const std::string& flavour) const;
+    std::string lef(const std::string& flavour) const;
+    std::string osdi_path() const;
+};
+
+std::string substitute(std::string text, const std::string& key, const std::string& value);
+
+}  // namespace epoch

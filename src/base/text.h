@@ -1,0 +1,36 @@
+// ---------------------------------------------------------------------------
+// text.h  string, number and file helpers
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <string_view>
+#include <vector>
+
+namespace epoch {
+
+std::string lower(std::string_view text);
+std::string trim(std::string_view text);
+std::vector<std::string> split_words(std::string_view text);
+std::vector<std::string> split(std::string_view text, char separator);
+bool starts_with(std::string_view text, std::string_view prefix);
+bool ends_with(std::string_view text, std::string_view suffix);
+
+// SPICE number with an optional scale suffix (f p n u m k meg g t)
+bool parse_spice_number(std::string_view text, double& value);
+
+// strict decimal or exponent number, the whole text
+bool parse_number(std::string_view text, double& value);
+
+// fixed formats, so equal inputs give equal bytes
+std::string fixed(double value, int decimals);
+std::string general(double value, int digits);
+
+std::string read_file(const std::string& path);
+std::string read_gzip(const std::string& path);
+void write_file_atomic(const std::string& path, const std::string& text);
+
+// $NAME and ${NAME} from the environment; an unset name is an error
+std::string expand_environment(std::string_view text);
+
+}  // namespace epoch

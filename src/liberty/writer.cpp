@@ -1,0 +1,209 @@
+// ---------------------------------------------------------------------------
+// writer.cpp  Liberty writer for characterised cells
+// ---------------------------------------------------------------------------
+#include "liberty/writer.h"
+
+#include <algorithm>
+#include <sstream>
+
+#include "base/error.h"
+#include "base/text.h"
+
+namespace epoch {
+
+namespace {
+
+std::string index_text(const std::vector<double>& values, double scale) {
+    std::string out;
+    for (double value : values) out += (out.empty() ? "" : ", ") + general(value / scale, 6);
+    return out;
+}
+
+std::string number(double value) { return general(value, 10); }
+
+class Writer {
+public:
+    explicit Writer(const LibraryInfo& info) : info_(info) {}
+
+    std::string text() const { return out_.str(); }
+
+    void line(int depth, const std::string& text) { out_ << std::string(2 * static_cast<size_t>(depth), ' ') << text << "\n"; }
+
+    void table(int depth, const std::string& kind, const Table& table, const std::string& template_name) {
+        const LibraryHeader& header = info_.header;
+        line(depth, kind + " (" + template_name + ") {");
+        line(depth + 1, "index_1 (\"" + index_text(table.slews, header.time_scale) + "\");");
+        line(depth + 1, "index_2 (\"" + index_text(table.loads, header.capacitance_scale) + "\");");
+        line(depth + 1, "values ( \\");
+        for (size_t i = 0; i < table.slews.size(); ++i) {
+            std::string row;
+            for (size_t j = 0; j < table.loads.size(); ++j)
+                row += (j ? ", " : "") + fixed(table.at(i, j) / header.time_scale, 4);
+            line(depth + 2, "\"" + row + "\"" + (i + 1 < table.slews.size() ? ", \\" : " \\"));
+        }
+        line(depth + 1, ");");
+        line(depth, "}");
+    }
+
+    void timing(int depth, const ArcTables& arc, const StateTables& state, Sense sense, const std::string& when, const std::string& sdf_cond) {
+        line(depth, "timing () {");
+        line(depth + 1, "related_pin : \"" + arc.related + "\";");
+        line(depth + 1, "timing_sense : " + sense_name(sense) + ";");
+        line(depth + 1, "timing_type : combinational;");
+        if (!when.empty()) {
+            line(depth + 1, "when : \"" + when + "\";");
+            line(depth + 1, "sdf_cond : \"" + sdf_cond + "\";");
+        }
+        table(depth + 1, "cell_rise", state.cell_rise, arc.template_name);
+        table(depth + 1, "rise_transition", state.rise_transition, arc.template_name);
+        table(depth + 1, "cell_fall", state.cell_fall, arc.template_name);
+        table(depth + 1, "fall_transition", state.fall_transition, arc.template_name);
+        line(depth, "}");
+    }
+
+private:
+    const LibraryInfo& info_;
+    std::ostringstream out_;
+};
+
+}  // namespace
+
+StateTables slowest_state(const std::vector<StateTables>& states) {
+    if (states.empty()) throw Error("no state to take the slowest of");
+    StateTables out = states.front();
+    out.label = "slowest state";
+    for (size_t i = 0; i < out.cell_rise.slews.size(); ++i) {
+        for (size_t j = 0; j < out.cell_rise.loads.size(); ++j) {
+            const StateTables* rise = &states.front();
+            const StateTables* fall = &states.front();
+            for (const StateTables& state : states) {
+                if (state.cell_rise.at(i, j) > rise->cell_rise.at(i, j)) rise = &state;
+                if (state.cell_fall.at(i, j) > fall->cell_fall.at(i, j)) fall = &state;
+            }
+            out.cell_rise.at(i, j) = rise->cell_rise.at(i, j);
+            out.rise_transition.at(i, j) = rise->rise_transition.at(i, j);
+            out.cell_fall.at(i, j) = fall->cell_fall.at(i, j);
+            out.fall_transition.at(i, j) = fall->fall_transition.at(i, j);
+        }
+    }
+    return out;
+}
+
+std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& cells) {
+    const LibraryHeader& header = info.header;
+    Writer w(info);
+
+    w.line(0, "/*");
+    for (const std::string& text : info.comment) w.line(0, text.empty() ? "" : "  " + text);
+    w.line(0, "*/");
+    w.line(0, "library (" + info.name + ") {");
+    w.line(1, "comment : \"epoch-arcs " + info.corner + "\";");
+    w.line(1, "delay_model : table_lookup;");
+    w.line(1, "capacitive_load_unit (" + header.capacitive_load_unit[0] + "," + header.capacitive_load_unit[1] + ");");
+    w.line(1, "current_unit : \"" + header.current_unit + "\";");
+    w.line(1, "leakage_power_unit : \"" + header.leakage_power_unit + "\";");
+    w.line(1, "pulling_resistance_unit : \"" + header.pulling_resistance_unit + "\";");
+    w.line(1, "time_unit : \"" + header.time_unit + "\";");
+    w.line(1, "voltage_unit : \"" + header.voltage_unit + "\";");
+    w.line(1, "voltage_map (VDD, " + number(info.vdd) + ");");
+    w.line(1, "voltage_map (VSS, 0);");
+    w.line(1, "input_threshold_pct_fall : " + number(header.input_threshold_fall) + ";");
+    w.line(1, "input_threshold_pct_rise : " + number(header.input_threshold_rise) + ";");
+    w.line(1, "output_threshold_pct_fall : " + number(header.output_threshold_fall) + ";");
+    w.line(1, "output_threshold_pct_rise : " + number(header.output_threshold_rise) + ";");
+    w.line(1, "slew_derate_from_library : " + number(header.slew_derate) + ";");
+    w.line(1, "slew_lower_threshold_pct_fall : " + number(header.slew_lower_fall) + ";");
+    w.line(1, "slew_lower_threshold_pct_rise : " + number(header.slew_lower_rise) + ";");
+    w.line(1, "slew_upper_threshold_pct_fall : " + number(header.slew_upper_fall) + ";");
+    w.line(1, "slew_upper_threshold_pct_rise : " + number(header.slew_upper_rise) + ";");
+    w.line(1, "nom_process : " + number(header.nom_process) + ";");
+    w.line(1, "nom_temperature : " + number(info.temperature) + ";");
+    w.line(1, "nom_voltage : " + number(info.vdd) + ";");
+    w.line(1, "operating_conditions (" + info.corner + ") {");
+    w.line(2, "process : " + number(header.nom_process) + ";");
+    w.line(2, "temperature : " + number(info.temperature) + ";");
+    w.line(2, "voltage : " + number(info.vdd) + ";");
+    w.line(1, "}");
+    w.line(1, "default_operating_conditions : " + info.corner + ";");
+    w.line(1, "lu_table_template (" + header.delay_template + ") {");
+    w.line(2, "variable_1 : " + header.variable_1 + ";");
+    w.line(2, "variable_2 : " + header.variable_2 + ";");
+    w.line(2, "index_1 (\"" + index_text(header.template_index_1, 1) + "\");");
+    w.line(2, "index_2 (\"" + index_text(header.template_index_2, 1) + "\");");
+    w.line(1, "}");
+
+    std::vector<const CellView*> ordered;
+    for (const CellView& cell : cells) ordered.push_back(&cell);
+    std::sort(ordered.begin(), ordered.end(), [](const CellView* a, const CellView* b) { return a->found.cell < b->found.cell; });
+
+    for (const CellView* view : ordered) {
+        const Discovery& found = view->found;
+        const CellTables& tables = view->tables;
+        w.line(1, "cell (" + found.cell + ") {");
+        w.line(2, "area : " + general(view->area, 8) + ";");
+        w.line(2, "pg_pin (VDD) {");
+        w.line(3, "pg_type : primary_power;");
+        w.line(3, "voltage_name : \"VDD\";");
+        w.line(2, "}");
+        w.line(2, "pg_pin (VSS) {");
+        w.line(3, "pg_type : primary_ground;");
+        w.line(3, "voltage_name : \"VSS\";");
+        w.line(2, "}");
+
+        for (size_t o = 0; o < found.outputs.size(); ++o) {
+            const std::string& output = found.outputs[o];
+            double heaviest = 0;
+            for (const ArcTables& arc : tables.arcs)
+                if (arc.output == output) heaviest = std::max(heaviest, arc.states.front().cell_rise.loads.back());
+            w.line(2, "pin (" + output + ") {");
+            w.line(3, "direction : output;");
+            w.line(3, "function : \"" + found.functions[o] + "\";");
+            w.line(3, "related_power_pin : VDD;");
+            w.line(3, "related_ground_pin : VSS;");
+            if (heaviest > 0) w.line(3, "max_capacitance : " + general(heaviest / header.capacitance_scale, 6) + ";");
+            for (const ArcTables& arc : tables.arcs) {
+                if (arc.output != output) continue;
+                const Arc& discovered = found.arc(arc.related, arc.output);
+                if (arc.states.size() != discovered.states.size())
+                    throw Error(found.cell + " " + arc.related + "->" + arc.output + ": the tables hold another number of states than discovery");
+                if (arc.states.size() == 1) {
+                    w.timing(3, arc, arc.states.front(), arc.sense, "", "");
+                    continue;
+                }
+                for (size_t s = 0; s < arc.states.size(); ++s) {
+                    const StateTables& state = arc.states[s];
+                    if (state.state.side != discovered.states[s].side)
+                        throw Error(found.cell + " " + arc.related + "->" + arc.output + ": tables and discovery list the states apart");
+                    w.timing(3, arc, state, state.state.sense, when_text(found, discovered, discovered.states[s]),
+                             sdf_cond_text(found, discovered, discovered.states[s]));
+                }
+                w.timing(3, arc, slowest_state(arc.states), arc.sense, "", "");
+            }
+            w.line(2, "}");
+        }
+
+        for (const std::string& input : found.inputs) {
+            const PinCapacitance* pin = nullptr;
+            for (const PinCapacitance& candidate : tables.pins)
+                if (candidate.pin == input) pin = &candidate;
+            if (!pin) throw Error(found.cell + ": input " + input + " has no measured capacitance");
+            double slowest_input = 0;
+            for (const ArcTables& arc : tables.arcs)
+                if (arc.related == input) slowest_input = std::max(slowest_input, arc.states.front().cell_rise.slews.back());
+            w.line(2, "pin (" + input + ") {");
+            w.line(3, "direction : input;");
+            w.line(3, "related_power_pin : VDD;");
+            w.line(3, "related_ground_pin : VSS;");
+            w.line(3, "capacitance : " + fixed(std::max(pin->rise, pin->fall) / header.capacitance_scale, 5) + ";");
+            w.line(3, "rise_capacitance : " + fixed(pin->rise / header.capacitance_scale, 5) + ";");
+            w.line(3, "fall_capacitance : " + fixed(pin->fall / header.capacitance_scale, 5) + ";");
+            if (slowest_input > 0) w.line(3, "max_transition : " + general(slowest_input / header.time_scale, 6) + ";");
+            w.line(2, "}");
+        }
+        w.line(1, "}");
+    }
+    w.line(0, "}");
+    return w.text();
+}
+
+}  // namespace epoch

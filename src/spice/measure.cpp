@@ -1,0 +1,146 @@
+// ---------------------------------------------------------------------------
+// measure.cpp  readings of the arc and pin capacitance decks
+// ---------------------------------------------------------------------------
+#include "spice/measure.h"
+
+#include <cmath>
+#include <map>
+
+#include "base/error.h"
+#include "base/text.h"
+
+namespace epoch {
+
+std::vector<std::string> error_lines(const std::string& output) {
+    std::vector<std::string> found;
+    for (const std::string& raw : split(output, '\n')) {
+        std::string line = trim(raw);
+        std::string low = lower(line);
+        if (starts_with(low, "error") || low.find("failed!") != std::string::npos || low.find("timestep too small") != std::string::npos ||
+            low.find("simulation(s) aborted") != std::string::npos || low.find("no such variable") != std::string::npos ||
+            starts_with(low, "fatal") || low.find("unable to open") != std::string::npos ||
+            low.find("is not available or has zero length") != std::string::npos)
+            found.push_back(line.substr(0, 200));
+    }
+    return found;
+}
+
+namespace {
+
+double figure(const std::string& word, const std::string& what, const std::string& where) {
+    double value = 0;
+    if (!parse_number(word, value)) throw Error(where + ": " + what + " is not a number ('" + word + "')");
+    return value;
+}
+
+std::string point_name(const ArcSweep& sweep, int i, int j) {
+    auto slew = i >= 0 && i < static_cast<int>(sweep.slews.size()) ? general(sweep.slews[i] * 1e12, 6) + " ps" : "?";
+    auto load = j >= 0 && j < static_cast<int>(sweep.loads.size()) ? general(sweep.loads[j] * 1e15, 6) + " fF" : "?";
+    return sweep.label + " at slew " + slew + ", load " + load;
+}
+
+}  // namespace
+
+std::vector<PointReading> read_arc_output(const std::string& output, const ArcSweep& sweep) {
+    const int rows = static_cast<int>(sweep.slews.size()), columns = static_cast<int>(sweep.loads.size());
+    if (rows == 0 || columns == 0) throw Error(sweep.label + ": empty sweep");
+    std::map<std::pair<int, int>, PointReading> points;
+    int run_i = -1, run_j = -1;
+    bool done = false;
+
+    for (const std::string& raw : split(output, '\n')) {
+        std::string line = trim(raw);
+        std::vector<std::string> words = split_words(line);
+        if (words.empty()) continue;
+        const std::string& tag = words[0];
+        if (tag == "@run") {
+            if (words.size() != 4) throw Error(sweep.label + ": garbled line '" + line + "'");
+            run_i = static_cast<int>(figure(words[1], "slew index", sweep.label));
+            run_j = static_cast<int>(figure(words[2], "load index", sweep.label));
+            continue;
+        }
+        if (tag == "@unsettled")
+            throw Error(point_name(sweep, run_i, run_j) + ": the output does not switch and settle within 1% of the rail ('" + line + "')");
+        if (tag == "@aborted") throw Error(point_name(sweep, run_i, run_j) + ": the transient stopped early ('" + line + "')");
+        if (tag == "@done") {
+            done = true;
+            continue;
+        }
+        if (tag != "@point") {
+            std::vector<std::string> errors = error_lines(line);
+            if (!errors.empty()) throw Error(point_name(sweep, run_i, run_j) + ": ngspice: " + errors.front());
+            continue;
+        }
+        if (words.size() != 11) throw Error(point_name(sweep, run_i, run_j) + ": garbled line '" + line + "'");
+        PointReading reading;
+        std::string where = sweep.label;
+        reading.slew_index = static_cast<int>(figure(words[1], "slew index", where));
+        reading.load_index = static_cast<int>(figure(words[2], "load index", where));
+        if (reading.slew_index < 0 || reading.slew_index >= rows || reading.load_index < 0 || reading.load_index >= columns)
+            throw Error(where + ": point outside the table: '" + line + "'");
+        where = point_name(sweep, reading.slew_index, reading.load_index);
+        double slew = figure(words[3], "slew", where), load = figure(words[4], "load", where);
+        if (std::abs(slew - sweep.slews[reading.slew_index]) > 1e-6 * sweep.slews[reading.slew_index] ||
+            std::abs(load - sweep.loads[reading.load_index]) > 1e-6 * sweep.loads[reading.load_index])
+            throw Error(where + ": the deck ran another slew or load: '" + line + "'");
+        reading.start_level = figure(words[5], "start level", where);
+        reading.first_delay = figure(words[6], "first delay", where);
+        reading.first_slew = figure(words[7], "first slew", where);
+        reading.second_delay = figure(words[8], "second delay", where);
+        reading.second_slew = figure(words[9], "second slew", where);
+        reading.tries = static_cast<int>(figure(words[10], "tries", where));
+
+        double rail = sweep.output_starts_high ? sweep.vdd : 0.0;
+        if (std::abs(reading.start_level - rail) > 0.1 * sweep.vdd)
+            throw Error(where + ": the output starts at " + general(reading.start_level, 4) + " V, not within 10% of the " +
+                        (sweep.output_starts_high ? "upper" : "lower") + " rail");
+        if (reading.first_slew <= 0 || reading.second_slew <= 0) throw Error(where + ": a slew that is not positive");
+        if (points.count({reading.slew_index, reading.load_index})) throw Error(where + ": measured twice");
+        points[{reading.slew_index, reading.load_index}] = reading;
+    }
+
+    if (!done) throw Error(sweep.label + ": the deck did not finish (no @done line)");
+    std::vector<PointReading> readings;
+    for (int i = 0; i < rows; ++i)
+        for (int j = 0; j < columns; ++j) {
+            auto found = points.find({i, j});
+            if (found == points.end()) throw Error(point_name(sweep, i, j) + ": no measurement");
+            readings.push_back(found->second);
+        }
+    return readings;
+}
+
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd) {
+    bool done = false, seen = false;
+    CapacitanceReading reading;
+    for (const std::string& raw : split(output, '\n')) {
+        std::string line = trim(raw);
+        std::vector<std::string> words = split_words(line);
+        if (words.empty()) continue;
+        if (words[0] == "@unsettled") throw Error(label + ": the output does not switch and settle ('" + line + "')");
+        if (words[0] == "@aborted") throw Error(label + ": the transient stopped early ('" + line + "')");
+        if (words[0] == "@done") {
+            done = true;
+            continue;
+        }
+        if (words[0] != "@charge") {
+            std::vector<std::string> errors = error_lines(line);
+            if (!errors.empty()) throw Error(label + ": ngspice: " + errors.front());
+            continue;
+        }
+        if (words.size() != 3 || seen) throw Error(label + ": garbled line '" + line + "'");
+        seen = true;
+        // the source delivers charge into the pin while the input rises, so
+        // its own current is negative then
+        double rising = figure(words[1], "rising charge", label), falling = figure(words[2], "falling charge", label);
+        reading.rise = -rising / vdd;
+        reading.fall = falling / vdd;
+        if (reading.rise <= 0 || reading.fall <= 0)
+            throw Error(label + ": charge with the wrong sign ('" + line + "'), so the pin is not a plain input");
+    }
+    if (!seen) throw Error(label + ": no @charge line");
+    if (!done) throw Error(label + ": the deck did not finish (no @done line)");
+    return reading;
+}
+
+}  // namespace epoch

@@ -1,0 +1,43 @@
+// ---------------------------------------------------------------------------
+// measure.h  readings of the arc and pin capacitance decks
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace epoch {
+
+// what a deck was asked to sweep, to judge its output against
+struct ArcSweep {
+    std::string label;             // cell, arc and state
+    std::vector<double> slews;     // seconds
+    std::vector<double> loads;     // farads
+    double vdd = 0;
+    bool output_starts_high = true;
+};
+
+struct PointReading {
+    int slew_index = 0, load_index = 0;
+    double start_level = 0;        // volts at time 0
+    double first_delay = 0, first_slew = 0;    // output edge driven by the rising input
+    double second_delay = 0, second_slew = 0;  // and by the falling input
+    int tries = 0;
+};
+
+// every point once, in the deck's order; any failed measure, error line,
+// missing or garbled figure, or an output that starts more than 10% of the
+// supply away from its rail fails with the point named
+std::vector<PointReading> read_arc_output(const std::string& output, const ArcSweep& sweep);
+
+struct CapacitanceReading {
+    double rise = 0;  // farads, charge over swing with the input rising
+    double fall = 0;
+};
+
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd);
+
+// the lines of an ngspice log that void its results
+std::vector<std::string> error_lines(const std::string& output);
+
+}  // namespace epoch

@@ -1,0 +1,147 @@
+// ---------------------------------------------------------------------------
+// pool.cpp  two-worker ngspice pool with a result cache
+// ---------------------------------------------------------------------------
+#include "spice/pool.h"
+
+#include <sys/wait.h>
+#include <fcntl.h>
+#include <unistd.h>
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+#include <mutex>
+#include <thread>
+
+#include "base/error.h"
+#include "base/text.h"
+#include "spice/models.h"
+
+namespace epoch {
+
+std::string Pool::spiceinit_text(const std::string& osdi_path) {
+    return "* epoch-arcs worker start-up\n"
+           "osdi " + osdi_path + "\n"
+           "set num_threads=1\n"
+           "set noaskquit\n";
+}
+
+Pool::Pool(PoolSettings settings)
+    : settings_(std::move(settings)),
+      simulator_(Simulator::probe(spiceinit_text(settings_.osdi_path), settings_.osdi_path)),
+      cards_(read_model_cards(settings_.model_text, settings_.model_source)),
+      cache_(settings_.cache_folder) {
+    if (settings_.workers < 1) throw Error("the pool needs one worker or more");
+    for (int worker = 0; worker < settings_.workers; ++worker) {
+        std::string folder = settings_.runs_folder + "/worker-" + std::to_string(worker + 1);
+        std::filesystem::create_directories(folder);
+        write_file_atomic(folder + "/.spiceinit", simulator_.spiceinit);
+    }
+}
+
+std::string Pool::digest(const Job& job) const { return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_); }
+
+std::string Pool::simulate(int worker, const Job& job) const {
+    std::string folder = settings_.runs_folder + "/worker-" + std::to_string(worker + 1);
+    std::string deck = folder + "/job.sp";
+    std::string log = folder + "/job.log";
+    write_file_atomic(deck, job.deck);
+
+    pid_t child = fork();
+    if (child < 0) throw Error("fork failed for " + job.name);
+    if (child == 0) {
+        // one thread a run; the worker folder holds .spiceinit
+        if (chdir(folder.c_str()) != 0) _exit(126);
+        int out = open("job.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0) _exit(126);
+        dup2(out, 1);
+        dup2(out, 2);
+        setenv("SPICE_USERINIT_DIR", ".", 1);
+        setenv("OMP_NUM_THREADS", "1", 1);
+        execlp("ngspice", "ngspice", "-b", "job.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) < 0) throw Error("waitpid failed for " + job.name);
+    std::string output = read_file(log);
+    if (!WIFEXITED(status)) throw Error(job.name + ": ngspice ended on a signal; see " + log);
+    if (WEXITSTATUS(status) == 127) throw Error(job.name + ": ngspice could not be started");
+    if (WEXITSTATUS(status) != 0) {
+        job.check(output);  // names the point where it can
+        throw Error(job.name + ": ngspice exited with status " + std::to_string(WEXITSTATUS(status)) + "; see " + log);
+    }
+    return output;
+}
+
+std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
+    for (const Job& job : jobs) {
+        if (job.points > settings_.max_points)
+            throw Error(job.name + ": " + std::to_string(job.points) + " table points, over the pool's limit of " +
+                        std::to_string(settings_.max_points));
+        if (!job.check) throw Error(job.name + ": a job needs an output check");
+    }
+
+    std::vector<JobResult> results(jobs.size());
+    std::vector<std::string> failures(jobs.size());
+    std::atomic<size_t> next{0};
+    std::atomic<int> finished{0};
+    std::mutex print;
+
+    auto work = [&](int worker) {
+        while (true) {
+            size_t index = next.fetch_add(1);
+            if (index >= jobs.size()) return;
+            const Job& job = jobs[index];
+            auto start = std::chrono::steady_clock::now();
+            JobResult& result = results[index];
+            try {
+                std::string key = digest(job);
+                if (auto hit = cache_.find(key)) {
+                    job.check(*hit);
+                    result.output = *hit;
+                    result.cached = true;
+                } else {
+                    result.output = simulate(worker, job);
+                    job.check(result.output);
+                    cache_.store(key, result.output);
+                }
+            } catch (const std::exception& error) {
+                failures[index] = error.what();
+            }
+            result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            int done = ++finished;
+            std::lock_guard<std::mutex> lock(print);
+            std::cout << "[" << done << "/" << jobs.size() << "] " << job.name << ": "
+                      << (!failures[index].empty() ? "FAILED" : result.cached ? "cache hit" : "simulated in " + fixed(result.seconds, 1) + " s")
+                      << std::endl;
+        }
+    };
+
+    std::vector<std::thread> threads;
+    for (int worker = 0; worker < settings_.workers; ++worker) threads.emplace_back(work, worker);
+    for (std::thread& thread : threads) thread.join();
+
+    std::string message;
+    int failed = 0;
+    for (size_t index = 0; index < jobs.size(); ++index) {
+        totals_.jobs += 1;
+        if (!failures[index].empty()) {
+            ++failed;
+            message += "\n  " + failures[index];
+            continue;
+        }
+        if (results[index].cached) {
+            totals_.hits += 1;
+        } else {
+            totals_.misses += 1;
+            totals_.simulated_seconds += results[index].seconds;
+            totals_.simulated_points += jobs[index].points;
+        }
+    }
+    if (failed) throw Error(std::to_string(failed) + " of " + std::to_string(jobs.size()) + " decks failed:" + message);
+    return results;
+}
+
+}  // namespace epoch

@@ -1,0 +1,70 @@
+// ---------------------------------------------------------------------------
+// pool.h  two-worker ngspice pool with a result cache
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "spice/cache.h"
+
+namespace epoch {
+
+struct Job {
+    std::string name;    // cell, arc and state, for messages
+    std::string deck;    // whole deck, netlist inline
+    int points = 0;      // table points the deck sweeps
+    // throws when the output is unusable; only outputs that pass are cached
+    std::function<void(const std::string& output)> check;
+};
+
+struct JobResult {
+    std::string output;
+    bool cached = false;
+    double seconds = 0;
+};
+
+struct PoolSettings {
+    std::string runs_folder;   // build/runs
+    std::string cache_folder;  // build/cache
+    int workers = 2;
+    int max_points = 64;
+    std::string osdi_path;
+    std::string model_text;    // the model file the decks include
+    std::string model_source;
+};
+
+struct PoolTotals {
+    int jobs = 0, hits = 0, misses = 0;
+    double simulated_seconds = 0;
+    int simulated_points = 0;
+};
+
+class Pool {
+public:
+    explicit Pool(PoolSettings settings);
+
+    // runs the jobs in a fixed order; every result is stored by job, so the
+    // worker that ran it does not matter. Failures are gathered and thrown
+    // once every job has ended.
+    std::vector<JobResult> run(const std::vector<Job>& jobs);
+
+    const PoolTotals& totals() const { return totals_; }
+    const Simulator& simulator() const { return simulator_; }
+    std::string digest(const Job& job) const;
+
+    static std::string spiceinit_text(const std::string& osdi_path);
+
+private:
+    PoolSettings settings_;
+    Simulator simulator_;
+    std::map<std::string, std::string> cards_;
+    Cache cache_;
+    PoolTotals totals_;
+
+    std::string simulate(int worker, const Job& job) const;
+};
+
+}  // namespace epoch

@@ -1,0 +1,128 @@
+// ---------------------------------------------------------------------------
+// test_measure.cpp  readings of arc and pin capacitance decks
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "base/error.h"
+#include "spice/measure.h"
+
+using namespace epoch;
+
+namespace {
+
+ArcSweep sweep(bool starts_high = true) {
+    return ArcSweep{"CELL A->Y state B=1", {5e-12, 320e-12}, {0.36e-15, 23.04e-15}, 0.7, starts_high};
+}
+
+std::string point(int i, int j, const std::string& start = "0.7", const std::string& d1 = "1.2E-11") {
+    const char* slews[] = {"5E-12", "3.2E-10"};
+    const char* loads[] = {"3.6E-16", "2.304E-14"};
+    return "@run " + std::to_string(i) + " " + std::to_string(j) + " 1\n@point " + std::to_string(i) + " " + std::to_string(j) + " " +
+           slews[i] + " " + loads[j] + " " + start + " " + d1 + " 2.2E-11 8.3E-12 1.1E-11 1\n";
+}
+
+std::string good() { return point(0, 0) + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n"; }
+
+void expect_error(const std::string& output, const std::string& words, const ArcSweep& asked = sweep()) {
+    try {
+        read_arc_output(output, asked);
+        ADD_FAILURE() << "no error for:\n" << output;
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find(words), std::string::npos) << error.what();
+    }
+}
+
+}  // namespace
+
+// arc decks
+
+TEST(Measure, ReadsEveryPointInOrder) {
+    auto readings = read_arc_output(good(), sweep());
+    ASSERT_EQ(readings.size(), 4u);
+    EXPECT_EQ(readings[2].slew_index, 1);
+    EXPECT_EQ(readings[2].load_index, 0);
+    EXPECT_DOUBLE_EQ(readings[0].first_delay, 1.2e-11);
+    EXPECT_DOUBLE_EQ(readings[0].first_slew, 2.2e-11);
+    EXPECT_DOUBLE_EQ(readings[0].second_delay, 8.3e-12);
+    EXPECT_DOUBLE_EQ(readings[0].second_slew, 1.1e-11);
+}
+
+TEST(Measure, MissingPointFailsWithItsName) {
+    std::string output = point(0, 0) + point(0, 1) + point(1, 0) + "@done\n";
+    expect_error(output, "at slew 320 ps, load 23.04 fF: no measurement");
+}
+
+TEST(Measure, GarbledFigureFails) {
+    expect_error(point(0, 0, "0.7", "1.2E-1x") + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "first delay is not a number");
+    expect_error(point(0, 0, "0.7", "nan") + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "not a number");
+    expect_error("@point 0 0 5E-12 3.6E-16 0.7\n@done\n", "garbled line");
+}
+
+TEST(Measure, FailedMeasureFailsWithThePoint) {
+    std::string output = point(0, 0) + "@run 0 1 1\nError: measure  d1  trig(TARG) : out of interval\n" + point(0, 1) + point(1, 0) +
+                         point(1, 1) + "@done\n";
+    expect_error(output, "at slew 5 ps, load 23.04 fF: ngspice: Error: measure");
+    expect_error(point(0, 0) + "@run 0 1 1\n meas tran d1 trig v(a) val=0.35 rise=1 failed!\n", "at slew 5 ps, load 23.04 fF");
+}
+
+TEST(Measure, UnsettledOrAbortedRunFails) {
+    expect_error(point(0, 0) + "@run 0 1 4\n@unsettled 0 1 0.7 0.69 0.7\n", "does not switch");
+    expect_error(point(0, 0) + "@run 0 1 1\n@aborted 0 1 6.5E-11\n", "stopped early");
+}
+
+TEST(Measure, DeckThatDidNotFinishFails) {
+    expect_error(point(0, 0) + point(0, 1) + point(1, 0) + point(1, 1), "did not finish");
+    expect_error("", "did not finish");
+}
+
+TEST(Measure, PointTwiceOrOutsideOrOtherSlewFails) {
+    expect_error(good() + point(0, 0), "measured twice");
+    expect_error("@point 2 0 5E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n@done\n", "outside the table");
+    expect_error("@point 0 0 6E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n@done\n", "another slew or load");
+}
+
+TEST(Measure, StartLevelJustInsideAndJustPastTenPercent) {
+    // 10% of 0.7 V is 70 mV
+    EXPECT_NO_THROW(read_arc_output(point(0, 0, "0.6301") + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", sweep()));
+    expect_error(point(0, 0, "0.6299") + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "not within 10%");
+
+    auto low = [](const std::string& start) {
+        std::string text = point(0, 0, start) + point(0, 1, "0") + point(1, 0, "0") + point(1, 1, "0") + "@done\n";
+        return text;
+    };
+    EXPECT_NO_THROW(read_arc_output(low("0.0699"), sweep(false)));
+    expect_error(low("0.0701"), "lower rail", sweep(false));
+}
+
+TEST(Measure, SlewThatIsNotPositiveFails) {
+    std::string bad = "@point 0 0 5E-12 3.6E-16 0.7 1.2E-11 -2.2E-11 8.3E-12 1.1E-11 1\n";
+    expect_error(bad + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "not positive");
+}
+
+// pin capacitance decks
+
+TEST(Measure, PinCapacitanceSignsAndEdges) {
+    // rising input: the source delivers charge, so its current integrates negative
+    auto reading = read_pin_cap_output("@charge -2.8E-16 3.5E-16\n@done\n", "CELL pin A", 0.7);
+    EXPECT_NEAR(reading.rise, 0.4e-15, 1e-21);
+    EXPECT_NEAR(reading.fall, 0.5e-15, 1e-21);
+    auto swapped = read_pin_cap_output("@charge -3.5E-16 2.8E-16\n@done\n", "CELL pin A", 0.7);
+    EXPECT_NEAR(swapped.rise, 0.5e-15, 1e-21);
+    EXPECT_NEAR(swapped.fall, 0.4e-15, 1e-21);
+}
+
+TEST(Measure, PinCapacitanceGarbledOrMissingFails) {
+    EXPECT_THROW(read_pin_cap_output("@charge 2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 x\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 3.5E-16\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("Error: measure qrise\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@unsettled 0.3 0.3\n", "p", 0.7), Error);
+}
+
+TEST(Measure, ErrorLinesAreFound) {
+    EXPECT_EQ(error_lines("Note: ok\nWarning: Model issue on line 99\n").size(), 0u);
+    EXPECT_EQ(error_lines("doAnalyses: TRAN:  Timestep too small; time = 6.5e-11\ntran simulation(s) aborted\n").size(), 2u);
+    EXPECT_EQ(error_lines("Error: &d1: no such variable.\n").size(), 1u);
+}

@@ -1,0 +1,152 @@
+// ---------------------------------------------------------------------------
+// test_writer.cpp  Liberty writer and the slowest-state merge
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "base/error.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+
+using namespace epoch;
+
+namespace {
+
+Table table(double a, double b, double c, double d) { return Table{{5e-12, 10e-12}, {1e-15, 2e-15}, {a, b, c, d}}; }
+
+StateTables state(std::uint32_t side, double offset, std::vector<double> rise, double slew) {
+    StateTables s;
+    s.state = ArcState{side, Sense::positive_unate};
+    s.cell_rise = table(rise[0], rise[1], rise[2], rise[3]);
+    s.cell_fall = table(offset + 1e-12, offset + 2e-12, offset + 3e-12, offset + 4e-12);
+    s.rise_transition = table(slew, slew, slew, slew);
+    s.fall_transition = table(slew + 1e-12, slew + 1e-12, slew + 1e-12, slew + 1e-12);
+    return s;
+}
+
+LibraryHeader header() {
+    LibraryHeader h;
+    h.time_unit = "1ps";
+    h.voltage_unit = "1V";
+    h.current_unit = "1mA";
+    h.pulling_resistance_unit = "1kohm";
+    h.leakage_power_unit = "1pW";
+    h.capacitive_load_unit = {"1", "ff"};
+    h.time_scale = 1e-12;
+    h.capacitance_scale = 1e-15;
+    h.input_threshold_rise = h.input_threshold_fall = h.output_threshold_rise = h.output_threshold_fall = 50;
+    h.slew_lower_rise = h.slew_lower_fall = 10;
+    h.slew_upper_rise = h.slew_upper_fall = 90;
+    h.slew_derate = 1;
+    h.nom_process = 1;
+    h.delay_template = "delay_template_2x2";
+    h.variable_1 = "input_net_transition";
+    h.variable_2 = "total_output_net_capacitance";
+    h.template_index_1 = {5, 10};
+    h.template_index_2 = {1, 2};
+    return h;
+}
+
+// Y = A & B: A->Y has one state, B->Y is taken in two made-up states to
+// show the state groups and the default group
+CellView cell() {
+    CellView view;
+    Discovery& found = view.found;
+    found.cell = "AND2_TEST";
+    found.inputs = {"A", "B"};
+    found.outputs = {"Y"};
+    found.truth = {{false, false, false, true}};
+    found.functions = {"A & B"};
+    Arc a{"A", "Y", 0, 0, Sense::positive_unate, {ArcState{2, Sense::positive_unate}}};
+    Arc b{"B", "Y", 1, 0, Sense::positive_unate, {ArcState{0, Sense::positive_unate}, ArcState{1, Sense::positive_unate}}};
+    found.arcs = {a, b};
+
+    CellTables& tables = view.tables;
+    tables.cell = "AND2_TEST";
+    tables.flavour = "R";
+    tables.corner = "test";
+    ArcTables ta{"A", "Y", Sense::positive_unate, "delay_template_2x2", {state(2, 0, {10e-12, 11e-12, 12e-12, 13e-12}, 20e-12)}};
+    ArcTables tb{"B", "Y", Sense::positive_unate, "delay_template_2x2",
+                 {state(0, 0, {10e-12, 11e-12, 12e-12, 13e-12}, 20e-12), state(1, 5e-12, {9e-12, 14e-12, 12.5e-12, 13e-12}, 30e-12)}};
+    tables.arcs = {ta, tb};
+    tables.pins = {PinCapacitance{"A", 0.5e-15, 0.4e-15}, PinCapacitance{"B", 0.45e-15, 0.6e-15}};
+    view.area = 0.08748;
+    return view;
+}
+
+LibraryInfo info() {
+    LibraryInfo i;
+    i.name = "epoch_arcs_test";
+    i.corner = "test";
+    i.vdd = 0.7;
+    i.temperature = 25;
+    i.header = header();
+    i.comment = {"Generated for a unit test."};
+    return i;
+}
+
+}  // namespace
+
+TEST(Writer, SlowestStatePicksTheGreaterAtEachPointInBothOrders) {
+    StateTables first = state(0, 0, {10e-12, 11e-12, 12e-12, 13e-12}, 20e-12);
+    StateTables second = state(1, 5e-12, {9e-12, 14e-12, 12.5e-12, 13e-12}, 30e-12);
+    for (auto states : {std::vector<StateTables>{first, second}, std::vector<StateTables>{second, first}}) {
+        StateTables slowest = slowest_state(states);
+        EXPECT_DOUBLE_EQ(slowest.cell_rise.at(0, 0), 10e-12);
+        EXPECT_DOUBLE_EQ(slowest.rise_transition.at(0, 0), 20e-12);
+        EXPECT_DOUBLE_EQ(slowest.cell_rise.at(0, 1), 14e-12);
+        EXPECT_DOUBLE_EQ(slowest.rise_transition.at(0, 1), 30e-12);
+        EXPECT_DOUBLE_EQ(slowest.cell_rise.at(1, 0), 12.5e-12);
+        EXPECT_DOUBLE_EQ(slowest.rise_transition.at(1, 0), 30e-12);
+        EXPECT_DOUBLE_EQ(slowest.cell_fall.at(1, 1), 9e-12);
+        EXPECT_DOUBLE_EQ(slowest.fall_transition.at(1, 1), 31e-12);
+    }
+    EXPECT_THROW(slowest_state({}), Error);
+}
+
+TEST(Writer, SameInputsGiveSameBytes) {
+    std::string once = write_liberty(info(), {cell()});
+    EXPECT_EQ(once, write_liberty(info(), {cell()}));
+}
+
+TEST(Writer, GroupsPinsAndUnits) {
+    std::string text = write_liberty(info(), {cell()});
+    LibertyGroup library = parse_liberty(text, "written");
+    const LibertyGroup* group = library.child("cell", "AND2_TEST");
+    ASSERT_NE(group, nullptr);
+    EXPECT_EQ(*group->attribute("area"), "0.08748");
+    const LibertyGroup* y = group->child("pin", "Y");
+    ASSERT_NE(y, nullptr);
+    EXPECT_EQ(*y->attribute("function"), "A & B");
+    EXPECT_EQ(*y->attribute("max_capacitance"), "2");
+
+    // one group for A, two states and a default group for B
+    auto timings = y->children("timing");
+    ASSERT_EQ(timings.size(), 4u);
+    EXPECT_EQ(timings[0]->attribute("when"), nullptr);
+    EXPECT_EQ(*timings[1]->attribute("when"), "!A");
+    EXPECT_EQ(*timings[1]->attribute("sdf_cond"), "A == 1'b0");
+    EXPECT_EQ(*timings[2]->attribute("when"), "A");
+    EXPECT_EQ(timings[3]->attribute("when"), nullptr);
+    EXPECT_EQ(*timings[3]->attribute("timing_sense"), "positive_unate");
+
+    // 14 ps in a 1ps library, and the default group's slowest state
+    const LibertyGroup* rise = timings[3]->children("cell_rise").front();
+    const auto* values = rise->complex_attribute("values");
+    ASSERT_NE(values, nullptr);
+    EXPECT_EQ((*values)[0], "10.0000, 14.0000");
+
+    const LibertyGroup* b = group->child("pin", "B");
+    EXPECT_EQ(*b->attribute("rise_capacitance"), "0.45000");
+    EXPECT_EQ(*b->attribute("fall_capacitance"), "0.60000");
+    EXPECT_EQ(*b->attribute("capacitance"), "0.60000");
+    EXPECT_EQ(*b->attribute("max_transition"), "10");
+}
+
+TEST(Writer, MissingCapacitanceOrStateMismatchFails) {
+    CellView view = cell();
+    view.tables.pins.pop_back();
+    EXPECT_THROW(write_liberty(info(), {view}), Error);
+    view = cell();
+    view.tables.arcs[1].states.pop_back();
+    EXPECT_THROW(write_liberty(info(), {view}), Error);
+}

@@ -1,0 +1,53 @@
+# epoch-arcs
+
+epoch-arcs writes Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. The aim is NBTI-aged libraries with a derate per arc and edge for sensor chips that run at low supply and 100 C for ten years; the fresh reference corner is built first and is compared with the kit's own tables.
+
+## 1 Set-up and use
+
+Both commands below do all set-up on a fresh Debian machine with the EDA tools installed (`ngspice`, `signoff`, `$PDK_ROOT` and `$FLOW_HOME`). They install the Debian packages that the build needs (root or sudo), configure CMake with ccache under `build/`, and build.
+
+| command | does |
+| --- | --- |
+| `make sample` | the main job: discovery, characterisation and Liberty of the CI sample |
+| `make check` | the unit tests (GoogleTest), some of which run ngspice |
+
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`. CI runs `.ci/run`, which calls `make check`, runs the sample, signs it off, runs it again on the warm cache and prints the open items.
+
+## 2 Sign-off
+
+The project needs the machine's `signoff` command, which reads the written libraries with OpenSTA and Yosys, re-simulates delays, slews and capacitances in ngspice and compares the reference corner with the kit's tables:
+
+    signoff run signoff/sample-fresh.toml
+
+Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet, and every part of the plan not built yet, stand in `signoff/pending`.
+
+## 3 Commands
+
+The stages can be run alone; each reads the files of the stage before it from `build/`.
+
+| command | stage |
+| --- | --- |
+| `epoch-arcs discover [CELL ...] [--flavour F]` | netlist preparation and arc discovery, printed and written to `build/discover/` |
+| `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
+| `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
+| `epoch-arcs write --flavour F --corner C` | the Liberty file and the simulated netlists |
+| `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
+| `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
+
+## 4 Layout
+
+The repository is laid out by stage.
+
+| path | holds |
+| --- | --- |
+| `src/netlist/` | SPICE reader, net merging, ngspice preparation |
+| `src/discover/` | switch-level evaluation, arcs, Boolean minimisation |
+| `src/spice/` | deck filling, pool, cache, measurement parser |
+| `src/characterise/` | tables and pin capacitance |
+| `src/liberty/` | Liberty reader, kit header and grids, writer |
+| `src/app/` | the `epoch-arcs` command |
+| `decks/` | SPICE deck templates |
+| `config/asap7.toml` | kit paths, cells, corners and the CI sample |
+| `signoff/` | signoff configurations and the open items |
+| `tests/` | unit tests, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` |
+| `doc/` | datasheet and the design review |
