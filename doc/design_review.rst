@@ -9,7 +9,7 @@ epoch-arcs design review table
 1 Findings of the plan review
 =============================
 
-The plan was reviewed once before any design work, for ordinary operation, for limits and errors, and for budgets. The table gives each finding with its failing case, the fix that the project carries, and what covers it now. A finding whose part is not built yet points at its row in ``signoff/pending``.
+The first review of the plan came before any design work, and looked at ordinary operation, at limits and errors, and at budgets. The table gives each finding with its failing case, the fix that the project carries, and what covers it now. A finding whose part is not built yet points at its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The plan was reviewed once before any design work, for ordinary operation, for l
      - The template's loads gave INVx8 one eighth of its range and the small cells twice their limit.
      - medium
      - Each table takes ``index_1`` and ``index_2`` from the same cell's own shipped table, and ``max_capacitance`` is the last load index.
-     - ``Liberty.KitGrids*`` unit tests, and signoff's reference check, which compares all 49 entries of each INVx8 table with the kit.
+     - ``KitLiberty.Grids``, and signoff's reference check, which compares all 49 entries of each INVx8 table with the kit.
    * - R9
      - The kit gives FAx1's SN arcs a default group but not XOR2xp5's, so a plan that copied the kit's habit would fail its own comparison.
      - medium

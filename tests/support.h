@@ -6,7 +6,11 @@
 #include <cstdlib>
 #include <filesystem>
 #include <string>
+#include <vector>
 
+#include <gtest/gtest.h>
+
+#include "base/error.h"
 #include "base/text.h"
 
 namespace epoch::support {
@@ -23,12 +27,33 @@ inline std::string kit_liberty(const std::string& family, const std::string& vt,
     return expand_environment("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_" + family + "_" + vt + "_TT_nldm_" + date + ".lib.gz");
 }
 
-// an empty folder of its own under the temporary directory
+// an empty folder of its own under this build tree, so that two checkouts
+// testing on one machine never share run folders
 inline std::string scratch(const std::string& name) {
-    std::filesystem::path folder = std::filesystem::temp_directory_path() / ("epoch-arcs-test-" + name);
+    std::filesystem::path folder = std::filesystem::path(EPOCH_BINARY_DIR) / "test-scratch" / name;
     std::filesystem::remove_all(folder);
     std::filesystem::create_directories(folder);
     return folder.string();
+}
+
+inline std::string join_lines(const std::vector<std::string>& rows) {
+    std::string text;
+    for (const std::string& row : rows) text += row + "\n";
+    return text;
+}
+
+inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// the message of the epoch::Error that body throws
+template <typename Body>
+std::string failure_of(Body&& body) {
+    try {
+        body();
+    } catch (const epoch::Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no epoch::Error was thrown";
+    return {};
 }
 
 }  // namespace epoch::support

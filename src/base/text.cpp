@@ -5,6 +5,7 @@
 
 #include <zlib.h>
 
+#include <atomic>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -144,7 +145,9 @@ std::string read_gzip(const std::string& path) {
 void write_file_atomic(const std::string& path, const std::string& text) {
     std::filesystem::path target(path);
     if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-    std::string temporary = path + ".tmp." + std::to_string(::getpid());
+    // unique across processes and across the pool's threads
+    static std::atomic<unsigned long> serial{0};
+    std::string temporary = path + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(++serial);
     {
         std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
         if (!stream) throw Error("cannot write " + temporary);

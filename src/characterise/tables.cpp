@@ -75,6 +75,29 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
     return text;
 }
 
+// placeholders that the arc and pin capacitance decks share
+std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, const Arc& arc, bool first_high) {
+    const Discovery& found = cell.found;
+    std::string ports;
+    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
+    return {
+        {"tries", std::to_string(context.tries)},
+        {"models", context.models_path},
+        {"temp", general(context.temperature, 6)},
+        {"vdd", general(context.vdd, 6)},
+        {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
+        {"netlist", cell.netlist},
+        {"input", node(arc.related)},
+        {"ports", ports},
+        {"cell", found.cell},
+        {"load_caps", load_caps(found)},
+        {"step", seconds(context.max_step / 2)},
+        {"max_step", seconds(context.max_step)},
+        {"output", node(arc.output)},
+        {"first_high", first_high ? "1" : "0"},
+    };
+}
+
 nlohmann::json table_json(const Table& table) {
     return {{"slews", table.slews}, {"loads", table.loads}, {"values", table.values}};
 }
@@ -97,32 +120,14 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     std::string label = found.cell + " " + arc.related + "->" + arc.output + " state " + state_label(found, arc, state) + " at " +
                         context.corner;
 
-    std::string ports;
-    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
-
-    std::map<std::string, std::string> values = {
-        {"tries", std::to_string(context.tries)},
-        {"models", context.models_path},
-        {"temp", general(context.temperature, 6)},
-        {"vdd", general(context.vdd, 6)},
-        {"first_slew", seconds(slews.front())},
-        {"first_load", seconds(loads.front())},
-        {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
-        {"netlist", cell.netlist},
-        {"side_sources", side_sources(found, arc, state)},
-        {"input", node(arc.related)},
-        {"ports", ports},
-        {"cell", found.cell},
-        {"load_caps", load_caps(found)},
-        {"slews", list(slews)},
-        {"loads", list(loads)},
-        {"guess", seconds(context.first_guess)},
-        {"step", seconds(context.max_step / 2)},
-        {"max_step", seconds(context.max_step)},
-        {"output", node(arc.output)},
-        {"first_high", first_high ? "1" : "0"},
-        {"measures", measures(context, arc, first_high, node(arc.related))},
-    };
+    std::map<std::string, std::string> values = shared_values(context, cell, arc, first_high);
+    values["first_slew"] = seconds(slews.front());
+    values["first_load"] = seconds(loads.front());
+    values["side_sources"] = side_sources(found, arc, state);
+    values["slews"] = list(slews);
+    values["loads"] = list(loads);
+    values["guess"] = seconds(context.first_guess);
+    values["measures"] = measures(context, arc, first_high, node(arc.related));
     std::string deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
 
     sweep = ArcSweep{label, slews, loads, context.vdd, first_high};
@@ -169,28 +174,11 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, const Arc& 
     const Discovery& found = cell.found;
     bool first_high = output_level(found, arc.output_index, state.side);
     label = found.cell + " pin " + arc.related + " capacitance, state " + state_label(found, arc, state) + " at " + context.corner;
-    std::string ports;
-    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
-    std::map<std::string, std::string> values = {
-        {"tries", std::to_string(context.tries)},
-        {"models", context.models_path},
-        {"temp", general(context.temperature, 6)},
-        {"vdd", general(context.vdd, 6)},
-        {"slew", seconds(slew)},
-        {"load", seconds(load)},
-        {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
-        {"window", seconds(window)},
-        {"netlist", cell.netlist},
-        {"side_sources", side_sources(found, arc, state)},
-        {"input", node(arc.related)},
-        {"ports", ports},
-        {"cell", found.cell},
-        {"load_caps", load_caps(found)},
-        {"step", seconds(context.max_step / 2)},
-        {"max_step", seconds(context.max_step)},
-        {"output", node(arc.output)},
-        {"first_high", first_high ? "1" : "0"},
-    };
+    std::map<std::string, std::string> values = shared_values(context, cell, arc, first_high);
+    values["slew"] = seconds(slew);
+    values["load"] = seconds(load);
+    values["window"] = seconds(window);
+    values["side_sources"] = side_sources(found, arc, state);
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "pin_cap.sp"), values, context.decks_folder + "/pin_cap.sp");

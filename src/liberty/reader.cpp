@@ -112,6 +112,7 @@ private:
     }
 
     std::string quoted() {
+        int opened = line_;
         advance();  // opening quote
         std::string out;
         while (at_ < text_.size() && text_[at_] != '"') {
@@ -123,7 +124,10 @@ private:
             out += text_[at_];
             advance();
         }
-        if (at_ >= text_.size()) fail("unclosed string");
+        if (at_ >= text_.size()) {
+            line_ = opened;
+            fail("unclosed string");
+        }
         advance();
         return out;
     }
@@ -177,17 +181,25 @@ private:
                 out += quoted();
                 continue;
             }
+            if (c == '/' && at_ + 1 < text_.size() && text_[at_ + 1] == '*') {
+                skip_space();
+                out += ' ';
+                continue;
+            }
             out += c;
             advance();
         }
         return trim(out);
     }
 
-    void skip_group() {
+    void skip_group(int opened) {
         int depth = 1;
         while (depth > 0) {
             char c = peek();
-            if (c == '\0') fail("unclosed group");
+            if (c == '\0') {
+                line_ = opened;
+                fail("unclosed group");
+            }
             if (c == '"') {
                 quoted();
                 continue;
@@ -206,7 +218,10 @@ private:
         while (true) {
             skip_space();
             char c = peek();
-            if (c == '\0') fail("unclosed group " + group.kind);
+            if (c == '\0') {
+                line_ = group.line;
+                fail("unclosed group " + group.kind);
+            }
             if (c == '}') {
                 advance();
                 return;
@@ -231,7 +246,7 @@ private:
             if (peek() == '{') {
                 advance();
                 if (keep_ && !keep_(name, args)) {
-                    skip_group();
+                    skip_group(line);
                     continue;
                 }
                 LibertyGroup inner;

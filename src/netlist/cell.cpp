@@ -91,8 +91,8 @@ Cell flatten(const SpiceLibrary& library, const std::string& name) {
                     entry.device.path = prefix + element.name;
                     entry.device.model = element.model;
                     entry.device.line = element.line;
-                    if (starts_with(element.model, "nmos")) entry.device.channel = Channel::n;
-                    else if (starts_with(element.model, "pmos")) entry.device.channel = Channel::p;
+                    if (starts_with(element.model, "nmos_")) entry.device.channel = Channel::n;
+                    else if (starts_with(element.model, "pmos_")) entry.device.channel = Channel::p;
                     else
                         throw Error(library.where(element.line) + ": " + name + ": unknown model " + element.model +
                                     " (expected nmos_* or pmos_*)");
@@ -146,7 +146,8 @@ Cell flatten(const SpiceLibrary& library, const std::string& name) {
         cell.devices.push_back(entry.device);
     }
 
-    // every net must reach a device
+    // every net must reach a device; number them all before counting
+    for (auto& [id, line] : touched) net(id);
     std::vector<int> devices_on(cell.nets.size(), 0);
     for (const Device& device : cell.devices) {
         for (int n : {device.drain, device.gate, device.source, device.bulk}) ++devices_on[n];

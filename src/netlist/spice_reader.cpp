@@ -44,6 +44,9 @@ SpiceLibrary SpiceLibrary::parse(const std::string& text, const std::string& sou
         if (!line.empty() && line.back() == '\r') line.pop_back();
         std::string stripped = trim(line);
         if (stripped.empty() || stripped[0] == '*') continue;
+        // an annotation ends with its physical line, as in ngspice
+        stripped = drop_annotations(stripped);
+        if (stripped.empty()) continue;
         if (stripped[0] == '+') {
             if (lines.empty()) throw Error(source + ":" + std::to_string(number) + ": continuation line with nothing to continue");
             lines.back().second += " " + stripped.substr(1);
@@ -55,7 +58,7 @@ SpiceLibrary SpiceLibrary::parse(const std::string& text, const std::string& sou
     // subcircuit blocks
     Block* open = nullptr;
     for (auto& [line_number, line] : lines) {
-        std::string text_line = drop_annotations(line);
+        const std::string& text_line = line;
         std::vector<std::string> words = split_words(text_line);
         if (words.empty()) continue;
         std::string first = lower(words[0]);

@@ -1,6 +1,6 @@
 # epoch-arcs
 
-epoch-arcs writes Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. The aim is NBTI-aged libraries with a derate per arc and edge for sensor chips that run at low supply and 100 C for ten years; the fresh reference corner is built first and is compared with the kit's own tables.
+epoch-arcs writes Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
 
 ## 1 Set-up and use
 
