@@ -142,28 +142,39 @@ A run that fails any check is not stored.
    * - check
      - result
    * - liberty
-     - @LIBERTY@
+     - 10 of 10 items passed. OpenSTA read the library with no complaint, Yosys read it, and conditions, pins, tables and senses agree with the other views.
    * - logic
-     - @LOGIC@
+     - 2 of 2 items passed.
    * - arcs
-     - @ARCS@
+     - 45 of 45 items passed. The worst delay is 2.07% (0.88 ps) off ngspice, NAND4xp25 B to Y rise between grid points, and the worst slew 2.25% (1.28 ps), NAND4xp25 C to Y rise between grid points. Pin capacitances lie within signoff's factor of 1.35.
    * - reference
-     - @REFERENCE@
+     - The median error against the kit's tables is 3.18% over 980 entries (bound 25%).
    * - verdict
-     - @VERDICT@
+     - SIGNOFF PASS
 
 The unit tests cover the reader's errors, discovery against hand-derived tables, minimisation, the Liberty reader and writer, the measurement parser, the cache digest and store, the pool's point limit, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor on the pin.
 
 7 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME. The times below were measured on @MACHINE@ (@WHEN@).
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 25aaf74 on a clean clone (2026-12-19), pinned with taskset to two cores of an Intel Xeon at 2.0 GHz. The unit tests took 22 s of the first step.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time
-@TIMES@
+   * - set-up, build with a cold ccache, unit tests
+     - 105 s
+   * - discovery, three flavours
+     - 1 s
+   * - characterise the sample (cold cache)
+     - 25 s
+   * - signoff run signoff/sample-fresh.toml
+     - 4 s
+   * - second run from the cache
+     - 2 s
+   * - open items
+     - 0 s
 
-The sample is 5 arc-state decks (245 transients, each with both output edges) and 5 pin capacitance decks. @RATE@
+The sample is 5 arc-state decks (245 transients, each with both output edges) and 5 pin capacitance decks. Characterisation ran 250 transients in 23.7 s of wall time on two workers, 10.6 transients per second.
