@@ -76,7 +76,8 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
 }
 
 // placeholders that the arc and pin capacitance decks share
-std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, const Arc& arc, bool first_high) {
+std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, const Arc& arc,
+                                                 const ArcState& state, bool first_high) {
     const Discovery& found = cell.found;
     std::string ports;
     for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
@@ -87,6 +88,7 @@ std::map<std::string, std::string> shared_values(const DeckContext& context, con
         {"vdd", general(context.vdd, 6)},
         {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
         {"netlist", cell.netlist},
+        {"side_sources", side_sources(found, arc, state)},
         {"input", node(arc.related)},
         {"ports", ports},
         {"cell", found.cell},
@@ -120,10 +122,9 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     std::string label = found.cell + " " + arc.related + "->" + arc.output + " state " + state_label(found, arc, state) + " at " +
                         context.corner;
 
-    std::map<std::string, std::string> values = shared_values(context, cell, arc, first_high);
+    std::map<std::string, std::string> values = shared_values(context, cell, arc, state, first_high);
     values["first_slew"] = seconds(slews.front());
     values["first_load"] = seconds(loads.front());
-    values["side_sources"] = side_sources(found, arc, state);
     values["slews"] = list(slews);
     values["loads"] = list(loads);
     values["guess"] = seconds(context.first_guess);
@@ -174,11 +175,10 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, const Arc& 
     const Discovery& found = cell.found;
     bool first_high = output_level(found, arc.output_index, state.side);
     label = found.cell + " pin " + arc.related + " capacitance, state " + state_label(found, arc, state) + " at " + context.corner;
-    std::map<std::string, std::string> values = shared_values(context, cell, arc, first_high);
+    std::map<std::string, std::string> values = shared_values(context, cell, arc, state, first_high);
     values["slew"] = seconds(slew);
     values["load"] = seconds(load);
     values["window"] = seconds(window);
-    values["side_sources"] = side_sources(found, arc, state);
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "pin_cap.sp"), values, context.decks_folder + "/pin_cap.sp");

@@ -58,8 +58,7 @@ SpiceLibrary SpiceLibrary::parse(const std::string& text, const std::string& sou
     // subcircuit blocks
     Block* open = nullptr;
     for (auto& [line_number, line] : lines) {
-        const std::string& text_line = line;
-        std::vector<std::string> words = split_words(text_line);
+        std::vector<std::string> words = split_words(line);
         if (words.empty()) continue;
         std::string first = lower(words[0]);
         if (first == ".subckt") {
@@ -68,13 +67,13 @@ SpiceLibrary SpiceLibrary::parse(const std::string& text, const std::string& sou
             std::string key = lower(words[1]);
             Block& block = library.blocks_[key];
             block = Block{words[1], {}};
-            block.lines.emplace_back(line_number, text_line);
+            block.lines.emplace_back(line_number, line);
             open = &block;
         } else if (first == ".ends") {
             if (!open) throw Error(source + ":" + std::to_string(line_number) + ": .ends without .subckt");
             open = nullptr;
         } else if (open) {
-            open->lines.emplace_back(line_number, text_line);
+            open->lines.emplace_back(line_number, line);
         }
     }
     if (open) throw Error(source + ": .subckt " + open->name + " has no .ends");
