@@ -7,7 +7,7 @@
 #include "base/text.h"
 #include "characterise/tables.h"
 #include "spice/deck.h"
-#include "liberty/kit.h"
+#include "kit/kit.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 #include "support.h"

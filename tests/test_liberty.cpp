@@ -8,8 +8,8 @@
 
 #include "base/error.h"
 #include "base/text.h"
-#include "liberty/kit.h"
-#include "liberty/reader.h"
+#include "kit/kit.h"
+#include "kit/reader.h"
 #include "support.h"
 
 namespace {

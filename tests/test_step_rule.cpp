@@ -10,7 +10,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"
-#include "liberty/kit.h"
+#include "kit/kit.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 #include "spice/pool.h"

@@ -4,7 +4,7 @@
 #include <gtest/gtest.h>
 
 #include "base/error.h"
-#include "liberty/reader.h"
+#include "kit/reader.h"
 #include "liberty/writer.h"
 
 using namespace epoch;

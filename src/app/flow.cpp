@@ -11,7 +11,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"
-#include "liberty/kit.h"
+#include "kit/kit.h"
 #include "liberty/writer.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"

@@ -10,7 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include "discover/arcs.h"
-#include "liberty/kit.h"
+#include "kit/kit.h"
 #include "spice/measure.h"
 #include "spice/pool.h"
 

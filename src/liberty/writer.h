@@ -8,7 +8,7 @@
 
 #include "characterise/tables.h"
 #include "discover/arcs.h"
-#include "liberty/kit.h"
+#include "kit/kit.h"
 
 namespace epoch {
 

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // kit.cpp  header values and index grids of the shipped Liberty
 // ---------------------------------------------------------------------------
-#include "liberty/kit.h"
+#include "kit/kit.h"
 
 #include <cctype>
 

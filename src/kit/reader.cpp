@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // reader.cpp  Liberty syntax reader: groups and attributes
 // ---------------------------------------------------------------------------
-#include "liberty/reader.h"
+#include "kit/reader.h"
 
 #include <cctype>
 

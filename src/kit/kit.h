@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "liberty/reader.h"
+#include "kit/reader.h"
 
 namespace epoch {
 
