@@ -1,9 +1,10 @@
-* pin_cap.sp: rise and fall input capacitance of one pin, as charge over swing
+* pin_cap.sp: rise and fall input capacitance of one pin in one side state
 *
-* The input rises and falls once in one sensitising state, with the output
-* loaded. Each edge's charge is taken from its start until the output has
-* settled within 1% of the rail; a short window is doubled, up to {{tries}}
-* times.
+* The input rises and falls once with every output loaded. The side state
+* may switch the outputs or hold them, so each edge is judged by its own
+* charge: the last half of its window must add less than 0.5% to it, and
+* every output must sit within 1% of the supply of its level. A short
+* window is doubled, up to {{tries}} times.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -28,10 +29,8 @@ xdut {{ports}} {{cell}}
 
 .control
 set noaskquit
-let ltop = {{vdd}} * 0.99
-let lbot = {{vdd}} * 0.01
-set ltop = "$&ltop"
-set lbot = "$&lbot"
+let tol = {{vdd}} * 0.01
+set tol = "$&tol"
 set w = {{window}}
 set tries = 0
 set done = 0
@@ -39,9 +38,13 @@ while $done = 0
   let tries = $tries + 1
   set tries = "$&tries"
   let t2 = 10e-12 + {{slew}} * {{ramp_per_slew}} + $w
+  let t2half = t2 - $w / 2
   let tstop = t2 + {{slew}} * {{ramp_per_slew}} + $w
+  let tstophalf = tstop - $w / 2
   set t2 = "$&t2"
+  set t2half = "$&t2half"
   set tstop = "$&tstop"
+  set tstophalf = "$&tstophalf"
   alterparam wrise = $w
   alterparam wfall = $w
   reset
@@ -51,29 +54,23 @@ while $done = 0
     echo "@aborted $&tend"
     quit 1
   end
-  meas tran vmid find v({{output}}) at=$t2
-  let vend = v({{output}})[length(time) - 1]
+  meas tran qrise integ i(vin) from=0 to=$t2
+  meas tran qrisehalf integ i(vin) from=0 to=$t2half
+  meas tran qfall integ i(vin) from=$t2 to=$tstop
+  meas tran qfallhalf integ i(vin) from=$t2 to=$tstophalf
   let settled = 1
-  if {{first_high}} = 1
-    if vmid > $lbot
-      let settled = 0
-    end
-    if vend < $ltop
-      let settled = 0
-    end
-  else
-    if vmid < $ltop
-      let settled = 0
-    end
-    if vend > $lbot
-      let settled = 0
-    end
+  if abs(qrise - qrisehalf) > 0.005 * abs(qrise)
+    let settled = 0
   end
+  if abs(qfall - qfallhalf) > 0.005 * abs(qfall)
+    let settled = 0
+  end
+{{level_checks}}
   if settled = 1
     set done = 1
   else
     if $tries >= {{tries}}
-      echo "@unsettled $&vmid $&vend"
+      echo "@unsettled $&qrise $&qrisehalf $&qfall $&qfallhalf"
       quit 1
     end
     let w = $w * 2
@@ -81,8 +78,6 @@ while $done = 0
     destroy all
   end
 end
-meas tran qrise integ i(vin) from=0 to=$t2
-meas tran qfall integ i(vin) from=$t2 to=$tstop
 echo "@charge $&qrise $&qfall"
 echo "@done"
 quit

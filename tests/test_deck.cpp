@@ -61,7 +61,7 @@ TEST(Deck, ArcDeckHoldsSideStatesEdgesAndNetlist) {
     Nand4 nand;
     const Arc& arc = nand.cell.found.arc("A", "Y");
     ArcSweep sweep;
-    Job job = arc_job(nand.context, nand.cell, arc, arc.states.front(), {5e-12, 320e-12}, {0.36e-15, 23.04e-15}, sweep);
+    Job job = arc_job(nand.context, nand.cell, arc, arc.states.front(), {5e-12, 320e-12}, {0.36e-15, 23.04e-15}, 20e-12, sweep);
     EXPECT_EQ(job.points, 4);
     EXPECT_TRUE(sweep.output_starts_high);
     EXPECT_EQ(job.deck.find("{{"), std::string::npos);
@@ -105,11 +105,14 @@ TEST(Deck, TablesTakeEdgesFromTheFirstOutputEdge) {
 
 TEST(Deck, PinCapDeckIsComplete) {
     Nand4 nand;
-    const Arc& arc = nand.cell.found.arc("C", "Y");
     std::string label;
-    Job job = pin_cap_job(nand.context, nand.cell, arc, arc.states.front(), 5e-12, 0.36e-15, 60e-12, label);
+    // C is input 2 of A B C D; B=0 holds Y high while C moves
+    Job job = pin_cap_job(nand.context, nand.cell, 2, 0b1001, 5e-12, 0.36e-15, 60e-12, label);
     EXPECT_EQ(job.deck.find("{{"), std::string::npos);
-    EXPECT_NE(label.find("pin C"), std::string::npos);
+    EXPECT_NE(label.find("pin C"), std::string::npos) << label;
+    EXPECT_NE(label.find("side A=1 B=0 D=1"), std::string::npos) << label;
+    EXPECT_NE(job.deck.find("if abs(vmid_y - 0.7) > $tol"), std::string::npos);
+    EXPECT_NE(job.deck.find("if abs(vend_y - 0.7) > $tol"), std::string::npos);
     EXPECT_NE(job.deck.find("vin c 0 pwl"), std::string::npos);
     EXPECT_NE(job.deck.find("integ i(vin)"), std::string::npos);
 }

@@ -255,3 +255,21 @@ TEST(Discover, FloatingOutputFails) {
         EXPECT_NE(message.find("A=0 B=1"), std::string::npos) << message;
     }
 }
+
+TEST(Discover, OutputPulledBothWaysIsRefused) {
+    Cell cell = epoch::flatten(epoch::SpiceLibrary::read(cases + "contention.sp"), "FIGHT_T");
+    ASSERT_EQ(cell.inputs, (std::vector<std::string>{"A", "B"}));
+    // A=1 B=0: M0 pulls Y down while M2 pulls it up
+    EXPECT_EQ(epoch::evaluate(cell, 0b01)[cell.net_of("Y")], Level::x);
+    EXPECT_EQ(epoch::evaluate(cell, 0b11)[cell.net_of("Y")], Level::zero);
+    EXPECT_EQ(epoch::evaluate(cell, 0b00)[cell.net_of("Y")], Level::one);
+
+    try {
+        epoch::discover(cell);
+        ADD_FAILURE() << "an output pulled both ways was given a level";
+    } catch (const epoch::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("FIGHT_T"), std::string::npos) << message;
+        EXPECT_NE(message.find("not driven to a rail for A=1 B=0"), std::string::npos) << message;
+    }
+}

@@ -126,3 +126,18 @@ TEST(Measure, ErrorLinesAreFound) {
     EXPECT_EQ(error_lines("doAnalyses: TRAN:  Timestep too small; time = 6.5e-11\ntran simulation(s) aborted\n").size(), 2u);
     EXPECT_EQ(error_lines("Error: &d1: no such variable.\n").size(), 1u);
 }
+
+// ngspice prints this note when no direct method finds the operating point
+// and it falls back to a transient solve from zero
+
+TEST(Measure, TransientOperatingPointFallbackFailsWithThePointNamed) {
+    std::string fallback = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+                           "Note: Transient op started\nNote: Transient op finished successfully\n";
+    std::string run = "@run 1 0 1\n" + fallback + point(1, 0).substr(point(1, 0).find("@point"));
+    expect_error(point(0, 0) + point(0, 1) + run + point(1, 1) + "@done\n", "at slew 320 ps, load 0.36 fF: ngspice found no operating point directly");
+    expect_error(point(0, 0) + "Transient op started\n" + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "transient operating point");
+
+    EXPECT_THROW(read_pin_cap_output("Note: Transient op started\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_TRUE(transient_op_fallback("Note: Transient op started"));
+    EXPECT_FALSE(transient_op_fallback("Note: Starting dynamic gmin stepping"));
+}

@@ -14,6 +14,7 @@
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 #include "spice/pool.h"
+#include "spice/deck.h"
 #include "support.h"
 
 using namespace epoch;
@@ -70,7 +71,7 @@ TEST_P(StepRule, HalvingTheStepHoldsDelays) {
     for (int k = 0; k < 2; ++k) {
         DeckContext context = nand.context;
         context.max_step = k == 0 ? 2e-12 : 1e-12;
-        jobs.push_back(arc_job(context, nand.cell, arc, arc.states.front(), slews, loads, sweeps[k]));
+        jobs.push_back(arc_job(context, nand.cell, arc, arc.states.front(), slews, loads, 20e-12, sweeps[k]));
     }
     auto results = pool.run(jobs);
     auto coarse = read_arc_output(results[0].output, sweeps[0]);
@@ -138,7 +139,7 @@ TEST(Characterise, NonSensitisingStateIsRefused) {
     ArcState held = arc.states.front();
     held.side &= ~(1u << 1);  // B at 0 holds Y high
     ArcSweep sweep;
-    Job job = arc_job(nand.context, nand.cell, arc, held, {5e-12}, {0.36e-15}, sweep);
+    Job job = arc_job(nand.context, nand.cell, arc, held, {5e-12}, {0.36e-15}, 20e-12, sweep);
     Pool pool(pool_settings("refused"));
     try {
         pool.run({job});
@@ -154,13 +155,103 @@ TEST(Characterise, NonSensitisingStateIsRefused) {
 TEST(Characterise, PinCapacitanceMatchesTheCapacitorOnThePin) {
     std::string path = support::source_dir() + "/tests/cases/cap_cell.sp";
     KitCell cap("CAPINV_TEST", path, 0.7, 25);
-    const Arc& arc = cap.cell.found.arc("A", "Y");
     std::string label;
-    Job job = pin_cap_job(cap.context, cap.cell, arc, arc.states.front(), 5e-12, 0.36e-15, 50e-12, label);
+    Job job = pin_cap_job(cap.context, cap.cell, 0, 0, 5e-12, 0.36e-15, 50e-12, label);
     Pool pool(pool_settings("pin-cap"));
     CapacitanceReading reading = read_pin_cap_output(pool.run({job})[0].output, label, 0.7);
     EXPECT_GT(reading.rise, 10.0e-15);
     EXPECT_LT(reading.rise, 10.6e-15);
     EXPECT_GT(reading.fall, 10.0e-15);
     EXPECT_LT(reading.fall, 10.6e-15);
+}
+
+// a table split into decks by slew rows against the same table in one deck
+
+TEST(Characterise, TableSplitByRowsMatchesOneDeck) {
+    KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    const Arc& arc = nand.cell.found.arc("A", "Y");
+    auto work = [&] {
+        StateWork item{&nand.cell, &arc, {}};
+        item.tables.state = arc.states.front();
+        item.tables.label = state_label(nand.cell.found, arc, arc.states.front());
+        for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition})
+            *table = Table{{5e-12, 40e-12, 160e-12}, {0.36e-15, 5.76e-15}, std::vector<double>(6, 0.0)};
+        return std::vector<StateWork>{item};
+    };
+    std::vector<StateWork> whole = work(), split = work();
+    Pool one_deck(pool_settings("split-whole"));
+    measure_rows(nand.context, whole, 0, one_deck);
+    Pool row_decks(pool_settings("split-rows", 2));
+    measure_rows(nand.context, split, 0, row_decks);
+    EXPECT_EQ(one_deck.totals().jobs, 1);
+    EXPECT_EQ(row_decks.totals().jobs, 3);
+
+    const StateTables& a = whole.front().tables;
+    const StateTables& b = split.front().tables;
+    for (auto [x, y] : {std::pair{&a.cell_rise, &b.cell_rise}, std::pair{&a.cell_fall, &b.cell_fall},
+                        std::pair{&a.rise_transition, &b.rise_transition}, std::pair{&a.fall_transition, &b.fall_transition}}) {
+        for (size_t k = 0; k < x->values.size(); ++k) {
+            ASSERT_GT(x->values[k], 0);
+            double allowed = std::max(0.002 * std::abs(x->values[k]), 0.1e-12);
+            EXPECT_LE(std::abs(x->values[k] - y->values[k]), allowed)
+                << "point " << k << ": " << x->values[k] * 1e12 << " ps in one deck, " << y->values[k] * 1e12 << " ps split";
+        }
+    }
+}
+
+// the least end of a rise capacitance range, a state that holds the
+// output, against a second route: a constant current charging the pin
+
+TEST(Characterise, LeastRiseCapacitanceAgreesWithAConstantCurrent) {
+    KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    Pool pool(pool_settings("cap-second-route"));
+    std::vector<Job> jobs;
+    std::vector<std::string> labels;
+    std::vector<std::uint32_t> sides;
+    for (std::uint32_t side = 0; side < 16; side += 2) {
+        std::string label;
+        jobs.push_back(pin_cap_job(nand.context, nand.cell, 0, side, 5e-12, 0.36e-15, 60e-12, label));
+        labels.push_back(label);
+        sides.push_back(side);
+    }
+    std::vector<JobResult> results = pool.run(jobs);
+    size_t least = 0;
+    std::vector<double> rises;
+    for (size_t k = 0; k < results.size(); ++k) {
+        rises.push_back(read_pin_cap_output(results[k].output, labels[k], 0.7).rise);
+        if (rises[k] < rises[least]) least = k;
+    }
+    // B=C=D=1 is the one state in which A moves Y
+    EXPECT_NE(sides[least], 0b1110u) << "the least rise capacitance comes from the switching state";
+
+    const double current = 20e-6;
+    std::string ports;
+    for (const std::string& port : nand.cell.ports) ports += (ports.empty() ? "" : " ") + lower(port);
+    std::string side_sources;
+    for (int k = 1; k < 4; ++k) {
+        std::string pin = lower(nand.cell.found.inputs[k]);
+        side_sources += "v" + pin + " " + pin + " 0 " + (sides[least] >> k & 1u ? "{vdd}" : "0") + "\n";
+    }
+    std::string template_path = support::source_dir() + "/tests/cases/pin_cap_current.sp";
+    Job second;
+    second.name = "NAND4xp25_ASAP7_75t_R pin A by constant current, " + labels[least];
+    second.points = 1;
+    second.deck = fill_template(read_file(template_path),
+                                {{"models", nand.context.models_path}, {"temp", "25"}, {"vdd", "0.7"}, {"load", "3.6e-16"},
+                                 {"netlist", nand.cell.netlist}, {"side_sources", side_sources}, {"input", "a"},
+                                 {"current", general(current, 6)}, {"tstop", "100e-12"}, {"ports", ports},
+                                 {"cell", "NAND4xp25_ASAP7_75t_R"}, {"load_caps", "cload_y y 0 {load}\n"}},
+                                template_path);
+    second.check = [](const std::string& output) {
+        if (output.find("@cross") == std::string::npos || output.find("@done") == std::string::npos) throw Error("no crossing");
+    };
+    std::string output = pool.run({second})[0].output;
+    std::string cross = output.substr(output.find("@cross") + 7);
+    double crossing = 0;
+    ASSERT_TRUE(parse_number(trim(cross.substr(0, cross.find('\n'))), crossing)) << cross;
+    // the current ramps up over 10 to 11 ps, so it has run for crossing - 10.5 ps
+    double by_current = current * (crossing - 10.5e-12) / 0.7;
+    std::cout << "least rise capacitance of NAND4xp25 A (" << labels[least] << "): " << fixed(rises[least] * 1e15, 4)
+              << " fF by the ramp, " << fixed(by_current * 1e15, 4) << " fF by a constant current" << std::endl;
+    EXPECT_NEAR(by_current, rises[least], 0.05 * rises[least]);
 }

@@ -68,8 +68,10 @@ int main(int argc, char** argv) {
 
     // sample
     auto* sample_command = app.add_subcommand("sample", "the CI sample: discovery, characterisation and libraries");
-    bool sample_require_hits = false;
-    sample_command->add_flag("--require-hits", sample_require_hits, "fail unless every deck comes from the cache");
+    auto* release_command = app.add_subcommand("release", "every released cell, flavour and corner built so far");
+    bool require_set_hits = false;
+    for (auto* command : {sample_command, release_command})
+        command->add_flag("--require-hits", require_set_hits, "fail unless every deck comes from the cache");
 
     // pending
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
@@ -131,25 +133,27 @@ int main(int argc, char** argv) {
             return 0;
         }
 
-        if (*sample_command) {
+        if (*sample_command || *release_command) {
+            bool sample = sample_command->parsed();
+            const CellSet& set = sample ? config.sample : config.release;
             auto start = std::chrono::steady_clock::now();
             int misses = 0;
             std::vector<std::string> flavours;
             for (auto& [name, kind] : config.flavours) flavours.push_back(name);
             for (const std::string& each_flavour : flavours)
-                for (const std::string& cell : config.sample_cells) discover_cell(config, paths, cell, each_flavour);
-            std::cout << "discovered " << config.sample_cells.size() << " cells in " << flavours.size() << " flavours" << std::endl;
-            for (const std::string& each_flavour : config.sample_flavours) {
-                for (const std::string& each_corner : config.sample_corners) {
-                    StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, config.sample_cells);
+                for (const std::string& cell : set.cells) discover_cell(config, paths, cell, each_flavour);
+            std::cout << "discovered " << set.cells.size() << " cells in " << flavours.size() << " flavours" << std::endl;
+            for (const std::string& each_flavour : set.flavours) {
+                for (const std::string& each_corner : set.corners) {
+                    StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells);
                     print_totals("characterise " + each_flavour + " " + each_corner, totals);
                     misses += totals.misses;
-                    std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, config.sample_cells) << std::endl;
+                    std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells) << std::endl;
                 }
             }
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-            std::cout << "sample done in " << fixed(seconds, 1) << " s" << std::endl;
-            if (sample_require_hits && misses > 0) {
+            std::cout << (sample ? "sample" : "release") << " done in " << fixed(seconds, 1) << " s" << std::endl;
+            if (require_set_hits && misses > 0) {
                 std::cerr << "epoch-arcs: " << misses << " decks missed the cache" << std::endl;
                 return 1;
             }

@@ -5,6 +5,7 @@
 
 #include <toml++/toml.hpp>
 
+#include <algorithm>
 #include <cctype>
 
 #include "base/error.h"
@@ -108,13 +109,18 @@ Config Config::load(const std::string& path) {
     if (config.workers < 1 || config.max_points < 1 || config.tries < 1 || config.max_step <= 0 || config.first_guess <= 0)
         throw Error(path + " [characterise]: every setting must be above 0");
 
-    const toml::table& sample = need_table(root, "sample", path);
-    config.sample_flavours = need_strings(sample, "flavours", path + " [sample]");
-    config.sample_cells = need_strings(sample, "cells", path + " [sample]");
-    config.sample_corners = need_strings(sample, "corners", path + " [sample]");
-    for (const std::string& flavour : config.sample_flavours)
-        if (!config.flavours.count(flavour)) throw Error(path + " [sample]: unknown flavour " + flavour);
-    for (const std::string& corner : config.sample_corners) config.corner(corner);
+    for (auto [key, set] : {std::pair{"sample", &config.sample}, std::pair{"release", &config.release}}) {
+        const toml::table& table = need_table(root, key, path);
+        std::string where = path + " [" + key + "]";
+        set->flavours = need_strings(table, "flavours", where);
+        set->cells = need_strings(table, "cells", where);
+        set->corners = need_strings(table, "corners", where);
+        for (const std::string& flavour : set->flavours)
+            if (!config.flavours.count(flavour)) throw Error(where + ": unknown flavour " + flavour);
+        for (const std::string& cell : set->cells)
+            if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end()) throw Error(where + ": unknown cell " + cell);
+        for (const std::string& corner : set->corners) config.corner(corner);
+    }
     return config;
 }
 

@@ -18,6 +18,13 @@ struct Corner {
     std::string age;           // fresh or aged
 };
 
+// cells, flavours and corners that one command builds
+struct CellSet {
+    std::vector<std::string> flavours;
+    std::vector<std::string> cells;
+    std::vector<std::string> corners;
+};
+
 struct Config {
     std::string path;
 
@@ -39,10 +46,9 @@ struct Config {
     double max_step = 2e-12;
     double first_guess = 20e-12;
 
-    // the CI sample
-    std::vector<std::string> sample_flavours;
-    std::vector<std::string> sample_cells;
-    std::vector<std::string> sample_corners;
+    // the CI sample and the release
+    CellSet sample;
+    CellSet release;
 
     static Config load(const std::string& path);
 

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iostream>
 #include <map>
 
 #include "base/error.h"
@@ -33,12 +34,12 @@ double ramp_per_slew(const LibraryHeader& header) {
     return header.slew_derate / rise;
 }
 
-std::string side_sources(const Discovery& found, const Arc& arc, const ArcState& state) {
+std::string side_sources(const Discovery& found, int input, std::uint32_t side) {
     std::string out;
     for (size_t k = 0; k < found.inputs.size(); ++k) {
-        if (static_cast<int>(k) == arc.related_index) continue;
+        if (static_cast<int>(k) == input) continue;
         std::string pin = node(found.inputs[k]);
-        out += "v" + pin + " " + pin + " 0 " + (state.side >> k & 1u ? "{vdd}" : "0") + "\n";
+        out += "v" + pin + " " + pin + " 0 " + (side >> k & 1u ? "{vdd}" : "0") + "\n";
     }
     return out.empty() ? "* none\n" : out;
 }
@@ -76,8 +77,7 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
 }
 
 // placeholders that the arc and pin capacitance decks share
-std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, const Arc& arc,
-                                                 const ArcState& state, bool first_high) {
+std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
     const Discovery& found = cell.found;
     std::string ports;
     for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
@@ -88,16 +88,30 @@ std::map<std::string, std::string> shared_values(const DeckContext& context, con
         {"vdd", general(context.vdd, 6)},
         {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
         {"netlist", cell.netlist},
-        {"side_sources", side_sources(found, arc, state)},
-        {"input", node(arc.related)},
+        {"side_sources", side_sources(found, input, side)},
+        {"input", node(found.inputs.at(static_cast<size_t>(input)))},
         {"ports", ports},
         {"cell", found.cell},
         {"load_caps", load_caps(found)},
         {"step", seconds(context.max_step / 2)},
         {"max_step", seconds(context.max_step)},
-        {"output", node(arc.output)},
-        {"first_high", first_high ? "1" : "0"},
     };
+}
+
+// every output must sit within 1% of the supply of its level mid-way and at the end
+std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd) {
+    std::string out;
+    std::uint32_t raised = side | (std::uint32_t{1} << input);
+    for (size_t o = 0; o < found.outputs.size(); ++o) {
+        std::string name = node(found.outputs[o]);
+        std::string mid = found.truth[o][raised] ? general(vdd, 6) : "0";
+        std::string end = found.truth[o][side] ? general(vdd, 6) : "0";
+        out += "  meas tran vmid_" + name + " find v(" + name + ") at=$t2\n";
+        out += "  let vend_" + name + " = v(" + name + ")[length(time) - 1]\n";
+        out += "  if abs(vmid_" + name + " - " + mid + ") > $tol\n    let settled = 0\n  end\n";
+        out += "  if abs(vend_" + name + " - " + end + ") > $tol\n    let settled = 0\n  end\n";
+    }
+    return out;
 }
 
 nlohmann::json table_json(const Table& table) {
@@ -116,18 +130,20 @@ Table table_from_json(const nlohmann::json& json) {
 }  // namespace
 
 Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc, const ArcState& state, const std::vector<double>& slews,
-            const std::vector<double>& loads, ArcSweep& sweep) {
+            const std::vector<double>& loads, double guess, ArcSweep& sweep) {
     const Discovery& found = cell.found;
     bool first_high = output_level(found, arc.output_index, state.side);
     std::string label = found.cell + " " + arc.related + "->" + arc.output + " state " + state_label(found, arc, state) + " at " +
                         context.corner;
 
-    std::map<std::string, std::string> values = shared_values(context, cell, arc, state, first_high);
+    std::map<std::string, std::string> values = shared_values(context, cell, arc.related_index, state.side);
+    values["output"] = node(arc.output);
+    values["first_high"] = first_high ? "1" : "0";
     values["first_slew"] = seconds(slews.front());
     values["first_load"] = seconds(loads.front());
     values["slews"] = list(slews);
     values["loads"] = list(loads);
-    values["guess"] = seconds(context.first_guess);
+    values["guess"] = seconds(guess);
     values["measures"] = measures(context, arc, first_high, node(arc.related));
     std::string deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
 
@@ -170,15 +186,116 @@ StateTables state_tables(const DeckContext& context, const Arc&, const ArcState&
     return tables;
 }
 
-Job pin_cap_job(const DeckContext& context, const CellContext& cell, const Arc& arc, const ArcState& state, double slew, double load,
+std::vector<std::pair<size_t, size_t>> row_decks(size_t first, size_t rows, size_t columns, int max_points) {
+    if (columns == 0 || max_points < 1) throw Error("a table needs loads, and a deck room for one point");
+    size_t per_deck = static_cast<size_t>(max_points) / columns;
+    if (per_deck == 0)
+        throw Error("one slew row of " + std::to_string(columns) + " loads is over the pool's limit of " + std::to_string(max_points) +
+                    " points a deck");
+    std::vector<std::pair<size_t, size_t>> decks;
+    for (size_t row = first; row < rows; row += per_deck) decks.emplace_back(row, std::min(rows, row + per_deck));
+    return decks;
+}
+
+void measure_rows(const DeckContext& context, std::vector<StateWork>& work, size_t first_row, Pool& pool) {
+    struct Planned {
+        size_t work, first;
+        ArcSweep sweep;
+    };
+    std::vector<Planned> planned;
+    std::vector<Job> jobs;
+    double per_slew = ramp_per_slew(context.header);
+    for (size_t w = 0; w < work.size(); ++w) {
+        const StateWork& item = work[w];
+        const Table& shape = item.tables.cell_rise;
+        for (auto [first, last] : row_decks(first_row, shape.slews.size(), shape.loads.size(), pool.max_points())) {
+            // a deck that follows measured rows starts from their first point and the longer ramp
+            double guess = context.first_guess;
+            if (first > 0 && first == first_row) {
+                const StateTables& t = item.tables;
+                double before = std::max({std::abs(t.cell_rise.at(first - 1, 0)), std::abs(t.cell_fall.at(first - 1, 0)),
+                                          t.rise_transition.at(first - 1, 0) * context.header.slew_derate,
+                                          t.fall_transition.at(first - 1, 0) * context.header.slew_derate});
+                guess = std::max(guess, before + (shape.slews[first] - shape.slews[first - 1]) * per_slew);
+            }
+            std::vector<double> slews(shape.slews.begin() + static_cast<std::ptrdiff_t>(first),
+                                      shape.slews.begin() + static_cast<std::ptrdiff_t>(last));
+            Planned plan{w, first, {}};
+            jobs.push_back(arc_job(context, *item.cell, *item.arc, item.tables.state, slews, shape.loads, guess, plan.sweep));
+            planned.push_back(plan);
+        }
+    }
+    std::vector<JobResult> results = pool.run(jobs);
+
+    for (size_t k = 0; k < planned.size(); ++k) {
+        const Planned& plan = planned[k];
+        StateWork& item = work[plan.work];
+        StateTables rows = state_tables(context, *item.arc, item.tables.state, item.tables.label, plan.sweep,
+                                        read_arc_output(results[k].output, plan.sweep));
+        size_t columns = plan.sweep.loads.size();
+        auto copy = [&](const Table& from, Table& to) {
+            std::copy(from.values.begin(), from.values.end(), to.values.begin() + static_cast<std::ptrdiff_t>(plan.first * columns));
+        };
+        copy(rows.cell_rise, item.tables.cell_rise);
+        copy(rows.cell_fall, item.tables.cell_fall);
+        copy(rows.rise_transition, item.tables.rise_transition);
+        copy(rows.fall_transition, item.tables.fall_transition);
+        item.tables.extra_tries += rows.extra_tries;
+    }
+}
+
+SlewAtHeaviestLoad greatest_slew_at_heaviest_load(const std::vector<StateWork>& work) {
+    SlewAtHeaviestLoad greatest;
+    for (const StateWork& item : work) {
+        for (const auto& [table, edge] : {std::pair{&item.tables.rise_transition, "rise"}, std::pair{&item.tables.fall_transition, "fall"}}) {
+            size_t last = table->loads.size() - 1;
+            for (size_t i = 0; i < table->slews.size(); ++i) {
+                if (table->at(i, last) <= greatest.slew) continue;
+                greatest.slew = table->at(i, last);
+                greatest.where = item.cell->found.cell + " " + item.arc->related + "->" + item.arc->output + " " + edge + ", state " +
+                                 item.tables.label + ", input slew " + general(table->slews[i] * 1e12, 6) + " ps";
+            }
+        }
+    }
+    return greatest;
+}
+
+std::vector<double> extend_slews(const std::vector<double>& slews, double greatest, int limit) {
+    if (slews.empty()) throw Error("an empty slew index cannot be extended");
+    std::vector<double> added;
+    double last = slews.back();
+    while (greatest > last) {
+        if (static_cast<int>(added.size()) >= limit)
+            throw Error("an output slew of " + general(greatest * 1e12, 6) + " ps is not covered after " + std::to_string(limit) +
+                        " doublings of the slew index");
+        last *= 2;
+        added.push_back(last);
+    }
+    return added;
+}
+
+CapacitanceRange capacitance_range(const PinCapacitance& pin) {
+    if (pin.states.empty()) throw Error("pin " + pin.pin + " has no measured capacitance");
+    CapacitanceRange range{pin.states.front().rise, pin.states.front().rise, pin.states.front().fall, pin.states.front().fall};
+    for (const CapacitanceState& state : pin.states) {
+        range.rise_least = std::min(range.rise_least, state.rise);
+        range.rise_greatest = std::max(range.rise_greatest, state.rise);
+        range.fall_least = std::min(range.fall_least, state.fall);
+        range.fall_greatest = std::max(range.fall_greatest, state.fall);
+    }
+    return range;
+}
+
+Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side, double slew, double load,
                 double window, std::string& label) {
     const Discovery& found = cell.found;
-    bool first_high = output_level(found, arc.output_index, state.side);
-    label = found.cell + " pin " + arc.related + " capacitance, state " + state_label(found, arc, state) + " at " + context.corner;
-    std::map<std::string, std::string> values = shared_values(context, cell, arc, state, first_high);
+    label = found.cell + " pin " + found.inputs.at(static_cast<size_t>(input)) + " capacitance, side " +
+            side_label(found, input, side) + " at " + context.corner;
+    std::map<std::string, std::string> values = shared_values(context, cell, input, side);
     values["slew"] = seconds(slew);
     values["load"] = seconds(load);
     values["window"] = seconds(window);
+    values["level_checks"] = level_checks(found, input, side, context.vdd);
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "pin_cap.sp"), values, context.decks_folder + "/pin_cap.sp");
@@ -193,31 +310,7 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
                                      const std::string& flavour, Pool& pool) {
     const LibraryHeader& header = context.header;
 
-    // arc states, in a fixed order
-    struct Planned {
-        size_t cell, arc, state;
-        ArcSweep sweep;
-        std::string template_name;
-    };
-    std::vector<Planned> planned;
-    std::vector<Job> jobs;
-    for (size_t c = 0; c < cells.size(); ++c) {
-        const Discovery& found = cells[c].found;
-        for (size_t a = 0; a < found.arcs.size(); ++a) {
-            const Arc& arc = found.arcs[a];
-            TableGrid grid = kit.grid(found.cell, arc.related, arc.output);
-            std::vector<double> slews, loads;
-            for (double slew : grid.slews) slews.push_back(slew * header.time_scale);
-            for (double load : grid.loads) loads.push_back(load * header.capacitance_scale);
-            for (size_t s = 0; s < arc.states.size(); ++s) {
-                Planned plan{c, a, s, {}, grid.template_name};
-                jobs.push_back(arc_job(context, cells[c], arc, arc.states[s], slews, loads, plan.sweep));
-                planned.push_back(plan);
-            }
-        }
-    }
-    std::vector<JobResult> results = pool.run(jobs);
-
+    // every arc state on the kit's grid of its cell
     std::vector<CellTables> out(cells.size());
     for (size_t c = 0; c < cells.size(); ++c) {
         const Discovery& found = cells[c].found;
@@ -226,38 +319,92 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         out[c].corner = context.corner;
         out[c].vdd = context.vdd;
         out[c].temperature = context.temperature;
-        for (const Arc& arc : found.arcs) out[c].arcs.push_back(ArcTables{arc.related, arc.output, arc.sense, "", {}});
+        for (const Arc& arc : found.arcs) {
+            TableGrid grid = kit.grid(found.cell, arc.related, arc.output);
+            out[c].arcs.push_back(ArcTables{arc.related, arc.output, arc.sense, grid.template_name, {}});
+        }
     }
-    for (size_t k = 0; k < planned.size(); ++k) {
-        const Planned& plan = planned[k];
-        const Discovery& found = cells[plan.cell].found;
-        const Arc& arc = found.arcs[plan.arc];
-        const ArcState& state = arc.states[plan.state];
-        std::vector<PointReading> readings = read_arc_output(results[k].output, plan.sweep);
-        ArcTables& tables = out[plan.cell].arcs[plan.arc];
-        tables.template_name = plan.template_name;
-        tables.states.push_back(state_tables(context, arc, state, state_label(found, arc, state), plan.sweep, readings));
+    std::vector<StateWork> work;
+    for (size_t c = 0; c < cells.size(); ++c) {
+        const Discovery& found = cells[c].found;
+        for (const Arc& arc : found.arcs) {
+            TableGrid grid = kit.grid(found.cell, arc.related, arc.output);
+            for (const ArcState& state : arc.states) {
+                StateWork item{&cells[c], &arc, {}};
+                item.tables.state = state;
+                item.tables.label = state_label(found, arc, state);
+                for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition}) {
+                    for (double slew : grid.slews) table->slews.push_back(slew * header.time_scale);
+                    for (double load : grid.loads) table->loads.push_back(load * header.capacitance_scale);
+                    table->values.assign(table->slews.size() * table->loads.size(), 0.0);
+                }
+                work.push_back(item);
+            }
+        }
+    }
+    measure_rows(context, work, 0, pool);
+
+    // double the last slew until it covers every output slew at the heaviest load
+    const int doublings = 6;
+    for (int round = 0; round < doublings; ++round) {
+        SlewAtHeaviestLoad greatest = greatest_slew_at_heaviest_load(work);
+        double last = 0;
+        for (const StateWork& item : work) last = std::max(last, item.tables.cell_rise.slews.back());
+        if (greatest.slew <= last) break;
+        std::cout << "slew index: " << general(greatest.slew * 1e12, 6) << " ps at the heaviest load (" << greatest.where
+                  << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << general(2 * last * 1e12, 6) << " ps"
+                  << std::endl;
+        size_t first_new = work.front().tables.cell_rise.slews.size();
+        for (StateWork& item : work) {
+            if (item.tables.cell_rise.slews.size() != first_new) throw Error("the tables of one library differ in their slew rows");
+            for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition}) {
+                table->slews.push_back(2 * last);
+                table->values.resize(table->slews.size() * table->loads.size(), 0.0);
+            }
+        }
+        measure_rows(context, work, first_new, pool);
+        if (round + 1 == doublings) {
+            SlewAtHeaviestLoad after = greatest_slew_at_heaviest_load(work);
+            if (after.slew > 2 * last)
+                throw Error("the slew index does not cover " + general(after.slew * 1e12, 6) + " ps (" + after.where + ") after " +
+                            std::to_string(doublings) + " doublings");
+        }
+    }
+    for (StateWork& item : work) {
+        size_t c = static_cast<size_t>(item.cell - cells.data());
+        size_t a = static_cast<size_t>(item.arc - cells[c].found.arcs.data());
+        out[c].arcs[a].states.push_back(std::move(item.tables));
     }
 
-    // pin capacitance in every sensitising state, at the first slew and load
+    // every input pin in every side state, at the first slew and load of its tables
     struct CapPlan {
         size_t cell;
-        std::string pin, label;
+        int input;
+        std::uint32_t side;
+        std::string label;
     };
     std::vector<CapPlan> cap_plans;
     std::vector<Job> cap_jobs;
     for (size_t c = 0; c < cells.size(); ++c) {
         const Discovery& found = cells[c].found;
-        for (size_t a = 0; a < found.arcs.size(); ++a) {
-            const Arc& arc = found.arcs[a];
-            for (size_t s = 0; s < arc.states.size(); ++s) {
-                const StateTables& tables = out[c].arcs[a].states[s];
-                double slew = tables.cell_rise.slews.front(), load = tables.cell_rise.loads.front();
-                double delay = std::max(std::abs(tables.cell_rise.at(0, 0)), std::abs(tables.cell_fall.at(0, 0)));
-                double transition = std::max(tables.rise_transition.at(0, 0), tables.fall_transition.at(0, 0));
-                double window = 1.3 * (delay + 2 * transition) + 5e-12;
-                CapPlan plan{c, arc.related, ""};
-                cap_jobs.push_back(pin_cap_job(context, cells[c], arc, arc.states[s], slew, load, window, plan.label));
+        for (size_t i = 0; i < found.inputs.size(); ++i) {
+            double window = 0, slew = 0, load = 0;
+            for (const ArcTables& arc : out[c].arcs) {
+                if (arc.related != found.inputs[i]) continue;
+                for (const StateTables& tables : arc.states) {
+                    double delay = std::max(std::abs(tables.cell_rise.at(0, 0)), std::abs(tables.cell_fall.at(0, 0)));
+                    double transition = std::max(tables.rise_transition.at(0, 0), tables.fall_transition.at(0, 0));
+                    window = std::max(window, 1.3 * (delay + 2 * transition) + 5e-12);
+                    slew = tables.cell_rise.slews.front();
+                    load = tables.cell_rise.loads.front();
+                }
+            }
+            if (window == 0) throw Error(found.cell + ": input " + found.inputs[i] + " has no arc to time its capacitance window");
+            std::uint32_t own = std::uint32_t{1} << i;
+            for (std::uint32_t side = 0; side < found.truth.front().size(); ++side) {
+                if (side & own) continue;
+                CapPlan plan{c, static_cast<int>(i), side, ""};
+                cap_jobs.push_back(pin_cap_job(context, cells[c], plan.input, side, slew, load, window, plan.label));
                 cap_plans.push_back(plan);
             }
         }
@@ -267,19 +414,15 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         const CapPlan& plan = cap_plans[k];
         CapacitanceReading reading = read_pin_cap_output(cap_results[k].output, plan.label, context.vdd);
         CellTables& tables = out[plan.cell];
-        auto found = std::find_if(tables.pins.begin(), tables.pins.end(), [&](const PinCapacitance& pin) { return pin.pin == plan.pin; });
-        if (found == tables.pins.end()) {
-            tables.pins.push_back(PinCapacitance{plan.pin, reading.rise, reading.fall});
-        } else {
-            found->rise = std::max(found->rise, reading.rise);
-            found->fall = std::max(found->fall, reading.fall);
-        }
+        const std::string& pin = cells[plan.cell].found.inputs[static_cast<size_t>(plan.input)];
+        auto found = std::find_if(tables.pins.begin(), tables.pins.end(), [&](const PinCapacitance& each) { return each.pin == pin; });
+        if (found == tables.pins.end()) found = tables.pins.insert(tables.pins.end(), PinCapacitance{pin, {}});
+        found->states.push_back(CapacitanceState{plan.side, reading.rise, reading.fall});
     }
     for (CellTables& tables : out)
         std::sort(tables.pins.begin(), tables.pins.end(), [](const PinCapacitance& a, const PinCapacitance& b) { return a.pin < b.pin; });
     return out;
 }
-
 nlohmann::json to_json(const CellTables& tables) {
     nlohmann::json json{{"cell", tables.cell},     {"flavour", tables.flavour}, {"corner", tables.corner},
                         {"vdd", tables.vdd},       {"temperature", tables.temperature}};
@@ -300,7 +443,11 @@ nlohmann::json to_json(const CellTables& tables) {
         json["arcs"].push_back(entry);
     }
     json["pins"] = nlohmann::json::array();
-    for (const PinCapacitance& pin : tables.pins) json["pins"].push_back({{"pin", pin.pin}, {"rise", pin.rise}, {"fall", pin.fall}});
+    for (const PinCapacitance& pin : tables.pins) {
+        nlohmann::json entry{{"pin", pin.pin}, {"states", nlohmann::json::array()}};
+        for (const CapacitanceState& state : pin.states) entry["states"].push_back({{"side", state.side}, {"rise", state.rise}, {"fall", state.fall}});
+        json["pins"].push_back(entry);
+    }
     return json;
 }
 
@@ -332,8 +479,13 @@ CellTables cell_tables_from_json(const nlohmann::json& json, const std::string& 
             }
             tables.arcs.push_back(arc);
         }
-        for (const auto& pin : json.at("pins"))
-            tables.pins.push_back(PinCapacitance{pin.at("pin").get<std::string>(), pin.at("rise").get<double>(), pin.at("fall").get<double>()});
+        for (const auto& entry : json.at("pins")) {
+            PinCapacitance pin{entry.at("pin").get<std::string>(), {}};
+            for (const auto& state : entry.at("states"))
+                pin.states.push_back(CapacitanceState{state.at("side").get<std::uint32_t>(), state.at("rise").get<double>(), state.at("fall").get<double>()});
+            if (pin.states.empty()) throw Error("pin " + pin.pin + " has no capacitance state");
+            tables.pins.push_back(pin);
+        }
     } catch (const nlohmann::json::exception& error) {
         throw Error(source + ": garbled tables: " + error.what());
     } catch (const Error& error) {

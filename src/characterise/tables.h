@@ -5,6 +5,7 @@
 
 #include <cstdint>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
@@ -40,10 +41,24 @@ struct ArcTables {
     std::vector<StateTables> states;
 };
 
+// one side state of an input pin, switching the outputs or not
+struct CapacitanceState {
+    std::uint32_t side = 0;  // an input vector whose own bit is 0
+    double rise = 0, fall = 0;
+};
+
 struct PinCapacitance {
     std::string pin;
-    double rise = 0, fall = 0;  // the greatest over the pin's sensitising states
+    std::vector<CapacitanceState> states;
 };
+
+struct CapacitanceRange {
+    double rise_least = 0, rise_greatest = 0;
+    double fall_least = 0, fall_greatest = 0;
+};
+
+// least and greatest over the pin's states; a pin with none is an error
+CapacitanceRange capacitance_range(const PinCapacitance& pin);
 
 struct CellTables {
     std::string cell, flavour, corner;
@@ -73,18 +88,47 @@ struct CellContext {
     std::vector<std::string> ports;    // subcircuit order
 };
 
-// one arc state over the given points (seconds, farads)
+// one arc state over the given points (seconds, farads); guess seeds the
+// first point's windows
 Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc, const ArcState& state, const std::vector<double>& slews,
-            const std::vector<double>& loads, ArcSweep& sweep);
+            const std::vector<double>& loads, double guess, ArcSweep& sweep);
 
 // the four tables of one state from its readings
 StateTables state_tables(const DeckContext& context, const Arc& arc, const ArcState& state, const std::string& label,
                          const ArcSweep& sweep, const std::vector<PointReading>& readings);
 
-Job pin_cap_job(const DeckContext& context, const CellContext& cell, const Arc& arc, const ArcState& state, double slew, double load,
+// consecutive slew rows from first to rows, in decks of at most max_points
+// points; a single row over the limit is an error
+std::vector<std::pair<size_t, size_t>> row_decks(size_t first, size_t rows, size_t columns, int max_points);
+
+// one arc state whose tables are being filled row by row
+struct StateWork {
+    const CellContext* cell = nullptr;
+    const Arc* arc = nullptr;
+    StateTables tables;  // indices set, values sized
+};
+
+// rows from first_row on of every state, split into decks by the pool's
+// point limit and run in one batch
+void measure_rows(const DeckContext& context, std::vector<StateWork>& work, size_t first_row, Pool& pool);
+
+// the greatest output slew in the last load column of any table, and where
+struct SlewAtHeaviestLoad {
+    double slew = 0;
+    std::string where;
+};
+SlewAtHeaviestLoad greatest_slew_at_heaviest_load(const std::vector<StateWork>& work);
+
+// the slew index after the last, doubling; past the limit of doublings an error
+std::vector<double> extend_slews(const std::vector<double>& slews, double greatest, int limit);
+
+// one input pin in one side state, the outputs loaded
+Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side, double slew, double load,
                 double window, std::string& label);
 
-// every arc state of every cell, then the pin capacitances, through the pool
+// every arc state of every cell on a slew index extended until it covers
+// the greatest output slew at the heaviest load, then every input pin in
+// every side state, through the pool
 std::vector<CellTables> characterise(const DeckContext& context, const std::vector<CellContext>& cells, const KitLibrary& kit,
                                      const std::string& flavour, Pool& pool);
 

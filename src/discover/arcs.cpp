@@ -117,14 +117,18 @@ std::string sdf_cond_text(const Discovery& found, const Arc& arc, const ArcState
     return text;
 }
 
-std::string state_label(const Discovery& found, const Arc& arc, const ArcState& state) {
+std::string side_label(const Discovery& found, int input, std::uint32_t side) {
     std::string text;
     for (size_t k = 0; k < found.inputs.size(); ++k) {
-        if (static_cast<int>(k) == arc.related_index) continue;
+        if (static_cast<int>(k) == input) continue;
         if (!text.empty()) text += " ";
-        text += found.inputs[k] + "=" + (state.side >> k & 1u ? "1" : "0");
+        text += found.inputs[k] + "=" + (side >> k & 1u ? "1" : "0");
     }
     return text.empty() ? "-" : text;
+}
+
+std::string state_label(const Discovery& found, const Arc& arc, const ArcState& state) {
+    return side_label(found, arc.related_index, state.side);
 }
 
 std::string vector_label(const Discovery& found, std::uint32_t vector) {

@@ -56,6 +56,7 @@ Discovery discover(const Cell& cell);
 std::string when_text(const Discovery& found, const Arc& arc, const ArcState& state);
 std::string sdf_cond_text(const Discovery& found, const Arc& arc, const ArcState& state);
 std::string state_label(const Discovery& found, const Arc& arc, const ArcState& state);
+std::string side_label(const Discovery& found, int input, std::uint32_t side);
 std::string vector_label(const Discovery& found, std::uint32_t vector);
 
 // the output level in a vector (truth table lookup)

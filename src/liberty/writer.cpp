@@ -4,6 +4,8 @@
 #include "liberty/writer.h"
 
 #include <algorithm>
+#include <cmath>
+#include <map>
 #include <sstream>
 
 #include "base/error.h"
@@ -25,13 +27,17 @@ class Writer {
 public:
     explicit Writer(const LibraryInfo& info) : info_(info) {}
 
+    // a slew index other than the kit template's gets a template of its own
+    std::map<std::vector<double>, std::string> extended;
+
     std::string text() const { return out_.str(); }
 
     void line(int depth, const std::string& text) { out_ << std::string(2 * static_cast<size_t>(depth), ' ') << text << "\n"; }
 
-    void table(int depth, const std::string& kind, const Table& table, const std::string& template_name) {
+    void table(int depth, const std::string& kind, const Table& table, const std::string& kit_template) {
         const LibraryHeader& header = info_.header;
-        line(depth, kind + " (" + template_name + ") {");
+        auto own = extended.find(table.slews);
+        line(depth, kind + " (" + (own == extended.end() ? kit_template : own->second) + ") {");
         line(depth + 1, "index_1 (\"" + index_text(table.slews, header.time_scale) + "\");");
         line(depth + 1, "index_2 (\"" + index_text(table.loads, header.capacitance_scale) + "\");");
         line(depth + 1, "values ( \\");
@@ -125,12 +131,31 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
     w.line(2, "voltage : " + number(info.vdd) + ";");
     w.line(1, "}");
     w.line(1, "default_operating_conditions : " + info.corner + ";");
-    w.line(1, "lu_table_template (" + header.delay_template + ") {");
-    w.line(2, "variable_1 : " + header.variable_1 + ";");
-    w.line(2, "variable_2 : " + header.variable_2 + ";");
-    w.line(2, "index_1 (\"" + index_text(header.template_index_1, 1) + "\");");
-    w.line(2, "index_2 (\"" + index_text(header.template_index_2, 1) + "\");");
-    w.line(1, "}");
+    auto write_template = [&](const std::string& name, const std::vector<double>& slews, double slew_scale) {
+        w.line(1, "lu_table_template (" + name + ") {");
+        w.line(2, "variable_1 : " + header.variable_1 + ";");
+        w.line(2, "variable_2 : " + header.variable_2 + ";");
+        w.line(2, "index_1 (\"" + index_text(slews, slew_scale) + "\");");
+        w.line(2, "index_2 (\"" + index_text(header.template_index_2, 1) + "\");");
+        w.line(1, "}");
+    };
+    write_template(header.delay_template, header.template_index_1, 1);
+    for (const CellView& cell : cells) {
+        for (const ArcTables& arc : cell.tables.arcs) {
+            for (const StateTables& state : arc.states) {
+                const std::vector<double>& slews = state.cell_rise.slews;
+                bool kit = slews.size() == header.template_index_1.size();
+                for (size_t k = 0; kit && k < slews.size(); ++k)
+                    kit = std::abs(slews[k] / header.time_scale - header.template_index_1[k]) <= 1e-6 * header.template_index_1[k];
+                if (kit || w.extended.count(slews)) continue;
+                std::string name = "delay_template_" + std::to_string(slews.size()) + "x" + std::to_string(header.template_index_2.size());
+                for (const auto& [other, taken] : w.extended)
+                    if (taken == name) throw Error("two extended slew indices of one size in library " + info.name);
+                w.extended[slews] = name;
+            }
+        }
+    }
+    for (const auto& [slews, name] : w.extended) write_template(name, slews, header.time_scale);
 
     std::vector<const CellView*> ordered;
     for (const CellView& cell : cells) ordered.push_back(&cell);
@@ -186,7 +211,11 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             const PinCapacitance* pin = nullptr;
             for (const PinCapacitance& candidate : tables.pins)
                 if (candidate.pin == input) pin = &candidate;
-            if (!pin) throw Error(found.cell + ": input " + input + " has no measured capacitance");
+            if (!pin || pin->states.empty()) throw Error(found.cell + ": input " + input + " has no measured capacitance");
+            if (pin->states.size() != found.truth.front().size() / 2)
+                throw Error(found.cell + ": input " + input + " has " + std::to_string(pin->states.size()) + " capacitance states, not " +
+                            std::to_string(found.truth.front().size() / 2));
+            CapacitanceRange range = capacitance_range(*pin);
             double slowest_input = 0;
             for (const ArcTables& arc : tables.arcs)
                 if (arc.related == input) slowest_input = std::max(slowest_input, arc.states.front().cell_rise.slews.back());
@@ -194,9 +223,12 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             w.line(3, "direction : input;");
             w.line(3, "related_power_pin : VDD;");
             w.line(3, "related_ground_pin : VSS;");
-            w.line(3, "capacitance : " + fixed(std::max(pin->rise, pin->fall) / header.capacitance_scale, 5) + ";");
-            w.line(3, "rise_capacitance : " + fixed(pin->rise / header.capacitance_scale, 5) + ";");
-            w.line(3, "fall_capacitance : " + fixed(pin->fall / header.capacitance_scale, 5) + ";");
+            auto farads = [&](double value) { return fixed(value / header.capacitance_scale, 5); };
+            w.line(3, "capacitance : " + farads(std::max(range.rise_greatest, range.fall_greatest)) + ";");
+            w.line(3, "rise_capacitance : " + farads(range.rise_greatest) + ";");
+            w.line(3, "rise_capacitance_range (" + farads(range.rise_least) + ", " + farads(range.rise_greatest) + ");");
+            w.line(3, "fall_capacitance : " + farads(range.fall_greatest) + ";");
+            w.line(3, "fall_capacitance_range (" + farads(range.fall_least) + ", " + farads(range.fall_greatest) + ");");
             if (slowest_input > 0) w.line(3, "max_transition : " + general(slowest_input / header.time_scale, 6) + ";");
             w.line(2, "}");
         }

@@ -25,7 +25,11 @@ std::vector<std::string> error_lines(const std::string& output) {
     return found;
 }
 
+bool transient_op_fallback(const std::string& line) { return lower(line).find("transient op started") != std::string::npos; }
+
 namespace {
+
+const char* fallback_text = "ngspice found no operating point directly and fell back to a transient operating point";
 
 double figure(const std::string& word, const std::string& what, const std::string& where) {
     double value = 0;
@@ -66,6 +70,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
             done = true;
             continue;
         }
+        if (transient_op_fallback(line)) throw Error(point_name(sweep, run_i, run_j) + ": " + fallback_text + " ('" + line + "')");
         if (tag != "@point") {
             std::vector<std::string> errors = error_lines(line);
             if (!errors.empty()) throw Error(point_name(sweep, run_i, run_j) + ": ngspice: " + errors.front());
@@ -117,7 +122,10 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
         std::string line = trim(raw);
         std::vector<std::string> words = split_words(line);
         if (words.empty()) continue;
-        if (words[0] == "@unsettled") throw Error(label + ": the output does not switch and settle ('" + line + "')");
+        if (words[0] == "@unsettled")
+            throw Error(label + ": the input charge or an output does not settle, charges rising, half-window, falling, half-window ('" + line +
+                        "')");
+        if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
         if (words[0] == "@aborted") throw Error(label + ": the transient stopped early ('" + line + "')");
         if (words[0] == "@done") {
             done = true;

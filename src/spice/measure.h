@@ -37,6 +37,10 @@ struct CapacitanceReading {
 
 CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd);
 
+// ngspice's note that it fell back to a transient operating point, which
+// voids the run: the point was not solved directly
+bool transient_op_fallback(const std::string& line);
+
 // the lines of an ngspice log that void its results
 std::vector<std::string> error_lines(const std::string& output);
 

@@ -53,6 +53,7 @@ public:
 
     const PoolTotals& totals() const { return totals_; }
     const Simulator& simulator() const { return simulator_; }
+    int max_points() const { return settings_.max_points; }
     std::string digest(const Job& job) const;
 
     static std::string spiceinit_text(const std::string& osdi_path);

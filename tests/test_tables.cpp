@@ -1,0 +1,189 @@
+// ---------------------------------------------------------------------------
+// test_tables.cpp  slew rows, capacitance ranges and deck splitting
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "base/error.h"
+#include "characterise/tables.h"
+#include "kit/reader.h"
+#include "liberty/writer.h"
+#include "support.h"
+
+using namespace epoch;
+using support::contains;
+using support::failure_of;
+
+// capacitance ranges
+
+TEST(CapacitanceRange, LeastAndGreatestFromStatesInBothOrders) {
+    // least rise and greatest fall come from one state, greatest rise and least fall from the other
+    CapacitanceState first{0b000, 0.31e-15, 0.52e-15};
+    CapacitanceState second{0b100, 0.49e-15, 0.29e-15};
+    CapacitanceState middle{0b010, 0.40e-15, 0.41e-15};
+    for (auto states : {std::vector<CapacitanceState>{first, middle, second}, std::vector<CapacitanceState>{second, middle, first}}) {
+        CapacitanceRange range = capacitance_range(PinCapacitance{"A", states});
+        EXPECT_DOUBLE_EQ(range.rise_least, 0.31e-15);
+        EXPECT_DOUBLE_EQ(range.rise_greatest, 0.49e-15);
+        EXPECT_DOUBLE_EQ(range.fall_least, 0.29e-15);
+        EXPECT_DOUBLE_EQ(range.fall_greatest, 0.52e-15);
+    }
+    EXPECT_TRUE(contains(failure_of([] { capacitance_range(PinCapacitance{"B", {}}); }), "pin B"));
+}
+
+// decks by slew rows
+
+TEST(RowDecks, RowsFillDecksUpToThePointLimit) {
+    // 9 rows of 7 loads fit 64 points; a tenth row starts a second deck
+    EXPECT_EQ(row_decks(0, 9, 7, 64), (std::vector<std::pair<size_t, size_t>>{{0, 9}}));
+    EXPECT_EQ(row_decks(0, 10, 7, 64), (std::vector<std::pair<size_t, size_t>>{{0, 9}, {9, 10}}));
+    EXPECT_EQ(row_decks(7, 8, 7, 64), (std::vector<std::pair<size_t, size_t>>{{7, 8}}));
+    EXPECT_EQ(row_decks(0, 7, 7, 49), (std::vector<std::pair<size_t, size_t>>{{0, 7}}));
+    EXPECT_EQ(row_decks(0, 7, 7, 48), (std::vector<std::pair<size_t, size_t>>{{0, 6}, {6, 7}}));
+    EXPECT_EQ(row_decks(0, 3, 2, 2), (std::vector<std::pair<size_t, size_t>>{{0, 1}, {1, 2}, {2, 3}}));
+    EXPECT_TRUE(row_decks(3, 3, 7, 64).empty());
+}
+
+TEST(RowDecks, OneRowOverTheLimitFails) {
+    EXPECT_NO_THROW(row_decks(0, 2, 7, 7));
+    EXPECT_TRUE(contains(failure_of([] { row_decks(0, 2, 7, 6); }), "over the pool's limit"));
+    EXPECT_THROW(row_decks(0, 2, 0, 64), Error);
+}
+
+// slew index extension
+
+TEST(ExtendSlews, DoublesUntilTheGreatestSlewIsCovered) {
+    std::vector<double> kit = {5e-12, 10e-12, 320e-12};
+    EXPECT_TRUE(extend_slews(kit, 320e-12, 6).empty());
+    EXPECT_EQ(extend_slews(kit, 321e-12, 6), (std::vector<double>{640e-12}));
+    EXPECT_EQ(extend_slews(kit, 640e-12, 6), (std::vector<double>{640e-12}));
+    EXPECT_EQ(extend_slews(kit, 641e-12, 6), (std::vector<double>{640e-12, 1280e-12}));
+    EXPECT_NO_THROW(extend_slews(kit, 2560e-12, 3));
+    EXPECT_TRUE(contains(failure_of([&] { extend_slews(kit, 2561e-12, 3); }), "after 3 doublings"));
+    EXPECT_THROW(extend_slews({}, 1e-12, 3), Error);
+}
+
+namespace {
+
+Table table(std::vector<double> values) { return Table{{5e-12, 320e-12}, {1e-15, 20e-15}, std::move(values)}; }
+
+struct Work {
+    CellContext cell;
+    Arc arc;
+    std::vector<StateWork> items;
+
+    // two states whose slews at the heaviest load are the given ones
+    Work(double first_rise, double second_fall) {
+        cell.found.cell = "TEST_CELL";
+        arc = Arc{"A", "Y", 0, 0, Sense::negative_unate, {}};
+        for (int k = 0; k < 2; ++k) {
+            StateWork item{&cell, &arc, {}};
+            item.tables.label = k == 0 ? "B=0" : "B=1";
+            item.tables.cell_rise = item.tables.cell_fall = table({1e-12, 2e-12, 3e-12, 4e-12});
+            // the light load carries larger slews, which must not count
+            item.tables.rise_transition = table({900e-12, k == 0 ? first_rise : 10e-12, 900e-12, 11e-12});
+            item.tables.fall_transition = table({900e-12, 12e-12, 900e-12, k == 1 ? second_fall : 13e-12});
+            items.push_back(item);
+        }
+    }
+};
+
+}  // namespace
+
+TEST(ExtendSlews, GreatestSlewAtTheHeaviestLoadInBothOrders) {
+    Work rise_first(641e-12, 500e-12);
+    SlewAtHeaviestLoad greatest = greatest_slew_at_heaviest_load(rise_first.items);
+    EXPECT_DOUBLE_EQ(greatest.slew, 641e-12);
+    EXPECT_TRUE(contains(greatest.where, "rise, state B=0, input slew 5 ps")) << greatest.where;
+
+    Work fall_first(500e-12, 641e-12);
+    greatest = greatest_slew_at_heaviest_load(fall_first.items);
+    EXPECT_DOUBLE_EQ(greatest.slew, 641e-12);
+    EXPECT_TRUE(contains(greatest.where, "fall, state B=1, input slew 320 ps")) << greatest.where;
+}
+
+// the writer: capacitance ranges and a template for an extended slew index
+
+namespace {
+
+LibraryInfo library_info() {
+    LibraryInfo info;
+    info.name = "epoch_arcs_test";
+    info.corner = "test";
+    info.vdd = 0.7;
+    info.temperature = 25;
+    LibraryHeader& h = info.header;
+    h.time_unit = "1ps";
+    h.voltage_unit = "1V";
+    h.current_unit = "1mA";
+    h.pulling_resistance_unit = "1kohm";
+    h.leakage_power_unit = "1pW";
+    h.capacitive_load_unit = {"1", "ff"};
+    h.time_scale = 1e-12;
+    h.capacitance_scale = 1e-15;
+    h.input_threshold_rise = h.input_threshold_fall = h.output_threshold_rise = h.output_threshold_fall = 50;
+    h.slew_lower_rise = h.slew_lower_fall = 10;
+    h.slew_upper_rise = h.slew_upper_fall = 90;
+    h.slew_derate = 1;
+    h.nom_process = 1;
+    h.delay_template = "delay_template_2x2";
+    h.variable_1 = "input_net_transition";
+    h.variable_2 = "total_output_net_capacitance";
+    h.template_index_1 = {5, 320};
+    h.template_index_2 = {1, 20};
+    return info;
+}
+
+CellView inverter(bool extended) {
+    CellView view;
+    view.found.cell = "INV_TEST";
+    view.found.inputs = {"A"};
+    view.found.outputs = {"Y"};
+    view.found.truth = {{true, false}};
+    view.found.functions = {"!A"};
+    view.found.arcs = {Arc{"A", "Y", 0, 0, Sense::negative_unate, {ArcState{0, Sense::negative_unate}}}};
+    StateTables state;
+    state.state = view.found.arcs[0].states[0];
+    Table shape = extended ? Table{{5e-12, 320e-12, 640e-12}, {1e-15, 20e-15}, {1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12}}
+                           : table({1e-12, 2e-12, 3e-12, 4e-12});
+    state.cell_rise = state.cell_fall = state.rise_transition = state.fall_transition = shape;
+    view.tables.cell = "INV_TEST";
+    view.tables.arcs = {ArcTables{"A", "Y", Sense::negative_unate, "delay_template_2x2", {state}}};
+    view.tables.pins = {PinCapacitance{"A", {{0, 0.45e-15, 0.52e-15}}}};
+    view.area = 0.1;
+    return view;
+}
+
+}  // namespace
+
+TEST(WriterRanges, CapacitanceRangesAndTheGreatest) {
+    CellView view = inverter(false);
+    LibraryInfo info = library_info();
+    std::string text = write_liberty(info, {view});
+    LibertyGroup library = parse_liberty(text, "written");
+    const LibertyGroup* pin = library.child("cell", "INV_TEST")->child("pin", "A");
+    ASSERT_NE(pin, nullptr);
+    EXPECT_EQ(*pin->attribute("capacitance"), "0.52000");
+    EXPECT_EQ(*pin->attribute("rise_capacitance"), "0.45000");
+    EXPECT_EQ(*pin->complex_attribute("rise_capacitance_range"), (std::vector<std::string>{"0.45000", "0.45000"}));
+    EXPECT_EQ(*pin->complex_attribute("fall_capacitance_range"), (std::vector<std::string>{"0.52000", "0.52000"}));
+
+    // a pin with a state missing is refused
+    view.found.inputs = {"A", "B"};
+    EXPECT_THROW(write_liberty(info, {view}), Error);
+}
+
+TEST(WriterRanges, ExtendedSlewIndexGetsItsOwnTemplate) {
+    std::string text = write_liberty(library_info(), {inverter(true)});
+    LibertyGroup library = parse_liberty(text, "written");
+    const LibertyGroup* extended = library.child("lu_table_template", "delay_template_3x2");
+    ASSERT_NE(extended, nullptr);
+    EXPECT_EQ((*extended->complex_attribute("index_1"))[0], "5, 320, 640");
+    ASSERT_NE(library.child("lu_table_template", "delay_template_2x2"), nullptr);
+    const LibertyGroup* y = library.child("cell", "INV_TEST")->child("pin", "Y");
+    const LibertyGroup* rise = y->children("timing").front()->children("cell_rise").front();
+    EXPECT_EQ(rise->name(), "delay_template_3x2");
+    EXPECT_EQ(*library.child("cell", "INV_TEST")->child("pin", "A")->attribute("max_transition"), "640");
+
+    std::string kit_grid = write_liberty(library_info(), {inverter(false)});
+    EXPECT_FALSE(contains(kit_grid, "delay_template_3x2"));
+}
