@@ -11,6 +11,7 @@
 #include "base/config.h"
 #include "base/error.h"
 #include "base/text.h"
+#include "liberty/slew_range.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 
@@ -76,6 +77,11 @@ int main(int argc, char** argv) {
     std::string pending_path = "signoff/pending";
     pending_command->add_option("file", pending_path)->capture_default_str();
 
+    // slew-range
+    auto* slew_range_command = app.add_subcommand("slew-range", "output slews at max_capacitance against the library's max_transition");
+    std::vector<std::string> slew_range_paths;
+    slew_range_command->add_option("libraries", slew_range_paths, "written Liberty files (.lib or .lib.gz)")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -94,6 +100,23 @@ int main(int argc, char** argv) {
             }
             std::cout << std::endl;
             return 0;
+        }
+
+        if (*slew_range_command) {
+            bool pass = true;
+            for (const std::string& path : slew_range_paths) {
+                try {
+                    std::string text = ends_with(path, ".gz") ? read_gzip(path) : read_file(path);
+                    SlewRangeReport report = check_slew_range(text, path);
+                    std::cout << format_slew_range(report);
+                    pass = pass && report.pass();
+                } catch (const Error& error) {
+                    std::cout << path << ": FAIL, " << error.what() << "\n";
+                    pass = false;
+                }
+            }
+            std::cout << std::flush;
+            return pass ? 0 : 1;
         }
 
         Config config = Config::load(paths.config);

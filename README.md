@@ -33,6 +33,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs write --flavour F --corner C` | the Liberty file and the simulated netlists |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
+| `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 
 ## 4 Layout
 
