@@ -8,6 +8,7 @@
 
 #include "app/flow.h"
 #include "app/pending.h"
+#include "app/signoff_report.h"
 #include "base/config.h"
 #include "base/error.h"
 #include "base/text.h"
@@ -82,6 +83,14 @@ int main(int argc, char** argv) {
     std::vector<std::string> slew_range_paths;
     slew_range_command->add_option("libraries", slew_range_paths, "written Liberty files (.lib or .lib.gz)")->required();
 
+    // signoff-report
+    auto* report_command = app.add_subcommand("signoff-report", "Markdown summary of a signoff out folder");
+    std::string report_folder, report_corner, report_run, report_output;
+    report_command->add_option("folder", report_folder, "signoff out folder (build/signoff/NAME)")->required();
+    report_command->add_option("--corner", report_corner, "corner of the reference table")->required();
+    report_command->add_option("--run", report_run, "the run reported (commit, date, command)")->required();
+    report_command->add_option("--output", report_output, "Markdown file (default: printed)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -117,6 +126,17 @@ int main(int argc, char** argv) {
             }
             std::cout << std::flush;
             return pass ? 0 : 1;
+        }
+
+        if (*report_command) {
+            std::string text = signoff_report(report_folder, report_corner, report_run);
+            if (report_output.empty()) {
+                std::cout << text << std::flush;
+            } else {
+                write_file_atomic(report_output, text);
+                std::cout << "wrote " << report_output << std::endl;
+            }
+            return 0;
         }
 
         Config config = Config::load(paths.config);

@@ -1,0 +1,79 @@
+// ---------------------------------------------------------------------------
+// signoff_report.h  Markdown summary of a signoff out folder
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace epoch {
+
+// one row of models/reference.<corner>.csv
+struct ReferenceEntry {
+    std::string cell;
+    std::string flavour;      // R, L or SL
+    std::string arc;
+    std::string table;
+    std::string index;
+    double own_ps = 0;
+    double kit_ps = 0;
+    double error_pct = 0;     // |own - kit| / |kit|
+    int line = 0;
+};
+
+std::vector<ReferenceEntry> read_reference_csv(const std::string& text, const std::string& source);
+
+// the middle value, or the mean of the two middle values
+double median(std::vector<double> values);
+
+// R, L or SL from the cell name's suffix
+std::string flavour_of(const std::string& cell);
+
+// bins of the relative error in percent, a value on an edge going up
+const std::vector<double>& error_bin_edges();
+size_t error_bin(double error_pct);
+std::string error_bin_label(size_t bin);
+
+// one delay or slew item of signoff's arcs check
+struct ArcError {
+    std::string item;
+    std::string cell;
+    std::string kind;         // delay or slew
+    std::string arc;          // A-Y
+    std::string edge;         // rise or fall
+    bool between = false;     // a point between grid points
+    double table_ps = 0;
+    double ngspice_ps = 0;    // the simulation farthest from the table
+
+    double error_ps() const { return table_ps - ngspice_ps; }
+    double error_pct() const;
+};
+
+struct CellWorst {
+    std::string cell;
+    std::optional<ArcError> delay;
+    std::optional<ArcError> slew;
+};
+
+// greatest |error_pct| per cell and kind, the first one on a tie
+std::vector<CellWorst> worst_per_cell(const std::vector<ArcError>& errors);
+
+struct SignoffResult {
+    std::string name;
+    std::string verdict;
+    double median_pct = 0;    // kit_median_error_<corner>_plain_pct
+    std::vector<ArcError> arcs;
+};
+
+SignoffResult read_signoff_json(const std::string& text, const std::string& corner, const std::string& source);
+
+// the Markdown report from the parsed inputs
+std::string format_signoff_report(const std::string& folder, const std::string& corner, const std::string& run, const SignoffResult& result,
+                                  const std::vector<ReferenceEntry>& entries);
+
+// reads FOLDER/report.json and FOLDER/models/reference.<corner>.csv
+std::string signoff_report(const std::string& folder, const std::string& corner, const std::string& run);
+
+}  // namespace epoch
