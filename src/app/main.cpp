@@ -8,9 +8,11 @@
 
 #include "app/flow.h"
 #include "app/pending.h"
+#include "app/signoff_report.h"
 #include "base/config.h"
 #include "base/error.h"
 #include "base/text.h"
+#include "liberty/slew_range.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 
@@ -78,6 +80,19 @@ int main(int argc, char** argv) {
     std::string pending_path = "signoff/pending";
     pending_command->add_option("file", pending_path)->capture_default_str();
 
+    // slew-range
+    auto* slew_range_command = app.add_subcommand("slew-range", "output slews at max_capacitance against the library's max_transition");
+    std::vector<std::string> slew_range_paths;
+    slew_range_command->add_option("libraries", slew_range_paths, "written Liberty files (.lib or .lib.gz)")->required();
+
+    // signoff-report
+    auto* report_command = app.add_subcommand("signoff-report", "Markdown summary of a signoff out folder");
+    std::string report_folder, report_corner, report_run, report_output;
+    report_command->add_option("folder", report_folder, "signoff out folder (build/signoff/NAME)")->required();
+    report_command->add_option("--corner", report_corner, "corner of the reference table")->required();
+    report_command->add_option("--run", report_run, "the run reported (commit, date, command)")->required();
+    report_command->add_option("--output", report_output, "Markdown file (default: printed)");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -95,6 +110,34 @@ int main(int argc, char** argv) {
                 return 1;
             }
             std::cout << std::endl;
+            return 0;
+        }
+
+        if (*slew_range_command) {
+            bool pass = true;
+            for (const std::string& path : slew_range_paths) {
+                try {
+                    std::string text = ends_with(path, ".gz") ? read_gzip(path) : read_file(path);
+                    SlewRangeReport report = check_slew_range(text, path);
+                    std::cout << format_slew_range(report);
+                    pass = pass && report.pass();
+                } catch (const Error& error) {
+                    std::cout << path << ": FAIL, " << error.what() << "\n";
+                    pass = false;
+                }
+            }
+            std::cout << std::flush;
+            return pass ? 0 : 1;
+        }
+
+        if (*report_command) {
+            std::string text = signoff_report(report_folder, report_corner, report_run);
+            if (report_output.empty()) {
+                std::cout << text << std::flush;
+            } else {
+                write_file_atomic(report_output, text);
+                std::cout << "wrote " << report_output << std::endl;
+            }
             return 0;
         }
 
