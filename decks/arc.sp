@@ -2,7 +2,10 @@
 *
 * Each point's windows come from the point run before it. A window that has
 * not let the output settle within 1% of the rail is doubled and the point
-* run again, and after {{tries}} tries the point fails.
+* run again, and after {{tries}} tries the point fails. ngspice can also fail
+* on the very last step, where the stop time meets its own time grid; that
+* try is reported with @retry, its figures are discarded, and the point is
+* run again with doubled windows.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -110,6 +113,10 @@ foreach slew $slews
         if vend > $lbot
           let settled = 0
         end
+      end
+      if tend < $tstop
+        echo "@retry $i $j $tries"
+        let settled = 0
       end
       if settled = 1
         set done = 1

@@ -4,7 +4,8 @@
 * may switch the outputs or hold them, so each edge is judged by its own
 * charge: the last half of its window must add less than 0.5% to it, and
 * every output must sit within 1% of the supply of its level. A short
-* window is doubled, up to {{tries}} times.
+* window is doubled, up to {{tries}} times, and so is one whose run ngspice
+* failed on its very last step (@retry), whose figures are discarded.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -66,6 +67,10 @@ while $done = 0
     let settled = 0
   end
 {{level_checks}}
+  if tend < $tstop
+    echo "@retry"
+    let settled = 0
+  end
   if settled = 1
     set done = 1
   else

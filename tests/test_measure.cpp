@@ -141,3 +141,29 @@ TEST(Measure, TransientOperatingPointFallbackFailsWithThePointNamed) {
     EXPECT_TRUE(transient_op_fallback("Note: Transient op started"));
     EXPECT_FALSE(transient_op_fallback("Note: Starting dynamic gmin stepping"));
 }
+
+// ngspice can fail on the very last step of a transient when the stop time
+// meets its own time grid; the deck runs that point again and says @retry
+
+TEST(Measure, LastStepFailureIsForgivenOnlyWhenTheDeckRetried) {
+    std::string last_step = "doAnalyses: TRAN:  Timestep too small; time = 5.547e-09, timestep = 2.5e-24: trouble with node \"xdut.n_m0_d\"\n"
+                            "tran simulation(s) aborted\n";
+    std::string retried = "@run 1 1 1\n" + last_step + "@retry 1 1 1\n" + point(1, 1).substr(0, point(1, 1).find("@point")).replace(9, 1, "2") +
+                          point(1, 1).substr(point(1, 1).find("@point"));
+    EXPECT_NO_THROW(read_arc_output(point(0, 0) + point(0, 1) + point(1, 0) + retried + "@done\n", sweep()));
+
+    // the same failure with no retry, in a try that went on to measure
+    std::string kept = "@run 1 1 1\n" + last_step + point(1, 1).substr(point(1, 1).find("@point"));
+    expect_error(point(0, 0) + point(0, 1) + point(1, 0) + kept + "@done\n", "at slew 320 ps, load 23.04 fF: ngspice: doAnalyses");
+
+    // a retry does not forgive another error of its try
+    std::string other = "@run 1 1 1\nError: measure d1 failed\n@retry 1 1 1\n@run 1 1 2\n" + point(1, 1).substr(point(1, 1).find("@point"));
+    expect_error(point(0, 0) + point(0, 1) + point(1, 0) + other + "@done\n", "measure d1 failed");
+
+    // an error after the last point
+    expect_error(good() + "Error: no such vector\n", "no such vector");
+
+    EXPECT_NO_THROW(read_pin_cap_output(last_step + "@retry\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7));
+    EXPECT_THROW(read_pin_cap_output(last_step + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("Error: measure qrise failed\n@retry\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+}

@@ -134,7 +134,9 @@ TEST(SignoffReport, MedianPerFlavourAndOverAll) {
     EXPECT_TRUE(contains(text, "| 5 to 10 | 0 | 1 |")) << text;
 
     result.median_pct = 3.0001;
-    EXPECT_TRUE(contains(format_signoff_report("out", corner, "run 1", result, read), "differs from the figure of signoff"));
+    EXPECT_TRUE(contains(failure_of([&] { format_signoff_report("out", corner, "run 1", result, read); }), "differs from signoff's 3.0001%"));
+    result.median_pct = 2.99996;
+    EXPECT_NO_THROW(format_signoff_report("out", corner, "run 1", result, read));
 }
 
 // ===========================================================================
@@ -309,7 +311,11 @@ TEST(SignoffReport, TrimmedSampleFolder) {
     EXPECT_EQ(worst[0].delay->item, "INVx8_ASAP7_75t_R/ref_tt_0p70v_25c/delay/A-Y/fall");
     EXPECT_EQ(worst[1].slew->item, "NAND4xp25_ASAP7_75t_R/ref_tt_0p70v_25c/slew/C-Y/rise/between");
 
-    std::string text = signoff_report(folder, corner, "abc123 make sample");
+    // nine of 980 rows have another median than signoff's whole run, which the report refuses
+    EXPECT_TRUE(contains(failure_of([&] { signoff_report(folder, corner, "abc123 make sample"); }), "3.6939%, differs from signoff's 3.1836%"));
+
+    result.median_pct = 3.69393;
+    std::string text = format_signoff_report(folder, corner, "abc123 make sample", result, read);
     std::vector<std::string> lines = split(text, '\n');
     ASSERT_GE(lines.size(), 5u);
     EXPECT_EQ(lines[0], "# Signoff report, sample-fresh");
@@ -317,7 +323,7 @@ TEST(SignoffReport, TrimmedSampleFolder) {
     EXPECT_TRUE(contains(lines[3], "abc123 make sample")) << lines[3];
     EXPECT_TRUE(contains(lines[4], "Configuration sample-fresh has the verdict PASS")) << lines[4];
     EXPECT_TRUE(contains(text, "| R | 9 | 3.6939 | |")) << text;
-    EXPECT_TRUE(contains(text, "| all | 9 | 3.6939 | 3.1836 |")) << text;
+    EXPECT_TRUE(contains(text, "| all | 9 | 3.6939 | 3.6939 |")) << text;
     EXPECT_TRUE(contains(text, "| INVx8_ASAP7_75t_R | -0.28 | -0.07 | A-Y fall, grid point |")) << text;
     EXPECT_TRUE(contains(text, "| -2.25 | -1.28 | C-Y rise, between points |")) << text;
 }

@@ -244,8 +244,11 @@ std::string format_signoff_report(const std::string& folder, const std::string& 
     for (const std::string& flavour : flavours)
         out << "| " << flavour << " | " << errors[flavour].size() << " | " << fixed(median(errors[flavour]), 4) << " | |\n";
     out << "| all | " << all.size() << " | " << fixed(overall, 4) << " | " << fixed(result.median_pct, 4) << " |\n\n";
-    bool agrees = std::fabs(overall - result.median_pct) < 0.5e-4;
-    out << "The median over all entries " << (agrees ? "agrees with" : "differs from") << " the figure of signoff to four digits.\n\n";
+    // a median apart from signoff's means this report reads the entries another way
+    if (std::fabs(overall - result.median_pct) >= 0.5e-4)
+        throw Error(folder + ": the median over all entries, " + fixed(overall, 4) + "%, differs from signoff's " + fixed(result.median_pct, 4) +
+                    "%, so the errors are not read as signoff reads them");
+    out << "The median over all entries agrees with the figure of signoff to four digits.\n\n";
 
     // histogram
     out << "## 2 Error histogram\n\n";

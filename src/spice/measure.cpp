@@ -31,6 +31,31 @@ namespace {
 
 const char* fallback_text = "ngspice found no operating point directly and fell back to a transient operating point";
 
+// error lines of the try in progress; a try that the deck reports with
+// @retry may drop those of a failed last step, and no others
+class TryErrors {
+public:
+    void add(const std::string& line) {
+        for (const std::string& error : error_lines(line)) pending_.push_back(error);
+    }
+
+    void retry(const std::string& where) {
+        for (const std::string& error : pending_) {
+            std::string low = lower(error);
+            if (low.find("timestep too small") == std::string::npos && low.find("simulation(s) aborted") == std::string::npos)
+                throw Error(where + ": ngspice: " + error);
+        }
+        pending_.clear();
+    }
+
+    void check(const std::string& where) const {
+        if (!pending_.empty()) throw Error(where + ": ngspice: " + pending_.front());
+    }
+
+private:
+    std::vector<std::string> pending_;
+};
+
 double figure(const std::string& word, const std::string& what, const std::string& where) {
     double value = 0;
     if (!parse_number(word, value)) throw Error(where + ": " + what + " is not a number ('" + word + "')");
@@ -51,6 +76,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
     std::map<std::pair<int, int>, PointReading> points;
     int run_i = -1, run_j = -1;
     bool done = false;
+    TryErrors errors;
 
     for (const std::string& raw : split(output, '\n')) {
         std::string line = trim(raw);
@@ -58,6 +84,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
         if (words.empty()) continue;
         const std::string& tag = words[0];
         if (tag == "@run") {
+            errors.check(point_name(sweep, run_i, run_j));
             if (words.size() != 4) throw Error(sweep.label + ": garbled line '" + line + "'");
             run_i = static_cast<int>(figure(words[1], "slew index", sweep.label));
             run_j = static_cast<int>(figure(words[2], "load index", sweep.label));
@@ -66,16 +93,26 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
         if (tag == "@unsettled")
             throw Error(point_name(sweep, run_i, run_j) + ": the output does not switch and settle within 1% of the rail ('" + line + "')");
         if (tag == "@aborted") throw Error(point_name(sweep, run_i, run_j) + ": the transient stopped early ('" + line + "')");
+        if (tag == "@retry") {
+            errors.retry(point_name(sweep, run_i, run_j));
+            continue;
+        }
         if (tag == "@done") {
+            errors.check(point_name(sweep, run_i, run_j));
             done = true;
             continue;
         }
         if (transient_op_fallback(line)) throw Error(point_name(sweep, run_i, run_j) + ": " + fallback_text + " ('" + line + "')");
-        if (tag != "@point") {
-            std::vector<std::string> errors = error_lines(line);
-            if (!errors.empty()) throw Error(point_name(sweep, run_i, run_j) + ": ngspice: " + errors.front());
+        if (tag != "@point" && run_i >= 0) {
+            errors.add(line);
             continue;
         }
+        if (tag != "@point") {
+            std::vector<std::string> found = error_lines(line);
+            if (!found.empty()) throw Error(sweep.label + ": ngspice: " + found.front());
+            continue;
+        }
+        errors.check(point_name(sweep, run_i, run_j));
         if (words.size() != 11) throw Error(point_name(sweep, run_i, run_j) + ": garbled line '" + line + "'");
         PointReading reading;
         std::string where = sweep.label;
@@ -104,6 +141,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
         points[{reading.slew_index, reading.load_index}] = reading;
     }
 
+    errors.check(point_name(sweep, run_i, run_j));
     if (!done) throw Error(sweep.label + ": the deck did not finish (no @done line)");
     std::vector<PointReading> readings;
     for (int i = 0; i < rows; ++i)
@@ -117,6 +155,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
 
 CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd) {
     bool done = false, seen = false;
+    TryErrors errors;
     CapacitanceReading reading;
     for (const std::string& raw : split(output, '\n')) {
         std::string line = trim(raw);
@@ -127,15 +166,20 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
                         "')");
         if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
         if (words[0] == "@aborted") throw Error(label + ": the transient stopped early ('" + line + "')");
+        if (words[0] == "@retry") {
+            errors.retry(label);
+            continue;
+        }
         if (words[0] == "@done") {
+            errors.check(label);
             done = true;
             continue;
         }
         if (words[0] != "@charge") {
-            std::vector<std::string> errors = error_lines(line);
-            if (!errors.empty()) throw Error(label + ": ngspice: " + errors.front());
+            errors.add(line);
             continue;
         }
+        errors.check(label);
         if (words.size() != 3 || seen) throw Error(label + ": garbled line '" + line + "'");
         seen = true;
         // the source delivers charge into the pin while the input rises, so
@@ -147,6 +191,7 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
             throw Error(label + ": charge with the wrong sign ('" + line + "'), so the pin is not a plain input");
     }
     if (!seen) throw Error(label + ": no @charge line");
+    errors.check(label);
     if (!done) throw Error(label + ": the deck did not finish (no @done line)");
     return reading;
 }
