@@ -6,6 +6,7 @@
 #include <chrono>
 #include <iostream>
 
+#include "app/compare_kit.h"
 #include "app/flow.h"
 #include "app/pending.h"
 #include "base/config.h"
@@ -76,6 +77,14 @@ int main(int argc, char** argv) {
     std::string pending_path = "signoff/pending";
     pending_command->add_option("file", pending_path)->capture_default_str();
 
+    // compare-kit
+    auto* compare_command = app.add_subcommand("compare-kit", "discovery against the kit's shipped TT Liberty");
+    std::vector<std::string> compare_cells, compare_flavours;
+    std::string differences_path = "tests/cases/kit_differences.toml";
+    compare_command->add_option("cells", compare_cells, "cells by base name (default: every configured cell)");
+    compare_command->add_option("--flavour", compare_flavours, "R, L or SL (default: all)");
+    compare_command->add_option("--differences", differences_path, "known and accepted differences")->capture_default_str();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -97,6 +106,8 @@ int main(int argc, char** argv) {
         }
 
         Config config = Config::load(paths.config);
+
+        if (*compare_command) return compare_kit(config, compare_cells, compare_flavours, differences_path, std::cout);
 
         if (*netlist_command) {
             SpiceLibrary library = SpiceLibrary::read(config.netlist(netlist_flavour));

@@ -1,0 +1,104 @@
+// ---------------------------------------------------------------------------
+// compare_kit.cpp  the compare-kit subcommand
+// ---------------------------------------------------------------------------
+#include "app/compare_kit.h"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+#include "base/error.h"
+#include "base/text.h"
+#include "discover/arcs.h"
+#include "kit/compare.h"
+#include "kit/kit.h"
+#include "netlist/cell.h"
+#include "netlist/spice_reader.h"
+
+namespace epoch {
+
+namespace {
+
+std::string base_name(const std::string& cell) {
+    std::size_t at = cell.find("_ASAP7_75t_");
+    return at == std::string::npos ? cell : cell.substr(0, at);
+}
+
+std::string padded(const std::string& text, std::size_t width) { return text.size() >= width ? text + " " : text + std::string(width - text.size(), ' '); }
+
+std::string difference_line(const Difference& difference, const std::vector<ListedDifference>& listed) {
+    std::string line = "  " + padded(difference.entry < 0 ? "NOT LISTED" : "listed", 12) + padded(difference.kind, 22);
+    if (!difference.arc.empty()) line += padded(difference.arc, 9);
+    if (!difference.group.empty()) line += "[" + difference.group + "]  ";
+    line += difference.detail;
+    if (difference.entry >= 0) line += "  (reason: " + listed[static_cast<std::size_t>(difference.entry)].reason + ")";
+    return line;
+}
+
+}  // namespace
+
+int compare_kit(const Config& config, const std::vector<std::string>& cells, const std::vector<std::string>& flavours,
+                const std::string& differences_path, std::ostream& out) {
+    std::vector<std::string> bases;
+    for (const std::string& cell : cells.empty() ? config.cells : cells) {
+        std::string base = base_name(cell);
+        if (std::find(bases.begin(), bases.end(), base) == bases.end()) bases.push_back(base);
+    }
+    std::vector<std::string> chosen = flavours;
+    if (chosen.empty())
+        for (auto& [name, kind] : config.flavours) chosen.push_back(name);
+    for (const std::string& flavour : chosen)
+        if (!config.flavours.count(flavour)) throw Error(config.path + ": unknown flavour " + flavour);
+
+    // kit netlists, each read once
+    std::map<std::string, SpiceLibrary> netlists;
+    auto netlist = [&](const std::string& flavour) -> const SpiceLibrary& {
+        auto found = netlists.find(flavour);
+        if (found == netlists.end()) found = netlists.emplace(flavour, SpiceLibrary::read(config.netlist(flavour))).first;
+        return found->second;
+    };
+    auto discover_in = [&](const std::string& base, const std::string& flavour) {
+        return discover(flatten(netlist(flavour), config.full_name(base, flavour)));
+    };
+
+    // entries are checked against the pins of the first flavour compared
+    std::vector<ListedDifference> listed = read_differences(read_file(differences_path), differences_path,
+                                                            [&](const std::string& base) { return discover_in(base, chosen.front()); });
+
+    std::vector<ComparedCell> compared;
+    for (const std::string& flavour : chosen) {
+        std::set<std::string> names;
+        for (const std::string& base : bases) names.insert(config.full_name(base, flavour));
+        KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
+        for (const std::string& base : bases) {
+            ComparedCell cell;
+            cell.flavour = flavour;
+            cell.base = base;
+            cell.cell = config.full_name(base, flavour);
+            cell.differences = compare_cell(discover_in(base, flavour), kit.cell(cell.cell));
+            compared.push_back(cell);
+        }
+    }
+    KitReview review = review_differences(std::move(compared), listed);
+
+    // report
+    int agree = 0;
+    for (const ComparedCell& cell : review.cells) {
+        std::size_t count = cell.differences.size();
+        out << padded(cell.cell, 26) << (count == 0 ? "agrees" : std::to_string(count) + (count == 1 ? " difference" : " differences")) << "\n";
+        agree += count == 0;
+        for (const Difference& difference : cell.differences) out << difference_line(difference, listed) << "\n";
+    }
+    for (const StaleEntry& stale : review.stale) {
+        const ListedDifference& entry = listed[static_cast<std::size_t>(stale.entry)];
+        out << "stale entry " << entry.where << " (" << entry.cell << " " << entry.kind << (entry.arc.empty() ? "" : " " + entry.arc)
+            << (entry.group.empty() ? "" : " [" + entry.group + "]") << ") matches nothing in " << stale.cell << "\n";
+    }
+    out << review.cells.size() << " cells in " << chosen.size() << (chosen.size() == 1 ? " flavour: " : " flavours: ") << agree
+        << " agree, " << review.differences << " differences, " << review.differences - review.unlisted << " listed, "
+        << review.unlisted << " not listed, " << review.stale.size() << " stale entries: " << (review.passes() ? "PASS" : "FAIL")
+        << std::endl;
+    return review.passes() ? 0 : 1;
+}
+
+}  // namespace epoch
