@@ -18,8 +18,8 @@ namespace epoch {
 
 const std::vector<std::string>& difference_kinds() {
     static const std::vector<std::string> kinds = {
-        "pins",           "function",         "arc-not-in-kit", "arc-not-discovered", "group-not-in-kit",
-        "group-not-discovered", "sense",      "group-twice",    "timing-type",
+        "pins",  "function",    "arc-not-in-kit", "arc-not-discovered", "group-not-in-kit", "group-not-discovered",
+        "sense", "group-twice", "timing-type",
     };
     return kinds;
 }
@@ -232,11 +232,13 @@ private:
 
         std::vector<bool> matched(theirs.size(), false);
         for (const FoundGroup& group : ours) {
-            bool any = false;
+            bool any = false, rise = false, fall = false;
             for (std::size_t k = 0; k < theirs.size(); ++k) {
                 const KitGroup& kit = theirs[k];
                 if (!same_condition(group.when, kit.when, group.when_text.empty(), kit.when_text.empty())) continue;
                 any = true;
+                rise = rise || kit.rises();
+                fall = fall || kit.falls();
                 matched[k] = true;
                 if (kit.sense == sense_name(group.sense)) continue;
                 add("sense", arc, kit.group(), kit.when,
@@ -247,6 +249,10 @@ private:
                 add("group-not-in-kit", arc, group.group(), group.when,
                     "epoch-arcs " + sense_name(group.sense) + ", kit has no " +
                         (group.when_text.empty() ? std::string("default group") : "group with this when"));
+            else if (!rise || !fall)
+                add("group-not-in-kit", arc, group.group(), group.when,
+                    "epoch-arcs " + sense_name(group.sense) + " on both edges, kit has the " + (rise ? "rise" : "fall") +
+                        " edge alone (" + (rise ? "combinational_rise" : "combinational_fall") + ")");
         }
         for (std::size_t k = 0; k < theirs.size(); ++k) {
             if (matched[k]) continue;
