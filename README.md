@@ -33,6 +33,9 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs write --flavour F --corner C` | the Liberty file and the simulated netlists |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
+| `epoch-arcs compare-kit [CELL ...] [--flavour F ...] [--differences FILE]` | discovery against the kit's TT Liberty, per cell and flavour |
+
+The comparison with the kit reads the shipped Liberty for pins, output functions, arcs, `when` groups and timing senses. Functions and conditions are compared as truth tables over the cell's inputs. The differences that are known and accepted stand with their reasons in `tests/cases/kit_differences.toml`, and the command fails on any other difference and on an entry that no compared cell gives.
 
 ## 4 Layout
 
@@ -44,7 +47,8 @@ The repository is laid out by stage.
 | `src/discover/` | switch-level evaluation, arcs, Boolean minimisation |
 | `src/spice/` | deck filling, pool, cache, measurement parser |
 | `src/characterise/` | tables and pin capacitance |
-| `src/liberty/` | Liberty reader, kit header and grids, writer |
+| `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
+| `src/liberty/` | Liberty writer |
 | `src/app/` | the `epoch-arcs` command |
 | `decks/` | SPICE deck templates |
 | `config/asap7.toml` | kit paths, cells, corners and the CI sample |
