@@ -498,5 +498,5 @@ TEST(CompareKit, CommandFailsOnAnUnlistedDifferenceAndAStaleEntry) {
     EXPECT_EQ(epoch::compare_kit(config, {"INVx8", "XOR2xp5", "FAx1"}, {"R"}, list, out), 1);
     EXPECT_TRUE(contains(out.str(), "stale entry " + list)) << out.str();
     EXPECT_TRUE(contains(out.str(), "matches nothing in INVx8_ASAP7_75t_R")) << out.str();
-    EXPECT_TRUE(contains(out.str(), "0 not listed, 1 stale entries: FAIL")) << out.str();
+    EXPECT_TRUE(contains(out.str(), "0 not listed, 1 stale entry: FAIL")) << out.str();
 }

@@ -26,6 +26,10 @@ std::string base_name(const std::string& cell) {
 
 std::string padded(const std::string& text, std::size_t width) { return text.size() >= width ? text + " " : text + std::string(width - text.size(), ' '); }
 
+std::string counted(std::size_t count, const std::string& one, const std::string& many) {
+    return std::to_string(count) + " " + (count == 1 ? one : many);
+}
+
 std::string difference_line(const Difference& difference, const std::vector<ListedDifference>& listed) {
     std::string line = "  " + padded(difference.entry < 0 ? "NOT LISTED" : "listed", 12) + padded(difference.kind, 22);
     if (!difference.arc.empty()) line += padded(difference.arc, 9);
@@ -85,7 +89,7 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
     int agree = 0;
     for (const ComparedCell& cell : review.cells) {
         std::size_t count = cell.differences.size();
-        out << padded(cell.cell, 26) << (count == 0 ? "agrees" : std::to_string(count) + (count == 1 ? " difference" : " differences")) << "\n";
+        out << padded(cell.cell, 26) << (count == 0 ? "agrees" : counted(count, "difference", "differences")) << "\n";
         agree += count == 0;
         for (const Difference& difference : cell.differences) out << difference_line(difference, listed) << "\n";
     }
@@ -94,9 +98,11 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
         out << "stale entry " << entry.where << " (" << entry.cell << " " << entry.kind << (entry.arc.empty() ? "" : " " + entry.arc)
             << (entry.group.empty() ? "" : " [" + entry.group + "]") << ") matches nothing in " << stale.cell << "\n";
     }
-    out << review.cells.size() << " cells in " << chosen.size() << (chosen.size() == 1 ? " flavour: " : " flavours: ") << agree
-        << " agree, " << review.differences << " differences, " << review.differences - review.unlisted << " listed, "
-        << review.unlisted << " not listed, " << review.stale.size() << " stale entries: " << (review.passes() ? "PASS" : "FAIL")
+    std::size_t differences = static_cast<std::size_t>(review.differences);
+    std::size_t unlisted = static_cast<std::size_t>(review.unlisted);
+    out << counted(review.cells.size(), "cell", "cells") << " in " << counted(chosen.size(), "flavour", "flavours") << ": " << agree
+        << " agree, " << counted(differences, "difference", "differences") << ", " << differences - unlisted << " listed, " << unlisted
+        << " not listed, " << counted(review.stale.size(), "stale entry", "stale entries") << ": " << (review.passes() ? "PASS" : "FAIL")
         << std::endl;
     return review.passes() ? 0 : 1;
 }
