@@ -35,6 +35,9 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors |
+| `epoch-arcs compare-kit [CELL ...] [--flavour F ...] [--differences FILE]` | discovery against the kit's TT Liberty, per cell and flavour |
+
+The comparison with the kit reads the shipped Liberty for pins, output functions, arcs, `when` groups and timing senses. Functions and conditions are compared as truth tables over the cell's inputs. The differences that are known and accepted stand with their reasons in `tests/cases/kit_differences.toml`, and the command fails on any other difference and on an entry that no compared cell gives.
 
 ## 4 Layout
 
@@ -46,7 +49,8 @@ The repository is laid out by stage.
 | `src/discover/` | switch-level evaluation, arcs, Boolean minimisation |
 | `src/spice/` | deck filling, pool, cache, measurement parser |
 | `src/characterise/` | tables and pin capacitance |
-| `src/liberty/` | Liberty reader, kit header and grids, writer |
+| `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
+| `src/liberty/` | Liberty writer |
 | `src/app/` | the `epoch-arcs` command |
 | `decks/` | SPICE deck templates |
 | `config/asap7.toml` | kit paths, cells, corners and the CI sample |
