@@ -2,10 +2,9 @@
 *
 * Each point's windows come from the point run before it. A window that has
 * not let the output settle within 1% of the rail is doubled and the point
-* run again, and after {{tries}} tries the point fails. ngspice can also fail
-* on the very last step, where the stop time meets its own time grid; that
-* try is reported with @retry, its figures are discarded, and the point is
-* run again with doubled windows.
+* run again, and after {{tries}} tries the point fails. Each try echoes its
+* stop time, against which the reader judges an ngspice failure at the very
+* last step.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -88,7 +87,7 @@ foreach slew $slews
       alterparam load = $load
       alterparam wrise = $w1
       reset
-      echo "@run $i $j $tries"
+      echo "@run $i $j $tries $tstop"
       tran {{step}} $tstop 0 {{max_step}}
       let tend = time[length(time) - 1]
       if tend < $tstop * 0.999
@@ -113,10 +112,6 @@ foreach slew $slews
         if vend > $lbot
           let settled = 0
         end
-      end
-      if tend < $tstop
-        echo "@retry $i $j $tries"
-        let settled = 0
       end
       if settled = 1
         set done = 1

@@ -4,8 +4,7 @@
 * may switch the outputs or hold them, so each edge is judged by its own
 * charge: the last half of its window must add less than 0.5% to it, and
 * every output must sit within 1% of the supply of its level. A short
-* window is doubled, up to {{tries}} times, and so is one whose run ngspice
-* failed on its very last step (@retry), whose figures are discarded.
+* window is doubled, up to {{tries}} times. Each try echoes its stop time.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -49,6 +48,7 @@ while $done = 0
   alterparam wrise = $w
   alterparam wfall = $w
   reset
+  echo "@run $tries $tstop"
   tran {{step}} $tstop 0 {{max_step}}
   let tend = time[length(time) - 1]
   if tend < $tstop * 0.999
@@ -67,10 +67,6 @@ while $done = 0
     let settled = 0
   end
 {{level_checks}}
-  if tend < $tstop
-    echo "@retry"
-    let settled = 0
-  end
   if settled = 1
     set done = 1
   else

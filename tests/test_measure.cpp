@@ -17,7 +17,7 @@ ArcSweep sweep(bool starts_high = true) {
 std::string point(int i, int j, const std::string& start = "0.7", const std::string& d1 = "1.2E-11") {
     const char* slews[] = {"5E-12", "3.2E-10"};
     const char* loads[] = {"3.6E-16", "2.304E-14"};
-    return "@run " + std::to_string(i) + " " + std::to_string(j) + " 1\n@point " + std::to_string(i) + " " + std::to_string(j) + " " +
+    return "@run " + std::to_string(i) + " " + std::to_string(j) + " 1 5.5E-10\n@point " + std::to_string(i) + " " + std::to_string(j) + " " +
            slews[i] + " " + loads[j] + " " + start + " " + d1 + " 2.2E-11 8.3E-12 1.1E-11 1\n";
 }
 
@@ -59,15 +59,15 @@ TEST(Measure, GarbledFigureFails) {
 }
 
 TEST(Measure, FailedMeasureFailsWithThePoint) {
-    std::string output = point(0, 0) + "@run 0 1 1\nError: measure  d1  trig(TARG) : out of interval\n" + point(0, 1) + point(1, 0) +
+    std::string output = point(0, 0) + "@run 0 1 1 5.5E-10\nError: measure  d1  trig(TARG) : out of interval\n" + point(0, 1) + point(1, 0) +
                          point(1, 1) + "@done\n";
     expect_error(output, "at slew 5 ps, load 23.04 fF: ngspice: Error: measure");
-    expect_error(point(0, 0) + "@run 0 1 1\n meas tran d1 trig v(a) val=0.35 rise=1 failed!\n", "at slew 5 ps, load 23.04 fF");
+    expect_error(point(0, 0) + "@run 0 1 1 5.5E-10\n meas tran d1 trig v(a) val=0.35 rise=1 failed!\n", "at slew 5 ps, load 23.04 fF");
 }
 
 TEST(Measure, UnsettledOrAbortedRunFails) {
-    expect_error(point(0, 0) + "@run 0 1 4\n@unsettled 0 1 0.7 0.69 0.7\n", "does not switch");
-    expect_error(point(0, 0) + "@run 0 1 1\n@aborted 0 1 6.5E-11\n", "stopped early");
+    expect_error(point(0, 0) + "@run 0 1 4 5.5E-10\n@unsettled 0 1 0.7 0.69 0.7\n", "does not switch");
+    expect_error(point(0, 0) + "@run 0 1 1 5.5E-10\n@aborted 0 1 6.5E-11\n", "stopped early");
 }
 
 TEST(Measure, DeckThatDidNotFinishFails) {
@@ -133,7 +133,7 @@ TEST(Measure, ErrorLinesAreFound) {
 TEST(Measure, TransientOperatingPointFallbackFailsWithThePointNamed) {
     std::string fallback = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
                            "Note: Transient op started\nNote: Transient op finished successfully\n";
-    std::string run = "@run 1 0 1\n" + fallback + point(1, 0).substr(point(1, 0).find("@point"));
+    std::string run = "@run 1 0 1 5.5E-10\n" + fallback + point(1, 0).substr(point(1, 0).find("@point"));
     expect_error(point(0, 0) + point(0, 1) + run + point(1, 1) + "@done\n", "at slew 320 ps, load 0.36 fF: ngspice found no operating point directly");
     expect_error(point(0, 0) + "Transient op started\n" + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "transient operating point");
 
@@ -143,27 +143,32 @@ TEST(Measure, TransientOperatingPointFallbackFailsWithThePointNamed) {
 }
 
 // ngspice can fail on the very last step of a transient when the stop time
-// meets its own time grid; the deck runs that point again and says @retry
+// meets its own time grid; the run is complete to the stop time
 
-TEST(Measure, LastStepFailureIsForgivenOnlyWhenTheDeckRetried) {
-    std::string last_step = "doAnalyses: TRAN:  Timestep too small; time = 5.547e-09, timestep = 2.5e-24: trouble with node \"xdut.n_m0_d\"\n"
-                            "tran simulation(s) aborted\n";
-    std::string retried = "@run 1 1 1\n" + last_step + "@retry 1 1 1\n" + point(1, 1).substr(0, point(1, 1).find("@point")).replace(9, 1, "2") +
-                          point(1, 1).substr(point(1, 1).find("@point"));
-    EXPECT_NO_THROW(read_arc_output(point(0, 0) + point(0, 1) + point(1, 0) + retried + "@done\n", sweep()));
+TEST(Measure, FailureOnTheLastStepAloneIsPassedOver) {
+    auto at = [](const std::string& time) {
+        return "Reference value :  7.13000e-10 doAnalyses: TRAN:  Timestep too small; time = " + time +
+               ", timestep = 2.5e-24: trouble with node \"xdut.noxref_8\"\ntran simulation(s) aborted\n";
+    };
+    auto run = [](const std::string& stop, const std::string& body) {
+        return "@run 1 1 1 " + stop + "\n" + body + point(1, 1).substr(point(1, 1).find("@point"));
+    };
+    std::string first = point(0, 0) + point(0, 1) + point(1, 0);
+    EXPECT_NO_THROW(read_arc_output(first + run("6.20962e-09", at("6.20962e-09")) + "@done\n", sweep()));
 
-    // the same failure with no retry, in a try that went on to measure
-    std::string kept = "@run 1 1 1\n" + last_step + point(1, 1).substr(point(1, 1).find("@point"));
-    expect_error(point(0, 0) + point(0, 1) + point(1, 0) + kept + "@done\n", "at slew 320 ps, load 23.04 fF: ngspice: doAnalyses");
+    // one part in a million short of the stop time, and just past that
+    EXPECT_NO_THROW(read_arc_output(first + run("6.000000e-09", at("5.9999941e-09")) + "@done\n", sweep()));
+    expect_error(first + run("6.000000e-09", at("5.999993e-09")) + "@done\n", "at slew 320 ps, load 23.04 fF: ngspice: Reference value");
 
-    // a retry does not forgive another error of its try
-    std::string other = "@run 1 1 1\nError: measure d1 failed\n@retry 1 1 1\n@run 1 1 2\n" + point(1, 1).substr(point(1, 1).find("@point"));
-    expect_error(point(0, 0) + point(0, 1) + point(1, 0) + other + "@done\n", "measure d1 failed");
+    // an abort with no failure at the stop time, or another error of the try
+    expect_error(first + run("6.2e-09", "tran simulation(s) aborted\n") + "@done\n", "simulation(s) aborted");
+    expect_error(first + run("6.2e-09", at("6.2e-09") + "Error: measure d1 failed\n") + "@done\n", "measure d1 failed");
+    expect_error(first + "@run 1 1 1\n" + point(1, 1).substr(point(1, 1).find("@point")) + "@done\n", "garbled line");
 
     // an error after the last point
     expect_error(good() + "Error: no such vector\n", "no such vector");
 
-    EXPECT_NO_THROW(read_pin_cap_output(last_step + "@retry\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7));
-    EXPECT_THROW(read_pin_cap_output(last_step + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("Error: measure qrise failed\n@retry\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_NO_THROW(read_pin_cap_output("@run 1 5.547e-09\n" + at("5.547e-09") + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7));
+    EXPECT_THROW(read_pin_cap_output("@run 1 5.6e-09\n" + at("5.547e-09") + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@run 1\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
 }

@@ -31,21 +31,29 @@ namespace {
 
 const char* fallback_text = "ngspice found no operating point directly and fell back to a transient operating point";
 
-// error lines of the try in progress; a try that the deck reports with
-// @retry may drop those of a failed last step, and no others
+// Error lines of the try in progress. ngspice can fail on the very last step
+// of a transient, where the stop time meets its own time grid; every figure
+// up to the stop time is then in hand, so that failure alone is passed over.
 class TryErrors {
 public:
-    void add(const std::string& line) {
-        for (const std::string& error : error_lines(line)) pending_.push_back(error);
+    void start(double stop) {
+        stop_ = stop;
+        last_step_ = false;
     }
 
-    void retry(const std::string& where) {
-        for (const std::string& error : pending_) {
-            std::string low = lower(error);
-            if (low.find("timestep too small") == std::string::npos && low.find("simulation(s) aborted") == std::string::npos)
-                throw Error(where + ": ngspice: " + error);
+    void add(const std::string& line) {
+        std::string low = lower(line);
+        size_t at = low.find("timestep too small; time = ");
+        if (at != std::string::npos && stop_ > 0) {
+            std::string rest = low.substr(at + 27);
+            double time = 0;
+            if (parse_number(rest.substr(0, rest.find_first_of(", ")), time) && std::abs(time - stop_) <= 1e-6 * stop_) {
+                last_step_ = true;
+                return;
+            }
         }
-        pending_.clear();
+        if (last_step_ && low.find("simulation(s) aborted") != std::string::npos) return;
+        for (const std::string& error : error_lines(line)) pending_.push_back(error);
     }
 
     void check(const std::string& where) const {
@@ -53,6 +61,8 @@ public:
     }
 
 private:
+    double stop_ = 0;
+    bool last_step_ = false;
     std::vector<std::string> pending_;
 };
 
@@ -85,18 +95,15 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
         const std::string& tag = words[0];
         if (tag == "@run") {
             errors.check(point_name(sweep, run_i, run_j));
-            if (words.size() != 4) throw Error(sweep.label + ": garbled line '" + line + "'");
+            if (words.size() != 5) throw Error(sweep.label + ": garbled line '" + line + "'");
             run_i = static_cast<int>(figure(words[1], "slew index", sweep.label));
             run_j = static_cast<int>(figure(words[2], "load index", sweep.label));
+            errors.start(figure(words[4], "stop time", sweep.label));
             continue;
         }
         if (tag == "@unsettled")
             throw Error(point_name(sweep, run_i, run_j) + ": the output does not switch and settle within 1% of the rail ('" + line + "')");
         if (tag == "@aborted") throw Error(point_name(sweep, run_i, run_j) + ": the transient stopped early ('" + line + "')");
-        if (tag == "@retry") {
-            errors.retry(point_name(sweep, run_i, run_j));
-            continue;
-        }
         if (tag == "@done") {
             errors.check(point_name(sweep, run_i, run_j));
             done = true;
@@ -166,8 +173,10 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
                         "')");
         if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
         if (words[0] == "@aborted") throw Error(label + ": the transient stopped early ('" + line + "')");
-        if (words[0] == "@retry") {
-            errors.retry(label);
+        if (words[0] == "@run") {
+            errors.check(label);
+            if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");
+            errors.start(figure(words[2], "stop time", label));
             continue;
         }
         if (words[0] == "@done") {
