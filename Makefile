@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
-# Makefile  set-up, the CI sample and the unit tests
+# Makefile  set-up, the CI sample, the release and the unit tests
 # ---------------------------------------------------------------------------
 BIN := build/cmake/epoch-arcs
+REF := ref_tt_0p70v_25c
 
-.PHONY: all setup sample check clean
+.PHONY: all setup sample release check clean
 
 all: sample
 
@@ -13,6 +14,15 @@ setup:
 # main job: discovery, characterisation and Liberty of the CI sample
 sample: setup
 	$(BIN) sample
+
+# every cell, flavour and corner built so far, signed off, with its report
+release: setup
+	$(BIN) release
+	$(BIN) slew-range build/lib/*/*.lib
+	signoff run signoff/release-fresh.toml
+	$(BIN) signoff-report build/signoff/release-fresh --corner $(REF) \
+	    --run "commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d), make release" \
+	    --output reports/release-fresh.$(REF).md
 
 # unit tests, some of which run ngspice
 check: setup

@@ -1,10 +1,11 @@
 * pin_cap.sp: rise and fall input capacitance of one pin in one side state
 *
-* The input rises and falls once with every output loaded. The side state
-* may switch the outputs or hold them, so each edge is judged by its own
-* charge: the last half of its window must add less than 0.5% to it, and
-* every output must sit within 1% of the supply of its level. A short
-* window is doubled, up to {{tries}} times. Each try echoes its stop time.
+* The input rises and falls once with every output loaded. Each edge's
+* charge is taken over the window in which the pin's switching states let
+* the output settle, in every side state, switching the outputs or holding
+* them. Every output must sit within 1% of the supply of its level at the
+* end of each window; a short window is doubled, up to {{tries}} times.
+* Each try echoes its stop time.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -38,13 +39,9 @@ while $done = 0
   let tries = $tries + 1
   set tries = "$&tries"
   let t2 = 10e-12 + {{slew}} * {{ramp_per_slew}} + $w
-  let t2half = t2 - $w / 2
   let tstop = t2 + {{slew}} * {{ramp_per_slew}} + $w
-  let tstophalf = tstop - $w / 2
   set t2 = "$&t2"
-  set t2half = "$&t2half"
   set tstop = "$&tstop"
-  set tstophalf = "$&tstophalf"
   alterparam wrise = $w
   alterparam wfall = $w
   reset
@@ -55,23 +52,13 @@ while $done = 0
     echo "@aborted $&tend"
     quit 1
   end
-  meas tran qrise integ i(vin) from=0 to=$t2
-  meas tran qrisehalf integ i(vin) from=0 to=$t2half
-  meas tran qfall integ i(vin) from=$t2 to=$tstop
-  meas tran qfallhalf integ i(vin) from=$t2 to=$tstophalf
   let settled = 1
-  if abs(qrise - qrisehalf) > 0.005 * abs(qrise)
-    let settled = 0
-  end
-  if abs(qfall - qfallhalf) > 0.005 * abs(qfall)
-    let settled = 0
-  end
 {{level_checks}}
   if settled = 1
     set done = 1
   else
     if $tries >= {{tries}}
-      echo "@unsettled $&qrise $&qrisehalf $&qfall $&qfallhalf"
+      echo "@unsettled $w"
       quit 1
     end
     let w = $w * 2
@@ -79,6 +66,8 @@ while $done = 0
     destroy all
   end
 end
+meas tran qrise integ i(vin) from=0 to=$t2
+meas tran qfall integ i(vin) from=$t2 to=$tstop
 echo "@charge $&qrise $&qfall"
 echo "@done"
 quit

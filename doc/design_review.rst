@@ -23,8 +23,8 @@ The first review of the plan came before any design work, and looked at ordinary
    * - R1
      - The CI sample built only R cells, while the signoff configurations named all flavours and corners, so signoff stopped on missing libraries and every L and SL cell failed ``present``.
      - high
-     - Two pairs of configurations. ``signoff/sample-fresh.toml`` names exactly the cells and corners that CI characterises (INVx8 and NAND4xp25, R, ref_tt_0p70v_25c).
-     - ``signoff run signoff/sample-fresh.toml`` in ``.ci/run``. The other three configurations wait in ``epoch-arcs:configurations:*``.
+     - Two pairs of configurations. ``signoff/sample-fresh.toml`` names exactly the cells and corners that CI characterises (the five R cells at ref_tt_0p70v_25c), and ``signoff/release-fresh.toml`` every written cell in the three flavours.
+     - ``signoff run signoff/sample-fresh.toml`` in ``.ci/run`` and ``signoff run signoff/release-fresh.toml`` in ``make release``. The aged pair waits in ``epoch-arcs:configurations:*``.
    * - R2
      - The cache digest hashed the first line of ``ngspice -v``, a row of asterisks, so an upgraded simulator would hit every old entry.
      - high
@@ -49,7 +49,7 @@ The first review of the plan came before any design work, and looked at ordinary
      - A CMake tree copied into signoff's fault folder still points at the original sources.
      - high
      - A fault configures a fresh tree in the copy through ccache. The main build already runs through ccache with ``CCACHE_BASEDIR`` at the root and the cache under ``build/`` (``scripts/setup.sh``).
-     - No fault exists yet. The fault entries wait in ``epoch-arcs:faults:*``.
+     - The MAJIxp5 side-input fault of ``signoff/sample-fresh.toml``, whose command ``scripts/fault-check.sh`` configures ``build/fault`` in signoff's copy through ccache and then characterises MAJIxp5. The other faults wait in ``epoch-arcs:faults:*``.
    * - R7
      - A 2 ps step moved an 8.26 ps delay by 0.72%, over a 0.2% rule.
      - medium
@@ -64,7 +64,7 @@ The first review of the plan came before any design work, and looked at ordinary
      - The kit gives FAx1's SN arcs a default group but not XOR2xp5's, so a plan that copied the kit's habit would fail its own comparison.
      - medium
      - Every arc with several states gets a default group that holds the slowest state at each point, with that state's slew.
-     - ``Writer.SlowestStatePicksTheGreaterAtEachPointInBothOrders`` and ``Writer.GroupsPinsAndUnits``. The kit comparison and its listed differences wait in ``epoch-arcs:checks:compare-kit``.
+     - ``Writer.SlowestStatePicksTheGreaterAtEachPointInBothOrders`` and ``Writer.GroupsPinsAndUnits``, and ``epoch-arcs compare-kit`` in ``.ci/run`` on the six cells in three flavours, with XOR2xp5's default groups and FAx1's CON to SN groups listed in ``tests/cases/kit_differences.toml``.
 
 2 Findings of the second review
 ===============================
@@ -83,20 +83,55 @@ A second reading of the plan gave four cases. Each was held against the built de
    * - S1
      - FAx1 SN timing is characterised with CON carrying the same load as SN. With B=1 and CI=0, A rising gives an SN delay of 36.6 ps with 0.72 fF on CON and 358.8 ps with 46.08 fF on CON (probe run), so a table read at the SN load alone can be ten times short.
      - high
-     - Holds for the plan. Not built yet. The rule for the FAx1 work: write CON-to-SN arcs for the states in which CON switches, keep direct input-to-SN arcs for the others, and compare SN with ngspice at unequal output loads.
-     - ``epoch-arcs:arc-kinds:fax1-con-to-sn``.
+     - Holds for the plan. The fix first planned, CON to SN groups beside the direct ones, was withdrawn by T1, whose fix stands.
+     - ``epoch-arcs:arc-kinds:fax1-con-to-sn`` and ``epoch-arcs:cells:FAx1_ASAP7_75t_*``.
    * - S2
      - At 0.50 V and 100 C, legal loads give output slews far beyond the last slew index. NAND4xp25 A to Y at 320 ps and 23.04 fF gives a 1109 ps fall slew and a 605 ps rise slew (probe run), against a last index of 320 ps.
      - high
-     - Holds for the plan. ``max_transition`` is now written on every input at the last slew index, so STA flags a slew past it. Extending ``index_1`` at 0.50 V, or lowering ``max_capacitance``, is not built yet.
-     - ``Writer.GroupsPinsAndUnits`` (max_transition) and ``epoch-arcs:corners:slew-range-0p50v``.
+     - Fixed at the reference corner, where it held too (INVx8 rose in 456 ps and NAND4xp25 fell in 572 ps at ``max_capacitance``). The slew index of a library is doubled until it covers the greatest output slew at the heaviest load of every cell, and ``max_transition`` stands on every input at the last slew. At ref_tt_0p70v_25c the index runs to 1280 ps, because AOI211xp5 A1 to Y rises in 609 ps at 320 ps and in 657 ps at 640 ps. The 0.50 V corners are not built.
+     - ``ExtendSlews.*``, ``WriterRanges.ExtendedSlewIndexGetsItsOwnTemplate``, ``SlewRange.*`` and ``epoch-arcs slew-range`` on every written library in ``.ci/run``. The 0.50 V grid waits in ``epoch-arcs:corners:slew-range-0p50v``.
    * - S3
      - With every pin probability at 0.5 every PMOS of a flavour gets one shift, so a netlist writer that pairs shifts with the wrong devices would pass every check.
      - medium
-     - Holds for the plan. Not built yet. The rule for the ageing work: run the second route with a different probability on each pin, over arcs that together use every PMOS, against shifts from hand-derived gate-low states.
-     - ``epoch-arcs:ageing:per-pmos-shifts``.
+     - Holds for the plan. The fix first planned, the second route under unequal pin probabilities, was narrowed by T3, whose fix stands. Not built yet.
+     - ``epoch-arcs:ageing:per-pmos-shifts`` and ``epoch-arcs:ageing:second-route``.
    * - S4
      - The cache stored parsed measurements, so a corrected parser would keep serving old values from a warm cache.
      - medium
      - Fixed. The cache stores the raw ngspice output, and every hit is checked and parsed again by the current code.
      - ``Pool.SecondRunHitsTheCacheAndFailedRunIsNotStored`` and the second cached run in ``.ci/run``.
+
+3 Findings of the third review
+==============================
+
+The third review read the changes of the second, with short probes in ngspice and OpenSTA on FAx1_R at 0.70 V and 25 C. Its four findings stand below with what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - T1
+     - OpenSTA reads the kit's CON to SN groups with "Warning 1212: timing group from output port", one per group, and the specification allows no warning. A ``related_output_pin`` table is read cleanly, but OpenSTA takes the other output's load as zero (4.1 ps whether it carries 1 fF or 50 fF).
+     - high
+     - FAx1 is characterised with both outputs at the table load, as signoff simulates it, and checked at 46.08 fF and 0.72 fF on its two outputs both ways round against ngspice, with the 10% bound of a timed path. It stays out of the libraries while it misses. The kit's CON to SN groups are a listed kit difference. The comparison and the listing are built; FAx1's characterisation and its check are not.
+     - ``CompareKit.RealCellsGiveExactlyTheListedDifferences`` and ``epoch-arcs compare-kit`` in ``.ci/run`` (FAx1 CON to SN listed in every flavour). The rest waits in ``epoch-arcs:cells:FAx1_ASAP7_75t_*`` and ``epoch-arcs:arc-kinds:fax1-con-to-sn``.
+   * - T2
+     - An ideal source on CON at the vector of the kit's ``when`` made ngspice's operating point fail every stepping method and fall back to a transient solve: 32 s to 219 s a transient, with no time-out in the pool.
+     - high as planned, moot after T1
+     - No deck drives an output. The arc and pin capacitance decks drive inputs only, and every output carries only its load. A run in which ngspice notes that it started a transient operating point fails with the cell, arc, state and point named, and is not stored.
+     - ``Measure.TransientOperatingPointFallbackFailsWithThePointNamed``.
+   * - T3
+     - Under p = (0.9, 0.5, 0.1) FAx1's PMOS gated by CON has the duty of the four gated by B, and duties 0.7 and 0.9 give shifts of 9.15% and 9.56% of Vth0, which move a delay by 0.45% to 1.0% at 0.50 V, at or under the second route's 0.5%.
+     - medium
+     - Pairing is checked in the written aged netlist against a table of gate-low states read off the netlist, within 0.1%, and a planted fault rotates the shifts. Not built yet.
+     - ``epoch-arcs:ageing:aged-netlist``, ``epoch-arcs:ageing:per-pmos-shifts`` and ``epoch-arcs:faults:*``.
+   * - T4
+     - A doubled slew index gives 9 x 7 = 63 points, and one row more gives 70, which the pool's 64-point limit refuses.
+     - medium
+     - A table is split into decks by slew rows, as many rows a deck as the limit allows, each deck cached on its own. The rows that extend the index are measured in decks of their own after the kit's rows, each starting from the measured row before it.
+     - ``RowDecks.RowsFillDecksUpToThePointLimit``, ``RowDecks.OneRowOverTheLimitFails`` and ``Characterise.TableSplitByRowsMatchesOneDeck`` (a table split into three decks against one deck, within 0.2% or 0.1 ps).

@@ -169,8 +169,7 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
         std::vector<std::string> words = split_words(line);
         if (words.empty()) continue;
         if (words[0] == "@unsettled")
-            throw Error(label + ": the input charge or an output does not settle, charges rising, half-window, falling, half-window ('" + line +
-                        "')");
+            throw Error(label + ": an output does not settle within 1% of the supply at its level ('" + line + "')");
         if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
         if (words[0] == "@aborted") throw Error(label + ": the transient stopped early ('" + line + "')");
         if (words[0] == "@run") {
