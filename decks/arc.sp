@@ -2,9 +2,11 @@
 *
 * Each point's windows come from the point run before it. A window that has
 * not let the output settle within 1% of the rail is doubled and the point
-* run again, and after {{tries}} tries the point fails. Each try echoes its
-* stop time, against which the reader judges an ngspice failure at the very
-* last step.
+* run again, and after {{tries}} tries the point fails. A transient that
+* ngspice stops short is run once more with the looser options below
+* (@retry), as signoff runs its own; a second stop fails the point. Each
+* try echoes its stop time, against which the reader judges an ngspice
+* failure at the very last step.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -76,6 +78,7 @@ foreach slew $slews
     * run, lengthening the windows until the output settles
     set tries = 0
     set done = 0
+    set fallback = 0
     while $done = 0
       let tries = $tries + 1
       set tries = "$&tries"
@@ -87,44 +90,57 @@ foreach slew $slews
       alterparam load = $load
       alterparam wrise = $w1
       reset
+      if $fallback = 1
+        option {{fallback}}
+      end
       echo "@run $i $j $tries $tstop"
       tran {{step}} $tstop 0 {{max_step}}
       let tend = time[length(time) - 1]
+      let stopped = 0
       if tend < $tstop * 0.999
-        echo "@aborted $i $j $&tend"
-        quit 1
+        let stopped = 1
       end
-      let vstart = v({{output}})[0]
-      let vend = v({{output}})[length(time) - 1]
-      meas tran vmid find v({{output}}) at=$t2
-      let settled = 1
-      if {{first_high}} = 1
-        if vmid > $lbot
-          let settled = 0
-        end
-        if vend < $ltop
-          let settled = 0
-        end
-      else
-        if vmid < $ltop
-          let settled = 0
-        end
-        if vend > $lbot
-          let settled = 0
-        end
-      end
-      if settled = 1
-        set done = 1
-      else
-        if $tries >= {{tries}}
-          echo "@unsettled $i $j $&vstart $&vmid $&vend"
+      if stopped = 1
+        if $fallback = 1
+          echo "@aborted $i $j $&tend"
           quit 1
         end
-        let w1 = $w1 * 2
-        let w2 = $w2 * 2
-        set w1 = "$&w1"
-        set w2 = "$&w2"
+        echo "@retry $i $j $tries $&tend"
+        set fallback = 1
         destroy all
+      else
+        let vstart = v({{output}})[0]
+        let vend = v({{output}})[length(time) - 1]
+        meas tran vmid find v({{output}}) at=$t2
+        let settled = 1
+        if {{first_high}} = 1
+          if vmid > $lbot
+            let settled = 0
+          end
+          if vend < $ltop
+            let settled = 0
+          end
+        else
+          if vmid < $ltop
+            let settled = 0
+          end
+          if vend > $lbot
+            let settled = 0
+          end
+        end
+        if settled = 1
+          set done = 1
+        else
+          if $tries >= {{tries}}
+            echo "@unsettled $i $j $&vstart $&vmid $&vend"
+            quit 1
+          end
+          let w1 = $w1 * 2
+          let w2 = $w2 * 2
+          set w1 = "$&w1"
+          set w2 = "$&w2"
+          destroy all
+        end
       end
     end
 

@@ -5,7 +5,8 @@
 * the output settle, in every side state, switching the outputs or holding
 * them. Every output must sit within 1% of the supply of its level at the
 * end of each window; a short window is doubled, up to {{tries}} times.
-* Each try echoes its stop time.
+* A transient that ngspice stops short is run once more with looser
+* options (@retry). Each try echoes its stop time.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -35,6 +36,7 @@ set tol = "$&tol"
 set w = {{window}}
 set tries = 0
 set done = 0
+set fallback = 0
 while $done = 0
   let tries = $tries + 1
   set tries = "$&tries"
@@ -45,25 +47,38 @@ while $done = 0
   alterparam wrise = $w
   alterparam wfall = $w
   reset
+  if $fallback = 1
+    option {{fallback}}
+  end
   echo "@run $tries $tstop"
   tran {{step}} $tstop 0 {{max_step}}
   let tend = time[length(time) - 1]
+  let stopped = 0
   if tend < $tstop * 0.999
-    echo "@aborted $&tend"
-    quit 1
+    let stopped = 1
   end
-  let settled = 1
-{{level_checks}}
-  if settled = 1
-    set done = 1
-  else
-    if $tries >= {{tries}}
-      echo "@unsettled $w"
+  if stopped = 1
+    if $fallback = 1
+      echo "@aborted $&tend"
       quit 1
     end
-    let w = $w * 2
-    set w = "$&w"
+    echo "@retry $tries $&tend"
+    set fallback = 1
     destroy all
+  else
+    let settled = 1
+{{level_checks}}
+    if settled = 1
+      set done = 1
+    else
+      if $tries >= {{tries}}
+        echo "@unsettled $w"
+        quit 1
+      end
+      let w = $w * 2
+      set w = "$&w"
+      destroy all
+    end
   end
 end
 meas tran qrise integ i(vin) from=0 to=$t2

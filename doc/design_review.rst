@@ -28,8 +28,8 @@ The first review of the plan came before any design work, and looked at ordinary
    * - R2
      - The cache digest hashed the first line of ``ngspice -v``, a row of asterisks, so an upgraded simulator would hit every old entry.
      - high
-     - The digest holds the whole ``ngspice -v`` output, the SHA-256 of the ngspice binary, the workers' ``.spiceinit`` and the compiled device model.
-     - ``Cache.TwoVersionTextsGiveTwoDigests`` and ``Cache.BinarySpiceinitAndOsdiEnterTheDigest``.
+     - The digest holds the whole ``ngspice -v`` output, the SHA-256 of the ngspice binary, the workers' ``.spiceinit``, the compiled device model and the command line that starts ngspice.
+     - ``Cache.TwoVersionTextsGiveTwoDigests`` and ``Cache.BinarySpiceinitOsdiAndLaunchEnterTheDigest``.
    * - R3
      - One window per table priced every point at the slowest, and the 0.50 V part of the sample overran the CI budget.
      - high

@@ -49,16 +49,18 @@ TEST(Cache, TwoVersionTextsGiveTwoDigests) {
     EXPECT_NE(deck_digest(deck_r, {}, first), deck_digest(deck_r, {}, second));
 }
 
-TEST(Cache, BinarySpiceinitAndOsdiEnterTheDigest) {
+TEST(Cache, BinarySpiceinitOsdiAndLaunchEnterTheDigest) {
     Simulator base = simulator();
     std::string digest = deck_digest(deck_r, {}, base);
-    Simulator binary = base, init = base, osdi = base;
+    Simulator binary = base, init = base, osdi = base, launch = base;
     binary.binary_digest = "b2";
     init.spiceinit += "set ngbehavior=hs\n";
     osdi.osdi_digest = "o2";
+    launch.launch = {"ngspice", "-b"};
     EXPECT_NE(digest, deck_digest(deck_r, {}, binary));
     EXPECT_NE(digest, deck_digest(deck_r, {}, init));
     EXPECT_NE(digest, deck_digest(deck_r, {}, osdi));
+    EXPECT_NE(digest, deck_digest(deck_r, {}, launch));
     EXPECT_EQ(digest, deck_digest(deck_r, {}, base));
 }
 

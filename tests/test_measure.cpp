@@ -172,3 +172,31 @@ TEST(Measure, FailureOnTheLastStepAloneIsPassedOver) {
     EXPECT_THROW(read_pin_cap_output("@run 1 5.6e-09\n" + at("5.547e-09") + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
     EXPECT_THROW(read_pin_cap_output("@run 1\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
 }
+
+// a transient that stops short is run once more with looser options
+
+TEST(Measure, TransientStoppedShortIsForgivenOnlyAfterARetry) {
+    std::string stop = "doAnalyses: TRAN:  Timestep too small; time = 4.66135e-10, timestep = 2.5e-24: trouble with node \"xdut.n_m8_d\"\n"
+                       "tran simulation(s) aborted\n";
+    std::string rest = point(1, 1).substr(point(1, 1).find("@point"));
+    std::string first = point(0, 0) + point(0, 1) + point(1, 0);
+    std::string retried = "@run 1 1 1 9.72295E-10\n" + stop + "@retry 1 1 1 4.66135E-10\n@run 1 1 2 9.72295E-10\n" + rest;
+    EXPECT_NO_THROW(read_arc_output(first + retried + "@done\n", sweep()));
+
+    // no retry: the stop stands against the try that measured
+    expect_error(first + "@run 1 1 1 9.72295E-10\n" + stop + rest + "@done\n", "at slew 320 ps, load 23.04 fF: ngspice: doAnalyses");
+    // the retry stopped short too
+    expect_error(first + "@run 1 1 1 9.72295E-10\n" + stop + "@retry 1 1 1 4.66135E-10\n@run 1 1 2 9.72295E-10\n" + stop +
+                     "@aborted 1 1 4.66135E-10\n",
+                 "also with the looser options");
+    // a retry forgives no other error of its try
+    expect_error(first + "@run 1 1 1 9.72295E-10\nError: measure d1 failed\n@retry 1 1 1 4.66135E-10\n@run 1 1 2 9.72295E-10\n" + rest +
+                     "@done\n",
+                 "measure d1 failed");
+    expect_error(first + "@run 1 1 1 9.72295E-10\n" + stop + "@retry 1 1\n" + rest + "@done\n", "garbled line");
+
+    EXPECT_NO_THROW(read_pin_cap_output("@run 1 5e-10\n" + stop + "@retry 1 4.6e-10\n@run 2 5e-10\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7));
+    EXPECT_THROW(read_pin_cap_output("@run 1 5e-10\nError: measure qrise failed\n@retry 1 4.6e-10\n@run 2 5e-10\n@charge -2.8E-16 3.5E-16\n@done\n",
+                                     "p", 0.7),
+                 Error);
+}

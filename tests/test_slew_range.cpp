@@ -151,6 +151,20 @@ TEST(SlewRange, MaxCapacitanceBetweenColumnsIsInterpolated) {
     EXPECT_TRUE(report.pass());
 }
 
+TEST(SlewRange, MaxCapacitanceInTheLastOfThreeLoadIntervalsIsInterpolated) {
+    // loads 1, 3 and 7; at 6 the weight in the last interval is 0.75:
+    // row 10 ps gives 50 + 0.75 * (90 - 50) = 80, row 20 ps gives 60 + 0.75 * (100 - 60) = 90
+    std::string tables = "        rise_transition (tmpl_2x2) {\n          index_1 (\"10, 20\");\n          index_2 (\"1, 3, 7\");\n"
+                         "          values (\"10, 50, 90\", \\\n            \"20, 60, 100\");\n        }\n";
+    std::string pin = output("Y", "6", timing("A", tables));
+    SlewRangeReport report = check(library(cell("LAST", pin + input("A", "90"))));
+    ASSERT_EQ(report.lines.size(), 1u);
+    EXPECT_TRUE(report.lines[0].problem.empty()) << report.lines[0].problem;
+    EXPECT_DOUBLE_EQ(report.lines[0].slew, 90);
+    EXPECT_DOUBLE_EQ(report.lines[0].input_slew, 20);
+    EXPECT_TRUE(report.pass());
+}
+
 TEST(SlewRange, MaxCapacitanceWithinOnePartPerMillionReadsTheColumn) {
     std::string pin = output("Y", "2.000001", timing("A", table("rise_transition", "10, 50", "20, 80")));
     SlewRangeReport report = check(library(cell("EDGE", pin + input("A", "100"))));

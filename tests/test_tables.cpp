@@ -5,8 +5,6 @@
 
 #include "base/error.h"
 #include "characterise/tables.h"
-#include "kit/reader.h"
-#include "liberty/writer.h"
 #include "support.h"
 
 using namespace epoch;
@@ -99,91 +97,4 @@ TEST(ExtendSlews, GreatestSlewAtTheHeaviestLoadInBothOrders) {
     greatest = greatest_slew_at_heaviest_load(fall_first.items);
     EXPECT_DOUBLE_EQ(greatest.slew, 641e-12);
     EXPECT_TRUE(contains(greatest.where, "fall, state B=1, input slew 320 ps")) << greatest.where;
-}
-
-// the writer: capacitance ranges and a template for an extended slew index
-
-namespace {
-
-LibraryInfo library_info() {
-    LibraryInfo info;
-    info.name = "epoch_arcs_test";
-    info.corner = "test";
-    info.vdd = 0.7;
-    info.temperature = 25;
-    LibraryHeader& h = info.header;
-    h.time_unit = "1ps";
-    h.voltage_unit = "1V";
-    h.current_unit = "1mA";
-    h.pulling_resistance_unit = "1kohm";
-    h.leakage_power_unit = "1pW";
-    h.capacitive_load_unit = {"1", "ff"};
-    h.time_scale = 1e-12;
-    h.capacitance_scale = 1e-15;
-    h.input_threshold_rise = h.input_threshold_fall = h.output_threshold_rise = h.output_threshold_fall = 50;
-    h.slew_lower_rise = h.slew_lower_fall = 10;
-    h.slew_upper_rise = h.slew_upper_fall = 90;
-    h.slew_derate = 1;
-    h.nom_process = 1;
-    h.delay_template = "delay_template_2x2";
-    h.variable_1 = "input_net_transition";
-    h.variable_2 = "total_output_net_capacitance";
-    h.template_index_1 = {5, 320};
-    h.template_index_2 = {1, 20};
-    return info;
-}
-
-CellView inverter(bool extended) {
-    CellView view;
-    view.found.cell = "INV_TEST";
-    view.found.inputs = {"A"};
-    view.found.outputs = {"Y"};
-    view.found.truth = {{true, false}};
-    view.found.functions = {"!A"};
-    view.found.arcs = {Arc{"A", "Y", 0, 0, Sense::negative_unate, {ArcState{0, Sense::negative_unate}}}};
-    StateTables state;
-    state.state = view.found.arcs[0].states[0];
-    Table shape = extended ? Table{{5e-12, 320e-12, 640e-12}, {1e-15, 20e-15}, {1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12}}
-                           : table({1e-12, 2e-12, 3e-12, 4e-12});
-    state.cell_rise = state.cell_fall = state.rise_transition = state.fall_transition = shape;
-    view.tables.cell = "INV_TEST";
-    view.tables.arcs = {ArcTables{"A", "Y", Sense::negative_unate, "delay_template_2x2", {state}}};
-    view.tables.pins = {PinCapacitance{"A", {{0, 0.45e-15, 0.52e-15}}}};
-    view.area = 0.1;
-    return view;
-}
-
-}  // namespace
-
-TEST(WriterRanges, CapacitanceRangesAndTheGreatest) {
-    CellView view = inverter(false);
-    LibraryInfo info = library_info();
-    std::string text = write_liberty(info, {view});
-    LibertyGroup library = parse_liberty(text, "written");
-    const LibertyGroup* pin = library.child("cell", "INV_TEST")->child("pin", "A");
-    ASSERT_NE(pin, nullptr);
-    EXPECT_EQ(*pin->attribute("capacitance"), "0.52000");
-    EXPECT_EQ(*pin->attribute("rise_capacitance"), "0.45000");
-    EXPECT_EQ(*pin->complex_attribute("rise_capacitance_range"), (std::vector<std::string>{"0.45000", "0.45000"}));
-    EXPECT_EQ(*pin->complex_attribute("fall_capacitance_range"), (std::vector<std::string>{"0.52000", "0.52000"}));
-
-    // a pin with a state missing is refused
-    view.found.inputs = {"A", "B"};
-    EXPECT_THROW(write_liberty(info, {view}), Error);
-}
-
-TEST(WriterRanges, ExtendedSlewIndexGetsItsOwnTemplate) {
-    std::string text = write_liberty(library_info(), {inverter(true)});
-    LibertyGroup library = parse_liberty(text, "written");
-    const LibertyGroup* extended = library.child("lu_table_template", "delay_template_3x2");
-    ASSERT_NE(extended, nullptr);
-    EXPECT_EQ((*extended->complex_attribute("index_1"))[0], "5, 320, 640");
-    ASSERT_NE(library.child("lu_table_template", "delay_template_2x2"), nullptr);
-    const LibertyGroup* y = library.child("cell", "INV_TEST")->child("pin", "Y");
-    const LibertyGroup* rise = y->children("timing").front()->children("cell_rise").front();
-    EXPECT_EQ(rise->name(), "delay_template_3x2");
-    EXPECT_EQ(*library.child("cell", "INV_TEST")->child("pin", "A")->attribute("max_transition"), "640");
-
-    std::string kit_grid = write_liberty(library_info(), {inverter(false)});
-    EXPECT_FALSE(contains(kit_grid, "delay_template_3x2"));
 }

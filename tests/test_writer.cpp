@@ -151,3 +151,64 @@ TEST(Writer, MissingCapacitanceOrStateMismatchFails) {
     view.tables.arcs[1].states.pop_back();
     EXPECT_THROW(write_liberty(info(), {view}), Error);
 }
+
+// capacitance ranges, and a template of its own for an extended slew index
+
+namespace {
+
+CellView inverter(bool extended) {
+    CellView view;
+    view.found.cell = "INV_TEST";
+    view.found.inputs = {"A"};
+    view.found.outputs = {"Y"};
+    view.found.truth = {{true, false}};
+    view.found.functions = {"!A"};
+    view.found.arcs = {Arc{"A", "Y", 0, 0, Sense::negative_unate, {ArcState{0, Sense::negative_unate}}}};
+    StateTables state;
+    state.state = view.found.arcs[0].states[0];
+    Table shape = extended ? Table{{5e-12, 10e-12, 20e-12}, {1e-15, 2e-15}, {1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 6e-12}}
+                           : table(1e-12, 2e-12, 3e-12, 4e-12);
+    state.cell_rise = state.cell_fall = state.rise_transition = state.fall_transition = shape;
+    view.tables.cell = "INV_TEST";
+    view.tables.arcs = {ArcTables{"A", "Y", Sense::negative_unate, "delay_template_2x2", {state}}};
+    view.tables.pins = {PinCapacitance{"A", {{0, 0.45e-15, 0.52e-15}}}};
+    view.area = 0.1;
+    return view;
+}
+
+}  // namespace
+
+TEST(Writer, CapacitanceRangesAndTheGreatest) {
+    CellView view = inverter(false);
+    LibertyGroup library = parse_liberty(write_liberty(info(), {view}), "written");
+    const LibertyGroup* pin = library.child("cell", "INV_TEST")->child("pin", "A");
+    ASSERT_NE(pin, nullptr);
+    EXPECT_EQ(*pin->attribute("capacitance"), "0.52000");
+    EXPECT_EQ(*pin->attribute("rise_capacitance"), "0.45000");
+    EXPECT_EQ(*pin->complex_attribute("rise_capacitance_range"), (std::vector<std::string>{"0.45000", "0.45000"}));
+    EXPECT_EQ(*pin->complex_attribute("fall_capacitance_range"), (std::vector<std::string>{"0.52000", "0.52000"}));
+
+    // ranges whose ends come from different states
+    LibertyGroup and2 = parse_liberty(write_liberty(info(), {cell()}), "written");
+    const LibertyGroup* a = and2.child("cell", "AND2_TEST")->child("pin", "A");
+    EXPECT_EQ(*a->complex_attribute("rise_capacitance_range"), (std::vector<std::string>{"0.30000", "0.50000"}));
+    EXPECT_EQ(*a->complex_attribute("fall_capacitance_range"), (std::vector<std::string>{"0.35000", "0.40000"}));
+    EXPECT_EQ(*a->attribute("capacitance"), "0.50000");
+
+    // a pin with a side state missing is refused
+    view.found.inputs = {"A", "B"};
+    EXPECT_THROW(write_liberty(info(), {view}), Error);
+}
+
+TEST(Writer, ExtendedSlewIndexGetsItsOwnTemplate) {
+    LibertyGroup library = parse_liberty(write_liberty(info(), {inverter(true)}), "written");
+    const LibertyGroup* extended = library.child("lu_table_template", "delay_template_3x2");
+    ASSERT_NE(extended, nullptr);
+    EXPECT_EQ((*extended->complex_attribute("index_1"))[0], "5, 10, 20");
+    ASSERT_NE(library.child("lu_table_template", "delay_template_2x2"), nullptr);
+    const LibertyGroup* y = library.child("cell", "INV_TEST")->child("pin", "Y");
+    EXPECT_EQ(y->children("timing").front()->children("cell_rise").front()->name(), "delay_template_3x2");
+    EXPECT_EQ(*library.child("cell", "INV_TEST")->child("pin", "A")->attribute("max_transition"), "20");
+
+    EXPECT_EQ(write_liberty(info(), {inverter(false)}).find("delay_template_3x2"), std::string::npos);
+}

@@ -76,6 +76,11 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
     return text;
 }
 
+// A transient that ngspice stops short runs once more with these, as
+// signoff's own runs do: the default truncation error factor, more
+// iterations a step and a looser voltage tolerance.
+const char* const fallback_options = "trtol=7 itl4=100 vntol=1e-5";
+
 // placeholders that the arc and pin capacitance decks share
 std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
     const Discovery& found = cell.found;
@@ -95,6 +100,7 @@ std::map<std::string, std::string> shared_values(const DeckContext& context, con
         {"load_caps", load_caps(found)},
         {"step", seconds(context.max_step / 2)},
         {"max_step", seconds(context.max_step)},
+        {"fallback", fallback_options},
     };
 }
 

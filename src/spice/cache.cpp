@@ -51,6 +51,7 @@ Simulator Simulator::probe(const std::string& spiceinit, const std::string& osdi
     simulator.binary_digest = sha256_file(binary);
     simulator.spiceinit = spiceinit;
     simulator.osdi_digest = sha256_file(osdi_path);
+    find_on_path(simulator.launch.front());
     return simulator;
 }
 
@@ -79,6 +80,9 @@ std::string deck_digest(const std::string& deck, const std::map<std::string, std
     parts += "ngspice -v " + sha256_hex(simulator.version_text) + "\n";
     parts += "ngspice binary " + simulator.binary_digest + "\n";
     parts += "spiceinit " + sha256_hex(simulator.spiceinit) + "\n";
+    std::string launch;
+    for (const std::string& word : simulator.launch) launch += word + " ";
+    parts += "launch " + sha256_hex(launch) + "\n";
     return sha256_hex(parts);
 }
 

@@ -6,6 +6,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <vector>
 
 namespace epoch {
 
@@ -14,6 +15,11 @@ struct Simulator {
     std::string binary_digest;  // SHA-256 of the ngspice binary
     std::string spiceinit;      // the workers' start-up file
     std::string osdi_digest;    // SHA-256 of the compiled device model
+
+    // ngspice writes errors unbuffered and echoes through a buffer, so its
+    // output is line-buffered to keep the two in the order they happened;
+    // the launch enters the digest because it shapes the stored output
+    std::vector<std::string> launch = {"stdbuf", "-oL", "ngspice", "-b"};
 
     static Simulator probe(const std::string& spiceinit, const std::string& osdi_path);
 };

@@ -60,6 +60,17 @@ public:
         if (!pending_.empty()) throw Error(where + ": ngspice: " + pending_.front());
     }
 
+    // the deck ran the point again with looser options: a transient that
+    // stopped short is forgiven, and no other error
+    void retry(const std::string& where) {
+        for (const std::string& error : pending_) {
+            std::string low = lower(error);
+            if (low.find("timestep too small") == std::string::npos && low.find("simulation(s) aborted") == std::string::npos)
+                throw Error(where + ": ngspice: " + error);
+        }
+        pending_.clear();
+    }
+
 private:
     double stop_ = 0;
     bool last_step_ = false;
@@ -103,7 +114,13 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
         }
         if (tag == "@unsettled")
             throw Error(point_name(sweep, run_i, run_j) + ": the output does not switch and settle within 1% of the rail ('" + line + "')");
-        if (tag == "@aborted") throw Error(point_name(sweep, run_i, run_j) + ": the transient stopped early ('" + line + "')");
+        if (tag == "@aborted")
+            throw Error(point_name(sweep, run_i, run_j) + ": the transient stopped early, also with the looser options ('" + line + "')");
+        if (tag == "@retry") {
+            if (words.size() != 5) throw Error(sweep.label + ": garbled line '" + line + "'");
+            errors.retry(point_name(sweep, run_i, run_j));
+            continue;
+        }
         if (tag == "@done") {
             errors.check(point_name(sweep, run_i, run_j));
             done = true;
@@ -171,7 +188,12 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
         if (words[0] == "@unsettled")
             throw Error(label + ": an output does not settle within 1% of the supply at its level ('" + line + "')");
         if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
-        if (words[0] == "@aborted") throw Error(label + ": the transient stopped early ('" + line + "')");
+        if (words[0] == "@aborted") throw Error(label + ": the transient stopped early, also with the looser options ('" + line + "')");
+        if (words[0] == "@retry") {
+            if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");
+            errors.retry(label);
+            continue;
+        }
         if (words[0] == "@run") {
             errors.check(label);
             if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");

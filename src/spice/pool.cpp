@@ -60,7 +60,11 @@ std::string Pool::simulate(int worker, const Job& job) const {
         dup2(out, 2);
         setenv("SPICE_USERINIT_DIR", ".", 1);
         setenv("OMP_NUM_THREADS", "1", 1);
-        execlp("ngspice", "ngspice", "-b", "job.sp", static_cast<char*>(nullptr));
+        std::vector<char*> argv;
+        for (const std::string& word : simulator_.launch) argv.push_back(const_cast<char*>(word.c_str()));
+        argv.push_back(const_cast<char*>("job.sp"));
+        argv.push_back(nullptr);
+        execvp(argv.front(), argv.data());
         _exit(127);
     }
     int status = 0;

@@ -4,20 +4,22 @@ epoch-arcs writes Liberty for ASAP7 standard cells from the kit's transistor net
 
 ## 1 Set-up and use
 
-Both commands below do all set-up on a fresh Debian machine with the EDA tools installed (`ngspice`, `signoff`, `$PDK_ROOT` and `$FLOW_HOME`). They install the Debian packages that the build needs (root or sudo), configure CMake with ccache under `build/`, and build.
+Each command below does all set-up on a fresh Debian machine with the EDA tools installed (`ngspice`, `signoff`, `$PDK_ROOT` and `$FLOW_HOME`). It installs the Debian packages that the build needs (root or sudo), configures CMake with ccache under `build/`, and builds.
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, characterisation and Liberty of the CI sample |
+| `make sample` | the main job: discovery, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
+| `make release` | every cell, flavour and corner built so far (five cells in R, L and SL at ref_tt_0p70v_25c), its slew-range check, `signoff run signoff/release-fresh.toml`, and the report `reports/release-fresh.ref_tt_0p70v_25c.md` |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`. CI runs `.ci/run`, which calls `make check`, runs the sample, signs it off, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, signs it off with its planted fault, reports its reference error, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
 The project needs the machine's `signoff` command, which reads the written libraries with OpenSTA and Yosys, re-simulates delays, slews and capacitances in ngspice and compares the reference corner with the kit's tables:
 
     signoff run signoff/sample-fresh.toml
+    signoff run signoff/release-fresh.toml
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet, and every part of the plan not built yet, stand in `signoff/pending`.
 
@@ -32,6 +34,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
 | `epoch-arcs write --flavour F --corner C` | the Liberty file and the simulated netlists |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
+| `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors |
@@ -50,10 +53,12 @@ The repository is laid out by stage.
 | `src/spice/` | deck filling, pool, cache, measurement parser |
 | `src/characterise/` | tables and pin capacitance |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
-| `src/liberty/` | Liberty writer |
-| `src/app/` | the `epoch-arcs` command |
+| `src/liberty/` | Liberty writer and the slew-range check of written libraries |
+| `src/app/` | the `epoch-arcs` command, the kit comparison's driver and the signoff report |
 | `decks/` | SPICE deck templates |
-| `config/asap7.toml` | kit paths, cells, corners and the CI sample |
+| `config/asap7.toml` | kit paths, cells, corners, the CI sample and the release set |
+| `scripts/` | set-up, and the fresh build that a planted fault's command runs in signoff's copy |
 | `signoff/` | signoff configurations and the open items |
 | `tests/` | unit tests, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere), `faults/` |
 | `doc/` | datasheet and the design review |
+| `reports/` | short reports of release runs, each naming the run that made it |
