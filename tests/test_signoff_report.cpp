@@ -43,7 +43,7 @@ ArcError arc(const std::string& cell, const std::string& kind, const std::string
     error.arc = "A-Y";
     error.edge = "rise";
     error.table_ps = table;
-    error.ngspice_ps = ngspice;
+    error.ngspice_least_ps = error.ngspice_greatest_ps = ngspice;
     return error;
 }
 
@@ -170,13 +170,18 @@ TEST(SignoffReport, CellsAreKeptApart) {
     EXPECT_FALSE(worst[0].slew);
 }
 
-TEST(SignoffReport, FarthestNgspiceValueInBothOrders) {
-    // table 101: 98 lies 3 ps away and 103 lies 2 ps away
+TEST(SignoffReport, SpanOfNgspiceValuesInBothOrders) {
+    // 98 to 103: a table of 101 lies inside, 104 one ps above, 96.04 two percent below
     for (const std::string list : {"[103, 98, 100]", "[98, 100, 103]"}) {
-        std::string text = report_json(item("INV_R/ref_tt_0p70v_25c/delay/A-Y/rise", ", \"table_ps\": 101, \"ngspice_ps\": " + list));
-        SignoffResult result = read_signoff_json(text, corner, "report.json");
-        ASSERT_EQ(result.arcs.size(), 1u);
-        EXPECT_DOUBLE_EQ(result.arcs[0].ngspice_ps, 98);
+        for (auto [table, ps, pct] : {std::tuple{101.0, 0.0, 0.0}, std::tuple{104.0, 1.0, 100.0 / 103}, std::tuple{96.04, -1.96, -2.0}}) {
+            std::string fields = ", \"table_ps\": " + general(table, 6) + ", \"ngspice_ps\": " + list;
+            SignoffResult result = read_signoff_json(report_json(item("INV_R/ref_tt_0p70v_25c/delay/A-Y/rise", fields)), corner, "report.json");
+            ASSERT_EQ(result.arcs.size(), 1u);
+            EXPECT_DOUBLE_EQ(result.arcs[0].ngspice_least_ps, 98);
+            EXPECT_DOUBLE_EQ(result.arcs[0].ngspice_greatest_ps, 103);
+            EXPECT_NEAR(result.arcs[0].error_ps(), ps, 1e-9) << table;
+            EXPECT_NEAR(result.arcs[0].error_pct(), pct, 1e-9) << table;
+        }
     }
 }
 
@@ -186,10 +191,21 @@ TEST(SignoffReport, ItemsOfOtherKindsAndCornersAreLeftOut) {
                         item("INV_R/ref_tt_0p70v_25c/slew/A-Y/fall/between", ", \"table_ps\": 20, \"ngspice_ps\": [21]");
     SignoffResult result = read_signoff_json(report_json(items), corner, "report.json");
     ASSERT_EQ(result.arcs.size(), 2u);
-    EXPECT_FALSE(result.arcs[0].between);
-    EXPECT_TRUE(result.arcs[1].between);
+    EXPECT_EQ(result.arcs[0].point, "");
+    EXPECT_EQ(result.arcs[1].point, "between");
     EXPECT_EQ(result.arcs[1].edge, "fall");
     EXPECT_DOUBLE_EQ(result.median_pct, 3.5);
+}
+
+TEST(SignoffReport, SharpBendItemsAreRead) {
+    std::string items = good_item + ",\n" + item("INV_R/ref_tt_0p70v_25c/delay/A-Y/fall/bend12", ", \"table_ps\": 50, \"ngspice_ps\": [40]");
+    SignoffResult result = read_signoff_json(report_json(items), corner, "report.json");
+    ASSERT_EQ(result.arcs.size(), 2u);
+    EXPECT_EQ(result.arcs[1].point, "bend12");
+    auto worst = worst_per_cell(result.arcs);
+    ASSERT_EQ(worst.size(), 1u);
+    EXPECT_EQ(worst[0].delay->point, "bend12");
+    EXPECT_EQ(point_of(*worst[0].delay), "A-Y fall, sharp bend 12");
 }
 
 // ===========================================================================
@@ -270,6 +286,10 @@ TEST(SignoffReport, GarbledArcsItemsFail) {
 
     std::string odd_name = report_json(item("INV_R/ref_tt_0p70v_25c/delay/A-Y/up", ", \"table_ps\": 10, \"ngspice_ps\": [10.1]"));
     EXPECT_TRUE(contains(failure_of([&] { read_signoff_json(odd_name, corner, "report.json"); }), "not CELL/CORNER/KIND/ARC/EDGE"));
+    for (const std::string point : {"bend", "bendx", "twist1"}) {
+        std::string text = report_json(item("INV_R/ref_tt_0p70v_25c/delay/A-Y/fall/" + point, ", \"table_ps\": 10, \"ngspice_ps\": [10.1]"));
+        EXPECT_TRUE(contains(failure_of([&] { read_signoff_json(text, corner, "report.json"); }), "not CELL/CORNER/KIND/ARC/EDGE")) << point;
+    }
 }
 
 TEST(SignoffReport, MissingFolderOrFileFails) {

@@ -33,9 +33,12 @@ std::string signed_fixed(double value, int decimals) {
     return text[0] == '-' ? text : "+" + text;
 }
 
-std::string point_of(const ArcError& error) { return error.arc + " " + error.edge + (error.between ? ", between points" : ", grid point"); }
-
 }  // namespace
+
+std::string point_of(const ArcError& error) {
+    std::string where = error.point.empty() ? "grid point" : error.point == "between" ? "between points" : "sharp bend " + error.point.substr(4);
+    return error.arc + " " + error.edge + ", " + where;
+}
 
 // ===========================================================================
 // Reference table
@@ -123,7 +126,16 @@ std::string error_bin_label(size_t bin) {
 // Arcs items
 // ===========================================================================
 
-double ArcError::error_pct() const { return 100 * error_ps() / std::fabs(ngspice_ps); }
+double ArcError::error_ps() const {
+    if (table_ps > ngspice_greatest_ps) return table_ps - ngspice_greatest_ps;
+    if (table_ps < ngspice_least_ps) return table_ps - ngspice_least_ps;
+    return 0;
+}
+
+double ArcError::error_pct() const {
+    double end = table_ps > ngspice_greatest_ps ? ngspice_greatest_ps : ngspice_least_ps;
+    return 100 * error_ps() / std::fabs(end);
+}
 
 std::vector<CellWorst> worst_per_cell(const std::vector<ArcError>& errors) {
     std::map<std::string, CellWorst> cells;
@@ -181,12 +193,15 @@ SignoffResult read_signoff_json(const std::string& text, const std::string& corn
         std::string name = item["name"].get<std::string>();
         std::string where = source + ":" + std::to_string(line_of(text, "\"" + name + "\"")) + ": " + name;
 
-        // CELL/CORNER/KIND/ARC/EDGE[/between]
+        // CELL/CORNER/KIND/ARC/EDGE[/between or /bendN]
         std::vector<std::string> parts = split(name, '/');
         if (parts.size() < 3 || parts[1] != corner || (parts[2] != "delay" && parts[2] != "slew")) continue;
-        bool between = parts.size() == 6 && parts[5] == "between";
-        if (!(parts.size() == 5 || between) || (parts[4] != "rise" && parts[4] != "fall"))
-            throw Error(where + ": not CELL/CORNER/KIND/ARC/EDGE or CELL/CORNER/KIND/ARC/EDGE/between");
+        std::string point = parts.size() == 6 ? parts[5] : "";
+        bool bend = point.size() > 4 && starts_with(point, "bend") &&
+                    std::all_of(point.begin() + 4, point.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+        bool known = parts.size() == 5 || (parts.size() == 6 && (point == "between" || bend));
+        if (!known || (parts[4] != "rise" && parts[4] != "fall"))
+            throw Error(where + ": not CELL/CORNER/KIND/ARC/EDGE with nothing, /between or /bendN after it");
 
         ArcError error;
         error.item = name;
@@ -194,7 +209,7 @@ SignoffResult read_signoff_json(const std::string& text, const std::string& corn
         error.kind = parts[2];
         error.arc = parts[3];
         error.edge = parts[4];
-        error.between = between;
+        error.point = point;
         if (!item.contains("table_ps") || !item["table_ps"].is_number()) throw Error(where + ": no table_ps");
         error.table_ps = item["table_ps"].get<double>();
         if (!item.contains("ngspice_ps") || !item["ngspice_ps"].is_array() || item["ngspice_ps"].empty())
@@ -203,10 +218,11 @@ SignoffResult read_signoff_json(const std::string& text, const std::string& corn
         for (const nlohmann::json& value : item["ngspice_ps"]) {
             if (!value.is_number()) throw Error(where + ": ngspice_ps holds " + value.dump() + ", no number");
             double simulated = value.get<double>();
-            if (first || std::fabs(simulated - error.table_ps) > std::fabs(error.ngspice_ps - error.table_ps)) error.ngspice_ps = simulated;
+            if (simulated == 0) throw Error(where + ": ngspice_ps is zero, so the relative error has no value");
+            error.ngspice_least_ps = first ? simulated : std::min(error.ngspice_least_ps, simulated);
+            error.ngspice_greatest_ps = first ? simulated : std::max(error.ngspice_greatest_ps, simulated);
             first = false;
         }
-        if (error.ngspice_ps == 0) throw Error(where + ": ngspice_ps is zero, so the relative error has no value");
         result.arcs.push_back(error);
     }
     if (result.arcs.empty()) throw Error(source + ": the arcs check holds no delay or slew item at " + corner);
@@ -273,8 +289,9 @@ std::string format_signoff_report(const std::string& folder, const std::string& 
 
     // worst arcs
     out << "## 3 Worst arcs errors\n\n";
-    out << "The worst delay and slew error of each cell is taken from the arcs items of signoff. An error is the table less the ngspice value "
-           "farthest from it, in percent of that value and in ps.\n\n";
+    out << "The worst delay and slew error of each cell is taken from the arcs items of signoff. Each item holds the least and the greatest "
+           "value that signoff's ngspice runs gave over the side states and ways there that it simulated. An error is the table's distance "
+           "outside that span, in ps and in percent of the end it passes, and zero inside it.\n\n";
     out << "| cell | delay (%) | delay (ps) | delay point | slew (%) | slew (ps) | slew point |\n";
     out << "| --- | ---: | ---: | --- | ---: | ---: | --- |\n";
     auto columns = [](const std::optional<ArcError>& error) -> std::string {

@@ -43,13 +43,19 @@ struct ArcError {
     std::string kind;         // delay or slew
     std::string arc;          // A-Y
     std::string edge;         // rise or fall
-    bool between = false;     // a point between grid points
+    std::string point;        // empty on the grid, "between" or "bendN" (a sharp bend)
     double table_ps = 0;
-    double ngspice_ps = 0;    // the simulation farthest from the table
+    // signoff's simulations of the item, over the side states and the ways
+    // there that it ran: the least and the greatest
+    double ngspice_least_ps = 0, ngspice_greatest_ps = 0;
 
-    double error_ps() const { return table_ps - ngspice_ps; }
+    // the table's distance outside that span, zero inside it
+    double error_ps() const;
     double error_pct() const;
 };
+
+// the arc, edge and point of an item, for the report
+std::string point_of(const ArcError& error);
 
 struct CellWorst {
     std::string cell;
