@@ -9,7 +9,7 @@ epoch-arcs datasheet
 1 Design
 ========
 
-epoch-arcs reads one cell of the ASAP7 kit's transistor netlist, finds its timing arcs by a switch-level evaluation, characterises every arc state in ngspice 45 and writes Liberty. Every figure in a written library comes from the project's own ngspice runs. The shipped Liberty gives only header values (units, thresholds, ``slew_derate_from_library``, ``nom_voltage``) and each cell's own index grids.
+epoch-arcs reads one cell of the ASAP7 kit's transistor netlist, finds its timing arcs by a switch-level evaluation, characterises every arc state in ngspice 45 and writes Liberty. Every figure in a written library comes from the project's own ngspice runs. The shipped Liberty gives only header values (units, thresholds, ``slew_derate_from_library``, ``nom_voltage``) and each cell's own index grids, and a separate step compares discovery with it.
 
 The stages below are built. Each reads the files of the stage before it from ``build/``.
 
@@ -31,8 +31,11 @@ The stages below are built. Each reads the files of the stage before it from ``b
    * - 7 write
      - ``epoch-arcs write``
      - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``
+   * - 8 verify
+     - ``epoch-arcs compare-kit``, ``slew-range``, ``signoff-report``
+     - printed reports, and ``reports/`` for a release
 
-Stages 3, 4, 6 and 8 (threshold, ageing, derates and the own verification checks) are not built, and stand in ``signoff/pending``.
+Stages 3, 4 and 6 (threshold, ageing and derates) are not built, and stand in ``signoff/pending``. The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c. FAx1 is discovered and compared with the kit but not characterised.
 
 2 Netlist reader
 ================
@@ -46,7 +49,10 @@ A garbled line, a missing subcircuit, an unknown model, a port that is neither i
 3 Arc discovery
 ===============
 
-Each input vector is evaluated with three levels (0, 1, X). A net is 1 when a path of conducting devices reaches VDD and no path that may conduct reaches VSS, 0 in the opposite case, and X otherwise. Nets that drive gates inside the cell are evaluated again until none changes. An output that is X for any vector is an error. Functions are minimal sums of products (Quine-McCluskey with Petrick's method).
+3.1 Switch-level evaluation
+---------------------------
+
+Each input vector is evaluated with three levels (0, 1, X). A net is 1 when a path of conducting devices reaches VDD and no path that may conduct reaches VSS, 0 in the opposite case, and X otherwise. Nets that drive gates inside the cell are evaluated again until none changes. An output that is X or floating for any vector is an error, whether it is pulled both ways or not at all. Functions are minimal sums of products (Quine-McCluskey with Petrick's method).
 
 The counts below were found for all six cells of the first release, and agree in the R, L and SL flavours (``epoch-arcs discover``).
 
@@ -89,7 +95,27 @@ The counts below were found for all six cells of the first release, and agree in
      - 18
      - 12
 
-An arc with one sensitising state is written as one timing group with no ``when``. An arc with several states gets one group per state with ``when``, ``sdf_cond`` and that state's sense, and a default group that holds the slowest state's delay and that state's slew at each table point.
+An arc with one sensitising state is written as one timing group with no ``when``. An arc with several states gets one group per state with ``when``, ``sdf_cond`` and that state's sense, and a default group that holds the slowest state's delay and that state's slew at each table point. AOI211xp5 (B and C), MAJIxp5 and XOR2xp5 carry such groups, and XOR2xp5's arcs are non-unate.
+
+3.2 Comparison with the kit
+---------------------------
+
+``epoch-arcs compare-kit`` reads the shipped TT Liberty of each flavour and compares, per cell, the pins, each output's ``function`` as a truth table, the set of arcs, and each arc's timing groups: every ``when`` as a Boolean function over the cell's inputs, and the sense of the group with the same ``when``. Discovery itself never reads Liberty. Liberty expressions are read with negation first, then XOR, AND and OR. A difference that ``tests/cases/kit_differences.toml`` does not list with its reason fails the command, and so does an entry there that matches nothing, names no cell of the kit netlist or names a pin that the cell lacks.
+
+In CI the comparison covers the six cells in three flavours. Twelve of the 18 cells agree, and the nine differences are all listed. The table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - difference
+     - reason
+   * - XOR2xp5 (each flavour)
+     - The kit has no default group for A to Y, nor for B to Y.
+     - epoch-arcs writes a default group for every arc with several states, so that STA always has an unconditioned arc with the slowest state's delay and slew.
+   * - FAx1 (each flavour)
+     - The kit has seven timing groups on SN related to the output CON, which discovery does not find.
+     - Discovery finds arcs from input ports. OpenSTA reads such groups with warning 1212 (timing group from output port), and no warning is allowed. FAx1's SN timing at unequal output loads is checked separately, and FAx1 stays out of the libraries while that check misses.
 
 4 Characterisation
 ==================
@@ -97,23 +123,54 @@ An arc with one sensitising state is written as one timing group with no ``when`
 4.1 Decks
 ---------
 
-``decks/arc.sp`` sweeps all points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load. The input rises at 10 ps and falls once the output has settled, so each point gives both output edges. The output must start within 10% of the supply from its rail.
+``decks/arc.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load. No deck drives an output. The input rises at 10 ps and falls once the output has settled, so each point gives both output edges. The output must start within 10% of the supply from its rail.
 
 Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. A window that has not let the output settle within 1% of the rail is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. No failed run is given a default.
 
-Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps. Halving it must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew and load, at 0.70 V and 25 C and at 0.50 V and 100 C.
+Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps, and the options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``). Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew and load, at 0.70 V and 25 C and at 0.50 V and 100 C.
 
-``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers over each edge, divided by the supply, at the first slew and load of the arc's table. A pin's capacitance is the greatest over its sensitising states.
+ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5``, as signoff runs its own a second time, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
 
-4.2 Grids
----------
+A run in which ngspice notes that it started a transient operating point, because no direct method found the operating point, fails with the cell, state and point named.
 
-Each table uses ``index_1`` and ``index_2`` of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and NAND4xp25 from 0.36 to 23.04 fF, with slews from 5 to 320 ps. ``max_capacitance`` is the last load index and ``max_transition`` on every input the last slew index.
+4.2 Grids and the slew range
+----------------------------
+
+Each table uses ``index_2`` (loads) of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and the other four cells from 0.36 to 23.04 fF. ``max_capacitance`` is the last load index.
+
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended by doubling until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit's seven rows are run first. Each further row is run for every arc state of the library in a deck of its own, which starts from the measured row before it. An extended table is written under a template of its own size, such as ``delay_template_9x7``. The table shows the extension of each library at ref_tt_0p70v_25c, from the release run of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - greatest output slew at the heaviest load
+     - last slew index
+   * - R
+     - 608.9 ps at 320 ps and 656.9 ps at 640 ps (AOI211xp5 A1 to Y rise); 787.5 ps at 1280 ps
+     - 1280 ps
+   * - L
+     - 515.7 ps at 320 ps (AOI211xp5 A1 to Y rise)
+     - 640 ps
+   * - SL
+     - 461.6 ps at 320 ps (AOI211xp5 A1 to Y rise); 532.6 ps at 640 ps
+     - 640 ps
+
+``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the sample library and in the release on all three.
+
+4.3 Pin capacitance
+-------------------
+
+``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers over each edge, divided by the supply, at the first slew and load of the pin's tables. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
+
+In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
+
+A second route checks the least end of one range. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 7 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
 
 5 Job pool and cache
 ====================
 
-Every deck goes through a pool of two workers, each with its own run folder (``build/runs/worker-<n>``) and a ``.spiceinit`` that loads the OSDI model and sets ``num_threads=1``. Jobs are taken in a fixed order and results are stored by job. The pool refuses a deck of more than 64 table points.
+Every deck goes through a pool of two workers, each with its own run folder (``build/runs/worker-<n>``) and a ``.spiceinit`` that loads the OSDI model and sets ``num_threads=1``. Jobs are taken in a fixed order and results are stored by job. The pool refuses a deck of more than 64 table points, so a table with more is split into decks by slew rows, as many rows a deck as the limit allows, each cached on its own. At ref_tt_0p70v_25c a table has at most 9 rows of 7 loads (63 points). A table split into three decks gives the values of one deck within 0.2% or 0.1 ps (``Characterise.TableSplitByRowsMatchesOneDeck``).
 
 A result is stored under the SHA-256 digest of the parts below. The store holds the raw ngspice output, and every hit is checked and parsed again by the current code, so a corrected parser never reads stale figures.
 
@@ -127,14 +184,17 @@ A result is stored under the SHA-256 digest of the parts below. The store holds 
    * - models
      - the text of each ``.model`` card that the deck names, and the SHA-256 of ``bsimcmg.osdi``
    * - simulator
-     - the whole output of ``ngspice -v``, the SHA-256 of the ngspice binary and the workers' ``.spiceinit``
+     - the whole output of ``ngspice -v``, the SHA-256 of the ngspice binary, the workers' ``.spiceinit`` and the command line that starts ngspice
 
 A run that fails any check is not stored.
 
 6 Verification
 ==============
 
-``signoff run signoff/sample-fresh.toml`` signs off the CI sample (INVx8 and NAND4xp25, R, at ref_tt_0p70v_25c). The figures below are from the CI run recorded in section 7.
+6.1 The CI sample
+-----------------
+
+``signoff run signoff/sample-fresh.toml`` signs off the CI sample, the five R cells at ref_tt_0p70v_25c, with its planted fault. The figures below are from the CI run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -142,22 +202,33 @@ A run that fails any check is not stored.
    * - check
      - result
    * - liberty
-     - 10 of 10 items passed. OpenSTA read the library with no complaint, Yosys read it, and conditions, pins, tables and senses agree with the other views.
+     - 19 of 19 items passed. OpenSTA read the library with no complaint, Yosys read it, and conditions, pins, tables and senses agree with the other views.
    * - logic
-     - 2 of 2 items passed.
+     - 5 of 5 items passed.
    * - arcs
-     - 45 of 45 items passed. The worst delay is 2.07% (0.88 ps) off ngspice, NAND4xp25 B to Y rise between grid points, and the worst slew 2.25% (1.28 ps), NAND4xp25 C to Y rise between grid points. Pin capacitances lie within signoff's factor of 1.35.
+     - 278 of 278 items passed. The worst delay lies 6.24% (1.02 ps) under the span of signoff's ngspice values, MAJIxp5 B to Y when !A & C, rise, between grid points. The worst slew in ps lies 8.86 ps (3.33%) under, AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between grid points. Pin capacitances lie within signoff's factor of 1.35.
    * - reference
-     - The median error against the kit's tables is 3.18% over 980 entries (bound 25%).
+     - The median error against the kit's tables is 2.491% over 5880 entries (bound 25%).
+   * - faults
+     - 1 of 1 caught: the MAJIxp5 side-input fault.
    * - verdict
      - SIGNOFF PASS
 
-The unit tests cover the reader's errors, discovery against hand-derived tables, minimisation, the Liberty reader and writer, the measurement parser, the cache digest and store, the pool's point limit, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor on the pin.
+The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run the faults check took 24 s of the 40 s signoff step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache.
+
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current.
+
+6.2 The release
+---------------
+
+``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c, checks the slew range of the three libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
+
+The release run of commit 3cc6d90 (all decks simulated, then signed off) ended SIGNOFF PASS: liberty 49 of 49, logic 15 of 15, arcs 834 of 834, and a reference median of 2.1885% over 17640 entries. The median is 2.4910% for R, 1.9897% for L and 1.9550% for SL. Of the 17640 entries, 306 lie 25% or more from the kit, and 214 of them are XOR2xp5 output slews, spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds. The committed report names the ``make release`` run that wrote it.
 
 7 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 25aaf74 on a clean clone (2026-12-19), pinned with taskset to two cores of an Intel Xeon at 2.0 GHz. The unit tests took 22 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit db858b0 on a clean clone (2026-12-20), pinned with taskset to two cores. The unit tests (193) took 38 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +236,24 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 105 s
+     - 205 s
    * - discovery, three flavours
-     - 1 s
-   * - characterise the sample (cold cache)
-     - 25 s
-   * - signoff run signoff/sample-fresh.toml
      - 4 s
-   * - second run from the cache
+   * - discovery against the kit, 18 cells
      - 2 s
+   * - characterise the sample (cold cache)
+     - 332 s
+   * - slew range of the sample library
+     - 0 s
+   * - signoff run signoff/sample-fresh.toml, with its fault
+     - 40 s
+   * - reference report
+     - 0 s
+   * - second run from the cache
+     - 5 s
    * - open items
      - 0 s
 
-The sample is 5 arc-state decks (245 transients, each with both output edges) and 5 pin capacitance decks. Characterisation ran 250 transients in 23.7 s of wall time on two workers, 10.6 transients per second.
+The sample is 150 arc decks (1530 table points, each with both output edges) and 81 pin capacitance decks. Characterisation ran them in 327 s of wall time on two workers, 4.7 points a second. A point at the added slews of 640 and 1280 ps lasts several nanoseconds, so the extended rows cost more than their share of points.
+
+The CI sample holds the five R cells only. In the release run (commit 3cc6d90, all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
