@@ -56,7 +56,7 @@ TEST(ExtendSlews, DoublesUntilTheGreatestSlewIsCovered) {
     EXPECT_EQ(extend_slews(kit, 640e-12, 6), (std::vector<double>{640e-12}));
     EXPECT_EQ(extend_slews(kit, 641e-12, 6), (std::vector<double>{640e-12, 1280e-12}));
     EXPECT_NO_THROW(extend_slews(kit, 2560e-12, 3));
-    EXPECT_TRUE(contains(failure_of([&] { extend_slews(kit, 2561e-12, 3); }), "after 3 doublings"));
+    EXPECT_TRUE(contains(failure_of([&] { extend_slews(kit, 2561e-12, 3); }), "needs more than 3 further doublings"));
     EXPECT_THROW(extend_slews({}, 1e-12, 3), Error);
 }
 

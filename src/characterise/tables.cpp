@@ -272,8 +272,8 @@ std::vector<double> extend_slews(const std::vector<double>& slews, double greate
     double last = slews.back();
     while (greatest > last) {
         if (static_cast<int>(added.size()) >= limit)
-            throw Error("an output slew of " + general(greatest * 1e12, 6) + " ps is not covered after " + std::to_string(limit) +
-                        " doublings of the slew index");
+            throw Error("an output slew of " + general(greatest * 1e12, 6) + " ps needs more than " + std::to_string(limit) +
+                        " further doublings of the slew index");
         last *= 2;
         added.push_back(last);
     }
@@ -350,31 +350,28 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
     }
     measure_rows(context, work, 0, pool);
 
-    // double the last slew until it covers every output slew at the heaviest load
+    // double the last slew until it covers every output slew at the heaviest
+    // load; each added row is measured before the next is judged, because a
+    // slower input slows the output too
     const int doublings = 6;
-    for (int round = 0; round < doublings; ++round) {
+    for (int round = 0;; ++round) {
         SlewAtHeaviestLoad greatest = greatest_slew_at_heaviest_load(work);
         double last = 0;
         for (const StateWork& item : work) last = std::max(last, item.tables.cell_rise.slews.back());
-        if (greatest.slew <= last) break;
+        std::vector<double> added = extend_slews({last}, greatest.slew, doublings - round);
+        if (added.empty()) break;
         std::cout << "slew index: " << general(greatest.slew * 1e12, 6) << " ps at the heaviest load (" << greatest.where
-                  << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << general(2 * last * 1e12, 6) << " ps"
+                  << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << general(added.front() * 1e12, 6) << " ps"
                   << std::endl;
         size_t first_new = work.front().tables.cell_rise.slews.size();
         for (StateWork& item : work) {
             if (item.tables.cell_rise.slews.size() != first_new) throw Error("the tables of one library differ in their slew rows");
             for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition}) {
-                table->slews.push_back(2 * last);
+                table->slews.push_back(added.front());
                 table->values.resize(table->slews.size() * table->loads.size(), 0.0);
             }
         }
         measure_rows(context, work, first_new, pool);
-        if (round + 1 == doublings) {
-            SlewAtHeaviestLoad after = greatest_slew_at_heaviest_load(work);
-            if (after.slew > 2 * last)
-                throw Error("the slew index does not cover " + general(after.slew * 1e12, 6) + " ps (" + after.where + ") after " +
-                            std::to_string(doublings) + " doublings");
-        }
     }
     for (StateWork& item : work) {
         size_t c = static_cast<size_t>(item.cell - cells.data());
