@@ -63,7 +63,7 @@ TEST_P(StepRule, HalvingTheStepHoldsDelays) {
     auto [vdd, temperature] = GetParam();
     KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), vdd, temperature);
     const Arc& arc = nand.cell.found.arc("A", "Y");
-    std::vector<double> slews = {5e-12, 320e-12}, loads = {0.36e-15, 23.04e-15};
+    std::vector<double> slews = {5e-12, 1280e-12}, loads = {0.36e-15, 23.04e-15};
 
     Pool pool(pool_settings("step-rule"));
     std::vector<Job> jobs;
