@@ -127,7 +127,7 @@ In CI the comparison covers the six cells in three flavours. Twelve of the 18 ce
 
 Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. A window that has not let the output settle within 1% of the rail is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. No failed run is given a default.
 
-Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps, and the options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``). Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew and load, at 0.70 V and 25 C and at 0.50 V and 100 C.
+Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps, and the options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``). Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew (5 and 1280 ps) and load (0.36 and 23.04 fF), at 0.70 V and 25 C and at 0.50 V and 100 C. When the test ran at commit 8f5a913, the largest change was 7.7% of the allowed change at 0.70 V and 26.2% at 0.50 V.
 
 ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5``, as signoff runs its own a second time, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
 
