@@ -19,20 +19,16 @@ namespace epoch {
 
 namespace {
 
-std::string base_name(const std::string& cell) {
-    std::size_t at = cell.find("_ASAP7_75t_");
-    return at == std::string::npos ? cell : cell.substr(0, at);
-}
-
-std::string padded(const std::string& text, std::size_t width) { return text.size() >= width ? text + " " : text + std::string(width - text.size(), ' '); }
+// a column of at least width, always followed by a space
+std::string column(const std::string& text, std::size_t width) { return padded(text, width - 1) + " "; }
 
 std::string counted(std::size_t count, const std::string& one, const std::string& many) {
     return std::to_string(count) + " " + (count == 1 ? one : many);
 }
 
 std::string difference_line(const Difference& difference, const std::vector<ListedDifference>& listed) {
-    std::string line = "  " + padded(difference.entry < 0 ? "NOT LISTED" : "listed", 12) + padded(difference.kind, 22);
-    if (!difference.arc.empty()) line += padded(difference.arc, 9);
+    std::string line = "  " + column(difference.entry < 0 ? "NOT LISTED" : "listed", 12) + column(difference.kind, 22);
+    if (!difference.arc.empty()) line += column(difference.arc, 9);
     if (!difference.group.empty()) line += "[" + difference.group + "]  ";
     line += difference.detail;
     if (difference.entry >= 0) line += "  (reason: " + listed[static_cast<std::size_t>(difference.entry)].reason + ")";
@@ -45,7 +41,7 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
                 const std::string& differences_path, std::ostream& out) {
     std::vector<std::string> bases;
     for (const std::string& cell : cells.empty() ? config.cells : cells) {
-        std::string base = base_name(cell);
+        std::string base = Config::base_name(cell);
         if (std::find(bases.begin(), bases.end(), base) == bases.end()) bases.push_back(base);
     }
     std::vector<std::string> chosen = flavours;
@@ -89,7 +85,7 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
     int agree = 0;
     for (const ComparedCell& cell : review.cells) {
         std::size_t count = cell.differences.size();
-        out << padded(cell.cell, 26) << (count == 0 ? "agrees" : counted(count, "difference", "differences")) << "\n";
+        out << column(cell.cell, 26) << (count == 0 ? "agrees" : counted(count, "difference", "differences")) << "\n";
         agree += count == 0;
         for (const Difference& difference : cell.differences) out << difference_line(difference, listed) << "\n";
     }

@@ -39,7 +39,7 @@ double corner_supply(const Corner& corner, const LibraryHeader& header) { return
 }  // namespace
 
 std::string cell_name(const Config& config, const std::string& cell, const std::string& flavour) {
-    if (cell.find("_ASAP7_75t_") != std::string::npos) return cell;
+    if (Config::base_name(cell) != cell) return cell;
     return config.full_name(cell, flavour);
 }
 

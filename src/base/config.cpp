@@ -130,9 +130,15 @@ const Corner& Config::corner(const std::string& name) const {
     throw Error(path + ": no corner " + name);
 }
 
-std::string Config::full_name(const std::string& cell, const std::string& flavour) const {
-    return cell + "_ASAP7_75t_" + flavour;
-}
+namespace {
+
+const std::string flavour_infix = "_ASAP7_75t_";
+
+}  // namespace
+
+std::string Config::full_name(const std::string& cell, const std::string& flavour) const { return cell + flavour_infix + flavour; }
+
+std::string Config::base_name(const std::string& cell) { return cell.substr(0, cell.find(flavour_infix)); }
 
 std::string Config::netlist(const std::string& flavour) const {
     return expand_environment(substitute(netlist_pattern, "flavour", flavour));

@@ -54,6 +54,8 @@ struct Config {
 
     const Corner& corner(const std::string& name) const;
     std::string full_name(const std::string& cell, const std::string& flavour) const;
+    // INVx8_ASAP7_75t_R -> INVx8; a base name stays as it is
+    static std::string base_name(const std::string& cell);
     std::string netlist(const std::string& flavour) const;
     std::string models(const std::string& process) const;
     std::vector<std::string> liberty(const std::string& flavour) const;

@@ -120,6 +120,8 @@ std::string general(double value, int digits) {
     return buffer;
 }
 
+std::string padded(const std::string& text, size_t width) { return text + std::string(width > text.size() ? width - text.size() : 0, ' '); }
+
 std::string read_file(const std::string& path) {
     std::ifstream stream(path, std::ios::binary);
     if (!stream) throw Error("cannot open " + path);

@@ -26,6 +26,9 @@ bool parse_number(std::string_view text, double& value);
 std::string fixed(double value, int decimals);
 std::string general(double value, int digits);
 
+// text, then spaces up to width
+std::string padded(const std::string& text, size_t width);
+
 std::string read_file(const std::string& path);
 std::string read_gzip(const std::string& path);
 void write_file_atomic(const std::string& path, const std::string& text);

@@ -318,6 +318,7 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
 
     // every arc state on the kit's grid of its cell
     std::vector<CellTables> out(cells.size());
+    std::vector<StateWork> work;
     for (size_t c = 0; c < cells.size(); ++c) {
         const Discovery& found = cells[c].found;
         out[c].cell = found.cell;
@@ -328,13 +329,6 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         for (const Arc& arc : found.arcs) {
             TableGrid grid = kit.grid(found.cell, arc.related, arc.output);
             out[c].arcs.push_back(ArcTables{arc.related, arc.output, arc.sense, grid.template_name, {}});
-        }
-    }
-    std::vector<StateWork> work;
-    for (size_t c = 0; c < cells.size(); ++c) {
-        const Discovery& found = cells[c].found;
-        for (const Arc& arc : found.arcs) {
-            TableGrid grid = kit.grid(found.cell, arc.related, arc.output);
             for (const ArcState& state : arc.states) {
                 StateWork item{&cells[c], &arc, {}};
                 item.tables.state = state;

@@ -132,7 +132,6 @@ SlewRangeLine judge_output(const LibertyGroup& library, const LibertyGroup& cell
     return line;
 }
 
-std::string padded(const std::string& text, size_t width) { return text + std::string(width > text.size() ? width - text.size() : 0, ' '); }
 
 }  // namespace
 
