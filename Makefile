@@ -18,11 +18,15 @@ sample: setup
 # every cell, flavour and corner built so far, signed off, with its report
 release: setup
 	$(BIN) release
-	$(BIN) slew-range build/lib/*/*.lib
+	$(BIN) slew-range build/lib/*/*.lib build/candidates/*/*/*.lib
 	signoff run signoff/release-fresh.toml
 	$(BIN) signoff-report build/signoff/release-fresh --corner $(REF) \
 	    --run "commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d), make release" \
 	    --output reports/release-fresh.$(REF).md
+	for flavour in R L SL; do signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
+	$(BIN) unequal-loads --flavour R --flavour L --flavour SL --corner $(REF) --pending signoff/pending \
+	    --run "commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d), make release" \
+	    --output reports/unequal-loads.$(REF).md
 
 # unit tests, some of which run ngspice
 check: setup

@@ -1,10 +1,13 @@
 * arc.sp: one arc state over one table, both output edges
 *
 * Each point's windows come from the point run before it. A window that has
-* not let the output settle within 1% of the rail is doubled and the point
-* run again, and after {{tries}} tries the point fails. A transient that
-* ngspice stops short is run once more with the looser options below
-* (@retry), as signoff runs its own; a second stop fails the point. Each
+* not let every output settle within 1% of the supply of its level is
+* doubled and the point run again, and after {{tries}} tries the point
+* fails; the doubling carries on to the points after it, since an output
+* that waits for another (FAx1's SN on CON) settles later than the arc's. A transient that
+* ngspice stops short is run once more with looser options and a tenth of
+* the maximum step (@retry), as signoff runs its own; a second stop fails
+* the point. Each
 * try echoes its stop time, against which the reader judges an ngspice
 * failure at the very last step.
 
@@ -33,10 +36,9 @@ xdut {{ports}} {{cell}}
 set noaskquit
 set slews = ( {{slews}} )
 set loads = ( {{loads}} )
-let ltop = {{vdd}} * 0.99
-let lbot = {{vdd}} * 0.01
-set ltop = "$&ltop"
-set lbot = "$&lbot"
+let tol = {{vdd}} * 0.01
+set tol = "$&tol"
+set wscale = 1
 
 * first estimates
 set d1 = {{guess}}
@@ -70,8 +72,8 @@ foreach slew $slews
       let f1 = $s1 * grow
       let f2 = $s2 * grow
     end
-    let w1 = 1.3 * (abs(e1) + 2 * f1) + 5e-12
-    let w2 = 1.3 * (abs(e2) + 2 * f2) + 5e-12
+    let w1 = (1.3 * (abs(e1) + 2 * f1) + 5e-12) * $wscale
+    let w2 = (1.3 * (abs(e2) + 2 * f2) + 5e-12) * $wscale
     set w1 = "$&w1"
     set w2 = "$&w2"
 
@@ -94,7 +96,11 @@ foreach slew $slews
         option {{fallback}}
       end
       echo "@run $i $j $tries $tstop"
-      tran {{step}} $tstop 0 {{max_step}}
+      if $fallback = 1
+        tran {{retry_step}} $tstop 0 {{retry_max_step}}
+      else
+        tran {{step}} $tstop 0 {{max_step}}
+      end
       let tend = time[length(time) - 1]
       let stopped = 0
       if tend < $tstop * 0.999
@@ -110,35 +116,21 @@ foreach slew $slews
         destroy all
       else
         let vstart = v({{output}})[0]
-        let vend = v({{output}})[length(time) - 1]
-        meas tran vmid find v({{output}}) at=$t2
         let settled = 1
-        if {{first_high}} = 1
-          if vmid > $lbot
-            let settled = 0
-          end
-          if vend < $ltop
-            let settled = 0
-          end
-        else
-          if vmid < $ltop
-            let settled = 0
-          end
-          if vend > $lbot
-            let settled = 0
-          end
-        end
+{{level_checks}}
         if settled = 1
           set done = 1
         else
           if $tries >= {{tries}}
-            echo "@unsettled $i $j $&vstart $&vmid $&vend"
+            echo "@unsettled $i $j $&vstart"
             quit 1
           end
           let w1 = $w1 * 2
           let w2 = $w2 * 2
           set w1 = "$&w1"
           set w2 = "$&w2"
+          let wscale = $wscale * 2
+          set wscale = "$&wscale"
           destroy all
         end
       end

@@ -6,7 +6,8 @@
 * them. Every output must sit within 1% of the supply of its level at the
 * end of each window; a short window is doubled, up to {{tries}} times.
 * A transient that ngspice stops short is run once more with looser
-* options (@retry). Each try echoes its stop time.
+* options and a tenth of the maximum step (@retry). Each try echoes its
+* stop time.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -51,7 +52,11 @@ while $done = 0
     option {{fallback}}
   end
   echo "@run $tries $tstop"
-  tran {{step}} $tstop 0 {{max_step}}
+  if $fallback = 1
+    tran {{retry_step}} $tstop 0 {{retry_max_step}}
+  else
+    tran {{step}} $tstop 0 {{max_step}}
+  end
   let tend = time[length(time) - 1]
   let stopped = 0
   if tend < $tstop * 0.999

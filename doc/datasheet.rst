@@ -30,19 +30,19 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``build/tables/<corner>/<cell>.json``
    * - 7 write
      - ``epoch-arcs write``
-     - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``
+     - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``; with ``--candidate``, ``build/candidates/<corner>/<flavour>/epoch_arcs_<cell>_<flavour>_<corner>.lib``
    * - 8 verify
-     - ``epoch-arcs compare-kit``, ``slew-range``, ``signoff-report``
+     - ``epoch-arcs compare-kit``, ``slew-range``, ``unequal-loads``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-Stages 3, 4 and 6 (threshold, ageing and derates) are not built, and stand in ``signoff/pending``. The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c. FAx1 is discovered and compared with the kit but not characterised.
+Stages 3, 4 and 6 (threshold, ageing and derates) are not built, and stand in ``signoff/pending``. The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c. FAx1 is characterised in the three flavours at the same corner and written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 6.3).
 
 2 Netlist reader
 ================
 
 The reader takes one ``.subckt`` and every subcircuit under it from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp``, joins continuation lines and drops the kit's ``$`` annotations. For switch-level work, nodes joined by resistors are merged into one net and capacitors are left out. A device is NMOS or PMOS by its model name. Inputs are ports that reach gates only, and outputs are ports that reach a drain or source.
 
-For ngspice the same circuit is written with its devices renamed ``N...`` (OSDI instances) and without ``W=``, because BSIM-CMG takes ``nfin``. Parasitic resistors and capacitors stay, so the fresh corners simulate the netlist that ``signoff`` prepares from the kit.
+For ngspice the same circuit is written with its devices renamed ``N...`` (OSDI instances) and without ``W=``, because BSIM-CMG takes ``nfin``. Parasitic resistors and capacitors stay, and every resistor under 0.05 ohm is raised to 0.05 ohm, as in the netlist that ``signoff`` simulates, so the fresh corners simulate that netlist. The kit's FAx1 holds two resistors of 10 micro-ohm, with which ngspice found no operating point by any stepping method at A=0 with B or CI high and fell back to a transient operating point of about 100 s (design review B1). The other cells' least resistors, 0.031 ohm, move by 0.02 ohm.
 
 A garbled line, a missing subcircuit, an unknown model, a port that is neither input nor output and a net that reaches no device each stop the reader with the file and line.
 
@@ -123,13 +123,13 @@ In CI the comparison covers the six cells in three flavours. Twelve of the 18 ce
 4.1 Decks
 ---------
 
-``decks/arc.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load. No deck drives an output. The input rises at 10 ps and falls once the output has settled, so each point gives both output edges. The output must start within 10% of the supply from its rail.
+``decks/arc.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. The input rises at 10 ps and falls once the outputs have settled, so each point gives both output edges. The output must start within 10% of the supply from its rail.
 
-Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. A window that has not let the output settle within 1% of the rail is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. No failed run is given a default.
+Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. Every output must sit within 1% of the supply of its level, from the truth table, when the input falls and at the end, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named; a doubling carries on to the points after it, because FAx1's SN settles after CON. No failed run is given a default.
 
 Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps, and the options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``). Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew (5 and 1280 ps) and load (0.36 and 23.04 fF), at 0.70 V and 25 C and at 0.50 V and 100 C. When the test ran at commit 8f5a913, the largest change was 7.7% of the allowed change at 0.70 V and 26.2% at 0.50 V.
 
-ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5``, as signoff runs its own a second time, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
+ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at 6.325 ns, again the start of the falling input, under both option sets, and ran through at a tenth of the maximum step. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5`` and a maximum step of 0.2 ps, as signoff runs its own a second time with looser options and a shorter step, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
 
 A run in which ngspice notes that it started a transient operating point, because no direct method found the operating point, fails with the cell, state and point named.
 

@@ -72,9 +72,9 @@ TEST(Deck, ArcDeckHoldsSideStatesEdgesAndNetlist) {
     EXPECT_NE(job.deck.find("xdut vss vdd d c b a y NAND4xp25_ASAP7_75t_R"), std::string::npos);
     EXPECT_NE(job.deck.find(".subckt NAND4xp25_ASAP7_75t_R"), std::string::npos);
     // the rising input makes the first output edge a fall at 50%, slews 90% to 10%
-    EXPECT_NE(job.deck.find("meas tran d1 trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=1"), std::string::npos);
-    EXPECT_NE(job.deck.find("meas tran s1 trig v(y) val=0.63 fall=1 targ v(y) val=0.07 fall=1"), std::string::npos);
-    EXPECT_NE(job.deck.find("meas tran s2 trig v(y) val=0.07 rise=1 td=$t2 targ v(y) val=0.63 rise=1 td=$t2"), std::string::npos);
+    EXPECT_NE(job.deck.find("meas tran d1 trig v(a) val=0.35 rise=1 targ v(y) val=0.35 fall=last to=$t2"), std::string::npos);
+    EXPECT_NE(job.deck.find("meas tran s1 trig v(y) val=0.63 fall=last to=$t2 targ v(y) val=0.07 fall=last to=$t2"), std::string::npos);
+    EXPECT_NE(job.deck.find("meas tran s2 trig v(y) val=0.07 rise=last from=$t2 targ v(y) val=0.63 rise=last from=$t2"), std::string::npos);
     EXPECT_NE(job.deck.find("ramp={slew*1.25}"), std::string::npos);
 }
 

@@ -413,6 +413,45 @@ TEST(PrepareForNgspice, RenamesDevicesAndKeepsParasitics) {
     EXPECT_EQ(epoch::prepare_for_ngspice(library, "TOP_T"), expected);
 }
 
+TEST(PrepareForNgspice, ResistorsUnderTheLeastAreRaisedAndOthersKept) {
+    SpiceLibrary library = parse_lines("cases/small_resistors.sp", {
+        ".subckt TINY_T VSS VDD A Y",
+        "M0 Y A VSS VSS nmos_rvt nfin=1",
+        "M1 Y A VDD VDD pmos_rvt nfin=1",
+        "r1 Y 1 1e-05",
+        "r2 1 2 0.0499",
+        "r3 2 3 0.05",
+        "r4 3 4 0.0501",
+        "r5 4 5 50m",
+        ".ends",
+    });
+    std::string prepared = epoch::prepare_for_ngspice(library, "TINY_T");
+    EXPECT_TRUE(contains(prepared, "r1 y 1 0.05\n")) << prepared;
+    EXPECT_TRUE(contains(prepared, "r2 1 2 0.05\n")) << prepared;
+    EXPECT_TRUE(contains(prepared, "r3 2 3 0.05\n")) << prepared;
+    EXPECT_TRUE(contains(prepared, "r4 3 4 0.0501\n")) << prepared;
+    EXPECT_TRUE(contains(prepared, "r5 4 5 50m\n")) << prepared;
+}
+
+TEST(PrepareForNgspice, ResistorWithNoUsableValueFails) {
+    std::string garbled_message = failure_of([&] {
+        SpiceLibrary garbled = parse_lines("cases/bad_resistor.sp", {".subckt BAD_T VSS VDD A Y", "r1 Y 1 ohms", ".ends"});
+        epoch::prepare_for_ngspice(garbled, "BAD_T");
+    });
+    EXPECT_TRUE(contains(garbled_message, "r1 Y 1 ohms")) << garbled_message;
+    for (const char* value : {"0", "-1"}) {
+        SpiceLibrary library = parse_lines("cases/bad_resistor.sp", {
+            ".subckt BAD_T VSS VDD A Y",
+            "M0 Y A VSS VSS nmos_rvt nfin=1",
+            "M1 Y A VDD VDD pmos_rvt nfin=1",
+            std::string("r1 Y 1 ") + value,
+            ".ends",
+        });
+        std::string message = failure_of([&] { epoch::prepare_for_ngspice(library, "BAD_T"); });
+        EXPECT_TRUE(contains(message, "resistor r1")) << message;
+    }
+}
+
 // --- kit cells ------------------------------------------------------------
 
 TEST(KitNetlist, FlattenInverterAndNand) {

@@ -5,6 +5,7 @@
 
 #include "base/error.h"
 #include "characterise/tables.h"
+#include "kit_cell.h"
 #include "support.h"
 
 using namespace epoch;
@@ -97,4 +98,47 @@ TEST(ExtendSlews, GreatestSlewAtTheHeaviestLoadInBothOrders) {
     greatest = greatest_slew_at_heaviest_load(fall_first.items);
     EXPECT_DOUBLE_EQ(greatest.slew, 641e-12);
     EXPECT_TRUE(contains(greatest.where, "fall, state B=1, input slew 320 ps")) << greatest.where;
+}
+
+// In a cell with two outputs the arc deck holds both to their levels: the
+// arc's own output must have switched when the input falls, the other must
+// sit at its level from the truth table (FAx1's SN waits on CON), and a
+// stopped transient runs again at a tenth of the maximum step.
+
+TEST(ArcDeck, EveryOutputIsHeldToItsLevelAndARetryTakesAShorterStep) {
+    support::KitCell fa("FAx1_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    const epoch::Arc& arc = fa.cell.found.arc("A", "CON");
+    epoch::ArcSweep sweep;
+    epoch::Job job = epoch::arc_job(fa.context, fa.cell, arc, arc.states.front(), {20e-12}, {0.72e-15}, 20e-12, sweep);
+    // B=1 CI=0: A rising pulls CON low and lifts SN; both return when A falls
+    EXPECT_TRUE(support::contains(job.deck, "if abs(vmid_con - 0) > $tol")) << job.deck;
+    EXPECT_TRUE(support::contains(job.deck, "if abs(vend_con - 0.7) > $tol"));
+    EXPECT_TRUE(support::contains(job.deck, "if abs(vmid_sn - 0.7) > $tol"));
+    EXPECT_TRUE(support::contains(job.deck, "if abs(vend_sn - 0) > $tol"));
+    EXPECT_TRUE(support::contains(job.deck, "tran 1e-13 $tstop 0 2e-13"));
+    EXPECT_TRUE(support::contains(job.deck, "tran 1e-12 $tstop 0 2e-12"));
+}
+
+// FAx1_R SN with A=0 B=1 dips to 89% of the supply when CI falls, before its
+// own edge (design review B5). Timed from the first crossing of 90%, the
+// fall slew at 20 ps and 0.72 fF was 45.9 ps; from the last crossing in the
+// edge's window it is the edge's own, about 23 ps.
+
+TEST(ArcDeck, LastCrossingTimesTheEdgeAndNotTheDipBeforeIt) {
+    support::KitCell fa("FAx1_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    const epoch::Arc& arc = fa.cell.found.arc("CI", "SN");
+    const epoch::ArcState* dipping = nullptr;
+    for (const epoch::ArcState& state : arc.states)
+        if (epoch::state_label(fa.cell.found, arc, state) == "A=0 B=1") dipping = &state;
+    ASSERT_NE(dipping, nullptr);
+    epoch::ArcSweep sweep;
+    epoch::Job job = epoch::arc_job(fa.context, fa.cell, arc, *dipping, {20e-12}, {0.72e-15}, 20e-12, sweep);
+    EXPECT_TRUE(support::contains(job.deck, "fall=last from=$t2 targ v(sn) val=0.07 fall=last from=$t2")) << job.deck;
+    epoch::Pool pool(support::pool_settings("last-crossing"));
+    epoch::PointReading point = epoch::read_arc_output(pool.run({job})[0].output, sweep).front();
+    // SN starts low: the rising input lifts it, the falling input drops it
+    EXPECT_GT(point.second_slew, 15e-12);
+    EXPECT_LT(point.second_slew, 30e-12);
+    EXPECT_GT(point.second_delay, 35e-12);
+    EXPECT_LT(point.second_delay, 48e-12);
 }

@@ -16,10 +16,9 @@
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 #include "spice/pool.h"
+#include "timing/unequal_loads.h"
 
 namespace epoch {
-
-namespace {
 
 std::string discovery_path(const Paths& paths, const std::string& flavour, const std::string& cell) {
     return paths.build + "/discover/" + flavour + "/" + cell + ".json";
@@ -28,6 +27,8 @@ std::string discovery_path(const Paths& paths, const std::string& flavour, const
 std::string prepared_path(const Paths& paths, const std::string& flavour, const std::string& cell) {
     return paths.build + "/netlist/" + flavour + "/" + cell + ".sp";
 }
+
+namespace {
 
 std::string tables_path(const Paths& paths, const std::string& corner, const std::string& cell) {
     return paths.build + "/tables/" + corner + "/" + cell + ".json";
@@ -43,10 +44,23 @@ std::string cell_name(const Config& config, const std::string& cell, const std::
     return config.full_name(cell, flavour);
 }
 
-std::string library_name(const std::string& flavour, const std::string& corner) { return "epoch_arcs_" + flavour + "_" + corner; }
+LibraryTarget library_target(const Paths& paths, const std::string& flavour, const std::string& corner) {
+    LibraryTarget target;
+    target.name = "epoch_arcs_" + flavour + "_" + corner;
+    target.path = paths.build + "/lib/" + corner + "/" + target.name + ".lib";
+    return target;
+}
 
-std::string library_path(const Paths& paths, const std::string& flavour, const std::string& corner) {
-    return paths.build + "/lib/" + corner + "/" + library_name(flavour, corner) + ".lib";
+LibraryTarget candidate_target(const Paths& paths, const std::string& cell, const std::string& flavour, const std::string& corner) {
+    LibraryTarget target;
+    target.name = "epoch_arcs_" + Config::base_name(cell) + "_" + flavour + "_" + corner;
+    target.path = paths.build + "/candidates/" + corner + "/" + flavour + "/" + target.name + ".lib";
+    target.note = {
+        "",
+        "candidate    " + Config::base_name(cell) + " alone, kept out of the written libraries while its",
+        "             check at unequal output loads misses (epoch-arcs unequal-loads)",
+    };
+    return target;
 }
 
 Discovery discover_cell(const Config& config, const Paths& paths, const std::string& cell, const std::string& flavour) {
@@ -59,16 +73,10 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
     return found;
 }
 
-StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
-                               const std::vector<std::string>& cells) {
-    auto start = std::chrono::steady_clock::now();
+namespace {
+
+DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner_name, const KitLibrary& kit) {
     const Corner& corner = config.corner(corner_name);
-    if (corner.age != "fresh") throw Error("corner " + corner_name + " is aged, and aged netlists are not built yet");
-
-    std::vector<std::string> names;
-    for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
-
     DeckContext context;
     context.decks_folder = paths.decks;
     context.models_path = config.models(corner.process);
@@ -79,22 +87,24 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     context.first_guess = config.first_guess;
     context.tries = config.tries;
     context.corner = corner_name;
+    return context;
+}
 
-    std::vector<CellContext> contexts;
-    for (const std::string& name : names) {
-        CellContext cell;
-        std::string found_path = discovery_path(paths, flavour, name);
-        try {
-            cell.found = discovery_from_json(nlohmann::json::parse(read_file(found_path)));
-        } catch (const nlohmann::json::exception& error) {
-            throw Error(found_path + ": " + error.what());
-        }
-        std::string prepared = prepared_path(paths, flavour, name);
-        cell.netlist = read_file(prepared);
-        cell.ports = SpiceLibrary::parse(cell.netlist, prepared).ports(name);
-        contexts.push_back(cell);
+CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name) {
+    CellContext cell;
+    std::string found_path = discovery_path(paths, flavour, name);
+    try {
+        cell.found = discovery_from_json(nlohmann::json::parse(read_file(found_path)));
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(found_path + ": " + error.what());
     }
+    std::string prepared = prepared_path(paths, flavour, name);
+    cell.netlist = read_file(prepared);
+    cell.ports = SpiceLibrary::parse(cell.netlist, prepared).ports(name);
+    return cell;
+}
 
+PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context) {
     PoolSettings settings;
     settings.runs_folder = paths.build + "/runs";
     settings.cache_folder = paths.build + "/cache";
@@ -103,7 +113,29 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     settings.osdi_path = config.osdi_path();
     settings.model_source = context.models_path;
     settings.model_text = read_file(context.models_path);
-    Pool pool(settings);
+    return settings;
+}
+
+void require_fresh(const Config& config, const std::string& corner_name) {
+    if (config.corner(corner_name).age != "fresh")
+        throw Error("corner " + corner_name + " is aged, and aged netlists are not built yet");
+}
+
+}  // namespace
+
+StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
+                               const std::vector<std::string>& cells) {
+    auto start = std::chrono::steady_clock::now();
+    require_fresh(config, corner_name);
+
+    std::vector<std::string> names;
+    for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
+    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
+    DeckContext context = deck_context(config, paths, corner_name, kit);
+
+    std::vector<CellContext> contexts;
+    for (const std::string& name : names) contexts.push_back(cell_context(paths, flavour, name));
+    Pool pool(pool_settings(config, paths, context));
 
     std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool);
     for (const CellTables& cell : tables) write_file_atomic(tables_path(paths, corner_name, cell.cell), to_json(cell).dump(1) + "\n");
@@ -119,7 +151,7 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
 }
 
 std::string write_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
-                        const std::vector<std::string>& cells) {
+                        const std::vector<std::string>& cells, const LibraryTarget& target) {
     const Corner& corner = config.corner(corner_name);
     std::vector<std::string> names;
     for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
@@ -128,7 +160,7 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
     std::string lef = read_file(lef_path);
 
     LibraryInfo info;
-    info.name = library_name(flavour, corner_name);
+    info.name = target.name;
     info.corner = corner_name;
     info.header = kit.header();
     info.vdd = corner_supply(corner, kit.header());
@@ -145,6 +177,7 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         "thresholds   delay at " + general(info.header.input_threshold_rise, 4) + "% in and out, slew " +
             general(info.header.slew_lower_rise, 4) + "% to " + general(info.header.slew_upper_rise, 4) + "%, straight input ramp",
     };
+    info.comment.insert(info.comment.end(), target.note.begin(), target.note.end());
 
     std::vector<CellView> views;
     for (const std::string& name : names) {
@@ -165,9 +198,26 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         // the netlist that was simulated, beside the library
         write_file_atomic(paths.build + "/netlists/" + corner_name + "/" + name + ".sp", read_file(prepared_path(paths, flavour, name)));
     }
-    std::string path = library_path(paths, flavour, corner_name);
-    write_file_atomic(path, write_liberty(info, views));
-    return path;
+    write_file_atomic(target.path, write_liberty(info, views));
+    return target.path;
+}
+
+UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name) {
+    require_fresh(config, corner_name);
+    std::string name = cell_name(config, config.unequal_loads.cell, flavour);
+    KitLibrary kit = KitLibrary::load(config.liberty(flavour), {name});
+    DeckContext context = deck_context(config, paths, corner_name, kit);
+    CellContext cell = cell_context(paths, flavour, name);
+    Pool pool(pool_settings(config, paths, context));
+    const UnequalLoads& loads = config.unequal_loads;
+    std::vector<PlannedRun> plan = plan_unequal_loads(cell.found, loads.heavy, loads.light, loads.input_slew);
+    std::string library = candidate_target(paths, name, flavour, corner_name).path;
+    if (!std::filesystem::exists(library)) throw Error(library + ": no candidate library; build it first (epoch-arcs sample or release)");
+    std::string folder = paths.build + "/checks/unequal_loads/" + corner_name + "/" + flavour;
+    std::filesystem::remove_all(folder);
+    UnequalReport report = check_unequal_loads(context, cell, pool, library, plan, paths.sta + "/arrivals.tcl", folder);
+    report.flavour = flavour;
+    return report;
 }
 
 }  // namespace epoch

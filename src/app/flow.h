@@ -8,6 +8,7 @@
 
 #include "base/config.h"
 #include "discover/arcs.h"
+#include "timing/unequal_loads.h"
 
 namespace epoch {
 
@@ -15,6 +16,7 @@ struct Paths {
     std::string config = "config/asap7.toml";
     std::string build = "build";
     std::string decks = "decks";
+    std::string sta = "sta";
 };
 
 struct StageTotals {
@@ -34,11 +36,28 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
                                const std::vector<std::string>& cells);
 
+// a Liberty file to write: its library name, path and any header lines of its own
+struct LibraryTarget {
+    std::string name, path;
+    std::vector<std::string> note;
+};
+
+// build/lib/CORNER/epoch_arcs_FLAVOUR_CORNER.lib, a written library
+LibraryTarget library_target(const Paths& paths, const std::string& flavour, const std::string& corner);
+
+// build/candidates/CORNER/FLAVOUR/epoch_arcs_CELL_FLAVOUR_CORNER.lib, one
+// cell kept out of the written libraries
+LibraryTarget candidate_target(const Paths& paths, const std::string& cell, const std::string& flavour, const std::string& corner);
+
 // stage 7: the library and the netlists that were simulated
 std::string write_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
-                        const std::vector<std::string>& cells);
+                        const std::vector<std::string>& cells, const LibraryTarget& target);
 
-std::string library_name(const std::string& flavour, const std::string& corner);
-std::string library_path(const Paths& paths, const std::string& flavour, const std::string& corner);
+// the configured cell of [unequal_loads] at transistor level against OpenSTA
+// with its candidate library, one heavy and one light output both ways round
+UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner);
+
+std::string discovery_path(const Paths& paths, const std::string& flavour, const std::string& cell);
+std::string prepared_path(const Paths& paths, const std::string& flavour, const std::string& cell);
 
 }  // namespace epoch

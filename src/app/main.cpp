@@ -3,11 +3,13 @@
 // ---------------------------------------------------------------------------
 #include <CLI/CLI.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <iostream>
 
 #include "app/compare_kit.h"
 #include "app/flow.h"
+#include "app/kept_out.h"
 #include "app/pending.h"
 #include "app/signoff_report.h"
 #include "base/config.h"
@@ -68,6 +70,8 @@ int main(int argc, char** argv) {
         command->add_option("--cells", stage_cells, "cells (default: every configured cell)");
     }
     characterise_command->add_flag("--require-hits", require_hits, "fail unless every deck comes from the cache");
+    bool write_candidates = false;
+    write_command->add_flag("--candidate", write_candidates, "one candidate library per cell under build/candidates/");
 
     // sample
     auto* sample_command = app.add_subcommand("sample", "the CI sample: discovery, characterisation and libraries");
@@ -75,6 +79,18 @@ int main(int argc, char** argv) {
     bool require_set_hits = false;
     for (auto* command : {sample_command, release_command})
         command->add_flag("--require-hits", require_set_hits, "fail unless every deck comes from the cache");
+
+    // unequal-loads
+    auto* unequal_command = app.add_subcommand("unequal-loads", "a cell whose output drives a stage inside it, in OpenSTA against ngspice "
+                                                                "with one output heavy and the other light");
+    std::vector<std::string> unequal_flavours;
+    std::string unequal_corner, unequal_pending, unequal_output, unequal_run;
+    unequal_command->add_option("--flavour", unequal_flavours, "R, L or SL")->required();
+    unequal_command->add_option("--corner", unequal_corner)->required();
+    unequal_command->add_option("--pending", unequal_pending,
+                                "open items: a miss passes while the cell stands there by name and its written library leaves it out");
+    unequal_command->add_option("--output", unequal_output, "Markdown report");
+    unequal_command->add_option("--run", unequal_run, "the run reported (commit, date, command), with --output");
 
     // pending
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
@@ -183,8 +199,47 @@ int main(int argc, char** argv) {
         }
 
         if (*write_command) {
-            std::cout << write_stage(config, paths, flavour, corner, or_all(stage_cells, config.cells)) << std::endl;
+            std::vector<std::string> cells = or_all(stage_cells, config.cells);
+            if (write_candidates) {
+                for (const std::string& cell : cells)
+                    std::cout << write_stage(config, paths, flavour, corner, {cell},
+                                             candidate_target(paths, cell_name(config, cell, flavour), flavour, corner))
+                              << std::endl;
+            } else {
+                std::cout << write_stage(config, paths, flavour, corner, cells, library_target(paths, flavour, corner)) << std::endl;
+            }
             return 0;
+        }
+
+        if (*unequal_command) {
+            if (!unequal_output.empty() && unequal_run.empty()) throw Error("--output needs --run, the run that made the report");
+            std::vector<PendingRow> rows;
+            if (!unequal_pending.empty()) rows = read_pending(read_file(unequal_pending), unequal_pending);
+            std::vector<UnequalReport> reports;
+            bool pass = true;
+            for (const std::string& each_flavour : unequal_flavours) {
+                UnequalReport report = unequal_loads_stage(config, paths, each_flavour, unequal_corner);
+                std::cout << format_unequal_loads(report);
+                if (!report.equal_pass()) {
+                    std::cout << report.cell << ": FAIL, the equal-load second simulation misses" << std::endl;
+                    pass = false;
+                }
+                if (unequal_pending.empty()) {
+                    pass = pass && report.unequal_pass();
+                } else {
+                    std::string library = library_target(paths, each_flavour, unequal_corner).path;
+                    KeptOutVerdict verdict = kept_out_verdict(report.cell, report.unequal_pass(), rows,
+                                                              liberty_cells(read_file(library), library), library);
+                    std::cout << report.cell << ": " << (verdict.pass ? "PASS, " : "FAIL, ") << verdict.message << std::endl;
+                    pass = pass && verdict.pass;
+                }
+                reports.push_back(report);
+            }
+            if (!unequal_output.empty()) {
+                write_file_atomic(unequal_output, unequal_loads_markdown(reports, unequal_run));
+                std::cout << "wrote " << unequal_output << std::endl;
+            }
+            return pass ? 0 : 1;
         }
 
         if (*sample_command || *release_command) {
@@ -194,15 +249,32 @@ int main(int argc, char** argv) {
             int misses = 0;
             std::vector<std::string> flavours;
             for (auto& [name, kind] : config.flavours) flavours.push_back(name);
+            std::vector<std::string> discovered = set.cells;
+            discovered.insert(discovered.end(), config.candidates.cells.begin(), config.candidates.cells.end());
             for (const std::string& each_flavour : flavours)
-                for (const std::string& cell : set.cells) discover_cell(config, paths, cell, each_flavour);
-            std::cout << "discovered " << set.cells.size() << " cells in " << flavours.size() << " flavours" << std::endl;
+                for (const std::string& cell : discovered) discover_cell(config, paths, cell, each_flavour);
+            std::cout << "discovered " << discovered.size() << " cells in " << flavours.size() << " flavours" << std::endl;
             for (const std::string& each_flavour : set.flavours) {
                 for (const std::string& each_corner : set.corners) {
                     StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells);
                     print_totals("characterise " + each_flavour + " " + each_corner, totals);
                     misses += totals.misses;
-                    std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells) << std::endl;
+                    std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells,
+                                                         library_target(paths, each_flavour, each_corner))
+                              << std::endl;
+                }
+            }
+            // cells kept out of the libraries, each in a library of its own
+            for (const std::string& each_flavour : set.flavours) {
+                for (const std::string& each_corner : config.candidates.corners) {
+                    if (std::find(set.corners.begin(), set.corners.end(), each_corner) == set.corners.end()) continue;
+                    StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, config.candidates.cells);
+                    print_totals("characterise candidates " + each_flavour + " " + each_corner, totals);
+                    misses += totals.misses;
+                    for (const std::string& cell : config.candidates.cells)
+                        std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, {cell},
+                                                             candidate_target(paths, cell_name(config, cell, each_flavour), each_flavour, each_corner))
+                                  << std::endl;
                 }
             }
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

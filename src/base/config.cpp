@@ -121,6 +121,29 @@ Config Config::load(const std::string& path) {
             if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end()) throw Error(where + ": unknown cell " + cell);
         for (const std::string& corner : set->corners) config.corner(corner);
     }
+
+    const toml::table& candidates = need_table(root, "candidates", path);
+    config.candidates.cells = need_strings(candidates, "cells", path + " [candidates]");
+    config.candidates.corners = need_strings(candidates, "corners", path + " [candidates]");
+    for (const std::string& cell : config.candidates.cells) {
+        if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
+            throw Error(path + " [candidates]: unknown cell " + cell);
+        for (const CellSet* set : {&config.sample, &config.release})
+            if (std::find(set->cells.begin(), set->cells.end(), cell) != set->cells.end())
+                throw Error(path + " [candidates]: " + cell + " is a candidate and a library cell at once");
+    }
+    for (const std::string& corner : config.candidates.corners) config.corner(corner);
+
+    const toml::table& loads = need_table(root, "unequal_loads", path);
+    std::string where = path + " [unequal_loads]";
+    config.unequal_loads.cell = need_string(loads, "cell", where);
+    config.unequal_loads.heavy = need_number(loads, "heavy_ff", where) * 1e-15;
+    config.unequal_loads.light = need_number(loads, "light_ff", where) * 1e-15;
+    config.unequal_loads.input_slew = need_number(loads, "input_slew_ps", where) * 1e-12;
+    if (std::find(config.cells.begin(), config.cells.end(), config.unequal_loads.cell) == config.cells.end())
+        throw Error(where + ": unknown cell " + config.unequal_loads.cell);
+    if (config.unequal_loads.light <= 0 || config.unequal_loads.heavy <= config.unequal_loads.light || config.unequal_loads.input_slew <= 0)
+        throw Error(where + ": loads and slew must be above 0, the heavy load above the light one");
     return config;
 }
 

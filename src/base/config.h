@@ -25,6 +25,21 @@ struct CellSet {
     std::vector<std::string> corners;
 };
 
+// cells kept out of the libraries while a check misses; each is built into
+// a one-cell candidate library of its own at these corners
+struct Candidates {
+    std::vector<std::string> cells;
+    std::vector<std::string> corners;
+};
+
+// a cell whose output drives a stage inside it, timed with one output
+// heavy and the others light, and the other way round (architecture 4)
+struct UnequalLoads {
+    std::string cell;            // base name
+    double heavy = 0, light = 0; // farads
+    double input_slew = 0;       // seconds
+};
+
 struct Config {
     std::string path;
 
@@ -49,6 +64,8 @@ struct Config {
     // the CI sample and the release
     CellSet sample;
     CellSet release;
+    Candidates candidates;
+    UnequalLoads unequal_loads;
 
     static Config load(const std::string& path);
 

@@ -26,6 +26,8 @@ std::string list(const std::vector<double>& values) {
     return out;
 }
 
+}  // namespace
+
 double ramp_per_slew(const LibraryHeader& header) {
     double rise = (header.slew_upper_rise - header.slew_lower_rise) / 100.0;
     double fall = (header.slew_upper_fall - header.slew_lower_fall) / 100.0;
@@ -33,6 +35,8 @@ double ramp_per_slew(const LibraryHeader& header) {
     if (std::abs(rise - fall) > 1e-9) throw Error("rise and fall slew thresholds span different shares of the swing");
     return header.slew_derate / rise;
 }
+
+namespace {
 
 std::string side_sources(const Discovery& found, int input, std::uint32_t side) {
     std::string out;
@@ -50,6 +54,11 @@ std::string load_caps(const Discovery& found) {
     return out;
 }
 
+// Output crossings are the last ones in the edge's window, before the
+// input falls for the first edge and after it for the second: an output
+// that waits on another stage can dip past a threshold and come back before
+// its own edge (FAx1_R SN with A=0 B=1 dips to 89% of the supply when CI
+// falls), and the first crossing would then time the dip.
 std::string measures(const DeckContext& context, const Arc& arc, bool first_high, const std::string& input) {
     const LibraryHeader& header = context.header;
     const double vdd = context.vdd;
@@ -60,29 +69,32 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
     auto lower_pct = [&](const std::string& edge) { return edge == "rise" ? header.slew_lower_rise : header.slew_lower_fall; };
     auto upper_pct = [&](const std::string& edge) { return edge == "rise" ? header.slew_upper_rise : header.slew_upper_fall; };
     auto output_pct = [&](const std::string& edge) { return edge == "rise" ? header.output_threshold_rise : header.output_threshold_fall; };
-    auto slew = [&](const std::string& name, const std::string& edge, const std::string& after) {
+    auto slew = [&](const std::string& name, const std::string& edge, const std::string& window) {
         std::string from = edge == "rise" ? level(lower_pct(edge)) : level(upper_pct(edge));
         std::string to = edge == "rise" ? level(upper_pct(edge)) : level(lower_pct(edge));
-        return "meas tran " + name + " trig v(" + out_node + ") val=" + from + " " + edge + "=1" + after + " targ v(" + out_node +
-               ") val=" + to + " " + edge + "=1" + after;
+        return "meas tran " + name + " trig v(" + out_node + ") val=" + from + " " + edge + "=last " + window + " targ v(" + out_node +
+               ") val=" + to + " " + edge + "=last " + window;
     };
     std::string text;
     text += "meas tran d1 trig v(" + input + ") val=" + level(header.input_threshold_rise) + " rise=1 targ v(" + out_node + ") val=" +
-            level(output_pct(first)) + " " + first + "=1\n";
-    text += "    " + slew("s1", first, "") + "\n";
+            level(output_pct(first)) + " " + first + "=last to=$t2\n";
+    text += "    " + slew("s1", first, "to=$t2") + "\n";
     text += "    meas tran d2 trig v(" + input + ") val=" + level(header.input_threshold_fall) + " fall=1 td=$t2 targ v(" + out_node +
-            ") val=" + level(output_pct(second)) + " " + second + "=1 td=$t2\n";
-    text += "    " + slew("s2", second, " td=$t2");
+            ") val=" + level(output_pct(second)) + " " + second + "=last from=$t2\n";
+    text += "    " + slew("s2", second, "from=$t2");
     return text;
 }
 
-// A transient that ngspice stops short runs once more with these, as
-// signoff's own runs do: the default truncation error factor, more
-// iterations a step and a looser voltage tolerance.
+// A transient that ngspice stops short runs once more with these and a
+// tenth of the maximum step, as signoff's own runs do: the default
+// truncation error factor, more iterations a step and a looser voltage
+// tolerance. FAx1_R CI->SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at
+// the start of the falling ramp under both option sets at the full step.
 const char* const fallback_options = "trtol=7 itl4=100 vntol=1e-5";
 
-// placeholders that the arc and pin capacitance decks share
-std::map<std::string, std::string> shared_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
+}  // namespace
+
+std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
     const Discovery& found = cell.found;
     std::string ports;
     for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
@@ -100,17 +112,19 @@ std::map<std::string, std::string> shared_values(const DeckContext& context, con
         {"load_caps", load_caps(found)},
         {"step", seconds(context.max_step / 2)},
         {"max_step", seconds(context.max_step)},
+        {"retry_step", seconds(context.max_step / 20)},
+        {"retry_max_step", seconds(context.max_step / 10)},
         {"fallback", fallback_options},
     };
 }
 
-// every output must sit within 1% of the supply of its level mid-way and at the end
-std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd) {
+std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching) {
     std::string out;
     std::uint32_t raised = side | (std::uint32_t{1} << input);
     for (size_t o = 0; o < found.outputs.size(); ++o) {
         std::string name = node(found.outputs[o]);
-        std::string mid = found.truth[o][raised] ? general(vdd, 6) : "0";
+        bool high_mid = static_cast<int>(o) == switching ? !found.truth[o][side] : found.truth[o][raised];
+        std::string mid = high_mid ? general(vdd, 6) : "0";
         std::string end = found.truth[o][side] ? general(vdd, 6) : "0";
         out += "  meas tran vmid_" + name + " find v(" + name + ") at=$t2\n";
         out += "  let vend_" + name + " = v(" + name + ")[length(time) - 1]\n";
@@ -119,6 +133,8 @@ std::string level_checks(const Discovery& found, int input, std::uint32_t side, 
     }
     return out;
 }
+
+namespace {
 
 nlohmann::json table_json(const Table& table) {
     return {{"slews", table.slews}, {"loads", table.loads}, {"values", table.values}};
@@ -142,15 +158,15 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     std::string label = found.cell + " " + arc.related + "->" + arc.output + " state " + state_label(found, arc, state) + " at " +
                         context.corner;
 
-    std::map<std::string, std::string> values = shared_values(context, cell, arc.related_index, state.side);
+    std::map<std::string, std::string> values = deck_values(context, cell, arc.related_index, state.side);
     values["output"] = node(arc.output);
-    values["first_high"] = first_high ? "1" : "0";
     values["first_slew"] = seconds(slews.front());
     values["first_load"] = seconds(loads.front());
     values["slews"] = list(slews);
     values["loads"] = list(loads);
     values["guess"] = seconds(guess);
     values["measures"] = measures(context, arc, first_high, node(arc.related));
+    values["level_checks"] = level_checks(found, arc.related_index, state.side, context.vdd, arc.output_index);
     std::string deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
 
     sweep = ArcSweep{label, slews, loads, context.vdd, first_high};
@@ -297,7 +313,7 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
     const Discovery& found = cell.found;
     label = found.cell + " pin " + found.inputs.at(static_cast<size_t>(input)) + " capacitance, side " +
             side_label(found, input, side) + " at " + context.corner;
-    std::map<std::string, std::string> values = shared_values(context, cell, input, side);
+    std::map<std::string, std::string> values = deck_values(context, cell, input, side);
     values["slew"] = seconds(slew);
     values["load"] = seconds(load);
     values["window"] = seconds(window);

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -87,6 +88,21 @@ struct CellContext {
     std::string netlist;               // prepared for ngspice
     std::vector<std::string> ports;    // subcircuit order
 };
+
+// the input ramp from 0 to the supply over the table slew it stands for
+double ramp_per_slew(const LibraryHeader& header);
+
+// placeholders that every deck of one cell shares: models, supply,
+// netlist, side sources of one input in one side state, ports, outputs
+// loaded by {load}, time steps and the looser options of a retried run
+std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side);
+
+// ngspice lines that clear `settled` unless every output sits within $tol
+// of its level at $t2 (input high) and at the end (input low again). The
+// output numbered switching must be at the other rail at $t2 whatever the
+// truth table says, so that a state in which the input does not move it
+// never settles.
+std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching = -1);
 
 // one arc state over the given points (seconds, farads); guess seeds the
 // first point's windows

@@ -199,7 +199,13 @@ std::string prepare_for_ngspice(const SpiceLibrary& library, const std::string& 
             out << element_name;
             for (const std::string& n : element.nodes) out << ' ' << n;
             if (element.kind == 'm' || element.kind == 'x') out << ' ' << element.model;
-            if (element.kind == 'r' || element.kind == 'c') out << ' ' << element.value;
+            if (element.kind == 'r') {
+                double ohms = 0;
+                if (!parse_spice_number(element.value, ohms) || ohms <= 0)
+                    throw Error(part.name + ": resistor " + element.name + " has no usable value ('" + element.value + "')");
+                out << ' ' << (ohms < least_resistance ? general(least_resistance, 6) : element.value);
+            }
+            if (element.kind == 'c') out << ' ' << element.value;
             for (auto& [key_name, value] : element.params) {
                 if (element.kind == 'm' && key_name == "w") continue;
                 out << ' ' << key_name << '=' << value;

@@ -40,8 +40,15 @@ struct Cell {
 // resistors merge nodes into nets, capacitors are left out
 Cell flatten(const SpiceLibrary& library, const std::string& name);
 
+// the least resistance that a prepared netlist holds, in ohms
+constexpr double least_resistance = 0.05;
+
 // the subcircuit and all under it as ngspice takes them: OSDI devices
-// named N..., no W= (BSIM-CMG takes nfin), parasitics kept
+// named N..., no W= (BSIM-CMG takes nfin), parasitics kept, and every
+// resistor under least_resistance raised to it. The kit's FAx1 holds
+// 10-micro-ohm resistors, with which ngspice finds no operating point at
+// A=0 B=0 CI=1 by any stepping method; the netlist that signoff simulates
+// raises resistors under 0.05 ohm in the same way.
 std::string prepare_for_ngspice(const SpiceLibrary& library, const std::string& name);
 
 }  // namespace epoch

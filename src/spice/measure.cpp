@@ -226,4 +226,62 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
     return reading;
 }
 
+std::vector<EdgeDelay> read_loads_output(const std::string& output, const LoadsSweep& sweep) {
+    const std::string& label = sweep.label;
+    if (sweep.edges.empty()) throw Error(label + ": no output edge to measure");
+    std::map<std::string, double> found;
+    bool done = false;
+    TryErrors errors;
+    auto key = [](const std::string& output, const std::string& in, const std::string& out) { return output + " " + in + " " + out; };
+    for (const std::string& raw : split(output, '\n')) {
+        std::string line = trim(raw);
+        std::vector<std::string> words = split_words(line);
+        if (words.empty()) continue;
+        if (words[0] == "@unsettled")
+            throw Error(label + ": an output does not settle within 1% of the supply at its level ('" + line + "')");
+        if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
+        if (words[0] == "@aborted") throw Error(label + ": the transient stopped early, also with the looser options ('" + line + "')");
+        if (words[0] == "@retry") {
+            if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");
+            errors.retry(label);
+            continue;
+        }
+        if (words[0] == "@run") {
+            errors.check(label);
+            if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");
+            errors.start(figure(words[2], "stop time", label));
+            continue;
+        }
+        if (words[0] == "@done") {
+            errors.check(label);
+            done = true;
+            continue;
+        }
+        if (words[0] != "@delay") {
+            errors.add(line);
+            continue;
+        }
+        errors.check(label);
+        if (words.size() != 5) throw Error(label + ": garbled line '" + line + "'");
+        std::string name = key(words[1], words[2], words[3]);
+        bool expected = false;
+        for (const EdgeExpected& edge : sweep.edges) expected = expected || key(edge.output, edge.input_edge, edge.output_edge) == name;
+        if (!expected) throw Error(label + ": an edge that was not asked for ('" + line + "')");
+        if (found.count(name)) throw Error(label + ": " + name + " measured twice");
+        double delay = figure(words[4], name + " delay", label);
+        if (delay <= 0) throw Error(label + ": " + name + " delay " + words[4] + " is not above 0");
+        found[name] = delay;
+    }
+    errors.check(label);
+    if (!done) throw Error(label + ": the deck did not finish (no @done line)");
+    std::vector<EdgeDelay> delays;
+    for (const EdgeExpected& edge : sweep.edges) {
+        auto at = found.find(key(edge.output, edge.input_edge, edge.output_edge));
+        if (at == found.end())
+            throw Error(label + ": no delay of " + edge.output + " " + edge.output_edge + " for the " + edge.input_edge + " input");
+        delays.push_back({edge, at->second});
+    }
+    return delays;
+}
+
 }  // namespace epoch

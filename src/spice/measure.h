@@ -37,6 +37,28 @@ struct CapacitanceReading {
 
 CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd);
 
+// one output edge that a loads deck measures
+struct EdgeExpected {
+    std::string output;
+    std::string input_edge;   // rise or fall
+    std::string output_edge;  // rise or fall
+};
+
+struct LoadsSweep {
+    std::string label;
+    std::vector<EdgeExpected> edges;
+};
+
+struct EdgeDelay {
+    EdgeExpected edge;
+    double delay = 0;  // seconds, input threshold to output threshold
+};
+
+// every expected edge once, in the sweep's order; a failed measure, an
+// error line, an unsettled or aborted run, a missing, repeated, unexpected
+// or garbled edge, a delay that is not above 0, or no @done line fails
+std::vector<EdgeDelay> read_loads_output(const std::string& output, const LoadsSweep& sweep);
+
 // ngspice's note that it fell back to a transient operating point, which
 // voids the run: the point was not solved directly
 bool transient_op_fallback(const std::string& line);

@@ -1,0 +1,81 @@
+// ---------------------------------------------------------------------------
+// loads.cpp  one cell at transistor level with a load of its own on each output
+// ---------------------------------------------------------------------------
+#include "characterise/loads.h"
+
+#include "base/error.h"
+#include "base/text.h"
+#include "spice/deck.h"
+
+namespace epoch {
+
+std::vector<EdgeExpected> loads_edges(const Discovery& found, int input, std::uint32_t side) {
+    std::uint32_t raised = side | (std::uint32_t{1} << input);
+    std::vector<EdgeExpected> edges;
+    for (size_t o = 0; o < found.outputs.size(); ++o) {
+        bool low_input = output_level(found, static_cast<int>(o), side);
+        bool high_input = output_level(found, static_cast<int>(o), raised);
+        if (low_input == high_input) continue;
+        edges.push_back({found.outputs[o], "rise", high_input ? "rise" : "fall"});
+        edges.push_back({found.outputs[o], "fall", low_input ? "rise" : "fall"});
+    }
+    return edges;
+}
+
+Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRun& run, double window, LoadsSweep& sweep) {
+    const Discovery& found = cell.found;
+    if (run.loads.size() != found.outputs.size()) throw Error(found.cell + ": one load per output is needed");
+    if (run.input < 0 || run.input >= static_cast<int>(found.inputs.size())) throw Error(found.cell + ": no input " + std::to_string(run.input));
+    if (run.slew <= 0 || window <= 0) throw Error(found.cell + ": the slew and the first window must be above 0");
+
+    std::string loads_text, label_loads;
+    for (size_t o = 0; o < found.outputs.size(); ++o) {
+        if (run.loads[o] <= 0) throw Error(found.cell + ": the load on " + found.outputs[o] + " must be above 0");
+        std::string node = lower(found.outputs[o]);
+        loads_text += "cload_" + node + " " + node + " 0 " + general(run.loads[o], 10) + "\n";
+        label_loads += (label_loads.empty() ? "" : ", ") + found.outputs[o] + " " + general(run.loads[o] * 1e15, 6) + " fF";
+    }
+    std::string input = lower(found.inputs.at(static_cast<size_t>(run.input)));
+    std::string label = found.cell + " " + found.inputs[static_cast<size_t>(run.input)] + " moving, side " +
+                        side_label(found, run.input, run.side) + ", " + label_loads + ", input slew " + general(run.slew * 1e12, 6) +
+                        " ps at " + context.corner;
+
+    std::vector<EdgeExpected> edges = loads_edges(found, run.input, run.side);
+    if (edges.empty()) throw Error(label + ": no output switches");
+
+    const LibraryHeader& header = context.header;
+    auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
+    std::string measures;
+    for (size_t k = 0; k < edges.size(); ++k) {
+        const EdgeExpected& edge = edges[k];
+        std::string name = "d" + std::to_string(k);
+        std::string out = lower(edge.output);
+        double in_pct = edge.input_edge == "rise" ? header.input_threshold_rise : header.input_threshold_fall;
+        double out_pct = edge.output_edge == "rise" ? header.output_threshold_rise : header.output_threshold_fall;
+        // the output's last crossing in the edge's window, as in the arc deck
+        std::string after = edge.input_edge == "rise" ? "" : " td=$t2";
+        std::string window = edge.input_edge == "rise" ? " to=$t2" : " from=$t2";
+        measures += "meas tran " + name + " trig v(" + input + ") val=" + level(in_pct) + " " + edge.input_edge + "=1" + after + " targ v(" +
+                    out + ") val=" + level(out_pct) + " " + edge.output_edge + "=last" + window + "\n";
+        measures += "echo \"@delay " + edge.output + " " + edge.input_edge + " " + edge.output_edge + " $&" + name + "\"\n";
+    }
+
+    std::map<std::string, std::string> values = deck_values(context, cell, run.input, run.side);
+    values["load_caps"] = loads_text;
+    values["ramp"] = general(run.slew * ramp_per_slew(header), 10);
+    values["window"] = general(window, 10);
+    values["level_checks"] = level_checks(found, run.input, run.side, context.vdd);
+    values["measures"] = measures;
+    values.erase("ramp_per_slew");
+
+    sweep = LoadsSweep{label, edges};
+    Job job;
+    job.name = label;
+    job.deck = fill_template(load_template(context.decks_folder, "loads.sp"), values, context.decks_folder + "/loads.sp");
+    job.points = 1;
+    LoadsSweep copy = sweep;
+    job.check = [copy](const std::string& output) { read_loads_output(output, copy); };
+    return job;
+}
+
+}  // namespace epoch

@@ -1,0 +1,53 @@
+// ---------------------------------------------------------------------------
+// test_config.cpp  the candidate cells and the unequal-load settings
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "base/config.h"
+#include "base/error.h"
+#include "base/text.h"
+#include "support.h"
+
+using namespace epoch;
+using support::contains;
+using support::failure_of;
+
+namespace {
+
+std::string project_config() { return read_file(support::source_dir() + "/config/asap7.toml"); }
+
+// the project's configuration with one text replaced, loaded from a scratch file
+Config load_changed(const std::string& from, const std::string& to) {
+    std::string text = project_config();
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
+    text.replace(at, from.size(), to);
+    std::string path = support::scratch("config") + "/asap7.toml";
+    write_file_atomic(path, text);
+    return Config::load(path);
+}
+
+}  // namespace
+
+TEST(ConfigCandidates, ProjectConfigurationKeepsFAx1OutAndTimesItAtUnequalLoads) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.candidates.cells, std::vector<std::string>{"FAx1"});
+    EXPECT_EQ(config.unequal_loads.cell, "FAx1");
+    EXPECT_DOUBLE_EQ(config.unequal_loads.heavy, 46.08e-15);
+    EXPECT_DOUBLE_EQ(config.unequal_loads.light, 0.72e-15);
+    EXPECT_DOUBLE_EQ(config.unequal_loads.input_slew, 20e-12);
+}
+
+TEST(ConfigCandidates, ACandidateThatIsAlsoALibraryCellFails) {
+    std::string message = failure_of([] { load_changed("cells   = [\"FAx1\"]", "cells   = [\"MAJIxp5\"]"); });
+    EXPECT_TRUE(contains(message, "a candidate and a library cell")) << message;
+    message = failure_of([] { load_changed("cells   = [\"FAx1\"]", "cells   = [\"FAx2\"]"); });
+    EXPECT_TRUE(contains(message, "unknown cell FAx2")) << message;
+}
+
+TEST(ConfigCandidates, UnusableLoadsOrSlewFail) {
+    EXPECT_TRUE(contains(failure_of([] { load_changed("heavy_ff      = 46.08", "heavy_ff      = 0.72"); }), "heavy load above"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_slew_ps = 20", "input_slew_ps = 0"); }), "above 0"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("light_ff      = 0.72", "light_fF      = 0.72"); }), "light_ff must be a number"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("[unequal_loads]", "[unequal]"); }), "no [unequal_loads] table"));
+}

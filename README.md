@@ -8,18 +8,19 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c) |
+| `make sample` | the main job: discovery, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c), and FAx1_R in a candidate library of its own |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | every cell, flavour and corner built so far (five cells in R, L and SL at ref_tt_0p70v_25c), its slew-range check, `signoff run signoff/release-fresh.toml`, and the report `reports/release-fresh.ref_tt_0p70v_25c.md` |
+| `make release` | every cell, flavour and corner built so far (five cells in R, L and SL at ref_tt_0p70v_25c, and FAx1 in three candidate libraries), the slew-range check, `signoff run signoff/release-fresh.toml`, `signoff run signoff/fax1-candidate.toml` for each flavour, FAx1 at unequal loads, and the reports `reports/release-fresh.ref_tt_0p70v_25c.md` and `reports/unequal-loads.ref_tt_0p70v_25c.md` |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, signs it off with its planted fault, reports its reference error, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, signs it off with its planted fault, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
-The project needs the machine's `signoff` command, which reads the written libraries with OpenSTA and Yosys, re-simulates delays, slews and capacitances in ngspice and compares the reference corner with the kit's tables:
+The project needs the machine's `signoff` command and OpenSTA (`sta`). `signoff` reads the written libraries with OpenSTA and Yosys, re-simulates delays, slews and capacitances in ngspice and compares the reference corner with the kit's tables:
 
     signoff run signoff/sample-fresh.toml
     signoff run signoff/release-fresh.toml
+    signoff run signoff/fax1-candidate.toml -D flavour=R     (or L, SL)
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet, and every part of the plan not built yet, stand in `signoff/pending`.
 
@@ -32,13 +33,14 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs discover [CELL ...] [--flavour F]` | netlist preparation and arc discovery, printed and written to `build/discover/` |
 | `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
-| `epoch-arcs write --flavour F --corner C` | the Liberty file and the simulated netlists |
+| `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists; with `--candidate`, one library a cell under `build/candidates/` |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors |
 | `epoch-arcs compare-kit [CELL ...] [--flavour F ...] [--differences FILE]` | discovery against the kit's TT Liberty, per cell and flavour |
+| `epoch-arcs unequal-loads --flavour F [...] --corner C [--pending FILE] [--output FILE --run TEXT]` | FAx1 with one output at 46.08 fF and the other at 0.72 fF, both ways round, in OpenSTA (`sta/arrivals.tcl`, candidate library) against ngspice (`decks/loads.sp`), 10% bound; fails on a miss, or with `--pending` unless the missing cell stands there by name and its written library leaves it out |
 
 The comparison with the kit reads the shipped Liberty for pins, output functions, arcs, `when` groups and timing senses. Functions and conditions are compared as truth tables over the cell's inputs. The differences that are known and accepted stand with their reasons in `tests/cases/kit_differences.toml`, and the command fails on any other difference and on an entry that no compared cell gives.
 
@@ -51,11 +53,13 @@ The repository is laid out by stage.
 | `src/netlist/` | SPICE reader, net merging, ngspice preparation |
 | `src/discover/` | switch-level evaluation, arcs, Boolean minimisation |
 | `src/spice/` | deck filling, pool, cache, measurement parser |
-| `src/characterise/` | tables and pin capacitance |
+| `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
 | `src/liberty/` | Liberty writer and the slew-range check of written libraries |
+| `src/timing/` | one cell timed in OpenSTA, and the unequal-load check |
 | `src/app/` | the `epoch-arcs` command, the kit comparison's driver and the signoff report |
 | `decks/` | SPICE deck templates |
+| `sta/` | Tcl for OpenSTA |
 | `config/asap7.toml` | kit paths, cells, corners, the CI sample and the release set |
 | `scripts/` | set-up, and the fresh build that a planted fault's command runs in signoff's copy |
 | `signoff/` | signoff configurations and the open items |
