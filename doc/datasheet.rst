@@ -216,7 +216,7 @@ A run that fails any check is not stored.
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run the faults check took 24 s of the 40 s signoff step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache.
 
-The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current.
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items.
 
 6.2 The release
 ---------------
@@ -224,6 +224,22 @@ The unit tests cover the reader's errors, discovery against hand-derived tables 
 ``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c, checks the slew range of the three libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
 
 The release run of commit 3cc6d90 (all decks simulated, then signed off) ended SIGNOFF PASS: liberty 49 of 49, logic 15 of 15, arcs 834 of 834, and a reference median of 2.1885% over 17640 entries. The median is 2.4910% for R, 1.9897% for L and 1.9550% for SL. Of the 17640 entries, 306 lie 25% or more from the kit, and 214 of them are XOR2xp5 output slews, spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds. The committed report names the ``make release`` run that wrote it.
+
+6.3 FAx1, kept out of the libraries
+-----------------------------------
+
+FAx1's SN edge waits for CON to charge its own load in every state in which an input moves CON. The kit times this with timing groups on SN related to the output CON, which OpenSTA reads with "Warning 1212: timing group from output port", and the specification allows no warning. A three-dimensional table with ``related_output_pin`` is read with no warning, but OpenSTA's gate delay takes the other output's load as zero (a probe gave 4.1 ps whether the other output carried 1 fF or 50 fF; design review T1). No Liberty form that OpenSTA reads cleanly times SN at unequal loads, so FAx1 is characterised like every other cell, with both outputs at the table load, and checked at unequal loads. While that check misses, FAx1 stays out of the written libraries and stands in ``signoff/pending`` by name in each flavour, with its worst case.
+
+FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: its SN falls in 1301 ps at the heaviest load and 1280 ps input slew, so the index runs to 2560 ps. ``signoff run signoff/fax1-candidate.toml`` signs the candidate off (R in CI, each flavour under ``make release``): CANDIDATE_SIGNOFF
+
+``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising and falling), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
+
+UNEQUAL_SUMMARY
+
+The full table of cases, written by ``make release``, follows.
+
+.. include:: ../reports/unequal-loads.ref_tt_0p70v_25c.md
+   :literal:
 
 7 Budgets
 =========
