@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 BIN := build/cmake/epoch-arcs
 REF := ref_tt_0p70v_25c
+# the run that the release reports name, taken before any of them is written
+RUN := commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d), make release
 
 .PHONY: all setup sample release check clean
 
@@ -21,12 +23,10 @@ release: setup
 	$(BIN) slew-range build/lib/*/*.lib build/candidates/*/*/*.lib
 	signoff run signoff/release-fresh.toml
 	$(BIN) signoff-report build/signoff/release-fresh --corner $(REF) \
-	    --run "commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d), make release" \
-	    --output reports/release-fresh.$(REF).md
+	    --run "$(RUN)" --output reports/release-fresh.$(REF).md
 	for flavour in R L SL; do signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
 	$(BIN) unequal-loads --flavour R --flavour L --flavour SL --corner $(REF) --pending signoff/pending \
-	    --run "commit $$(git describe --always --dirty), $$(date -u +%Y-%m-%d), make release" \
-	    --output reports/unequal-loads.$(REF).md
+	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
 
 # unit tests, some of which run ngspice
 check: setup

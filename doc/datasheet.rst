@@ -194,7 +194,7 @@ A run that fails any check is not stored.
 6.1 The CI sample
 -----------------
 
-``signoff run signoff/sample-fresh.toml`` signs off the CI sample, the five R cells at ref_tt_0p70v_25c, with its planted fault. The figures below are from the CI run of section 8.
+``signoff run signoff/sample-fresh.toml`` signs off the CI sample, the five R cells at ref_tt_0p70v_25c, with its planted fault. The figures below are from the CI run of section 7 (commit 017c632), and the run of commit db858b0, before the decks changed, gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -208,33 +208,89 @@ A run that fails any check is not stored.
    * - arcs
      - 278 of 278 items passed. The worst delay lies 6.24% (1.02 ps) under the span of signoff's ngspice values, MAJIxp5 B to Y when !A & C, rise, between grid points. The worst slew in ps lies 8.86 ps (3.33%) under, AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between grid points. Pin capacitances lie within signoff's factor of 1.35.
    * - reference
-     - The median error against the kit's tables is 2.491% over 5880 entries (bound 25%).
+     - The median error against the kit's tables is 2.4912% over 5880 entries (bound 25%).
    * - faults
      - 1 of 1 caught: the MAJIxp5 side-input fault.
    * - verdict
      - SIGNOFF PASS
 
-The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run the faults check took 24 s of the 40 s signoff step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache.
+The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run the faults check took 26 s of the 44 s signoff step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache.
 
 The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items.
 
 6.2 The release
 ---------------
 
-``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c, checks the slew range of the three libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
+``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c and FAx1 in its three candidate libraries, checks the slew range of the six libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``, then signs off the three candidates and runs the unequal-load check of section 6.3 in every flavour, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
 
-The release run of commit 3cc6d90 (all decks simulated, then signed off) ended SIGNOFF PASS: liberty 49 of 49, logic 15 of 15, arcs 834 of 834, and a reference median of 2.1885% over 17640 entries. The median is 2.4910% for R, 1.9897% for L and 1.9550% for SL. Of the 17640 entries, 306 lie 25% or more from the kit, and 214 of them are XOR2xp5 output slews, spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds. The committed report names the ``make release`` run that wrote it.
+The release run that the committed reports name (the decks of the present method, every one simulated once by the runs of commit 017c632 and taken from the cache, then signed off afresh) ended SIGNOFF PASS: liberty 49 of 49, logic 15 of 15, arcs 834 of 834, and a reference median of 2.1884% over 17640 entries. The median is 2.4912% for R, 1.9899% for L and 1.9551% for SL; the release run of commit 3cc6d90, before the decks took the last crossing and raised the small resistors, gave 2.4910%, 1.9897% and 1.9550%. Of the 17640 entries, 306 lie 25% or more from the kit (69 R, 97 L, 140 SL), and 214 of them are XOR2xp5 output slews, spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds. The committed report names the ``make release`` run that wrote it.
 
 6.3 FAx1, kept out of the libraries
 -----------------------------------
 
 FAx1's SN edge waits for CON to charge its own load in every state in which an input moves CON. The kit times this with timing groups on SN related to the output CON, which OpenSTA reads with "Warning 1212: timing group from output port", and the specification allows no warning. A three-dimensional table with ``related_output_pin`` is read with no warning, but OpenSTA's gate delay takes the other output's load as zero (a probe gave 4.1 ps whether the other output carried 1 fF or 50 fF; design review T1). No Liberty form that OpenSTA reads cleanly times SN at unequal loads, so FAx1 is characterised like every other cell, with both outputs at the table load, and checked at unequal loads. While that check misses, FAx1 stays out of the written libraries and stands in ``signoff/pending`` by name in each flavour, with its worst case.
 
-FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: its SN falls in 1301 ps at the heaviest load and 1280 ps input slew, so the index runs to 2560 ps. ``signoff run signoff/fax1-candidate.toml`` signs the candidate off (R in CI, each flavour under ``make release``): CANDIDATE_SIGNOFF
+FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). ``signoff run signoff/fax1-candidate.toml`` signs the candidate off (R in CI, each flavour under ``make release``), with both outputs at the table load as the library states them. It ended SIGNOFF PASS in all three flavours in the release run of section 6.2, and for R in the CI run of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - slew index to
+     - items (liberty, logic, arcs)
+     - kit median
+     - worst delay outside signoff's span
+     - worst slew outside signoff's span
+   * - R
+     - 2560 ps
+     - 7, 2, 207
+     - 3.1423%
+     - 3.29% (0.84 ps) under, B to CON when A & !CI, rise, grid point
+     - 8.66 ps (2.62%) under, CI to CON when A & !B, fall, between points
+   * - L
+     - 1280 ps
+     - 7, 2, 213
+     - 2.5158%
+     - 2.47% (4.04 ps) under, CI to CON when A & !B, fall, between points
+     - 1.50 ps (2.60%) under, CI to SN when !A & !B, rise, between points
+   * - SL
+     - 1280 ps
+     - 7, 2, 213
+     - 2.0667%
+     - 2.58% (1.08 ps) under, CI to CON when A & !B, fall, between points
+     - 2.26 ps (1.59%) under, CI to CON when A & !B, fall, between points
+
+In signoff's liberty check OpenSTA read each candidate with no complaint. The candidates hold no CON to SN group, the difference from the kit that section 3.2 lists.
 
 ``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising and falling), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
 
-UNEQUAL_SUMMARY
+In every flavour the check misses, and FAx1 stays out. CON is within 10% in every case (the worst is -2.58%, R, B falling with A=1 CI=0 and SN heavy), and SN misses in all 24 of its cases. With CON heavy, OpenSTA reads SN's table at 0.72 fF, where the table's CON carried 0.72 fF too, and gives about a tenth of the transistor-level delay; with SN heavy, the table's CON carried 46.08 fF and OpenSTA gives two to three times the delay. The equal-load second simulation agrees within 0.87% in every flavour (R: SN rises in 36.64 ps in both at 0.72 fF, and in 866.23 ps in both at 46.08 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - cases past 10%
+     - worst, CON light and SN heavy
+     - worst, CON heavy and SN light
+     - equal loads, worst
+   * - R
+     - 24 of 48
+     - +197.18%: CI falling, A=0 B=1, SN fall, 314.97 ps in ngspice, 936.04 ps in OpenSTA
+     - -91.23%: CI falling, A=1 B=0, SN fall, 454.52 against 39.85 ps
+     - -0.87%, CON rise with A falling, 0.72 fF
+   * - L
+     - 24 of 48
+     - +181.32%: CI falling, A=0 B=1, SN fall, 251.84 against 708.47 ps
+     - -90.95%: CI falling, A=1 B=0, SN fall, 342.14 against 30.97 ps
+     - -0.98%, CON rise with A falling, 0.72 fF
+   * - SL
+     - 24 of 48
+     - +166.83%: CI falling, A=0 B=1, SN fall, 216.14 against 576.73 ps
+     - -90.81%: A falling, B=0 CI=1, SN fall, 278.31 against 25.58 ps
+     - -0.71%, CON rise with A falling, 0.72 fF
+
+The figures are from the release run of section 6.2 (all ngspice decks of FAx1 from the cache that the runs of commit 017c632 filled, OpenSTA run afresh), which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names; the CI run of section 7 gave the same R figures.
 
 The full table of cases, written by ``make release``, follows.
 
@@ -244,7 +300,7 @@ The full table of cases, written by ``make release``, follows.
 7 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit db858b0 on a clean clone (2026-12-20), pinned with taskset to two cores. The unit tests (193) took 38 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 017c632 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after 1954 s, about 33 minutes. The unit tests (215) took 58 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -252,24 +308,28 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 205 s
+     - 250 s
    * - discovery, three flavours
      - 4 s
    * - discovery against the kit, 18 cells
-     - 2 s
-   * - characterise the sample (cold cache)
-     - 332 s
-   * - slew range of the sample library
+     - 1 s
+   * - characterise the sample and the FAx1_R candidate (cold cache)
+     - 1592 s
+   * - slew range of the sample library and the candidate
      - 0 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 40 s
+     - 44 s
+   * - signoff run signoff/fax1-candidate.toml -D flavour=R
+     - 25 s
+   * - FAx1_R at unequal loads (14 loads decks, 14 OpenSTA runs)
+     - 32 s
    * - reference report
      - 0 s
    * - second run from the cache
-     - 5 s
+     - 6 s
    * - open items
      - 0 s
 
-The sample is 150 arc decks (1530 table points, each with both output edges) and 81 pin capacitance decks. Characterisation ran them in 327 s of wall time on two workers, 4.7 points a second. A point at the added slews of 640 and 1280 ps lasts several nanoseconds, so the extended rows cost more than their share of points.
+The five cells are 150 arc decks (1530 table points, each with both output edges) and 81 pin capacitance decks, which ran in 264 s of wall time on two workers, 5.8 points a second. FAx1_R is 84 arc decks (1272 points on a slew index that runs to 2560 ps) and 12 pin capacitance decks, which ran in 1321 s, 0.96 points a second: its netlist is four times the size of NAND4xp25's, and its SN points at 1280 and 2560 ps last 10 to 20 ns. The characterisation step is thus 26.5 minutes, past the plan's 15 minutes for it, and the whole run stays within the 60 minutes. A point at the added slews lasts several nanoseconds, so the extended rows cost more than their share of points.
 
-The CI sample holds the five R cells only. In the release run (commit 3cc6d90, all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
+The CI sample holds the five R cells and the FAx1_R candidate. In the release run of commit 3cc6d90 (all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. FAx1_L and FAx1_SL took 835 s and 825 s (66 decks, 1146 points each, index to 1280 ps) in runs of commit 017c632 that shared the machine with two other runs of two workers each. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
