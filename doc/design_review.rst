@@ -83,8 +83,8 @@ A second reading of the plan gave four cases. Each was held against the built de
    * - S1
      - FAx1 SN timing is characterised with CON carrying the same load as SN. With B=1 and CI=0, A rising gives an SN delay of 36.6 ps with 0.72 fF on CON and 358.8 ps with 46.08 fF on CON (probe run), so a table read at the SN load alone can be ten times short.
      - high
-     - Holds for the plan. The fix first planned, CON to SN groups beside the direct ones, was withdrawn by T1, whose fix stands.
-     - ``epoch-arcs:arc-kinds:fax1-con-to-sn`` and ``epoch-arcs:cells:FAx1_ASAP7_75t_*``.
+     - Holds, and is measured. The fix first planned, CON to SN groups beside the direct ones, was withdrawn by T1, whose fix is built: in the CI run of commit 017c632, A rising with B=1 CI=0 gave SN 358.79 ps in ngspice and 36.64 ps in OpenSTA with 46.08 fF on CON and 0.72 fF on SN.
+     - ``epoch-arcs unequal-loads`` in ``.ci/run`` (R) and ``make release`` (R, L, SL); ``epoch-arcs:cells:FAx1_ASAP7_75t_R``, ``_L`` and ``_SL`` and ``epoch-arcs:arc-kinds:fax1-con-to-sn``.
    * - S2
      - At 0.50 V and 100 C, legal loads give output slews far beyond the last slew index. NAND4xp25 A to Y at 320 ps and 23.04 fF gives a 1109 ps fall slew and a 605 ps rise slew (probe run), against a last index of 320 ps.
      - high
@@ -118,13 +118,13 @@ The third review read the changes of the second, with short probes in ngspice an
    * - T1
      - OpenSTA reads the kit's CON to SN groups with "Warning 1212: timing group from output port", one per group, and the specification allows no warning. A ``related_output_pin`` table is read cleanly, but OpenSTA takes the other output's load as zero (4.1 ps whether it carries 1 fF or 50 fF).
      - high
-     - FAx1 is characterised with both outputs at the table load, as signoff simulates it, and checked at 46.08 fF and 0.72 fF on its two outputs both ways round against ngspice, with the 10% bound of a timed path. It stays out of the libraries while it misses. The kit's CON to SN groups are a listed kit difference. The comparison and the listing are built; FAx1's characterisation and its check are not.
-     - ``CompareKit.RealCellsGiveExactlyTheListedDifferences`` and ``epoch-arcs compare-kit`` in ``.ci/run`` (FAx1 CON to SN listed in every flavour). The rest waits in ``epoch-arcs:cells:FAx1_ASAP7_75t_*`` and ``epoch-arcs:arc-kinds:fax1-con-to-sn``.
+     - Built. FAx1 is characterised with both outputs at the table load, as signoff simulates it, into a candidate library per flavour that ``signoff run signoff/fax1-candidate.toml`` signs off, and checked at 46.08 fF and 0.72 fF on its two outputs both ways round in OpenSTA against ngspice, with the 10% bound of a timed path. It misses in every flavour (24 of 48 cases; worst +197.18% for R, +181.32% for L, +166.83% for SL), so it stays out of the libraries. The kit's CON to SN groups are a listed kit difference.
+     - ``epoch-arcs unequal-loads --pending signoff/pending`` and ``signoff run signoff/fax1-candidate.toml`` in ``.ci/run`` (R) and ``make release`` (all three), ``UnequalLoads.*``, ``StaOutput.*``, ``OpenSta.*``, ``KeptOut.*``, ``CompareKit.RealCellsGiveExactlyTheListedDifferences``; the open rows ``epoch-arcs:cells:FAx1_ASAP7_75t_R``, ``_L``, ``_SL`` and ``epoch-arcs:arc-kinds:fax1-con-to-sn``.
    * - T2
      - An ideal source on CON at the vector of the kit's ``when`` made ngspice's operating point fail every stepping method and fall back to a transient solve: 32 s to 219 s a transient, with no time-out in the pool.
      - high as planned, moot after T1
      - No deck drives an output. The arc and pin capacitance decks drive inputs only, and every output carries only its load. A run in which ngspice notes that it started a transient operating point fails with the cell, arc, state and point named, and is not stored.
-     - ``Measure.TransientOperatingPointFallbackFailsWithThePointNamed``.
+     - ``Measure.TransientOperatingPointFallbackFailsWithThePointNamed``. The kit's 10 micro-ohm resistors in FAx1 brought the same fallback with no source on an output (B1).
    * - T3
      - Under p = (0.9, 0.5, 0.1) FAx1's PMOS gated by CON has the duty of the four gated by B, and duties 0.7 and 0.9 give shifts of 9.15% and 9.56% of Vth0, which move a delay by 0.45% to 1.0% at 0.50 V, at or under the second route's 0.5%.
      - medium

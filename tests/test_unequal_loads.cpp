@@ -56,6 +56,25 @@ UnequalCase with_figures(const std::string& loads, double ngspice_ps, double lat
     return one;
 }
 
+// the made-up TWO_OUT cell of tests/cases/two_outputs.lib as a one-cell
+// design under folder, A moving at 10 ps, 2.5 fF on Y and 1 fF on Z
+StaCase made_up_case(const std::string& folder, const std::string& liberty) {
+    Discovery found;
+    found.cell = "TWO_OUT";
+    found.inputs = {"A", "B"};
+    found.outputs = {"Y", "Z"};
+    write_file_atomic(folder + "/one_cell.v", one_cell_verilog(found, "one_cell"));
+    StaCase one;
+    one.label = "two outputs";
+    one.liberty = liberty;
+    one.verilog = folder + "/one_cell.v";
+    one.top = "one_cell";
+    one.input = "A";
+    one.slew = 10e-12;
+    one.loads = {{"Y", 2.5e-15}, {"Z", 1e-15}};
+    return one;
+}
+
 const char* con_heavy = "CON 46.08 fF, SN 0.72 fF";
 const char* sn_heavy = "CON 0.72 fF, SN 46.08 fF";
 
@@ -169,19 +188,7 @@ TEST(StaOutput, MissingPathUnparsedLineOrWarningFails) {
 
 TEST(OpenSta, HeldSideInputPicksTheStateGroup) {
     std::string folder = support::scratch("opensta");
-    Discovery found;
-    found.cell = "TWO_OUT";
-    found.inputs = {"A", "B"};
-    found.outputs = {"Y", "Z"};
-    write_file_atomic(folder + "/one_cell.v", one_cell_verilog(found, "one_cell"));
-    StaCase one;
-    one.label = "two outputs";
-    one.liberty = support::source_dir() + "/tests/cases/two_outputs.lib";
-    one.verilog = folder + "/one_cell.v";
-    one.top = "one_cell";
-    one.input = "A";
-    one.slew = 10e-12;
-    one.loads = {{"Y", 2.5e-15}, {"Z", 1e-15}};
+    StaCase one = made_up_case(folder, support::source_dir() + "/tests/cases/two_outputs.lib");
     std::string script = support::source_dir() + "/sta/arrivals.tcl";
 
     one.held = {{"B", 1}};
@@ -212,18 +219,7 @@ TEST(OpenSta, HeldSideInputPicksTheStateGroup) {
 
 TEST(OpenSta, MissingLibraryFails) {
     std::string folder = support::scratch("opensta-missing");
-    Discovery found;
-    found.cell = "TWO_OUT";
-    found.inputs = {"A", "B"};
-    found.outputs = {"Y", "Z"};
-    write_file_atomic(folder + "/one_cell.v", one_cell_verilog(found, "one_cell"));
-    StaCase one;
-    one.label = "no library";
-    one.liberty = folder + "/nothing.lib";
-    one.verilog = folder + "/one_cell.v";
-    one.top = "one_cell";
-    one.input = "A";
-    one.slew = 10e-12;
+    StaCase one = made_up_case(folder, folder + "/nothing.lib");
     one.edges = {{"Z", "rise", "fall"}};
     EXPECT_THROW(run_sta(one, support::source_dir() + "/sta/arrivals.tcl", folder + "/run"), Error);
 }

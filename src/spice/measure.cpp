@@ -4,6 +4,7 @@
 #include "spice/measure.h"
 
 #include <cmath>
+#include <functional>
 #include <map>
 
 #include "base/error.h"
@@ -177,10 +178,17 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
     return readings;
 }
 
-CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd) {
-    bool done = false, seen = false;
+namespace {
+
+// The lines that every deck of one run shares: @run starts a try, @retry
+// forgives a stopped transient, @unsettled, @aborted and a transient
+// operating point fail, and @done closes the deck. Each line tagged
+// result goes to take, once the try's errors are checked; any other line
+// is searched for ngspice errors. No @done line fails.
+void read_one_run(const std::string& output, const std::string& label, const std::string& result,
+                  const std::function<void(const std::vector<std::string>& words, const std::string& line)>& take) {
+    bool done = false;
     TryErrors errors;
-    CapacitanceReading reading;
     for (const std::string& raw : split(output, '\n')) {
         std::string line = trim(raw);
         std::vector<std::string> words = split_words(line);
@@ -205,11 +213,23 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
             done = true;
             continue;
         }
-        if (words[0] != "@charge") {
+        if (words[0] != result) {
             errors.add(line);
             continue;
         }
         errors.check(label);
+        take(words, line);
+    }
+    errors.check(label);
+    if (!done) throw Error(label + ": the deck did not finish (no @done line)");
+}
+
+}  // namespace
+
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd) {
+    bool seen = false;
+    CapacitanceReading reading;
+    read_one_run(output, label, "@charge", [&](const std::vector<std::string>& words, const std::string& line) {
         if (words.size() != 3 || seen) throw Error(label + ": garbled line '" + line + "'");
         seen = true;
         // the source delivers charge into the pin while the input rises, so
@@ -219,10 +239,8 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
         reading.fall = falling / vdd;
         if (reading.rise <= 0 || reading.fall <= 0)
             throw Error(label + ": charge with the wrong sign ('" + line + "'), so the pin is not a plain input");
-    }
+    });
     if (!seen) throw Error(label + ": no @charge line");
-    errors.check(label);
-    if (!done) throw Error(label + ": the deck did not finish (no @done line)");
     return reading;
 }
 
@@ -230,38 +248,8 @@ std::vector<EdgeDelay> read_loads_output(const std::string& output, const LoadsS
     const std::string& label = sweep.label;
     if (sweep.edges.empty()) throw Error(label + ": no output edge to measure");
     std::map<std::string, double> found;
-    bool done = false;
-    TryErrors errors;
     auto key = [](const std::string& output, const std::string& in, const std::string& out) { return output + " " + in + " " + out; };
-    for (const std::string& raw : split(output, '\n')) {
-        std::string line = trim(raw);
-        std::vector<std::string> words = split_words(line);
-        if (words.empty()) continue;
-        if (words[0] == "@unsettled")
-            throw Error(label + ": an output does not settle within 1% of the supply at its level ('" + line + "')");
-        if (transient_op_fallback(line)) throw Error(label + ": " + fallback_text + " ('" + line + "')");
-        if (words[0] == "@aborted") throw Error(label + ": the transient stopped early, also with the looser options ('" + line + "')");
-        if (words[0] == "@retry") {
-            if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");
-            errors.retry(label);
-            continue;
-        }
-        if (words[0] == "@run") {
-            errors.check(label);
-            if (words.size() != 3) throw Error(label + ": garbled line '" + line + "'");
-            errors.start(figure(words[2], "stop time", label));
-            continue;
-        }
-        if (words[0] == "@done") {
-            errors.check(label);
-            done = true;
-            continue;
-        }
-        if (words[0] != "@delay") {
-            errors.add(line);
-            continue;
-        }
-        errors.check(label);
+    read_one_run(output, label, "@delay", [&](const std::vector<std::string>& words, const std::string& line) {
         if (words.size() != 5) throw Error(label + ": garbled line '" + line + "'");
         std::string name = key(words[1], words[2], words[3]);
         bool expected = false;
@@ -271,9 +259,7 @@ std::vector<EdgeDelay> read_loads_output(const std::string& output, const LoadsS
         double delay = figure(words[4], name + " delay", label);
         if (delay <= 0) throw Error(label + ": " + name + " delay " + words[4] + " is not above 0");
         found[name] = delay;
-    }
-    errors.check(label);
-    if (!done) throw Error(label + ": the deck did not finish (no @done line)");
+    });
     std::vector<EdgeDelay> delays;
     for (const EdgeExpected& edge : sweep.edges) {
         auto at = found.find(key(edge.output, edge.input_edge, edge.output_edge));

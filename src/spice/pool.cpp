@@ -3,10 +3,6 @@
 // ---------------------------------------------------------------------------
 #include "spice/pool.h"
 
-#include <sys/wait.h>
-#include <fcntl.h>
-#include <unistd.h>
-
 #include <atomic>
 #include <chrono>
 #include <cstdio>
@@ -16,6 +12,7 @@
 #include <thread>
 
 #include "base/error.h"
+#include "base/process.h"
 #include "base/text.h"
 #include "spice/models.h"
 
@@ -49,32 +46,14 @@ std::string Pool::simulate(int worker, const Job& job) const {
     std::string log = folder + "/job.log";
     write_file_atomic(deck, job.deck);
 
-    pid_t child = fork();
-    if (child < 0) throw Error("fork failed for " + job.name);
-    if (child == 0) {
-        // one thread a run; the worker folder holds .spiceinit
-        if (chdir(folder.c_str()) != 0) _exit(126);
-        int out = open("job.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0) _exit(126);
-        dup2(out, 1);
-        dup2(out, 2);
-        setenv("SPICE_USERINIT_DIR", ".", 1);
-        setenv("OMP_NUM_THREADS", "1", 1);
-        std::vector<char*> argv;
-        for (const std::string& word : simulator_.launch) argv.push_back(const_cast<char*>(word.c_str()));
-        argv.push_back(const_cast<char*>("job.sp"));
-        argv.push_back(nullptr);
-        execvp(argv.front(), argv.data());
-        _exit(127);
-    }
-    int status = 0;
-    if (waitpid(child, &status, 0) < 0) throw Error("waitpid failed for " + job.name);
+    std::vector<std::string> argv = simulator_.launch;
+    argv.push_back("job.sp");
+    // one thread a run; the worker folder holds .spiceinit
+    int status = run_logged(argv, folder, "job.log", {{"SPICE_USERINIT_DIR", "."}, {"OMP_NUM_THREADS", "1"}}, job.name);
     std::string output = read_file(log);
-    if (!WIFEXITED(status)) throw Error(job.name + ": ngspice ended on a signal; see " + log);
-    if (WEXITSTATUS(status) == 127) throw Error(job.name + ": ngspice could not be started");
-    if (WEXITSTATUS(status) != 0) {
+    if (status != 0) {
         job.check(output);  // names the point where it can
-        throw Error(job.name + ": ngspice exited with status " + std::to_string(WEXITSTATUS(status)) + "; see " + log);
+        throw Error(job.name + ": ngspice exited with status " + std::to_string(status) + "; see " + log);
     }
     return output;
 }

@@ -3,14 +3,11 @@
 // ---------------------------------------------------------------------------
 #include "timing/opensta.h"
 
-#include <sys/wait.h>
-#include <fcntl.h>
-#include <unistd.h>
-
 #include <filesystem>
 #include <map>
 
 #include "base/error.h"
+#include "base/process.h"
 #include "base/text.h"
 
 namespace epoch {
@@ -125,26 +122,11 @@ std::vector<StaArrival> run_sta(const StaCase& sta_case, const std::string& scri
     absolute.verilog = std::filesystem::absolute(sta_case.verilog).string();
     write_file_atomic(case_path, case_tcl(absolute, std::filesystem::absolute(script).string()));
 
-    pid_t child = fork();
-    if (child < 0) throw Error("fork failed for " + sta_case.label);
-    if (child == 0) {
-        if (chdir(folder.c_str()) != 0) _exit(126);
-        int out = open("sta.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0) _exit(126);
-        dup2(out, 1);
-        dup2(out, 2);
-        const char* argv[] = {"sta", "-no_init", "-no_splash", "-exit", "case.tcl", nullptr};
-        execvp(argv[0], const_cast<char* const*>(argv));
-        _exit(127);
-    }
-    int status = 0;
-    if (waitpid(child, &status, 0) < 0) throw Error("waitpid failed for " + sta_case.label);
-    if (!WIFEXITED(status)) throw Error(sta_case.label + ": OpenSTA ended on a signal; see " + log);
-    if (WEXITSTATUS(status) == 127) throw Error(sta_case.label + ": OpenSTA (sta) could not be started");
+    int status = run_logged({"sta", "-no_init", "-no_splash", "-exit", "case.tcl"}, folder, "sta.log", {}, sta_case.label);
     std::string output = read_file(log);
-    if (WEXITSTATUS(status) != 0) {
+    if (status != 0) {
         read_sta_output(output, sta_case);  // names a warning or error where there is one
-        throw Error(sta_case.label + ": OpenSTA exited with status " + std::to_string(WEXITSTATUS(status)) + "; see " + log);
+        throw Error(sta_case.label + ": OpenSTA exited with status " + std::to_string(status) + "; see " + log);
     }
     return read_sta_output(output, sta_case);
 }
