@@ -264,7 +264,7 @@ In signoff's liberty check OpenSTA read each candidate with no complaint. The ca
 
 ``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising and falling), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
 
-In every flavour the check misses, and FAx1 stays out. CON is within 10% in every case (the worst is -2.58%, R, B falling with A=1 CI=0 and SN heavy), and SN misses in all 24 of its cases. With CON heavy, OpenSTA reads SN's table at 0.72 fF, where the table's CON carried 0.72 fF too, and gives about a tenth of the transistor-level delay; with SN heavy, the table's CON carried 46.08 fF and OpenSTA gives two to three times the delay. The equal-load second simulation agrees within 0.87% in every flavour (R: SN rises in 36.64 ps in both at 0.72 fF, and in 866.23 ps in both at 46.08 fF).
+In every flavour the check misses, and FAx1 stays out. CON is within 10% in every case (the worst is -2.58%, R, B falling with A=1 CI=0 and SN heavy), and SN misses in all 24 of its cases. With CON heavy, OpenSTA reads SN's table at 0.72 fF, where the table's CON carried 0.72 fF too, and gives about a tenth of the transistor-level delay; with SN heavy, the table's CON carried 46.08 fF and OpenSTA gives two to three times the delay. The equal-load second simulation agrees within 0.98% in every flavour (R: SN rises in 36.64 ps in both at 0.72 fF, and in 866.23 ps in both at 46.08 fF).
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +330,6 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - open items
      - 0 s
 
-The five cells are 150 arc decks (1530 table points, each with both output edges) and 81 pin capacitance decks, which ran in 264 s of wall time on two workers, 5.8 points a second. FAx1_R is 84 arc decks (1272 points on a slew index that runs to 2560 ps) and 12 pin capacitance decks, which ran in 1321 s, 0.96 points a second: its netlist is four times the size of NAND4xp25's, and its SN points at 1280 and 2560 ps last 10 to 20 ns. The characterisation step is thus 26.5 minutes, past the plan's 15 minutes for it, and the whole run stays within the 60 minutes. A point at the added slews lasts several nanoseconds, so the extended rows cost more than their share of points.
+The five cells are 150 arc decks (1530 table points, each with both output edges) and 81 pin capacitance decks, which ran in 264 s of wall time on two workers, 5.8 points a second. FAx1_R is 84 arc decks (1272 points on a slew index that runs to 2560 ps) and 12 pin capacitance decks, which ran in 1321 s, 0.96 points a second: its netlist holds 24 devices and about four times the lines of NAND4xp25's 8, and its transients at 2560 ps last 8 to 20 ns. The characterisation step is thus 26.5 minutes, past the plan's 15 minutes for it, and the whole run stays within the 60 minutes. A point at the added slews lasts several nanoseconds, so the extended rows cost more than their share of points.
 
 The CI sample holds the five R cells and the FAx1_R candidate. In the release run of commit 3cc6d90 (all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. FAx1_L and FAx1_SL took 835 s and 825 s (66 decks, 1146 points each, index to 1280 ps) in runs of commit 017c632 that shared the machine with two other runs of two workers each. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
