@@ -142,3 +142,16 @@ TEST(ArcDeck, LastCrossingTimesTheEdgeAndNotTheDipBeforeIt) {
     EXPECT_GT(point.second_delay, 35e-12);
     EXPECT_LT(point.second_delay, 48e-12);
 }
+
+// the arc and loads decks share one delay measure: the input's first
+// crossing to the output's last crossing in the edge's window
+
+TEST(ArcDeck, DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges) {
+    support::KitCell fa("FAx1_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    EXPECT_EQ(epoch::delay_measure(fa.context, "d0", "a", "rise", "sn", "fall"),
+              "meas tran d0 trig v(a) val=0.35 rise=1 targ v(sn) val=0.35 fall=last to=$t2");
+    EXPECT_EQ(epoch::delay_measure(fa.context, "d1", "a", "fall", "sn", "rise"),
+              "meas tran d1 trig v(a) val=0.35 fall=1 td=$t2 targ v(sn) val=0.35 rise=last from=$t2");
+    EXPECT_THROW(epoch::delay_measure(fa.context, "d2", "a", "up", "sn", "rise"), epoch::Error);
+    EXPECT_THROW(epoch::delay_measure(fa.context, "d3", "a", "rise", "sn", ""), epoch::Error);
+}

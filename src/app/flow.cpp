@@ -202,6 +202,14 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
     return target.path;
 }
 
+std::vector<std::string> write_candidates(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
+                                          const std::vector<std::string>& cells) {
+    std::vector<std::string> written;
+    for (const std::string& cell : cells)
+        written.push_back(write_stage(config, paths, flavour, corner, {cell}, candidate_target(paths, cell_name(config, cell, flavour), flavour, corner)));
+    return written;
+}
+
 UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name) {
     require_fresh(config, corner_name);
     std::string name = cell_name(config, config.unequal_loads.cell, flavour);

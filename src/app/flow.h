@@ -57,6 +57,10 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
 // with its candidate library, one heavy and one light output both ways round
 UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner);
 
+// each cell alone in its candidate library; the paths written
+std::vector<std::string> write_candidates(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
+                                          const std::vector<std::string>& cells);
+
 std::string discovery_path(const Paths& paths, const std::string& flavour, const std::string& cell);
 std::string prepared_path(const Paths& paths, const std::string& flavour, const std::string& cell);
 

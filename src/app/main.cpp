@@ -70,8 +70,8 @@ int main(int argc, char** argv) {
         command->add_option("--cells", stage_cells, "cells (default: every configured cell)");
     }
     characterise_command->add_flag("--require-hits", require_hits, "fail unless every deck comes from the cache");
-    bool write_candidates = false;
-    write_command->add_flag("--candidate", write_candidates, "one candidate library per cell under build/candidates/");
+    bool candidates = false;
+    write_command->add_flag("--candidate", candidates, "one candidate library per cell under build/candidates/");
 
     // sample
     auto* sample_command = app.add_subcommand("sample", "the CI sample: discovery, characterisation and libraries");
@@ -200,11 +200,8 @@ int main(int argc, char** argv) {
 
         if (*write_command) {
             std::vector<std::string> cells = or_all(stage_cells, config.cells);
-            if (write_candidates) {
-                for (const std::string& cell : cells)
-                    std::cout << write_stage(config, paths, flavour, corner, {cell},
-                                             candidate_target(paths, cell_name(config, cell, flavour), flavour, corner))
-                              << std::endl;
+            if (candidates) {
+                for (const std::string& path : write_candidates(config, paths, flavour, corner, cells)) std::cout << path << std::endl;
             } else {
                 std::cout << write_stage(config, paths, flavour, corner, cells, library_target(paths, flavour, corner)) << std::endl;
             }
@@ -271,10 +268,8 @@ int main(int argc, char** argv) {
                     StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, config.candidates.cells);
                     print_totals("characterise candidates " + each_flavour + " " + each_corner, totals);
                     misses += totals.misses;
-                    for (const std::string& cell : config.candidates.cells)
-                        std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, {cell},
-                                                             candidate_target(paths, cell_name(config, cell, each_flavour), each_flavour, each_corner))
-                                  << std::endl;
+                    for (const std::string& path : write_candidates(config, paths, each_flavour, each_corner, config.candidates.cells))
+                        std::cout << "wrote " << path << std::endl;
                 }
             }
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

@@ -43,26 +43,17 @@ Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRu
     std::vector<EdgeExpected> edges = loads_edges(found, run.input, run.side);
     if (edges.empty()) throw Error(label + ": no output switches");
 
-    const LibraryHeader& header = context.header;
-    auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
     std::string measures;
     for (size_t k = 0; k < edges.size(); ++k) {
         const EdgeExpected& edge = edges[k];
         std::string name = "d" + std::to_string(k);
-        std::string out = lower(edge.output);
-        double in_pct = edge.input_edge == "rise" ? header.input_threshold_rise : header.input_threshold_fall;
-        double out_pct = edge.output_edge == "rise" ? header.output_threshold_rise : header.output_threshold_fall;
-        // the output's last crossing in the edge's window, as in the arc deck
-        std::string after = edge.input_edge == "rise" ? "" : " td=$t2";
-        std::string window = edge.input_edge == "rise" ? " to=$t2" : " from=$t2";
-        measures += "meas tran " + name + " trig v(" + input + ") val=" + level(in_pct) + " " + edge.input_edge + "=1" + after + " targ v(" +
-                    out + ") val=" + level(out_pct) + " " + edge.output_edge + "=last" + window + "\n";
+        measures += delay_measure(context, name, input, edge.input_edge, lower(edge.output), edge.output_edge) + "\n";
         measures += "echo \"@delay " + edge.output + " " + edge.input_edge + " " + edge.output_edge + " $&" + name + "\"\n";
     }
 
     std::map<std::string, std::string> values = deck_values(context, cell, run.input, run.side);
     values["load_caps"] = loads_text;
-    values["ramp"] = general(run.slew * ramp_per_slew(header), 10);
+    values["ramp"] = general(run.slew * ramp_per_slew(context.header), 10);
     values["window"] = general(window, 10);
     values["level_checks"] = level_checks(found, run.input, run.side, context.vdd);
     values["measures"] = measures;

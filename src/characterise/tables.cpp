@@ -54,21 +54,14 @@ std::string load_caps(const Discovery& found) {
     return out;
 }
 
-// Output crossings are the last ones in the edge's window, before the
-// input falls for the first edge and after it for the second: an output
-// that waits on another stage can dip past a threshold and come back before
-// its own edge (FAx1_R SN with A=0 B=1 dips to 89% of the supply when CI
-// falls), and the first crossing would then time the dip.
 std::string measures(const DeckContext& context, const Arc& arc, bool first_high, const std::string& input) {
     const LibraryHeader& header = context.header;
-    const double vdd = context.vdd;
     std::string out_node = node(arc.output);
-    auto level = [&](double percent) { return general(vdd * percent / 100.0, 8); };
+    auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
     // the first output edge follows the rising input
     std::string first = first_high ? "fall" : "rise", second = first_high ? "rise" : "fall";
     auto lower_pct = [&](const std::string& edge) { return edge == "rise" ? header.slew_lower_rise : header.slew_lower_fall; };
     auto upper_pct = [&](const std::string& edge) { return edge == "rise" ? header.slew_upper_rise : header.slew_upper_fall; };
-    auto output_pct = [&](const std::string& edge) { return edge == "rise" ? header.output_threshold_rise : header.output_threshold_fall; };
     auto slew = [&](const std::string& name, const std::string& edge, const std::string& window) {
         std::string from = edge == "rise" ? level(lower_pct(edge)) : level(upper_pct(edge));
         std::string to = edge == "rise" ? level(upper_pct(edge)) : level(lower_pct(edge));
@@ -76,11 +69,9 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
                ") val=" + to + " " + edge + "=last " + window;
     };
     std::string text;
-    text += "meas tran d1 trig v(" + input + ") val=" + level(header.input_threshold_rise) + " rise=1 targ v(" + out_node + ") val=" +
-            level(output_pct(first)) + " " + first + "=last to=$t2\n";
+    text += delay_measure(context, "d1", input, "rise", out_node, first) + "\n";
     text += "    " + slew("s1", first, "to=$t2") + "\n";
-    text += "    meas tran d2 trig v(" + input + ") val=" + level(header.input_threshold_fall) + " fall=1 td=$t2 targ v(" + out_node +
-            ") val=" + level(output_pct(second)) + " " + second + "=last from=$t2\n";
+    text += "    " + delay_measure(context, "d2", input, "fall", out_node, second) + "\n";
     text += "    " + slew("s2", second, "from=$t2");
     return text;
 }
@@ -93,6 +84,19 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
 const char* const fallback_options = "trtol=7 itl4=100 vntol=1e-5";
 
 }  // namespace
+
+std::string delay_measure(const DeckContext& context, const std::string& name, const std::string& input, const std::string& input_edge,
+                          const std::string& output, const std::string& output_edge) {
+    const LibraryHeader& header = context.header;
+    auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
+    bool rising = input_edge == "rise";
+    if (!rising && input_edge != "fall") throw Error("an input edge is rise or fall, not " + input_edge);
+    if (output_edge != "rise" && output_edge != "fall") throw Error("an output edge is rise or fall, not " + output_edge);
+    double in_pct = rising ? header.input_threshold_rise : header.input_threshold_fall;
+    double out_pct = output_edge == "rise" ? header.output_threshold_rise : header.output_threshold_fall;
+    return "meas tran " + name + " trig v(" + input + ") val=" + level(in_pct) + " " + input_edge + "=1" + (rising ? "" : " td=$t2") +
+           " targ v(" + output + ") val=" + level(out_pct) + " " + output_edge + "=last" + (rising ? " to=$t2" : " from=$t2");
+}
 
 std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
     const Discovery& found = cell.found;

@@ -92,6 +92,16 @@ struct CellContext {
 // the input ramp from 0 to the supply over the table slew it stands for
 double ramp_per_slew(const LibraryHeader& header);
 
+// One delay measure: the input's first crossing of its threshold, on the
+// rising input or on the falling one after $t2, to the output's last
+// crossing of its threshold in that edge's window (before $t2 for the
+// rising input, after it for the falling one). An output that waits on
+// another stage can dip past a threshold and come back before its own edge
+// (FAx1_R SN with A=0 B=1 dips to 89% of the supply when CI falls), and the
+// first crossing would time the dip. The slews take the last crossings too.
+std::string delay_measure(const DeckContext& context, const std::string& name, const std::string& input, const std::string& input_edge,
+                          const std::string& output, const std::string& output_edge);
+
 // placeholders that every deck of one cell shares: models, supply,
 // netlist, side sources of one input in one side state, ports, outputs
 // loaded by {load}, time steps and the looser options of a retried run
