@@ -174,4 +174,4 @@ Building FAx1 at the reference corner showed four faults of the built design and
      - The arc deck timed each output edge from the output's first crossing of a threshold. FAx1_R SN with A=0 B=1 dips to 0.62 V, 89% of the supply, when CI falls and CON has not yet risen, then recovers to 0.685 V and falls for good. The fall slew at 20 ps and 0.72 fF was timed from the dip's 90% crossing: 45.9 ps against 23.4 ps for the edge itself, and ``signoff run signoff/fax1-candidate.toml`` failed the default group's fall slew of CI to SN (+75.7%).
      - high
      - Fixed. Every output crossing, for delays and slews, in the arc deck and in the loads deck, is the last one in the edge's window: before the input falls for the first edge, after it for the second. An output with no dip is timed as before.
-     - ``ArcDeck.LastCrossingTimesTheEdgeAndNotTheDipBeforeIt`` (that point, its fall slew between 15 and 30 ps) and ``signoff run signoff/fax1-candidate.toml`` in CI.
+     - ``ArcDeck.LastCrossingTimesTheEdgeAndNotTheDipBeforeIt`` (that point, its fall slew between 15 and 30 ps), ``ArcDeck.DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges`` (the one delay measure of both decks) and ``signoff run signoff/fax1-candidate.toml`` in CI.
