@@ -4,9 +4,10 @@
 BIN := build/cmake/epoch-arcs
 REF := ref_tt_0p70v_25c
 # the run that the release reports name, taken before any of them is written
-RUN := commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d), make release
+STAMP := commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
+RUN := $(STAMP), make release
 
-.PHONY: all setup sample release check clean
+.PHONY: all setup sample release ageing-reports check clean
 
 all: sample
 
@@ -27,6 +28,15 @@ release: setup
 	for flavour in R L SL; do signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
 	$(BIN) unequal-loads --flavour R --flavour L --flavour SL --corner $(REF) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
+
+# the ageing model's figures and the second route of the CI sample, as
+# committed reports; run after make sample
+AGED := aged_tt_0p70v_100c
+UNEQUAL := tests/cases/unequal_probabilities.toml
+ageing-reports: setup
+	$(BIN) age --report --probabilities $(UNEQUAL) --run "$(STAMP), make ageing-reports" --output reports/ageing.md
+	$(BIN) second-route --table tests/cases/gate_low.toml --probabilities $(UNEQUAL) \
+	    --run "$(STAMP), make ageing-reports" --output reports/second-route.$(AGED).md
 
 # unit tests, some of which run ngspice
 check: setup

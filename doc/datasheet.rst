@@ -25,6 +25,12 @@ The stages below are built. Each reads the files of the stage before it from ``b
    * - 2 discover
      - ``epoch-arcs discover``
      - ``build/discover/<flavour>/<cell>.json``
+   * - 3 threshold
+     - ``epoch-arcs threshold``
+     - ``build/ageing/thresholds.json``
+   * - 4 age
+     - ``epoch-arcs age``
+     - ``build/netlists/<corner>/<cell>.sp``, an aged netlist at an aged corner
    * - 5 characterise
      - ``epoch-arcs characterise``
      - ``build/tables/<corner>/<cell>.json``
@@ -32,10 +38,10 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs write``
      - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``; with ``--candidate``, ``build/candidates/<corner>/<flavour>/epoch_arcs_<cell>_<flavour>_<corner>.lib``
    * - 8 verify
-     - ``epoch-arcs compare-kit``, ``slew-range``, ``unequal-loads``, ``signoff-report``
+     - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-Stages 3, 4 and 6 (threshold, ageing and derates) are not built, and stand in ``signoff/pending``. The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c. FAx1 is characterised in the three flavours at the same corner and written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 6.3).
+Stage 6 (derates) is not built and stands in ``signoff/pending``. The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c, the five in R at fresh_tt_0p70v_100c, and INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c (section 5). FAx1 is characterised in the three flavours at the same corner and written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -138,7 +144,7 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and the other four cells from 0.36 to 23.04 fF. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended by doubling until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit's seven rows are run first. Each further row is run for every arc state of the library in a deck of its own, which starts from the measured row before it. An extended table is written under a template of its own size, such as ``delay_template_9x7``. The table shows the extension of each library at ref_tt_0p70v_25c, from the release run of section 7.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended by doubling until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit's seven rows are run first. Each further row is run for every arc state of the library in a deck of its own, which starts from the measured row before it. An extended table is written under a template of its own size, such as ``delay_template_9x7``. The table shows the extension of each library at ref_tt_0p70v_25c, from the release run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +171,67 @@ Legal loads drive slews past the kit's last slew index of 320 ps. The slew index
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 
-A second route checks the least end of one range. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 7 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
+A second route checks the least end of one range. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 8 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
 
-5 Job pool and cache
+5 Ageing
+========
+
+An aged library is characterised on aged netlists, in which every PMOS carries its own ten-year NBTI threshold shift. The shift of each device follows from the fresh threshold of its flavour, a stress and recovery law, and the share of the lifetime that the device's gate is held low under stated input probabilities. No model file is edited.
+
+5.1 Threshold of each flavour
+-----------------------------
+
+``decks/vth.sp`` sweeps a one-fin PMOS (L = 20 nm) in |Vgs| from 0 to 0.70 V in 0.5 mV steps at |Vds| = 50 mV and 100 C. The threshold is the |Vgs| at which |Id| reaches 100 nA x Weff / L, with Weff = 2 x HFIN + TFIN read from the model card (352.5 nA for every flavour's card). A least-squares quadratic of ln |Id| over the five points nearest the crossing is solved inside the bracketing interval. A sweep that starts above the current, never reaches it, falls back below it, or has a missing, repeated or garbled point fails with the model named. ``epoch-arcs threshold`` runs the three sweeps through the pool and writes ``build/ageing/thresholds.json``.
+
+The table gives the thresholds at 100 C, from the runs of ``make sample``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - model
+     - threshold
+   * - R
+     - pmos_rvt
+     - 257.611 mV
+   * - L
+     - pmos_lvt
+     - 196.148 mV
+   * - SL
+     - pmos_slvt
+     - 134.083 mV
+
+A second simulation checks one point: an operating point of the pmos_rvt device with |Vgs| at the fitted threshold draws the sweep's current within 0.5% (``ThresholdKit.OperatingPointAtTheFittedThresholdDrawsTheCurrent``). The fit also agrees with a straight-line interpolation of log |Id| between the bracketing points within 1 mV in every flavour (``ThresholdKit.FlavoursFallFromRvtToSlvt``).
+
+5.2 Stress and recovery law
+---------------------------
+
+The law is that of Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI Degradation Considering Process Variations, section III, equations 1 and 2: dVth = A t^n in stress with n = 1/6, and dVth(t0) (1 - B log10(t - t0)) in relax, with no recovery below 1 s of relax. A makes continuous stress shift the threshold by 10% of Vth0 in ten years (3.1536e8 s), so A = 0.00383294 x Vth0 per s^n. B makes five years of relax recover 3% of the shift, so B = 0.03 / log10(1.5768e8) = 3.65953e-3. A PMOS with stress duty a is stressed for a L and relaxes for (1 - a) L, with t0 the total stress time, so its shift is A (a L)^n (1 - B log10((1 - a) L)). The shift does not depend on supply or temperature, because the calibration gives no such dependence, and every aged library says so in its header comment.
+
+``epoch-arcs age --report`` recomputes the paper's two stated figures. Five years of static stress gives 8.909% of Vth0, which agrees with the stated 8.9%. Duty 0.5 over ten years gives 8.642% (5.909% if B is read as three points of threshold, B = 0.04108), and neither reading reproduces the stated dynamic 3% of Table I. The libraries use the model's own values. The command fails unless the two figures come out as 8.909% and 8.642% to four digits.
+
+5.3 Stress duty
+---------------
+
+Each input pin carries a probability of being 1 (``[probabilities]`` in ``config/asap7.toml``, 0.5 on every pin by default), and the inputs are taken as independent. A PMOS's duty is the sum, over the input vectors in which discovery finds its gate at 0, of the product of each pin's probability of its level in that vector. A PMOS whose gate is an internal net, such as XOR2xp5's M9 on the NOR of A and B, takes its gate-low states in the same way. A probability outside 0 to 1 is refused with its cell and pin named, and so is a pin that the cell does not have.
+
+With 0.5 on every pin, every PMOS of the five sample cells has duty 0.5 and a shift of 8.642% of Vth0 (22.262 mV in R), except XOR2xp5's M9, whose gate is low in three of four states (duty 0.75, 23.845 mV). Under ``tests/cases/unequal_probabilities.toml``, where no two pins of a cell are alike, NAND4xp25 with p_A = 0.9 gives A's PMOS duty 0.1 and a shift of 6.602% of Vth0 (17.008 mV), against 7.932% to 9.360% for the others. By hand, duty 0.1 stresses for 3.1536e7 s and relaxes for 2.83824e8 s, and 0.1 x 0.1^(1/6) x (1 - 3.65953e-3 x 8.45305) = 0.066022 (``Nbti.ShiftAtDutyOneTenthByHand``, ``Duty.Nand4PmosOfAWithPA09``). ``reports/ageing.md`` lists every PMOS of the five cells under both sets.
+
+5.4 Aged netlists and their checks
+----------------------------------
+
+``epoch-arcs age`` writes each aged netlist to ``build/netlists/<corner>/<cell>.sp``. The prepared netlist's ``N<name> d g s b pmos_* ...`` becomes ``N<name> d g_age_<name> s b pmos_* ...`` with ``VAGE_<name> g_age_<name> g DC <shift>`` after it, so the internal gate sits the shift above the driven gate and the PMOS is weakened as a raised threshold weakens it. NMOS devices and the parasitic subcircuits are unchanged, and the subcircuit keeps the kit's name and ports. The aged corner characterises these netlists, and ``signoff/sample-aged.toml`` simulates them through its ``netlist`` key.
+
+Two checks cover the netlists. The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift of its device in ``tests/cases/gate_low.toml``, a table of gate-low states read off the kit netlist device by device for the five R sample cells, within 0.1%. A device with no source, a source on a device that the table does not hold (an NMOS), a source that does not drive its own device's gate, or a garbled source line fails. Under the configured probabilities the check reads the netlists that the sample characterised. Under the unequal set it rediscovers the five cells, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3).
+
+The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at |Vgs| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every sample cell, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF), at aged_tt_0p70v_100c, the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. ``reports/second-route.aged_tt_0p70v_100c.md`` gives both probability sets.
+
+5.5 The aged corner
+-------------------
+
+aged_tt_0p70v_100c holds INVx8, NAND4xp25 and MAJIxp5 in R, and fresh_tt_0p70v_100c the five sample cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index, extended by doubling until it covers the greatest output slew at ``max_capacitance`` of every cell in both, so that later derates compare like points. At 0.70 V and 100 C both run to 1280 ps: the fresh library needs it for AOI211xp5's A1 to Y rise (726 ps at 640 ps input slew), the aged one for NAND4xp25's A to Y fall (672 ps). The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
+
+6 Job pool and cache
 ====================
 
 Every deck goes through a pool of two workers, each with its own run folder (``build/runs/worker-<n>``) and a ``.spiceinit`` that loads the OSDI model and sets ``num_threads=1``. Jobs are taken in a fixed order and results are stored by job. The pool refuses a deck of more than 64 table points, so a table with more is split into decks by slew rows, as many rows a deck as the limit allows, each cached on its own. At ref_tt_0p70v_25c a table has at most 9 rows of 7 loads (63 points). A table split into three decks gives the values of one deck within 0.2% or 0.1 ps (``Characterise.TableSplitByRowsMatchesOneDeck``).
@@ -188,13 +252,13 @@ A result is stored under the SHA-256 digest of the parts below. The store holds 
 
 A run that fails any check is not stored.
 
-6 Verification
+7 Verification
 ==============
 
-6.1 The CI sample
+7.1 The CI sample
 -----------------
 
-``signoff run signoff/sample-fresh.toml`` signs off the CI sample, the five R cells at ref_tt_0p70v_25c, with its planted fault. The figures below are from the CI run of section 7 (commit 017c632), and the run of commit db858b0, before the decks changed, gave the same.
+``signoff run signoff/sample-fresh.toml`` signs off the CI sample, the five R cells at ref_tt_0p70v_25c, with its planted fault. The figures below are from the CI run of section 8 (commit 017c632), and the run of commit db858b0, before the decks changed, gave the same.
 
 .. list-table::
    :header-rows: 1
@@ -218,19 +282,19 @@ The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of
 
 The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items.
 
-6.2 The release
+7.2 The release
 ---------------
 
-``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c and FAx1 in its three candidate libraries, checks the slew range of the six libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``, then signs off the three candidates and runs the unequal-load check of section 6.3 in every flavour, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
+``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c and FAx1 in its three candidate libraries, checks the slew range of the six libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``, then signs off the three candidates and runs the unequal-load check of section 7.3 in every flavour, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
 
 The release run that the committed reports name (the decks of the present method, every one simulated once by the runs of commit 017c632 and taken from the cache, then signed off afresh) ended SIGNOFF PASS: liberty 49 of 49, logic 15 of 15, arcs 834 of 834, and a reference median of 2.1884% over 17640 entries. The median is 2.4912% for R, 1.9899% for L and 1.9551% for SL; the release run of commit 3cc6d90, before the decks took the last crossing and raised the small resistors, gave 2.4910%, 1.9897% and 1.9550%. Of the 17640 entries, 306 lie 25% or more from the kit (69 R, 97 L, 140 SL), and 214 of them are XOR2xp5 output slews, spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds. The committed report names the ``make release`` run that wrote it.
 
-6.3 FAx1, kept out of the libraries
+7.3 FAx1, kept out of the libraries
 -----------------------------------
 
 FAx1's SN edge waits for CON to charge its own load in every state in which an input moves CON. The kit times this with timing groups on SN related to the output CON, which OpenSTA reads with "Warning 1212: timing group from output port", and the specification allows no warning. A three-dimensional table with ``related_output_pin`` is read with no warning, but OpenSTA's gate delay takes the other output's load as zero (a probe gave 4.1 ps whether the other output carried 1 fF or 50 fF; design review T1). No Liberty form that OpenSTA reads cleanly times SN at unequal loads, so FAx1 is characterised like every other cell, with both outputs at the table load, and checked at unequal loads. While that check misses, FAx1 stays out of the written libraries and stands in ``signoff/pending`` by name in each flavour, with its worst case.
 
-FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). ``signoff run signoff/fax1-candidate.toml`` signs the candidate off (R in CI, each flavour under ``make release``), with both outputs at the table load as the library states them. It ended SIGNOFF PASS in all three flavours in the release run of section 6.2, and for R in the CI run of section 7.
+FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). ``signoff run signoff/fax1-candidate.toml`` signs the candidate off (R in CI, each flavour under ``make release``), with both outputs at the table load as the library states them. It ended SIGNOFF PASS in all three flavours in the release run of section 7.2, and for R in the CI run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -290,14 +354,14 @@ In every flavour the check misses, and FAx1 stays out. CON is within 10% in ever
      - -90.81%: A falling, B=0 CI=1, SN fall, 278.31 against 25.58 ps
      - -0.71%, CON rise with A falling, 0.72 fF
 
-The figures are from the release run of section 6.2 (all ngspice decks of FAx1 from the cache that the runs of commit 017c632 filled, OpenSTA run afresh), which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names; the CI run of section 7 gave the same R figures.
+The figures are from the release run of section 7.2 (all ngspice decks of FAx1 from the cache that the runs of commit 017c632 filled, OpenSTA run afresh), which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names; the CI run of section 8 gave the same R figures.
 
 The full table of cases, written by ``make release``, follows.
 
 .. include:: ../reports/unequal-loads.ref_tt_0p70v_25c.md
    :literal:
 
-7 Budgets
+8 Budgets
 =========
 
 CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 017c632 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after 1954 s, about 33 minutes. The unit tests (215) took 58 s of the first step.

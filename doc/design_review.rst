@@ -23,8 +23,8 @@ The first review of the plan came before any design work, and looked at ordinary
    * - R1
      - The CI sample built only R cells, while the signoff configurations named all flavours and corners, so signoff stopped on missing libraries and every L and SL cell failed ``present``.
      - high
-     - Two pairs of configurations. ``signoff/sample-fresh.toml`` names exactly the cells and corners that CI characterises (the five R cells at ref_tt_0p70v_25c), and ``signoff/release-fresh.toml`` every written cell in the three flavours.
-     - ``signoff run signoff/sample-fresh.toml`` in ``.ci/run`` and ``signoff run signoff/release-fresh.toml`` in ``make release``. The aged pair waits in ``epoch-arcs:configurations:*``.
+     - Two pairs of configurations. ``signoff/sample-fresh.toml`` names exactly the fresh cells and corners that CI characterises (the five R cells at ref_tt_0p70v_25c and fresh_tt_0p70v_100c), ``signoff/sample-aged.toml`` the aged ones (INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c, on the aged netlists by the ``netlist`` key, with ``unlike_kit`` giving its reason), and ``signoff/release-fresh.toml`` every written cell in the three flavours. signoff judges every cell of a configuration at each of its corners, so the fresh 100 C corner carries all five sample cells.
+     - ``signoff run signoff/sample-fresh.toml`` and ``signoff run signoff/sample-aged.toml`` in ``.ci/run``, and ``signoff run signoff/release-fresh.toml`` in ``make release``. ``release-aged.toml`` waits in ``epoch-arcs:configurations:release-aged``.
    * - R2
      - The cache digest hashed the first line of ``ngspice -v``, a row of asterisks, so an upgraded simulator would hit every old entry.
      - high
@@ -93,8 +93,8 @@ A second reading of the plan gave four cases. Each was held against the built de
    * - S3
      - With every pin probability at 0.5 every PMOS of a flavour gets one shift, so a netlist writer that pairs shifts with the wrong devices would pass every check.
      - medium
-     - Holds for the plan. The fix first planned, the second route under unequal pin probabilities, was narrowed by T3, whose fix stands. Not built yet.
-     - ``epoch-arcs:ageing:per-pmos-shifts`` and ``epoch-arcs:ageing:second-route``.
+     - The fix first planned, the second route under unequal pin probabilities, was narrowed by T3, whose fix stands. The second route runs under both the configured probabilities and ``tests/cases/unequal_probabilities.toml`` (no two pins of a cell alike), with each device's DELVTRAND from the table of gate-low states read off the netlist (``tests/cases/gate_low.toml``).
+     - ``epoch-arcs second-route`` in ``.ci/run`` (five R cells, both probability sets, 0.5%), the pairing check of T3, and the faults ``shift_on_nmos`` and ``sign_flipped`` in ``signoff/sample-aged.toml``.
    * - S4
      - The cache stored parsed measurements, so a corrected parser would keep serving old values from a warm cache.
      - medium
@@ -128,8 +128,8 @@ The third review read the changes of the second, with short probes in ngspice an
    * - T3
      - Under p = (0.9, 0.5, 0.1) FAx1's PMOS gated by CON has the duty of the four gated by B, and duties 0.7 and 0.9 give shifts of 9.15% and 9.56% of Vth0, which move a delay by 0.45% to 1.0% at 0.50 V, at or under the second route's 0.5%.
      - medium
-     - Pairing is checked in the written aged netlist against a table of gate-low states read off the netlist, within 0.1%, and a planted fault rotates the shifts. Not built yet.
-     - ``epoch-arcs:ageing:aged-netlist``, ``epoch-arcs:ageing:per-pmos-shifts`` and ``epoch-arcs:faults:*``.
+     - Pairing is checked in the written aged netlist against a table of gate-low states read off the netlist, within 0.1%, and a planted fault rotates the shifts. Under the configured probabilities the check reads the netlists that the sample characterised. Under ``tests/cases/unequal_probabilities.toml`` it rediscovers the five R cells, writes their aged netlists with the product's writer and pairs them. In a probe with the shifts rotated, the second route moved XOR2xp5's A to Y rise by 0.27%, under its 0.5%, while pairing failed on four of five cells, as T3 foresaw.
+     - ``epoch-arcs pairing`` in ``.ci/run``; ``Pairing.*`` (just past and just under 0.1%, a missing and an extra source, a source off its own gate, a garbled line); ``Duty.DiscoveryAgreesWithTheGateLowTable``; the faults ``shifts_rotated`` and ``stress_on_gate_high`` in ``signoff/sample-aged.toml``.
    * - T4
      - A doubled slew index gives 9 x 7 = 63 points, and one row more gives 70, which the pool's 64-point limit refuses.
      - medium

@@ -51,3 +51,30 @@ TEST(ConfigCandidates, UnusableLoadsOrSlewFail) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("light_ff      = 0.72", "light_fF      = 0.72"); }), "light_ff must be a number"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("[unequal_loads]", "[unequal]"); }), "no [unequal_loads] table"));
 }
+
+TEST(ConfigAgeing, AgedCornerCarriesThreeCellsAndEveryPinHalf) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.sample.cells_of("aged_tt_0p70v_100c"), (std::vector<std::string>{"INVx8", "NAND4xp25", "MAJIxp5"}));
+    EXPECT_EQ(config.sample.cells_of("fresh_tt_0p70v_100c").size(), 5u);
+    EXPECT_EQ(config.probabilities.fallback, 0.5);
+    EXPECT_EQ(config.probabilities.of("NAND4xp25", "A"), 0.5);
+}
+
+TEST(ConfigAgeing, CellsAtAnotherCornerOrCellFail) {
+    std::string from = "aged_tt_0p70v_100c = [\"INVx8\", \"NAND4xp25\", \"MAJIxp5\"]";
+    std::string message = failure_of([&] { load_changed(from, "fresh_tt_0p50v_100c = [\"INVx8\"]"); });
+    EXPECT_TRUE(contains(message, "not a corner of the set")) << message;
+    message = failure_of([&] { load_changed(from, "aged_tt_0p70v_100c = [\"FAx1\"]"); });
+    EXPECT_TRUE(contains(message, "FAx1 is not a cell of the set")) << message;
+}
+
+TEST(ConfigAgeing, ProbabilityOfAnUnknownCellOrOutsideZeroToOneFails) {
+    std::string from = "[probabilities]\ndefault = 0.5\n";
+    std::string message = failure_of([&] { load_changed(from, from + "[probabilities.NAND9]\nA = 0.5\n"); });
+    EXPECT_TRUE(contains(message, "unknown cell NAND9")) << message;
+    message = failure_of([&] { load_changed(from, from + "[probabilities.MAJIxp5]\nC = 1.0001\n"); });
+    EXPECT_TRUE(contains(message, "MAJIxp5 pin C is 1.0001, outside 0 to 1")) << message;
+    EXPECT_EQ(load_changed(from, from + "[probabilities.MAJIxp5]\nC = 1\n").probabilities.of("MAJIxp5", "C"), 1.0);
+    message = failure_of([&] { load_changed(from, "[probabilities]\n"); });
+    EXPECT_TRUE(contains(message, "no default")) << message;
+}

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include "app/flow.h"
 
+#include "app/ageing_flow.h"
+
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -73,8 +75,6 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
     return found;
 }
 
-namespace {
-
 DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner_name, const KitLibrary& kit) {
     const Corner& corner = config.corner(corner_name);
     DeckContext context;
@@ -90,7 +90,7 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     return context;
 }
 
-CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name) {
+CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name, const std::string& netlist_path) {
     CellContext cell;
     std::string found_path = discovery_path(paths, flavour, name);
     try {
@@ -98,9 +98,9 @@ CellContext cell_context(const Paths& paths, const std::string& flavour, const s
     } catch (const nlohmann::json::exception& error) {
         throw Error(found_path + ": " + error.what());
     }
-    std::string prepared = prepared_path(paths, flavour, name);
-    cell.netlist = read_file(prepared);
-    cell.ports = SpiceLibrary::parse(cell.netlist, prepared).ports(name);
+    std::string netlist = netlist_path.empty() ? prepared_path(paths, flavour, name) : netlist_path;
+    cell.netlist = read_file(netlist);
+    cell.ports = SpiceLibrary::parse(cell.netlist, netlist).ports(name);
     return cell;
 }
 
@@ -116,17 +116,27 @@ PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckC
     return settings;
 }
 
+namespace {
+
 void require_fresh(const Config& config, const std::string& corner_name) {
-    if (config.corner(corner_name).age != "fresh")
-        throw Error("corner " + corner_name + " is aged, and aged netlists are not built yet");
+    if (config.corner(corner_name).age != "fresh") throw Error("corner " + corner_name + " is aged; this stage runs at fresh corners only");
 }
 
 }  // namespace
 
+std::string simulated_netlist_path(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
+                                   const std::string& name) {
+    if (config.corner(corner).age == "aged") return aged_netlist_path(paths.build + "/netlists", corner, name);
+    return prepared_path(paths, flavour, name);
+}
+
+std::string aged_netlist_path(const std::string& folder, const std::string& corner, const std::string& name) {
+    return folder + "/" + corner + "/" + name + ".sp";
+}
+
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
-                               const std::vector<std::string>& cells) {
+                               const std::vector<std::string>& cells, double least_last) {
     auto start = std::chrono::steady_clock::now();
-    require_fresh(config, corner_name);
 
     std::vector<std::string> names;
     for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
@@ -134,10 +144,11 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     DeckContext context = deck_context(config, paths, corner_name, kit);
 
     std::vector<CellContext> contexts;
-    for (const std::string& name : names) contexts.push_back(cell_context(paths, flavour, name));
+    for (const std::string& name : names)
+        contexts.push_back(cell_context(paths, flavour, name, simulated_netlist_path(config, paths, flavour, corner_name, name)));
     Pool pool(pool_settings(config, paths, context));
 
-    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool);
+    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool, least_last);
     for (const CellTables& cell : tables) write_file_atomic(tables_path(paths, corner_name, cell.cell), to_json(cell).dump(1) + "\n");
 
     StageTotals totals;
@@ -147,6 +158,9 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     totals.simulated_points = pool.totals().simulated_points;
     totals.simulated_seconds = pool.totals().simulated_seconds;
     totals.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    for (const CellTables& cell : tables)
+        for (const ArcTables& arc : cell.arcs)
+            for (const StateTables& state : arc.states) totals.last_slew = std::max(totals.last_slew, state.cell_rise.slews.back());
     return totals;
 }
 
@@ -177,6 +191,10 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         "thresholds   delay at " + general(info.header.input_threshold_rise, 4) + "% in and out, slew " +
             general(info.header.slew_lower_rise, 4) + "% to " + general(info.header.slew_upper_rise, 4) + "%, straight input ramp",
     };
+    if (corner.age == "aged") {
+        std::vector<std::string> lines = aged_header(config, paths, flavour, names);
+        info.comment.insert(info.comment.end(), lines.begin(), lines.end());
+    }
     info.comment.insert(info.comment.end(), target.note.begin(), target.note.end());
 
     std::vector<CellView> views;
@@ -195,8 +213,10 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         view.area = lef_area(lef, name, lef_path);
         views.push_back(view);
 
-        // the netlist that was simulated, beside the library
-        write_file_atomic(paths.build + "/netlists/" + corner_name + "/" + name + ".sp", read_file(prepared_path(paths, flavour, name)));
+        // the netlist that was simulated, beside the library; an aged one is there already
+        std::string simulated = simulated_netlist_path(config, paths, flavour, corner_name, name);
+        std::string beside = aged_netlist_path(paths.build + "/netlists", corner_name, name);
+        if (simulated != beside) write_file_atomic(beside, read_file(simulated));
     }
     write_file_atomic(target.path, write_liberty(info, views));
     return target.path;

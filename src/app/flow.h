@@ -7,7 +7,10 @@
 #include <vector>
 
 #include "base/config.h"
+#include "characterise/tables.h"
 #include "discover/arcs.h"
+#include "kit/kit.h"
+#include "spice/pool.h"
 #include "timing/unequal_loads.h"
 
 namespace epoch {
@@ -24,6 +27,7 @@ struct StageTotals {
     int simulated_points = 0;
     double simulated_seconds = 0;
     double wall_seconds = 0;
+    double last_slew = 0;   // seconds, the last slew index of the tables
 };
 
 // full cell name from a base name and flavour, or a full name as it is
@@ -32,9 +36,11 @@ std::string cell_name(const Config& config, const std::string& cell, const std::
 // stages 1 and 2: prepared netlist and discovery, written under build/
 Discovery discover_cell(const Config& config, const Paths& paths, const std::string& cell, const std::string& flavour);
 
-// stage 5 for one flavour and corner, from the files of stages 1 and 2
+// stage 5 for one flavour and corner, from the files of stages 1, 2 and,
+// at an aged corner, 4; the slew index is extended at least to least_last
+// (seconds), so that libraries of one supply can share it
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
-                               const std::vector<std::string>& cells);
+                               const std::vector<std::string>& cells, double least_last = 0);
 
 // a Liberty file to write: its library name, path and any header lines of its own
 struct LibraryTarget {
@@ -63,5 +69,19 @@ std::vector<std::string> write_candidates(const Config& config, const Paths& pat
 
 std::string discovery_path(const Paths& paths, const std::string& flavour, const std::string& cell);
 std::string prepared_path(const Paths& paths, const std::string& flavour, const std::string& cell);
+
+// FOLDER/CORNER/CELL.sp, an aged netlist
+std::string aged_netlist_path(const std::string& folder, const std::string& corner, const std::string& name);
+
+// the netlist a corner simulates: the prepared one when fresh, the aged
+// one under build/netlists/ when aged
+std::string simulated_netlist_path(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
+                                   const std::string& name);
+
+// what the decks of one corner share, and one cell's discovery and netlist
+// (the prepared netlist unless another is named)
+DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner, const KitLibrary& kit);
+CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name, const std::string& netlist_path = "");
+PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context);
 
 }  // namespace epoch

@@ -5,8 +5,11 @@
 
 #include <algorithm>
 #include <chrono>
+#include <map>
+#include <filesystem>
 #include <iostream>
 
+#include "app/ageing_flow.h"
 #include "app/compare_kit.h"
 #include "app/flow.h"
 #include "app/kept_out.h"
@@ -30,6 +33,25 @@ void print_totals(const std::string& what, const StageTotals& totals) {
                   << fixed(totals.simulated_points / std::max(totals.wall_seconds, 1e-9), 2) << " transients/s)";
     }
     std::cout << std::endl;
+}
+
+// corners at one process, supply and temperature, in the order given
+std::vector<std::vector<std::string>> supply_groups(const Config& config, const std::vector<std::string>& corners) {
+    std::vector<std::vector<std::string>> groups;
+    for (const std::string& name : corners) {
+        const Corner& corner = config.corner(name);
+        bool placed = false;
+        for (std::vector<std::string>& group : groups) {
+            const Corner& first = config.corner(group.front());
+            if (first.process == corner.process && first.supply == corner.supply && first.supply_from_header == corner.supply_from_header &&
+                first.temperature == corner.temperature) {
+                group.push_back(name);
+                placed = true;
+            }
+        }
+        if (!placed) groups.push_back({name});
+    }
+    return groups;
 }
 
 std::vector<std::string> or_all(const std::vector<std::string>& given, const std::vector<std::string>& all) { return given.empty() ? all : given; }
@@ -118,6 +140,31 @@ int main(int argc, char** argv) {
     compare_command->add_option("--flavour", compare_flavours, "R, L or SL (default: all)");
     compare_command->add_option("--differences", differences_path, "known and accepted differences")->capture_default_str();
 
+    // threshold, age, pairing, second-route
+    auto* threshold_command = app.add_subcommand("threshold", "constant-current threshold of every PMOS flavour at 100 C");
+    auto* age_command = app.add_subcommand("age", "aged netlists of one flavour and corner, or with --report the ageing model's figures");
+    std::string age_flavour, age_corner, age_output, age_run;
+    std::vector<std::string> age_cells, age_probabilities;
+    bool age_report = false;
+    age_command->add_option("--flavour", age_flavour);
+    age_command->add_option("--corner", age_corner);
+    age_command->add_option("--cells", age_cells, "cells (default: the sample's at the corner)");
+    age_command->add_flag("--report", age_report, "thresholds, the recomputed figures, and each PMOS's duty and shift for the sample");
+    age_command->add_option("--probabilities", age_probabilities, "further probability sets for the report");
+    age_command->add_option("--output", age_output, "Markdown report, with --report");
+    age_command->add_option("--run", age_run, "the run reported (commit, date, command), with --output");
+    auto* pairing_command = app.add_subcommand("pairing", "each VAGE_ source of the aged netlists against a table of gate-low states");
+    auto* route_command = app.add_subcommand("second-route", "one arc of every sample cell aged through gate sources and through DELVTRAND");
+    std::string check_corner, check_table, route_output, route_run;
+    std::vector<std::string> check_probabilities;
+    for (auto* command : {pairing_command, route_command}) {
+        command->add_option("--corner", check_corner, "aged corner (default: the sample's first)");
+        command->add_option("--table", check_table, "gate-low states read off the netlist")->required();
+        command->add_option("--probabilities", check_probabilities, "further probability sets, after the configured one");
+    }
+    route_command->add_option("--output", route_output, "Markdown report");
+    route_command->add_option("--run", route_run, "the run reported (commit, date, command), with --output");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -188,6 +235,82 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        if (*threshold_command) {
+            PoolTotals totals;
+            for (const Threshold& threshold : threshold_stage(config, paths, &totals))
+                std::cout << threshold.flavour << " " << threshold.model << " " << fixed(threshold.vth * 1e3, 3) << " mV at "
+                          << fixed(threshold.current * 1e9, 1) << " nA, " << general(threshold_temperature, 6) << " C" << std::endl;
+            return 0;
+        }
+        if (*age_command) {
+            if (age_report) {
+                if (!age_output.empty() && age_run.empty()) throw Error("--output needs --run, the run that made the report");
+                AgeingReport report;
+                report.thresholds = threshold_stage(config, paths);
+                report.model = check_model(NbtiModel{});
+                std::vector<Probabilities> sets = {config.probabilities};
+                for (const std::string& path : age_probabilities) sets.push_back(load_probabilities(path));
+                for (const Probabilities& stated : sets) {
+                    std::vector<CellAgeing> cells;
+                    for (const std::string& each_flavour : config.sample.flavours)
+                        for (const std::string& cell : config.sample.cells) {
+                            std::string name = cell_name(config, cell, each_flavour);
+                            discover_cell(config, paths, name, each_flavour);
+                            cells.push_back(cell_ageing(config, paths, each_flavour, name, stated));
+                        }
+                    report.sets.push_back({stated.source, cells});
+                }
+                std::cout << format_ageing(report) << std::flush;
+                if (!age_output.empty()) {
+                    write_file_atomic(age_output, ageing_markdown(report, age_run));
+                    std::cout << "wrote " << age_output << std::endl;
+                }
+                return report.model.pass ? 0 : 1;
+            }
+            if (age_flavour.empty() || age_corner.empty()) throw Error("age needs --flavour and --corner, or --report");
+            const std::vector<std::string>& cells = age_cells.empty() ? config.sample.cells_of(age_corner) : age_cells;
+            for (const CellAgeing& cell : age_stage(config, paths, age_flavour, age_corner, cells, config.probabilities, paths.build + "/netlists"))
+                std::cout << "wrote " << aged_netlist_path(paths.build + "/netlists", age_corner, cell.cell) << std::endl;
+            return 0;
+        }
+        if (*pairing_command || *route_command) {
+            std::string corner_name = check_corner;
+            if (corner_name.empty())
+                for (const std::string& each : config.sample.corners)
+                    if (corner_name.empty() && config.corner(each).age == "aged") corner_name = each;
+            if (corner_name.empty()) throw Error("the sample has no aged corner; give --corner");
+            std::vector<std::string> sets = {""};
+            sets.insert(sets.end(), check_probabilities.begin(), check_probabilities.end());
+            if (!route_output.empty() && route_run.empty()) throw Error("--output needs --run, the run that made the report");
+            bool pass = true;
+            std::vector<SecondRoute> routes;
+            for (const std::string& path : sets) {
+                Probabilities stated = path.empty() ? config.probabilities : load_probabilities(path);
+                std::string set = path.empty() ? "configured" : std::filesystem::path(path).stem().string();
+                if (*pairing_command) {
+                    // the configured set pairs the netlists that the sample wrote
+                    std::string folder = path.empty() ? "" : paths.build + "/checks/pairing/" + set;
+                    bool set_pass = true;
+                    for (const PairingReport& report : pairing_stage(config, paths, corner_name, check_table, stated, folder)) {
+                        std::cout << format_pairing(report);
+                        set_pass = set_pass && report.pass();
+                    }
+                    std::cout << "pairing under " << stated.source << ": " << (set_pass ? "PASS" : "FAIL") << std::endl;
+                    pass = pass && set_pass;
+                } else {
+                    SecondRoute route =
+                        second_route_stage(config, paths, corner_name, check_table, stated, paths.build + "/checks/second-route/" + set);
+                    std::cout << format_second_route(route) << std::flush;
+                    pass = pass && route.pass();
+                    routes.push_back(route);
+                }
+            }
+            if (!route_output.empty()) {
+                write_file_atomic(route_output, second_route_markdown(routes, route_run));
+                std::cout << "wrote " << route_output << std::endl;
+            }
+            return pass ? 0 : 1;
+        }
         if (*characterise_command) {
             StageTotals totals = characterise_stage(config, paths, flavour, corner, or_all(stage_cells, config.cells));
             print_totals("characterise " + flavour + " " + corner, totals);
@@ -251,14 +374,40 @@ int main(int argc, char** argv) {
             for (const std::string& each_flavour : flavours)
                 for (const std::string& cell : discovered) discover_cell(config, paths, cell, each_flavour);
             std::cout << "discovered " << discovered.size() << " cells in " << flavours.size() << " flavours" << std::endl;
+            bool aged = false;
+            for (const std::string& each_corner : set.corners) aged = aged || config.corner(each_corner).age == "aged";
+            if (aged) {
+                PoolTotals totals;
+                for (const Threshold& threshold : threshold_stage(config, paths, &totals))
+                    std::cout << "threshold " << threshold.model << " " << fixed(threshold.vth * 1e3, 3) << " mV" << std::endl;
+                misses += totals.misses;
+            }
             for (const std::string& each_flavour : set.flavours) {
-                for (const std::string& each_corner : set.corners) {
-                    StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells);
-                    print_totals("characterise " + each_flavour + " " + each_corner, totals);
-                    misses += totals.misses;
-                    std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells,
-                                                         library_target(paths, each_flavour, each_corner))
-                              << std::endl;
+                for (const std::vector<std::string>& group : supply_groups(config, set.corners)) {
+                    for (const std::string& each_corner : group)
+                        if (config.corner(each_corner).age == "aged")
+                            age_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), config.probabilities,
+                                      paths.build + "/netlists");
+
+                    // libraries of one supply share a slew index reaching the furthest any of them needs
+                    std::map<std::string, double> last;
+                    double least = 0;
+                    for (int round = 0; round < 4; ++round) {
+                        for (const std::string& each_corner : group) {
+                            if (last.count(each_corner) && last[each_corner] >= least * (1 - 1e-9)) continue;
+                            StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), least);
+                            print_totals("characterise " + each_flavour + " " + each_corner, totals);
+                            misses += totals.misses;
+                            last[each_corner] = totals.last_slew;
+                            least = std::max(least, totals.last_slew);
+                        }
+                    }
+                    for (const std::string& each_corner : group) {
+                        if (last[each_corner] < least * (1 - 1e-9)) throw Error(each_corner + ": its slew index does not reach the supply's");
+                        std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner),
+                                                             library_target(paths, each_flavour, each_corner))
+                                  << std::endl;
+                    }
                 }
             }
             // cells kept out of the libraries, each in a library of its own

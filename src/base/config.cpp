@@ -52,15 +52,62 @@ const toml::table& need_table(const toml::table& table, const std::string& key, 
     return *inner;
 }
 
-}  // namespace
+Probabilities read_probabilities(const toml::table& root, const std::string& path) {
+    Probabilities out;
+    out.source = path;
+    const toml::table& table = need_table(root, "probabilities", path);
+    std::string where = path + " [probabilities]";
+    auto check = [&](double value, const std::string& what) {
+        if (!(value >= 0 && value <= 1)) throw Error(where + ": " + what + " is " + general(value, 6) + ", outside 0 to 1");
+        return value;
+    };
+    for (auto&& [key, value] : table) {
+        std::string name(key.str());
+        if (name == "default") {
+            auto number = value.value<double>();
+            if (!number) throw Error(where + ": default must be a number");
+            out.fallback = check(*number, "default");
+            continue;
+        }
+        const toml::table* cell = value.as_table();
+        if (!cell) throw Error(where + ": " + name + " must be a table of pins or the number default");
+        for (auto&& [pin, probability] : *cell) {
+            auto number = probability.value<double>();
+            std::string label = name + " pin " + std::string(pin.str());
+            if (!number) throw Error(where + ": " + label + " must be a number");
+            out.cells[name][std::string(pin.str())] = check(*number, label);
+        }
+    }
+    if (!table.contains("default")) throw Error(where + ": no default");
+    return out;
+}
 
-Config Config::load(const std::string& path) {
-    toml::table root;
+toml::table parse_toml(const std::string& path) {
     try {
-        root = toml::parse_file(path);
+        return toml::parse_file(path);
     } catch (const toml::parse_error& error) {
         throw Error(path + ": " + std::string(error.description()));
     }
+}
+
+}  // namespace
+
+const std::vector<std::string>& CellSet::cells_of(const std::string& corner) const {
+    auto found = cells_at.find(corner);
+    return found == cells_at.end() ? cells : found->second;
+}
+
+double Probabilities::of(const std::string& cell, const std::string& pin) const {
+    auto found = cells.find(cell);
+    if (found == cells.end()) return fallback;
+    auto value = found->second.find(pin);
+    return value == found->second.end() ? fallback : value->second;
+}
+
+Probabilities load_probabilities(const std::string& path) { return read_probabilities(parse_toml(path), path); }
+
+Config Config::load(const std::string& path) {
+    toml::table root = parse_toml(path);
     Config config;
     config.path = path;
 
@@ -120,7 +167,23 @@ Config Config::load(const std::string& path) {
         for (const std::string& cell : set->cells)
             if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end()) throw Error(where + ": unknown cell " + cell);
         for (const std::string& corner : set->corners) config.corner(corner);
+        if (const toml::table* fewer = table["cells_at"].as_table()) {
+            for (auto&& [corner, value] : *fewer) {
+                std::string name(corner.str());
+                if (std::find(set->corners.begin(), set->corners.end(), name) == set->corners.end())
+                    throw Error(where + " cells_at: " + name + " is not a corner of the set");
+                std::vector<std::string> cells = need_strings(*fewer, name, where + " cells_at");
+                for (const std::string& cell : cells)
+                    if (std::find(set->cells.begin(), set->cells.end(), cell) == set->cells.end())
+                        throw Error(where + " cells_at " + name + ": " + cell + " is not a cell of the set");
+                set->cells_at[name] = cells;
+            }
+        }
     }
+    config.probabilities = read_probabilities(root, path);
+    for (const auto& [cell, pins] : config.probabilities.cells)
+        if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
+            throw Error(path + " [probabilities]: unknown cell " + cell);
 
     const toml::table& candidates = need_table(root, "candidates", path);
     config.candidates.cells = need_strings(candidates, "cells", path + " [candidates]");

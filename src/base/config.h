@@ -23,7 +23,23 @@ struct CellSet {
     std::vector<std::string> flavours;
     std::vector<std::string> cells;
     std::vector<std::string> corners;
+    std::map<std::string, std::vector<std::string>> cells_at;  // corners that build fewer cells
+
+    const std::vector<std::string>& cells_of(const std::string& corner) const;
 };
+
+// stated probability of each input pin being 1, by cell base name
+struct Probabilities {
+    std::string source;
+    double fallback = 0.5;
+    std::map<std::string, std::map<std::string, double>> cells;
+
+    double of(const std::string& cell, const std::string& pin) const;
+};
+
+// the [probabilities] table of a TOML file; a value outside 0 to 1 is
+// refused with its cell and pin named
+Probabilities load_probabilities(const std::string& path);
 
 // cells kept out of the libraries while a check misses; each is built into
 // a one-cell candidate library of its own at these corners
@@ -64,6 +80,7 @@ struct Config {
     // the CI sample and the release
     CellSet sample;
     CellSet release;
+    Probabilities probabilities;
     Candidates candidates;
     UnequalLoads unequal_loads;
 

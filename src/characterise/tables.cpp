@@ -333,7 +333,7 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
 }
 
 std::vector<CellTables> characterise(const DeckContext& context, const std::vector<CellContext>& cells, const KitLibrary& kit,
-                                     const std::string& flavour, Pool& pool) {
+                                     const std::string& flavour, Pool& pool, double least_last) {
     const LibraryHeader& header = context.header;
 
     // every arc state on the kit's grid of its cell
@@ -372,11 +372,17 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         SlewAtHeaviestLoad greatest = greatest_slew_at_heaviest_load(work);
         double last = 0;
         for (const StateWork& item : work) last = std::max(last, item.tables.cell_rise.slews.back());
-        std::vector<double> added = extend_slews({last}, greatest.slew, doublings - round);
+        // another library of the same supply may have reached further
+        bool shared = least_last > last * (1 + 1e-9) && greatest.slew <= last;
+        std::vector<double> added = extend_slews({last}, shared ? least_last : greatest.slew, doublings - round);
         if (added.empty()) break;
-        std::cout << "slew index: " << general(greatest.slew * 1e12, 6) << " ps at the heaviest load (" << greatest.where
-                  << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << general(added.front() * 1e12, 6) << " ps"
-                  << std::endl;
+        if (shared)
+            std::cout << "slew index: adding " << general(added.front() * 1e12, 6) << " ps to reach the last slew of "
+                      << general(least_last * 1e12, 6) << " ps that this supply's other library needs" << std::endl;
+        else
+            std::cout << "slew index: " << general(greatest.slew * 1e12, 6) << " ps at the heaviest load (" << greatest.where
+                      << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << general(added.front() * 1e12, 6)
+                      << " ps" << std::endl;
         size_t first_new = work.front().tables.cell_rise.slews.size();
         for (StateWork& item : work) {
             if (item.tables.cell_rise.slews.size() != first_new) throw Error("the tables of one library differ in their slew rows");

@@ -1,0 +1,419 @@
+// ---------------------------------------------------------------------------
+// ageing_flow.cpp  thresholds, aged netlists and their checks
+// ---------------------------------------------------------------------------
+#include "app/ageing_flow.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <set>
+#include <sstream>
+
+#include <nlohmann/json.hpp>
+
+#include "ageing/threshold.h"
+#include "base/error.h"
+#include "base/text.h"
+#include "netlist/spice_reader.h"
+
+namespace epoch {
+
+namespace {
+
+std::string thresholds_path(const Paths& paths) { return paths.build + "/ageing/thresholds.json"; }
+
+std::string percent(double share, int decimals) { return fixed(100 * share, decimals) + "%"; }
+
+std::string millivolts(double volts) { return fixed(1e3 * volts, 3) + " mV"; }
+
+std::string probabilities_text(const std::vector<std::string>& inputs, const std::vector<double>& probabilities) {
+    std::string out;
+    for (size_t k = 0; k < inputs.size(); ++k) out += (k ? " " : "") + inputs[k] + "=" + general(probabilities[k], 4);
+    return out;
+}
+
+void require_aged(const Config& config, const std::string& corner) {
+    const Corner& found = config.corner(corner);
+    if (found.age != "aged") throw Error("corner " + corner + " is not aged");
+    if (found.temperature != threshold_temperature)
+        throw Error("corner " + corner + " is at " + general(found.temperature, 6) + " C; the thresholds are swept at " +
+                    general(threshold_temperature, 6) + " C only");
+}
+
+// the flavour whose full names the table's cells carry
+std::string table_flavour(const Config& config, const std::string& cell) {
+    for (const auto& [flavour, kind] : config.flavours)
+        if (config.full_name(Config::base_name(cell), flavour) == cell) return flavour;
+    throw Error("table cell " + cell + " is of no configured flavour");
+}
+
+}  // namespace
+
+std::string pmos_model(const Config& config, const std::string& flavour) {
+    auto found = config.flavours.find(flavour);
+    if (found == config.flavours.end()) throw Error("unknown flavour " + flavour);
+    return "pmos_" + lower(found->second);
+}
+
+std::vector<Threshold> threshold_stage(const Config& config, const Paths& paths, PoolTotals* totals) {
+    std::string models_path = config.models("tt");
+    std::string model_text = read_file(models_path);
+
+    std::vector<Threshold> out;
+    std::vector<ThresholdSweep> sweeps;
+    std::vector<Job> jobs;
+    for (const auto& [flavour, kind] : config.flavours) {
+        ThresholdSweep sweep;
+        sweep.model = pmos_model(config, flavour);
+        sweep.temperature = threshold_temperature;
+        sweep.current = threshold_current(fin_geometry(model_text, sweep.model, models_path), sweep.length);
+        sweeps.push_back(sweep);
+        jobs.push_back(threshold_job(paths.decks, models_path, sweep));
+        out.push_back(Threshold{flavour, sweep.model, sweep.current, 0});
+    }
+
+    PoolSettings settings;
+    settings.runs_folder = paths.build + "/runs";
+    settings.cache_folder = paths.build + "/cache";
+    settings.workers = config.workers;
+    settings.max_points = config.max_points;
+    settings.osdi_path = config.osdi_path();
+    settings.model_source = models_path;
+    settings.model_text = model_text;
+    Pool pool(settings);
+    std::vector<JobResult> results = pool.run(jobs);
+    if (totals) *totals = pool.totals();
+
+    nlohmann::json json;
+    json["temperature"] = threshold_temperature;
+    for (size_t k = 0; k < out.size(); ++k) {
+        out[k].vth = measured_threshold(results[k].output, sweeps[k]);
+        json["models"][out[k].model] = {{"flavour", out[k].flavour}, {"current", out[k].current}, {"vth", out[k].vth}};
+    }
+    write_file_atomic(thresholds_path(paths), json.dump(1) + "\n");
+    return out;
+}
+
+std::map<std::string, double> read_thresholds(const Paths& paths) {
+    std::string path = thresholds_path(paths);
+    if (!std::filesystem::exists(path)) throw Error(path + ": no thresholds; run epoch-arcs threshold first");
+    std::map<std::string, double> out;
+    try {
+        nlohmann::json json = nlohmann::json::parse(read_file(path));
+        if (json.at("temperature").get<double>() != threshold_temperature) throw Error(path + ": thresholds of another temperature");
+        for (const auto& [model, entry] : json.at("models").items()) out[model] = entry.at("vth").get<double>();
+    } catch (const nlohmann::json::exception& error) {
+        throw Error(path + ": " + error.what());
+    }
+    return out;
+}
+
+CellAgeing cell_ageing(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+                       const Probabilities& stated) {
+    CellContext cell = cell_context(paths, flavour, name);
+    CellAgeing out;
+    out.cell = name;
+    out.inputs = cell.found.inputs;
+    out.probabilities = input_probabilities(stated, name, cell.found.inputs);
+    out.pmos = pmos_ageing(cell.found, cell.netlist, out.probabilities, NbtiModel{}, read_thresholds(paths));
+    (void)config;
+    return out;
+}
+
+std::vector<CellAgeing> age_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
+                                  const std::vector<std::string>& cells, const Probabilities& stated, const std::string& folder) {
+    require_aged(config, corner);
+    std::vector<CellAgeing> out;
+    for (const std::string& cell : cells) {
+        std::string name = cell_name(config, cell, flavour);
+        CellAgeing ageing = cell_ageing(config, paths, flavour, name, stated);
+        std::string netlist = read_file(prepared_path(paths, flavour, name));
+        write_file_atomic(aged_netlist_path(folder, corner, name), aged_netlist(netlist, name, shifts_by_device(ageing.pmos)));
+        out.push_back(ageing);
+    }
+    return out;
+}
+
+std::vector<std::string> aged_header(const Config& config, const Paths& paths, const std::string& flavour,
+                                     const std::vector<std::string>& names) {
+    NbtiModel model;
+    std::map<std::string, double> thresholds = read_thresholds(paths);
+    std::string pmos = pmos_model(config, flavour);
+    auto vth = thresholds.find(pmos);
+    if (vth == thresholds.end()) throw Error("no threshold of " + pmos);
+
+    std::vector<std::string> lines = {
+        "",
+        "ageing       NBTI on every PMOS, as a gate-series source of its threshold shift",
+        "lifetime     " + general(model.lifetime, 6) + " s (10 years)",
+        "stress at    " + general(threshold_temperature, 6) + " C; the shift is held the same at every supply and",
+        "             temperature, because the calibration gives no dependence on either",
+        "law          dVth = A t^n in stress, times (1 - B log10(t - t0)) in relax",
+        "             (Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI",
+        "             Degradation Considering Process Variations, section III)",
+        "n            " + general(model.exponent, 6),
+        "A            " + general(model.a(), 6) + " x Vth0 per s^n (" + percent(model.static_shift, 1) + " of Vth0 in the lifetime)",
+        "             = " + general(model.a() * vth->second, 6) + " V per s^n for " + pmos + ", Vth0 " + millivolts(vth->second) + " at " +
+            general(threshold_temperature, 6) + " C",
+        "B            " + general(model.b(), 6) + " (" + percent(model.recovered, 1) + " of the shift recovered in five years of relax)",
+        "duty         share of the lifetime in input states that hold the gate low,",
+        "             inputs independent, with these probabilities of being 1:",
+    };
+    for (const std::string& name : names) {
+        CellContext cell = cell_context(paths, flavour, name);
+        lines.push_back("               " + name + "  " +
+                        probabilities_text(cell.found.inputs, input_probabilities(config.probabilities, name, cell.found.inputs)));
+    }
+    return lines;
+}
+
+std::map<std::string, double> table_shifts(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+                                           const GateLowCell& entry, const Probabilities& stated) {
+    NbtiModel model;
+    std::map<std::string, double> thresholds = read_thresholds(paths);
+    std::map<std::string, std::string> models;
+    for (const DeviceLine& device : top_devices(read_file(prepared_path(paths, flavour, name)), name)) models[device.name] = device.model;
+    std::vector<double> probabilities = input_probabilities(stated, name, entry.inputs);
+
+    std::map<std::string, double> out;
+    for (const GateLowDevice& device : entry.pmos) {
+        auto found = models.find(device.device);
+        if (found == models.end()) throw Error(name + ": the table's " + device.device + " is not in the netlist");
+        auto vth = thresholds.find(found->second);
+        if (vth == thresholds.end()) throw Error(name + ": no threshold of " + found->second);
+        out[device.device] = model.shift(stress_duty(device.low, probabilities)) * vth->second;
+    }
+    (void)config;
+    return out;
+}
+
+std::vector<PairingReport> pairing_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+                                         const Probabilities& stated, const std::string& folder) {
+    require_aged(config, corner);
+    std::map<std::string, GateLowCell> table = read_gate_low_table(read_file(table_path), table_path);
+    std::vector<PairingReport> out;
+    for (const auto& [name, entry] : table) {
+        std::string flavour = table_flavour(config, name);
+        std::string written;
+        if (folder.empty()) {
+            const std::vector<std::string>& cells = config.sample.cells_of(corner);
+            if (std::find(cells.begin(), cells.end(), Config::base_name(name)) == cells.end()) continue;
+            written = aged_netlist_path(paths.build + "/netlists", corner, name);
+            if (!std::filesystem::exists(written)) throw Error(written + ": no aged netlist; run epoch-arcs sample first");
+        } else {
+            discover_cell(config, paths, name, flavour);
+            age_stage(config, paths, flavour, corner, {name}, stated, folder);
+            written = aged_netlist_path(folder, corner, name);
+        }
+        out.push_back(check_pairing(name, read_file(written), table_shifts(config, paths, flavour, name, entry, stated)));
+    }
+    if (out.empty()) throw Error(table_path + ": no cell of the table has an aged netlist at " + corner);
+    return out;
+}
+
+double RouteRow::error() const {
+    return std::max(std::abs(source_rise - second_rise) / second_rise, std::abs(source_fall - second_fall) / second_fall);
+}
+
+bool SecondRoute::pass() const {
+    if (rows.empty()) return false;
+    bool slower_seen = false;
+    for (const RouteRow& row : rows) {
+        if (!(row.error() <= bound)) return false;
+        if (row.cell == slower_cell) {
+            if (!row.fresh || !(row.source_rise > row.fresh_rise)) return false;
+            slower_seen = true;
+        }
+    }
+    return slower_seen;
+}
+
+SecondRoute second_route_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+                               const Probabilities& stated, const std::string& folder) {
+    require_aged(config, corner);
+    std::map<std::string, GateLowCell> table = read_gate_low_table(read_file(table_path), table_path);
+    SecondRoute route;
+    route.corner = corner;
+    route.probabilities = stated.source;
+
+    struct Planned {
+        RouteRow row;
+        ArcSweep sweeps[3];
+        const Arc* arc = nullptr;
+        size_t first_job = 0;
+    };
+    std::vector<Planned> plans;
+    std::vector<Job> jobs;
+    std::vector<CellContext> cells;
+    cells.reserve(config.sample.cells.size());
+    std::string flavour;
+    std::set<std::string> names;
+    for (const std::string& base : config.sample.cells) {
+        std::string name;
+        for (const auto& [table_name, entry] : table)
+            if (Config::base_name(table_name) == base) name = table_name;
+        if (name.empty()) throw Error(table_path + ": no table of sample cell " + base);
+        names.insert(name);
+        flavour = table_flavour(config, name);
+    }
+    KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
+    DeckContext context = deck_context(config, paths, corner, kit);
+    const LibraryHeader& header = context.header;
+
+    for (const std::string& base : config.sample.cells) {
+        std::string name = cell_name(config, base, flavour);
+        discover_cell(config, paths, name, flavour);
+        age_stage(config, paths, flavour, corner, {name}, stated, folder);
+        std::string prepared = read_file(prepared_path(paths, flavour, name));
+        std::string second = delvtrand_netlist(prepared, name, table_shifts(config, paths, flavour, name, table.at(name), stated));
+
+        cells.push_back(cell_context(paths, flavour, name, aged_netlist_path(folder, corner, name)));
+        CellContext second_cell = cells.back();
+        second_cell.netlist = second;
+        CellContext fresh_cell = cells.back();
+        fresh_cell.netlist = prepared;
+
+        Planned plan;
+        plan.arc = &cells.back().found.arcs.front();
+        const ArcState& state = plan.arc->states.front();
+        TableGrid grid = kit.grid(name, plan.arc->related, plan.arc->output);
+        plan.row.cell = name;
+        plan.row.arc = plan.arc->related + "->" + plan.arc->output;
+        plan.row.state = state_label(cells.back().found, *plan.arc, state);
+        plan.row.slew = grid.slews.at(grid.slews.size() / 2) * header.time_scale;
+        plan.row.load = grid.loads.at(grid.loads.size() / 2) * header.capacitance_scale;
+        plan.row.fresh = base == "INVx8";
+        if (plan.row.fresh) route.slower_cell = name;
+        plan.first_job = jobs.size();
+
+        DeckContext source_context = context, second_context = context, fresh_context = context;
+        source_context.corner = corner + ", gate-series sources";
+        second_context.corner = corner + ", DELVTRAND";
+        fresh_context.corner = corner + ", fresh netlist";
+        jobs.push_back(arc_job(source_context, cells.back(), *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, plan.sweeps[0]));
+        jobs.push_back(arc_job(second_context, second_cell, *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, plan.sweeps[1]));
+        if (plan.row.fresh)
+            jobs.push_back(arc_job(fresh_context, fresh_cell, *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, plan.sweeps[2]));
+        plans.push_back(plan);
+    }
+    if (route.slower_cell.empty()) throw Error("the sample has no INVx8, whose aged rise is checked against its fresh rise");
+
+    Pool pool(pool_settings(config, paths, context));
+    std::vector<JobResult> results = pool.run(jobs);
+    for (Planned& plan : plans) {
+        const ArcState& state = plan.arc->states.front();
+        auto delays = [&](size_t k, double& rise, double& fall) {
+            const ArcSweep& sweep = plan.sweeps[k];
+            StateTables tables = state_tables(context, *plan.arc, state, plan.row.state, sweep, read_arc_output(results[plan.first_job + k].output, sweep));
+            rise = tables.cell_rise.at(0, 0);
+            fall = tables.cell_fall.at(0, 0);
+        };
+        delays(0, plan.row.source_rise, plan.row.source_fall);
+        delays(1, plan.row.second_rise, plan.row.second_fall);
+        if (plan.row.fresh) delays(2, plan.row.fresh_rise, plan.row.fresh_fall);
+        route.rows.push_back(plan.row);
+    }
+    return route;
+}
+
+std::string format_second_route(const SecondRoute& route) {
+    std::ostringstream out;
+    out << "second route at " << route.corner << " under " << route.probabilities << ", bound " << percent(route.bound, 1) << "\n";
+    for (const RouteRow& row : route.rows) {
+        out << "  " << padded(row.cell, 24) << padded(row.arc, 7) << padded(row.state, 14) << fixed(row.slew * 1e12, 1) << " ps "
+            << fixed(row.load * 1e15, 2) << " fF  rise " << fixed(row.source_rise * 1e12, 3) << " / " << fixed(row.second_rise * 1e12, 3)
+            << " ps  fall " << fixed(row.source_fall * 1e12, 3) << " / " << fixed(row.second_fall * 1e12, 3) << " ps  "
+            << percent(row.error(), 3) << (row.error() <= route.bound ? "" : "  FAIL") << "\n";
+        if (row.fresh)
+            out << "    " << row.cell << " rises in " << fixed(row.source_rise * 1e12, 3) << " ps aged and " << fixed(row.fresh_rise * 1e12, 3)
+                << " ps fresh" << (row.source_rise > row.fresh_rise ? "" : "  FAIL, aged is not slower") << "\n";
+    }
+    out << "second route: " << (route.pass() ? "PASS" : "FAIL") << "\n";
+    return out.str();
+}
+
+std::string second_route_markdown(const std::vector<SecondRoute>& routes, const std::string& run) {
+    std::ostringstream out;
+    out << "# Second route for the threshold shift\n\n"
+        << "Generated by `epoch-arcs second-route` (" << run << "). Do not edit.\n\n"
+        << "Each cell's first arc and first side state is simulated at the middle point of its kit grid, aged once through the "
+           "gate-series sources of the written aged netlist and once through `DELVTRAND` on every PMOS, with shifts from the table "
+           "of gate-low states read off the netlist. The two routes must agree within 0.5% on both edges, and aged INVx8 must rise "
+           "slower than fresh.\n";
+    for (const SecondRoute& route : routes) {
+        out << "\n## " << route.probabilities << " at " << route.corner << "\n\n"
+            << "The delays below are in picoseconds, gate-series sources against DELVTRAND.\n\n"
+            << "| cell | arc | state | slew (ps) | load (fF) | rise | rise, DELVTRAND | fall | fall, DELVTRAND | worst |\n"
+            << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+        for (const RouteRow& row : route.rows)
+            out << "| " << row.cell << " | " << row.arc << " | " << row.state << " | " << fixed(row.slew * 1e12, 1) << " | "
+                << fixed(row.load * 1e15, 2) << " | " << fixed(row.source_rise * 1e12, 3) << " | " << fixed(row.second_rise * 1e12, 3)
+                << " | " << fixed(row.source_fall * 1e12, 3) << " | " << fixed(row.second_fall * 1e12, 3) << " | " << percent(row.error(), 3)
+                << " |\n";
+        for (const RouteRow& row : route.rows)
+            if (row.fresh)
+                out << "\n" << row.cell << " rises in " << fixed(row.source_rise * 1e12, 3) << " ps aged against " << fixed(row.fresh_rise * 1e12, 3)
+                    << " ps fresh (" << (row.source_rise > row.fresh_rise ? "slower" : "NOT slower") << ").\n";
+        out << "\nVerdict: " << (route.pass() ? "PASS" : "FAIL") << ".\n";
+    }
+    return out.str();
+}
+
+std::string format_ageing(const AgeingReport& report) {
+    std::ostringstream out;
+    out << "thresholds at " << general(threshold_temperature, 6) << " C (constant current, |Vds| 50 mV, one fin, L 20 nm)\n";
+    for (const Threshold& threshold : report.thresholds)
+        out << "  " << padded(threshold.flavour, 3) << padded(threshold.model, 10) << millivolts(threshold.vth) << " at "
+            << fixed(threshold.current * 1e9, 1) << " nA\n";
+    out << report.model.text;
+    for (const auto& [source, cells] : report.sets) {
+        out << "duty and shift under " << source << "\n";
+        for (const CellAgeing& cell : cells) {
+            out << "  " << cell.cell << "  " << probabilities_text(cell.inputs, cell.probabilities) << "\n";
+            for (const PmosAgeing& device : cell.pmos)
+                out << "    " << padded(device.device, 5) << padded("gate " + device.gate_net, 14) << "duty " << fixed(device.duty, 4)
+                    << "  shift " << millivolts(device.shift) << " (" << percent(device.shift / device.vth0, 3) << " of Vth0)\n";
+        }
+    }
+    return out.str();
+}
+
+std::string ageing_markdown(const AgeingReport& report, const std::string& run) {
+    std::ostringstream out;
+    out << "# Ageing model\n\n"
+        << "Generated by `epoch-arcs age --report` (" << run << "). Do not edit.\n\n"
+        << "## Thresholds\n\n"
+        << "Each PMOS flavour's threshold is the |Vgs| at which a one-fin device (L = 20 nm, |Vds| = 50 mV) draws 100 nA x Weff / L "
+           "at "
+        << general(threshold_temperature, 6) << " C, from the project's own sweep (decks/vth.sp).\n\n"
+        << "| flavour | model | current (nA) | threshold (mV) |\n| --- | --- | ---: | ---: |\n";
+    for (const Threshold& threshold : report.thresholds)
+        out << "| " << threshold.flavour << " | " << threshold.model << " | " << fixed(threshold.current * 1e9, 1) << " | "
+            << fixed(threshold.vth * 1e3, 3) << " |\n";
+    const StatedFigures& f = report.model.figures;
+    out << "\n## Stress and recovery law\n\n"
+        << "The law recomputes the two figures that the guardband paper states (Evaluation of FPGA Design Guardband Caused by "
+           "Inhomogeneous NBTI Degradation Considering Process Variations, section III and Table I).\n\n"
+        << "| figure | recomputed | stated | agreement |\n| --- | ---: | ---: | --- |\n"
+        << "| five years of static stress | " << fixed(f.five_year_static, 3) << "% | 8.9% | agrees |\n"
+        << "| duty 0.5 over ten years, B as a share of the shift | " << fixed(f.decade_duty_half, 3) << "% | 3% | not reproduced |\n"
+        << "| duty 0.5 over ten years, B as points of threshold (B = " << general(f.b_points, 4) << ") | " << fixed(f.decade_duty_half_points, 3)
+        << "% | 3% | not reproduced |\n\n"
+        << "The stated dynamic 3% follows from neither reading of B. The libraries use the model's own values (A = "
+        << general(NbtiModel{}.a(), 6) << " x Vth0 per s^n, B = " << general(NbtiModel{}.b(), 6) << ", n = 1/6). Model check: "
+        << (report.model.pass ? "PASS" : "FAIL") << ".\n";
+    for (const auto& [source, cells] : report.sets) {
+        out << "\n## Duty and shift under " << source << "\n\n"
+            << "Each PMOS's duty is the share of the lifetime in input states that hold its gate low, and its shift follows from the "
+               "law above.\n\n"
+            << "| cell | probabilities | device | gate | duty | shift (mV) | of Vth0 |\n| --- | --- | --- | --- | ---: | ---: | ---: |\n";
+        for (const CellAgeing& cell : cells)
+            for (const PmosAgeing& device : cell.pmos)
+                out << "| " << cell.cell << " | " << probabilities_text(cell.inputs, cell.probabilities) << " | " << device.device << " | "
+                    << device.gate_net << " | " << fixed(device.duty, 4) << " | " << fixed(device.shift * 1e3, 3) << " | "
+                    << percent(device.shift / device.vth0, 3) << " |\n";
+    }
+    return out.str();
+}
+
+}  // namespace epoch

@@ -1,0 +1,106 @@
+// ---------------------------------------------------------------------------
+// ageing_flow.h  thresholds, aged netlists and their checks
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "ageing/aged_netlist.h"
+#include "ageing/duty.h"
+#include "ageing/nbti.h"
+#include "app/flow.h"
+#include "base/config.h"
+
+namespace epoch {
+
+// the thresholds are swept at the temperature of the aged corners
+constexpr double threshold_temperature = 100;
+
+struct Threshold {
+    std::string flavour, model;
+    double current = 0;  // amperes
+    double vth = 0;      // volts
+};
+
+// pmos_rvt for R, from the flavour's threshold kind
+std::string pmos_model(const Config& config, const std::string& flavour);
+
+// stage 3: every flavour's PMOS through the pool, written to
+// build/ageing/thresholds.json
+std::vector<Threshold> threshold_stage(const Config& config, const Paths& paths, PoolTotals* totals = nullptr);
+
+// volts by model name, from the file stage 3 wrote
+std::map<std::string, double> read_thresholds(const Paths& paths);
+
+struct CellAgeing {
+    std::string cell;
+    std::vector<std::string> inputs;
+    std::vector<double> probabilities;
+    std::vector<PmosAgeing> pmos;
+};
+
+// the duty and shift of each PMOS of a discovered, prepared cell
+CellAgeing cell_ageing(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+                       const Probabilities& stated);
+
+// stage 4: aged netlists of the cells at an aged corner, written to
+// FOLDER/CORNER/CELL.sp
+std::vector<CellAgeing> age_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
+                                  const std::vector<std::string>& cells, const Probabilities& stated, const std::string& folder);
+
+// the aged library's header lines: lifetime, temperature, probabilities,
+// thresholds and the model's A, B and n
+std::vector<std::string> aged_header(const Config& config, const Paths& paths, const std::string& flavour,
+                                     const std::vector<std::string>& names);
+
+// the shift of each PMOS from a table of gate-low states read off the netlist
+std::map<std::string, double> table_shifts(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+                                           const GateLowCell& entry, const Probabilities& stated);
+
+// every cell of the table rediscovered, its aged netlist written under the
+// given probabilities to FOLDER/CORNER/, and its VAGE_ sources paired with
+// the table's shifts; with no FOLDER, the netlists already written for the
+// corner's cells are paired instead
+std::vector<PairingReport> pairing_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+                                         const Probabilities& stated, const std::string& folder);
+
+// one arc of a cell at one grid point, aged through gate sources and
+// through DELVTRAND
+struct RouteRow {
+    std::string cell, arc, state;
+    double slew = 0, load = 0;                  // seconds, farads
+    double source_rise = 0, source_fall = 0;    // gate-series sources
+    double second_rise = 0, second_fall = 0;    // DELVTRAND
+    double fresh_rise = 0, fresh_fall = 0;      // where the fresh netlist ran
+    bool fresh = false;
+    double error() const;                        // worst of both edges, relative to DELVTRAND
+};
+
+struct SecondRoute {
+    std::string corner, probabilities;
+    double bound = 0.005;
+    std::vector<RouteRow> rows;
+    std::string slower_cell;                     // whose aged rise must exceed its fresh rise
+    bool pass() const;
+};
+
+SecondRoute second_route_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+                               const Probabilities& stated, const std::string& folder);
+
+std::string format_second_route(const SecondRoute& route);
+std::string second_route_markdown(const std::vector<SecondRoute>& routes, const std::string& run);
+
+// thresholds, the model's recomputed figures, and every PMOS's duty and
+// shift for the cells under each probability set
+struct AgeingReport {
+    std::vector<Threshold> thresholds;
+    ModelCheck model;
+    std::vector<std::pair<std::string, std::vector<CellAgeing>>> sets;  // source, cells
+};
+
+std::string format_ageing(const AgeingReport& report);
+std::string ageing_markdown(const AgeingReport& report, const std::string& run);
+
+}  // namespace epoch

@@ -1,6 +1,6 @@
 # epoch-arcs
 
-epoch-arcs writes Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
+epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
 
 ## 1 Set-up and use
 
@@ -8,17 +8,19 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c), and FAx1_R in a candidate library of its own |
+| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and fresh_tt_0p70v_100c, INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c), and FAx1_R in a candidate library of its own |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | every cell, flavour and corner built so far (five cells in R, L and SL at ref_tt_0p70v_25c, and FAx1 in three candidate libraries), the slew-range check, `signoff run signoff/release-fresh.toml`, `signoff run signoff/fax1-candidate.toml` for each flavour, FAx1 at unequal loads, and the reports `reports/release-fresh.ref_tt_0p70v_25c.md` and `reports/unequal-loads.ref_tt_0p70v_25c.md` |
+| `make ageing-reports` | after `make sample`: `reports/ageing.md` (thresholds, the ageing model's figures, each PMOS's duty and shift) and `reports/second-route.aged_tt_0p70v_100c.md` |
+| `make release` | the release set built so far (five cells in R, L and SL at ref_tt_0p70v_25c, and FAx1 in three candidate libraries; the 100 C corners are built for the CI sample only), the slew-range check, `signoff run signoff/release-fresh.toml`, `signoff run signoff/fax1-candidate.toml` for each flavour, FAx1 at unequal loads, and the reports `reports/release-fresh.ref_tt_0p70v_25c.md` and `reports/unequal-loads.ref_tt_0p70v_25c.md` |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, signs it off with its planted fault, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, signs off the fresh and the aged sample with their planted faults, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
 The project needs the machine's `signoff` command and OpenSTA (`sta`). `signoff` reads the written libraries with OpenSTA and Yosys, re-simulates delays, slews and capacitances in ngspice and compares the reference corner with the kit's tables:
 
     signoff run signoff/sample-fresh.toml
+    signoff run signoff/sample-aged.toml
     signoff run signoff/release-fresh.toml
     signoff run signoff/fax1-candidate.toml -D flavour=R     (or L, SL)
 
@@ -32,6 +34,11 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | --- | --- |
 | `epoch-arcs discover [CELL ...] [--flavour F]` | netlist preparation and arc discovery, printed and written to `build/discover/` |
 | `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
+| `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C (`decks/vth.sp`), to `build/ageing/thresholds.json` |
+| `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, and the aged netlists, to `build/netlists/<corner>/` |
+| `epoch-arcs age --report [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds, the ageing model's recomputed figures beside the guardband paper's, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% |
+| `epoch-arcs pairing --table FILE [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists against the shift of its device in a table of gate-low states read off the netlist, 0.1%; under each further probability set the netlists are written afresh |
+| `epoch-arcs second-route --table FILE [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every sample cell at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
 | `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists; with `--candidate`, one library a cell under `build/candidates/` |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
@@ -52,6 +59,7 @@ The repository is laid out by stage.
 | --- | --- |
 | `src/netlist/` | SPICE reader, net merging, ngspice preparation |
 | `src/discover/` | switch-level evaluation, arcs, Boolean minimisation |
+| `src/ageing/` | threshold sweep and fit, NBTI law, stress duty, aged netlists and their pairing check |
 | `src/spice/` | deck filling, pool, cache, measurement parser |
 | `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
