@@ -175,3 +175,28 @@ Building FAx1 at the reference corner showed four faults of the built design and
      - high
      - Fixed. Every output crossing, for delays and slews, in the arc deck and in the loads deck, is the last one in the edge's window: before the input falls for the first edge, after it for the second. An output with no dip is timed as before.
      - ``ArcDeck.LastCrossingTimesTheEdgeAndNotTheDipBeforeIt`` (that point, its fall slew between 15 and 30 ps), ``ArcDeck.DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges`` (the one delay measure of both decks) and ``signoff run signoff/fax1-candidate.toml`` in CI.
+
+5 Findings while building the ageing model
+==========================================
+
+Building the thresholds, the aged netlists and the 0.70 V 100 C corners showed one limit of the signoff configurations and one slip in the plan's constants. Each stands below with its case, fix and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - A1
+     - signoff judges every cell of a configuration at each of its corners. With fresh_tt_0p70v_100c added to ``signoff/sample-fresh.toml`` for INVx8, NAND4xp25 and MAJIxp5 alone, AOI211xp5 and XOR2xp5 would fail ``present`` at that corner.
+     - medium
+     - Fixed. The fresh 100 C corner carries all five sample cells (``[sample.cells_at]`` in ``config/asap7.toml`` narrows the aged corner to three), at the cost of two more cells' decks in CI (section 8 of the datasheet gives the step's time).
+     - ``signoff run signoff/sample-fresh.toml`` in ``.ci/run``; ``ConfigAgeing.AgedCornerCarriesThreeCellsAndEveryPinHalf`` and ``ConfigAgeing.CellsAtAnotherCornerOrCellFail``.
+   * - A2
+     - The plan gives B = 3.6596e-3 for 3% recovered in five years, but 0.03 / log10(1.5768e8 s) is 3.65953e-3, so a constant typed from the plan would differ from its own definition in the fifth digit.
+     - low
+     - Fixed. B is computed from its definition and never typed in; the recomputed 8.642% does not move at four digits either way.
+     - ``Nbti.StatedFiguresRecomputed`` (B to 5e-9) and ``Nbti.ShiftAtDutyOneTenthByHand``.

@@ -61,6 +61,20 @@ TEST(ExtendSlews, DoublesUntilTheGreatestSlewIsCovered) {
     EXPECT_THROW(extend_slews({}, 1e-12, 3), Error);
 }
 
+// fresh and aged libraries of one supply share the index that the further reaches
+TEST(ExtendSlews, TheOtherLibraryOfTheSupplyReachesFurtherInBothOrders) {
+    // this library is covered at 640 ps, the other reached 1280 ps
+    EXPECT_EQ(slew_to_cover(600e-12, 640e-12, 1280e-12), 1280e-12);
+    EXPECT_EQ(extend_slews({640e-12}, slew_to_cover(600e-12, 640e-12, 1280e-12), 6), (std::vector<double>{1280e-12}));
+    // this library needs more than the other reached
+    EXPECT_EQ(slew_to_cover(1300e-12, 640e-12, 1280e-12), 1300e-12);
+    EXPECT_EQ(slew_to_cover(700e-12, 640e-12, 640e-12), 700e-12);
+    // both covered, or the other reached no further
+    EXPECT_TRUE(extend_slews({1280e-12}, slew_to_cover(600e-12, 1280e-12, 1280e-12), 6).empty());
+    EXPECT_TRUE(extend_slews({1280e-12}, slew_to_cover(600e-12, 1280e-12, 640e-12), 6).empty());
+    EXPECT_TRUE(extend_slews({1280e-12}, slew_to_cover(600e-12, 1280e-12, 0), 6).empty());
+}
+
 namespace {
 
 Table table(std::vector<double> values) { return Table{{5e-12, 320e-12}, {1e-15, 20e-15}, std::move(values)}; }

@@ -296,6 +296,8 @@ TEST(ThresholdKit, OperatingPointAtTheFittedThresholdDrawsTheCurrent) {
     std::vector<JobResult> result = pool.run({op});
     double current = 0;
     for (const std::string& line : split(result[0].output, '\n'))
-        if (starts_with(trim(line), "@id ")) ASSERT_TRUE(parse_number(trim(line).substr(4), current)) << line;
+        if (starts_with(trim(line), "@id ")) {
+            ASSERT_TRUE(parse_number(trim(line).substr(4), current)) << line;
+        }
     EXPECT_NEAR(current, 352.5e-9, 0.005 * 352.5e-9) << "at |Vgs| = " << vth;
 }

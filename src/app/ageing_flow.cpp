@@ -108,7 +108,7 @@ std::map<std::string, double> read_thresholds(const Paths& paths) {
     return out;
 }
 
-CellAgeing cell_ageing(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+CellAgeing cell_ageing(const Paths& paths, const std::string& flavour, const std::string& name,
                        const Probabilities& stated) {
     CellContext cell = cell_context(paths, flavour, name);
     CellAgeing out;
@@ -116,7 +116,6 @@ CellAgeing cell_ageing(const Config& config, const Paths& paths, const std::stri
     out.inputs = cell.found.inputs;
     out.probabilities = input_probabilities(stated, name, cell.found.inputs);
     out.pmos = pmos_ageing(cell.found, cell.netlist, out.probabilities, NbtiModel{}, read_thresholds(paths));
-    (void)config;
     return out;
 }
 
@@ -126,7 +125,7 @@ std::vector<CellAgeing> age_stage(const Config& config, const Paths& paths, cons
     std::vector<CellAgeing> out;
     for (const std::string& cell : cells) {
         std::string name = cell_name(config, cell, flavour);
-        CellAgeing ageing = cell_ageing(config, paths, flavour, name, stated);
+        CellAgeing ageing = cell_ageing(paths, flavour, name, stated);
         std::string netlist = read_file(prepared_path(paths, flavour, name));
         write_file_atomic(aged_netlist_path(folder, corner, name), aged_netlist(netlist, name, shifts_by_device(ageing.pmos)));
         out.push_back(ageing);
@@ -167,7 +166,7 @@ std::vector<std::string> aged_header(const Config& config, const Paths& paths, c
     return lines;
 }
 
-std::map<std::string, double> table_shifts(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+std::map<std::string, double> table_shifts(const Paths& paths, const std::string& flavour, const std::string& name,
                                            const GateLowCell& entry, const Probabilities& stated) {
     NbtiModel model;
     std::map<std::string, double> thresholds = read_thresholds(paths);
@@ -183,7 +182,6 @@ std::map<std::string, double> table_shifts(const Config& config, const Paths& pa
         if (vth == thresholds.end()) throw Error(name + ": no threshold of " + found->second);
         out[device.device] = model.shift(stress_duty(device.low, probabilities)) * vth->second;
     }
-    (void)config;
     return out;
 }
 
@@ -205,7 +203,7 @@ std::vector<PairingReport> pairing_stage(const Config& config, const Paths& path
             age_stage(config, paths, flavour, corner, {name}, stated, folder);
             written = aged_netlist_path(folder, corner, name);
         }
-        out.push_back(check_pairing(name, read_file(written), table_shifts(config, paths, flavour, name, entry, stated)));
+        out.push_back(check_pairing(name, read_file(written), table_shifts(paths, flavour, name, entry, stated)));
     }
     if (out.empty()) throw Error(table_path + ": no cell of the table has an aged netlist at " + corner);
     return out;
@@ -265,7 +263,7 @@ SecondRoute second_route_stage(const Config& config, const Paths& paths, const s
         discover_cell(config, paths, name, flavour);
         age_stage(config, paths, flavour, corner, {name}, stated, folder);
         std::string prepared = read_file(prepared_path(paths, flavour, name));
-        std::string second = delvtrand_netlist(prepared, name, table_shifts(config, paths, flavour, name, table.at(name), stated));
+        std::string second = delvtrand_netlist(prepared, name, table_shifts(paths, flavour, name, table.at(name), stated));
 
         cells.push_back(cell_context(paths, flavour, name, aged_netlist_path(folder, corner, name)));
         CellContext second_cell = cells.back();
@@ -290,10 +288,12 @@ SecondRoute second_route_stage(const Config& config, const Paths& paths, const s
         source_context.corner = corner + ", gate-series sources";
         second_context.corner = corner + ", DELVTRAND";
         fresh_context.corner = corner + ", fresh netlist";
-        jobs.push_back(arc_job(source_context, cells.back(), *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, plan.sweeps[0]));
-        jobs.push_back(arc_job(second_context, second_cell, *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, plan.sweeps[1]));
-        if (plan.row.fresh)
-            jobs.push_back(arc_job(fresh_context, fresh_cell, *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, plan.sweeps[2]));
+        auto add = [&](const DeckContext& each, const CellContext& cell, ArcSweep& sweep) {
+            jobs.push_back(arc_job(each, cell, *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, sweep));
+        };
+        add(source_context, cells.back(), plan.sweeps[0]);
+        add(second_context, second_cell, plan.sweeps[1]);
+        if (plan.row.fresh) add(fresh_context, fresh_cell, plan.sweeps[2]);
         plans.push_back(plan);
     }
     if (route.slower_cell.empty()) throw Error("the sample has no INVx8, whose aged rise is checked against its fresh rise");
@@ -304,7 +304,8 @@ SecondRoute second_route_stage(const Config& config, const Paths& paths, const s
         const ArcState& state = plan.arc->states.front();
         auto delays = [&](size_t k, double& rise, double& fall) {
             const ArcSweep& sweep = plan.sweeps[k];
-            StateTables tables = state_tables(context, *plan.arc, state, plan.row.state, sweep, read_arc_output(results[plan.first_job + k].output, sweep));
+            std::vector<PointReading> readings = read_arc_output(results[plan.first_job + k].output, sweep);
+            StateTables tables = state_tables(context, *plan.arc, state, plan.row.state, sweep, readings);
             rise = tables.cell_rise.at(0, 0);
             fall = tables.cell_fall.at(0, 0);
         };

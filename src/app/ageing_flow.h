@@ -42,7 +42,7 @@ struct CellAgeing {
 };
 
 // the duty and shift of each PMOS of a discovered, prepared cell
-CellAgeing cell_ageing(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+CellAgeing cell_ageing(const Paths& paths, const std::string& flavour, const std::string& name,
                        const Probabilities& stated);
 
 // stage 4: aged netlists of the cells at an aged corner, written to
@@ -56,7 +56,7 @@ std::vector<std::string> aged_header(const Config& config, const Paths& paths, c
                                      const std::vector<std::string>& names);
 
 // the shift of each PMOS from a table of gate-low states read off the netlist
-std::map<std::string, double> table_shifts(const Config& config, const Paths& paths, const std::string& flavour, const std::string& name,
+std::map<std::string, double> table_shifts(const Paths& paths, const std::string& flavour, const std::string& name,
                                            const GateLowCell& entry, const Probabilities& stated);
 
 // every cell of the table rediscovered, its aged netlist written under the

@@ -3,13 +3,12 @@
 // ---------------------------------------------------------------------------
 #include "app/flow.h"
 
-#include "app/ageing_flow.h"
-
 #include <chrono>
 #include <filesystem>
 #include <iostream>
 #include <set>
 
+#include "app/ageing_flow.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"

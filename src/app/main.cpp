@@ -256,7 +256,7 @@ int main(int argc, char** argv) {
                         for (const std::string& cell : config.sample.cells) {
                             std::string name = cell_name(config, cell, each_flavour);
                             discover_cell(config, paths, name, each_flavour);
-                            cells.push_back(cell_ageing(config, paths, each_flavour, name, stated));
+                            cells.push_back(cell_ageing(paths, each_flavour, name, stated));
                         }
                     report.sets.push_back({stated.source, cells});
                 }

@@ -300,6 +300,11 @@ std::vector<double> extend_slews(const std::vector<double>& slews, double greate
     return added;
 }
 
+double slew_to_cover(double greatest, double last, double least_last) {
+    if (greatest > last) return greatest;
+    return least_last > last * (1 + 1e-9) ? least_last : greatest;
+}
+
 CapacitanceRange capacitance_range(const PinCapacitance& pin) {
     if (pin.states.empty()) throw Error("pin " + pin.pin + " has no measured capacitance");
     CapacitanceRange range{pin.states.front().rise, pin.states.front().rise, pin.states.front().fall, pin.states.front().fall};
@@ -372,9 +377,8 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         SlewAtHeaviestLoad greatest = greatest_slew_at_heaviest_load(work);
         double last = 0;
         for (const StateWork& item : work) last = std::max(last, item.tables.cell_rise.slews.back());
-        // another library of the same supply may have reached further
-        bool shared = least_last > last * (1 + 1e-9) && greatest.slew <= last;
-        std::vector<double> added = extend_slews({last}, shared ? least_last : greatest.slew, doublings - round);
+        bool shared = greatest.slew <= last && slew_to_cover(greatest.slew, last, least_last) > last;
+        std::vector<double> added = extend_slews({last}, slew_to_cover(greatest.slew, last, least_last), doublings - round);
         if (added.empty()) break;
         if (shared)
             std::cout << "slew index: adding " << general(added.front() * 1e12, 6) << " ps to reach the last slew of "

@@ -145,6 +145,11 @@ struct SlewAtHeaviestLoad {
 };
 SlewAtHeaviestLoad greatest_slew_at_heaviest_load(const std::vector<StateWork>& work);
 
+// what the slew index must reach next: the greatest output slew at the
+// heaviest load while it lies past the last slew, else the last slew that
+// another library of the same supply reached (least_last), if further
+double slew_to_cover(double greatest, double last, double least_last);
+
 // the slew index after the last, doubling; past the limit of doublings an error
 std::vector<double> extend_slews(const std::vector<double>& slews, double greatest, int limit);
 
