@@ -7,7 +7,7 @@ REF := ref_tt_0p70v_25c
 STAMP := commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
 RUN := $(STAMP), make release
 
-.PHONY: all setup sample release ageing-reports check clean
+.PHONY: all setup sample release sample-reports check clean
 
 all: sample
 
@@ -29,14 +29,22 @@ release: setup
 	$(BIN) unequal-loads --flavour R --flavour L --flavour SL --corner $(REF) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
 
-# the ageing model's figures and the second route of the CI sample, as
-# committed reports; run after make sample
+# the CI sample's committed reports: the ageing model's figures, the
+# second route, and both sample configurations signed off at 100 C; run
+# after make sample
+FRESH := fresh_tt_0p70v_100c
 AGED := aged_tt_0p70v_100c
 UNEQUAL := tests/cases/unequal_probabilities.toml
-ageing-reports: setup
-	$(BIN) age --report --probabilities $(UNEQUAL) --run "$(STAMP), make ageing-reports" --output reports/ageing.md
+sample-reports: setup
+	$(BIN) age --report --probabilities $(UNEQUAL) --run "$(STAMP), make sample-reports" --output reports/ageing.md
 	$(BIN) second-route --table tests/cases/gate_low.toml --probabilities $(UNEQUAL) \
-	    --run "$(STAMP), make ageing-reports" --output reports/second-route.$(AGED).md
+	    --run "$(STAMP), make sample-reports" --output reports/second-route.$(AGED).md
+	signoff run signoff/sample-fresh.toml
+	signoff run signoff/sample-aged.toml
+	$(BIN) signoff-report build/signoff/sample-fresh --corner $(FRESH) \
+	    --run "$(STAMP), make sample-reports" --output reports/sample-fresh.$(FRESH).md
+	$(BIN) signoff-report build/signoff/sample-aged --corner $(AGED) \
+	    --run "$(STAMP), make sample-reports" --output reports/sample-aged.$(AGED).md
 
 # unit tests, some of which run ngspice
 check: setup

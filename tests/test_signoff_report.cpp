@@ -347,3 +347,44 @@ TEST(SignoffReport, TrimmedSampleFolder) {
     EXPECT_TRUE(contains(text, "| INVx8_ASAP7_75t_R | -0.28 | -0.07 | A-Y fall, grid point |")) << text;
     EXPECT_TRUE(contains(text, "| -2.25 | -1.28 | C-Y rise, between points |")) << text;
 }
+
+// ===========================================================================
+// A corner that signoff did not compare with the kit
+// ===========================================================================
+
+namespace {
+
+std::string aged_json(const std::string& note) {
+    std::string aged_item = item("INV_R/aged_tt_0p70v_100c/delay/A-Y/rise", ", \"table_ps\": 10, \"ngspice_ps\": [10.4]");
+    std::string text = report_json(aged_item, "");
+    std::string checks = "\"checks\": {\n";
+    text.replace(text.find(checks), checks.size(),
+                 checks + "  \"reference\": {\"status\": \"n/a\", \"items\": [], \"notes\": [\"" + note + "\"]},\n");
+    return text;
+}
+
+}  // namespace
+
+TEST(SignoffReport, CornerNotComparedGivesTheArcsAlone) {
+    std::string text = aged_json("corner aged_tt_0p70v_100c was not compared: aged netlists");
+    SignoffResult result = read_signoff_json(text, "aged_tt_0p70v_100c", "report.json");
+    EXPECT_EQ(result.not_compared, "corner aged_tt_0p70v_100c was not compared: aged netlists");
+    ASSERT_EQ(result.arcs.size(), 1u);
+
+    std::string report = format_signoff_report("out", "aged_tt_0p70v_100c", "run", result, {});
+    EXPECT_TRUE(contains(report, "did not compare this corner")) << report;
+    EXPECT_TRUE(contains(report, "## 1 Worst arcs errors")) << report;
+    EXPECT_FALSE(contains(report, "median")) << report;
+    EXPECT_TRUE(contains(report, "| INV_R | -3.85 | -0.40 | A-Y rise, grid point |")) << report;
+
+    // reference entries beside such a corner mean the folder is not read as signoff wrote it
+    std::vector<ReferenceEntry> entries(1);
+    EXPECT_TRUE(contains(failure_of([&] { format_signoff_report("out", "aged_tt_0p70v_100c", "run", result, entries); }),
+                         "did not compare with the kit"));
+}
+
+TEST(SignoffReport, NoteOfAnotherCornerIsNoExcuse) {
+    std::string text = aged_json("corner fresh_tt_0p70v_100c was not compared: no kit tables");
+    EXPECT_TRUE(contains(failure_of([&] { read_signoff_json(text, "aged_tt_0p70v_100c", "report.json"); }),
+                         "the figures hold no kit_median_error_aged_tt_0p70v_100c_plain_pct"));
+}

@@ -70,6 +70,9 @@ struct SignoffResult {
     std::string name;
     std::string verdict;
     double median_pct = 0;    // kit_median_error_<corner>_plain_pct
+    // signoff's note where it did not compare the corner with the kit, and
+    // then no median is read
+    std::string not_compared;
     std::vector<ArcError> arcs;
 };
 
@@ -79,7 +82,9 @@ SignoffResult read_signoff_json(const std::string& text, const std::string& corn
 std::string format_signoff_report(const std::string& folder, const std::string& corner, const std::string& run, const SignoffResult& result,
                                   const std::vector<ReferenceEntry>& entries);
 
-// reads FOLDER/report.json and FOLDER/models/reference.<corner>.csv
+// reads FOLDER/report.json and, at a corner compared with the kit,
+// FOLDER/models/reference.<corner>.csv; at a corner that signoff's
+// reference check notes as not compared, the arcs errors alone
 std::string signoff_report(const std::string& folder, const std::string& corner, const std::string& run);
 
 }  // namespace epoch

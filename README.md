@@ -10,7 +10,7 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | --- | --- |
 | `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and fresh_tt_0p70v_100c, INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c), and FAx1_R in a candidate library of its own |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make ageing-reports` | after `make sample`: `reports/ageing.md` (thresholds, the ageing model's figures, each PMOS's duty and shift) and `reports/second-route.aged_tt_0p70v_100c.md` |
+| `make sample-reports` | after `make sample`: `reports/ageing.md` (thresholds, the ageing model's figures, each PMOS's duty and shift), `reports/second-route.aged_tt_0p70v_100c.md`, and both sample configurations signed off with the worst arcs errors at 100 C in `reports/sample-fresh.fresh_tt_0p70v_100c.md` and `reports/sample-aged.aged_tt_0p70v_100c.md` |
 | `make release` | the release set built so far (five cells in R, L and SL at ref_tt_0p70v_25c, and FAx1 in three candidate libraries; the 100 C corners are built for the CI sample only), the slew-range check, `signoff run signoff/release-fresh.toml`, `signoff run signoff/fax1-candidate.toml` for each flavour, FAx1 at unequal loads, and the reports `reports/release-fresh.ref_tt_0p70v_25c.md` and `reports/unequal-loads.ref_tt_0p70v_25c.md` |
 
 The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, signs off the fresh and the aged sample with their planted faults, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
@@ -45,7 +45,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
-| `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors |
+| `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors; at a corner that signoff did not compare with the kit, the worst arcs errors alone |
 | `epoch-arcs compare-kit [CELL ...] [--flavour F ...] [--differences FILE]` | discovery against the kit's TT Liberty, per cell and flavour |
 | `epoch-arcs unequal-loads --flavour F [...] --corner C [--pending FILE] [--output FILE --run TEXT]` | FAx1 with one output at 46.08 fF and the other at 0.72 fF, both ways round, in OpenSTA (`sta/arrivals.tcl`, candidate library) against ngspice (`decks/loads.sp`), 10% bound; fails on a miss, or with `--pending` unless the missing cell stands there by name and its written library leaves it out |
 
