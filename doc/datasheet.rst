@@ -231,6 +231,8 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 
 aged_tt_0p70v_100c holds INVx8, NAND4xp25 and MAJIxp5 in R, and fresh_tt_0p70v_100c the five sample cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index, extended by doubling until it covers the greatest output slew at ``max_capacitance`` of every cell in both, so that later derates compare like points. At 0.70 V and 100 C both run to 1280 ps: the fresh library needs it for AOI211xp5's A1 to Y rise (726 ps at 640 ps input slew), the aged one for NAND4xp25's A to Y fall (672 ps). The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
 
+Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends. The derate pair with its slew term (epoch-arcs architecture, section 9) is not built yet and stands in ``signoff/pending``.
+
 6 Job pool and cache
 ====================
 
