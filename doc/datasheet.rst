@@ -260,29 +260,40 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-``signoff run signoff/sample-fresh.toml`` signs off the CI sample, the five R cells at ref_tt_0p70v_25c, with its planted fault. The figures below are from the CI run of section 8 (commit 017c632), and the run of commit db858b0, before the decks changed, gave the same.
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the five R cells at ref_tt_0p70v_25c and fresh_tt_0p70v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c on the aged netlists of section 5.4, with the four ageing faults. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corner gives its reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 6080079).
 
 .. list-table::
    :header-rows: 1
 
    * - check
-     - result
+     - sample-fresh
+     - sample-aged
    * - liberty
-     - 19 of 19 items passed. OpenSTA read the library with no complaint, Yosys read it, and conditions, pins, tables and senses agree with the other views.
+     - 38 of 38 items passed. OpenSTA read both libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
+     - 13 of 13 items passed.
    * - logic
-     - 5 of 5 items passed.
+     - 10 of 10 items passed.
+     - 3 of 3 items passed, on the aged netlists.
    * - arcs
-     - 278 of 278 items passed. The worst delay lies 6.24% (1.02 ps) under the span of signoff's ngspice values, MAJIxp5 B to Y when !A & C, rise, between grid points. The worst slew in ps lies 8.86 ps (3.33%) under, AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between grid points. Pin capacitances lie within signoff's factor of 1.35.
+     - 556 of 556 items passed. Pin capacitances lie within signoff's factor of 1.35.
+     - 120 of 120 items passed.
    * - reference
-     - The median error against the kit's tables is 2.4912% over 5880 entries (bound 25%).
+     - The median error against the kit's tables at ref_tt_0p70v_25c is 2.4912% over 5880 entries (bound 25%).
+     - not applicable (``unlike_kit``)
    * - faults
-     - 1 of 1 caught: the MAJIxp5 side-input fault.
+     - 1 of 1 caught: the MAJIxp5 side input.
+     - 4 of 4 caught: shift on NMOS, sign flipped, shifts rotated, stress on gate high.
    * - verdict
      - SIGNOFF PASS
+     - SIGNOFF PASS
 
-The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run the faults check took 26 s of the 44 s signoff step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache.
+The worst error of each cell's tables against the span of signoff's own ngspice values is given by ``epoch-arcs signoff-report``, in ``reports/release-fresh.ref_tt_0p70v_25c.md`` for the reference corner and in ``reports/sample-fresh.fresh_tt_0p70v_100c.md`` and ``reports/sample-aged.aged_tt_0p70v_100c.md`` (``make sample-reports`` of commit a940984, decks from the cache of the same method) for the 100 C corners. At fresh_tt_0p70v_100c the worst delay lies 2.96% (5.41 ps) under the span, NAND4xp25 B to Y, rise, between grid points, and the worst slew 2.95% (4.35 ps) under, AOI211xp5 B to Y, fall, between grid points. At aged_tt_0p70v_100c the worst delay lies 2.31% (1.19 ps) under, MAJIxp5 B to Y when !A & C, rise, and the worst slew 2.79% (7.30 ps) under, NAND4xp25 C to Y, rise, both between grid points.
 
-The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items.
+The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422.
+
+The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run of section 8 the faults check took 18 s of the 35 s sample-fresh step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache, and the four ageing faults 32 s of the 36 s sample-aged step.
+
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 by hand, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
 
 7.2 The release
 ---------------
@@ -366,7 +377,7 @@ The full table of cases, written by ``make release``, follows.
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 017c632 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after 1954 s, about 33 minutes. The unit tests (215) took 58 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 6080079 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after about 1580 s, 26 minutes. The unit tests (270) took 39 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -374,21 +385,29 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 250 s
+     - 194 s
    * - discovery, three flavours
-     - 4 s
+     - 3 s
    * - discovery against the kit, 18 cells
      - 1 s
    * - characterise the sample and the FAx1_R candidate (cold cache)
-     - 1592 s
-   * - slew range of the sample library and the candidate
+     - 1265 s
+   * - slew range of the three libraries and the candidate
      - 0 s
+   * - ageing model and duties
+     - 2 s
+   * - aged netlist pairing, both probability sets
+     - 0 s
+   * - second route, both probability sets
+     - 4 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 44 s
+     - 35 s
+   * - signoff run signoff/sample-aged.toml, with four faults
+     - 36 s
    * - signoff run signoff/fax1-candidate.toml -D flavour=R
-     - 25 s
+     - 15 s
    * - FAx1_R at unequal loads (14 loads decks, 14 OpenSTA runs)
-     - 32 s
+     - 19 s
    * - reference report
      - 0 s
    * - second run from the cache
@@ -396,6 +415,6 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - open items
      - 0 s
 
-The five cells are 150 arc decks (1530 table points, each with both output edges) and 81 pin capacitance decks, which ran in 264 s of wall time on two workers, 5.8 points a second. FAx1_R is 84 arc decks (1272 points on a slew index that runs to 2560 ps) and 12 pin capacitance decks, which ran in 1321 s, 0.96 points a second: its netlist holds 24 devices and about four times the lines of NAND4xp25's 8, and its transients at 2560 ps last 8 to 20 ns. The characterisation step is thus 26.5 minutes, past the plan's 15 minutes for it, and the whole run stays within the 60 minutes. A point at the added slews lasts several nanoseconds, so the extended rows cost more than their share of points.
+Within the characterisation step the three thresholds took under 2 s, ref_tt_0p70v_25c 189 s (150 decks, 1530 table points with both edges), fresh_tt_0p70v_100c 183 s (150 decks, 1530 points), aged_tt_0p70v_100c 112 s (78 decks, 738 points) and the FAx1_R candidate 777 s (84 decks, 1272 points on a slew index that runs to 2560 ps). The same candidate took 1321 s in the CI run of commit 017c632, on the same decks, so the machine's load moves that figure by a factor of 1.7. AOI211xp5 and XOR2xp5 at fresh_tt_0p70v_100c, carried because signoff judges every cell at each corner of a configuration (design review A1), hold 12 of that corner's 23 arc states, so by their share about half of its 183 s; their decks were not timed apart. The characterisation step is past the plan's 15 minutes, because of FAx1, and the whole run stays within the 60 minutes.
 
 The CI sample holds the five R cells and the FAx1_R candidate. In the release run of commit 3cc6d90 (all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. FAx1_L and FAx1_SL took 835 s and 825 s (66 decks, 1146 points each, index to 1280 ps) in runs of commit 017c632 that shared the machine with two other runs of two workers each. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
