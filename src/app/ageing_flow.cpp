@@ -72,15 +72,7 @@ std::vector<Threshold> threshold_stage(const Config& config, const Paths& paths,
         out.push_back(Threshold{flavour, sweep.model, sweep.current, 0});
     }
 
-    PoolSettings settings;
-    settings.runs_folder = paths.build + "/runs";
-    settings.cache_folder = paths.build + "/cache";
-    settings.workers = config.workers;
-    settings.max_points = config.max_points;
-    settings.osdi_path = config.osdi_path();
-    settings.model_source = models_path;
-    settings.model_text = model_text;
-    Pool pool(settings);
+    Pool pool(pool_settings(config, paths, models_path));
     std::vector<JobResult> results = pool.run(jobs);
     if (totals) *totals = pool.totals();
 

@@ -103,16 +103,20 @@ CellContext cell_context(const Paths& paths, const std::string& flavour, const s
     return cell;
 }
 
-PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context) {
+PoolSettings pool_settings(const Config& config, const Paths& paths, const std::string& models_path) {
     PoolSettings settings;
     settings.runs_folder = paths.build + "/runs";
     settings.cache_folder = paths.build + "/cache";
     settings.workers = config.workers;
     settings.max_points = config.max_points;
     settings.osdi_path = config.osdi_path();
-    settings.model_source = context.models_path;
-    settings.model_text = read_file(context.models_path);
+    settings.model_source = models_path;
+    settings.model_text = read_file(models_path);
     return settings;
+}
+
+PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context) {
+    return pool_settings(config, paths, context.models_path);
 }
 
 namespace {

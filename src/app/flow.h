@@ -83,5 +83,6 @@ std::string simulated_netlist_path(const Config& config, const Paths& paths, con
 DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner, const KitLibrary& kit);
 CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name, const std::string& netlist_path = "");
 PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context);
+PoolSettings pool_settings(const Config& config, const Paths& paths, const std::string& models_path);
 
 }  // namespace epoch
