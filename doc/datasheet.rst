@@ -215,7 +215,7 @@ The law is that of Evaluation of FPGA Design Guardband Caused by Inhomogeneous N
 
 Each input pin carries a probability of being 1 (``[probabilities]`` in ``config/asap7.toml``, 0.5 on every pin by default), and the inputs are taken as independent. A PMOS's duty is the sum, over the input vectors in which discovery finds its gate at 0, of the product of each pin's probability of its level in that vector. A PMOS whose gate is an internal net, such as XOR2xp5's M9 on the NOR of A and B, takes its gate-low states in the same way. A probability outside 0 to 1 is refused with its cell and pin named, and so is a pin that the cell does not have.
 
-With 0.5 on every pin, every PMOS of the five sample cells has duty 0.5 and a shift of 8.642% of Vth0 (22.262 mV in R), except XOR2xp5's M9, whose gate is low in three of four states (duty 0.75, 23.845 mV). Under ``tests/cases/unequal_probabilities.toml``, where no two pins of a cell are alike, NAND4xp25 with p_A = 0.9 gives A's PMOS duty 0.1 and a shift of 6.602% of Vth0 (17.008 mV), against 7.932% to 9.360% for the others. By hand, duty 0.1 stresses for 3.1536e7 s and relaxes for 2.83824e8 s, and 0.1 x 0.1^(1/6) x (1 - 3.65953e-3 x 8.45305) = 0.066022 (``Nbti.ShiftAtDutyOneTenthByHand``, ``Duty.Nand4PmosOfAWithPA09``). ``reports/ageing.md`` lists every PMOS of the five cells under both sets.
+With 0.5 on every pin, every PMOS of the five sample cells has duty 0.5 and a shift of 8.642% of Vth0 (22.262 mV in R), except XOR2xp5's M9, whose gate is low in three of four states (duty 0.75, 23.845 mV). Under ``tests/cases/unequal_probabilities.toml``, where no two pins of a cell are alike, NAND4xp25 with p_A = 0.9 gives A's PMOS duty 0.1 and a shift of 6.602% of Vth0 (17.008 mV), against 7.932% to 9.360% for the others. In a hand calculation, duty 0.1 stresses for 3.1536e7 s and relaxes for 2.83824e8 s, and 0.1 x 0.1^(1/6) x (1 - 3.65953e-3 x 8.45305) = 0.066022 (``Nbti.ShiftAtDutyOneTenthAgainstAHandCalculation``, ``Duty.Nand4PmosOfAWithPA09``). ``reports/ageing.md`` lists every PMOS of the five cells under both sets.
 
 5.4 Aged netlists and their checks
 ----------------------------------
@@ -293,7 +293,7 @@ The ageing faults are declared in ``signoff/sample-aged.toml``, where their catc
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run of section 8 the faults check took 18 s of the 35 s sample-fresh step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache, and the four ageing faults 32 s of the 36 s sample-aged step.
 
-The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 by hand, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
 
 7.2 The release
 ---------------

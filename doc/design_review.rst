@@ -199,4 +199,4 @@ Building the thresholds, the aged netlists and the 0.70 V 100 C corners showed o
      - The plan gives B = 3.6596e-3 for 3% recovered in five years, but 0.03 / log10(1.5768e8 s) is 3.65953e-3, so a constant typed from the plan would differ from its own definition in the fifth digit.
      - low
      - Fixed. B is computed from its definition and never typed in; the recomputed 8.642% does not move at four digits either way.
-     - ``Nbti.StatedFiguresRecomputed`` (B to 5e-9) and ``Nbti.ShiftAtDutyOneTenthByHand``.
+     - ``Nbti.StatedFiguresRecomputed`` (B to 5e-9) and ``Nbti.ShiftAtDutyOneTenthAgainstAHandCalculation``.

@@ -96,7 +96,7 @@ TEST(Nbti, AnotherCalibrationFailsTheRecomputation) {
 // 2.83824e8 s. 0.1 x 0.1^(1/6) = 0.068129; B = 0.03 / log10(1.5768e8) =
 // 0.0036596; 1 - B x log10(2.83824e8) = 1 - 0.0036596 x 8.45305 = 0.969066;
 // the shift is 0.066022 of Vth0.
-TEST(Nbti, ShiftAtDutyOneTenthByHand) {
+TEST(Nbti, ShiftAtDutyOneTenthAgainstAHandCalculation) {
     EXPECT_NEAR(NbtiModel{}.shift(0.1), 0.066022, 2e-6);
 }
 
