@@ -39,6 +39,7 @@ sample-reports: setup
 	$(BIN) age --report --probabilities $(UNEQUAL) --run "$(STAMP), make sample-reports" --output reports/ageing.md
 	$(BIN) second-route --table tests/cases/gate_low.toml --probabilities $(UNEQUAL) \
 	    --run "$(STAMP), make sample-reports" --output reports/second-route.$(AGED).md
+	$(BIN) derate-check --pending signoff/pending --run "$(STAMP), make sample-reports" --output reports/derates.md
 	signoff run signoff/sample-fresh.toml
 	signoff run signoff/sample-aged.toml
 	$(BIN) signoff-report build/signoff/sample-fresh --corner $(FRESH) \

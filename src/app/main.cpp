@@ -11,6 +11,7 @@
 
 #include "app/ageing_flow.h"
 #include "app/compare_kit.h"
+#include "app/derate_flow.h"
 #include "app/flow.h"
 #include "app/kept_out.h"
 #include "app/pending.h"
@@ -165,6 +166,17 @@ int main(int argc, char** argv) {
     route_command->add_option("--output", route_output, "Markdown report");
     route_command->add_option("--run", route_run, "the run reported (commit, date, command), with --output");
 
+    // derate-check
+    auto* derate_command = app.add_subcommand("derate-check", "derates read back from the aged library against direct aged runs at the "
+                                                              "middles of every table's intervals");
+    std::vector<std::string> derate_corners;
+    std::string derate_pending, derate_output, derate_run;
+    derate_command->add_option("--corner", derate_corners, "aged corners (default: the sample's)");
+    derate_command->add_option("--pending", derate_pending,
+                               "open items: a miss is dropped from the library and passes while it stands there by name");
+    derate_command->add_option("--output", derate_output, "Markdown report");
+    derate_command->add_option("--run", derate_run, "the run reported (commit, date, command), with --output");
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -308,6 +320,35 @@ int main(int argc, char** argv) {
             if (!route_output.empty()) {
                 write_file_atomic(route_output, second_route_markdown(routes, route_run));
                 std::cout << "wrote " << route_output << std::endl;
+            }
+            return pass ? 0 : 1;
+        }
+        if (*derate_command) {
+            if (!derate_output.empty() && derate_run.empty()) throw Error("--output needs --run, the run that made the report");
+            std::vector<std::string> corners = derate_corners;
+            if (corners.empty())
+                for (const std::string& each : config.sample.corners)
+                    if (config.corner(each).age == "aged") corners.push_back(each);
+            std::vector<PendingRow> rows;
+            if (!derate_pending.empty()) rows = read_pending(read_file(derate_pending), derate_pending);
+            bool pass = true;
+            std::vector<DerateReport> reports;
+            for (const std::string& flavour_name : config.sample.flavours) {
+                for (const std::string& each : corners) {
+                    DerateReport report = derate_check_stage(config, paths, flavour_name, each);
+                    std::cout << format_derate_check(report);
+                    DropVerdict verdict = settle_dropped(config, paths, flavour_name, report, rows, !derate_pending.empty());
+                    std::cout << verdict.message;
+                    pass = pass && verdict.pass;
+                    reports.push_back(report);
+                }
+            }
+            SwapCandidate swap = swap_candidate(reports);
+            std::cout << "exchanged-derates fault by rule: " << swap.group << " at " << swap.corner << ", " << fixed(swap.margin * 1e12, 2)
+                      << " ps past the bound and both residuals" << std::endl;
+            if (!derate_output.empty()) {
+                write_file_atomic(derate_output, derate_markdown(reports, derate_run));
+                std::cout << "wrote " << derate_output << std::endl;
             }
             return pass ? 0 : 1;
         }

@@ -51,7 +51,8 @@ public:
         line(depth, "}");
     }
 
-    void timing(int depth, const ArcTables& arc, const StateTables& state, Sense sense, const std::string& when, const std::string& sdf_cond) {
+    void timing(int depth, const ArcTables& arc, const StateTables& state, Sense sense, const std::string& when, const std::string& sdf_cond,
+                const GroupDerate* derate) {
         line(depth, "timing () {");
         line(depth + 1, "related_pin : \"" + arc.related + "\";");
         line(depth + 1, "timing_sense : " + sense_name(sense) + ";");
@@ -59,6 +60,17 @@ public:
         if (!when.empty()) {
             line(depth + 1, "when : \"" + when + "\";");
             line(depth + 1, "sdf_cond : \"" + sdf_cond + "\";");
+        }
+        if (derate) {
+            auto edge = [&](const std::string& name, bool has, const EdgeDerate& value) {
+                if (!has) return;
+                DerateNames names = derate_names(name);
+                line(depth + 1, names.factor + " : " + general(value.k, 7) + ";");
+                line(depth + 1, names.slew_term + " : " + general(value.c, 7) + ";");
+                line(depth + 1, names.scalar + " : " + general(value.scalar, 7) + ";");
+            };
+            edge("rise", derate->has_rise, derate->rise);
+            edge("fall", derate->has_fall, derate->fall);
         }
         table(depth + 1, "cell_rise", state.cell_rise, arc.template_name);
         table(depth + 1, "rise_transition", state.rise_transition, arc.template_name);
@@ -73,6 +85,10 @@ private:
 };
 
 }  // namespace
+
+DerateNames derate_names(const std::string& edge) {
+    return {"aged_cell_" + edge + "_derate", "aged_cell_" + edge + "_slew_term", "aged_cell_" + edge + "_scalar_derate"};
+}
 
 StateTables slowest_state(const std::vector<StateTables>& states) {
     if (states.empty()) throw Error("no state to take the slowest of");
@@ -139,6 +155,12 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
         w.line(2, "index_2 (\"" + index_text(header.template_index_2, 1) + "\");");
         w.line(1, "}");
     };
+    if (info.aged) {
+        for (const char* edge : {"rise", "fall"}) {
+            DerateNames names = derate_names(edge);
+            for (const std::string& name : {names.factor, names.slew_term, names.scalar}) w.line(1, "define (" + name + ", timing, float);");
+        }
+    }
     write_template(header.delay_template, header.template_index_1, 1);
     for (const CellView& cell : cells) {
         for (const ArcTables& arc : cell.tables.arcs) {
@@ -186,13 +208,18 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             w.line(3, "related_power_pin : VDD;");
             w.line(3, "related_ground_pin : VSS;");
             if (heaviest > 0) w.line(3, "max_capacitance : " + general(heaviest / header.capacitance_scale, 6) + ";");
-            for (const ArcTables& arc : tables.arcs) {
+            for (size_t a = 0; a < tables.arcs.size(); ++a) {
+                const ArcTables& arc = tables.arcs[a];
                 if (arc.output != output) continue;
                 const Arc& discovered = found.arc(arc.related, arc.output);
                 if (arc.states.size() != discovered.states.size())
                     throw Error(found.cell + " " + arc.related + "->" + arc.output + ": the tables hold another number of states than discovery");
+                size_t groups = arc.states.size() == 1 ? 1 : arc.states.size() + 1;
+                if (info.aged && (view->derates.size() != tables.arcs.size() || view->derates[a].size() != groups))
+                    throw Error(found.cell + " " + arc.related + "->" + arc.output + ": an aged library needs a derate entry for every timing group");
+                auto derate = [&](size_t group) { return info.aged ? &view->derates[a][group] : nullptr; };
                 if (arc.states.size() == 1) {
-                    w.timing(3, arc, arc.states.front(), arc.sense, "", "");
+                    w.timing(3, arc, arc.states.front(), arc.sense, "", "", derate(0));
                     continue;
                 }
                 for (size_t s = 0; s < arc.states.size(); ++s) {
@@ -200,9 +227,9 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
                     if (state.state.side != discovered.states[s].side)
                         throw Error(found.cell + " " + arc.related + "->" + arc.output + ": tables and discovery list the states apart");
                     w.timing(3, arc, state, state.state.sense, when_text(found, discovered, discovered.states[s]),
-                             sdf_cond_text(found, discovered, discovered.states[s]));
+                             sdf_cond_text(found, discovered, discovered.states[s]), derate(s));
                 }
-                w.timing(3, arc, slowest_state(arc.states), arc.sense, "", "");
+                w.timing(3, arc, slowest_state(arc.states), arc.sense, "", "", derate(arc.states.size()));
             }
             w.line(2, "}");
         }

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterise/tables.h"
+#include "derate/derate.h"
 #include "discover/arcs.h"
 #include "kit/kit.h"
 
@@ -19,13 +20,30 @@ struct LibraryInfo {
     double temperature = 0;
     LibraryHeader header;      // units, thresholds and template of the kit
     std::vector<std::string> comment;  // lines for the header comment
+    bool aged = false;         // defines the derate attributes
+};
+
+// the derates of one written timing group; an edge that has none (a
+// derate that missed its check) carries no attribute
+struct GroupDerate {
+    bool has_rise = false, has_fall = false;
+    EdgeDerate rise, fall;
 };
 
 struct CellView {
     Discovery found;
     CellTables tables;
     double area = 0;
+    // per arc, one per written timing group: each state's, then the default
+    // group where the arc has several states; empty in a fresh library
+    std::vector<std::vector<GroupDerate>> derates;
 };
+
+// the Liberty attribute names of the derates of one edge (rise or fall)
+struct DerateNames {
+    std::string factor, slew_term, scalar;
+};
+DerateNames derate_names(const std::string& edge);
 
 // byte-identical for identical inputs
 std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& cells);

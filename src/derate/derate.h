@@ -1,0 +1,60 @@
+// ---------------------------------------------------------------------------
+// derate.h  aged derate pair per timing group and edge
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "characterise/tables.h"
+
+namespace epoch {
+
+// aged = k x fresh + c x slew; scalar is the best k with c = 0
+struct EdgeDerate {
+    double k = 0;
+    double c = 0;         // seconds of delay per second of input slew
+    double scalar = 0;
+};
+
+// the check's own measure: a miss is past max(5% of the aged delay, 2 ps)
+constexpr double derate_share = 0.05;
+constexpr double derate_floor = 2e-12;
+double derate_bound(double aged);
+
+// Eigen weighted least squares over every grid point, each weighted by
+// 1 / derate_bound(aged); tables of other axes or a singular fit fail
+EdgeDerate fit_derate(const Table& fresh, const Table& aged, const std::string& label);
+
+double predict(const EdgeDerate& derate, double fresh, double slew);
+double predict_scalar(const EdgeDerate& derate, double fresh);
+
+// greatest |residual| / bound over the grid, for the pair and the scalar
+struct FitResidual {
+    double pair = 0, scalar = 0;
+};
+FitResidual fit_residual(const EdgeDerate& derate, const Table& fresh, const Table& aged);
+
+// geometric middle of every interval of an axis, to six significant digits
+std::vector<double> interval_middles(const std::vector<double>& axis);
+
+// bilinear in slew and load inside the table's axes; a point outside fails
+double bilinear(const Table& table, double slew, double load);
+
+// one unseen point: the fresh table interpolated and derated, against a
+// direct aged run
+struct DeratePoint {
+    double slew = 0, load = 0;
+    double fresh = 0, predicted = 0, simulated = 0, scalar = 0;
+    double error() const;          // (predicted - simulated) / simulated
+    double scalar_error() const;
+    double excess() const;         // |predicted - simulated| / bound; past 1 misses
+    bool pass() const;
+};
+
+// the point whose excess is greatest, the first of equals; none fails
+const DeratePoint& worst_point(const std::vector<DeratePoint>& points);
+// the point whose single-factor error is greatest in size
+const DeratePoint& worst_scalar_point(const std::vector<DeratePoint>& points);
+
+}  // namespace epoch
