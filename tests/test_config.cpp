@@ -62,7 +62,7 @@ TEST(ConfigAgeing, AgedCornerCarriesThreeCellsAndEveryPinHalf) {
 
 TEST(ConfigAgeing, CellsAtAnotherCornerOrCellFail) {
     std::string from = "aged_tt_0p70v_100c = [\"INVx8\", \"NAND4xp25\", \"MAJIxp5\"]";
-    std::string message = failure_of([&] { load_changed(from, "fresh_tt_0p50v_100c = [\"INVx8\"]"); });
+    std::string message = failure_of([&] { load_changed(from, "fresh_tt_0p60v_100c = [\"INVx8\"]"); });
     EXPECT_TRUE(contains(message, "not a corner of the set")) << message;
     message = failure_of([&] { load_changed(from, "aged_tt_0p70v_100c = [\"FAx1\"]"); });
     EXPECT_TRUE(contains(message, "FAx1 is not a cell of the set")) << message;
