@@ -34,6 +34,9 @@ The stages below are built. Each reads the files of the stage before it from ``b
    * - 5 characterise
      - ``epoch-arcs characterise``
      - ``build/tables/<corner>/<cell>.json``
+   * - 6 derate
+     - ``epoch-arcs write`` (fit), ``epoch-arcs derate-check``
+     - the derates in the aged library and ``derates.csv`` beside it, ``build/derates/<corner>/dropped.json``
    * - 7 write
      - ``epoch-arcs write``
      - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``; with ``--candidate``, ``build/candidates/<corner>/<flavour>/epoch_arcs_<cell>_<flavour>_<corner>.lib``
@@ -41,7 +44,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-Stage 6 (derates) is not built and stands in ``signoff/pending``. The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c, the five in R at fresh_tt_0p70v_100c, and INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c (section 5). FAx1 is characterised in the three flavours at the same corner and written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c, the five in R at fresh_tt_0p70v_100c and fresh_tt_0p50v_100c, and INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c and aged_tt_0p50v_100c, with derates (section 5). FAx1 is characterised in the three flavours at the same corner and written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -226,12 +229,40 @@ Two checks cover the netlists. The pairing check reads every ``VAGE_`` source of
 
 The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at |Vgs| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every sample cell, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF), at aged_tt_0p70v_100c, the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. ``reports/second-route.aged_tt_0p70v_100c.md`` gives both probability sets.
 
-5.5 The aged corner
--------------------
+5.5 The aged corners
+--------------------
 
-aged_tt_0p70v_100c holds INVx8, NAND4xp25 and MAJIxp5 in R, and fresh_tt_0p70v_100c the five sample cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index, extended by doubling until it covers the greatest output slew at ``max_capacitance`` of every cell in both, so that later derates compare like points. At 0.70 V and 100 C both run to 1280 ps: the fresh library needs it for AOI211xp5's A1 to Y rise (726 ps at 640 ps input slew), the aged one for NAND4xp25's A to Y fall (672 ps). The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
+Each aged corner holds INVx8, NAND4xp25 and MAJIxp5 in R, and each fresh 100 C corner the five sample cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index, extended by doubling until it covers the greatest output slew at ``max_capacitance`` of every cell in both, so that derates compare like points. The table gives the extension at both supplies, from the runs of ``make sample``.
 
-Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends. The derate pair with its slew term (epoch-arcs architecture, section 9) is not built yet and stands in ``signoff/pending``.
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - last slew
+     - needed by
+   * - 0.70 V
+     - 1280 ps in both
+     - fresh: AOI211xp5 A1 to Y rises in 726 ps at 640 ps input slew; aged: NAND4xp25 A to Y falls in 672 ps at 640 ps
+   * - 0.50 V
+     - 2560 ps in both
+     - fresh: AOI211xp5 A1 to Y rises in 1322 ps at 1280 ps; the aged library stops at 1280 ps alone (NAND4xp25 A to Y falls in 1121 ps at 640 ps) and adds 2560 ps to share the fresh index
+
+A 0.50 V table holds 10 x 7 = 70 points, past the pool's 64, so it runs as two decks split by slew rows. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
+
+Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables at 0.70 V (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
+
+5.6 Derates
+-----------
+
+Every aged timing group (each state's group and the default group) carries, for each output edge, a factor k and a slew term c, so that aged = k x fresh + c x slew. Both are fitted by Eigen least squares over every grid point of the fresh twin's and the aged table, each point weighted by 1 / max(5% of the aged delay, 2 ps), the check's own measure. The single factor (c = 0) is fitted the same way and written beside the pair. The aged library declares ``aged_cell_rise_derate``, ``aged_cell_rise_slew_term``, ``aged_cell_rise_scalar_derate`` and the three fall attributes with ``define`` and writes them in each timing group, and ``derates.csv`` beside it lists every pair with its worst weighted residual on the grid. The default group's fit uses the slowest state at each point of both tables.
+
+``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: 8 x 6 = 48 per table at 0.70 V and 9 x 6 = 54 at 0.50 V, one swept deck per arc state. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
+
+In the runs of ``make sample-reports`` (``reports/derates.md``) 27 of 28 groups and edges pass at 0.70 V and 23 of 28 at 0.50 V. The six misses lie between 5.1% and 5.7%, all with the prediction short of the aged run: INVx8 A to Y fall at 0.70 V (-5.18% at 905 ps and 65.2 fF), and at 0.50 V INVx8 A to Y rise and the four NAND4xp25 rises (-5.12% to -5.68%), each at 1810 ps, the middle of the last slew interval that doubles from 1280 to 2560 ps. Their fresh interpolation error there was not measured apart from the derate's. The single factor misses everywhere: its worst error is 11.9% to 24.0% at 0.70 V and 6.9% to 27.6% at 0.50 V.
+
+A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.014366 and c = -0.01624857 in the aged library. At 905.097 ps and 8.14587 fF (u = v = 0.414214 in the cell of 640 to 1280 ps and 5.76 to 11.52 fF) the fresh library's corners 202.584, 296.922, 270.397 and 395.015 ps interpolate to 241.660 and 322.016 ps along load and 274.945 ps between them, and 1.014366 x 274.945 - 0.01624857 x 905.097 = 264.188 ps, which is the report's 264.19 ps (the aged run gives 275.94 ps, -4.26%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
+
+The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it, and in these runs it is MAJIxp5 C to Y when !A & B at aged_tt_0p50v_100c (76.25 ps past). ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of that arc in the writer, and the check, which reads the written library, misses on them.
 
 6 Job pool and cache
 ====================

@@ -34,17 +34,17 @@ The first review of the plan came before any design work, and looked at ordinary
      - One window per table priced every point at the slowest, and the 0.50 V part of the sample overran the CI budget.
      - high
      - ``decks/arc.sp`` gives each point its own windows from the point run before it, and doubles a window that has not let the output settle within 1% of the rail.
-     - The CI run (windows at 0.70 V) and ``BothSupplies/StepRule`` (four corner points at 0.50 V, 100 C). The measured 0.50 V table waits in ``epoch-arcs:corners:fresh_tt_0p50v_100c``.
+     - The CI run, which characterises both 0.50 V corners of the sample, and ``BothSupplies/StepRule`` (four corner points at 0.50 V, 100 C). ``tests/cases/probes/window_saving.sh`` measured one whole 0.50 V table (NAND4xp25 A to Y): per-point windows simulate 110.8 ns against 324.7 ns for one window (section 5.5 and 8 of the datasheet).
    * - R4
      - One scalar derate left 5% at both ends of NAND4xp25 A to Y rise at 0.50 V, and three diagonal check points could not see it.
      - high
-     - A derate pair (factor and slew term) fitted with the check's own weights, checked at the 36 interval middles.
-     - Not built: ``epoch-arcs:derates:fit`` and ``epoch-arcs:derates:check``.
+     - A derate pair (factor and slew term) fitted with the check's own weights, checked at the middle of every interval of every table (48 points at 0.70 V, 54 at 0.50 V), read back from the written library. The single factor is written beside it and misses by 6.9% to 27.6%.
+     - ``epoch-arcs derate-check --pending signoff/pending`` in ``.ci/run`` at both aged corners; ``DerateFit.*``, ``DerateCheck.*``, ``Bilinear.*`` and ``DerateReadBack.*``. Six pairs miss by 5.1% to 5.7% and stand dropped in ``epoch-arcs:derates:*``.
    * - R5
      - A rise and fall derate swap planted before the check was off by only 4.2% and passed.
      - medium
-     - The check reads the derates back from the written library, and the fault patches the writer on an arc chosen by rule.
-     - Not built: ``epoch-arcs:faults:derates-exchanged``.
+     - The check reads the derates back from the written library, and the fault patches the writer on the arc that the check's rule prints (MAJIxp5 C to Y at aged_tt_0p50v_100c, 76.25 ps past the bound and both residuals).
+     - The fault ``derates_exchanged`` in ``signoff/sample-aged.toml``; ``SwapCandidate.WidestMarginInBothOrdersAndNoneFails``.
    * - R6
      - A CMake tree copied into signoff's fault folder still points at the original sources.
      - high
@@ -176,10 +176,10 @@ Building FAx1 at the reference corner showed four faults of the built design and
      - Fixed. Every output crossing, for delays and slews, in the arc deck and in the loads deck, is the last one in the edge's window: before the input falls for the first edge, after it for the second. An output with no dip is timed as before.
      - ``ArcDeck.LastCrossingTimesTheEdgeAndNotTheDipBeforeIt`` (that point, its fall slew between 15 and 30 ps), ``ArcDeck.DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges`` (the one delay measure of both decks) and ``signoff run signoff/fax1-candidate.toml`` in CI.
 
-5 Findings while building the ageing model
-==========================================
+5 Findings while building the ageing model and the derates
+==========================================================
 
-Building the thresholds, the aged netlists and the 0.70 V 100 C corners showed one limit of the signoff configurations and one slip in the plan's constants. Each stands below with its case, fix and coverage.
+Building the thresholds, the aged netlists, the 100 C corners and the derates showed one limit of the signoff configurations, one slip in the plan's constants, a settling margin of the arc deck's first point and derates that miss in the last slew interval. Each stands below with its case, fix or reason for none, and coverage.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,13 @@ Building the thresholds, the aged netlists and the 0.70 V 100 C corners showed o
      - low
      - Fixed. B is computed from its definition and never typed in; the recomputed 8.642% does not move at four digits either way.
      - ``Nbti.StatedFiguresRecomputed`` (B to 5e-9) and ``Nbti.ShiftAtDutyOneTenthAgainstAHandCalculation``.
+   * - A3
+     - The arc deck's first point takes its windows from the 20 ps first guess. For NAND4xp25 A to Y (B=1 C=1 D=1) at 0.50 V, 100 C, 5 ps and 0.36 fF, Y sat 4.46 mV (0.89% of the supply) from the rail at the end of the first window, inside the 1% settling test, and the following rise was timed 0.12 ps (0.82%) earlier than with a window long enough to settle fully (14.81 against 14.93 ps). Every other point of the table agreed within 0.009 ps.
+     - low
+     - Open. The error lies inside signoff's 5% or 2 ps, and a tighter settling test or a longer first guess changes every deck and so every cached run behind the committed release reports. ``tests/cases/probes/window_saving.sh`` exits 1 on this point and stays as it is.
+     - ``tests/cases/probes/window_saving.sh`` (a probe, not run in CI).
+   * - A4
+     - At 0.50 V the slew index doubles from 1280 to 2560 ps, and five rise derates miss at the middle of that interval (1810 ps) by 5.1% to 5.7%, the prediction short of the aged run; at 0.70 V one fall derate misses by 5.18% at 905 ps.
+     - medium
+     - The six are dropped from the aged libraries and listed with their errors. Points added in the last slew interval (architecture 6.2 allows a table to gain points where the error between grid points needs it) were not tried.
+     - ``epoch-arcs derate-check`` in ``.ci/run`` and the six ``epoch-arcs:derates:*`` rows.

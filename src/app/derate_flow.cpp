@@ -358,13 +358,14 @@ std::string derate_markdown(const std::vector<DerateReport>& reports, const std:
     for (const DerateReport& report : reports) {
         out << "\n## " << report.corner << "\n\n"
             << "Errors are (predicted - aged run) / aged run at the worst point of each group and edge.\n\n"
-            << "| group and edge | k | c (ps/ps) | points | worst | worst (ps) | at slew (ps), load (fF) | scalar | scalar worst | verdict |\n"
+            << "| group and edge | k | c (ps/ps) | points | worst | predicted, aged run (ps) | at slew (ps), load (fF) | scalar | scalar worst | verdict |\n"
             << "| --- | ---: | ---: | ---: | ---: | ---: | --- | ---: | ---: | --- |\n";
         for (const EdgeCheck& edge : report.edges) {
             const DeratePoint& worst = worst_point(edge.points);
             const DeratePoint& scalar = worst_scalar_point(edge.points);
             out << "| " << edge.key << " | " << fixed(edge.derate.k, 4) << " | " << fixed(edge.derate.c, 4) << " | " << edge.points.size() << " | "
-                << percent(worst.error()) << " | " << fixed((worst.predicted - worst.simulated) * 1e12, 2) << " | " << fixed(worst.slew * 1e12, 1)
+                << percent(worst.error()) << " | " << fixed(worst.predicted * 1e12, 2) << ", " << fixed(worst.simulated * 1e12, 2) << " | "
+                << fixed(worst.slew * 1e12, 1)
                 << ", " << fixed(worst.load * 1e15, 3) << " | " << fixed(edge.derate.scalar, 4) << " | " << percent(scalar.scalar_error()) << " | "
                 << (edge.pass() ? "pass" : (edge.written ? "MISS" : "dropped, misses")) << " |\n";
         }

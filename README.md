@@ -8,12 +8,12 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and fresh_tt_0p70v_100c, INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c), and FAx1_R in a candidate library of its own |
+| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25 and MAJIxp5 at the two aged corners, with a derate pair per aged timing group and edge), and FAx1_R in a candidate library of its own |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make sample-reports` | after `make sample`: `reports/ageing.md` (thresholds, the ageing model's figures, each PMOS's duty and shift), `reports/second-route.aged_tt_0p70v_100c.md`, and both sample configurations signed off with the worst arcs errors at 100 C in `reports/sample-fresh.fresh_tt_0p70v_100c.md` and `reports/sample-aged.aged_tt_0p70v_100c.md` |
+| `make sample-reports` | after `make sample`: `reports/ageing.md` (thresholds, the ageing model's figures, each PMOS's duty and shift), `reports/second-route.aged_tt_0p70v_100c.md`, `reports/derates.md` (the derate check at both aged corners), and both sample configurations signed off with the worst arcs errors at 100 C in `reports/sample-fresh.fresh_tt_0p70v_100c.md` and `reports/sample-aged.aged_tt_0p70v_100c.md` |
 | `make release` | the release set built so far (five cells in R, L and SL at ref_tt_0p70v_25c, and FAx1 in three candidate libraries; the 100 C corners are built for the CI sample only), the slew-range check, `signoff run signoff/release-fresh.toml`, `signoff run signoff/fax1-candidate.toml` for each flavour, FAx1 at unequal loads, and the reports `reports/release-fresh.ref_tt_0p70v_25c.md` and `reports/unequal-loads.ref_tt_0p70v_25c.md` |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, signs off the fresh and the aged sample with their planted faults, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, signs off the fresh and the aged sample with their planted faults, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -40,7 +40,8 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs pairing --table FILE [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists against the shift of its device in a table of gate-low states read off the netlist, 0.1%; under each further probability set the netlists are written afresh |
 | `epoch-arcs second-route --table FILE [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every sample cell at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
-| `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists; with `--candidate`, one library a cell under `build/candidates/` |
+| `epoch-arcs derate-check [--corner C ...] [--pending FILE] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
+| `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `derates.csv`; with `--candidate`, one library a cell under `build/candidates/` |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
@@ -60,6 +61,7 @@ The repository is laid out by stage.
 | `src/netlist/` | SPICE reader, net merging, ngspice preparation |
 | `src/discover/` | switch-level evaluation, arcs, Boolean minimisation |
 | `src/ageing/` | threshold sweep and fit, NBTI law, stress duty, aged netlists and their pairing check |
+| `src/derate/` | derate pair and single factor fit, bilinear interpolation, the check's measure |
 | `src/spice/` | deck filling, pool, cache, measurement parser |
 | `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
