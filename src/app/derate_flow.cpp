@@ -141,6 +141,7 @@ std::vector<std::vector<GroupDerate>> fit_cell_derates(const Config& config, con
     if (fresh.arcs.size() != aged.tables.arcs.size()) throw Error(fresh_path + ": another set of arcs than the aged tables");
 
     std::vector<std::vector<GroupDerate>> out;
+    std::set<std::string> keys;
     for (size_t a = 0; a < aged.tables.arcs.size(); ++a) {
         const ArcTables& aged_arc = aged.tables.arcs[a];
         const ArcTables& fresh_arc = fresh.arcs[a];
@@ -157,6 +158,7 @@ std::vector<std::vector<GroupDerate>> fit_cell_derates(const Config& config, con
                 const Table& fresh_table = rise ? fresh_state.cell_rise : fresh_state.cell_fall;
                 const Table& aged_table = rise ? aged_state.cell_rise : aged_state.cell_fall;
                 std::string key = derate_key(aged.found.cell, arc.related, arc.output, plan.group, edge);
+                keys.insert(key);
                 EdgeDerate derate = fit_derate(fresh_table, aged_table, key);
                 FitResidual residual = fit_residual(derate, fresh_table, aged_table);
                 bool kept = !dropped.count(key);
@@ -171,11 +173,8 @@ std::vector<std::vector<GroupDerate>> fit_cell_derates(const Config& config, con
         out.push_back(groups);
     }
     for (const std::string& key : dropped)
-        if (key.rfind(aged.found.cell + "/", 0) == 0) {
-            bool known = false;
-            for (const std::string& row : csv_rows) known = known || row.rfind(aged.found.cell + ",", 0) == 0;
-            if (!known) throw Error(dropped_path(paths, corner) + ": " + key + " names no timing group");
-        }
+        if (key.rfind(aged.found.cell + "/", 0) == 0 && !keys.count(key))
+            throw Error(dropped_path(paths, corner) + ": " + key + " names no timing group");
     return out;
 }
 
