@@ -30,8 +30,8 @@ release: setup
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
 
 # the CI sample's committed reports: the ageing model's figures, the
-# second route, and both sample configurations signed off at 100 C; run
-# after make sample
+# second route, the derates, and both sample configurations signed off at
+# the 100 C corners; run after make sample
 FRESH := fresh_tt_0p70v_100c
 AGED := aged_tt_0p70v_100c
 UNEQUAL := tests/cases/unequal_probabilities.toml
@@ -42,10 +42,12 @@ sample-reports: setup
 	$(BIN) derate-check --pending signoff/pending --run "$(STAMP), make sample-reports" --output reports/derates.md
 	signoff run signoff/sample-fresh.toml
 	signoff run signoff/sample-aged.toml
-	$(BIN) signoff-report build/signoff/sample-fresh --corner $(FRESH) \
-	    --run "$(STAMP), make sample-reports" --output reports/sample-fresh.$(FRESH).md
-	$(BIN) signoff-report build/signoff/sample-aged --corner $(AGED) \
-	    --run "$(STAMP), make sample-reports" --output reports/sample-aged.$(AGED).md
+	for corner in $(FRESH) fresh_tt_0p50v_100c; do \
+	    $(BIN) signoff-report build/signoff/sample-fresh --corner $$corner \
+	        --run "$(STAMP), make sample-reports" --output reports/sample-fresh.$$corner.md || exit 1; done
+	for corner in $(AGED) aged_tt_0p50v_100c; do \
+	    $(BIN) signoff-report build/signoff/sample-aged --corner $$corner \
+	        --run "$(STAMP), make sample-reports" --output reports/sample-aged.$$corner.md || exit 1; done
 
 # unit tests, some of which run ngspice
 check: setup

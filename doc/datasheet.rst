@@ -291,7 +291,7 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the five R cells at ref_tt_0p70v_25c and fresh_tt_0p70v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c on the aged netlists of section 5.4, with the four ageing faults. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corner gives its reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 6080079).
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the five R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults and the exchanged-derates fault. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 9c30a34).
 
 .. list-table::
    :header-rows: 1
@@ -300,20 +300,20 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - sample-fresh
      - sample-aged
    * - liberty
-     - 38 of 38 items passed. OpenSTA read both libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
-     - 13 of 13 items passed.
+     - 57 of 57 items passed. OpenSTA read the three libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
+     - 26 of 26 items passed, the defined derate attributes included.
    * - logic
-     - 10 of 10 items passed.
-     - 3 of 3 items passed, on the aged netlists.
+     - 15 of 15 items passed.
+     - 6 of 6 items passed, on the aged netlists.
    * - arcs
-     - 556 of 556 items passed. Pin capacitances lie within signoff's factor of 1.35.
-     - 120 of 120 items passed.
+     - 834 of 834 items passed. Pin capacitances lie within signoff's factor of 1.35.
+     - 240 of 240 items passed.
    * - reference
      - The median error against the kit's tables at ref_tt_0p70v_25c is 2.4912% over 5880 entries (bound 25%).
      - not applicable (``unlike_kit``)
    * - faults
      - 1 of 1 caught: the MAJIxp5 side input.
-     - 4 of 4 caught: shift on NMOS, sign flipped, shifts rotated, stress on gate high.
+     - 5 of 5 caught: shift on NMOS, sign flipped, shifts rotated, stress on gate high, derates exchanged.
    * - verdict
      - SIGNOFF PASS
      - SIGNOFF PASS
@@ -322,7 +322,7 @@ The worst error of each cell's tables against the span of signoff's own ngspice 
 
 The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422.
 
-The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run of section 8 the faults check took 18 s of the 35 s sample-fresh step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache, and the four ageing faults 32 s of the 36 s sample-aged step.
+The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run of section 8 the faults check took 19 s of the 41 s sample-fresh step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache, and the five faults of the aged configuration 40 s of its 45 s.
 
 The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
 
