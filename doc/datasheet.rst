@@ -318,9 +318,28 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-The worst error of each cell's tables against the span of signoff's own ngspice values is given by ``epoch-arcs signoff-report``, in ``reports/release-fresh.ref_tt_0p70v_25c.md`` for the reference corner and in ``reports/sample-fresh.fresh_tt_0p70v_100c.md`` and ``reports/sample-aged.aged_tt_0p70v_100c.md`` (``make sample-reports`` of commit a940984, decks from the cache of the same method) for the 100 C corners. At fresh_tt_0p70v_100c the worst delay lies 2.96% (5.41 ps) under the span, NAND4xp25 B to Y, rise, between grid points, and the worst slew 2.95% (4.35 ps) under, AOI211xp5 B to Y, fall, between grid points. At aged_tt_0p70v_100c the worst delay lies 2.31% (1.19 ps) under, MAJIxp5 B to Y when !A & C, rise, and the worst slew 2.79% (7.30 ps) under, NAND4xp25 C to Y, rise, both between grid points.
+The worst error of each cell's tables against the span of signoff's own ngspice values is given by ``epoch-arcs signoff-report``, in ``reports/release-fresh.ref_tt_0p70v_25c.md`` for the reference corner and in ``reports/sample-fresh.<corner>.md`` and ``reports/sample-aged.<corner>.md`` for the four 100 C corners (``make sample-reports`` of commit e3e1992, decks from the cache of the same method). The table gives the worst of each corner, every one inside signoff's bound.
 
-The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst delay
+     - worst slew
+   * - fresh_tt_0p70v_100c
+     - -2.96% (5.41 ps), NAND4xp25 B to Y rise, between points
+     - -2.95% (4.35 ps), AOI211xp5 B to Y fall, between points
+   * - aged_tt_0p70v_100c
+     - -2.31% (1.19 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.79% (7.30 ps), NAND4xp25 C to Y rise, between points
+   * - fresh_tt_0p50v_100c
+     - -4.36% (2.43 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - +3.58% (1.72 ps), MAJIxp5 B to Y when !A & C, rise, between points
+   * - aged_tt_0p50v_100c
+     - -4.35% (1.98 ps), MAJIxp5 B to Y when !A & C, rise, grid point
+     - -3.15% (18.53 ps), NAND4xp25 A to Y fall, between points
+
+The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6.
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run of section 8 the faults check took 19 s of the 41 s sample-fresh step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache, and the five faults of the aged configuration 40 s of its 45 s.
 
@@ -408,7 +427,7 @@ The full table of cases, written by ``make release``, follows.
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 6080079 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after about 1580 s, 26 minutes. The unit tests (270) took 39 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 9c30a34 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after about 2412 s, 40 minutes. The unit tests (286) took 43 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -416,36 +435,81 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 194 s
+     - 177 s
    * - discovery, three flavours
-     - 3 s
+     - 2 s
    * - discovery against the kit, 18 cells
      - 1 s
    * - characterise the sample and the FAx1_R candidate (cold cache)
-     - 1265 s
-   * - slew range of the three libraries and the candidate
+     - 1884 s
+   * - slew range of the five libraries and the candidate
      - 0 s
    * - ageing model and duties
      - 2 s
    * - aged netlist pairing, both probability sets
      - 0 s
    * - second route, both probability sets
-     - 4 s
+     - 5 s
+   * - derates at unseen points, both aged corners
+     - 216 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 35 s
-   * - signoff run signoff/sample-aged.toml, with four faults
-     - 36 s
+     - 41 s
+   * - signoff run signoff/sample-aged.toml, with five faults
+     - 45 s
    * - signoff run signoff/fax1-candidate.toml -D flavour=R
      - 15 s
    * - FAx1_R at unequal loads (14 loads decks, 14 OpenSTA runs)
      - 19 s
-   * - reference report
+   * - reference and 100 C reports
      - 0 s
    * - second run from the cache
-     - 6 s
+     - 5 s
    * - open items
      - 0 s
 
-Within the characterisation step the three thresholds took under 2 s, ref_tt_0p70v_25c 189 s (150 decks, 1530 table points with both edges), fresh_tt_0p70v_100c 183 s (150 decks, 1530 points), aged_tt_0p70v_100c 112 s (78 decks, 738 points) and the FAx1_R candidate 777 s (84 decks, 1272 points on a slew index that runs to 2560 ps). The same candidate took 1321 s in the CI run of commit 017c632, on the same decks, so the machine's load moves that figure by a factor of 1.7. AOI211xp5 and XOR2xp5 at fresh_tt_0p70v_100c, carried because signoff judges every cell at each corner of a configuration (design review A1), hold 12 of that corner's 23 arc states, so by their share about half of its 183 s; their decks were not timed apart. The characterisation step is past the plan's 15 minutes, because of FAx1, and the whole run stays within the 60 minutes.
+Within the characterisation step the three thresholds took under 2 s. The table gives each library's share on two workers.
 
-The CI sample holds the five R cells and the FAx1_R candidate. In the release run of commit 3cc6d90 (all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. FAx1_L and FAx1_SL took 835 s and 825 s (66 decks, 1146 points each, index to 1280 ps) in runs of commit 017c632 that shared the machine with two other runs of two workers each. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - decks
+     - table points
+     - wall time
+     - per arc-state table
+   * - ref_tt_0p70v_25c, five cells
+     - 150
+     - 1530
+     - 178 s
+     - 7.7 s
+   * - fresh_tt_0p70v_100c, five cells
+     - 150
+     - 1530
+     - 163 s
+     - 7.1 s
+   * - aged_tt_0p70v_100c, three cells
+     - 78
+     - 738
+     - 120 s
+     - 10.9 s
+   * - fresh_tt_0p50v_100c, five cells
+     - 173
+     - 1691
+     - 424 s
+     - 18.4 s
+   * - aged_tt_0p50v_100c, three cells
+     - 89
+     - 815
+     - 200 s
+     - 18.2 s
+   * - FAx1_R candidate, ref_tt_0p70v_25c
+     - 84
+     - 1272
+     - 795 s
+     - 44.2 s
+
+A library's time per table is its wall time over its arc states (23 for five cells, 11 for three, 18 for FAx1), pin capacitance decks included. At 100 C a 0.50 V table costs 2.6 times a 0.70 V one in the fresh library and 1.7 times in the aged one, on a slew index that runs one row further (to 2560 ps). The same FAx1_R candidate took 711 s to 1321 s in earlier CI runs of the same decks, so the machine's load moves that figure by up to a factor of 1.9. AOI211xp5 and XOR2xp5 at the two fresh 100 C corners, carried because signoff judges every cell at each corner of a configuration (design review A1), hold 12 of each corner's 23 arc states. The characterisation step is past the plan's 15 minutes, because of FAx1 and the 0.50 V corners, and the whole run stays within the 60 minutes.
+
+Per-point windows matter most at 0.50 V. ``tests/cases/probes/window_saving.sh`` runs one whole table, NAND4xp25 A to Y with B=1 C=1 D=1 at 0.50 V and 100 C over the kit's 7 x 7 grid, once as the project writes it and once with every point at the greatest windows that the per-point run settled with (4000.7 ps after the rising input and 2388.2 ps after the falling one). Per-point windows simulated 110.8 ns against 324.7 ns, 65.9% less, and ngspice's wall time fell by 50% to 61% over four runs on a shared machine (7.6 to 11.5 s against 19.7 to 26.1 s); the fixed cost of each point (circuit reload and operating point) keeps the wall-time saving below the simulated one. The two runs agree within 0.009 ps at 48 points. At the first point (5 ps, 0.36 fF) the rise differs by 0.12 ps (0.82%), so the probe exits 1 (design review A3).
+
+The CI sample holds the five R cells at ref_tt_0p70v_25c and the two fresh 100 C corners, three of them at the two aged corners, and the FAx1_R candidate. In the release run of commit 3cc6d90 (all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. FAx1_L and FAx1_SL took 835 s and 825 s (66 decks, 1146 points each, index to 1280 ps) in runs of commit 017c632 that shared the machine with two other runs of two workers each. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
