@@ -184,7 +184,7 @@ An aged library is characterised on aged netlists, in which every PMOS carries i
 5.1 Threshold of each flavour
 -----------------------------
 
-``decks/vth.sp`` sweeps a one-fin PMOS (L = 20 nm) in |Vgs| from 0 to 0.70 V in 0.5 mV steps at |Vds| = 50 mV and 100 C. The threshold is the |Vgs| at which |Id| reaches 100 nA x Weff / L, with Weff = 2 x HFIN + TFIN read from the model card (352.5 nA for every flavour's card). A least-squares quadratic of ln |Id| over the five points nearest the crossing is solved inside the bracketing interval. A sweep that starts above the current, never reaches it, falls back below it, or has a missing, repeated or garbled point fails with the model named. ``epoch-arcs threshold`` runs the three sweeps through the pool and writes ``build/ageing/thresholds.json``.
+``decks/vth.sp`` sweeps a one-fin PMOS (L = 20 nm) in \|Vgs\| from 0 to 0.70 V in 0.5 mV steps at \|Vds\| = 50 mV and 100 C. The threshold is the \|Vgs\| at which \|Id\| reaches 100 nA x Weff / L, with Weff = 2 x HFIN + TFIN read from the model card (352.5 nA for every flavour's card). A least-squares quadratic of ln \|Id\| over the five points nearest the crossing is solved inside the bracketing interval. A sweep that starts above the current, never reaches it, falls back below it, or has a missing, repeated or garbled point fails with the model named. ``epoch-arcs threshold`` runs the three sweeps through the pool and writes ``build/ageing/thresholds.json``.
 
 The table gives the thresholds at 100 C, from the runs of ``make sample``.
 
@@ -204,7 +204,7 @@ The table gives the thresholds at 100 C, from the runs of ``make sample``.
      - pmos_slvt
      - 134.083 mV
 
-A second simulation checks one point: an operating point of the pmos_rvt device with |Vgs| at the fitted threshold draws the sweep's current within 0.5% (``ThresholdKit.OperatingPointAtTheFittedThresholdDrawsTheCurrent``). The fit also agrees with a straight-line interpolation of log |Id| between the bracketing points within 1 mV in every flavour (``ThresholdKit.FlavoursFallFromRvtToSlvt``).
+A second simulation checks one point: an operating point of the pmos_rvt device with \|Vgs\| at the fitted threshold draws the sweep's current within 0.5% (``ThresholdKit.OperatingPointAtTheFittedThresholdDrawsTheCurrent``). The fit also agrees with a straight-line interpolation of log \|Id\| between the bracketing points within 1 mV in every flavour (``ThresholdKit.FlavoursFallFromRvtToSlvt``).
 
 5.2 Stress and recovery law
 ---------------------------
@@ -227,7 +227,7 @@ With 0.5 on every pin, every PMOS of the five sample cells has duty 0.5 and a sh
 
 Two checks cover the netlists. The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift of its device in ``tests/cases/gate_low.toml``, a table of gate-low states read off the kit netlist device by device for the five R sample cells, within 0.1%. A device with no source, a source on a device that the table does not hold (an NMOS), a source that does not drive its own device's gate, or a garbled source line fails. Under the configured probabilities the check reads the netlists that the sample characterised. Under the unequal set it rediscovers the five cells, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3).
 
-The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at |Vgs| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every sample cell, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF), at aged_tt_0p70v_100c, the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. ``reports/second-route.aged_tt_0p70v_100c.md`` gives both probability sets.
+The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at \|Vgs\| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every sample cell, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF), at aged_tt_0p70v_100c, the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. ``reports/second-route.aged_tt_0p70v_100c.md`` gives both probability sets.
 
 5.5 The aged corners
 --------------------

@@ -2,9 +2,9 @@
 .. design_review.rst  review findings, their cases, fixes and coverage
 .. ---------------------------------------------------------------------------
 
-=============================
+==============================
 epoch-arcs design review table
-=============================
+==============================
 
 1 Findings of the plan review
 =============================
