@@ -227,17 +227,27 @@ double bracket_estimate(const std::vector<SweepPoint>& points, double target) {
     return 0;
 }
 
+// the sweep of one model at 100 C, its current from the model card
+ThresholdSweep kit_sweep(const PoolSettings& settings, const std::string& model) {
+    ThresholdSweep sweep;
+    sweep.model = model;
+    sweep.current = threshold_current(fin_geometry(settings.model_text, model, settings.model_source), sweep.length);
+    return sweep;
+}
+
+Job kit_job(const PoolSettings& settings, const ThresholdSweep& sweep) {
+    return threshold_job(support::source_dir() + "/decks", settings.model_source, sweep);
+}
+
 }  // namespace
 
 TEST(ThresholdKit, RvtAt100CFromNgspice) {
     PoolSettings settings = support::pool_settings("threshold-rvt");
     Pool pool(settings);
-    ThresholdSweep sweep;
-    sweep.model = "pmos_rvt";
-    sweep.current = threshold_current(fin_geometry(settings.model_text, sweep.model, settings.model_source), sweep.length);
+    ThresholdSweep sweep = kit_sweep(settings, "pmos_rvt");
     EXPECT_NEAR(sweep.current, 352.5e-9, 1e-15);
 
-    std::vector<JobResult> results = pool.run({threshold_job(support::source_dir() + "/decks", settings.model_source, sweep)});
+    std::vector<JobResult> results = pool.run({kit_job(settings, sweep)});
     ASSERT_EQ(results.size(), 1u);
     std::vector<SweepPoint> points = read_threshold_output(results[0].output, threshold_label(sweep));
     double fitted = measured_threshold(results[0].output, sweep);
@@ -255,11 +265,8 @@ TEST(ThresholdKit, FlavoursFallFromRvtToSlvt) {
     std::vector<ThresholdSweep> sweeps;
     std::vector<Job> jobs;
     for (const char* model : {"pmos_rvt", "pmos_lvt", "pmos_slvt"}) {
-        ThresholdSweep sweep;
-        sweep.model = model;
-        sweep.current = threshold_current(fin_geometry(settings.model_text, model, settings.model_source), sweep.length);
-        sweeps.push_back(sweep);
-        jobs.push_back(threshold_job(support::source_dir() + "/decks", settings.model_source, sweep));
+        sweeps.push_back(kit_sweep(settings, model));
+        jobs.push_back(kit_job(settings, sweeps.back()));
     }
 
     std::vector<JobResult> results = pool.run(jobs);
@@ -280,10 +287,8 @@ TEST(ThresholdKit, FlavoursFallFromRvtToSlvt) {
 TEST(ThresholdKit, OperatingPointAtTheFittedThresholdDrawsTheCurrent) {
     PoolSettings settings = support::pool_settings("threshold-op");
     Pool pool(settings);
-    ThresholdSweep sweep;
-    sweep.model = "pmos_rvt";
-    sweep.current = threshold_current(fin_geometry(settings.model_text, sweep.model, settings.model_source), sweep.length);
-    std::vector<JobResult> swept = pool.run({threshold_job(support::source_dir() + "/decks", settings.model_source, sweep)});
+    ThresholdSweep sweep = kit_sweep(settings, "pmos_rvt");
+    std::vector<JobResult> swept = pool.run({kit_job(settings, sweep)});
     double vth = measured_threshold(swept[0].output, sweep);
 
     Job op;
