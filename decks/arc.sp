@@ -1,10 +1,15 @@
 * arc.sp: one arc state over one table, both output edges
 *
-* Each point's windows come from the point run before it. A window that has
-* not let every output settle within 1% of the supply of its level is
-* doubled and the point run again, and after {{tries}} tries the point
-* fails; the doubling carries on to the points after it, since an output
-* that waits for another (FAx1's SN on CON) settles later than the arc's. A transient that
+* Each point's windows come from the point run before it. The first point
+* has none, so it is run once from the first guess to learn its delays and
+* slews (@learn) and then measured with windows made from them; a first
+* guess that lets the output settle only just inside 1% would start the
+* next edge off the rail. A window that has not let every output settle
+* within 1% of the supply of its level is doubled and the point run again,
+* and after {{tries}} tries the point fails. A doubling on a measured point
+* carries on to the points after it, since an output that waits for another
+* (FAx1's SN on CON) settles later than the arc's; a doubling while learning
+* does not. A transient that
 * ngspice stops short is run once more with looser options and a tenth of
 * the maximum step (@retry), as signoff runs its own; a second stop fails
 * the point. Each
@@ -51,98 +56,117 @@ set row_d2 = $d2
 set row_s2 = $s2
 set last_load = {{first_load}}
 set last_slew = {{first_slew}}
+set learn = 1
 
 set i = 0
 foreach slew $slews
   set j = 0
   foreach load $loads
 
-    * windows: a heavier load scales the neighbour, a new row starts from
-    * the first point of the row before plus the longer ramp
-    if $j = 0
-      let add = ($slew - $last_slew) * {{ramp_per_slew}}
-      let e1 = $row_d1 + add
-      let e2 = $row_d2 + add
-      let f1 = $row_s1
-      let f2 = $row_s2
-    else
-      let grow = $load / $last_load
-      let e1 = $d1 * grow
-      let e2 = $d2 * grow
-      let f1 = $s1 * grow
-      let f2 = $s2 * grow
-    end
-    let w1 = (1.3 * (abs(e1) + 2 * f1) + 5e-12) * $wscale
-    let w2 = (1.3 * (abs(e2) + 2 * f2) + 5e-12) * $wscale
-    set w1 = "$&w1"
-    set w2 = "$&w2"
+    * the first point runs twice: once to learn, once measured
+    set measured = 0
+    while $measured = 0
+      * windows: a heavier load scales the neighbour, a new row starts from
+      * the first point of the row before plus the longer ramp
+      if $j = 0
+        let add = ($slew - $last_slew) * {{ramp_per_slew}}
+        let e1 = $row_d1 + add
+        let e2 = $row_d2 + add
+        let f1 = $row_s1
+        let f2 = $row_s2
+      else
+        let grow = $load / $last_load
+        let e1 = $d1 * grow
+        let e2 = $d2 * grow
+        let f1 = $s1 * grow
+        let f2 = $s2 * grow
+      end
+      let w1 = (1.3 * (abs(e1) + 2 * f1) + 5e-12) * $wscale
+      let w2 = (1.3 * (abs(e2) + 2 * f2) + 5e-12) * $wscale
+      set w1 = "$&w1"
+      set w2 = "$&w2"
 
-    * run, lengthening the windows until the output settles
-    set tries = 0
-    set done = 0
-    set fallback = 0
-    while $done = 0
-      let tries = $tries + 1
-      set tries = "$&tries"
-      let t2 = 10e-12 + $slew * {{ramp_per_slew}} + $w1
-      let tstop = t2 + $slew * {{ramp_per_slew}} + $w2
-      set t2 = "$&t2"
-      set tstop = "$&tstop"
-      alterparam slew = $slew
-      alterparam load = $load
-      alterparam wrise = $w1
-      reset
-      if $fallback = 1
-        option {{fallback}}
-      end
-      echo "@run $i $j $tries $tstop"
-      if $fallback = 1
-        tran {{retry_step}} $tstop 0 {{retry_max_step}}
-      else
-        tran {{step}} $tstop 0 {{max_step}}
-      end
-      let tend = time[length(time) - 1]
-      let stopped = 0
-      if tend < $tstop * 0.999
-        let stopped = 1
-      end
-      if stopped = 1
+      * run, lengthening the windows until the output settles
+      set tries = 0
+      set done = 0
+      set fallback = 0
+      while $done = 0
+        let tries = $tries + 1
+        set tries = "$&tries"
+        let t2 = 10e-12 + $slew * {{ramp_per_slew}} + $w1
+        let tstop = t2 + $slew * {{ramp_per_slew}} + $w2
+        set t2 = "$&t2"
+        set tstop = "$&tstop"
+        alterparam slew = $slew
+        alterparam load = $load
+        alterparam wrise = $w1
+        reset
         if $fallback = 1
-          echo "@aborted $i $j $&tend"
-          quit 1
+          option {{fallback}}
         end
-        echo "@retry $i $j $tries $&tend"
-        set fallback = 1
-        destroy all
-      else
-        let vstart = v({{output}})[0]
-        let settled = 1
-{{level_checks}}
-        if settled = 1
-          set done = 1
+        echo "@run $i $j $tries $tstop"
+        if $fallback = 1
+          tran {{retry_step}} $tstop 0 {{retry_max_step}}
         else
-          if $tries >= {{tries}}
-            echo "@unsettled $i $j $&vstart"
+          tran {{step}} $tstop 0 {{max_step}}
+        end
+        let tend = time[length(time) - 1]
+        let stopped = 0
+        if tend < $tstop * 0.999
+          let stopped = 1
+        end
+        if stopped = 1
+          if $fallback = 1
+            echo "@aborted $i $j $&tend"
             quit 1
           end
-          let w1 = $w1 * 2
-          let w2 = $w2 * 2
-          set w1 = "$&w1"
-          set w2 = "$&w2"
-          let wscale = $wscale * 2
-          set wscale = "$&wscale"
+          echo "@retry $i $j $tries $&tend"
+          set fallback = 1
           destroy all
+        else
+          let vstart = v({{output}})[0]
+          let settled = 1
+{{level_checks}}
+          if settled = 1
+            set done = 1
+          else
+            if $tries >= {{tries}}
+              echo "@unsettled $i $j $&vstart"
+              quit 1
+            end
+            let w1 = $w1 * 2
+            let w2 = $w2 * 2
+            set w1 = "$&w1"
+            set w2 = "$&w2"
+            let wscale = $wscale * 2
+            set wscale = "$&wscale"
+            destroy all
+          end
         end
       end
-    end
 
-    * delays and slews of both output edges
-    {{measures}}
-    echo "@point $i $j $slew $load $&vstart $&d1 $&s1 $&d2 $&s2 $tries"
-    set d1 = "$&d1"
-    set s1 = "$&s1"
-    set d2 = "$&d2"
-    set s2 = "$&s2"
+      * delays and slews of both output edges
+      {{measures}}
+      if $learn = 1
+        echo "@learn $i $j $slew $load $&vstart $&d1 $&s1 $&d2 $&s2 $tries"
+        set learn = 0
+        set wscale = 1
+      else
+        echo "@point $i $j $slew $load $&vstart $&d1 $&s1 $&d2 $&s2 $tries"
+        set measured = 1
+      end
+      set d1 = "$&d1"
+      set s1 = "$&s1"
+      set d2 = "$&d2"
+      set s2 = "$&s2"
+      if $measured = 0
+        set row_d1 = $d1
+        set row_s1 = $s1
+        set row_d2 = $d2
+        set row_s2 = $s2
+        destroy all
+      end
+    end
     if $j = 0
       set row_d1 = $d1
       set row_s1 = $s1

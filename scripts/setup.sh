@@ -28,7 +28,9 @@ for name in PDK_ROOT FLOW_HOME; do
     [ -n "${!name:-}" ] || { echo "setup: $name is not set" >&2; exit 1; }
 done
 
-# one ccache for the main build and for fault copies, under build/
+# one ccache for the main build and for fault copies, under build/; ccache
+# hashes the locale variables, so both builds run with none of them
 export CCACHE_BASEDIR="$PWD" CCACHE_DIR="$PWD/build/ccache"
+unset LANG LC_ALL LC_CTYPE LC_MESSAGES
 cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 cmake --build build/cmake -j "$(nproc)"

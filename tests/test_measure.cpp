@@ -17,9 +17,13 @@ ArcSweep sweep(bool starts_high = true) {
 std::string point(int i, int j, const std::string& start = "0.7", const std::string& d1 = "1.2E-11") {
     const char* slews[] = {"5E-12", "3.2E-10"};
     const char* loads[] = {"3.6E-16", "2.304E-14"};
-    return "@run " + std::to_string(i) + " " + std::to_string(j) + " 1 5.5E-10\n@point " + std::to_string(i) + " " + std::to_string(j) + " " +
-           slews[i] + " " + loads[j] + " " + start + " " + d1 + " 2.2E-11 8.3E-12 1.1E-11 1\n";
+    std::string figures = std::string(slews[i]) + " " + loads[j] + " " + start + " " + d1 + " 2.2E-11 8.3E-12 1.1E-11 1\n";
+    std::string where = std::to_string(i) + " " + std::to_string(j);
+    std::string learning = i == 0 && j == 0 ? "@run 0 0 1 8.3E-11\n@learn 0 0 " + figures : "";
+    return learning + "@run " + where + " 1 5.5E-10\n@point " + where + " " + figures;
 }
+
+const std::string learning = "@run 0 0 1 8.3E-11\n@learn 0 0 5E-12 3.6E-16 0.7 1.2E-11 2.2E-11 8.3E-12 1.1E-11 1\n";
 
 std::string good() { return point(0, 0) + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n"; }
 
@@ -76,9 +80,25 @@ TEST(Measure, DeckThatDidNotFinishFails) {
 }
 
 TEST(Measure, PointTwiceOrOutsideOrOtherSlewFails) {
-    expect_error(good() + point(0, 0), "measured twice");
-    expect_error("@point 2 0 5E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n@done\n", "outside the table");
-    expect_error("@point 0 0 6E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n@done\n", "another slew or load");
+    expect_error(good() + point(0, 0).substr(point(0, 0).find("@run 0 0 1 5.5E-10")), "measured twice");
+    expect_error(learning + "@point 2 0 5E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n@done\n", "outside the table");
+    expect_error(learning + "@point 0 0 6E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n@done\n", "another slew or load");
+}
+
+// the first point's learning run sets windows and is never read as a point
+
+TEST(Measure, LearningRunComesFirstAndOnce) {
+    std::string rest = point(0, 1) + point(1, 0) + point(1, 1) + "@done\n";
+    std::string measured = point(0, 0).substr(point(0, 0).find("@run 0 0 1 5.5E-10"));
+    auto readings = read_arc_output(good(), sweep());
+    EXPECT_DOUBLE_EQ(readings[0].first_delay, 1.2e-11);
+
+    expect_error(measured + rest, "measured before the learning run");
+    expect_error(learning + learning + measured + rest, "not the deck's first point");
+    expect_error(learning + measured + "@learn 0 1 5E-12 2.304E-14 0.7 1E-11 1E-11 1E-11 1E-11 1\n" + rest, "not the deck's first point");
+    expect_error("@run 0 0 1 8.3E-11\n@learn 0 0 5E-12\n" + measured + rest, "garbled line");
+    expect_error("@run 0 0 1 8.3E-11\nError: measure d1 failed\n@learn 0 0 5E-12 3.6E-16 0.7 1E-11 1E-11 1E-11 1E-11 1\n" + measured + rest,
+                 "measure d1 failed");
 }
 
 TEST(Measure, StartLevelJustInsideAndJustPastTenPercent) {

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <tuple>
 
 #include "base/error.h"
 #include "base/text.h"
@@ -221,4 +222,50 @@ TEST(Characterise, LeastRiseCapacitanceAgreesWithAConstantCurrent) {
     std::cout << "least rise capacitance of NAND4xp25 A (" << labels[least] << "): " << fixed(rises[least] * 1e15, 4)
               << " fF by the ramp, " << fixed(by_current * 1e15, 4) << " fF by a constant current" << std::endl;
     EXPECT_NEAR(by_current, rises[least], 0.05 * rises[least]);
+}
+
+// The first point of a deck is learnt before it is measured. At 0.50 V and
+// 100 C, 5 ps and 0.36 fF, the first guess let NAND4xp25's Y settle only
+// 0.89% from the rail and timed the rise 0.12 ps early. The measured point
+// must agree with a second run whose windows are 2 ns each, to 0.01 ps, and
+// the learning run alone must not. Both run at a tenth of the 2 ps step:
+// at 2 ps, fully settled runs whose windows differ move this rise by 0.01 ps
+// (the time grid), which would hide what the windows do.
+
+TEST(Characterise, FirstPointLearntAgreesWithAFullySettledRun) {
+    KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), 0.5, 100);
+    nand.context.max_step = 0.2e-12;
+    const Arc& arc = nand.cell.found.arc("A", "Y");
+    ASSERT_EQ(arc.states.size(), 1u);
+    std::vector<double> slews = {5e-12}, loads = {0.36e-15};
+
+    ArcSweep learnt_sweep, settled_sweep;
+    Job learnt = arc_job(nand.context, nand.cell, arc, arc.states.front(), slews, loads, 20e-12, learnt_sweep);
+    Job settled = arc_job(nand.context, nand.cell, arc, arc.states.front(), slews, loads, 20e-12, settled_sweep);
+    for (const char* name : {"w1", "w2"}) {
+        std::string line = std::string("let ") + name + " = (1.3 * ";
+        size_t at = settled.deck.find(line);
+        ASSERT_NE(at, std::string::npos) << "no window line for " << name;
+        settled.deck.replace(at, settled.deck.find('\n', at) - at, std::string("let ") + name + " = 2e-9");
+    }
+    settled.name += " with 2 ns windows";
+
+    Pool pool(pool_settings("first-point"));
+    auto results = pool.run({learnt, settled});
+    PointReading a = read_arc_output(results[0].output, learnt_sweep).front();
+    PointReading b = read_arc_output(results[1].output, settled_sweep).front();
+    for (auto [x, y, what] : {std::tuple{a.first_delay, b.first_delay, "fall delay"}, std::tuple{a.second_delay, b.second_delay, "rise delay"},
+                              std::tuple{a.first_slew, b.first_slew, "fall slew"}, std::tuple{a.second_slew, b.second_slew, "rise slew"}})
+        EXPECT_LE(std::abs(x - y), 0.01e-12) << what << ": " << x * 1e12 << " ps learnt, " << y * 1e12 << " ps with 2 ns windows";
+
+    // the learning run, timed on the first guess's windows as the deck once measured
+    size_t at = results[0].output.find("@learn 0 0");
+    ASSERT_NE(at, std::string::npos);
+    std::vector<std::string> words = split_words(results[0].output.substr(at, results[0].output.find('\n', at) - at));
+    ASSERT_EQ(words.size(), 11u);
+    double guessed = 0;
+    ASSERT_TRUE(parse_number(words[8], guessed));
+    EXPECT_GT(std::abs(guessed - b.second_delay), 0.05e-12) << "the first guess's windows no longer show the early rise";
+    std::cout << "first point at 0.50 V: rise " << fixed(a.second_delay * 1e12, 4) << " ps learnt, " << fixed(b.second_delay * 1e12, 4)
+              << " ps with 2 ns windows, " << fixed(guessed * 1e12, 4) << " ps on the first guess's windows" << std::endl;
 }

@@ -3,8 +3,11 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "base/error.h"
 #include "characterise/tables.h"
+#include "derate/derate.h"
 #include "kit_cell.h"
 #include "support.h"
 
@@ -50,29 +53,52 @@ TEST(RowDecks, OneRowOverTheLimitFails) {
 
 // slew index extension
 
-TEST(ExtendSlews, DoublesUntilTheGreatestSlewIsCovered) {
-    std::vector<double> kit = {5e-12, 10e-12, 320e-12};
-    EXPECT_TRUE(extend_slews(kit, 320e-12, 6).empty());
-    EXPECT_EQ(extend_slews(kit, 321e-12, 6), (std::vector<double>{640e-12}));
-    EXPECT_EQ(extend_slews(kit, 640e-12, 6), (std::vector<double>{640e-12}));
-    EXPECT_EQ(extend_slews(kit, 641e-12, 6), (std::vector<double>{640e-12, 1280e-12}));
-    EXPECT_NO_THROW(extend_slews(kit, 2560e-12, 3));
-    EXPECT_TRUE(contains(failure_of([&] { extend_slews(kit, 2561e-12, 3); }), "needs more than 3 further doublings"));
-    EXPECT_THROW(extend_slews({}, 1e-12, 3), Error);
+TEST(ExtendSlews, StepsOfTheSquareRootOfTwoToATenthOfAPicosecond) {
+    const double root2 = std::sqrt(2.0);
+    std::vector<double> steps;
+    for (int k = 1; k <= 6; ++k) steps.push_back(slew_step(320e-12, root2, k));
+    EXPECT_EQ(steps, (std::vector<double>{452.5e-12, 640e-12, 905.1e-12, 1280e-12, 1810.2e-12, 2560e-12}));
+    EXPECT_EQ(slew_step(320e-12, 2, 3), 2560e-12);
+    EXPECT_EQ(slew_step_limit(root2), 12);
+    EXPECT_EQ(slew_step_limit(2), 6);
+}
+
+// one picosecond either side of covering, from the kit's last slew and from a step past it
+TEST(ExtendSlews, OnePicosecondEitherSideOfCovering) {
+    const double root2 = std::sqrt(2.0);
+    EXPECT_TRUE(extend_slews(320e-12, root2, 320e-12, 319e-12, 12).empty());
+    EXPECT_TRUE(extend_slews(320e-12, root2, 320e-12, 320e-12, 12).empty());
+    EXPECT_EQ(extend_slews(320e-12, root2, 320e-12, 321e-12, 12), (std::vector<double>{452.5e-12}));
+    EXPECT_EQ(extend_slews(320e-12, root2, 905.1e-12, 1279e-12, 12), (std::vector<double>{1280e-12}));
+    EXPECT_EQ(extend_slews(320e-12, root2, 905.1e-12, 1281e-12, 12), (std::vector<double>{1280e-12, 1810.2e-12}));
+    EXPECT_EQ(extend_slews(320e-12, root2, 1280e-12, 1809.2e-12, 12), (std::vector<double>{1810.2e-12}));
+    EXPECT_EQ(extend_slews(320e-12, root2, 1280e-12, 1811.2e-12, 12), (std::vector<double>{1810.2e-12, 2560e-12}));
+    // the doubled index of a candidate library
+    EXPECT_EQ(extend_slews(320e-12, 2, 640e-12, 641e-12, 6), (std::vector<double>{1280e-12}));
+}
+
+TEST(ExtendSlews, PastTheLimitOrOffTheIndexFails) {
+    const double root2 = std::sqrt(2.0);
+    EXPECT_NO_THROW(extend_slews(320e-12, root2, 320e-12, 2560e-12, 6));
+    EXPECT_TRUE(contains(failure_of([&] { extend_slews(320e-12, root2, 320e-12, 2561e-12, 6); }), "needs more than 6 steps"));
+    EXPECT_TRUE(contains(failure_of([&] { extend_slews(320e-12, root2, 1000e-12, 2000e-12, 12); }), "is not a step of the index"));
+    EXPECT_THROW(extend_slews(0, root2, 320e-12, 400e-12, 12), Error);
+    EXPECT_THROW(extend_slews(320e-12, 1, 320e-12, 400e-12, 12), Error);
 }
 
 // fresh and aged libraries of one supply share the index that the further reaches
 TEST(ExtendSlews, TheOtherLibraryOfTheSupplyReachesFurtherInBothOrders) {
-    // this library is covered at 640 ps, the other reached 1280 ps
-    EXPECT_EQ(slew_to_cover(600e-12, 640e-12, 1280e-12), 1280e-12);
-    EXPECT_EQ(extend_slews({640e-12}, slew_to_cover(600e-12, 640e-12, 1280e-12), 6), (std::vector<double>{1280e-12}));
+    const double root2 = std::sqrt(2.0);
+    // this library is covered at 905.1 ps, the other reached 1280 ps
+    EXPECT_EQ(slew_to_cover(900e-12, 905.1e-12, 1280e-12), 1280e-12);
+    EXPECT_EQ(extend_slews(320e-12, root2, 905.1e-12, slew_to_cover(900e-12, 905.1e-12, 1280e-12), 12), (std::vector<double>{1280e-12}));
     // this library needs more than the other reached
     EXPECT_EQ(slew_to_cover(1300e-12, 640e-12, 1280e-12), 1300e-12);
     EXPECT_EQ(slew_to_cover(700e-12, 640e-12, 640e-12), 700e-12);
     // both covered, or the other reached no further
-    EXPECT_TRUE(extend_slews({1280e-12}, slew_to_cover(600e-12, 1280e-12, 1280e-12), 6).empty());
-    EXPECT_TRUE(extend_slews({1280e-12}, slew_to_cover(600e-12, 1280e-12, 640e-12), 6).empty());
-    EXPECT_TRUE(extend_slews({1280e-12}, slew_to_cover(600e-12, 1280e-12, 0), 6).empty());
+    EXPECT_TRUE(extend_slews(320e-12, root2, 1280e-12, slew_to_cover(600e-12, 1280e-12, 1280e-12), 12).empty());
+    EXPECT_TRUE(extend_slews(320e-12, root2, 1280e-12, slew_to_cover(600e-12, 1280e-12, 640e-12), 12).empty());
+    EXPECT_TRUE(extend_slews(320e-12, root2, 1280e-12, slew_to_cover(600e-12, 1280e-12, 0), 12).empty());
 }
 
 namespace {
@@ -168,4 +194,36 @@ TEST(ArcDeck, DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges) 
               "meas tran d1 trig v(a) val=0.35 fall=1 td=$t2 targ v(sn) val=0.35 rise=last from=$t2");
     EXPECT_THROW(epoch::delay_measure(fa.context, "d2", "a", "up", "sn", "rise"), epoch::Error);
     EXPECT_THROW(epoch::delay_measure(fa.context, "d3", "a", "rise", "sn", ""), epoch::Error);
+}
+
+// The derate check runs every interval middle of a table in decks split by
+// slew rows at the pool's limit: 8 x 8 middles fill one deck of 64 points,
+// 13 x 5 middles take a deck of 12 rows and one of a single row.
+
+TEST(RowDecks, DerateCheckTableOfSixtyFourAndOfSixtyFiveMiddles) {
+    support::KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), 0.5, 100);
+    const Arc& arc = nand.cell.found.arc("A", "Y");
+    auto plan = [&](size_t slew_count, size_t load_count) {
+        std::vector<double> slews, loads;
+        for (size_t k = 0; k <= slew_count; ++k) slews.push_back(5e-12 * std::pow(std::sqrt(2.0), static_cast<double>(k)));
+        for (size_t k = 0; k <= load_count; ++k) loads.push_back(0.36e-15 * std::pow(2.0, static_cast<double>(k)));
+        StateWork item{&nand.cell, &arc, {}};
+        item.tables.state = arc.states.front();
+        item.tables.label = "B=1 C=1 D=1";
+        for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition})
+            *table = Table{interval_middles(slews), interval_middles(loads), std::vector<double>(slew_count * load_count, 0.0)};
+        std::vector<RowDeck> planned;
+        std::vector<Job> jobs = row_jobs(nand.context, {item}, 0, 64, planned);
+        std::vector<int> points;
+        for (const Job& job : jobs) points.push_back(job.points);
+        EXPECT_EQ(planned.size(), jobs.size());
+        return std::pair{points, planned};
+    };
+    auto [whole, one] = plan(8, 8);
+    EXPECT_EQ(whole, (std::vector<int>{64}));
+    auto [split, two] = plan(13, 5);
+    EXPECT_EQ(split, (std::vector<int>{60, 5}));
+    ASSERT_EQ(two.size(), 2u);
+    EXPECT_EQ(two[1].first, 12u);
+    EXPECT_EQ(two[1].sweep.slews.size(), 1u);
 }

@@ -177,7 +177,7 @@ std::map<std::string, double> table_shifts(const Paths& paths, const std::string
     return out;
 }
 
-std::vector<PairingReport> pairing_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+std::vector<PairingReport> pairing_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
                                          const Probabilities& stated, const std::string& folder) {
     require_aged(config, corner);
     std::map<std::string, GateLowCell> table = read_gate_low_table(read_file(table_path), table_path);
@@ -186,10 +186,10 @@ std::vector<PairingReport> pairing_stage(const Config& config, const Paths& path
         std::string flavour = table_flavour(config, name);
         std::string written;
         if (folder.empty()) {
-            const std::vector<std::string>& cells = config.sample.cells_of(corner);
+            const std::vector<std::string>& cells = set.cells_of(corner);
             if (std::find(cells.begin(), cells.end(), Config::base_name(name)) == cells.end()) continue;
             written = aged_netlist_path(paths.build + "/netlists", corner, name);
-            if (!std::filesystem::exists(written)) throw Error(written + ": no aged netlist; run epoch-arcs sample first");
+            if (!std::filesystem::exists(written)) throw Error(written + ": no aged netlist; run epoch-arcs sample or release first");
         } else {
             discover_cell(config, paths, name, flavour);
             age_stage(config, paths, flavour, corner, {name}, stated, folder);
@@ -218,7 +218,7 @@ bool SecondRoute::pass() const {
     return slower_seen;
 }
 
-SecondRoute second_route_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+SecondRoute second_route_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
                                const Probabilities& stated, const std::string& folder) {
     require_aged(config, corner);
     std::map<std::string, GateLowCell> table = read_gate_low_table(read_file(table_path), table_path);
@@ -235,14 +235,14 @@ SecondRoute second_route_stage(const Config& config, const Paths& paths, const s
     std::vector<Planned> plans;
     std::vector<Job> jobs;
     std::vector<CellContext> cells;
-    cells.reserve(config.sample.cells.size());
+    cells.reserve(set.cells.size());
     std::string flavour;
     std::set<std::string> names;
-    for (const std::string& base : config.sample.cells) {
+    for (const std::string& base : set.cells) {
         std::string name;
         for (const auto& [table_name, entry] : table)
             if (Config::base_name(table_name) == base) name = table_name;
-        if (name.empty()) throw Error(table_path + ": no table of sample cell " + base);
+        if (name.empty()) throw Error(table_path + ": no table of cell " + base);
         names.insert(name);
         flavour = table_flavour(config, name);
     }
@@ -250,7 +250,7 @@ SecondRoute second_route_stage(const Config& config, const Paths& paths, const s
     DeckContext context = deck_context(config, paths, corner, kit);
     const LibraryHeader& header = context.header;
 
-    for (const std::string& base : config.sample.cells) {
+    for (const std::string& base : set.cells) {
         std::string name = cell_name(config, base, flavour);
         discover_cell(config, paths, name, flavour);
         age_stage(config, paths, flavour, corner, {name}, stated, folder);

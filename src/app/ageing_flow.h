@@ -63,7 +63,7 @@ std::map<std::string, double> table_shifts(const Paths& paths, const std::string
 // given probabilities to FOLDER/CORNER/, and its VAGE_ sources paired with
 // the table's shifts; with no FOLDER, the netlists already written for the
 // corner's cells are paired instead
-std::vector<PairingReport> pairing_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+std::vector<PairingReport> pairing_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
                                          const Probabilities& stated, const std::string& folder);
 
 // one arc of a cell at one grid point, aged through gate sources and
@@ -86,7 +86,7 @@ struct SecondRoute {
     bool pass() const;
 };
 
-SecondRoute second_route_stage(const Config& config, const Paths& paths, const std::string& corner, const std::string& table_path,
+SecondRoute second_route_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
                                const Probabilities& stated, const std::string& folder);
 
 std::string format_second_route(const SecondRoute& route);

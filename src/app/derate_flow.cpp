@@ -191,9 +191,9 @@ bool DerateReport::pass() const {
     return true;
 }
 
-DerateReport derate_check_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner) {
+DerateReport derate_check_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const std::string& corner) {
     std::string twin = fresh_twin(config, corner);
-    const std::vector<std::string>& cells = config.sample.cells_of(corner);
+    const std::vector<std::string>& cells = set.cells_of(corner);
     std::vector<std::string> names;
     for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
 
@@ -208,17 +208,11 @@ DerateReport derate_check_stage(const Config& config, const Paths& paths, const 
     DeckContext context = deck_context(config, paths, corner, kit);
     const LibraryHeader& header = context.header;
 
-    // every arc state at the middles of its table's intervals, aged netlist
-    struct StateRun {
-        size_t cell = 0;
-        const Arc* arc = nullptr;
-        size_t state = 0;
-        ArcSweep sweep;
-    };
+    // every arc state at the middles of its table's intervals, aged netlist,
+    // in decks split by slew rows at the pool's point limit as tables are
     std::vector<CellContext> contexts;
     contexts.reserve(names.size());
-    std::vector<StateRun> runs;
-    std::vector<Job> jobs;
+    std::vector<StateWork> work;
     for (size_t c = 0; c < names.size(); ++c) {
         contexts.push_back(cell_context(paths, flavour, names[c], simulated_netlist_path(config, paths, flavour, corner, names[c])));
         for (const Arc& arc : contexts.back().found.arcs) {
@@ -228,15 +222,18 @@ DerateReport derate_check_stage(const Config& config, const Paths& paths, const 
             if (rise.empty()) throw Error(fresh_path + ": " + names[c] + " " + arc.related + "->" + arc.output + " has no cell_rise");
             Table axes = table_of(*rise.front(), header, fresh_path);
             std::vector<double> slews = interval_middles(axes.slews), loads = interval_middles(axes.loads);
-            for (size_t s = 0; s < arc.states.size(); ++s) {
-                StateRun run{c, &arc, s, {}};
-                jobs.push_back(arc_job(context, contexts.back(), arc, arc.states[s], slews, loads, config.first_guess, run.sweep));
-                runs.push_back(run);
+            for (const ArcState& state : arc.states) {
+                StateWork item{&contexts.back(), &arc, {}};
+                item.tables.state = state;
+                item.tables.label = state_label(contexts.back().found, arc, state);
+                for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition})
+                    *table = Table{slews, loads, std::vector<double>(slews.size() * loads.size(), 0.0)};
+                work.push_back(item);
             }
         }
     }
     Pool pool(pool_settings(config, paths, context));
-    std::vector<JobResult> results = pool.run(jobs);
+    measure_rows(context, work, 0, pool);
 
     DerateReport report;
     report.corner = corner;
@@ -258,10 +255,9 @@ DerateReport derate_check_stage(const Config& config, const Paths& paths, const 
             // the aged delays of every state at the middles
             std::vector<StateTables> simulated;
             for (size_t s = 0; s < arc.states.size(); ++s, ++next) {
-                const StateRun& run = runs.at(next);
-                if (run.arc != &arc || run.state != s) throw Error("derate check: runs out of order");
-                simulated.push_back(state_tables(context, arc, arc.states[s], state_label(found, arc, arc.states[s]), run.sweep,
-                                                 read_arc_output(results[next].output, run.sweep)));
+                const StateWork& item = work.at(next);
+                if (item.arc != &arc || item.tables.state.side != arc.states[s].side) throw Error("derate check: runs out of order");
+                simulated.push_back(item.tables);
             }
             for (const GroupPlan& plan : group_plans(found, arc)) {
                 std::string where = aged_path + ": " + names[c] + " " + arc.related + "->" + arc.output;
@@ -306,7 +302,7 @@ DerateReport derate_check_stage(const Config& config, const Paths& paths, const 
 
 std::string pending_derate_key(const std::string& corner, const std::string& key) { return "epoch-arcs:derates:" + corner + "/" + key; }
 
-DropVerdict settle_dropped(const Config& config, const Paths& paths, const std::string& flavour, const DerateReport& report,
+DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const DerateReport& report,
                            const std::vector<PendingRow>& rows, bool with_rows) {
     DropVerdict verdict;
     std::set<std::string> dropped = read_dropped(paths, report.corner);
@@ -318,7 +314,7 @@ DropVerdict settle_dropped(const Config& config, const Paths& paths, const std::
     for (const std::string& key : missed) changed = dropped.insert(key).second || changed;
     if (changed) {
         write_dropped(paths, report.corner, dropped);
-        write_stage(config, paths, flavour, report.corner, config.sample.cells_of(report.corner), library_target(paths, flavour, report.corner));
+        write_stage(config, paths, flavour, report.corner, set.cells_of(report.corner), library_target(paths, flavour, report.corner));
     }
 
     std::set<std::string> listed;

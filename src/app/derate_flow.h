@@ -62,7 +62,7 @@ struct DerateReport {
 // writes the corner's aged library, reads its derates and its fresh twin's
 // tables back, and runs every arc state at the middles of its table's
 // intervals on the aged netlist
-DerateReport derate_check_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner);
+DerateReport derate_check_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const std::string& corner);
 
 // A written derate that misses is dropped: the library is written again
 // without it and the check's verdict follows the open items. With rows,
@@ -72,7 +72,7 @@ struct DropVerdict {
     bool pass = false;
     std::string message;
 };
-DropVerdict settle_dropped(const Config& config, const Paths& paths, const std::string& flavour, const DerateReport& report,
+DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const DerateReport& report,
                            const std::vector<PendingRow>& rows, bool with_rows);
 std::string pending_derate_key(const std::string& corner, const std::string& key);
 

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "app/flow.h"
 
+#include <algorithm>
 #include <chrono>
 #include <filesystem>
 #include <iostream>
@@ -86,6 +87,7 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.max_step = config.max_step;
     context.first_guess = config.first_guess;
     context.tries = config.tries;
+    context.slew_ratio = config.slew_ratio;
     context.corner = corner_name;
     return context;
 }
@@ -146,6 +148,13 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
     KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
     DeckContext context = deck_context(config, paths, corner_name, kit);
+
+    // a cell kept out of the libraries keeps the slew index of its candidate library
+    size_t kept_out = 0;
+    for (const std::string& cell : cells)
+        kept_out += std::count(config.candidates.cells.begin(), config.candidates.cells.end(), Config::base_name(cell));
+    if (kept_out > 0 && kept_out < cells.size()) throw Error("candidate cells and library cells are characterised apart");
+    if (kept_out > 0) context.slew_ratio = config.candidates.slew_ratio;
 
     std::vector<CellContext> contexts;
     for (const std::string& name : names)

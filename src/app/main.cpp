@@ -158,8 +158,10 @@ int main(int argc, char** argv) {
     auto* route_command = app.add_subcommand("second-route", "one arc of every sample cell aged through gate sources and through DELVTRAND");
     std::string check_corner, check_table, route_output, route_run;
     std::vector<std::string> check_probabilities;
+    bool check_release = false;
     for (auto* command : {pairing_command, route_command}) {
-        command->add_option("--corner", check_corner, "aged corner (default: the sample's first)");
+        command->add_option("--corner", check_corner, "aged corner (default: the set's first)");
+        command->add_flag("--release", check_release, "the release set's cells (default: the sample's)");
         command->add_option("--table", check_table, "gate-low states read off the netlist")->required();
         command->add_option("--probabilities", check_probabilities, "further probability sets, after the configured one");
     }
@@ -171,7 +173,8 @@ int main(int argc, char** argv) {
                                                               "middles of every table's intervals");
     std::vector<std::string> derate_corners;
     std::string derate_pending, derate_output, derate_run;
-    derate_command->add_option("--corner", derate_corners, "aged corners (default: the sample's)");
+    derate_command->add_option("--corner", derate_corners, "aged corners (default: the set's)");
+    derate_command->add_flag("--release", check_release, "the release set's flavours and cells (default: the sample's)");
     derate_command->add_option("--pending", derate_pending,
                                "open items: a miss is dropped from the library and passes while it stands there by name");
     derate_command->add_option("--output", derate_output, "Markdown report");
@@ -286,24 +289,25 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (*pairing_command || *route_command) {
+            const CellSet& set = check_release ? config.release : config.sample;
             std::string corner_name = check_corner;
             if (corner_name.empty())
-                for (const std::string& each : config.sample.corners)
+                for (const std::string& each : set.corners)
                     if (corner_name.empty() && config.corner(each).age == "aged") corner_name = each;
-            if (corner_name.empty()) throw Error("the sample has no aged corner; give --corner");
-            std::vector<std::string> sets = {""};
-            sets.insert(sets.end(), check_probabilities.begin(), check_probabilities.end());
+            if (corner_name.empty()) throw Error("the set has no aged corner; give --corner");
+            std::vector<std::string> probability_sets = {""};
+            probability_sets.insert(probability_sets.end(), check_probabilities.begin(), check_probabilities.end());
             if (!route_output.empty() && route_run.empty()) throw Error("--output needs --run, the run that made the report");
             bool pass = true;
             std::vector<SecondRoute> routes;
-            for (const std::string& path : sets) {
+            for (const std::string& path : probability_sets) {
                 Probabilities stated = path.empty() ? config.probabilities : load_probabilities(path);
-                std::string set = path.empty() ? "configured" : std::filesystem::path(path).stem().string();
+                std::string stated_name = path.empty() ? "configured" : std::filesystem::path(path).stem().string();
                 if (*pairing_command) {
                     // the configured set pairs the netlists that the sample wrote
-                    std::string folder = path.empty() ? "" : paths.build + "/checks/pairing/" + set;
+                    std::string folder = path.empty() ? "" : paths.build + "/checks/pairing/" + stated_name;
                     bool set_pass = true;
-                    for (const PairingReport& report : pairing_stage(config, paths, corner_name, check_table, stated, folder)) {
+                    for (const PairingReport& report : pairing_stage(config, set, paths, corner_name, check_table, stated, folder)) {
                         std::cout << format_pairing(report);
                         set_pass = set_pass && report.pass();
                     }
@@ -311,7 +315,7 @@ int main(int argc, char** argv) {
                     pass = pass && set_pass;
                 } else {
                     SecondRoute route =
-                        second_route_stage(config, paths, corner_name, check_table, stated, paths.build + "/checks/second-route/" + set);
+                        second_route_stage(config, set, paths, corner_name, check_table, stated, paths.build + "/checks/second-route/" + stated_name);
                     std::cout << format_second_route(route) << std::flush;
                     pass = pass && route.pass();
                     routes.push_back(route);
@@ -325,19 +329,22 @@ int main(int argc, char** argv) {
         }
         if (*derate_command) {
             if (!derate_output.empty() && derate_run.empty()) throw Error("--output needs --run, the run that made the report");
+            const CellSet& set = check_release ? config.release : config.sample;
             std::vector<std::string> corners = derate_corners;
             if (corners.empty())
-                for (const std::string& each : config.sample.corners)
+                for (const std::string& each : set.corners)
                     if (config.corner(each).age == "aged") corners.push_back(each);
             std::vector<PendingRow> rows;
             if (!derate_pending.empty()) rows = read_pending(read_file(derate_pending), derate_pending);
             bool pass = true;
             std::vector<DerateReport> reports;
-            for (const std::string& flavour_name : config.sample.flavours) {
+            for (const std::string& flavour_name : set.flavours) {
+                const std::vector<std::string>& built = set.corners_of_flavour(flavour_name);
                 for (const std::string& each : corners) {
-                    DerateReport report = derate_check_stage(config, paths, flavour_name, each);
+                    if (std::find(built.begin(), built.end(), each) == built.end()) continue;
+                    DerateReport report = derate_check_stage(config, set, paths, flavour_name, each);
                     std::cout << format_derate_check(report);
-                    DropVerdict verdict = settle_dropped(config, paths, flavour_name, report, rows, !derate_pending.empty());
+                    DropVerdict verdict = settle_dropped(config, set, paths, flavour_name, report, rows, !derate_pending.empty());
                     std::cout << verdict.message;
                     pass = pass && verdict.pass;
                     reports.push_back(report);
@@ -353,8 +360,19 @@ int main(int argc, char** argv) {
             return pass ? 0 : 1;
         }
         if (*characterise_command) {
-            StageTotals totals = characterise_stage(config, paths, flavour, corner, or_all(stage_cells, config.cells));
-            print_totals("characterise " + flavour + " " + corner, totals);
+            // library cells and candidates take slew indices of their own
+            std::vector<std::string> library_cells, candidate_cells;
+            for (const std::string& cell : or_all(stage_cells, config.cells)) {
+                bool kept_out = std::count(config.candidates.cells.begin(), config.candidates.cells.end(), Config::base_name(cell)) > 0;
+                (kept_out ? candidate_cells : library_cells).push_back(cell);
+            }
+            StageTotals totals;
+            for (const std::vector<std::string>* group : {&library_cells, &candidate_cells}) {
+                if (group->empty()) continue;
+                StageTotals part = characterise_stage(config, paths, flavour, corner, *group);
+                print_totals("characterise " + flavour + " " + corner, part);
+                totals.misses += part.misses;
+            }
             if (require_hits && totals.misses > 0) {
                 std::cerr << "epoch-arcs: " << totals.misses << " decks missed the cache" << std::endl;
                 return 1;
@@ -417,6 +435,10 @@ int main(int argc, char** argv) {
             std::cout << "discovered " << discovered.size() << " cells in " << flavours.size() << " flavours" << std::endl;
             bool aged = false;
             for (const std::string& each_corner : set.corners) aged = aged || config.corner(each_corner).age == "aged";
+            auto timed = [&](const std::string& what, const StageTotals& totals) {
+                print_totals(what, totals);
+                misses += totals.misses;
+            };
             if (aged) {
                 PoolTotals totals;
                 for (const Threshold& threshold : threshold_stage(config, paths, &totals))
@@ -424,7 +446,7 @@ int main(int argc, char** argv) {
                 misses += totals.misses;
             }
             for (const std::string& each_flavour : set.flavours) {
-                for (const std::vector<std::string>& group : supply_groups(config, set.corners)) {
+                for (const std::vector<std::string>& group : supply_groups(config, set.corners_of_flavour(each_flavour))) {
                     for (const std::string& each_corner : group)
                         if (config.corner(each_corner).age == "aged")
                             age_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), config.probabilities,
@@ -437,8 +459,7 @@ int main(int argc, char** argv) {
                         for (const std::string& each_corner : group) {
                             if (last.count(each_corner) && last[each_corner] >= least * (1 - 1e-9)) continue;
                             StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), least);
-                            print_totals("characterise " + each_flavour + " " + each_corner, totals);
-                            misses += totals.misses;
+                            timed("characterise " + each_flavour + " " + each_corner, totals);
                             last[each_corner] = totals.last_slew;
                             least = std::max(least, totals.last_slew);
                         }
@@ -454,10 +475,10 @@ int main(int argc, char** argv) {
             // cells kept out of the libraries, each in a library of its own
             for (const std::string& each_flavour : set.flavours) {
                 for (const std::string& each_corner : config.candidates.corners) {
-                    if (std::find(set.corners.begin(), set.corners.end(), each_corner) == set.corners.end()) continue;
-                    StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, config.candidates.cells);
-                    print_totals("characterise candidates " + each_flavour + " " + each_corner, totals);
-                    misses += totals.misses;
+                    const std::vector<std::string>& built = set.corners_of_flavour(each_flavour);
+                    if (std::find(built.begin(), built.end(), each_corner) == built.end()) continue;
+                    timed("characterise candidates " + each_flavour + " " + each_corner,
+                          characterise_stage(config, paths, each_flavour, each_corner, config.candidates.cells));
                     for (const std::string& path : write_candidates(config, paths, each_flavour, each_corner, config.candidates.cells))
                         std::cout << "wrote " << path << std::endl;
                 }

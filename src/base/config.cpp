@@ -97,6 +97,11 @@ const std::vector<std::string>& CellSet::cells_of(const std::string& corner) con
     return found == cells_at.end() ? cells : found->second;
 }
 
+const std::vector<std::string>& CellSet::corners_of_flavour(const std::string& flavour) const {
+    auto found = corners_of.find(flavour);
+    return found == corners_of.end() ? corners : found->second;
+}
+
 double Probabilities::of(const std::string& cell, const std::string& pin) const {
     auto found = cells.find(cell);
     if (found == cells.end()) return fallback;
@@ -155,6 +160,8 @@ Config Config::load(const std::string& path) {
     config.first_guess = need_number(run, "first_guess_ps", path + " [characterise]") * 1e-12;
     if (config.workers < 1 || config.max_points < 1 || config.tries < 1 || config.max_step <= 0 || config.first_guess <= 0)
         throw Error(path + " [characterise]: every setting must be above 0");
+    config.slew_ratio = need_number(run, "slew_ratio", path + " [characterise]");
+    if (!(config.slew_ratio > 1)) throw Error(path + " [characterise]: slew_ratio must be above 1");
 
     for (auto [key, set] : {std::pair{"sample", &config.sample}, std::pair{"release", &config.release}}) {
         const toml::table& table = need_table(root, key, path);
@@ -179,6 +186,18 @@ Config Config::load(const std::string& path) {
                 set->cells_at[name] = cells;
             }
         }
+        if (const toml::table* fewer = table["corners_of"].as_table()) {
+            for (auto&& [flavour, value] : *fewer) {
+                std::string name(flavour.str());
+                if (std::find(set->flavours.begin(), set->flavours.end(), name) == set->flavours.end())
+                    throw Error(where + " corners_of: " + name + " is not a flavour of the set");
+                std::vector<std::string> corners = need_strings(*fewer, name, where + " corners_of");
+                for (const std::string& corner : corners)
+                    if (std::find(set->corners.begin(), set->corners.end(), corner) == set->corners.end())
+                        throw Error(where + " corners_of " + name + ": " + corner + " is not a corner of the set");
+                set->corners_of[name] = corners;
+            }
+        }
     }
     config.probabilities = read_probabilities(root, path);
     for (const auto& [cell, pins] : config.probabilities.cells)
@@ -188,6 +207,8 @@ Config Config::load(const std::string& path) {
     const toml::table& candidates = need_table(root, "candidates", path);
     config.candidates.cells = need_strings(candidates, "cells", path + " [candidates]");
     config.candidates.corners = need_strings(candidates, "corners", path + " [candidates]");
+    config.candidates.slew_ratio = need_number(candidates, "slew_ratio", path + " [candidates]");
+    if (!(config.candidates.slew_ratio > 1)) throw Error(path + " [candidates]: slew_ratio must be above 1");
     for (const std::string& cell : config.candidates.cells) {
         if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
             throw Error(path + " [candidates]: unknown cell " + cell);

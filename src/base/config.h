@@ -23,9 +23,11 @@ struct CellSet {
     std::vector<std::string> flavours;
     std::vector<std::string> cells;
     std::vector<std::string> corners;
-    std::map<std::string, std::vector<std::string>> cells_at;  // corners that build fewer cells
+    std::map<std::string, std::vector<std::string>> cells_at;    // corners that build fewer cells
+    std::map<std::string, std::vector<std::string>> corners_of;  // flavours built at fewer corners
 
     const std::vector<std::string>& cells_of(const std::string& corner) const;
+    const std::vector<std::string>& corners_of_flavour(const std::string& flavour) const;
 };
 
 // stated probability of each input pin being 1, by cell base name
@@ -46,6 +48,7 @@ Probabilities load_probabilities(const std::string& path);
 struct Candidates {
     std::vector<std::string> cells;
     std::vector<std::string> corners;
+    double slew_ratio = 2;  // step of the slew index past the kit's last slew
 };
 
 // a cell whose output drives a stage inside it, timed with one output
@@ -76,6 +79,7 @@ struct Config {
     int tries = 4;
     double max_step = 2e-12;
     double first_guess = 20e-12;
+    double slew_ratio = 1.4142135623730951;  // step of the slew index past the kit's last slew
 
     // the CI sample and the release
     CellSet sample;

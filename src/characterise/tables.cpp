@@ -223,18 +223,14 @@ std::vector<std::pair<size_t, size_t>> row_decks(size_t first, size_t rows, size
     return decks;
 }
 
-void measure_rows(const DeckContext& context, std::vector<StateWork>& work, size_t first_row, Pool& pool) {
-    struct Planned {
-        size_t work, first;
-        ArcSweep sweep;
-    };
-    std::vector<Planned> planned;
+std::vector<Job> row_jobs(const DeckContext& context, const std::vector<StateWork>& work, size_t first_row, int max_points,
+                          std::vector<RowDeck>& planned) {
     std::vector<Job> jobs;
     double per_slew = ramp_per_slew(context.header);
     for (size_t w = 0; w < work.size(); ++w) {
         const StateWork& item = work[w];
         const Table& shape = item.tables.cell_rise;
-        for (auto [first, last] : row_decks(first_row, shape.slews.size(), shape.loads.size(), pool.max_points())) {
+        for (auto [first, last] : row_decks(first_row, shape.slews.size(), shape.loads.size(), max_points)) {
             // a deck that follows measured rows starts from their first point and the longer ramp
             double guess = context.first_guess;
             if (first > 0 && first == first_row) {
@@ -246,15 +242,20 @@ void measure_rows(const DeckContext& context, std::vector<StateWork>& work, size
             }
             std::vector<double> slews(shape.slews.begin() + static_cast<std::ptrdiff_t>(first),
                                       shape.slews.begin() + static_cast<std::ptrdiff_t>(last));
-            Planned plan{w, first, {}};
+            RowDeck plan{w, first, {}};
             jobs.push_back(arc_job(context, *item.cell, *item.arc, item.tables.state, slews, shape.loads, guess, plan.sweep));
             planned.push_back(plan);
         }
     }
-    std::vector<JobResult> results = pool.run(jobs);
+    return jobs;
+}
+
+void measure_rows(const DeckContext& context, std::vector<StateWork>& work, size_t first_row, Pool& pool) {
+    std::vector<RowDeck> planned;
+    std::vector<JobResult> results = pool.run(row_jobs(context, work, first_row, pool.max_points(), planned));
 
     for (size_t k = 0; k < planned.size(); ++k) {
-        const Planned& plan = planned[k];
+        const RowDeck& plan = planned[k];
         StateWork& item = work[plan.work];
         StateTables rows = state_tables(context, *item.arc, item.tables.state, item.tables.label, plan.sweep,
                                         read_arc_output(results[k].output, plan.sweep));
@@ -286,19 +287,26 @@ SlewAtHeaviestLoad greatest_slew_at_heaviest_load(const std::vector<StateWork>& 
     return greatest;
 }
 
-std::vector<double> extend_slews(const std::vector<double>& slews, double greatest, int limit) {
-    if (slews.empty()) throw Error("an empty slew index cannot be extended");
+double slew_step(double base, double ratio, int step) { return std::round(base * std::pow(ratio, step) * 1e13) / 1e13; }
+
+std::vector<double> extend_slews(double base, double ratio, double last, double greatest, int limit) {
+    if (!(base > 0) || !(ratio > 1)) throw Error("a slew index extends from a slew above 0 by a ratio above 1");
+    int step = 0;
+    while (slew_step(base, ratio, step) < last * (1 - 1e-9) && step <= limit) ++step;
+    if (std::abs(slew_step(base, ratio, step) - last) > 1e-9 * last)
+        throw Error("the last slew of " + general(last * 1e12, 6) + " ps is not a step of the index past " + general(base * 1e12, 6) + " ps");
     std::vector<double> added;
-    double last = slews.back();
     while (greatest > last) {
-        if (static_cast<int>(added.size()) >= limit)
+        if (++step > limit)
             throw Error("an output slew of " + general(greatest * 1e12, 6) + " ps needs more than " + std::to_string(limit) +
-                        " further doublings of the slew index");
-        last *= 2;
+                        " steps of the slew index past " + general(base * 1e12, 6) + " ps");
+        last = slew_step(base, ratio, step);
         added.push_back(last);
     }
     return added;
 }
+
+int slew_step_limit(double ratio) { return static_cast<int>(std::ceil(std::log(64.0) / std::log(ratio) - 1e-9)); }
 
 double slew_to_cover(double greatest, double last, double least_last) {
     if (greatest > last) return greatest;
@@ -369,16 +377,18 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
     }
     measure_rows(context, work, 0, pool);
 
-    // double the last slew until it covers every output slew at the heaviest
+    // step the last slew until it covers every output slew at the heaviest
     // load; each added row is measured before the next is judged, because a
     // slower input slows the output too
-    const int doublings = 6;
-    for (int round = 0;; ++round) {
+    double base = 0;
+    for (const StateWork& item : work) base = std::max(base, item.tables.cell_rise.slews.back());
+    for (;;) {
         SlewAtHeaviestLoad greatest = greatest_slew_at_heaviest_load(work);
         double last = 0;
         for (const StateWork& item : work) last = std::max(last, item.tables.cell_rise.slews.back());
         bool shared = greatest.slew <= last && slew_to_cover(greatest.slew, last, least_last) > last;
-        std::vector<double> added = extend_slews({last}, slew_to_cover(greatest.slew, last, least_last), doublings - round);
+        std::vector<double> added = extend_slews(base, context.slew_ratio, last, slew_to_cover(greatest.slew, last, least_last),
+                                                 slew_step_limit(context.slew_ratio));
         if (added.empty()) break;
         if (shared)
             std::cout << "slew index: adding " << general(added.front() * 1e12, 6) << " ps to reach the last slew of "

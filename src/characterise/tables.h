@@ -80,6 +80,7 @@ struct DeckContext {
     double max_step = 2e-12;
     double first_guess = 20e-12;
     int tries = 4;
+    double slew_ratio = 1.4142135623730951;
     std::string corner;
 };
 
@@ -134,6 +135,16 @@ struct StateWork {
     StateTables tables;  // indices set, values sized
 };
 
+// one deck of slew rows from first of one state
+struct RowDeck {
+    size_t work = 0, first = 0;
+    ArcSweep sweep;
+};
+
+// decks of the rows from first_row on of every state, split by the point limit
+std::vector<Job> row_jobs(const DeckContext& context, const std::vector<StateWork>& work, size_t first_row, int max_points,
+                          std::vector<RowDeck>& planned);
+
 // rows from first_row on of every state, split into decks by the pool's
 // point limit and run in one batch
 void measure_rows(const DeckContext& context, std::vector<StateWork>& work, size_t first_row, Pool& pool);
@@ -150,8 +161,16 @@ SlewAtHeaviestLoad greatest_slew_at_heaviest_load(const std::vector<StateWork>& 
 // another library of the same supply reached (least_last), if further
 double slew_to_cover(double greatest, double last, double least_last);
 
-// the slew index after the last, doubling; past the limit of doublings an error
-std::vector<double> extend_slews(const std::vector<double>& slews, double greatest, int limit);
+// step k of the slew index past base, the kit's last slew: base x ratio^k
+// rounded to 0.1 ps
+double slew_step(double base, double ratio, int step);
+
+// the slews past last, a step of the index past base, up to the first that
+// covers greatest; past the limit of steps from base an error
+std::vector<double> extend_slews(double base, double ratio, double last, double greatest, int limit);
+
+// steps of ratio that take the index to 64 times the kit's last slew
+int slew_step_limit(double ratio);
 
 // one input pin in one side state, the outputs loaded
 Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side, double slew, double load,

@@ -97,7 +97,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
     if (rows == 0 || columns == 0) throw Error(sweep.label + ": empty sweep");
     std::map<std::pair<int, int>, PointReading> points;
     int run_i = -1, run_j = -1;
-    bool done = false;
+    bool done = false, learned = false;
     TryErrors errors;
 
     for (const std::string& raw : split(output, '\n')) {
@@ -128,6 +128,15 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
             continue;
         }
         if (transient_op_fallback(line)) throw Error(point_name(sweep, run_i, run_j) + ": " + fallback_text + " ('" + line + "')");
+        if (tag == "@learn") {
+            // the first point's run that sets its windows, never a reading
+            errors.check(point_name(sweep, run_i, run_j));
+            if (words.size() != 11) throw Error(sweep.label + ": garbled line '" + line + "'");
+            if (learned || !points.empty() || words[1] != "0" || words[2] != "0")
+                throw Error(sweep.label + ": a learning run that is not the deck's first point: '" + line + "'");
+            learned = true;
+            continue;
+        }
         if (tag != "@point" && run_i >= 0) {
             errors.add(line);
             continue;
@@ -163,6 +172,7 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
                         (sweep.output_starts_high ? "upper" : "lower") + " rail");
         if (reading.first_slew <= 0 || reading.second_slew <= 0) throw Error(where + ": a slew that is not positive");
         if (points.count({reading.slew_index, reading.load_index})) throw Error(where + ": measured twice");
+        if (!learned) throw Error(where + ": measured before the learning run of the deck's first point");
         points[{reading.slew_index, reading.load_index}] = reading;
     }
 
