@@ -7,7 +7,7 @@ REF := ref_tt_0p70v_25c
 STAMP := commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
 RUN := $(STAMP), make release
 
-.PHONY: all setup sample release sample-reports check clean
+.PHONY: all setup sample release check clean
 
 all: sample
 
@@ -18,36 +18,36 @@ setup:
 sample: setup
 	$(BIN) sample
 
-# every cell, flavour and corner built so far, signed off, with its report
+# every cell, flavour and corner built so far, its own checks, signed off,
+# with its reports; the flavours are those of [release] in config/asap7.toml
+FLAVOURS := R
+FRESH_CORNERS := $(REF) fresh_tt_0p70v_100c fresh_tt_0p50v_100c
+AGED_CORNERS := aged_tt_0p70v_100c aged_tt_0p50v_100c
+GATE_LOW := tests/cases/gate_low.toml
+UNEQUAL := tests/cases/unequal_probabilities.toml
 release: setup
+	$(BIN) release-configs
 	$(BIN) release
 	$(BIN) slew-range build/lib/*/*.lib build/candidates/*/*/*.lib
-	signoff run signoff/release-fresh.toml
-	$(BIN) signoff-report build/signoff/release-fresh --corner $(REF) \
-	    --run "$(RUN)" --output reports/release-fresh.$(REF).md
-	for flavour in R L SL; do signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
-	$(BIN) unequal-loads --flavour R --flavour L --flavour SL --corner $(REF) --pending signoff/pending \
+	$(BIN) age --report --release --probabilities $(UNEQUAL) --run "$(RUN)" --output reports/ageing.md
+	for corner in $(AGED_CORNERS); do \
+	    $(BIN) pairing --release --corner $$corner --table $(GATE_LOW) --probabilities $(UNEQUAL) || exit 1; \
+	    $(BIN) second-route --release --corner $$corner --table $(GATE_LOW) --probabilities $(UNEQUAL) \
+	        --run "$(RUN)" --output reports/second-route.$$corner.md || exit 1; done
+	$(BIN) derate-check --release --pending signoff/pending --before reports/derates.doubled-grid.md \
+	    --run "$(RUN)" --output reports/derates.md
+	for flavour in $(FLAVOURS); do \
+	    signoff run signoff/release-fresh.toml -D flavour=$$flavour || exit 1; \
+	    signoff run signoff/release-aged.toml -D flavour=$$flavour || exit 1; \
+	    for corner in $(FRESH_CORNERS); do \
+	        $(BIN) signoff-report build/signoff/release-fresh-$$flavour --corner $$corner \
+	            --run "$(RUN)" --output reports/release-fresh-$$flavour.$$corner.md || exit 1; done; \
+	    for corner in $(AGED_CORNERS); do \
+	        $(BIN) signoff-report build/signoff/release-aged-$$flavour --corner $$corner \
+	            --run "$(RUN)" --output reports/release-aged-$$flavour.$$corner.md || exit 1; done; \
+	    signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
+	$(BIN) unequal-loads $(FLAVOURS:%=--flavour %) --corner $(REF) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
-
-# the CI sample's committed reports: the ageing model's figures, the
-# second route, the derates, and both sample configurations signed off at
-# the 100 C corners; run after make sample
-FRESH := fresh_tt_0p70v_100c
-AGED := aged_tt_0p70v_100c
-UNEQUAL := tests/cases/unequal_probabilities.toml
-sample-reports: setup
-	$(BIN) age --report --probabilities $(UNEQUAL) --run "$(STAMP), make sample-reports" --output reports/ageing.md
-	$(BIN) second-route --table tests/cases/gate_low.toml --probabilities $(UNEQUAL) \
-	    --run "$(STAMP), make sample-reports" --output reports/second-route.$(AGED).md
-	$(BIN) derate-check --pending signoff/pending --run "$(STAMP), make sample-reports" --output reports/derates.md
-	signoff run signoff/sample-fresh.toml
-	signoff run signoff/sample-aged.toml
-	for corner in $(FRESH) fresh_tt_0p50v_100c; do \
-	    $(BIN) signoff-report build/signoff/sample-fresh --corner $$corner \
-	        --run "$(STAMP), make sample-reports" --output reports/sample-fresh.$$corner.md || exit 1; done
-	for corner in $(AGED) aged_tt_0p50v_100c; do \
-	    $(BIN) signoff-report build/signoff/sample-aged --corner $$corner \
-	        --run "$(STAMP), make sample-reports" --output reports/sample-aged.$$corner.md || exit 1; done
 
 # unit tests, some of which run ngspice
 check: setup

@@ -152,6 +152,8 @@ int main(int argc, char** argv) {
     age_command->add_option("--cells", age_cells, "cells (default: the sample's at the corner)");
     age_command->add_flag("--report", age_report, "thresholds, the recomputed figures, and each PMOS's duty and shift for the sample");
     age_command->add_option("--probabilities", age_probabilities, "further probability sets for the report");
+    bool age_release = false;
+    age_command->add_flag("--release", age_release, "the report covers the release set's flavours and cells (default: the sample's)");
     age_command->add_option("--output", age_output, "Markdown report, with --report");
     age_command->add_option("--run", age_run, "the run reported (commit, date, command), with --output");
     auto* pairing_command = app.add_subcommand("pairing", "each VAGE_ source of the aged netlists against a table of gate-low states");
@@ -265,10 +267,11 @@ int main(int argc, char** argv) {
                 report.model = check_model(NbtiModel{});
                 std::vector<Probabilities> sets = {config.probabilities};
                 for (const std::string& path : age_probabilities) sets.push_back(load_probabilities(path));
+                const CellSet& set = age_release ? config.release : config.sample;
                 for (const Probabilities& stated : sets) {
                     std::vector<CellAgeing> cells;
-                    for (const std::string& each_flavour : config.sample.flavours)
-                        for (const std::string& cell : config.sample.cells) {
+                    for (const std::string& each_flavour : set.flavours)
+                        for (const std::string& cell : set.cells) {
                             std::string name = cell_name(config, cell, each_flavour);
                             discover_cell(config, paths, name, each_flavour);
                             cells.push_back(cell_ageing(paths, each_flavour, name, stated));
