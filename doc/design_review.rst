@@ -210,3 +210,43 @@ Building the thresholds, the aged netlists, the 100 C corners and the derates sh
      - medium
      - The six are dropped from the aged libraries and listed with their errors. Points added in the last slew interval (architecture 6.2 allows a table to gain points where the error between grid points needs it) were not tried.
      - ``epoch-arcs derate-check`` in ``.ci/run`` and the six ``epoch-arcs:derates:*`` rows.
+
+6 Findings of the fourth review
+===============================
+
+The plan was changed for the release at 100 C, for the slew grid and for the timed path, and a fourth review read it with probes in ngspice, OpenSTA and signoff. Its five findings stand below with the project's status for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - U1
+     - The kit's FAx1_R as a one-cell library fails signoff's liberty check on seven OpenSTA "Warning 1212: timing group from output port" complaints. A 'tool:' row would waive a rule that signoff applies correctly, and, keyed per corner, it would hide every later OpenSTA complaint at that corner.
+     - high
+     - Fixed in the plan and in the project. No 'tool:' row stands, and no library with CON to SN groups is written. FAx1 stays out of every library and is listed by name with its measured figures.
+     - ``signoff run signoff/fax1-candidate.toml`` (CI for R, ``make release``), whose candidate library has no CON to SN group, and the rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*`` and ``epoch-arcs:arc-kinds:fax1-con-to-sn``.
+   * - U2
+     - FAx1_R at 0.70 V and 25 C, A rising, B = 1, CI = 0, 5.76 fF on SN: at the same 62 ps CON slew, the CON to SN delay is 72.85 ps after a 5 ps input and 66.09 ps after a 320 ps input, so a CON to SN table filled either way times A to SN 5.6% or 6.3% off ngspice, and the kit's low CON slew rows cannot be made.
+     - high
+     - Fixed in the plan. The CON to SN form is dropped; FAx1 keeps its equal-load tables in a candidate library and stays out while it misses at unequal loads.
+     - ``epoch-arcs unequal-loads`` (CI for R, ``make release``) and the FAx1 rows of ``signoff/pending``.
+   * - U3
+     - With slews stepped by the square root of two, AOI211xp5_R's A1 rise slew of 1322 ps at 1280 ps and 23.04 fF takes the 0.50 V index to 1810.2 ps in 12 rows, so a table has 66 interval middles, and the derate check's one deck per arc state would exceed the pool's 64 points.
+     - high
+     - Fixed. The check measures its middles through the same row split as the tables: decks of whole slew rows up to the pool's limit, each cached on its own.
+     - ``RowDecks.DerateCheckTableOfSixtyFourAndOfSixtyFiveMiddles`` and ``epoch-arcs derate-check --release`` under ``make release`` at aged_tt_0p50v_100c.
+   * - U4
+     - In OpenSTA 3.1.0 ``set_timing_derate -cell_delay -rise 2.0`` on an INVx8 doubles the fall arrival at Y and leaves the rise. The options select the arc's input edge, so an output-edge factor applied as it stands lands on the other edge of an inverting stage.
+     - medium
+     - Open with the timed path, which is not built yet. Each output-edge factor must go to the input edge that makes it, by the arc's sense in its tied state.
+     - The rows ``epoch-arcs:chain:ci`` and ``epoch-arcs:chain:release``; the chain's own issue carries the probe as a unit test.
+   * - U5
+     - FAx1 is built at the reference corner only, so at the four 100 C corners its rows would carry figures measured at 25 C alone.
+     - medium
+     - Open. FAx1_R at aged_tt_0p50v_100c, on its aged netlist and checked at unequal loads there, comes with the L and SL release; until then its rows say that the 100 C corners are not built.
+     - The rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*``.

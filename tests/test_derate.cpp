@@ -206,3 +206,54 @@ TEST(SwapCandidate, WidestMarginInBothOrdersAndNoneFails) {
     report.edges = {edge("X/C-Y/rise", {1.0, 0.0, 1.0}), edge("X/C-Y/fall", {1.0, 0.0, 1.0})};
     EXPECT_TRUE(contains(failure_of([&] { swap_candidate({report}); }), "no timing group"));
 }
+
+// The drop verdict against the open items. A row of a cell that the run did
+// not check (a release cell, in the sample's run) stands aside; a row of a
+// checked cell must name a derate that misses.
+
+namespace {
+
+epoch::EdgeCheck edge_check(const std::string& key, double predicted, double simulated) {
+    epoch::EdgeCheck edge;
+    edge.key = key;
+    edge.written = true;
+    epoch::DeratePoint point;
+    point.predicted = predicted;
+    point.simulated = simulated;
+    edge.points.push_back(point);
+    return edge;
+}
+
+std::vector<epoch::PendingRow> rows(const std::vector<std::string>& keys) {
+    std::string text;
+    for (const std::string& key : keys) text += key + "  dropped: worst -5.2%\n";
+    return epoch::read_pending(text, "rows");
+}
+
+}  // namespace
+
+TEST(DropVerdict, ListedMissesPassAndEveryOtherRowMustMiss) {
+    using epoch::judge_dropped;
+    epoch::DerateReport report;
+    report.corner = "aged_tt_0p50v_100c";
+    report.edges = {edge_check("INVx8_ASAP7_75t_R/A-Y/rise", 100e-12, 106e-12), edge_check("INVx8_ASAP7_75t_R/A-Y/fall", 100e-12, 104e-12)};
+    const std::string prefix = "epoch-arcs:derates:aged_tt_0p50v_100c/";
+
+    EXPECT_TRUE(judge_dropped(report, rows({prefix + "INVx8_ASAP7_75t_R/A-Y/rise"}), true).pass);
+    EXPECT_FALSE(judge_dropped(report, rows({}), true).pass);
+    EXPECT_FALSE(judge_dropped(report, rows({prefix + "INVx8_ASAP7_75t_R/A-Y/rise"}), false).pass);
+
+    // a listed derate that passes, and a checked cell's row that names no group
+    epoch::DropVerdict passes = judge_dropped(report, rows({prefix + "INVx8_ASAP7_75t_R/A-Y/rise", prefix + "INVx8_ASAP7_75t_R/A-Y/fall"}), true);
+    EXPECT_FALSE(passes.pass);
+    EXPECT_TRUE(contains(passes.message, "the derate passes")) << passes.message;
+    epoch::DropVerdict stray = judge_dropped(report, rows({prefix + "INVx8_ASAP7_75t_R/A-Y/rise", prefix + "INVx8_ASAP7_75t_R/B-Y/rise"}), true);
+    EXPECT_FALSE(stray.pass);
+    EXPECT_TRUE(contains(stray.message, "names no timing group")) << stray.message;
+
+    // a release cell's row, and a row of another corner, stand aside
+    EXPECT_TRUE(judge_dropped(report, rows({prefix + "INVx8_ASAP7_75t_R/A-Y/rise", prefix + "AOI211xp5_ASAP7_75t_R/A1-Y/rise",
+                                            "epoch-arcs:derates:aged_tt_0p70v_100c/INVx8_ASAP7_75t_R/A-Y/fall"}),
+                              true)
+                    .pass);
+}

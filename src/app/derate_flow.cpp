@@ -304,7 +304,6 @@ std::string pending_derate_key(const std::string& corner, const std::string& key
 
 DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const DerateReport& report,
                            const std::vector<PendingRow>& rows, bool with_rows) {
-    DropVerdict verdict;
     std::set<std::string> dropped = read_dropped(paths, report.corner);
     std::set<std::string> missed, passing;
     for (const EdgeCheck& edge : report.edges) (edge.pass() ? passing : missed).insert(edge.key);
@@ -316,11 +315,24 @@ DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths
         write_dropped(paths, report.corner, dropped);
         write_stage(config, paths, flavour, report.corner, set.cells_of(report.corner), library_target(paths, flavour, report.corner));
     }
+    return judge_dropped(report, rows, with_rows);
+}
 
+DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows) {
+    DropVerdict verdict;
+    std::set<std::string> missed, passing;
+    for (const EdgeCheck& edge : report.edges) (edge.pass() ? passing : missed).insert(edge.key);
+
+    // rows of cells that this run did not check (the release's, in the sample) stand aside
+    std::set<std::string> checked_cells;
+    for (const EdgeCheck& edge : report.edges) checked_cells.insert(edge.key.substr(0, edge.key.find('/')));
     std::set<std::string> listed;
     std::string prefix = "epoch-arcs:derates:" + report.corner + "/";
-    for (const PendingRow& row : rows)
-        if (row.key.rfind(prefix, 0) == 0) listed.insert(row.key.substr(prefix.size()));
+    for (const PendingRow& row : rows) {
+        if (row.key.rfind(prefix, 0) != 0) continue;
+        std::string key = row.key.substr(prefix.size());
+        if (checked_cells.count(key.substr(0, key.find('/')))) listed.insert(key);
+    }
 
     std::ostringstream out;
     verdict.pass = true;

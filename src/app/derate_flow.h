@@ -74,6 +74,8 @@ struct DropVerdict {
 };
 DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const DerateReport& report,
                            const std::vector<PendingRow>& rows, bool with_rows);
+// the verdict alone: rows of cells that the report did not check stand aside
+DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows);
 std::string pending_derate_key(const std::string& corner, const std::string& key);
 
 // The group whose rise and fall derates, exchanged, move a prediction by
