@@ -134,7 +134,9 @@ In CI the comparison covers the six cells in three flavours. Twelve of the 18 ce
 
 ``decks/arc.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. The input rises at 10 ps and falls once the outputs have settled, so each point gives both output edges. The output must start within 10% of the supply from its rail.
 
-Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. Every output must sit within 1% of the supply of its level, from the truth table, when the input falls and at the end, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named; a doubling carries on to the points after it, because FAx1's SN settles after CON. No failed run is given a default.
+Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. The first point of a deck has no neighbour, so it is run once from the first guess (20 ps for every delay and slew, or the row before plus the longer ramp in a deck that follows measured rows) to learn its delays and slews, and then run again and measured with windows made from them. Every output must sit within 1% of the supply of its level, from the truth table, when the input falls and at the end, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. A doubling on a measured point carries on to the points after it, because FAx1's SN settles after CON, and a doubling while learning does not. No failed run is given a default.
+
+The learning run exists because a first guess can let the output settle only just inside 1%. For NAND4xp25 A to Y (B=1 C=1 D=1) at 0.50 V, 100 C, 5 ps and 0.36 fF, Y sat 0.89% of the supply from the rail at the end of the first guess's window, and the rise that followed was timed 0.12 ps early (design review A3). At a maximum step of 0.2 ps the measured point and a second run with 2 ns windows agree within 0.0009 ps on that rise (14.9548 against 14.9557 ps), while the learning run alone is 0.13 ps early (``Characterise.FirstPointLearntAgreesWithAFullySettledRun``, which also bounds both slews and the fall delay to 0.01 ps). At the 2 ps step of the decks the same comparison differs by 0.0105 ps, because runs whose windows differ take different time points: fully settled runs with windows from 1.5 to 20 times the learnt ones gave 14.9296 to 14.9393 ps. ``tests/cases/probes/window_saving.sh`` runs the whole 7 x 7 table with per-point windows against one window for the table at the 2 ps step; in its run at commit 77beb92 every one of the 98 delays agreed within 0.0079 ps, the first point's rise within 0.0037 ps, and the learning runs added 0.19 ns to the 111.0 ns simulated (one window: 331.1 ns).
 
 Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps, and the options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``). Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew (5 and 1280 ps) and load (0.36 and 23.04 fF), at 0.70 V and 25 C and at 0.50 V and 100 C. When the test ran at commit 8f5a913, the largest change was 7.7% of the allowed change at 0.70 V and 26.2% at 0.50 V.
 

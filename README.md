@@ -10,8 +10,7 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | --- | --- |
 | `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25 and MAJIxp5 at the two aged corners, with a derate pair per aged timing group and edge), and FAx1_R in a candidate library of its own |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make sample-reports` | after `make sample`: `reports/ageing.md` (thresholds, the ageing model's figures, each PMOS's duty and shift), `reports/second-route.aged_tt_0p70v_100c.md`, `reports/derates.md` (the derate check at both aged corners), and both sample configurations signed off with the worst arcs errors at 100 C in `reports/sample-fresh.fresh_tt_0p70v_100c.md` and `reports/sample-aged.aged_tt_0p70v_100c.md` |
-| `make release` | the release set built so far (five cells in R, L and SL at ref_tt_0p70v_25c, and FAx1 in three candidate libraries; the 100 C corners are built for the CI sample only), the slew-range check, `signoff run signoff/release-fresh.toml`, `signoff run signoff/fax1-candidate.toml` for each flavour, FAx1 at unequal loads, and the reports `reports/release-fresh.ref_tt_0p70v_25c.md` and `reports/unequal-loads.ref_tt_0p70v_25c.md` |
+| `make release` | the release set built so far: the five cells in R at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and FAx1_R in its candidate library; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-R.<corner>.md`, `reports/release-aged-R.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the FAx1 candidate signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`). The L and SL flavours are not in it yet |
 
 The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, signs off the fresh and the aged sample with their planted faults, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
 
@@ -21,8 +20,9 @@ The project needs the machine's `signoff` command and OpenSTA (`sta`). `signoff`
 
     signoff run signoff/sample-fresh.toml
     signoff run signoff/sample-aged.toml
-    signoff run signoff/release-fresh.toml
-    signoff run signoff/fax1-candidate.toml -D flavour=R     (or L, SL)
+    signoff run signoff/release-fresh.toml -D flavour=R
+    signoff run signoff/release-aged.toml -D flavour=R
+    signoff run signoff/fax1-candidate.toml -D flavour=R
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet, and every part of the plan not built yet, stand in `signoff/pending`.
 
@@ -36,11 +36,11 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
 | `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C (`decks/vth.sp`), to `build/ageing/thresholds.json` |
 | `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, and the aged netlists, to `build/netlists/<corner>/` |
-| `epoch-arcs age --report [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds, the ageing model's recomputed figures beside the guardband paper's, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% |
-| `epoch-arcs pairing --table FILE [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists against the shift of its device in a table of gate-low states read off the netlist, 0.1%; under each further probability set the netlists are written afresh |
-| `epoch-arcs second-route --table FILE [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every sample cell at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and aged INVx8 rising slower than fresh |
+| `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds, the ageing model's recomputed figures beside the guardband paper's, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% |
+| `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists against the shift of its device in a table of gate-low states read off the netlist, 0.1%; under each further probability set the netlists are written afresh |
+| `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
-| `epoch-arcs derate-check [--corner C ...] [--pending FILE] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
+| `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
 | `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `derates.csv`; with `--candidate`, one library a cell under `build/candidates/` |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
