@@ -15,6 +15,7 @@
 #include "app/flow.h"
 #include "app/kept_out.h"
 #include "app/pending.h"
+#include "app/release_configs.h"
 #include "app/signoff_report.h"
 #include "base/config.h"
 #include "base/error.h"
@@ -125,6 +126,13 @@ int main(int argc, char** argv) {
     std::vector<std::string> slew_range_paths;
     slew_range_command->add_option("libraries", slew_range_paths, "written Liberty files (.lib or .lib.gz)")->required();
 
+    // release-configs
+    auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release configurations against the release set of the "
+                                                                          "configuration file");
+    std::string fresh_config = "signoff/release-fresh.toml", aged_config = "signoff/release-aged.toml";
+    release_configs_command->add_option("--fresh", fresh_config, "signoff configuration of the fresh corners")->capture_default_str();
+    release_configs_command->add_option("--aged", aged_config, "signoff configuration of the aged corners")->capture_default_str();
+
     // signoff-report
     auto* report_command = app.add_subcommand("signoff-report", "Markdown summary of a signoff out folder");
     std::string report_folder, report_corner, report_run, report_output;
@@ -229,6 +237,13 @@ int main(int argc, char** argv) {
         }
 
         Config config = Config::load(paths.config);
+
+        if (*release_configs_command) {
+            std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_config, aged_config);
+            std::cout << format_release_configs(agreements) << std::flush;
+            bool pass = std::all_of(agreements.begin(), agreements.end(), [](const ConfigurationAgreement& each) { return each.agrees(); });
+            return pass ? 0 : 1;
+        }
 
         if (*compare_command) return compare_kit(config, compare_cells, compare_flavours, differences_path, std::cout);
 

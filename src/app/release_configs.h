@@ -1,0 +1,43 @@
+// ---------------------------------------------------------------------------
+// release_configs.h  signoff's release configurations against [release]
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "app/flow.h"
+#include "base/config.h"
+
+namespace epoch {
+
+// a signoff configuration as read, and the file it came from
+struct SignoffText {
+    std::string source;
+    std::string text;
+};
+
+// one configuration with one flavour of the release set put in
+struct ConfigurationAgreement {
+    std::string configuration;   // release-fresh
+    std::string flavour;
+    size_t corners = 0, cells = 0;
+    std::vector<std::string> disagreements;
+
+    bool agrees() const { return disagreements.empty(); }
+};
+
+// The fresh configuration is held to the release's fresh corners of each
+// flavour, the aged one to its aged corners. A text that does not parse,
+// lacks a key or has no [[corner]] throws with its source named.
+std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const SignoffText& fresh,
+                                                          const SignoffText& aged);
+
+std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::string& fresh_path,
+                                                               const std::string& aged_path);
+
+// a line each, "release-fresh R: 3 corners, 5 cells, agrees"
+std::string format_release_configs(const std::vector<ConfigurationAgreement>& agreements);
+
+}  // namespace epoch

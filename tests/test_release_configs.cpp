@@ -1,0 +1,182 @@
+// ---------------------------------------------------------------------------
+// test_release_configs.cpp  signoff's release configurations against [release]
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include "app/release_configs.h"
+#include "base/config.h"
+#include "base/error.h"
+#include "support.h"
+
+using namespace epoch;
+using support::contains;
+using support::failure_of;
+
+namespace {
+
+const std::string fresh_text = R"(
+name = "release-fresh-$flavour"
+
+[vars]
+flavour = "R"
+
+[[corner]]
+name = "ref_tt_0p70v_25c"
+lib  = ["build/lib/ref_tt_0p70v_25c/epoch_arcs_${flavour}_ref_tt_0p70v_25c.lib"]
+
+[library]
+cells = ["INVx8_ASAP7_75t_${flavour}", "NAND4xp25_ASAP7_75t_$flavour"]
+)";
+
+const std::string aged_text = R"(
+[vars]
+flavour = "R"
+
+[[corner]]
+name       = "aged_tt_0p70v_100c"
+lib        = ["build/lib/aged_tt_0p70v_100c/epoch_arcs_${flavour}_aged_tt_0p70v_100c.lib"]
+unlike_kit = "NBTI-aged netlists"
+
+[library]
+cells   = ["INVx8_ASAP7_75t_${flavour}", "NAND4xp25_ASAP7_75t_${flavour}"]
+netlist = "build/netlists/{corner}/{cell}.sp"
+)";
+
+const std::string spare_corner = R"(
+[[corner]]
+name = "fresh_tt_0p70v_100c"
+lib  = ["build/lib/fresh_tt_0p70v_100c/epoch_arcs_${flavour}_fresh_tt_0p70v_100c.lib"]
+)";
+
+// R and L, two cells, one fresh and one aged corner released
+Config small_config() {
+    Config config;
+    config.path = "small.toml";
+    config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh"},
+                      {"fresh_tt_0p70v_100c", "tt", 0.7, false, 100, "fresh"},
+                      {"aged_tt_0p70v_100c", "tt", 0.7, false, 100, "aged"},
+                      {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged"}};
+    config.release.flavours = {"R", "L"};
+    config.release.cells = {"INVx8", "NAND4xp25"};
+    config.release.corners = {"ref_tt_0p70v_25c", "aged_tt_0p70v_100c"};
+    return config;
+}
+
+std::string changed(std::string text, const std::string& from, const std::string& to) {
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("no '" + from + "' in the text");
+    return text.replace(at, from.size(), to);
+}
+
+// every disagreement of the run, one a line
+std::string disagreements(const std::string& fresh, const std::string& aged, const Config& config = small_config()) {
+    std::string text;
+    for (const ConfigurationAgreement& each : check_release_configs(config, Paths{}, {"release-fresh.toml", fresh}, {"release-aged.toml", aged}))
+        for (const std::string& line : each.disagreements) text += each.configuration + " " + each.flavour + ": " + line + "\n";
+    return text;
+}
+
+}  // namespace
+
+TEST(ReleaseConfigs, ProjectFilesAgree) {
+    std::string root = support::source_dir() + "/";
+    Config config = Config::load(root + "config/asap7.toml");
+    auto agreements = check_release_config_files(config, Paths{}, root + "signoff/release-fresh.toml", root + "signoff/release-aged.toml");
+    ASSERT_EQ(agreements.size(), 2 * config.release.flavours.size());
+    for (const ConfigurationAgreement& each : agreements) EXPECT_TRUE(each.agrees()) << format_release_configs({each});
+}
+
+TEST(ReleaseConfigs, SmallTextsAgreeInEveryFlavour) {
+    auto agreements = check_release_configs(small_config(), Paths{}, {"release-fresh.toml", fresh_text}, {"release-aged.toml", aged_text});
+    EXPECT_EQ(format_release_configs(agreements),
+              "release-fresh R: 1 corners, 2 cells, agrees\n"
+              "release-aged R: 1 corners, 2 cells, agrees\n"
+              "release-fresh L: 1 corners, 2 cells, agrees\n"
+              "release-aged L: 1 corners, 2 cells, agrees\n");
+}
+
+TEST(ReleaseConfigs, MissingAndExtraCellsAreNamed) {
+    std::string missing = disagreements(changed(fresh_text, ", \"NAND4xp25_ASAP7_75t_$flavour\"", ""), aged_text);
+    EXPECT_TRUE(contains(missing, "release-fresh R: NAND4xp25_ASAP7_75t_R missing at ref_tt_0p70v_25c")) << missing;
+
+    std::string extra = disagreements(fresh_text, changed(aged_text, "\"INVx8", "\"XOR2xp5_ASAP7_75t_${flavour}\", \"INVx8"));
+    EXPECT_TRUE(contains(extra, "release-aged L: XOR2xp5_ASAP7_75t_L is not a release cell")) << extra;
+    EXPECT_FALSE(contains(extra, "release-fresh")) << extra;
+}
+
+TEST(ReleaseConfigs, CellsThatDifferBetweenCornersFail) {
+    Config config = small_config();
+    config.release.corners.push_back("aged_tt_0p50v_100c");
+    config.release.cells_at["aged_tt_0p50v_100c"] = {"INVx8"};
+    std::string aged = aged_text +
+                       "[[corner]]\n"
+                       "name       = \"aged_tt_0p50v_100c\"\n"
+                       "lib        = [\"build/lib/aged_tt_0p50v_100c/epoch_arcs_${flavour}_aged_tt_0p50v_100c.lib\"]\n"
+                       "unlike_kit = \"NBTI-aged netlists\"\n";
+    std::string found = disagreements(fresh_text, aged, config);
+    EXPECT_TRUE(contains(found, "other cells at aged_tt_0p50v_100c than at aged_tt_0p70v_100c")) << found;
+}
+
+TEST(ReleaseConfigs, MissingAndExtraCornersAreNamed) {
+    Config config = small_config();
+    config.release.corners.push_back("fresh_tt_0p70v_100c");
+    std::string missing = disagreements(fresh_text, aged_text, config);
+    EXPECT_TRUE(contains(missing, "release-fresh R: corner fresh_tt_0p70v_100c missing")) << missing;
+
+    std::string extra = disagreements(fresh_text + spare_corner, aged_text);
+    EXPECT_TRUE(contains(extra, "release-fresh R: corner fresh_tt_0p70v_100c is not a fresh release corner of R")) << extra;
+    EXPECT_FALSE(contains(extra, "lib")) << extra;
+}
+
+TEST(ReleaseConfigs, LibraryOfAnotherFlavourOrCornerFails) {
+    std::string flavour = disagreements(changed(fresh_text, "epoch_arcs_${flavour}_", "epoch_arcs_R_"), aged_text);
+    EXPECT_FALSE(contains(flavour, "release-fresh R")) << flavour;
+    EXPECT_TRUE(contains(flavour, "release-fresh L: corner ref_tt_0p70v_25c: lib is build/lib/ref_tt_0p70v_25c/epoch_arcs_R_ref_tt_0p70v_25c.lib, "
+                                  "not build/lib/ref_tt_0p70v_25c/epoch_arcs_L_ref_tt_0p70v_25c.lib"))
+        << flavour;
+
+    std::string corner = disagreements(fresh_text, changed(aged_text, "aged_tt_0p70v_100c.lib", "aged_tt_0p50v_100c.lib"));
+    EXPECT_TRUE(contains(corner, "release-aged R: corner aged_tt_0p70v_100c: lib is")) << corner;
+
+    std::string two = disagreements(changed(fresh_text, ".lib\"]", ".lib\", \"extra.lib\"]"), aged_text);
+    EXPECT_TRUE(contains(two, "lib holds 2 paths")) << two;
+}
+
+TEST(ReleaseConfigs, AgedNeedsNetlistAndReasonFreshHasNeither) {
+    std::string no_netlist = disagreements(fresh_text, changed(aged_text, "netlist = ", "# netlist = "));
+    EXPECT_TRUE(contains(no_netlist, "release-aged R: no [library] netlist")) << no_netlist;
+
+    std::string other_netlist = disagreements(fresh_text, changed(aged_text, "build/netlists/{corner}", "build/netlists/aged"));
+    EXPECT_TRUE(contains(other_netlist, "release-aged R: [library] netlist is build/netlists/aged/{cell}.sp")) << other_netlist;
+
+    std::string no_reason = disagreements(fresh_text, changed(aged_text, "unlike_kit =", "# unlike_kit ="));
+    EXPECT_TRUE(contains(no_reason, "release-aged R: corner aged_tt_0p70v_100c: no unlike_kit")) << no_reason;
+    std::string empty_reason = disagreements(fresh_text, changed(aged_text, "\"NBTI-aged netlists\"", "\" \""));
+    EXPECT_TRUE(contains(empty_reason, "no unlike_kit")) << empty_reason;
+
+    std::string fresh_netlist = disagreements(fresh_text + "netlist = \"build/netlists/{corner}/{cell}.sp\"\n", aged_text);
+    EXPECT_TRUE(contains(fresh_netlist, "release-fresh R: [library] netlist given")) << fresh_netlist;
+    std::string fresh_reason = disagreements(changed(fresh_text, "lib  =", "unlike_kit = \"aged\"\nlib ="), aged_text);
+    EXPECT_TRUE(contains(fresh_reason, "release-fresh R: corner ref_tt_0p70v_25c: unlike_kit given")) << fresh_reason;
+}
+
+TEST(ReleaseConfigs, LongerVariableNameStays) {
+    std::string found = disagreements(changed(fresh_text, "_75t_$flavour\"", "_75t_$flavours\""), aged_text);
+    EXPECT_TRUE(contains(found, "NAND4xp25_ASAP7_75t_$flavours is not a release cell")) << found;
+}
+
+TEST(ReleaseConfigs, UnreadableConfigurationsFailNamingTheFile) {
+    Config config = small_config();
+    auto run = [&](const std::string& fresh) {
+        return failure_of([&] { check_release_configs(config, Paths{}, {"garbled.toml", fresh}, {"release-aged.toml", aged_text}); });
+    };
+    EXPECT_TRUE(contains(run(changed(fresh_text, "[library]", "[library")), "garbled.toml:"));
+    EXPECT_TRUE(contains(run(changed(fresh_text, "flavour = \"R\"", "")), "garbled.toml: no [vars] flavour"));
+    EXPECT_TRUE(contains(run(changed(fresh_text, "cells =", "names =")), "garbled.toml [library]: no cells list"));
+    EXPECT_TRUE(contains(run(changed(fresh_text, "lib  =", "libs =")), "garbled.toml corner ref_tt_0p70v_25c: no lib list"));
+    EXPECT_TRUE(contains(run(changed(fresh_text, "[[corner]]", "[[corners]]")), "garbled.toml: no [[corner]]"));
+    EXPECT_TRUE(contains(run("include = \"other.toml\"\n" + fresh_text), "garbled.toml: include"));
+
+    std::string missing = support::source_dir() + "/tests/cases/no_such_release.toml";
+    EXPECT_TRUE(contains(failure_of([&] { check_release_config_files(config, Paths{}, missing, missing); }), missing));
+}
