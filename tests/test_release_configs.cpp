@@ -89,10 +89,10 @@ TEST(ReleaseConfigs, ProjectFilesAgree) {
 TEST(ReleaseConfigs, SmallTextsAgreeInEveryFlavour) {
     auto agreements = check_release_configs(small_config(), Paths{}, {"release-fresh.toml", fresh_text}, {"release-aged.toml", aged_text});
     EXPECT_EQ(format_release_configs(agreements),
-              "release-fresh R: 1 corners, 2 cells, agrees\n"
-              "release-aged R: 1 corners, 2 cells, agrees\n"
-              "release-fresh L: 1 corners, 2 cells, agrees\n"
-              "release-aged L: 1 corners, 2 cells, agrees\n");
+              "release-fresh R: 1 corner, 2 cells, agrees\n"
+              "release-aged R: 1 corner, 2 cells, agrees\n"
+              "release-fresh L: 1 corner, 2 cells, agrees\n"
+              "release-aged L: 1 corner, 2 cells, agrees\n");
 }
 
 TEST(ReleaseConfigs, MissingAndExtraCellsAreNamed) {

@@ -113,6 +113,8 @@ SignoffConfiguration put_flavour(SignoffConfiguration read, const std::string& f
 // Agreement
 // ---------------------------------------------------------------------------
 
+std::string counted(size_t count, const std::string& noun) { return std::to_string(count) + " " + noun + (count == 1 ? "" : "s"); }
+
 bool has(const std::vector<std::string>& names, const std::string& name) { return std::find(names.begin(), names.end(), name) != names.end(); }
 
 void twice(const std::vector<std::string>& names, const std::string& what, std::vector<std::string>& disagreements) {
@@ -211,7 +213,7 @@ std::vector<ConfigurationAgreement> check_release_config_files(const Config& con
 std::string format_release_configs(const std::vector<ConfigurationAgreement>& agreements) {
     std::string text;
     for (const ConfigurationAgreement& each : agreements) {
-        text += each.configuration + " " + each.flavour + ": " + std::to_string(each.corners) + " corners, " + std::to_string(each.cells) + " cells, ";
+        text += each.configuration + " " + each.flavour + ": " + counted(each.corners, "corner") + ", " + counted(each.cells, "cell") + ", ";
         if (each.agrees()) {
             text += "agrees\n";
             continue;
