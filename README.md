@@ -44,6 +44,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `derates.csv`; with `--candidate`, one library a cell under `build/candidates/` |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
+| `epoch-arcs release-configs [--fresh FILE --aged FILE]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour: the same corners, the library that the project writes at each, the same cells, and the aged netlists with `unlike_kit` at the aged corners only; any disagreement fails |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors; at a corner that signoff did not compare with the kit, the worst arcs errors alone |
