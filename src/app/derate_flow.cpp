@@ -342,6 +342,14 @@ DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths
     return verdict;
 }
 
+std::string derate_verdict(const EdgeCheck& edge) { return edge.pass() ? "pass" : (edge.written ? "MISS" : "dropped, misses"); }
+
+std::string derate_table_header() {
+    return "| group and edge | k | c (ps/ps) | points | worst | predicted, aged run (ps) | at slew (ps), load (fF) | scalar | scalar worst | verdict |";
+}
+
+std::string derate_table_rule() { return "| --- | ---: | ---: | ---: | ---: | ---: | --- | ---: | ---: | --- |"; }
+
 std::string derate_markdown(const std::vector<DerateReport>& reports, const std::string& run) {
     std::ostringstream out;
     out << "# Derates at unseen points\n\n"
@@ -353,8 +361,8 @@ std::string derate_markdown(const std::vector<DerateReport>& reports, const std:
     for (const DerateReport& report : reports) {
         out << "\n## " << report.corner << "\n\n"
             << "Errors are (predicted - aged run) / aged run at the worst point of each group and edge.\n\n"
-            << "| group and edge | k | c (ps/ps) | points | worst | predicted, aged run (ps) | at slew (ps), load (fF) | scalar | scalar worst | verdict |\n"
-            << "| --- | ---: | ---: | ---: | ---: | ---: | --- | ---: | ---: | --- |\n";
+            << derate_table_header() << "\n"
+            << derate_table_rule() << "\n";
         for (const EdgeCheck& edge : report.edges) {
             const DeratePoint& worst = worst_point(edge.points);
             const DeratePoint& scalar = worst_scalar_point(edge.points);
@@ -362,7 +370,7 @@ std::string derate_markdown(const std::vector<DerateReport>& reports, const std:
                 << percent(worst.error()) << " | " << fixed(worst.predicted * 1e12, 2) << ", " << fixed(worst.simulated * 1e12, 2) << " | "
                 << fixed(worst.slew * 1e12, 1)
                 << ", " << fixed(worst.load * 1e15, 3) << " | " << fixed(edge.derate.scalar, 4) << " | " << percent(scalar.scalar_error()) << " | "
-                << (edge.pass() ? "pass" : (edge.written ? "MISS" : "dropped, misses")) << " |\n";
+                << derate_verdict(edge) << " |\n";
         }
     }
     return out.str();

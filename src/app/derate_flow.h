@@ -87,6 +87,13 @@ struct SwapCandidate {
 SwapCandidate swap_candidate(const std::vector<DerateReport>& reports);
 
 std::string format_derate_check(const DerateReport& report);
+
+// a group and edge's verdict in the report: pass, MISS or dropped, misses
+std::string derate_verdict(const EdgeCheck& edge);
+
+// the header and rule rows of every corner's table in the report
+std::string derate_table_header();
+std::string derate_table_rule();
 std::string derate_markdown(const std::vector<DerateReport>& reports, const std::string& run);
 
 }  // namespace epoch

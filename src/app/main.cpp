@@ -11,6 +11,7 @@
 
 #include "app/ageing_flow.h"
 #include "app/compare_kit.h"
+#include "app/derate_before.h"
 #include "app/derate_flow.h"
 #include "app/flow.h"
 #include "app/kept_out.h"
@@ -172,13 +173,15 @@ int main(int argc, char** argv) {
     auto* derate_command = app.add_subcommand("derate-check", "derates read back from the aged library against direct aged runs at the "
                                                               "middles of every table's intervals");
     std::vector<std::string> derate_corners;
-    std::string derate_pending, derate_output, derate_run;
+    std::string derate_pending, derate_output, derate_run, derate_before;
     derate_command->add_option("--corner", derate_corners, "aged corners (default: the set's)");
     derate_command->add_flag("--release", check_release, "the release set's flavours and cells (default: the sample's)");
     derate_command->add_option("--pending", derate_pending,
                                "open items: a miss is dropped from the library and passes while it stands there by name");
     derate_command->add_option("--output", derate_output, "Markdown report");
     derate_command->add_option("--run", derate_run, "the run reported (commit, date, command), with --output");
+    derate_command->add_option("--before", derate_before,
+                               "an earlier derate report, whose misses are set beside this run's figures (a key this run lacks fails)");
 
     CLI11_PARSE(app, argc, argv);
 
@@ -336,6 +339,8 @@ int main(int argc, char** argv) {
                     if (config.corner(each).age == "aged") corners.push_back(each);
             std::vector<PendingRow> rows;
             if (!derate_pending.empty()) rows = read_pending(read_file(derate_pending), derate_pending);
+            EarlierReport earlier;
+            if (!derate_before.empty()) earlier = read_earlier_derates(derate_before);
             bool pass = true;
             std::vector<DerateReport> reports;
             for (const std::string& flavour_name : set.flavours) {
@@ -353,8 +358,16 @@ int main(int argc, char** argv) {
             SwapCandidate swap = swap_candidate(reports);
             std::cout << "exchanged-derates fault by rule: " << swap.group << " at " << swap.corner << ", " << fixed(swap.margin * 1e12, 2)
                       << " ps past the bound and both residuals" << std::endl;
+            std::vector<DerateChange> changes;
+            if (!derate_before.empty()) {
+                changes = compare_earlier(earlier, reports);
+                std::cout << format_earlier(earlier, changes) << std::flush;
+                pass = pass && changes_pass(changes);
+            }
             if (!derate_output.empty()) {
-                write_file_atomic(derate_output, derate_markdown(reports, derate_run));
+                std::string text = derate_markdown(reports, derate_run);
+                if (!derate_before.empty()) text += earlier_markdown(earlier, changes);
+                write_file_atomic(derate_output, text);
                 std::cout << "wrote " << derate_output << std::endl;
             }
             return pass ? 0 : 1;
