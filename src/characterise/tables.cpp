@@ -378,8 +378,9 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
     measure_rows(context, work, 0, pool);
 
     // step the last slew until it covers every output slew at the heaviest
-    // load; each added row is measured before the next is judged, because a
-    // slower input slows the output too
+    // load. Every step up to the slew seen so far is needed, so those rows
+    // run together; then the rows are judged again, because a slower input
+    // slows the output too
     double base = 0;
     for (const StateWork& item : work) base = std::max(base, item.tables.cell_rise.slews.back());
     for (;;) {
@@ -390,18 +391,19 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         std::vector<double> added = extend_slews(base, context.slew_ratio, last, slew_to_cover(greatest.slew, last, least_last),
                                                  slew_step_limit(context.slew_ratio));
         if (added.empty()) break;
+        std::string steps;
+        for (double slew : added) steps += (steps.empty() ? "" : ", ") + general(slew * 1e12, 6);
         if (shared)
-            std::cout << "slew index: adding " << general(added.front() * 1e12, 6) << " ps to reach the last slew of "
-                      << general(least_last * 1e12, 6) << " ps that this supply's other library needs" << std::endl;
+            std::cout << "slew index: adding " << steps << " ps to reach the last slew of " << general(least_last * 1e12, 6)
+                      << " ps that this supply's other library needs" << std::endl;
         else
             std::cout << "slew index: " << general(greatest.slew * 1e12, 6) << " ps at the heaviest load (" << greatest.where
-                      << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << general(added.front() * 1e12, 6)
-                      << " ps" << std::endl;
+                      << ") is past the last slew of " << general(last * 1e12, 6) << " ps; adding " << steps << " ps" << std::endl;
         size_t first_new = work.front().tables.cell_rise.slews.size();
         for (StateWork& item : work) {
             if (item.tables.cell_rise.slews.size() != first_new) throw Error("the tables of one library differ in their slew rows");
             for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition}) {
-                table->slews.push_back(added.front());
+                table->slews.insert(table->slews.end(), added.begin(), added.end());
                 table->values.resize(table->slews.size() * table->loads.size(), 0.0);
             }
         }
