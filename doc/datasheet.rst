@@ -149,7 +149,7 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and the other four cells from 0.36 to 23.04 fF. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended by doubling until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit's seven rows are run first. Each further row is run for every arc state of the library in a deck of its own, which starts from the measured row before it. An extended table is written under a template of its own size, such as ``delay_template_9x7``. The table shows the extension of each library at ref_tt_0p70v_25c, from the release run of section 8.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the reference corner has its own. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the extension of each library of the release, from the release run of section 8.
 
 .. list-table::
    :header-rows: 1

@@ -203,8 +203,8 @@ Building the thresholds, the aged netlists, the 100 C corners and the derates sh
    * - A3
      - The arc deck's first point takes its windows from the 20 ps first guess. For NAND4xp25 A to Y (B=1 C=1 D=1) at 0.50 V, 100 C, 5 ps and 0.36 fF, Y sat 4.46 mV (0.89% of the supply) from the rail at the end of the first window, inside the 1% settling test, and the following rise was timed 0.12 ps (0.82%) earlier than with a window long enough to settle fully (14.81 against 14.93 ps). Every other point of the table agreed within 0.009 ps.
      - low
-     - Open. The error lies inside signoff's 5% or 2 ps, and a tighter settling test or a longer first guess changes every deck and so every cached run behind the committed release reports. ``tests/cases/probes/window_saving.sh`` exits 1 on this point and stays as it is.
-     - ``tests/cases/probes/window_saving.sh`` (a probe, not run in CI).
+     - Fixed. The first point of every deck is run once to learn its delays and slews and then measured with windows made from them, and a doubling while learning does not carry on to later points. At a 0.2 ps step the measured rise is 14.9548 ps against 14.9557 ps with 2 ns windows; the learning run alone gives 14.8237 ps. At the decks' 2 ps step, runs whose windows differ move this rise by up to 0.01 ps through the time grid alone.
+     - ``Characterise.FirstPointLearntAgreesWithAFullySettledRun`` (0.01 ps, and the learning run alone must miss by more than 0.05 ps), ``Measure.LearningRunComesFirstAndOnce``, and ``tests/cases/probes/window_saving.sh``, which exits 0 in its run at commit 77beb92 (every delay of the table within 0.0079 ps of one window for the table).
    * - A4
      - At 0.50 V the slew index doubles from 1280 to 2560 ps, and five rise derates miss at the middle of that interval (1810 ps) by 5.1% to 5.7%, the prediction short of the aged run; at 0.70 V one fall derate misses by 5.18% at 905 ps.
      - medium

@@ -78,3 +78,22 @@ TEST(ConfigAgeing, ProbabilityOfAnUnknownCellOrOutsideZeroToOneFails) {
     message = failure_of([&] { load_changed(from, "[probabilities]\n"); });
     EXPECT_TRUE(contains(message, "no default")) << message;
 }
+
+TEST(ConfigCandidates, BuiltByTheReleaseAloneAndAnUnknownSetFails) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.candidates.sets, std::vector<std::string>{"release"});
+    EXPECT_DOUBLE_EQ(config.candidates.slew_ratio, 2.0);
+    EXPECT_TRUE(contains(failure_of([] { load_changed("sets = [\"release\"]", "sets = [\"nightly\"]"); }), "sample or release, not nightly"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("slew_ratio = 2\n", "slew_ratio = 1\n"); }), "slew_ratio must be above 1"));
+}
+
+TEST(ConfigRelease, FlavoursAtFewerCornersMustBeOfTheSet) {
+    const std::string from = "[release]\nflavours = [\"R\"]\n";
+    auto with_l = [](const std::string& corners_of) { return "[release.corners_of]\n" + corners_of + "\n\n[release]\nflavours = [\"R\", \"L\"]\n"; };
+    Config config = load_changed(from, with_l("L = [\"ref_tt_0p70v_25c\"]"));
+    EXPECT_EQ(config.release.corners_of_flavour("L"), std::vector<std::string>{"ref_tt_0p70v_25c"});
+    EXPECT_EQ(config.release.corners_of_flavour("R").size(), 5u);
+    EXPECT_EQ(config.sample.corners_of_flavour("L").size(), 5u);
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, with_l("SL = [\"ref_tt_0p70v_25c\"]")); }), "SL is not a flavour of the set"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, with_l("L = [\"ref_tt_0p60v_25c\"]")); }), "ref_tt_0p60v_25c is not a corner of the set"));
+}

@@ -505,7 +505,9 @@ int main(int argc, char** argv) {
             }
             // cells kept out of the libraries, each in a library of its own
             for (const std::string& each_flavour : set.flavours) {
+                bool built_here = std::count(config.candidates.sets.begin(), config.candidates.sets.end(), sample ? "sample" : "release") > 0;
                 for (const std::string& each_corner : config.candidates.corners) {
+                    if (!built_here) continue;
                     const std::vector<std::string>& built = set.corners_of_flavour(each_flavour);
                     if (std::find(built.begin(), built.end(), each_corner) == built.end()) continue;
                     timed("characterise candidates " + each_flavour + " " + each_corner,

@@ -217,6 +217,9 @@ Config Config::load(const std::string& path) {
                 throw Error(path + " [candidates]: " + cell + " is a candidate and a library cell at once");
     }
     for (const std::string& corner : config.candidates.corners) config.corner(corner);
+    config.candidates.sets = need_strings(candidates, "sets", path + " [candidates]");
+    for (const std::string& set : config.candidates.sets)
+        if (set != "sample" && set != "release") throw Error(path + " [candidates]: sets are sample or release, not " + set);
 
     const toml::table& loads = need_table(root, "unequal_loads", path);
     std::string where = path + " [unequal_loads]";

@@ -49,6 +49,7 @@ struct Candidates {
     std::vector<std::string> cells;
     std::vector<std::string> corners;
     double slew_ratio = 2;  // step of the slew index past the kit's last slew
+    std::vector<std::string> sets;  // sample, release: the commands that build them
 };
 
 // a cell whose output drives a stage inside it, timed with one output
