@@ -149,25 +149,34 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and the other four cells from 0.36 to 23.04 fF. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the reference corner has its own. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the extension of each library of the release, from the release run of section 8.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the reference corner has its own. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the extension of each library of the release, from the cold release run of section 8.
 
 .. list-table::
    :header-rows: 1
 
    * - library
-     - greatest output slew at the heaviest load
+     - greatest output slew at the heaviest load, and the input slew it follows
      - last slew index
-   * - R
-     - 608.9 ps at 320 ps and 656.9 ps at 640 ps (AOI211xp5 A1 to Y rise); 787.5 ps at 1280 ps
-     - 1280 ps
-   * - L
-     - 515.7 ps at 320 ps (AOI211xp5 A1 to Y rise)
-     - 640 ps
-   * - SL
-     - 461.6 ps at 320 ps (AOI211xp5 A1 to Y rise); 532.6 ps at 640 ps
-     - 640 ps
+   * - R, ref_tt_0p70v_25c
+     - 608.9 ps at 320 ps and 656.9 ps at 640 ps (AOI211xp5 A1 to Y rise)
+     - 905.1 ps (10 rows)
+   * - R, fresh_tt_0p70v_100c
+     - 673.8 ps at 320 ps (AOI211xp5 A1 to Y rise)
+     - 905.1 ps
+   * - R, aged_tt_0p70v_100c
+     - 712.7 ps at 320 ps (AOI211xp5 A1 to Y rise)
+     - 905.1 ps
+   * - R, fresh_tt_0p50v_100c
+     - 1209.1 ps at 320 ps (AOI211xp5 C to Y rise) and 1322.1 ps at 1280 ps (A1 to Y rise)
+     - 1810.2 ps (12 rows)
+   * - R, aged_tt_0p50v_100c
+     - 1375.5 ps at 5 ps (AOI211xp5 A1 to Y rise)
+     - 1810.2 ps
+   * - FAx1_R candidate, ref_tt_0p70v_25c (doubled)
+     - 1187.8 ps at 320 ps (B to SN rise) and 1301.4 ps at 1280 ps (CI to SN rise)
+     - 2560 ps (10 rows)
 
-``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the sample library and in the release on all three.
+``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the five sample libraries and in the release on its five libraries and the FAx1 candidate.
 
 4.3 Pin capacitance
 -------------------
@@ -258,13 +267,42 @@ Ageing slows every rising output and speeds some falling ones. Over all points o
 
 Every aged timing group (each state's group and the default group) carries, for each output edge, a factor k and a slew term c, so that aged = k x fresh + c x slew. Both are fitted by Eigen least squares over every grid point of the fresh twin's and the aged table, each point weighted by 1 / max(5% of the aged delay, 2 ps), the check's own measure. The single factor (c = 0) is fitted the same way and written beside the pair. The aged library declares ``aged_cell_rise_derate``, ``aged_cell_rise_slew_term``, ``aged_cell_rise_scalar_derate`` and the three fall attributes with ``define`` and writes them in each timing group, and ``derates.csv`` beside it lists every pair with its worst weighted residual on the grid. The default group's fit uses the slowest state at each point of both tables.
 
-``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: 8 x 6 = 48 per table at 0.70 V and 9 x 6 = 54 at 0.50 V, one swept deck per arc state. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
+``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the runs of ``make sample-reports`` (``reports/derates.md``) 27 of 28 groups and edges pass at 0.70 V and 23 of 28 at 0.50 V. The six misses lie between 5.1% and 5.7%, all with the prediction short of the aged run: INVx8 A to Y fall at 0.70 V (-5.18% at 905 ps and 65.2 fF), and at 0.50 V INVx8 A to Y rise and the four NAND4xp25 rises (-5.12% to -5.68%), each at 1810 ps, the middle of the last slew interval that doubles from 1280 to 2560 ps. Their fresh interpolation error there was not measured apart from the derate's. The single factor misses everywhere: its worst error is 11.9% to 24.0% at 0.70 V and 6.9% to 27.6% at 0.50 V.
+In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 56 of 60 groups and edges pass at each aged corner, within -4.59% at worst. The eight that miss are the default groups of XOR2xp5, rise and fall of A to Y and B to Y at both corners, by 13.1% to 15.6%. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The eight are dropped from the aged libraries and stand in ``signoff/pending`` with their errors. The single factor misses everywhere, by 9.6% to 23.2% at its worst point.
 
-A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.014366 and c = -0.01624857 in the aged library. At 905.097 ps and 8.14587 fF (u = v = 0.414214 in the cell of 640 to 1280 ps and 5.76 to 11.52 fF) the fresh library's corners 202.584, 296.922, 270.397 and 395.015 ps interpolate to 241.660 and 322.016 ps along load and 274.945 ps between them, and 1.014366 x 274.945 - 0.01624857 x 905.097 = 264.188 ps, which is the report's 264.19 ps (the aged run gives 275.94 ps, -4.26%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
+On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
-The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it, and in these runs it is MAJIxp5 C to Y when !A & B at aged_tt_0p50v_100c (76.25 ps past). ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of that arc in the writer, and the check, which reads the written library, misses on them.
+.. list-table::
+   :header-rows: 1
+
+   * - group and edge
+     - doubled grid
+     - square-root-of-two grid
+   * - INVx8 A to Y fall, 0.70 V
+     - -5.18% at 905.1 ps, 65.167 fF
+     - -4.56% at 226.3 ps, 16.292 fF
+   * - INVx8 A to Y rise, 0.50 V
+     - -5.68% at 1810.2 ps, 8.146 fF
+     - -4.59% at 7.1 ps, 260.668 fF
+   * - NAND4xp25 A to Y rise, 0.50 V
+     - -5.12% at 1810.2 ps, 0.509 fF
+     - -4.55% at 7.1 ps, 16.292 fF
+   * - NAND4xp25 B to Y rise, 0.50 V
+     - -5.17% at 1810.2 ps, 0.509 fF
+     - -4.37% at 7.1 ps, 16.292 fF
+   * - NAND4xp25 C to Y rise, 0.50 V
+     - -5.24% at 1810.2 ps, 0.509 fF
+     - -4.39% at 1522.2 ps, 0.509 fF
+   * - NAND4xp25 D to Y rise, 0.50 V
+     - -5.31% at 1810.2 ps, 0.509 fF
+     - -4.49% at 1522.2 ps, 0.509 fF
+
+The margins to the 5% bound are small, 0.4% to 0.6%, and the worst points moved to the light end of the slew axis and to the middle of the last interval.
+
+A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.013524 and c = -0.01534619 in the aged library. At 226.274 ps and 2.03647 fF (u = v = 0.414214 in the cell of 160 to 320 ps and 1.44 to 2.88 fF) the fresh library's corners 57.9822, 80.3522, 76.7982 and 106.283 ps interpolate to 67.2482 and 89.0112 ps along load and 76.2627 ps between them, and 1.013524 x 76.2627 - 0.01534619 x 226.274 = 73.822 ps, which is the report's 73.82 ps (the aged run gives 76.66 ps, -3.71%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
+
+The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Over the CI sample's three cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's five cells AOI211xp5 C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
 
 6 Job pool and cache
 ====================

@@ -208,8 +208,8 @@ Building the thresholds, the aged netlists, the 100 C corners and the derates sh
    * - A4
      - At 0.50 V the slew index doubles from 1280 to 2560 ps, and five rise derates miss at the middle of that interval (1810 ps) by 5.1% to 5.7%, the prediction short of the aged run; at 0.70 V one fall derate misses by 5.18% at 905 ps.
      - medium
-     - The six are dropped from the aged libraries and listed with their errors. Points added in the last slew interval (architecture 6.2 allows a table to gain points where the error between grid points needs it) were not tried.
-     - ``epoch-arcs derate-check`` in ``.ci/run`` and the six ``epoch-arcs:derates:*`` rows.
+     - Fixed. The slew index now steps by the square root of two past the kit's last slew. On that grid all six pass (-4.37% to -4.59%), and their rows have left ``signoff/pending``; ``reports/derates.md`` sets each beside its earlier figure.
+     - ``epoch-arcs derate-check --before reports/derates.doubled-grid.md`` under ``make release``, ``epoch-arcs derate-check`` in ``.ci/run``, and ``ExtendSlews.OnePicosecondEitherSideOfCovering``.
 
 6 Findings of the fourth review
 ===============================
@@ -250,3 +250,38 @@ The plan was changed for the release at 100 C, for the slew grid and for the tim
      - medium
      - Open. FAx1_R at aged_tt_0p50v_100c, on its aged netlist and checked at unequal loads there, comes with the L and SL release; until then its rows say that the 100 C corners are not built.
      - The rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*``.
+
+7 Findings while building the release in R
+==========================================
+
+Building R at all five corners on the new grid showed a budget that CI could no longer keep, derates that one pair cannot hold, and two smaller slips. Each stands below with its case, fix or reason for none, and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - E1
+     - A clean-clone CI run of the sample on the new grid, with FAx1_R's candidate, took about 3907 s on two cores, past the 60 minutes: the candidate alone took 1279 s to characterise, and the five R libraries 1759 s.
+     - high
+     - Fixed. FAx1's candidate is built by ``make release`` alone (``[candidates] sets`` in ``config/asap7.toml``), where it is signed off and timed at unequal loads as before. CI keeps the five R cells at all five corners.
+     - The CI runs of datasheet section 8, and ``signoff run signoff/fax1-candidate.toml`` and ``epoch-arcs unequal-loads`` under ``make release``.
+   * - E2
+     - The default groups of XOR2xp5 (A to Y and B to Y, rise and fall) miss the derate check by 13.1% to 15.6% at both aged corners. A default group takes the slower of two states at each point, and the two states' own slew terms have opposite signs (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps); each state's own group passes.
+     - medium
+     - Open. The eight derates are dropped from the aged libraries and listed with their errors. A fit per region of the slower state, or no derate on such a default group, was not tried.
+     - ``epoch-arcs derate-check --release`` under ``make release`` and the eight ``epoch-arcs:derates:*`` rows.
+   * - E3
+     - The rule that picks the exchanged-derates fault's arc chose MAJIxp5 C to Y on the doubled grid and B to Y on the new one (over the sample's cells), so the old patch would have exchanged derates on an arc whose exchange the check might not see.
+     - low
+     - Fixed. The patch names the arc that ``derate-check`` now prints, and the datasheet says that it must follow the rule's pick when the decks change.
+     - ``signoff run signoff/sample-aged.toml`` in ``.ci/run`` (the fault is caught).
+   * - E4
+     - With no derate dropped, ``build/derates`` is never written, and the cached-run comparison of ``.ci/run`` failed to copy and compare a folder that did not exist.
+     - low
+     - Fixed. CI copies and compares each written folder that exists after either run, so a folder present after only one of them still fails.
+     - ``.ci/run``.

@@ -8,11 +8,11 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25 and MAJIxp5 at the two aged corners, with a derate pair per aged timing group and edge), and FAx1_R in a candidate library of its own |
+| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25 and MAJIxp5 at the two aged corners, with a derate pair per aged timing group and edge) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
 | `make release` | the release set built so far: the five cells in R at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and FAx1_R in its candidate library; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-R.<corner>.md`, `reports/release-aged-R.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the FAx1 candidate signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`). The L and SL flavours are not in it yet |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); it is written alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib` and signed off there. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, signs off the fresh and the aged sample with their planted faults, signs off the FAx1_R candidate, times FAx1_R at unequal loads in OpenSTA against ngspice, reports its reference error, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
