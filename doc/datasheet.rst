@@ -388,9 +388,33 @@ The unit tests cover the reader's errors, discovery against hand-derived tables 
 7.2 The release
 ---------------
 
-``make release`` characterises the five cells in all three flavours at ref_tt_0p70v_25c and FAx1 in its three candidate libraries, checks the slew range of the six libraries, runs ``signoff run signoff/release-fresh.toml`` and writes ``reports/release-fresh.ref_tt_0p70v_25c.md``, then signs off the three candidates and runs the unequal-load check of section 7.3 in every flavour, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. That report gives the reference median error per flavour, an error histogram per flavour from signoff's ``models/reference.ref_tt_0p70v_25c.csv``, and the worst delay and slew error per cell from ``report.json``. Its median over all entries must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R at all five corners and FAx1_R in its candidate library, checks the slew range of the six libraries, writes ``reports/ageing.md``, runs the pairing check and the second route at both aged corners (``reports/second-route.<corner>.md``) and the derate check against the report of the doubled grid (``reports/derates.md``). It then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=R``, writes one signoff report a corner (``reports/release-fresh-R.<corner>.md``, ``reports/release-aged-R.<corner>.md``), signs off the FAx1 candidate and runs the unequal-load check of section 7.3, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused. Both release configurations take the flavour as a variable, so that L and SL need no new files; they are not in the release yet (``epoch-arcs:release:libraries``).
 
-The release run that the committed reports name (the decks of the present method, every one simulated once by the runs of commit 017c632 and taken from the cache, then signed off afresh) ended SIGNOFF PASS: liberty 49 of 49, logic 15 of 15, arcs 834 of 834, and a reference median of 2.1884% over 17640 entries. The median is 2.4912% for R, 1.9899% for L and 1.9551% for SL; the release run of commit 3cc6d90, before the decks took the last crossing and raised the small resistors, gave 2.4910%, 1.9897% and 1.9550%. Of the 17640 entries, 306 lie 25% or more from the kit (69 R, 97 L, 140 SL), and 214 of them are XOR2xp5 output slews, spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds. The committed report names the ``make release`` run that wrote it.
+The committed reports name the ``make release`` run of commit 0a63bab, whose decks all came from the cache of the cold run of section 8 (the 14 loads decks of the unequal-load check excepted, which the cold run did not reach). Both configurations ended SIGNOFF PASS. ``release-fresh-R`` passed liberty 57 of 57, logic 15 of 15 and arcs 834 of 834, with a reference median of 2.4912% over 5880 entries (bound 25%), and ``release-aged-R`` liberty 38 of 38, logic 10 of 10 and arcs 556 of 556, the defined derate attributes included. The FAx1_R candidate passed liberty 7 of 7, logic 2 of 2 and arcs 207 of 207, with a reference median of 3.1392%. The table gives each corner's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst delay
+     - worst slew
+   * - ref_tt_0p70v_25c
+     - -6.24% (-1.02 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.86% (-2.06 ps), AOI211xp5 C to Y fall, between points
+   * - fresh_tt_0p70v_100c
+     - -2.35% (-1.14 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.24% (-2.91 ps), AOI211xp5 B to Y fall, between points
+   * - aged_tt_0p70v_100c
+     - -2.82% (-0.65 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
+     - -2.72% (-2.76 ps), AOI211xp5 C to Y when A1 & !A2 & !B, fall, between points
+   * - fresh_tt_0p50v_100c
+     - -4.36% (-2.43 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - +3.58% (+1.72 ps), MAJIxp5 B to Y when !A & C, rise, between points
+   * - aged_tt_0p50v_100c
+     - -4.35% (-1.98 ps), MAJIxp5 B to Y when !A & C, rise, grid point
+     - -2.45% (-6.34 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+
+Earlier releases built L and SL at the reference corner on the doubled grid, with reference medians of 1.9899% and 1.9551% (release run of the decks of commit 017c632). Of the 17640 entries of the three flavours then, 306 lay 25% or more from the kit, and 214 of them were XOR2xp5 output slews, spread over every input slew; their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
 7.3 FAx1, kept out of the libraries
 -----------------------------------

@@ -13,6 +13,7 @@
 
 #include "base/error.h"
 #include "base/text.h"
+#include "base/toml_read.h"
 
 namespace epoch {
 
@@ -34,18 +35,6 @@ struct SignoffConfiguration {
 // ---------------------------------------------------------------------------
 // Reading
 // ---------------------------------------------------------------------------
-
-std::vector<std::string> need_strings(const toml::table& table, const std::string& key, const std::string& where) {
-    const toml::array* array = table[key].as_array();
-    if (!array) throw Error(where + ": no " + key + " list");
-    std::vector<std::string> out;
-    for (const auto& item : *array) {
-        auto value = item.value<std::string>();
-        if (!value) throw Error(where + ": " + key + " must be a list of strings");
-        out.push_back(*value);
-    }
-    return out;
-}
 
 std::optional<std::string> optional_string(const toml::table& table, const std::string& key, const std::string& where) {
     const toml::node* node = table.get(key);

@@ -10,6 +10,7 @@
 
 #include "base/error.h"
 #include "base/text.h"
+#include "base/toml_read.h"
 
 namespace epoch {
 
@@ -21,30 +22,6 @@ std::string substitute(std::string text, const std::string& key, const std::stri
 }
 
 namespace {
-
-std::string need_string(const toml::table& table, const std::string& key, const std::string& where) {
-    auto value = table[key].value<std::string>();
-    if (!value) throw Error(where + ": " + key + " must be a string");
-    return *value;
-}
-
-std::vector<std::string> need_strings(const toml::table& table, const std::string& key, const std::string& where) {
-    const toml::array* array = table[key].as_array();
-    if (!array) throw Error(where + ": " + key + " must be a list of strings");
-    std::vector<std::string> out;
-    for (const auto& item : *array) {
-        auto value = item.value<std::string>();
-        if (!value) throw Error(where + ": " + key + " must be a list of strings");
-        out.push_back(*value);
-    }
-    return out;
-}
-
-double need_number(const toml::table& table, const std::string& key, const std::string& where) {
-    auto value = table[key].value<double>();
-    if (!value) throw Error(where + ": " + key + " must be a number");
-    return *value;
-}
 
 const toml::table& need_table(const toml::table& table, const std::string& key, const std::string& where) {
     const toml::table* inner = table[key].as_table();
