@@ -331,7 +331,7 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the five R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults and the exchanged-derates fault. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 9c30a34).
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the five R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults and the exchanged-derates fault. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 81a5e96).
 
 .. list-table::
    :header-rows: 1
@@ -358,32 +358,15 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-The worst error of each cell's tables against the span of signoff's own ngspice values is given by ``epoch-arcs signoff-report``, in ``reports/release-fresh.ref_tt_0p70v_25c.md`` for the reference corner and in ``reports/sample-fresh.<corner>.md`` and ``reports/sample-aged.<corner>.md`` for the four 100 C corners (``make sample-reports`` of commit e3e1992, decks from the cache of the same method). The table gives the worst of each corner, every one inside signoff's bound.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - worst delay
-     - worst slew
-   * - fresh_tt_0p70v_100c
-     - -2.96% (5.41 ps), NAND4xp25 B to Y rise, between points
-     - -2.95% (4.35 ps), AOI211xp5 B to Y fall, between points
-   * - aged_tt_0p70v_100c
-     - -2.31% (1.19 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - -2.79% (7.30 ps), NAND4xp25 C to Y rise, between points
-   * - fresh_tt_0p50v_100c
-     - -4.36% (2.43 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - +3.58% (1.72 ps), MAJIxp5 B to Y when !A & C, rise, between points
-   * - aged_tt_0p50v_100c
-     - -4.35% (1.98 ps), MAJIxp5 B to Y when !A & C, rise, grid point
-     - -3.15% (18.53 ps), NAND4xp25 A to Y fall, between points
+CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same five R cells at every corner (section 7.2).
 
 The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6.
 
-The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". In the CI run of section 8 the faults check took 19 s of the 41 s sample-fresh step, most of it the fresh build of ``epoch-arcs`` in two copies through ccache, and the five faults of the aged configuration 40 s of its 45 s.
+The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". Both builds run with no locale variable set (ccache hashes ``LANG``, ``LC_ALL``, ``LC_CTYPE`` and ``LC_MESSAGES``, and signoff runs a fault's command with ``LC_CTYPE`` set), so a copy's build hits the main build's cache whatever the caller's environment, and ``scripts/fault-check.sh`` prints how many objects came from the cache. In the CI run of section 8, started with no locale variable in its environment, every planted copy took 38 of its 39 objects from the cache and compiled the one file its patch touches, and every clean copy took all 39; the faults check took 40 s of the 73 s sample-fresh step and the five faults of the aged configuration 68 s of its 77 s.
 
 The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
+
+For the release on the new grid they cover the square-root-of-two steps to 0.1 ps and the extension 1 ps either side of covering, from the kit's last slew and from a step past it, with the doubled steps of a candidate and the limit of steps; the learning run of a deck's first point against a run with 2 ns windows, and the reader's refusal of a point measured before its learning run or of a second learning run; a derate check table of 64 middles in one deck and of 65 in two; the drop verdict with a listed miss, an unlisted one, a listed derate that passes, a row that names no group and rows of cells the run did not check; the earlier derate report's reader (garbled rows, a missing file or section, the same key at two corners in both orders, a key the run lacks, and the six misses of the committed report); the release configurations against the release set (the real files, and a missing or extra cell, corner or library, and a wrong netlist or ``unlike_kit``); and the candidate sets and the release's corners per flavour.
 
 7.2 The release
 ---------------
@@ -491,7 +474,7 @@ The full table of cases, written by ``make release``, follows.
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 9c30a34 on a clean clone (2026-12-20), pinned with taskset to two cores, which ended with exit 0 after about 2412 s, 40 minutes. The unit tests (286) took 43 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 81a5e96 on a clean clone (2026-12-20), pinned with taskset to two cores and started with no locale variable in its environment, which ended with exit 0 after about 2703 s, 45 minutes. The unit tests (309) took 79 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -499,81 +482,88 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 177 s
+     - 337 s
    * - discovery, three flavours
-     - 2 s
+     - 4 s
    * - discovery against the kit, 18 cells
-     - 1 s
-   * - characterise the sample and the FAx1_R candidate (cold cache)
-     - 1884 s
-   * - slew range of the five libraries and the candidate
+     - 2 s
+   * - release configurations against the release set
+     - 0 s
+   * - characterise the sample (cold cache)
+     - 1821 s
+   * - slew range of the five libraries
      - 0 s
    * - ageing model and duties
-     - 2 s
+     - 3 s
    * - aged netlist pairing, both probability sets
-     - 0 s
+     - 1 s
    * - second route, both probability sets
-     - 5 s
+     - 8 s
    * - derates at unseen points, both aged corners
-     - 216 s
+     - 365 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 41 s
+     - 73 s
    * - signoff run signoff/sample-aged.toml, with five faults
-     - 45 s
-   * - signoff run signoff/fax1-candidate.toml -D flavour=R
-     - 15 s
-   * - FAx1_R at unequal loads (14 loads decks, 14 OpenSTA runs)
-     - 19 s
+     - 77 s
    * - reference and 100 C reports
-     - 0 s
+     - 1 s
    * - second run from the cache
-     - 5 s
+     - 11 s
    * - open items
      - 0 s
 
-Within the characterisation step the three thresholds took under 2 s. The table gives each library's share on two workers.
+The step times move with the machine's load: the same decks took 274.8 s and 320.1 s at ref_tt_0p70v_25c and 686.4 s and 618.9 s at fresh_tt_0p50v_100c in two CI runs on this machine beside other runs. The CI run of commit c5e5d9e, which still characterised FAx1_R's candidate, took about 3907 s: the candidate alone took 1279 s (66 decks, 1272 points), and its sign-off and unequal-load check another 54 s. FAx1's candidate is therefore built by ``make release`` alone (design review E1), and CI keeps the five R cells at the three fresh corners and three of them at the two aged ones.
+
+The release is timed in two runs on two workers. The cold run of commit c5e5d9e (a clean clone, an empty cache, pinned to two cores beside a CI run on two others) took 265 s to set up and build, 3450 s to characterise and write, 0 s for the slew range, 2 s for pairing and 18 s for the second route at both aged corners, and 686 s for the derate check. The table gives each library's share of the characterisation; points count table points and pin capacitance runs, and the learning run of each deck's first point comes on top.
 
 .. list-table::
    :header-rows: 1
 
    * - library
      - decks
-     - table points
+     - points
      - wall time
+     - points a second
      - per arc-state table
-   * - ref_tt_0p70v_25c, five cells
+   * - R, ref_tt_0p70v_25c
      - 150
-     - 1530
-     - 178 s
-     - 7.7 s
-   * - fresh_tt_0p70v_100c, five cells
-     - 150
-     - 1530
-     - 163 s
-     - 7.1 s
-   * - aged_tt_0p70v_100c, three cells
-     - 78
-     - 738
-     - 120 s
-     - 10.9 s
-   * - fresh_tt_0p50v_100c, five cells
-     - 173
      - 1691
-     - 424 s
-     - 18.4 s
-   * - aged_tt_0p50v_100c, three cells
-     - 89
-     - 815
-     - 200 s
-     - 18.2 s
+     - 326.9 s
+     - 5.17
+     - 14.2 s
+   * - R, fresh_tt_0p70v_100c
+     - 127
+     - 1691
+     - 325.3 s
+     - 5.20
+     - 14.1 s
+   * - R, aged_tt_0p70v_100c
+     - 127
+     - 1691
+     - 308.9 s
+     - 5.47
+     - 13.4 s
+   * - R, fresh_tt_0p50v_100c
+     - 150
+     - 2013
+     - 617.8 s
+     - 3.26
+     - 26.9 s
+   * - R, aged_tt_0p50v_100c
+     - 127
+     - 2013
+     - 637.4 s
+     - 3.16
+     - 27.7 s
    * - FAx1_R candidate, ref_tt_0p70v_25c
-     - 84
+     - 66
      - 1272
-     - 795 s
-     - 44.2 s
+     - 1225.4 s
+     - 1.04
+     - 68.1 s
 
-A library's time per table is its wall time over its arc states (23 for five cells, 11 for three, 18 for FAx1), pin capacitance decks included. At 100 C a 0.50 V table costs 2.6 times a 0.70 V one in the fresh library and 1.7 times in the aged one, on a slew index that runs one row further (to 2560 ps). The same FAx1_R candidate took 711 s to 1321 s in earlier CI runs of the same decks, so the machine's load moves that figure by up to a factor of 1.9. AOI211xp5 and XOR2xp5 at the two fresh 100 C corners, carried because signoff judges every cell at each corner of a configuration (design review A1), hold 12 of each corner's 23 arc states. The characterisation step is past the plan's 15 minutes, because of FAx1 and the 0.50 V corners, and the whole run stays within the 60 minutes.
+A table's time is the library's wall time over its arc states (23 for the five cells, 18 for FAx1), pin capacitance decks included. The second run, ``make release`` of commit 0a63bab on the cold run's cache, took 392 s in all with the build, the sign-offs and the reports: every characterisation, pairing, second-route and derate-check deck was a hit, and only the 14 loads decks of the unequal-load check, a step the cold run did not reach, were simulated. Its sign-off checks took 61 s for ``release-fresh-R``, 27 s for ``release-aged-R`` and 36 s for the FAx1 candidate. A third ``epoch-arcs release --require-hits`` then took 14 s and wrote every file byte-identical.
 
-Per-point windows matter most at 0.50 V. ``tests/cases/probes/window_saving.sh`` runs one whole table, NAND4xp25 A to Y with B=1 C=1 D=1 at 0.50 V and 100 C over the kit's 7 x 7 grid, once as the project writes it and once with every point at the greatest windows that the per-point run settled with (4000.7 ps after the rising input and 2388.2 ps after the falling one). Per-point windows simulated 110.8 ns against 324.7 ns, 65.9% less, and ngspice's wall time fell by 50% to 61% over four runs on a shared machine (7.6 to 11.5 s against 19.7 to 26.1 s); the fixed cost of each point (circuit reload and operating point) keeps the wall-time saving below the simulated one. The two runs agree within 0.009 ps at 48 points. At the first point (5 ps, 0.36 fF) the rise differs by 0.12 ps (0.82%), so the probe exits 1 (design review A3).
+On this machine the square-root-of-two grid and the learning run cost NAND4xp25 at fresh_tt_0p70v_100c 312 points in 54.6 s against 284 points in 45.7 s on the doubled grid without learning (commit 1b54afa), both pinned to the same two cores: 10% more points and 19% more time.
 
-The CI sample holds the five R cells at ref_tt_0p70v_25c and the two fresh 100 C corners, three of them at the two aged corners, and the FAx1_R candidate. In the release run of commit 3cc6d90 (all decks simulated) the R library took 317 s (150 decks, 1530 points with both edges, 4.8 points a second), L 185 s and SL 199 s (127 decks and 1369 points each), 705 s in all. FAx1_L and FAx1_SL took 835 s and 825 s (66 decks, 1146 points each, index to 1280 ps) in runs of commit 017c632 that shared the machine with two other runs of two workers each. The three flavours would take the characterisation step of CI to about 12 minutes, past its 8 minutes, so L and SL run under ``make release`` and the comparison with the kit covers all three flavours in CI.
+Per-point windows matter most at 0.50 V. ``tests/cases/probes/window_saving.sh`` runs one whole table, NAND4xp25 A to Y with B=1 C=1 D=1 at 0.50 V and 100 C over the kit's 7 x 7 grid, once as the project writes it and once with every point at the greatest windows that the per-point run settled with (4000.7 ps after the rising input and 2388.2 ps after the falling one). In its run at commit 77beb92 per-point windows simulated 111.0 ns, the learning run's 0.19 ns included, against 331.1 ns, 66.5% less, and ngspice's wall time fell by 57.0% and 65.3% in two runs (23.13 and 18.79 s against 53.85 and 54.10 s); the fixed cost of each point (circuit reload and operating point) keeps the wall-time saving below the simulated one. All 98 delays agree within 0.0079 ps.
