@@ -404,7 +404,7 @@ Earlier releases built L and SL at the reference corner on the doubled grid, wit
 
 FAx1's SN edge waits for CON to charge its own load in every state in which an input moves CON. The kit times this with timing groups on SN related to the output CON, which OpenSTA reads with "Warning 1212: timing group from output port", and the specification allows no warning. A three-dimensional table with ``related_output_pin`` is read with no warning, but OpenSTA's gate delay takes the other output's load as zero (a probe gave 4.1 ps whether the other output carried 1 fF or 50 fF; design review T1). No Liberty form that OpenSTA reads cleanly times SN at unequal loads, so FAx1 is characterised like every other cell, with both outputs at the table load, and checked at unequal loads. While that check misses, FAx1 stays out of the written libraries and stands in ``signoff/pending`` by name in each flavour, with its worst case.
 
-FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). ``signoff run signoff/fax1-candidate.toml`` signs the candidate off (R in CI, each flavour under ``make release``), with both outputs at the table load as the library states them. It ended SIGNOFF PASS in all three flavours in the release run of section 7.2, and for R in the CI run of section 8.
+FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). ``signoff run signoff/fax1-candidate.toml`` signs the candidate off under ``make release`` for each flavour of the release, with both outputs at the table load as the library states them. It ended SIGNOFF PASS for R in the release run of section 7.2 and, in earlier releases, for L and SL. FAx1's index stays doubled while it is kept out.
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,7 @@ In every flavour the check misses, and FAx1 stays out. CON is within 10% in ever
      - -90.81%: A falling, B=0 CI=1, SN fall, 278.31 against 25.58 ps
      - -0.71%, CON rise with A falling, 0.72 fF
 
-The figures are from the release run of section 7.2 (all ngspice decks of FAx1 from the cache that the runs of commit 017c632 filled, OpenSTA run afresh), which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names; the CI run of section 8 gave the same R figures.
+The R figures are from the release run of section 7.2, which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names, on decks with the learning run of section 4.1; they equal those of the earlier release run on the decks of commit 017c632, which also gave the L and SL figures of ``signoff/pending``.
 
 The full table of cases, written by ``make release``, follows.
 

@@ -154,7 +154,7 @@ Building FAx1 at the reference corner showed four faults of the built design and
      - The kit's FAx1 holds two resistors of 10 micro-ohm (``r16`` and ``r19``, one in each of two parasitic subcircuits). With them ngspice found no operating point by dynamic gmin, true gmin or source stepping at A=0 B=0 CI=1, A=0 B=1 CI=0 and A=0 B=1 CI=1 under the default options, and at A=0 B=0 CI=1 under the decks' options, and fell back to a transient operating point that took 100 s with gear integration. Every FAx1 deck in those states would fail, as T2 requires. Raising those two resistors alone to 0.05 ohm let the operating point converge directly (probe runs).
      - high
      - Fixed. The prepared netlist raises every resistor under 0.05 ohm to 0.05 ohm, as the netlist that signoff simulates does; the kit's other cells hold resistors of 0.031 ohm, which move by 0.02 ohm. A resistor with no usable value stops the preparation.
-     - ``PrepareForNgspice.ResistorsUnderTheLeastAreRaisedAndOthersKept``, ``PrepareForNgspice.ResistorWithNoUsableValueFails``, and FAx1_R characterised in CI with no fallback to a transient operating point.
+     - ``PrepareForNgspice.ResistorsUnderTheLeastAreRaisedAndOthersKept``, ``PrepareForNgspice.ResistorWithNoUsableValueFails``, and FAx1_R characterised under ``make release`` (in CI until design review E1) with no fallback to a transient operating point.
    * - B2
      - The arc deck judged settling by the arc's own output alone. In a cell with two outputs the other can still be moving when the input falls: FAx1's SN waits for CON, so the falling edge of a CON arc could start before SN had settled, and the table would not start from a steady state.
      - medium
@@ -164,7 +164,7 @@ Building FAx1 at the reference corner showed four faults of the built design and
      - FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped with "timestep too small" at 6.325 ns, the start of the falling ramp, under the decks' options and again under the looser retry options (``trtol=7 itl4=100 vntol=1e-5``); with either window 1% longer or shorter it ran through.
      - high
      - Fixed. The retry runs with the looser options and a tenth of the maximum step (0.2 ps), as signoff runs its own a second time with a shorter step; the point above then ran through in 45 s. A second stop still fails the point.
-     - ``ArcDeck.EveryOutputIsHeldToItsLevelAndARetryTakesAShorterStep`` (the retry's step in the deck) and FAx1_R characterised in CI.
+     - ``ArcDeck.EveryOutputIsHeldToItsLevelAndARetryTakesAShorterStep`` (the retry's step in the deck) and FAx1_R characterised under ``make release`` (in CI until design review E1).
    * - B4
      - A first draft of ``sta/arrivals.tcl`` set ``sta_cond_default_arcs_enabled`` to 0 so that a state's own group would time the path. OpenSTA then dropped every timing group without ``when`` of the cell, and the made-up cell's Z = !A had no path at all.
      - medium
@@ -174,7 +174,7 @@ Building FAx1 at the reference corner showed four faults of the built design and
      - The arc deck timed each output edge from the output's first crossing of a threshold. FAx1_R SN with A=0 B=1 dips to 0.62 V, 89% of the supply, when CI falls and CON has not yet risen, then recovers to 0.685 V and falls for good. The fall slew at 20 ps and 0.72 fF was timed from the dip's 90% crossing: 45.9 ps against 23.4 ps for the edge itself, and ``signoff run signoff/fax1-candidate.toml`` failed the default group's fall slew of CI to SN (+75.7%).
      - high
      - Fixed. Every output crossing, for delays and slews, in the arc deck and in the loads deck, is the last one in the edge's window: before the input falls for the first edge, after it for the second. An output with no dip is timed as before.
-     - ``ArcDeck.LastCrossingTimesTheEdgeAndNotTheDipBeforeIt`` (that point, its fall slew between 15 and 30 ps), ``ArcDeck.DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges`` (the one delay measure of both decks) and ``signoff run signoff/fax1-candidate.toml`` in CI.
+     - ``ArcDeck.LastCrossingTimesTheEdgeAndNotTheDipBeforeIt`` (that point, its fall slew between 15 and 30 ps), ``ArcDeck.DelayMeasureTakesTheLastCrossingInEachWindowAndRefusesOtherEdges`` (the one delay measure of both decks) and ``signoff run signoff/fax1-candidate.toml`` under ``make release`` (in CI until design review E1).
 
 5 Findings while building the ageing model and the derates
 ==========================================================
