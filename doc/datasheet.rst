@@ -243,7 +243,7 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 5.5 The aged corners
 --------------------
 
-Each aged corner holds INVx8, NAND4xp25 and MAJIxp5 in R, and each fresh 100 C corner the five sample cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index, extended by doubling until it covers the greatest output slew at ``max_capacitance`` of every cell in both, so that derates compare like points. The table gives the extension at both supplies, from the runs of ``make sample``.
+In the release each aged corner holds the five R cells; in the CI sample it holds INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the five cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the extension at both supplies, from the cold release run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -252,13 +252,13 @@ Each aged corner holds INVx8, NAND4xp25 and MAJIxp5 in R, and each fresh 100 C c
      - last slew
      - needed by
    * - 0.70 V
-     - 1280 ps in both
-     - fresh: AOI211xp5 A1 to Y rises in 726 ps at 640 ps input slew; aged: NAND4xp25 A to Y falls in 672 ps at 640 ps
+     - 905.1 ps in both
+     - fresh: AOI211xp5 A1 to Y rises in 673.8 ps at 320 ps input slew; aged: the same arc in 712.7 ps
    * - 0.50 V
-     - 2560 ps in both
-     - fresh: AOI211xp5 A1 to Y rises in 1322 ps at 1280 ps; the aged library stops at 1280 ps alone (NAND4xp25 A to Y falls in 1121 ps at 640 ps) and adds 2560 ps to share the fresh index
+     - 1810.2 ps in both
+     - fresh: AOI211xp5 A1 to Y rises in 1322.1 ps at 1280 ps; aged: the same arc in 1375.5 ps at 5 ps
 
-A 0.50 V table holds 10 x 7 = 70 points, past the pool's 64, so it runs as two decks split by slew rows. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
+A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks split by slew rows: the kit's seven rows in one deck and the added rows of each round in another. In the CI sample, whose aged libraries lack AOI211xp5, the aged 0.50 V library reaches 1280 ps alone and adds 1810.2 ps to share the fresh index. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
 
 Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables at 0.70 V (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
 
@@ -269,7 +269,7 @@ Every aged timing group (each state's group and the default group) carries, for 
 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 56 of 60 groups and edges pass at each aged corner, within -4.59% at worst. The eight that miss are the default groups of XOR2xp5, rise and fall of A to Y and B to Y at both corners, by 13.1% to 15.6%. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The eight are dropped from the aged libraries and stand in ``signoff/pending`` with their errors. The single factor misses everywhere, by 9.6% to 23.2% at its worst point.
+In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 56 of 60 groups and edges pass at each aged corner, within -4.59% at worst. The eight that miss are the default groups of XOR2xp5, rise and fall of A to Y and B to Y at both corners, by 13.1% to 15.6%. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The eight are dropped from the aged libraries and stand in ``signoff/pending`` with their errors. The single factor's worst error, reported and not gated, is 9.6% to 21.9% at 0.70 V and 5.2% to 24.5% at 0.50 V.
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 

@@ -88,7 +88,7 @@ A second reading of the plan gave four cases. Each was held against the built de
    * - S2
      - At 0.50 V and 100 C, legal loads give output slews far beyond the last slew index. NAND4xp25 A to Y at 320 ps and 23.04 fF gives a 1109 ps fall slew and a 605 ps rise slew (probe run), against a last index of 320 ps.
      - high
-     - Fixed at the reference corner, where it held too (INVx8 rose in 456 ps and NAND4xp25 fell in 572 ps at ``max_capacitance``). The slew index of a library is doubled until it covers the greatest output slew at the heaviest load of every cell, and ``max_transition`` stands on every input at the last slew. At ref_tt_0p70v_25c the index runs to 1280 ps, because AOI211xp5 A1 to Y rises in 609 ps at 320 ps and in 657 ps at 640 ps. The 0.50 V corners are not built.
+     - Fixed at the reference corner, where it held too (INVx8 rose in 456 ps and NAND4xp25 fell in 572 ps at ``max_capacitance``). The slew index of a library is doubled until it covers the greatest output slew at the heaviest load of every cell, and ``max_transition`` stands on every input at the last slew. At ref_tt_0p70v_25c the doubled index ran to 1280 ps, because AOI211xp5 A1 to Y rises in 609 ps at 320 ps and in 657 ps at 640 ps. Since A4 the index steps by the square root of two and runs to 905.1 ps there, 1810.2 ps at 0.50 V.
      - ``ExtendSlews.*``, ``WriterRanges.ExtendedSlewIndexGetsItsOwnTemplate``, ``SlewRange.*`` and ``epoch-arcs slew-range`` on every written library in ``.ci/run``. The 0.50 V grid waits in ``epoch-arcs:corners:slew-range-0p50v``.
    * - S3
      - With every pin probability at 0.5 every PMOS of a flavour gets one shift, so a netlist writer that pairs shifts with the wrong devices would pass every check.

@@ -151,30 +151,24 @@ Config Config::load(const std::string& path) {
         for (const std::string& cell : set->cells)
             if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end()) throw Error(where + ": unknown cell " + cell);
         for (const std::string& corner : set->corners) config.corner(corner);
-        if (const toml::table* fewer = table["cells_at"].as_table()) {
-            for (auto&& [corner, value] : *fewer) {
-                std::string name(corner.str());
-                if (std::find(set->corners.begin(), set->corners.end(), name) == set->corners.end())
-                    throw Error(where + " cells_at: " + name + " is not a corner of the set");
-                std::vector<std::string> cells = need_strings(*fewer, name, where + " cells_at");
-                for (const std::string& cell : cells)
-                    if (std::find(set->cells.begin(), set->cells.end(), cell) == set->cells.end())
-                        throw Error(where + " cells_at " + name + ": " + cell + " is not a cell of the set");
-                set->cells_at[name] = cells;
+        // narrower lists by corner or by flavour, each drawn from the set's own
+        auto narrower = [&](const char* name, const std::vector<std::string>& keys, const char* key_kind, const std::vector<std::string>& values,
+                            const char* value_kind, std::map<std::string, std::vector<std::string>>& out) {
+            const toml::table* fewer = table[name].as_table();
+            if (!fewer) return;
+            std::string at = where + " " + name;
+            for (auto&& [entry, value] : *fewer) {
+                std::string key(entry.str());
+                if (std::find(keys.begin(), keys.end(), key) == keys.end()) throw Error(at + ": " + key + " is not a " + key_kind + " of the set");
+                std::vector<std::string> listed = need_strings(*fewer, key, at);
+                for (const std::string& item : listed)
+                    if (std::find(values.begin(), values.end(), item) == values.end())
+                        throw Error(at + " " + key + ": " + item + " is not a " + value_kind + " of the set");
+                out[key] = listed;
             }
-        }
-        if (const toml::table* fewer = table["corners_of"].as_table()) {
-            for (auto&& [flavour, value] : *fewer) {
-                std::string name(flavour.str());
-                if (std::find(set->flavours.begin(), set->flavours.end(), name) == set->flavours.end())
-                    throw Error(where + " corners_of: " + name + " is not a flavour of the set");
-                std::vector<std::string> corners = need_strings(*fewer, name, where + " corners_of");
-                for (const std::string& corner : corners)
-                    if (std::find(set->corners.begin(), set->corners.end(), corner) == set->corners.end())
-                        throw Error(where + " corners_of " + name + ": " + corner + " is not a corner of the set");
-                set->corners_of[name] = corners;
-            }
-        }
+        };
+        narrower("cells_at", set->corners, "corner", set->cells, "cell", set->cells_at);
+        narrower("corners_of", set->flavours, "flavour", set->corners, "corner", set->corners_of);
     }
     config.probabilities = read_probabilities(root, path);
     for (const auto& [cell, pins] : config.probabilities.cells)
