@@ -116,3 +116,11 @@ TEST(Deck, PinCapDeckIsComplete) {
     EXPECT_NE(job.deck.find("vin c 0 pwl"), std::string::npos);
     EXPECT_NE(job.deck.find("integ i(vin)"), std::string::npos);
 }
+
+// the reports' signed percentages, each side of zero and at a rounding edge
+TEST(Text, SignedPercentBothSignsAndRounding) {
+    EXPECT_EQ(signed_percent(0.045612), "+4.56%");
+    EXPECT_EQ(signed_percent(-0.045612), "-4.56%");
+    EXPECT_EQ(signed_percent(0), "+0.00%");
+    EXPECT_EQ(signed_percent(1.9718), "+197.18%");
+}

@@ -25,7 +25,6 @@ std::string without_spaces(std::string text) {
     return text;
 }
 
-std::string percent(double share) { return (share >= 0 ? "+" : "") + fixed(100 * share, 2) + "%"; }
 
 // a table of our own library: index_1 slews and index_2 loads of its own
 Table table_of(const LibertyGroup& group, const LibraryHeader& header, const std::string& where) {
@@ -379,9 +378,9 @@ std::string derate_markdown(const std::vector<DerateReport>& reports, const std:
             const DeratePoint& worst = worst_point(edge.points);
             const DeratePoint& scalar = worst_scalar_point(edge.points);
             out << "| " << edge.key << " | " << fixed(edge.derate.k, 4) << " | " << fixed(edge.derate.c, 4) << " | " << edge.points.size() << " | "
-                << percent(worst.error()) << " | " << fixed(worst.predicted * 1e12, 2) << ", " << fixed(worst.simulated * 1e12, 2) << " | "
+                << signed_percent(worst.error()) << " | " << fixed(worst.predicted * 1e12, 2) << ", " << fixed(worst.simulated * 1e12, 2) << " | "
                 << fixed(worst.slew * 1e12, 1)
-                << ", " << fixed(worst.load * 1e15, 3) << " | " << fixed(edge.derate.scalar, 4) << " | " << percent(scalar.scalar_error()) << " | "
+                << ", " << fixed(worst.load * 1e15, 3) << " | " << fixed(edge.derate.scalar, 4) << " | " << signed_percent(scalar.scalar_error()) << " | "
                 << derate_verdict(edge) << " |\n";
         }
     }
@@ -434,9 +433,9 @@ std::string format_derate_check(const DerateReport& report) {
         const DeratePoint& worst = worst_point(edge.points);
         const DeratePoint& scalar = worst_scalar_point(edge.points);
         out << "  " << padded(edge.key, 46) << "k " << fixed(edge.derate.k, 4) << " c " << fixed(edge.derate.c, 4) << "  worst "
-            << percent(worst.error()) << " (" << fixed((worst.predicted - worst.simulated) * 1e12, 2) << " ps at "
+            << signed_percent(worst.error()) << " (" << fixed((worst.predicted - worst.simulated) * 1e12, 2) << " ps at "
             << fixed(worst.slew * 1e12, 1) << " ps, " << fixed(worst.load * 1e15, 3) << " fF)  scalar " << fixed(edge.derate.scalar, 4)
-            << " worst " << percent(scalar.scalar_error()) << (edge.written ? "" : "  dropped") << (edge.pass() ? "" : "  MISS") << "\n";
+            << " worst " << signed_percent(scalar.scalar_error()) << (edge.written ? "" : "  dropped") << (edge.pass() ? "" : "  MISS") << "\n";
     }
     size_t within = 0;
     for (const EdgeCheck& edge : report.edges) within += edge.pass();

@@ -21,7 +21,6 @@ constexpr double first_window = 500e-12;
 
 std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
 
-std::string percent(double share) { return (share >= 0 ? "+" : "") + fixed(share * 100, 2) + "%"; }
 
 std::string loads_text(const Discovery& found, const std::vector<double>& loads) {
     std::string text;
@@ -162,7 +161,7 @@ std::string format_unequal_loads(const UnequalReport& report) {
             bool pass = equal ? within_equal_load(one) : within_timed_path(one);
             out += "  " + padded(one.input, 6) + padded(one.side, 10) + padded(one.loads, 26) + padded(one.edge.output, 7) +
                    padded(edges_text(one.edge), 10) + padded(ps(one.ngspice), 12) + padded(ps(one.latest), 11) + padded(ps(one.earliest), 13) +
-                   padded(percent(case_error(one)), 9) + (pass ? "pass" : "MISS") + "\n";
+                   padded(signed_percent(case_error(one)), 9) + (pass ? "pass" : "MISS") + "\n";
         }
     };
     out += "unequal loads, bound " + fixed(timed_path_bound * 100, 0) + "% of ngspice:\n";
@@ -175,7 +174,7 @@ std::string format_unequal_loads(const UnequalReport& report) {
            " ps:\n";
     table(report.equal, true);
     out += "unequal loads: " + std::string(report.unequal_pass() ? "PASS" : "MISS") + ", " + std::to_string(misses) + " of " +
-           std::to_string(report.unequal.size()) + " cases past " + fixed(timed_path_bound * 100, 0) + "%; worst " + percent(case_error(worst)) +
+           std::to_string(report.unequal.size()) + " cases past " + fixed(timed_path_bound * 100, 0) + "%; worst " + signed_percent(case_error(worst)) +
            ", " + worst.input + " " + worst.edge.input_edge + " with " + worst.side + ", " + worst.loads + ", " + worst.edge.output + " " +
            worst.edge.output_edge + ": ngspice " + ps(worst.ngspice) + " ps, OpenSTA " + ps(worst.latest) + " ps latest, " + ps(worst.earliest) +
            " ps earliest\n";
@@ -193,7 +192,7 @@ std::string unequal_loads_markdown(const std::vector<UnequalReport>& reports, co
         out += "\n## " + report.cell + " at " + report.corner + "\n\n";
         const UnequalCase& worst = worst_case(report.unequal);
         out += "Unequal loads: " + std::string(report.unequal_pass() ? "pass" : "miss") + " (bound " + fixed(timed_path_bound * 100, 0) +
-               "%), worst " + percent(case_error(worst)) + " (" + worst.input + " " + worst.edge.input_edge + ", " + worst.side + ", " +
+               "%), worst " + signed_percent(case_error(worst)) + " (" + worst.input + " " + worst.edge.input_edge + ", " + worst.side + ", " +
                worst.loads + ", " + worst.edge.output + " " + worst.edge.output_edge + "). Equal loads: " +
                (report.equal_pass() ? "pass" : "miss") + " (bound " + fixed(equal_load_share * 100, 0) + "% or " +
                fixed(equal_load_floor * 1e12, 0) + " ps).\n\n";
@@ -203,7 +202,7 @@ std::string unequal_loads_markdown(const std::vector<UnequalReport>& reports, co
             for (const UnequalCase& one : *cases)
                 out += "| " + one.loads + (cases == &report.equal ? " (equal)" : "") + " | " + one.input + " | " + one.side + " | " +
                        one.edge.output + " | " + edges_text(one.edge) + " | " + ps(one.ngspice) + " | " + ps(one.latest) + " | " +
-                       ps(one.earliest) + " | " + percent(case_error(one)) + " |\n";
+                       ps(one.earliest) + " | " + signed_percent(case_error(one)) + " |\n";
     }
     return out;
 }
