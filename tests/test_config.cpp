@@ -87,8 +87,20 @@ TEST(ConfigCandidates, BuiltByTheReleaseAloneAndAnUnknownSetFails) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("slew_ratio = 2\n", "slew_ratio = 1\n"); }), "slew_ratio must be above 1"));
 }
 
+// FAx1_R at the operating point too, L and SL at the reference corner alone
+TEST(ConfigCandidates, CornersByFlavourDrawnFromTheCandidatesOwn) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.candidates.corners_of_flavour("R"), (std::vector<std::string>{"ref_tt_0p70v_25c", "aged_tt_0p50v_100c"}));
+    EXPECT_EQ(config.candidates.corners_of_flavour("L"), std::vector<std::string>{"ref_tt_0p70v_25c"});
+    EXPECT_EQ(config.candidates.corners_of_flavour("SL"), std::vector<std::string>{"ref_tt_0p70v_25c"});
+    EXPECT_TRUE(contains(failure_of([] { load_changed("SL = [\"ref_tt_0p70v_25c\"]\n", "XL = [\"ref_tt_0p70v_25c\"]\n"); }),
+                         "unknown flavour XL"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("SL = [\"ref_tt_0p70v_25c\"]\n", "SL = [\"fresh_tt_0p50v_100c\"]\n"); }),
+                         "fresh_tt_0p50v_100c is not a corner of the candidates"));
+}
+
 TEST(ConfigRelease, FlavoursAtFewerCornersMustBeOfTheSet) {
-    const std::string from = "[release]\nflavours = [\"R\"]\n";
+    const std::string from = "[release]\nflavours = [\"R\", \"L\", \"SL\"]\n";
     auto with_l = [](const std::string& corners_of) { return "[release.corners_of]\n" + corners_of + "\n\n[release]\nflavours = [\"R\", \"L\"]\n"; };
     Config config = load_changed(from, with_l("L = [\"ref_tt_0p70v_25c\"]"));
     EXPECT_EQ(config.release.corners_of_flavour("L"), std::vector<std::string>{"ref_tt_0p70v_25c"});

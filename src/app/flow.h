@@ -27,6 +27,8 @@ struct StageTotals {
     int simulated_points = 0;
     double simulated_seconds = 0;
     double wall_seconds = 0;
+    double run_seconds = 0, process_seconds = 0;  // the pool's wall time and ngspice's process time
+    int workers = 0;
     double last_slew = 0;   // seconds, the last slew index of the tables
 };
 
@@ -46,6 +48,7 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
 struct LibraryTarget {
     std::string name, path;
     std::vector<std::string> note;
+    bool derates = true;  // at an aged corner, fitted against the fresh tables of the same supply
 };
 
 // build/lib/CORNER/epoch_arcs_FLAVOUR_CORNER.lib, a written library

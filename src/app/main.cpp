@@ -33,7 +33,10 @@ void print_totals(const std::string& what, const StageTotals& totals) {
     std::cout << what << ": " << totals.jobs << " decks, " << totals.hits << " from the cache, " << totals.misses << " simulated";
     if (totals.misses > 0) {
         std::cout << "; " << totals.simulated_points << " transients in " << fixed(totals.wall_seconds, 1) << " s wall ("
-                  << fixed(totals.simulated_points / std::max(totals.wall_seconds, 1e-9), 2) << " transients/s)";
+                  << fixed(totals.simulated_points / std::max(totals.wall_seconds, 1e-9), 2) << " transients/s); ngspice "
+                  << fixed(totals.process_seconds, 1) << " s of process time in " << totals.workers << " x " << fixed(totals.run_seconds, 1)
+                  << " s of the pool's wall time ("
+                  << fixed(100 * totals.process_seconds / std::max(totals.workers * totals.run_seconds, 1e-9), 1) << "%)";
     }
     std::cout << std::endl;
 }
@@ -104,6 +107,8 @@ int main(int argc, char** argv) {
     bool require_set_hits = false;
     for (auto* command : {sample_command, release_command})
         command->add_flag("--require-hits", require_set_hits, "fail unless every deck comes from the cache");
+    std::vector<std::string> release_flavours;
+    release_command->add_option("--flavour", release_flavours, "build these flavours of the release alone (default: every one)");
 
     // unequal-loads
     auto* unequal_command = app.add_subcommand("unequal-loads", "a cell whose output drives a stage inside it, in OpenSTA against ngspice "
@@ -476,7 +481,14 @@ int main(int argc, char** argv) {
                     std::cout << "threshold " << threshold.model << " " << fixed(threshold.vth * 1e3, 3) << " mV" << std::endl;
                 misses += totals.misses;
             }
-            for (const std::string& each_flavour : set.flavours) {
+            std::vector<std::string> built_flavours = set.flavours;
+            if (!release_flavours.empty()) {
+                for (const std::string& each_flavour : release_flavours)
+                    if (std::find(set.flavours.begin(), set.flavours.end(), each_flavour) == set.flavours.end())
+                        throw Error("--flavour " + each_flavour + " is not a flavour of the release");
+                built_flavours = release_flavours;
+            }
+            for (const std::string& each_flavour : built_flavours) {
                 for (const std::vector<std::string>& group : supply_groups(config, set.corners_of_flavour(each_flavour))) {
                     for (const std::string& each_corner : group)
                         if (config.corner(each_corner).age == "aged")
@@ -504,12 +516,14 @@ int main(int argc, char** argv) {
                 }
             }
             // cells kept out of the libraries, each in a library of its own
-            for (const std::string& each_flavour : set.flavours) {
+            for (const std::string& each_flavour : built_flavours) {
                 bool built_here = std::count(config.candidates.sets.begin(), config.candidates.sets.end(), sample ? "sample" : "release") > 0;
-                for (const std::string& each_corner : config.candidates.corners) {
+                for (const std::string& each_corner : config.candidates.corners_of_flavour(each_flavour)) {
                     if (!built_here) continue;
                     const std::vector<std::string>& built = set.corners_of_flavour(each_flavour);
                     if (std::find(built.begin(), built.end(), each_corner) == built.end()) continue;
+                    if (config.corner(each_corner).age == "aged")
+                        age_stage(config, paths, each_flavour, each_corner, config.candidates.cells, config.probabilities, paths.build + "/netlists");
                     timed("characterise candidates " + each_flavour + " " + each_corner,
                           characterise_stage(config, paths, each_flavour, each_corner, config.candidates.cells));
                     for (const std::string& path : write_candidates(config, paths, each_flavour, each_corner, config.candidates.cells))

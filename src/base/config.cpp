@@ -79,6 +79,11 @@ const std::vector<std::string>& CellSet::corners_of_flavour(const std::string& f
     return found == corners_of.end() ? corners : found->second;
 }
 
+const std::vector<std::string>& Candidates::corners_of_flavour(const std::string& flavour) const {
+    auto found = corners_of.find(flavour);
+    return found == corners_of.end() ? corners : found->second;
+}
+
 double Probabilities::of(const std::string& cell, const std::string& pin) const {
     auto found = cells.find(cell);
     if (found == cells.end()) return fallback;
@@ -188,6 +193,18 @@ Config Config::load(const std::string& path) {
                 throw Error(path + " [candidates]: " + cell + " is a candidate and a library cell at once");
     }
     for (const std::string& corner : config.candidates.corners) config.corner(corner);
+    if (const toml::table* fewer = candidates["corners_of"].as_table()) {
+        std::string at = path + " [candidates] corners_of";
+        for (auto&& [entry, value] : *fewer) {
+            std::string flavour(entry.str());
+            if (!config.flavours.count(flavour)) throw Error(at + ": unknown flavour " + flavour);
+            std::vector<std::string> listed = need_strings(*fewer, flavour, at);
+            for (const std::string& corner : listed)
+                if (std::find(config.candidates.corners.begin(), config.candidates.corners.end(), corner) == config.candidates.corners.end())
+                    throw Error(at + " " + flavour + ": " + corner + " is not a corner of the candidates");
+            config.candidates.corners_of[flavour] = listed;
+        }
+    }
     config.candidates.sets = need_strings(candidates, "sets", path + " [candidates]");
     for (const std::string& set : config.candidates.sets)
         if (set != "sample" && set != "release") throw Error(path + " [candidates]: sets are sample or release, not " + set);

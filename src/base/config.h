@@ -48,8 +48,11 @@ Probabilities load_probabilities(const std::string& path);
 struct Candidates {
     std::vector<std::string> cells;
     std::vector<std::string> corners;
+    std::map<std::string, std::vector<std::string>> corners_of;  // flavours built at fewer corners
     double slew_ratio = 2;  // step of the slew index past the kit's last slew
     std::vector<std::string> sets;  // sample, release: the commands that build them
+
+    const std::vector<std::string>& corners_of_flavour(const std::string& flavour) const;
 };
 
 // a cell whose output drives a stage inside it, timed with one output

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "base/process.h"
 
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <fcntl.h>
 #include <unistd.h>
@@ -14,7 +15,7 @@
 namespace epoch {
 
 int run_logged(const std::vector<std::string>& argv, const std::string& folder, const std::string& log,
-               const std::vector<std::pair<std::string, std::string>>& environment, const std::string& what) {
+               const std::vector<std::pair<std::string, std::string>>& environment, const std::string& what, double* cpu_seconds) {
     if (argv.empty()) throw Error(what + ": no program to run");
     pid_t child = fork();
     if (child < 0) throw Error("fork failed for " + what);
@@ -32,7 +33,10 @@ int run_logged(const std::vector<std::string>& argv, const std::string& folder, 
         _exit(127);
     }
     int status = 0;
-    if (waitpid(child, &status, 0) < 0) throw Error("waitpid failed for " + what);
+    struct rusage usage {};
+    if (wait4(child, &status, 0, &usage) < 0) throw Error("wait4 failed for " + what);
+    if (cpu_seconds)
+        *cpu_seconds += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
     if (!WIFEXITED(status)) throw Error(what + ": " + argv.front() + " ended on a signal; see " + folder + "/" + log);
     if (WEXITSTATUS(status) == 127) throw Error(what + ": " + argv.front() + " could not be started");
     if (WEXITSTATUS(status) == 126) throw Error(what + ": " + folder + " or its log could not be opened");

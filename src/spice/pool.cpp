@@ -40,7 +40,7 @@ Pool::Pool(PoolSettings settings)
 
 std::string Pool::digest(const Job& job) const { return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_); }
 
-std::string Pool::simulate(int worker, const Job& job) const {
+std::string Pool::simulate(int worker, const Job& job, double& cpu_seconds) const {
     std::string folder = settings_.runs_folder + "/worker-" + std::to_string(worker + 1);
     std::string deck = folder + "/job.sp";
     std::string log = folder + "/job.log";
@@ -49,7 +49,7 @@ std::string Pool::simulate(int worker, const Job& job) const {
     std::vector<std::string> argv = simulator_.launch;
     argv.push_back("job.sp");
     // one thread a run; the worker folder holds .spiceinit
-    int status = run_logged(argv, folder, "job.log", {{"SPICE_USERINIT_DIR", "."}, {"OMP_NUM_THREADS", "1"}}, job.name);
+    int status = run_logged(argv, folder, "job.log", {{"SPICE_USERINIT_DIR", "."}, {"OMP_NUM_THREADS", "1"}}, job.name, &cpu_seconds);
     std::string output = read_file(log);
     if (status != 0) {
         job.check(output);  // names the point where it can
@@ -66,8 +66,10 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
         if (!job.check) throw Error(job.name + ": a job needs an output check");
     }
 
+    auto run_start = std::chrono::steady_clock::now();
     std::vector<JobResult> results(jobs.size());
     std::vector<std::string> failures(jobs.size());
+    std::vector<double> cpu(jobs.size(), 0.0);
     std::atomic<size_t> next{0};
     std::atomic<int> finished{0};
     std::mutex print;
@@ -86,7 +88,7 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
                     result.output = *hit;
                     result.cached = true;
                 } else {
-                    result.output = simulate(worker, job);
+                    result.output = simulate(worker, job, cpu[index]);
                     job.check(result.output);
                     cache_.store(key, result.output);
                 }
@@ -106,10 +108,12 @@ std::vector<JobResult> Pool::run(const std::vector<Job>& jobs) {
     for (int worker = 0; worker < settings_.workers; ++worker) threads.emplace_back(work, worker);
     for (std::thread& thread : threads) thread.join();
 
+    totals_.run_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - run_start).count();
     std::string message;
     int failed = 0;
     for (size_t index = 0; index < jobs.size(); ++index) {
         totals_.jobs += 1;
+        totals_.process_seconds += cpu[index];
         if (!failures[index].empty()) {
             ++failed;
             message += "\n  " + failures[index];

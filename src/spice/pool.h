@@ -40,6 +40,8 @@ struct PoolTotals {
     int jobs = 0, hits = 0, misses = 0;
     double simulated_seconds = 0;
     int simulated_points = 0;
+    double run_seconds = 0;      // wall time inside run()
+    double process_seconds = 0;  // ngspice's user and system time
 };
 
 class Pool {
@@ -54,6 +56,7 @@ public:
     const PoolTotals& totals() const { return totals_; }
     const Simulator& simulator() const { return simulator_; }
     int max_points() const { return settings_.max_points; }
+    int workers() const { return settings_.workers; }
     std::string digest(const Job& job) const;
 
     static std::string spiceinit_text(const std::string& osdi_path);
@@ -65,7 +68,7 @@ private:
     Cache cache_;
     PoolTotals totals_;
 
-    std::string simulate(int worker, const Job& job) const;
+    std::string simulate(int worker, const Job& job, double& cpu_seconds) const;
 };
 
 }  // namespace epoch
