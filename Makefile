@@ -20,7 +20,7 @@ sample: setup
 
 # every cell, flavour and corner built so far, its own checks, signed off,
 # with its reports; the flavours are those of [release] in config/asap7.toml
-FLAVOURS := R
+FLAVOURS := R L SL
 FRESH_CORNERS := $(REF) fresh_tt_0p70v_100c fresh_tt_0p50v_100c
 AGED_CORNERS := aged_tt_0p70v_100c aged_tt_0p50v_100c
 GATE_LOW := tests/cases/gate_low.toml

@@ -293,12 +293,21 @@ int main(int argc, char** argv) {
                 const CellSet& set = age_release ? config.release : config.sample;
                 for (const Probabilities& stated : sets) {
                     std::vector<CellAgeing> cells;
-                    for (const std::string& each_flavour : set.flavours)
-                        for (const std::string& cell : set.cells) {
+                    for (const std::string& each_flavour : set.flavours) {
+                        // candidates aged in this set too (FAx1_R at the operating point)
+                        std::vector<std::string> aged_cells = set.cells;
+                        bool built_here = std::count(config.candidates.sets.begin(), config.candidates.sets.end(),
+                                                     age_release ? "release" : "sample") > 0;
+                        for (const std::string& each_corner : config.candidates.corners_of_flavour(each_flavour))
+                            if (built_here && config.corner(each_corner).age == "aged")
+                                for (const std::string& cell : config.candidates.cells)
+                                    if (std::find(aged_cells.begin(), aged_cells.end(), cell) == aged_cells.end()) aged_cells.push_back(cell);
+                        for (const std::string& cell : aged_cells) {
                             std::string name = cell_name(config, cell, each_flavour);
                             discover_cell(config, paths, name, each_flavour);
                             cells.push_back(cell_ageing(paths, each_flavour, name, stated));
                         }
+                    }
                     report.sets.push_back({stated.source, cells});
                 }
                 std::cout << format_ageing(report) << std::flush;
