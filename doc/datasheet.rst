@@ -236,9 +236,13 @@ With 0.5 on every pin, every PMOS of the five sample cells has duty 0.5 and a sh
 
 ``epoch-arcs age`` writes each aged netlist to ``build/netlists/<corner>/<cell>.sp``. The prepared netlist's ``N<name> d g s b pmos_* ...`` becomes ``N<name> d g_age_<name> s b pmos_* ...`` with ``VAGE_<name> g_age_<name> g DC <shift>`` after it, so the internal gate sits the shift above the driven gate and the PMOS is weakened as a raised threshold weakens it. NMOS devices and the parasitic subcircuits are unchanged, and the subcircuit keeps the kit's name and ports. The aged corner characterises these netlists, and ``signoff/sample-aged.toml`` simulates them through its ``netlist`` key.
 
-Two checks cover the netlists. The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift of its device in ``tests/cases/gate_low.toml``, a table of gate-low states read off the kit netlist device by device for the five R sample cells, within 0.1%. A device with no source, a source on a device that the table does not hold (an NMOS), a source that does not drive its own device's gate, or a garbled source line fails. Under the configured probabilities the check reads the netlists that the sample characterised. Under the unequal set it rediscovers the five cells, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3).
+Two checks cover the netlists. Both take their shifts from ``tests/cases/gate_low.toml``, a table of gate-low states read off the kit netlists device by device. It holds the five cells in R, L and SL and FAx1_ASAP7_75t_R, 90 PMOS rows, and ``tests/cases/gate_low.py`` writes it. The script follows each PMOS gate node through the cell's ``PM_<cell>%<net>`` resistor subcircuits to its pin or internal net and takes the states from a switch-level evaluation of its own, which shares no code with discovery and is held to each cell's logic function at every input state. The R rows it wrote are the 26 rows of the earlier table, unchanged. No PMOS gate in L or SL differs from R, so every L and SL cell has R's device names, gate nets and states (``GateLowTable.LAndSlRowsEqualRsRows``), and ``Duty.DiscoveryAgreesWithTheGateLowTable`` holds discovery to all 90 rows in the three kit netlists.
 
-The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at \|Vgs\| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every sample cell, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF), at aged_tt_0p70v_100c, the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. ``reports/second-route.aged_tt_0p70v_100c.md`` gives both probability sets.
+The table is read strictly. A garbled state, a state or device given twice, a row without its device, gate or states, or an unknown key fails with the cell and device named. Wherever the table meets a netlist (pairing, the second route and the discovery test), a PMOS of the cell with no row, a row for a device that the netlist lacks, a row for an NMOS, and rows for a cell that its flavour's kit netlist lacks or that is of no configured flavour all fail the same way.
+
+The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the five cells in R, L and SL at both aged corners, and FAx1_R at aged_tt_0p50v_100c). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
+
+The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at \|Vgs\| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every cell of the set, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF, FAx1 5.76 fF), the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. Each flavour of the set built at the corner is run and judged on its own INVx8, with the candidate cells built there (FAx1_R's A to CON with B = 1 and CI = 0 at aged_tt_0p50v_100c), and ``reports/second-route.<corner>.md`` has a section for each flavour under each probability set. The CI sample runs R at aged_tt_0p70v_100c. In a scratch build of the five cells in R, L and SL and FAx1_R at both aged corners (discovery, thresholds and ``age`` alone, then both checks), all 62 rows passed under both probability sets, with the largest difference 0.026% (XOR2xp5_SL at 0.70 V under the unequal set). Aged INVx8 rose slower than fresh by 6.2% to 13.6% in R, 4.2% to 7.8% in L and 2.7% to 4.4% in SL, the least at 0.70 V under the configured probabilities and the most at 0.50 V under the unequal set. The R rows equal those of the release run's reports.
 
 5.5 The aged corners
 --------------------
@@ -364,7 +368,7 @@ The ageing faults are declared in ``signoff/sample-aged.toml``, where their catc
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". Both builds run with no locale variable set (ccache hashes ``LANG``, ``LC_ALL``, ``LC_CTYPE`` and ``LC_MESSAGES``, and signoff runs a fault's command with ``LC_CTYPE`` set), so a copy's build hits the main build's cache whatever the caller's environment, and ``scripts/fault-check.sh`` prints how many objects came from the cache. In the CI run of section 8, started with no locale variable in its environment, every planted copy took 38 of its 39 objects from the cache and compiled the one file its patch touches, and every clean copy took all 39; the faults check took 40 s of the 73 s sample-fresh step and the five faults of the aged configuration 68 s of its 77 s.
 
-The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist in all three flavours, the L and SL rows against R's, the table's reader on a garbled, repeated or incomplete row or cell with the cell and device named and on 16 inputs against 17, the table against a netlist with a PMOS that has no row, a row for a device that the netlist lacks and a row for an NMOS, rows for a cell that the kit lacks or of no configured flavour, an aged cell with no rows in pairing and in the second route, the aged cells and candidates of the sample and the release at each aged corner, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, a failing flavour among passing ones in both orders, each flavour judged on its own INVx8, a report with a section for each flavour, the shared slew index in both orders, and the probability and per-corner cell settings.
 
 For the release on the new grid they cover the square-root-of-two steps to 0.1 ps and the extension 1 ps either side of covering, from the kit's last slew and from a step past it, with the doubled steps of a candidate and the limit of steps; the learning run of a deck's first point against a run with 2 ns windows, and the reader's refusal of a point measured before its learning run or of a second learning run; a derate check table of 64 middles in one deck and of 65 in two; the drop verdict with a listed miss, an unlisted one, a listed derate that passes, a row that names no group and rows of cells the run did not check; the earlier derate report's reader (garbled rows, a missing file or section, the same key at two corners in both orders, a key the run lacks, and the six misses of the committed report); the release configurations against the release set (the real files, and a missing or extra cell, corner or library, and a wrong netlist or ``unlike_kit``); and the candidate sets and the release's corners per flavour.
 

@@ -128,7 +128,7 @@ The third review read the changes of the second, with short probes in ngspice an
    * - T3
      - Under p = (0.9, 0.5, 0.1) FAx1's PMOS gated by CON has the duty of the four gated by B, and duties 0.7 and 0.9 give shifts of 9.15% and 9.56% of Vth0, which move a delay by 0.45% to 1.0% at 0.50 V, at or under the second route's 0.5%.
      - medium
-     - Pairing is checked in the written aged netlist against a table of gate-low states read off the netlist, within 0.1%, and a planted fault rotates the shifts. Under the configured probabilities the check reads the netlists that the sample characterised. Under ``tests/cases/unequal_probabilities.toml`` it rediscovers the five R cells, writes their aged netlists with the product's writer and pairs them. In a probe with the shifts rotated, the second route moved XOR2xp5's A to Y rise by 0.27%, under its 0.5%, while pairing failed on four of five cells, as T3 foresaw.
+     - Pairing is checked in the written aged netlist against a table of gate-low states read off the netlist, within 0.1%, and a planted fault rotates the shifts. Under the configured probabilities the check reads the netlists that the sample characterised. Under ``tests/cases/unequal_probabilities.toml`` it rediscovers the five R cells, writes their aged netlists with the product's writer and pairs them. Under ``make release`` it pairs the five cells in R, L and SL and FAx1_R at aged_tt_0p50v_100c, from a table of 90 rows that ``tests/cases/gate_low.py`` writes with a switch-level evaluation of its own. In a probe with the shifts rotated, the second route moved XOR2xp5's A to Y rise by 0.27%, under its 0.5%, while pairing failed on four of five cells, as T3 foresaw.
      - ``epoch-arcs pairing`` in ``.ci/run``; ``Pairing.*`` (just past and just under 0.1%, a missing and an extra source, a source off its own gate, a garbled line); ``Duty.DiscoveryAgreesWithTheGateLowTable``; the faults ``shifts_rotated`` and ``stress_on_gate_high`` in ``signoff/sample-aged.toml``.
    * - T4
      - A doubled slew index gives 9 x 7 = 63 points, and one row more gives 70, which the pool's 64-point limit refuses.

@@ -166,12 +166,20 @@ TEST(Duty, Nand4PmosOfAWithPA09) {
     EXPECT_EQ(checked, 4);
 }
 
-// discovery's gate-low states against the table read off the netlist
+// discovery's gate-low states against the table read off the netlist, for
+// every cell of the table in its own flavour's kit netlist
 TEST(Duty, DiscoveryAgreesWithTheGateLowTable) {
-    SpiceLibrary library = SpiceLibrary::read(support::kit_netlist("R"));
     std::map<std::string, GateLowCell> table = read_gate_low_table(gate_low_table(), "gate_low.toml");
-    ASSERT_EQ(table.size(), 5u);
+    ASSERT_EQ(table.size(), 16u);
+    std::map<std::string, SpiceLibrary> libraries;
+    size_t rows = 0;
     for (const auto& [cell, entry] : table) {
+        std::string flavour = cell.substr(cell.rfind('_') + 1);
+        if (!libraries.count(flavour)) libraries.emplace(flavour, SpiceLibrary::read(support::kit_netlist(flavour)));
+        const SpiceLibrary& library = libraries.at(flavour);
+        ASSERT_TRUE(library.has(cell)) << cell;
+        check_gate_low_rows("gate_low.toml", cell, entry, top_devices(prepare_for_ngspice(library, cell), cell));
+
         Discovery found = discover(flatten(library, cell));
         ASSERT_EQ(found.inputs, entry.inputs) << cell;
         ASSERT_EQ(found.pmos.size(), entry.pmos.size()) << cell;
@@ -183,19 +191,112 @@ TEST(Duty, DiscoveryAgreesWithTheGateLowTable) {
                     seen = true;
                 }
             EXPECT_TRUE(seen) << cell << " " << device.device;
+            ++rows;
         }
     }
+    EXPECT_EQ(libraries.size(), 3u);
+    EXPECT_EQ(rows, 90u);
+}
+
+// No PMOS gate of the five cells differs between the flavours in the kit
+// netlists: L and SL hold R's devices, gate nets and gate-low states. A kit
+// whose L or SL cell is wired otherwise fails here by name.
+TEST(GateLowTable, LAndSlRowsEqualRsRows) {
+    std::map<std::string, GateLowCell> table = read_gate_low_table(gate_low_table(), "gate_low.toml");
+    auto same_flavour = [](std::string gate, const std::string& flavour) {
+        std::string infix = "_ASAP7_75t_" + flavour + "%";
+        size_t at = gate.find(infix);
+        if (at != std::string::npos) gate.replace(at, infix.size(), "_ASAP7_75t_%");
+        return gate;
+    };
+    int compared = 0;
+    for (const std::string base : {"INVx8", "NAND4xp25", "AOI211xp5", "MAJIxp5", "XOR2xp5"}) {
+        const GateLowCell& r = table.at(base + "_ASAP7_75t_R");
+        for (const std::string flavour : {"L", "SL"}) {
+            std::string cell = base + "_ASAP7_75t_" + flavour;
+            const GateLowCell& other = table.at(cell);
+            EXPECT_EQ(other.inputs, r.inputs) << cell;
+            ASSERT_EQ(other.pmos.size(), r.pmos.size()) << cell;
+            for (size_t k = 0; k < r.pmos.size(); ++k) {
+                EXPECT_EQ(other.pmos[k].device, r.pmos[k].device) << cell;
+                EXPECT_EQ(same_flavour(other.pmos[k].gate, flavour), same_flavour(r.pmos[k].gate, "R")) << cell << " " << r.pmos[k].device;
+                EXPECT_EQ(other.pmos[k].low, r.pmos[k].low) << cell << " " << r.pmos[k].device;
+                ++compared;
+            }
+        }
+    }
+    EXPECT_EQ(compared, 52);
+    EXPECT_EQ(table.at("XOR2xp5_ASAP7_75t_SL").pmos.back().gate, "NOR of A and B (net PM_XOR2xp5_ASAP7_75t_SL%5)");
 }
 
 TEST(GateLowTable, GarbledOrMissingStateFails) {
     const char* head = "[CELL]\ninputs = [\"A\", \"B\"]\n[[CELL.pmos]]\ndevice = \"M1\"\ngate = \"A\"\n";
     EXPECT_EQ(read_gate_low_table(std::string(head) + "low = [\"A=0 B=0\", \"A=0 B=1\"]\n", "t").at("CELL").pmos[0].low,
               (std::vector<std::uint32_t>{0, 2}));
-    EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table(std::string(head) + "low = [\"A=0 B=2\"]\n", "t"); }), "garbled state"));
-    EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table(std::string(head) + "low = [\"B=0 A=0\"]\n", "t"); }), "garbled state"));
-    EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table(std::string(head) + "low = [\"A=0\"]\n", "t"); }), "every input"));
-    EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table(std::string(head), "t"); }), "needs device, gate and low"));
+    auto fails = [&](const std::string& rest) { return failure_of([&] { read_gate_low_table(std::string(head) + rest, "t"); }); };
+    EXPECT_TRUE(contains(fails("low = [\"A=0 B=2\"]\n"), "t: CELL M1: garbled state A=0 B=2"));
+    EXPECT_TRUE(contains(fails("low = [\"B=0 A=0\"]\n"), "t: CELL M1: garbled state"));
+    EXPECT_TRUE(contains(fails("low = [\"A=0\"]\n"), "t: CELL M1: a state must give every input"));
+    EXPECT_TRUE(contains(fails("low = [\"A=0 B=1\", \"A=0 B=1\"]\n"), "t: CELL M1: state A=0 B=1 given twice"));
+    EXPECT_TRUE(contains(fails("low = [1]\n"), "t: CELL M1: a state must give every input"));
+    EXPECT_TRUE(contains(fails(""), "t: CELL M1: [[pmos]] needs device, gate and low"));
+    EXPECT_TRUE(contains(fails("low = []\nlows = []\n"), "t: CELL M1: unknown key lows"));
     EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table("[CELL\n", "t"); }), "t:"));
+    EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table("", "t"); }), "t: no cell"));
+}
+
+TEST(GateLowTable, GarbledRowOrCellIsNamed) {
+    std::string cell = "[CELL]\ninputs = [\"A\", \"B\"]\n";
+    std::string first = "[[CELL.pmos]]\ndevice = \"M1\"\ngate = \"A\"\nlow = [\"A=0 B=0\"]\n";
+    auto fails = [&](const std::string& text) { return failure_of([&] { read_gate_low_table(text, "t"); }); };
+
+    EXPECT_TRUE(contains(fails(cell + first + first), "t: CELL M1: a second row for one device"));
+    EXPECT_TRUE(contains(fails(cell + first + "[[CELL.pmos]]\ngate = \"B\"\nlow = []\n"), "t: CELL row 2: [[pmos]] needs device"));
+    EXPECT_TRUE(contains(fails(cell + first + "[[CELL.pmos]]\ndevice = 2\ngate = \"B\"\nlow = []\n"), "t: CELL row 2:"));
+    EXPECT_TRUE(contains(fails(cell + "pins = 2\n" + first), "t: CELL: unknown key pins"));
+    EXPECT_TRUE(contains(fails("[CELL]\ninputs = [\"A\", \"A\"]\n" + first), "t: CELL input A given twice"));
+    EXPECT_TRUE(contains(fails("[CELL]\ninputs = [\"A\"]\n"), "t: CELL needs inputs and at least one [[pmos]]"));
+    EXPECT_TRUE(contains(fails("CELL = 1\n"), "t: CELL needs inputs"));
+}
+
+// a state is a bit vector of the inputs; 16 inputs are read and 17 refused
+TEST(GateLowTable, SixteenInputsAndNotSeventeen) {
+    auto table = [](int count) {
+        std::string inputs, state;
+        for (int k = 0; k < count; ++k) {
+            inputs += std::string(k ? ", " : "") + "\"P" + std::to_string(k) + "\"";
+            state += std::string(k ? " " : "") + "P" + std::to_string(k) + (k + 1 == count ? "=1" : "=0");
+        }
+        return "[CELL]\ninputs = [" + inputs + "]\n[[CELL.pmos]]\ndevice = \"M1\"\ngate = \"P0\"\nlow = [\"" + state + "\"]\n";
+    };
+    EXPECT_EQ(read_gate_low_table(table(16), "t").at("CELL").pmos[0].low, std::vector<std::uint32_t>{1u << 15});
+    EXPECT_TRUE(contains(failure_of([&] { read_gate_low_table(table(17), "t"); }), "t: CELL needs 1 to 16 inputs"));
+}
+
+// rows against the devices of a netlist: one PMOS with no row, a row for a
+// device that the netlist lacks, a row for an NMOS
+TEST(GateLowTable, MissingOrExtraRowAgainstTheNetlistIsNamed) {
+    std::vector<DeviceLine> devices = top_devices(small_cell, "CELL");
+    auto rows = [](const std::vector<std::string>& names) {
+        GateLowCell entry;
+        entry.inputs = {"A", "B"};
+        for (const std::string& name : names) entry.pmos.push_back({name, "A", {0}});
+        return entry;
+    };
+    check_gate_low_rows("t", "CELL", rows({"M1", "M2"}), devices);
+    check_gate_low_rows("t", "CELL", rows({"M2", "M1"}), devices);
+
+    std::string message = failure_of([&] { check_gate_low_rows("t", "CELL", rows({"M1"}), devices); });
+    EXPECT_EQ(message, "t: CELL M2: a PMOS of the netlist with no row");
+    message = failure_of([&] { check_gate_low_rows("t", "CELL", rows({"M2"}), devices); });
+    EXPECT_EQ(message, "t: CELL M1: a PMOS of the netlist with no row");
+    message = failure_of([&] { check_gate_low_rows("t", "CELL", rows({"M1", "M2", "M7"}), devices); });
+    EXPECT_EQ(message, "t: CELL M7: a row for a device that the netlist lacks");
+    message = failure_of([&] { check_gate_low_rows("t", "CELL", rows({"M0", "M1", "M2"}), devices); });
+    EXPECT_EQ(message, "t: CELL M0: a row for a device of model nmos_rvt, which is no PMOS");
+    message = failure_of([&] { check_gate_low_rows("t", "CELL", rows({"M0", "M1"}), devices); });
+    EXPECT_TRUE(contains(message, "CELL M0: a row for a device of model nmos_rvt")) << message;
+    EXPECT_TRUE(contains(message, "CELL M2: a PMOS of the netlist with no row")) << message;
 }
 
 // ---------------------------------------------------------------------------

@@ -134,39 +134,73 @@ std::map<std::string, GateLowCell> read_gate_low_table(const std::string& text, 
         const toml::array* inputs = table ? (*table)["inputs"].as_array() : nullptr;
         const toml::array* pmos = table ? (*table)["pmos"].as_array() : nullptr;
         if (!inputs || !pmos || pmos->empty()) throw Error(source + ": " + cell + " needs inputs and at least one [[pmos]]");
+        for (auto&& [field, unused] : *table)
+            if (field.str() != "inputs" && field.str() != "pmos") throw Error(source + ": " + cell + ": unknown key " + std::string(field.str()));
+
         GateLowCell entry;
         for (const auto& input : *inputs) {
             auto name = input.value<std::string>();
-            if (!name) throw Error(source + ": " + cell + " inputs must be strings");
+            if (!name || name->empty() || split_words(*name).size() != 1) throw Error(source + ": " + cell + " inputs must be pin names");
+            for (const std::string& earlier : entry.inputs)
+                if (earlier == *name) throw Error(source + ": " + cell + " input " + *name + " given twice");
             entry.inputs.push_back(*name);
         }
-        for (const auto& item : *pmos) {
-            const toml::table* device = item.as_table();
+        if (entry.inputs.empty() || entry.inputs.size() > 16) throw Error(source + ": " + cell + " needs 1 to 16 inputs");
+
+        // rows
+        for (size_t index = 0; index < pmos->size(); ++index) {
+            const toml::table* device = (*pmos)[index].as_table();
             auto name = device ? (*device)["device"].value<std::string>() : std::nullopt;
+            std::string row = source + ": " + cell + " " + (name ? *name : "row " + std::to_string(index + 1));
             auto gate = device ? (*device)["gate"].value<std::string>() : std::nullopt;
             const toml::array* low = device ? (*device)["low"].as_array() : nullptr;
-            if (!name || !gate || !low) throw Error(source + ": " + cell + " [[pmos]] needs device, gate and low");
-            GateLowDevice row{*name, *gate, {}};
+            if (!name || name->empty() || !gate || !low) throw Error(row + ": [[pmos]] needs device, gate and low");
+            for (auto&& [field, unused] : *device)
+                if (field.str() != "device" && field.str() != "gate" && field.str() != "low")
+                    throw Error(row + ": unknown key " + std::string(field.str()));
+            for (const GateLowDevice& earlier : entry.pmos)
+                if (earlier.device == *name) throw Error(row + ": a second row for one device");
+
+            GateLowDevice parsed{*name, *gate, {}};
             for (const auto& state : *low) {
                 auto text_state = state.value<std::string>();
                 std::vector<std::string> pins = text_state ? split_words(*text_state) : std::vector<std::string>{};
-                if (pins.size() != entry.inputs.size()) throw Error(source + ": " + cell + " " + *name + ": a state must give every input");
+                if (pins.size() != entry.inputs.size()) throw Error(row + ": a state must give every input");
                 std::uint32_t vector = 0;
                 for (size_t k = 0; k < pins.size(); ++k) {
                     std::string expect = entry.inputs[k] + "=";
                     std::string level = pins[k].substr(std::min(expect.size(), pins[k].size()));
-                    if (!starts_with(pins[k], expect) || (level != "0" && level != "1"))
-                        throw Error(source + ": " + cell + " " + *name + ": garbled state " + *text_state);
+                    if (!starts_with(pins[k], expect) || (level != "0" && level != "1")) throw Error(row + ": garbled state " + *text_state);
                     if (level == "1") vector |= std::uint32_t{1} << k;
                 }
-                row.low.push_back(vector);
+                for (std::uint32_t earlier : parsed.low)
+                    if (earlier == vector) throw Error(row + ": state " + *text_state + " given twice");
+                parsed.low.push_back(vector);
             }
-            entry.pmos.push_back(row);
+            entry.pmos.push_back(parsed);
         }
         out[cell] = entry;
     }
     if (out.empty()) throw Error(source + ": no cell");
     return out;
+}
+
+void check_gate_low_rows(const std::string& source, const std::string& cell, const GateLowCell& entry, const std::vector<DeviceLine>& devices) {
+    std::map<std::string, std::string> models;
+    for (const DeviceLine& device : devices) models[device.name] = device.model;
+    std::set<std::string> rows;
+    std::vector<std::string> problems;
+    for (const GateLowDevice& row : entry.pmos) {
+        rows.insert(row.device);
+        auto found = models.find(row.device);
+        if (found == models.end())
+            problems.push_back(cell + " " + row.device + ": a row for a device that the netlist lacks");
+        else if (!is_pmos(found->second))
+            problems.push_back(cell + " " + row.device + ": a row for a device of model " + found->second + ", which is no PMOS");
+    }
+    for (const DeviceLine& device : devices)
+        if (is_pmos(device.model) && !rows.count(device.name)) problems.push_back(cell + " " + device.name + ": a PMOS of the netlist with no row");
+    if (!problems.empty()) throw Error(source + ": " + join(problems, "; "));
 }
 
 bool PairingReport::pass() const {

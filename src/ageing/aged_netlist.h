@@ -51,7 +51,13 @@ struct GateLowCell {
     std::vector<GateLowDevice> pmos;
 };
 
+// a garbled row, a repeated device or state, or an unknown key fails with
+// its cell and device named
 std::map<std::string, GateLowCell> read_gate_low_table(const std::string& text, const std::string& source);
+
+// one cell's rows against its devices in a netlist: a PMOS with no row, a
+// row for a device that the netlist lacks and a row for an NMOS all fail
+void check_gate_low_rows(const std::string& source, const std::string& cell, const GateLowCell& entry, const std::vector<DeviceLine>& devices);
 
 struct PairingRow {
     std::string device;

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <list>
 #include <set>
 #include <sstream>
 
@@ -158,46 +159,85 @@ std::vector<std::string> aged_header(const Config& config, const Paths& paths, c
     return lines;
 }
 
-std::map<std::string, double> table_shifts(const Paths& paths, const std::string& flavour, const std::string& name,
-                                           const GateLowCell& entry, const Probabilities& stated) {
+std::map<std::string, double> table_shifts(const Paths& paths, const std::string& flavour, const std::string& name, const GateLowCell& entry,
+                                           const Probabilities& stated, const std::string& table_path) {
     NbtiModel model;
     std::map<std::string, double> thresholds = read_thresholds(paths);
+    std::vector<DeviceLine> devices = top_devices(read_file(prepared_path(paths, flavour, name)), name);
+    check_gate_low_rows(table_path, name, entry, devices);
     std::map<std::string, std::string> models;
-    for (const DeviceLine& device : top_devices(read_file(prepared_path(paths, flavour, name)), name)) models[device.name] = device.model;
+    for (const DeviceLine& device : devices) models[device.name] = device.model;
     std::vector<double> probabilities = input_probabilities(stated, name, entry.inputs);
 
     std::map<std::string, double> out;
     for (const GateLowDevice& device : entry.pmos) {
-        auto found = models.find(device.device);
-        if (found == models.end()) throw Error(name + ": the table's " + device.device + " is not in the netlist");
-        auto vth = thresholds.find(found->second);
-        if (vth == thresholds.end()) throw Error(name + ": no threshold of " + found->second);
+        auto vth = thresholds.find(models.at(device.device));
+        if (vth == thresholds.end()) throw Error(name + ": no threshold of " + models.at(device.device));
         out[device.device] = model.shift(stress_duty(device.low, probabilities)) * vth->second;
     }
     return out;
 }
 
-std::vector<PairingReport> pairing_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
-                                         const Probabilities& stated, const std::string& folder) {
+std::vector<AgedCell> aged_cells(const Config& config, const CellSet& set, const std::string& corner, bool every_cell) {
+    std::vector<AgedCell> out;
+    for (const std::string& flavour : set.flavours) {
+        const std::vector<std::string>& corners = set.corners_of_flavour(flavour);
+        if (std::find(corners.begin(), corners.end(), corner) == corners.end()) continue;
+        for (const std::string& cell : every_cell ? set.cells : set.cells_of(corner)) out.push_back({flavour, cell_name(config, cell, flavour), false});
+        for (const std::string& cell : config.candidates_built(set, flavour, corner)) out.push_back({flavour, cell_name(config, cell, flavour), true});
+    }
+    return out;
+}
+
+void check_table_cells(const Config& config, const std::map<std::string, GateLowCell>& table, const std::string& table_path,
+                       const std::vector<AgedCell>& cells, const std::string& corner) {
+    std::set<std::string> flavours;
+    for (const AgedCell& cell : cells) {
+        if (!table.count(cell.name))
+            throw Error(cell.name + " has an aged netlist at " + corner + " but no rows in " + table_path);
+        flavours.insert(cell.flavour);
+    }
+    for (const std::string& flavour : flavours) {
+        std::string netlist = config.netlist(flavour);
+        SpiceLibrary library = SpiceLibrary::read(netlist);
+        for (const auto& [name, entry] : table)
+            if (table_flavour(config, name) == flavour && !library.has(name))
+                throw Error(table_path + ": " + name + ": rows for a cell that " + netlist + " lacks");
+    }
+}
+
+std::vector<PairingReport> pairing_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner,
+                                         const std::string& table_path, const Probabilities& stated, const std::string& folder) {
     require_aged(config, corner);
     std::map<std::string, GateLowCell> table = read_gate_low_table(read_file(table_path), table_path);
+    std::vector<AgedCell> cells = aged_cells(config, set, corner, !folder.empty());
+    if (cells.empty()) throw Error("the " + set.name + " builds no aged cell at " + corner);
+    check_table_cells(config, table, table_path, cells, corner);
+
+    // every aged netlist written at the corner needs rows, whichever command wrote it
+    std::string written_folder = paths.build + "/netlists/" + corner;
+    if (folder.empty() && std::filesystem::is_directory(written_folder)) {
+        for (const auto& file : std::filesystem::directory_iterator(written_folder)) {
+            if (file.path().extension() != ".sp") continue;
+            std::string name = file.path().stem().string();
+            if (!table.count(name)) throw Error(name + " has an aged netlist at " + corner + " (" + file.path().string() + ") but no rows in " + table_path);
+        }
+    }
+
     std::vector<PairingReport> out;
-    for (const auto& [name, entry] : table) {
-        std::string flavour = table_flavour(config, name);
+    for (const AgedCell& cell : cells) {
         std::string written;
         if (folder.empty()) {
-            const std::vector<std::string>& cells = set.cells_of(corner);
-            if (std::find(cells.begin(), cells.end(), Config::base_name(name)) == cells.end()) continue;
-            written = aged_netlist_path(paths.build + "/netlists", corner, name);
+            written = aged_netlist_path(paths.build + "/netlists", corner, cell.name);
             if (!std::filesystem::exists(written)) throw Error(written + ": no aged netlist; run epoch-arcs sample or release first");
         } else {
-            discover_cell(config, paths, name, flavour);
-            age_stage(config, paths, flavour, corner, {name}, stated, folder);
-            written = aged_netlist_path(folder, corner, name);
+            discover_cell(config, paths, cell.name, cell.flavour);
+            age_stage(config, paths, cell.flavour, corner, {cell.name}, stated, folder);
+            written = aged_netlist_path(folder, corner, cell.name);
         }
-        out.push_back(check_pairing(name, read_file(written), table_shifts(paths, flavour, name, entry, stated)));
+        std::map<std::string, double> shifts = table_shifts(paths, cell.flavour, cell.name, table.at(cell.name), stated, table_path);
+        out.push_back(check_pairing(cell.name, read_file(written), shifts));
     }
-    if (out.empty()) throw Error(table_path + ": no cell of the table has an aged netlist at " + corner);
     return out;
 }
 
@@ -218,100 +258,115 @@ bool SecondRoute::pass() const {
     return slower_seen;
 }
 
-SecondRoute second_route_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
-                               const Probabilities& stated, const std::string& folder) {
+bool routes_pass(const std::vector<SecondRoute>& routes) {
+    if (routes.empty()) return false;
+    return std::all_of(routes.begin(), routes.end(), [](const SecondRoute& route) { return route.pass(); });
+}
+
+std::vector<SecondRoute> second_route_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner,
+                                            const std::string& table_path, const Probabilities& stated, const std::string& folder) {
     require_aged(config, corner);
     std::map<std::string, GateLowCell> table = read_gate_low_table(read_file(table_path), table_path);
-    SecondRoute route;
-    route.corner = corner;
-    route.probabilities = stated.source;
+    std::vector<AgedCell> cells = aged_cells(config, set, corner, true);
+    if (cells.empty()) throw Error("the " + set.name + " builds no aged cell at " + corner);
+    check_table_cells(config, table, table_path, cells, corner);
 
     struct Planned {
+        size_t route = 0;
         RouteRow row;
         ArcSweep sweeps[3];
-        const Arc* arc = nullptr;
+        const CellContext* cell = nullptr;
+        const DeckContext* context = nullptr;
         size_t first_job = 0;
     };
-    std::vector<Planned> plans;
+    std::vector<SecondRoute> routes;
+    std::list<Planned> plans;
+    std::list<CellContext> contexts;
+    std::list<DeckContext> decks;
     std::vector<Job> jobs;
-    std::vector<CellContext> cells;
-    cells.reserve(set.cells.size());
-    std::string flavour;
-    std::set<std::string> names;
-    for (const std::string& base : set.cells) {
-        std::string name;
-        for (const auto& [table_name, entry] : table)
-            if (Config::base_name(table_name) == base) name = table_name;
-        if (name.empty()) throw Error(table_path + ": no table of cell " + base);
-        names.insert(name);
-        flavour = table_flavour(config, name);
+
+    for (const std::string& flavour : set.flavours) {
+        std::set<std::string> names;
+        for (const AgedCell& cell : cells)
+            if (cell.flavour == flavour) names.insert(cell.name);
+        if (names.empty()) continue;
+        SecondRoute route;
+        route.flavour = flavour;
+        route.corner = corner;
+        route.probabilities = stated.source;
+        KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
+        const DeckContext& context = decks.emplace_back(deck_context(config, paths, corner, kit));
+
+        for (const AgedCell& aged : cells) {
+            if (aged.flavour != flavour) continue;
+            const std::string& name = aged.name;
+            discover_cell(config, paths, name, flavour);
+            age_stage(config, paths, flavour, corner, {name}, stated, folder);
+            std::string prepared = read_file(prepared_path(paths, flavour, name));
+            std::string second = delvtrand_netlist(prepared, name, table_shifts(paths, flavour, name, table.at(name), stated, table_path));
+
+            const CellContext& cell = contexts.emplace_back(cell_context(paths, flavour, name, aged_netlist_path(folder, corner, name)));
+            CellContext second_cell = cell;
+            second_cell.netlist = second;
+            CellContext fresh_cell = cell;
+            fresh_cell.netlist = prepared;
+
+            Planned& plan = plans.emplace_back();
+            plan.route = routes.size();
+            plan.cell = &cell;
+            plan.context = &context;
+            const Arc& arc = cell.found.arcs.front();
+            const ArcState& state = arc.states.front();
+            TableGrid grid = kit.grid(name, arc.related, arc.output);
+            plan.row.cell = name;
+            plan.row.arc = arc.related + "->" + arc.output;
+            plan.row.state = state_label(cell.found, arc, state);
+            plan.row.slew = grid.slews.at(grid.slews.size() / 2) * context.header.time_scale;
+            plan.row.load = grid.loads.at(grid.loads.size() / 2) * context.header.capacitance_scale;
+            plan.row.fresh = Config::base_name(name) == "INVx8";
+            if (plan.row.fresh) route.slower_cell = name;
+            plan.first_job = jobs.size();
+
+            DeckContext source_context = context, second_context = context, fresh_context = context;
+            source_context.corner = corner + ", gate-series sources";
+            second_context.corner = corner + ", DELVTRAND";
+            fresh_context.corner = corner + ", fresh netlist";
+            auto add = [&](const DeckContext& each, const CellContext& deck_cell, ArcSweep& sweep) {
+                jobs.push_back(arc_job(each, deck_cell, arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, sweep));
+            };
+            add(source_context, cell, plan.sweeps[0]);
+            add(second_context, second_cell, plan.sweeps[1]);
+            if (plan.row.fresh) add(fresh_context, fresh_cell, plan.sweeps[2]);
+        }
+        if (route.slower_cell.empty())
+            throw Error("the " + set.name + " has no INVx8 in " + flavour + ", whose aged rise is checked against its fresh rise");
+        routes.push_back(route);
     }
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
-    DeckContext context = deck_context(config, paths, corner, kit);
-    const LibraryHeader& header = context.header;
 
-    for (const std::string& base : set.cells) {
-        std::string name = cell_name(config, base, flavour);
-        discover_cell(config, paths, name, flavour);
-        age_stage(config, paths, flavour, corner, {name}, stated, folder);
-        std::string prepared = read_file(prepared_path(paths, flavour, name));
-        std::string second = delvtrand_netlist(prepared, name, table_shifts(paths, flavour, name, table.at(name), stated));
-
-        cells.push_back(cell_context(paths, flavour, name, aged_netlist_path(folder, corner, name)));
-        CellContext second_cell = cells.back();
-        second_cell.netlist = second;
-        CellContext fresh_cell = cells.back();
-        fresh_cell.netlist = prepared;
-
-        Planned plan;
-        plan.arc = &cells.back().found.arcs.front();
-        const ArcState& state = plan.arc->states.front();
-        TableGrid grid = kit.grid(name, plan.arc->related, plan.arc->output);
-        plan.row.cell = name;
-        plan.row.arc = plan.arc->related + "->" + plan.arc->output;
-        plan.row.state = state_label(cells.back().found, *plan.arc, state);
-        plan.row.slew = grid.slews.at(grid.slews.size() / 2) * header.time_scale;
-        plan.row.load = grid.loads.at(grid.loads.size() / 2) * header.capacitance_scale;
-        plan.row.fresh = base == "INVx8";
-        if (plan.row.fresh) route.slower_cell = name;
-        plan.first_job = jobs.size();
-
-        DeckContext source_context = context, second_context = context, fresh_context = context;
-        source_context.corner = corner + ", gate-series sources";
-        second_context.corner = corner + ", DELVTRAND";
-        fresh_context.corner = corner + ", fresh netlist";
-        auto add = [&](const DeckContext& each, const CellContext& cell, ArcSweep& sweep) {
-            jobs.push_back(arc_job(each, cell, *plan.arc, state, {plan.row.slew}, {plan.row.load}, config.first_guess, sweep));
-        };
-        add(source_context, cells.back(), plan.sweeps[0]);
-        add(second_context, second_cell, plan.sweeps[1]);
-        if (plan.row.fresh) add(fresh_context, fresh_cell, plan.sweeps[2]);
-        plans.push_back(plan);
-    }
-    if (route.slower_cell.empty()) throw Error("the sample has no INVx8, whose aged rise is checked against its fresh rise");
-
-    Pool pool(pool_settings(config, paths, context));
+    Pool pool(pool_settings(config, paths, decks.front()));
     std::vector<JobResult> results = pool.run(jobs);
     for (Planned& plan : plans) {
-        const ArcState& state = plan.arc->states.front();
+        const Arc& arc = plan.cell->found.arcs.front();
+        const ArcState& state = arc.states.front();
         auto delays = [&](size_t k, double& rise, double& fall) {
             const ArcSweep& sweep = plan.sweeps[k];
             std::vector<PointReading> readings = read_arc_output(results[plan.first_job + k].output, sweep);
-            StateTables tables = state_tables(context, *plan.arc, state, plan.row.state, sweep, readings);
+            StateTables tables = state_tables(*plan.context, arc, state, plan.row.state, sweep, readings);
             rise = tables.cell_rise.at(0, 0);
             fall = tables.cell_fall.at(0, 0);
         };
         delays(0, plan.row.source_rise, plan.row.source_fall);
         delays(1, plan.row.second_rise, plan.row.second_fall);
         if (plan.row.fresh) delays(2, plan.row.fresh_rise, plan.row.fresh_fall);
-        route.rows.push_back(plan.row);
+        routes[plan.route].rows.push_back(plan.row);
     }
-    return route;
+    return routes;
 }
 
 std::string format_second_route(const SecondRoute& route) {
     std::ostringstream out;
-    out << "second route at " << route.corner << " under " << route.probabilities << ", bound " << percent(route.bound, 1) << "\n";
+    out << "second route for " << route.flavour << " at " << route.corner << " under " << route.probabilities << ", bound "
+        << percent(route.bound, 1) << "\n";
     for (const RouteRow& row : route.rows) {
         out << "  " << padded(row.cell, 24) << padded(row.arc, 7) << padded(row.state, 14) << fixed(row.slew * 1e12, 1) << " ps "
             << fixed(row.load * 1e15, 2) << " fF  rise " << fixed(row.source_rise * 1e12, 3) << " / " << fixed(row.second_rise * 1e12, 3)
@@ -321,7 +376,7 @@ std::string format_second_route(const SecondRoute& route) {
             out << "    " << row.cell << " rises in " << fixed(row.source_rise * 1e12, 3) << " ps aged and " << fixed(row.fresh_rise * 1e12, 3)
                 << " ps fresh" << (row.source_rise > row.fresh_rise ? "" : "  FAIL, aged is not slower") << "\n";
     }
-    out << "second route: " << (route.pass() ? "PASS" : "FAIL") << "\n";
+    out << "second route: " << (route.pass() ? "PASS" : "FAIL") << " in " << route.flavour << "\n";
     return out.str();
 }
 
@@ -331,10 +386,11 @@ std::string second_route_markdown(const std::vector<SecondRoute>& routes, const 
         << "Generated by `epoch-arcs second-route` (" << run << "). Do not edit.\n\n"
         << "Each cell's first arc and first side state is simulated at the middle point of its kit grid, aged once through the "
            "gate-series sources of the written aged netlist and once through `DELVTRAND` on every PMOS, with shifts from the table "
-           "of gate-low states read off the netlist. The two routes must agree within 0.5% on both edges, and aged INVx8 must rise "
-           "slower than fresh.\n";
+           "of gate-low states read off the netlist. Every flavour built at the corner has a section under each probability set, and "
+           "a candidate cell built there is simulated with its flavour. The two routes must agree within 0.5% on both edges, and "
+           "aged INVx8 must rise slower than fresh in every flavour.\n";
     for (const SecondRoute& route : routes) {
-        out << "\n## " << route.probabilities << " at " << route.corner << "\n\n"
+        out << "\n## " << route.flavour << ", " << route.probabilities << " at " << route.corner << "\n\n"
             << "The delays below are in picoseconds, gate-series sources against DELVTRAND.\n\n"
             << "| cell | arc | state | slew (ps) | load (fF) | rise | rise, DELVTRAND | fall | fall, DELVTRAND | worst |\n"
             << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";

@@ -55,16 +55,33 @@ std::vector<CellAgeing> age_stage(const Config& config, const Paths& paths, cons
 std::vector<std::string> aged_header(const Config& config, const Paths& paths, const std::string& flavour,
                                      const std::vector<std::string>& names);
 
-// the shift of each PMOS from a table of gate-low states read off the netlist
-std::map<std::string, double> table_shifts(const Paths& paths, const std::string& flavour, const std::string& name,
-                                           const GateLowCell& entry, const Probabilities& stated);
+// the shift of each PMOS from a table of gate-low states read off the
+// netlist; the cell's rows must cover its prepared netlist's PMOS exactly
+std::map<std::string, double> table_shifts(const Paths& paths, const std::string& flavour, const std::string& name, const GateLowCell& entry,
+                                           const Probabilities& stated, const std::string& table_path);
 
-// every cell of the table rediscovered, its aged netlist written under the
-// given probabilities to FOLDER/CORNER/, and its VAGE_ sources paired with
-// the table's shifts; with no FOLDER, the netlists already written for the
-// corner's cells are paired instead
-std::vector<PairingReport> pairing_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
-                                         const Probabilities& stated, const std::string& folder);
+// a cell with an aged netlist at a corner
+struct AgedCell {
+    std::string flavour, name;
+    bool candidate = false;
+};
+
+// every flavour of the set that is built at the corner, with the set's cells
+// there (all of them with every_cell) and the candidates its command builds
+std::vector<AgedCell> aged_cells(const Config& config, const CellSet& set, const std::string& corner, bool every_cell);
+
+// every aged cell must have rows, and every row's cell of those flavours must
+// stand in its flavour's kit netlist
+void check_table_cells(const Config& config, const std::map<std::string, GateLowCell>& table, const std::string& table_path,
+                       const std::vector<AgedCell>& cells, const std::string& corner);
+
+// The aged cells of the set at the corner, in every flavour. Without a
+// folder, the netlists already written to build/netlists/ are paired, and
+// any written there whose cell has no rows fails. With one, each cell is
+// rediscovered and its aged netlist written under the given probabilities
+// to FOLDER/CORNER/ first.
+std::vector<PairingReport> pairing_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner,
+                                         const std::string& table_path, const Probabilities& stated, const std::string& folder);
 
 // one arc of a cell at one grid point, aged through gate sources and
 // through DELVTRAND
@@ -79,15 +96,20 @@ struct RouteRow {
 };
 
 struct SecondRoute {
-    std::string corner, probabilities;
+    std::string flavour, corner, probabilities;
     double bound = 0.005;
     std::vector<RouteRow> rows;
     std::string slower_cell;                     // whose aged rise must exceed its fresh rise
     bool pass() const;
 };
 
-SecondRoute second_route_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner, const std::string& table_path,
-                               const Probabilities& stated, const std::string& folder);
+// every route passes, and there is at least one
+bool routes_pass(const std::vector<SecondRoute>& routes);
+
+// one route per flavour of the set built at the corner: the first arc and
+// state of each of its cells and of the candidates built there
+std::vector<SecondRoute> second_route_stage(const Config& config, const CellSet& set, const Paths& paths, const std::string& corner,
+                                            const std::string& table_path, const Probabilities& stated, const std::string& folder);
 
 std::string format_second_route(const SecondRoute& route);
 std::string second_route_markdown(const std::vector<SecondRoute>& routes, const std::string& run);

@@ -171,13 +171,14 @@ int main(int argc, char** argv) {
     age_command->add_option("--output", age_output, "Markdown report, with --report");
     age_command->add_option("--run", age_run, "the run reported (commit, date, command), with --output");
     auto* pairing_command = app.add_subcommand("pairing", "each VAGE_ source of the aged netlists against a table of gate-low states");
-    auto* route_command = app.add_subcommand("second-route", "one arc of every sample cell aged through gate sources and through DELVTRAND");
+    auto* route_command = app.add_subcommand("second-route", "one arc of every aged cell of the set, in each flavour, aged through gate "
+                                                              "sources and through DELVTRAND");
     std::string check_corner, check_table, route_output, route_run;
     std::vector<std::string> check_probabilities;
     bool check_release = false;
     for (auto* command : {pairing_command, route_command}) {
         command->add_option("--corner", check_corner, "aged corner (default: the set's first)");
-        command->add_flag("--release", check_release, "the release set's cells (default: the sample's)");
+        command->add_flag("--release", check_release, "the release set's flavours, cells and candidates (default: the sample's)");
         command->add_option("--table", check_table, "gate-low states read off the netlist")->required();
         command->add_option("--probabilities", check_probabilities, "further probability sets, after the configured one");
     }
@@ -330,7 +331,7 @@ int main(int argc, char** argv) {
                 Probabilities stated = path.empty() ? config.probabilities : load_probabilities(path);
                 std::string stated_name = path.empty() ? "configured" : std::filesystem::path(path).stem().string();
                 if (*pairing_command) {
-                    // the configured set pairs the netlists that the sample wrote
+                    // the configured set pairs the netlists that the sample or release wrote
                     std::string folder = path.empty() ? "" : paths.build + "/checks/pairing/" + stated_name;
                     bool set_pass = true;
                     for (const PairingReport& report : pairing_stage(config, set, paths, corner_name, check_table, stated, folder)) {
@@ -340,11 +341,11 @@ int main(int argc, char** argv) {
                     std::cout << "pairing under " << stated.source << ": " << (set_pass ? "PASS" : "FAIL") << std::endl;
                     pass = pass && set_pass;
                 } else {
-                    SecondRoute route =
+                    std::vector<SecondRoute> flavours =
                         second_route_stage(config, set, paths, corner_name, check_table, stated, paths.build + "/checks/second-route/" + stated_name);
-                    std::cout << format_second_route(route) << std::flush;
-                    pass = pass && route.pass();
-                    routes.push_back(route);
+                    for (const SecondRoute& route : flavours) std::cout << format_second_route(route) << std::flush;
+                    pass = pass && routes_pass(flavours);
+                    routes.insert(routes.end(), flavours.begin(), flavours.end());
                 }
             }
             if (!route_output.empty()) {
@@ -517,16 +518,14 @@ int main(int argc, char** argv) {
             }
             // cells kept out of the libraries, each in a library of its own
             for (const std::string& each_flavour : built_flavours) {
-                bool built_here = std::count(config.candidates.sets.begin(), config.candidates.sets.end(), sample ? "sample" : "release") > 0;
                 for (const std::string& each_corner : config.candidates.corners_of_flavour(each_flavour)) {
-                    if (!built_here) continue;
-                    const std::vector<std::string>& built = set.corners_of_flavour(each_flavour);
-                    if (std::find(built.begin(), built.end(), each_corner) == built.end()) continue;
+                    std::vector<std::string> kept_out = config.candidates_built(set, each_flavour, each_corner);
+                    if (kept_out.empty()) continue;
                     if (config.corner(each_corner).age == "aged")
-                        age_stage(config, paths, each_flavour, each_corner, config.candidates.cells, config.probabilities, paths.build + "/netlists");
+                        age_stage(config, paths, each_flavour, each_corner, kept_out, config.probabilities, paths.build + "/netlists");
                     timed("characterise candidates " + each_flavour + " " + each_corner,
-                          characterise_stage(config, paths, each_flavour, each_corner, config.candidates.cells));
-                    for (const std::string& path : write_candidates(config, paths, each_flavour, each_corner, config.candidates.cells))
+                          characterise_stage(config, paths, each_flavour, each_corner, kept_out));
+                    for (const std::string& path : write_candidates(config, paths, each_flavour, each_corner, kept_out))
                         std::cout << "wrote " << path << std::endl;
                 }
             }

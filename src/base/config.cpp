@@ -148,6 +148,7 @@ Config Config::load(const std::string& path) {
     for (auto [key, set] : {std::pair{"sample", &config.sample}, std::pair{"release", &config.release}}) {
         const toml::table& table = need_table(root, key, path);
         std::string where = path + " [" + key + "]";
+        set->name = key;
         set->flavours = need_strings(table, "flavours", where);
         set->cells = need_strings(table, "cells", where);
         set->corners = need_strings(table, "corners", where);
@@ -226,6 +227,13 @@ const Corner& Config::corner(const std::string& name) const {
     for (const Corner& corner : corners)
         if (corner.name == name) return corner;
     throw Error(path + ": no corner " + name);
+}
+
+std::vector<std::string> Config::candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const {
+    auto has = [](const std::vector<std::string>& list, const std::string& item) { return std::find(list.begin(), list.end(), item) != list.end(); };
+    if (!has(candidates.sets, set.name) || !has(set.flavours, flavour)) return {};
+    if (!has(candidates.corners_of_flavour(flavour), corner) || !has(set.corners_of_flavour(flavour), corner)) return {};
+    return candidates.cells;
 }
 
 namespace {

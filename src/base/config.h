@@ -20,6 +20,7 @@ struct Corner {
 
 // cells, flavours and corners that one command builds
 struct CellSet {
+    std::string name;                        // sample or release
     std::vector<std::string> flavours;
     std::vector<std::string> cells;
     std::vector<std::string> corners;
@@ -95,6 +96,8 @@ struct Config {
     static Config load(const std::string& path);
 
     const Corner& corner(const std::string& name) const;
+    // the candidates that the set's command builds in a flavour at a corner
+    std::vector<std::string> candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const;
     std::string full_name(const std::string& cell, const std::string& flavour) const;
     // INVx8_ASAP7_75t_R -> INVx8; a base name stays as it is
     static std::string base_name(const std::string& cell);

@@ -31,3 +31,8 @@ C = 0.05
 [probabilities.XOR2xp5]
 A = 0.75
 B = 0.15
+
+[probabilities.FAx1]
+A  = 0.65
+B  = 0.3
+CI = 0.15

@@ -37,8 +37,8 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C (`decks/vth.sp`), to `build/ageing/thresholds.json` |
 | `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, and the aged netlists, to `build/netlists/<corner>/` |
 | `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds, the ageing model's recomputed figures beside the guardband paper's, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% |
-| `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists against the shift of its device in a table of gate-low states read off the netlist, 0.1%; under each further probability set the netlists are written afresh |
-| `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and aged INVx8 rising slower than fresh |
+| `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists of the sample (or with `--release`, the release set) in each of its flavours, with the candidates built at the corner, against the shift of its device in a table of gate-low states read off the netlist, 0.1%; a cell with an aged netlist and no rows fails; under each further probability set the netlists are written afresh |
+| `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) in each flavour, with the candidates built at the corner, at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and each flavour's aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
 | `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
 | `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `derates.csv`; with `--candidate`, one library a cell under `build/candidates/` |
