@@ -492,6 +492,9 @@ int compare_mode(const std::string& out, const std::string& project_wall_text, c
     std::cout << padded("one process a point", 22) << padded(std::to_string(runs.size()), 8) << padded(std::to_string(points.size()), 8)
               << padded(fixed(per_point_wall, 2), 10) << fixed(process, 2) << "\n";
     std::cout << "wall time ratio, one process a point over project: " << fixed(per_point_wall / project_wall, 2) << "\n";
+    // a single table's row decks run one after another on one worker, while
+    // the runs a point fill both, so the process times compare the work itself
+    std::cout << "ngspice process time ratio, one process a point over project: " << fixed(process / totals["process"], 2) << "\n";
     std::cout << "project: " << fixed(totals["learning_runs"], 0) << " learning runs on top of its points, pool wall "
               << fixed(totals["pool_wall"], 2) << " s\n";
     std::cout << "delays: " << delays.size() << " compared, largest difference " << fixed((worst.at.other - worst.at.reference) * 1e12, 4)
