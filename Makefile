@@ -23,6 +23,8 @@ sample: setup
 FLAVOURS := R
 FRESH_CORNERS := $(REF) fresh_tt_0p70v_100c fresh_tt_0p50v_100c
 AGED_CORNERS := aged_tt_0p70v_100c aged_tt_0p50v_100c
+# FAx1_R's candidate is also built at the sensor chips' operating point
+OPERATING := aged_tt_0p50v_100c
 GATE_LOW := tests/cases/gate_low.toml
 UNEQUAL := tests/cases/unequal_probabilities.toml
 release: setup
@@ -48,6 +50,9 @@ release: setup
 	    signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
 	$(BIN) unequal-loads $(FLAVOURS:%=--flavour %) --corner $(REF) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
+	$(BIN) unequal-loads --flavour R --corner $(OPERATING) --pending signoff/pending \
+	    --run "$(RUN)" --output reports/unequal-loads.$(OPERATING).md
+	signoff run signoff/fax1-candidate-aged.toml
 
 # unit tests, some of which run ngspice
 check: setup

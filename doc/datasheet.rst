@@ -44,7 +44,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c, the five in R at fresh_tt_0p70v_100c and fresh_tt_0p50v_100c, and INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c and aged_tt_0p50v_100c, with derates (section 5). FAx1 is characterised in the three flavours at the same corner and written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c, the five in R at fresh_tt_0p70v_100c and fresh_tt_0p50v_100c, and INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c and aged_tt_0p50v_100c, with derates (section 5). FAx1 is characterised in the three flavours at the same corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -364,14 +364,14 @@ The ageing faults are declared in ``signoff/sample-aged.toml``, where their catc
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". Both builds run with no locale variable set (ccache hashes ``LANG``, ``LC_ALL``, ``LC_CTYPE`` and ``LC_MESSAGES``, and signoff runs a fault's command with ``LC_CTYPE`` set), so a copy's build hits the main build's cache whatever the caller's environment, and ``scripts/fault-check.sh`` prints how many objects came from the cache. In the CI run of section 8, started with no locale variable in its environment, every planted copy took 38 of its 39 objects from the cache and compiled the one file its patch touches, and every clean copy took all 39; the faults check took 40 s of the 73 s sample-fresh step and the five faults of the aged configuration 68 s of its 77 s.
 
-The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings, and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings with the first window of the loads decks by corner, the check's files at the reference corner and at the operating point (the aged netlist and candidate picked there, a missing netlist or library, a netlist with no ``VAGE_`` source), a report that names no netlist, the candidate configurations against ``[candidates]`` (a missing, an extra or a doubled corner, another library, other cells, a configuration of no flavour), and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, the shared slew index in both orders, and the probability and per-corner cell settings.
 
 For the release on the new grid they cover the square-root-of-two steps to 0.1 ps and the extension 1 ps either side of covering, from the kit's last slew and from a step past it, with the doubled steps of a candidate and the limit of steps; the learning run of a deck's first point against a run with 2 ns windows, and the reader's refusal of a point measured before its learning run or of a second learning run; a derate check table of 64 middles in one deck and of 65 in two; the drop verdict with a listed miss, an unlisted one, a listed derate that passes, a row that names no group and rows of cells the run did not check; the earlier derate report's reader (garbled rows, a missing file or section, the same key at two corners in both orders, a key the run lacks, and the six misses of the committed report); the release configurations against the release set (the real files, and a missing or extra cell, corner or library, and a wrong netlist or ``unlike_kit``); and the candidate sets and the release's corners per flavour.
 
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R at all five corners and FAx1_R in its candidate library, checks the slew range of the six libraries, writes ``reports/ageing.md``, runs the pairing check and the second route at both aged corners (``reports/second-route.<corner>.md``) and the derate check against the report of the doubled grid (``reports/derates.md``). It then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=R``, writes one signoff report a corner (``reports/release-fresh-R.<corner>.md``, ``reports/release-aged-R.<corner>.md``), signs off the FAx1 candidate and runs the unequal-load check of section 7.3, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused. Both release configurations take the flavour as a variable, so that L and SL need no new files; they are not in the release yet (``epoch-arcs:release:libraries``).
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R at all five corners and FAx1_R in its candidate libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c, checks the slew range of the seven libraries, writes ``reports/ageing.md``, runs the pairing check and the second route at both aged corners (``reports/second-route.<corner>.md``) and the derate check against the report of the doubled grid (``reports/derates.md``). It then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=R``, writes one signoff report a corner (``reports/release-fresh-R.<corner>.md``, ``reports/release-aged-R.<corner>.md``), signs off the FAx1 candidate and runs the unequal-load check of section 7.3, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. The same check then runs for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``), and ``signoff run signoff/fax1-candidate-aged.toml`` signs off that candidate. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused. Both release configurations take the flavour as a variable, so that L and SL need no new files; they are not in the release yet (``epoch-arcs:release:libraries``).
 
 The committed reports name the ``make release`` run of commit 0a63bab, whose decks all came from the cache of the cold run of section 8 (the 14 loads decks of the unequal-load check excepted, which the cold run did not reach). Both configurations ended SIGNOFF PASS. ``release-fresh-R`` passed liberty 57 of 57, logic 15 of 15 and arcs 834 of 834, with a reference median of 2.4912% over 5880 entries (bound 25%), and ``release-aged-R`` liberty 38 of 38, logic 10 of 10 and arcs 556 of 556, the defined derate attributes included. The FAx1_R candidate passed liberty 7 of 7, logic 2 of 2 and arcs 207 of 207, with a reference median of 3.1392%. The table gives each corner's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps.
 
@@ -466,7 +466,9 @@ In every flavour the check misses, and FAx1 stays out. CON is within 10% in ever
 
 The R figures are from the release run of section 7.2, which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names, on decks with the learning run of section 4.1; they equal those of the earlier release run on the decks of commit 017c632, which also gave the L and SL figures of ``signoff/pending``.
 
-The full table of cases, written by ``make release``, follows.
+At the operating point, aged_tt_0p50v_100c, ``make release`` also builds FAx1_R's candidate, ``build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib``, from its aged netlist and without derates, because no fresh FAx1 library is built at 0.50 V. The check there simulates the aged netlist on which the candidate was characterised, ``build/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp``, which is also the file that signoff simulates through its ``netlist`` key, and OpenSTA reads the aged candidate. A missing netlist or library fails with its path, and so does a netlist with no ``VAGE_`` source. A miss passes only while FAx1_R's row stands in ``signoff/pending`` and the written library of that corner, ``build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib``, leaves FAx1 out. The report names the corner and the aged netlist. The loads decks there start from a window of 2 ns instead of 500 ps (``first_window_ps_at`` in ``config/asap7.toml``). With 46.08 fF on both outputs SN was still 7.6 mV short of the supply after 4 ns, the last window that four tries reach from 500 ps, and it settled within 1% only in the 8 ns window. The reference corner keeps its decks unchanged. FAx1 is built at no other 100 C corner while it misses, because a check of every flavour at every corner would add about four hours to the release for a cell that is left out (design review U5).
+
+The full table of cases at the reference corner, written by ``make release``, follows.
 
 .. include:: ../reports/unequal-loads.ref_tt_0p70v_25c.md
    :literal:

@@ -248,8 +248,8 @@ The plan was changed for the release at 100 C, for the slew grid and for the tim
    * - U5
      - FAx1 is built at the reference corner only, so at the four 100 C corners its rows would carry figures measured at 25 C alone.
      - medium
-     - Open. FAx1_R at aged_tt_0p50v_100c, on its aged netlist and checked at unequal loads there, comes with the L and SL release; until then its rows say that the 100 C corners are not built.
-     - The rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*``.
+     - Open until a release run measures it. ``make release`` builds FAx1_R's candidate at aged_tt_0p50v_100c on its aged netlist, signs it off there and checks it at unequal loads on the same netlist, and that corner's figure joins FAx1_R's row. The rows of the other 100 C corners say why FAx1 is not built there.
+     - ``epoch-arcs unequal-loads --corner aged_tt_0p50v_100c`` and ``signoff run signoff/fax1-candidate-aged.toml`` under ``make release``, the candidate corners in ``epoch-arcs release-configs`` (``CandidateConfigs.MissingCornerFails``, ``CandidateConfigs.ExtraCornerFails``), ``UnequalInputs.AgedCornerPicksTheAgedNetlistAndItsCandidate``, and the rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*`` and ``epoch-arcs:corners:*``.
 
 7 Findings while building the release in R
 ==========================================

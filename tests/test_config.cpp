@@ -52,6 +52,23 @@ TEST(ConfigCandidates, UnusableLoadsOrSlewFail) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("[unequal_loads]", "[unequal]"); }), "no [unequal_loads] table"));
 }
 
+// the reference corner keeps the loads decks' 500 ps window, and the
+// operating point starts from 2 ns
+
+TEST(ConfigCandidates, FirstWindowOfTheLoadsDecksByCorner) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_DOUBLE_EQ(config.unequal_loads.first_window_of("ref_tt_0p70v_25c"), 500e-12);
+    EXPECT_EQ(general(config.unequal_loads.first_window_of("ref_tt_0p70v_25c"), 10), "5e-10");
+    EXPECT_DOUBLE_EQ(config.unequal_loads.first_window_of("aged_tt_0p50v_100c"), 2e-9);
+
+    std::string from = "aged_tt_0p50v_100c = 2000";
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, "aged_tt_0p40v_100c = 2000"); }), "no corner aged_tt_0p40v_100c"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, "aged_tt_0p50v_100c = 0"); }), "aged_tt_0p50v_100c must be above 0"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, "aged_tt_0p50v_100c = \"2 ns\""); }), "must be a number"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("first_window_ps = 500", "first_window_ps = -1"); }), "first_window_ps must be above 0"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("first_window_ps = 500", ""); }), "first_window_ps"));
+}
+
 TEST(ConfigAgeing, AgedCornerCarriesThreeCellsAndEveryPinHalf) {
     Config config = Config::load(support::source_dir() + "/config/asap7.toml");
     EXPECT_EQ(config.sample.cells_of("aged_tt_0p70v_100c"), (std::vector<std::string>{"INVx8", "NAND4xp25", "MAJIxp5"}));

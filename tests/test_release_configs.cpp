@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// test_release_configs.cpp  signoff's release configurations against [release]
+// test_release_configs.cpp  signoff's release configurations against [release] and [candidates]
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -179,4 +179,171 @@ TEST(ReleaseConfigs, UnreadableConfigurationsFailNamingTheFile) {
 
     std::string missing = support::source_dir() + "/tests/cases/no_such_release.toml";
     EXPECT_TRUE(contains(failure_of([&] { check_release_config_files(config, Paths{}, missing, missing); }), missing));
+}
+
+// --- candidate configurations -------------------------------------------------
+
+namespace {
+
+const std::string candidate_text = R"(
+name = "fax1-candidate-$flavour"
+
+[vars]
+flavour = "R"
+
+[[corner]]
+name = "ref_tt_0p70v_25c"
+lib  = ["build/candidates/ref_tt_0p70v_25c/${flavour}/epoch_arcs_FAx1_${flavour}_ref_tt_0p70v_25c.lib"]
+
+[library]
+cells = ["FAx1_ASAP7_75t_$flavour"]
+)";
+
+const std::string aged_candidate_text = R"(
+name = "fax1-candidate-aged-R"
+
+[[corner]]
+name       = "aged_tt_0p50v_100c"
+lib        = ["build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib"]
+unlike_kit = "NBTI-aged netlists"
+
+[library]
+cells   = ["FAx1_ASAP7_75t_R"]
+netlist = "build/netlists/{corner}/{cell}.sp"
+)";
+
+// FAx1 kept out, built by the release in R at the reference corner and the
+// operating point, and in L at the reference corner alone
+Config candidate_config() {
+    Config config = small_config();
+    config.release.corners.push_back("aged_tt_0p50v_100c");
+    config.candidates.cells = {"FAx1"};
+    config.candidates.corners = {"ref_tt_0p70v_25c", "aged_tt_0p50v_100c"};
+    config.candidates.corners_of["L"] = {"ref_tt_0p70v_25c"};
+    config.candidates.sets = {"release"};
+    return config;
+}
+
+std::string candidate_disagreements(const std::string& fresh, const std::string& aged, const Config& config = candidate_config()) {
+    std::string text;
+    for (const ConfigurationAgreement& each :
+         check_candidate_configs(config, Paths{}, {{"fax1-candidate.toml", fresh}, {"fax1-candidate-aged.toml", aged}}))
+        for (const std::string& line : each.disagreements)
+            text += each.configuration + (each.flavour.empty() ? "" : " " + each.flavour) + ": " + line + "\n";
+    return text;
+}
+
+}  // namespace
+
+TEST(CandidateConfigs, ProjectFilesAgree) {
+    std::string root = support::source_dir() + "/";
+    Config config = Config::load(root + "config/asap7.toml");
+    auto agreements = check_candidate_config_files(config, Paths{}, {root + "signoff/fax1-candidate.toml", root + "signoff/fax1-candidate-aged.toml"});
+    ASSERT_EQ(agreements.size(), config.release.flavours.size());
+    for (const ConfigurationAgreement& each : agreements) EXPECT_TRUE(each.agrees()) << format_release_configs({each});
+}
+
+TEST(CandidateConfigs, SmallTextsAgreeAndTheAgedOneServesItsOwnFlavour) {
+    auto agreements =
+        check_candidate_configs(candidate_config(), Paths{}, {{"fax1-candidate.toml", candidate_text}, {"fax1-candidate-aged.toml", aged_candidate_text}});
+    EXPECT_EQ(format_release_configs(agreements),
+              "candidates (fax1-candidate, fax1-candidate-aged) R: 2 corners, 1 cell, agrees\n"
+              "candidates (fax1-candidate) L: 1 corner, 1 cell, agrees\n");
+}
+
+TEST(CandidateConfigs, MissingCornerFails) {
+    std::string missing = candidate_disagreements(candidate_text, changed(aged_candidate_text, "FAx1_ASAP7_75t_R\"]", "FAx1_ASAP7_75t_L\"]"));
+    EXPECT_TRUE(contains(missing, "candidates (fax1-candidate) R: corner aged_tt_0p50v_100c missing")) << missing;
+
+    Config config = candidate_config();
+    config.candidates.corners_of["L"] = {"ref_tt_0p70v_25c", "aged_tt_0p50v_100c"};
+    std::string in_l = candidate_disagreements(candidate_text, aged_candidate_text, config);
+    EXPECT_TRUE(contains(in_l, "candidates (fax1-candidate) L: corner aged_tt_0p50v_100c missing")) << in_l;
+    EXPECT_FALSE(contains(in_l, " R: ")) << in_l;
+}
+
+TEST(CandidateConfigs, ExtraCornerFails) {
+    Config config = candidate_config();
+    config.candidates.corners = {"ref_tt_0p70v_25c"};
+    std::string extra = candidate_disagreements(candidate_text, aged_candidate_text, config);
+    EXPECT_TRUE(contains(extra, "R: fax1-candidate-aged: corner aged_tt_0p50v_100c is not a candidate corner of R in the release")) << extra;
+
+    // a corner that the release does not build in that flavour is no candidate corner either
+    config = candidate_config();
+    config.release.corners_of["R"] = {"ref_tt_0p70v_25c"};
+    extra = candidate_disagreements(candidate_text, aged_candidate_text, config);
+    EXPECT_TRUE(contains(extra, "corner aged_tt_0p50v_100c is not a candidate corner of R")) << extra;
+
+    std::string flavoured = candidate_disagreements(
+        candidate_text + "[[corner]]\nname = \"fresh_tt_0p70v_100c\"\n"
+                         "lib  = [\"build/candidates/fresh_tt_0p70v_100c/${flavour}/epoch_arcs_FAx1_${flavour}_fresh_tt_0p70v_100c.lib\"]\n",
+        aged_candidate_text);
+    EXPECT_TRUE(contains(flavoured, "R: fax1-candidate: corner fresh_tt_0p70v_100c is not a candidate corner of R")) << flavoured;
+    EXPECT_TRUE(contains(flavoured, "L: fax1-candidate: corner fresh_tt_0p70v_100c is not a candidate corner of L")) << flavoured;
+
+    std::string twice = candidate_disagreements(
+        candidate_text, aged_candidate_text + "[[corner]]\nname = \"ref_tt_0p70v_25c\"\n"
+                                              "lib  = [\"build/candidates/ref_tt_0p70v_25c/R/epoch_arcs_FAx1_R_ref_tt_0p70v_25c.lib\"]\n");
+    EXPECT_TRUE(contains(twice, "R: corner ref_tt_0p70v_25c is listed twice")) << twice;
+
+    Config sample_only = candidate_config();
+    sample_only.candidates.sets = {"sample"};
+    std::string unbuilt = candidate_disagreements(candidate_text, aged_candidate_text, sample_only);
+    EXPECT_TRUE(contains(unbuilt, "corner ref_tt_0p70v_25c is not a candidate corner of L in the release")) << unbuilt;
+}
+
+TEST(CandidateConfigs, LibraryOtherThanTheCandidateFails) {
+    std::string glob = candidate_disagreements(changed(candidate_text, "epoch_arcs_FAx1_${flavour}_ref_tt_0p70v_25c.lib", "*.lib"), aged_candidate_text);
+    EXPECT_TRUE(contains(glob, "L: fax1-candidate: corner ref_tt_0p70v_25c: lib is build/candidates/ref_tt_0p70v_25c/L/*.lib, not "
+                               "build/candidates/ref_tt_0p70v_25c/L/epoch_arcs_FAx1_L_ref_tt_0p70v_25c.lib"))
+        << glob;
+
+    std::string written = candidate_disagreements(
+        candidate_text, changed(aged_candidate_text, "build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib",
+                                "build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib"));
+    EXPECT_TRUE(contains(written, "R: fax1-candidate-aged: corner aged_tt_0p50v_100c: lib is build/lib/")) << written;
+
+    std::string doubled = candidate_disagreements(changed(candidate_text, ".lib\"]", ".lib\", \"build/candidates/ref_tt_0p70v_25c/${flavour}/"
+                                                                                    "epoch_arcs_FAx1_${flavour}_ref_tt_0p70v_25c.lib\"]"),
+                                                  aged_candidate_text);
+    EXPECT_TRUE(contains(doubled, "R: fax1-candidate: corner ref_tt_0p70v_25c: lib is")) << doubled;
+}
+
+TEST(CandidateConfigs, OtherCellsOrAConfigurationOfNoFlavourFail) {
+    std::string extra = candidate_disagreements(changed(candidate_text, "cells = [", "cells = [\"INVx8_ASAP7_75t_$flavour\", "), aged_candidate_text);
+    EXPECT_TRUE(contains(extra, "L: fax1-candidate: INVx8_ASAP7_75t_L is not a candidate cell")) << extra;
+
+    std::string missing = candidate_disagreements(changed(candidate_text, "\"FAx1_ASAP7_75t_$flavour\"", "\"INVx8_ASAP7_75t_$flavour\""),
+                                                  aged_candidate_text);
+    EXPECT_TRUE(contains(missing, "R: fax1-candidate: FAx1_ASAP7_75t_R missing")) << missing;
+
+    std::string orphan = candidate_disagreements(candidate_text, changed(aged_candidate_text, "cells   = [\"FAx1_ASAP7_75t_R\"]",
+                                                                         "cells   = [\"FAx1_ASAP7_75t_R\", \"INVx8_ASAP7_75t_R\"]"));
+    EXPECT_TRUE(contains(orphan, "fax1-candidate-aged: no [vars] flavour, and its cells are the candidate cells of no flavour")) << orphan;
+    EXPECT_TRUE(contains(orphan, "R: corner aged_tt_0p50v_100c missing")) << orphan;
+}
+
+TEST(CandidateConfigs, AgedCornerNeedsNetlistAndReasonFreshHasNeither) {
+    std::string no_netlist = candidate_disagreements(candidate_text, changed(aged_candidate_text, "netlist = ", "# netlist = "));
+    EXPECT_TRUE(contains(no_netlist, "R: fax1-candidate-aged: no [library] netlist")) << no_netlist;
+    std::string no_reason = candidate_disagreements(candidate_text, changed(aged_candidate_text, "unlike_kit =", "# unlike_kit ="));
+    EXPECT_TRUE(contains(no_reason, "R: fax1-candidate-aged: corner aged_tt_0p50v_100c: no unlike_kit")) << no_reason;
+
+    std::string fresh_netlist = candidate_disagreements(candidate_text + "netlist = \"build/netlists/{corner}/{cell}.sp\"\n", aged_candidate_text);
+    EXPECT_TRUE(contains(fresh_netlist, "L: fax1-candidate: [library] netlist given")) << fresh_netlist;
+    std::string fresh_reason = candidate_disagreements(changed(candidate_text, "lib  =", "unlike_kit = \"aged\"\nlib ="), aged_candidate_text);
+    EXPECT_TRUE(contains(fresh_reason, "R: fax1-candidate: corner ref_tt_0p70v_25c: unlike_kit given")) << fresh_reason;
+}
+
+TEST(CandidateConfigs, UnreadableConfigurationsFailNamingTheFile) {
+    Config config = candidate_config();
+    auto run = [&](const std::string& text) {
+        return failure_of([&] { check_candidate_configs(config, Paths{}, {{"fax1-candidate.toml", candidate_text}, {"garbled.toml", text}}); });
+    };
+    EXPECT_TRUE(contains(run(changed(aged_candidate_text, "[library]", "[library")), "garbled.toml:"));
+    EXPECT_TRUE(contains(run(changed(aged_candidate_text, "cells   =", "names =")), "garbled.toml [library]: no cells list"));
+    EXPECT_TRUE(contains(run(changed(aged_candidate_text, "[[corner]]", "[[corners]]")), "garbled.toml: no [[corner]]"));
+
+    std::string missing = support::source_dir() + "/tests/cases/no_such_candidate.toml";
+    EXPECT_TRUE(contains(failure_of([&] { check_candidate_config_files(config, Paths{}, {missing}); }), missing));
 }

@@ -5,7 +5,9 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 
+#include "app/flow.h"
 #include "app/kept_out.h"
 #include "base/error.h"
 #include "base/text.h"
@@ -77,6 +79,55 @@ StaCase made_up_case(const std::string& folder, const std::string& liberty) {
 
 const char* con_heavy = "CON 46.08 fF, SN 0.72 fF";
 const char* sn_heavy = "CON 0.72 fF, SN 46.08 fF";
+
+// --- the files of the check -----------------------------------------------
+
+// FAx1 checked at the reference corner and at the operating point
+Config unequal_config() {
+    Config config;
+    config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh"}, {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged"}};
+    config.unequal_loads.cell = "FAx1";
+    return config;
+}
+
+const std::string fresh_netlist = ".subckt FAx1_ASAP7_75t_R VSS VDD A B CI CON SN\n"
+                                  "NM12 vdd a n1 vdd pmos_rvt l=2e-08 nfin=3\n"
+                                  ".ends\n";
+
+const std::string aged_netlist_text = ".subckt FAx1_ASAP7_75t_R VSS VDD A B CI CON SN\n"
+                                      "NM12 vdd g_age_M12 n1 vdd pmos_rvt l=2e-08 nfin=3\n"
+                                      "VAGE_M12 g_age_M12 a DC 0.0222619939\n"
+                                      ".ends\n";
+
+// a build folder holding the prepared netlist and both candidate libraries;
+// the aged netlist is left to each test
+Paths unequal_build(const std::string& name) {
+    Paths paths;
+    paths.build = support::scratch(name);
+    write_file_atomic(paths.build + "/netlist/R/FAx1_ASAP7_75t_R.sp", fresh_netlist);
+    for (const char* corner : {"ref_tt_0p70v_25c", "aged_tt_0p50v_100c"})
+        write_file_atomic(paths.build + "/candidates/" + corner + "/R/epoch_arcs_FAx1_R_" + corner + ".lib", "library (x) { }\n");
+    return paths;
+}
+
+// the aged netlist with its source's value cut off
+std::string changed_source(std::string text) {
+    size_t at = text.find(" 0.0222619939");
+    return text.erase(at, std::string(" 0.0222619939").size());
+}
+
+UnequalReport small_report(const std::string& netlist, bool aged) {
+    UnequalReport report;
+    report.cell = "FAx1_ASAP7_75t_R";
+    report.flavour = "R";
+    report.corner = aged ? "aged_tt_0p50v_100c" : "ref_tt_0p70v_25c";
+    report.library = "fa.lib";
+    report.netlist = netlist;
+    report.aged = aged;
+    report.unequal = {with_figures(con_heavy, 100, 104, 104), with_figures(sn_heavy, 100, 80, 80)};
+    report.equal = {with_figures("CON 0.72 fF, SN 0.72 fF", 100, 101, 101)};
+    return report;
+}
 
 }  // namespace
 
@@ -303,4 +354,82 @@ TEST(KeptOut, LibraryCellsAreReadAndAGarbledLibraryFails) {
     std::string text = read_file(support::source_dir() + "/tests/cases/two_outputs.lib");
     EXPECT_EQ(liberty_cells(text, "two_outputs.lib"), std::vector<std::string>{"TWO_OUT"});
     EXPECT_THROW(liberty_cells("library (x) { cell (A) { area : 1; }", "cut.lib"), Error);
+}
+
+// the aged corner simulates the aged netlist and times the aged candidate;
+// the reference corner keeps the prepared netlist, so its decks stay as they were
+
+TEST(UnequalInputs, AgedCornerPicksTheAgedNetlistAndItsCandidate) {
+    Paths paths = unequal_build("unequal-aged");
+    write_file_atomic(paths.build + "/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp", aged_netlist_text);
+    UnequalInputs aged = unequal_loads_inputs(unequal_config(), paths, "R", "aged_tt_0p50v_100c");
+    EXPECT_EQ(aged.cell, "FAx1_ASAP7_75t_R");
+    EXPECT_TRUE(aged.aged);
+    EXPECT_EQ(aged.netlist, paths.build + "/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp");
+    EXPECT_EQ(aged.candidate, paths.build + "/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib");
+    EXPECT_EQ(aged.written, paths.build + "/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib");
+
+    UnequalInputs reference = unequal_loads_inputs(unequal_config(), paths, "R", "ref_tt_0p70v_25c");
+    EXPECT_FALSE(reference.aged);
+    EXPECT_EQ(reference.netlist, paths.build + "/netlist/R/FAx1_ASAP7_75t_R.sp");
+    EXPECT_EQ(reference.candidate, paths.build + "/candidates/ref_tt_0p70v_25c/R/epoch_arcs_FAx1_R_ref_tt_0p70v_25c.lib");
+    EXPECT_EQ(reference.written, paths.build + "/lib/ref_tt_0p70v_25c/epoch_arcs_R_ref_tt_0p70v_25c.lib");
+}
+
+TEST(UnequalInputs, MissingAgedNetlistFailsEvenWithThePreparedOneThere) {
+    Paths paths = unequal_build("unequal-no-aged-netlist");
+    std::string message = failure_of([&] { unequal_loads_inputs(unequal_config(), paths, "R", "aged_tt_0p50v_100c"); });
+    EXPECT_TRUE(contains(message, paths.build + "/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp")) << message;
+}
+
+TEST(UnequalInputs, MissingCandidateLibraryFailsAtEitherCorner) {
+    Paths paths = unequal_build("unequal-no-library");
+    write_file_atomic(paths.build + "/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp", aged_netlist_text);
+    for (const char* corner : {"aged_tt_0p50v_100c", "ref_tt_0p70v_25c"}) {
+        std::string library = paths.build + "/candidates/" + corner + "/R/epoch_arcs_FAx1_R_" + corner + ".lib";
+        std::filesystem::remove(library);
+        std::string message = failure_of([&] { unequal_loads_inputs(unequal_config(), paths, "R", corner); });
+        EXPECT_TRUE(contains(message, library)) << message;
+    }
+
+    // a flavour whose candidate is built at the reference corner alone
+    std::string message = failure_of([&] { unequal_loads_inputs(unequal_config(), paths, "L", "aged_tt_0p50v_100c"); });
+    EXPECT_TRUE(contains(message, "aged_tt_0p50v_100c/FAx1_ASAP7_75t_L.sp")) << message;
+}
+
+TEST(UnequalInputs, AFreshOrGarbledNetlistInTheAgedPlaceFails) {
+    Paths paths = unequal_build("unequal-not-aged");
+    std::string path = paths.build + "/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp";
+    write_file_atomic(path, fresh_netlist);
+    std::string message = failure_of([&] { unequal_loads_inputs(unequal_config(), paths, "R", "aged_tt_0p50v_100c"); });
+    EXPECT_TRUE(contains(message, path + ": no VAGE_ source")) << message;
+
+    write_file_atomic(path, changed_source(aged_netlist_text));
+    message = failure_of([&] { unequal_loads_inputs(unequal_config(), paths, "R", "aged_tt_0p50v_100c"); });
+    EXPECT_TRUE(contains(message, path + ": ")) << message;
+    EXPECT_TRUE(contains(message, "garbled")) << message;
+
+    write_file_atomic(path, ".subckt OTHER A Y\n.ends\n");
+    message = failure_of([&] { unequal_loads_inputs(unequal_config(), paths, "R", "aged_tt_0p50v_100c"); });
+    EXPECT_TRUE(contains(message, path + ": ")) << message;
+}
+
+// the report names the corner and whether the netlist is aged, and a report
+// that names no netlist is refused
+
+TEST(UnequalLoadsReport, NamesTheCornerAndTheAgedNetlist) {
+    std::string aged_path = "build/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp";
+    std::string printed = format_unequal_loads(small_report(aged_path, true));
+    EXPECT_TRUE(contains(printed, "FAx1_ASAP7_75t_R at aged_tt_0p50v_100c, ngspice on the aged netlist " + aged_path)) << printed;
+    std::string markdown = unequal_loads_markdown({small_report(aged_path, true)}, "commit abc");
+    EXPECT_TRUE(contains(markdown, "## FAx1_ASAP7_75t_R at aged_tt_0p50v_100c")) << markdown;
+    EXPECT_TRUE(contains(markdown, "ngspice simulates the aged netlist " + aged_path)) << markdown;
+
+    std::string fresh_path = "build/netlist/R/FAx1_ASAP7_75t_R.sp";
+    markdown = unequal_loads_markdown({small_report(fresh_path, false)}, "commit abc");
+    EXPECT_TRUE(contains(markdown, "ngspice simulates the prepared kit netlist " + fresh_path)) << markdown;
+    EXPECT_FALSE(contains(markdown, "aged")) << markdown;
+
+    EXPECT_TRUE(contains(failure_of([] { format_unequal_loads(small_report("", true)); }), "names no simulated netlist"));
+    EXPECT_TRUE(contains(failure_of([] { unequal_loads_markdown({small_report("", false)}, "commit abc"); }), "names no simulated netlist"));
 }

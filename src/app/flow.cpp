@@ -9,6 +9,7 @@
 #include <iostream>
 #include <set>
 
+#include "ageing/aged_netlist.h"
 #include "app/ageing_flow.h"
 #include "app/derate_flow.h"
 #include "base/error.h"
@@ -122,14 +123,6 @@ PoolSettings pool_settings(const Config& config, const Paths& paths, const std::
 PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context) {
     return pool_settings(config, paths, context.models_path);
 }
-
-namespace {
-
-void require_fresh(const Config& config, const std::string& corner_name) {
-    if (config.corner(corner_name).age != "fresh") throw Error("corner " + corner_name + " is aged; this stage runs at fresh corners only");
-}
-
-}  // namespace
 
 std::string simulated_netlist_path(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
                                    const std::string& name) {
@@ -252,6 +245,15 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
     return target.path;
 }
 
+std::vector<std::string> candidate_corners(const Config& config, const CellSet& set, const std::string& set_name, const std::string& flavour) {
+    std::vector<std::string> corners;
+    if (std::count(config.candidates.sets.begin(), config.candidates.sets.end(), set_name) == 0) return corners;
+    const std::vector<std::string>& built = set.corners_of_flavour(flavour);
+    for (const std::string& corner : config.candidates.corners_of_flavour(flavour))
+        if (std::find(built.begin(), built.end(), corner) != built.end()) corners.push_back(corner);
+    return corners;
+}
+
 std::vector<std::string> write_candidates(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
                                           const std::vector<std::string>& cells) {
     std::vector<std::string> written;
@@ -260,21 +262,47 @@ std::vector<std::string> write_candidates(const Config& config, const Paths& pat
     return written;
 }
 
+UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name) {
+    UnequalInputs inputs;
+    inputs.cell = cell_name(config, config.unequal_loads.cell, flavour);
+    inputs.aged = config.corner(corner_name).age == "aged";
+    inputs.netlist = simulated_netlist_path(config, paths, flavour, corner_name, inputs.cell);
+    inputs.candidate = candidate_target(paths, inputs.cell, flavour, corner_name).path;
+    inputs.written = library_target(paths, flavour, corner_name).path;
+
+    if (!std::filesystem::exists(inputs.netlist)) {
+        std::string stage = inputs.aged ? "epoch-arcs age or release" : "epoch-arcs discover, sample or release";
+        throw Error(inputs.netlist + ": no netlist of " + inputs.cell + " at " + corner_name + "; build it first (" + stage + ")");
+    }
+    if (inputs.aged) {
+        std::vector<AgeSource> sources;
+        try {
+            sources = age_sources(read_file(inputs.netlist), inputs.cell);
+        } catch (const Error& error) {
+            throw Error(inputs.netlist + ": " + error.what());
+        }
+        if (sources.empty()) throw Error(inputs.netlist + ": no VAGE_ source in " + inputs.cell + ", so it is not an aged netlist");
+    }
+    if (!std::filesystem::exists(inputs.candidate))
+        throw Error(inputs.candidate + ": no candidate library of " + inputs.cell + " at " + corner_name + "; build it first (epoch-arcs release)");
+    return inputs;
+}
+
 UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name) {
-    require_fresh(config, corner_name);
-    std::string name = cell_name(config, config.unequal_loads.cell, flavour);
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), {name});
+    UnequalInputs inputs = unequal_loads_inputs(config, paths, flavour, corner_name);
+    KitLibrary kit = KitLibrary::load(config.liberty(flavour), {inputs.cell});
     DeckContext context = deck_context(config, paths, corner_name, kit);
-    CellContext cell = cell_context(paths, flavour, name);
+    CellContext cell = cell_context(paths, flavour, inputs.cell, inputs.netlist);
     Pool pool(pool_settings(config, paths, context));
     const UnequalLoads& loads = config.unequal_loads;
     std::vector<PlannedRun> plan = plan_unequal_loads(cell.found, loads.heavy, loads.light, loads.input_slew);
-    std::string library = candidate_target(paths, name, flavour, corner_name).path;
-    if (!std::filesystem::exists(library)) throw Error(library + ": no candidate library; build it first (epoch-arcs sample or release)");
     std::string folder = paths.build + "/checks/unequal_loads/" + corner_name + "/" + flavour;
     std::filesystem::remove_all(folder);
-    UnequalReport report = check_unequal_loads(context, cell, pool, library, plan, paths.sta + "/arrivals.tcl", folder);
+    UnequalReport report = check_unequal_loads(context, cell, pool, inputs.candidate, plan, loads.first_window_of(corner_name),
+                                               paths.sta + "/arrivals.tcl", folder);
     report.flavour = flavour;
+    report.netlist = inputs.netlist;
+    report.aged = inputs.aged;
     return report;
 }
 

@@ -62,9 +62,28 @@ LibraryTarget candidate_target(const Paths& paths, const std::string& cell, cons
 std::string write_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
                         const std::vector<std::string>& cells, const LibraryTarget& target);
 
+// the files of the unequal-load check at one flavour and corner
+struct UnequalInputs {
+    std::string cell;       // full name
+    std::string netlist;    // simulated by ngspice
+    std::string candidate;  // timed by OpenSTA
+    std::string written;    // the corner's written library, which must leave the cell out
+    bool aged = false;
+};
+
+// The netlist is the one the candidate was characterised on, the aged one
+// at an aged corner. A missing netlist or candidate library fails with its
+// path named, and so does an aged netlist with no VAGE_ source. The written
+// library is read only by the kept-out verdict.
+UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner);
+
 // the configured cell of [unequal_loads] at transistor level against OpenSTA
 // with its candidate library, one heavy and one light output both ways round
 UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner);
+
+// the corners at which the set named set_name (sample or release) builds
+// the candidate libraries of one flavour, in the order of [candidates]
+std::vector<std::string> candidate_corners(const Config& config, const CellSet& set, const std::string& set_name, const std::string& flavour);
 
 // each cell alone in its candidate library; the paths written
 std::vector<std::string> write_candidates(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,

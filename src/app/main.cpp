@@ -116,7 +116,8 @@ int main(int argc, char** argv) {
     std::vector<std::string> unequal_flavours;
     std::string unequal_corner, unequal_pending, unequal_output, unequal_run;
     unequal_command->add_option("--flavour", unequal_flavours, "R, L or SL")->required();
-    unequal_command->add_option("--corner", unequal_corner)->required();
+    unequal_command->add_option("--corner", unequal_corner, "a corner of the candidate library; at an aged one ngspice simulates the aged netlist")
+        ->required();
     unequal_command->add_option("--pending", unequal_pending,
                                 "open items: a miss passes while the cell stands there by name and its written library leaves it out");
     unequal_command->add_option("--output", unequal_output, "Markdown report");
@@ -133,11 +134,14 @@ int main(int argc, char** argv) {
     slew_range_command->add_option("libraries", slew_range_paths, "written Liberty files (.lib or .lib.gz)")->required();
 
     // release-configs
-    auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release configurations against the release set of the "
-                                                                          "configuration file");
+    auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release and candidate configurations against the "
+                                                                          "release set and [candidates] of the configuration file");
     std::string fresh_config = "signoff/release-fresh.toml", aged_config = "signoff/release-aged.toml";
     release_configs_command->add_option("--fresh", fresh_config, "signoff configuration of the fresh corners")->capture_default_str();
     release_configs_command->add_option("--aged", aged_config, "signoff configuration of the aged corners")->capture_default_str();
+    std::vector<std::string> candidate_configs = {"signoff/fax1-candidate.toml", "signoff/fax1-candidate-aged.toml"};
+    release_configs_command->add_option("--candidates", candidate_configs, "signoff configurations of the candidate libraries, together")
+        ->capture_default_str();
 
     // signoff-report
     auto* report_command = app.add_subcommand("signoff-report", "Markdown summary of a signoff out folder");
@@ -250,6 +254,7 @@ int main(int argc, char** argv) {
 
         if (*release_configs_command) {
             std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_config, aged_config);
+            for (const ConfigurationAgreement& each : check_candidate_config_files(config, paths, candidate_configs)) agreements.push_back(each);
             std::cout << format_release_configs(agreements) << std::flush;
             bool pass = std::all_of(agreements.begin(), agreements.end(), [](const ConfigurationAgreement& each) { return each.agrees(); });
             return pass ? 0 : 1;
@@ -442,7 +447,7 @@ int main(int argc, char** argv) {
                 if (unequal_pending.empty()) {
                     pass = pass && report.unequal_pass();
                 } else {
-                    std::string library = library_target(paths, each_flavour, unequal_corner).path;
+                    std::string library = unequal_loads_inputs(config, paths, each_flavour, unequal_corner).written;
                     KeptOutVerdict verdict = kept_out_verdict(report.cell, report.unequal_pass(), rows,
                                                               liberty_cells(read_file(library), library), library);
                     std::cout << report.cell << ": " << (verdict.pass ? "PASS, " : "FAIL, ") << verdict.message << std::endl;
@@ -517,11 +522,7 @@ int main(int argc, char** argv) {
             }
             // cells kept out of the libraries, each in a library of its own
             for (const std::string& each_flavour : built_flavours) {
-                bool built_here = std::count(config.candidates.sets.begin(), config.candidates.sets.end(), sample ? "sample" : "release") > 0;
-                for (const std::string& each_corner : config.candidates.corners_of_flavour(each_flavour)) {
-                    if (!built_here) continue;
-                    const std::vector<std::string>& built = set.corners_of_flavour(each_flavour);
-                    if (std::find(built.begin(), built.end(), each_corner) == built.end()) continue;
+                for (const std::string& each_corner : candidate_corners(config, set, sample ? "sample" : "release", each_flavour)) {
                     if (config.corner(each_corner).age == "aged")
                         age_stage(config, paths, each_flavour, each_corner, config.candidates.cells, config.probabilities, paths.build + "/netlists");
                     timed("characterise candidates " + each_flavour + " " + each_corner,

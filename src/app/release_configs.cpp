@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// release_configs.cpp  signoff's release configurations against [release]
+// release_configs.cpp  signoff's release configurations against [release] and [candidates]
 // ---------------------------------------------------------------------------
 #include "app/release_configs.h"
 
@@ -27,6 +27,7 @@ struct SignoffCorner {
 
 struct SignoffConfiguration {
     std::string source;
+    bool flavoured = false;  // [vars] flavour, so that make release can run it for each flavour
     std::vector<SignoffCorner> corners;
     std::vector<std::string> cells;
     std::optional<std::string> netlist;
@@ -44,7 +45,7 @@ std::optional<std::string> optional_string(const toml::table& table, const std::
     return value;
 }
 
-SignoffConfiguration read_configuration(const SignoffText& file) {
+SignoffConfiguration read_configuration(const SignoffText& file, bool needs_flavour) {
     toml::table root;
     try {
         root = toml::parse(file.text, file.source);
@@ -54,10 +55,10 @@ SignoffConfiguration read_configuration(const SignoffText& file) {
 
     // An include is refused, because its corners and cells would go unchecked.
     if (root.contains("include")) throw Error(file.source + ": include is not followed by release-configs");
-    if (!root["vars"]["flavour"].is_string()) throw Error(file.source + ": no [vars] flavour");
-
     SignoffConfiguration read;
     read.source = file.source;
+    read.flavoured = root["vars"]["flavour"].is_string();
+    if (needs_flavour && !read.flavoured) throw Error(file.source + ": no [vars] flavour");
     const toml::array* corners = root["corner"].as_array();
     if (!corners || corners->empty()) throw Error(file.source + ": no [[corner]]");
     for (const auto& entry : *corners) {
@@ -112,11 +113,37 @@ void twice(const std::vector<std::string>& names, const std::string& what, std::
         if (!seen.insert(name).second) disagreements.push_back(what + " " + name + " is listed twice");
 }
 
+std::string stem(const std::string& source) { return std::filesystem::path(source).stem().string(); }
+
+// an aged corner simulates the aged netlists and says why it differs from
+// the kit; a fresh one simulates the kit's netlists and has no reason
+void netlist_rules(const Config& config, const Paths& paths, const SignoffConfiguration& signoff, const std::string& prefix,
+                   std::vector<std::string>& disagree) {
+    std::string aged_netlists = aged_netlist_path(paths.build + "/netlists", "{corner}", "{cell}");
+    bool any_aged = false, any_fresh = false;
+    for (const SignoffCorner& corner : signoff.corners) {
+        auto known = std::find_if(config.corners.begin(), config.corners.end(), [&](const Corner& each) { return each.name == corner.name; });
+        if (known == config.corners.end()) continue;
+        bool aged = known->age == "aged";
+        (aged ? any_aged : any_fresh) = true;
+        if (aged && (!corner.unlike_kit || trim(*corner.unlike_kit).empty()))
+            disagree.push_back(prefix + "corner " + corner.name + ": no unlike_kit");
+        if (!aged && corner.unlike_kit) disagree.push_back(prefix + "corner " + corner.name + ": unlike_kit given at a fresh corner");
+    }
+    if (any_aged) {
+        if (!signoff.netlist)
+            disagree.push_back(prefix + "no [library] netlist, must be " + aged_netlists);
+        else if (*signoff.netlist != aged_netlists)
+            disagree.push_back(prefix + "[library] netlist is " + *signoff.netlist + ", not " + aged_netlists);
+    }
+    if (any_fresh && signoff.netlist) disagree.push_back(prefix + "[library] netlist given, but fresh corners simulate the kit's netlists");
+}
+
 ConfigurationAgreement agreement(const Config& config, const Paths& paths, const SignoffConfiguration& read, const std::string& flavour,
                                  const std::string& age) {
     SignoffConfiguration signoff = put_flavour(read, flavour);
     ConfigurationAgreement out;
-    out.configuration = std::filesystem::path(read.source).stem().string();
+    out.configuration = stem(read.source);
     out.flavour = flavour;
     out.corners = signoff.corners.size();
     out.cells = signoff.cells.size();
@@ -179,13 +206,83 @@ ConfigurationAgreement agreement(const Config& config, const Paths& paths, const
     return out;
 }
 
+// ---------------------------------------------------------------------------
+// Candidates
+// ---------------------------------------------------------------------------
+
+std::vector<std::string> candidate_names(const Config& config, const std::string& flavour) {
+    std::vector<std::string> names;
+    for (const std::string& cell : config.candidates.cells) names.push_back(config.full_name(cell, flavour));
+    return names;
+}
+
+// a configuration with [vars] flavour serves every flavour; one without
+// serves the flavour whose candidate cells it lists
+bool serves(const Config& config, const SignoffConfiguration& read, const std::string& flavour) {
+    if (read.flavoured) return true;
+    std::vector<std::string> names = candidate_names(config, flavour);
+    return std::set<std::string>(read.cells.begin(), read.cells.end()) == std::set<std::string>(names.begin(), names.end());
+}
+
+ConfigurationAgreement candidate_agreement(const Config& config, const Paths& paths, const std::vector<SignoffConfiguration>& reads,
+                                           const std::string& flavour) {
+    ConfigurationAgreement out;
+    out.flavour = flavour;
+    std::vector<std::string>& disagree = out.disagreements;
+    std::vector<std::string> expected = candidate_corners(config, config.release, "release", flavour);
+    std::vector<std::string> names = candidate_names(config, flavour);
+    out.cells = names.size();
+
+    std::vector<std::string> named, stems;
+    for (const SignoffConfiguration& read : reads) {
+        if (!serves(config, read, flavour)) continue;
+        SignoffConfiguration signoff = put_flavour(read, flavour);
+        std::string prefix = stem(read.source) + ": ";
+        stems.push_back(stem(read.source));
+
+        // corners and their libraries
+        for (const SignoffCorner& corner : signoff.corners) {
+            named.push_back(corner.name);
+            if (!has(expected, corner.name)) {
+                disagree.push_back(prefix + "corner " + corner.name + " is not a candidate corner of " + flavour + " in the release");
+                continue;
+            }
+            std::set<std::string> libraries;
+            for (const std::string& name : names) libraries.insert(candidate_target(paths, name, flavour, corner.name).path);
+            if (std::set<std::string>(corner.lib.begin(), corner.lib.end()) != libraries || corner.lib.size() != libraries.size()) {
+                std::string given, wanted;
+                for (const std::string& path : corner.lib) given += (given.empty() ? "" : ", ") + path;
+                for (const std::string& path : libraries) wanted += (wanted.empty() ? "" : ", ") + path;
+                disagree.push_back(prefix + "corner " + corner.name + ": lib is " + given + ", not " + wanted);
+            }
+        }
+
+        // cells
+        for (const std::string& name : names)
+            if (!has(signoff.cells, name)) disagree.push_back(prefix + name + " missing");
+        for (const std::string& cell : signoff.cells)
+            if (!has(names, cell)) disagree.push_back(prefix + cell + " is not a candidate cell");
+        twice(signoff.cells, prefix + "cell", disagree);
+
+        netlist_rules(config, paths, signoff, prefix, disagree);
+    }
+    out.corners = named.size();
+    out.configuration = "candidates";
+    for (size_t i = 0; i < stems.size(); ++i) out.configuration += (i ? ", " : " (") + stems[i] + (i + 1 == stems.size() ? ")" : "");
+
+    for (const std::string& corner : expected)
+        if (!has(named, corner)) disagree.push_back("corner " + corner + " missing");
+    twice(named, "corner", disagree);
+    return out;
+}
+
 }  // namespace
 
 std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const SignoffText& fresh,
                                                           const SignoffText& aged) {
     if (config.release.flavours.empty()) throw Error(config.path + ": [release] names no flavour");
-    SignoffConfiguration fresh_read = read_configuration(fresh);
-    SignoffConfiguration aged_read = read_configuration(aged);
+    SignoffConfiguration fresh_read = read_configuration(fresh, true);
+    SignoffConfiguration aged_read = read_configuration(aged, true);
     std::vector<ConfigurationAgreement> out;
     for (const std::string& flavour : config.release.flavours) {
         out.push_back(agreement(config, paths, fresh_read, flavour, "fresh"));
@@ -199,10 +296,39 @@ std::vector<ConfigurationAgreement> check_release_config_files(const Config& con
     return check_release_configs(config, paths, {fresh_path, read_file(fresh_path)}, {aged_path, read_file(aged_path)});
 }
 
+std::vector<ConfigurationAgreement> check_candidate_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& files) {
+    if (config.release.flavours.empty()) throw Error(config.path + ": [release] names no flavour");
+    std::vector<SignoffConfiguration> reads;
+    for (const SignoffText& file : files) reads.push_back(read_configuration(file, false));
+    std::vector<ConfigurationAgreement> out;
+    for (const std::string& flavour : config.release.flavours) out.push_back(candidate_agreement(config, paths, reads, flavour));
+
+    // a configuration that serves no flavour would never be held to anything
+    for (const SignoffConfiguration& read : reads) {
+        bool used = false;
+        for (const std::string& flavour : config.release.flavours) used = used || serves(config, read, flavour);
+        if (used) continue;
+        ConfigurationAgreement orphan;
+        orphan.configuration = stem(read.source);
+        orphan.corners = read.corners.size();
+        orphan.cells = read.cells.size();
+        orphan.disagreements.push_back("no [vars] flavour, and its cells are the candidate cells of no flavour of the release");
+        out.push_back(orphan);
+    }
+    return out;
+}
+
+std::vector<ConfigurationAgreement> check_candidate_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& files) {
+    std::vector<SignoffText> texts;
+    for (const std::string& path : files) texts.push_back({path, read_file(path)});
+    return check_candidate_configs(config, paths, texts);
+}
+
 std::string format_release_configs(const std::vector<ConfigurationAgreement>& agreements) {
     std::string text;
     for (const ConfigurationAgreement& each : agreements) {
-        text += each.configuration + " " + each.flavour + ": " + counted(each.corners, "corner") + ", " + counted(each.cells, "cell") + ", ";
+        text += each.configuration + (each.flavour.empty() ? "" : " " + each.flavour) + ": " + counted(each.corners, "corner") + ", " +
+                counted(each.cells, "cell") + ", ";
         if (each.agrees()) {
             text += "agrees\n";
             continue;

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// release_configs.h  signoff's release configurations against [release]
+// release_configs.h  signoff's release configurations against [release] and [candidates]
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -36,6 +36,16 @@ std::vector<ConfigurationAgreement> check_release_configs(const Config& config, 
 
 std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::string& fresh_path,
                                                                const std::string& aged_path);
+
+// The candidate configurations together against [candidates], a flavour
+// at a time: each corner at which the release builds the flavour's
+// candidates stands in exactly one of them, with the candidate libraries of
+// that corner alone, and each configuration lists the candidate cells. One
+// with [vars] flavour serves every flavour, and one without serves the
+// flavour whose candidate cells it lists; one that serves none disagrees.
+std::vector<ConfigurationAgreement> check_candidate_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& files);
+
+std::vector<ConfigurationAgreement> check_candidate_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& files);
 
 // a line each, "release-fresh R: 3 corners, 5 cells, agrees"
 std::string format_release_configs(const std::vector<ConfigurationAgreement>& agreements);

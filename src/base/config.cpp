@@ -79,6 +79,11 @@ const std::vector<std::string>& CellSet::corners_of_flavour(const std::string& f
     return found == corners_of.end() ? corners : found->second;
 }
 
+double UnequalLoads::first_window_of(const std::string& corner) const {
+    auto found = first_window_at.find(corner);
+    return found == first_window_at.end() ? first_window : found->second;
+}
+
 const std::vector<std::string>& Candidates::corners_of_flavour(const std::string& flavour) const {
     auto found = corners_of.find(flavour);
     return found == corners_of.end() ? corners : found->second;
@@ -219,6 +224,18 @@ Config Config::load(const std::string& path) {
         throw Error(where + ": unknown cell " + config.unequal_loads.cell);
     if (config.unequal_loads.light <= 0 || config.unequal_loads.heavy <= config.unequal_loads.light || config.unequal_loads.input_slew <= 0)
         throw Error(where + ": loads and slew must be above 0, the heavy load above the light one");
+    config.unequal_loads.first_window = need_number(loads, "first_window_ps", where) * 1e-12;
+    if (!(config.unequal_loads.first_window > 0)) throw Error(where + ": first_window_ps must be above 0");
+    if (const toml::table* windows = loads["first_window_ps_at"].as_table()) {
+        std::string at = where + " first_window_ps_at";
+        for (auto&& [entry, value] : *windows) {
+            std::string corner(entry.str());
+            config.corner(corner);
+            double window = need_number(*windows, corner, at) * 1e-12;
+            if (!(window > 0)) throw Error(at + ": " + corner + " must be above 0");
+            config.unequal_loads.first_window_at[corner] = window;
+        }
+    }
     return config;
 }
 

@@ -61,6 +61,10 @@ struct UnequalLoads {
     std::string cell;            // base name
     double heavy = 0, light = 0; // farads
     double input_slew = 0;       // seconds
+    double first_window = 0;     // seconds, after each input edge of a loads deck
+    std::map<std::string, double> first_window_at;  // corners that start from another window
+
+    double first_window_of(const std::string& corner) const;
 };
 
 struct Config {

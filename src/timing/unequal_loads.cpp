@@ -15,10 +15,6 @@ namespace epoch {
 
 namespace {
 
-// the first window after each input edge of a loads deck, doubled up to
-// the configured tries until every output settles
-constexpr double first_window = 500e-12;
-
 std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
 
 
@@ -30,6 +26,11 @@ std::string loads_text(const Discovery& found, const std::vector<double>& loads)
 }
 
 std::string edges_text(const EdgeExpected& edge) { return edge.input_edge + "/" + edge.output_edge; }
+
+std::string netlist_text(const UnequalReport& report) {
+    if (report.netlist.empty()) throw Error(report.cell + " at " + report.corner + ": the report names no simulated netlist");
+    return std::string(report.aged ? "the aged netlist " : "the prepared kit netlist ") + report.netlist;
+}
 
 }  // namespace
 
@@ -106,7 +107,8 @@ bool UnequalReport::equal_pass() const {
 }
 
 UnequalReport check_unequal_loads(const DeckContext& context, const CellContext& cell, Pool& pool, const std::string& library,
-                                  const std::vector<PlannedRun>& plan, const std::string& script, const std::string& folder) {
+                                  const std::vector<PlannedRun>& plan, double first_window, const std::string& script,
+                                  const std::string& folder) {
     const Discovery& found = cell.found;
     std::vector<Job> jobs;
     std::vector<LoadsSweep> sweeps(plan.size());
@@ -153,7 +155,8 @@ UnequalReport check_unequal_loads(const DeckContext& context, const CellContext&
 }
 
 std::string format_unequal_loads(const UnequalReport& report) {
-    std::string out = report.cell + " at " + report.corner + ", OpenSTA with " + report.library + "\n";
+    std::string out =
+        report.cell + " at " + report.corner + ", ngspice on " + netlist_text(report) + ", OpenSTA with " + report.library + "\n";
     auto table = [&](const std::vector<UnequalCase>& cases, bool equal) {
         out += "  " + padded("input", 6) + padded("side", 10) + padded("loads", 26) + padded("output", 7) + padded("in/out", 10) +
                padded("ngspice ps", 12) + padded("latest ps", 11) + padded("earliest ps", 13) + padded("error", 9) + "verdict\n";
@@ -190,6 +193,8 @@ std::string unequal_loads_markdown(const std::vector<UnequalReport>& reports, co
            "the error is that of the arrival further from ngspice.\n";
     for (const UnequalReport& report : reports) {
         out += "\n## " + report.cell + " at " + report.corner + "\n\n";
+        std::string sources = report.aged ? ", in which each PMOS carries a gate-series source of its ten-year threshold shift" : "";
+        out += "ngspice simulates " + netlist_text(report) + sources + ", and OpenSTA reads " + report.library + ".\n\n";
         const UnequalCase& worst = worst_case(report.unequal);
         out += "Unequal loads: " + std::string(report.unequal_pass() ? "pass" : "miss") + " (bound " + fixed(timed_path_bound * 100, 0) +
                "%), worst " + signed_percent(case_error(worst)) + " (" + worst.input + " " + worst.edge.input_edge + ", " + worst.side + ", " +

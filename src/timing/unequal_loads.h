@@ -59,15 +59,20 @@ std::vector<PlannedRun> plan_unequal_loads(const Discovery& found, double heavy,
 
 struct UnequalReport {
     std::string cell, flavour, corner, library;
+    std::string netlist;  // simulated by ngspice
+    bool aged = false;    // the netlist carries the corner's threshold shifts
     std::vector<UnequalCase> unequal, equal;
 
     bool unequal_pass() const;
     bool equal_pass() const;
 };
 
-// runs every planned case through the pool and OpenSTA; run folders under folder
+// runs every planned case through the pool and OpenSTA; run folders under
+// folder. Each loads deck starts from first_window after each input edge and
+// doubles it up to the configured tries until every output settles.
 UnequalReport check_unequal_loads(const DeckContext& context, const CellContext& cell, Pool& pool, const std::string& library,
-                                  const std::vector<PlannedRun>& plan, const std::string& script, const std::string& folder);
+                                  const std::vector<PlannedRun>& plan, double first_window, const std::string& script,
+                                  const std::string& folder);
 
 // every case with both figures and the error, the worst, and the verdicts
 std::string format_unequal_loads(const UnequalReport& report);
