@@ -216,6 +216,7 @@ netlist = "build/netlists/{corner}/{cell}.sp"
 // operating point, and in L at the reference corner alone
 Config candidate_config() {
     Config config = small_config();
+    config.release.name = "release";
     config.release.corners.push_back("aged_tt_0p50v_100c");
     config.candidates.cells = {"FAx1"};
     config.candidates.corners = {"ref_tt_0p70v_25c", "aged_tt_0p50v_100c"};

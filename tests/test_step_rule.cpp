@@ -75,6 +75,16 @@ TEST(Pool, PointLimitIsByCount) {
     EXPECT_THROW(pool.run({job}), Error);
 }
 
+// a second pool on the same worker folders is refused while the first lives
+TEST(Pool, WorkerFoldersAreHeldByOnePoolAtATime) {
+    PoolSettings settings = pool_settings("pool-lock");
+    {
+        Pool first(settings);
+        EXPECT_TRUE(support::contains(support::failure_of([&] { Pool second(settings); }), "is in use by another run"));
+    }
+    EXPECT_NO_THROW(Pool again(settings));
+}
+
 TEST(Pool, SecondRunHitsTheCacheAndFailedRunIsNotStored) {
     PoolSettings settings = pool_settings("pool-cache");
     Pool pool(settings);

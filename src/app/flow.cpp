@@ -245,12 +245,10 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
     return target.path;
 }
 
-std::vector<std::string> candidate_corners(const Config& config, const CellSet& set, const std::string& set_name, const std::string& flavour) {
+std::vector<std::string> candidate_corners(const Config& config, const CellSet& set, const std::string& flavour) {
     std::vector<std::string> corners;
-    if (std::count(config.candidates.sets.begin(), config.candidates.sets.end(), set_name) == 0) return corners;
-    const std::vector<std::string>& built = set.corners_of_flavour(flavour);
     for (const std::string& corner : config.candidates.corners_of_flavour(flavour))
-        if (std::find(built.begin(), built.end(), corner) != built.end()) corners.push_back(corner);
+        if (!config.candidates_built(set, flavour, corner).empty()) corners.push_back(corner);
     return corners;
 }
 

@@ -81,9 +81,9 @@ UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, con
 // with its candidate library, one heavy and one light output both ways round
 UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner);
 
-// the corners at which the set named set_name (sample or release) builds
+// the corners at which the set (sample or release) builds
 // the candidate libraries of one flavour, in the order of [candidates]
-std::vector<std::string> candidate_corners(const Config& config, const CellSet& set, const std::string& set_name, const std::string& flavour);
+std::vector<std::string> candidate_corners(const Config& config, const CellSet& set, const std::string& flavour);
 
 // each cell alone in its candidate library; the paths written
 std::vector<std::string> write_candidates(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,

@@ -302,11 +302,9 @@ int main(int argc, char** argv) {
                     for (const std::string& each_flavour : set.flavours) {
                         // candidates aged in this set too (FAx1_R at the operating point)
                         std::vector<std::string> aged_cells = set.cells;
-                        bool built_here = std::count(config.candidates.sets.begin(), config.candidates.sets.end(),
-                                                     age_release ? "release" : "sample") > 0;
-                        for (const std::string& each_corner : config.candidates.corners_of_flavour(each_flavour))
-                            if (built_here && config.corner(each_corner).age == "aged")
-                                for (const std::string& cell : config.candidates.cells)
+                        for (const std::string& each_corner : candidate_corners(config, set, each_flavour))
+                            if (config.corner(each_corner).age == "aged")
+                                for (const std::string& cell : config.candidates_built(set, each_flavour, each_corner))
                                     if (std::find(aged_cells.begin(), aged_cells.end(), cell) == aged_cells.end()) aged_cells.push_back(cell);
                         for (const std::string& cell : aged_cells) {
                             std::string name = cell_name(config, cell, each_flavour);
@@ -532,13 +530,8 @@ int main(int argc, char** argv) {
             }
             // cells kept out of the libraries, each in a library of its own
             for (const std::string& each_flavour : built_flavours) {
-<<<<<<< HEAD
-                for (const std::string& each_corner : config.candidates.corners_of_flavour(each_flavour)) {
+                for (const std::string& each_corner : candidate_corners(config, set, each_flavour)) {
                     std::vector<std::string> kept_out = config.candidates_built(set, each_flavour, each_corner);
-                    if (kept_out.empty()) continue;
-=======
-                for (const std::string& each_corner : candidate_corners(config, set, sample ? "sample" : "release", each_flavour)) {
->>>>>>> fax1aged
                     if (config.corner(each_corner).age == "aged")
                         age_stage(config, paths, each_flavour, each_corner, kept_out, config.probabilities, paths.build + "/netlists");
                     timed("characterise candidates " + each_flavour + " " + each_corner,

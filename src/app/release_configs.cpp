@@ -229,7 +229,7 @@ ConfigurationAgreement candidate_agreement(const Config& config, const Paths& pa
     ConfigurationAgreement out;
     out.flavour = flavour;
     std::vector<std::string>& disagree = out.disagreements;
-    std::vector<std::string> expected = candidate_corners(config, config.release, "release", flavour);
+    std::vector<std::string> expected = candidate_corners(config, config.release, flavour);
     std::vector<std::string> names = candidate_names(config, flavour);
     out.cells = names.size();
 

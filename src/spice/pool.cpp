@@ -3,6 +3,10 @@
 // ---------------------------------------------------------------------------
 #include "spice/pool.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
 #include <atomic>
 #include <chrono>
 #include <cstdio>
@@ -34,8 +38,24 @@ Pool::Pool(PoolSettings settings)
     for (int worker = 0; worker < settings_.workers; ++worker) {
         std::string folder = settings_.runs_folder + "/worker-" + std::to_string(worker + 1);
         std::filesystem::create_directories(folder);
+
+        // two runs in one folder would overwrite each other's deck and log
+        std::string lock = folder + "/lock";
+        int fd = open(lock.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+        if (fd < 0) throw Error("cannot open " + lock);
+        if (flock(fd, LOCK_EX | LOCK_NB) != 0) {
+            close(fd);
+            for (int held : locks_) close(held);
+            locks_.clear();
+            throw Error(folder + " is in use by another run; give it a build folder of its own (--build)");
+        }
+        locks_.push_back(fd);
         write_file_atomic(folder + "/.spiceinit", simulator_.spiceinit);
     }
+}
+
+Pool::~Pool() {
+    for (int fd : locks_) close(fd);
 }
 
 std::string Pool::digest(const Job& job) const { return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_); }

@@ -46,7 +46,12 @@ struct PoolTotals {
 
 class Pool {
 public:
+    // takes each worker folder for itself; a folder that another pool
+    // holds, in this process or another, is an error
     explicit Pool(PoolSettings settings);
+    ~Pool();
+    Pool(const Pool&) = delete;
+    Pool& operator=(const Pool&) = delete;
 
     // runs the jobs in a fixed order; every result is stored by job, so the
     // worker that ran it does not matter. Failures are gathered and thrown
@@ -67,6 +72,7 @@ private:
     std::map<std::string, std::string> cards_;
     Cache cache_;
     PoolTotals totals_;
+    std::vector<int> locks_;  // one held lock file a worker folder
 
     std::string simulate(int worker, const Job& job, double& cpu_seconds) const;
 };
