@@ -10,7 +10,7 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | --- | --- |
 | `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25 and MAJIxp5 at the two aged corners, with a derate pair per aged timing group and edge) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set built so far: the five cells in R at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and FAx1_R in its candidate libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-R.<corner>.md`, `reports/release-aged-R.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). The L and SL flavours are not in it yet |
+| `make release` | the release set: the five cells in R, L and SL at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C), 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
 
 The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
 
@@ -20,9 +20,9 @@ The project needs the machine's `signoff` command and OpenSTA (`sta`). `signoff`
 
     signoff run signoff/sample-fresh.toml
     signoff run signoff/sample-aged.toml
-    signoff run signoff/release-fresh.toml -D flavour=R
-    signoff run signoff/release-aged.toml -D flavour=R
-    signoff run signoff/fax1-candidate.toml -D flavour=R
+    signoff run signoff/release-fresh.toml -D flavour=R     (and L, SL)
+    signoff run signoff/release-aged.toml -D flavour=R      (and L, SL)
+    signoff run signoff/fax1-candidate.toml -D flavour=R    (and L, SL)
     signoff run signoff/fax1-candidate-aged.toml
 
 Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet, and every part of the plan not built yet, stand in `signoff/pending`.
@@ -44,7 +44,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
 | `epoch-arcs write --flavour F --corner C [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `derates.csv`; with `--candidate`, one library a cell under `build/candidates/` |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
-| `epoch-arcs release [--require-hits]` | the same for the release set of `config/asap7.toml` |
+| `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours |
 | `epoch-arcs release-configs [--fresh FILE --aged FILE] [--candidates FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour: the same corners, the library that the project writes at each, the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; any disagreement fails |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
