@@ -273,8 +273,8 @@ Building R at all five corners on the new grid showed a budget that CI could no 
    * - E2
      - The default groups of XOR2xp5 (A to Y and B to Y, rise and fall) miss the derate check by 13.1% to 15.6% at both aged corners. A default group takes the slower of two states at each point, and the two states' own slew terms have opposite signs (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps); each state's own group passes.
      - medium
-     - Open. The eight derates are dropped from the aged libraries and listed with their errors. A fit per region of the slower state, or no derate on such a default group, was not tried.
-     - ``epoch-arcs derate-check --release`` under ``make release`` and the eight ``epoch-arcs:derates:*`` rows.
+     - Open. The derates are dropped from the aged libraries and listed with their errors: eight in R, and with L and SL in the release eight more in each (5.96% to 18.38%), the same four groups at both aged corners. A fit per region of the slower state, or no derate on such a default group, was not tried.
+     - ``epoch-arcs derate-check --release`` under ``make release`` and the 24 ``epoch-arcs:derates:*`` rows.
    * - E3
      - The rule that picks the exchanged-derates fault's arc chose MAJIxp5 C to Y on the doubled grid and B to Y on the new one (over the sample's cells), so the old patch would have exchanged derates on an arc whose exchange the check might not see.
      - low
@@ -285,3 +285,44 @@ Building R at all five corners on the new grid showed a budget that CI could no 
      - low
      - Fixed. CI copies and compares each written folder that exists after either run, so a folder present after only one of them still fails.
      - ``.ci/run``.
+
+8 Findings while building the release in L and SL
+=================================================
+
+Adding L and SL, FAx1_R at the operating point and the release benchmark showed two hazards in shared state, one window too short at the operating point and one cost that a single table pays alone. Each stands below with its case, fix or reason for none, and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - G1
+     - The second route took the table's rows of a cell by its base name, so with three flavours in the table every flavour would have been aged with SL's rows.
+     - high
+     - Fixed. The second route runs once a flavour with that flavour's rows and its own INVx8, and the report has a section a flavour.
+     - ``SecondRoute.EveryFlavourMustPassInBothOrders``, ``SecondRoute.EachFlavourChecksItsOwnInverter``, ``SecondRoute.ReportCarriesEveryFlavour``, and ``epoch-arcs second-route --release`` under ``make release``.
+   * - G2
+     - Two ``epoch-arcs`` runs on one build folder shared ``build/runs/worker-N``. A run beside another garbled 11 of its decks, and because the loads decks of one state differ only in their loads, a deck whose log was overwritten by its twin can pass the reader and be cached under the wrong deck.
+     - high
+     - Fixed. The pool holds a lock on each worker folder while it lives, and a second pool on the same folders is refused with the folder named.
+     - ``Pool.WorkerFoldersAreHeldByOnePoolAtATime``.
+   * - G3
+     - At aged_tt_0p50v_100c, FAx1_R with 46.08 fF on both outputs had not settled 4 ns after its input, the longest window that four doublings reach from the loads deck's first window of 500 ps (SN 7.6 mV short of the supply), so the unequal-load check failed there.
+     - medium
+     - Fixed. ``[unequal_loads]`` sets the first window by corner, 2000 ps at aged_tt_0p50v_100c and 500 ps elsewhere; the reference corner's decks are unchanged (their cache entries still hit).
+     - ``ConfigCandidates.FirstWindowOfTheLoadsDecksByCorner`` and ``epoch-arcs unequal-loads --corner aged_tt_0p50v_100c`` under ``make release``.
+   * - G4
+     - One table alone runs its row decks one after another on one worker, because a table's first round is one deck of up to 64 points. Against one ngspice process a point, which keeps both workers busy, the project's single table is slower in wall time though it uses less ngspice time.
+     - low
+     - Not fixed. In a library, many tables fill both workers (ngspice's process time is 94% to 98% of the two workers' wall time in the cold release), so splitting a table's first round would help a single table only.
+     - ``tests/cases/probes/one_process_per_point.sh`` and datasheet section 8.
+   * - G5
+     - The kept-out verdict of the unequal-load check reads only that FAx1's row stands in ``signoff/pending``, not that it carries the figure of the corner just measured, and it does not check that the aged netlist it simulates is the one the candidate was characterised on.
+     - low
+     - Open. Both files are written by the same ``make release`` from the same configuration, and the row's figures are compared with the report when the row is edited.
+     - None yet.
+
