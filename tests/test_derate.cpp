@@ -138,6 +138,21 @@ TEST(DerateCheck, WorstPointPickedInBothOrders) {
     EXPECT_THROW(worst_point({}), Error);
 }
 
+// a 50% single-factor error on a 1 ps delay is 0.25 of the 2 ps bound, a 10%
+// one on 100 ps is twice its 5 ps bound: the second is the worst
+TEST(DerateCheck, WorstSingleFactorPointByTheBoundInBothOrders) {
+    DeratePoint tiny = point(1e-12, 1e-12);
+    tiny.scalar = 1.5e-12;
+    DeratePoint slow = point(100e-12, 100e-12);
+    slow.scalar = 110e-12;
+    std::vector<DeratePoint> points = {tiny, slow};
+    EXPECT_EQ(worst_scalar_point(points).simulated, 100e-12);
+    std::swap(points[0], points[1]);
+    EXPECT_EQ(worst_scalar_point(points).simulated, 100e-12);
+    EXPECT_NEAR(worst_scalar_point(points).scalar_error(), 0.10, 1e-12);
+    EXPECT_THROW(worst_scalar_point({}), Error);
+}
+
 // ---------------------------------------------------------------------------
 // derates read back from a written library
 // ---------------------------------------------------------------------------

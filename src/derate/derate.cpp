@@ -102,6 +102,8 @@ double DeratePoint::scalar_error() const { return (scalar - simulated) / simulat
 
 double DeratePoint::excess() const { return std::abs(predicted - simulated) / derate_bound(simulated); }
 
+double DeratePoint::scalar_excess() const { return std::abs(scalar - simulated) / derate_bound(simulated); }
+
 bool DeratePoint::pass() const { return excess() <= 1; }
 
 const DeratePoint& worst_point(const std::vector<DeratePoint>& points) {
@@ -116,7 +118,7 @@ const DeratePoint& worst_scalar_point(const std::vector<DeratePoint>& points) {
     if (points.empty()) throw Error("no derate check point to take the worst of");
     const DeratePoint* worst = &points.front();
     for (const DeratePoint& point : points)
-        if (std::abs(point.scalar_error()) > std::abs(worst->scalar_error())) worst = &point;
+        if (point.scalar_excess() > worst->scalar_excess()) worst = &point;
     return *worst;
 }
 

@@ -49,12 +49,14 @@ struct DeratePoint {
     double error() const;          // (predicted - simulated) / simulated
     double scalar_error() const;
     double excess() const;         // |predicted - simulated| / bound; past 1 misses
+    double scalar_excess() const;  // the same for the single factor's prediction
     bool pass() const;
 };
 
 // the point whose excess is greatest, the first of equals; none fails
 const DeratePoint& worst_point(const std::vector<DeratePoint>& points);
-// the point whose single-factor error is greatest in size
+// the point whose single-factor prediction lies furthest past the bound, so
+// that a near-zero delay at a slow ramp does not stand as a huge percentage
 const DeratePoint& worst_scalar_point(const std::vector<DeratePoint>& points);
 
 }  // namespace epoch
