@@ -107,6 +107,12 @@ TEST(EarlierDerates, GarbledRowsFailNamingTheLine) {
     EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1 | 3, 4 | 1 | -1.00% | pass |")), "case.md:13:"));
     EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4, 5 | 1 | -1.00% | pass |")), "case.md:13:"));
     EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4 | 1 | -1.00 | pass |")), "case.md:13:"));
+    EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4 | 1 | -1.00% (x ps) | pass |")),
+                         "not a percentage"));
+    EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4 | 1 | -1.00% (2.50) | pass |")),
+                         "not a percentage"));
+    EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4 | 1 | (2.50 ps) | pass |")),
+                         "not a percentage"));
     EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4 | 1 | -1.00% | passes |")), "case.md:13:"));
     EXPECT_TRUE(contains(parse_failure(with_line(13, "| CASEx1_R/A-Y/rise | 1 | 0 | 48 | -3.31% | 1, 2 | 3, 4 | 1 | -1.00% | pass")), "case.md:13:"));
 

@@ -62,7 +62,12 @@ EarlierDerate parse_row(const std::vector<std::string>& cells, const std::string
     if (!parse_percent(cells[4], row.worst)) throw Error(where + ": the worst error '" + cells[4] + "' is not a percentage");
     if (!parse_pair(cells[5], predicted, simulated)) throw Error(where + ": '" + cells[5] + "' is not a predicted and an aged run delay");
     if (!parse_pair(cells[6], row.slew, row.load)) throw Error(where + ": '" + cells[6] + "' is not a slew and a load");
-    if (!parse_percent(cells[8], scalar_worst)) throw Error(where + ": the scalar worst '" + cells[8] + "' is not a percentage");
+    // the scalar worst is a percentage, in later reports with its difference in ps beside it
+    std::string scalar_cell = cells[8];
+    static const std::regex with_ps(R"((\S+) \(-?[0-9]+\.[0-9]+ ps\))");
+    std::smatch parts;
+    if (std::regex_match(scalar_cell, parts, with_ps)) scalar_cell = parts[1];
+    if (!parse_percent(scalar_cell, scalar_worst)) throw Error(where + ": the scalar worst '" + cells[8] + "' is not a percentage");
     row.verdict = cells[9];
     if (row.verdict != "pass" && row.verdict != "MISS" && row.verdict != "dropped, misses")
         throw Error(where + ": the verdict '" + row.verdict + "' is not pass, MISS or dropped, misses");

@@ -380,8 +380,8 @@ std::string derate_markdown(const std::vector<DerateReport>& reports, const std:
             out << "| " << edge.key << " | " << fixed(edge.derate.k, 4) << " | " << fixed(edge.derate.c, 4) << " | " << edge.points.size() << " | "
                 << signed_percent(worst.error()) << " | " << fixed(worst.predicted * 1e12, 2) << ", " << fixed(worst.simulated * 1e12, 2) << " | "
                 << fixed(worst.slew * 1e12, 1)
-                << ", " << fixed(worst.load * 1e15, 3) << " | " << fixed(edge.derate.scalar, 4) << " | " << signed_percent(scalar.scalar_error()) << " | "
-                << derate_verdict(edge) << " |\n";
+                << ", " << fixed(worst.load * 1e15, 3) << " | " << fixed(edge.derate.scalar, 4) << " | " << signed_percent(scalar.scalar_error()) << " ("
+                << fixed((scalar.scalar - scalar.simulated) * 1e12, 2) << " ps) | " << derate_verdict(edge) << " |\n";
         }
     }
     return out.str();
@@ -435,7 +435,8 @@ std::string format_derate_check(const DerateReport& report) {
         out << "  " << padded(edge.key, 46) << "k " << fixed(edge.derate.k, 4) << " c " << fixed(edge.derate.c, 4) << "  worst "
             << signed_percent(worst.error()) << " (" << fixed((worst.predicted - worst.simulated) * 1e12, 2) << " ps at "
             << fixed(worst.slew * 1e12, 1) << " ps, " << fixed(worst.load * 1e15, 3) << " fF)  scalar " << fixed(edge.derate.scalar, 4)
-            << " worst " << signed_percent(scalar.scalar_error()) << (edge.written ? "" : "  dropped") << (edge.pass() ? "" : "  MISS") << "\n";
+            << " worst " << signed_percent(scalar.scalar_error()) << " (" << fixed((scalar.scalar - scalar.simulated) * 1e12, 2) << " ps)"
+            << (edge.written ? "" : "  dropped") << (edge.pass() ? "" : "  MISS") << "\n";
     }
     size_t within = 0;
     for (const EdgeCheck& edge : report.edges) within += edge.pass();
