@@ -44,7 +44,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at ref_tt_0p70v_25c, the five in R at fresh_tt_0p70v_100c and fresh_tt_0p50v_100c, and INVx8, NAND4xp25 and MAJIxp5 in R at aged_tt_0p70v_100c and aged_tt_0p50v_100c, with derates (section 5). FAx1 is characterised in the three flavours at the same corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at all five corners, 15 libraries, the aged ones with derates (section 5). The CI sample builds the five in R at the reference and fresh 100 C corners and INVx8, NAND4xp25 and MAJIxp5 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -149,34 +149,61 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and the other four cells from 0.36 to 23.04 fF. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the reference corner has its own. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the extension of each library of the release, from the cold release run of section 8.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the reference corner has its own. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. FAx1's candidates stand in section 7.3.
 
 .. list-table::
    :header-rows: 1
 
    * - library
-     - greatest output slew at the heaviest load, and the input slew it follows
      - last slew index
+     - greatest output slew at the heaviest load, and the input slew it follows
    * - R, ref_tt_0p70v_25c
-     - 608.9 ps at 320 ps and 656.9 ps at 640 ps (AOI211xp5 A1 to Y rise)
      - 905.1 ps (10 rows)
+     - 708.5 ps at 905.1 ps
    * - R, fresh_tt_0p70v_100c
-     - 673.8 ps at 320 ps (AOI211xp5 A1 to Y rise)
-     - 905.1 ps
+     - 905.1 ps (10 rows)
+     - 779.7 ps at 905.1 ps
    * - R, aged_tt_0p70v_100c
-     - 712.7 ps at 320 ps (AOI211xp5 A1 to Y rise)
-     - 905.1 ps
+     - 905.1 ps (10 rows)
+     - 809.5 ps at 905.1 ps
    * - R, fresh_tt_0p50v_100c
-     - 1209.1 ps at 320 ps (AOI211xp5 C to Y rise) and 1322.1 ps at 1280 ps (A1 to Y rise)
      - 1810.2 ps (12 rows)
+     - 1431.2 ps at 1810.2 ps
    * - R, aged_tt_0p50v_100c
-     - 1375.5 ps at 5 ps (AOI211xp5 A1 to Y rise)
-     - 1810.2 ps
-   * - FAx1_R candidate, ref_tt_0p70v_25c (doubled)
-     - 1187.8 ps at 320 ps (B to SN rise) and 1301.4 ps at 1280 ps (CI to SN rise)
-     - 2560 ps (10 rows)
+     - 1810.2 ps (12 rows)
+     - 1550.4 ps at 1810.2 ps
+   * - L, ref_tt_0p70v_25c
+     - 640 ps (9 rows)
+     - 573.5 ps at 640 ps
+   * - L, fresh_tt_0p70v_100c
+     - 905.1 ps (10 rows)
+     - 695.5 ps at 905.1 ps
+   * - L, aged_tt_0p70v_100c
+     - 905.1 ps (10 rows)
+     - 706.9 ps at 905.1 ps
+   * - L, fresh_tt_0p50v_100c
+     - 1280 ps (11 rows)
+     - 1053.3 ps at 1280 ps
+   * - L, aged_tt_0p50v_100c
+     - 1280 ps (11 rows)
+     - 1099.0 ps at 1280 ps
+   * - SL, ref_tt_0p70v_25c
+     - 640 ps (9 rows)
+     - 532.6 ps at 640 ps
+   * - SL, fresh_tt_0p70v_100c
+     - 640 ps (9 rows)
+     - 599.7 ps at 640 ps
+   * - SL, aged_tt_0p70v_100c
+     - 640 ps (9 rows)
+     - 603.3 ps at 640 ps
+   * - SL, fresh_tt_0p50v_100c
+     - 905.1 ps (10 rows)
+     - 831.5 ps at 905.1 ps
+   * - SL, aged_tt_0p50v_100c
+     - 905.1 ps (10 rows)
+     - 847.4 ps at 905.1 ps
 
-``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the five sample libraries and in the release on its five libraries and the FAx1 candidate.
+``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the five sample libraries and in the release on its 15 libraries and the four FAx1 candidates.
 
 4.3 Pin capacitance
 -------------------
@@ -247,20 +274,23 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner holds the five R cells; in the CI sample it holds INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the five cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the extension at both supplies, from the cold release run of section 8.
+In the release each aged corner holds the five cells in R, L and SL; in the CI sample it holds INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the five cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
 
 .. list-table::
    :header-rows: 1
 
-   * - supply
-     - last slew
-     - needed by
-   * - 0.70 V
-     - 905.1 ps in both
-     - fresh: AOI211xp5 A1 to Y rises in 673.8 ps at 320 ps input slew; aged: the same arc in 712.7 ps
-   * - 0.50 V
-     - 1810.2 ps in both
-     - fresh: AOI211xp5 A1 to Y rises in 1322.1 ps at 1280 ps; aged: the same arc in 1375.5 ps at 5 ps
+   * - flavour
+     - 0.70 V, fresh and aged
+     - 0.50 V, fresh and aged
+   * - R
+     - 905.1 ps
+     - 1810.2 ps
+   * - L
+     - 905.1 ps
+     - 1280 ps
+   * - SL
+     - 640 ps
+     - 905.1 ps
 
 A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks split by slew rows: the kit's seven rows in one deck and the added rows of each round in another. In the CI sample, whose aged libraries lack AOI211xp5, the aged 0.50 V library reaches 1280 ps alone and adds 1810.2 ps to share the fresh index. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
 
@@ -271,9 +301,9 @@ Ageing slows every rising output and speeds some falling ones. Over all points o
 
 Every aged timing group (each state's group and the default group) carries, for each output edge, a factor k and a slew term c, so that aged = k x fresh + c x slew. Both are fitted by Eigen least squares over every grid point of the fresh twin's and the aged table, each point weighted by 1 / max(5% of the aged delay, 2 ps), the check's own measure. The single factor (c = 0) is fitted the same way and written beside the pair. The aged library declares ``aged_cell_rise_derate``, ``aged_cell_rise_slew_term``, ``aged_cell_rise_scalar_derate`` and the three fall attributes with ``define`` and writes them in each timing group, and ``derates.csv`` beside it lists every pair with its worst weighted residual on the grid. The default group's fit uses the slowest state at each point of both tables.
 
-``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
+``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 56 of 60 groups and edges pass at each aged corner, within -4.59% at worst. The eight that miss are the default groups of XOR2xp5, rise and fall of A to Y and B to Y at both corners, by 13.1% to 15.6%. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The eight are dropped from the aged libraries and stand in ``signoff/pending`` with their errors. The single factor's worst error, reported and not gated, is 9.6% to 21.9% at 0.70 V and 5.2% to 24.5% at 0.50 V.
+In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 56 of 60 groups and edges pass at each aged corner in every flavour. The worst passing errors are -4.56% and -4.59% in R (0.70 and 0.50 V), -4.22% and -4.78% in L and -3.81% and -4.21% in SL. The four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.3% to 18.4% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there is 9.6% to 21.9% (6.8 to 15.5 ps) in R at 0.70 V and 5.2% to 24.5% at 0.50 V, up to 25.7 ps in L and SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (SL at 0.70 V: +593.36%, 3.41 ps).
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
@@ -306,7 +336,7 @@ The margins to the 5% bound are small, 0.4% to 0.6%, and the worst points moved 
 
 A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.013524 and c = -0.01534619 in the aged library. At 226.274 ps and 2.03647 fF (u = v = 0.414214 in the cell of 160 to 320 ps and 1.44 to 2.88 fF) the fresh library's corners 57.9822, 80.3522, 76.7982 and 106.283 ps interpolate to 67.2482 and 89.0112 ps along load and 76.2627 ps between them, and 1.013524 x 76.2627 - 0.01534619 x 226.274 = 73.822 ps, which is the report's 73.82 ps (the aged run gives 76.66 ps, -3.71%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
 
-The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Over the CI sample's three cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's five cells AOI211xp5 C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
+The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Over the CI sample's three cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's five cells in all three flavours AOI211xp5_R C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
 
 6 Job pool and cache
 ====================
@@ -362,7 +392,7 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same five R cells at every corner (section 7.2).
+CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same five cells at every corner in every flavour (section 7.2).
 
 The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6.
 
@@ -375,40 +405,159 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R at all five corners and FAx1_R in its candidate libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c, checks the slew range of the seven libraries, writes ``reports/ageing.md``, runs the pairing check and the second route at both aged corners (``reports/second-route.<corner>.md``) and the derate check against the report of the doubled grid (``reports/derates.md``). It then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=R``, writes one signoff report a corner (``reports/release-fresh-R.<corner>.md``, ``reports/release-aged-R.<corner>.md``), signs off the FAx1 candidate and runs the unequal-load check of section 7.3, which writes ``reports/unequal-loads.ref_tt_0p70v_25c.md``. The same check then runs for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``), and ``signoff run signoff/fax1-candidate-aged.toml`` signs off that candidate. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused. Both release configurations take the flavour as a variable, so that L and SL need no new files; they are not in the release yet (``epoch-arcs:release:libraries``).
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports name the ``make release`` run of commit 0a63bab, whose decks all came from the cache of the cold run of section 8 (the 14 loads decks of the unequal-load check excepted, which the cold run did not reach). Both configurations ended SIGNOFF PASS. ``release-fresh-R`` passed liberty 57 of 57, logic 15 of 15 and arcs 834 of 834, with a reference median of 2.4912% over 5880 entries (bound 25%), and ``release-aged-R`` liberty 38 of 38, logic 10 of 10 and arcs 556 of 556, the defined derate attributes included. The FAx1_R candidate passed liberty 7 of 7, logic 2 of 2 and arcs 207 of 207, with a reference median of 3.1392%. The table gives each corner's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps.
+The committed reports name the ``make release`` run of commit fd5559f, whose decks all came from the cache of the cold flavour runs and the first ``make release`` of section 8. Every configuration ended SIGNOFF PASS. The table gives the items of each.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - configuration
+     - liberty
+     - logic
+     - arcs
+     - reference median (bound 25%)
+   * - release-fresh-R
+     - 57 of 57
+     - 15 of 15
+     - 834 of 834
+     - 2.4912% over 5880 entries
+   * - release-fresh-L
+     - 57 of 57
+     - 15 of 15
+     - 834 of 834
+     - 1.9901% over 5880 entries
+   * - release-fresh-SL
+     - 57 of 57
+     - 15 of 15
+     - 840 of 840
+     - 1.9562% over 5880 entries
+   * - release-aged-R, release-aged-L
+     - 38 of 38
+     - 10 of 10
+     - 556 of 556
+     - not compared (no aged kit tables)
+   * - release-aged-SL
+     - 38 of 38
+     - 10 of 10
+     - 562 of 562
+     - not compared
+   * - fax1-candidate-R
+     - 7 of 7
+     - 2 of 2
+     - 207 of 207
+     - 3.1392%
+   * - fax1-candidate-L, fax1-candidate-SL
+     - 7 of 7
+     - 2 of 2
+     - 213 of 213
+     - section 7.3
+   * - fax1-candidate-aged-R
+     - 7 of 7
+     - 2 of 2
+     - 195 of 195
+     - not compared
+
+The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md``. The histograms below count the entries of each flavour by their error against the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - error (%)
+     - R
+     - L
+     - SL
+   * - 0 to 1
+     - 904
+     - 1327
+     - 1364
+   * - 1 to 2
+     - 1115
+     - 1621
+     - 1621
+   * - 2 to 3
+     - 1371
+     - 1058
+     - 1088
+   * - 3 to 5
+     - 1526
+     - 1173
+     - 1004
+   * - 5 to 10
+     - 711
+     - 390
+     - 469
+   * - 10 to 25
+     - 184
+     - 214
+     - 194
+   * - over 25
+     - 69
+     - 97
+     - 140
+
+The next table gives each library's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps. No library, cell or corner missed, so none is left out. The R figures equal those of the release run of commit 0a63bab, on the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
      - worst delay
      - worst slew
-   * - ref_tt_0p70v_25c
+   * - R, ref_tt_0p70v_25c
      - -6.24% (-1.02 ps), MAJIxp5 B to Y when !A & C, rise, between points
      - -2.86% (-2.06 ps), AOI211xp5 C to Y fall, between points
-   * - fresh_tt_0p70v_100c
+   * - R, fresh_tt_0p70v_100c
      - -2.35% (-1.14 ps), MAJIxp5 B to Y when !A & C, rise, between points
      - -2.24% (-2.91 ps), AOI211xp5 B to Y fall, between points
-   * - aged_tt_0p70v_100c
+   * - R, aged_tt_0p70v_100c
      - -2.82% (-0.65 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
      - -2.72% (-2.76 ps), AOI211xp5 C to Y when A1 & !A2 & !B, fall, between points
-   * - fresh_tt_0p50v_100c
+   * - R, fresh_tt_0p50v_100c
      - -4.36% (-2.43 ps), MAJIxp5 B to Y when !A & C, rise, between points
      - +3.58% (+1.72 ps), MAJIxp5 B to Y when !A & C, rise, between points
-   * - aged_tt_0p50v_100c
+   * - R, aged_tt_0p50v_100c
      - -4.35% (-1.98 ps), MAJIxp5 B to Y when !A & C, rise, grid point
      - -2.45% (-6.34 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+   * - L, ref_tt_0p70v_25c
+     - -4.33% (-0.83 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.16% (-1.60 ps), INVx8 A to Y fall, between points
+   * - L, fresh_tt_0p70v_100c
+     - +2.83% (+1.28 ps), XOR2xp5 B to Y rise, between points
+     - -2.27% (-2.33 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
+   * - L, aged_tt_0p70v_100c
+     - -2.13% (-0.91 ps), AOI211xp5 B to Y when !A1 & A2 & !C, fall, between points
+     - -2.49% (-0.79 ps), MAJIxp5 A to Y when !B & C, rise, between points
+   * - L, fresh_tt_0p50v_100c
+     - -1.94% (-0.52 ps), NAND4xp25 A to Y rise, between points
+     - -2.25% (-7.88 ps), NAND4xp25 C to Y rise, between points
+   * - L, aged_tt_0p50v_100c
+     - -2.65% (-2.89 ps), INVx8 A to Y fall, between points
+     - -2.45% (-5.79 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+   * - SL, ref_tt_0p70v_25c
+     - -2.56% (-0.18 ps), MAJIxp5 B to Y when A & !C, fall, between points
+     - -1.77% (-0.74 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+   * - SL, fresh_tt_0p70v_100c
+     - +3.78% (+0.23 ps), MAJIxp5 C to Y fall, grid point
+     - -1.55% (-0.74 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+   * - SL, aged_tt_0p70v_100c
+     - +3.01% (+0.24 ps), MAJIxp5 C to Y fall, between points
+     - -2.07% (-2.24 ps), AOI211xp5 B to Y fall, between points
+   * - SL, fresh_tt_0p50v_100c
+     - +4.77% (+1.55 ps), XOR2xp5 B to Y fall, between points
+     - -1.89% (-0.91 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+   * - SL, aged_tt_0p50v_100c
+     - +2.97% (+0.44 ps), MAJIxp5 A to Y when !B & C, fall, grid point
+     - -2.05% (-1.58 ps), AOI211xp5 B to Y when A1 & !A2 & !C, fall, between points
 
-Earlier releases built L and SL at the reference corner on the doubled grid, with reference medians of 1.9899% and 1.9551% (release run of the decks of commit 017c632). Of the 17640 entries of the three flavours then, 306 lay 25% or more from the kit, and 214 of them were XOR2xp5 output slews, spread over every input slew; their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
+Of the 17640 reference entries of the three flavours, 306 lie 25% or more from the kit, as many as in the earlier releases on the doubled grid, where 214 of them were XOR2xp5 output slews spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
 7.3 FAx1, kept out of the libraries
 -----------------------------------
 
 FAx1's SN edge waits for CON to charge its own load in every state in which an input moves CON. The kit times this with timing groups on SN related to the output CON, which OpenSTA reads with "Warning 1212: timing group from output port", and the specification allows no warning. A three-dimensional table with ``related_output_pin`` is read with no warning, but OpenSTA's gate delay takes the other output's load as zero (a probe gave 4.1 ps whether the other output carried 1 fF or 50 fF; design review T1). No Liberty form that OpenSTA reads cleanly times SN at unequal loads, so FAx1 is characterised like every other cell, with both outputs at the table load, and checked at unequal loads. While that check misses, FAx1 stays out of the written libraries and stands in ``signoff/pending`` by name in each flavour, with its worst case.
 
-FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). ``signoff run signoff/fax1-candidate.toml`` signs the candidate off under ``make release`` for each flavour of the release, with both outputs at the table load as the library states them. It ended SIGNOFF PASS for R in the release run of section 7.2 and, in earlier releases, for L and SL. FAx1's index stays doubled while it is kept out.
+FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). At the operating point FAx1_R's SN slews past 2560 ps (3383.3 ps at 5120 ps input slew, CI to SN rise), so its aged candidate's index runs to 5120 ps in 11 rows. ``signoff run signoff/fax1-candidate.toml`` signs the candidate off under ``make release`` for each flavour of the release, with both outputs at the table load as the library states them. It ended SIGNOFF PASS in every flavour in the release run of section 7.2. FAx1's index stays doubled while it is kept out.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +571,7 @@ FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref
    * - R
      - 2560 ps
      - 7, 2, 207
-     - 3.1423%
+     - 3.1392%
      - 3.29% (0.84 ps) under, B to CON when A & !CI, rise, grid point
      - 8.66 ps (2.62%) under, CI to CON when A & !B, fall, between points
    * - L
@@ -434,9 +583,15 @@ FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref
    * - SL
      - 1280 ps
      - 7, 2, 213
-     - 2.0667%
+     - 2.0680%
      - 2.58% (1.08 ps) under, CI to CON when A & !B, fall, between points
      - 2.26 ps (1.59%) under, CI to CON when A & !B, fall, between points
+   * - R at aged_tt_0p50v_100c
+     - 5120 ps
+     - 7, 2, 195
+     - not compared
+     - 2.69% (9.17 ps) under, CI to SN when A & B, rise, between points
+     - 3.48% (41.97 ps) under, CI to CON fall, between points
 
 In signoff's liberty check OpenSTA read each candidate with no complaint. The candidates hold no CON to SN group, the difference from the kit that section 3.2 lists.
 
@@ -468,9 +623,16 @@ In every flavour the check misses, and FAx1 stays out. CON is within 10% in ever
      - -90.81%: A falling, B=0 CI=1, SN fall, 278.31 against 25.58 ps
      - -0.71%, CON rise with A falling, 0.72 fF
 
-The R figures are from the release run of section 7.2, which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names, on decks with the learning run of section 4.1; they equal those of the earlier release run on the decks of commit 017c632, which also gave the L and SL figures of ``signoff/pending``.
+The figures are from the release run of section 7.2, which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names, on decks with the learning run of section 4.1. They equal those of the earlier release runs, R's on the same decks and L's and SL's on the decks of commit 017c632.
 
 At the operating point, aged_tt_0p50v_100c, ``make release`` also builds FAx1_R's candidate, ``build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib``, from its aged netlist and without derates, because no fresh FAx1 library is built at 0.50 V. The check there simulates the aged netlist on which the candidate was characterised, ``build/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp``, which is also the file that signoff simulates through its ``netlist`` key, and OpenSTA reads the aged candidate. A missing netlist or library fails with its path, and so does a netlist with no ``VAGE_`` source. A miss passes only while FAx1_R's row stands in ``signoff/pending`` and the written library of that corner, ``build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib``, leaves FAx1 out. The report names the corner and the aged netlist. The loads decks there start from a window of 2 ns instead of 500 ps (``first_window_ps_at`` in ``config/asap7.toml``). With 46.08 fF on both outputs SN was still 7.6 mV short of the supply after 4 ns, the last window that four tries reach from 500 ps, and it settled within 1% only in the 8 ns window. The reference corner keeps its decks unchanged. FAx1 is built at no other 100 C corner while it misses, because a check of every flavour at every corner would add about four hours to the release for a cell that is left out (design review U5).
+
+At the operating point the check misses as it does at 25 C, and by more. In the release run of section 7.2, 24 of the 48 cases lie past 10%, all of them on SN. The worst is +244.05%, CI falling with A=0 and B=1, CON at 0.72 fF and SN at 46.08 fF, where SN falls in 643.48 ps in ngspice and in 2213.91 ps in OpenSTA, and with the loads exchanged -92.35% (CI falling, A=1 B=0: 1135.67 against 86.89 ps). CON stays within 3.17% in every case, and the equal-load second simulation agrees within 1.21%. The candidate itself signs off (``fax1-candidate-aged-R``, section 7.2), so its tables hold at equal loads; it is SN's dependence on CON's load that no form of the library can carry.
+
+The full table of cases at the operating point follows.
+
+.. include:: ../reports/unequal-loads.aged_tt_0p50v_100c.md
+   :literal:
 
 The full table of cases at the reference corner, written by ``make release``, follows.
 
@@ -480,7 +642,7 @@ The full table of cases at the reference corner, written by ``make release``, fo
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 81a5e96 on a clean clone (2026-12-20), pinned with taskset to two cores and started with no locale variable in its environment, which ended with exit 0 after about 2703 s, 45 minutes. The unit tests (309) took 79 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit b9d57bf on a clean clone (2026-12-20), pinned with taskset to two cores and started with no locale variable in its environment, beside the release's runs on other cores, which ended with exit 0 after about 2443 s, 41 minutes. The unit tests (341) took 75 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -488,29 +650,31 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 337 s
+     - 335 s
    * - discovery, three flavours
      - 4 s
    * - discovery against the kit, 18 cells
      - 2 s
-   * - release configurations against the release set
+   * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
+     - 2 s
+   * - release configurations and candidate configurations against the configuration
      - 0 s
    * - characterise the sample (cold cache)
-     - 1821 s
+     - 1662 s
    * - slew range of the five libraries
      - 0 s
    * - ageing model and duties
-     - 3 s
+     - 2 s
    * - aged netlist pairing, both probability sets
-     - 1 s
+     - 2 s
    * - second route, both probability sets
      - 8 s
    * - derates at unseen points, both aged corners
-     - 365 s
+     - 288 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 73 s
+     - 59 s
    * - signoff run signoff/sample-aged.toml, with five faults
-     - 77 s
+     - 71 s
    * - reference and 100 C reports
      - 1 s
    * - second run from the cache
@@ -520,7 +684,7 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
 
 The step times move with the machine's load: the same decks took 274.8 s and 320.1 s at ref_tt_0p70v_25c and 686.4 s and 618.9 s at fresh_tt_0p50v_100c in two CI runs on this machine beside other runs. The CI run of commit c5e5d9e, which still characterised FAx1_R's candidate, took about 3907 s: the candidate alone took 1279 s (66 decks, 1272 points), and its sign-off and unequal-load check another 54 s. FAx1's candidate is therefore built by ``make release`` alone (design review E1), and CI keeps the five R cells at the three fresh corners and three of them at the two aged ones.
 
-The release is timed in two runs on two workers. The cold run of commit c5e5d9e (a clean clone, an empty cache, pinned to two cores beside a CI run on two others) took 265 s to set up and build, 3450 s to characterise and write, 0 s for the slew range, 2 s for pairing and 18 s for the second route at both aged corners, and 686 s for the derate check. The table gives each library's share of the characterisation; points count table points and pin capacitance runs, and the learning run of each deck's first point comes on top.
+The cold release was run as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone of commit d0fbd8a with an empty cache and an empty HOME, each pinned to two cores of its own with two workers (2026-12-20). R took 5701.5 s with its two FAx1 candidates, L 2350.0 s and SL 2090.9 s, after 240 s, 244 s and 240 s to set up and build. Run one after another on two workers, the characterisation would take the sum of the libraries' wall times below, 10121.8 s (2 h 49 min); that sum was not measured as one run. The three caches were then gathered into one clean clone of commit b9d57bf, where ``make release`` ran everything after the characterisation (section 7.2) from that cache: the derate check of L and SL had already run in a scratch build of the same decks (792 s on two workers), so only R's derate decks, the second routes and the unequal-load decks were simulated there. The table gives each library's share. Points count table points and pin capacitance runs, and the learning run of each deck's first point comes on top. ngspice's share is the ngspice processes' user and system time over two workers times the pool's wall time, read from the operating system's accounting of each finished process (``wait4``); the rest is the pool's own work (deck writing, cache, parsing) and workers waiting at the end of a round.
 
 .. list-table::
    :header-rows: 1
@@ -530,45 +694,133 @@ The release is timed in two runs on two workers. The cold run of commit c5e5d9e 
      - points
      - wall time
      - points a second
-     - per arc-state table
+     - ngspice's share
    * - R, ref_tt_0p70v_25c
      - 150
      - 1691
-     - 326.9 s
-     - 5.17
-     - 14.2 s
+     - 274.8 s
+     - 6.15
+     - 97.4%
    * - R, fresh_tt_0p70v_100c
      - 127
      - 1691
-     - 325.3 s
-     - 5.20
-     - 14.1 s
+     - 300.1 s
+     - 5.63
+     - 97.2%
    * - R, aged_tt_0p70v_100c
      - 127
      - 1691
-     - 308.9 s
-     - 5.47
-     - 13.4 s
+     - 305.8 s
+     - 5.53
+     - 98.5%
    * - R, fresh_tt_0p50v_100c
      - 150
      - 2013
-     - 617.8 s
-     - 3.26
-     - 26.9 s
+     - 596.5 s
+     - 3.37
+     - 96.3%
    * - R, aged_tt_0p50v_100c
      - 127
      - 2013
-     - 637.4 s
-     - 3.16
-     - 27.7 s
+     - 648.6 s
+     - 3.10
+     - 96.9%
    * - FAx1_R candidate, ref_tt_0p70v_25c
      - 66
      - 1272
-     - 1225.4 s
-     - 1.04
-     - 68.1 s
+     - 1083.2 s
+     - 1.17
+     - 96.9%
+   * - FAx1_R candidate, aged_tt_0p50v_100c
+     - 48
+     - 1398
+     - 2486.1 s
+     - 0.56
+     - 99.2%
+   * - L, ref_tt_0p70v_25c
+     - 127
+     - 1530
+     - 207.5 s
+     - 7.37
+     - 94.8%
+   * - L, fresh_tt_0p70v_100c
+     - 150
+     - 1691
+     - 305.5 s
+     - 5.54
+     - 95.3%
+   * - L, aged_tt_0p70v_100c
+     - 150
+     - 1691
+     - 293.3 s
+     - 5.77
+     - 96.7%
+   * - L, fresh_tt_0p50v_100c
+     - 150
+     - 1852
+     - 397.2 s
+     - 4.66
+     - 96.7%
+   * - L, aged_tt_0p50v_100c
+     - 127
+     - 1852
+     - 454.2 s
+     - 4.08
+     - 96.1%
+   * - FAx1_L candidate, ref_tt_0p70v_25c
+     - 48
+     - 1146
+     - 685.3 s
+     - 1.67
+     - 99.2%
+   * - SL, ref_tt_0p70v_25c
+     - 127
+     - 1530
+     - 197.2 s
+     - 7.76
+     - 93.9%
+   * - SL, fresh_tt_0p70v_100c
+     - 127
+     - 1530
+     - 242.9 s
+     - 6.30
+     - 94.6%
+   * - SL, aged_tt_0p70v_100c
+     - 127
+     - 1530
+     - 234.3 s
+     - 6.53
+     - 94.8%
+   * - SL, fresh_tt_0p50v_100c
+     - 127
+     - 1691
+     - 295.5 s
+     - 5.72
+     - 97.0%
+   * - SL, aged_tt_0p50v_100c
+     - 127
+     - 1691
+     - 290.1 s
+     - 5.83
+     - 96.8%
+   * - FAx1_SL candidate, ref_tt_0p70v_25c
+     - 48
+     - 1146
+     - 823.7 s
+     - 1.39
+     - 97.5%
+   * - all 19 libraries
+     - 2230
+     - 30649
+     - 10121.8 s
+     - 3.03
+     - 97.4%
 
-A table's time is the library's wall time over its arc states (23 for the five cells, 18 for FAx1), pin capacitance decks included. The second run, ``make release`` of commit 0a63bab on the cold run's cache, took 392 s in all with the build, the sign-offs and the reports: every characterisation, pairing, second-route and derate-check deck was a hit, and only the 14 loads decks of the unequal-load check, a step the cold run did not reach, were simulated. Its sign-off checks took 61 s for ``release-fresh-R``, 27 s for ``release-aged-R`` and 36 s for the FAx1 candidate. A third ``epoch-arcs release --require-hits`` then took 14 s and wrote every file byte-identical.
+Every library but the first of a supply waits for no other, so the 94% to 99% shares say that the two workers are kept busy, and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
+
+The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. The committed reports come from a third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
+
+``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (its row split, learning run and per-point windows, through its two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs), with one fixed window of 2540 ps for the whole table, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), the same options, models, step and thresholds, two processes at a time. Every one of the 168 delays agrees within 0.0120 ps (0.06%). In three runs of commit 5509a81 pinned to two otherwise idle cores (2026-12-20), the project's decks took 40.55, 47.39 and 44.58 s of wall time and 39.74, 46.42 and 43.77 s of ngspice process time, and one process a point 31.91, 34.16 and 34.62 s of wall time and 60.90, 65.01 and 65.92 s of process time. One process a point thus used 1.40 to 1.53 times the project's ngspice time (1.51 in the median run), but finished one table alone in 0.72 to 0.79 times its wall time, because a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 
 On this machine the square-root-of-two grid and the learning run cost NAND4xp25 at fresh_tt_0p70v_100c 312 points in 54.6 s against 284 points in 45.7 s on the doubled grid without learning (commit 1b54afa), both pinned to the same two cores: 10% more points and 19% more time.
 

@@ -248,8 +248,8 @@ The plan was changed for the release at 100 C, for the slew grid and for the tim
    * - U5
      - FAx1 is built at the reference corner only, so at the four 100 C corners its rows would carry figures measured at 25 C alone.
      - medium
-     - Open until a release run measures it. ``make release`` builds FAx1_R's candidate at aged_tt_0p50v_100c on its aged netlist, signs it off there and checks it at unequal loads on the same netlist, and that corner's figure joins FAx1_R's row. The rows of the other 100 C corners say why FAx1 is not built there.
-     - ``epoch-arcs unequal-loads --corner aged_tt_0p50v_100c`` and ``signoff run signoff/fax1-candidate-aged.toml`` under ``make release``, the candidate corners in ``epoch-arcs release-configs`` (``CandidateConfigs.MissingCornerFails``, ``CandidateConfigs.ExtraCornerFails``), ``UnequalInputs.AgedCornerPicksTheAgedNetlistAndItsCandidate``, and the rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*`` and ``epoch-arcs:corners:*``.
+     - Fixed. ``make release`` builds FAx1_R's candidate at aged_tt_0p50v_100c on its aged netlist, signs it off there (SIGNOFF PASS, arcs 195 of 195) and checks it at unequal loads on the same netlist. In the release run of commit fd5559f it misses there in 24 of 48 cases, worst +244.05% (CI falling, A=0 B=1, SN at 46.08 fF), and that figure stands in FAx1_R's row beside the reference corner's. The rows of the other 100 C corners say why FAx1 is not built there.
+     - ``epoch-arcs unequal-loads --corner aged_tt_0p50v_100c`` and ``signoff run signoff/fax1-candidate-aged.toml`` under ``make release`` (``reports/unequal-loads.aged_tt_0p50v_100c.md``), the candidate corners in ``epoch-arcs release-configs`` (``CandidateConfigs.MissingCornerFails``, ``CandidateConfigs.ExtraCornerFails``), ``UnequalInputs.AgedCornerPicksTheAgedNetlistAndItsCandidate``, and the rows ``epoch-arcs:cells:FAx1_ASAP7_75t_*`` and ``epoch-arcs:corners:*``.
 
 7 Findings while building the release in R
 ==========================================
@@ -289,7 +289,7 @@ Building R at all five corners on the new grid showed a budget that CI could no 
 8 Findings while building the release in L and SL
 =================================================
 
-Adding L and SL, FAx1_R at the operating point and the release benchmark showed two hazards in shared state, one window too short at the operating point and one cost that a single table pays alone. Each stands below with its case, fix or reason for none, and coverage.
+Adding L and SL, FAx1_R at the operating point and the release benchmark showed two hazards in shared state, a window too short at the operating point, a cost that a single table pays alone and two weak spots in what is checked or reported. Each stands below with its case, fix or reason for none, and coverage.
 
 .. list-table::
    :header-rows: 1
@@ -325,4 +325,8 @@ Adding L and SL, FAx1_R at the operating point and the release benchmark showed 
      - low
      - Open. Both files are written by the same ``make release`` from the same configuration, and the row's figures are compared with the report when the row is edited.
      - None yet.
-
+   * - G6
+     - The derate report gave the single factor's worst error as the largest relative error over the middles, so at a slow ramp and light load, where the aged delay is a fraction of a picosecond, it read -1716.90% (MAJIxp5_L B to Y when A & !C, fall, 0.70 V) and -1548.16% (AOI211xp5_SL A1 to Y, fall), figures that say nothing about the factor.
+     - low
+     - Fixed. The single factor's worst point is picked by the check's own measure, the distance past 5% or 2 ps, and its error is given there.
+     - ``DerateCheck.WorstSingleFactorPointByTheBoundInBothOrders`` and ``reports/derates.md``.
