@@ -816,7 +816,7 @@ The cold release was run as three flavour runs side by side, each ``epoch-arcs r
      - 3.03
      - 97.4%
 
-Every library but the first of a supply waits for no other, so the 94% to 99% shares say that the two workers are kept busy, and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
+Shares of 94% to 99% say that both workers are kept busy within a library and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
 
 The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. The committed reports come from a third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
 
