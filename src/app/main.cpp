@@ -299,15 +299,16 @@ int main(int argc, char** argv) {
                 const CellSet& set = age_release ? config.release : config.sample;
                 for (const Probabilities& stated : sets) {
                     std::vector<CellAgeing> cells;
+                    // every cell of the set aged at any of its corners, the candidates too (FAx1_R at the operating point)
                     for (const std::string& each_flavour : set.flavours) {
-                        // candidates aged in this set too (FAx1_R at the operating point)
-                        std::vector<std::string> aged_cells = set.cells;
-                        for (const std::string& each_corner : candidate_corners(config, set, each_flavour))
-                            if (config.corner(each_corner).age == "aged")
-                                for (const std::string& cell : config.candidates_built(set, each_flavour, each_corner))
-                                    if (std::find(aged_cells.begin(), aged_cells.end(), cell) == aged_cells.end()) aged_cells.push_back(cell);
-                        for (const std::string& cell : aged_cells) {
-                            std::string name = cell_name(config, cell, each_flavour);
+                        std::vector<std::string> names;
+                        for (const std::string& each_corner : set.corners_of_flavour(each_flavour)) {
+                            if (config.corner(each_corner).age != "aged") continue;
+                            for (const AgedCell& aged : aged_cells(config, set, each_corner, true))
+                                if (aged.flavour == each_flavour && std::find(names.begin(), names.end(), aged.name) == names.end())
+                                    names.push_back(aged.name);
+                        }
+                        for (const std::string& name : names) {
                             discover_cell(config, paths, name, each_flavour);
                             cells.push_back(cell_ageing(paths, each_flavour, name, stated));
                         }

@@ -190,19 +190,7 @@ ConfigurationAgreement agreement(const Config& config, const Paths& paths, const
     }
 
     // netlists and the reason to differ from the kit
-    std::string aged_netlists = aged_netlist_path(paths.build + "/netlists", "{corner}", "{cell}");
-    if (age == "aged") {
-        if (!signoff.netlist)
-            disagree.push_back("no [library] netlist, must be " + aged_netlists);
-        else if (*signoff.netlist != aged_netlists)
-            disagree.push_back("[library] netlist is " + *signoff.netlist + ", not " + aged_netlists);
-        for (const SignoffCorner& corner : signoff.corners)
-            if (!corner.unlike_kit || trim(*corner.unlike_kit).empty()) disagree.push_back("corner " + corner.name + ": no unlike_kit");
-    } else {
-        if (signoff.netlist) disagree.push_back("[library] netlist given, but fresh corners simulate the kit's netlists");
-        for (const SignoffCorner& corner : signoff.corners)
-            if (corner.unlike_kit) disagree.push_back("corner " + corner.name + ": unlike_kit given at a fresh corner");
-    }
+    netlist_rules(config, paths, signoff, "", disagree);
     return out;
 }
 

@@ -67,26 +67,23 @@ toml::table parse_toml(const std::string& path) {
     }
 }
 
+// a narrower list where one is given for the key, else the whole one
+template <typename Value>
+const Value& narrowed(const std::map<std::string, Value>& fewer, const std::string& key, const Value& whole) {
+    auto found = fewer.find(key);
+    return found == fewer.end() ? whole : found->second;
+}
+
 }  // namespace
 
-const std::vector<std::string>& CellSet::cells_of(const std::string& corner) const {
-    auto found = cells_at.find(corner);
-    return found == cells_at.end() ? cells : found->second;
-}
+const std::vector<std::string>& CellSet::cells_of(const std::string& corner) const { return narrowed(cells_at, corner, cells); }
 
-const std::vector<std::string>& CellSet::corners_of_flavour(const std::string& flavour) const {
-    auto found = corners_of.find(flavour);
-    return found == corners_of.end() ? corners : found->second;
-}
+const std::vector<std::string>& CellSet::corners_of_flavour(const std::string& flavour) const { return narrowed(corners_of, flavour, corners); }
 
-double UnequalLoads::first_window_of(const std::string& corner) const {
-    auto found = first_window_at.find(corner);
-    return found == first_window_at.end() ? first_window : found->second;
-}
+double UnequalLoads::first_window_of(const std::string& corner) const { return narrowed(first_window_at, corner, first_window); }
 
 const std::vector<std::string>& Candidates::corners_of_flavour(const std::string& flavour) const {
-    auto found = corners_of.find(flavour);
-    return found == corners_of.end() ? corners : found->second;
+    return narrowed(corners_of, flavour, corners);
 }
 
 double Probabilities::of(const std::string& cell, const std::string& pin) const {

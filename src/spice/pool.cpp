@@ -29,6 +29,22 @@ std::string Pool::spiceinit_text(const std::string& osdi_path) {
            "set noaskquit\n";
 }
 
+FolderLock::FolderLock(const std::string& folder) {
+    std::string lock = folder + "/lock";
+    fd_ = open(lock.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (fd_ < 0) throw Error("cannot open " + lock);
+    if (flock(fd_, LOCK_EX | LOCK_NB) != 0) {
+        close(fd_);
+        throw Error(folder + " is in use by another run; give it a build folder of its own (--build)");
+    }
+}
+
+FolderLock::FolderLock(FolderLock&& other) noexcept : fd_(other.fd_) { other.fd_ = -1; }
+
+FolderLock::~FolderLock() {
+    if (fd_ >= 0) close(fd_);
+}
+
 Pool::Pool(PoolSettings settings)
     : settings_(std::move(settings)),
       simulator_(Simulator::probe(spiceinit_text(settings_.osdi_path), settings_.osdi_path)),
@@ -40,22 +56,9 @@ Pool::Pool(PoolSettings settings)
         std::filesystem::create_directories(folder);
 
         // two runs in one folder would overwrite each other's deck and log
-        std::string lock = folder + "/lock";
-        int fd = open(lock.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-        if (fd < 0) throw Error("cannot open " + lock);
-        if (flock(fd, LOCK_EX | LOCK_NB) != 0) {
-            close(fd);
-            for (int held : locks_) close(held);
-            locks_.clear();
-            throw Error(folder + " is in use by another run; give it a build folder of its own (--build)");
-        }
-        locks_.push_back(fd);
+        locks_.emplace_back(folder);
         write_file_atomic(folder + "/.spiceinit", simulator_.spiceinit);
     }
-}
-
-Pool::~Pool() {
-    for (int fd : locks_) close(fd);
 }
 
 std::string Pool::digest(const Job& job) const { return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_); }

@@ -44,12 +44,25 @@ struct PoolTotals {
     double process_seconds = 0;  // ngspice's user and system time
 };
 
+// an exclusive lock on a worker folder, held while the object lives
+class FolderLock {
+public:
+    explicit FolderLock(const std::string& folder);
+    ~FolderLock();
+    FolderLock(FolderLock&& other) noexcept;
+    FolderLock(const FolderLock&) = delete;
+    FolderLock& operator=(const FolderLock&) = delete;
+    FolderLock& operator=(FolderLock&&) = delete;
+
+private:
+    int fd_ = -1;
+};
+
 class Pool {
 public:
     // takes each worker folder for itself; a folder that another pool
     // holds, in this process or another, is an error
     explicit Pool(PoolSettings settings);
-    ~Pool();
     Pool(const Pool&) = delete;
     Pool& operator=(const Pool&) = delete;
 
@@ -72,7 +85,7 @@ private:
     std::map<std::string, std::string> cards_;
     Cache cache_;
     PoolTotals totals_;
-    std::vector<int> locks_;  // one held lock file a worker folder
+    std::vector<FolderLock> locks_;
 
     std::string simulate(int worker, const Job& job, double& cpu_seconds) const;
 };
