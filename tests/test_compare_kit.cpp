@@ -10,7 +10,7 @@
 #include <tuple>
 #include <vector>
 
-#include "app/compare_kit.h"
+#include "flow/compare_kit.h"
 #include "base/config.h"
 #include "base/error.h"
 #include "base/text.h"

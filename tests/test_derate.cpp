@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "app/derate_flow.h"
+#include "flow/derate_flow.h"
 #include "derate/derate.h"
 #include "kit/reader.h"
 #include "support.h"

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "app/derate_before.h"
+#include "flow/derate_before.h"
 #include "support.h"
 
 using namespace epoch;

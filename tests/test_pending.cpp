@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "app/pending.h"
+#include "flow/pending.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "support.h"

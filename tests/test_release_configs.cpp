@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include "app/release_configs.h"
+#include "flow/release_configs.h"
 #include "base/config.h"
 #include "base/error.h"
 #include "support.h"

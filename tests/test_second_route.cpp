@@ -5,7 +5,7 @@
 
 #include <gtest/gtest.h>
 
-#include "app/ageing_flow.h"
+#include "flow/ageing_flow.h"
 #include "base/text.h"
 #include "support.h"
 

@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "app/signoff_report.h"
+#include "flow/signoff_report.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "support.h"

@@ -7,8 +7,8 @@
 #include <cmath>
 #include <filesystem>
 
-#include "app/flow.h"
-#include "app/kept_out.h"
+#include "flow/flow.h"
+#include "flow/kept_out.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/loads.h"

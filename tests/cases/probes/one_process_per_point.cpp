@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-#include "app/flow.h"
+#include "flow/flow.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // signoff_report.cpp  Markdown summary of a signoff out folder
 // ---------------------------------------------------------------------------
-#include "app/signoff_report.h"
+#include "flow/signoff_report.h"
 
 #include <algorithm>
 #include <cmath>

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // derate_flow.cpp  derate fit at write time and its check at unseen points
 // ---------------------------------------------------------------------------
-#include "app/derate_flow.h"
+#include "flow/derate_flow.h"
 
 #include <algorithm>
 #include <cmath>

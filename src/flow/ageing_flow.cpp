@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // ageing_flow.cpp  thresholds, aged netlists and their checks
 // ---------------------------------------------------------------------------
-#include "app/ageing_flow.h"
+#include "flow/ageing_flow.h"
 
 #include <algorithm>
 #include <cmath>

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // derate_before.cpp  an earlier derate report and its misses now
 // ---------------------------------------------------------------------------
-#include "app/derate_before.h"
+#include "flow/derate_before.h"
 
 #include <filesystem>
 #include <map>

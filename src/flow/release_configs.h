@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "app/flow.h"
+#include "flow/flow.h"
 #include "base/config.h"
 
 namespace epoch {

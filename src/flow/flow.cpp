@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // flow.cpp  the stages behind the epoch-arcs subcommands
 // ---------------------------------------------------------------------------
-#include "app/flow.h"
+#include "flow/flow.h"
 
 #include <algorithm>
 #include <chrono>
@@ -10,8 +10,8 @@
 #include <set>
 
 #include "ageing/aged_netlist.h"
-#include "app/ageing_flow.h"
-#include "app/derate_flow.h"
+#include "flow/ageing_flow.h"
+#include "flow/derate_flow.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"

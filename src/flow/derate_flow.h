@@ -7,8 +7,8 @@
 #include <string>
 #include <vector>
 
-#include "app/flow.h"
-#include "app/pending.h"
+#include "flow/flow.h"
+#include "flow/pending.h"
 #include "derate/derate.h"
 #include "kit/reader.h"
 #include "liberty/writer.h"

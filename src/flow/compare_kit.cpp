@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // compare_kit.cpp  the compare-kit subcommand
 // ---------------------------------------------------------------------------
-#include "app/compare_kit.h"
+#include "flow/compare_kit.h"
 
 #include <algorithm>
 #include <map>

@@ -10,7 +10,7 @@
 #include "ageing/aged_netlist.h"
 #include "ageing/duty.h"
 #include "ageing/nbti.h"
-#include "app/flow.h"
+#include "flow/flow.h"
 #include "base/config.h"
 
 namespace epoch {

@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-#include "app/derate_flow.h"
+#include "flow/derate_flow.h"
 
 namespace epoch {
 

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // pending.cpp  the open-items list and its accuracy-gate rule
 // ---------------------------------------------------------------------------
-#include "app/pending.h"
+#include "flow/pending.h"
 
 #include <set>
 

@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "app/pending.h"
+#include "flow/pending.h"
 
 namespace epoch {
 

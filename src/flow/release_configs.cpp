@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // release_configs.cpp  signoff's release configurations against [release] and [candidates]
 // ---------------------------------------------------------------------------
-#include "app/release_configs.h"
+#include "flow/release_configs.h"
 
 #include <toml++/toml.hpp>
 

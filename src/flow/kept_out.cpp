@@ -2,7 +2,7 @@
 // kept_out.cpp  a cell that misses a check stays out of the library and
 // stands in the open items by name (architecture 4)
 // ---------------------------------------------------------------------------
-#include "app/kept_out.h"
+#include "flow/kept_out.h"
 
 #include <algorithm>
 

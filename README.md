@@ -68,8 +68,9 @@ The repository is laid out by stage.
 | `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
 | `src/liberty/` | Liberty writer and the slew-range check of written libraries |
-| `src/timing/` | one cell timed in OpenSTA, and the unequal-load check |
-| `src/app/` | the `epoch-arcs` command, the kit comparison's driver and the signoff report |
+| `src/timing/` | one cell timed in OpenSTA, the unequal-load check and the timed chain |
+| `src/flow/` | the stage flows behind each subcommand, the kit comparison's driver, the signoff report, the open items |
+| `src/app/` | the `epoch-arcs` command line |
 | `decks/` | SPICE deck templates |
 | `sta/` | Tcl for OpenSTA |
 | `config/asap7.toml` | kit paths, cells, corners, the CI sample and the release set |
