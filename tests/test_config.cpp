@@ -27,6 +27,21 @@ Config load_changed(const std::string& from, const std::string& to) {
     return Config::load(path);
 }
 
+// the project's configuration with several edits, each of text it holds
+Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) {
+    std::string text = project_config();
+    for (const auto& [from, to] : edits) {
+        size_t at = text.find(from);
+        if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
+        text.replace(at, from.size(), to);
+    }
+    std::string path = support::scratch("config") + "/asap7.toml";
+    write_file_atomic(path, text);
+    return Config::load(path);
+}
+
+const char* const release_chain_flavours = "[chain.release]\nflavours = [\"R\", \"L\", \"SL\"]";
+
 }  // namespace
 
 TEST(ConfigCandidates, ProjectConfigurationKeepsFAx1OutAndTimesItAtUnequalLoads) {
@@ -119,10 +134,51 @@ TEST(ConfigCandidates, CornersByFlavourDrawnFromTheCandidatesOwn) {
 TEST(ConfigRelease, FlavoursAtFewerCornersMustBeOfTheSet) {
     const std::string from = "[release]\nflavours = [\"R\", \"L\", \"SL\"]\n";
     auto with_l = [](const std::string& corners_of) { return "[release.corners_of]\n" + corners_of + "\n\n[release]\nflavours = [\"R\", \"L\"]\n"; };
-    Config config = load_changed(from, with_l("L = [\"ref_tt_0p70v_25c\"]"));
+    const std::string chain_r = "[chain.release]\nflavours = [\"R\"]";
+    Config config = load_edited({{release_chain_flavours, chain_r}, {from, with_l("L = [\"ref_tt_0p70v_25c\"]")}});
     EXPECT_EQ(config.release.corners_of_flavour("L"), std::vector<std::string>{"ref_tt_0p70v_25c"});
     EXPECT_EQ(config.release.corners_of_flavour("R").size(), 5u);
     EXPECT_EQ(config.sample.corners_of_flavour("L").size(), 5u);
-    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, with_l("SL = [\"ref_tt_0p70v_25c\"]")); }), "SL is not a flavour of the set"));
-    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, with_l("L = [\"ref_tt_0p60v_25c\"]")); }), "ref_tt_0p60v_25c is not a corner of the set"));
+    EXPECT_TRUE(contains(failure_of([&] { load_edited({{release_chain_flavours, chain_r}, {from, with_l("SL = [\"ref_tt_0p70v_25c\"]")}}); }),
+                         "SL is not a flavour of the set"));
+    EXPECT_TRUE(contains(failure_of([&] { load_edited({{release_chain_flavours, chain_r}, {from, with_l("L = [\"ref_tt_0p60v_25c\"]")}}); }),
+                         "ref_tt_0p60v_25c is not a corner of the set"));
+    // the release chain of L at the aged corners, where L is then not built
+    EXPECT_TRUE(contains(failure_of([&] {
+                             load_edited({{release_chain_flavours, "[chain.release]\nflavours = [\"R\", \"L\"]"},
+                                          {from, with_l("L = [\"ref_tt_0p70v_25c\"]")}});
+                         }),
+                         "[release] does not build L at aged_tt_0p70v_100c"));
+}
+
+TEST(ConfigChain, ProjectChainsAreTheSpecifiedOnes) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    const ChainSet& sample = config.chain.of(config.sample);
+    EXPECT_EQ(sample.flavours, std::vector<std::string>{"R"});
+    EXPECT_EQ(sample.corners, std::vector<std::string>{"aged_tt_0p50v_100c"});
+    std::vector<std::pair<std::string, std::string>> ci = {{"INVx8", "A"}, {"NAND4xp25", "A"}, {"MAJIxp5", "A"}, {"NAND4xp25", "A"}, {"INVx8", "A"}};
+    EXPECT_EQ(sample.stages, ci);
+    const ChainSet& release = config.chain.of(config.release);
+    EXPECT_EQ(release.flavours, (std::vector<std::string>{"R", "L", "SL"}));
+    EXPECT_EQ(release.corners, (std::vector<std::string>{"aged_tt_0p70v_100c", "aged_tt_0p50v_100c"}));
+    std::vector<std::pair<std::string, std::string>> full = {{"INVx8", "A"}, {"NAND4xp25", "A"}, {"AOI211xp5", "A1"}, {"MAJIxp5", "A"}, {"XOR2xp5", "A"}};
+    EXPECT_EQ(release.stages, full);
+    EXPECT_NEAR(config.chain.input_slew, 20e-12, 1e-18);
+    EXPECT_NEAR(config.chain.net_cap, 1e-15, 1e-21);
+    EXPECT_NEAR(config.chain.output_load, 4e-15, 1e-21);
+}
+
+TEST(ConfigChain, AStageWithoutItsInputACellNotBuiltThereOrAFreshCornerFails) {
+    const std::string stages = "stages   = [\"INVx8 A\", \"NAND4xp25 A\", \"MAJIxp5 A\", \"NAND4xp25 A\", \"INVx8 A\"]";
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(stages, "stages = [\"INVx8\"]"); }), "a stage is a cell and the input"));
+    // the sample builds no AOI211xp5 at its aged corners
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(stages, "stages = [\"AOI211xp5 A1\"]"); }),
+                         "AOI211xp5 is not built at aged_tt_0p50v_100c by [sample]"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("corners  = [\"aged_tt_0p50v_100c\"]\nstages", "corners  = [\"fresh_tt_0p50v_100c\"]\nstages"); }),
+                         "fresh_tt_0p50v_100c is not an aged corner"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("[chain.sample]\nflavours = [\"R\"]", "[chain.sample]\nflavours = [\"L\"]"); }),
+                         "L is not a flavour of [sample]"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("output_load_ff  = 4", "output_load_ff  = 0"); }), "must be above 0"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("sdf_digits      = 4", "sdf_digits      = 2.5"); }), "sdf_digits"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("[chain.sample]", "[chain.other]"); }), "no [sample] table"));
 }

@@ -10,6 +10,7 @@
 #include <iostream>
 
 #include "flow/ageing_flow.h"
+#include "flow/chain_flow.h"
 #include "flow/compare_kit.h"
 #include "flow/derate_before.h"
 #include "flow/derate_flow.h"
@@ -122,6 +123,15 @@ int main(int argc, char** argv) {
                                 "open items: a miss passes while the cell stands there by name and its written library leaves it out");
     unequal_command->add_option("--output", unequal_output, "Markdown report");
     unequal_command->add_option("--run", unequal_run, "the run reported (commit, date, command), with --output");
+
+    // chain
+    auto* chain_command = app.add_subcommand("chain", "the aged chain in OpenSTA against its transistor-level run, with the fresh "
+                                                      "library alone, under one flat derate and under per-edge derates");
+    bool chain_release = false;
+    std::string chain_reports, chain_run;
+    chain_command->add_flag("--release", chain_release, "the release chains (default: the sample's)");
+    chain_command->add_option("--reports", chain_reports, "folder of the reports, chain.CORNER.md")->required();
+    chain_command->add_option("--run", chain_run, "the run reported (commit, date, command)")->required();
 
     // pending
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
@@ -438,6 +448,33 @@ int main(int argc, char** argv) {
                 std::cout << write_stage(config, paths, flavour, corner, cells, library_target(paths, flavour, corner)) << std::endl;
             }
             return 0;
+        }
+
+        if (*chain_command) {
+            const CellSet& set = chain_release ? config.release : config.sample;
+            const ChainSet& chains = config.chain.of(set);
+            bool pass = true;
+            std::filesystem::create_directories(chain_reports);
+            for (const std::string& corner : chains.corners) {
+                std::vector<ChainResult> results;
+                for (const std::string& flavour_name : chains.flavours) {
+                    ChainResult result = chain_stage_flow(config, set, paths, flavour_name, corner);
+                    std::vector<double> errors = result.path_errors();
+                    std::cout << "chain " << flavour_name << " at " << corner << ": " << (result.pass() ? "PASS" : "FAIL");
+                    for (size_t e = 0; e < errors.size(); ++e)
+                        std::cout << (e ? ", " : "; path delay against ngspice: ") << result.spice[e].input_edge << " input "
+                                  << signed_percent(errors[e]) << (within_chain_bound(errors[e]) ? "" : " (past the bound)");
+                    std::cout << "; SDF read back within " << fixed(result.sdf_worst() * 1e12, 5) << " ps"
+                              << (result.sdf_pass() ? "" : " (past its precision)") << std::endl;
+                    pass = pass && result.pass();
+                    results.push_back(result);
+                }
+                std::string path = chain_reports + "/chain." + corner + ".md";
+                std::string text = chain_report(results, corner, chain_run);
+                write_file_atomic(path, text);
+                std::cout << text << "wrote " << path << std::endl;
+            }
+            return pass ? 0 : 1;
         }
 
         if (*unequal_command) {

@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <tuple>
 #include <cctype>
 
 #include "base/error.h"
@@ -234,7 +235,53 @@ Config Config::load(const std::string& path) {
             config.unequal_loads.first_window_at[corner] = window;
         }
     }
+
+    const toml::table& chain = need_table(root, "chain", path);
+    where = path + " [chain]";
+    config.chain.input_slew = need_number(chain, "input_slew_ps", where) * 1e-12;
+    config.chain.net_cap = need_number(chain, "net_ff", where) * 1e-15;
+    config.chain.output_load = need_number(chain, "output_load_ff", where) * 1e-15;
+    config.chain.first_window = need_number(chain, "first_window_ps", where) * 1e-12;
+    double digits = need_number(chain, "sdf_digits", where);
+    if (!(config.chain.input_slew > 0) || !(config.chain.net_cap > 0) || !(config.chain.output_load > 0) || !(config.chain.first_window > 0))
+        throw Error(where + ": the slew, capacitances and first window must be above 0");
+    if (digits < 1 || digits > 9 || digits != static_cast<int>(digits)) throw Error(where + ": sdf_digits must be a whole number from 1 to 9");
+    config.chain.sdf_digits = static_cast<int>(digits);
+    for (auto [key, set, cells] : {std::tuple{"sample", &config.chain.sample, &config.sample}, std::tuple{"release", &config.chain.release, &config.release}}) {
+        const toml::table& table = need_table(chain, key, where);
+        std::string at = where + " " + key;
+        set->flavours = need_strings(table, "flavours", at);
+        set->corners = need_strings(table, "corners", at);
+        for (const std::string& flavour : set->flavours)
+            if (std::find(cells->flavours.begin(), cells->flavours.end(), flavour) == cells->flavours.end())
+                throw Error(at + ": " + flavour + " is not a flavour of [" + key + "]");
+        for (const std::string& corner : set->corners) {
+            if (config.corner(corner).age != "aged") throw Error(at + ": " + corner + " is not an aged corner");
+            for (const std::string& flavour : set->flavours) {
+                const std::vector<std::string>& built = cells->corners_of_flavour(flavour);
+                if (std::find(built.begin(), built.end(), corner) == built.end())
+                    throw Error(at + ": [" + key + "] does not build " + flavour + " at " + corner);
+            }
+        }
+        for (const std::string& stage : need_strings(table, "stages", at)) {
+            std::vector<std::string> words = split_words(stage);
+            if (words.size() != 2) throw Error(at + ": a stage is a cell and the input the chain drives, not '" + stage + "'");
+            for (const std::string& corner : set->corners) {
+                const std::vector<std::string>& built = cells->cells_of(corner);
+                if (std::find(built.begin(), built.end(), words[0]) == built.end())
+                    throw Error(at + ": " + words[0] + " is not built at " + corner + " by [" + key + "]");
+            }
+            set->stages.emplace_back(words[0], words[1]);
+        }
+        if (set->stages.empty() || set->flavours.empty() || set->corners.empty()) throw Error(at + ": a chain needs flavours, corners and stages");
+    }
     return config;
+}
+
+const ChainSet& ChainSettings::of(const CellSet& set) const {
+    if (set.name == "sample") return sample;
+    if (set.name == "release") return release;
+    throw Error("no chain for the set " + set.name);
 }
 
 const Corner& Config::corner(const std::string& name) const {

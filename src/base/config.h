@@ -68,6 +68,24 @@ struct UnequalLoads {
     double first_window_of(const std::string& corner) const;
 };
 
+// one timed chain per flavour and corner: the cells in order, each with
+// the input that the chain drives (architecture 10.3)
+struct ChainSet {
+    std::vector<std::string> flavours, corners;
+    std::vector<std::pair<std::string, std::string>> stages;  // base name, input pin
+};
+
+struct ChainSettings {
+    double input_slew = 0;    // seconds
+    double net_cap = 0;       // farads on each net between stages
+    double output_load = 0;   // farads
+    double first_window = 0;  // seconds, after each input edge of the chain deck
+    int sdf_digits = 4;
+    ChainSet sample, release;
+
+    const ChainSet& of(const CellSet& set) const;
+};
+
 struct Config {
     std::string path;
 
@@ -96,6 +114,7 @@ struct Config {
     Probabilities probabilities;
     Candidates candidates;
     UnequalLoads unequal_loads;
+    ChainSettings chain;
 
     static Config load(const std::string& path);
 

@@ -46,6 +46,31 @@ EdgeDerate fit_derate(const Table& fresh, const Table& aged, const std::string& 
     return out;
 }
 
+FlatFit fit_flat_factor(const std::vector<TablePair>& pairs) {
+    if (pairs.empty()) throw Error("no table to fit one flat factor to");
+    double cross = 0, norm = 0;
+    FlatFit out;
+    for (const TablePair& pair : pairs) {
+        const Table& fresh = pair.fresh;
+        const Table& aged = pair.aged;
+        if (fresh.slews != aged.slews || fresh.loads != aged.loads) throw Error(pair.label + ": fresh and aged tables of other axes");
+        if (aged.values.empty() || fresh.values.size() != aged.values.size()) throw Error(pair.label + ": a table with no points");
+        for (size_t i = 0; i < aged.slews.size(); ++i) {
+            for (size_t j = 0; j < aged.loads.size(); ++j) {
+                double weight = 1 / derate_bound(aged.at(i, j));
+                cross += weight * weight * aged.at(i, j) * fresh.at(i, j);
+                norm += weight * weight * fresh.at(i, j) * fresh.at(i, j);
+                ++out.points;
+            }
+        }
+        ++out.tables;
+    }
+    if (!(norm > 0)) throw Error("the fresh tables of the flat factor are zero");
+    out.k = cross / norm;
+    if (!std::isfinite(out.k)) throw Error("the flat factor is not finite");
+    return out;
+}
+
 double predict(const EdgeDerate& derate, double fresh, double slew) { return derate.k * fresh + derate.c * slew; }
 
 double predict_scalar(const EdgeDerate& derate, double fresh) { return derate.scalar * fresh; }

@@ -26,6 +26,23 @@ double derate_bound(double aged);
 // 1 / derate_bound(aged); tables of other axes or a singular fit fail
 EdgeDerate fit_derate(const Table& fresh, const Table& aged, const std::string& label);
 
+// one timing table of the fresh library and the same table of the aged one
+struct TablePair {
+    std::string label;
+    Table fresh, aged;
+};
+
+// One factor for every table given, as a user puts on every instance with
+// set_timing_derate: the weighted least-squares k of aged = k x fresh over
+// every grid point of every table, each point weighted by
+// 1 / derate_bound(aged) as in fit_derate, so that k = sum(w^2 a f) /
+// sum(w^2 f^2). No table, tables of other axes or a zero fresh table fail.
+struct FlatFit {
+    double k = 0;
+    int tables = 0, points = 0;
+};
+FlatFit fit_flat_factor(const std::vector<TablePair>& pairs);
+
 double predict(const EdgeDerate& derate, double fresh, double slew);
 double predict_scalar(const EdgeDerate& derate, double fresh);
 

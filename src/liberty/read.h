@@ -1,0 +1,23 @@
+// ---------------------------------------------------------------------------
+// read.h  tables and timing groups of a written library
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include "characterise/tables.h"
+#include "kit/kit.h"
+#include "kit/reader.h"
+
+namespace epoch {
+
+// a table of our own library, index_1 slews and index_2 loads of its own, in
+// seconds and farads; a missing index or values that do not fill it fail
+Table table_of(const LibertyGroup& group, const LibraryHeader& header, const std::string& where);
+
+// the written timing group of an arc with the given when ("" for the
+// default or lone group); none, or two, fail
+const LibertyGroup& timing_of(const LibertyGroup& library, const std::string& cell, const std::string& related, const std::string& output,
+                              const std::string& when, const std::string& where);
+
+}  // namespace epoch
