@@ -243,8 +243,8 @@ The plan was changed for the release at 100 C, for the slew grid and for the tim
    * - U4
      - In OpenSTA 3.1.0 ``set_timing_derate -cell_delay -rise 2.0`` on an INVx8 doubles the fall arrival at Y and leaves the rise. The options select the arc's input edge, so an output-edge factor applied as it stands lands on the other edge of an inverting stage.
      - medium
-     - Open with the timed path, which is not built yet. Each output-edge factor must go to the input edge that makes it, by the arc's sense in its tied state.
-     - The rows ``epoch-arcs:chain:ci`` and ``epoch-arcs:chain:release``; the chain's own issue carries the probe as a unit test.
+     - Fixed. ``epoch-arcs chain`` gives each stage's output-edge single factor to the input edge that makes that output edge, by the arc's sense in its tied state: for an inverting stage the rise factor goes to ``-fall`` (``map_stage_derate``). The chain report prints both factors of each stage beside the options they were given to.
+     - ``ChainOpenSta.ARiseFactorOnAnInverterMovesTheFallArrival`` (the probe, with OpenSTA on a made-up library whose entries all differ), ``ChainOpenSta.PerEdgeFactorsLandOnTheirOutputEdgeThroughEitherSense`` (an inverting and a non-inverting stage), and ``epoch-arcs chain`` in CI and under ``make release`` (``reports/chain.<corner>.md``).
    * - U5
      - FAx1 is built at the reference corner only, so at the four 100 C corners its rows would carry figures measured at 25 C alone.
      - medium
@@ -330,3 +330,43 @@ Adding L and SL, FAx1_R at the operating point and the release benchmark showed 
      - low
      - Fixed. The single factor's worst point is picked by the check's own measure, the distance past 5% or 2 ps, and its error is given there.
      - ``DerateCheck.WorstSingleFactorPointByTheBoundInBothOrders`` and ``reports/derates.md``.
+
+9 Findings while building the timed chain
+=========================================
+
+Building the aged chain of architecture 10.3 showed one limit of the libraries' pin capacitance that takes most of the chain's margin at the operating point, a load outside INVx8's grid, and three points where OpenSTA 3.1.0 needs the chain's files in a form of their own. Each stands below with its case, fix or reason for none, and coverage. The figures come from ``epoch-arcs chain`` on the libraries of the CI sample (commit 167cb6c) and from ``tests/cases/probes/chain_pin_cap.sh`` after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - H1
+     - In the CI chain at aged_tt_0p50v_100c, the falling input's fourth stage (NAND4xp25 A to Y, falling into u5's INVx8 at a 283 ps slew) takes 168.26 ps in OpenSTA and 143.14 ps in ngspice, +17.5%, while the other stages lie within 5.6%. With u5 taken out and its A pin replaced by a capacitor of the library's 4.19 fF, ngspice gives 170.65 ps for the same stage, 1.4% from OpenSTA. So the NAND4xp25 table is right, and INVx8's charge-over-swing pin capacitance loads the driver more than the slowly falling gate does by the driver's 50% point. The path still meets its bound (+8.56% on that edge).
+     - medium
+     - Open. The path delay holds within 10% on both edges of every chain, and the gate stands. A pin capacitance that matches the driver's delay rather than its charge, or one that depends on the input slew, would take this error out; neither is built.
+     - ``tests/cases/probes/chain_pin_cap.sh``, and the stage rows of ``reports/chain.aged_tt_0p50v_100c.md``.
+   * - H2
+     - Both chains load INVx8 below its first load index of 5.76 fF, the kit's own grid: u1 drives 1 fF and the next stage's pin (1.47 fF in the CI chain), and the CI chain's u5 drives 4 fF. OpenSTA extrapolates there with no warning. In the CI chain u1 is timed 5.63% slow (rising input) and 3.48% slow (falling input) against ngspice.
+     - low
+     - Open. The extrapolated stages lie within the path's bound. A table gains points under a new template name where the error between grid points needs it (architecture 6.2); INVx8's grid has not been extended.
+     - The u1 and u5 rows of ``reports/chain.<corner>.md``.
+   * - H3
+     - A SPEF net whose capacitance stands on the net's name (``1 n1 1``) is refused with warning 1656 ("pin n1 not found"), and one whose capacitance stands on the driver pin with no resistor leaves the load pin unannotated (``report_parasitic_annotation`` lists the driver as partially unannotated). A net missing from the SPEF reads no warning at all: its wire capacitance is 0.
+     - medium
+     - Fixed. Each net between stages carries its capacitance on the driver pin and a 0 ohm resistor to the load pin, and the chain reads every such net's wire capacitance back from OpenSTA and fails unless it is the configured 1 fF within 0.1%.
+     - ``ChainOpenSta.ANetMissingFromTheSpefFails``, ``ChainStaOutput.ANetMissingFromTheSpefOrOfAnotherCapacitanceFails``, ``ChainFiles.VerilogGivesEverySideInputAPortAndSpefEveryNetBetweenStages``.
+   * - H4
+     - OpenSTA 3.1.0 refuses ``set_timing_derate`` with neither ``-early`` nor ``-late`` (error 111). A derate given as both would also have moved the earliest arrival, which a user's late flat derate does not.
+     - low
+     - Fixed. The flat and the per-edge derates are late only, and the report compares the latest arrival of the three timings from the fresh library; the aged library's gate takes whichever of the latest and earliest arrival lies further from ngspice.
+     - ``ChainOpenSta.ARiseFactorOnAnInverterMovesTheFallArrival`` (the earliest arrival is unchanged).
+   * - H5
+     - OpenSTA reads an SDF value to the digits it was written with: from an SDF of three digits (the default) the arrivals read back differ from the computed ones by up to 1 fs a stage, so "the same arrivals" has to allow the SDF's precision.
+     - low
+     - Fixed. The chain writes SDF with ``sdf_digits`` = 4 and allows half a unit of the last digit for each stage on the way, plus single-precision rounding of the arrival; its time scale must be 1ps.
+     - ``ChainSdf.ToleranceIsHalfALastDigitAStage``, ``ChainOpenSta.SdfWrittenAndReadBackGivesTheSameArrivals``, and ``epoch-arcs chain``.

@@ -176,9 +176,9 @@ TEST(ChainReport, SaysWhichStagesTheFlatDerateMakesPessimisticOrOptimistic) {
     result.flat_fit = FlatFit{1.1, 4, 36};
     result.per_edge_missing = "u2 BUF A->Y carries no rise derate";
     std::string text = chain_markdown(result);
-    EXPECT_TRUE(contains(text, "| u1 INV | rise | fall | 30.00 | 33.00 | pessimistic by 3.00 ps (+10.00%)")) << text;
-    EXPECT_TRUE(contains(text, "| u2 BUF | rise | fall | 40.00 | 37.00 | optimistic by 3.00 ps (-7.50%)")) << text;
-    EXPECT_TRUE(contains(text, "| u1 INV | fall | rise | 33.00 | 32.00 | optimistic by 1.00 ps (-3.03%)")) << text;
+    EXPECT_TRUE(contains(text, "| u1 INV | rise | fall | 30.00 | 31.00 (+3.33%) | 33.00 | pessimistic by 3.00 ps (+10.00%) | - |")) << text;
+    EXPECT_TRUE(contains(text, "| u2 BUF | rise | fall | 40.00 | 41.00 (+2.50%) | 37.00 | optimistic by 3.00 ps (-7.50%) | - |")) << text;
+    EXPECT_TRUE(contains(text, "| u1 INV | fall | rise | 33.00 | 34.00 (+3.03%) | 32.00 | optimistic by 1.00 ps (-3.03%) | - |")) << text;
     EXPECT_TRUE(contains(text, "No per-edge timing: u2 BUF A->Y carries no rise derate")) << text;
     EXPECT_TRUE(contains(text, "k = 1.1000")) << text;
     EXPECT_THROW(chain_report({result}, "another_corner", "run"), Error);

@@ -49,12 +49,13 @@ TEST(Pending, AccuracyGatesAreNamed) {
         "epoch-arcs:unseen-points:NAND4xp25  derate check missed\n"
         "epoch-arcs:timed-path:chain  chain 12% off\n"
         "epoch-arcs:kit-median:R  median over the bound\n"
+        "epoch-arcs:chain:release  the chain is 11% off\n"
         "sample-fresh:liberty:FAx1_ASAP7_75t_R/ref_tt_0p70v_25c/present  left out with its error\n"
         "epoch-arcs:derates:aged_tt_0p50v_100c  not built yet here\n",
         "pending");
     std::vector<bool> gates;
     for (const auto& row : rows) gates.push_back(is_accuracy_gate(row));
-    EXPECT_EQ(gates, (std::vector<bool>{true, true, true, true, true, false, false}));
+    EXPECT_EQ(gates, (std::vector<bool>{true, true, true, true, true, true, false, false}));
 }
 
 TEST(Pending, ProjectListHoldsNoGate) {

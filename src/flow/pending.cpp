@@ -39,7 +39,9 @@ std::vector<PendingRow> read_pending(const std::string& text, const std::string&
 }
 
 bool is_accuracy_gate(const PendingRow& row) {
-    static const std::set<std::string> gates = {"reference", "arcs", "kit-median", "unseen-points", "timed-path"};
+    // chain: the timed chain of architecture 10.3, built and gated since its
+    // rows epoch-arcs:chain:ci and epoch-arcs:chain:release went
+    static const std::set<std::string> gates = {"reference", "arcs", "kit-median", "unseen-points", "timed-path", "chain"};
     return gates.count(row.check) > 0;
 }
 

@@ -20,7 +20,8 @@ struct PendingRow {
 std::vector<PendingRow> read_pending(const std::string& text, const std::string& source);
 
 // accuracy gates may never stand on the list: signoff's reference and arcs
-// checks, and the project's own kit-median, unseen-points and timed-path
+// checks, and the project's own kit-median, unseen-points, timed-path and
+// chain
 bool is_accuracy_gate(const PendingRow& row);
 
 }  // namespace epoch

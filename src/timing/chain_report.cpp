@@ -132,23 +132,26 @@ std::string chain_markdown(const ChainResult& result) {
         }
     }
 
-    out += "\nEach stage's own delay (its arrival less the one before it) under the flat derate, against ngspice; past ngspice is "
-           "pessimistic for a late path, short of it optimistic.\n\n";
-    out += "| stage | input | stage edge | ngspice ps | flat ps | flat derate | per-edge ps | per-edge error |\n| --- | --- | --- | ---: | ---: | --- | ---: | ---: |\n";
+    out += "\nEach stage's own delay (its arrival less the one before it) against ngspice: the aged library's, and the flat and "
+           "per-edge derates' on the fresh library. Past ngspice is pessimistic for a late path, short of it optimistic.\n\n";
+    out += "| stage | input | stage edge | ngspice ps | aged library ps | flat ps | flat derate | per-edge ps |\n"
+           "| --- | --- | --- | ---: | ---: | ---: | --- | ---: |\n";
     for (const EdgeArrivals& spice : result.spice) {
         std::vector<std::string> edges = stage_edges(chain, spice.input_edge);
+        const EdgeArrivals& aged = edge_of(result.aged, spice.input_edge, "aged");
         const EdgeArrivals& flat = edge_of(result.flat, spice.input_edge, "flat");
         for (size_t k = 0; k < chain.stages.size(); ++k) {
             double error = stage_error(flat, spice, k);
             double difference = stage_delay(flat, k) - stage_delay(spice, k);
-            std::string per_edge = "- | -";
+            std::string per_edge = "-";
             if (!result.per_edge.empty()) {
                 const EdgeArrivals& own = edge_of(result.per_edge, spice.input_edge, "per-edge");
-                per_edge = ps(stage_delay(own, k)) + " | " + signed_percent(stage_error(own, spice, k));
+                per_edge = ps(stage_delay(own, k)) + " (" + signed_percent(stage_error(own, spice, k)) + ")";
             }
             out += "| " + chain.stages[k].instance + " " + Config::base_name(chain.stages[k].cell) + " | " + spice.input_edge + " | " + edges[k] +
-                   " | " + ps(stage_delay(spice, k)) + " | " + ps(stage_delay(flat, k)) + " | " + verdict(error) +
-                   fixed(std::abs(difference) * 1e12, 2) + " ps (" + signed_percent(error) + ") | " + per_edge + " |\n";
+                   " | " + ps(stage_delay(spice, k)) + " | " + ps(stage_delay(aged, k)) + " (" + signed_percent(stage_error(aged, spice, k)) +
+                   ") | " + ps(stage_delay(flat, k)) + " | " + verdict(error) + fixed(std::abs(difference) * 1e12, 2) + " ps (" +
+                   signed_percent(error) + ") | " + per_edge + " |\n";
         }
     }
 
