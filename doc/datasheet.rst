@@ -41,7 +41,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs write``
      - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``; with ``--candidate``, ``build/candidates/<corner>/<flavour>/epoch_arcs_<cell>_<flavour>_<corner>.lib``
    * - 8 verify
-     - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``signoff-report``
+     - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``chain``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
 The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at all five corners, 15 libraries, the aged ones with derates (section 5). The CI sample builds the five in R at the reference and fresh 100 C corners and INVx8, NAND4xp25 and MAJIxp5 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).

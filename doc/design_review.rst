@@ -334,7 +334,7 @@ Adding L and SL, FAx1_R at the operating point and the release benchmark showed 
 9 Findings while building the timed chain
 =========================================
 
-Building the aged chain of architecture 10.3 showed one limit of the libraries' pin capacitance that takes most of the chain's margin at the operating point, a load outside INVx8's grid, and three points where OpenSTA 3.1.0 needs the chain's files in a form of their own. Each stands below with its case, fix or reason for none, and coverage. The figures come from ``epoch-arcs chain`` on the libraries of the CI sample (commit 167cb6c) and from ``tests/cases/probes/chain_pin_cap.sh`` after it.
+Building the aged chain of architecture 10.3 showed one limit of the libraries' pin capacitance that takes most of the chain's margin at the operating point, a load outside INVx8's grid, and three points where OpenSTA 3.1.0 needs the chain's files in a form of their own. Each stands below with its case, fix or reason for none, and coverage. The figures come from ``epoch-arcs chain`` in the CI run and the ``make release`` run named in datasheet section 7.4, and from ``tests/cases/probes/chain_pin_cap.sh``.
 
 .. list-table::
    :header-rows: 1
@@ -346,12 +346,12 @@ Building the aged chain of architecture 10.3 showed one limit of the libraries' 
      - status and fix
      - covered by
    * - H1
-     - In the CI chain at aged_tt_0p50v_100c, the falling input's fourth stage (NAND4xp25 A to Y, falling into u5's INVx8 at a 283 ps slew) takes 168.26 ps in OpenSTA and 143.14 ps in ngspice, +17.5%, while the other stages lie within 5.6%. With u5 taken out and its A pin replaced by a capacitor of the library's 4.19 fF, ngspice gives 170.65 ps for the same stage, 1.4% from OpenSTA. So the NAND4xp25 table is right, and INVx8's charge-over-swing pin capacitance loads the driver more than the slowly falling gate does by the driver's 50% point. The path still meets its bound (+8.56% on that edge).
+     - In the CI chain at aged_tt_0p50v_100c, the fourth stage (NAND4xp25 A to Y, driving u5's INVx8) takes 168.26 ps in OpenSTA and 143.14 ps in ngspice for the falling input, +17.5% (its output falls in 283 ps), and 102.03 ps against 93.00 ps for the rising one, +9.7%; the other stages lie within 6.1%. With u5 taken out and its A pin replaced by a capacitor of the library's 4.19042 fF beside the net's 1 fF, ngspice gives 170.59 ps for the same falling stage, 1.4% from OpenSTA. So the NAND4xp25 table is right, and INVx8's charge-over-swing pin capacitance loads the driver more than the slowly switching gate does by the driver's 50% point. The path still meets its bound (+8.56% on that edge).
      - medium
      - Open. The path delay holds within 10% on both edges of every chain, and the gate stands. A pin capacitance that matches the driver's delay rather than its charge, or one that depends on the input slew, would take this error out; neither is built.
-     - ``tests/cases/probes/chain_pin_cap.sh``, and the stage rows of ``reports/chain.aged_tt_0p50v_100c.md``.
+     - ``tests/cases/probes/chain_pin_cap.sh`` (run in the clone of the make release run of commit aa4608c, after it), and the stage rows of ``reports/chain.aged_tt_0p50v_100c.md``.
    * - H2
-     - Both chains load INVx8 below its first load index of 5.76 fF, the kit's own grid: u1 drives 1 fF and the next stage's pin (1.47 fF in the CI chain), and the CI chain's u5 drives 4 fF. OpenSTA extrapolates there with no warning. In the CI chain u1 is timed 5.63% slow (rising input) and 3.48% slow (falling input) against ngspice.
+     - Both chains load INVx8 below its first load index of 5.76 fF, the kit's own grid: u1 drives 1 fF and NAND4xp25's A pin (1.47 fF at most), and the CI chain's u5 drives 4 fF. OpenSTA extrapolates there with no warning. In the CI chain at aged_tt_0p50v_100c, u1 is timed 5.63% slow (rising input) and 3.48% slow (falling input) against ngspice; in the release chain of R at aged_tt_0p70v_100c, 19.44% and 18.19% slow (6.37 ps against 7.61 ps, and 7.63 ps against 9.02 ps), where the fresh library reads 19.69% and 8.81% slow too.
      - low
      - Open. The extrapolated stages lie within the path's bound. A table gains points under a new template name where the error between grid points needs it (architecture 6.2); INVx8's grid has not been extended.
      - The u1 and u5 rows of ``reports/chain.<corner>.md``.

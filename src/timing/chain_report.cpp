@@ -165,7 +165,7 @@ std::string chain_markdown(const ChainResult& result) {
         out += "No per-edge timing: " + result.per_edge_missing + ".\n";
     } else {
         out += "Per-edge single factors, read from each stage's timing group in its tied state in the aged library, by output edge, "
-               "and given to `set_timing_derate -cell_delay` on the instance by the input edge that makes that output edge (OpenSTA "
+               "and given to `set_timing_derate -late -cell_delay` on the instance by the input edge that makes that output edge (OpenSTA "
                "applies -rise and -fall by the arc's input edge, design review U4):\n\n";
         out += "| stage | sense | aged_cell_rise_scalar_derate | aged_cell_fall_scalar_derate | -rise | -fall |\n| --- | --- | ---: | ---: | ---: | ---: |\n";
         for (size_t k = 0; k < chain.stages.size(); ++k) {

@@ -3,11 +3,11 @@
 # chain_pin_cap.sh  the CI chain's fourth stage with its real load and with
 # a capacitor of the library's capacitance in its place (design review H1)
 # ---------------------------------------------------------------------------
-# After CI or `make sample` (libraries, aged netlists and discovery under
-# build/), this writes the CI chain's deck in a scratch build folder of its
-# own, then runs it twice in ngspice: as written, and with u5 (INVx8) taken
-# out and the net between u4 and u5 loaded by 1 fF plus the INVx8 A pin's
-# greatest capacitance in the aged library instead. It prints u4's own delay
+# After CI, `make sample` or `make release` (libraries, aged netlists and
+# discovery under build/), this writes the CI chain's deck in a scratch
+# build folder of its own, then runs it twice in ngspice: as written, and
+# with u5 (INVx8) taken out and the net between u4 and u5 loaded by 1 fF
+# plus the INVx8 A pin's greatest capacitance in the aged library instead. It prints u4's own delay
 # (its arrival less u3's) for the falling chain input, in both runs.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
@@ -65,5 +65,5 @@ for deck_name in as_written.sp capacitor.sp; do
     [ -n "$n3" ] && [ -n "$n4" ] || fail "$deck_name gave no arrival at n3 or n4"
     awk -v name="$deck_name" -v a="$n3" -v b="$n4" -v load="$load" \
         'BEGIN { printf "%-14s u4 NAND4xp25 A to Y fall, falling chain input: %.2f ps (arrival %.2f ps less %.2f ps)%s\n",
-                 name, (b - a) * 1e12, b * 1e12, a * 1e12, name == "capacitor.sp" ? sprintf(", load %.4g fF", load * 1e15) : "" }'
+                 name, (b - a) * 1e12, b * 1e12, a * 1e12, name == "capacitor.sp" ? sprintf(", load %.6g fF", load * 1e15) : "" }'
 done
