@@ -398,14 +398,14 @@ The ageing faults are declared in ``signoff/sample-aged.toml``, where their catc
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". Both builds run with no locale variable set (ccache hashes ``LANG``, ``LC_ALL``, ``LC_CTYPE`` and ``LC_MESSAGES``, and signoff runs a fault's command with ``LC_CTYPE`` set), so a copy's build hits the main build's cache whatever the caller's environment, and ``scripts/fault-check.sh`` prints how many objects came from the cache. In the CI run of section 8, started with no locale variable in its environment, every planted copy took 38 of its 39 objects from the cache and compiled the one file its patch touches, and every clean copy took all 39; the faults check took 40 s of the 73 s sample-fresh step and the five faults of the aged configuration 68 s of its 77 s.
 
-The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings with the first window of the loads decks by corner, the check's files at the reference corner and at the operating point (the aged netlist and candidate picked there, a missing netlist or library, a netlist with no ``VAGE_`` source), a report that names no netlist, the candidate configurations against ``[candidates]`` (a missing, an extra or a doubled corner, another library, other cells, a configuration of no flavour), and the rule that keeps a missing cell out of the library and in the open items. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist in all three flavours, the L and SL rows against R's, the table's reader on a garbled, repeated or incomplete row or cell with the cell and device named and on 16 inputs against 17, the table against a netlist with a PMOS that has no row, a row for a device that the netlist lacks and a row for an NMOS, rows for a cell that the kit lacks or of no configured flavour, an aged cell with no rows in pairing and in the second route, the aged cells and candidates of the sample and the release at each aged corner, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, a failing flavour among passing ones in both orders, each flavour judged on its own INVx8, a report with a section for each flavour, the shared slew index in both orders, and the probability and per-corner cell settings.
+The unit tests cover the reader's errors, discovery against hand-derived tables and an output pulled both ways, the kit comparison (a planted wrong sense and ``when``, missing and extra arcs, a wrong function) and its differences file, Liberty expressions, minimisation, the Liberty reader and writer, capacitance ranges with states in both orders, the measurement parser (the transient operating point, a stop short of the stop time with and without a retry, a failure on the last step), the cache digest and store, the pool's point limit, decks split by rows, the slew extension and the slew-range check one picosecond either side of its limit, the signoff report, the step rule, a non-sensitising side state that must be refused, and pin capacitance against a 10 fF capacitor and against a constant current. For FAx1 and the unequal-load check they cover resistors raised just under, at and just over 0.05 ohm, an arc deck that holds both outputs to their levels and retries at a tenth of the step, SN's dip before its edge timed by the last crossing (one ngspice point), the loads deck against the arc deck at one grid point and a loads deck whose output never moves, OpenSTA's output with a missing path, an unparsed line, a warning, a repeated or missing arrival, OpenSTA itself on a made-up two-output library whose every entry differs (the held side input picks its state's group, 2.5 fF reads half way between the 1 and 4 fF columns, and with nothing held the latest arrival is the default group's), the 10% bound just past and just under in both load exchanges, the worst case with unequal errors in both orders, the equal-load bound of 5% or 2 ps, the plan of runs on FAx1, the candidate and unequal-load settings with the first window of the loads decks by corner, the check's files at the reference corner and at the operating point (the aged netlist and candidate picked there, a missing netlist or library, a netlist with no ``VAGE_`` source), a report that names no netlist, the candidate configurations against ``[candidates]`` (a missing, an extra or a doubled corner, another library, other cells, a configuration of no flavour), and the rule that keeps a missing cell out of the library and in the open items. For the timed chain they cover the 10% bound just past and just under on each edge and the arrival further from ngspice, the worst edge with unequal errors in both orders, OpenSTA's output with a missing or garbled line, a warning or error, a stage missing from a path, a repeated point, a point off the chain and a SPEF net missing or of another capacitance, OpenSTA itself on a made-up library of an inverter and a buffer whose entries all differ (one stage against a hand calculation of the bilinear lookup in the last interval of both axes, U4's probe of a rise factor of 2 moving the inverter's fall arrival, per-edge factors landing on their output edge through an inverting and a non-inverting stage, a net missing from the SPEF, SDF written and read back, a missing library), the SDF's tolerance just inside and past, stage delays and the flat derate's verdict against a hand calculation, the flat factor against a hand calculation on three made-up groups and with the 2 ps floor, the aged and fresh tables paired by group, the chain's Verilog, SPEF and Tcl case, stages of kit cells (the first sensitising state and sense, an unknown input, a cell of two outputs), the deck's ties and loads, a one-stage chain against the loads deck as a second simulation, and the chain settings. For the ageing model they cover the threshold fit on made-up sweeps (a crossing in the first and last interval and on a sweep point, a sweep that never reaches the current or starts above it, garbled, repeated, missing and cut-short output), the threshold against a second simulation, the law at duty 0 and 1 and its recovery clamp just below and above 1 s of relax, the recomputed figures and a miscalibrated law that fails them, the shift at duty 0.1 against a hand calculation, the duty with unequal probabilities in both orders, a probability outside 0 to 1 refused with its pin named and an unknown pin, NAND4xp25's duties with p_A = 0.9, discovery's gate-low states against the table read off the netlist in all three flavours, the L and SL rows against R's, the table's reader on a garbled, repeated or incomplete row or cell with the cell and device named and on 16 inputs against 17, the table against a netlist with a PMOS that has no row, a row for a device that the netlist lacks and a row for an NMOS, rows for a cell that the kit lacks or of no configured flavour, an aged cell with no rows in pairing and in the second route, the aged cells and candidates of the sample and the release at each aged corner, the aged and DELVTRAND netlists, DELVTRAND against a gate-series source in ngspice, the pairing check just past and just under 0.1% with a missing, an extra, a misplaced and a garbled source, the second route's bound just past and just under 0.5% with unequal edges in both orders, a failing flavour among passing ones in both orders, each flavour judged on its own INVx8, a report with a section for each flavour, the shared slew index in both orders, and the probability and per-corner cell settings.
 
 For the release on the new grid they cover the square-root-of-two steps to 0.1 ps and the extension 1 ps either side of covering, from the kit's last slew and from a step past it, with the doubled steps of a candidate and the limit of steps; the learning run of a deck's first point against a run with 2 ns windows, and the reader's refusal of a point measured before its learning run or of a second learning run; a derate check table of 64 middles in one deck and of 65 in two; the drop verdict with a listed miss, an unlisted one, a listed derate that passes, a row that names no group and rows of cells the run did not check; the earlier derate report's reader (garbled rows, a missing file or section, the same key at two corners in both orders, a key the run lacks, and the six misses of the committed report); the release configurations against the release set (the real files, and a missing or extra cell, corner or library, and a wrong netlist or ``unlike_kit``); and the candidate sets and the release's corners per flavour.
 
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), and times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
 The committed reports name the ``make release`` run of commit fd5559f, whose decks all came from the cache of the cold flavour runs and the first ``make release`` of section 8. Every configuration ended SIGNOFF PASS. The table gives the items of each.
 
@@ -638,6 +638,131 @@ The full table of cases at the reference corner, written by ``make release``, fo
 
 .. include:: ../reports/unequal-loads.ref_tt_0p70v_25c.md
    :literal:
+
+7.4 The timed chain
+-------------------
+
+``epoch-arcs chain`` times a chain of five cells in OpenSTA with the aged library and compares it with the same chain at transistor level (architecture 10.3). The chain and its settings are the ``[chain]`` table of ``config/asap7.toml``: the CI chain is INVx8, NAND4xp25 (A), MAJIxp5 (A), NAND4xp25 (A), INVx8 in R at aged_tt_0p50v_100c; the release chain is INVx8, NAND4xp25 (A), AOI211xp5 (A1), MAJIxp5 (A), XOR2xp5 (A) in R, L and SL at aged_tt_0p70v_100c and aged_tt_0p50v_100c. Each stage's side inputs are held at the first sensitising state of its arc in discovery's order (NAND4xp25 B=1 C=1 D=1, AOI211xp5 A2=1 B=0 C=0, MAJIxp5 B=1 C=0, XOR2xp5 B=0, which makes XOR2xp5 the one stage that does not invert).
+
+``decks/chain.sp`` joins the aged netlists of the stages, each cell's netlist once, with the side inputs on the rails, 1 fF on each of the four nets between stages and 4 fF on the output. The input is a straight ramp of 20 ps from 10% to 90%, rising and then falling, and the arrival at every stage output is taken from the input's 50% point to the output's 50% point, the library's thresholds, with the arc deck's window rule (section 4.1): every stage output must settle within 1% of the supply, the window starts at 1000 ps and doubles. The deck runs through the pool and its cache.
+
+``sta/chain.tcl`` reads the library, the chain's Verilog (each side input a port of its own), SPEF with the same 1 fF on each net between stages, the input slew, the output load and case analysis of the side inputs, and prints the latest and earliest arrival at every pin of the one path from the input for each input edge. SPEF puts each net's capacitance on the driver pin with a 0 ohm resistor to the load pin, and the chain reads each net's wire capacitance back from OpenSTA, because a net missing from the SPEF raises no warning (design review H3). OpenSTA then writes SDF with four digits, and a fresh OpenSTA run that reads the Verilog, the library and that SDF must give every stage's arrival within half a unit of the SDF's last digit a stage (design review H5). The gate is the path delay of each input edge: whichever of the latest and earliest arrival at the output lies further from ngspice must be within 10% of it. The command fails on a miss, on an OpenSTA warning or error, on a stage missing from a path, a missing SPEF net, an unparsed line or an SDF read back off its precision.
+
+Beside the aged library, the chain is timed three more ways with the fresh library of the same supply and reported without a gate: alone; with one flat late derate on every instance, the factor k that best fits every aged timing group of that corner and flavour (weighted least squares of aged = k x fresh over every grid point of every cell_rise and cell_fall table of the aged library against the same group of the fresh one, each point weighted by 1 / max(5% of the aged delay, 2 ps), the measure of the derate fit of section 5.6); and with each instance derated by its own arc's single factors, read from its timing group in the tied state of the aged library. OpenSTA 3.1.0 applies ``set_timing_derate -rise`` and ``-fall`` by the arc's input edge, so each output-edge factor goes to the input edge that makes it (design review U4); both derates are late only, as OpenSTA asks for ``-early`` or ``-late`` (design review H4). The report gives every stage's arrival in all four timings beside ngspice, and each stage's own delay with the flat derate's verdict, pessimistic or optimistic and by how much.
+
+The release chains below come from the ``make release`` run of commit aa4608c (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - input
+     - ngspice
+     - aged library, latest
+     - aged library, earliest
+     - fresh library
+     - fresh, flat derate
+     - fresh, per-edge factors
+   * - R at aged_tt_0p70v_100c
+     - rise
+     - 155.69 ps
+     - 159.48 ps (+2.43%)
+     - 147.19 ps (-5.46%)
+     - 151.87 ps (-2.46%)
+     - 157.36 ps (+1.07%), k = 1.0361
+     - 157.48 ps (+1.15%)
+   * - R at aged_tt_0p70v_100c
+     - fall
+     - 154.74 ps
+     - 159.17 ps (+2.86%)
+     - 145.15 ps (-6.20%)
+     - 152.87 ps (-1.21%)
+     - 158.40 ps (+2.36%), k = 1.0361
+     - 160.40 ps (+3.65%)
+   * - L at aged_tt_0p70v_100c
+     - rise
+     - 119.07 ps
+     - 122.66 ps (+3.02%)
+     - 113.25 ps (-4.89%)
+     - 119.21 ps (+0.11%)
+     - 121.77 ps (+2.26%), k = 1.0215
+     - 120.96 ps (+1.59%)
+   * - L at aged_tt_0p70v_100c
+     - fall
+     - 117.70 ps
+     - 121.78 ps (+3.46%)
+     - 111.72 ps (-5.08%)
+     - 118.68 ps (+0.83%)
+     - 121.23 ps (+3.00%), k = 1.0215
+     - 122.17 ps (+3.80%)
+   * - SL at aged_tt_0p70v_100c
+     - rise
+     - 97.80 ps
+     - 100.97 ps (+3.24%)
+     - 93.08 ps (-4.83%)
+     - 99.46 ps (+1.69%)
+     - 101.23 ps (+3.51%), k = 1.0178
+     - 100.45 ps (+2.70%)
+   * - SL at aged_tt_0p70v_100c
+     - fall
+     - 97.16 ps
+     - 101.05 ps (+4.00%)
+     - 92.44 ps (-4.86%)
+     - 99.72 ps (+2.64%)
+     - 101.50 ps (+4.46%), k = 1.0178
+     - 101.48 ps (+4.44%)
+   * - R at aged_tt_0p50v_100c
+     - rise
+     - 320.24 ps
+     - 322.60 ps (+0.74%)
+     - 298.03 ps (-6.94%)
+     - 291.88 ps (-8.86%)
+     - 312.11 ps (-2.54%), k = 1.0693
+     - 315.72 ps (-1.41%)
+   * - R at aged_tt_0p50v_100c
+     - fall
+     - 317.51 ps
+     - 319.45 ps (+0.61%)
+     - 290.29 ps (-8.57%)
+     - 297.54 ps (-6.29%)
+     - 318.16 ps (+0.20%), k = 1.0693
+     - 323.31 ps (+1.83%)
+   * - L at aged_tt_0p50v_100c
+     - rise
+     - 200.07 ps
+     - 204.40 ps (+2.16%)
+     - 188.84 ps (-5.61%)
+     - 192.70 ps (-3.69%)
+     - 199.77 ps (-0.15%), k = 1.0367
+     - 200.62 ps (+0.28%)
+   * - L at aged_tt_0p50v_100c
+     - fall
+     - 196.09 ps
+     - 200.65 ps (+2.33%)
+     - 182.72 ps (-6.82%)
+     - 192.30 ps (-1.93%)
+     - 199.35 ps (+1.66%), k = 1.0367
+     - 202.14 ps (+3.09%)
+   * - SL at aged_tt_0p50v_100c
+     - rise
+     - 141.02 ps
+     - 144.80 ps (+2.68%)
+     - 133.72 ps (-5.18%)
+     - 140.57 ps (-0.32%)
+     - 143.43 ps (+1.71%), k = 1.0203
+     - 143.11 ps (+1.49%)
+   * - SL at aged_tt_0p50v_100c
+     - fall
+     - 138.16 ps
+     - 143.03 ps (+3.53%)
+     - 130.36 ps (-5.65%)
+     - 139.67 ps (+1.10%)
+     - 142.51 ps (+3.15%), k = 1.0203
+     - 143.25 ps (+3.68%)
+
+The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0693) it is optimistic on five of ten stage edges, by as much as 6.63% (MAJIxp5 A to Y rising, 5.06 ps), and pessimistic on five, by as much as 12.47%; on the whole path it lands 2.54% short of ngspice on the rising input and 0.20% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
+
+The CI chain's figures are given in section 8 with the CI run.
 
 8 Budgets
 =========

@@ -153,7 +153,7 @@ TEST(ChainSdf, ToleranceIsHalfALastDigitAStage) {
 
 // ---- stage delays and the flat derate's verdict ----------------------------
 
-TEST(ChainReport, StageDelayAndErrorByHand) {
+TEST(ChainReport, StageDelayAndErrorAgainstAHandCalculation) {
     EdgeArrivals spice = arrivals("rise", {10, 40, 100});
     EdgeArrivals flat = arrivals("rise", {12, 39, 110});
     EXPECT_NEAR(stage_delay(spice, 0), 10e-12, 1e-18);
@@ -242,12 +242,13 @@ TEST(ChainStaOutput, ANetMissingFromTheSpefOrOfAnotherCapacitanceFails) {
 // ---- OpenSTA itself on the made-up library ---------------------------------
 
 // One inverter, 70 ps and 13 fF, the last interval of both axes, off the
-// grid in both: bilinear by hand from the tables of chain_cells.lib.
+// grid in both: a hand calculation of the bilinear lookup in the tables of
+// chain_cells.lib.
 //   cell_fall at 40 ps: 53 + 0.75 x (131 - 53) = 111.5; at 160 ps: 68 + 0.75 x (149 - 68) = 128.75
 //   at 70 ps: 111.5 + 0.25 x (128.75 - 111.5) = 115.8125 ps (rising input)
 //   cell_rise at 40 ps: 61 + 0.75 x 91 = 129.25; at 160 ps: 77 + 0.75 x 93 = 146.75
 //   at 70 ps: 129.25 + 0.25 x 17.5 = 133.625 ps (falling input)
-TEST(ChainOpenSta, OneStageIsTheBilinearLookupByHand) {
+TEST(ChainOpenSta, OneStageIsTheBilinearLookupOfAHandCalculation) {
     std::string folder = support::scratch("chain_bilinear");
     Chain chain = made_up_chain({"INV"});
     std::vector<EdgeArrivals> timed = run_chain_sta(chain, made_up_run(chain, folder), chain_script(), folder + "/run");
@@ -356,7 +357,7 @@ Table two_by_two(std::vector<double> values_ps) {
 //   group 3: f = 50 50 50 50, a = 50 50 50 50 (ratio 1.0)
 //   sum(f/a) = 4/1.1 + 4/1.2 + 4 = 10.969697; sum(f^2/a^2) = 4/1.21 + 4/1.44 + 4 = 10.083563
 //   k = 1.0878791
-TEST(FlatFactor, ThreeGroupsByHand) {
+TEST(FlatFactor, ThreeGroupsAgainstAHandCalculation) {
     std::vector<TablePair> pairs = {
         {"one", two_by_two({40, 50, 60, 70}), two_by_two({44, 55, 66, 77})},
         {"two", two_by_two({40, 40, 40, 40}), two_by_two({48, 48, 48, 48})},

@@ -17,16 +17,6 @@ namespace {
 std::string project_config() { return read_file(support::source_dir() + "/config/asap7.toml"); }
 
 // the project's configuration with one text replaced, loaded from a scratch file
-Config load_changed(const std::string& from, const std::string& to) {
-    std::string text = project_config();
-    size_t at = text.find(from);
-    if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
-    text.replace(at, from.size(), to);
-    std::string path = support::scratch("config") + "/asap7.toml";
-    write_file_atomic(path, text);
-    return Config::load(path);
-}
-
 // the project's configuration with several edits, each of text it holds
 Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) {
     std::string text = project_config();
@@ -39,6 +29,8 @@ Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits
     write_file_atomic(path, text);
     return Config::load(path);
 }
+
+Config load_changed(const std::string& from, const std::string& to) { return load_edited({{from, to}}); }
 
 const char* const release_chain_flavours = "[chain.release]\nflavours = [\"R\", \"L\", \"SL\"]";
 

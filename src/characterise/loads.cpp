@@ -59,10 +59,15 @@ Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRu
     values["measures"] = measures;
     values.erase("ramp_per_slew");
 
+    return delay_job(label, fill_template(load_template(context.decks_folder, "loads.sp"), values, context.decks_folder + "/loads.sp"), edges,
+                     sweep);
+}
+
+Job delay_job(const std::string& label, const std::string& deck, const std::vector<EdgeExpected>& edges, LoadsSweep& sweep) {
     sweep = LoadsSweep{label, edges};
     Job job;
     job.name = label;
-    job.deck = fill_template(load_template(context.decks_folder, "loads.sp"), values, context.decks_folder + "/loads.sp");
+    job.deck = deck;
     job.points = 1;
     LoadsSweep copy = sweep;
     job.check = [copy](const std::string& output) { read_loads_output(output, copy); };

@@ -26,6 +26,10 @@ struct LoadsRun {
 // input moves, for the rising and the falling input
 std::vector<EdgeExpected> loads_edges(const Discovery& found, int input, std::uint32_t side);
 
+// a deck of one run whose @delay lines give the edges (decks/loads.sp,
+// decks/chain.sp); sweep is set to what the reader checks the output against
+Job delay_job(const std::string& label, const std::string& deck, const std::vector<EdgeExpected>& edges, LoadsSweep& sweep);
+
 // decks/loads.sp for one run; window is the first window after each input edge
 Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRun& run, double window, LoadsSweep& sweep);
 

@@ -98,15 +98,26 @@ std::string delay_measure(const DeckContext& context, const std::string& name, c
            " targ v(" + output + ") val=" + level(out_pct) + " " + output_edge + "=last" + (rising ? " to=$t2" : " from=$t2");
 }
 
-std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
-    const Discovery& found = cell.found;
-    std::string ports;
-    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
+std::map<std::string, std::string> run_values(const DeckContext& context) {
     return {
         {"tries", std::to_string(context.tries)},
         {"models", context.models_path},
         {"temp", general(context.temperature, 6)},
         {"vdd", general(context.vdd, 6)},
+        {"step", seconds(context.max_step / 2)},
+        {"max_step", seconds(context.max_step)},
+        {"retry_step", seconds(context.max_step / 20)},
+        {"retry_max_step", seconds(context.max_step / 10)},
+        {"fallback", fallback_options},
+    };
+}
+
+std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
+    const Discovery& found = cell.found;
+    std::string ports;
+    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
+    std::map<std::string, std::string> values = run_values(context);
+    values.insert({
         {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
         {"netlist", cell.netlist},
         {"side_sources", side_sources(found, input, side)},
@@ -114,12 +125,8 @@ std::map<std::string, std::string> deck_values(const DeckContext& context, const
         {"ports", ports},
         {"cell", found.cell},
         {"load_caps", load_caps(found)},
-        {"step", seconds(context.max_step / 2)},
-        {"max_step", seconds(context.max_step)},
-        {"retry_step", seconds(context.max_step / 20)},
-        {"retry_max_step", seconds(context.max_step / 10)},
-        {"fallback", fallback_options},
-    };
+    });
+    return values;
 }
 
 std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching) {

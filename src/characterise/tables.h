@@ -103,6 +103,10 @@ double ramp_per_slew(const LibraryHeader& header);
 std::string delay_measure(const DeckContext& context, const std::string& name, const std::string& input, const std::string& input_edge,
                           const std::string& output, const std::string& output_edge);
 
+// placeholders that every deck shares: models, temperature, supply, tries,
+// time steps and the looser options of a retried run
+std::map<std::string, std::string> run_values(const DeckContext& context);
+
 // placeholders that every deck of one cell shares: models, supply,
 // netlist, side sources of one input in one side state, ports, outputs
 // loaded by {load}, time steps and the looser options of a retried run

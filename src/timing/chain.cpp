@@ -13,7 +13,9 @@
 #include "base/error.h"
 #include "base/process.h"
 #include "base/text.h"
+#include "characterise/loads.h"
 #include "spice/deck.h"
+#include "timing/opensta.h"
 
 namespace epoch {
 
@@ -192,33 +194,19 @@ Job chain_job(const DeckContext& context, const std::vector<const CellContext*>&
         }
     }
 
-    std::map<std::string, std::string> values = {
-        {"models", context.models_path},
-        {"temp", general(context.temperature, 6)},
-        {"vdd", vdd},
+    std::map<std::string, std::string> values = run_values(context);
+    values.insert({
         {"ramp", general(deck.slew * ramp_per_slew(context.header), 10)},
         {"window", general(deck.window, 10)},
-        {"tries", std::to_string(context.tries)},
         {"netlists", netlists},
         {"input", chain.input},
         {"stages", stages},
         {"net_caps", caps},
         {"level_checks", checks},
         {"measures", measures},
-        {"step", general(context.max_step / 2, 10)},
-        {"max_step", general(context.max_step, 10)},
-        {"retry_step", general(context.max_step / 20, 10)},
-        {"retry_max_step", general(context.max_step / 10, 10)},
-        {"fallback", "trtol=7 itl4=100 vntol=1e-5"},
-    };
-    sweep = LoadsSweep{label, edges};
-    Job job;
-    job.name = label;
-    job.deck = fill_template(load_template(context.decks_folder, "chain.sp"), values, context.decks_folder + "/chain.sp");
-    job.points = 1;
-    LoadsSweep copy = sweep;
-    job.check = [copy](const std::string& output) { read_loads_output(output, copy); };
-    return job;
+    });
+    return delay_job(label, fill_template(load_template(context.decks_folder, "chain.sp"), values, context.decks_folder + "/chain.sp"), edges,
+                     sweep);
 }
 
 std::vector<EdgeArrivals> chain_spice_arrivals(const Chain& chain, const std::vector<EdgeDelay>& delays) {
@@ -299,17 +287,9 @@ std::vector<EdgeArrivals> read_chain_sta_output(const std::string& output, const
     std::map<std::string, double> wires;
     bool done = false;
     for (const std::string& raw : split(output, '\n')) {
+        std::vector<std::string> words = sta_line_words(raw, label, done);
+        if (words.empty()) continue;
         std::string line = trim(raw);
-        if (line.empty()) continue;
-        std::string low = lower(line);
-        if (low.find("warning") != std::string::npos) throw Error(label + ": OpenSTA warned: " + line);
-        if (low.find("error") != std::string::npos) throw Error(label + ": OpenSTA: " + line);
-        std::vector<std::string> words = split_words(line);
-        if (words[0] == "@done" && words.size() == 1) {
-            done = true;
-            continue;
-        }
-        if (done) throw Error(label + ": a line after @done: '" + line + "'");
         if (words[0] == "@paths" && words.size() == 5)
             throw Error(label + ": OpenSTA found " + words[4] + " paths, not one, from the " + words[1] + " input to " + chain.output + " " +
                         words[2] + " (" + words[3] + ")");

@@ -67,22 +67,29 @@ std::string case_tcl(const StaCase& sta_case, const std::string& script) {
            "source " + tcl_word(script) + "\n";
 }
 
+std::vector<std::string> sta_line_words(const std::string& raw, const std::string& label, bool& done) {
+    std::string line = trim(raw);
+    if (line.empty()) return {};
+    std::string low = lower(line);
+    if (low.find("warning") != std::string::npos) throw Error(label + ": OpenSTA warned: " + line);
+    if (low.find("error") != std::string::npos) throw Error(label + ": OpenSTA: " + line);
+    if (done) throw Error(label + ": a line after @done: '" + line + "'");
+    std::vector<std::string> words = split_words(line);
+    if (words[0] == "@done" && words.size() == 1) {
+        done = true;
+        return {};
+    }
+    return words;
+}
+
 std::vector<StaArrival> read_sta_output(const std::string& output, const StaCase& sta_case) {
     const std::string& label = sta_case.label;
     std::map<std::string, std::pair<bool, double>> latest, earliest;
     bool done = false;
     for (const std::string& raw : split(output, '\n')) {
+        std::vector<std::string> words = sta_line_words(raw, label, done);
+        if (words.empty()) continue;
         std::string line = trim(raw);
-        if (line.empty()) continue;
-        std::string low = lower(line);
-        if (low.find("warning") != std::string::npos) throw Error(label + ": OpenSTA warned: " + line);
-        if (low.find("error") != std::string::npos) throw Error(label + ": OpenSTA: " + line);
-        std::vector<std::string> words = split_words(line);
-        if (words[0] == "@done" && words.size() == 1) {
-            done = true;
-            continue;
-        }
-        if (done) throw Error(label + ": a line after @done: '" + line + "'");
         if (words[0] == "@paths" && words.size() == 6)
             throw Error(label + ": OpenSTA found " + words[5] + " paths, not one, from the " + words[2] + " input to " + words[1] + " " +
                         words[3] + " (" + words[4] + ")");

@@ -37,6 +37,12 @@ std::string one_cell_verilog(const Discovery& found, const std::string& top);
 // the variables that sta/arrivals.tcl reads, then the script itself
 std::string case_tcl(const StaCase& sta_case, const std::string& script);
 
+// The words of one line of a script's output, after the checks that every
+// reader of OpenSTA's output makes: a warning or an error fails, and so does
+// any line after @done. An empty line and the @done line give no words; the
+// @done line sets done.
+std::vector<std::string> sta_line_words(const std::string& raw, const std::string& label, bool& done);
+
 // every asked edge's latest and earliest arrival, in the case's order. A
 // warning or error, an edge with no path or several, a line of any other
 // form, a missing, repeated or garbled figure, or no @done line fails.
