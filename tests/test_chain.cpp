@@ -181,6 +181,7 @@ TEST(ChainReport, SaysWhichStagesTheFlatDerateMakesPessimisticOrOptimistic) {
     EXPECT_TRUE(contains(text, "| u1 INV | fall | rise | 33.00 | 34.00 (+3.03%) | 32.00 | optimistic by 1.00 ps (-3.03%) | - |")) << text;
     EXPECT_TRUE(contains(text, "No per-edge timing: u2 BUF A->Y carries no rise derate")) << text;
     EXPECT_TRUE(contains(text, "k = 1.1000")) << text;
+    EXPECT_TRUE(contains(text, "on every instance with `set_timing_derate -late -cell_delay`")) << text;
     EXPECT_THROW(chain_report({result}, "another_corner", "run"), Error);
 }
 

@@ -160,7 +160,7 @@ std::string chain_markdown(const ChainResult& result) {
            std::to_string(result.flat_fit.tables) + " cell_rise and cell_fall tables (" + std::to_string(result.flat_fit.points) +
            " points) against the same groups of " + result.fresh_library +
            ", each point weighted by 1 / max(5% of the aged delay, 2 ps), the measure of the derate fit. It is put on every instance "
-           "with `set_timing_derate -cell_delay`.\n\n";
+           "with `set_timing_derate -late -cell_delay`.\n\n";
     if (result.derates.empty()) {
         out += "No per-edge timing: " + result.per_edge_missing + ".\n";
     } else {
