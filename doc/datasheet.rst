@@ -407,7 +407,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), and times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports name the ``make release`` run of commit fd5559f, whose decks all came from the cache of the cold flavour runs and the first ``make release`` of section 8. Every configuration ended SIGNOFF PASS. The table gives the items of each.
+The committed reports name the ``make release`` run of commit 81c224d, whose decks all came from the cache of the cold flavour runs and the earlier ``make release`` runs of section 8; apart from the run they name and the new chain reports, they agree with those of the run of commit fd5559f in every figure, and the verdict column of the 24 dropped derates in ``reports/derates.md`` reads MISS, as it does on a build that does not yet hold them (section 8). Every configuration ended SIGNOFF PASS. The table gives the items of each.
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +650,7 @@ The full table of cases at the reference corner, written by ``make release``, fo
 
 Beside the aged library, the chain is timed three more ways with the fresh library of the same supply and reported without a gate: alone; with one flat late derate on every instance, the factor k that best fits every aged timing group of that corner and flavour (weighted least squares of aged = k x fresh over every grid point of every cell_rise and cell_fall table of the aged library against the same group of the fresh one, each point weighted by 1 / max(5% of the aged delay, 2 ps), the measure of the derate fit of section 5.6); and with each instance derated by its own arc's single factors, read from its timing group in the tied state of the aged library. OpenSTA 3.1.0 applies ``set_timing_derate -rise`` and ``-fall`` by the arc's input edge, so each output-edge factor goes to the input edge that makes it (design review U4); both derates are late only, as OpenSTA asks for ``-early`` or ``-late`` (design review H4). The report gives every stage's arrival in all four timings beside ngspice, and each stage's own delay with the flat derate's verdict, pessimistic or optimistic and by how much.
 
-The release chains below come from the ``make release`` run of commit aa4608c (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+The release chains below come from the ``make release`` run of commit 81c224d (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -762,12 +762,12 @@ The release chains below come from the ``make release`` run of commit aa4608c (`
 
 The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0693) it is optimistic on five of ten stage edges, by as much as 6.63% (MAJIxp5 A to Y rising, 5.06 ps), and pessimistic on five, by as much as 12.47%; on the whole path it lands 2.54% short of ngspice on the rising input and 0.20% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
 
-The CI chain's figures are given in section 8 with the CI run.
+In the CI run of section 8 (commit 167cb6c) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.75 ps (+3.19%) and 378.67 ps (+8.44%) under the flat derate of k = 1.0635 (fitted over the sample's three aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.35% (the fourth stage's NAND4xp25 falling, 34.86 ps), and optimistic on three: the last INVx8 rising by 13.91% (9.06 ps), MAJIxp5 rising by 4.72% and the second stage's NAND4xp25 rising by 2.13%. The SDF read back within 0.00008 ps.
 
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit b9d57bf on a clean clone (2026-12-20), pinned with taskset to two cores and started with no locale variable in its environment, beside the release's runs on other cores, which ended with exit 0 after about 2443 s, 41 minutes. The unit tests (341) took 75 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 167cb6c on a clean clone (2026-12-20), pinned with taskset to two cores and started with no locale variable in its environment, beside ``make release`` runs on other cores; it ended with exit 0 after about 2188 s, 36.5 minutes. The unit tests (371) took 56 s of the first step.
 
 .. list-table::
    :header-rows: 1
@@ -775,35 +775,37 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 335 s
+     - 274 s
    * - discovery, three flavours
-     - 4 s
+     - 3 s
    * - discovery against the kit, 18 cells
-     - 2 s
+     - 1 s
    * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
      - 2 s
    * - release configurations and candidate configurations against the configuration
      - 0 s
    * - characterise the sample (cold cache)
-     - 1662 s
+     - 1529 s
    * - slew range of the five libraries
      - 0 s
    * - ageing model and duties
      - 2 s
    * - aged netlist pairing, both probability sets
-     - 2 s
+     - 1 s
    * - second route, both probability sets
      - 8 s
    * - derates at unseen points, both aged corners
-     - 288 s
+     - 248 s
+   * - timed chain (one deck, five OpenSTA runs)
+     - 2 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 59 s
+     - 48 s
    * - signoff run signoff/sample-aged.toml, with five faults
-     - 71 s
+     - 62 s
    * - reference and 100 C reports
      - 1 s
    * - second run from the cache
-     - 11 s
+     - 7 s
    * - open items
      - 0 s
 
@@ -943,7 +945,9 @@ The cold release was run as three flavour runs side by side, each ``epoch-arcs r
 
 Shares of 94% to 99% say that both workers are kept busy within a library and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
 
-The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. The committed reports come from a third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
+The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. A third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), wrote the reports again after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
+
+The timed chains joined ``make release`` after that. The committed reports come from ``make release`` of commit 81c224d on the same cache with the chains' decks in it, which ended with exit 0 in 348 s, every deck a hit and every sign-off SIGNOFF PASS; its steps were not timed one by one. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain.
 
 ``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (its row split, learning run and per-point windows, through its two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs), with one fixed window of 2540 ps for the whole table, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), the same options, models, step and thresholds, two processes at a time. Every one of the 168 delays agrees within 0.0120 ps (0.06%). In three runs of commit 5509a81 pinned to two otherwise idle cores (2026-12-20), the project's decks took 40.55, 47.39 and 44.58 s of wall time and 39.74, 46.42 and 43.77 s of ngspice process time, and one process a point 31.91, 34.16 and 34.62 s of wall time and 60.90, 65.01 and 65.92 s of process time. One process a point thus used 1.40 to 1.53 times the project's ngspice time (1.51 in the median run), but finished one table alone in 0.72 to 0.79 times its wall time, because a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 
