@@ -715,7 +715,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - rise
      - 320.24 ps
      - 322.60 ps (+0.74%)
-     - 298.03 ps (-6.94%)
+     - 298.03 ps (-6.93%)
      - 291.88 ps (-8.86%)
      - 312.11 ps (-2.54%), k = 1.0693
      - 315.72 ps (-1.41%)
@@ -747,7 +747,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - rise
      - 141.02 ps
      - 144.80 ps (+2.68%)
-     - 133.72 ps (-5.18%)
+     - 133.72 ps (-5.17%)
      - 140.57 ps (-0.32%)
      - 143.43 ps (+1.71%), k = 1.0203
      - 143.11 ps (+1.49%)
