@@ -17,6 +17,8 @@ FUNCTIONS = {
     "AOI211xp5": {"Y": lambda v: not ((v["A1"] and v["A2"]) or v["B"] or v["C"])},
     "MAJIxp5": {"Y": lambda v: (v["A"] + v["B"] + v["C"]) < 2},
     "XOR2xp5": {"Y": lambda v: v["A"] != v["B"]},
+    "NAND2xp5": {"Y": lambda v: not (v["A"] and v["B"])},
+    "NOR2xp33": {"Y": lambda v: not (v["A"] or v["B"])},
     "FAx1": {
         "CON": lambda v: (v["A"] + v["B"] + v["CI"]) < 2,
         "SN": lambda v: (v["A"] + v["B"] + v["CI"]) % 2 == 0,
@@ -25,9 +27,9 @@ FUNCTIONS = {
 
 # cells of the table in order, by flavour
 TABLE = [
-    ("R", ["INVx8", "NAND4xp25", "MAJIxp5", "AOI211xp5", "XOR2xp5"]),
-    ("L", ["INVx8", "NAND4xp25", "MAJIxp5", "AOI211xp5", "XOR2xp5"]),
-    ("SL", ["INVx8", "NAND4xp25", "MAJIxp5", "AOI211xp5", "XOR2xp5"]),
+    ("R", ["INVx8", "NAND4xp25", "MAJIxp5", "AOI211xp5", "XOR2xp5", "NAND2xp5", "NOR2xp33"]),
+    ("L", ["INVx8", "NAND4xp25", "MAJIxp5", "AOI211xp5", "XOR2xp5", "NAND2xp5", "NOR2xp33"]),
+    ("SL", ["INVx8", "NAND4xp25", "MAJIxp5", "AOI211xp5", "XOR2xp5", "NAND2xp5", "NOR2xp33"]),
     ("R", ["FAx1"]),
 ]
 
