@@ -16,6 +16,7 @@
 #include "flow/derate_flow.h"
 #include "flow/flow.h"
 #include "flow/kept_out.h"
+#include "flow/mapping_flow.h"
 #include "flow/pending.h"
 #include "flow/release_configs.h"
 #include "flow/signoff_report.h"
@@ -132,6 +133,17 @@ int main(int argc, char** argv) {
     chain_command->add_flag("--release", chain_release, "the release chains (default: the sample's)");
     chain_command->add_option("--reports", chain_reports, "folder of the reports, chain.CORNER.md")->required();
     chain_command->add_option("--run", chain_run, "the run reported (commit, date, command)")->required();
+
+    // map
+    auto* map_command = app.add_subcommand("map", "the design of [mapping] mapped by Yosys and ABC onto each written library of the set, "
+                                                  "proved equal to its RTL and timed in OpenSTA");
+    bool map_release = false;
+    std::string map_pending, map_output, map_run;
+    map_command->add_flag("--release", map_release, "every flavour of the release (default: the sample's)");
+    map_command->add_option("--pending", map_pending,
+                            "open items: a mapping that ABC cannot make passes while it stands there with ABC's message");
+    map_command->add_option("--output", map_output, "Markdown report");
+    map_command->add_option("--run", map_run, "the run reported (commit, date, command), with --output");
 
     // pending
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
@@ -473,6 +485,38 @@ int main(int argc, char** argv) {
                 std::string text = chain_report(results, corner, chain_run);
                 write_file_atomic(path, text);
                 std::cout << text << "wrote " << path << std::endl;
+            }
+            return pass ? 0 : 1;
+        }
+
+        if (*map_command) {
+            if (!map_output.empty() && map_run.empty()) throw Error("--output needs --run, the run that made the report");
+            const CellSet& set = map_release ? config.release : config.sample;
+            std::vector<PendingRow> rows;
+            if (!map_pending.empty()) rows = read_pending(read_file(map_pending), map_pending);
+            bool pass = true;
+            for (const std::string& key : stray_mapping_rows(config, rows)) {
+                std::cout << key << ": FAIL, names no library that the sample or the release maps onto" << std::endl;
+                pass = false;
+            }
+            std::vector<std::pair<std::string, std::string>> unbuilt;
+            std::vector<std::pair<std::string, std::string>> libraries = mapping_libraries(config, set, &unbuilt);
+            for (const auto& [flavour_name, corner_name] : unbuilt)
+                std::cout << "mapping onto " << flavour_name << ", " << corner_name << ": the " << set.name
+                          << " set does not build that library" << std::endl;
+            if (libraries.empty()) throw Error("the " + set.name + " set builds no library of the corners of [mapping]");
+            std::vector<MappingResult> results;
+            for (const auto& [flavour_name, corner_name] : libraries) {
+                MappingResult result = mapping_stage(config, paths, flavour_name, corner_name);
+                MappingVerdict verdict = mapping_verdict(result, rows);
+                result.verdict = verdict.pass ? (result.mapped() ? "PASS" : "pending") : "FAIL";
+                std::cout << format_mapping(result) << "  " << (verdict.pass ? "PASS, " : "FAIL, ") << verdict.message << std::endl;
+                pass = pass && verdict.pass;
+                results.push_back(result);
+            }
+            if (!map_output.empty()) {
+                write_file_atomic(map_output, mapping_markdown(results, map_run));
+                std::cout << "wrote " << map_output << std::endl;
             }
             return pass ? 0 : 1;
         }

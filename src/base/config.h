@@ -86,6 +86,16 @@ struct ChainSettings {
     const ChainSet& of(const CellSet& set) const;
 };
 
+// the small design of architecture 10.4, mapped by ABC onto written
+// libraries, proved equal to its RTL and timed
+struct MappingSettings {
+    std::string top;           // the module, in TOP.v
+    std::string abc_script;    // as abc -script takes it
+    std::vector<std::string> corners;
+    double input_slew = 0;     // seconds at every input
+    double output_load = 0;    // farads on every output
+};
+
 struct Config {
     std::string path;
 
@@ -115,6 +125,7 @@ struct Config {
     Candidates candidates;
     UnequalLoads unequal_loads;
     ChainSettings chain;
+    MappingSettings mapping;
 
     static Config load(const std::string& path);
 

@@ -20,6 +20,7 @@ struct Paths {
     std::string build = "build";
     std::string decks = "decks";
     std::string sta = "sta";
+    std::string synth = "synth";
 };
 
 struct StageTotals {

@@ -1,0 +1,16 @@
+// ---------------------------------------------------------------------------
+// adder4.v  4-bit adder with a parity output
+// ---------------------------------------------------------------------------
+module adder4 (
+    input  [3:0] a,
+    input  [3:0] b,
+    input        carry_in,
+    output [3:0] sum,
+    output       carry_out,
+    output       parity
+);
+
+    assign {carry_out, sum} = a + b + carry_in;
+    assign parity = ^sum;
+
+endmodule
