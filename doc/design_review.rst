@@ -274,7 +274,7 @@ Building R at all five corners on the new grid showed a budget that CI could no 
      - The default groups of XOR2xp5 (A to Y and B to Y, rise and fall) miss the derate check by 13.1% to 15.6% at both aged corners. A default group takes the slower of two states at each point, and the two states' own slew terms have opposite signs (A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps); each state's own group passes.
      - medium
      - Open. The derates are dropped from the aged libraries and listed with their errors: eight in R, and with L and SL in the release eight more in each (5.96% to 18.38%), the same four groups at both aged corners. A fit per region of the slower state, or no derate on such a default group, was not tried.
-     - ``epoch-arcs derate-check --release`` under ``make release`` and the 24 ``epoch-arcs:derates:*`` rows.
+     - ``epoch-arcs derate-check --release`` under ``make release`` and the 24 XOR2xp5 ``epoch-arcs:derates:*`` rows.
    * - E3
      - The rule that picks the exchanged-derates fault's arc chose MAJIxp5 C to Y on the doubled grid and B to Y on the new one (over the sample's cells), so the old patch would have exchanged derates on an arc whose exchange the check might not see.
      - low
@@ -370,3 +370,38 @@ Building the aged chain of architecture 10.3 showed one limit of the libraries' 
      - low
      - Fixed. The chain writes SDF with ``sdf_digits`` = 4 and allows half a unit of the last digit for each stage on the way, plus single-precision rounding of the arrival; its time scale must be 1ps.
      - ``ChainSdf.ToleranceIsHalfALastDigitAStage``, ``ChainOpenSta.SdfWrittenAndReadBackGivesTheSameArrivals``, and ``epoch-arcs chain``.
+
+10 Findings while building the mapping cells and the mapping
+============================================================
+
+Adding NAND2xp5 and NOR2xp33 to every library and mapping a small design onto the libraries showed two derates that miss by a hair at the operating point, two hazards in the mapping check's inputs and one limit of what its proof can see. Each stands below with its case, fix or reason for none, and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - M1
+     - NOR2xp33_R's A to Y and B to Y rise derates at aged_tt_0p50v_100c miss the derate check by -5.01% and -5.30% (9.03 ps and 9.70 ps) at 1522.2 ps and 0.509 fF, the middle of the last slew interval at the lightest load, where the pair predicts the aged delay short. The single factor misses there by 28%. Every other derate of the two cells passes in every flavour at both aged corners.
+     - low
+     - Open. The two derates are dropped from the aged library and stand in ``signoff/pending`` with their errors, beside the XOR2xp5 rows of E2. A slew term that varies over the slew axis, or a further slew row, was not tried.
+     - ``epoch-arcs derate-check`` in CI and under ``make release``, and the two ``epoch-arcs:derates:aged_tt_0p50v_100c/NOR2xp33_ASAP7_75t_R/*`` rows.
+   * - M2
+     - A mapped netlist or cell count left by an earlier ``epoch-arcs map`` could stand in for a run that failed before writing its own.
+     - medium
+     - Fixed. Both files are removed before each mapping.
+     - ``MappingRun.LibraryWithoutNand2GivesAbcMessage``.
+   * - M3
+     - When ABC stops on a signal it writes no error line of its own, only Yosys's "ABC failed with status B", so a reader that looked for ABC's message alone would have found none.
+     - medium
+     - Fixed. That Yosys line is taken as ABC's message, and the mapping passes only while it stands in ``signoff/pending`` under ``epoch-arcs:mapping:<flavour>/<corner>``.
+     - ``MappingLogRead.AbcStoppedOnASignalGivesYosysLine``.
+   * - M4
+     - The equivalence proof reads each cell's logic from the ``function`` of the same library that ABC mapped onto, so a wrong ``function`` in a written library would map and prove equal.
+     - low
+     - Not fixed in the mapping check. Functions are compared with the kit's by ``epoch-arcs compare-kit`` (datasheet section 3.2) and checked by signoff's logic check against the netlists.
+     - ``epoch-arcs compare-kit`` and ``signoff run signoff/sample-fresh.toml`` in CI.

@@ -8,9 +8,9 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the five R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25 and MAJIxp5 at the two aged corners, with a derate pair per aged timing group and edge) |
+| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the seven R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at the two aged corners, with a derate pair per aged timing group and edge) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set: the five cells in R, L and SL at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C), 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
+| `make release` | the release set: the seven cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33) in R, L and SL at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C), 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
 
 The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the aged CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R at aged_tt_0p50v_100c) in OpenSTA against its transistor-level run, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
 
