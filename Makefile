@@ -39,6 +39,7 @@ release: setup
 	$(BIN) derate-check --release --pending signoff/pending --before reports/derates.doubled-grid.md \
 	    --run "$(RUN)" --output reports/derates.md
 	$(BIN) chain --release --reports reports --run "$(RUN)"
+	$(BIN) fanout --release --output reports/fanout.md --run "$(RUN)"
 	for flavour in $(FLAVOURS); do \
 	    signoff run signoff/release-fresh.toml -D flavour=$$flavour || exit 1; \
 	    signoff run signoff/release-aged.toml -D flavour=$$flavour || exit 1; \

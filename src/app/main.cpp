@@ -14,6 +14,7 @@
 #include "flow/compare_kit.h"
 #include "flow/derate_before.h"
 #include "flow/derate_flow.h"
+#include "flow/fanout_flow.h"
 #include "flow/flow.h"
 #include "flow/kept_out.h"
 #include "flow/pending.h"
@@ -132,6 +133,15 @@ int main(int argc, char** argv) {
     chain_command->add_flag("--release", chain_release, "the release chains (default: the sample's)");
     chain_command->add_option("--reports", chain_reports, "folder of the reports, chain.CORNER.md")->required();
     chain_command->add_option("--run", chain_run, "the run reported (commit, date, command)")->required();
+
+    // fanout
+    auto* fanout_command = app.add_subcommand("fanout", "an inverter driving 2, 4 and 8 of its own inputs, fresh against aged at each "
+                                                        "supply, beside its written libraries and the routing-structure paper's trend");
+    bool fanout_release = false;
+    std::string fanout_output, fanout_run;
+    fanout_command->add_flag("--release", fanout_release, "the release's flavours (default: the sample's)");
+    fanout_command->add_option("--output", fanout_output, "Markdown report")->required();
+    fanout_command->add_option("--run", fanout_run, "the run reported (commit, date, command)")->required();
 
     // pending
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
@@ -475,6 +485,19 @@ int main(int argc, char** argv) {
                 std::cout << text << "wrote " << path << std::endl;
             }
             return pass ? 0 : 1;
+        }
+
+        if (*fanout_command) {
+            const CellSet& set = fanout_release ? config.release : config.sample;
+            std::vector<std::pair<std::string, std::string>> runs;
+            for (const std::string& flavour_name : set.flavours)
+                for (const std::string& corner : fanout_corners(config, set, flavour_name)) runs.emplace_back(flavour_name, corner);
+            std::vector<FanoutResult> results = fanout_stage_flow(config, paths, runs);
+            for (const FanoutResult& result : results) std::cout << fanout_summary(result) << std::endl;
+            std::string text = fanout_report(results, fanout_run);
+            write_file_atomic(fanout_output, text);
+            std::cout << text << "wrote " << fanout_output << std::endl;
+            return 0;
         }
 
         if (*unequal_command) {

@@ -6,6 +6,8 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cstdint>
+#include <optional>
 #include <tuple>
 #include <cctype>
 
@@ -275,6 +277,26 @@ Config Config::load(const std::string& path) {
         }
         if (set->stages.empty() || set->flavours.empty() || set->corners.empty()) throw Error(at + ": a chain needs flavours, corners and stages");
     }
+
+    const toml::table& fanout = need_table(root, "fanout", path);
+    where = path + " [fanout]";
+    config.fanout.cell = need_string(fanout, "cell", where);
+    if (std::find(config.cells.begin(), config.cells.end(), config.fanout.cell) == config.cells.end())
+        throw Error(where + ": unknown cell " + config.fanout.cell);
+    const toml::array* fanouts = fanout["fanouts"].as_array();
+    if (!fanouts) throw Error(where + ": fanouts must be a list of whole numbers");
+    for (const toml::node& entry : *fanouts) {
+        std::optional<int64_t> count = entry.value_exact<int64_t>();
+        if (!count || *count < 1 || *count > 64) throw Error(where + ": each of fanouts must be a whole number from 1 to 64");
+        if (!config.fanout.fanouts.empty() && *count <= config.fanout.fanouts.back()) throw Error(where + ": fanouts must rise, each once");
+        config.fanout.fanouts.push_back(static_cast<int>(*count));
+    }
+    if (config.fanout.fanouts.size() < 2) throw Error(where + ": a trend needs at least two fanouts");
+    config.fanout.input_slew = need_number(fanout, "input_slew_ps", where) * 1e-12;
+    config.fanout.first_window = need_number(fanout, "first_window_ps", where) * 1e-12;
+    config.fanout.max_step = need_number(fanout, "max_step_ps", where) * 1e-12;
+    if (!(config.fanout.input_slew > 0) || !(config.fanout.first_window > 0) || !(config.fanout.max_step > 0))
+        throw Error(where + ": the slew, first window and maximum step must be above 0");
     return config;
 }
 

@@ -86,6 +86,16 @@ struct ChainSettings {
     const ChainSet& of(const CellSet& set) const;
 };
 
+// one inverter driving copies of its own input, fresh and aged at each
+// supply, for the output-load trend of ageing
+struct FanoutSettings {
+    std::string cell;          // base name
+    std::vector<int> fanouts;  // ascending
+    double input_slew = 0;     // seconds
+    double first_window = 0;   // seconds, after each input edge of the fan-out deck
+    double max_step = 0;       // seconds, the fan-out deck's own maximum time step
+};
+
 struct Config {
     std::string path;
 
@@ -115,6 +125,7 @@ struct Config {
     Candidates candidates;
     UnequalLoads unequal_loads;
     ChainSettings chain;
+    FanoutSettings fanout;
 
     static Config load(const std::string& path);
 
