@@ -247,12 +247,14 @@ TEST(FanoutTrend, RisingAndFallingInBothOrders) {
     EXPECT_EQ(trend_of({{8, -0.03}, {4, -0.02}, {2, -0.01}}), Trend::falling);
     EXPECT_EQ(trend_of({{2, 0.0649}, {4, 0.0584}, {8, 0.0644}}), Trend::mixed);
     EXPECT_EQ(trend_of({{4, 0.0584}, {2, 0.0649}, {8, 0.0644}}), Trend::mixed);
-    // a step must exceed the resolution, 0.05% of change, to have a direction
+    // a step must exceed the resolution, 0.1% of change, to have a direction
     EXPECT_EQ(trend_of({{2, 0.02}, {4, 0.02}, {8, 0.03}}), Trend::mixed);
-    EXPECT_EQ(trend_of({{2, 0.02}, {4, 0.02049}, {8, 0.03}}), Trend::mixed);
-    EXPECT_EQ(trend_of({{2, 0.02}, {4, 0.02051}, {8, 0.03}}), Trend::rising);
-    EXPECT_EQ(trend_of({{2, -0.02}, {4, -0.02049}, {8, -0.03}}), Trend::mixed);
-    EXPECT_EQ(trend_of({{2, -0.02}, {4, -0.02051}, {8, -0.03}}), Trend::falling);
+    EXPECT_EQ(trend_of({{2, 0.02}, {4, 0.02099}, {8, 0.03}}), Trend::mixed);
+    EXPECT_EQ(trend_of({{2, 0.02}, {4, 0.02101}, {8, 0.03}}), Trend::rising);
+    EXPECT_EQ(trend_of({{2, -0.02}, {4, -0.02099}, {8, -0.03}}), Trend::mixed);
+    EXPECT_EQ(trend_of({{2, -0.02}, {4, -0.02101}, {8, -0.03}}), Trend::falling);
+    // SL at 0.70 V, the fall of the release run: its last step of 0.06% is not resolved
+    EXPECT_EQ(trend_of({{2, -0.0185}, {4, -0.0133}, {8, -0.0127}}), Trend::mixed);
     EXPECT_EQ(trend_of({{2, 0.02}, {4, 0.0200001}}, 0), Trend::rising);
     EXPECT_THROW(trend_of({{2, 0.02}, {4, 0.03}}, -0.001), Error);
     EXPECT_TRUE(contains(failure_of([] { trend_of({{2, 0.01}}); }), "at least two"));
@@ -313,7 +315,7 @@ TEST(FanoutTrend, TheReportNamesItsRunTheAttributeAndEachVerdict) {
         << text;
     EXPECT_TRUE(contains(text, "| 8 | rise | 36.000 | 36.000 | 100.00 | 105.00 | +5.00% | 100.00 | 106.00 | +6.00% |")) << text;
     EXPECT_TRUE(contains(text, "| 2 | +2.59% | -3.85% |")) << text;
-    EXPECT_TRUE(contains(text, "exceeds 0.05% of change")) << text;
+    EXPECT_TRUE(contains(text, "exceeds 0.10% of change")) << text;
     EXPECT_TRUE(contains(text, "The libraries give +6.00%, +6.00%, +6.00%, with no single direction.")) << text;
     EXPECT_TRUE(contains(fanout_summary(result), "rise +2.00%, +3.00%, +5.00% at fan-out 2, 4 and 8, rising (agrees with the paper)"));
 

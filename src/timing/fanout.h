@@ -56,8 +56,8 @@ double aged_change(double fresh, double aged);
 
 // A step in the aged change between fan-outs must exceed this to have a
 // direction, because cutting the fan-out deck's 0.5 ps time step to 0.2 ps
-// moves a change by up to 0.03% (tests/cases/probes/fanout.sh).
-constexpr double trend_resolution = 0.0005;
+// moves a change by up to 0.07% (tests/cases/probes/fanout.sh release).
+constexpr double trend_resolution = 0.001;
 
 // the direction of the change over fan-out, taken in order of fan-out
 // whatever the order given: rising or falling by more than resolution at
