@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// fanout_flow.cpp  the fan-out trend of a set at one flavour and supply
+// fanout_flow.cpp  the fan-out trend's decks, runs and lookups
 // ---------------------------------------------------------------------------
 #include "flow/fanout_flow.h"
 

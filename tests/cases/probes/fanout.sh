@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# fanout.sh  the fan-out trend's time step and its loads as a capacitor
+# fanout.sh  fan-out trend: time step and loads as a capacitor
 # ---------------------------------------------------------------------------
 # After CI, `make sample` or `make release` (libraries, aged netlists and
 # discovery under build/), this runs `epoch-arcs fanout` on the sample, or
