@@ -96,6 +96,16 @@ struct MappingSettings {
     double output_load = 0;    // farads on every output
 };
 
+// one inverter driving copies of its own input, fresh and aged at each
+// supply, for the output-load trend of ageing
+struct FanoutSettings {
+    std::string cell;          // base name
+    std::vector<int> fanouts;  // ascending
+    double input_slew = 0;     // seconds
+    double first_window = 0;   // seconds, after each input edge of the fan-out deck
+    double max_step = 0;       // seconds, the fan-out deck's own maximum time step
+};
+
 struct Config {
     std::string path;
 
@@ -126,6 +136,7 @@ struct Config {
     UnequalLoads unequal_loads;
     ChainSettings chain;
     MappingSettings mapping;
+    FanoutSettings fanout;
 
     static Config load(const std::string& path);
 
