@@ -44,7 +44,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``chain``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5 and XOR2xp5 in the R, L and SL flavours at all five corners, 15 libraries, the aged ones with derates (section 5). The CI sample builds the five in R at the reference and fresh 100 C corners and INVx8, NAND4xp25 and MAJIxp5 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5 and NOR2xp33 in the R, L and SL flavours at all five corners, 15 libraries, the aged ones with derates (section 5). NAND2xp5 and NOR2xp33 are there so that every library maps (section 7.5). The CI sample builds the seven in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -256,25 +256,25 @@ The law is that of Evaluation of FPGA Design Guardband Caused by Inhomogeneous N
 
 Each input pin carries a probability of being 1 (``[probabilities]`` in ``config/asap7.toml``, 0.5 on every pin by default), and the inputs are taken as independent. A PMOS's duty is the sum, over the input vectors in which discovery finds its gate at 0, of the product of each pin's probability of its level in that vector. A PMOS whose gate is an internal net, such as XOR2xp5's M9 on the NOR of A and B, takes its gate-low states in the same way. A probability outside 0 to 1 is refused with its cell and pin named, and so is a pin that the cell does not have.
 
-With 0.5 on every pin, every PMOS of the five sample cells has duty 0.5 and a shift of 8.642% of Vth0 (22.262 mV in R), except XOR2xp5's M9, whose gate is low in three of four states (duty 0.75, 23.845 mV). Under ``tests/cases/unequal_probabilities.toml``, where no two pins of a cell are alike, NAND4xp25 with p_A = 0.9 gives A's PMOS duty 0.1 and a shift of 6.602% of Vth0 (17.008 mV), against 7.932% to 9.360% for the others. In a hand calculation, duty 0.1 stresses for 3.1536e7 s and relaxes for 2.83824e8 s, and 0.1 x 0.1^(1/6) x (1 - 3.65953e-3 x 8.45305) = 0.066022 (``Nbti.ShiftAtDutyOneTenthAgainstAHandCalculation``, ``Duty.Nand4PmosOfAWithPA09``). ``reports/ageing.md`` lists every PMOS of the five cells under both sets.
+With 0.5 on every pin, every PMOS of the seven sample cells has duty 0.5 and a shift of 8.642% of Vth0 (22.262 mV in R), except XOR2xp5's M9, whose gate is low in three of four states (duty 0.75, 23.845 mV). Under ``tests/cases/unequal_probabilities.toml``, where no two pins of a cell are alike, NAND4xp25 with p_A = 0.9 gives A's PMOS duty 0.1 and a shift of 6.602% of Vth0 (17.008 mV), against 7.932% to 9.360% for the others. In a hand calculation, duty 0.1 stresses for 3.1536e7 s and relaxes for 2.83824e8 s, and 0.1 x 0.1^(1/6) x (1 - 3.65953e-3 x 8.45305) = 0.066022 (``Nbti.ShiftAtDutyOneTenthAgainstAHandCalculation``, ``Duty.Nand4PmosOfAWithPA09``). ``reports/ageing.md`` lists every PMOS of the seven cells under both sets.
 
 5.4 Aged netlists and their checks
 ----------------------------------
 
 ``epoch-arcs age`` writes each aged netlist to ``build/netlists/<corner>/<cell>.sp``. The prepared netlist's ``N<name> d g s b pmos_* ...`` becomes ``N<name> d g_age_<name> s b pmos_* ...`` with ``VAGE_<name> g_age_<name> g DC <shift>`` after it, so the internal gate sits the shift above the driven gate and the PMOS is weakened as a raised threshold weakens it. NMOS devices and the parasitic subcircuits are unchanged, and the subcircuit keeps the kit's name and ports. The aged corner characterises these netlists, and ``signoff/sample-aged.toml`` simulates them through its ``netlist`` key.
 
-Two checks cover the netlists. Both take their shifts from ``tests/cases/gate_low.toml``, a table of gate-low states read off the kit netlists device by device. It holds the five cells in R, L and SL and FAx1_ASAP7_75t_R, 90 PMOS rows, and ``tests/cases/gate_low.py`` writes it. The script follows each PMOS gate node through the cell's ``PM_<cell>%<net>`` resistor subcircuits to its pin or internal net and takes the states from a switch-level evaluation of its own, which shares no code with discovery and is held to each cell's logic function at every input state. The R rows it wrote are the 26 rows of the earlier table, unchanged. No PMOS gate in L or SL differs from R, so every L and SL cell has R's device names, gate nets and states (``GateLowTable.LAndSlRowsEqualRsRows``), and ``Duty.DiscoveryAgreesWithTheGateLowTable`` holds discovery to all 90 rows in the three kit netlists.
+Two checks cover the netlists. Both take their shifts from ``tests/cases/gate_low.toml``, a table of gate-low states read off the kit netlists device by device. It holds the seven cells in R, L and SL and FAx1_ASAP7_75t_R, 102 PMOS rows, and ``tests/cases/gate_low.py`` writes it. The script follows each PMOS gate node through the cell's ``PM_<cell>%<net>`` resistor subcircuits to its pin or internal net and takes the states from a switch-level evaluation of its own, which shares no code with discovery and is held to each cell's logic function at every input state. The R rows it wrote are the 26 rows of the earlier table, unchanged. No PMOS gate in L or SL differs from R, so every L and SL cell has R's device names, gate nets and states (``GateLowTable.LAndSlRowsEqualRsRows``), and ``Duty.DiscoveryAgreesWithTheGateLowTable`` holds discovery to all 102 rows in the three kit netlists.
 
 The table is read strictly. A garbled state, a state or device given twice, a row without its device, gate or states, or an unknown key fails with the cell and device named. Wherever the table meets a netlist (pairing, the second route and the discovery test), a PMOS of the cell with no row, a row for a device that the netlist lacks, a row for an NMOS, and rows for a cell that its flavour's kit netlist lacks or that is of no configured flavour all fail the same way.
 
-The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the five cells in R, L and SL at both aged corners, and FAx1_R at aged_tt_0p50v_100c). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
+The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the seven cells in R, L and SL at both aged corners, and FAx1_R at aged_tt_0p50v_100c). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
 
 The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at \|Vgs\| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every cell of the set, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF, FAx1 5.76 fF), the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. Each flavour of the set built at the corner is run and judged on its own INVx8, with the candidate cells built there (FAx1_R's A to CON with B = 1 and CI = 0 at aged_tt_0p50v_100c), and ``reports/second-route.<corner>.md`` has a section for each flavour under each probability set. The CI sample runs R at aged_tt_0p70v_100c. In a scratch build of the five cells in R, L and SL and FAx1_R at both aged corners (discovery, thresholds and ``age`` alone, then both checks), all 62 rows passed under both probability sets, with the largest difference 0.026% (XOR2xp5_SL at 0.70 V under the unequal set). Aged INVx8 rose slower than fresh by 6.2% to 13.6% in R, 4.2% to 7.8% in L and 2.7% to 4.4% in SL, the least at 0.70 V under the configured probabilities and the most at 0.50 V under the unequal set. The R rows equal those of the release run's reports.
 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner holds the five cells in R, L and SL; in the CI sample it holds INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the five cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
+In the release each aged corner holds the seven cells in R, L and SL; in the CI sample it holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33, and each fresh 100 C corner the seven cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ Every aged timing group (each state's group and the default group) carries, for 
 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 56 of 60 groups and edges pass at each aged corner in every flavour. The worst passing errors are -4.56% and -4.59% in R (0.70 and 0.50 V), -4.22% and -4.78% in L and -3.81% and -4.21% in SL. The four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.3% to 18.4% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there is 9.6% to 21.9% (6.8 to 15.5 ps) in R at 0.70 V and 5.2% to 24.5% at 0.50 V, up to 25.7 ps in L and SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (SL at 0.70 V: +593.36%, 3.41 ps).
+In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 64 of 68 groups and edges pass at each aged corner in every flavour, except R at 0.50 V, where 62 pass. The worst passing errors are -4.56% and -4.60% in R (0.70 and 0.50 V), -4.74% and -4.78% in L and -3.81% and -4.48% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.3% to 18.4% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The other two are NOR2xp33_R's A and B to Y rise at 0.50 V, which miss by -5.01% and -5.30% at 1522.2 ps and 0.509 fF and are dropped and listed the same way (design review M1). The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there is 9.6% to 21.9% (6.8 to 15.5 ps) in R at 0.70 V and 5.2% to 24.5% at 0.50 V, up to 25.7 ps in L and SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (SL at 0.70 V: +593.36%, 3.41 ps).
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
@@ -336,7 +336,7 @@ The margins to the 5% bound are small, 0.4% to 0.6%, and the worst points moved 
 
 A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.013524 and c = -0.01534619 in the aged library. At 226.274 ps and 2.03647 fF (u = v = 0.414214 in the cell of 160 to 320 ps and 1.44 to 2.88 fF) the fresh library's corners 57.9822, 80.3522, 76.7982 and 106.283 ps interpolate to 67.2482 and 89.0112 ps along load and 76.2627 ps between them, and 1.013524 x 76.2627 - 0.01534619 x 226.274 = 73.822 ps, which is the report's 73.82 ps (the aged run gives 76.66 ps, -3.71%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
 
-The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Over the CI sample's three cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's five cells in all three flavours AOI211xp5_R C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
+The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Only groups whose rise and fall derates both pass count, because a derate that misses is dropped from the library (design review M8). Over the CI sample's five aged cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's seven cells in all three flavours AOI211xp5_R C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
 
 6 Job pool and cache
 ====================
@@ -365,7 +365,7 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the five R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25 and MAJIxp5 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults and the exchanged-derates fault. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 81a5e96).
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the seven R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults and the exchanged-derates fault. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 6eb3bdc).
 
 .. list-table::
    :header-rows: 1
@@ -374,16 +374,16 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - sample-fresh
      - sample-aged
    * - liberty
-     - 57 of 57 items passed. OpenSTA read the three libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
-     - 26 of 26 items passed, the defined derate attributes included.
+     - 75 of 75 items passed. OpenSTA read the three libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
+     - 38 of 38 items passed, the defined derate attributes included.
    * - logic
-     - 15 of 15 items passed.
-     - 6 of 6 items passed, on the aged netlists.
+     - 21 of 21 items passed.
+     - 10 of 10 items passed, on the aged netlists.
    * - arcs
-     - 834 of 834 items passed. Pin capacitances lie within signoff's factor of 1.35.
-     - 240 of 240 items passed.
+     - 942 of 942 items passed. Pin capacitances lie within signoff's factor of 1.35.
+     - 312 of 312 items passed.
    * - reference
-     - The median error against the kit's tables at ref_tt_0p70v_25c is 2.4912% over 5880 entries (bound 25%).
+     - The median error against the kit's tables at ref_tt_0p70v_25c is 2.5189% over 6664 entries (bound 25%).
      - not applicable (``unlike_kit``)
    * - faults
      - 1 of 1 caught: the MAJIxp5 side input.
@@ -392,7 +392,7 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same five cells at every corner in every flavour (section 7.2).
+CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same seven cells at every corner in every flavour (section 7.2).
 
 The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6.
 
@@ -405,9 +405,9 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the five cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), and times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the seven cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports name the ``make release`` run of commit 81c224d, whose decks all came from the cache of the cold flavour runs and the earlier ``make release`` runs of section 8; apart from the run they name and the new chain reports, they agree with those of the run of commit fd5559f in every figure, and the verdict column of the 24 dropped derates in ``reports/derates.md`` reads MISS, as it does on a build that does not yet hold them (section 8). Every configuration ended SIGNOFF PASS. The table gives the items of each.
+The committed reports name the ``make release`` run of commit 6eb3bdc. Its decks of the five earlier cells came from the cache of the cold flavour runs and the earlier ``make release`` runs of section 8, and those of NAND2xp5 and NOR2xp33 from a ``make release`` of commit f8b910d on the same cache (section 8). The verdict column of the 26 dropped derates in ``reports/derates.md`` reads MISS, as it does on a build that does not yet hold them (section 8). Every configuration ended SIGNOFF PASS. The table gives the items of each.
 
 .. list-table::
    :header-rows: 1
@@ -418,29 +418,29 @@ The committed reports name the ``make release`` run of commit 81c224d, whose dec
      - arcs
      - reference median (bound 25%)
    * - release-fresh-R
-     - 57 of 57
-     - 15 of 15
-     - 834 of 834
-     - 2.4912% over 5880 entries
+     - 75 of 75
+     - 21 of 21
+     - 942 of 942
+     - 2.5189% over 6664 entries
    * - release-fresh-L
-     - 57 of 57
-     - 15 of 15
-     - 834 of 834
-     - 1.9901% over 5880 entries
+     - 75 of 75
+     - 21 of 21
+     - 942 of 942
+     - 1.9978% over 6664 entries
    * - release-fresh-SL
-     - 57 of 57
-     - 15 of 15
-     - 840 of 840
-     - 1.9562% over 5880 entries
+     - 75 of 75
+     - 21 of 21
+     - 948 of 948
+     - 1.9533% over 6664 entries
    * - release-aged-R, release-aged-L
-     - 38 of 38
-     - 10 of 10
-     - 556 of 556
+     - 50 of 50
+     - 14 of 14
+     - 628 of 628
      - not compared (no aged kit tables)
    * - release-aged-SL
-     - 38 of 38
-     - 10 of 10
-     - 562 of 562
+     - 50 of 50
+     - 14 of 14
+     - 634 of 634
      - not compared
    * - fax1-candidate-R
      - 7 of 7
@@ -468,33 +468,33 @@ The reference median of each flavour and its histogram are in ``reports/release-
      - L
      - SL
    * - 0 to 1
-     - 904
-     - 1327
-     - 1364
+     - 1028
+     - 1522
+     - 1544
    * - 1 to 2
-     - 1115
-     - 1621
-     - 1621
+     - 1222
+     - 1811
+     - 1848
    * - 2 to 3
-     - 1371
-     - 1058
-     - 1088
+     - 1575
+     - 1199
+     - 1247
    * - 3 to 5
-     - 1526
-     - 1173
-     - 1004
+     - 1748
+     - 1355
+     - 1133
    * - 5 to 10
-     - 711
-     - 390
-     - 469
+     - 816
+     - 436
+     - 526
    * - 10 to 25
-     - 184
-     - 214
-     - 194
+     - 205
+     - 237
+     - 213
    * - over 25
-     - 69
-     - 97
-     - 140
+     - 70
+     - 104
+     - 153
 
 The next table gives each library's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps. No library, cell or corner missed, so none is left out. The R figures equal those of the release run of commit 0a63bab, on the same decks.
 
@@ -521,36 +521,36 @@ The next table gives each library's worst arcs errors against the span of signof
      - -2.45% (-6.34 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
    * - L, ref_tt_0p70v_25c
      - -4.33% (-0.83 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - -2.16% (-1.60 ps), INVx8 A to Y fall, between points
+     - -2.82% (-2.76 ps), NAND2xp5 B to Y rise, between points
    * - L, fresh_tt_0p70v_100c
      - +2.83% (+1.28 ps), XOR2xp5 B to Y rise, between points
      - -2.27% (-2.33 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
    * - L, aged_tt_0p70v_100c
-     - -2.13% (-0.91 ps), AOI211xp5 B to Y when !A1 & A2 & !C, fall, between points
+     - -2.30% (-1.57 ps), NOR2xp33 B to Y rise, between points
      - -2.49% (-0.79 ps), MAJIxp5 A to Y when !B & C, rise, between points
    * - L, fresh_tt_0p50v_100c
-     - -1.94% (-0.52 ps), NAND4xp25 A to Y rise, between points
-     - -2.25% (-7.88 ps), NAND4xp25 C to Y rise, between points
+     - -2.49% (-2.03 ps), NAND2xp5 A to Y rise, between points
+     - -2.97% (-2.99 ps), NAND2xp5 A to Y rise, between points
    * - L, aged_tt_0p50v_100c
      - -2.65% (-2.89 ps), INVx8 A to Y fall, between points
      - -2.45% (-5.79 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
    * - SL, ref_tt_0p70v_25c
-     - -2.56% (-0.18 ps), MAJIxp5 B to Y when A & !C, fall, between points
+     - -2.94% (-0.91 ps), NAND2xp5 A to Y fall, between points
      - -1.77% (-0.74 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
    * - SL, fresh_tt_0p70v_100c
      - +3.78% (+0.23 ps), MAJIxp5 C to Y fall, grid point
-     - -1.55% (-0.74 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+     - -1.56% (-2.79 ps), NOR2xp33 B to Y fall, between points
    * - SL, aged_tt_0p70v_100c
      - +3.01% (+0.24 ps), MAJIxp5 C to Y fall, between points
      - -2.07% (-2.24 ps), AOI211xp5 B to Y fall, between points
    * - SL, fresh_tt_0p50v_100c
      - +4.77% (+1.55 ps), XOR2xp5 B to Y fall, between points
-     - -1.89% (-0.91 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+     - -1.96% (-0.96 ps), NAND2xp5 B to Y rise, between points
    * - SL, aged_tt_0p50v_100c
-     - +2.97% (+0.44 ps), MAJIxp5 A to Y when !B & C, fall, grid point
+     - -7.81% (-0.29 ps), NAND2xp5 A to Y fall, between points
      - -2.05% (-1.58 ps), AOI211xp5 B to Y when A1 & !A2 & !C, fall, between points
 
-Of the 17640 reference entries of the three flavours, 306 lie 25% or more from the kit, as many as in the earlier releases on the doubled grid, where 214 of them were XOR2xp5 output slews spread over every input slew. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
+Of the 19992 reference entries of the three flavours, 327 lie 25% or more from the kit: the 306 of the five earlier cells, as many as in the earlier releases on the doubled grid, where 214 of them were XOR2xp5 output slews spread over every input slew, and 21 of NAND2xp5 and NOR2xp33. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
 7.3 FAx1, kept out of the libraries
 -----------------------------------
@@ -650,7 +650,7 @@ The full table of cases at the reference corner, written by ``make release``, fo
 
 Beside the aged library, the chain is timed three more ways with the fresh library of the same supply and reported without a gate: alone; with one flat late derate on every instance, the factor k that best fits every aged timing group of that corner and flavour (weighted least squares of aged = k x fresh over every grid point of every cell_rise and cell_fall table of the aged library against the same group of the fresh one, each point weighted by 1 / max(5% of the aged delay, 2 ps), the measure of the derate fit of section 5.6); and with each instance derated by its own arc's single factors, read from its timing group in the tied state of the aged library. OpenSTA 3.1.0 applies ``set_timing_derate -rise`` and ``-fall`` by the arc's input edge, so each output-edge factor goes to the input edge that makes it (design review U4); both derates are late only, as OpenSTA asks for ``-early`` or ``-late`` (design review H4). The report gives every stage's arrival in all four timings beside ngspice, and each stage's own delay with the flat derate's verdict, pessimistic or optimistic and by how much.
 
-The release chains below come from the ``make release`` run of commit 81c224d (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+The release chains below come from the ``make release`` run of commit 6eb3bdc (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -669,7 +669,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 159.48 ps (+2.43%)
      - 147.19 ps (-5.46%)
      - 151.87 ps (-2.46%)
-     - 157.36 ps (+1.07%), k = 1.0361
+     - 157.35 ps (+1.07%), k = 1.0361
      - 157.48 ps (+1.15%)
    * - R at aged_tt_0p70v_100c
      - fall
@@ -685,7 +685,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 122.66 ps (+3.02%)
      - 113.25 ps (-4.89%)
      - 119.21 ps (+0.11%)
-     - 121.77 ps (+2.26%), k = 1.0215
+     - 121.79 ps (+2.29%), k = 1.0217
      - 120.96 ps (+1.59%)
    * - L at aged_tt_0p70v_100c
      - fall
@@ -693,7 +693,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 121.78 ps (+3.46%)
      - 111.72 ps (-5.08%)
      - 118.68 ps (+0.83%)
-     - 121.23 ps (+3.00%), k = 1.0215
+     - 121.26 ps (+3.02%), k = 1.0217
      - 122.17 ps (+3.80%)
    * - SL at aged_tt_0p70v_100c
      - rise
@@ -701,7 +701,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 100.97 ps (+3.24%)
      - 93.08 ps (-4.83%)
      - 99.46 ps (+1.69%)
-     - 101.23 ps (+3.51%), k = 1.0178
+     - 101.21 ps (+3.48%), k = 1.0176
      - 100.45 ps (+2.70%)
    * - SL at aged_tt_0p70v_100c
      - fall
@@ -709,7 +709,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 101.05 ps (+4.00%)
      - 92.44 ps (-4.86%)
      - 99.72 ps (+2.64%)
-     - 101.50 ps (+4.46%), k = 1.0178
+     - 101.48 ps (+4.44%), k = 1.0176
      - 101.48 ps (+4.44%)
    * - R at aged_tt_0p50v_100c
      - rise
@@ -717,7 +717,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 322.60 ps (+0.74%)
      - 298.03 ps (-6.93%)
      - 291.88 ps (-8.86%)
-     - 312.11 ps (-2.54%), k = 1.0693
+     - 311.95 ps (-2.59%), k = 1.0688
      - 315.72 ps (-1.41%)
    * - R at aged_tt_0p50v_100c
      - fall
@@ -725,7 +725,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 319.45 ps (+0.61%)
      - 290.29 ps (-8.57%)
      - 297.54 ps (-6.29%)
-     - 318.16 ps (+0.20%), k = 1.0693
+     - 318.00 ps (+0.15%), k = 1.0688
      - 323.31 ps (+1.83%)
    * - L at aged_tt_0p50v_100c
      - rise
@@ -733,7 +733,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 204.40 ps (+2.16%)
      - 188.84 ps (-5.61%)
      - 192.70 ps (-3.69%)
-     - 199.77 ps (-0.15%), k = 1.0367
+     - 199.73 ps (-0.17%), k = 1.0365
      - 200.62 ps (+0.28%)
    * - L at aged_tt_0p50v_100c
      - fall
@@ -741,7 +741,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 200.65 ps (+2.33%)
      - 182.72 ps (-6.82%)
      - 192.30 ps (-1.93%)
-     - 199.35 ps (+1.66%), k = 1.0367
+     - 199.31 ps (+1.64%), k = 1.0365
      - 202.14 ps (+3.09%)
    * - SL at aged_tt_0p50v_100c
      - rise
@@ -749,7 +749,7 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 144.80 ps (+2.68%)
      - 133.72 ps (-5.17%)
      - 140.57 ps (-0.32%)
-     - 143.43 ps (+1.71%), k = 1.0203
+     - 143.48 ps (+1.74%), k = 1.0206
      - 143.11 ps (+1.49%)
    * - SL at aged_tt_0p50v_100c
      - fall
@@ -757,17 +757,142 @@ The release chains below come from the ``make release`` run of commit 81c224d (`
      - 143.03 ps (+3.53%)
      - 130.36 ps (-5.65%)
      - 139.67 ps (+1.10%)
-     - 142.51 ps (+3.15%), k = 1.0203
+     - 142.56 ps (+3.18%), k = 1.0206
      - 143.25 ps (+3.68%)
 
-The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0693) it is optimistic on five of ten stage edges, by as much as 6.63% (MAJIxp5 A to Y rising, 5.06 ps), and pessimistic on five, by as much as 12.47%; on the whole path it lands 2.54% short of ngspice on the rising input and 0.20% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
+The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0688) it is optimistic on five of ten stage edges, by as much as 6.67% (MAJIxp5 A to Y rising, 5.09 ps), and pessimistic on five, by as much as 12.42%; on the whole path it lands 2.59% short of ngspice on the rising input and 0.15% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
 
-In the CI run of section 8 (commit 167cb6c) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.75 ps (+3.19%) and 378.67 ps (+8.44%) under the flat derate of k = 1.0635 (fitted over the sample's three aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.35% (the fourth stage's NAND4xp25 falling, 34.86 ps), and optimistic on three: the last INVx8 rising by 13.91% (9.06 ps), MAJIxp5 rising by 4.72% and the second stage's NAND4xp25 rising by 2.13%. The SDF read back within 0.00008 ps.
+In the CI run of section 8 (commit 6eb3bdc) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.81 ps (+3.21%) and 378.77 ps (+8.47%) under the flat derate of k = 1.0638 (fitted over the sample's five aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.38% (the fourth stage's NAND4xp25 falling, 34.90 ps), and optimistic on three: the last INVx8 rising by 13.89% (9.05 ps), MAJIxp5 rising by 4.69% and the second stage's NAND4xp25 rising by 2.11%. The SDF read back within 0.00008 ps.
+
+7.5 Mapping onto the written libraries
+--------------------------------------
+
+``epoch-arcs map`` maps a small design onto the written libraries and proves the result equal to its RTL (architecture 10.4). The design is ``synth/adder4.v``, a 4-bit adder with a carry in, a carry out and the parity of its four sum bits, nine inputs and six outputs. ``synth/map.tcl`` reads it into Yosys, flattens it with ``synth`` and maps it onto one library with ``abc -liberty LIB -script +strash;map``. ABC's default script stopped with status B on the R library of seven cells at ref_tt_0p70v_25c and on the made-up library of the unit tests, so the mapping runs strash and map alone. ABC cannot map onto the five cells of the first release at all ("Could not match both phases of AIG node 9"), because it needs a two-input NAND or AND, and this is why NAND2xp5 and NOR2xp33 are built.
+
+``synth/prove.tcl`` reads the RTL as the gold design and the mapped netlist over ``read_liberty`` of the same library file, so that each cell's logic is taken from its ``function``. A miter with one assertion that every output agrees is proved for every input by SAT (``miter -equiv -flatten -make_assert``, ``sat -verify -prove-asserts``). OpenSTA then links the mapped netlist with the same library, with 20 ps at every input and 4 fF on every output (``[mapping]`` in ``config/asap7.toml``), and ``sta/longest_path.tcl`` gives the latest unconstrained path to every output, of which the longest is reported.
+
+The command fails when the proof finds a difference, and also when the check cannot run: Yosys cannot be started or stops, Yosys or OpenSTA warns, a file is missing, a cell count, proof line or verdict is missing or garbled, the mapped netlist holds a cell that the library lacks, or an output has no path. A mapping that ABC cannot make fails unless, with ``--pending``, it stands in ``signoff/pending`` as ``epoch-arcs:mapping:<flavour>/<corner>`` with ABC's message in its reason; a row for a mapping that is made and proved fails, and so does a row that names no library of the sample or the release. When ABC stops on a signal it leaves no error line of its own, and Yosys's line ("ABC failed with status B") is then taken as its message (design review M3).
+
+CI maps onto the sample's R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c, and ``make release`` onto every flavour of the release at both corners, writing ``reports/mapping.md``. The table gives the sample's mappings from the CI run of section 8 and the release's from the ``make release`` run of commit 6eb3bdc (``reports/mapping.md``), both on commit 6eb3bdc; the check took 2 s in CI. Every proof ended equal, and every longest path runs from b[0] to parity. The sample's aged library holds no XOR2xp5, so ABC builds the exclusive ORs there from NAND2xp5 and NOR2xp33.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - cells
+     - area (um2)
+     - longest path
+   * - sample, R at ref_tt_0p70v_25c
+     - 22: INVx8 7, MAJIxp5 4, XOR2xp5 11
+     - 2.8723
+     - 225.55 ps
+   * - sample, R at aged_tt_0p50v_100c
+     - 68: INVx8 16, MAJIxp5 4, NAND2xp5 25, NAND4xp25 2, NOR2xp33 21
+     - 5.5987
+     - 803.95 ps
+   * - release, R at ref_tt_0p70v_25c
+     - 22: INVx8 7, MAJIxp5 4, XOR2xp5 11
+     - 2.8723
+     - 225.55 ps
+   * - release, R at aged_tt_0p50v_100c
+     - 22: INVx8 7, MAJIxp5 4, XOR2xp5 11
+     - 2.8723
+     - 521.28 ps
+   * - release, L at ref_tt_0p70v_25c
+     - 32: INVx8 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
+     - 3.6596
+     - 197.36 ps
+   * - release, L at aged_tt_0p50v_100c
+     - 35: INVx8 7, MAJIxp5 2, NAND2xp5 13, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
+     - 3.5721
+     - 354.83 ps
+   * - release, SL at ref_tt_0p70v_25c
+     - 32: INVx8 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
+     - 3.6596
+     - 171.10 ps
+   * - release, SL at aged_tt_0p50v_100c
+     - 32: INVx8 9, MAJIxp5 4, NAND2xp5 7, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
+     - 3.5867
+     - 294.53 ps
+
+ABC warned on every library that it found no buffer cell, and the mapping needs none. The proof holds the mapping to the library's own functions, so a wrong ``function`` in a written library would pass it (design review M4); functions are checked against the kit by ``compare-kit`` (section 3.2) and by signoff's logic check.
+
+The unit tests of the mapping cover the cell-count reader on Yosys's ``stat`` table (a garbled count, cell or area line, a cell counted twice, lines that do not sum to the total, another module and each missing line), the mapping's log (ABC's error, ABC stopped on a signal, a Yosys warning or other error, no ABC pass, a log cut short), the proof's log (equal, and unequal with its counterexample, each line missing, garbled or repeated, a warning, a verdict against the exit status) and OpenSTA's output (the longest of two paths in both orders, a warning, an output with no path, garbled and repeated lines, no @done line), the verdict against the open items and the settings. Yosys itself runs on made-up cells in ``tests/cases/mapping/``: an RTL is proved against an equal gate netlist and against one that differs in the one minterm a=0 b=0 c=1, which the proof gives back as its counterexample, and one netlist against a library whose MAJ leaves out the minterm A=0 B=1 C=1. A missing file, a cell that the library lacks, no yosys on the search path and a real log cut before its verdict each fail. The adder is mapped onto the made-up cells, and onto the same cells without NAND2, where ABC's message is read and passes only while listed.
+
+7.6 The fan-out trend
+---------------------
+
+``epoch-arcs fanout`` runs INVx8 driving 2, 4 and 8 instances of itself (``decks/fanout.sp``) in every flavour of the set at both 100 C supplies, fresh on the prepared kit netlist at the fresh corner and aged on the aged netlist at the aged corner, driver and loads alike. The loads' outputs carry only their own parasitics. The driver's input is a straight 20 ps ramp from 10% to 90%, and its rise and fall delays are taken between the library's 50% thresholds with the window rule of section 4.1, starting from 500 ps. The deck's maximum time step is 0.5 ps (``[fanout]`` in ``config/asap7.toml``), because the trend compares aged changes a few tenths of a percent apart: against a 0.2 ps run a change moves by up to 0.24% at the decks' 2 ps and by up to 0.07% at 0.5 ps (``tests/cases/probes/fanout.sh release``). A trend is therefore rising or falling only where every step between fan-outs exceeds 0.1% of change, and mixed otherwise. Every deck runs through the pool and its cache.
+
+The same delays are read from the written fresh and aged libraries by bilinear lookup of the A to Y ``cell_rise`` and ``cell_fall`` tables at 20 ps. The load is the number of loads times the A pin's ``rise_capacitance`` for the rising output and its ``fall_capacitance`` for the falling output, each library its own, because OpenSTA sums those attributes over a net's load pins for that edge. The trend is reported and not gated; the command fails only where a run or lookup cannot be made.
+
+The routing-structure paper (NBTI-Induced Delay Degradation Analysis of FPGA Routing Structures, section 3.4) gives the changes below after ten years at 100 C, for a routing switch with level restorers driving 2, 4 or 8 inverters. Its rise degradation grows with fan-out and its fall change rises with fan-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fan-out
+     - rise
+     - fall
+   * - 2
+     - +2.59%
+     - -3.85%
+   * - 4
+     - +3.46%
+     - -3.36%
+   * - 8
+     - +4.85%
+     - -2.81%
+
+The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the ``make release`` run of commit 6eb3bdc (``reports/fanout.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour and supply
+     - rise
+     - rise trend
+     - fall
+     - fall trend
+   * - R, 0.70 V
+     - +6.49%, +5.84%, +6.44%
+     - mixed
+     - -0.78%, -0.93%, -1.61%
+     - falling
+   * - R, 0.50 V
+     - +9.50%, +10.44%, +11.48%
+     - rising, as in the paper
+     - -0.06%, -0.57%, -1.29%
+     - falling
+   * - L, 0.70 V
+     - +5.31%, +4.43%, +5.74%
+     - mixed
+     - -1.55%, -1.27%, -1.53%
+     - mixed
+   * - L, 0.50 V
+     - +5.89%, +6.74%, +7.75%
+     - rising, as in the paper
+     - -0.59%, -0.88%, -1.58%
+     - falling
+   * - SL, 0.70 V
+     - +3.57%, +2.83%, +4.22%
+     - mixed
+     - -1.85%, -1.33%, -1.27%
+     - mixed
+   * - SL, 0.50 V
+     - +4.61%, +4.34%, +5.75%
+     - mixed
+     - -1.28%, -1.00%, -1.41%
+     - mixed
+
+The rise degradation grows with fan-out at 0.50 V in R and L, as in the paper. At 0.70 V it is least at fan-out 4 in every flavour. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read every delay 2.2% to 28.0% slower than the real fan-out, the most in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed ``rise_capacitance``, ngspice gives the library's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads; ``tests/cases/probes/fanout.sh release`` on the libraries of the ``make release`` run of commit 81c224d, whose INVx8 tables are those of 6eb3bdc). The tables are therefore right, and the charge-over-swing pin capacitance loads the driver more than a switching gate does by its 50% point (design review H1 and M5). The libraries' own aged change lies up to 2.1 points under ngspice's at fan-out 8 (L at 0.70 V, rise: +3.62% against +5.74%; design review M6).
+
+CI reports the trend of the R sample at both supplies, twelve decks in 39 s in the CI run of section 8. The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 167cb6c on a clean clone (2026-12-20), pinned with taskset to two cores and started with no locale variable in its environment, beside ``make release`` runs on other cores; it ended with exit 0 after about 2188 s, 36.5 minutes. The unit tests (371) took 56 s of the first step.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 6eb3bdc on a clean clone (2026-12-21), pinned with taskset to two cores and started with no locale variable in its environment; a ``make release`` build and run shared the machine's other cores during its first 15 minutes. It ended with exit 0 after about 3036 s, 50.6 minutes. The unit tests (414) took 92 s of the first step. NAND2xp5 and NOR2xp33 at the five corners, their derates, the mapping and the fan-out trend added about 8 minutes against the CI run of commit 167cb6c (2188 s, two cells fewer), and nothing was moved out of CI.
 
 .. list-table::
    :header-rows: 1
@@ -775,37 +900,41 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - step
      - time
    * - set-up, build with a cold ccache, unit tests
-     - 274 s
+     - 455 s
    * - discovery, three flavours
-     - 3 s
-   * - discovery against the kit, 18 cells
-     - 1 s
+     - 6 s
+   * - discovery against the kit, 24 cells
+     - 2 s
    * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
      - 2 s
    * - release configurations and candidate configurations against the configuration
      - 0 s
    * - characterise the sample (cold cache)
-     - 1529 s
+     - 1898 s
    * - slew range of the five libraries
      - 0 s
    * - ageing model and duties
-     - 2 s
+     - 4 s
    * - aged netlist pairing, both probability sets
-     - 1 s
-   * - second route, both probability sets
-     - 8 s
-   * - derates at unseen points, both aged corners
-     - 248 s
-   * - timed chain (one deck, five OpenSTA runs)
      - 2 s
+   * - second route, both probability sets
+     - 12 s
+   * - derates at unseen points, both aged corners
+     - 431 s
+   * - timed chain (one deck, five OpenSTA runs)
+     - 3 s
+   * - mapping onto the libraries (two libraries)
+     - 2 s
+   * - fan-out trend (twelve decks)
+     - 39 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 48 s
+     - 71 s
    * - signoff run signoff/sample-aged.toml, with five faults
-     - 62 s
+     - 95 s
    * - reference and 100 C reports
-     - 1 s
+     - 2 s
    * - second run from the cache
-     - 7 s
+     - 12 s
    * - open items
      - 0 s
 
@@ -947,7 +1076,7 @@ Shares of 94% to 99% say that both workers are kept busy within a library and th
 
 The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. A third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), wrote the reports again after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
 
-The timed chains joined ``make release`` after that. The committed reports come from ``make release`` of commit 81c224d on the same cache with the chains' decks in it, which ended with exit 0 in 348 s, every deck a hit and every sign-off SIGNOFF PASS; its steps were not timed one by one. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain.
+The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joined ``make release`` after that, each on the same cache. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain. ``make release`` of commit f8b910d characterised NAND2xp5 and NOR2xp33 in the 15 libraries, in 441.6 s of the pool's wall time over 16 characterisation runs (16 to 20 decks a library, and 4 more to bring L's fresh 0.70 V library to the slew index it shares with the aged one), and stopped with exit 2 after 763 s because two NOR2xp33_R derates missed and were not yet listed (design review M1). With them listed, ``make release`` of commit f6464f1 ended with exit 0 in 348 s. ``make release`` of commit 6eb3bdc, whose reports are committed, ended with exit 0 in 731 s beside a CI run on two other cores. It simulated the 36 fan-out decks (3.6 to 12.5 s each) and took every other deck from the cache, and every sign-off ended SIGNOFF PASS. Its steps were not timed one by one.
 
 ``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (its row split, learning run and per-point windows, through its two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs), with one fixed window of 2540 ps for the whole table, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), the same options, models, step and thresholds, two processes at a time. Every one of the 168 delays agrees within 0.0120 ps (0.06%). In three runs of commit 5509a81 pinned to two otherwise idle cores (2026-12-20), the project's decks took 40.55, 47.39 and 44.58 s of wall time and 39.74, 46.42 and 43.77 s of ngspice process time, and one process a point 31.91, 34.16 and 34.62 s of wall time and 60.90, 65.01 and 65.92 s of process time. One process a point thus used 1.40 to 1.53 times the project's ngspice time (1.51 in the median run), but finished one table alone in 0.72 to 0.79 times its wall time, because a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 

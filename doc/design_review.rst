@@ -374,7 +374,7 @@ Building the aged chain of architecture 10.3 showed one limit of the libraries' 
 10 Findings while building the mapping cells and the mapping
 ============================================================
 
-Adding NAND2xp5 and NOR2xp33 to every library and mapping a small design onto the libraries showed two derates that miss by a hair at the operating point, two hazards in the mapping check's inputs and one limit of what its proof can see. Each stands below with its case, fix or reason for none, and coverage.
+Adding NAND2xp5 and NOR2xp33 to every library, mapping a small design onto the libraries and running INVx8 at fan-out 2, 4 and 8 showed two derates that miss by a hair at the operating point, two hazards in the mapping check's inputs, one limit of what its proof can see, the pin capacitance of finding H1 again at a real fan-out, a time step too coarse for the trend, and a fault rule that could pick a derate the check drops. Each stands below with its case, fix or reason for none, and coverage.
 
 .. list-table::
    :header-rows: 1
@@ -405,3 +405,23 @@ Adding NAND2xp5 and NOR2xp33 to every library and mapping a small design onto th
      - low
      - Not fixed in the mapping check. Functions are compared with the kit's by ``epoch-arcs compare-kit`` (datasheet section 3.2) and checked by signoff's logic check against the netlists.
      - ``epoch-arcs compare-kit`` and ``signoff run signoff/sample-fresh.toml`` in CI.
+   * - M5
+     - Every delay that the libraries give INVx8 at fan-out 2, 4 and 8 (the tables at the loads' summed ``rise_capacitance`` or ``fall_capacitance``) reads 2.2% to 28.0% slower than ngspice with real INVx8 loads, the worst in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed pin capacitance, ngspice gives the table's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads). The cause is that of H1.
+     - medium
+     - Open, as H1: pessimistic for a late path and optimistic for an early one. A capacitance that matches the driver's delay is not built.
+     - The library columns of ``reports/fanout.md`` and ``tests/cases/probes/fanout.sh``.
+   * - M6
+     - The libraries' own aged change at a fan-out differs from ngspice's with real aged loads, by up to 2.1 points at fan-out 8 (L at 0.70 V, rise: +3.62% against +5.74%), and the library's trend runs another way than ngspice's in 5 of 12 verdicts.
+     - low
+     - Not fixed. Tables and derates are characterised on a capacitor load. The trend is reported, not gated.
+     - The library columns of ``reports/fanout.md``.
+   * - M7
+     - At the decks' 2 ps maximum step an aged change moves by up to 0.24% against a 0.2 ps run, while one trend step (R at 0.70 V, fall, fan-out 2 to 4) was 0.04%, so the step alone could set a trend's direction.
+     - low
+     - Fixed. The fan-out deck runs at 0.5 ps (up to 0.07% against 0.2 ps), and a step between fan-outs must exceed 0.1% of change to count as rising or falling.
+     - ``tests/cases/probes/fanout.sh release`` and ``FanoutTrend.RisingAndFallingInBothOrders``.
+   * - M8
+     - With NOR2xp33 in the CI sample, the rule that picks the arc of the exchanged-derates fault chose NOR2xp33_R A to Y at aged_tt_0p50v_100c (76.95 ps past the bound and both residuals), whose rise derate the same check then drops (M1). A fault on a derate that the library no longer holds could not be caught by the check that reads the library. The fault's patch still exchanged MAJIxp5 B to Y, the arc the rule had chosen before.
+     - medium
+     - Fixed. The rule takes only groups whose rise and fall derates both pass. In CI it picks MAJIxp5_R B to Y when !A & C again (69.58 ps past), the arc of ``tests/faults/derates_exchanged.patch``, and over the release AOI211xp5_R C to Y's default group (78.90 ps past), as before.
+     - ``SwapCandidate.AGroupWithAMissingEdgeIsNotPicked`` and ``epoch-arcs derate-check`` in CI, where the fault is caught by ``signoff run signoff/sample-aged.toml``.

@@ -222,6 +222,23 @@ TEST(SwapCandidate, WidestMarginInBothOrdersAndNoneFails) {
     EXPECT_TRUE(contains(failure_of([&] { swap_candidate({report}); }), "no timing group"));
 }
 
+// a group with an edge that misses is dropped from the library, so the
+// narrower group whose edges both pass is picked, whichever edge misses
+TEST(SwapCandidate, AGroupWithAMissingEdgeIsNotPicked) {
+    DerateReport report;
+    report.corner = "aged";
+    std::vector<EdgeCheck> wide = {edge("X/A-Y/rise", {1.1, 0.03, 1.2}), edge("X/A-Y/fall", {1.0, -0.03, 0.95})};
+    std::vector<EdgeCheck> narrow = {edge("X/B-Y/rise", {1.05, 0.01, 1.1}), edge("X/B-Y/fall", {1.0, -0.01, 0.97})};
+    for (size_t missing : {0u, 1u}) {
+        std::vector<EdgeCheck> dropped = wide;
+        dropped[missing].points.front().simulated *= 1.2;  // 20% off: past the 5% bound
+        ASSERT_FALSE(dropped[missing].pass());
+        report.edges = dropped;
+        report.edges.insert(report.edges.end(), narrow.begin(), narrow.end());
+        EXPECT_EQ(swap_candidate({report}).group, "X/B-Y") << missing;
+    }
+}
+
 // The drop verdict against the open items. A row of a cell that the run did
 // not check (a release cell, in the sample's run) stands aside; a row of a
 // checked cell must name a derate that misses.

@@ -354,11 +354,12 @@ SwapCandidate swap_candidate(const std::vector<DerateReport>& reports) {
     bool found = false;
     for (const DerateReport& report : reports) {
         for (const EdgeCheck& rise : report.edges) {
-            if (!rise.written || rise.key.size() < 5 || rise.key.compare(rise.key.size() - 5, 5, "/rise") != 0) continue;
+            // a derate that misses is dropped from the library, so its group cannot be exchanged there
+            if (!rise.written || !rise.pass() || rise.key.size() < 5 || rise.key.compare(rise.key.size() - 5, 5, "/rise") != 0) continue;
             std::string group = rise.key.substr(0, rise.key.size() - 5);
             const EdgeCheck* fall = nullptr;
             for (const EdgeCheck& edge : report.edges)
-                if (edge.written && edge.key == group + "/fall") fall = &edge;
+                if (edge.written && edge.pass() && edge.key == group + "/fall") fall = &edge;
             if (!fall) continue;
 
             auto worst_residual = [](const EdgeCheck& edge) {

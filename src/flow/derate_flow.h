@@ -80,8 +80,9 @@ std::string pending_derate_key(const std::string& corner, const std::string& key
 
 // The group whose rise and fall derates, exchanged, move a prediction by
 // more than the bound plus both edges' worst residuals, by the widest
-// margin over every written group of the reports; the rule that picks the
-// arc of the exchanged-derates fault
+// margin over every written group of the reports whose two edges pass, so
+// that the library keeps both after the check; the rule that picks the arc
+// of the exchanged-derates fault
 struct SwapCandidate {
     std::string corner, group;   // CELL/RELATED-OUTPUT[@WHEN]
     double margin = 0;           // seconds past bound and residuals
