@@ -187,4 +187,12 @@ std::string expand_environment(std::string_view text) {
     return out;
 }
 
+std::string tcl_word(const std::string& text) {
+    for (char c : text)
+        if (c == '{' || c == '}' || c == '\\' || c == '\n') throw Error("'" + text + "' cannot be passed to Tcl as one word");
+    return "{" + text + "}";
+}
+
+bool is_edge(const std::string& word) { return word == "rise" || word == "fall"; }
+
 }  // namespace epoch

@@ -14,6 +14,12 @@ std::string trim(std::string_view text);
 std::vector<std::string> split_words(std::string_view text);
 std::vector<std::string> split(std::string_view text, char separator);
 bool starts_with(std::string_view text, std::string_view prefix);
+
+// text in braces as one Tcl word; a brace, backslash or newline is refused
+std::string tcl_word(const std::string& text);
+
+// rise or fall, the only edges a timing arc has
+bool is_edge(const std::string& word);
 bool ends_with(std::string_view text, std::string_view suffix);
 
 // SPICE number with an optional scale suffix (f p n u m k meg g t)

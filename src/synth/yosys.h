@@ -9,9 +9,6 @@
 
 namespace epoch {
 
-// text as one Tcl word in braces; a brace, backslash or newline fails
-std::string tcl_braced(const std::string& text);
-
 // one Tcl script run by `yosys -c` after the variables it reads are set
 struct YosysCase {
     std::string label;

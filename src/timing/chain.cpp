@@ -11,7 +11,6 @@
 #include <set>
 
 #include "base/error.h"
-#include "base/process.h"
 #include "base/text.h"
 #include "characterise/loads.h"
 #include "spice/deck.h"
@@ -21,15 +20,7 @@ namespace epoch {
 
 namespace {
 
-bool is_edge(const std::string& word) { return word == "rise" || word == "fall"; }
-
 std::string other_edge(const std::string& edge) { return edge == "rise" ? "fall" : "rise"; }
-
-std::string tcl_word(const std::string& text) {
-    for (char c : text)
-        if (c == '{' || c == '}' || c == '\\' || c == '\n' || c == ' ') throw Error("'" + text + "' cannot be passed to Tcl as one word");
-    return "{" + text + "}";
-}
 
 std::string ff(double farads) { return general(farads * 1e15, 10); }
 
@@ -346,7 +337,6 @@ std::vector<EdgeArrivals> read_chain_sta_output(const std::string& output, const
 }
 
 std::vector<EdgeArrivals> run_chain_sta(const Chain& chain, const ChainStaRun& run, const std::string& script, const std::string& folder) {
-    std::filesystem::create_directories(folder);
     auto absolute = [](const std::string& file) { return file.empty() ? file : std::filesystem::absolute(file).string(); };
     ChainStaRun at = run;
     at.liberty = absolute(run.liberty);
@@ -354,15 +344,8 @@ std::vector<EdgeArrivals> run_chain_sta(const Chain& chain, const ChainStaRun& r
     at.spef = absolute(run.spef);
     at.sdf_in = absolute(run.sdf_in);
     at.sdf_out = absolute(run.sdf_out);
-    write_file_atomic(folder + "/case.tcl", chain_case_tcl(chain, at, std::filesystem::absolute(script).string()));
-    std::string log = folder + "/sta.log";
-    int status = run_logged({"sta", "-no_init", "-no_splash", "-exit", "case.tcl"}, folder, "sta.log", {}, run.label);
-    std::string output = read_file(log);
-    if (status != 0) {
-        read_chain_sta_output(output, chain, run);  // names a warning or error where there is one
-        throw Error(run.label + ": OpenSTA exited with status " + std::to_string(status) + "; see " + log);
-    }
-    return read_chain_sta_output(output, chain, run);
+    auto read = [&](const std::string& output) { return read_chain_sta_output(output, chain, run); };
+    return read(run_sta_case(folder, "case.tcl", chain_case_tcl(chain, at, std::filesystem::absolute(script).string()), run.label, read));
 }
 
 StageDerate map_stage_derate(bool inverting, double output_rise, double output_fall) {

@@ -22,7 +22,6 @@ std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
 
 std::string ff(double farads) { return fixed(farads * 1e15, 3); }
 
-bool is_edge(const std::string& word) { return word == "rise" || word == "fall"; }
 
 // an instance of the cell with its pins on the given nets
 std::string instance(const std::string& name, const CellContext& cell, const std::string& input_net, const std::string& output_net) {

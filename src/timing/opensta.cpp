@@ -14,15 +14,7 @@ namespace epoch {
 
 namespace {
 
-std::string tcl_word(const std::string& text) {
-    for (char c : text)
-        if (c == '{' || c == '}' || c == '\\' || c == '\n') throw Error("'" + text + "' cannot be passed to Tcl as one word");
-    return "{" + text + "}";
-}
-
 std::string edge_key(const std::string& port, const std::string& in, const std::string& out) { return port + " " + in + " " + out; }
-
-bool is_edge(const std::string& word) { return word == "rise" || word == "fall"; }
 
 }  // namespace
 
@@ -120,22 +112,25 @@ std::vector<StaArrival> read_sta_output(const std::string& output, const StaCase
     return arrivals;
 }
 
-std::vector<StaArrival> run_sta(const StaCase& sta_case, const std::string& script, const std::string& folder) {
+std::string run_sta_case(const std::string& folder, const std::string& case_name, const std::string& case_text, const std::string& label,
+                         const std::function<void(const std::string&)>& read) {
     std::filesystem::create_directories(folder);
-    std::string case_path = folder + "/case.tcl";
-    std::string log = folder + "/sta.log";
+    write_file_atomic(folder + "/" + case_name, case_text);
+    int status = run_logged({"sta", "-no_init", "-no_splash", "-exit", case_name}, folder, "sta.log", {}, label);
+    std::string output = read_file(folder + "/sta.log");
+    if (status != 0) {
+        read(output);
+        throw Error(label + ": OpenSTA exited with status " + std::to_string(status) + "; see " + folder + "/sta.log");
+    }
+    return output;
+}
+
+std::vector<StaArrival> run_sta(const StaCase& sta_case, const std::string& script, const std::string& folder) {
     StaCase absolute = sta_case;
     absolute.liberty = std::filesystem::absolute(sta_case.liberty).string();
     absolute.verilog = std::filesystem::absolute(sta_case.verilog).string();
-    write_file_atomic(case_path, case_tcl(absolute, std::filesystem::absolute(script).string()));
-
-    int status = run_logged({"sta", "-no_init", "-no_splash", "-exit", "case.tcl"}, folder, "sta.log", {}, sta_case.label);
-    std::string output = read_file(log);
-    if (status != 0) {
-        read_sta_output(output, sta_case);  // names a warning or error where there is one
-        throw Error(sta_case.label + ": OpenSTA exited with status " + std::to_string(status) + "; see " + log);
-    }
-    return read_sta_output(output, sta_case);
+    auto read = [&](const std::string& output) { return read_sta_output(output, sta_case); };
+    return read(run_sta_case(folder, "case.tcl", case_tcl(absolute, std::filesystem::absolute(script).string()), sta_case.label, read));
 }
 
 }  // namespace epoch

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -42,6 +43,13 @@ std::string case_tcl(const StaCase& sta_case, const std::string& script);
 // any line after @done. An empty line and the @done line give no words; the
 // @done line sets done.
 std::vector<std::string> sta_line_words(const std::string& raw, const std::string& label, bool& done);
+
+// Writes case_text to FOLDER/CASE_NAME, runs `sta` on it there and returns
+// its output (FOLDER/sta.log). A run that does not end with status 0 fails;
+// read is given the output first, so that it names a warning or error
+// where the output holds one.
+std::string run_sta_case(const std::string& folder, const std::string& case_name, const std::string& case_text, const std::string& label,
+                         const std::function<void(const std::string&)>& read);
 
 // every asked edge's latest and earliest arrival, in the case's order. A
 // warning or error, an edge with no path or several, a line of any other
