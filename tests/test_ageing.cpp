@@ -100,6 +100,35 @@ TEST(Nbti, ShiftAtDutyOneTenthAgainstAHandCalculation) {
     EXPECT_NEAR(NbtiModel{}.shift(0.1), 0.066022, 2e-6);
 }
 
+// Hand calculation at 1e8 s with A kept at its ten-year calibration:
+// continuous, 0.1 x (1e8 / 3.1536e8)^(1/6) = 0.1 x 0.825785 = 8.258%;
+// duty 0.5, 0.1 x (5e7 / 3.1536e8)^(1/6) = 7.3571% relaxed by
+// 1 - 0.0036596 x log10(5e7) = 0.971826, so 7.150%. A law that divided by
+// the shorter age would give 10% and 8.658% here.
+TEST(Nbti, ShorterAgeAgesLessWithTheSameCalibration) {
+    NbtiModel model;
+    EXPECT_NEAR(100 * model.shift_at(1, 1e8), 8.258, 5e-4);
+    EXPECT_NEAR(100 * model.shift_at(0.5, 1e8), 7.150, 5e-4);
+    EXPECT_NEAR(100 * model.shift_at(1, model.lifetime), 10.0, 1e-9);
+    EXPECT_EQ(model.shift_at(0.5, model.lifetime), model.shift(0.5));
+    EXPECT_LT(model.shift_at(0.5, 1e8), model.shift(0.5));
+}
+
+TEST(Nbti, AgeNotAboveZeroFails) {
+    NbtiModel model;
+    EXPECT_TRUE(contains(failure_of([&] { model.shift_at(0.5, 0); }), "not above 0"));
+    EXPECT_TRUE(contains(failure_of([&] { model.shift_at(0.5, -1); }), "not above 0"));
+}
+
+// the factor scales A and so every shift, at any duty and age
+TEST(Nbti, FactorScalesTheShift) {
+    NbtiModel typical, fast;
+    fast.factor = 3;
+    EXPECT_NEAR(fast.shift(0.5), 3 * typical.shift(0.5), 1e-15);
+    EXPECT_NEAR(fast.shift_at(0.5, 1e8), 3 * typical.shift_at(0.5, 1e8), 1e-15);
+    EXPECT_FALSE(check_model(fast).pass);
+}
+
 // ---------------------------------------------------------------------------
 // stress duty
 // ---------------------------------------------------------------------------

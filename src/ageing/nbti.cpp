@@ -11,7 +11,7 @@
 
 namespace epoch {
 
-double NbtiModel::a() const { return static_shift / std::pow(lifetime, exponent); }
+double NbtiModel::a() const { return factor * static_shift / std::pow(lifetime, exponent); }
 
 double NbtiModel::b() const { return recovered / std::log10(recovery_time); }
 
@@ -26,9 +26,12 @@ double NbtiModel::relax(double shift, double seconds) const {
     return shift * (1 - b() * std::log10(seconds));
 }
 
-double NbtiModel::shift(double duty) const {
+double NbtiModel::shift(double duty) const { return shift_at(duty, lifetime); }
+
+double NbtiModel::shift_at(double duty, double age) const {
     if (!(duty >= 0 && duty <= 1)) throw Error("stress duty " + general(duty, 6) + " is outside 0 to 1");
-    return relax(stress(duty * lifetime), (1 - duty) * lifetime);
+    if (!(age > 0)) throw Error("NBTI age " + general(age, 6) + " s is not above 0");
+    return relax(stress(duty * age), (1 - duty) * age);
 }
 
 StatedFigures recompute_stated(const NbtiModel& model) {

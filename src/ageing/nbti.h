@@ -17,8 +17,12 @@ struct NbtiModel {
     double static_shift = 0.10;        // of Vth0, after a lifetime of stress
     double recovered = 0.03;           // of the shift, after recovery_time of relax
     double recovery_time = 1.5768e8;   // s, five years
+    // a degradation model's factor on A at one process corner (HDM 1
+    // everywhere; IDM 3 at FF, 1 at TT and 0.3 at SS)
+    double factor = 1;
 
-    // dVth = A t^n, as a fraction of Vth0 per s^n
+    // dVth = A t^n, as a fraction of Vth0 per s^n; A is calibrated at the
+    // lifetime whatever age a device is taken to, then scaled by factor
     double a() const;
     double b() const;
 
@@ -31,6 +35,10 @@ struct NbtiModel {
     // shift of a PMOS stressed for duty x lifetime and relaxed for the rest;
     // a duty outside 0 to 1 is an error
     double shift(double duty) const;
+
+    // the same at an age of its own (seconds): stressed duty x age and
+    // relaxed for the rest; an age not above 0 is an error
+    double shift_at(double duty, double age) const;
 };
 
 // the guardband paper's two stated figures, recomputed by the model
