@@ -199,7 +199,7 @@ TEST(Duty, Nand4PmosOfAWithPA09) {
 // every cell of the table in its own flavour's kit netlist
 TEST(Duty, DiscoveryAgreesWithTheGateLowTable) {
     std::map<std::string, GateLowCell> table = read_gate_low_table(gate_low_table(), "gate_low.toml");
-    ASSERT_EQ(table.size(), 22u);
+    ASSERT_EQ(table.size(), 25u);
     std::map<std::string, SpiceLibrary> libraries;
     size_t rows = 0;
     for (const auto& [cell, entry] : table) {
@@ -224,7 +224,7 @@ TEST(Duty, DiscoveryAgreesWithTheGateLowTable) {
         }
     }
     EXPECT_EQ(libraries.size(), 3u);
-    EXPECT_EQ(rows, 102u);
+    EXPECT_EQ(rows, 105u);
 }
 
 // No PMOS gate of the five cells differs between the flavours in the kit

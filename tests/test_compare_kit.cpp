@@ -431,7 +431,7 @@ TEST(Differences, StaleEntryFails) {
 
 TEST(CompareKit, RealCellsGiveExactlyTheListedDifferences) {
     epoch::Config config = epoch::Config::load(epoch::support::source_dir() + "/config/asap7.toml");
-    ASSERT_EQ(config.cells, (std::vector<std::string>{"INVx8", "NAND4xp25", "AOI211xp5", "MAJIxp5", "XOR2xp5", "NAND2xp5", "NOR2xp33", "FAx1"}));
+    ASSERT_EQ(config.cells, (std::vector<std::string>{"INVx8", "NAND4xp25", "AOI211xp5", "MAJIxp5", "XOR2xp5", "NAND2xp5", "NOR2xp33", "INVx1", "FAx1"}));
     std::vector<ListedDifference> listed =
         epoch::read_differences(epoch::read_file(cases + "kit_differences.toml"), "kit_differences.toml", [](const std::string& base) { return kit_discovery(base); });
     ASSERT_EQ(listed.size(), 3u);
@@ -458,7 +458,7 @@ TEST(CompareKit, RealCellsGiveExactlyTheListedDifferences) {
     EXPECT_EQ(seen, expected);
 
     epoch::KitReview review = epoch::review_differences(compared, listed);
-    EXPECT_EQ(review.cells.size(), 24u);
+    EXPECT_EQ(review.cells.size(), 27u);
     EXPECT_EQ(review.differences, 9);
     EXPECT_EQ(review.unlisted, 0);
     EXPECT_TRUE(review.stale.empty());
@@ -475,9 +475,10 @@ TEST(CompareKit, CommandPrintsEachCellAndPasses) {
     EXPECT_TRUE(contains(text, "XOR2xp5_ASAP7_75t_R       2 differences\n")) << text;
     EXPECT_TRUE(contains(text, "NAND2xp5_ASAP7_75t_R      agrees\n")) << text;
     EXPECT_TRUE(contains(text, "NOR2xp33_ASAP7_75t_R      agrees\n")) << text;
+    EXPECT_TRUE(contains(text, "INVx1_ASAP7_75t_R         agrees\n")) << text;
     EXPECT_TRUE(contains(text, "  listed      arc-not-discovered    CON->SN")) << text;
     EXPECT_FALSE(contains(text, "NOT LISTED")) << text;
-    EXPECT_TRUE(contains(text, "8 cells in 1 flavour: 6 agree, 3 differences, 3 listed, 0 not listed, 0 stale entries: PASS")) << text;
+    EXPECT_TRUE(contains(text, "9 cells in 1 flavour: 7 agree, 3 differences, 3 listed, 0 not listed, 0 stale entries: PASS")) << text;
 }
 
 TEST(CompareKit, CommandFailsOnAnUnlistedDifferenceAndAStaleEntry) {

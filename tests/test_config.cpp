@@ -76,17 +76,17 @@ TEST(ConfigCandidates, FirstWindowOfTheLoadsDecksByCorner) {
     EXPECT_TRUE(contains(failure_of([&] { load_changed("first_window_ps = 500", ""); }), "first_window_ps"));
 }
 
-TEST(ConfigAgeing, AgedCornerCarriesFiveCellsAndEveryPinHalf) {
+TEST(ConfigAgeing, AgedCornerCarriesSixCellsAndEveryPinHalf) {
     Config config = Config::load(support::source_dir() + "/config/asap7.toml");
     EXPECT_EQ(config.sample.cells_of("aged_tt_0p70v_100c"),
-              (std::vector<std::string>{"INVx8", "NAND4xp25", "MAJIxp5", "NAND2xp5", "NOR2xp33"}));
-    EXPECT_EQ(config.sample.cells_of("fresh_tt_0p70v_100c").size(), 7u);
+              (std::vector<std::string>{"INVx8", "NAND4xp25", "MAJIxp5", "NAND2xp5", "NOR2xp33", "INVx1"}));
+    EXPECT_EQ(config.sample.cells_of("fresh_tt_0p70v_100c").size(), 8u);
     EXPECT_EQ(config.probabilities.fallback, 0.5);
     EXPECT_EQ(config.probabilities.of("NAND4xp25", "A"), 0.5);
 }
 
 TEST(ConfigAgeing, CellsAtAnotherCornerOrCellFail) {
-    std::string from = "aged_tt_0p70v_100c = [\"INVx8\", \"NAND4xp25\", \"MAJIxp5\", \"NAND2xp5\", \"NOR2xp33\"]";
+    std::string from = "aged_tt_0p70v_100c = [\"INVx8\", \"NAND4xp25\", \"MAJIxp5\", \"NAND2xp5\", \"NOR2xp33\", \"INVx1\"]";
     std::string message = failure_of([&] { load_changed(from, "fresh_tt_0p60v_100c = [\"INVx8\"]"); });
     EXPECT_TRUE(contains(message, "not a corner of the set")) << message;
     message = failure_of([&] { load_changed(from, "aged_tt_0p70v_100c = [\"FAx1\"]"); });

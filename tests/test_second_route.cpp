@@ -153,15 +153,15 @@ TEST(SecondRoute, ReportCarriesEveryFlavour) {
 TEST(AgedCells, ReleaseCoversEveryFlavourAndFAx1WhereItIsBuilt) {
     Config config = project_config();
     std::vector<std::string> at_half = names_of(aged_cells(config, config.release, "aged_tt_0p50v_100c", false));
-    ASSERT_EQ(at_half.size(), 22u);
+    ASSERT_EQ(at_half.size(), 25u);
     EXPECT_EQ(at_half.front(), "INVx8_ASAP7_75t_R");
-    EXPECT_EQ(at_half[7], "FAx1_ASAP7_75t_R candidate");
-    EXPECT_EQ(at_half[8], "INVx8_ASAP7_75t_L");
-    EXPECT_EQ(at_half.back(), "NOR2xp33_ASAP7_75t_SL");
+    EXPECT_EQ(at_half[8], "FAx1_ASAP7_75t_R candidate");
+    EXPECT_EQ(at_half[9], "INVx8_ASAP7_75t_L");
+    EXPECT_EQ(at_half.back(), "INVx1_ASAP7_75t_SL");
     EXPECT_EQ(std::count(at_half.begin(), at_half.end(), "FAx1_ASAP7_75t_L candidate"), 0);
 
     std::vector<std::string> at_nominal = names_of(aged_cells(config, config.release, "aged_tt_0p70v_100c", true));
-    EXPECT_EQ(at_nominal.size(), 21u);
+    EXPECT_EQ(at_nominal.size(), 24u);
     for (const std::string& name : at_nominal) EXPECT_FALSE(contains(name, "FAx1")) << name;
 }
 
@@ -169,10 +169,11 @@ TEST(AgedCells, SampleStaysWithR) {
     Config config = project_config();
     EXPECT_EQ(names_of(aged_cells(config, config.sample, "aged_tt_0p50v_100c", false)),
               (std::vector<std::string>{"INVx8_ASAP7_75t_R", "NAND4xp25_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
-                                        "NOR2xp33_ASAP7_75t_R"}));
+                                        "NOR2xp33_ASAP7_75t_R", "INVx1_ASAP7_75t_R"}));
     EXPECT_EQ(names_of(aged_cells(config, config.sample, "aged_tt_0p50v_100c", true)),
               (std::vector<std::string>{"INVx8_ASAP7_75t_R", "NAND4xp25_ASAP7_75t_R", "AOI211xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R",
-                                        "XOR2xp5_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"}));
+                                        "XOR2xp5_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R",
+                                        "INVx1_ASAP7_75t_R"}));
 }
 
 TEST(AgedCells, CandidatesBuiltBySetFlavourAndCorner) {
