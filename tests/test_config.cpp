@@ -104,6 +104,32 @@ TEST(ConfigAgeing, ProbabilityOfAnUnknownCellOrOutsideZeroToOneFails) {
     EXPECT_TRUE(contains(message, "no default")) << message;
 }
 
+TEST(ConfigDegradation, FactorsOfBothModelsByProcess) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.degradation_factor("hdm", "ff"), 1.0);
+    EXPECT_EQ(config.degradation_factor("hdm", "ss"), 1.0);
+    EXPECT_EQ(config.degradation_factor("idm", "ff"), 3.0);
+    EXPECT_EQ(config.degradation_factor("idm", "tt"), 1.0);
+    EXPECT_EQ(config.degradation_factor("idm", "ss"), 0.3);
+    EXPECT_EQ(config.corner_factor("aged_tt_0p50v_100c"), 1.0);
+    EXPECT_TRUE(contains(failure_of([&] { config.corner_factor("fresh_tt_0p50v_100c"); }), "is not aged"));
+    EXPECT_TRUE(contains(failure_of([&] { config.degradation_factor("odm", "tt"); }), "no degradation model odm"));
+    EXPECT_TRUE(contains(failure_of([&] { config.degradation_factor("idm", "sf"); }), "gives no factor at sf"));
+}
+
+TEST(ConfigDegradation, UnusableFactorsOrModelsFail) {
+    std::string from = "[degradation.idm]\nff = 3\ntt = 1\n";
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, "[degradation.idm]\nff = 0\ntt = 1\n"); }), "ff must be above 0"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(from, "[degradation.idm]\nff = \"3\"\ntt = 1\n"); }), "ff must be a number"));
+    // a TT aged corner with no model needs the models to agree at TT
+    std::string message = failure_of([&] { load_changed(from, "[degradation.idm]\nff = 3\ntt = 1.1\n"); });
+    EXPECT_TRUE(contains(message, "the models differ at tt")) << message;
+    message = failure_of([&] { load_changed("age         = \"fresh\"", "age         = \"fresh\"\ndegradation = \"idm\""); });
+    EXPECT_TRUE(contains(message, "a fresh corner has no degradation model")) << message;
+    message = failure_of([&] { load_changed("age         = \"aged\"", "age         = \"aged\"\ndegradation = \"odm\""); });
+    EXPECT_TRUE(contains(message, "no degradation model odm")) << message;
+}
+
 TEST(ConfigCandidates, BuiltByTheReleaseAloneAndAnUnknownSetFails) {
     Config config = Config::load(support::source_dir() + "/config/asap7.toml");
     EXPECT_EQ(config.candidates.sets, std::vector<std::string>{"release"});

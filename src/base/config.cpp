@@ -136,7 +136,35 @@ Config Config::load(const std::string& path) {
             corner.supply = need_number(*table, "supply", where);
             if (corner.supply <= 0) throw Error(where + ": supply must be above 0");
         }
+        if (auto model = (*table)["degradation"].value<std::string>()) {
+            if (corner.age != "aged") throw Error(where + ": a fresh corner has no degradation model");
+            corner.degradation = *model;
+        }
         config.corners.push_back(corner);
+    }
+
+    // degradation models: a factor on A at each process corner
+    if (const toml::table* models = root["degradation"].as_table()) {
+        for (auto&& [name, value] : *models) {
+            std::string where = path + " [degradation." + std::string(name.str()) + "]";
+            const toml::table* table = value.as_table();
+            if (!table) throw Error(where + ": must be a table of factors by process");
+            DegradationModel model;
+            model.name = std::string(name.str());
+            for (auto&& [process, factor] : *table) {
+                auto number = factor.value<double>();
+                if (!number) throw Error(where + ": " + std::string(process.str()) + " must be a number");
+                if (!(*number > 0)) throw Error(where + ": " + std::string(process.str()) + " must be above 0");
+                model.factors[std::string(process.str())] = *number;
+            }
+            if (model.factors.empty()) throw Error(where + ": no factor");
+            config.degradation.push_back(model);
+        }
+    }
+    for (const Corner& corner : config.corners) {
+        if (corner.age != "aged") continue;
+        if (!corner.degradation.empty()) config.degradation_factor(corner.degradation, corner.process);
+        else config.corner_factor(corner.name);
     }
 
     const toml::table& run = need_table(root, "characterise", path);
@@ -326,6 +354,31 @@ const Corner& Config::corner(const std::string& name) const {
     for (const Corner& corner : corners)
         if (corner.name == name) return corner;
     throw Error(path + ": no corner " + name);
+}
+
+const DegradationModel& Config::degradation_model(const std::string& name) const {
+    for (const DegradationModel& model : degradation)
+        if (model.name == name) return model;
+    throw Error(path + ": no degradation model " + name);
+}
+
+double Config::degradation_factor(const std::string& model, const std::string& process) const {
+    const DegradationModel& found = degradation_model(model);
+    auto factor = found.factors.find(process);
+    if (factor == found.factors.end()) throw Error(path + ": degradation model " + model + " gives no factor at " + process);
+    return factor->second;
+}
+
+double Config::corner_factor(const std::string& name) const {
+    const Corner& found = corner(name);
+    if (found.age != "aged") throw Error(path + ": corner " + name + " is not aged");
+    if (!found.degradation.empty()) return degradation_factor(found.degradation, found.process);
+    if (degradation.empty()) return 1;
+    double factor = degradation_factor(degradation.front().name, found.process);
+    for (const DegradationModel& model : degradation)
+        if (degradation_factor(model.name, found.process) != factor)
+            throw Error(path + ": corner " + name + " names no degradation model, and the models differ at " + found.process);
+    return factor;
 }
 
 std::vector<std::string> Config::candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const {

@@ -16,6 +16,14 @@ struct Corner {
     bool supply_from_header = false;
     double temperature = 0;    // Celsius
     std::string age;           // fresh or aged
+    std::string degradation;   // hdm or idm at an aged process corner; none at TT, where the models agree
+};
+
+// factors on the NBTI law's A by process corner, one table per degradation
+// model (architecture 5.5)
+struct DegradationModel {
+    std::string name;                        // hdm
+    std::map<std::string, double> factors;   // tt -> 1
 };
 
 // cells, flavours and corners that one command builds
@@ -119,6 +127,7 @@ struct Config {
 
     std::vector<std::string> cells;   // base names, INVx8
     std::vector<Corner> corners;
+    std::vector<DegradationModel> degradation;
 
     // characterisation
     int workers = 2;
@@ -141,6 +150,13 @@ struct Config {
     static Config load(const std::string& path);
 
     const Corner& corner(const std::string& name) const;
+    const DegradationModel& degradation_model(const std::string& name) const;
+    // the factor on A of a model at a process; a process the model does not
+    // give is an error
+    double degradation_factor(const std::string& model, const std::string& process) const;
+    // the factor on A at an aged corner: its model's at its process, or at a
+    // corner with no model the one factor that every model gives there
+    double corner_factor(const std::string& corner) const;
     // the candidates that the set's command builds in a flavour at a corner
     std::vector<std::string> candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const;
     std::string full_name(const std::string& cell, const std::string& flavour) const;
