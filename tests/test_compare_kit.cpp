@@ -441,7 +441,7 @@ TEST(CompareKit, RealCellsGiveExactlyTheListedDifferences) {
     for (const std::string flavour : {"R", "L", "SL"}) {
         std::set<std::string> names;
         for (const std::string& base : config.cells) names.insert(config.full_name(base, flavour));
-        epoch::KitLibrary kit = epoch::KitLibrary::load(config.liberty(flavour), names);
+        epoch::KitLibrary kit = epoch::KitLibrary::load(config.liberty(flavour, "tt"), names);
         for (const std::string& base : config.cells) {
             std::string name = config.full_name(base, flavour);
             compared.push_back({flavour, base, name, epoch::compare_cell(kit_discovery(base, flavour), kit.cell(name))});

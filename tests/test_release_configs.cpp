@@ -21,7 +21,10 @@ name = "release-fresh-$flavour"
 flavour = "R"
 
 [[corner]]
-name = "ref_tt_0p70v_25c"
+name    = "ref_tt_0p70v_25c"
+process = "tt"
+vdd     = 0.7
+temp    = 25
 lib  = ["build/lib/ref_tt_0p70v_25c/epoch_arcs_${flavour}_ref_tt_0p70v_25c.lib"]
 
 [library]
@@ -34,6 +37,9 @@ flavour = "R"
 
 [[corner]]
 name       = "aged_tt_0p70v_100c"
+process    = "tt"
+vdd        = 0.7
+temp       = 100
 lib        = ["build/lib/aged_tt_0p70v_100c/epoch_arcs_${flavour}_aged_tt_0p70v_100c.lib"]
 unlike_kit = "NBTI-aged netlists"
 
@@ -44,7 +50,10 @@ netlist = "build/netlists/{corner}/{cell}.sp"
 
 const std::string spare_corner = R"(
 [[corner]]
-name = "fresh_tt_0p70v_100c"
+name    = "fresh_tt_0p70v_100c"
+process = "tt"
+vdd     = 0.7
+temp    = 100
 lib  = ["build/lib/fresh_tt_0p70v_100c/epoch_arcs_${flavour}_fresh_tt_0p70v_100c.lib"]
 )";
 
@@ -81,9 +90,78 @@ std::string disagreements(const std::string& fresh, const std::string& aged, con
 TEST(ReleaseConfigs, ProjectFilesAgree) {
     std::string root = support::source_dir() + "/";
     Config config = Config::load(root + "config/asap7.toml");
-    auto agreements = check_release_config_files(config, Paths{}, root + "signoff/release-fresh.toml", root + "signoff/release-aged.toml");
-    ASSERT_EQ(agreements.size(), 2 * config.release.flavours.size());
+    auto agreements = check_release_config_files(config, Paths{}, {root + "signoff/release-fresh.toml", root + "signoff/release-corners-fresh.toml"},
+                                                 root + "signoff/release-aged.toml");
+    ASSERT_EQ(agreements.size(), 4 * config.release.flavours.size());
     for (const ConfigurationAgreement& each : agreements) EXPECT_TRUE(each.agrees()) << format_release_configs({each});
+    EXPECT_EQ(agreements[1].configuration, "release-corners-fresh");
+    EXPECT_EQ(agreements[1].corners, 2u);
+    EXPECT_EQ(agreements[1].cells, 8u);
+    EXPECT_EQ(agreements[3].configuration, "fresh corners (release-fresh, release-corners-fresh)");
+    EXPECT_EQ(agreements[3].corners, 5u);
+}
+
+// --- the FF and SS fresh corners beside the TT ones -----------------------------
+
+namespace {
+
+std::string project_file(const std::string& name) { return read_file(support::source_dir() + "/signoff/" + name); }
+
+// every disagreement of the project's files, the corners file edited
+std::string corner_disagreements(const std::string& corners_text, const std::string& fresh_text_of = project_file("release-fresh.toml")) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    std::string text;
+    for (const ConfigurationAgreement& each :
+         check_release_configs(config, Paths{}, {{"release-fresh.toml", fresh_text_of}, {"release-corners-fresh.toml", corners_text}},
+                               {"release-aged.toml", project_file("release-aged.toml")}))
+        for (const std::string& line : each.disagreements) text += each.configuration + " " + each.flavour + ": " + line + "\n";
+    return text;
+}
+
+}  // namespace
+
+TEST(ReleaseConfigs, ProcessCornerMissingOrHeldTwiceIsNamed) {
+    std::string corners = project_file("release-corners-fresh.toml");
+    size_t ss = corners.find("[[corner]]\nname    = \"ref_ss_0p63v_100c\"");
+    ASSERT_NE(ss, std::string::npos);
+    std::string without_ss = corners.substr(0, ss) + corners.substr(corners.find("[library]"));
+    std::string missing = corner_disagreements(without_ss);
+    EXPECT_TRUE(contains(missing, "fresh corners (release-fresh, release-corners-fresh) SL: corner ref_ss_0p63v_100c stands in no fresh configuration"))
+        << missing;
+    EXPECT_FALSE(contains(missing, "release-corners-fresh R: corner")) << missing;
+
+    // the SS corner in the TT file as well
+    std::string tt = project_file("release-fresh.toml");
+    std::string ss_block = corners.substr(ss, corners.find("[library]") - ss);
+    std::string twice = corner_disagreements(corners, changed(tt, "[library]", ss_block + "[library]"));
+    EXPECT_TRUE(contains(twice, "L: corner ref_ss_0p63v_100c stands in release-fresh and release-corners-fresh")) << twice;
+}
+
+TEST(ReleaseConfigs, ProcessCornerExtraCellOrWrongLibraryIsNamed) {
+    std::string corners = project_file("release-corners-fresh.toml");
+    std::string extra = corner_disagreements(changed(corners, "\"INVx1_ASAP7_75t_${flavour}\"]", "\"INVx1_ASAP7_75t_${flavour}\", \"FAx1_ASAP7_75t_${flavour}\"]"));
+    EXPECT_TRUE(contains(extra, "release-corners-fresh R: FAx1_ASAP7_75t_R is not a release cell of these corners")) << extra;
+
+    std::string library = corner_disagreements(changed(corners, "build/lib/ref_ss_0p63v_100c/epoch_arcs_${flavour}_ref_ss_0p63v_100c.lib",
+                                                       "build/lib/ref_ss_0p63v_100c/epoch_arcs_${flavour}_ref_ff_0p77v_0c.lib"));
+    EXPECT_TRUE(contains(library, "release-corners-fresh L: corner ref_ss_0p63v_100c: lib is build/lib/ref_ss_0p63v_100c/epoch_arcs_L_ref_ff_0p77v_0c.lib, "
+                                  "not build/lib/ref_ss_0p63v_100c/epoch_arcs_L_ref_ss_0p63v_100c.lib"))
+        << library;
+}
+
+// the FF supply is the nom_voltage of the kit's FF header, not TT's
+TEST(ReleaseConfigs, ProcessCornerConditionsAreTheKitHeaders) {
+    std::string corners = project_file("release-corners-fresh.toml");
+    std::string vdd = corner_disagreements(changed(corners, "vdd     = 0.77", "vdd     = 0.7"));
+    EXPECT_TRUE(contains(vdd, "release-corners-fresh R: corner ref_ff_0p77v_0c: vdd is 0.7, not 0.77 (nom_voltage of the kit's ff header)")) << vdd;
+    std::string process = corner_disagreements(changed(corners, "process = \"ss\"", "process = \"tt\""));
+    EXPECT_TRUE(contains(process, "corner ref_ss_0p63v_100c: process is tt, not ss")) << process;
+    std::string temp = corner_disagreements(changed(corners, "temp    = 0\n", "temp    = 25\n"));
+    EXPECT_TRUE(contains(temp, "corner ref_ff_0p77v_0c: temp is 25, not 0")) << temp;
+    std::string none = corner_disagreements(changed(corners, "temp    = 100\n", ""));
+    EXPECT_TRUE(contains(none, "corner ref_ss_0p63v_100c: process, vdd and temp must all be given")) << none;
+    std::string text = failure_of([&] { corner_disagreements(changed(corners, "vdd     = 0.63", "vdd     = \"0.63\"")); });
+    EXPECT_TRUE(contains(text, "ref_ss_0p63v_100c: vdd must be a number")) << text;
 }
 
 TEST(ReleaseConfigs, SmallTextsAgreeInEveryFlavour) {
@@ -111,6 +189,7 @@ TEST(ReleaseConfigs, CellsThatDifferBetweenCornersFail) {
     std::string aged = aged_text +
                        "[[corner]]\n"
                        "name       = \"aged_tt_0p50v_100c\"\n"
+                       "process    = \"tt\"\nvdd = 0.5\ntemp = 100\n"
                        "lib        = [\"build/lib/aged_tt_0p50v_100c/epoch_arcs_${flavour}_aged_tt_0p50v_100c.lib\"]\n"
                        "unlike_kit = \"NBTI-aged netlists\"\n";
     std::string found = disagreements(fresh_text, aged, config);
@@ -178,7 +257,7 @@ TEST(ReleaseConfigs, UnreadableConfigurationsFailNamingTheFile) {
     EXPECT_TRUE(contains(run("include = \"other.toml\"\n" + fresh_text), "garbled.toml: include"));
 
     std::string missing = support::source_dir() + "/tests/cases/no_such_release.toml";
-    EXPECT_TRUE(contains(failure_of([&] { check_release_config_files(config, Paths{}, missing, missing); }), missing));
+    EXPECT_TRUE(contains(failure_of([&] { check_release_config_files(config, Paths{}, {missing}, missing); }), missing));
 }
 
 // --- candidate configurations -------------------------------------------------

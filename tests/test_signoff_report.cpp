@@ -388,3 +388,51 @@ TEST(SignoffReport, NoteOfAnotherCornerIsNoExcuse) {
     EXPECT_TRUE(contains(failure_of([&] { read_signoff_json(text, "aged_tt_0p70v_100c", "report.json"); }),
                          "the figures hold no kit_median_error_aged_tt_0p70v_100c_plain_pct"));
 }
+
+// ===========================================================================
+// Process corners: compared by what signoff's report says, not by name
+// ===========================================================================
+
+namespace {
+
+// a signoff out folder of one corner with three reference entries, 2%, 4% and 10% off
+std::string compared_folder(const std::string& name, const std::string& at, const std::string& figures, const std::string& checks) {
+    std::string folder = support::scratch("signoff-report-" + name);
+    std::string text = report_json(item("INVx1_ASAP7_75t_R/" + at + "/delay/A-Y/rise", ", \"table_ps\": 10, \"ngspice_ps\": [10.4]"), figures);
+    std::string open = "\"checks\": {\n";
+    text.replace(text.find(open), open.size(), open + checks);
+    write_file_atomic(folder + "/report.json", text);
+    write_file_atomic(folder + "/models/reference." + at + ".csv",
+                      join_lines({header, row("INVx1_ASAP7_75t_R", 102, 100), row("INVx1_ASAP7_75t_L", 96, 100), row("INVx1_ASAP7_75t_SL", 110, 100)}));
+    return folder;
+}
+
+}  // namespace
+
+TEST(SignoffReport, FastCornerComparedWithTheKitGivesMedianAndHistogram) {
+    const std::string at = "ref_ff_0p77v_0c";
+    std::string folder = compared_folder("ff", at, "\"kit_median_error_ref_ff_0p77v_0c_plain_pct\": 4", "");
+    std::string text = signoff_report(folder, at, "run");
+    EXPECT_TRUE(contains(text, "## 1 Reference median error")) << text;
+    EXPECT_TRUE(contains(text, "| all | 3 | 4.0000 | 4.0000 |")) << text;
+    EXPECT_TRUE(contains(text, "## 2 Error histogram")) << text;
+    EXPECT_TRUE(contains(text, "## 3 Worst arcs errors")) << text;
+
+    // signoff's figure of the TT reference corner is not this corner's
+    std::string tt = compared_folder("ff-tt-figure", at, "\"kit_median_error_ref_tt_0p70v_25c_plain_pct\": 4", "");
+    EXPECT_TRUE(contains(failure_of([&] { signoff_report(tt, at, "run"); }), "the figures hold no kit_median_error_ref_ff_0p77v_0c_plain_pct"));
+}
+
+TEST(SignoffReport, CornerNamedLikeAReferenceButNotComparedGivesTheArcsAlone) {
+    const std::string at = "ref_ss_0p63v_100c";
+    std::string note = "  \"reference\": {\"status\": \"n/a\", \"items\": [], \"notes\": [\"corner ref_ss_0p63v_100c was not compared: no kit tables\"]},\n";
+    std::string folder = compared_folder("ss-not-compared", at, "", note);
+    std::filesystem::remove(folder + "/models/reference." + at + ".csv");
+    std::string text = signoff_report(folder, at, "run");
+    EXPECT_TRUE(contains(text, "did not compare this corner")) << text;
+    EXPECT_FALSE(contains(text, "median")) << text;
+
+    // and a corner of any name that signoff compared is reported with its median
+    std::string aged = compared_folder("named-aged", "aged_ss_0p63v_100c", "\"kit_median_error_aged_ss_0p63v_100c_plain_pct\": 4", "");
+    EXPECT_TRUE(contains(signoff_report(aged, "aged_ss_0p63v_100c", "run"), "| all | 3 | 4.0000 | 4.0000 |"));
+}

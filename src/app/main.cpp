@@ -44,25 +44,6 @@ void print_totals(const std::string& what, const StageTotals& totals) {
     std::cout << std::endl;
 }
 
-// corners at one process, supply and temperature, in the order given
-std::vector<std::vector<std::string>> supply_groups(const Config& config, const std::vector<std::string>& corners) {
-    std::vector<std::vector<std::string>> groups;
-    for (const std::string& name : corners) {
-        const Corner& corner = config.corner(name);
-        bool placed = false;
-        for (std::vector<std::string>& group : groups) {
-            const Corner& first = config.corner(group.front());
-            if (first.process == corner.process && first.supply == corner.supply && first.supply_from_header == corner.supply_from_header &&
-                first.temperature == corner.temperature) {
-                group.push_back(name);
-                placed = true;
-            }
-        }
-        if (!placed) groups.push_back({name});
-    }
-    return groups;
-}
-
 std::vector<std::string> or_all(const std::vector<std::string>& given, const std::vector<std::string>& all) { return given.empty() ? all : given; }
 
 }  // namespace
@@ -98,8 +79,9 @@ int main(int argc, char** argv) {
     for (auto* command : {characterise_command, write_command}) {
         command->add_option("--flavour", flavour)->required();
         command->add_option("--corner", corner)->required();
-        command->add_option("--cells", stage_cells, "cells (default: every configured cell)");
     }
+    characterise_command->add_option("--cells", stage_cells, "cells (default: every configured cell)");
+    write_command->add_option("--cells", stage_cells, "cells (default: the release's at the corner, else the sample's)");
     characterise_command->add_flag("--require-hits", require_hits, "fail unless every deck comes from the cache");
     bool candidates = false;
     write_command->add_flag("--candidate", candidates, "one candidate library per cell under build/candidates/");
@@ -167,8 +149,9 @@ int main(int argc, char** argv) {
     // release-configs
     auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release and candidate configurations against the "
                                                                           "release set and [candidates] of the configuration file");
-    std::string fresh_config = "signoff/release-fresh.toml", aged_config = "signoff/release-aged.toml";
-    release_configs_command->add_option("--fresh", fresh_config, "signoff configuration of the fresh corners")->capture_default_str();
+    std::vector<std::string> fresh_configs = {"signoff/release-fresh.toml", "signoff/release-corners-fresh.toml"};
+    std::string aged_config = "signoff/release-aged.toml";
+    release_configs_command->add_option("--fresh", fresh_configs, "signoff configurations of the fresh corners, together")->capture_default_str();
     release_configs_command->add_option("--aged", aged_config, "signoff configuration of the aged corners")->capture_default_str();
     std::vector<std::string> candidate_configs = {"signoff/fax1-candidate.toml", "signoff/fax1-candidate-aged.toml"};
     release_configs_command->add_option("--candidates", candidate_configs, "signoff configurations of the candidate libraries, together")
@@ -285,7 +268,7 @@ int main(int argc, char** argv) {
         Config config = Config::load(paths.config);
 
         if (*release_configs_command) {
-            std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_config, aged_config);
+            std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_configs, aged_config);
             for (const ConfigurationAgreement& each : check_candidate_config_files(config, paths, candidate_configs)) agreements.push_back(each);
             std::cout << format_release_configs(agreements) << std::flush;
             bool pass = std::all_of(agreements.begin(), agreements.end(), [](const ConfigurationAgreement& each) { return each.agrees(); });
@@ -462,7 +445,7 @@ int main(int argc, char** argv) {
         }
 
         if (*write_command) {
-            std::vector<std::string> cells = or_all(stage_cells, config.cells);
+            std::vector<std::string> cells = stage_cells.empty() ? default_write_cells(config, flavour, corner, candidates) : stage_cells;
             if (candidates) {
                 for (const std::string& path : write_candidates(config, paths, flavour, corner, cells)) std::cout << path << std::endl;
             } else {
@@ -605,7 +588,7 @@ int main(int argc, char** argv) {
                 built_flavours = release_flavours;
             }
             for (const std::string& each_flavour : built_flavours) {
-                for (const std::vector<std::string>& group : supply_groups(config, set.corners_of_flavour(each_flavour))) {
+                for (const std::vector<std::string>& group : grid_groups(config, set, each_flavour)) {
                     for (const std::string& each_corner : group)
                         if (config.corner(each_corner).age == "aged")
                             age_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), config.probabilities,
@@ -625,6 +608,10 @@ int main(int argc, char** argv) {
                     }
                     for (const std::string& each_corner : group) {
                         if (last[each_corner] < least * (1 - 1e-9)) throw Error(each_corner + ": its slew index does not reach the supply's");
+                        if (!set.writes(each_flavour, each_corner)) {
+                            std::cout << each_flavour << " " << each_corner << " characterised for the grid alone, not written" << std::endl;
+                            continue;
+                        }
                         std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner),
                                                              library_target(paths, each_flavour, each_corner))
                                   << std::endl;

@@ -83,6 +83,15 @@ const std::vector<std::string>& CellSet::cells_of(const std::string& corner) con
 
 const std::vector<std::string>& CellSet::corners_of_flavour(const std::string& flavour) const { return narrowed(corners_of, flavour, corners); }
 
+bool CellSet::writes(const std::string& flavour, const std::string& corner) const {
+    const std::vector<std::string>& built = corners_of_flavour(flavour);
+    return std::find(flavours.begin(), flavours.end(), flavour) != flavours.end() && std::find(built.begin(), built.end(), corner) != built.end();
+}
+
+bool same_conditions(const Corner& a, const Corner& b) {
+    return a.process == b.process && a.supply == b.supply && a.supply_from_header == b.supply_from_header && a.temperature == b.temperature;
+}
+
 double UnequalLoads::first_window_of(const std::string& corner) const { return narrowed(first_window_at, corner, first_window); }
 
 const std::vector<std::string>& Candidates::corners_of_flavour(const std::string& flavour) const {
@@ -109,6 +118,10 @@ Config Config::load(const std::string& path) {
     config.osdi = need_string(kit, "osdi", path + " [kit]");
     config.liberty_patterns = need_strings(kit, "liberty", path + " [kit]");
     config.lef_pattern = need_string(kit, "lef", path + " [kit]");
+    // a pattern without the process would give every corner the TT header and grids
+    for (const std::string& pattern : config.liberty_patterns)
+        for (const char* key : {"{vt}", "{process}"})
+            if (pattern.find(key) == std::string::npos) throw Error(path + " [kit]: the liberty pattern " + pattern + " has no " + key);
 
     for (auto&& [key, value] : need_table(root, "flavours", path)) {
         auto text = value.value<std::string>();
@@ -208,6 +221,21 @@ Config Config::load(const std::string& path) {
         };
         narrower("cells_at", set->corners, "corner", set->cells, "cell", set->cells_at);
         narrower("corners_of", set->flavours, "flavour", set->corners, "corner", set->corners_of);
+
+        // grid corners: each joins a written corner of its own conditions
+        if (table.contains("grid_corners")) set->grid_corners = need_strings(table, "grid_corners", where);
+        for (size_t k = 0; k < set->grid_corners.size(); ++k) {
+            const std::string& name = set->grid_corners[k];
+            const Corner& corner = config.corner(name);
+            std::string at = where + " grid_corners: " + name;
+            if (std::find(set->corners.begin(), set->corners.end(), name) != set->corners.end())
+                throw Error(at + " is written by the set, so it is not a grid corner");
+            if (std::find(set->grid_corners.begin(), set->grid_corners.begin() + k, name) != set->grid_corners.begin() + k)
+                throw Error(at + " is listed twice");
+            bool joined = std::any_of(set->corners.begin(), set->corners.end(),
+                                      [&](const std::string& written) { return same_conditions(config.corner(written), corner); });
+            if (!joined) throw Error(at + " shares its process, supply and temperature with no corner of the set, so it sets no grid");
+        }
     }
     config.probabilities = read_probabilities(root, path);
     for (const auto& [cell, pins] : config.probabilities.cells)
@@ -408,11 +436,15 @@ std::string Config::models(const std::string& process) const {
     return expand_environment(substitute(models_pattern, "process", upper));
 }
 
-std::vector<std::string> Config::liberty(const std::string& flavour) const {
+std::vector<std::string> Config::liberty(const std::string& flavour, const std::string& process) const {
     auto found = flavours.find(flavour);
     if (found == flavours.end()) throw Error(path + ": unknown flavour " + flavour);
+    if (process.empty()) throw Error(path + ": no process for the shipped Liberty of " + flavour);
+    std::string upper = process;
+    for (char& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
     std::vector<std::string> paths;
-    for (const std::string& pattern : liberty_patterns) paths.push_back(expand_environment(substitute(pattern, "vt", found->second)));
+    for (const std::string& pattern : liberty_patterns)
+        paths.push_back(expand_environment(substitute(substitute(pattern, "vt", found->second), "process", upper)));
     return paths;
 }
 

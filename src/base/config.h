@@ -11,7 +11,7 @@ namespace epoch {
 
 struct Corner {
     std::string name;
-    std::string process;       // tt
+    std::string process;       // tt, ff or ss
     double supply = 0;         // volts; 0 until the header gives nom_voltage
     bool supply_from_header = false;
     double temperature = 0;    // Celsius
@@ -34,10 +34,17 @@ struct CellSet {
     std::vector<std::string> corners;
     std::map<std::string, std::vector<std::string>> cells_at;    // corners that build fewer cells
     std::map<std::string, std::vector<std::string>> corners_of;  // flavours built at fewer corners
+    // corners characterised, never written, so that the grid they share with
+    // a written corner of the same conditions reaches their slews too
+    std::vector<std::string> grid_corners;
 
     const std::vector<std::string>& cells_of(const std::string& corner) const;
     const std::vector<std::string>& corners_of_flavour(const std::string& flavour) const;
+    bool writes(const std::string& flavour, const std::string& corner) const;
 };
+
+// one process, supply and temperature, so one slew index
+bool same_conditions(const Corner& a, const Corner& b);
 
 // stated probability of each input pin being 1, by cell base name
 struct Probabilities {
@@ -121,7 +128,7 @@ struct Config {
     std::string netlist_pattern;   // {flavour}
     std::string models_pattern;    // {process}
     std::string osdi;
-    std::vector<std::string> liberty_patterns;  // {vt}
+    std::vector<std::string> liberty_patterns;  // {vt} and {process}
     std::string lef_pattern;       // {flavour}
     std::map<std::string, std::string> flavours;  // R -> RVT
 
@@ -164,7 +171,8 @@ struct Config {
     static std::string base_name(const std::string& cell);
     std::string netlist(const std::string& flavour) const;
     std::string models(const std::string& process) const;
-    std::vector<std::string> liberty(const std::string& flavour) const;
+    // the shipped Liberty of a flavour at a process corner
+    std::vector<std::string> liberty(const std::string& flavour, const std::string& process) const;
     std::string lef(const std::string& flavour) const;
     std::string osdi_path() const;
 };

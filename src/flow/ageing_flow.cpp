@@ -294,7 +294,7 @@ std::vector<SecondRoute> second_route_stage(const Config& config, const CellSet&
         route.flavour = flavour;
         route.corner = corner;
         route.probabilities = stated.source;
-        KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
+        KitLibrary kit = corner_kit(config, flavour, corner, names);
         const DeckContext& context = decks.emplace_back(deck_context(config, paths, corner, kit));
 
         for (const AgedCell& aged : cells) {

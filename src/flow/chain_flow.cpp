@@ -80,7 +80,7 @@ ChainResult chain_stage_flow(const Config& config, const CellSet& set, const Pat
     // each distinct cell once, on the netlist its library was characterised on
     std::set<std::string> names;
     for (const auto& [cell, pin] : chain_set.stages) names.insert(cell_name(config, cell, flavour));
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
+    KitLibrary kit = corner_kit(config, flavour, corner, names);
     DeckContext context = deck_context(config, paths, corner, kit);
     std::map<std::string, CellContext> cells;
     for (const std::string& name : names) {

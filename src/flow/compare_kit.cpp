@@ -69,7 +69,7 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
     for (const std::string& flavour : chosen) {
         std::set<std::string> names;
         for (const std::string& base : bases) names.insert(config.full_name(base, flavour));
-        KitLibrary kit = KitLibrary::load(config.liberty(flavour), names);
+        KitLibrary kit = KitLibrary::load(config.liberty(flavour, "tt"), names, "tt");
         for (const std::string& base : bases) {
             ComparedCell cell;
             cell.flavour = flavour;

@@ -165,7 +165,7 @@ DerateReport derate_check_stage(const Config& config, const CellSet& set, const 
     LibertyGroup fresh_library = parse_liberty(read_file(fresh_path), fresh_path);
     std::set<std::string> dropped = read_dropped(paths, corner);
 
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
+    KitLibrary kit = corner_kit(config, flavour, corner, std::set<std::string>(names.begin(), names.end()));
     DeckContext context = deck_context(config, paths, corner, kit);
     const LibraryHeader& header = context.header;
 

@@ -60,7 +60,7 @@ FanoutPlan plan_fanout(const Config& config, const Paths& paths, const std::stri
     for (const std::string& file : {result.fresh_library, result.aged_library, result.fresh_netlist, result.aged_netlist})
         if (!std::filesystem::exists(file)) throw Error("the fan-out trend needs " + file);
 
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), {result.cell});
+    KitLibrary kit = corner_kit(config, flavour, aged_corner, {result.cell});
     plan.fresh_context = deck_context(config, paths, result.fresh_corner, kit);
     plan.aged_context = deck_context(config, paths, aged_corner, kit);
     plan.fresh_context.max_step = plan.aged_context.max_step = settings.max_step;

@@ -78,8 +78,25 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
     return found;
 }
 
+KitLibrary corner_kit(const Config& config, const std::string& flavour, const std::string& corner, const std::set<std::string>& names) {
+    const std::string& process = config.corner(corner).process;
+    return KitLibrary::load(config.liberty(flavour, process), names, process);
+}
+
+namespace {
+
+// a header of another process would give the corner its supply and grids
+void same_process(const Corner& corner, const KitLibrary& kit) {
+    if (kit.process() != corner.process)
+        throw Error("corner " + corner.name + " is at process " + corner.process + ", but the shipped Liberty read for it is " +
+                    (kit.process().empty() ? "of no stated process" : "at " + kit.process()));
+}
+
+}  // namespace
+
 DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner_name, const KitLibrary& kit) {
     const Corner& corner = config.corner(corner_name);
+    same_process(corner, kit);
     DeckContext context;
     context.decks_folder = paths.decks;
     context.models_path = config.models(corner.process);
@@ -140,7 +157,7 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
 
     std::vector<std::string> names;
     for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
+    KitLibrary kit = corner_kit(config, flavour, corner_name, std::set<std::string>(names.begin(), names.end()));
     DeckContext context = deck_context(config, paths, corner_name, kit);
 
     // a cell kept out of the libraries keeps the slew index of its candidate library
@@ -174,12 +191,42 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     return totals;
 }
 
+std::vector<std::vector<std::string>> grid_groups(const Config& config, const CellSet& set, const std::string& flavour) {
+    std::vector<std::vector<std::string>> groups;
+    auto place = [&](const std::string& name, bool open_new) {
+        for (std::vector<std::string>& group : groups) {
+            if (!same_conditions(config.corner(group.front()), config.corner(name))) continue;
+            group.push_back(name);
+            return;
+        }
+        if (open_new) groups.push_back({name});
+    };
+    for (const std::string& name : set.corners_of_flavour(flavour)) place(name, true);
+    for (const std::string& name : set.grid_corners) place(name, false);
+    return groups;
+}
+
+std::vector<std::string> default_write_cells(const Config& config, const std::string& flavour, const std::string& corner, bool candidates) {
+    config.corner(corner);
+    for (const CellSet* set : {&config.release, &config.sample}) {
+        if (candidates) {
+            std::vector<std::string> built = config.candidates_built(*set, flavour, corner);
+            if (!built.empty()) return built;
+        } else if (set->writes(flavour, corner)) {
+            return set->cells_of(corner);
+        }
+    }
+    throw Error(std::string("neither the release nor the sample builds ") + (candidates ? "candidates" : "a library") + " of " + flavour +
+                " at " + corner + "; name the cells with --cells");
+}
+
 std::string write_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
                         const std::vector<std::string>& cells, const LibraryTarget& target) {
     const Corner& corner = config.corner(corner_name);
     std::vector<std::string> names;
     for (const std::string& cell : cells) names.push_back(cell_name(config, cell, flavour));
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), std::set<std::string>(names.begin(), names.end()));
+    KitLibrary kit = corner_kit(config, flavour, corner_name, std::set<std::string>(names.begin(), names.end()));
+    same_process(corner, kit);
     std::string lef_path = config.lef(flavour);
     std::string lef = read_file(lef_path);
 
@@ -288,7 +335,7 @@ UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, con
 
 UnequalReport unequal_loads_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name) {
     UnequalInputs inputs = unequal_loads_inputs(config, paths, flavour, corner_name);
-    KitLibrary kit = KitLibrary::load(config.liberty(flavour), {inputs.cell});
+    KitLibrary kit = corner_kit(config, flavour, corner_name, {inputs.cell});
     DeckContext context = deck_context(config, paths, corner_name, kit);
     CellContext cell = cell_context(paths, flavour, inputs.cell, inputs.netlist);
     Pool pool(pool_settings(config, paths, context));

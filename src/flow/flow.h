@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -59,6 +60,16 @@ LibraryTarget library_target(const Paths& paths, const std::string& flavour, con
 // cell kept out of the written libraries
 LibraryTarget candidate_target(const Paths& paths, const std::string& cell, const std::string& flavour, const std::string& corner);
 
+// The corners of a set that share one slew index in a flavour: the written
+// corners of one process, supply and temperature, each group joined by the
+// set's grid corners of its conditions, in the set's order.
+std::vector<std::vector<std::string>> grid_groups(const Config& config, const CellSet& set, const std::string& flavour);
+
+// The cells that epoch-arcs write takes without --cells: the release's at a
+// corner where the release writes the flavour, else the sample's. With
+// candidates, those that the release or else the sample builds there.
+std::vector<std::string> default_write_cells(const Config& config, const std::string& flavour, const std::string& corner, bool candidates);
+
 // stage 7: the library and the netlists that were simulated
 std::string write_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
                         const std::vector<std::string>& cells, const LibraryTarget& target);
@@ -100,6 +111,9 @@ std::string aged_netlist_path(const std::string& folder, const std::string& corn
 // one under build/netlists/ when aged
 std::string simulated_netlist_path(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
                                    const std::string& name);
+
+// the named cells of the shipped Liberty of the corner's own process
+KitLibrary corner_kit(const Config& config, const std::string& flavour, const std::string& corner, const std::set<std::string>& names);
 
 // what the decks of one corner share, and one cell's discovery and netlist
 // (the prepared netlist unless another is named)

@@ -6,7 +6,9 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
+#include <map>
 #include <optional>
 #include <regex>
 #include <set>
@@ -14,6 +16,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "base/toml_read.h"
+#include "kit/kit.h"
 
 namespace epoch {
 
@@ -23,6 +26,8 @@ struct SignoffCorner {
     std::string name;
     std::vector<std::string> lib;
     std::optional<std::string> unlike_kit;
+    std::optional<std::string> process;
+    std::optional<double> vdd, temp;
 };
 
 struct SignoffConfiguration {
@@ -67,7 +72,15 @@ SignoffConfiguration read_configuration(const SignoffText& file, bool needs_flav
         auto name = (*table)["name"].value<std::string>();
         if (!name) throw Error(file.source + ": a [[corner]] has no name");
         std::string where = file.source + " corner " + *name;
-        read.corners.push_back({*name, need_strings(*table, "lib", where), optional_string(*table, "unlike_kit", where)});
+        SignoffCorner corner{*name, need_strings(*table, "lib", where), optional_string(*table, "unlike_kit", where), optional_string(*table, "process", where),
+                             std::nullopt, std::nullopt};
+        for (auto [key, value] : {std::pair{"vdd", &corner.vdd}, std::pair{"temp", &corner.temp}}) {
+            if (!table->contains(key)) continue;
+            auto number = (*table)[key].value<double>();
+            if (!number) throw Error(where + ": " + key + " must be a number");
+            *value = *number;
+        }
+        read.corners.push_back(corner);
     }
 
     const toml::table* library = root["library"].as_table();
@@ -139,8 +152,36 @@ void netlist_rules(const Config& config, const Paths& paths, const SignoffConfig
     if (any_fresh && signoff.netlist) disagree.push_back(prefix + "[library] netlist given, but fresh corners simulate the kit's netlists");
 }
 
+// the process, supply and temperature that signoff is told, against the
+// corner's; a supply from the header is that of the corner's own process
+void condition_rules(const Config& config, const SignoffCorner& given, const std::string& flavour, std::map<std::string, double>& headers,
+                     std::vector<std::string>& disagree) {
+    auto known = std::find_if(config.corners.begin(), config.corners.end(), [&](const Corner& each) { return each.name == given.name; });
+    if (known == config.corners.end()) return;
+    std::string prefix = "corner " + given.name + ": ";
+    if (!given.process || !given.vdd || !given.temp) {
+        disagree.push_back(prefix + "process, vdd and temp must all be given");
+        return;
+    }
+    if (*given.process != known->process) disagree.push_back(prefix + "process is " + *given.process + ", not " + known->process);
+    if (*given.temp != known->temperature)
+        disagree.push_back(prefix + "temp is " + general(*given.temp, 6) + ", not " + general(known->temperature, 6));
+    double supply = known->supply;
+    if (known->supply_from_header) {
+        std::string key = flavour + " " + known->process;
+        if (!headers.count(key)) headers[key] = KitLibrary::load(config.liberty(flavour, known->process), {}, known->process).header().nom_voltage;
+        supply = headers[key];
+    }
+    if (std::abs(*given.vdd - supply) > 1e-9)
+        disagree.push_back(prefix + "vdd is " + general(*given.vdd, 6) + ", not " + general(supply, 6) +
+                           (known->supply_from_header ? " (nom_voltage of the kit's " + known->process + " header)" : ""));
+}
+
+// Corners of the given age that the configuration holds. With one
+// configuration of that age it holds them all; with several, each holds
+// those it names and the corners of none are reported apart.
 ConfigurationAgreement agreement(const Config& config, const Paths& paths, const SignoffConfiguration& read, const std::string& flavour,
-                                 const std::string& age) {
+                                 const std::string& age, bool alone, std::map<std::string, double>& headers) {
     SignoffConfiguration signoff = put_flavour(read, flavour);
     ConfigurationAgreement out;
     out.configuration = stem(read.source);
@@ -151,14 +192,15 @@ ConfigurationAgreement agreement(const Config& config, const Paths& paths, const
 
     // corners
     std::vector<std::string> expected, named;
-    for (const std::string& corner : config.release.corners_of_flavour(flavour))
-        if (config.corner(corner).age == age) expected.push_back(corner);
     for (const SignoffCorner& corner : signoff.corners) named.push_back(corner.name);
+    for (const std::string& corner : config.release.corners_of_flavour(flavour))
+        if (config.corner(corner).age == age && (alone || has(named, corner))) expected.push_back(corner);
     for (const std::string& corner : expected)
         if (!has(named, corner)) disagree.push_back("corner " + corner + " missing");
     for (const std::string& corner : named)
         if (!has(expected, corner)) disagree.push_back("corner " + corner + " is not a " + age + " release corner of " + flavour);
     twice(named, "corner", disagree);
+    for (const SignoffCorner& corner : signoff.corners) condition_rules(config, corner, flavour, headers, disagree);
 
     // libraries
     for (const SignoffCorner& corner : signoff.corners) {
@@ -266,22 +308,59 @@ ConfigurationAgreement candidate_agreement(const Config& config, const Paths& pa
 
 }  // namespace
 
-std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const SignoffText& fresh,
+std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
                                                           const SignoffText& aged) {
     if (config.release.flavours.empty()) throw Error(config.path + ": [release] names no flavour");
-    SignoffConfiguration fresh_read = read_configuration(fresh, true);
+    if (fresh.empty()) throw Error("no signoff configuration of the fresh release corners");
+    std::vector<SignoffConfiguration> fresh_reads;
+    for (const SignoffText& file : fresh) fresh_reads.push_back(read_configuration(file, true));
     SignoffConfiguration aged_read = read_configuration(aged, true);
+    bool alone = fresh_reads.size() == 1;
+    std::map<std::string, double> headers;
     std::vector<ConfigurationAgreement> out;
     for (const std::string& flavour : config.release.flavours) {
-        out.push_back(agreement(config, paths, fresh_read, flavour, "fresh"));
-        out.push_back(agreement(config, paths, aged_read, flavour, "aged"));
+        for (const SignoffConfiguration& read : fresh_reads) out.push_back(agreement(config, paths, read, flavour, "fresh", alone, headers));
+        out.push_back(agreement(config, paths, aged_read, flavour, "aged", true, headers));
+        if (alone) continue;
+
+        // every fresh release corner in exactly one fresh configuration
+        ConfigurationAgreement spread;
+        spread.configuration = "fresh corners (";
+        for (size_t k = 0; k < fresh_reads.size(); ++k) spread.configuration += (k ? ", " : "") + stem(fresh_reads[k].source);
+        spread.configuration += ")";
+        spread.flavour = flavour;
+        spread.cells = config.release.cells.size();
+        for (const std::string& corner : config.release.corners_of_flavour(flavour)) {
+            if (config.corner(corner).age != "fresh") continue;
+            ++spread.corners;
+            std::vector<std::string> holders;
+            for (const SignoffConfiguration& read : fresh_reads) {
+                SignoffConfiguration signoff = put_flavour(read, flavour);
+                for (const SignoffCorner& each : signoff.corners)
+                    if (each.name == corner) holders.push_back(stem(read.source));
+            }
+            if (holders.empty()) spread.disagreements.push_back("corner " + corner + " stands in no fresh configuration");
+            if (holders.size() > 1) {
+                std::string list;
+                for (size_t k = 0; k < holders.size(); ++k) list += (k ? " and " : "") + holders[k];
+                spread.disagreements.push_back("corner " + corner + " stands in " + list);
+            }
+        }
+        out.push_back(spread);
     }
     return out;
 }
 
-std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::string& fresh_path,
+std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const SignoffText& fresh,
+                                                          const SignoffText& aged) {
+    return check_release_configs(config, paths, std::vector<SignoffText>{fresh}, aged);
+}
+
+std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
                                                                const std::string& aged_path) {
-    return check_release_configs(config, paths, {fresh_path, read_file(fresh_path)}, {aged_path, read_file(aged_path)});
+    std::vector<SignoffText> fresh;
+    for (const std::string& path : fresh_paths) fresh.push_back({path, read_file(path)});
+    return check_release_configs(config, paths, fresh, {aged_path, read_file(aged_path)});
 }
 
 std::vector<ConfigurationAgreement> check_candidate_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& files) {

@@ -97,8 +97,9 @@ LibraryHeader read_header(const LibertyGroup& library, const std::string& source
     return header;
 }
 
-KitLibrary KitLibrary::load(const std::vector<std::string>& paths, const std::set<std::string>& cells) {
+KitLibrary KitLibrary::load(const std::vector<std::string>& paths, const std::set<std::string>& cells, const std::string& process) {
     KitLibrary kit;
+    kit.process_ = process;
     if (paths.empty()) throw Error("no shipped Liberty file was given");
     bool first = true;
     for (const std::string& path : paths) {
@@ -109,8 +110,8 @@ KitLibrary KitLibrary::load(const std::vector<std::string>& paths, const std::se
         LibraryHeader header = read_header(library, path);
         if (first) kit.header_ = header;
         else if (header.time_unit != kit.header_.time_unit || header.capacitive_load_unit != kit.header_.capacitive_load_unit ||
-                 header.nom_voltage != kit.header_.nom_voltage)
-            throw Error(path + ": its units or nom_voltage differ from " + paths.front());
+                 header.nom_voltage != kit.header_.nom_voltage || header.nom_temperature != kit.header_.nom_temperature)
+            throw Error(path + ": its units, nom_voltage or nom_temperature differ from " + paths.front());
         first = false;
         for (LibertyGroup& group : library.groups) {
             if (group.kind != "cell") continue;

@@ -40,10 +40,12 @@ struct TableGrid {
 
 class KitLibrary {
 public:
-    // reads the named cells only, and the header of the first file
-    static KitLibrary load(const std::vector<std::string>& paths, const std::set<std::string>& cells);
+    // reads the named cells only, and the header of the first file; the
+    // process names the corner whose files these are (tt, ff or ss)
+    static KitLibrary load(const std::vector<std::string>& paths, const std::set<std::string>& cells, const std::string& process = "");
 
     const LibraryHeader& header() const { return header_; }
+    const std::string& process() const { return process_; }
     bool has_cell(const std::string& cell) const { return cells_.count(cell) > 0; }
     const LibertyGroup& cell(const std::string& cell) const;
 
@@ -52,6 +54,7 @@ public:
 
 private:
     LibraryHeader header_;
+    std::string process_;
     std::map<std::string, LibertyGroup> cells_;
     std::map<std::string, std::string> source_;
 };
