@@ -23,6 +23,8 @@ sample: setup
 FLAVOURS := R L SL
 FRESH_CORNERS := $(REF) fresh_tt_0p70v_100c fresh_tt_0p50v_100c
 AGED_CORNERS := aged_tt_0p70v_100c aged_tt_0p50v_100c
+# the kit's fast and slow corners, fresh, compared with its FF and SS tables
+PROCESS_CORNERS := ref_ff_0p77v_0c ref_ss_0p63v_100c
 # FAx1_R's candidate is also built at the sensor chips' operating point
 OPERATING := aged_tt_0p50v_100c
 GATE_LOW := tests/cases/gate_low.toml
@@ -50,6 +52,10 @@ release: setup
 	    for corner in $(AGED_CORNERS); do \
 	        $(BIN) signoff-report build/signoff/release-aged-$$flavour --corner $$corner \
 	            --run "$(RUN)" --output reports/release-aged-$$flavour.$$corner.md || exit 1; done; \
+	    signoff run signoff/release-corners-fresh.toml -D flavour=$$flavour || exit 1; \
+	    for corner in $(PROCESS_CORNERS); do \
+	        $(BIN) signoff-report build/signoff/release-corners-fresh-$$flavour --corner $$corner \
+	            --run "$(RUN)" --output reports/release-corners-fresh-$$flavour.$$corner.md || exit 1; done; \
 	    signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
 	$(BIN) unequal-loads $(FLAVOURS:%=--flavour %) --corner $(REF) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md

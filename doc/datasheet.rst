@@ -9,7 +9,7 @@ epoch-arcs datasheet
 1 Design
 ========
 
-epoch-arcs reads one cell of the ASAP7 kit's transistor netlist, finds its timing arcs by a switch-level evaluation, characterises every arc state in ngspice 45 and writes Liberty. Every figure in a written library comes from the project's own ngspice runs. The shipped Liberty gives only header values (units, thresholds, ``slew_derate_from_library``, ``nom_voltage``) and each cell's own index grids, and a separate step compares discovery with it.
+epoch-arcs reads one cell of the ASAP7 kit's transistor netlist, finds its timing arcs by a switch-level evaluation, characterises every arc state in ngspice 45 and writes Liberty. Every figure in a written library comes from the project's own ngspice runs. The shipped Liberty gives only header values (units, thresholds, ``slew_derate_from_library``, ``nom_voltage``, ``nom_temperature``, ``nom_process`` and the templates) and each cell's own index grids, each read from the files of the corner's own process, and a separate step compares discovery with it.
 
 The stages below are built. Each reads the files of the stage before it from ``build/``.
 
@@ -44,7 +44,57 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``epoch-arcs compare-kit``, ``slew-range``, ``age --report``, ``pairing``, ``second-route``, ``unequal-loads``, ``chain``, ``signoff-report``
      - printed reports, and ``reports/`` for a release
 
-The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5 and NOR2xp33 in the R, L and SL flavours at all five corners, 15 libraries, the aged ones with derates (section 5). NAND2xp5 and NOR2xp33 are there so that every library maps (section 7.5). The CI sample builds the seven in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5 and NOR2xp33 in the R, L and SL flavours at all five corners, 15 libraries, the aged ones with derates (section 5). NAND2xp5 and NOR2xp33 are there so that every library maps (section 7.5).
+
+The release also builds the eight cells of ``[release]`` (the seven above and INVx1) at the kit's own fast and slow corners, fresh, in the three flavours. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs both off, one flavour a run, against the kit's FF and SS tables. The aged corners of the same conditions are configured for both degradation models, and their libraries are not written yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - age
+     - written by the release
+   * - ref_ff_0p77v_0c
+     - ff
+     - 0.77 V
+     - 0 C
+     - fresh
+     - yes
+   * - hdm_ff_0p77v_0c
+     - ff
+     - 0.77 V
+     - 0 C
+     - 10 years, HDM
+     - no, characterised for the grid
+   * - idm_ff_0p77v_0c
+     - ff
+     - 0.77 V
+     - 0 C
+     - 10 years, IDM
+     - no, characterised for the grid
+   * - ref_ss_0p63v_100c
+     - ss
+     - 0.63 V
+     - 100 C
+     - fresh
+     - yes
+   * - hdm_ss_0p63v_100c
+     - ss
+     - 0.63 V
+     - 100 C
+     - 10 years, HDM
+     - no, characterised for the grid
+   * - idm_ss_0p63v_100c
+     - ss
+     - 0.63 V
+     - 100 C
+     - 10 years, IDM
+     - no, characterised for the grid
+
+The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the seven in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -147,9 +197,9 @@ A run in which ngspice notes that it started a transient operating point, becaus
 4.2 Grids and the slew range
 ----------------------------
 
-Each table uses ``index_2`` (loads) of the same cell's own table in the kit's TT Liberty, so INVx8 runs from 5.76 to 368.64 fF and the other four cells from 0.36 to 23.04 fF. ``max_capacitance`` is the last load index.
+Each table uses ``index_2`` (loads) of the same cell's own table in the kit's Liberty of the corner's process, so INVx8 runs from 5.76 to 368.64 fF, INVx1 from 0.72 to 46.08 fF and the other cells from 0.36 to 23.04 fF. The eight cells of the release have the same ``index_1`` and ``index_2`` in the kit's TT, FF and SS files of every flavour, which ``ProcessCorners.HeadersAndGridsReadFromTheKit`` reads from the kit. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the reference corner has its own. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. FAx1's candidates stand in section 7.3.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index. The release therefore ages and characterises the four aged process corners (``grid_corners`` in ``[release]``) with their reference corner, in the same rounds, and writes only the reference library. Their tables stay in ``build/tables/`` and the cache. A grid corner that shares its process, supply and temperature with no corner of the set, or that the set also writes, is refused when the configuration is read. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. The FF and SS indices are not in it, because no release run has built those corners yet. FAx1's candidates stand in section 7.3.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +455,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the seven cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the seven cells in R, L and SL at all five corners, 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 19 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
 The committed reports name the ``make release`` run of commit 6eb3bdc. Its decks of the five earlier cells came from the cache of the cold flavour runs and the earlier ``make release`` runs of section 8, and those of NAND2xp5 and NOR2xp33 from a ``make release`` of commit f8b910d on the same cache (section 8). The verdict column of the 26 dropped derates in ``reports/derates.md`` reads MISS, as it does on a build that does not yet hold them (section 8). Every configuration ended SIGNOFF PASS. The table gives the items of each.
 
