@@ -212,3 +212,18 @@ TEST(Writer, ExtendedSlewIndexGetsItsOwnTemplate) {
 
     EXPECT_EQ(write_liberty(info(), {inverter(false)}).find("delay_template_3x2"), std::string::npos);
 }
+
+// a cell whose kit table named another template than the header's, on the
+// kit's slews (the FF libraries, whose slews need no extension)
+TEST(Writer, KitSlewIndexNamesATemplateOfTheLibrary) {
+    CellView view = inverter(false);
+    view.tables.arcs[0].template_name = "delay_template_7x7";
+    LibertyGroup library = parse_liberty(write_liberty(info(), {view}), "written");
+    const LibertyGroup* timing = library.child("cell", "INV_TEST")->child("pin", "Y")->children("timing").front();
+    for (const char* kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+        std::string name = timing->children(kind).front()->name();
+        EXPECT_EQ(name, "delay_template_2x2") << kind;
+        EXPECT_NE(library.child("lu_table_template", name), nullptr) << kind;
+    }
+    EXPECT_EQ(library.child("lu_table_template", "delay_template_7x7"), nullptr);
+}

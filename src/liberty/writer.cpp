@@ -34,10 +34,13 @@ public:
 
     void line(int depth, const std::string& text) { out_ << std::string(2 * static_cast<size_t>(depth), ' ') << text << "\n"; }
 
-    void table(int depth, const std::string& kind, const Table& table, const std::string& kit_template) {
+    // A table on the kit's slews names the header's template, because the
+    // kit template that the cell's own table named (delay_template_7x7 in
+    // the SIMPLE files) is not written when the header is INVBUF's.
+    void table(int depth, const std::string& kind, const Table& table) {
         const LibraryHeader& header = info_.header;
         auto own = extended.find(table.slews);
-        line(depth, kind + " (" + (own == extended.end() ? kit_template : own->second) + ") {");
+        line(depth, kind + " (" + (own == extended.end() ? header.delay_template : own->second) + ") {");
         line(depth + 1, "index_1 (\"" + index_text(table.slews, header.time_scale) + "\");");
         line(depth + 1, "index_2 (\"" + index_text(table.loads, header.capacitance_scale) + "\");");
         line(depth + 1, "values ( \\");
@@ -72,10 +75,10 @@ public:
             edge("rise", derate->has_rise, derate->rise);
             edge("fall", derate->has_fall, derate->fall);
         }
-        table(depth + 1, "cell_rise", state.cell_rise, arc.template_name);
-        table(depth + 1, "rise_transition", state.rise_transition, arc.template_name);
-        table(depth + 1, "cell_fall", state.cell_fall, arc.template_name);
-        table(depth + 1, "fall_transition", state.fall_transition, arc.template_name);
+        table(depth + 1, "cell_rise", state.cell_rise);
+        table(depth + 1, "rise_transition", state.rise_transition);
+        table(depth + 1, "cell_fall", state.cell_fall);
+        table(depth + 1, "fall_transition", state.fall_transition);
         line(depth, "}");
     }
 
