@@ -120,6 +120,25 @@ TEST(ProcessCorners, SupplyOfEachCornerFromItsOwnProcess) {
     EXPECT_TRUE(contains(failure_of([&] { deck_context(config, paths, "ref_ff_0p77v_0c", unstated); }), "of no stated process"));
 }
 
+// files of two processes, or of two temperatures alone, are never one kit library
+TEST(ProcessCorners, FilesOfAnotherSupplyOrTemperatureFail) {
+    Config config = project();
+    std::vector<std::string> tt = config.liberty("R", "tt"), ff = config.liberty("R", "ff");
+    std::string message = failure_of([&] { KitLibrary::load({ff[0], tt[1]}, {}, "ff"); });
+    EXPECT_TRUE(contains(message, tt[1] + ": its units, nom_voltage or nom_temperature differ from " + ff[0])) << message;
+
+    std::string folder = support::scratch("corners-kit");
+    std::string text = read_gzip(ff[0]);
+    const std::string from = "nom_temperature : 0;";
+    size_t at = text.find(from);
+    ASSERT_NE(at, std::string::npos);
+    write_file_atomic(folder + "/cold.lib", text);
+    write_file_atomic(folder + "/warm.lib", text.replace(at, from.size(), "nom_temperature : 25;"));
+    message = failure_of([&] { KitLibrary::load({folder + "/cold.lib", folder + "/warm.lib"}, {}, "ff"); });
+    EXPECT_TRUE(contains(message, "warm.lib: its units, nom_voltage or nom_temperature differ")) << message;
+    EXPECT_NO_THROW(KitLibrary::load({folder + "/cold.lib", folder + "/cold.lib"}, {}, "ff"));
+}
+
 TEST(ProcessCorners, PatternWithoutTheProcessFails) {
     std::string message = failure_of([] {
         load_changed("asap7sc7p5t_AO_{vt}_{process}_nldm_211120.lib.gz", "asap7sc7p5t_AO_{vt}_TT_nldm_211120.lib.gz");
