@@ -570,6 +570,7 @@ int main(int argc, char** argv) {
             std::cout << "discovered " << discovered.size() << " cells in " << flavours.size() << " flavours" << std::endl;
             bool aged = false;
             for (const std::string& each_corner : set.corners) aged = aged || config.corner(each_corner).age == "aged";
+            for (const std::string& each_corner : set.grid_corners) aged = aged || config.corner(each_corner).age == "aged";
             auto timed = [&](const std::string& what, const StageTotals& totals) {
                 print_totals(what, totals);
                 misses += totals.misses;
