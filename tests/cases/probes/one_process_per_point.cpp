@@ -83,7 +83,7 @@ Probe load_probe(const Paths& paths) {
     probe.cell.ports = SpiceLibrary::parse(probe.cell.netlist, netlist_path).ports(name);
 
     // corner
-    KitLibrary kit = KitLibrary::load(probe.config.liberty(flavour), {name});
+    KitLibrary kit = corner_kit(probe.config, flavour, corner_name, {name});
     probe.context = deck_context(probe.config, paths, corner_name, kit);
     if (probe.context.slew_ratio != probe.config.slew_ratio) throw Error("the corner's slew ratio is not the release's");
 
