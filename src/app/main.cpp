@@ -15,6 +15,7 @@
 #include "flow/derate_before.h"
 #include "flow/derate_flow.h"
 #include "flow/fanout_flow.h"
+#include "flow/ring_flow.h"
 #include "flow/flow.h"
 #include "flow/kept_out.h"
 #include "flow/mapping_flow.h"
@@ -153,6 +154,14 @@ int main(int argc, char** argv) {
     fanout_command->add_flag("--release", fanout_release, "the release's flavours (default: the sample's)");
     fanout_command->add_option("--output", fanout_output, "Markdown report")->required();
     fanout_command->add_option("--run", fanout_run, "the run reported (commit, date, command)")->required();
+    // rings
+    auto* rings_command = app.add_subcommand("rings", "five-stage ring oscillators fresh and aged under both degradation models, "
+                                                      "beside the guardband paper's Table II and the written TT libraries");
+    bool rings_release = false;
+    std::string rings_output, rings_run;
+    rings_command->add_flag("--release", rings_release, "the release's flavours (default: the sample's)");
+    rings_command->add_option("--output", rings_output, "Markdown report")->required();
+    rings_command->add_option("--run", rings_run, "the run reported (commit, date, command)")->required();
 
     // pending
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
@@ -540,6 +549,15 @@ int main(int argc, char** argv) {
             write_file_atomic(fanout_output, text);
             std::cout << text << "wrote " << fanout_output << std::endl;
             return 0;
+        }
+        if (*rings_command) {
+            RingSettings settings = load_ring_settings(config);
+            RingSummary summary = ring_stage_flow(config, paths, settings, rings_release ? settings.release : settings.sample);
+            for (const RingResult& result : summary.results) std::cout << ring_summary(result) << std::endl;
+            std::string text = ring_report(summary, rings_run);
+            write_file_atomic(rings_output, text);
+            std::cout << text << "wrote " << rings_output << std::endl;
+            return summary.pass() ? 0 : 1;
         }
 
         if (*unequal_command) {
