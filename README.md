@@ -10,9 +10,9 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | --- | --- |
 | `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the seven R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at the two aged corners, with a derate pair per aged timing group and edge) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set: the seven cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33) in R, L and SL at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C), 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
+| `make release` | the release set: the seven cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33) in R, L and SL at all five corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C), 15 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml` and `signoff/release-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the aged CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R at aged_tt_0p50v_100c) in OpenSTA against its transistor-level run, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the aged CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R at aged_tt_0p50v_100c) in OpenSTA against its transistor-level run, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -49,6 +49,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs chain [--release] --reports FOLDER --run TEXT` | the chain of `[chain]` in `config/asap7.toml` for the sample (or with `--release`, the release) at each of its flavours and aged corners: ngspice on the aged netlists (`decks/chain.sp`) against OpenSTA with the aged library, the chain's Verilog and SPEF (`sta/chain.tcl`), 10% of the path delay on each input edge; the SDF that OpenSTA writes is read back in a fresh run and must give the same arrivals within its printed precision; the fresh library alone, under one flat derate and under each arc's own single factors is reported beside it, in `FOLDER/chain.<corner>.md`; fails on a miss, an OpenSTA warning, a missing stage or SPEF net, or an unparsed line |
 | `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto the written library of each flavour of the sample (or with `--release`, the release) at ref_tt_0p70v_25c and aged_tt_0p50v_100c, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
 | `epoch-arcs fanout [--release] --output FILE --run TEXT` | INVx8 driving 2, 4 and 8 INVx8 inputs (`decks/fanout.sp`) in every flavour of the sample (or with `--release`, the release) at both 100 C supplies, fresh on the prepared netlist and aged on the aged netlist. The report sets the rise and fall delays and their aged change beside the same delays read from the written libraries at 20 ps and the loads' summed `rise_capacitance` or `fall_capacitance`, and says whether each trend runs the way of the routing-structure paper's. It is not gated and fails only when a run or lookup cannot be made |
+| `epoch-arcs rings [--release] --output FILE --run TEXT` | five-stage ring oscillators of INVx1, NAND2xp5 with B tied high and NOR2xp33 with B tied low (`decks/ring.sp`, `[rings]` in `config/asap7.toml`), with 1 fF on each ring net, fresh and aged under HDM and IDM after 1e8 s and ten years at both 100 C supplies; the sample runs R at TT, and `--release` every flavour at TT, FF and SS. Each PMOS is aged from its own duty in the ring. The report sets the frequencies and losses beside the guardband paper's Table II and says whether its two tendencies hold. It fails unless each fresh TT ring computed from the written fresh library is within 10% of the transistor ring's frequency and the ten-year TT loss from the aged library within a third of the transistor ring's loss, and on a ring that does not oscillate or an unparsed line |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors; at a corner that signoff did not compare with the kit, the worst arcs errors alone |
@@ -71,7 +72,7 @@ The repository is laid out by stage.
 | `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
 | `src/liberty/` | Liberty writer and the slew-range check of written libraries |
-| `src/timing/` | one cell timed in OpenSTA, the unequal-load check, the timed chain and the fan-out trend |
+| `src/timing/` | one cell timed in OpenSTA, the unequal-load check, the timed chain, the fan-out trend and the ring oscillators |
 | `src/synth/` | Yosys runs and their logs, the mapping's proof and longest path |
 | `src/flow/` | the stage flows behind each subcommand, the kit comparison's driver, the signoff report, the open items |
 | `src/app/` | the `epoch-arcs` command line |
