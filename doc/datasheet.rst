@@ -889,6 +889,178 @@ The rise degradation grows with fan-out at 0.50 V in R and L, as in the paper. A
 
 CI reports the trend of the R sample at both supplies, twelve decks in 39 s in the CI run of section 8. The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
+7.7 Ring oscillators
+--------------------
+
+``epoch-arcs rings`` builds the five-stage ring oscillators of the guardband paper (Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI Degradation Considering Process Variations, section IV.A) from the written cells: INVx1, NAND2xp5 with B tied to VDD and NOR2xp33 with B tied to VSS (``decks/ring.sp``, ``[rings]`` in ``config/asap7.toml``). Each stage's ring input is the previous stage's output, and every ring net carries 1 fF of wire, because a stage's own input (0.62 fF for INVx1, 0.33 to 0.35 fF for NOR2xp33) lies under the first load index of the tables. The operating point is solved with the first ring net held at 0 V, and the ring then runs free. The transient starts with a 500 ps window and is run again, up to six runs, until the first ring net has made seven rising crossings of half the supply. The window doubles while fewer than two crossings are in and is then scaled to the seven crossings with one to spare. The first two cycles are skipped, and the period is the mean of the next four, which agree within 0.004% in a development run (the first differs by up to 0.1%). The ring must swing to within 10% of each rail over those cycles. A ring that does not oscillate, a stopped transient, a missing or repeated crossing and any tagged line that the deck does not write fail the command. Frequency is 1 / period, and a frequency loss is (f_fresh - f_aged) / f_fresh, as in the paper's Table II. Every deck runs through the pool and its cache, one pool for each process corner's model card (``7nm_TT.pm``, ``7nm_FF.pm`` and ``7nm_SS.pm``).
+
+The fresh rings run the prepared kit netlist. Each aged ring runs an aged netlist with a ``VAGE_`` gate-series source on every PMOS (section 5.4), written to ``build/rings/``. A device's shift is the degradation model's factor at the process (section 5.5) times the NBTI law at the device's duty and age (section 5.2) times the TT threshold of its model at 100 C. Its duty is ``stress_duty`` over its gate-low states from discovery, under the ring's own probabilities of 0.5 on the ring input, 1 on a pin tied high and 0 on a pin tied low. Every ring runs fresh and under HDM and IDM after 1e8 s and ten years, at TT, FF and SS, at 0.70 and 0.50 V and 100 C. At TT both models give the factor 1, so the two aged decks are the same and run once. The duties and shifts in R at TT are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - device (gate)
+     - duty
+     - shift after 1e8 s
+     - shift after ten years
+   * - INVx1
+     - M1 (A)
+     - 0.5
+     - 18.418 mV
+     - 22.262 mV
+   * - NAND2xp5, B = 1
+     - M2 (A)
+     - 0.5
+     - 18.418 mV
+     - 22.262 mV
+   * - NAND2xp5, B = 1
+     - M3 (B)
+     - 0
+     - 0
+     - 0
+   * - NOR2xp33, B = 0
+     - M2 (A)
+     - 0.5
+     - 18.418 mV
+     - 22.262 mV
+   * - NOR2xp33, B = 0
+     - M3 (B)
+     - 1
+     - 21.273 mV
+     - 25.761 mV
+
+The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps the period of INVx1_R at TT and 0.70 V moves from 137.976 to 137.959 ps (0.012%, unit test ``RingDeckRun``, bound 0.2%). In a development sweep of the same deck filled by hand (three cycles skipped and five measured, R at TT, both supplies), halving the step from 2 to 1 ps moved the three rings' periods by up to 0.15% (NAND2xp5 at 0.70 V) and from 0.5 to 0.25 ps by up to 0.012%. The coarser steps pass the 0.2% bound too, but the losses at SS under IDM are about 1%, so a step error of 0.1% would be a tenth of them.
+
+Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
+
+The figures below come from a development run of commit 06387eb (``epoch-arcs rings`` with ``[rings.sample]`` widened to TT, FF and SS, R, pinned to two cores), whose libraries are those of a sample run of commit d6f6d1d on the decks of that commit. They are development figures, to be replaced by the run on the merged decks. The table gives the library comparisons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring, supply
+     - fresh TT, ngspice
+     - fresh TT, library
+     - error
+     - ten-year TT loss, ngspice
+     - ten-year TT loss, library
+     - difference (limit)
+   * - INVx1, 0.70 V
+     - 7.248 GHz
+     - 7.176 GHz
+     - -0.98%
+     - 4.10%
+     - 3.79%
+     - -0.32 (1.37) points
+   * - INVx1, 0.50 V
+     - 3.701 GHz
+     - 3.878 GHz
+     - +4.78%
+     - 7.92%
+     - 8.01%
+     - +0.08 (2.64) points
+   * - NAND2xp5, 0.70 V
+     - 4.887 GHz
+     - 4.820 GHz
+     - -1.37%
+     - 4.17%
+     - 3.64%
+     - -0.53 (1.39) points
+   * - NAND2xp5, 0.50 V
+     - 2.434 GHz
+     - 2.486 GHz
+     - +2.16%
+     - 7.55%
+     - 7.21%
+     - -0.34 (2.52) points
+   * - NOR2xp33, 0.70 V
+     - 3.133 GHz
+     - 3.141 GHz
+     - +0.25%
+     - 4.91%
+     - 4.63%
+     - -0.29 (1.64) points
+   * - NOR2xp33, 0.50 V
+     - 1.553 GHz
+     - 1.614 GHz
+     - +3.96%
+     - 9.16%
+     - 8.81%
+     - -0.34 (3.05) points
+
+The next table sets the fresh frequency and the frequency losses in R at 0.70 V beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring, process
+     - fresh GHz
+     - HDM, 1e8 s
+     - IDM, 1e8 s
+     - HDM, ten years
+     - IDM, ten years
+   * - INVx1, TT
+     - 7.248 (4.56)
+     - 3.39% (1.92%)
+     - 3.39% (1.92%)
+     - 4.10% (2.19%)
+     - 4.10% (2.19%)
+   * - INVx1, FF
+     - 9.035 (6.18)
+     - 3.32% (1.58%)
+     - 10.18% (4.92%)
+     - 4.02% (1.76%)
+     - 12.41% (5.36%)
+   * - INVx1, SS
+     - 5.756 (3.68)
+     - 3.45% (2.16%)
+     - 1.03% (0.73%)
+     - 4.18% (2.34%)
+     - 1.25% (0.77%)
+   * - NAND2xp5, TT
+     - 4.887 (3.43)
+     - 3.45% (1.49%)
+     - 3.45% (1.49%)
+     - 4.17% (1.65%)
+     - 4.17% (1.65%)
+   * - NAND2xp5, FF
+     - 6.035 (4.62)
+     - 3.40% (1.32%)
+     - 10.38% (4.10%)
+     - 4.11% (1.46%)
+     - 12.62% (4.48%)
+   * - NAND2xp5, SS
+     - 3.904 (2.78)
+     - 3.49% (1.61%)
+     - 1.05% (0.53%)
+     - 4.22% (1.78%)
+     - 1.27% (0.61%)
+   * - NOR2xp33, TT
+     - 3.133 (2.83)
+     - 4.05% (2.59%)
+     - 4.05% (2.59%)
+     - 4.91% (2.86%)
+     - 4.91% (2.86%)
+   * - NOR2xp33, FF
+     - 3.915 (3.99)
+     - 3.95% (2.19%)
+     - 12.13% (6.63%)
+     - 4.78% (2.42%)
+     - 14.79% (7.21%)
+   * - NOR2xp33, SS
+     - 2.484 (2.25)
+     - 4.15% (2.83%)
+     - 1.23% (0.94%)
+     - 5.02% (3.08%)
+     - 1.49% (1.05%)
+
+Both of the paper's tendencies hold for every ring in R at both supplies and both ages. Under HDM the SS ring loses more than the FF ring, though only by 0.01 to 0.24 points, because HDM gives both the same shift in volts and only the thresholds differ. Under IDM the SS ring loses 0.095 to 0.102 of the FF ring's loss, close to the ratio of the factors (0.3 / 3), where "much less" is read as less than half (the paper's SS losses are 0.11 to 0.15 of its FF losses). The tendencies are reported and not gated. At 0.70 V the losses here are 1.3 to 2.8 times the paper's, and at 0.50 V they are 1.8 to 2.0 times those at 0.70 V. The NOR2xp33 ring loses the most, as the paper's NOR ring does. The planning runs of INVx1 (decks written apart from the project's, with a TT period of 67 ps against 138 ps here) gave 3.9% at TT, 3.7% and 4.0% at FF and SS under HDM, and 11.7% and 1.2% under IDM, at 0.70 V and ten years, against 4.10%, 4.02%, 4.18%, 12.41% and 1.25% here.
+
+The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one: the kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz, and the configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
+
+CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 56 s cold on two cores (commit 06387eb, ``taskset -c 4,5``). R's whole matrix of 78 decks took 4 min 6 s cold on the same two cores with the deck and settings of that commit. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
+
 8 Budgets
 =========
 
