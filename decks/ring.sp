@@ -14,7 +14,7 @@
 .include "{{models}}"
 .temp {{temp}}
 .param vdd={{vdd}}
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 
 * cell
 {{netlist}}
