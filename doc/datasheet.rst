@@ -930,7 +930,7 @@ The fresh rings run the prepared kit netlist. Each aged ring runs an aged netlis
      - 21.273 mV
      - 25.761 mV
 
-The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps the period of INVx1_R at TT and 0.70 V moves from 137.976 to 137.959 ps (0.012%, unit test ``RingDeckRun``, bound 0.2%). In a development sweep of the same deck filled by hand (three cycles skipped and five measured, R at TT, both supplies), halving the step from 2 to 1 ps moved the three rings' periods by up to 0.15% (NAND2xp5 at 0.70 V) and from 0.5 to 0.25 ps by up to 0.012%. The coarser steps pass the 0.2% bound too, but the losses at SS under IDM are about 1%, so a step error of 0.1% would be a tenth of them.
+The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps the period of INVx1_R at TT and 0.70 V moves from 137.976 to 137.959 ps (0.012%, unit test ``RingDeckRun``, bound 0.2%). In a development sweep of the same deck template run outside the pool (three cycles skipped and five measured, R at TT, both supplies), halving the step from 2 to 1 ps moved the three rings' periods by up to 0.15% (NAND2xp5 at 0.70 V) and from 0.5 to 0.25 ps by up to 0.012%. The coarser steps pass the 0.2% bound too, but the losses at SS under IDM are about 1%, so a step error of 0.1% would be a tenth of them.
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
@@ -1057,7 +1057,7 @@ The next table sets the fresh frequency and the frequency losses in R at 0.70 V 
 
 Both of the paper's tendencies hold for every ring in R at both supplies and both ages. Under HDM the SS ring loses more than the FF ring, though only by 0.01 to 0.24 points, because HDM gives both the same shift in volts and only the thresholds differ. Under IDM the SS ring loses 0.095 to 0.102 of the FF ring's loss, close to the ratio of the factors (0.3 / 3), where "much less" is read as less than half (the paper's SS losses are 0.11 to 0.15 of its FF losses). The tendencies are reported and not gated. At 0.70 V the losses here are 1.3 to 2.8 times the paper's, and at 0.50 V they are 1.8 to 2.0 times those at 0.70 V. The NOR2xp33 ring loses the most, as the paper's NOR ring does. The planning runs of INVx1 (decks written apart from the project's, with a TT period of 67 ps against 138 ps here) gave 3.9% at TT, 3.7% and 4.0% at FF and SS under HDM, and 11.7% and 1.2% under IDM, at 0.70 V and ten years, against 4.10%, 4.02%, 4.18%, 12.41% and 1.25% here.
 
-The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one: the kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz, and the configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
+The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one. The kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz. The configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
 
 CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 44 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``). R's whole matrix of 78 decks took 3 min 21 s cold on the same two cores in the same tree, and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
 
