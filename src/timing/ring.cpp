@@ -403,7 +403,7 @@ std::string ring_report(const RingSummary& summary, const std::string& run) {
            "PMOS, whose shift is the model's factor at the process times the NBTI law at the device's duty and age times the TT "
            "threshold of its model at 100 C. A device's duty comes from its gate-low states under the ring's own probabilities: 0.5 on "
            "the ring input, 1 on a pin tied high and 0 on a pin tied low. At TT both models give the factor 1, so one aged run serves "
-           "both.\n\n";
+           "both. The aged netlists are written to build/rings/FLAVOUR/PROCESS_FACTOR_AGE/.\n\n";
 
     // duties of the first flavour
     out += "The PMOS duties and their shifts at TT are these (" + summary.results.front().flavour + "):\n\n";
