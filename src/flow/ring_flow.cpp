@@ -176,7 +176,10 @@ std::string tri_state_search(const Config& config, const std::vector<std::string
             if (tri_state_name(words[1])) found += (found.empty() ? "" : ", ") + words[1];
         }
         netlists += (netlists.empty() ? "" : ", ") + std::filesystem::path(path).filename().string();
-        for (const std::string& liberty : config.liberty(flavour)) libraries.insert(liberty);
+        std::set<std::string> processes;
+        for (const Corner& corner : config.corners) processes.insert(corner.process);
+        for (const std::string& process : processes)
+            for (const std::string& liberty : config.liberty(flavour, process)) libraries.insert(liberty);
     }
     std::string names;
     for (const std::string& liberty : libraries) {
