@@ -191,7 +191,7 @@ int main(int argc, char** argv) {
     compare_command->add_option("--differences", differences_path, "known and accepted differences")->capture_default_str();
 
     // threshold, age, pairing, second-route
-    auto* threshold_command = app.add_subcommand("threshold", "constant-current threshold of every PMOS flavour at 100 C");
+    auto* threshold_command = app.add_subcommand("threshold", "constant-current threshold of every PMOS flavour at FF, TT and SS and 100 C");
     auto* age_command = app.add_subcommand("age", "aged netlists of one flavour and corner, or with --report the ageing model's figures");
     std::string age_flavour, age_corner, age_output, age_run;
     std::vector<std::string> age_cells, age_probabilities;
@@ -199,7 +199,7 @@ int main(int argc, char** argv) {
     age_command->add_option("--flavour", age_flavour);
     age_command->add_option("--corner", age_corner);
     age_command->add_option("--cells", age_cells, "cells (default: the sample's at the corner)");
-    age_command->add_flag("--report", age_report, "thresholds, the recomputed figures, and each PMOS's duty and shift for the sample");
+    age_command->add_flag("--report", age_report, "thresholds at FF, TT and SS, the law's figures, the degradation check, and each PMOS's duty and shift for the sample");
     age_command->add_option("--probabilities", age_probabilities, "further probability sets for the report");
     bool age_release = false;
     age_command->add_flag("--release", age_release, "the report covers the release set's flavours and cells (default: the sample's)");
@@ -315,7 +315,7 @@ int main(int argc, char** argv) {
         if (*threshold_command) {
             PoolTotals totals;
             for (const Threshold& threshold : threshold_stage(config, paths, &totals))
-                std::cout << threshold.flavour << " " << threshold.model << " " << fixed(threshold.vth * 1e3, 3) << " mV at "
+                std::cout << threshold.flavour << " " << threshold.model << " " << threshold.process << " " << fixed(threshold.vth * 1e3, 3) << " mV at "
                           << fixed(threshold.current * 1e9, 1) << " nA, " << general(threshold_temperature, 6) << " C" << std::endl;
             return 0;
         }
@@ -325,6 +325,8 @@ int main(int argc, char** argv) {
                 AgeingReport report;
                 report.thresholds = threshold_stage(config, paths);
                 report.model = check_model(NbtiModel{});
+                report.ages = age_figures(NbtiModel{});
+                report.degradation = check_degradation(corner_shifts(config, read_all_thresholds(paths)));
                 std::vector<Probabilities> sets = {config.probabilities};
                 for (const std::string& path : age_probabilities) sets.push_back(load_probabilities(path));
                 const CellSet& set = age_release ? config.release : config.sample;
@@ -341,7 +343,7 @@ int main(int argc, char** argv) {
                         }
                         for (const std::string& name : names) {
                             discover_cell(config, paths, name, each_flavour);
-                            cells.push_back(cell_ageing(paths, each_flavour, name, stated));
+                            cells.push_back(cell_ageing(paths, each_flavour, name, stated, 1));
                         }
                     }
                     report.sets.push_back({stated.source, cells});
@@ -351,7 +353,7 @@ int main(int argc, char** argv) {
                     write_file_atomic(age_output, ageing_markdown(report, age_run));
                     std::cout << "wrote " << age_output << std::endl;
                 }
-                return report.model.pass ? 0 : 1;
+                return report.model.pass && report.degradation.pass() ? 0 : 1;
             }
             if (age_flavour.empty() || age_corner.empty()) throw Error("age needs --flavour and --corner, or --report");
             const std::vector<std::string>& cells = age_cells.empty() ? config.sample.cells_of(age_corner) : age_cells;
@@ -594,7 +596,8 @@ int main(int argc, char** argv) {
             if (aged) {
                 PoolTotals totals;
                 for (const Threshold& threshold : threshold_stage(config, paths, &totals))
-                    std::cout << "threshold " << threshold.model << " " << fixed(threshold.vth * 1e3, 3) << " mV" << std::endl;
+                    std::cout << "threshold " << threshold.model << " " << threshold.process << " " << fixed(threshold.vth * 1e3, 3) << " mV"
+                              << std::endl;
                 misses += totals.misses;
             }
             std::vector<std::string> built_flavours = set.flavours;

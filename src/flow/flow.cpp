@@ -207,7 +207,7 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
     std::set<std::string> dropped = derated ? read_dropped(paths, corner_name) : std::set<std::string>{};
     std::vector<std::string> csv_rows;
     if (aged) {
-        std::vector<std::string> lines = aged_header(config, paths, flavour, names);
+        std::vector<std::string> lines = aged_header(config, paths, flavour, corner_name, names);
         info.comment.insert(info.comment.end(), lines.begin(), lines.end());
     }
     if (aged && !derated) info.comment.push_back("derates      none: no fresh library of these cells at this supply");
