@@ -306,3 +306,37 @@ TEST(ThresholdKit, OperatingPointAtTheFittedThresholdDrawsTheCurrent) {
         }
     EXPECT_NEAR(current, 352.5e-9, 0.005 * 352.5e-9) << "at |Vgs| = " << vth;
 }
+
+// Hand figures: Weff = 2 x 34 + 7 = 75 nm at FF, 2 x 32 + 6.5 = 70.5 nm at
+// TT and 2 x 30 + 6 = 66 nm at SS, so 100 nA x Weff / 20 nm is 375, 352.5
+// and 330 nA in every flavour's card.
+TEST(ThresholdKit, CriterionCurrentOfEachProcessCard) {
+    for (auto [process, current] : {std::pair{"FF", 375e-9}, std::pair{"TT", 352.5e-9}, std::pair{"SS", 330e-9}}) {
+        std::string path = expand_environment("$PDK_ROOT/asap7/models/ngspice/7nm_" + std::string(process) + ".pm");
+        std::string text = read_file(path);
+        for (const char* model : {"pmos_rvt", "pmos_lvt", "pmos_slvt"})
+            EXPECT_NEAR(threshold_current(fin_geometry(text, model, path), 20e-9), current, 1e-15) << process << " " << model;
+    }
+}
+
+// pmos_rvt at FF and SS, each at its own card's current, on either side of
+// TT, and each fit within 1 mV of the straight line between its brackets
+TEST(ThresholdKit, RvtFastBelowTypicalBelowSlow) {
+    std::vector<double> fitted;
+    for (const char* process : {"FF", "TT", "SS"}) {
+        PoolSettings settings = support::pool_settings(std::string("threshold-") + process);
+        settings.model_source = expand_environment("$PDK_ROOT/asap7/models/ngspice/7nm_" + std::string(process) + ".pm");
+        settings.model_text = read_file(settings.model_source);
+        Pool pool(settings);
+        ThresholdSweep sweep = kit_sweep(settings, "pmos_rvt");
+        std::vector<JobResult> results = pool.run({kit_job(settings, sweep)});
+        ASSERT_EQ(results.size(), 1u);
+        fitted.push_back(measured_threshold(results[0].output, sweep));
+        EXPECT_NEAR(fitted.back(), bracket_estimate(read_threshold_output(results[0].output, threshold_label(sweep)), sweep.current), 1e-3)
+            << process;
+        std::cout << "pmos_rvt at " << process << " and 100 C: " << fixed(fitted.back() * 1e3, 2) << " mV at "
+                  << fixed(sweep.current * 1e9, 1) << " nA" << std::endl;
+    }
+    EXPECT_LT(fitted[0], fitted[1]);
+    EXPECT_LT(fitted[1], fitted[2]);
+}
