@@ -282,3 +282,33 @@ TEST(AgedNetlistKit, ProcessCornerSourcesCarryTheFactor) {
     EXPECT_TRUE(contains(failure_of([&] { age_stage(config, paths, "R", "fresh_tt_0p70v_100c", {"INVx1"}, config.probabilities, folder); }),
                          "is not aged"));
 }
+
+// ---------------------------------------------------------------------------
+// report
+// ---------------------------------------------------------------------------
+
+TEST(AgeingReport, BothAgesAndEveryProcessCornerAreReported) {
+    AgeingReport report;
+    for (const auto& [process, models] : made_up_thresholds())
+        for (const auto& [model, threshold] : models) report.thresholds.push_back(threshold);
+    report.model = check_model(NbtiModel{});
+    report.ages = age_figures(NbtiModel{});
+    report.degradation = check_degradation(corner_shifts(project_config(), made_up_thresholds()));
+
+    ASSERT_EQ(report.ages.size(), 4u);
+    EXPECT_NEAR(100 * report.ages[0].shift, 7.150, 5e-4);
+    EXPECT_NEAR(100 * report.ages[1].shift, 8.258, 5e-4);
+    EXPECT_NEAR(100 * report.ages[2].shift, 8.642, 5e-4);
+    EXPECT_NEAR(100 * report.ages[3].shift, 10.0, 1e-9);
+
+    std::string text = format_ageing(report);
+    EXPECT_TRUE(contains(text, "1e8 s (3.17 years)          duty 0.5  7.150% of Vth0")) << text;
+    EXPECT_TRUE(contains(text, "3.1536e8 s (ten years)      duty 1    10.000% of Vth0")) << text;
+    EXPECT_TRUE(contains(text, "R  pmos_rvt  ss  267.203 mV at 352.5 nA, 1.0372 of TT")) << text;
+    EXPECT_TRUE(contains(text, "degradation check: PASS")) << text;
+
+    std::string markdown = ageing_markdown(report, "test");
+    EXPECT_TRUE(contains(markdown, "| 1e8 s (3.17 years) | 0.5 | 7.150% |")) << markdown;
+    EXPECT_TRUE(contains(markdown, "| R | ff | 249.402 | 0.9681 | idm | 3 | 66.786 | 25.925% | 66.786 | 0.000% |")) << markdown;
+    EXPECT_TRUE(contains(markdown, "Degradation check: PASS.")) << markdown;
+}

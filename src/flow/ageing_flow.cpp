@@ -594,8 +594,15 @@ std::vector<AgeFigure> age_figures(const NbtiModel& model) {
 
 namespace {
 
+// 1e8 s rather than printf's 1e+08 s
 std::string age_text(double age, double lifetime) {
-    return general(age, 6) + " s" + (age == lifetime ? " (ten years)" : " (" + fixed(age / (lifetime / 10), 2) + " years)");
+    std::string seconds = general(age, 6);
+    size_t exponent = seconds.find("e+");
+    if (exponent != std::string::npos) {
+        size_t digits = seconds.find_first_not_of('0', exponent + 2);
+        seconds = seconds.substr(0, exponent + 1) + (digits == std::string::npos ? "0" : seconds.substr(digits));
+    }
+    return seconds + " s" + (age == lifetime ? " (ten years)" : " (" + fixed(age / (lifetime / 10), 2) + " years)");
 }
 
 }  // namespace

@@ -35,9 +35,9 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | --- | --- |
 | `epoch-arcs discover [CELL ...] [--flavour F]` | netlist preparation and arc discovery, printed and written to `build/discover/` |
 | `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
-| `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C (`decks/vth.sp`), to `build/ageing/thresholds.json` |
-| `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, and the aged netlists, to `build/netlists/<corner>/` |
-| `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds, the ageing model's recomputed figures beside the guardband paper's, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% |
+| `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C with the FF, TT and SS model cards, each at its own card's criterion current (`decks/vth.sp`), to `build/ageing/thresholds.json` |
+| `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, times the aged corner's degradation factor, and the aged netlists, to `build/netlists/<corner>/` |
+| `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds at FF, TT and SS with their ratios to TT, the ageing model's recomputed figures beside the guardband paper's, the law at 1e8 s and ten years, each flavour's shift at duty 0.5 under HDM and IDM at every process corner beside its hand figure, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% and every process corner's shift is within 0.1% of its hand figure |
 | `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists of the sample (or with `--release`, the release set) in each of its flavours, with the candidates built at the corner, against the shift of its device in a table of gate-low states read off the netlist, 0.1%; a cell with an aged netlist and no rows fails; under each further probability set the netlists are written afresh |
 | `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) in each flavour, with the candidates built at the corner, at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and each flavour's aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
