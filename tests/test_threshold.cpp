@@ -205,6 +205,9 @@ TEST(Threshold, DeckNamesTheCard) {
     EXPECT_TRUE(contains(job.deck, "dc vsg 0 0.7 0.0005\n"));
     EXPECT_FALSE(contains(job.deck, "{{"));
     EXPECT_EQ(job.name, "pmos_lvt threshold at 100 C");
+    sweep.process = "ss";
+    EXPECT_EQ(threshold_job(support::source_dir() + "/decks", "/models/7nm_SS.pm", sweep).name, "pmos_lvt threshold at SS, 100 C");
+    sweep.process.clear();
     sweep.current = 0;
     EXPECT_THROW(threshold_job(support::source_dir() + "/decks", "/models/7nm_TT.pm", sweep), Error);
 }

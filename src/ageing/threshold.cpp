@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "ageing/threshold.h"
 
+#include <cctype>
 #include <cmath>
 #include <map>
 
@@ -94,7 +95,11 @@ double threshold_current(const FinGeometry& fin, double length) {
 // deck
 // ---------------------------------------------------------------------------
 
-std::string threshold_label(const ThresholdSweep& sweep) { return sweep.model + " threshold at " + general(sweep.temperature, 6) + " C"; }
+std::string threshold_label(const ThresholdSweep& sweep) {
+    std::string process = sweep.process;
+    for (char& c : process) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return sweep.model + " threshold at " + (process.empty() ? "" : process + ", ") + general(sweep.temperature, 6) + " C";
+}
 
 Job threshold_job(const std::string& decks_folder, const std::string& models_path, const ThresholdSweep& sweep) {
     std::string label = threshold_label(sweep);

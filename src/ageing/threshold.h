@@ -24,6 +24,7 @@ double threshold_current(const FinGeometry& fin, double length);
 // magnitudes throughout: volts, metres, amperes, and degrees C
 struct ThresholdSweep {
     std::string model;
+    std::string process;           // ff, tt or ss, for messages alone
     double temperature = 100;
     double length      = 20e-9;
     double vds         = 0.05;
@@ -32,7 +33,7 @@ struct ThresholdSweep {
     double current     = 0;
 };
 
-// model and temperature, for messages
+// model, process where given, and temperature, for messages
 std::string threshold_label(const ThresholdSweep& sweep);
 
 // decks/vth.sp for one flavour; the check reads and fits the output

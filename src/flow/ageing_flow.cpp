@@ -75,6 +75,7 @@ std::vector<Threshold> threshold_stage(const Config& config, const Paths& paths,
         for (const auto& [flavour, kind] : config.flavours) {
             ThresholdSweep sweep;
             sweep.model = pmos_model(config, flavour);
+            sweep.process = process;
             sweep.temperature = threshold_temperature;
             sweep.current = threshold_current(fin_geometry(model_text, sweep.model, models_path), sweep.length);
             sweeps.push_back(sweep);
