@@ -323,7 +323,8 @@ TEST(ThresholdKit, CriterionCurrentOfEachProcessCard) {
 }
 
 // pmos_rvt at FF and SS, each at its own card's current, on either side of
-// TT, and each fit within 1 mV of the straight line between its brackets
+// TT. Each fit lies within 1 mV of the straight line between its brackets,
+// and a lone operating point at it draws its card's current within 0.5%.
 TEST(ThresholdKit, RvtFastBelowTypicalBelowSlow) {
     std::vector<double> fitted;
     for (const char* process : {"FF", "TT", "SS"}) {
@@ -337,8 +338,23 @@ TEST(ThresholdKit, RvtFastBelowTypicalBelowSlow) {
         fitted.push_back(measured_threshold(results[0].output, sweep));
         EXPECT_NEAR(fitted.back(), bracket_estimate(read_threshold_output(results[0].output, threshold_label(sweep)), sweep.current), 1e-3)
             << process;
+
+        Job op;
+        op.name = "pmos_rvt operating point at its " + std::string(process) + " threshold";
+        op.deck = "* one operating point\n.include \"" + settings.model_source + "\"\n.temp 100\n"
+                  "np1 d g 0 0 pmos_rvt l=20n nfin=1\nvg g 0 " + general(-fitted.back(), 12) + "\nvd d 0 -0.05\n"
+                  ".control\nop\nlet id = abs(i(vd))\necho \"@id $&id\"\nquit\n.endc\n.end\n";
+        op.points = 1;
+        op.check = [](const std::string&) {};
+        std::vector<JobResult> drawn = pool.run({op});
+        double current = 0;
+        for (const std::string& line : split(drawn[0].output, '\n'))
+            if (starts_with(trim(line), "@id ")) {
+                ASSERT_TRUE(parse_number(trim(line).substr(4), current)) << line;
+            }
+        EXPECT_NEAR(current, sweep.current, 0.005 * sweep.current) << process;
         std::cout << "pmos_rvt at " << process << " and 100 C: " << fixed(fitted.back() * 1e3, 2) << " mV at "
-                  << fixed(sweep.current * 1e9, 1) << " nA" << std::endl;
+                  << fixed(sweep.current * 1e9, 1) << " nA, drawing " << fixed(current * 1e9, 2) << " nA there" << std::endl;
     }
     EXPECT_LT(fitted[0], fitted[1]);
     EXPECT_LT(fitted[1], fitted[2]);
