@@ -222,27 +222,45 @@ An aged library is characterised on aged netlists, in which every PMOS carries i
 5.1 Threshold of each flavour
 -----------------------------
 
-``decks/vth.sp`` sweeps a one-fin PMOS (L = 20 nm) in \|Vgs\| from 0 to 0.70 V in 0.5 mV steps at \|Vds\| = 50 mV and 100 C. The threshold is the \|Vgs\| at which \|Id\| reaches 100 nA x Weff / L, with Weff = 2 x HFIN + TFIN read from the model card (352.5 nA for every flavour's card). A least-squares quadratic of ln \|Id\| over the five points nearest the crossing is solved inside the bracketing interval. A sweep that starts above the current, never reaches it, falls back below it, or has a missing, repeated or garbled point fails with the model named. ``epoch-arcs threshold`` runs the three sweeps through the pool and writes ``build/ageing/thresholds.json``.
+``decks/vth.sp`` sweeps a one-fin PMOS (L = 20 nm) in \|Vgs\| from 0 to 0.70 V in 0.5 mV steps at \|Vds\| = 50 mV and 100 C. The threshold is the \|Vgs\| at which \|Id\| reaches 100 nA x Weff / L, with Weff = 2 x HFIN + TFIN read from the model card of the process corner. HFIN and TFIN are 32 and 6.5 nm in ``7nm_TT.pm``, 34 and 7 nm in ``7nm_FF.pm`` and 30 and 6 nm in ``7nm_SS.pm``, so the current is 352.5 nA at TT, 375 nA at FF and 330 nA at SS in every flavour (``ThresholdKit.CriterionCurrentOfEachProcessCard``). A least-squares quadratic of ln \|Id\| over the five points nearest the crossing is solved inside the bracketing interval. A sweep that starts above the current, never reaches it, falls back below it, or has a missing, repeated or garbled point fails with the model named. ``epoch-arcs threshold`` runs the nine sweeps, three flavours with the TT, FF and SS cards, through the pool and writes them to ``build/ageing/thresholds.json`` by process. ``epoch-arcs sample`` runs the same stage whenever its set has an aged corner. The TT thresholds set every shift (section 5.7), and the FF and SS thresholds are reported beside them. A process missing from the file, or an entry that is garbled or not between 0 and 1 V, fails whatever reads it.
 
-The table gives the thresholds at 100 C, from the runs of ``make sample``.
+The table gives the thresholds at 100 C and their ratios to TT, from ``epoch-arcs age --report --probabilities tests/cases/unequal_probabilities.toml`` at commit 317922c on cores 2 and 3 (15.4 s with a cold deck cache). The TT figures are those of every earlier ``make sample`` run.
 
 .. list-table::
    :header-rows: 1
 
    * - flavour
      - model
-     - threshold
+     - FF
+     - TT
+     - SS
+     - FF / TT
+     - SS / TT
    * - R
      - pmos_rvt
+     - 249.402 mV
      - 257.611 mV
+     - 267.203 mV
+     - 0.9681
+     - 1.0372
    * - L
      - pmos_lvt
+     - 188.457 mV
      - 196.148 mV
+     - 205.174 mV
+     - 0.9608
+     - 1.0460
    * - SL
      - pmos_slvt
+     - 126.652 mV
      - 134.083 mV
+     - 142.839 mV
+     - 0.9446
+     - 1.0653
 
-A second simulation checks one point: an operating point of the pmos_rvt device with \|Vgs\| at the fitted threshold draws the sweep's current within 0.5% (``ThresholdKit.OperatingPointAtTheFittedThresholdDrawsTheCurrent``). The fit also agrees with a straight-line interpolation of log \|Id\| between the bracketing points within 1 mV in every flavour (``ThresholdKit.FlavoursFallFromRvtToSlvt``).
+The FF and SS cards' own currents matter at this precision. Read at TT's 352.5 nA, the same FF and SS sweeps of pmos_rvt cross at 246.38 and 271.01 mV (a straight line in log \|Id\| between the bracketing points of the outputs of that run), 3.0 mV below and 3.8 mV above the thresholds at 375 and 330 nA.
+
+A second simulation checks one point: an operating point of the pmos_rvt device with \|Vgs\| at the fitted threshold draws the sweep's current within 0.5% (``ThresholdKit.OperatingPointAtTheFittedThresholdDrawsTheCurrent``), and the same holds for pmos_rvt at FF and SS with each card's own current (375.01 and 330.01 nA drawn, ``ThresholdKit.RvtFastBelowTypicalBelowSlow``). The fit also agrees with a straight-line interpolation of log \|Id\| between the bracketing points within 1 mV in every flavour (``ThresholdKit.FlavoursFallFromRvtToSlvt``).
 
 5.2 Stress and recovery law
 ---------------------------
@@ -250,6 +268,21 @@ A second simulation checks one point: an operating point of the pmos_rvt device 
 The law is that of Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI Degradation Considering Process Variations, section III, equations 1 and 2: dVth = A t^n in stress with n = 1/6, and dVth(t0) (1 - B log10(t - t0)) in relax, with no recovery below 1 s of relax. A makes continuous stress shift the threshold by 10% of Vth0 in ten years (3.1536e8 s), so A = 0.00383294 x Vth0 per s^n. B makes five years of relax recover 3% of the shift, so B = 0.03 / log10(1.5768e8) = 3.65953e-3. A PMOS with stress duty a is stressed for a L and relaxes for (1 - a) L, with t0 the total stress time, so its shift is A (a L)^n (1 - B log10((1 - a) L)). The shift does not depend on supply or temperature, because the calibration gives no such dependence, and every aged library says so in its header comment.
 
 ``epoch-arcs age --report`` recomputes the paper's two stated figures. Five years of static stress gives 8.909% of Vth0, which agrees with the stated 8.9%. Duty 0.5 over ten years gives 8.642% (5.909% if B is read as three points of threshold, B = 0.04108), and neither reading reproduces the stated dynamic 3% of Table I. The libraries use the model's own values. The command fails unless the two figures come out as 8.909% and 8.642% to four digits.
+
+A stays calibrated at ten years, and the age t enters the law on its own, dVth(a, t) = A (a t)^n (1 - B log10((1 - a) t)), so a shorter age ages less (design review V1). The report prints the law at both ages, and ``Nbti.ShorterAgeAgesLessWithTheSameCalibration`` holds the figures at 1e8 s against a hand calculation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - age
+     - duty 0.5
+     - continuous stress
+   * - 1e8 s (3.17 years)
+     - 7.150% of Vth0
+     - 8.258% of Vth0
+   * - 3.1536e8 s (ten years)
+     - 8.642% of Vth0
+     - 10.000% of Vth0
 
 5.3 Stress duty
 ---------------
@@ -338,6 +371,57 @@ A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k 
 
 The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Only groups whose rise and fall derates both pass count, because a derate that misses is dropped from the library (design review M8). Over the CI sample's five aged cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's seven cells in all three flavours AOI211xp5_R C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
 
+5.7 Process corners and degradation models
+------------------------------------------
+
+The guardband paper compares two models of how NBTI depends on the process corner (section III, Table I). Both are read as a factor on the law's A, with B and n unchanged, and are given in ``[degradation.hdm]`` and ``[degradation.idm]`` of ``config/asap7.toml``. The table gives the factors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - FF
+     - TT
+     - SS
+   * - homogeneous (HDM)
+     - 1
+     - 1
+     - 1
+   * - inhomogeneous (IDM)
+     - 3
+     - 1
+     - 0.3
+
+A device's shift at FF or SS is its model's factor times its TT shift at the same duty, and the TT shift comes from the flavour's TT threshold, so HDM gives the same shift in volts at every process corner. An aged corner names its model with ``degradation = "hdm"`` or ``"idm"``. A corner that names none takes the one factor that every model gives at its process, 1 at TT, and is refused where the models differ. ``epoch-arcs age``, the pairing check and the second route all scale their shifts by the corner's factor. An aged corner may lie at any temperature, because the devices are stressed at 100 C, where the thresholds are swept, and timed at the corner's own temperature. The aged library's header gives both temperatures and the corner's model, process and factor, and its A line carries the factor. At both TT aged corners the aged netlists of the nine configured cells in R, L and SL (54 netlists, written by ``epoch-arcs age``) are byte-identical to those of commit d6f6d1d, and the headers differ only by the two added lines ``timing at`` and ``degradation`` (compared side by side at commit b0bb14e).
+
+The ageing check is part of ``epoch-arcs age --report``. It computes each flavour's shift at duty 0.5 over ten years under each configured model at FF, TT and SS, with the configured factor, and holds it to a hand figure within 0.1%. The hand figures and the specification's factors are constants of the check, independent of the configuration, so that a wrong factor in either fails. R's hand figures are the specification's: HDM 22.262 mV at every corner, IDM 66.786 mV at FF, 22.262 mV at TT and 6.679 mV at SS. L's and SL's are their TT threshold x 8.6417% x the specification's factor, where 8.6417% = 0.1 x 0.5^(1/6) x 0.97 is the law at duty 0.5 over ten years (the relax term is exactly 0.97, because half the lifetime equals the five years of B's calibration). A model, process or flavour without its shift, a configured model with no hand figure and no shift of R all fail. The table gives the shifts from the run of section 5.1, each within 0.006% of its hand figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - TT Vth0
+     - HDM, every corner
+     - IDM, FF
+     - IDM, SS
+   * - R
+     - 257.611 mV
+     - 22.262 mV (8.642%)
+     - 66.786 mV (25.925%)
+     - 6.679 mV (2.593%)
+   * - L
+     - 196.148 mV
+     - 16.951 mV
+     - 50.852 mV
+     - 5.085 mV
+   * - SL
+     - 134.083 mV
+     - 11.587 mV
+     - 34.761 mV
+     - 3.476 mV
+
+Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit a29001f with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 9.1 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 16.9 s. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV) and at an HDM SS corner (22.262 mV), and the report's figures at both ages.
+
 6 Job pool and cache
 ====================
 
@@ -365,7 +449,7 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the seven R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults and the exchanged-derates fault. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 6eb3bdc).
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the seven R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults, the exchanged-derates fault and the exchanged degradation factors. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 6eb3bdc).
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +478,7 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
 
 CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same seven cells at every corner in every flavour (section 7.2).
 
-The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6.
+The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6, and the exchanged degradation factors in section 5.7.
 
 The planted fault (``tests/faults/maji_side_input.patch``) holds side input B of MAJIxp5's arc from A at the other level, which does not sensitise the arc. signoff plants it in a copy of the project and runs ``scripts/fault-check.sh``, which configures a fresh CMake tree (``build/fault``) through ccache with ``CCACHE_BASEDIR`` at the copy's root, rebuilds ``epoch-arcs`` and characterises MAJIxp5. On a clean copy every deck comes from the cache; on the planted copy the two states of A fail with "the output does not switch". Both builds run with no locale variable set (ccache hashes ``LANG``, ``LC_ALL``, ``LC_CTYPE`` and ``LC_MESSAGES``, and signoff runs a fault's command with ``LC_CTYPE`` set), so a copy's build hits the main build's cache whatever the caller's environment, and ``scripts/fault-check.sh`` prints how many objects came from the cache. In the CI run of section 8, started with no locale variable in its environment, every planted copy took 38 of its 39 objects from the cache and compiled the one file its patch touches, and every clean copy took all 39; the faults check took 40 s of the 73 s sample-fresh step and the five faults of the aged configuration 68 s of its 77 s.
 
