@@ -250,12 +250,12 @@ TEST(AgedHeader, NamesTheModelProcessFactorAndTimingTemperature) {
     std::string fast = support::join_lines(aged_header(config, paths, "R", "idm_ff_0p77v_0c", {}));
     EXPECT_TRUE(contains(fast, "timing at    0 C, the corner's own temperature")) << fast;
     EXPECT_TRUE(contains(fast, "stress at    100 C")) << fast;
-    EXPECT_TRUE(contains(fast, "degradation  idm model at process ff, factor 3 on A")) << fast;
+    EXPECT_TRUE(contains(fast, "degradation  idm at process ff: factor 3 on A, applied to the shift from the TT threshold")) << fast;
     EXPECT_TRUE(contains(fast, "A            0.0114988 x Vth0 per s^n (30.0% of Vth0 in the lifetime)")) << fast;
     EXPECT_TRUE(contains(fast, "Vth0 257.611 mV at 100 C")) << fast;
 
     std::string typical = support::join_lines(aged_header(config, paths, "R", "aged_tt_0p50v_100c", {}));
-    EXPECT_TRUE(contains(typical, "degradation  process tt under every model, factor 1 on A")) << typical;
+    EXPECT_TRUE(contains(typical, "degradation  none named at process tt, where every model gives factor 1 on A")) << typical;
     EXPECT_TRUE(contains(typical, "A            0.00383294 x Vth0 per s^n (10.0% of Vth0 in the lifetime)")) << typical;
     EXPECT_TRUE(contains(typical, "timing at    100 C")) << typical;
 

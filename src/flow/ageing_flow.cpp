@@ -39,9 +39,10 @@ void require_aged(const Config& config, const std::string& corner) {
     if (config.corner(corner).age != "aged") throw Error("corner " + corner + " is not aged");
 }
 
-std::string degradation_text(const Corner& corner) {
-    if (corner.degradation.empty()) return "process " + corner.process + " under every model";
-    return corner.degradation + " model at process " + corner.process;
+std::string degradation_text(const Corner& corner, double factor) {
+    if (corner.degradation.empty())
+        return "none named at process " + corner.process + ", where every model gives factor " + general(factor, 6) + " on A";
+    return corner.degradation + " at process " + corner.process + ": factor " + general(factor, 6) + " on A, applied to the shift from the TT threshold";
 }
 
 // the flavour whose full names the table's cells carry
@@ -194,7 +195,7 @@ std::vector<std::string> aged_header(const Config& config, const Paths& paths, c
         "             = " + general(model.a() * vth->second, 6) + " V per s^n for " + pmos + ", Vth0 " + millivolts(vth->second) + " at " +
             general(threshold_temperature, 6) + " C",
         "B            " + general(model.b(), 6) + " (" + percent(model.recovered, 1) + " of the shift recovered in five years of relax)",
-        "degradation  " + degradation_text(found) + ", factor " + general(model.factor, 6) + " on A, times the shift of the TT threshold",
+        "degradation  " + degradation_text(found, model.factor),
         "duty         share of the lifetime in input states that hold the gate low,",
         "             inputs independent, with these probabilities of being 1:",
     };
