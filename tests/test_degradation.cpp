@@ -237,8 +237,10 @@ Config config_with_process_corners() {
     Config config = project_config();
     Corner fast{"idm_ff_0p77v_0c", "ff", 0.77, false, 0, "aged", "idm"};
     Corner slow{"hdm_ss_0p63v_100c", "ss", 0.63, false, 100, "aged", "hdm"};
+    Corner slow_idm{"idm_ss_0p63v_100c", "ss", 0.63, false, 100, "aged", "idm"};
     config.corners.push_back(fast);
     config.corners.push_back(slow);
+    config.corners.push_back(slow_idm);
     return config;
 }
 
@@ -263,13 +265,14 @@ TEST(AgedHeader, NamesTheModelProcessFactorAndTimingTemperature) {
 }
 
 // INVx1_R aged at an IDM FF corner at 0 C carries three times the TT
-// source, and at an HDM SS corner the TT source itself
+// source, at an IDM SS corner three tenths of it, and at an HDM SS corner
+// the TT source itself
 TEST(AgedNetlistKit, ProcessCornerSourcesCarryTheFactor) {
     Config config = config_with_process_corners();
     Paths paths = paths_with("aged-process", thresholds_json().dump(1));
     discover_cell(config, paths, "INVx1", "R");
     std::string folder = paths.build + "/netlists";
-    for (const char* corner : {"aged_tt_0p70v_100c", "idm_ff_0p77v_0c", "hdm_ss_0p63v_100c"})
+    for (const char* corner : {"aged_tt_0p70v_100c", "idm_ff_0p77v_0c", "hdm_ss_0p63v_100c", "idm_ss_0p63v_100c"})
         age_stage(config, paths, "R", corner, {"INVx1"}, config.probabilities, folder);
     auto volts = [&](const std::string& corner) {
         std::vector<AgeSource> sources = age_sources(read_file(aged_netlist_path(folder, corner, "INVx1_ASAP7_75t_R")), "INVx1_ASAP7_75t_R");
@@ -279,6 +282,7 @@ TEST(AgedNetlistKit, ProcessCornerSourcesCarryTheFactor) {
     EXPECT_NEAR(volts("aged_tt_0p70v_100c"), 22.262e-3, 1e-6);
     EXPECT_NEAR(volts("idm_ff_0p77v_0c"), 66.786e-3, 1e-6);
     EXPECT_NEAR(volts("hdm_ss_0p63v_100c"), 22.262e-3, 1e-6);
+    EXPECT_NEAR(volts("idm_ss_0p63v_100c"), 6.679e-3, 1e-6);
     EXPECT_TRUE(contains(failure_of([&] { age_stage(config, paths, "R", "fresh_tt_0p70v_100c", {"INVx1"}, config.probabilities, folder); }),
                          "is not aged"));
 }
