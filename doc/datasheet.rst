@@ -224,7 +224,7 @@ An aged library is characterised on aged netlists, in which every PMOS carries i
 
 ``decks/vth.sp`` sweeps a one-fin PMOS (L = 20 nm) in \|Vgs\| from 0 to 0.70 V in 0.5 mV steps at \|Vds\| = 50 mV and 100 C. The threshold is the \|Vgs\| at which \|Id\| reaches 100 nA x Weff / L, with Weff = 2 x HFIN + TFIN read from the model card of the process corner. HFIN and TFIN are 32 and 6.5 nm in ``7nm_TT.pm``, 34 and 7 nm in ``7nm_FF.pm`` and 30 and 6 nm in ``7nm_SS.pm``, so the current is 352.5 nA at TT, 375 nA at FF and 330 nA at SS in every flavour (``ThresholdKit.CriterionCurrentOfEachProcessCard``). A least-squares quadratic of ln \|Id\| over the five points nearest the crossing is solved inside the bracketing interval. A sweep that starts above the current, never reaches it, falls back below it, or has a missing, repeated or garbled point fails with the model named. ``epoch-arcs threshold`` runs the nine sweeps, three flavours with the TT, FF and SS cards, through the pool and writes them to ``build/ageing/thresholds.json`` by process. ``epoch-arcs sample`` runs the same stage whenever its set has an aged corner. The TT thresholds set every shift (section 5.7), and the FF and SS thresholds are reported beside them. A process missing from the file, or an entry that is garbled or not between 0 and 1 V, fails whatever reads it.
 
-The table gives the thresholds at 100 C and their ratios to TT, from ``epoch-arcs age --report --probabilities tests/cases/unequal_probabilities.toml`` at commit 317922c on cores 2 and 3 (15.4 s with a cold deck cache). The TT figures are those of every earlier ``make sample`` run.
+The table gives the thresholds at 100 C and their ratios to TT, from ``epoch-arcs age --report --probabilities tests/cases/unequal_probabilities.toml`` at commit 317922c on cores 2 and 3 (15.4 s with a cold deck cache, while ``epoch-arcs sample`` shared the cores). The TT figures are those of every earlier ``make sample`` run.
 
 .. list-table::
    :header-rows: 1
