@@ -227,6 +227,28 @@ TEST(ThresholdsFile, GarbledProcessFails) {
     EXPECT_THROW(read_thresholds(paths), Error);
 }
 
+// the stage itself: nine sweeps, each card's current, FF below TT below SS
+TEST(ThresholdStageKit, WritesEveryProcessAndFlavour) {
+    Config config = project_config();
+    Paths paths;
+    paths.build = support::scratch("threshold-stage");
+    paths.decks = support::source_dir() + "/decks";
+    std::vector<Threshold> swept = threshold_stage(config, paths);
+    EXPECT_EQ(swept.size(), 9u);
+
+    ProcessThresholds read = read_all_thresholds(paths);
+    const std::map<std::string, double> currents = {{"ff", 375e-9}, {"tt", 352.5e-9}, {"ss", 330e-9}};
+    for (const Threshold& threshold : swept) {
+        EXPECT_EQ(read[threshold.process][threshold.model].vth, threshold.vth);
+        EXPECT_NEAR(threshold.current, currents.at(threshold.process), 1e-15) << threshold.model << " " << threshold.process;
+    }
+    for (const char* model : {"pmos_rvt", "pmos_lvt", "pmos_slvt"}) {
+        EXPECT_LT(read["ff"][model].vth, read["tt"][model].vth) << model;
+        EXPECT_LT(read["tt"][model].vth, read["ss"][model].vth) << model;
+    }
+    EXPECT_NEAR(read["tt"]["pmos_rvt"].vth, 0.257611, 5e-7);
+}
+
 // ---------------------------------------------------------------------------
 // aged corners at other processes and temperatures
 // ---------------------------------------------------------------------------
