@@ -205,6 +205,9 @@ TEST(Threshold, DeckNamesTheCard) {
     EXPECT_TRUE(contains(job.deck, "dc vsg 0 0.7 0.0005\n"));
     EXPECT_FALSE(contains(job.deck, "{{"));
     EXPECT_EQ(job.name, "pmos_lvt threshold at 100 C");
+    sweep.process = "ss";
+    EXPECT_EQ(threshold_job(support::source_dir() + "/decks", "/models/7nm_SS.pm", sweep).name, "pmos_lvt threshold at SS, 100 C");
+    sweep.process.clear();
     sweep.current = 0;
     EXPECT_THROW(threshold_job(support::source_dir() + "/decks", "/models/7nm_TT.pm", sweep), Error);
 }
@@ -305,4 +308,54 @@ TEST(ThresholdKit, OperatingPointAtTheFittedThresholdDrawsTheCurrent) {
             ASSERT_TRUE(parse_number(trim(line).substr(4), current)) << line;
         }
     EXPECT_NEAR(current, 352.5e-9, 0.005 * 352.5e-9) << "at |Vgs| = " << vth;
+}
+
+// Hand figures: Weff = 2 x 34 + 7 = 75 nm at FF, 2 x 32 + 6.5 = 70.5 nm at
+// TT and 2 x 30 + 6 = 66 nm at SS, so 100 nA x Weff / 20 nm is 375, 352.5
+// and 330 nA in every flavour's card.
+TEST(ThresholdKit, CriterionCurrentOfEachProcessCard) {
+    for (auto [process, current] : {std::pair{"FF", 375e-9}, std::pair{"TT", 352.5e-9}, std::pair{"SS", 330e-9}}) {
+        std::string path = expand_environment("$PDK_ROOT/asap7/models/ngspice/7nm_" + std::string(process) + ".pm");
+        std::string text = read_file(path);
+        for (const char* model : {"pmos_rvt", "pmos_lvt", "pmos_slvt"})
+            EXPECT_NEAR(threshold_current(fin_geometry(text, model, path), 20e-9), current, 1e-15) << process << " " << model;
+    }
+}
+
+// pmos_rvt at FF and SS, each at its own card's current, on either side of
+// TT. Each fit lies within 1 mV of the straight line between its brackets,
+// and a lone operating point at it draws its card's current within 0.5%.
+TEST(ThresholdKit, RvtFastBelowTypicalBelowSlow) {
+    std::vector<double> fitted;
+    for (const char* process : {"FF", "TT", "SS"}) {
+        PoolSettings settings = support::pool_settings(std::string("threshold-") + process);
+        settings.model_source = expand_environment("$PDK_ROOT/asap7/models/ngspice/7nm_" + std::string(process) + ".pm");
+        settings.model_text = read_file(settings.model_source);
+        Pool pool(settings);
+        ThresholdSweep sweep = kit_sweep(settings, "pmos_rvt");
+        std::vector<JobResult> results = pool.run({kit_job(settings, sweep)});
+        ASSERT_EQ(results.size(), 1u);
+        fitted.push_back(measured_threshold(results[0].output, sweep));
+        EXPECT_NEAR(fitted.back(), bracket_estimate(read_threshold_output(results[0].output, threshold_label(sweep)), sweep.current), 1e-3)
+            << process;
+
+        Job op;
+        op.name = "pmos_rvt operating point at its " + std::string(process) + " threshold";
+        op.deck = "* one operating point\n.include \"" + settings.model_source + "\"\n.temp 100\n"
+                  "np1 d g 0 0 pmos_rvt l=20n nfin=1\nvg g 0 " + general(-fitted.back(), 12) + "\nvd d 0 -0.05\n"
+                  ".control\nop\nlet id = abs(i(vd))\necho \"@id $&id\"\nquit\n.endc\n.end\n";
+        op.points = 1;
+        op.check = [](const std::string&) {};
+        std::vector<JobResult> drawn = pool.run({op});
+        double current = 0;
+        for (const std::string& line : split(drawn[0].output, '\n'))
+            if (starts_with(trim(line), "@id ")) {
+                ASSERT_TRUE(parse_number(trim(line).substr(4), current)) << line;
+            }
+        EXPECT_NEAR(current, sweep.current, 0.005 * sweep.current) << process;
+        std::cout << "pmos_rvt at " << process << " and 100 C: " << fixed(fitted.back() * 1e3, 2) << " mV at "
+                  << fixed(sweep.current * 1e9, 1) << " nA, drawing " << fixed(current * 1e9, 2) << " nA there" << std::endl;
+    }
+    EXPECT_LT(fitted[0], fitted[1]);
+    EXPECT_LT(fitted[1], fitted[2]);
 }

@@ -8,7 +8,7 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, the PMOS thresholds, aged netlists, characterisation and Liberty of the CI sample (the seven R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at the two aged corners, with a derate pair per aged timing group and edge) |
+| `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the seven R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5 and NOR2xp33 at the two aged corners, with a derate pair per aged timing group and edge) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
 | `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's fresh FF and SS corners (ref_ff_0p77v_0c, ref_ss_0p63v_100c), 21 libraries, with the HDM- and IDM-aged tables of FF and SS characterised for the shared slew index and not written, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-fresh.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
 
@@ -36,9 +36,9 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | --- | --- |
 | `epoch-arcs discover [CELL ...] [--flavour F]` | netlist preparation and arc discovery, printed and written to `build/discover/` |
 | `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
-| `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C (`decks/vth.sp`), to `build/ageing/thresholds.json` |
-| `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, and the aged netlists, to `build/netlists/<corner>/` |
-| `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds, the ageing model's recomputed figures beside the guardband paper's, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% |
+| `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C with the FF, TT and SS model cards, each at its own card's criterion current (`decks/vth.sp`), to `build/ageing/thresholds.json` |
+| `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, times the aged corner's degradation factor, and the aged netlists, to `build/netlists/<corner>/` |
+| `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds at FF, TT and SS with their ratios to TT, the ageing model's recomputed figures beside the guardband paper's, the law at 1e8 s and ten years, each flavour's shift at duty 0.5 under HDM and IDM at every process corner beside its hand figure, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% and every process corner's shift is within 0.1% of its hand figure |
 | `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists of the sample (or with `--release`, the release set) in each of its flavours, with the candidates built at the corner, against the shift of its device in a table of gate-low states read off the netlist, 0.1%; a cell with an aged netlist and no rows fails; under each further probability set the netlists are written afresh |
 | `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) in each flavour, with the candidates built at the corner, at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and each flavour's aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
