@@ -425,3 +425,73 @@ Adding NAND2xp5 and NOR2xp33 to every library, mapping a small design onto the l
      - medium
      - Fixed. The rule takes only groups whose rise and fall derates both pass. In CI it picks MAJIxp5_R B to Y when !A & C again (69.58 ps past), the arc of ``tests/faults/derates_exchanged.patch``, and over the release AOI211xp5_R C to Y's default group (78.90 ps past), as before.
      - ``SwapCandidate.AGroupWithAMissingEdgeIsNotPicked`` and ``epoch-arcs derate-check`` in CI, where the fault is caught by ``signoff run signoff/sample-aged.toml``.
+
+11 Findings of the fifth review
+===============================
+
+The fifth review read the plan after it was extended to the guardband paper's fast and slow corners under both degradation models, its ring oscillators, the step rule, sky130_fd_sc_hd as a second kit and signal flipping on buffer chains. It ran threshold sweeps and rings of its own and gave five faults, each fixed in the plan before any work was filed, and six notes. The table gives each with its case, the fix or the reason for none, and what covers it. A part that is not built yet points at its row in ``signoff/pending`` or at the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - V1
+     - Ageing the rings to 1e8 s "with the same law at L = 1e8 s" recalibrated A, so three years of continuous stress gave the full 10% and the three-year shift at duty 0.5 (22.30 mV, 8.658% of pmos_rvt) exceeded the ten-year one (22.26 mV).
+     - high
+     - Fixed. A stays calibrated at ten years, and the age enters the law as its own argument (``NbtiModel::shift_at``).
+     - ``Nbti.ShorterAgeAgesLessWithTheSameCalibration`` (7.150% at duty 0.5 and 8.258% under continuous stress at 1e8 s), ``Nbti.AgeNotAboveZeroFails``, and the two ages of the ageing report.
+   * - V2
+     - A library holds one probability set, so a flipped buffer chain at p = 0.9 (input-stage PMOS at duty 0.1, 17.01 mV; output stage 0.9, 24.62 mV; swapped behind the inverting stage) would be timed with one BUFx2 carrying 22.26 mV on both, and the path gate would pass while the library showed no flip effect.
+     - high
+     - Open with its part. Each buffer and inverter of the chains is to be aged for the signal it carries, in libraries at p = 0.9 and p = 0.1 on its input, and the change in each edge's degradation compared with the transistor runs within 1 point.
+     - ``epoch-arcs:later:signal-flipping`` in ``signoff/pending``.
+   * - V3
+     - Every gate on an aged process-corner library compares it with transistor runs of the same aged netlists, so a patch that gave SS the fast factor (66.79 mV at SS and 6.68 mV at FF for pmos_rvt at duty 0.5) or applied a factor twice failed nothing.
+     - medium
+     - Fixed. The ageing check holds each model's shift at each process corner to its hand figure within 0.1% (R at duty 0.5: HDM 22.262 mV at FF, TT and SS; IDM 66.786 mV at FF and 6.679 mV at SS), a planted fault exchanges the FF and SS factors, and the aged TT ring computed from the aged TT library must agree with the transistor ring's degradation within a third of it.
+     - ``Degradation.*`` (each shift just inside and just past 0.1%, the factors exchanged, a factor applied twice), ``AgedNetlistKit.ProcessCornerSourcesCarryTheFactor``, the step "ageing model and duties" in ``.ci/run``, the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, and the aged ring gate of ``epoch-arcs rings`` (``RingGates.LossWithinAThirdJustInsideAndJustPastOnEachSide``) in CI.
+   * - V4
+     - The constant-current sweep ends at 0.70 V and builds its current from HFIN and TFIN, but sky130's pfet_01v8_hvt crosses 666.7 nA at 0.747 V (tt), 0.828 V (ss) and 0.840 V (sf), and a BSIM4 card has no HFIN or TFIN.
+     - medium
+     - Open with the second kit. Its sweep is to run to the kit's 1.80 V and take W and L from the kit description, with a test that every section in use crosses.
+     - Issue 26 and ``epoch-arcs:later:sky130``.
+   * - V5
+     - sky130's process corners were never planned although the flipped chains were to be timed at all five, and a factor read from the corner's name would give the inhomogeneous model's factor of 3 to sf, whose PMOS is the slowest.
+     - high
+     - Open with the second kit. The process corners are ss at 1.60 V and ff at 1.95 V at 100 C, and each device's factor is set from its own PMOS's measured threshold against tt.
+     - Issue 26 and ``epoch-arcs:later:sky130``.
+   * - V6
+     - Note: a 2 ps step makes INVx1's TT ring period 2.1% long (67.99 against 66.63 ps at 0.1 ps), so the ring deck needs its own step.
+     - medium
+     - Fixed. ``decks/ring.sp`` runs at its own 0.5 ps maximum step; halving it moves INVx1_R's TT period at 0.70 V by 0.012%.
+     - ``RingDeckRun.TheStepHalvedMovesThePeriodByLessThanTwoTenthsOfAPercent``.
+   * - V7
+     - Note: a ring stage's load lies under the first load index (INVx1's pin is 0.62 fF against 0.72 fF), so each ring net carries 1 fF of wire to put every stage load on the library's grid.
+     - low
+     - Fixed. Every ring net carries 1 fF (``wire_ff`` in ``[rings]``), and the library ring reads each stage at the next stage's pin capacitance plus that 1 fF; a load past the grid fails.
+     - ``RingDeckText.FiveStagesOnTheirRingNetsWithTheTiedPinOnItsRail`` and ``RingLibrary.AMissingLibraryCellPinOrTableFails``.
+   * - V8
+     - Note: a tied input's PMOS has duty 0 (tied high) or 1 (tied low), not 0.5.
+     - medium
+     - Fixed. A ring's duties come from the gate-low states under probability 0.5 on the ring input and 1 or 0 on the tied input, by the same ``stress_duty`` as the libraries. The aged TT libraries age those devices at duty 0.5, which the ring report states beside the aged gate.
+     - ``RingAgeing.DutiesAndShiftsAgainstHandFigures`` (NAND2xp5's B device at duty 0, NOR2xp33's at duty 1).
+   * - V9
+     - Note: degradation is the loss of frequency, as in the paper's Table II; the period grows by more (13.3% where the frequency falls by 11.7%).
+     - low
+     - Fixed. A ring's degradation is (f_fresh - f_aged) / f_fresh.
+     - ``RingGates.*`` and ``reports/rings.md``.
+   * - V10
+     - Note: at FF and SS the reference library is the fresh partner of both aged libraries of its corner, so its grid must cover their slews, the IDM-aged FF slews included.
+     - medium
+     - Fixed. ``grid_corners`` in ``[release]`` names the four aged process corners, which are aged and characterised in the same rounds as the reference library of their corner and not written, so the shared slew index reaches the furthest any of the three needs. In a trial on INVx1_R, idm_ff_0p77v_0c reached 336.9 ps at the heaviest load, past the kit's 320 ps, and took ref_ff_0p77v_0c's index to 452.5 ps.
+     - ``ProcessCorners.ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorners``, ``ProcessCorners.GridCornerMisuseFailsAtLoad``, and ``epoch-arcs slew-range`` on every library under ``make release``.
+   * - V11
+     - Note: the FF and SS threshold sweeps must use their own cards' fin sizes (375 nA and 330 nA against 352.5 nA at TT).
+     - low
+     - Fixed. Each sweep reads HFIN and TFIN from its own card, so FF and SS are judged at 375 nA and 330 nA.
+     - ``ThresholdKit.CriterionCurrentOfEachProcessCard`` and ``ThresholdKit.RvtFastBelowTypicalBelowSlow``.
