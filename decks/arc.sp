@@ -9,12 +9,13 @@
 * and after {{tries}} tries the point fails. A doubling on a measured point
 * carries on to the points after it, since an output that waits for another
 * (FAx1's SN on CON) settles later than the arc's; a doubling while learning
-* does not. A transient that
-* ngspice stops short is run once more with looser options and a tenth of
-* the maximum step (@retry), as signoff runs its own; a second stop fails
-* the point. Each
-* try echoes its stop time, against which the reader judges an ngspice
-* failure at the very last step.
+* does not. Each point's maximum step is {{step_share}} of the fastest of
+* its input slew and the two output slews expected for its windows, kept
+* within {{step_floor}} and {{step_ceiling}} s, and is echoed (@step). A
+* transient that ngspice stops short is run once more with looser options
+* and a tenth of the point's step (@retry), as signoff runs its own; a
+* second stop fails the point. Each try echoes its stop time, against which
+* the reader judges an ngspice failure at the very last step.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -86,6 +87,30 @@ foreach slew $slews
       set w1 = "$&w1"
       set w2 = "$&w2"
 
+      * maximum step
+      let tscale = $slew
+      if f1 < tscale
+        let tscale = f1
+      end
+      if f2 < tscale
+        let tscale = f2
+      end
+      let hmax = {{step_share}} * tscale
+      if hmax < {{step_floor}}
+        let hmax = {{step_floor}}
+      end
+      if hmax > {{step_ceiling}}
+        let hmax = {{step_ceiling}}
+      end
+      let hstep = hmax / 2
+      let rmax = hmax / 10
+      let rstep = hmax / 20
+      set hmax = "$&hmax"
+      set hstep = "$&hstep"
+      set rmax = "$&rmax"
+      set rstep = "$&rstep"
+      echo "@step $i $j $hmax"
+
       * run, lengthening the windows until the output settles
       set tries = 0
       set done = 0
@@ -106,9 +131,9 @@ foreach slew $slews
         end
         echo "@run $i $j $tries $tstop"
         if $fallback = 1
-          tran {{retry_step}} $tstop 0 {{retry_max_step}}
+          tran $rstep $tstop 0 $rmax
         else
-          tran {{step}} $tstop 0 {{max_step}}
+          tran $hstep $tstop 0 $hmax
         end
         let tend = time[length(time) - 1]
         let stopped = 0

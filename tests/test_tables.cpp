@@ -143,7 +143,7 @@ TEST(ExtendSlews, GreatestSlewAtTheHeaviestLoadInBothOrders) {
 // In a cell with two outputs the arc deck holds both to their levels: the
 // arc's own output must have switched when the input falls, the other must
 // sit at its level from the truth table (FAx1's SN waits on CON), and a
-// stopped transient runs again at a tenth of the maximum step.
+// stopped transient runs again at a tenth of the point's maximum step.
 
 TEST(ArcDeck, EveryOutputIsHeldToItsLevelAndARetryTakesAShorterStep) {
     support::KitCell fa("FAx1_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
@@ -155,8 +155,12 @@ TEST(ArcDeck, EveryOutputIsHeldToItsLevelAndARetryTakesAShorterStep) {
     EXPECT_TRUE(support::contains(job.deck, "if abs(vend_con - 0.7) > $tol"));
     EXPECT_TRUE(support::contains(job.deck, "if abs(vmid_sn - 0.7) > $tol"));
     EXPECT_TRUE(support::contains(job.deck, "if abs(vend_sn - 0) > $tol"));
-    EXPECT_TRUE(support::contains(job.deck, "tran 1e-13 $tstop 0 2e-13"));
-    EXPECT_TRUE(support::contains(job.deck, "tran 1e-12 $tstop 0 2e-12"));
+    // the point's own step, and a tenth of it on the retry
+    EXPECT_TRUE(support::contains(job.deck, "let hstep = hmax / 2\n"));
+    EXPECT_TRUE(support::contains(job.deck, "let rmax = hmax / 10\n"));
+    EXPECT_TRUE(support::contains(job.deck, "let rstep = hmax / 20\n"));
+    EXPECT_TRUE(support::contains(job.deck, "tran $rstep $tstop 0 $rmax\n"));
+    EXPECT_TRUE(support::contains(job.deck, "tran $hstep $tstop 0 $hmax\n"));
 }
 
 // FAx1_R SN with A=0 B=1 dips to 89% of the supply when CI falls, before its

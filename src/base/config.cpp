@@ -171,10 +171,15 @@ Config Config::load(const std::string& path) {
     config.workers = static_cast<int>(need_number(run, "workers", path + " [characterise]"));
     config.max_points = static_cast<int>(need_number(run, "max_points", path + " [characterise]"));
     config.tries = static_cast<int>(need_number(run, "tries", path + " [characterise]"));
-    config.max_step = need_number(run, "max_step_ps", path + " [characterise]") * 1e-12;
+    config.step_share = need_number(run, "step_share", path + " [characterise]");
+    config.step_floor = need_number(run, "step_floor_ps", path + " [characterise]") * 1e-12;
+    config.step_ceiling = need_number(run, "step_ceiling_ps", path + " [characterise]") * 1e-12;
     config.first_guess = need_number(run, "first_guess_ps", path + " [characterise]") * 1e-12;
-    if (config.workers < 1 || config.max_points < 1 || config.tries < 1 || config.max_step <= 0 || config.first_guess <= 0)
+    if (config.workers < 1 || config.max_points < 1 || config.tries < 1 || !(config.step_share > 0) || !(config.step_floor > 0) ||
+        !(config.first_guess > 0))
         throw Error(path + " [characterise]: every setting must be above 0");
+    if (config.step_share > 1) throw Error(path + " [characterise]: step_share must be at most 1");
+    if (!(config.step_ceiling >= config.step_floor)) throw Error(path + " [characterise]: step_ceiling_ps must not be under step_floor_ps");
     config.slew_ratio = need_number(run, "slew_ratio", path + " [characterise]");
     if (!(config.slew_ratio > 1)) throw Error(path + " [characterise]: slew_ratio must be above 1");
 

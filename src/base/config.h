@@ -133,7 +133,9 @@ struct Config {
     int workers = 2;
     int max_points = 64;
     int tries = 4;
-    double max_step = 2e-12;
+    double step_share = 0.05;       // of a point's time scale, the table decks' maximum step
+    double step_floor = 2e-12;      // also the fixed step of the other decks
+    double step_ceiling = 20e-12;
     double first_guess = 20e-12;
     double slew_ratio = 1.4142135623730951;  // step of the slew index past the kit's last slew
 

@@ -98,6 +98,21 @@ std::string delay_measure(const DeckContext& context, const std::string& name, c
            " targ v(" + output + ") val=" + level(out_pct) + " " + output_edge + "=last" + (rising ? " to=$t2" : " from=$t2");
 }
 
+void check_step_rule(const TimeStepRule& rule, const std::string& where) {
+    if (!(rule.share > 0) || rule.share > 1) throw Error(where + ": the step share must be above 0 and at most 1");
+    if (!(rule.floor > 0)) throw Error(where + ": the step floor must be above 0");
+    if (!(rule.ceiling >= rule.floor)) throw Error(where + ": the step ceiling must not be under the floor");
+}
+
+TimeStepRule scaled_rule(const TimeStepRule& rule, double factor) {
+    return TimeStepRule{rule.share * factor, rule.floor * factor, rule.ceiling * factor};
+}
+
+double point_step(const TimeStepRule& rule, double input_slew, double first_slew, double second_slew) {
+    double scale = std::min({input_slew, first_slew, second_slew});
+    return std::clamp(rule.share * scale, rule.floor, rule.ceiling);
+}
+
 std::map<std::string, std::string> run_values(const DeckContext& context) {
     return {
         {"tries", std::to_string(context.tries)},
@@ -169,7 +184,12 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     std::string label = found.cell + " " + arc.related + "->" + arc.output + " state " + state_label(found, arc, state) + " at " +
                         context.corner;
 
+    check_step_rule(context.step_rule, label);
     std::map<std::string, std::string> values = deck_values(context, cell, arc.related_index, state.side);
+    for (const char* fixed_step : {"step", "max_step", "retry_step", "retry_max_step"}) values.erase(fixed_step);
+    values["step_share"] = general(context.step_rule.share, 10);
+    values["step_floor"] = seconds(context.step_rule.floor);
+    values["step_ceiling"] = seconds(context.step_rule.ceiling);
     values["output"] = node(arc.output);
     values["first_slew"] = seconds(slews.front());
     values["first_load"] = seconds(loads.front());

@@ -71,13 +71,32 @@ struct CellTables {
 nlohmann::json to_json(const CellTables& tables);
 CellTables cell_tables_from_json(const nlohmann::json& json, const std::string& source);
 
+// Each table point's maximum time step: share of the smaller of its input
+// slew and the faster of its expected output slews, kept within floor and
+// ceiling (seconds)
+struct TimeStepRule {
+    double share = 0.05;
+    double floor = 2e-12;
+    double ceiling = 20e-12;
+};
+
+// a share above 0 and up to 1, a floor above 0 and a ceiling not under it
+void check_step_rule(const TimeStepRule& rule, const std::string& where);
+
+// the rule with its share, floor and ceiling each times factor
+TimeStepRule scaled_rule(const TimeStepRule& rule, double factor);
+
+// one point's maximum step; arc.sp does the same arithmetic in ngspice
+double point_step(const TimeStepRule& rule, double input_slew, double first_slew, double second_slew);
+
 // what every deck of one flavour and corner shares
 struct DeckContext {
     std::string decks_folder;
     std::string models_path;
     double vdd = 0, temperature = 0;
     LibraryHeader header;
-    double max_step = 2e-12;
+    TimeStepRule step_rule;   // table decks
+    double max_step = 2e-12;  // decks off the rule: pin capacitance, loads, chain, fan-out
     double first_guess = 20e-12;
     int tries = 4;
     double slew_ratio = 1.4142135623730951;

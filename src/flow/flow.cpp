@@ -86,7 +86,9 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.header = kit.header();
     context.vdd = corner_supply(corner, kit.header());
     context.temperature = corner.temperature;
-    context.max_step = config.max_step;
+    context.step_rule = TimeStepRule{config.step_share, config.step_floor, config.step_ceiling};
+    // pin capacitance, loads and chain decks keep a fixed step at the rule's floor
+    context.max_step = config.step_floor;
     context.first_guess = config.first_guess;
     context.tries = config.tries;
     context.slew_ratio = config.slew_ratio;

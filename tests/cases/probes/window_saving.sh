@@ -63,7 +63,7 @@ $1 == "@run" && NF != 5 { bad("@run line") }
 $1 == "@point" && NF != 11 { bad("@point line") }
 $1 == "@learn" && NF != 11 { bad("@learn line") }
 $1 == "@windows" && NF != 6 { bad("@windows line") }
-$1 ~ /^@/ && $1 !~ /^@(run|learn|point|windows|retry|done)$/ { bad("tag") }
+$1 ~ /^@/ && $1 !~ /^@(run|step|learn|point|windows|retry|done)$/ { bad("tag") }
 '
 
 # simulated time (all of it and the learning run's), points and retries of one log

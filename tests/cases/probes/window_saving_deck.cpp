@@ -43,7 +43,6 @@ int main(int argc, char** argv) {
         context.temperature = 100;
         context.corner = "probe";
         context.first_guess = 20e-12;
-        context.max_step = 2e-12;
         context.tries = 4;
 
         // the one state that moves Y from A
