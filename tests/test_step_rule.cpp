@@ -8,6 +8,7 @@
 #include <iostream>
 #include <tuple>
 
+#include "base/config.h"
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"
@@ -23,41 +24,196 @@ using namespace epoch;
 using support::KitCell;
 using support::pool_settings;
 
-// Halving the 2 ps maximum step moves no delay by more than 0.2% or 0.1 ps,
-// whichever is larger, at the smallest and largest slew and load.
-class StepRule : public ::testing::TestWithParam<std::pair<double, double>> {};
+// ---------------------------------------------------------------------------
+// step rule
+// ---------------------------------------------------------------------------
 
-TEST_P(StepRule, HalvingTheStepHoldsDelays) {
-    auto [vdd, temperature] = GetParam();
-    KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), vdd, temperature);
-    const Arc& arc = nand.cell.found.arc("A", "Y");
-    std::vector<double> slews = {5e-12, 1280e-12}, loads = {0.36e-15, 23.04e-15};
+namespace {
 
-    Pool pool(pool_settings("step-rule"));
-    std::vector<Job> jobs;
-    std::vector<ArcSweep> sweeps(2);
-    for (int k = 0; k < 2; ++k) {
-        DeckContext context = nand.context;
-        context.max_step = k == 0 ? 2e-12 : 1e-12;
-        jobs.push_back(arc_job(context, nand.cell, arc, arc.states.front(), slews, loads, 20e-12, sweeps[k]));
-    }
-    auto results = pool.run(jobs);
-    auto coarse = read_arc_output(results[0].output, sweeps[0]);
-    auto fine = read_arc_output(results[1].output, sweeps[1]);
-    ASSERT_EQ(coarse.size(), 4u);
-    double worst = 0;
-    for (size_t p = 0; p < coarse.size(); ++p) {
-        for (auto [a, b] : {std::pair{coarse[p].first_delay, fine[p].first_delay}, std::pair{coarse[p].second_delay, fine[p].second_delay}}) {
-            double allowed = std::max(0.002 * std::abs(b), 0.1e-12);
-            worst = std::max(worst, std::abs(a - b) / allowed);
-            EXPECT_LE(std::abs(a - b), allowed) << "point " << p << ": " << a * 1e12 << " ps against " << b * 1e12 << " ps at half the step";
-        }
-    }
-    std::cout << "step rule at " << vdd << " V, " << temperature << " C: the largest change is " << fixed(100 * worst, 1)
-              << "% of the allowed change" << std::endl;
+// a supply at the conditions of its corner, with the last slew of its index
+struct SupplyCorner {
+    const char* name;
+    double vdd, temperature;
+    const char* process;
+    double last_slew;
+};
+
+TimeStepRule project_rule(const Config& config) { return TimeStepRule{config.step_share, config.step_floor, config.step_ceiling}; }
+
+PoolSettings models_pool(const std::string& name, const std::string& models) {
+    PoolSettings settings = pool_settings(name);
+    settings.model_source = models;
+    settings.model_text = read_file(models);
+    return settings;
 }
 
-INSTANTIATE_TEST_SUITE_P(BothSupplies, StepRule, ::testing::Values(std::pair{0.7, 25.0}, std::pair{0.5, 100.0}));
+// the maximum steps a deck echoed, in order
+std::vector<double> echoed_steps(const std::string& output) {
+    std::vector<double> steps;
+    for (const std::string& line : split(output, '\n')) {
+        std::vector<std::string> words = split_words(line);
+        if (words.empty() || words[0] != "@step") continue;
+        double step = 0;
+        if (words.size() != 4 || !parse_number(words[3], step)) throw Error("garbled @step line '" + line + "'");
+        steps.push_back(step);
+    }
+    return steps;
+}
+
+Config config_with(const std::string& from, const std::string& to) {
+    std::string text = read_file(support::source_dir() + "/config/asap7.toml");
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
+    text.replace(at, from.size(), to);
+    std::string path = support::scratch("step-config") + "/asap7.toml";
+    write_file_atomic(path, text);
+    return Config::load(path);
+}
+
+}  // namespace
+
+// NAND2xp5 A to Y, the arc that a fixed 10 ps step served worst, at the
+// smallest and largest slew and load of each supply: the rule's steps
+// against half the rule (share, floor and ceiling halved) move no delay by
+// more than 0.2% or 0.1 ps, whichever is larger. Each slew row is a deck of
+// its own, so that its first point takes its step from its own slews.
+class StepRule : public ::testing::TestWithParam<SupplyCorner> {};
+
+TEST_P(StepRule, HalvingTheRuleHoldsDelays) {
+    const SupplyCorner& supply = GetParam();
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    KitCell nand("NAND2xp5_ASAP7_75t_R", support::kit_netlist("R"), supply.vdd, supply.temperature);
+    nand.context.models_path = config.models(supply.process);
+    const Arc& arc = nand.cell.found.arc("A", "Y");
+    ASSERT_EQ(arc.states.size(), 1u);
+    std::vector<double> slews = {5e-12, supply.last_slew}, loads = {0.36e-15, 23.04e-15};
+
+    Pool pool(models_pool(std::string("step-rule-") + supply.name, nand.context.models_path));
+    std::vector<Job> jobs;
+    std::vector<ArcSweep> sweeps(4);
+    for (int half = 0; half < 2; ++half) {
+        DeckContext context = nand.context;
+        context.step_rule = half ? scaled_rule(project_rule(config), 0.5) : project_rule(config);
+        for (size_t row = 0; row < 2; ++row) {
+            double guess = std::max(20e-12, 0.5 * slews[row]);
+            jobs.push_back(arc_job(context, nand.cell, arc, arc.states.front(), {slews[row]}, loads, guess, sweeps[2 * half + row]));
+        }
+    }
+    auto results = pool.run(jobs);
+    double worst = 0, worst_slew = 0, least_step = 1, greatest_step = 0;
+    for (size_t row = 0; row < 2; ++row) {
+        auto rule = read_arc_output(results[row].output, sweeps[row]);
+        auto half = read_arc_output(results[2 + row].output, sweeps[2 + row]);
+        ASSERT_EQ(rule.size(), 2u);
+        ASSERT_EQ(half.size(), 2u);
+        for (size_t p = 0; p < rule.size(); ++p) {
+            std::string where = general(slews[row] * 1e12, 6) + " ps, " + general(loads[p] * 1e15, 6) + " fF";
+            for (auto [a, b] : {std::pair{rule[p].first_delay, half[p].first_delay}, std::pair{rule[p].second_delay, half[p].second_delay}}) {
+                double allowed = std::max(0.002 * std::abs(b), 0.1e-12);
+                worst = std::max(worst, std::abs(a - b) / allowed);
+                EXPECT_LE(std::abs(a - b), allowed) << where << ": " << a * 1e12 << " ps against " << b * 1e12 << " ps at half the rule";
+            }
+            for (auto [a, b] : {std::pair{rule[p].first_slew, half[p].first_slew}, std::pair{rule[p].second_slew, half[p].second_slew}})
+                worst_slew = std::max(worst_slew, std::abs(a - b) / b);
+        }
+        std::vector<double> steps = echoed_steps(results[row].output);
+        ASSERT_EQ(steps.size(), 3u) << "a learning run and two points";
+        for (double step : steps) {
+            least_step = std::min(least_step, step);
+            greatest_step = std::max(greatest_step, step);
+        }
+    }
+    EXPECT_GE(least_step, config.step_floor * (1 - 1e-9));
+    EXPECT_LE(greatest_step, config.step_ceiling * (1 + 1e-9));
+    std::cout << "step rule at " << supply.vdd << " V, " << supply.process << ", " << supply.temperature << " C: steps "
+              << fixed(least_step * 1e12, 2) << " to " << fixed(greatest_step * 1e12, 2) << " ps, the largest delay change is "
+              << fixed(100 * worst, 1) << "% of the allowed change, the largest slew change " << fixed(100 * worst_slew, 3) << "%"
+              << std::endl;
+}
+
+// The last slews are where each supply's index ends for AOI211xp5 A1 to Y
+// at 23.04 fF, whose output slew there drives every library's index
+// (tests/cases/probes/step_share.sh).
+INSTANTIATE_TEST_SUITE_P(FourSupplies, StepRule,
+                         ::testing::Values(SupplyCorner{"0p50v", 0.50, 100, "tt", 1810.2e-12}, SupplyCorner{"0p63v", 0.63, 100, "ss", 1280e-12},
+                                           SupplyCorner{"0p70v", 0.70, 25, "tt", 905.1e-12}, SupplyCorner{"0p77v", 0.77, 0, "ff", 452.5e-12}),
+                         [](const ::testing::TestParamInfo<SupplyCorner>& info) { return std::string(info.param.name); });
+
+// the step of one point, just inside and outside each limit and with the
+// input or an output edge the fastest
+TEST(StepRuleClamp, PointStepAgainstAHandCalculation) {
+    TimeStepRule rule{0.1, 2e-12, 20e-12};
+    EXPECT_NEAR(point_step(rule, 19e-12, 100e-12, 100e-12), 2e-12, 1e-20);
+    EXPECT_NEAR(point_step(rule, 21e-12, 100e-12, 100e-12), 2.1e-12, 1e-20);
+    EXPECT_NEAR(point_step(rule, 199e-12, 300e-12, 300e-12), 19.9e-12, 1e-20);
+    EXPECT_NEAR(point_step(rule, 205e-12, 300e-12, 300e-12), 20e-12, 1e-20);
+    EXPECT_NEAR(point_step(rule, 300e-12, 80e-12, 90e-12), 8e-12, 1e-20);
+    EXPECT_NEAR(point_step(rule, 300e-12, 90e-12, 80e-12), 8e-12, 1e-20);
+    EXPECT_NEAR(point_step(rule, 60e-12, 90e-12, 80e-12), 6e-12, 1e-20);
+    TimeStepRule half = scaled_rule(rule, 0.5);
+    EXPECT_NEAR(half.share, 0.05, 1e-15);
+    EXPECT_NEAR(half.floor, 1e-12, 1e-20);
+    EXPECT_NEAR(half.ceiling, 10e-12, 1e-20);
+    EXPECT_NEAR(point_step(half, 300e-12, 80e-12, 90e-12), 4e-12, 1e-20);
+
+    EXPECT_NO_THROW(check_step_rule(rule, "rule"));
+    EXPECT_NO_THROW(check_step_rule(TimeStepRule{1, 2e-12, 2e-12}, "rule"));
+    EXPECT_THROW(check_step_rule(TimeStepRule{0, 2e-12, 20e-12}, "rule"), Error);
+    EXPECT_THROW(check_step_rule(TimeStepRule{1.01, 2e-12, 20e-12}, "rule"), Error);
+    EXPECT_THROW(check_step_rule(TimeStepRule{0.1, 0, 20e-12}, "rule"), Error);
+    EXPECT_THROW(check_step_rule(TimeStepRule{0.1, 2e-12, 1.9e-12}, "rule"), Error);
+}
+
+// The deck's own arithmetic, read from its @step lines. A one-point deck's
+// learning run takes the input slew and the first guess for both output
+// slews, so its step is known by hand; the measured point then takes the
+// slews it learnt, and its step must be what point_step gives for them.
+TEST(StepRuleClamp, DeckStepsAgainstAHandCalculation) {
+    KitCell nand("NAND2xp5_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    nand.context.step_rule = TimeStepRule{0.1, 2e-12, 20e-12};
+    const Arc& arc = nand.cell.found.arc("A", "Y");
+    struct Case {
+        double slew, guess, learning_step;
+    };
+    // under the floor, over the ceiling, the guess the fastest, the input the fastest
+    std::vector<Case> cases = {{19e-12, 100e-12, 2e-12}, {205e-12, 300e-12, 20e-12}, {300e-12, 80e-12, 8e-12}, {60e-12, 200e-12, 6e-12}};
+
+    Pool pool(pool_settings("step-deck"));
+    std::vector<Job> jobs;
+    std::vector<ArcSweep> sweeps(cases.size());
+    for (size_t k = 0; k < cases.size(); ++k)
+        jobs.push_back(arc_job(nand.context, nand.cell, arc, arc.states.front(), {cases[k].slew}, {0.36e-15}, cases[k].guess, sweeps[k]));
+    auto results = pool.run(jobs);
+    for (size_t k = 0; k < cases.size(); ++k) {
+        read_arc_output(results[k].output, sweeps[k]);
+        std::vector<double> steps = echoed_steps(results[k].output);
+        ASSERT_EQ(steps.size(), 2u) << "case " << k;
+        EXPECT_NEAR(steps[0], cases[k].learning_step, 1e-6 * cases[k].learning_step) << "learning run of case " << k;
+
+        const std::string& output = results[k].output;
+        size_t at = output.find("@learn 0 0");
+        ASSERT_NE(at, std::string::npos);
+        std::vector<std::string> words = split_words(output.substr(at, output.find('\n', at) - at));
+        ASSERT_EQ(words.size(), 11u);
+        double first_slew = 0, second_slew = 0;
+        ASSERT_TRUE(parse_number(words[7], first_slew));
+        ASSERT_TRUE(parse_number(words[9], second_slew));
+        double expected = point_step(nand.context.step_rule, cases[k].slew, first_slew, second_slew);
+        EXPECT_NEAR(steps[1], expected, 1e-5 * expected) << "measured point of case " << k;
+    }
+}
+
+TEST(StepRuleClamp, ConfigurationHoldsTheRule) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_NEAR(config.step_share, 0.05, 1e-12);
+    EXPECT_NEAR(config.step_floor, 2e-12, 1e-20);
+    EXPECT_NEAR(config.step_ceiling, 20e-12, 1e-20);
+    EXPECT_TRUE(support::contains(support::failure_of([] { config_with("step_share     = 0.05", "step_share     = 0"); }), "above 0"));
+    EXPECT_TRUE(support::contains(support::failure_of([] { config_with("step_share     = 0.05", "step_share     = 1.5"); }), "at most 1"));
+    EXPECT_TRUE(support::contains(support::failure_of([] { config_with("step_floor_ps  = 2", "step_floor_ps  = 0"); }), "above 0"));
+    EXPECT_TRUE(support::contains(support::failure_of([] { config_with("step_ceiling_ps = 20", "step_ceiling_ps = 1.9"); }), "not be under"));
+    EXPECT_TRUE(support::contains(support::failure_of([] { config_with("step_ceiling_ps = 20", ""); }), "step_ceiling_ps"));
+}
 
 // pool limits
 
@@ -244,7 +400,7 @@ TEST(Characterise, LeastRiseCapacitanceAgreesWithAConstantCurrent) {
 
 TEST(Characterise, FirstPointLearntAgreesWithAFullySettledRun) {
     KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), 0.5, 100);
-    nand.context.max_step = 0.2e-12;
+    nand.context.step_rule = TimeStepRule{1, 0.2e-12, 0.2e-12};
     const Arc& arc = nand.cell.found.arc("A", "Y");
     ASSERT_EQ(arc.states.size(), 1u);
     std::vector<double> slews = {5e-12}, loads = {0.36e-15};
