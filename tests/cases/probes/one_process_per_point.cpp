@@ -150,8 +150,8 @@ std::string option_line(const Probe& probe) {
 // window after the ramp, as a per-point characteriser sets up one test for
 // each input transition and runs it at every grid point. With settle, the
 // time at which the output last enters 1% of the supply from its rail is
-// echoed too.
-std::string edge_deck(const Probe& probe, const std::string& options, const EdgeRun& run, double window, bool settle) {
+// echoed too. The maximum step is the point's own.
+std::string edge_deck(const Probe& probe, const std::string& options, const EdgeRun& run, double window, double max_step, bool settle) {
     const DeckContext& context = probe.context;
     const LibraryHeader& header = context.header;
     const Arc& arc = probe.the_arc();
@@ -183,7 +183,7 @@ std::string edge_deck(const Probe& probe, const std::string& options, const Edge
     std::string from = output_rises ? level(probe, header.slew_lower_rise) : level(probe, header.slew_upper_fall);
     std::string to = output_rises ? level(probe, header.slew_upper_rise) : level(probe, header.slew_lower_fall);
     deck += ".control\n";
-    deck += "tran " + values.at("step") + " " + general(stop, 10) + " 0 " + values.at("max_step") + "\n";
+    deck += "tran " + general(max_step / 2, 10) + " " + general(stop, 10) + " 0 " + general(max_step, 10) + "\n";
     deck += "meas tran delay trig v(" + input + ") val=" + level(probe, in_pct) + " " + in_edge + "=1 targ v(" + output +
             ") val=" + level(probe, out_pct) + " " + out_edge + "=last\n";
     deck += "meas tran slew trig v(" + output + ") val=" + from + " " + out_edge + "=last targ v(" + output + ") val=" + to + " " +
@@ -307,20 +307,26 @@ bool output_rises(const Probe& probe, const EdgeRun& run) {
     return run.input_rises ? !starts_high : starts_high;
 }
 
-void write_runs(const Probe& probe, const std::string& folder, const std::vector<EdgeRun>& runs, double window, bool settle) {
+// steps by point; a run missing from them takes the rule's floor
+using PointSteps = std::map<std::pair<size_t, size_t>, double>;
+
+void write_runs(const Probe& probe, const std::string& folder, const std::vector<EdgeRun>& runs, double window, const PointSteps& steps,
+                bool settle) {
     std::filesystem::create_directories(folder);
     write_file_atomic(folder + "/.spiceinit", Pool::spiceinit_text(probe.config.osdi_path()));
     std::string options = option_line(probe);
     std::string list;
     for (const EdgeRun& run : runs) {
-        write_file_atomic(folder + "/" + run_name(run) + ".sp", edge_deck(probe, options, run, window, settle));
+        auto found = steps.find({run.slew, run.load});
+        double step = found == steps.end() ? probe.context.step_rule.floor : found->second;
+        write_file_atomic(folder + "/" + run_name(run) + ".sp", edge_deck(probe, options, run, window, step, settle));
         list += run_name(run) + "\n";
     }
     write_file_atomic(folder + "/runs.txt", list);
 }
 
 struct TableRow {
-    double cell_rise = 0, cell_fall = 0;
+    double cell_rise = 0, cell_fall = 0, step = 0;
 };
 
 std::map<std::pair<size_t, size_t>, TableRow> read_project_table(const std::string& path, const Probe& probe) {
@@ -328,7 +334,7 @@ std::map<std::pair<size_t, size_t>, TableRow> read_project_table(const std::stri
     for (const std::string& line : split(read_file(path), '\n')) {
         if (trim(line).empty()) continue;
         std::vector<std::string> words = split_words(line);
-        if (words.size() != 6) throw Error(path + ": garbled line '" + line + "'");
+        if (words.size() != 7) throw Error(path + ": garbled line '" + line + "'");
         double i = number_of(words[0], "slew index", path), j = number_of(words[1], "load index", path);
         double slew = number_of(words[2], "slew", path), load = number_of(words[3], "load", path);
         if (i < 0 || j < 0 || i >= static_cast<double>(probe.slews().size()) || j >= static_cast<double>(probe.loads.size()))
@@ -336,7 +342,9 @@ std::map<std::pair<size_t, size_t>, TableRow> read_project_table(const std::stri
         auto key = std::make_pair(static_cast<size_t>(i), static_cast<size_t>(j));
         if (std::abs(slew - probe.slews()[key.first]) > 1e-6 * slew || std::abs(load - probe.loads[key.second]) > 1e-6 * load)
             throw Error(path + ": slew or load of another grid '" + line + "'");
-        if (!rows.emplace(key, TableRow{number_of(words[4], "cell_rise", path), number_of(words[5], "cell_fall", path)}).second)
+        TableRow row{number_of(words[4], "cell_rise", path), number_of(words[5], "cell_fall", path), number_of(words[6], "step", path)};
+        if (!(row.step > 0)) throw Error(path + ": a step that is not above 0 '" + line + "'");
+        if (!rows.emplace(key, row).second)
             throw Error(path + ": a point twice '" + line + "'");
     }
     if (rows.size() != probe.slews().size() * probe.loads.size())
@@ -400,12 +408,17 @@ int project_mode(const std::string& out) {
     if (totals.simulated_points != static_cast<int>(points))
         throw Error("the pool simulated " + std::to_string(totals.simulated_points) + " points, not " + std::to_string(points));
 
+    // each point's step by the rule on its own input slew and measured output slews
     const StateTables& tables = work.front().tables;
+    double derate = probe.context.header.slew_derate;
     std::string text;
     for (size_t i = 0; i < probe.slews().size(); ++i)
-        for (size_t j = 0; j < probe.loads.size(); ++j)
+        for (size_t j = 0; j < probe.loads.size(); ++j) {
+            double step = point_step(probe.context.step_rule, probe.slews()[i], tables.rise_transition.at(i, j) * derate,
+                                     tables.fall_transition.at(i, j) * derate);
             text += std::to_string(i) + " " + std::to_string(j) + " " + general(probe.slews()[i], 10) + " " + general(probe.loads[j], 10) +
-                    " " + general(tables.cell_rise.at(i, j), 12) + " " + general(tables.cell_fall.at(i, j), 12) + "\n";
+                    " " + general(tables.cell_rise.at(i, j), 12) + " " + general(tables.cell_fall.at(i, j), 12) + " " + general(step, 10) + "\n";
+        }
     write_file_atomic(out + "/project.table", text);
     write_file_atomic(out + "/project.totals", "decks " + std::to_string(totals.jobs) + "\npoints " + std::to_string(totals.simulated_points) +
                                                    "\nlearning_runs " + std::to_string(totals.jobs) + "\npool_wall " +
@@ -417,7 +430,7 @@ int project_mode(const std::string& out) {
 
 int sizing_mode(const std::string& out) {
     Probe probe = load_probe(Paths{});
-    write_runs(probe, out + "/sizing", sizing_runs(probe), sizing_window, true);
+    write_runs(probe, out + "/sizing", sizing_runs(probe), sizing_window, {}, true);
     return 0;
 }
 
@@ -452,7 +465,9 @@ int decks_mode(const std::string& out, const std::string& window_text) {
     double window = 0;
     if (!parse_number(window_text, window) || !(window > 0)) throw Error("a window in seconds, not '" + window_text + "'");
     Probe probe = load_probe(Paths{});
-    write_runs(probe, out + "/per_point", table_runs(probe), window, false);
+    PointSteps steps;
+    for (const auto& [point, row] : read_project_table(out + "/project.table", probe)) steps[point] = row.step;
+    write_runs(probe, out + "/per_point", table_runs(probe), window, steps, false);
     return 0;
 }
 
