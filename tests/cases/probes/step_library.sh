@@ -47,7 +47,8 @@ for run in rule half; do
     else
         cp config/asap7.toml "$out/$run/asap7.toml"
     fi
-    build/cmake/epoch-arcs --config "$out/$run/asap7.toml" --build "$out/$run/build" discover --flavour R $library > "$out/$run/discover.log" ||
+    # shellcheck disable=SC2086
+    build/cmake/epoch-arcs --config "$out/$run/asap7.toml" --build "$out/$run/build" discover $library --flavour R > "$out/$run/discover.log" ||
         fail "discovery failed; see $out/$run/discover.log"
     # shellcheck disable=SC2086
     build/cmake/epoch-arcs --config "$out/$run/asap7.toml" --build "$out/$run/build" characterise --flavour R --corner "$corner" \

@@ -182,7 +182,7 @@ Change compare(const std::vector<PointReading>& rule, const std::vector<PointRea
             double share = std::abs(a - b) / std::abs(b);
             if (share > change.slew) {
                 change.slew = share;
-                change.slew_at = where + " " + edge + " edge";
+                change.slew_at = where + " " + edge + " edge, " + fixed(a * 1e12, 4) + " against " + fixed(b * 1e12, 4) + " ps";
             }
         }
     }
@@ -197,12 +197,13 @@ int shares_mode(const Setup& setup, const std::string& out, const std::vector<do
     std::vector<double> loads = {0.36e-15, 23.04e-15};
 
     std::cout << padded("supply", 8) << padded("share", 7) << padded("slews ps", 20) << padded("steps ps", 14) << padded("delay", 9)
-              << padded("slew", 9) << padded("ngspice s", 11) << "worst delay" << std::endl;
+              << padded("slew", 9) << padded("ngspice s", 11) << "worst delay; worst slew" << std::endl;
     bool all_pass = true;
     std::vector<bool> share_passes(shares.size(), true);
     for (size_t s = 0; s < supplies.size(); ++s) {
         const Supply& supply = supplies[s];
-        // the smallest slew, the planning measurement's worst row and the index's last
+        // the smallest slew, the index's last, and 452.5 ps, where the output
+        // at 0.36 fF slews several times faster than its input
         std::vector<double> slews = {5e-12, 452.5e-12};
         if (last_slews.at(s) > slews.back() * (1 + 1e-9)) slews.push_back(last_slews.at(s));
         Pool pool(supply_pool(setup, supply, out + "/shares/" + supply.process + "_" + general(supply.vdd, 3)));
@@ -253,7 +254,7 @@ int shares_mode(const Setup& setup, const std::string& out, const std::vector<do
             std::cout << padded(supply.name, 8) << padded("1/" + fixed(1 / shares[k], 0), 7) << padded(slew_list, 20)
                       << padded(fixed(least * 1e12, 2) + "-" + fixed(greatest * 1e12, 2), 14) << padded(fixed(100 * change.delay, 1) + "%", 9)
                       << padded(fixed(100 * change.slew, 3) + "%", 9) << padded(fixed(rule_seconds, 2) + "/" + fixed(half_seconds, 2), 11)
-                      << change.delay_at << std::endl;
+                      << change.delay_at << "; slew " << change.slew_at << std::endl;
             if (change.delay > 1) share_passes[k] = all_pass = false;
         }
     }
