@@ -10,8 +10,9 @@
 * carries on to the points after it, since an output that waits for another
 * (FAx1's SN on CON) settles later than the arc's; a doubling while learning
 * does not. Each point's maximum step is {{step_share}} of the fastest of
-* its input slew and the two output slews expected for its windows, kept
-* within {{step_floor}} and {{step_ceiling}} s, and is echoed (@step). A
+* its input slew and the two output slews of the point its windows come
+* from, kept within {{step_floor}} and {{step_ceiling}} s, and is echoed
+* (@step); a heavier load or a longer ramp only slows the output. A
 * transient that ngspice stops short is run once more with looser options
 * and a tenth of the point's step (@retry), as signoff runs its own; a
 * second stop fails the point. Each try echoes its stop time, against which
@@ -75,25 +76,30 @@ foreach slew $slews
         let e2 = $row_d2 + add
         let f1 = $row_s1
         let f2 = $row_s2
+        let n1 = $row_s1
+        let n2 = $row_s2
       else
         let grow = $load / $last_load
         let e1 = $d1 * grow
         let e2 = $d2 * grow
         let f1 = $s1 * grow
         let f2 = $s2 * grow
+        let n1 = $s1
+        let n2 = $s2
       end
       let w1 = (1.3 * (abs(e1) + 2 * f1) + 5e-12) * $wscale
       let w2 = (1.3 * (abs(e2) + 2 * f2) + 5e-12) * $wscale
       set w1 = "$&w1"
       set w2 = "$&w2"
 
-      * maximum step
+      * maximum step, from the neighbour's slews as measured: the load
+      * scaling of the windows overstates a light load's slew
       let tscale = $slew
-      if f1 < tscale
-        let tscale = f1
+      if n1 < tscale
+        let tscale = n1
       end
-      if f2 < tscale
-        let tscale = f2
+      if n2 < tscale
+        let tscale = n2
       end
       let hmax = {{step_share}} * tscale
       if hmax < {{step_floor}}

@@ -164,10 +164,11 @@ TEST(StepRuleClamp, PointStepAgainstAHandCalculation) {
     EXPECT_THROW(check_step_rule(TimeStepRule{0.1, 2e-12, 1.9e-12}, "rule"), Error);
 }
 
-// The deck's own arithmetic, read from its @step lines. A one-point deck's
-// learning run takes the input slew and the first guess for both output
-// slews, so its step is known by hand; the measured point then takes the
-// slews it learnt, and its step must be what point_step gives for them.
+// The deck's own arithmetic, read from its @step lines. A deck's learning
+// run takes the input slew and the first guess for both output slews, so
+// its step is known by hand. The first measured point then takes the slews
+// it learnt, and the second the first point's measured slews, not scaled by
+// the load step; each must be what point_step gives for them.
 TEST(StepRuleClamp, DeckStepsAgainstAHandCalculation) {
     KitCell nand("NAND2xp5_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
     nand.context.step_rule = TimeStepRule{0.1, 2e-12, 20e-12};
@@ -182,24 +183,27 @@ TEST(StepRuleClamp, DeckStepsAgainstAHandCalculation) {
     std::vector<Job> jobs;
     std::vector<ArcSweep> sweeps(cases.size());
     for (size_t k = 0; k < cases.size(); ++k)
-        jobs.push_back(arc_job(nand.context, nand.cell, arc, arc.states.front(), {cases[k].slew}, {0.36e-15}, cases[k].guess, sweeps[k]));
+        jobs.push_back(arc_job(nand.context, nand.cell, arc, arc.states.front(), {cases[k].slew}, {0.36e-15, 0.72e-15}, cases[k].guess,
+                               sweeps[k]));
     auto results = pool.run(jobs);
     for (size_t k = 0; k < cases.size(); ++k) {
         read_arc_output(results[k].output, sweeps[k]);
         std::vector<double> steps = echoed_steps(results[k].output);
-        ASSERT_EQ(steps.size(), 2u) << "case " << k;
+        ASSERT_EQ(steps.size(), 3u) << "case " << k;
         EXPECT_NEAR(steps[0], cases[k].learning_step, 1e-6 * cases[k].learning_step) << "learning run of case " << k;
 
         const std::string& output = results[k].output;
-        size_t at = output.find("@learn 0 0");
-        ASSERT_NE(at, std::string::npos);
-        std::vector<std::string> words = split_words(output.substr(at, output.find('\n', at) - at));
-        ASSERT_EQ(words.size(), 11u);
-        double first_slew = 0, second_slew = 0;
-        ASSERT_TRUE(parse_number(words[7], first_slew));
-        ASSERT_TRUE(parse_number(words[9], second_slew));
-        double expected = point_step(nand.context.step_rule, cases[k].slew, first_slew, second_slew);
-        EXPECT_NEAR(steps[1], expected, 1e-5 * expected) << "measured point of case " << k;
+        for (auto [tag, step] : {std::pair{"@learn 0 0", steps[1]}, std::pair{"@point 0 0", steps[2]}}) {
+            size_t at = output.find(tag);
+            ASSERT_NE(at, std::string::npos) << tag;
+            std::vector<std::string> words = split_words(output.substr(at, output.find('\n', at) - at));
+            ASSERT_EQ(words.size(), 11u);
+            double first_slew = 0, second_slew = 0;
+            ASSERT_TRUE(parse_number(words[7], first_slew));
+            ASSERT_TRUE(parse_number(words[9], second_slew));
+            double expected = point_step(nand.context.step_rule, cases[k].slew, first_slew, second_slew);
+            EXPECT_NEAR(step, expected, 1e-5 * expected) << "the point after " << tag << " in case " << k;
+        }
     }
 }
 

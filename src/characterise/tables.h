@@ -72,8 +72,8 @@ nlohmann::json to_json(const CellTables& tables);
 CellTables cell_tables_from_json(const nlohmann::json& json, const std::string& source);
 
 // Each table point's maximum time step: share of the smaller of its input
-// slew and the faster of its expected output slews, kept within floor and
-// ceiling (seconds)
+// slew and the faster output slew of the point its windows come from, kept
+// within floor and ceiling (seconds)
 struct TimeStepRule {
     double share = 0.05;
     double floor = 2e-12;
