@@ -136,11 +136,62 @@ In CI the comparison covers the six cells in three flavours. Twelve of the 18 ce
 
 Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. The first point of a deck has no neighbour, so it is run once from the first guess (20 ps for every delay and slew, or the row before plus the longer ramp in a deck that follows measured rows) to learn its delays and slews, and then run again and measured with windows made from them. Every output must sit within 1% of the supply of its level, from the truth table, when the input falls and at the end, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. A doubling on a measured point carries on to the points after it, because FAx1's SN settles after CON, and a doubling while learning does not. No failed run is given a default.
 
-The learning run exists because a first guess can let the output settle only just inside 1%. For NAND4xp25 A to Y (B=1 C=1 D=1) at 0.50 V, 100 C, 5 ps and 0.36 fF, Y sat 0.89% of the supply from the rail at the end of the first guess's window, and the rise that followed was timed 0.12 ps early (design review A3). At a maximum step of 0.2 ps the measured point and a second run with 2 ns windows agree within 0.0009 ps on that rise (14.9548 against 14.9557 ps), while the learning run alone is 0.13 ps early (``Characterise.FirstPointLearntAgreesWithAFullySettledRun``, which also bounds both slews and the fall delay to 0.01 ps). At the 2 ps step of the decks the same comparison differs by 0.0105 ps, because runs whose windows differ take different time points: fully settled runs with windows from 1.5 to 20 times the learnt ones gave 14.9296 to 14.9393 ps. ``tests/cases/probes/window_saving.sh`` runs the whole 7 x 7 table with per-point windows against one window for the table at the 2 ps step; in its run at commit 77beb92 every one of the 98 delays agreed within 0.0079 ps, the first point's rise within 0.0037 ps, and the learning runs added 0.19 ns to the 111.0 ns simulated (one window: 331.1 ns).
+The learning run exists because a first guess can let the output settle only just inside 1%. For NAND4xp25 A to Y (B=1 C=1 D=1) at 0.50 V, 100 C, 5 ps and 0.36 fF, Y sat 0.89% of the supply from the rail at the end of the first guess's window, and the rise that followed was timed 0.12 ps early (design review A3). At a maximum step of 0.2 ps the measured point and a second run with 2 ns windows agree within 0.0009 ps on that rise (14.9548 against 14.9557 ps), while the learning run alone is 0.13 ps early (``Characterise.FirstPointLearntAgreesWithAFullySettledRun``, which also bounds both slews and the fall delay to 0.01 ps). At the step that the decks take there, the rule's 2 ps floor, the same comparison differs by 0.0105 ps, because runs whose windows differ take different time points: fully settled runs with windows from 1.5 to 20 times the learnt ones gave 14.9296 to 14.9393 ps. ``tests/cases/probes/window_saving.sh`` runs the whole 7 x 7 table with per-point windows against one window for the table at the 2 ps step; in its run at commit 77beb92 every one of the 98 delays agreed within 0.0079 ps, the first point's rise within 0.0037 ps, and the learning runs added 0.19 ns to the 111.0 ns simulated (one window: 331.1 ns).
 
-Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The maximum time step is 2 ps, and the options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``). Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger, and the unit test ``BothSupplies/StepRule`` shows it for NAND4xp25 A to Y at the smallest and largest slew (5 and 1280 ps) and load (0.36 and 23.04 fF), at 0.70 V and 25 C and at 0.50 V and 100 C. When the test ran at commit 8f5a913, the largest change was 7.7% of the allowed change at 0.70 V and 26.2% at 0.50 V.
+Delays are taken between the input and output thresholds of the kit header (50%), and slews between 10% and 90% over the derate. The options are those of signoff's own fine runs (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``).
 
-ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at 6.325 ns, again the start of the falling input, under both option sets, and ran through at a tenth of the maximum step. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5`` and a maximum step of 0.2 ps, as signoff runs its own a second time with looser options and a shorter step, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
+Each point's maximum time step follows that point's own time scale, the smallest of its input slew and the two output slews measured at the point that its windows come from (the point before it in the row, or the first point of the row before), or the first guess in the learning run. The step is 1/20 of that scale, never under 2 ps and never over 20 ps (``step_share``, ``step_floor_ps`` and ``step_ceiling_ps`` in ``[characterise]`` of ``config/asap7.toml``), and the deck echoes it for each point on an ``@step`` line. The faster of the input and output edges sets the step because a slow ramp can drive a fast output: NAND2xp5 A to Y at 0.50 V, 100 C, 452.5 ps and 0.36 fF falls in 79.6 ps. Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger.
+
+The share was chosen by measurement with ``tests/cases/probes/step_share.sh``, run at commit 326f28f pinned to two cores. The probe first finds where each supply's slew index ends, from AOI211xp5 A1 to Y at 23.04 fF, whose output slew at the heaviest load is the greatest in every library of the release (section 4.2). It gives the release's 1810.2 ps at 0.50 V and 905.1 ps at 0.70 V, and 1280 ps at 0.63 V and 452.5 ps at 0.77 V, whose corners have no library yet. It then runs NAND2xp5 A to Y at 5 ps, at 452.5 ps and at that last slew, each slew row a deck of its own, with 0.36 and 23.04 fF, at each supply at the conditions of its corner, for four shares and for half of each (share, floor and ceiling all halved). The table gives the largest delay change from halving, as a share of the allowed change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - models, temperature
+     - last slew
+     - 1/5
+     - 1/10
+     - 1/20
+     - 1/40
+   * - 0.50 V
+     - TT, 100 C
+     - 1810.2 ps
+     - 181.8%
+     - 181.8%
+     - 51.7%
+     - 15.2%
+   * - 0.63 V
+     - SS, 100 C
+     - 1280 ps
+     - 193.0%
+     - 261.5%
+     - 65.3%
+     - 17.5%
+   * - 0.70 V
+     - TT, 25 C
+     - 905.1 ps
+     - 42.0%
+     - 215.4%
+     - 46.8%
+     - 15.7%
+   * - 0.77 V
+     - FF, 0 C
+     - 452.5 ps
+     - 16.1%
+     - 113.5%
+     - 26.2%
+     - 19.3%
+
+1/20 is the largest share that holds every delay at every supply, and it is the share of ``config/asap7.toml``. The worst points are the first output edge at the last slew and 0.36 fF, where a light load follows a slow ramp. The changes do not fall steadily with the share: at 0.70 and 0.77 V the 1/5 decks pass where 1/10 does not. At 1/20 the slews moved by up to 0.454% (0.63 V, 1280 ps, 0.36 fF); the halving rule bounds delays only. The unit test ``FourSupplies/StepRule.HalvingTheRuleHoldsDelays`` keeps this measurement at the smallest and largest slew and load of each supply (5 ps and the last slew, 0.36 and 23.04 fF). When it ran at commit 326f28f, the largest delay changes were 51.7%, 65.3%, 46.8% and 26.2% of the allowed change at 0.50, 0.63, 0.70 and 0.77 V, and the slews moved by up to 0.388%, 0.454%, 0.339% and 0.421%. ``StepRuleClamp.DeckStepsAgainstAHandCalculation`` runs decks of one slew and two loads (0.36 and 0.72 fF) at a share of 1/10 whose learning runs have time scales of 19, 205, 80 and 60 ps, and reads the steps that the deck echoes: 2 ps (raised to the floor), 20 ps (cut to the ceiling), 8 ps (an output the fastest) and 6 ps (the input the fastest). Each measured point's step must then be the rule applied to the slews learnt for the first point and to the first point's measured slews, unscaled, for the second. ``StepRuleClamp.PointStepAgainstAHandCalculation`` holds the same arithmetic in C++.
+
+``tests/cases/probes/step_library.sh`` gives the same evidence for a whole library. It characterised every library cell of R at fresh_tt_0p50v_100c (2442 points, 4704 delays) at the rule and with its share, floor and ceiling halved, each in a scratch build with an empty cache, at commit 326f28f pinned to two cores. The rule's run took 250.0 s of wall time and the halved one 409.2 s. 28 of the 4704 delays moved by more than 0.2% or 0.1 ps, by up to 0.113 ps (112.9% of the allowed change, AOI211xp5 C to Y fall at 20 ps and 0.36 fF). All 28 are at input slews of 10 and 20 ps, where the two runs take their floors, 2 ps against 1 ps, which are also the steps of the old fixed 2 ps decks and their halving. These misses belong to the 2 ps floor, not to the share, and they stand as an open weakness of the floor. The slews moved by up to 0.53% (NAND4xp25 A to Y rise at 1810.2 ps and 0.36 fF), and 1114 of them by more than 0.2% or 0.1 ps.
+
+The first version of the rule took the time scale from the output slews of the windows' estimate, the neighbour's scaled by the load step, which doubles a light load's slew. With the decks of commit 6ca8b9f the same probe found 219 delays past the halving rule, by up to 184.4% of the allowed change (NOR2xp33 A to Y rise at 905.1 ps and 0.72 fF), 126 of them at 0.72 fF. The deck therefore takes the neighbour's slews as measured. In the rule's run of that library every output slew grows with the load, and only 44 first-column slews fall below the row before, by at most 0.5% and only at 10 and 20 ps, where the step is the floor. The neighbour's slews are thus no longer than the point's own where the share sets the step.
+
+The pin capacitance, loads and chain decks keep a fixed maximum step at the rule's floor, 2 ps. Their input slews are 5 to 20 ps, where the rule gives the floor anyway. The fan-out decks keep their own 0.5 ps (``[fanout] max_step_ps``, section 7.6), and ``decks/vth.sp`` is a DC sweep. The text of every table deck changed with the rule, so the first run after the change is cold for every arc deck (the tables, the derate check and the second route), while the pin capacitance, loads, chain and fan-out decks keep their text and their cache entries.
+
+ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at 6.325 ns, again the start of the falling input, under both option sets, and ran through at a tenth of the maximum step. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5`` and a tenth of the point's maximum step, as signoff runs its own a second time with looser options and a shorter step, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
 
 A run in which ngspice notes that it started a transient operating point, because no direct method found the operating point, fails with the cell, state and point named.
 
@@ -1078,7 +1129,7 @@ The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 i
 
 The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joined ``make release`` after that, each on the same cache. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain. ``make release`` of commit f8b910d characterised NAND2xp5 and NOR2xp33 in the 15 libraries, in 441.6 s of the pool's wall time over 16 characterisation runs (16 to 20 decks a library, and 4 more to bring L's fresh 0.70 V library to the slew index it shares with the aged one), and stopped with exit 2 after 763 s because two NOR2xp33_R derates missed and were not yet listed (design review M1). With them listed, ``make release`` of commit f6464f1 ended with exit 0 in 348 s. ``make release`` of commit 6eb3bdc, whose reports are committed, ended with exit 0 in 731 s beside a CI run on two other cores. It simulated the 36 fan-out decks (3.6 to 12.5 s each) and took every other deck from the cache, and every sign-off ended SIGNOFF PASS. Its steps were not timed one by one.
 
-``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (its row split, learning run and per-point windows, through its two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs), with one fixed window of 2540 ps for the whole table, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), the same options, models, step and thresholds, two processes at a time. Every one of the 168 delays agrees within 0.0120 ps (0.06%). In three runs of commit 5509a81 pinned to two otherwise idle cores (2026-12-20), the project's decks took 40.55, 47.39 and 44.58 s of wall time and 39.74, 46.42 and 43.77 s of ngspice process time, and one process a point 31.91, 34.16 and 34.62 s of wall time and 60.90, 65.01 and 65.92 s of process time. One process a point thus used 1.40 to 1.53 times the project's ngspice time (1.51 in the median run), but finished one table alone in 0.72 to 0.79 times its wall time, because a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
+``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (their row split, learning run, per-point windows and per-point steps, through the two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs). The one-process runs share one fixed window of 2540 ps, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), and take the same options, models and thresholds, each at the step that the rule gives for its point's own input slew and measured output slews, two processes at a time. Every one of the 168 delays agrees within 0.085 ps (0.07%). In three runs of commit 326f28f pinned to cores 6 and 7 (2026-12-21), the project's decks took 17.65, 17.57 and 15.03 s of wall time and 16.64, 16.07 and 14.01 s of ngspice process time, and one process a point 19.39, 17.89 and 16.39 s of wall time and 31.96, 28.23 and 30.16 s of process time. One process a point thus used 1.76 to 2.15 times the project's ngspice time (1.92 in the median run) and 1.02 to 1.10 times its wall time, although a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 
 On this machine the square-root-of-two grid and the learning run cost NAND4xp25 at fresh_tt_0p70v_100c 312 points in 54.6 s against 284 points in 45.7 s on the doubled grid without learning (commit 1b54afa), both pinned to the same two cores: 10% more points and 19% more time.
 

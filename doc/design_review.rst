@@ -34,7 +34,7 @@ The first review of the plan came before any design work, and looked at ordinary
      - One window per table priced every point at the slowest, and the 0.50 V part of the sample overran the CI budget.
      - high
      - ``decks/arc.sp`` gives each point its own windows from the point run before it, and doubles a window that has not let the output settle within 1% of the rail.
-     - The CI run, which characterises both 0.50 V corners of the sample, and ``BothSupplies/StepRule`` (four corner points at 0.50 V, 100 C). ``tests/cases/probes/window_saving.sh`` measured one whole 0.50 V table (NAND4xp25 A to Y): per-point windows simulate 110.8 ns against 324.7 ns for one window (section 5.5 and 8 of the datasheet).
+     - The CI run, which characterises both 0.50 V corners of the sample, and ``FourSupplies/StepRule`` (four corner points of NAND2xp5 A to Y at each supply). ``tests/cases/probes/window_saving.sh`` measured one whole 0.50 V table (NAND4xp25 A to Y): per-point windows simulate 110.8 ns against 324.7 ns for one window (section 5.5 and 8 of the datasheet).
    * - R4
      - One scalar derate left 5% at both ends of NAND4xp25 A to Y rise at 0.50 V, and three diagonal check points could not see it.
      - high
@@ -53,8 +53,8 @@ The first review of the plan came before any design work, and looked at ordinary
    * - R7
      - A 2 ps step moved an 8.26 ps delay by 0.72%, over a 0.2% rule.
      - medium
-     - The rule is 0.2% or 0.1 ps, whichever is larger.
-     - ``BothSupplies/StepRule.HalvingTheStepHoldsDelays`` at 0.70 V, 25 C and at 0.50 V, 100 C, smallest and largest slew and load.
+     - The rule is 0.2% or 0.1 ps, whichever is larger. Each point's maximum step later became a share of its own time scale (datasheet section 4.1).
+     - ``FourSupplies/StepRule.HalvingTheRuleHoldsDelays`` at 0.50, 0.63, 0.70 and 0.77 V at the conditions of their corners, smallest and largest slew and load, and ``StepRuleClamp.*``.
    * - R8
      - The template's loads gave INVx8 one eighth of its range and the small cells twice their limit.
      - medium
