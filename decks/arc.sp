@@ -12,7 +12,7 @@
 * does not. Each point's maximum step is {{step_share}} of the fastest of
 * its input slew and the two output slews of the point its windows come
 * from, kept within {{step_floor}} and {{step_ceiling}} s, and is echoed
-* (@step); a heavier load or a longer ramp only slows the output. A
+* (@step); a heavier load or a longer ramp mostly slows the output. A
 * transient that ngspice stops short is run once more with looser options
 * and a tenth of the point's step (@retry), as signoff runs its own; a
 * second stop fails the point. Each try echoes its stop time, against which
