@@ -991,6 +991,70 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
 
 The step times move with the machine's load: the same decks took 274.8 s and 320.1 s at ref_tt_0p70v_25c and 686.4 s and 618.9 s at fresh_tt_0p50v_100c in two CI runs on this machine beside other runs. The CI run of commit c5e5d9e, which still characterised FAx1_R's candidate, took about 3907 s: the candidate alone took 1279 s (66 decks, 1272 points), and its sign-off and unequal-load check another 54 s. FAx1's candidate is therefore built by ``make release`` alone (design review E1), and CI keeps the five R cells at the three fresh corners and three of them at the two aged ones.
 
+The step rule of section 4.1 was timed on the CI sample's characterisation, cold, before and after the change, on the same two cores of this machine in one sitting (2026-12-21). ``/usr/bin/time -v taskset -c 0,1 build/cmake/epoch-arcs sample`` ran in a clean clone of commit d6f6d1d (a fixed 2 ps step) from 05:11 UTC and in one of commit 326f28f (the rule) from 05:54 UTC, each with an empty cache, while other sessions ran on the machine's other cores. Both ran the same decks and points, and both ended with exit 0. The table gives each library's figures from its ``characterise`` line, and the sample's from its last line; points count table points and pin capacitance runs. The whole command took 1766.67 s before and 857.48 s after (``/usr/bin/time``), 3436.1 s and 1627.4 s of user and system time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - decks
+     - points
+     - wall time, 2 ps step
+     - wall time, step rule
+     - points a second, 2 ps step
+     - points a second, step rule
+     - ratio of wall times
+   * - R, ref_tt_0p70v_25c
+     - 174
+     - 2050
+     - 324.7 s
+     - 215.2 s
+     - 6.31
+     - 9.53
+     - 1.51
+   * - R, fresh_tt_0p70v_100c
+     - 146
+     - 2050
+     - 294.4 s
+     - 188.0 s
+     - 6.96
+     - 10.91
+     - 1.57
+   * - R, aged_tt_0p70v_100c
+     - 86
+     - 1174
+     - 176.1 s
+     - 86.2 s
+     - 6.67
+     - 13.61
+     - 2.04
+   * - R, fresh_tt_0p50v_100c
+     - 174
+     - 2442
+     - 606.1 s
+     - 235.2 s
+     - 4.03
+     - 10.38
+     - 2.58
+   * - R, aged_tt_0p50v_100c
+     - 86
+     - 1398
+     - 357.4 s
+     - 124.7 s
+     - 3.91
+     - 11.21
+     - 2.87
+   * - the sample, in all
+     - 666
+     - 9114
+     - 1766.6 s
+     - 857.5 s
+     - 5.16
+     - 10.63
+     - 2.06
+
+The rule saves most where the slow rows are, 2.6 to 2.9 times at 0.50 V against 1.5 to 2.0 times at 0.70 V. The reference corner's pool kept ngspice busy 84.5% of its wall time in the run after the change, against 92.4% before, so part of the difference there is the machine's load. Read against each other, the two runs' tables agree within 0.2% or 0.1 ps in 17468 of their 17472 delays. The four others differ by at most 0.224 ps (-0.26%, 131.9% of the allowed change, NOR2xp33 A to Y rise at fresh_tt_0p50v_100c, 1810.2 ps and 0.36 fF), and the slews by at most 0.64% (NAND4xp25 A to Y rise at the same point), read by the helper of ``tests/cases/probes/step_library.sh``.
+
 The cold release was run as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone of commit d0fbd8a with an empty cache and an empty HOME, each pinned to two cores of its own with two workers (2026-12-20). R took 5701.5 s with its two FAx1 candidates, L 2350.0 s and SL 2090.9 s, after 240 s, 244 s and 240 s to set up and build. Run one after another on two workers, the characterisation would take the sum of the libraries' wall times below, 10121.8 s (2 h 49 min); that sum was not measured as one run. The three caches were then gathered into one clean clone of commit b9d57bf, where ``make release`` ran everything after the characterisation (section 7.2) from that cache: the derate check of L and SL had already run in a scratch build of the same decks (792 s on two workers), so only R's derate decks, the second routes and the unequal-load decks were simulated there. The table gives each library's share. Points count table points and pin capacitance runs, and the learning run of each deck's first point comes on top. ngspice's share is the ngspice processes' user and system time over two workers times the pool's wall time, read from the operating system's accounting of each finished process (``wait4``); the rest is the pool's own work (deck writing, cache, parsing) and workers waiting at the end of a round.
 
 .. list-table::
