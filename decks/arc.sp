@@ -9,12 +9,14 @@
 * and after {{tries}} tries the point fails. A doubling on a measured point
 * carries on to the points after it, since an output that waits for another
 * (FAx1's SN on CON) settles later than the arc's; a doubling while learning
-* does not. A transient that
-* ngspice stops short is run once more with looser options and a tenth of
-* the maximum step (@retry), as signoff runs its own; a second stop fails
-* the point. Each
-* try echoes its stop time, against which the reader judges an ngspice
-* failure at the very last step.
+* does not. Each point's maximum step is {{step_share}} of the fastest of
+* its input slew and the two output slews of the point its windows come
+* from, kept within {{step_floor}} and {{step_ceiling}} s, and is echoed
+* (@step); a heavier load or a longer ramp mostly slows the output. A
+* transient that ngspice stops short is run once more with looser options
+* and a tenth of the point's step (@retry), as signoff runs its own; a
+* second stop fails the point. Each try echoes its stop time, against which
+* the reader judges an ngspice failure at the very last step.
 
 .include "{{models}}"
 .temp {{temp}}
@@ -74,17 +76,46 @@ foreach slew $slews
         let e2 = $row_d2 + add
         let f1 = $row_s1
         let f2 = $row_s2
+        let n1 = $row_s1
+        let n2 = $row_s2
       else
         let grow = $load / $last_load
         let e1 = $d1 * grow
         let e2 = $d2 * grow
         let f1 = $s1 * grow
         let f2 = $s2 * grow
+        let n1 = $s1
+        let n2 = $s2
       end
       let w1 = (1.3 * (abs(e1) + 2 * f1) + 5e-12) * $wscale
       let w2 = (1.3 * (abs(e2) + 2 * f2) + 5e-12) * $wscale
       set w1 = "$&w1"
       set w2 = "$&w2"
+
+      * maximum step, from the neighbour's slews as measured: the load
+      * scaling of the windows overstates a light load's slew
+      let tscale = $slew
+      if n1 < tscale
+        let tscale = n1
+      end
+      if n2 < tscale
+        let tscale = n2
+      end
+      let hmax = {{step_share}} * tscale
+      if hmax < {{step_floor}}
+        let hmax = {{step_floor}}
+      end
+      if hmax > {{step_ceiling}}
+        let hmax = {{step_ceiling}}
+      end
+      let hstep = hmax / 2
+      let rmax = hmax / 10
+      let rstep = hmax / 20
+      set hmax = "$&hmax"
+      set hstep = "$&hstep"
+      set rmax = "$&rmax"
+      set rstep = "$&rstep"
+      echo "@step $i $j $hmax"
 
       * run, lengthening the windows until the output settles
       set tries = 0
@@ -106,9 +137,9 @@ foreach slew $slews
         end
         echo "@run $i $j $tries $tstop"
         if $fallback = 1
-          tran {{retry_step}} $tstop 0 {{retry_max_step}}
+          tran $rstep $tstop 0 $rmax
         else
-          tran {{step}} $tstop 0 {{max_step}}
+          tran $hstep $tstop 0 $hmax
         end
         let tend = time[length(time) - 1]
         let stopped = 0
