@@ -470,7 +470,7 @@ The margins to the 5% bound are small, 0.4% to 0.6%, and the worst points moved 
 
 A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.013524 and c = -0.01534619 in the aged library. At 226.274 ps and 2.03647 fF (u = v = 0.414214 in the cell of 160 to 320 ps and 1.44 to 2.88 fF) the fresh library's corners 57.9822, 80.3522, 76.7982 and 106.283 ps interpolate to 67.2482 and 89.0112 ps along load and 76.2627 ps between them, and 1.013524 x 76.2627 - 0.01534619 x 226.274 = 73.822 ps, which is the report's 73.82 ps (the aged run gives 76.66 ps, -3.71%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
 
-The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Only groups whose rise and fall derates both pass count, because a derate that misses is dropped from the library (design review M8). Over the CI sample's five aged cells it is MAJIxp5 B to Y when !A & C at aged_tt_0p50v_100c (69.58 ps past; on the doubled grid it was C to Y), and over the release's seven cells in all three flavours AOI211xp5_R C to Y's default group at the same corner (78.90 ps past). The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of every group of MAJIxp5 B to Y in the writer, and the check, which reads the written library, misses on them.
+The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Only groups whose rise and fall derates both pass count, because a derate that misses is dropped from the library (design review M8). Over the CI sample's six aged cells on the step rule's decks it is NOR2xp33_R A to Y at aged_tt_0p50v_100c (77.04 ps past, in the CI run of section 8). On the fixed 2 ps step it was MAJIxp5 B to Y when !A & C (69.58 ps past), because NOR2xp33's A to Y rise derate missed by 0.01 points there and was dropped; on the new decks it passes at -4.97%. The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of NOR2xp33_R A to Y in the writer, and the check, which reads the written library, misses on them.
 
 5.7 Process corners and degradation models
 ------------------------------------------
