@@ -622,7 +622,10 @@ int main(int argc, char** argv) {
                     for (int round = 0; round < 4; ++round) {
                         for (const std::string& each_corner : group) {
                             if (last.count(each_corner) && last[each_corner] >= least * (1 - 1e-9)) continue;
-                            StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), least);
+                            // pin capacitance plays no part in the grid, and at idm_ff_0p77v_0c ngspice finds
+                            // no direct operating point for AOI211xp5_R's A1 and A2 with B = C = 1
+                            StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), least,
+                                                                    set.writes(each_flavour, each_corner));
                             timed("characterise " + each_flavour + " " + each_corner, totals);
                             last[each_corner] = totals.last_slew;
                             least = std::max(least, totals.last_slew);

@@ -154,7 +154,7 @@ std::string aged_netlist_path(const std::string& folder, const std::string& corn
 }
 
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
-                               const std::vector<std::string>& cells, double least_last) {
+                               const std::vector<std::string>& cells, double least_last, bool capacitance) {
     auto start = std::chrono::steady_clock::now();
 
     std::vector<std::string> names;
@@ -174,7 +174,7 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
         contexts.push_back(cell_context(paths, flavour, name, simulated_netlist_path(config, paths, flavour, corner_name, name)));
     Pool pool(pool_settings(config, paths, context));
 
-    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool, least_last);
+    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool, least_last, capacitance);
     for (const CellTables& cell : tables) write_file_atomic(tables_path(paths, corner_name, cell.cell), to_json(cell).dump(1) + "\n");
 
     StageTotals totals;

@@ -42,9 +42,10 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
 
 // stage 5 for one flavour and corner, from the files of stages 1, 2 and,
 // at an aged corner, 4; the slew index is extended at least to least_last
-// (seconds), so that libraries of one supply can share it
+// (seconds), so that libraries of one supply can share it; a corner that
+// only sets a grid is characterised without its pin capacitance
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
-                               const std::vector<std::string>& cells, double least_last = 0);
+                               const std::vector<std::string>& cells, double least_last = 0, bool capacitance = true);
 
 // a Liberty file to write: its library name, path and any header lines of its own
 struct LibraryTarget {
