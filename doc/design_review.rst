@@ -495,3 +495,68 @@ The fifth review read the plan after it was extended to the guardband paper's fa
      - low
      - Fixed. Each sweep reads HFIN and TFIN from its own card, so FF and SS are judged at 375 nA and 330 nA.
      - ``ThresholdKit.CriterionCurrentOfEachProcessCard`` and ``ThresholdKit.RvtFastBelowTypicalBelowSlow``.
+
+12 Findings while building the step rule, the process corners and the rings
+============================================================================
+
+Building the step rule, the kit's FF and SS corners with the aged tables that set their grids, both degradation models and the ring oscillators showed the cases below. Each stands with its fix or the reason for none, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - W1
+     - At the 2 ps floor the step fails the halving rule on 28 of 4704 delays of R's fresh_tt_0p50v_100c library, all at 10 to 20 ps input slews, the worst AOI211xp5 C to Y fall at 20 ps and 0.36 fF, moved by 0.113 ps against the 0.1 ps allowed. The fixed 2 ps step of the earlier decks gave the same steps at those points.
+     - low
+     - Open. The floor is the specification's 2 ps. Halving the floor there would lengthen the fast rows' decks about twofold for changes of about a hundredth of a picosecond.
+     - ``tests/cases/probes/step_library.sh`` (datasheet section 4.1).
+   * - W2
+     - The first form of the rule took the time scale from the windows' estimate of the next point's slews, which scales the neighbour's slews by the load step. At 0.72 fF that doubled the step and moved 219 of 4704 delays of R's fresh 0.50 V library past the halving rule, by up to 184% of the allowed change.
+     - medium
+     - Fixed. The step follows the neighbouring point's measured slews, unscaled.
+     - ``StepRuleClamp.DeckStepsAgainstAHandCalculation`` and ``tests/cases/probes/step_library.sh``.
+   * - W3
+     - At idm_ff_0p77v_0c (0 C, 66.8 mV on every pmos_rvt at duty 0.5) ngspice finds no direct operating point for AOI211xp5_R's A1 and A2 pin capacitance decks with B = C = 1, where the PMOS stack is cut off, and falls back to a transient operating point, which the pool refuses. The same decks at 25 C, and at hdm_ff_0p77v_0c, solve directly. Lower ``abstol`` helped one of the deck's operating points, and ``rshunt``, ``gmin``, ``itl1`` and dropping KLU none.
+     - medium
+     - Open for the aged FF libraries. A corner characterised only for a grid takes no pin capacitance, which plays no part in the grid, so the release builds. The library at that corner must solve these decks before it is written.
+     - ``Characterise.GridCornerTablesWithoutPinCapacitance`` and the row ``epoch-arcs:corners:idm_ff_0p77v_0c``.
+   * - W4
+     - A table on the kit's own slews named the cell's kit template (``delay_template_7x7`` of the SIMPLE files), which the written library does not define. Every TT table has extended rows, so it showed first at FF, where no row was added, and the slew-range check failed.
+     - medium
+     - Fixed. A table on the kit's slews takes the header's template.
+     - ``Writer`` tests of the corners branch and ``epoch-arcs slew-range`` under ``make release``.
+   * - W5
+     - On the step rule's decks NOR2xp33_R's A to Y rise derate at aged_tt_0p50v_100c passes at -4.97% where it missed at -5.01% before, so its open row stood over a passing derate and the check failed, and the exchanged-derates rule now picks that arc (77.04 ps past).
+     - medium
+     - Fixed. The row goes, and ``tests/faults/derates_exchanged.patch`` exchanges NOR2xp33_R A to Y.
+     - ``epoch-arcs derate-check --pending signoff/pending`` and the fault in ``signoff/sample-aged.toml`` in CI.
+   * - W6
+     - Under HDM the SS ring degrades more than the FF ring by only 0.01 to 0.24 points in R, because HDM gives every process the same shift in volts and only the thresholds differ, so that tendency's verdict can turn on a small change.
+     - low
+     - Not fixed. The report prints both losses beside the verdict.
+     - ``reports/rings.md``.
+   * - W7
+     - The aged TT libraries age NOR2xp33's B device at duty 0.5, while the ring holds B low (duty 1), so the library's ring loss reads low (4.63% against 4.91% at 0.70 V in R).
+     - low
+     - Not fixed. The gate's bound of a third of the transistor loss holds, and the report says so beside the gate.
+     - The aged ring gate of ``epoch-arcs rings``.
+   * - W8
+     - The paper's "much less" under IDM has no number. The report reads it as an SS loss under half the FF loss.
+     - low
+     - Stated in the report. In R the SS loss is 0.095 to 0.102 of the FF loss.
+     - ``RingGates.TheTendenciesInBothOrders``.
+   * - W9
+     - The degradation check pins R's shifts to the specification's millivolts, but L's and SL's hand figures come from their own measured TT thresholds, so a wrong L or SL threshold is not caught by it.
+     - low
+     - Not fixed. The thresholds fall from R to SL by test, and each is printed with its criterion current.
+     - ``ThresholdKit.FlavoursFallFromRvtToSlvt``.
+   * - W10
+     - The corners of one grid group are matched by how their supply is written, so an aged FF corner written with 0.77 in place of ``"nom_voltage"`` would stand in a group of its own and find no fresh partner.
+     - low
+     - Not fixed. Every process corner in ``config/asap7.toml`` takes ``"nom_voltage"``.
+     - ``ProcessCorners.ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorners``.
