@@ -529,7 +529,7 @@ Building the step rule, the kit's FF and SS corners with the aged tables that se
      - A table on the kit's own slews named the cell's kit template (``delay_template_7x7`` of the SIMPLE files), which the written library does not define. Every TT table has extended rows, so it showed first at FF, where no row was added, and the slew-range check failed.
      - medium
      - Fixed. A table on the kit's slews takes the header's template.
-     - ``Writer`` tests of the corners branch and ``epoch-arcs slew-range`` under ``make release``.
+     - ``Writer.KitSlewIndexNamesATemplateOfTheLibrary`` and ``epoch-arcs slew-range`` under ``make release``.
    * - W5
      - On the step rule's decks NOR2xp33_R's A to Y rise derate at aged_tt_0p50v_100c passes at -4.97% where it missed at -5.01% before, so its open row stood over a passing derate and the check failed, and the exchanged-derates rule now picks that arc (77.04 ps past).
      - medium
