@@ -250,7 +250,7 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's Liberty of the corner's process, so INVx8 runs from 5.76 to 368.64 fF, INVx1 from 0.72 to 46.08 fF and the other cells from 0.36 to 23.04 fF. The eight cells of the release have the same ``index_1`` and ``index_2`` in the kit's TT, FF and SS files of every flavour, which ``ProcessCorners.HeadersAndGridsReadFromTheKit`` reads from the kit. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index. The release therefore ages and characterises the four aged process corners (``grid_corners`` in ``[release]``) with their reference corner, in the same rounds, and writes only the reference library. Their tables stay in ``build/tables/`` and the cache. A grid corner that shares its process, supply and temperature with no corner of the set, or that the set also writes, is refused when the configuration is read. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. The FF and SS indices are not in it, because no release run has built those corners yet. FAx1's candidates stand in section 7.3.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index. The release therefore ages and characterises the four aged process corners (``grid_corners`` in ``[release]``) with their reference corner, in the same rounds, and writes only the reference library. Their tables stay in ``build/tables/`` and the cache. A grid corner that shares its process, supply and temperature with no corner of the set, or that the set also writes, is refused when the configuration is read. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. The FF and SS indices stand in the second table, after it. FAx1's candidates stand in section 7.3.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +303,69 @@ Legal loads drive slews past the kit's last slew index of 320 ps. The slew index
    * - SL, aged_tt_0p50v_100c
      - 905.1 ps (10 rows)
      - 847.4 ps at 905.1 ps
+
+The table below gives the shared index of each FF and SS group of the release run of section 8 (commit 303a0d7 in L and SL, ff797c3 in R), with the greatest output slew at the heaviest load of each library of the group. Only the reference library of each group is written; the aged ones set the grid. In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), and the HDM-aged FF tables (459.2 ps at 452.5 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - last slew index
+     - greatest output slew at the heaviest load, the input slew it follows, and its cell
+   * - R, ref_ff_0p77v_0c
+     - 640 ps (9 rows)
+     - 481.3 ps at 640 ps (NAND4xp25)
+   * - R, hdm_ff_0p77v_0c
+     - 640 ps (9 rows)
+     - 494.2 ps at 640 ps (AOI211xp5)
+   * - R, idm_ff_0p77v_0c
+     - 640 ps (9 rows)
+     - 530.1 ps at 640 ps (AOI211xp5)
+   * - R, ref_ss_0p63v_100c
+     - 1280 ps (11 rows)
+     - 1153.5 ps at 1280 ps (AOI211xp5)
+   * - R, hdm_ss_0p63v_100c
+     - 1280 ps (11 rows)
+     - 1213.4 ps at 1280 ps (AOI211xp5)
+   * - R, idm_ss_0p63v_100c
+     - 1280 ps (11 rows)
+     - 1170.2 ps at 1280 ps (AOI211xp5)
+   * - L, ref_ff_0p77v_0c
+     - 452.5 ps (8 rows)
+     - 408.7 ps at 452.5 ps (NAND4xp25)
+   * - L, hdm_ff_0p77v_0c
+     - 452.5 ps (8 rows)
+     - 409.6 ps at 452.5 ps (AOI211xp5)
+   * - L, idm_ff_0p77v_0c
+     - 452.5 ps (8 rows)
+     - 426.4 ps at 452.5 ps (AOI211xp5)
+   * - L, ref_ss_0p63v_100c
+     - 1280 ps (11 rows)
+     - 993.4 ps at 1280 ps (NOR2xp33)
+   * - L, hdm_ss_0p63v_100c
+     - 1280 ps (11 rows)
+     - 1016.2 ps at 1280 ps (NOR2xp33)
+   * - L, idm_ss_0p63v_100c
+     - 1280 ps (11 rows)
+     - 999.7 ps at 1280 ps (NOR2xp33)
+   * - SL, ref_ff_0p77v_0c
+     - 452.5 ps (8 rows)
+     - 392.6 ps at 452.5 ps (NAND4xp25)
+   * - SL, hdm_ff_0p77v_0c
+     - 452.5 ps (8 rows)
+     - 392.2 ps at 452.5 ps (NAND4xp25)
+   * - SL, idm_ff_0p77v_0c
+     - 452.5 ps (8 rows)
+     - 392.0 ps at 452.5 ps (NAND4xp25)
+   * - SL, ref_ss_0p63v_100c
+     - 905.1 ps (10 rows)
+     - 824.0 ps at 905.1 ps (AOI211xp5)
+   * - SL, hdm_ss_0p63v_100c
+     - 905.1 ps (10 rows)
+     - 832.4 ps at 905.1 ps (AOI211xp5)
+   * - SL, idm_ss_0p63v_100c
+     - 905.1 ps (10 rows)
+     - 826.2 ps at 905.1 ps (AOI211xp5)
 
 ``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the five sample libraries and in the release on its 15 libraries and the four FAx1 candidates.
 
