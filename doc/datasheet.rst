@@ -1182,62 +1182,146 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from a development run of commit 06387eb (``epoch-arcs rings`` with ``[rings.sample]`` widened to TT, FF and SS, R, pinned to two cores), whose libraries are those of a sample run of commit d6f6d1d on the decks of that commit. They are development figures, to be replaced by the run on the merged decks. The table gives the library comparisons.
+The figures below come from the release run of section 8 (``epoch-arcs rings --release`` in a clean clone of commit 2a7bbfd, whose TT libraries came from the three flavour runs of that section, pinned to two cores, 635 s with every deck cold), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -4.87% (INVx1, SL, 0.70 V) to +4.78% (INVx1, R, 0.50 V) of ngspice, and the library's ten-year losses within 0.53 points of ngspice's (NAND2xp5, R, 0.70 V, 38% of its limit of 1.39 points). The CI run of section 8 gave the same six R rows. The table gives the comparisons.
 
 .. list-table::
    :header-rows: 1
 
-   * - ring, supply
+   * - ring, flavour, supply
      - fresh TT, ngspice
      - fresh TT, library
      - error
      - ten-year TT loss, ngspice
      - ten-year TT loss, library
      - difference (limit)
-   * - INVx1, 0.70 V
+   * - INVx1, R, 0.70 V
      - 7.248 GHz
      - 7.176 GHz
      - -0.98%
      - 4.10%
      - 3.79%
      - -0.32 (1.37) points
-   * - INVx1, 0.50 V
+   * - INVx1, R, 0.50 V
      - 3.701 GHz
      - 3.878 GHz
      - +4.78%
      - 7.92%
      - 8.01%
      - +0.08 (2.64) points
-   * - NAND2xp5, 0.70 V
+   * - NAND2xp5, B = 1, R, 0.70 V
      - 4.887 GHz
      - 4.820 GHz
      - -1.37%
      - 4.17%
      - 3.64%
      - -0.53 (1.39) points
-   * - NAND2xp5, 0.50 V
+   * - NAND2xp5, B = 1, R, 0.50 V
      - 2.434 GHz
      - 2.486 GHz
      - +2.16%
      - 7.55%
      - 7.21%
      - -0.34 (2.52) points
-   * - NOR2xp33, 0.70 V
+   * - NOR2xp33, B = 0, R, 0.70 V
      - 3.133 GHz
      - 3.141 GHz
      - +0.25%
      - 4.91%
      - 4.63%
      - -0.29 (1.64) points
-   * - NOR2xp33, 0.50 V
+   * - NOR2xp33, B = 0, R, 0.50 V
      - 1.553 GHz
      - 1.614 GHz
-     - +3.96%
+     - +3.97%
      - 9.16%
-     - 8.81%
+     - 8.82%
      - -0.34 (3.05) points
+   * - INVx1, L, 0.70 V
+     - 9.286 GHz
+     - 8.959 GHz
+     - -3.52%
+     - 2.57%
+     - 2.35%
+     - -0.21 (0.86) points
+   * - INVx1, L, 0.50 V
+     - 5.727 GHz
+     - 5.776 GHz
+     - +0.87%
+     - 4.79%
+     - 4.59%
+     - -0.20 (1.60) points
+   * - NAND2xp5, B = 1, L, 0.70 V
+     - 6.350 GHz
+     - 6.206 GHz
+     - -2.27%
+     - 2.67%
+     - 2.38%
+     - -0.29 (0.89) points
+   * - NAND2xp5, B = 1, L, 0.50 V
+     - 3.832 GHz
+     - 3.827 GHz
+     - -0.15%
+     - 4.74%
+     - 4.38%
+     - -0.37 (1.58) points
+   * - NOR2xp33, B = 0, L, 0.70 V
+     - 4.089 GHz
+     - 4.020 GHz
+     - -1.67%
+     - 3.11%
+     - 2.89%
+     - -0.23 (1.04) points
+   * - NOR2xp33, B = 0, L, 0.50 V
+     - 2.444 GHz
+     - 2.465 GHz
+     - +0.84%
+     - 5.63%
+     - 5.43%
+     - -0.20 (1.88) points
+   * - INVx1, SL, 0.70 V
+     - 11.139 GHz
+     - 10.597 GHz
+     - -4.87%
+     - 1.37%
+     - 1.27%
+     - -0.10 (0.46) points
+   * - INVx1, SL, 0.50 V
+     - 7.908 GHz
+     - 7.678 GHz
+     - -2.91%
+     - 2.54%
+     - 2.32%
+     - -0.22 (0.85) points
+   * - NAND2xp5, B = 1, SL, 0.70 V
+     - 7.703 GHz
+     - 7.457 GHz
+     - -3.20%
+     - 1.44%
+     - 1.23%
+     - -0.21 (0.48) points
+   * - NAND2xp5, B = 1, SL, 0.50 V
+     - 5.375 GHz
+     - 5.279 GHz
+     - -1.79%
+     - 2.58%
+     - 2.36%
+     - -0.22 (0.86) points
+   * - NOR2xp33, B = 0, SL, 0.70 V
+     - 4.984 GHz
+     - 4.835 GHz
+     - -2.99%
+     - 1.69%
+     - 1.62%
+     - -0.06 (0.56) points
+   * - NOR2xp33, B = 0, SL, 0.50 V
+     - 3.448 GHz
+     - 3.410 GHz
+     - -1.10%
+     - 3.04%
+     - 2.88%
+     - -0.16 (1.01) points
 
-The next table sets the fresh frequency and the frequency losses in R at 0.70 V beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
+The next table sets the fresh frequency and the frequency losses in R at 0.70 V, from the same run, beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
 
 .. list-table::
    :header-rows: 1
@@ -1303,7 +1387,7 @@ The next table sets the fresh frequency and the frequency losses in R at 0.70 V 
      - 5.02% (3.08%)
      - 1.49% (1.05%)
 
-Both of the paper's tendencies hold for every ring in R at both supplies and both ages. Under HDM the SS ring loses more than the FF ring, though only by 0.01 to 0.24 points, because HDM gives both the same shift in volts and only the thresholds differ. Under IDM the SS ring loses 0.095 to 0.102 of the FF ring's loss, close to the ratio of the factors (0.3 / 3), where "much less" is read as less than half (the paper's SS losses are 0.11 to 0.15 of its FF losses). The tendencies are reported and not gated. At 0.70 V the losses here are 1.3 to 2.8 times the paper's, and at 0.50 V they are 1.8 to 2.0 times those at 0.70 V. The NOR2xp33 ring loses the most, as the paper's NOR ring does. The planning runs of INVx1 (decks written apart from the project's, with a TT period of 67 ps against 138 ps here) gave 3.9% at TT, 3.7% and 4.0% at FF and SS under HDM, and 11.7% and 1.2% under IDM, at 0.70 V and ten years, against 4.10%, 4.02%, 4.18%, 12.41% and 1.25% here.
+Both of the paper's tendencies hold for every ring in every flavour at both supplies and both ages, 36 verdicts each. Under HDM the SS ring loses more than the FF ring, though only by 0.01 to 0.24 points, because HDM gives both the same shift in volts and only the thresholds differ (design review W6). Under IDM the SS ring loses 0.095 to 0.104 of the FF ring's loss, close to the ratio of the factors (0.3 / 3), where "much less" is read as less than half (the paper's SS losses are 0.11 to 0.15 of its FF losses, design review W8). The tendencies are reported and not gated. In R at 0.70 V the losses here are 1.3 to 2.8 times the paper's, and at 0.50 V they are 1.8 to 2.0 times those at 0.70 V. The losses fall from R to L to SL, whose thresholds and shifts are smaller. The NOR2xp33 ring loses the most, as the paper's NOR ring does. The planning runs of INVx1 (decks written apart from the project's, with a TT period of 67 ps against 138 ps here) gave 3.9% at TT, 3.7% and 4.0% at FF and SS under HDM, and 11.7% and 1.2% under IDM, at 0.70 V and ten years, against 4.10%, 4.02%, 4.18%, 12.41% and 1.25% here.
 
 The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one. The kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz. The configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
 
