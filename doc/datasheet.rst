@@ -1396,49 +1396,51 @@ CI runs the rings of R at TT at both supplies, with both library comparisons, 18
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 6eb3bdc on a clean clone (2026-12-21), pinned with taskset to two cores and started with no locale variable in its environment; a ``make release`` build and run shared the machine's other cores during its first 15 minutes. It ended with exit 0 after about 3036 s, 50.6 minutes. The unit tests (414) took 92 s of the first step. NAND2xp5 and NOR2xp33 at the five corners, their derates, the mapping and the fan-out trend added about 8 minutes against the CI run of commit 167cb6c (2188 s, two cells fewer), and nothing was moved out of CI.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 2a7bbfd on a clean clone (2026-12-21), pinned with taskset to two cores, while the three flavour runs of the release shared the machine's other cores. It ended with exit 0 after 1988 s, 33.1 minutes, against 3036 s for the CI run of commit 6eb3bdc with the fixed 2 ps step and one cell fewer. The step rule of section 4.1 saved most of that, in the characterisation (973 s against 1898 s) and the derate check (190 s against 431 s). INVx1 in the sample, the FF and SS thresholds, the degradation check and its fault and the rings of R at TT added about 3 minutes. The FF and SS libraries, the rings at FF and SS and the rings of L and SL run under ``make release`` alone, because CI keeps its margin for the next parts, and the FF and SS libraries' reference check needs the kit comparison of every flavour, which ``make release`` runs.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time
-   * - set-up, build with a cold ccache, unit tests
-     - 455 s
+   * - set-up, build with a cold ccache, unit tests (473)
+     - 484 s
    * - discovery, three flavours
-     - 6 s
-   * - discovery against the kit, 24 cells
+     - 7 s
+   * - discovery against the kit, 27 cells
      - 2 s
    * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
      - 2 s
    * - release configurations and candidate configurations against the configuration
-     - 0 s
+     - 3 s
    * - characterise the sample (cold cache)
-     - 1898 s
+     - 973 s
    * - slew range of the five libraries
      - 0 s
-   * - ageing model and duties
-     - 4 s
+   * - ageing model and duties, with the degradation check
+     - 5 s
    * - aged netlist pairing, both probability sets
      - 2 s
    * - second route, both probability sets
-     - 12 s
+     - 11 s
    * - derates at unseen points, both aged corners
-     - 431 s
+     - 190 s
    * - timed chain (one deck, five OpenSTA runs)
-     - 3 s
+     - 4 s
    * - mapping onto the libraries (two libraries)
-     - 2 s
+     - 1 s
    * - fan-out trend (twelve decks)
-     - 39 s
+     - 40 s
+   * - ring oscillators, R at TT (18 decks)
+     - 70 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 71 s
-   * - signoff run signoff/sample-aged.toml, with five faults
-     - 95 s
+     - 78 s
+   * - signoff run signoff/sample-aged.toml, with six faults
+     - 99 s
    * - reference and 100 C reports
      - 2 s
    * - second run from the cache
-     - 12 s
+     - 15 s
    * - open items
      - 0 s
 
