@@ -1396,7 +1396,7 @@ CI runs the rings of R at TT at both supplies, with both library comparisons, 18
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 2a7bbfd on a clean clone (2026-12-21), pinned with taskset to two cores, while the three flavour runs of the release shared the machine's other cores. It ended with exit 0 after 1988 s, 33.1 minutes, against 3036 s for the CI run of commit 6eb3bdc with the fixed 2 ps step and one cell fewer. The step rule of section 4.1 saved most of that, in the characterisation (973 s against 1898 s) and the derate check (190 s against 431 s). INVx1 in the sample, the FF and SS thresholds, the degradation check and its fault and the rings of R at TT added about 3 minutes. The FF and SS libraries, the rings at FF and SS and the rings of L and SL run under ``make release`` alone, because CI keeps its margin for the next parts, and the FF and SS libraries' reference check needs the kit comparison of every flavour, which ``make release`` runs.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 2a7bbfd on a clean clone (2026-12-21), pinned with taskset to two cores, while the three flavour runs of the release shared the machine's other cores. It ended with exit 0 after 1988 s, 33.1 minutes, against 3036 s for the CI run of commit 6eb3bdc with the fixed 2 ps step and one cell fewer. The step rule of section 4.1 saved most of that, in the characterisation (973 s against 1898 s) and the derate check (190 s against 431 s). INVx1 in the sample, the FF and SS thresholds, the degradation check and its fault and the rings of R at TT added about 3 minutes. The FF and SS libraries and the rings at FF and SS and in L and SL run under ``make release`` alone. In the release run one flavour's FF and SS groups took 865.3 s of characterisation (L: the two reference libraries and the four aged ones that set their grids), and R's ring matrix at FF and SS about 2.5 minutes more than its TT share, which would take this CI run to about 50 of its 60 minutes on a machine of this speed and past them on a slower one.
 
 .. list-table::
    :header-rows: 1
