@@ -655,7 +655,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at ref_ff_0p77v_0c and ref_ss_0p63v_100c, 21 libraries, with the aged tables of the four process corners that set the FF and SS grids, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 25 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports name the ``make release`` run of commit 6eb3bdc. Its decks of the five earlier cells came from the cache of the cold flavour runs and the earlier ``make release`` runs of section 8, and those of NAND2xp5 and NOR2xp33 from a ``make release`` of commit f8b910d on the same cache (section 8). The verdict column of the 26 dropped derates in ``reports/derates.md`` reads MISS, as it does on a build that does not yet hold them (section 8). Every configuration ended SIGNOFF PASS. The table gives the items of each.
+The committed reports come from the release run on the step rule's decks (2026-12-21). Its characterisation ran as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone with an empty cache, pinned to two cores of its own (L and SL at commit 303a0d7, R at commit ff797c3, which differs from it in skipping pin capacitance at the corners that only set a grid, design review W3). Each flavour's sign-offs and signoff reports ran in its own clone after its characterisation. The three caches and libraries were then gathered into a clean clone of commit 2a7bbfd for the ageing report, the derate check, the chains, the mapping, the fan-out trend and the rings, and into R's clone for the release configurations, the slew range, the pairing, the second routes, the unequal-load checks and ``fax1-candidate-aged``. These are the steps of ``make release``, run in parts and in that order; the target was not run as one command. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
 
 .. list-table::
    :header-rows: 1
@@ -666,85 +666,143 @@ The committed reports name the ``make release`` run of commit 6eb3bdc. Its decks
      - arcs
      - reference median (bound 25%)
    * - release-fresh-R
-     - 75 of 75
-     - 21 of 21
-     - 942 of 942
-     - 2.5189% over 6664 entries
+     - 84 of 84
+     - 24 of 24
+     - 969 of 969
+     - 2.5249% over 6860 entries
    * - release-fresh-L
-     - 75 of 75
-     - 21 of 21
-     - 942 of 942
-     - 1.9978% over 6664 entries
+     - 84 of 84
+     - 24 of 24
+     - 969 of 969
+     - 1.9822% over 6860 entries
    * - release-fresh-SL
-     - 75 of 75
-     - 21 of 21
-     - 948 of 948
-     - 1.9533% over 6664 entries
+     - 84 of 84
+     - 24 of 24
+     - 975 of 975
+     - 1.9370% over 6860 entries
+   * - release-corners-fresh-R
+     - 56 of 56
+     - 16 of 16
+     - 646 of 646
+     - FF 1.9144%, SS 3.6798%
+   * - release-corners-fresh-L
+     - 56 of 56
+     - 16 of 16
+     - 646 of 646
+     - FF 1.6038%, SS 2.8866%
+   * - release-corners-fresh-SL
+     - 56 of 56
+     - 16 of 16
+     - 652 of 652
+     - FF 1.6460%, SS 2.6317%
    * - release-aged-R, release-aged-L
-     - 50 of 50
-     - 14 of 14
-     - 628 of 628
+     - 56 of 56
+     - 16 of 16
+     - 646 of 646
      - not compared (no aged kit tables)
    * - release-aged-SL
-     - 50 of 50
-     - 14 of 14
-     - 634 of 634
+     - 56 of 56
+     - 16 of 16
+     - 652 of 652
      - not compared
    * - fax1-candidate-R
      - 7 of 7
      - 2 of 2
      - 207 of 207
-     - 3.1392%
+     - 3.1358%
    * - fax1-candidate-L, fax1-candidate-SL
      - 7 of 7
      - 2 of 2
      - 213 of 213
      - section 7.3
-   * - fax1-candidate-aged-R
-     - 7 of 7
-     - 2 of 2
-     - 195 of 195
-     - not compared
 
-The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md``. The histograms below count the entries of each flavour by their error against the kit.
+The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
 
 .. list-table::
    :header-rows: 1
 
    * - error (%)
-     - R
-     - L
-     - SL
+     - R, TT
+     - L, TT
+     - SL, TT
+     - R, FF
+     - L, FF
+     - SL, FF
+     - R, SS
+     - L, SS
+     - SL, SS
    * - 0 to 1
-     - 1028
-     - 1522
-     - 1544
+     - 1054
+     - 1566
+     - 1594
+     - 1546
+     - 2260
+     - 2240
+     - 766
+     - 1179
+     - 1105
    * - 1 to 2
-     - 1222
-     - 1811
-     - 1848
+     - 1258
+     - 1880
+     - 1912
+     - 2024
+     - 1863
+     - 1611
+     - 775
+     - 989
+     - 1251
    * - 2 to 3
-     - 1575
-     - 1199
-     - 1247
+     - 1621
+     - 1243
+     - 1286
+     - 1383
+     - 938
+     - 1049
+     - 803
+     - 1530
+     - 1570
    * - 3 to 5
-     - 1748
-     - 1355
-     - 1133
+     - 1799
+     - 1375
+     - 1160
+     - 978
+     - 950
+     - 974
+     - 2115
+     - 1421
+     - 1816
    * - 5 to 10
-     - 816
-     - 436
-     - 526
+     - 847
+     - 446
+     - 534
+     - 616
+     - 507
+     - 597
+     - 2184
+     - 1423
+     - 744
    * - 10 to 25
-     - 205
-     - 237
-     - 213
+     - 211
+     - 245
+     - 219
+     - 229
+     - 219
+     - 223
+     - 158
+     - 229
+     - 222
    * - over 25
      - 70
-     - 104
-     - 153
+     - 105
+     - 155
+     - 84
+     - 123
+     - 166
+     - 59
+     - 89
+     - 152
 
-The next table gives each library's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps. No library, cell or corner missed, so none is left out. The R figures equal those of the release run of commit 0a63bab, on the same decks.
+The next table gives each library's worst arcs errors against the span of signoff's own ngspice values, every one inside signoff's bound of 5% or 2 ps. No library, cell or corner missed, so none is left out.
 
 .. list-table::
    :header-rows: 1
@@ -754,51 +812,69 @@ The next table gives each library's worst arcs errors against the span of signof
      - worst slew
    * - R, ref_tt_0p70v_25c
      - -6.24% (-1.02 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - -2.86% (-2.06 ps), AOI211xp5 C to Y fall, between points
+     - -2.80% (-1.17 ps), MAJIxp5 A to Y when !B & C, rise, between points
    * - R, fresh_tt_0p70v_100c
-     - -2.35% (-1.14 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - -2.24% (-2.91 ps), AOI211xp5 B to Y fall, between points
+     - -2.34% (-1.14 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.70% (-1.67 ps), INVx1 A to Y, fall, between points
    * - R, aged_tt_0p70v_100c
      - -2.82% (-0.65 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
-     - -2.72% (-2.76 ps), AOI211xp5 C to Y when A1 & !A2 & !B, fall, between points
+     - -2.58% (-1.44 ps), NAND2xp5 B to Y, fall, between points
    * - R, fresh_tt_0p50v_100c
      - -4.36% (-2.43 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - +3.58% (+1.72 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - +3.60% (+1.73 ps), MAJIxp5 B to Y when !A & C, rise, between points
    * - R, aged_tt_0p50v_100c
      - -4.35% (-1.98 ps), MAJIxp5 B to Y when !A & C, rise, grid point
-     - -2.45% (-6.34 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+     - -2.60% (-13.72 ps), INVx1 A to Y, fall, between points
+   * - R, ref_ff_0p77v_0c
+     - +4.00% (+1.90 ps), XOR2xp5 A to Y, fall, between points
+     - +3.04% (+0.56 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, rise, grid point
+   * - R, ref_ss_0p63v_100c
+     - -3.04% (-1.54 ps), INVx8 A to Y, rise, between points
+     - -2.19% (-4.13 ps), INVx1 A to Y, fall, between points
    * - L, ref_tt_0p70v_25c
      - -4.33% (-0.83 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - -2.82% (-2.76 ps), NAND2xp5 B to Y rise, between points
+     - -2.65% (-2.60 ps), NAND2xp5 B to Y, rise, between points
    * - L, fresh_tt_0p70v_100c
-     - +2.83% (+1.28 ps), XOR2xp5 B to Y rise, between points
-     - -2.27% (-2.33 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
+     - +2.78% (+1.26 ps), XOR2xp5 B to Y, rise, between points
+     - -2.07% (-2.12 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
    * - L, aged_tt_0p70v_100c
-     - -2.30% (-1.57 ps), NOR2xp33 B to Y rise, between points
+     - -2.32% (-1.58 ps), NOR2xp33 B to Y, rise, between points
      - -2.49% (-0.79 ps), MAJIxp5 A to Y when !B & C, rise, between points
    * - L, fresh_tt_0p50v_100c
-     - -2.49% (-2.03 ps), NAND2xp5 A to Y rise, between points
-     - -2.97% (-2.99 ps), NAND2xp5 A to Y rise, between points
+     - -2.53% (-1.98 ps), INVx1 A to Y, fall, between points
+     - -2.85% (-2.87 ps), NAND2xp5 A to Y, rise, between points
    * - L, aged_tt_0p50v_100c
-     - -2.65% (-2.89 ps), INVx8 A to Y fall, between points
-     - -2.45% (-5.79 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+     - -2.68% (-2.92 ps), INVx8 A to Y, fall, between points
+     - -2.16% (-4.55 ps), NAND2xp5 B to Y, rise, between points
+   * - L, ref_ff_0p77v_0c
+     - -8.65% (-0.27 ps), NAND2xp5 A to Y, fall, between points
+     - -1.80% (-0.58 ps), INVx1 A to Y, fall, between points
+   * - L, ref_ss_0p63v_100c
+     - -2.39% (-0.33 ps), INVx8 A to Y, fall, between points
+     - -2.19% (-2.35 ps), NAND4xp25 D to Y, rise, between points
    * - SL, ref_tt_0p70v_25c
-     - -2.94% (-0.91 ps), NAND2xp5 A to Y fall, between points
-     - -1.77% (-0.74 ps), AOI211xp5 B to Y when !A1 & !A2 & !C, fall, between points
+     - -2.98% (-0.92 ps), NAND2xp5 A to Y, fall, between points
+     - -1.85% (-2.02 ps), INVx1 A to Y, rise, between points
    * - SL, fresh_tt_0p70v_100c
-     - +3.78% (+0.23 ps), MAJIxp5 C to Y fall, grid point
-     - -1.56% (-2.79 ps), NOR2xp33 B to Y fall, between points
+     - -7.32% (-0.22 ps), INVx8 A to Y, fall, between points
+     - -1.85% (-1.64 ps), INVx1 A to Y, fall, between points
    * - SL, aged_tt_0p70v_100c
-     - +3.01% (+0.24 ps), MAJIxp5 C to Y fall, between points
-     - -2.07% (-2.24 ps), AOI211xp5 B to Y fall, between points
+     - -4.47% (-0.11 ps), MAJIxp5 A to Y when B & !C, fall, between points
+     - -1.84% (-1.99 ps), AOI211xp5 B to Y, fall, between points
    * - SL, fresh_tt_0p50v_100c
-     - +4.77% (+1.55 ps), XOR2xp5 B to Y fall, between points
-     - -1.96% (-0.96 ps), NAND2xp5 B to Y rise, between points
+     - +4.77% (+1.55 ps), XOR2xp5 B to Y, fall, between points
+     - -1.89% (-0.93 ps), NAND2xp5 B to Y, rise, between points
    * - SL, aged_tt_0p50v_100c
-     - -7.81% (-0.29 ps), NAND2xp5 A to Y fall, between points
-     - -2.05% (-1.58 ps), AOI211xp5 B to Y when A1 & !A2 & !C, fall, between points
+     - -11.79% (-0.44 ps), NAND2xp5 A to Y, fall, between points
+     - -1.88% (-1.45 ps), AOI211xp5 B to Y when A1 & !A2 & !C, fall, between points
+   * - SL, ref_ff_0p77v_0c
+     - -12.98% (-0.23 ps), NAND4xp25 D to Y, fall, between points
+     - -1.32% (-0.96 ps), AOI211xp5 C to Y, fall, between points
+   * - SL, ref_ss_0p63v_100c
+     - -3.71% (-0.49 ps), NAND2xp5 A to Y, fall, between points
+     - -1.72% (-1.90 ps), NOR2xp33 B to Y, fall, between points
 
-Of the 19992 reference entries of the three flavours, 327 lie 25% or more from the kit: the 306 of the five earlier cells, as many as in the earlier releases on the doubled grid, where 214 of them were XOR2xp5 output slews spread over every input slew, and 21 of NAND2xp5 and NOR2xp33. Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
+Of the 20580 reference entries of the three flavours at ref_tt_0p70v_25c, 330 lie 25% or more from the kit (70, 105 and 155 in R, L and SL), against 327 of 19992 in the release on the fixed 2 ps step without INVx1. At ref_ff_0p77v_0c there are 373 (84, 123 and 166) and at ref_ss_0p63v_100c 300 (59, 89 and 152), of 20580 each. Most are XOR2xp5 output slews spread over every input slew (in R, 68 of the 70 at TT, 71 of the 84 at FF and all 59 at SS). Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
 7.3 FAx1, kept out of the libraries
 -----------------------------------
