@@ -5,11 +5,14 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <gtest/gtest.h>
 
+#include "base/config.h"
 #include "base/error.h"
 #include "base/text.h"
 
@@ -43,6 +46,20 @@ inline std::string join_lines(const std::vector<std::string>& rows) {
 }
 
 inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// the project's configuration with texts replaced, each of text it holds,
+// loaded from the scratch folder named
+inline Config load_project_edited(const std::string& folder, const std::vector<std::pair<std::string, std::string>>& edits) {
+    std::string text = read_file(source_dir() + "/config/asap7.toml");
+    for (const auto& [from, to] : edits) {
+        size_t at = text.find(from);
+        if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
+        text.replace(at, from.size(), to);
+    }
+    std::string path = scratch(folder) + "/asap7.toml";
+    write_file_atomic(path, text);
+    return Config::load(path);
+}
 
 // the message of the epoch::Error that body throws
 template <typename Body>

@@ -18,17 +18,7 @@ std::string project_config() { return read_file(support::source_dir() + "/config
 
 // the project's configuration with one text replaced, loaded from a scratch file
 // the project's configuration with several edits, each of text it holds
-Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) {
-    std::string text = project_config();
-    for (const auto& [from, to] : edits) {
-        size_t at = text.find(from);
-        if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
-        text.replace(at, from.size(), to);
-    }
-    std::string path = support::scratch("config") + "/asap7.toml";
-    write_file_atomic(path, text);
-    return Config::load(path);
-}
+Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) { return support::load_project_edited("config", edits); }
 
 Config load_changed(const std::string& from, const std::string& to) { return load_edited({{from, to}}); }
 

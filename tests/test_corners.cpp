@@ -22,18 +22,7 @@ namespace {
 
 Config project() { return Config::load(support::source_dir() + "/config/asap7.toml"); }
 
-// the project's configuration with texts replaced, loaded from a scratch file
-Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) {
-    std::string text = read_file(support::source_dir() + "/config/asap7.toml");
-    for (const auto& [from, to] : edits) {
-        size_t at = text.find(from);
-        if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
-        text.replace(at, from.size(), to);
-    }
-    std::string path = support::scratch("corners-config") + "/asap7.toml";
-    write_file_atomic(path, text);
-    return Config::load(path);
-}
+Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) { return support::load_project_edited("corners-config", edits); }
 
 Config load_changed(const std::string& from, const std::string& to) { return load_edited({{from, to}}); }
 

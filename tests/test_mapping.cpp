@@ -174,18 +174,7 @@ MappingCase adder_case(const std::string& liberty) {
     return mapping_case;
 }
 
-// the project's configuration with texts replaced, loaded from a scratch file
-Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) {
-    std::string text = read_file(support::source_dir() + "/config/asap7.toml");
-    for (const auto& [from, to] : edits) {
-        size_t at = text.find(from);
-        if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
-        text.replace(at, from.size(), to);
-    }
-    std::string path = support::scratch("mapping-config") + "/asap7.toml";
-    write_file_atomic(path, text);
-    return Config::load(path);
-}
+Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) { return support::load_project_edited("mapping-config", edits); }
 
 Config load_changed(const std::string& from, const std::string& to) { return load_edited({{from, to}}); }
 

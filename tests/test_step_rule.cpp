@@ -60,15 +60,7 @@ std::vector<double> echoed_steps(const std::string& output) {
     return steps;
 }
 
-Config config_with(const std::string& from, const std::string& to) {
-    std::string text = read_file(support::source_dir() + "/config/asap7.toml");
-    size_t at = text.find(from);
-    if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
-    text.replace(at, from.size(), to);
-    std::string path = support::scratch("step-config") + "/asap7.toml";
-    write_file_atomic(path, text);
-    return Config::load(path);
-}
+Config config_with(const std::string& from, const std::string& to) { return support::load_project_edited("step-config", {{from, to}}); }
 
 }  // namespace
 
