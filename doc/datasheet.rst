@@ -655,7 +655,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at ref_ff_0p77v_0c and ref_ss_0p63v_100c, 21 libraries, with the aged tables of the four process corners that set the FF and SS grids, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 25 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports come from the release run on the step rule's decks (2026-12-21). Its characterisation ran as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone with an empty cache, pinned to two cores of its own (L and SL at commit 303a0d7, R at commit ff797c3, which differs from it in skipping pin capacitance at the corners that only set a grid, design review W3). Each flavour's sign-offs and signoff reports ran in its own clone after its characterisation. The three caches and libraries were then gathered into a clean clone of commit 2a7bbfd for the ageing report, the derate check, the chains, the mapping, the fan-out trend and the rings, and into R's clone for the release configurations, the slew range, the pairing, the second routes, the unequal-load checks and ``fax1-candidate-aged``. These are the steps of ``make release``, run in parts and in that order; the target was not run as one command. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
+The committed reports come from the release run on the step rule's decks (2026-12-21). Its characterisation ran as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone with an empty cache, pinned to two cores of its own (L and SL at commit 303a0d7, R at commit ff797c3, which differs from it in skipping pin capacitance at the corners that only set a grid, design review W3). Each flavour's sign-offs and signoff reports ran in its own clone after its characterisation. The three caches and libraries were then gathered into a clean clone of commit 2a7bbfd for the ageing report, the derate check, the chains, the mapping, the fan-out trend and the rings, and into R's clone for the release configurations, the slew range, the pairing, the second routes, the unequal-load checks and ``fax1-candidate-aged``. These are the steps of ``make release``, run in parts and in that order; the target was not run as one command. Sections 5.6, 7.4, 7.5 and 7.6 still give the figures of the earlier release runs that they name, on the fixed 2 ps step; the committed reports hold this run's. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
 
 .. list-table::
    :header-rows: 1
@@ -715,6 +715,11 @@ The committed reports come from the release run on the step rule's decks (2026-1
      - 2 of 2
      - 213 of 213
      - section 7.3
+   * - fax1-candidate-aged-R
+     - 7 of 7
+     - 2 of 2
+     - 195 of 195
+     - not compared
 
 The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
 
