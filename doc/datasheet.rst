@@ -1591,6 +1591,50 @@ The step rule of section 4.1 was timed on the CI sample's characterisation, cold
 
 The rule saves most where the slow rows are, 2.6 to 2.9 times at 0.50 V against 1.5 to 2.0 times at 0.70 V. The reference corner's pool kept ngspice busy 84.5% of its wall time in the run after the change, against 92.4% before, so part of the difference there is the machine's load. Read against each other, the two runs' tables agree within 0.2% or 0.1 ps in 17468 of their 17472 delays. The four others differ by at most 0.224 ps (-0.26%, 131.9% of the allowed change, NOR2xp33 A to Y rise at fresh_tt_0p50v_100c, 1810.2 ps and 0.36 fF), and the slews by at most 0.64% (NAND4xp25 A to Y rise at the same point), read by the helper of ``tests/cases/probes/step_library.sh``.
 
+The release on the step rule's decks (section 7.2) ran as three flavour runs side by side, each in a clean clone with an empty cache, pinned to two cores of its own with two workers (2026-12-21), while the CI run above shared the machine. R ran in two parts: its first stopped after about 30 minutes at the operating point of design review W3, and the second took the first part's decks from the cache, so R's cold time was not measured as one run. The table gives each step's time. The FF and SS groups of one flavour took 865.3 s of characterisation in L (section 4.2), against 900.6 s for its five TT libraries, and R's two FAx1 candidates 1936.8 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - characterise L, every library and its FAx1 candidate, cold
+     - 2203.9 s
+   * - characterise SL, every library and its FAx1 candidate, cold
+     - 1834.6 s
+   * - characterise R, second part (its first part's decks from the cache), with both FAx1 candidates (703.7 s and 1233.1 s)
+     - 2612.0 s
+   * - signoff release-fresh, release-aged, release-corners-fresh, fax1-candidate: R
+     - 37, 20, 31, 24 s
+   * - the same: L
+     - 28, 16, 29, 22 s
+   * - the same: SL
+     - 34, 19, 33, 21 s
+   * - ageing report with the degradation check
+     - 8 s
+   * - derate check, three flavours at both aged corners, cold
+     - 815 s
+   * - release chains, six
+     - 24 s
+   * - mapping, six libraries
+     - 3 s
+   * - fan-out trend, three flavours
+     - 106 s
+   * - rings, three flavours at TT, FF and SS, cold
+     - 635 s
+   * - release configurations
+     - 3 s
+   * - slew range of the 25 libraries
+     - 0 s
+   * - pairing and second route, 0.70 V
+     - 7 s and 29 s
+   * - pairing and second route, 0.50 V
+     - 7 s and 45 s
+   * - unequal loads at ref_tt_0p70v_25c and at aged_tt_0p50v_100c
+     - 97 s and 59 s
+   * - signoff fax1-candidate-aged
+     - 21 s
+
 The cold release was run as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone of commit d0fbd8a with an empty cache and an empty HOME, each pinned to two cores of its own with two workers (2026-12-20). R took 5701.5 s with its two FAx1 candidates, L 2350.0 s and SL 2090.9 s, after 240 s, 244 s and 240 s to set up and build. Run one after another on two workers, the characterisation would take the sum of the libraries' wall times below, 10121.8 s (2 h 49 min); that sum was not measured as one run. The three caches were then gathered into one clean clone of commit b9d57bf, where ``make release`` ran everything after the characterisation (section 7.2) from that cache: the derate check of L and SL had already run in a scratch build of the same decks (792 s on two workers), so only R's derate decks, the second routes and the unequal-load decks were simulated there. The table gives each library's share. Points count table points and pin capacitance runs, and the learning run of each deck's first point comes on top. ngspice's share is the ngspice processes' user and system time over two workers times the pool's wall time, read from the operating system's accounting of each finished process (``wait4``); the rest is the pool's own work (deck writing, cache, parsing) and workers waiting at the end of a round.
 
 .. list-table::
