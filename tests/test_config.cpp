@@ -14,8 +14,6 @@ using support::failure_of;
 
 namespace {
 
-std::string project_config() { return read_file(support::source_dir() + "/config/asap7.toml"); }
-
 // the project's configuration with one text replaced, loaded from a scratch file
 // the project's configuration with several edits, each of text it holds
 Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits) { return support::load_project_edited("config", edits); }

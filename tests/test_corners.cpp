@@ -148,7 +148,7 @@ TEST(ProcessCorners, ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorner
                              {"ref_ff_0p77v_0c", "hdm_ff_0p77v_0c", "idm_ff_0p77v_0c"},
                              {"ref_ss_0p63v_100c", "hdm_ss_0p63v_100c", "idm_ss_0p63v_100c"}};
     for (const std::string& flavour : config.release.flavours) EXPECT_EQ(grid_groups(config, config.release, flavour), expected) << flavour;
-    for (const std::string& corner : {"hdm_ff_0p77v_0c", "idm_ss_0p63v_100c"}) EXPECT_FALSE(config.release.writes("R", corner)) << corner;
+    for (const char* corner : {"hdm_ff_0p77v_0c", "idm_ss_0p63v_100c"}) EXPECT_FALSE(config.release.writes("R", corner)) << corner;
     EXPECT_TRUE(config.release.writes("SL", "ref_ss_0p63v_100c"));
     EXPECT_FALSE(config.release.writes("XL", "ref_ss_0p63v_100c"));
 

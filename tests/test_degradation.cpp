@@ -118,7 +118,9 @@ TEST(Degradation, JustInsideAndJustPastOneTenthPercentEachWay) {
                     }
                     DegradationCheck check = check_degradation(shifts);
                     EXPECT_EQ(check.pass(), std::abs(share) < 1e-3) << pmos << " " << model << " " << process << " " << share;
-                    if (std::abs(share) > 1e-3) EXPECT_TRUE(contains(format_degradation(check), "off its hand figure"));
+                    if (std::abs(share) > 1e-3) {
+                        EXPECT_TRUE(contains(format_degradation(check), "off its hand figure"));
+                    }
                 }
 }
 

@@ -61,10 +61,10 @@ lib  = ["build/lib/fresh_tt_0p70v_100c/epoch_arcs_${flavour}_fresh_tt_0p70v_100c
 Config small_config() {
     Config config;
     config.path = "small.toml";
-    config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh"},
-                      {"fresh_tt_0p70v_100c", "tt", 0.7, false, 100, "fresh"},
-                      {"aged_tt_0p70v_100c", "tt", 0.7, false, 100, "aged"},
-                      {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged"}};
+    config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh", ""},
+                      {"fresh_tt_0p70v_100c", "tt", 0.7, false, 100, "fresh", ""},
+                      {"aged_tt_0p70v_100c", "tt", 0.7, false, 100, "aged", ""},
+                      {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged", ""}};
     config.release.flavours = {"R", "L"};
     config.release.cells = {"INVx8", "NAND4xp25"};
     config.release.corners = {"ref_tt_0p70v_25c", "aged_tt_0p70v_100c"};

@@ -158,7 +158,7 @@ TEST(StepRuleClamp, PointStepAgainstAHandCalculation) {
 
 // The deck's own arithmetic, read from its @step lines. A deck's learning
 // run takes the input slew and the first guess for both output slews, so
-// its step is known by hand. The first measured point then takes the slews
+// those two figures alone set its step. The first measured point then takes the slews
 // it learnt, and the second the first point's measured slews, not scaled by
 // the load step; each must be what point_step gives for them.
 TEST(StepRuleClamp, DeckStepsAgainstAHandCalculation) {

@@ -85,7 +85,7 @@ const char* sn_heavy = "CON 0.72 fF, SN 46.08 fF";
 // FAx1 checked at the reference corner and at the operating point
 Config unequal_config() {
     Config config;
-    config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh"}, {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged"}};
+    config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh", ""}, {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged", ""}};
     config.unequal_loads.cell = "FAx1";
     return config;
 }

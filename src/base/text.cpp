@@ -114,6 +114,8 @@ std::string fixed(double value, int decimals) {
     return out;
 }
 
+std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
+
 std::string signed_percent(double share) { return (share >= 0 ? "+" : "") + fixed(100 * share, 2) + "%"; }
 
 std::string general(double value, int digits) {

@@ -30,6 +30,8 @@ bool parse_number(std::string_view text, double& value);
 
 // fixed formats, so equal inputs give equal bytes
 std::string fixed(double value, int decimals);
+// seconds in picoseconds, two decimals
+std::string ps(double seconds);
 // a share as a signed percentage to two decimals, +4.56% or -4.56%
 std::string signed_percent(double share);
 std::string general(double value, int digits);

@@ -86,16 +86,7 @@ std::vector<Threshold> threshold_stage(const Config& config, const Paths& paths,
 
         Pool pool(pool_settings(config, paths, models_path));
         std::vector<JobResult> results = pool.run(jobs);
-        if (totals) {
-            const PoolTotals& part = pool.totals();
-            totals->jobs += part.jobs;
-            totals->hits += part.hits;
-            totals->misses += part.misses;
-            totals->simulated_seconds += part.simulated_seconds;
-            totals->simulated_points += part.simulated_points;
-            totals->run_seconds += part.run_seconds;
-            totals->process_seconds += part.process_seconds;
-        }
+        if (totals) *totals += pool.totals();
 
         for (size_t k = 0; k < swept.size(); ++k) {
             swept[k].vth = measured_threshold(results[k].output, sweeps[k]);
@@ -606,10 +597,6 @@ std::string age_text(double age, double lifetime) {
     }
     return seconds + " s" + (age == lifetime ? " (ten years)" : " (" + fixed(age / (lifetime / 10), 2) + " years)");
 }
-
-}  // namespace
-
-namespace {
 
 // TT threshold by model, for the ratios
 std::map<std::string, double> typical_thresholds(const std::vector<Threshold>& thresholds) {

@@ -4,6 +4,8 @@
 #include "liberty/read.h"
 
 #include "base/error.h"
+#include "base/text.h"
+#include "derate/derate.h"
 
 namespace epoch {
 
@@ -23,6 +25,20 @@ Table table_of(const LibertyGroup& group, const LibraryHeader& header, const std
         for (double value : values) out.values.push_back(value * header.time_scale);
     }
     return out;
+}
+
+Table table_in(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, const std::string& where) {
+    std::vector<const LibertyGroup*> tables = timing.children(kind);
+    std::string at = where + " " + kind;
+    if (tables.size() != 1) throw Error(at + " is needed once, not " + std::to_string(tables.size()) + " times");
+    return table_of(*tables.front(), header, at);
+}
+
+double table_value(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, double slew, double load,
+                   const std::string& where) {
+    double value = bilinear(table_in(timing, header, kind, where), slew, load);
+    if (!(value > 0)) throw Error(where + " " + kind + " reads " + ps(value) + " ps, not above 0");
+    return value;
 }
 
 const LibertyGroup& timing_of(const LibertyGroup& library, const std::string& cell, const std::string& related, const std::string& output,

@@ -15,6 +15,14 @@ namespace epoch {
 // seconds and farads; a missing index or values that do not fill it fail
 Table table_of(const LibertyGroup& group, const LibraryHeader& header, const std::string& where);
 
+// the one table of a kind in a timing group; none or two fail
+Table table_in(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, const std::string& where);
+
+// that table read bilinearly at slew and load (seconds, farads); a value
+// not above 0 fails
+double table_value(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, double slew, double load,
+                   const std::string& where);
+
 // the written timing group of an arc with the given when ("" for the
 // default or lone group); none, or two, fail
 const LibertyGroup& timing_of(const LibertyGroup& library, const std::string& cell, const std::string& related, const std::string& output,

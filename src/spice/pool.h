@@ -42,6 +42,17 @@ struct PoolTotals {
     int simulated_points = 0;
     double run_seconds = 0;      // wall time inside run()
     double process_seconds = 0;  // ngspice's user and system time
+
+    PoolTotals& operator+=(const PoolTotals& other) {
+        jobs += other.jobs;
+        hits += other.hits;
+        misses += other.misses;
+        simulated_seconds += other.simulated_seconds;
+        simulated_points += other.simulated_points;
+        run_seconds += other.run_seconds;
+        process_seconds += other.process_seconds;
+        return *this;
+    }
 };
 
 // an exclusive lock on a worker folder, held while the object lives

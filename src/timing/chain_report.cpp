@@ -15,8 +15,6 @@ namespace epoch {
 
 namespace {
 
-std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
-
 const EdgeArrivals& edge_of(const std::vector<EdgeArrivals>& arrivals, const std::string& input_edge, const std::string& what) {
     for (const EdgeArrivals& one : arrivals)
         if (one.input_edge == input_edge) return one;

@@ -18,10 +18,7 @@ namespace epoch {
 
 namespace {
 
-std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
-
 std::string ff(double farads) { return fixed(farads * 1e15, 3); }
-
 
 // an instance of the cell with its pins on the given nets
 std::string instance(const std::string& name, const CellContext& cell, const std::string& input_net, const std::string& output_net) {
@@ -172,17 +169,8 @@ EdgePair fanout_load(const LibertyGroup& library, const LibraryHeader& header, c
 EdgePair library_delays(const LibertyGroup& library, const LibraryHeader& header, const std::string& cell, const std::string& related,
                         const std::string& output, double slew, const EdgePair& load, const std::string& where) {
     const LibertyGroup& timing = timing_of(library, cell, related, output, "", where);
-    EdgePair out;
-    for (const char* kind : {"cell_rise", "cell_fall"}) {
-        std::vector<const LibertyGroup*> tables = timing.children(kind);
-        std::string at = where + ": " + cell + " " + related + "->" + output + " " + kind;
-        if (tables.size() != 1) throw Error(at + " is needed once, not " + std::to_string(tables.size()) + " times");
-        bool rising = std::string(kind) == "cell_rise";
-        double delay = bilinear(table_of(*tables.front(), header, at), slew, rising ? load.rise : load.fall);
-        if (!(delay > 0)) throw Error(at + " reads " + ps(delay) + " ps, not above 0");
-        (rising ? out.rise : out.fall) = delay;
-    }
-    return out;
+    std::string at = where + ": " + cell + " " + related + "->" + output;
+    return {table_value(timing, header, "cell_rise", slew, load.rise, at), table_value(timing, header, "cell_fall", slew, load.fall, at)};
 }
 
 double aged_change(double fresh, double aged) {

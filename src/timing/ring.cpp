@@ -19,8 +19,6 @@ namespace epoch {
 
 namespace {
 
-std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
-
 std::string ghz(double hertz) { return fixed(hertz * 1e-9, 3); }
 
 std::string percent(double share) { return fixed(share * 100, 2) + "%"; }
@@ -37,11 +35,6 @@ std::string age_label(double seconds, double lifetime) {
     return text + " s";
 }
 
-std::string model_label(const std::string& model) {
-    if (model == "hdm") return "HDM";
-    if (model == "idm") return "IDM";
-    return model;
-}
 
 std::string process_label(const std::string& process) {
     std::string out = process;
@@ -61,15 +54,6 @@ std::uint32_t tied_vector(const Discovery& found, const RingCell& ring) {
     for (const auto& [pin, high] : ring.tied)
         if (high) vector |= std::uint32_t{1} << input_index(found, pin);
     return vector;
-}
-
-double table_at(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, double slew, double load,
-                const std::string& at) {
-    std::vector<const LibertyGroup*> tables = timing.children(kind);
-    if (tables.size() != 1) throw Error(at + " " + kind + " is needed once, not " + std::to_string(tables.size()) + " times");
-    double value = bilinear(table_of(*tables.front(), header, at + " " + kind), slew, load);
-    if (!(value > 0)) throw Error(at + " " + kind + " reads " + ps(value) + " ps, not above 0");
-    return value;
 }
 
 // a figure of a deck line, which must parse
@@ -272,18 +256,12 @@ LibraryRing library_ring(const LibertyGroup& library, const LibraryHeader& heade
     if (!(wire >= 0)) throw Error(where + ": the wire capacitance must not be below 0");
     const LibertyGroup& timing = timing_of(library, cell, input, output, "", where);
     std::string at = where + ": " + cell + " " + input + "->" + output;
-    const LibertyGroup* found_cell = library.child("cell", cell);
-    if (!found_cell) throw Error(where + ": no cell " + cell);
-    const LibertyGroup* pin = found_cell->child("pin", output);
-    if (!pin) throw Error(where + ": " + cell + " has no pin " + output);
 
     LibraryRing ring;
     ring.load = {pin_capacitance(library, header, cell, input, "rise", where) + wire, pin_capacitance(library, header, cell, input, "fall", where) + wire};
 
     // each stage's output slews, started from the table's first slew
-    std::vector<const LibertyGroup*> first = timing.children("rise_transition");
-    if (first.size() != 1) throw Error(at + " rise_transition is needed once, not " + std::to_string(first.size()) + " times");
-    double start = table_of(*first.front(), header, at + " rise_transition").slews.front();
+    double start = table_in(timing, header, "rise_transition", at).slews.front();
     std::vector<EdgePair> slews(static_cast<size_t>(stages), EdgePair{start, start});
     std::vector<EdgePair> delays(static_cast<size_t>(stages));
     bool settled = false;
@@ -296,10 +274,10 @@ LibraryRing library_ring(const LibertyGroup& library, const LibraryHeader& heade
             const EdgePair& before = slews[(k + slews.size() - 1) % slews.size()];
             EdgePair now;
             // a rising output follows a falling input
-            delays[k].rise = table_at(timing, header, "cell_rise", before.fall, ring.load.rise, at);
-            now.rise = table_at(timing, header, "rise_transition", before.fall, ring.load.rise, at);
-            delays[k].fall = table_at(timing, header, "cell_fall", before.rise, ring.load.fall, at);
-            now.fall = table_at(timing, header, "fall_transition", before.rise, ring.load.fall, at);
+            delays[k].rise = table_value(timing, header, "cell_rise", before.fall, ring.load.rise, at);
+            now.rise = table_value(timing, header, "rise_transition", before.fall, ring.load.rise, at);
+            delays[k].fall = table_value(timing, header, "cell_fall", before.rise, ring.load.fall, at);
+            now.fall = table_value(timing, header, "fall_transition", before.rise, ring.load.fall, at);
             moved = std::max({moved, std::abs(now.rise - slews[k].rise), std::abs(now.fall - slews[k].fall)});
             slews[k] = now;
         }

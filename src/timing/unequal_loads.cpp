@@ -15,9 +15,6 @@ namespace epoch {
 
 namespace {
 
-std::string ps(double seconds) { return fixed(seconds * 1e12, 2); }
-
-
 std::string loads_text(const Discovery& found, const std::vector<double>& loads) {
     std::string text;
     for (size_t o = 0; o < found.outputs.size(); ++o)
