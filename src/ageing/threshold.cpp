@@ -96,8 +96,7 @@ double threshold_current(const FinGeometry& fin, double length) {
 // ---------------------------------------------------------------------------
 
 std::string threshold_label(const ThresholdSweep& sweep) {
-    std::string process = sweep.process;
-    for (char& c : process) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    std::string process = upper(sweep.process);
     return sweep.model + " threshold at " + (process.empty() ? "" : process + ", ") + general(sweep.temperature, 6) + " C";
 }
 

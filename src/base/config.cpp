@@ -436,20 +436,16 @@ std::string Config::netlist(const std::string& flavour) const {
 }
 
 std::string Config::models(const std::string& process) const {
-    std::string upper = process;
-    for (char& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return expand_environment(substitute(models_pattern, "process", upper));
+    return expand_environment(substitute(models_pattern, "process", upper(process)));
 }
 
 std::vector<std::string> Config::liberty(const std::string& flavour, const std::string& process) const {
     auto found = flavours.find(flavour);
     if (found == flavours.end()) throw Error(path + ": unknown flavour " + flavour);
     if (process.empty()) throw Error(path + ": no process for the shipped Liberty of " + flavour);
-    std::string upper = process;
-    for (char& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
     std::vector<std::string> paths;
     for (const std::string& pattern : liberty_patterns)
-        paths.push_back(expand_environment(substitute(substitute(pattern, "vt", found->second), "process", upper)));
+        paths.push_back(expand_environment(substitute(substitute(pattern, "vt", found->second), "process", upper(process))));
     return paths;
 }
 

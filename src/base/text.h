@@ -10,6 +10,7 @@
 namespace epoch {
 
 std::string lower(std::string_view text);
+std::string upper(std::string_view text);
 std::string trim(std::string_view text);
 std::vector<std::string> split_words(std::string_view text);
 std::vector<std::string> split(std::string_view text, char separator);

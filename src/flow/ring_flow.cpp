@@ -82,11 +82,6 @@ struct RingPlan {
 
 std::string age_folder(double age) { return general(age, 6); }
 
-std::string upper(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return text;
-}
-
 }  // namespace
 
 RingCell parse_ring_cell(const std::string& text, const std::string& where) {

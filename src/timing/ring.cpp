@@ -36,11 +36,7 @@ std::string age_label(double seconds, double lifetime) {
 }
 
 
-std::string process_label(const std::string& process) {
-    std::string out = process;
-    for (char& c : out) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-    return out;
-}
+std::string process_label(const std::string& process) { return upper(process); }
 
 int input_index(const Discovery& found, const std::string& pin) {
     for (size_t k = 0; k < found.inputs.size(); ++k)
