@@ -514,7 +514,7 @@ Building the step rule, the kit's FF and SS corners with the aged tables that se
      - At the 2 ps floor the step fails the halving rule on 28 of 4704 delays of R's fresh_tt_0p50v_100c library, all at 10 to 20 ps input slews, the worst AOI211xp5 C to Y fall at 20 ps and 0.36 fF, moved by 0.113 ps against the 0.1 ps allowed. The fixed 2 ps step of the earlier decks gave the same steps at those points.
      - low
      - Open. The floor is the specification's 2 ps. Halving the floor there would lengthen the fast rows' decks about twofold for changes of about a hundredth of a picosecond.
-     - ``tests/cases/probes/step_library.sh`` (datasheet section 4.1).
+     - ``tests/cases/probes/step_library.sh`` (datasheet section 4.1) and the row ``epoch-arcs:step-rule:floor``.
    * - W2
      - The first form of the rule took the time scale from the windows' estimate of the next point's slews, which scales the neighbour's slews by the load step. At 0.72 fF that doubled the step and moved 219 of 4704 delays of R's fresh 0.50 V library past the halving rule, by up to 184% of the allowed change.
      - medium
