@@ -8,11 +8,17 @@
 * A transient that ngspice stops short is run once more with looser
 * options and a tenth of the maximum step (@retry). Each try echoes its
 * stop time.
+*
+* The direct operating point takes up to 1000 Newton iterations (itl1, 100 by
+* default): where a side state cuts a PMOS stack off on both sides, its
+* inner nodes sit at a balance of leakage currents, and AOI211xp5_R's A1 and
+* A2 decks with B = C = 1 at idm_ff_0p77v_0c need more than 500 iterations
+* to solve directly (design review W3).
 
 .include "{{models}}"
 .temp {{temp}}
 .param vdd={{vdd}} slew={{slew}} load={{load}} ramp={slew*{{ramp_per_slew}}} wrise={{window}} wfall={{window}}
-.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 itl1=1000
 
 * cell
 {{netlist}}

@@ -144,7 +144,7 @@ TEST(ConfigRelease, FlavoursAtFewerCornersMustBeOfTheSet) {
     const std::string chain_r = "[chain.release]\nflavours = [\"R\"]";
     Config config = load_edited({{release_chain_flavours, chain_r}, {from, with_l("L = [\"ref_tt_0p70v_25c\"]")}});
     EXPECT_EQ(config.release.corners_of_flavour("L"), std::vector<std::string>{"ref_tt_0p70v_25c"});
-    EXPECT_EQ(config.release.corners_of_flavour("R").size(), 7u);
+    EXPECT_EQ(config.release.corners_of_flavour("R").size(), 11u);
     EXPECT_EQ(config.sample.corners_of_flavour("L").size(), 5u);
     EXPECT_TRUE(contains(failure_of([&] { load_edited({{release_chain_flavours, chain_r}, {from, with_l("SL = [\"ref_tt_0p70v_25c\"]")}}); }),
                          "SL is not a flavour of the set"));

@@ -26,7 +26,6 @@ Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits
 
 Config load_changed(const std::string& from, const std::string& to) { return load_edited({{from, to}}); }
 
-const std::string grid_line = "grid_corners = [\"hdm_ff_0p77v_0c\", \"idm_ff_0p77v_0c\", \"hdm_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]";
 
 const std::vector<double> kit_slews = {5, 10, 20, 40, 80, 160, 320};
 
@@ -136,10 +135,10 @@ TEST(ProcessCorners, PatternWithoutTheProcessFails) {
 }
 
 // ===========================================================================
-// Grid corners
+// Slew index groups
 // ===========================================================================
 
-TEST(ProcessCorners, ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorners) {
+TEST(ProcessCorners, ReleaseGroupsShareOneGridAtEachCondition) {
     Config config = project();
     using Groups = std::vector<std::vector<std::string>>;
     const Groups expected = {{"ref_tt_0p70v_25c"},
@@ -148,41 +147,18 @@ TEST(ProcessCorners, ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorner
                              {"ref_ff_0p77v_0c", "hdm_ff_0p77v_0c", "idm_ff_0p77v_0c"},
                              {"ref_ss_0p63v_100c", "hdm_ss_0p63v_100c", "idm_ss_0p63v_100c"}};
     for (const std::string& flavour : config.release.flavours) EXPECT_EQ(grid_groups(config, config.release, flavour), expected) << flavour;
-    for (const char* corner : {"hdm_ff_0p77v_0c", "idm_ss_0p63v_100c"}) EXPECT_FALSE(config.release.writes("R", corner)) << corner;
-    EXPECT_TRUE(config.release.writes("SL", "ref_ss_0p63v_100c"));
+    for (const char* corner : {"hdm_ff_0p77v_0c", "idm_ss_0p63v_100c"}) EXPECT_TRUE(config.release.writes("R", corner)) << corner;
     EXPECT_FALSE(config.release.writes("XL", "ref_ss_0p63v_100c"));
-
-    // the sample builds no process corner and has no grid corner
-    EXPECT_TRUE(config.sample.grid_corners.empty());
-    EXPECT_EQ(grid_groups(config, config.sample, "R").size(), 3u);
 }
 
-TEST(ProcessCorners, GridCornerOfAFlavourNotBuiltThereIsLeftOut) {
+TEST(ProcessCorners, GroupsFollowTheCornersOfAFlavour) {
     std::string from = "[release]\nflavours = [\"R\", \"L\", \"SL\"]\n";
     Config config = load_changed(from, "[release.corners_of]\nSL = [\"ref_tt_0p70v_25c\", \"aged_tt_0p70v_100c\", \"aged_tt_0p50v_100c\", "
-                                       "\"fresh_tt_0p70v_100c\", \"fresh_tt_0p50v_100c\", \"ref_ss_0p63v_100c\"]\n\n" + from);
+                                       "\"fresh_tt_0p70v_100c\", \"fresh_tt_0p50v_100c\", \"ref_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]\n\n" + from);
     std::vector<std::vector<std::string>> groups = grid_groups(config, config.release, "SL");
     ASSERT_EQ(groups.size(), 4u);
-    EXPECT_EQ(groups.back(), (std::vector<std::string>{"ref_ss_0p63v_100c", "hdm_ss_0p63v_100c", "idm_ss_0p63v_100c"}));
-}
-
-TEST(ProcessCorners, GridCornerMisuseFailsAtLoad) {
-    std::string message = failure_of([] { load_changed(grid_line, "grid_corners = [\"ref_ff_0p77v_0c\"]"); });
-    EXPECT_TRUE(contains(message, "[release] grid_corners: ref_ff_0p77v_0c is written by the set, so it is not a grid corner")) << message;
-
-    message = failure_of([] { load_changed(grid_line, "grid_corners = [\"hdm_ff_0p77v_0c\", \"hdm_ff_0p77v_0c\"]"); });
-    EXPECT_TRUE(contains(message, "hdm_ff_0p77v_0c is listed twice")) << message;
-
-    message = failure_of([] { load_changed(grid_line, "grid_corners = [\"hdm_ff_0p77v_1c\"]"); });
-    EXPECT_TRUE(contains(message, "no corner hdm_ff_0p77v_1c")) << message;
-
-    // without its fresh reference the FF corner would set a grid for nothing written
-    message = failure_of([] { load_changed("\"ref_ff_0p77v_0c\", \"ref_ss_0p63v_100c\"]", "\"ref_ss_0p63v_100c\"]"); });
-    EXPECT_TRUE(contains(message, "hdm_ff_0p77v_0c shares its process, supply and temperature with no corner of the set, so it sets no grid"))
-        << message;
-
-    message = failure_of([] { load_changed(grid_line, "grid_corners = \"hdm_ff_0p77v_0c\""); });
-    EXPECT_TRUE(contains(message, "grid_corners")) << message;
+    EXPECT_EQ(groups.back(), (std::vector<std::string>{"ref_ss_0p63v_100c", "idm_ss_0p63v_100c"}));
+    EXPECT_EQ(grid_groups(config, config.release, "R").size(), 5u);
 }
 
 // ===========================================================================
@@ -199,7 +175,8 @@ TEST(ProcessCorners, WriteWithoutCellsTakesTheSetsCells) {
 
     std::string message = failure_of([&] { default_write_cells(config, "L", "aged_tt_0p50v_100c", true); });
     EXPECT_TRUE(contains(message, "neither the release nor the sample builds candidates of L at aged_tt_0p50v_100c")) << message;
-    message = failure_of([&] { default_write_cells(config, "R", "hdm_ff_0p77v_0c", false); });
+    Config without = load_changed("\"ref_ff_0p77v_0c\", \"hdm_ff_0p77v_0c\", ", "\"ref_ff_0p77v_0c\", ");
+    message = failure_of([&] { default_write_cells(without, "R", "hdm_ff_0p77v_0c", false); });
     EXPECT_TRUE(contains(message, "builds a library of R at hdm_ff_0p77v_0c; name the cells with --cells")) << message;
     EXPECT_TRUE(contains(failure_of([&] { default_write_cells(config, "R", "ref_tt_0p60v_25c", false); }), "no corner ref_tt_0p60v_25c"));
 }

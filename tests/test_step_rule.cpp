@@ -431,25 +431,3 @@ TEST(Characterise, FirstPointLearntAgreesWithAFullySettledRun) {
     std::cout << "first point at 0.50 V: rise " << fixed(a.second_delay * 1e12, 4) << " ps learnt, " << fixed(b.second_delay * 1e12, 4)
               << " ps with 2 ns windows, " << fixed(guessed * 1e12, 4) << " ps on the first guess's windows" << std::endl;
 }
-
-// a corner that only sets a grid takes its tables without pin capacitance,
-// and the same cell with it runs only the capacitance decks more
-TEST(Characterise, GridCornerTablesWithoutPinCapacitance) {
-    KitCell inverter("INVx1_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
-    KitLibrary kit = KitLibrary::load({support::kit_liberty("INVBUF", "RVT", "220122")}, {"INVx1_ASAP7_75t_R"});
-    Pool pool(pool_settings("grid-corner"));
-
-    std::vector<CellTables> grid = characterise(inverter.context, {inverter.cell}, kit, "R", pool, 0, false);
-    ASSERT_EQ(grid.size(), 1u);
-    ASSERT_EQ(grid.front().arcs.size(), 1u);
-    EXPECT_GT(grid.front().arcs.front().states.front().cell_rise.at(0, 0), 0);
-    EXPECT_TRUE(grid.front().pins.empty());
-    int jobs = pool.totals().jobs;
-
-    std::vector<CellTables> whole = characterise(inverter.context, {inverter.cell}, kit, "R", pool, 0, true);
-    ASSERT_EQ(whole.front().pins.size(), 1u);
-    EXPECT_EQ(whole.front().pins.front().pin, "A");
-    EXPECT_GT(capacitance_range(whole.front().pins.front()).rise_least, 0);
-    EXPECT_EQ(pool.totals().hits, jobs);
-    EXPECT_EQ(whole.front().arcs.front().states.front().cell_rise.values, grid.front().arcs.front().states.front().cell_rise.values);
-}

@@ -7,8 +7,10 @@
 
 #include "base/error.h"
 #include "characterise/tables.h"
+#include "ageing/aged_netlist.h"
 #include "derate/derate.h"
 #include "kit_cell.h"
+#include "spice/measure.h"
 #include "support.h"
 
 using namespace epoch;
@@ -230,4 +232,53 @@ TEST(RowDecks, DerateCheckTableOfSixtyFourAndOfSixtyFiveMiddles) {
     ASSERT_EQ(two.size(), 2u);
     EXPECT_EQ(two[1].first, 12u);
     EXPECT_EQ(two[1].sweep.slews.size(), 1u);
+}
+
+// At idm_ff_0p77v_0c (0 C, 66.786 mV on every pmos_rvt at duty 0.5) the A1
+// and A2 decks of AOI211xp5_R with B = C = 1 cut its PMOS stack off on both
+// sides; with ngspice's default 100 iterations they fell back to a transient
+// operating point, which voids the run (design review W3)
+TEST(PinCapDeck, CutOffStackSolvesDirectlyAtTheFastAgedCorner) {
+    const std::string name = "AOI211xp5_ASAP7_75t_R";
+    support::KitCell aoi(name, support::kit_netlist("R"), 0.77, 0);
+    std::string models = expand_environment("$PDK_ROOT/asap7/models/ngspice/7nm_FF.pm");
+    aoi.context.models_path = models;
+    aoi.context.corner = "idm_ff_0p77v_0c";
+
+    std::map<std::string, double> shifts;
+    for (const DeviceLine& device : top_devices(aoi.cell.netlist, name))
+        if (device.model.rfind("pmos", 0) == 0) shifts[device.name] = 0.0667859816;
+    ASSERT_EQ(shifts.size(), 4u);
+    aoi.cell.netlist = aged_netlist(aoi.cell.netlist, name, shifts);
+
+    const std::vector<std::string>& inputs = aoi.cell.found.inputs;
+    auto bit = [&](const std::string& pin) {
+        size_t at = static_cast<size_t>(std::find(inputs.begin(), inputs.end(), pin) - inputs.begin());
+        EXPECT_LT(at, inputs.size()) << pin;
+        return std::uint32_t{1} << at;
+    };
+    std::vector<Job> jobs;
+    std::vector<std::string> labels;
+    for (const auto& [pin, other] : {std::pair{"A1", "A2"}, std::pair{"A2", "A1"}}) {
+        for (std::uint32_t other_level : {0u, 1u}) {
+            std::uint32_t side = bit("B") | bit("C") | (other_level ? bit(other) : 0);
+            int input = static_cast<int>(std::find(inputs.begin(), inputs.end(), pin) - inputs.begin());
+            std::string label;
+            jobs.push_back(pin_cap_job(aoi.context, aoi.cell, input, side, 5e-12, 0.72e-15, 100e-12, label));
+            labels.push_back(label);
+        }
+    }
+
+    PoolSettings settings = support::pool_settings("cut-off-stack");
+    settings.model_source = models;
+    settings.model_text = read_file(models);
+    Pool pool(settings);
+    std::vector<JobResult> results = pool.run(jobs);
+    ASSERT_EQ(results.size(), 4u);
+    for (size_t k = 0; k < results.size(); ++k) {
+        for (const std::string& line : split(results[k].output, '\n')) EXPECT_FALSE(transient_op_fallback(line)) << labels[k];
+        CapacitanceReading reading = read_pin_cap_output(results[k].output, labels[k], 0.77);
+        EXPECT_GT(reading.rise, 0.1e-15) << labels[k];
+        EXPECT_LT(reading.rise, 1e-15) << labels[k];
+    }
 }

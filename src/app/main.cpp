@@ -590,7 +590,6 @@ int main(int argc, char** argv) {
             std::cout << "discovered " << discovered.size() << " cells in " << flavours.size() << " flavours" << std::endl;
             bool aged = false;
             for (const std::string& each_corner : set.corners) aged = aged || config.corner(each_corner).age == "aged";
-            for (const std::string& each_corner : set.grid_corners) aged = aged || config.corner(each_corner).age == "aged";
             auto timed = [&](const std::string& what, const StageTotals& totals) {
                 print_totals(what, totals);
                 misses += totals.misses;
@@ -622,10 +621,7 @@ int main(int argc, char** argv) {
                     for (int round = 0; round < 4; ++round) {
                         for (const std::string& each_corner : group) {
                             if (last.count(each_corner) && last[each_corner] >= least * (1 - 1e-9)) continue;
-                            // pin capacitance plays no part in the grid, and at idm_ff_0p77v_0c ngspice finds
-                            // no direct operating point for AOI211xp5_R's A1 and A2 with B = C = 1
-                            StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), least,
-                                                                    set.writes(each_flavour, each_corner));
+                            StageTotals totals = characterise_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner), least);
                             timed("characterise " + each_flavour + " " + each_corner, totals);
                             last[each_corner] = totals.last_slew;
                             least = std::max(least, totals.last_slew);
@@ -633,10 +629,6 @@ int main(int argc, char** argv) {
                     }
                     for (const std::string& each_corner : group) {
                         if (last[each_corner] < least * (1 - 1e-9)) throw Error(each_corner + ": its slew index does not reach the supply's");
-                        if (!set.writes(each_flavour, each_corner)) {
-                            std::cout << each_flavour << " " << each_corner << " characterised for the grid alone, not written" << std::endl;
-                            continue;
-                        }
                         std::cout << "wrote " << write_stage(config, paths, each_flavour, each_corner, set.cells_of(each_corner),
                                                              library_target(paths, each_flavour, each_corner))
                                   << std::endl;

@@ -226,21 +226,6 @@ Config Config::load(const std::string& path) {
         };
         narrower("cells_at", set->corners, "corner", set->cells, "cell", set->cells_at);
         narrower("corners_of", set->flavours, "flavour", set->corners, "corner", set->corners_of);
-
-        // grid corners: each joins a written corner of its own conditions
-        if (table.contains("grid_corners")) set->grid_corners = need_strings(table, "grid_corners", where);
-        for (size_t k = 0; k < set->grid_corners.size(); ++k) {
-            const std::string& name = set->grid_corners[k];
-            const Corner& corner = config.corner(name);
-            std::string at = where + " grid_corners: " + name;
-            if (std::find(set->corners.begin(), set->corners.end(), name) != set->corners.end())
-                throw Error(at + " is written by the set, so it is not a grid corner");
-            if (std::find(set->grid_corners.begin(), set->grid_corners.begin() + k, name) != set->grid_corners.begin() + k)
-                throw Error(at + " is listed twice");
-            bool joined = std::any_of(set->corners.begin(), set->corners.end(),
-                                      [&](const std::string& written) { return same_conditions(config.corner(written), corner); });
-            if (!joined) throw Error(at + " shares its process, supply and temperature with no corner of the set, so it sets no grid");
-        }
     }
     config.probabilities = read_probabilities(root, path);
     for (const auto& [cell, pins] : config.probabilities.cells)

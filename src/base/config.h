@@ -34,9 +34,6 @@ struct CellSet {
     std::vector<std::string> corners;
     std::map<std::string, std::vector<std::string>> cells_at;    // corners that build fewer cells
     std::map<std::string, std::vector<std::string>> corners_of;  // flavours built at fewer corners
-    // corners characterised, never written, so that the grid they share with
-    // a written corner of the same conditions reaches their slews too
-    std::vector<std::string> grid_corners;
 
     const std::vector<std::string>& cells_of(const std::string& corner) const;
     const std::vector<std::string>& corners_of_flavour(const std::string& flavour) const;

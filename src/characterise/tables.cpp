@@ -373,7 +373,7 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
 }
 
 std::vector<CellTables> characterise(const DeckContext& context, const std::vector<CellContext>& cells, const KitLibrary& kit,
-                                     const std::string& flavour, Pool& pool, double least_last, bool capacitance) {
+                                     const std::string& flavour, Pool& pool, double least_last) {
     const LibraryHeader& header = context.header;
 
     // every arc state on the kit's grid of its cell
@@ -441,8 +441,6 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         size_t a = static_cast<size_t>(item.arc - cells[c].found.arcs.data());
         out[c].arcs[a].states.push_back(std::move(item.tables));
     }
-
-    if (!capacitance) return out;
 
     // every input pin in every side state, at the first slew and load of its tables
     struct CapPlan {

@@ -201,8 +201,8 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
 
 // every arc state of every cell on a slew index extended until it covers
 // the greatest output slew at the heaviest load and reaches least_last,
-// then, with capacitance, every input pin in every side state, through the pool
+// then every input pin in every side state, through the pool
 std::vector<CellTables> characterise(const DeckContext& context, const std::vector<CellContext>& cells, const KitLibrary& kit,
-                                     const std::string& flavour, Pool& pool, double least_last = 0, bool capacitance = true);
+                                     const std::string& flavour, Pool& pool, double least_last = 0);
 
 }  // namespace epoch

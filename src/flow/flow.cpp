@@ -154,7 +154,7 @@ std::string aged_netlist_path(const std::string& folder, const std::string& corn
 }
 
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner_name,
-                               const std::vector<std::string>& cells, double least_last, bool capacitance) {
+                               const std::vector<std::string>& cells, double least_last) {
     auto start = std::chrono::steady_clock::now();
 
     std::vector<std::string> names;
@@ -174,7 +174,7 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
         contexts.push_back(cell_context(paths, flavour, name, simulated_netlist_path(config, paths, flavour, corner_name, name)));
     Pool pool(pool_settings(config, paths, context));
 
-    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool, least_last, capacitance);
+    std::vector<CellTables> tables = characterise(context, contexts, kit, flavour, pool, least_last);
     for (const CellTables& cell : tables) write_file_atomic(tables_path(paths, corner_name, cell.cell), to_json(cell).dump(1) + "\n");
 
     StageTotals totals;
@@ -195,16 +195,15 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
 
 std::vector<std::vector<std::string>> grid_groups(const Config& config, const CellSet& set, const std::string& flavour) {
     std::vector<std::vector<std::string>> groups;
-    auto place = [&](const std::string& name, bool open_new) {
-        for (std::vector<std::string>& group : groups) {
-            if (!same_conditions(config.corner(group.front()), config.corner(name))) continue;
-            group.push_back(name);
-            return;
-        }
-        if (open_new) groups.push_back({name});
-    };
-    for (const std::string& name : set.corners_of_flavour(flavour)) place(name, true);
-    for (const std::string& name : set.grid_corners) place(name, false);
+    for (const std::string& name : set.corners_of_flavour(flavour)) {
+        auto joined = std::find_if(groups.begin(), groups.end(), [&](const std::vector<std::string>& group) {
+            return same_conditions(config.corner(group.front()), config.corner(name));
+        });
+        if (joined == groups.end())
+            groups.push_back({name});
+        else
+            joined->push_back(name);
+    }
     return groups;
 }
 

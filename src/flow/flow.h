@@ -42,10 +42,9 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
 
 // stage 5 for one flavour and corner, from the files of stages 1, 2 and,
 // at an aged corner, 4; the slew index is extended at least to least_last
-// (seconds), so that libraries of one supply can share it; a corner that
-// only sets a grid is characterised without its pin capacitance
+// (seconds), so that libraries of one supply can share it
 StageTotals characterise_stage(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,
-                               const std::vector<std::string>& cells, double least_last = 0, bool capacitance = true);
+                               const std::vector<std::string>& cells, double least_last = 0);
 
 // a Liberty file to write: its library name, path and any header lines of its own
 struct LibraryTarget {
@@ -61,9 +60,8 @@ LibraryTarget library_target(const Paths& paths, const std::string& flavour, con
 // cell kept out of the written libraries
 LibraryTarget candidate_target(const Paths& paths, const std::string& cell, const std::string& flavour, const std::string& corner);
 
-// The corners of a set that share one slew index in a flavour: the written
-// corners of one process, supply and temperature, each group joined by the
-// set's grid corners of its conditions, in the set's order.
+// The corners of a set that share one slew index in a flavour: those of one
+// process, supply and temperature, in the set's order.
 std::vector<std::vector<std::string>> grid_groups(const Config& config, const CellSet& set, const std::string& flavour);
 
 // The cells that epoch-arcs write takes without --cells: the release's at a
