@@ -145,7 +145,7 @@ TEST(ConfigRelease, FlavoursAtFewerCornersMustBeOfTheSet) {
     Config config = load_edited({{release_chain_flavours, chain_r}, {from, with_l("L = [\"ref_tt_0p70v_25c\"]")}});
     EXPECT_EQ(config.release.corners_of_flavour("L"), std::vector<std::string>{"ref_tt_0p70v_25c"});
     EXPECT_EQ(config.release.corners_of_flavour("R").size(), 11u);
-    EXPECT_EQ(config.sample.corners_of_flavour("L").size(), 5u);
+    EXPECT_EQ(config.sample.corners_of_flavour("L").size(), 8u);
     EXPECT_TRUE(contains(failure_of([&] { load_edited({{release_chain_flavours, chain_r}, {from, with_l("SL = [\"ref_tt_0p70v_25c\"]")}}); }),
                          "SL is not a flavour of the set"));
     EXPECT_TRUE(contains(failure_of([&] { load_edited({{release_chain_flavours, chain_r}, {from, with_l("L = [\"ref_tt_0p60v_25c\"]")}}); }),

@@ -113,7 +113,9 @@ std::vector<std::string> fanout_corners(const Config& config, const CellSet& set
     const std::vector<std::string>& built = set.corners_of_flavour(flavour);
     std::vector<std::string> corners;
     for (const std::string& corner : built) {
-        if (config.corner(corner).age != "aged") continue;
+        // the trend of the routing-structure paper is taken at the typical process
+        const Corner& each = config.corner(corner);
+        if (each.age != "aged" || each.process != "tt") continue;
         std::string twin = fresh_twin(config, corner);
         if (!holds(built, twin)) throw Error("the " + set.name + " builds " + flavour + " at " + corner + " but not at its fresh twin " + twin);
         for (const std::string& each : {corner, twin})

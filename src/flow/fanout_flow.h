@@ -13,7 +13,7 @@
 
 namespace epoch {
 
-// the aged corners at which the set builds the fan-out cell in a flavour,
+// the aged typical-process corners at which the set builds the fan-out cell in a flavour,
 // each with its fresh twin; none fails
 std::vector<std::string> fanout_corners(const Config& config, const CellSet& set, const std::string& flavour);
 
