@@ -36,7 +36,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
      - ``build/tables/<corner>/<cell>.json``
    * - 6 derate
      - ``epoch-arcs write`` (fit), ``epoch-arcs derate-check``
-     - the derates in the aged library and ``derates.csv`` beside it, ``build/derates/<corner>/dropped.json``
+     - the derates in the aged library and ``<library>.derates.csv`` beside it, ``build/derates/<corner>/dropped.json``
    * - 7 write
      - ``epoch-arcs write``
      - ``build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`` and ``build/netlists/<corner>/<cell>.sp``; with ``--candidate``, ``build/candidates/<corner>/<flavour>/epoch_arcs_<cell>_<flavour>_<corner>.lib``
@@ -496,7 +496,7 @@ Ageing slows every rising output and speeds some falling ones. Over all points o
 5.6 Derates
 -----------
 
-Every aged timing group (each state's group and the default group) carries, for each output edge, a factor k and a slew term c, so that aged = k x fresh + c x slew. Both are fitted by Eigen least squares over every grid point of the fresh twin's and the aged table, each point weighted by 1 / max(5% of the aged delay, 2 ps), the check's own measure. The single factor (c = 0) is fitted the same way and written beside the pair. The aged library declares ``aged_cell_rise_derate``, ``aged_cell_rise_slew_term``, ``aged_cell_rise_scalar_derate`` and the three fall attributes with ``define`` and writes them in each timing group, and ``derates.csv`` beside it lists every pair with its worst weighted residual on the grid. The default group's fit uses the slowest state at each point of both tables.
+Every aged timing group (each state's group and the default group) carries, for each output edge, a factor k and a slew term c, so that aged = k x fresh + c x slew. Both are fitted by Eigen least squares over every grid point of the fresh twin's and the aged table, each point weighted by 1 / max(5% of the aged delay, 2 ps), the check's own measure. The single factor (c = 0) is fitted the same way and written beside the pair. The aged library declares ``aged_cell_rise_derate``, ``aged_cell_rise_slew_term``, ``aged_cell_rise_scalar_derate`` and the three fall attributes with ``define`` and writes them in each timing group, and ``<library>.derates.csv`` beside it lists every pair with its worst weighted residual on the grid. The default group's fit uses the slowest state at each point of both tables.
 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 

@@ -521,10 +521,10 @@ Building the step rule, the kit's FF and SS corners with the aged tables that se
      - Fixed. The step follows the neighbouring point's measured slews, unscaled.
      - ``StepRuleClamp.DeckStepsAgainstAHandCalculation`` and ``tests/cases/probes/step_library.sh``.
    * - W3
-     - At idm_ff_0p77v_0c (0 C, 66.8 mV on every pmos_rvt at duty 0.5) ngspice finds no direct operating point for AOI211xp5_R's A1 and A2 pin capacitance decks with B = C = 1, where the PMOS stack is cut off, and falls back to a transient operating point, which the pool refuses. The same decks at 25 C, and at hdm_ff_0p77v_0c, solve directly. Lower ``abstol`` helped one of the deck's operating points, and ``rshunt``, ``gmin``, ``itl1`` and dropping KLU none.
+     - At idm_ff_0p77v_0c (0 C, 66.8 mV on every pmos_rvt at duty 0.5) ngspice finds no direct operating point for AOI211xp5_R's A1 and A2 pin capacitance decks with B = C = 1, where the PMOS stack is cut off, and falls back to a transient operating point, which the pool refuses. The same decks at 25 C, and at hdm_ff_0p77v_0c, solve directly. Lower ``abstol`` helped one of the deck's operating points, and ``rshunt``, ``gmin`` and dropping KLU none.
      - medium
-     - Open for the aged FF libraries. A corner characterised only for a grid takes no pin capacitance, which plays no part in the grid, so the release builds. The library at that corner must solve these decks before it is written.
-     - ``Characterise.GridCornerTablesWithoutPinCapacitance`` and the row ``epoch-arcs:corners:idm_ff_0p77v_0c``.
+     - Fixed. The direct operating point of ``decks/pin_cap.sp`` takes up to 1000 Newton iterations (``itl1``, 100 by default). Run by hand on the two decks kept from the failing run, the A1 deck with A2 = 0 solved at 200 iterations and the A2 deck with A1 = 0 needed more than 500; at 1000 both solve, and their charges lie within 0.05% of the transient operating point's and within 0.01% of a run at 5000 iterations. A converged operating point is the same at any limit, so every library of the earlier release rewritten on the new decks (R at ref_tt_0p70v_25c, fresh_tt_0p50v_100c, ref_ff_0p77v_0c and ref_ss_0p63v_100c) came out byte-identical. The grid-only corners are gone: the aged FF and SS libraries are written with their pin capacitance.
+     - ``PinCapDeck.CutOffStackSolvesDirectlyAtTheFastAgedCorner`` (the four decks of AOI211xp5_R at 0.77 V and 0 C with every PMOS 66.786 mV aged) and ``epoch-arcs release`` at idm_ff_0p77v_0c in R, L and SL.
    * - W4
      - A table on the kit's own slews named the cell's kit template (``delay_template_7x7`` of the SIMPLE files), which the written library does not define. Every TT table has extended rows, so it showed first at FF, where no row was added, and the slew-range check failed.
      - medium

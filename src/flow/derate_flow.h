@@ -35,7 +35,7 @@ struct GroupPlan {
 std::vector<GroupPlan> group_plans(const Discovery& found, const Arc& arc);
 
 // every group's fitted pair from the fresh twin's and the corner's tables,
-// with the dropped ones marked; derates.csv is written beside the library
+// with the dropped ones marked; LIBRARY.derates.csv is written beside the library
 std::vector<std::vector<GroupDerate>> fit_cell_derates(const Config& config, const Paths& paths, const CellView& aged,
                                                         const std::string& corner, const std::set<std::string>& dropped,
                                                         std::vector<std::string>& csv_rows);

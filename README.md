@@ -43,7 +43,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) in each flavour, with the candidates built at the corner, at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and each flavour's aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
 | `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
-| `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
+| `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `<library>.derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours; the corners of `grid_corners` in `[release]` are aged and characterised with the written corner of their process, supply and temperature, so that the shared slew index reaches their slews, and are not written |
 | `epoch-arcs release-configs [--fresh FILE ...] [--aged FILE] [--candidates FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-aged.toml` for each flavour: every fresh release corner in exactly one fresh configuration, the aged ones in the aged configuration, the library that the project writes at each, the corner's process, vdd and temp (a `nom_voltage` supply read from the header of its own process), the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; any disagreement fails |
