@@ -91,14 +91,19 @@ TEST(ReleaseConfigs, ProjectFilesAgree) {
     std::string root = support::source_dir() + "/";
     Config config = Config::load(root + "config/asap7.toml");
     auto agreements = check_release_config_files(config, Paths{}, {root + "signoff/release-fresh.toml", root + "signoff/release-corners-fresh.toml"},
-                                                 root + "signoff/release-aged.toml");
-    ASSERT_EQ(agreements.size(), 4 * config.release.flavours.size());
+                                                 {root + "signoff/release-aged.toml", root + "signoff/release-corners-aged.toml"});
+    ASSERT_EQ(agreements.size(), 6 * config.release.flavours.size());
     for (const ConfigurationAgreement& each : agreements) EXPECT_TRUE(each.agrees()) << format_release_configs({each});
     EXPECT_EQ(agreements[1].configuration, "release-corners-fresh");
     EXPECT_EQ(agreements[1].corners, 2u);
     EXPECT_EQ(agreements[1].cells, 8u);
-    EXPECT_EQ(agreements[3].configuration, "fresh corners (release-fresh, release-corners-fresh)");
-    EXPECT_EQ(agreements[3].corners, 5u);
+    EXPECT_EQ(agreements[2].configuration, "fresh corners (release-fresh, release-corners-fresh)");
+    EXPECT_EQ(agreements[2].corners, 5u);
+    EXPECT_EQ(agreements[4].configuration, "release-corners-aged");
+    EXPECT_EQ(agreements[4].corners, 4u);
+    EXPECT_EQ(agreements[4].cells, 8u);
+    EXPECT_EQ(agreements[5].configuration, "aged corners (release-aged, release-corners-aged)");
+    EXPECT_EQ(agreements[5].corners, 6u);
 }
 
 // --- the FF and SS fresh corners beside the TT ones -----------------------------
@@ -107,16 +112,48 @@ namespace {
 
 std::string project_file(const std::string& name) { return read_file(support::source_dir() + "/signoff/" + name); }
 
-// every disagreement of the project's files, the corners file edited
-std::string corner_disagreements(const std::string& corners_text, const std::string& fresh_text_of = project_file("release-fresh.toml")) {
-    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+const Config& project_config() {
+    static const Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    return config;
+}
+
+std::string lines_of(const std::vector<ConfigurationAgreement>& agreements) {
     std::string text;
-    for (const ConfigurationAgreement& each :
-         check_release_configs(config, Paths{}, {{"release-fresh.toml", fresh_text_of}, {"release-corners-fresh.toml", corners_text}},
-                               {"release-aged.toml", project_file("release-aged.toml")}))
+    for (const ConfigurationAgreement& each : agreements)
         for (const std::string& line : each.disagreements) text += each.configuration + " " + each.flavour + ": " + line + "\n";
     return text;
 }
+
+// every disagreement of the project's files, the fresh corners file edited
+std::string corner_disagreements(const std::string& corners_text, const std::string& fresh_text_of = project_file("release-fresh.toml")) {
+    return lines_of(check_release_configs(project_config(), Paths{},
+                                          {{"release-fresh.toml", fresh_text_of}, {"release-corners-fresh.toml", corners_text}},
+                                          std::vector<SignoffText>{{"release-aged.toml", project_file("release-aged.toml")},
+                                                                   {"release-corners-aged.toml", project_file("release-corners-aged.toml")}}));
+}
+
+// the same, the aged files given in this order
+std::string aged_disagreements(const std::vector<SignoffText>& aged) {
+    return lines_of(check_release_configs(
+        project_config(), Paths{},
+        {{"release-fresh.toml", project_file("release-fresh.toml")}, {"release-corners-fresh.toml", project_file("release-corners-fresh.toml")}}, aged));
+}
+
+std::string aged_disagreements(const std::string& corners_text, const std::string& aged_text_of = project_file("release-aged.toml")) {
+    return aged_disagreements({{"release-aged.toml", aged_text_of}, {"release-corners-aged.toml", corners_text}});
+}
+
+// a [[corner]] block of a project file, up to the next one or [library]
+std::string corner_block(const std::string& text, const std::string& corner) {
+    size_t at = text.find("[[corner]]\nname       = \"" + corner + "\"");
+    if (at == std::string::npos) at = text.find("[[corner]]\nname    = \"" + corner + "\"");
+    if (at == std::string::npos) throw std::runtime_error("no block of " + corner);
+    size_t next = text.find("[[corner]]", at + 1);
+    if (next == std::string::npos || next > text.find("[library]")) next = text.find("[library]");
+    return text.substr(at, next - at);
+}
+
+std::string without(const std::string& text, const std::string& block) { return changed(text, block, ""); }
 
 }  // namespace
 
@@ -162,6 +199,81 @@ TEST(ReleaseConfigs, ProcessCornerConditionsAreTheKitHeaders) {
     EXPECT_TRUE(contains(none, "corner ref_ss_0p63v_100c: process, vdd and temp must all be given")) << none;
     std::string text = failure_of([&] { corner_disagreements(changed(corners, "vdd     = 0.63", "vdd     = \"0.63\"")); });
     EXPECT_TRUE(contains(text, "ref_ss_0p63v_100c: vdd must be a number")) << text;
+}
+
+// --- the aged FF and SS corners beside the TT ones ------------------------------
+
+TEST(ReleaseConfigs, AgedProcessCornerInNoConfigurationIsNamed) {
+    std::string corners = project_file("release-corners-aged.toml");
+    std::string missing = aged_disagreements(without(corners, corner_block(corners, "idm_ss_0p63v_100c")));
+    EXPECT_TRUE(contains(missing, "aged corners (release-aged, release-corners-aged) SL: corner idm_ss_0p63v_100c stands in no aged configuration"))
+        << missing;
+    EXPECT_FALSE(contains(missing, "release-corners-aged R: corner")) << missing;
+
+    // a lone aged configuration must hold every aged corner itself
+    std::string alone = aged_disagreements(std::vector<SignoffText>{{"release-aged.toml", project_file("release-aged.toml")}});
+    EXPECT_TRUE(contains(alone, "release-aged R: corner hdm_ff_0p77v_0c missing")) << alone;
+    EXPECT_TRUE(contains(alone, "release-aged SL: corner idm_ss_0p63v_100c missing")) << alone;
+    EXPECT_FALSE(contains(alone, "aged corners (")) << alone;
+}
+
+TEST(ReleaseConfigs, AgedProcessCornerHeldTwiceIsNamedInEitherOrder) {
+    std::string corners = project_file("release-corners-aged.toml");
+    std::string tt = changed(project_file("release-aged.toml"), "[library]", corner_block(corners, "hdm_ss_0p63v_100c") + "[library]");
+
+    std::string first = aged_disagreements(corners, tt);
+    EXPECT_TRUE(contains(first, "aged corners (release-aged, release-corners-aged) L: corner hdm_ss_0p63v_100c stands in release-aged and "
+                                "release-corners-aged"))
+        << first;
+    EXPECT_FALSE(contains(first, "release-aged L: ")) << first;
+
+    std::string second = aged_disagreements({{"release-corners-aged.toml", corners}, {"release-aged.toml", tt}});
+    EXPECT_TRUE(contains(second, "aged corners (release-corners-aged, release-aged) L: corner hdm_ss_0p63v_100c stands in release-corners-aged and "
+                                 "release-aged"))
+        << second;
+}
+
+TEST(ReleaseConfigs, CornerOfTheOtherAgeIsNamed) {
+    std::string aged = project_file("release-corners-aged.toml");
+    std::string fresh = project_file("release-corners-fresh.toml");
+
+    std::string in_aged = aged_disagreements(changed(aged, "[library]", corner_block(fresh, "ref_ss_0p63v_100c") + "[library]"));
+    EXPECT_TRUE(contains(in_aged, "release-corners-aged R: corner ref_ss_0p63v_100c is not an aged release corner of R")) << in_aged;
+    EXPECT_TRUE(contains(in_aged, "release-corners-aged R: [library] netlist given, but fresh corners simulate the kit's netlists")) << in_aged;
+    EXPECT_FALSE(contains(in_aged, "stands in")) << in_aged;
+
+    std::string in_fresh = corner_disagreements(changed(fresh, "[library]", corner_block(aged, "idm_ff_0p77v_0c") + "[library]"));
+    EXPECT_TRUE(contains(in_fresh, "release-corners-fresh SL: corner idm_ff_0p77v_0c is not a fresh release corner of SL")) << in_fresh;
+    EXPECT_TRUE(contains(in_fresh, "release-corners-fresh SL: no [library] netlist")) << in_fresh;
+    EXPECT_FALSE(contains(in_fresh, "stands in")) << in_fresh;
+}
+
+TEST(ReleaseConfigs, AgedProcessCornerConditionsNetlistAndReason) {
+    std::string corners = project_file("release-corners-aged.toml");
+    std::string vdd = aged_disagreements(changed(corners, "vdd        = 0.63", "vdd        = 0.7"));
+    EXPECT_TRUE(contains(vdd, "release-corners-aged R: corner hdm_ss_0p63v_100c: vdd is 0.7, not 0.63 (nom_voltage of the kit's ss header)")) << vdd;
+    std::string temp = aged_disagreements(changed(corners, "temp       = 0\n", "temp       = 100\n"));
+    EXPECT_TRUE(contains(temp, "corner hdm_ff_0p77v_0c: temp is 100, not 0")) << temp;
+    std::string process = aged_disagreements(changed(corners, "process    = \"ss\"", "process    = \"ff\""));
+    EXPECT_TRUE(contains(process, "corner hdm_ss_0p63v_100c: process is ff, not ss")) << process;
+
+    std::string library = aged_disagreements(changed(corners, "epoch_arcs_${flavour}_hdm_ss_0p63v_100c.lib", "epoch_arcs_${flavour}_idm_ss_0p63v_100c.lib"));
+    EXPECT_TRUE(contains(library, "release-corners-aged L: corner hdm_ss_0p63v_100c: lib is build/lib/hdm_ss_0p63v_100c/epoch_arcs_L_idm_ss_0p63v_100c.lib, "
+                                  "not build/lib/hdm_ss_0p63v_100c/epoch_arcs_L_hdm_ss_0p63v_100c.lib"))
+        << library;
+
+    std::string netlist = aged_disagreements(changed(corners, "netlist = ", "# netlist = "));
+    EXPECT_TRUE(contains(netlist, "release-corners-aged R: no [library] netlist, must be build/netlists/{corner}/{cell}.sp")) << netlist;
+    std::string reason = aged_disagreements(changed(corners, "unlike_kit =", "# unlike_kit ="));
+    EXPECT_TRUE(contains(reason, "release-corners-aged R: corner hdm_ff_0p77v_0c: no unlike_kit")) << reason;
+    EXPECT_FALSE(contains(reason, "idm_ff_0p77v_0c: no unlike_kit")) << reason;
+}
+
+TEST(ReleaseConfigs, NoAgedConfigurationFails) {
+    std::string text = failure_of([&] {
+        check_release_configs(small_config(), Paths{}, std::vector<SignoffText>{{"release-fresh.toml", fresh_text}}, std::vector<SignoffText>{});
+    });
+    EXPECT_TRUE(contains(text, "no signoff configuration of the aged release corners")) << text;
 }
 
 TEST(ReleaseConfigs, SmallTextsAgreeInEveryFlavour) {
@@ -257,7 +369,7 @@ TEST(ReleaseConfigs, UnreadableConfigurationsFailNamingTheFile) {
     EXPECT_TRUE(contains(run("include = \"other.toml\"\n" + fresh_text), "garbled.toml: include"));
 
     std::string missing = support::source_dir() + "/tests/cases/no_such_release.toml";
-    EXPECT_TRUE(contains(failure_of([&] { check_release_config_files(config, Paths{}, {missing}, missing); }), missing));
+    EXPECT_TRUE(contains(failure_of([&] { check_release_config_files(config, Paths{}, {missing}, {missing}); }), missing));
 }
 
 // --- candidate configurations -------------------------------------------------

@@ -159,9 +159,9 @@ int main(int argc, char** argv) {
     auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release and candidate configurations against the "
                                                                           "release set and [candidates] of the configuration file");
     std::vector<std::string> fresh_configs = {"signoff/release-fresh.toml", "signoff/release-corners-fresh.toml"};
-    std::string aged_config = "signoff/release-aged.toml";
+    std::vector<std::string> aged_configs = {"signoff/release-aged.toml", "signoff/release-corners-aged.toml"};
     release_configs_command->add_option("--fresh", fresh_configs, "signoff configurations of the fresh corners, together")->capture_default_str();
-    release_configs_command->add_option("--aged", aged_config, "signoff configuration of the aged corners")->capture_default_str();
+    release_configs_command->add_option("--aged", aged_configs, "signoff configurations of the aged corners, together")->capture_default_str();
     std::vector<std::string> candidate_configs = {"signoff/fax1-candidate.toml", "signoff/fax1-candidate-aged.toml"};
     release_configs_command->add_option("--candidates", candidate_configs, "signoff configurations of the candidate libraries, together")
         ->capture_default_str();
@@ -277,7 +277,7 @@ int main(int argc, char** argv) {
         Config config = Config::load(paths.config);
 
         if (*release_configs_command) {
-            std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_configs, aged_config);
+            std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_configs, aged_configs);
             for (const ConfigurationAgreement& each : check_candidate_config_files(config, paths, candidate_configs)) agreements.push_back(each);
             std::cout << format_release_configs(agreements) << std::flush;
             bool pass = std::all_of(agreements.begin(), agreements.end(), [](const ConfigurationAgreement& each) { return each.agrees(); });

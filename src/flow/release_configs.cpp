@@ -9,6 +9,7 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
+#include <mutex>
 #include <optional>
 #include <regex>
 #include <set>
@@ -152,10 +153,24 @@ void netlist_rules(const Config& config, const Paths& paths, const SignoffConfig
     if (any_fresh && signoff.netlist) disagree.push_back(prefix + "[library] netlist given, but fresh corners simulate the kit's netlists");
 }
 
+// Headers are kept for the life of the process, because a run holds many
+// configurations to the same kit headers and each takes about 0.4 s to parse.
+double header_supply(const std::vector<std::string>& files, const std::string& process) {
+    static std::mutex guard;
+    static std::map<std::string, double> supplies;
+    std::string key = process;
+    for (const std::string& file : files) key += "\n" + file;
+    std::lock_guard<std::mutex> lock(guard);
+    auto found = supplies.find(key);
+    if (found != supplies.end()) return found->second;
+    double supply = KitLibrary::load(files, {}, process).header().nom_voltage;
+    supplies[key] = supply;
+    return supply;
+}
+
 // the process, supply and temperature that signoff is told, against the
 // corner's; a supply from the header is that of the corner's own process
-void condition_rules(const Config& config, const SignoffCorner& given, const std::string& flavour, std::map<std::string, double>& headers,
-                     std::vector<std::string>& disagree) {
+void condition_rules(const Config& config, const SignoffCorner& given, const std::string& flavour, std::vector<std::string>& disagree) {
     auto known = std::find_if(config.corners.begin(), config.corners.end(), [&](const Corner& each) { return each.name == given.name; });
     if (known == config.corners.end()) return;
     std::string prefix = "corner " + given.name + ": ";
@@ -167,11 +182,7 @@ void condition_rules(const Config& config, const SignoffCorner& given, const std
     if (*given.temp != known->temperature)
         disagree.push_back(prefix + "temp is " + general(*given.temp, 6) + ", not " + general(known->temperature, 6));
     double supply = known->supply;
-    if (known->supply_from_header) {
-        std::string key = flavour + " " + known->process;
-        if (!headers.count(key)) headers[key] = KitLibrary::load(config.liberty(flavour, known->process), {}, known->process).header().nom_voltage;
-        supply = headers[key];
-    }
+    if (known->supply_from_header) supply = header_supply(config.liberty(flavour, known->process), known->process);
     if (std::abs(*given.vdd - supply) > 1e-9)
         disagree.push_back(prefix + "vdd is " + general(*given.vdd, 6) + ", not " + general(supply, 6) +
                            (known->supply_from_header ? " (nom_voltage of the kit's " + known->process + " header)" : ""));
@@ -181,7 +192,7 @@ void condition_rules(const Config& config, const SignoffCorner& given, const std
 // configuration of that age it holds them all; with several, each holds
 // those it names and the corners of none are reported apart.
 ConfigurationAgreement agreement(const Config& config, const Paths& paths, const SignoffConfiguration& read, const std::string& flavour,
-                                 const std::string& age, bool alone, std::map<std::string, double>& headers) {
+                                 const std::string& age, bool alone) {
     SignoffConfiguration signoff = put_flavour(read, flavour);
     ConfigurationAgreement out;
     out.configuration = stem(read.source);
@@ -198,9 +209,10 @@ ConfigurationAgreement agreement(const Config& config, const Paths& paths, const
     for (const std::string& corner : expected)
         if (!has(named, corner)) disagree.push_back("corner " + corner + " missing");
     for (const std::string& corner : named)
-        if (!has(expected, corner)) disagree.push_back("corner " + corner + " is not a " + age + " release corner of " + flavour);
+        if (!has(expected, corner))
+            disagree.push_back("corner " + corner + " is not " + (age == "aged" ? "an " : "a ") + age + " release corner of " + flavour);
     twice(named, "corner", disagree);
-    for (const SignoffCorner& corner : signoff.corners) condition_rules(config, corner, flavour, headers, disagree);
+    for (const SignoffCorner& corner : signoff.corners) condition_rules(config, corner, flavour, disagree);
 
     // libraries
     for (const SignoffCorner& corner : signoff.corners) {
@@ -306,61 +318,71 @@ ConfigurationAgreement candidate_agreement(const Config& config, const Paths& pa
     return out;
 }
 
-}  // namespace
-
-std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
-                                                          const SignoffText& aged) {
-    if (config.release.flavours.empty()) throw Error(config.path + ": [release] names no flavour");
-    if (fresh.empty()) throw Error("no signoff configuration of the fresh release corners");
-    std::vector<SignoffConfiguration> fresh_reads;
-    for (const SignoffText& file : fresh) fresh_reads.push_back(read_configuration(file, true));
-    SignoffConfiguration aged_read = read_configuration(aged, true);
-    bool alone = fresh_reads.size() == 1;
-    std::map<std::string, double> headers;
-    std::vector<ConfigurationAgreement> out;
-    for (const std::string& flavour : config.release.flavours) {
-        for (const SignoffConfiguration& read : fresh_reads) out.push_back(agreement(config, paths, read, flavour, "fresh", alone, headers));
-        out.push_back(agreement(config, paths, aged_read, flavour, "aged", true, headers));
-        if (alone) continue;
-
-        // every fresh release corner in exactly one fresh configuration
-        ConfigurationAgreement spread;
-        spread.configuration = "fresh corners (";
-        for (size_t k = 0; k < fresh_reads.size(); ++k) spread.configuration += (k ? ", " : "") + stem(fresh_reads[k].source);
-        spread.configuration += ")";
-        spread.flavour = flavour;
-        spread.cells = config.release.cells.size();
-        for (const std::string& corner : config.release.corners_of_flavour(flavour)) {
-            if (config.corner(corner).age != "fresh") continue;
-            ++spread.corners;
-            std::vector<std::string> holders;
-            for (const SignoffConfiguration& read : fresh_reads) {
-                SignoffConfiguration signoff = put_flavour(read, flavour);
-                for (const SignoffCorner& each : signoff.corners)
-                    if (each.name == corner) holders.push_back(stem(read.source));
-            }
-            if (holders.empty()) spread.disagreements.push_back("corner " + corner + " stands in no fresh configuration");
-            if (holders.size() > 1) {
-                std::string list;
-                for (size_t k = 0; k < holders.size(); ++k) list += (k ? " and " : "") + holders[k];
-                spread.disagreements.push_back("corner " + corner + " stands in " + list);
-            }
+// every release corner of the age in exactly one configuration of that age
+ConfigurationAgreement spread(const Config& config, const std::vector<SignoffConfiguration>& reads, const std::string& flavour,
+                              const std::string& age) {
+    ConfigurationAgreement out;
+    out.configuration = age + " corners (";
+    for (size_t k = 0; k < reads.size(); ++k) out.configuration += (k ? ", " : "") + stem(reads[k].source);
+    out.configuration += ")";
+    out.flavour = flavour;
+    out.cells = config.release.cells.size();
+    for (const std::string& corner : config.release.corners_of_flavour(flavour)) {
+        if (config.corner(corner).age != age) continue;
+        ++out.corners;
+        std::vector<std::string> holders;
+        for (const SignoffConfiguration& read : reads) {
+            SignoffConfiguration signoff = put_flavour(read, flavour);
+            for (const SignoffCorner& each : signoff.corners)
+                if (each.name == corner) holders.push_back(stem(read.source));
         }
-        out.push_back(spread);
+        if (holders.empty()) out.disagreements.push_back("corner " + corner + " stands in no " + age + " configuration");
+        if (holders.size() > 1) {
+            std::string list;
+            for (size_t k = 0; k < holders.size(); ++k) list += (k ? " and " : "") + holders[k];
+            out.disagreements.push_back("corner " + corner + " stands in " + list);
+        }
     }
     return out;
 }
 
+}  // namespace
+
+std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
+                                                          const std::vector<SignoffText>& aged) {
+    if (config.release.flavours.empty()) throw Error(config.path + ": [release] names no flavour");
+    if (fresh.empty()) throw Error("no signoff configuration of the fresh release corners");
+    if (aged.empty()) throw Error("no signoff configuration of the aged release corners");
+    std::vector<SignoffConfiguration> fresh_reads, aged_reads;
+    for (const SignoffText& file : fresh) fresh_reads.push_back(read_configuration(file, true));
+    for (const SignoffText& file : aged) aged_reads.push_back(read_configuration(file, true));
+    std::vector<ConfigurationAgreement> out;
+    for (const std::string& flavour : config.release.flavours) {
+        for (const auto& [age, reads] : {std::pair{std::string("fresh"), &fresh_reads}, std::pair{std::string("aged"), &aged_reads}}) {
+            bool alone = reads->size() == 1;
+            for (const SignoffConfiguration& read : *reads) out.push_back(agreement(config, paths, read, flavour, age, alone));
+            if (!alone) out.push_back(spread(config, *reads, flavour, age));
+        }
+    }
+    return out;
+}
+
+std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
+                                                          const SignoffText& aged) {
+    return check_release_configs(config, paths, fresh, std::vector<SignoffText>{aged});
+}
+
 std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const SignoffText& fresh,
                                                           const SignoffText& aged) {
-    return check_release_configs(config, paths, std::vector<SignoffText>{fresh}, aged);
+    return check_release_configs(config, paths, std::vector<SignoffText>{fresh}, std::vector<SignoffText>{aged});
 }
 
 std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
-                                                               const std::string& aged_path) {
-    std::vector<SignoffText> fresh;
+                                                               const std::vector<std::string>& aged_paths) {
+    std::vector<SignoffText> fresh, aged;
     for (const std::string& path : fresh_paths) fresh.push_back({path, read_file(path)});
-    return check_release_configs(config, paths, fresh, {aged_path, read_file(aged_path)});
+    for (const std::string& path : aged_paths) aged.push_back({path, read_file(path)});
+    return check_release_configs(config, paths, fresh, aged);
 }
 
 std::vector<ConfigurationAgreement> check_candidate_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& files) {

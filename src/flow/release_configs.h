@@ -28,20 +28,22 @@ struct ConfigurationAgreement {
     bool agrees() const { return disagreements.empty(); }
 };
 
-// The fresh configurations are held to the release's fresh corners of each
-// flavour, the aged one to its aged corners. Each fresh configuration holds
-// the corners it names, and every fresh corner stands in exactly one of
-// them. Each corner's process, vdd and temp are those of the configuration
-// file, the vdd of a nom_voltage corner read from its own process's header.
-// A text that does not parse, lacks a key or has no [[corner]] throws with
-// its source named.
+// The configurations of each age are held to the release's corners of that
+// age in each flavour. With one configuration of an age it holds all of
+// them; with several, each holds the corners it names and every corner of
+// the age stands in exactly one of them. Each corner's process, vdd and
+// temp are those of the configuration file, the vdd of a nom_voltage
+// corner read from its own process's header. A text that does not parse,
+// lacks a key or has no [[corner]] throws with its source named.
+std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
+                                                          const std::vector<SignoffText>& aged);
 std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
                                                           const SignoffText& aged);
 std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const SignoffText& fresh,
                                                           const SignoffText& aged);
 
 std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
-                                                               const std::string& aged_path);
+                                                               const std::vector<std::string>& aged_paths);
 
 // The candidate configurations together against [candidates], a flavour
 // at a time: each corner at which the release builds the flavour's
