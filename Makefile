@@ -25,6 +25,8 @@ FRESH_CORNERS := $(REF) fresh_tt_0p70v_100c fresh_tt_0p50v_100c
 AGED_CORNERS := aged_tt_0p70v_100c aged_tt_0p50v_100c
 # the kit's fast and slow corners, fresh, compared with its FF and SS tables
 PROCESS_CORNERS := ref_ff_0p77v_0c ref_ss_0p63v_100c
+# the same corners aged under the homogeneous and inhomogeneous models
+AGED_PROCESS_CORNERS := hdm_ff_0p77v_0c idm_ff_0p77v_0c hdm_ss_0p63v_100c idm_ss_0p63v_100c
 # FAx1_R's candidate is also built at the sensor chips' operating point
 OPERATING := aged_tt_0p50v_100c
 GATE_LOW := tests/cases/gate_low.toml
@@ -34,7 +36,7 @@ release: setup
 	$(BIN) release
 	$(BIN) slew-range build/lib/*/*.lib build/candidates/*/*/*.lib
 	$(BIN) age --report --release --probabilities $(UNEQUAL) --run "$(RUN)" --output reports/ageing.md
-	for corner in $(AGED_CORNERS); do \
+	for corner in $(AGED_CORNERS) $(AGED_PROCESS_CORNERS); do \
 	    $(BIN) pairing --release --corner $$corner --table $(GATE_LOW) --probabilities $(UNEQUAL) || exit 1; \
 	    $(BIN) second-route --release --corner $$corner --table $(GATE_LOW) --probabilities $(UNEQUAL) \
 	        --run "$(RUN)" --output reports/second-route.$$corner.md || exit 1; done
@@ -57,6 +59,10 @@ release: setup
 	    for corner in $(PROCESS_CORNERS); do \
 	        $(BIN) signoff-report build/signoff/release-corners-fresh-$$flavour --corner $$corner \
 	            --run "$(RUN)" --output reports/release-corners-fresh-$$flavour.$$corner.md || exit 1; done; \
+	    signoff run signoff/release-corners-aged.toml -D flavour=$$flavour || exit 1; \
+	    for corner in $(AGED_PROCESS_CORNERS); do \
+	        $(BIN) signoff-report build/signoff/release-corners-aged-$$flavour --corner $$corner \
+	            --run "$(RUN)" --output reports/release-corners-aged-$$flavour.$$corner.md || exit 1; done; \
 	    signoff run signoff/fax1-candidate.toml -D flavour=$$flavour || exit 1; done
 	$(BIN) unequal-loads $(FLAVOURS:%=--flavour %) --corner $(REF) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(REF).md
