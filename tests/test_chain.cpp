@@ -169,7 +169,9 @@ TEST(ChainReport, SaysWhichStagesTheFlatDerateMakesPessimisticOrOptimistic) {
     result.flavour = "R";
     result.corner = "aged_made_up";
     result.chain = made_up_chain({"INV", "BUF"});
+    result.fresh_corner = "fresh_made_up";
     result.spice = {arrivals("rise", {30, 70}), arrivals("fall", {33, 75})};
+    result.fresh_spice = {arrivals("rise", {27, 62}), arrivals("fall", {29, 68})};
     result.aged = result.sdf = {arrivals("rise", {31, 72}), arrivals("fall", {34, 77})};
     result.fresh = {arrivals("rise", {28, 65}), arrivals("fall", {30, 70})};
     result.flat = {arrivals("rise", {33, 70}), arrivals("fall", {32, 79})};
@@ -180,6 +182,14 @@ TEST(ChainReport, SaysWhichStagesTheFlatDerateMakesPessimisticOrOptimistic) {
     EXPECT_TRUE(contains(text, "| u2 BUF | rise | fall | 40.00 | 41.00 (+2.50%) | 37.00 | optimistic by 3.00 ps (-7.50%) | - |")) << text;
     EXPECT_TRUE(contains(text, "| u1 INV | fall | rise | 33.00 | 34.00 (+3.03%) | 32.00 | optimistic by 1.00 ps (-3.03%) | - |")) << text;
     EXPECT_TRUE(contains(text, "No per-edge timing: u2 BUF A->Y carries no rise derate")) << text;
+    // the fresh twin: its path against the fresh library, and the degradation in ngspice
+    EXPECT_TRUE(contains(text, "| rise | fall | 62.00 | 65.00 | +4.84% | 70.00 | +12.90% |")) << text;
+    EXPECT_TRUE(contains(text, "| fall | rise | 68.00 | 70.00 | +2.94% | 75.00 | +10.29% |")) << text;
+    EXPECT_TRUE(contains(text, "| u2 BUF | rise | fall | 35.00 | 40.00 | +14.29% |")) << text;
+    EXPECT_TRUE(contains(text, "| u1 INV | fall | rise | 29.00 | 33.00 | +13.79% |")) << text;
+    EXPECT_TRUE(contains(text, "at fresh_made_up")) << text;
+    result.fresh_spice.pop_back();
+    EXPECT_THROW(chain_markdown(result), Error);
     EXPECT_TRUE(contains(text, "k = 1.1000")) << text;
     EXPECT_TRUE(contains(text, "on every instance with `set_timing_derate -late -cell_delay`")) << text;
     EXPECT_THROW(chain_report({result}, "another_corner", "run"), Error);

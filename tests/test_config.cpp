@@ -162,17 +162,19 @@ TEST(ConfigChain, ProjectChainsAreTheSpecifiedOnes) {
     Config config = Config::load(support::source_dir() + "/config/asap7.toml");
     const ChainSet& sample = config.chain.of(config.sample);
     EXPECT_EQ(sample.flavours, std::vector<std::string>{"R"});
-    EXPECT_EQ(sample.corners, std::vector<std::string>{"aged_tt_0p50v_100c"});
+    EXPECT_EQ(sample.corners, (std::vector<std::string>{"aged_tt_0p50v_100c", "aged_tt_0p70v_100c", "hdm_ss_0p63v_100c", "idm_ss_0p63v_100c"}));
     std::vector<std::pair<std::string, std::string>> ci = {{"INVx8", "A"}, {"NAND4xp25", "A"}, {"MAJIxp5", "A"}, {"NAND4xp25", "A"}, {"INVx8", "A"}};
     EXPECT_EQ(sample.stages, ci);
     const ChainSet& release = config.chain.of(config.release);
     EXPECT_EQ(release.flavours, (std::vector<std::string>{"R", "L", "SL"}));
-    EXPECT_EQ(release.corners, (std::vector<std::string>{"aged_tt_0p70v_100c", "aged_tt_0p50v_100c"}));
+    EXPECT_EQ(release.corners, (std::vector<std::string>{"aged_tt_0p70v_100c", "aged_tt_0p50v_100c", "hdm_ff_0p77v_0c", "idm_ff_0p77v_0c",
+                                                         "hdm_ss_0p63v_100c", "idm_ss_0p63v_100c"}));
     std::vector<std::pair<std::string, std::string>> full = {{"INVx8", "A"}, {"NAND4xp25", "A"}, {"AOI211xp5", "A1"}, {"MAJIxp5", "A"}, {"XOR2xp5", "A"}};
     EXPECT_EQ(release.stages, full);
     EXPECT_NEAR(config.chain.input_slew, 20e-12, 1e-18);
     EXPECT_NEAR(config.chain.net_cap, 1e-15, 1e-21);
     EXPECT_NEAR(config.chain.output_load, 4e-15, 1e-21);
+    EXPECT_EQ(config.chain.typical_corner, "aged_tt_0p70v_100c");
 }
 
 TEST(ConfigChain, AStageWithoutItsInputACellNotBuiltThereOrAFreshCornerFails) {
@@ -181,11 +183,21 @@ TEST(ConfigChain, AStageWithoutItsInputACellNotBuiltThereOrAFreshCornerFails) {
     // the sample builds no AOI211xp5 at its aged corners
     EXPECT_TRUE(contains(failure_of([&] { load_changed(stages, "stages = [\"AOI211xp5 A1\"]"); }),
                          "AOI211xp5 is not built at aged_tt_0p50v_100c by [sample]"));
-    EXPECT_TRUE(contains(failure_of([&] { load_changed("corners  = [\"aged_tt_0p50v_100c\"]\nstages", "corners  = [\"fresh_tt_0p50v_100c\"]\nstages"); }),
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("corners  = [\"aged_tt_0p50v_100c\", ", "corners  = [\"fresh_tt_0p50v_100c\", "); }),
                          "fresh_tt_0p50v_100c is not an aged corner"));
     EXPECT_TRUE(contains(failure_of([&] { load_changed("[chain.sample]\nflavours = [\"R\"]", "[chain.sample]\nflavours = [\"L\"]"); }),
                          "L is not a flavour of [sample]"));
     EXPECT_TRUE(contains(failure_of([&] { load_changed("output_load_ff  = 4", "output_load_ff  = 0"); }), "must be above 0"));
     EXPECT_TRUE(contains(failure_of([&] { load_changed("sdf_digits      = 4", "sdf_digits      = 2.5"); }), "sdf_digits"));
     EXPECT_TRUE(contains(failure_of([&] { load_changed("[chain.sample]", "[chain.other]"); }), "no [sample] table"));
+}
+
+TEST(ConfigChain, TheTypicalCornerIsAnAgedTtCornerOfNoModel) {
+    const std::string typical = "typical_corner  = \"aged_tt_0p70v_100c\"";
+    for (const char* other : {"fresh_tt_0p70v_100c", "hdm_ss_0p63v_100c"})
+        EXPECT_TRUE(contains(failure_of([&] { load_changed(typical, "typical_corner = \"" + std::string(other) + "\""); }),
+                             "is not an aged TT corner")) << other;
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(typical, "typical_corner = \"aged_tt_0p60v_100c\""); }), "no corner aged_tt_0p60v_100c"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed(typical, ""); }), "typical_corner"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("same_within_ps  = 0.05", "same_within_ps  = -0.01"); }), "same_within_ps"));
 }

@@ -28,6 +28,7 @@
 #include "liberty/slew_range.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
+#include "timing/guardband.h"
 
 using namespace epoch;
 
@@ -115,7 +116,8 @@ int main(int argc, char** argv) {
     bool chain_release = false;
     std::string chain_reports, chain_run;
     chain_command->add_flag("--release", chain_release, "the release chains (default: the sample's)");
-    chain_command->add_option("--reports", chain_reports, "folder of the reports, chain.CORNER.md")->required();
+    chain_command->add_option("--reports", chain_reports, "folder of the reports, chain.CORNER.md, and guardband.md where the chain runs "
+                                                          "under the degradation models")->required();
     chain_command->add_option("--run", chain_run, "the run reported (commit, date, command)")->required();
 
     // map
@@ -468,8 +470,12 @@ int main(int argc, char** argv) {
         if (*chain_command) {
             const CellSet& set = chain_release ? config.release : config.sample;
             const ChainSet& chains = config.chain.of(set);
+            bool guardband = has_model_corners(config, chains);
+            GuardbandPlan plan;
+            if (guardband) plan = guardband_plan(config, set);
             bool pass = true;
             std::filesystem::create_directories(chain_reports);
+            std::vector<ChainResult> every;
             for (const std::string& corner : chains.corners) {
                 std::vector<ChainResult> results;
                 for (const std::string& flavour_name : chains.flavours) {
@@ -486,6 +492,13 @@ int main(int argc, char** argv) {
                 }
                 std::string path = chain_reports + "/chain." + corner + ".md";
                 std::string text = chain_report(results, corner, chain_run);
+                write_file_atomic(path, text);
+                std::cout << text << "wrote " << path << std::endl;
+                every.insert(every.end(), results.begin(), results.end());
+            }
+            if (guardband) {
+                std::string path = chain_reports + "/guardband.md";
+                std::string text = guardband_report(every, plan, chain_run);
                 write_file_atomic(path, text);
                 std::cout << text << "wrote " << path << std::endl;
             }

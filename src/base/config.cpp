@@ -295,6 +295,12 @@ Config Config::load(const std::string& path) {
         throw Error(where + ": the slew, capacitances and first window must be above 0");
     if (digits < 1 || digits > 9 || digits != static_cast<int>(digits)) throw Error(where + ": sdf_digits must be a whole number from 1 to 9");
     config.chain.sdf_digits = static_cast<int>(digits);
+    config.chain.typical_corner = need_string(chain, "typical_corner", where);
+    const Corner& typical = config.corner(config.chain.typical_corner);
+    if (typical.age != "aged" || typical.process != "tt" || !typical.degradation.empty())
+        throw Error(where + ": typical_corner " + typical.name + " is not an aged TT corner of no degradation model");
+    config.chain.same_within = need_number(chain, "same_within_ps", where) * 1e-12;
+    if (!(config.chain.same_within >= 0)) throw Error(where + ": same_within_ps must not be below 0");
     for (auto [key, set, cells] : {std::tuple{"sample", &config.chain.sample, &config.sample}, std::tuple{"release", &config.chain.release, &config.release}}) {
         const toml::table& table = need_table(chain, key, where);
         std::string at = where + " " + key;

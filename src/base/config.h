@@ -93,6 +93,8 @@ struct ChainSettings {
     double output_load = 0;   // farads
     double first_window = 0;  // seconds, after each input edge of the chain deck
     int sdf_digits = 4;
+    std::string typical_corner;  // the aged TT corner of the guardband report, where both models agree
+    double same_within = 0;      // seconds; two models' stage delays this close are reported as equal
     ChainSet sample, release;
 
     const ChainSet& of(const CellSet& set) const;

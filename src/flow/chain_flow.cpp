@@ -4,8 +4,10 @@
 // ---------------------------------------------------------------------------
 #include "flow/chain_flow.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <map>
+#include <set>
 
 #include "base/error.h"
 #include "base/text.h"
@@ -58,6 +60,43 @@ std::vector<TablePair> aged_table_pairs(const LibertyGroup& aged, const LibertyG
     return pairs;
 }
 
+ChainCircuit chain_circuit(const Config& config, const ChainSet& chain_set, const Paths& paths, const std::string& flavour,
+                           const std::string& corner) {
+    bool aged = config.corner(corner).age == "aged";
+
+    // each distinct cell once, on the netlist its library was characterised on
+    std::set<std::string> names;
+    for (const auto& [cell, pin] : chain_set.stages) names.insert(cell_name(config, cell, flavour));
+    ChainCircuit circuit;
+    circuit.context = deck_context(config, paths, corner, corner_kit(config, flavour, corner, names));
+    for (const std::string& name : names) {
+        std::string netlist = simulated_netlist_path(config, paths, flavour, corner, name);
+        if (!std::filesystem::exists(netlist)) throw Error("the chain needs the " + std::string(aged ? "aged" : "fresh") + " netlist " + netlist);
+        CellContext cell = cell_context(paths, flavour, name, netlist);
+        bool carries_shift = cell.netlist.find("VAGE_") != std::string::npos;
+        if (aged && !carries_shift) throw Error(netlist + " carries no VAGE_ source, so it is not aged");
+        if (!aged && carries_shift) throw Error(netlist + " carries a VAGE_ source, so it is not fresh");
+        circuit.cells[name] = cell;
+        circuit.netlists.push_back(netlist);
+    }
+    for (size_t k = 0; k < chain_set.stages.size(); ++k) {
+        const auto& [cell, pin] = chain_set.stages[k];
+        const CellContext& stage_cell = circuit.cells.at(cell_name(config, cell, flavour));
+        circuit.chain.stages.push_back(chain_stage(stage_cell.found, pin, static_cast<int>(k + 1)));
+        circuit.stage_cells.push_back(&stage_cell);
+    }
+    return circuit;
+}
+
+std::vector<EdgeArrivals> run_chain_circuit(const Config& config, const Paths& paths, const ChainCircuit& circuit) {
+    ChainDeck deck{config.chain.input_slew, config.chain.net_cap, config.chain.output_load, config.chain.first_window};
+    LoadsSweep sweep;
+    Job job = chain_job(circuit.context, circuit.stage_cells, circuit.chain, deck, sweep);
+    Pool pool(pool_settings(config, paths, circuit.context));
+    std::vector<JobResult> results = pool.run({job});
+    return chain_spice_arrivals(circuit.chain, read_loads_output(results.at(0).output, sweep));
+}
+
 ChainResult chain_stage_flow(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const std::string& corner) {
     const ChainSet& chain_set = config.chain.of(set);
     if (std::find(chain_set.flavours.begin(), chain_set.flavours.end(), flavour) == chain_set.flavours.end() ||
@@ -77,35 +116,22 @@ ChainResult chain_stage_flow(const Config& config, const CellSet& set, const Pat
     for (const std::string& library : {result.aged_library, result.fresh_library})
         if (!std::filesystem::exists(library)) throw Error("the chain needs the written library " + library);
 
-    // each distinct cell once, on the netlist its library was characterised on
-    std::set<std::string> names;
-    for (const auto& [cell, pin] : chain_set.stages) names.insert(cell_name(config, cell, flavour));
-    KitLibrary kit = corner_kit(config, flavour, corner, names);
-    DeckContext context = deck_context(config, paths, corner, kit);
-    std::map<std::string, CellContext> cells;
-    for (const std::string& name : names) {
-        std::string netlist = simulated_netlist_path(config, paths, flavour, corner, name);
-        if (!std::filesystem::exists(netlist)) throw Error("the chain needs the aged netlist " + netlist);
-        cells[name] = cell_context(paths, flavour, name, netlist);
-        if (cells[name].netlist.find("VAGE_") == std::string::npos) throw Error(netlist + " carries no VAGE_ source, so it is not aged");
-        result.netlists.push_back(netlist);
-    }
-    std::vector<const CellContext*> stage_cells;
-    for (size_t k = 0; k < chain_set.stages.size(); ++k) {
-        const auto& [cell, pin] = chain_set.stages[k];
-        const CellContext& context_of = cells.at(cell_name(config, cell, flavour));
-        result.chain.stages.push_back(chain_stage(context_of.found, pin, static_cast<int>(k + 1)));
-        stage_cells.push_back(&context_of);
-    }
+    // the transistor runs, aged and at the fresh twin
+    ChainCircuit circuit = chain_circuit(config, chain_set, paths, flavour, corner);
+    ChainCircuit fresh_circuit = chain_circuit(config, chain_set, paths, flavour, result.fresh_corner);
+    result.chain = circuit.chain;
+    result.netlists = circuit.netlists;
+    result.fresh_netlists = fresh_circuit.netlists;
+    if (fresh_circuit.context.vdd != circuit.context.vdd || fresh_circuit.context.temperature != circuit.context.temperature ||
+        fresh_circuit.context.models_path != circuit.context.models_path)
+        throw Error(result.fresh_corner + " is not at the models, supply and temperature of " + corner);
+    result.supply = circuit.context.vdd;
+    result.temperature = circuit.context.temperature;
+    result.spice = run_chain_circuit(config, paths, circuit);
+    result.fresh_spice = run_chain_circuit(config, paths, fresh_circuit);
     const Chain& chain = result.chain;
-
-    // the transistor run
-    ChainDeck deck{config.chain.input_slew, config.chain.net_cap, config.chain.output_load, config.chain.first_window};
-    LoadsSweep sweep;
-    Job job = chain_job(context, stage_cells, chain, deck, sweep);
-    Pool pool(pool_settings(config, paths, context));
-    std::vector<JobResult> results = pool.run({job});
-    result.spice = chain_spice_arrivals(chain, read_loads_output(results.at(0).output, sweep));
+    const DeckContext& context = circuit.context;
+    const std::vector<const CellContext*>& stage_cells = circuit.stage_cells;
 
     // OpenSTA: the aged library with SPEF, writing SDF, and the SDF read back
     std::string folder = paths.build + "/checks/chain/" + corner + "/" + flavour;

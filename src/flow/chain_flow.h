@@ -4,6 +4,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -21,10 +22,31 @@ namespace epoch {
 std::vector<TablePair> aged_table_pairs(const LibertyGroup& aged, const LibertyGroup& fresh, const LibraryHeader& header,
                                         const std::string& aged_path, const std::string& fresh_path);
 
+// the chain's cells at one corner, on the netlists that corner simulates
+struct ChainCircuit {
+    Chain chain;
+    DeckContext context;
+    std::map<std::string, CellContext> cells;     // by full name
+    std::vector<const CellContext*> stage_cells;  // one per stage
+    std::vector<std::string> netlists;            // one per distinct cell
+};
+
+// The chain of chain_set in a flavour at any corner: aged netlists at an
+// aged corner and the prepared ones at a fresh corner. A missing netlist
+// fails, and so does an aged netlist with no VAGE_ source or a fresh one
+// with one.
+ChainCircuit chain_circuit(const Config& config, const ChainSet& chain_set, const Paths& paths, const std::string& flavour,
+                           const std::string& corner);
+
+// the transistor run of decks/chain.sp on that circuit, through the pool
+// of its corner's model card
+std::vector<EdgeArrivals> run_chain_circuit(const Config& config, const Paths& paths, const ChainCircuit& circuit);
+
 // The configured chain of the set (sample or release) in one flavour at one
 // aged corner: the transistor run on the aged netlists, OpenSTA with the
 // aged library and SPEF, its SDF read back, and the fresh library alone,
-// with the flat derate and with each stage's own single factors.
+// with the flat derate and with each stage's own single factors. The same
+// chain is simulated on the fresh netlists at the fresh twin corner.
 ChainResult chain_stage_flow(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const std::string& corner);
 
 }  // namespace epoch
