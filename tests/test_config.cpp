@@ -175,6 +175,7 @@ TEST(ConfigChain, ProjectChainsAreTheSpecifiedOnes) {
     EXPECT_NEAR(config.chain.net_cap, 1e-15, 1e-21);
     EXPECT_NEAR(config.chain.output_load, 4e-15, 1e-21);
     EXPECT_EQ(config.chain.typical_corner, "aged_tt_0p70v_100c");
+    EXPECT_NEAR(config.chain.same_within, 0.02e-12, 1e-18);
 }
 
 TEST(ConfigChain, AStageWithoutItsInputACellNotBuiltThereOrAFreshCornerFails) {
@@ -199,5 +200,5 @@ TEST(ConfigChain, TheTypicalCornerIsAnAgedTtCornerOfNoModel) {
                              "is not an aged TT corner")) << other;
     EXPECT_TRUE(contains(failure_of([&] { load_changed(typical, "typical_corner = \"aged_tt_0p60v_100c\""); }), "no corner aged_tt_0p60v_100c"));
     EXPECT_TRUE(contains(failure_of([&] { load_changed(typical, ""); }), "typical_corner"));
-    EXPECT_TRUE(contains(failure_of([&] { load_changed("same_within_ps  = 0.05", "same_within_ps  = -0.01"); }), "same_within_ps"));
+    EXPECT_TRUE(contains(failure_of([&] { load_changed("same_within_ps  = 0.02", "same_within_ps  = -0.01"); }), "same_within_ps"));
 }

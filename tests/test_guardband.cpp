@@ -135,11 +135,14 @@ TEST(GuardbandFigures, TheSlowerModelInBothOrdersAndTheTie) {
 
 TEST(GuardbandReport, EveryTableAgainstHandFigures) {
     Config config = project();
-    std::string text = guardband_report(made_up_results(), guardband_plan(config, config.sample), "test run");
+    GuardbandPlan plan = guardband_plan(config, config.sample);
+    plan.same_within = 0.05e-12;
+    std::string text = guardband_report(made_up_results(), plan, "test run");
     // corners
     EXPECT_TRUE(contains(text, "| TT | aged_tt_0p70v_100c | aged_tt_0p70v_100c | fresh_tt_0p70v_100c | 0.70 V | 100 C | 1 | 1 |")) << text;
     EXPECT_TRUE(contains(text, "| SS | hdm_ss_0p63v_100c | idm_ss_0p63v_100c | ref_ss_0p63v_100c | 0.63 V | 100 C | 1 | 0.3 |")) << text;
     EXPECT_TRUE(contains(text, "hold no FF corner, so FF is not reported here")) << text;
+    EXPECT_TRUE(contains(text, "FF at 0 C, TT at 100 C and SS at 100 C. A difference between processes at other temperatures")) << text;
     EXPECT_FALSE(contains(text, "| FF |")) << text;
     // path delay: ngspice, then OpenSTA
     EXPECT_TRUE(contains(text, "| TT | both | rise | 50.00 | 52.00 | +4.00% | 51.00 | 53.00 | +3.92% |")) << text;

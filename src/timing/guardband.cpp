@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 
 #include "base/error.h"
 #include "base/text.h"
@@ -99,6 +100,9 @@ GuardbandPlan guardband_plan(const Config& config, const CellSet& set) {
         plan.processes.push_back(entry);
     }
     if (plan.absent.size() == 2) throw Error(where + " has no corner of a degradation model at FF or SS");
+
+    for (const Corner& corner : config.corners)
+        if (corner.age == "aged" && !plan.temperatures.count(corner.process)) plan.temperatures[corner.process] = corner.temperature;
     return plan;
 }
 
@@ -160,9 +164,21 @@ std::string guardband_report(const std::vector<ChainResult>& results, const Guar
                fixed(hdm.supply, 2) + " V | " + general(hdm.temperature, 6) + " C | " + general(process.hdm_factor, 6) + " | " +
                general(process.idm_factor, 6) + " |\n";
     }
-    out += "\nEvery process is timed at the kit's own supply and temperature for it (architecture section 2), so FF runs at 0 C and TT "
-           "and SS at 100 C. A difference between FF and the other processes therefore carries temperature and supply as well as the "
-           "models' factors.";
+    // conditions by process, which differ in temperature as well as supply
+    std::vector<std::string> places;
+    std::set<double> temperatures;
+    for (const std::string process : {"ff", "tt", "ss"}) {
+        auto at = plan.temperatures.find(process);
+        if (at == plan.temperatures.end()) continue;
+        places.push_back(upper(process) + " at " + general(at->second, 6) + " C");
+        temperatures.insert(at->second);
+    }
+    out += "\nEvery process is timed at the kit's own supply and temperature for it (architecture section 2)";
+    for (size_t k = 0; k < places.size(); ++k) out += (k == 0 ? ": " : k + 1 == places.size() ? " and " : ", ") + places[k];
+    out += ".";
+    if (temperatures.size() > 1)
+        out += " A difference between processes at other temperatures therefore carries temperature and supply as well as the models' "
+               "factors.";
     for (const std::string& process : plan.absent)
         out += " The chain corners of [chain." + plan.set + "] hold no " + upper(process) + " corner, so " + upper(process) +
                " is not reported here.";

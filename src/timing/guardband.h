@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -24,6 +25,7 @@ struct GuardbandPlan {
     std::vector<std::string> flavours;
     std::vector<GuardbandProcess> processes;  // those the set times, in the order ff, tt, ss
     std::vector<std::string> absent;          // ff or ss where the set times neither model
+    std::map<std::string, double> temperatures;  // Celsius, of the configuration's aged corners by process
     double same_within = 0;                   // seconds
 };
 
