@@ -26,6 +26,11 @@ Config load_edited(const std::vector<std::pair<std::string, std::string>>& edits
 
 Config load_changed(const std::string& from, const std::string& to) { return load_edited({{from, to}}); }
 
+// the release chain at the TT corners alone, for a release that leaves a process corner out
+const std::pair<std::string, std::string> chain_at_tt = {
+    "corners  = [\"aged_tt_0p70v_100c\", \"aged_tt_0p50v_100c\", \"hdm_ff_0p77v_0c\", \"idm_ff_0p77v_0c\", \"hdm_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]",
+    "corners  = [\"aged_tt_0p70v_100c\", \"aged_tt_0p50v_100c\"]"};
+
 
 const std::vector<double> kit_slews = {5, 10, 20, 40, 80, 160, 320};
 
@@ -153,8 +158,8 @@ TEST(ProcessCorners, ReleaseGroupsShareOneGridAtEachCondition) {
 
 TEST(ProcessCorners, GroupsFollowTheCornersOfAFlavour) {
     std::string from = "[release]\nflavours = [\"R\", \"L\", \"SL\"]\n";
-    Config config = load_changed(from, "[release.corners_of]\nSL = [\"ref_tt_0p70v_25c\", \"aged_tt_0p70v_100c\", \"aged_tt_0p50v_100c\", "
-                                       "\"fresh_tt_0p70v_100c\", \"fresh_tt_0p50v_100c\", \"ref_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]\n\n" + from);
+    Config config = load_edited({chain_at_tt, {from, "[release.corners_of]\nSL = [\"ref_tt_0p70v_25c\", \"aged_tt_0p70v_100c\", \"aged_tt_0p50v_100c\", "
+                                                     "\"fresh_tt_0p70v_100c\", \"fresh_tt_0p50v_100c\", \"ref_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]\n\n" + from}});
     std::vector<std::vector<std::string>> groups = grid_groups(config, config.release, "SL");
     ASSERT_EQ(groups.size(), 4u);
     EXPECT_EQ(groups.back(), (std::vector<std::string>{"ref_ss_0p63v_100c", "idm_ss_0p63v_100c"}));
@@ -175,7 +180,7 @@ TEST(ProcessCorners, WriteWithoutCellsTakesTheSetsCells) {
 
     std::string message = failure_of([&] { default_write_cells(config, "L", "aged_tt_0p50v_100c", true); });
     EXPECT_TRUE(contains(message, "neither the release nor the sample builds candidates of L at aged_tt_0p50v_100c")) << message;
-    Config without = load_changed("\"ref_ff_0p77v_0c\", \"hdm_ff_0p77v_0c\", ", "\"ref_ff_0p77v_0c\", ");
+    Config without = load_edited({chain_at_tt, {"\"ref_ff_0p77v_0c\", \"hdm_ff_0p77v_0c\", ", "\"ref_ff_0p77v_0c\", "}});
     message = failure_of([&] { default_write_cells(without, "R", "hdm_ff_0p77v_0c", false); });
     EXPECT_TRUE(contains(message, "builds a library of R at hdm_ff_0p77v_0c; name the cells with --cells")) << message;
     EXPECT_TRUE(contains(failure_of([&] { default_write_cells(config, "R", "ref_tt_0p60v_25c", false); }), "no corner ref_tt_0p60v_25c"));

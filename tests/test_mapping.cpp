@@ -454,7 +454,10 @@ TEST(MappingSettingsRead, CornerNotBuiltOrUnusableSettingsFail) {
 
 TEST(MappingSettingsRead, FlavourBuiltAtFewerCornersMapsWhereItIsBuilt) {
     // the sample builds R at the aged corner of [mapping] alone
-    Config config = load_changed("[sample.cells_at]", "[sample.corners_of]\nR = [\"aged_tt_0p50v_100c\"]\n\n[sample.cells_at]");
+    // and its chain there alone
+    Config config = load_edited({{"[sample.cells_at]", "[sample.corners_of]\nR = [\"aged_tt_0p50v_100c\"]\n\n[sample.cells_at]"},
+                                 {"corners  = [\"aged_tt_0p50v_100c\", \"aged_tt_0p70v_100c\", \"hdm_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]",
+                                  "corners  = [\"aged_tt_0p50v_100c\"]"}});
     using Libraries = std::vector<std::pair<std::string, std::string>>;
     Libraries unbuilt;
     EXPECT_EQ(mapping_libraries(config, config.sample, &unbuilt), (Libraries{{"R", "aged_tt_0p50v_100c"}}));
