@@ -83,15 +83,20 @@ ChainCircuit chain_circuit(const Config& config, const ChainSet& chain_set, cons
         const auto& [cell, pin] = chain_set.stages[k];
         const CellContext& stage_cell = circuit.cells.at(cell_name(config, cell, flavour));
         circuit.chain.stages.push_back(chain_stage(stage_cell.found, pin, static_cast<int>(k + 1)));
-        circuit.stage_cells.push_back(&stage_cell);
     }
     return circuit;
+}
+
+std::vector<const CellContext*> ChainCircuit::stage_cells() const {
+    std::vector<const CellContext*> out;
+    for (const ChainStage& stage : chain.stages) out.push_back(&cells.at(stage.cell));
+    return out;
 }
 
 std::vector<EdgeArrivals> run_chain_circuit(const Config& config, const Paths& paths, const ChainCircuit& circuit) {
     ChainDeck deck{config.chain.input_slew, config.chain.net_cap, config.chain.output_load, config.chain.first_window};
     LoadsSweep sweep;
-    Job job = chain_job(circuit.context, circuit.stage_cells, circuit.chain, deck, sweep);
+    Job job = chain_job(circuit.context, circuit.stage_cells(), circuit.chain, deck, sweep);
     Pool pool(pool_settings(config, paths, circuit.context));
     std::vector<JobResult> results = pool.run({job});
     return chain_spice_arrivals(circuit.chain, read_loads_output(results.at(0).output, sweep));
@@ -131,7 +136,7 @@ ChainResult chain_stage_flow(const Config& config, const CellSet& set, const Pat
     result.fresh_spice = run_chain_circuit(config, paths, fresh_circuit);
     const Chain& chain = result.chain;
     const DeckContext& context = circuit.context;
-    const std::vector<const CellContext*>& stage_cells = circuit.stage_cells;
+    std::vector<const CellContext*> stage_cells = circuit.stage_cells();
 
     // OpenSTA: the aged library with SPEF, writing SDF, and the SDF read back
     std::string folder = paths.build + "/checks/chain/" + corner + "/" + flavour;

@@ -26,9 +26,11 @@ std::vector<TablePair> aged_table_pairs(const LibertyGroup& aged, const LibertyG
 struct ChainCircuit {
     Chain chain;
     DeckContext context;
-    std::map<std::string, CellContext> cells;     // by full name
-    std::vector<const CellContext*> stage_cells;  // one per stage
-    std::vector<std::string> netlists;            // one per distinct cell
+    std::map<std::string, CellContext> cells;  // by full name
+    std::vector<std::string> netlists;         // one per distinct cell
+
+    // each stage's cell, pointing into cells
+    std::vector<const CellContext*> stage_cells() const;
 };
 
 // The chain of chain_set in a flavour at any corner: aged netlists at an
