@@ -43,8 +43,6 @@ double spice_degradation(const ChainResult& result, const std::string& input_edg
     return degradation(path_delay(result.fresh_spice, input_edge, "fresh ngspice"), path_delay(result.spice, input_edge, "aged ngspice"));
 }
 
-std::string model_name(const std::string& model) { return upper(model); }
-
 // the stage delay of one edge with its degradation against the fresh run
 std::string stage_cell(const ChainResult& result, const std::string& input_edge, size_t stage) {
     double fresh = stage_delay(edge_of(result.fresh_spice, input_edge, "fresh ngspice"), stage);
@@ -85,7 +83,7 @@ GuardbandPlan guardband_plan(const Config& config, const CellSet& set) {
             if (corner.process != process || corner.degradation.empty()) continue;
             std::string* slot = corner.degradation == "hdm" ? &entry.hdm : corner.degradation == "idm" ? &entry.idm : nullptr;
             if (!slot) throw Error(where + ": " + name + " is of model " + corner.degradation + ", neither hdm nor idm");
-            if (!slot->empty()) throw Error(where + ": " + *slot + " and " + name + " are both " + model_name(corner.degradation) + " at " + upper(process));
+            if (!slot->empty()) throw Error(where + ": " + *slot + " and " + name + " are both " + upper(corner.degradation) + " at " + upper(process));
             *slot = name;
         }
         if (entry.hdm.empty() && entry.idm.empty()) {
