@@ -46,7 +46,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
 
 The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33 and INVx1 in the R, L and SL flavours at the five TT corners, 15 libraries, the aged ones with derates (section 5). NAND2xp5 and NOR2xp33 are there so that every library maps (section 7.5), and INVx1 so that the ring oscillators of section 7.7 have a small inverter whose stages sit near the first load index.
 
-The release also builds the eight cells of ``[release]`` at the kit's own fast and slow corners, fresh, in the three flavours. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs both off, one flavour a run, against the kit's FF and SS tables. The aged corners of the same conditions are configured for both degradation models, and their libraries are not written yet.
+The release also builds the eight cells of ``[release]`` at the kit's own fast and slow corners in the three flavours, fresh and ten years aged under each degradation model, 18 libraries more. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs the fresh ones off, one flavour a run, against the kit's FF and SS tables, and ``signoff/release-corners-aged.toml`` the aged ones on their aged netlists.
 
 .. list-table::
    :header-rows: 1
@@ -68,13 +68,13 @@ The release also builds the eight cells of ``[release]`` at the kit's own fast a
      - 0.77 V
      - 0 C
      - 10 years, HDM
-     - no, characterised for the grid
+     - yes
    * - idm_ff_0p77v_0c
      - ff
      - 0.77 V
      - 0 C
      - 10 years, IDM
-     - no, characterised for the grid
+     - yes
    * - ref_ss_0p63v_100c
      - ss
      - 0.63 V
@@ -86,13 +86,13 @@ The release also builds the eight cells of ``[release]`` at the kit's own fast a
      - 0.63 V
      - 100 C
      - 10 years, HDM
-     - no, characterised for the grid
+     - yes
    * - idm_ss_0p63v_100c
      - ss
      - 0.63 V
      - 100 C
      - 10 years, IDM
-     - no, characterised for the grid
+     - yes
 
 The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
@@ -250,7 +250,7 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's Liberty of the corner's process, so INVx8 runs from 5.76 to 368.64 fF, INVx1 from 0.72 to 46.08 fF and the other cells from 0.36 to 23.04 fF. The eight cells of the release have the same ``index_1`` and ``index_2`` in the kit's TT, FF and SS files of every flavour, which ``ProcessCorners.HeadersAndGridsReadFromTheKit`` reads from the kit. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index. The release therefore ages and characterises the four aged process corners (``grid_corners`` in ``[release]``) with their reference corner, in the same rounds, and writes only the reference library. Their tables stay in ``build/tables/`` and the cache. A grid corner that shares its process, supply and temperature with no corner of the set, or that the set also writes, is refused when the configuration is read. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. The FF and SS indices stand in the second table, after it. FAx1's candidates stand in section 7.3.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index, and the release characterises them in the same rounds. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. The FF and SS indices stand in the second table, after it. FAx1's candidates stand in section 7.3.
 
 .. list-table::
    :header-rows: 1

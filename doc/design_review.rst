@@ -488,8 +488,8 @@ The fifth review read the plan after it was extended to the guardband paper's fa
    * - V10
      - Note: at FF and SS the reference library is the fresh partner of both aged libraries of its corner, so its grid must cover their slews, the IDM-aged FF slews included.
      - medium
-     - Fixed. ``grid_corners`` in ``[release]`` names the four aged process corners, which are aged and characterised in the same rounds as the reference library of their corner and not written, so the shared slew index reaches the furthest any of the three needs. In a trial on INVx1_R, idm_ff_0p77v_0c reached 336.9 ps at the heaviest load, past the kit's 320 ps, and took ref_ff_0p77v_0c's index to 452.5 ps.
-     - ``ProcessCorners.ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorners``, ``ProcessCorners.GridCornerMisuseFailsAtLoad``, and ``epoch-arcs slew-range`` on every library under ``make release``.
+     - Fixed. The four aged process corners are aged and characterised in the same rounds as the reference library of their corner, so the shared slew index reaches the furthest any of the three needs. Until the aged FF and SS libraries were written they stood in ``grid_corners`` of ``[release]``, characterised and not written; since then they are corners of the release like any other. In a trial on INVx1_R, idm_ff_0p77v_0c reached 336.9 ps at the heaviest load, past the kit's 320 ps, and took ref_ff_0p77v_0c's index to 452.5 ps.
+     - ``ProcessCorners.ReleaseGroupsShareOneGridAtEachCondition``, ``ProcessCorners.GroupsFollowTheCornersOfAFlavour``, and ``epoch-arcs slew-range`` on every library under ``make release``.
    * - V11
      - Note: the FF and SS threshold sweeps must use their own cards' fin sizes (375 nA and 330 nA against 352.5 nA at TT).
      - low
@@ -559,4 +559,4 @@ Building the step rule, the kit's FF and SS corners with the aged tables that se
      - The corners of one grid group are matched by how their supply is written, so an aged FF corner written with 0.77 in place of ``"nom_voltage"`` would stand in a group of its own and find no fresh partner.
      - low
      - Not fixed. Every process corner in ``config/asap7.toml`` takes ``"nom_voltage"``.
-     - ``ProcessCorners.ReleaseGroupsKeepTheTypicalGridsAndJoinTheAgedProcessCorners``.
+     - ``ProcessCorners.ReleaseGroupsShareOneGridAtEachCondition``.
