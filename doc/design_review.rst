@@ -560,3 +560,43 @@ Building the step rule, the kit's FF and SS corners with the aged tables that se
      - low
      - Not fixed. Every process corner in ``config/asap7.toml`` takes ``"nom_voltage"``.
      - ``ProcessCorners.ReleaseGroupsShareOneGridAtEachCondition``.
+
+13 Findings while building the aged FF and SS libraries and the guardband chain
+===============================================================================
+
+Writing the HDM- and IDM-aged libraries of the kit's FF and SS corners, checking their derates and timing the release chain at those corners showed the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - X1
+     - At idm_ff_0p77v_0c (66.8 mV in R and 50.9 mV in L at duty 0.5, timed at 0 C) the derate pair misses on 33 of R's 35 fall derates and 29 of L's, by -6.5% to -8.5%, nearly all at the middle of the 160 to 320 ps slew interval. The weakened PMOS fights the NMOS less, so the aged fall delay drops under the fresh one as the input slows (INVx8_R at 5.76 fF: 12.92 against 16.28 ps at 160 ps, 0.91 against 22.33 ps at 640 ps), a curve that k x fresh + c x slew cannot follow. SL (34.8 mV) misses only on XOR2xp5's default groups, as at every other corner.
+     - medium
+     - Not fixed. The pair is the specification's form (architecture 9), so each miss is dropped from the library and stands in the open items by name with its figure. The aged library's own tables time these arcs and are signed off. With u1's fall derate dropped, the chain report at idm_ff_0p77v_0c gives no per-edge timing in R and L.
+     - ``epoch-arcs derate-check`` under ``make release`` and the ``epoch-arcs:derates:idm_ff_0p77v_0c/...`` rows.
+   * - X2
+     - Each flavour's aged library at one corner wrote its derates to ``derates.csv`` in the corner's folder, which holds all three flavours' libraries, so the last flavour written overwrote the others. It showed when three flavours were first written into one build at the new corners.
+     - low
+     - Fixed. The table is ``<library>.derates.csv`` beside its own library.
+     - ``epoch-arcs release``, which leaves three tables in each aged corner's folder.
+   * - X3
+     - With the aged process corners written, the fan-out trend took them as aged corners of the set, and its single pool, which loads one model card, stopped on the FF and SS cards.
+     - low
+     - Fixed. The trend is taken at the typical process, as the routing-structure paper's is.
+     - ``FanoutSettings.EveryAgedCornerOfTheSetWithItsFreshTwin``.
+   * - X4
+     - The chain's fall-input path error sits near the bound: -8.58% in R at aged_tt_0p50v_100c under the release, and 8.1% to 8.6% at every corner of the CI chain.
+     - low
+     - Not fixed. The gate stands at 10%, and every chain passes.
+     - ``epoch-arcs chain`` in CI and under ``make release``.
+   * - X5
+     - ``epoch-arcs release-configs`` holds the release's signoff configurations to ``[release]``, but nothing holds the four sample configurations to ``[sample]``. A corner added to the sample and left out of every sample configuration would be characterised and written in CI and never signed off.
+     - medium
+     - Not fixed in this part. Each sample corner stands in one sample configuration today, read by hand against ``[sample]``.
+     - None yet.
