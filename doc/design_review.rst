@@ -598,5 +598,5 @@ Writing the HDM- and IDM-aged libraries of the kit's FF and SS corners, checking
    * - X5
      - ``epoch-arcs release-configs`` holds the release's signoff configurations to ``[release]``, but nothing holds the four sample configurations to ``[sample]``. A corner added to the sample and left out of every sample configuration would be characterised and written in CI and never signed off.
      - medium
-     - Not fixed in this part. Each sample corner stands in one sample configuration today, read by hand against ``[sample]``.
+     - Not fixed in this part. Each sample corner stands in one sample configuration today.
      - None yet.
