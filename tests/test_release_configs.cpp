@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <map>
+
 #include "flow/release_configs.h"
 #include "base/config.h"
 #include "base/error.h"
@@ -61,6 +63,7 @@ lib  = ["build/lib/fresh_tt_0p70v_100c/epoch_arcs_${flavour}_fresh_tt_0p70v_100c
 Config small_config() {
     Config config;
     config.path = "small.toml";
+    config.release.name = "release";
     config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh", ""},
                       {"fresh_tt_0p70v_100c", "tt", 0.7, false, 100, "fresh", ""},
                       {"aged_tt_0p70v_100c", "tt", 0.7, false, 100, "aged", ""},
@@ -538,4 +541,146 @@ TEST(CandidateConfigs, UnreadableConfigurationsFailNamingTheFile) {
 
     std::string missing = support::source_dir() + "/tests/cases/no_such_candidate.toml";
     EXPECT_TRUE(contains(failure_of([&] { check_candidate_config_files(config, Paths{}, {missing}); }), missing));
+}
+
+// --- sample configurations ------------------------------------------------------
+
+namespace {
+
+const std::vector<std::string> sample_fresh_files = {"sample-fresh.toml", "sample-ss-fresh.toml"};
+const std::vector<std::string> sample_aged_files = {"sample-aged.toml", "sample-ss-aged.toml"};
+
+// the project's sample files, with any of them replaced by name
+std::vector<SignoffText> sample_texts(const std::vector<std::string>& names, const std::map<std::string, std::string>& edited) {
+    std::vector<SignoffText> texts;
+    for (const std::string& name : names) texts.push_back({name, edited.count(name) ? edited.at(name) : project_file(name)});
+    return texts;
+}
+
+std::string sample_disagreements(const std::map<std::string, std::string>& edited, const Config& config = project_config()) {
+    return lines_of(check_sample_configs(config, Paths{}, sample_texts(sample_fresh_files, edited), sample_texts(sample_aged_files, edited)));
+}
+
+}  // namespace
+
+TEST(SampleConfigs, ProjectFilesAgree) {
+    std::string root = support::source_dir() + "/signoff/";
+    auto agreements = check_sample_config_files(project_config(), Paths{}, {root + "sample-fresh.toml", root + "sample-ss-fresh.toml"},
+                                                {root + "sample-aged.toml", root + "sample-ss-aged.toml"});
+    EXPECT_EQ(format_release_configs(agreements),
+              "sample-fresh R: 3 corners, 8 cells, agrees\n"
+              "sample-ss-fresh R: 1 corner, 3 cells, agrees\n"
+              "fresh corners (sample-fresh, sample-ss-fresh) R: 4 corners, 8 cells, agrees\n"
+              "sample-aged R: 2 corners, 6 cells, agrees\n"
+              "sample-ss-aged R: 2 corners, 3 cells, agrees\n"
+              "aged corners (sample-aged, sample-ss-aged) R: 4 corners, 6 cells, agrees\n");
+}
+
+// a corner added to the sample and to no configuration would be built in CI and never signed off
+TEST(SampleConfigs, CornerInNoConfigurationIsNamed) {
+    Config config = project_config();
+    config.sample.corners.push_back("ref_ff_0p77v_0c");
+    config.sample.corners.push_back("hdm_ff_0p77v_0c");
+    std::string added = sample_disagreements({}, config);
+    EXPECT_TRUE(contains(added, "fresh corners (sample-fresh, sample-ss-fresh) R: corner ref_ff_0p77v_0c stands in no fresh configuration")) << added;
+    EXPECT_TRUE(contains(added, "aged corners (sample-aged, sample-ss-aged) R: corner hdm_ff_0p77v_0c stands in no aged configuration")) << added;
+    EXPECT_FALSE(contains(added, "sample-fresh R: corner")) << added;
+
+    std::string fresh = project_file("sample-fresh.toml");
+    std::string dropped = sample_disagreements({{"sample-fresh.toml", without(fresh, corner_block(fresh, "fresh_tt_0p50v_100c"))}});
+    EXPECT_TRUE(contains(dropped, "R: corner fresh_tt_0p50v_100c stands in no fresh configuration")) << dropped;
+
+    // a lone configuration of an age must hold every corner of that age itself
+    auto alone = check_sample_configs(project_config(), Paths{}, sample_texts({"sample-fresh.toml"}, {}), sample_texts(sample_aged_files, {}));
+    EXPECT_TRUE(contains(lines_of(alone), "sample-fresh R: corner ref_ss_0p63v_100c missing")) << lines_of(alone);
+}
+
+TEST(SampleConfigs, CornerInTwoConfigurationsIsNamedInEitherOrder) {
+    std::string ss = project_file("sample-ss-fresh.toml");
+    std::string both = changed(project_file("sample-fresh.toml"), "[library]", corner_block(ss, "ref_ss_0p63v_100c") + "[library]");
+
+    std::string first = sample_disagreements({{"sample-fresh.toml", both}});
+    EXPECT_TRUE(contains(first, "fresh corners (sample-fresh, sample-ss-fresh) R: corner ref_ss_0p63v_100c stands in sample-fresh and sample-ss-fresh"))
+        << first;
+
+    auto reversed = check_sample_configs(project_config(), Paths{}, {{"sample-ss-fresh.toml", ss}, {"sample-fresh.toml", both}},
+                                         sample_texts(sample_aged_files, {}));
+    std::string second = lines_of(reversed);
+    EXPECT_TRUE(contains(second, "fresh corners (sample-ss-fresh, sample-fresh) R: corner ref_ss_0p63v_100c stands in sample-ss-fresh and sample-fresh"))
+        << second;
+}
+
+TEST(SampleConfigs, CellsOtherThanTheCornersBuildFail) {
+    std::string aged = project_file("sample-aged.toml");
+    std::string ss_aged = project_file("sample-ss-aged.toml");
+
+    // AOI211xp5 is a sample cell, but not one of the aged TT corners
+    std::string extra = sample_disagreements({{"sample-aged.toml", changed(aged, "\"INVx1_ASAP7_75t_R\"]", "\"INVx1_ASAP7_75t_R\", \"AOI211xp5_ASAP7_75t_R\"]")}});
+    EXPECT_TRUE(contains(extra, "sample-aged R: AOI211xp5_ASAP7_75t_R is not a sample cell of these corners")) << extra;
+    EXPECT_FALSE(contains(extra, "sample-ss-aged")) << extra;
+
+    std::string missing = sample_disagreements({{"sample-ss-aged.toml", changed(ss_aged, ", \"MAJIxp5_ASAP7_75t_R\"", "")}});
+    EXPECT_TRUE(contains(missing, "sample-ss-aged R: MAJIxp5_ASAP7_75t_R missing at hdm_ss_0p63v_100c")) << missing;
+    EXPECT_TRUE(contains(missing, "sample-ss-aged R: MAJIxp5_ASAP7_75t_R missing at idm_ss_0p63v_100c")) << missing;
+
+    // one configuration's corners must build one set of cells
+    Config config = project_config();
+    config.sample.cells_at["idm_ss_0p63v_100c"] = {"INVx8", "NAND4xp25"};
+    std::string uneven = sample_disagreements({}, config);
+    EXPECT_TRUE(contains(uneven, "sample-ss-aged R: the sample builds other cells at idm_ss_0p63v_100c than at hdm_ss_0p63v_100c")) << uneven;
+}
+
+TEST(SampleConfigs, ConditionsAndLibraryAreTheCorners) {
+    std::string ss = project_file("sample-ss-fresh.toml");
+    std::string vdd = sample_disagreements({{"sample-ss-fresh.toml", changed(ss, "vdd     = 0.63", "vdd     = 0.64")}});
+    EXPECT_TRUE(contains(vdd, "sample-ss-fresh R: corner ref_ss_0p63v_100c: vdd is 0.64, not 0.63 (nom_voltage of the kit's ss header)")) << vdd;
+    std::string fixed = sample_disagreements({{"sample-fresh.toml", changed(project_file("sample-fresh.toml"), "vdd     = 0.5", "vdd     = 0.51")}});
+    EXPECT_TRUE(contains(fixed, "sample-fresh R: corner fresh_tt_0p50v_100c: vdd is 0.51, not 0.5")) << fixed;
+    EXPECT_FALSE(contains(fixed, "header")) << fixed;
+
+    std::string temp = sample_disagreements({{"sample-ss-fresh.toml", changed(ss, "temp    = 100", "temp    = 25")}});
+    EXPECT_TRUE(contains(temp, "corner ref_ss_0p63v_100c: temp is 25, not 100")) << temp;
+
+    std::string aged = project_file("sample-aged.toml");
+    std::string library = sample_disagreements(
+        {{"sample-aged.toml", changed(aged, "build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib",
+                                      "build/lib/fresh_tt_0p50v_100c/epoch_arcs_R_fresh_tt_0p50v_100c.lib")}});
+    EXPECT_TRUE(contains(library, "sample-aged R: corner aged_tt_0p50v_100c: lib is build/lib/fresh_tt_0p50v_100c/epoch_arcs_R_fresh_tt_0p50v_100c.lib, "
+                                  "not build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib"))
+        << library;
+}
+
+TEST(SampleConfigs, FreshCornerWithANetlistOrAgedWithoutFails) {
+    std::string netlist = "netlist = \"build/netlists/{corner}/{cell}.sp\"\n";
+    std::string fresh = sample_disagreements({{"sample-ss-fresh.toml", project_file("sample-ss-fresh.toml") + netlist}});
+    EXPECT_TRUE(contains(fresh, "sample-ss-fresh R: [library] netlist given, but fresh corners simulate the kit's netlists")) << fresh;
+
+    std::string ss_aged = project_file("sample-ss-aged.toml");
+    std::string no_netlist = sample_disagreements({{"sample-ss-aged.toml", changed(ss_aged, "netlist = ", "# netlist = ")}});
+    EXPECT_TRUE(contains(no_netlist, "sample-ss-aged R: no [library] netlist, must be build/netlists/{corner}/{cell}.sp")) << no_netlist;
+    std::string no_reason = sample_disagreements({{"sample-ss-aged.toml", changed(ss_aged, "unlike_kit =", "# unlike_kit =")}});
+    EXPECT_TRUE(contains(no_reason, "sample-ss-aged R: corner hdm_ss_0p63v_100c: no unlike_kit")) << no_reason;
+    EXPECT_FALSE(contains(no_reason, "idm_ss_0p63v_100c: no unlike_kit")) << no_reason;
+}
+
+TEST(SampleConfigs, UnflavouredConfigurationOfASampleOfTwoFlavoursFails) {
+    Config config = project_config();
+    config.sample.flavours = {"R", "L"};
+    std::string text = failure_of([&] { sample_disagreements({}, config); });
+    EXPECT_TRUE(contains(text, "sample-fresh.toml: no [vars] flavour, but the sample builds 2 flavours")) << text;
+}
+
+TEST(SampleConfigs, MissingOrUnreadableFileFails) {
+    std::string root = support::source_dir() + "/signoff/";
+    std::string missing = support::source_dir() + "/tests/cases/no_such_sample.toml";
+    std::string text = failure_of([&] {
+        check_sample_config_files(project_config(), Paths{}, {root + "sample-fresh.toml", root + "sample-ss-fresh.toml"},
+                                  {root + "sample-aged.toml", missing});
+    });
+    EXPECT_TRUE(contains(text, missing)) << text;
+
+    std::string garbled = failure_of([&] { sample_disagreements({{"sample-aged.toml", changed(project_file("sample-aged.toml"), "[library]", "[library")}}); });
+    EXPECT_TRUE(contains(garbled, "sample-aged.toml:")) << garbled;
+    std::string none = failure_of([&] { check_sample_configs(project_config(), Paths{}, sample_texts(sample_fresh_files, {}), {}); });
+    EXPECT_TRUE(contains(none, "no signoff configuration of the aged sample corners")) << none;
 }

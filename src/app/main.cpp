@@ -158,14 +158,20 @@ int main(int argc, char** argv) {
     slew_range_command->add_option("libraries", slew_range_paths, "written Liberty files (.lib or .lib.gz)")->required();
 
     // release-configs
-    auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release and candidate configurations against the "
-                                                                          "release set and [candidates] of the configuration file");
+    auto* release_configs_command = app.add_subcommand("release-configs", "signoff's release, candidate and sample configurations against the "
+                                                                          "release set, [candidates] and the sample of the configuration file");
     std::vector<std::string> fresh_configs = {"signoff/release-fresh.toml", "signoff/release-corners-fresh.toml"};
     std::vector<std::string> aged_configs = {"signoff/release-aged.toml", "signoff/release-corners-aged.toml"};
     release_configs_command->add_option("--fresh", fresh_configs, "signoff configurations of the fresh corners, together")->capture_default_str();
     release_configs_command->add_option("--aged", aged_configs, "signoff configurations of the aged corners, together")->capture_default_str();
     std::vector<std::string> candidate_configs = {"signoff/fax1-candidate.toml", "signoff/fax1-candidate-aged.toml"};
     release_configs_command->add_option("--candidates", candidate_configs, "signoff configurations of the candidate libraries, together")
+        ->capture_default_str();
+    std::vector<std::string> sample_fresh_configs = {"signoff/sample-fresh.toml", "signoff/sample-ss-fresh.toml"};
+    std::vector<std::string> sample_aged_configs = {"signoff/sample-aged.toml", "signoff/sample-ss-aged.toml"};
+    release_configs_command->add_option("--sample-fresh", sample_fresh_configs, "signoff configurations of the sample's fresh corners, together")
+        ->capture_default_str();
+    release_configs_command->add_option("--sample-aged", sample_aged_configs, "signoff configurations of the sample's aged corners, together")
         ->capture_default_str();
 
     // signoff-report
@@ -281,6 +287,8 @@ int main(int argc, char** argv) {
         if (*release_configs_command) {
             std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_configs, aged_configs);
             for (const ConfigurationAgreement& each : check_candidate_config_files(config, paths, candidate_configs)) agreements.push_back(each);
+            for (const ConfigurationAgreement& each : check_sample_config_files(config, paths, sample_fresh_configs, sample_aged_configs))
+                agreements.push_back(each);
             std::cout << format_release_configs(agreements) << std::flush;
             bool pass = std::all_of(agreements.begin(), agreements.end(), [](const ConfigurationAgreement& each) { return each.agrees(); });
             return pass ? 0 : 1;

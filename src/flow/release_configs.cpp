@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// release_configs.cpp  signoff's release configurations against [release] and [candidates]
+// release_configs.cpp  signoff's configurations against [release], [sample] and [candidates]
 // ---------------------------------------------------------------------------
 #include "flow/release_configs.h"
 
@@ -191,8 +191,8 @@ void condition_rules(const Config& config, const SignoffCorner& given, const std
 // Corners of the given age that the configuration holds. With one
 // configuration of that age it holds them all; with several, each holds
 // those it names and the corners of none are reported apart.
-ConfigurationAgreement agreement(const Config& config, const Paths& paths, const SignoffConfiguration& read, const std::string& flavour,
-                                 const std::string& age, bool alone) {
+ConfigurationAgreement agreement(const Config& config, const Paths& paths, const CellSet& set, const SignoffConfiguration& read,
+                                 const std::string& flavour, const std::string& age, bool alone) {
     SignoffConfiguration signoff = put_flavour(read, flavour);
     ConfigurationAgreement out;
     out.configuration = stem(read.source);
@@ -204,13 +204,13 @@ ConfigurationAgreement agreement(const Config& config, const Paths& paths, const
     // corners
     std::vector<std::string> expected, named;
     for (const SignoffCorner& corner : signoff.corners) named.push_back(corner.name);
-    for (const std::string& corner : config.release.corners_of_flavour(flavour))
+    for (const std::string& corner : set.corners_of_flavour(flavour))
         if (config.corner(corner).age == age && (alone || has(named, corner))) expected.push_back(corner);
     for (const std::string& corner : expected)
         if (!has(named, corner)) disagree.push_back("corner " + corner + " missing");
     for (const std::string& corner : named)
         if (!has(expected, corner))
-            disagree.push_back("corner " + corner + " is not " + (age == "aged" ? "an " : "a ") + age + " release corner of " + flavour);
+            disagree.push_back("corner " + corner + " is not " + (age == "aged" ? "an " : "a ") + age + " " + set.name + " corner of " + flavour);
     twice(named, "corner", disagree);
     for (const SignoffCorner& corner : signoff.corners) condition_rules(config, corner, flavour, disagree);
 
@@ -226,20 +226,20 @@ ConfigurationAgreement agreement(const Config& config, const Paths& paths, const
     // cells
     std::set<std::string> listed(signoff.cells.begin(), signoff.cells.end()), released;
     for (const std::string& corner : expected) {
-        for (const std::string& cell : config.release.cells_of(corner)) {
+        for (const std::string& cell : set.cells_of(corner)) {
             std::string name = config.full_name(cell, flavour);
             released.insert(name);
             if (!listed.count(name)) disagree.push_back(name + " missing at " + corner);
         }
     }
     for (const std::string& cell : listed)
-        if (!released.count(cell)) disagree.push_back(cell + " is not a release cell of these corners");
+        if (!released.count(cell)) disagree.push_back(cell + " is not a " + set.name + " cell of these corners");
     twice(signoff.cells, "cell", disagree);
     for (const std::string& corner : expected) {
-        const std::vector<std::string>& first = config.release.cells_of(expected.front());
-        const std::vector<std::string>& cells = config.release.cells_of(corner);
+        const std::vector<std::string>& first = set.cells_of(expected.front());
+        const std::vector<std::string>& cells = set.cells_of(corner);
         if (std::set<std::string>(first.begin(), first.end()) != std::set<std::string>(cells.begin(), cells.end()))
-            disagree.push_back("the release builds other cells at " + corner + " than at " + expected.front() +
+            disagree.push_back("the " + set.name + " builds other cells at " + corner + " than at " + expected.front() +
                                ", but signoff judges every cell of a configuration at each of its corners");
     }
 
@@ -318,18 +318,19 @@ ConfigurationAgreement candidate_agreement(const Config& config, const Paths& pa
     return out;
 }
 
-// every release corner of the age in exactly one configuration of that age
-ConfigurationAgreement spread(const Config& config, const std::vector<SignoffConfiguration>& reads, const std::string& flavour,
+// every corner of the set and age in exactly one configuration of that age
+ConfigurationAgreement spread(const Config& config, const CellSet& set, const std::vector<SignoffConfiguration>& reads, const std::string& flavour,
                               const std::string& age) {
     ConfigurationAgreement out;
     out.configuration = age + " corners (";
     for (size_t k = 0; k < reads.size(); ++k) out.configuration += (k ? ", " : "") + stem(reads[k].source);
     out.configuration += ")";
     out.flavour = flavour;
-    out.cells = config.release.cells.size();
-    for (const std::string& corner : config.release.corners_of_flavour(flavour)) {
+    std::set<std::string> cells;
+    for (const std::string& corner : set.corners_of_flavour(flavour)) {
         if (config.corner(corner).age != age) continue;
         ++out.corners;
+        cells.insert(set.cells_of(corner).begin(), set.cells_of(corner).end());
         std::vector<std::string> holders;
         for (const SignoffConfiguration& read : reads) {
             SignoffConfiguration signoff = put_flavour(read, flavour);
@@ -343,28 +344,49 @@ ConfigurationAgreement spread(const Config& config, const std::vector<SignoffCon
             out.disagreements.push_back("corner " + corner + " stands in " + list);
         }
     }
+    out.cells = cells.size();
     return out;
+}
+
+// The configurations of each age against the set, a flavour at a time. A
+// configuration without [vars] flavour names one flavour's libraries and
+// cells outright, so it can stand only for a set of one flavour.
+std::vector<ConfigurationAgreement> check_set_configs(const Config& config, const Paths& paths, const CellSet& set,
+                                                      const std::vector<SignoffText>& fresh, const std::vector<SignoffText>& aged,
+                                                      bool needs_flavour) {
+    if (set.flavours.empty()) throw Error(config.path + ": [" + set.name + "] names no flavour");
+    if (fresh.empty()) throw Error("no signoff configuration of the fresh " + set.name + " corners");
+    if (aged.empty()) throw Error("no signoff configuration of the aged " + set.name + " corners");
+    std::vector<SignoffConfiguration> fresh_reads, aged_reads;
+    for (const SignoffText& file : fresh) fresh_reads.push_back(read_configuration(file, needs_flavour));
+    for (const SignoffText& file : aged) aged_reads.push_back(read_configuration(file, needs_flavour));
+    for (const auto* reads : {&fresh_reads, &aged_reads})
+        for (const SignoffConfiguration& read : *reads)
+            if (!read.flavoured && set.flavours.size() > 1)
+                throw Error(read.source + ": no [vars] flavour, but the " + set.name + " builds " + std::to_string(set.flavours.size()) + " flavours");
+
+    std::vector<ConfigurationAgreement> out;
+    for (const std::string& flavour : set.flavours) {
+        for (const auto& [age, reads] : {std::pair{std::string("fresh"), &fresh_reads}, std::pair{std::string("aged"), &aged_reads}}) {
+            bool alone = reads->size() == 1;
+            for (const SignoffConfiguration& read : *reads) out.push_back(agreement(config, paths, set, read, flavour, age, alone));
+            if (!alone) out.push_back(spread(config, set, *reads, flavour, age));
+        }
+    }
+    return out;
+}
+
+std::vector<SignoffText> texts_of(const std::vector<std::string>& files) {
+    std::vector<SignoffText> texts;
+    for (const std::string& path : files) texts.push_back({path, read_file(path)});
+    return texts;
 }
 
 }  // namespace
 
 std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
                                                           const std::vector<SignoffText>& aged) {
-    if (config.release.flavours.empty()) throw Error(config.path + ": [release] names no flavour");
-    if (fresh.empty()) throw Error("no signoff configuration of the fresh release corners");
-    if (aged.empty()) throw Error("no signoff configuration of the aged release corners");
-    std::vector<SignoffConfiguration> fresh_reads, aged_reads;
-    for (const SignoffText& file : fresh) fresh_reads.push_back(read_configuration(file, true));
-    for (const SignoffText& file : aged) aged_reads.push_back(read_configuration(file, true));
-    std::vector<ConfigurationAgreement> out;
-    for (const std::string& flavour : config.release.flavours) {
-        for (const auto& [age, reads] : {std::pair{std::string("fresh"), &fresh_reads}, std::pair{std::string("aged"), &aged_reads}}) {
-            bool alone = reads->size() == 1;
-            for (const SignoffConfiguration& read : *reads) out.push_back(agreement(config, paths, read, flavour, age, alone));
-            if (!alone) out.push_back(spread(config, *reads, flavour, age));
-        }
-    }
-    return out;
+    return check_set_configs(config, paths, config.release, fresh, aged, true);
 }
 
 std::vector<ConfigurationAgreement> check_release_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
@@ -379,10 +401,17 @@ std::vector<ConfigurationAgreement> check_release_configs(const Config& config, 
 
 std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
                                                                const std::vector<std::string>& aged_paths) {
-    std::vector<SignoffText> fresh, aged;
-    for (const std::string& path : fresh_paths) fresh.push_back({path, read_file(path)});
-    for (const std::string& path : aged_paths) aged.push_back({path, read_file(path)});
-    return check_release_configs(config, paths, fresh, aged);
+    return check_release_configs(config, paths, texts_of(fresh_paths), texts_of(aged_paths));
+}
+
+std::vector<ConfigurationAgreement> check_sample_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
+                                                         const std::vector<SignoffText>& aged) {
+    return check_set_configs(config, paths, config.sample, fresh, aged, false);
+}
+
+std::vector<ConfigurationAgreement> check_sample_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
+                                                              const std::vector<std::string>& aged_paths) {
+    return check_sample_configs(config, paths, texts_of(fresh_paths), texts_of(aged_paths));
 }
 
 std::vector<ConfigurationAgreement> check_candidate_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& files) {
@@ -408,9 +437,7 @@ std::vector<ConfigurationAgreement> check_candidate_configs(const Config& config
 }
 
 std::vector<ConfigurationAgreement> check_candidate_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& files) {
-    std::vector<SignoffText> texts;
-    for (const std::string& path : files) texts.push_back({path, read_file(path)});
-    return check_candidate_configs(config, paths, texts);
+    return check_candidate_configs(config, paths, texts_of(files));
 }
 
 std::string format_release_configs(const std::vector<ConfigurationAgreement>& agreements) {

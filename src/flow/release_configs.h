@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// release_configs.h  signoff's release configurations against [release] and [candidates]
+// release_configs.h  signoff's configurations against [release], [sample] and [candidates]
 // ---------------------------------------------------------------------------
 #pragma once
 
@@ -44,6 +44,17 @@ std::vector<ConfigurationAgreement> check_release_configs(const Config& config, 
 
 std::vector<ConfigurationAgreement> check_release_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
                                                                const std::vector<std::string>& aged_paths);
+
+// The sample's configurations held to [sample] by the same rules, each
+// corner of the sample in exactly one configuration of its age and listing
+// the cells that [sample.cells_at] builds there. They name R's libraries
+// and cells outright, so one without [vars] flavour is read for the
+// sample's one flavour, and throws if the sample builds more than one.
+std::vector<ConfigurationAgreement> check_sample_configs(const Config& config, const Paths& paths, const std::vector<SignoffText>& fresh,
+                                                         const std::vector<SignoffText>& aged);
+
+std::vector<ConfigurationAgreement> check_sample_config_files(const Config& config, const Paths& paths, const std::vector<std::string>& fresh_paths,
+                                                              const std::vector<std::string>& aged_paths);
 
 // The candidate configurations together against [candidates], a flavour
 // at a time: each corner at which the release builds the flavour's
