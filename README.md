@@ -12,7 +12,7 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
 | `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's fresh FF and SS corners (ref_ff_0p77v_0c, ref_ss_0p63v_100c), 21 libraries, with the HDM- and IDM-aged tables of FF and SS characterised for the shared slew index and not written, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-fresh.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the aged CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R at aged_tt_0p50v_100c) in OpenSTA against its transistor-level run, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the aged CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R at aged_tt_0p50v_100c) in OpenSTA against its transistor-level run, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -46,7 +46,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `<library>.derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours; the corners of one process, supply and temperature are characterised in the same rounds, so that they share one slew index |
-| `epoch-arcs release-configs [--fresh FILE ...] [--aged FILE ...] [--candidates FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml`, `signoff/release-corners-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-aged.toml` for each flavour: every fresh release corner in exactly one fresh configuration and every aged one in exactly one aged configuration, the library that the project writes at each, the corner's process, vdd and temp (a `nom_voltage` supply read from the header of its own process), the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; any disagreement fails |
+| `epoch-arcs release-configs [--fresh FILE ...] [--aged FILE ...] [--candidates FILE ...] [--sample-fresh FILE ...] [--sample-aged FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml`, `signoff/release-corners-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-aged.toml` for each flavour: every fresh release corner in exactly one fresh configuration and every aged one in exactly one aged configuration, the library that the project writes at each, the corner's process, vdd and temp (a `nom_voltage` supply read from the header of its own process), the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; and `[sample]` against `signoff/sample-fresh.toml`, `signoff/sample-ss-fresh.toml`, `signoff/sample-aged.toml` and `signoff/sample-ss-aged.toml` by the same rules, read for R, with each configuration listing the cells that `[sample.cells_at]` builds at its corners; any disagreement fails |
 | `epoch-arcs chain [--release] --reports FOLDER --run TEXT` | the chain of `[chain]` in `config/asap7.toml` for the sample (or with `--release`, the release) at each of its flavours and aged corners: ngspice on the aged netlists (`decks/chain.sp`) against OpenSTA with the aged library, the chain's Verilog and SPEF (`sta/chain.tcl`), 10% of the path delay on each input edge; the SDF that OpenSTA writes is read back in a fresh run and must give the same arrivals within its printed precision; the fresh library alone, under one flat derate and under each arc's own single factors is reported beside it, in `FOLDER/chain.<corner>.md`; fails on a miss, an OpenSTA warning, a missing stage or SPEF net, or an unparsed line |
 | `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto the written library of each flavour of the sample (or with `--release`, the release) at ref_tt_0p70v_25c and aged_tt_0p50v_100c, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
 | `epoch-arcs fanout [--release] --output FILE --run TEXT` | INVx8 driving 2, 4 and 8 INVx8 inputs (`decks/fanout.sp`) in every flavour of the sample (or with `--release`, the release) at both 100 C supplies, fresh on the prepared netlist and aged on the aged netlist. The report sets the rise and fall delays and their aged change beside the same delays read from the written libraries at 20 ps and the loads' summed `rise_capacitance` or `fall_capacitance`, and says whether each trend runs the way of the routing-structure paper's. It is not gated and fails only when a run or lookup cannot be made |
