@@ -8,11 +8,11 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the eight R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at the two aged corners, with a derate pair per aged timing group and edge) |
+| `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the eight R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at the two aged corners, with a derate pair per aged timing group and edge, and INVx8, NAND4xp25 and MAJIxp5 at the kit's slow corner, fresh (ref_ss_0p63v_100c) and ten years aged under each degradation model (hdm_ss_0p63v_100c, idm_ss_0p63v_100c)) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's fresh FF and SS corners (ref_ff_0p77v_0c, ref_ss_0p63v_100c), 21 libraries, with the HDM- and IDM-aged tables of FF and SS characterised for the shared slew index and not written, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at both aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-fresh.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at both aged corners (`reports/chain.<corner>.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
+| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`). |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the aged CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R at aged_tt_0p50v_100c) in OpenSTA against its transistor-level run, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults, reports the reference error and the worst arcs errors at 100 C, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit, checks that the release configurations agree with the release set, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of every aged netlist's sources with a table of gate-low states read off the netlist and the DELVTRAND second route, checks every derate at unseen points, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -20,9 +20,12 @@ The project needs the machine's `signoff` command and OpenSTA (`sta`). `signoff`
 
     signoff run signoff/sample-fresh.toml
     signoff run signoff/sample-aged.toml
+    signoff run signoff/sample-ss-fresh.toml
+    signoff run signoff/sample-ss-aged.toml
     signoff run signoff/release-fresh.toml -D flavour=R     (and L, SL)
     signoff run signoff/release-aged.toml -D flavour=R      (and L, SL)
     signoff run signoff/release-corners-fresh.toml -D flavour=R     (and L, SL)
+    signoff run signoff/release-corners-aged.toml -D flavour=R      (and L, SL)
     signoff run signoff/fax1-candidate.toml -D flavour=R    (and L, SL)
     signoff run signoff/fax1-candidate-aged.toml
 
@@ -47,7 +50,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours; the corners of one process, supply and temperature are characterised in the same rounds, so that they share one slew index |
 | `epoch-arcs release-configs [--fresh FILE ...] [--aged FILE ...] [--candidates FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml`, `signoff/release-corners-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-aged.toml` for each flavour: every fresh release corner in exactly one fresh configuration and every aged one in exactly one aged configuration, the library that the project writes at each, the corner's process, vdd and temp (a `nom_voltage` supply read from the header of its own process), the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; any disagreement fails |
-| `epoch-arcs chain [--release] --reports FOLDER --run TEXT` | the chain of `[chain]` in `config/asap7.toml` for the sample (or with `--release`, the release) at each of its flavours and aged corners: ngspice on the aged netlists (`decks/chain.sp`) against OpenSTA with the aged library, the chain's Verilog and SPEF (`sta/chain.tcl`), 10% of the path delay on each input edge; the SDF that OpenSTA writes is read back in a fresh run and must give the same arrivals within its printed precision; the fresh library alone, under one flat derate and under each arc's own single factors is reported beside it, in `FOLDER/chain.<corner>.md`; fails on a miss, an OpenSTA warning, a missing stage or SPEF net, or an unparsed line |
+| `epoch-arcs chain [--release] --reports FOLDER --run TEXT` | the chain of `[chain]` in `config/asap7.toml` for the sample (or with `--release`, the release) at each of its flavours and aged corners: ngspice on the aged netlists (`decks/chain.sp`) against OpenSTA with the aged library, the chain's Verilog and SPEF (`sta/chain.tcl`), 10% of the path delay on each input edge; the SDF that OpenSTA writes is read back in a fresh run and must give the same arrivals within its printed precision; the fresh library alone, under one flat derate and under each arc's own single factors is reported beside it, and so is the same chain on the fresh netlists at the fresh twin (the fresh corner of the same process, supply and temperature) in ngspice and on the fresh library, with the degradation of the path and of each stage, in `FOLDER/chain.<corner>.md`. Where the set's corners include the degradation models, `FOLDER/guardband.md` gives the path degradation under HDM and IDM at FF, TT (`typical_corner` of `[chain]`) and SS, IDM's over HDM's beside the guardband paper's ratio, and for each stage edge the model that makes it slower (equal within `same_within_ps`); not gated. The command fails on a miss, an OpenSTA warning, a missing stage or SPEF net, an unparsed line, and on a set whose process corner has one model without the other |
 | `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto the written library of each flavour of the sample (or with `--release`, the release) at ref_tt_0p70v_25c and aged_tt_0p50v_100c, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
 | `epoch-arcs fanout [--release] --output FILE --run TEXT` | INVx8 driving 2, 4 and 8 INVx8 inputs (`decks/fanout.sp`) in every flavour of the sample (or with `--release`, the release) at both 100 C supplies, fresh on the prepared netlist and aged on the aged netlist. The report sets the rise and fall delays and their aged change beside the same delays read from the written libraries at 20 ps and the loads' summed `rise_capacitance` or `fall_capacitance`, and says whether each trend runs the way of the routing-structure paper's. It is not gated and fails only when a run or lookup cannot be made |
 | `epoch-arcs rings [--release] --output FILE --run TEXT` | five-stage ring oscillators of INVx1, NAND2xp5 with B tied high and NOR2xp33 with B tied low (`decks/ring.sp`, `[rings]` in `config/asap7.toml`), with 1 fF on each ring net, fresh and aged under HDM and IDM after 1e8 s and ten years at both 100 C supplies; the sample runs R at TT, and `--release` every flavour at TT, FF and SS. Each PMOS is aged from its own duty in the ring. The report sets the frequencies and losses beside the guardband paper's Table II and says whether its two tendencies hold. It fails unless each fresh TT ring computed from the written fresh library is within 10% of the transistor ring's frequency and the ten-year TT loss from the aged library within a third of the transistor ring's loss, and on a ring that does not oscillate or an unparsed line |
@@ -73,7 +76,7 @@ The repository is laid out by stage.
 | `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
 | `src/liberty/` | Liberty writer and the slew-range check of written libraries |
-| `src/timing/` | one cell timed in OpenSTA, the unequal-load check, the timed chain, the fan-out trend and the ring oscillators |
+| `src/timing/` | one cell timed in OpenSTA, the unequal-load check, the timed chain and its guardband comparison, the fan-out trend and the ring oscillators |
 | `src/synth/` | Yosys runs and their logs, the mapping's proof and longest path |
 | `src/flow/` | the stage flows behind each subcommand, the kit comparison's driver, the signoff report, the open items |
 | `src/app/` | the `epoch-arcs` command line |
