@@ -46,7 +46,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
 
 The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33 and INVx1 in the R, L and SL flavours at the five TT corners, 15 libraries, the aged ones with derates (section 5). NAND2xp5 and NOR2xp33 are there so that every library maps (section 7.5), and INVx1 so that the ring oscillators of section 7.7 have a small inverter whose stages sit near the first load index.
 
-The release also builds the eight cells of ``[release]`` at the kit's own fast and slow corners in the three flavours, fresh and ten years aged under each degradation model, 18 libraries more. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs the fresh ones off, one flavour a run, against the kit's FF and SS tables, and ``signoff/release-corners-aged.toml`` the aged ones on their aged netlists.
+The release also builds the eight cells of ``[release]`` at the kit's own fast and slow corners in the three flavours, fresh and ten years aged under each degradation model, 18 libraries more, so that it writes 33 libraries in all. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs the fresh ones off, one flavour a run, against the kit's FF and SS tables, and ``signoff/release-corners-aged.toml`` the aged ones on their aged netlists.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The release also builds the eight cells of ``[release]`` at the kit's own fast a
      - 10 years, IDM
      - yes
 
-The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. It also builds INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c, the cells of the CI chain, so that CI times that chain at the slow corner under both models (section 7.1). FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -304,7 +304,7 @@ Legal loads drive slews past the kit's last slew index of 320 ps. The slew index
      - 905.1 ps (10 rows)
      - 847.4 ps at 905.1 ps
 
-The table below gives the shared index of each FF and SS group of the release run of section 8 (commit 303a0d7 in L and SL, ff797c3 in R), with the greatest output slew at the heaviest load of each library of the group. Only the reference library of each group is written; the aged ones set the grid. In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), and the HDM-aged FF tables (459.2 ps at 452.5 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
+The table below gives the shared index of each FF and SS group of the release run of section 8 (commit 303a0d7 in L and SL, ff797c3 in R), with the greatest output slew at the heaviest load of each library of the group. In that run only the reference library of each group was written, and the aged tables set the grid. The aged libraries are now written on the same index, which the libraries of the ``make release`` run of commit 5a298b8 carry in every flavour (section 7.2). In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), and the HDM-aged FF tables (459.2 ps at 452.5 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ The table below gives the shared index of each FF and SS group of the release ru
      - 905.1 ps (10 rows)
      - 826.2 ps at 905.1 ps (AOI211xp5)
 
-``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the five sample libraries and in the release on its 15 libraries and the four FAx1 candidates.
+``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the eight sample libraries and in the release on its 33 libraries and the four FAx1 candidates.
 
 4.3 Pin capacitance
 -------------------
@@ -471,7 +471,7 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner holds the eight cells in R, L and SL; in the CI sample it holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
+In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +493,12 @@ A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks
 
 Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables at 0.70 V (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
 
+The four aged process-corner libraries (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c) are built in the same way in R, L and SL. Their aged netlists carry the shift of section 5.7, the model's factor times the TT shift at the same duty. Their fresh twin is the reference library of the same process, supply and temperature (ref_ff_0p77v_0c or ref_ss_0p63v_100c), with which they share one slew index (section 4.2) and against which their derates are fitted and checked (section 5.6). One corner folder holds the libraries of all three flavours, so each derates file is named after its library, for example ``epoch_arcs_R_idm_ff_0p77v_0c.derates.csv``. The header comment gives the stress temperature (100 C) beside the timing temperature of the corner (0 C at FF), the model with its factor, and A after the factor (0.3 x 0.00383294 = 0.00114988 x Vth0 per s^n at idm_ss_0p63v_100c).
+
+The pin capacitance decks take up to 1000 Newton iterations for the direct operating point (``itl1``, 100 by default). At idm_ff_0p77v_0c the A1 and A2 decks of AOI211xp5_R with B = C = 1 cut the PMOS stack off on both sides, and the direct operating point needed more than 500 iterations (design review W3). A converged operating point does not depend on the limit, and R's libraries at ref_tt_0p70v_25c, fresh_tt_0p50v_100c, ref_ff_0p77v_0c and ref_ss_0p63v_100c, written again on the new decks, came out byte-identical.
+
+IDM at FF ages the most, three times the TT shift (66.786 mV in R). In the libraries of the ``make release`` run of commit 5a298b8, INVx8_R's ``cell_rise`` at 5.76 fF is 1.163 times fresh at 5 ps and 1.993 times at 640 ps, while its ``cell_fall`` at the same load drops to 0.041 times fresh at 640 ps (0.91 against 22.33 ps). Section 5.6 gives the effect of this on the derates.
+
 5.6 Derates
 -----------
 
@@ -501,6 +507,36 @@ Every aged timing group (each state's group and the default group) carries, for 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
 In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 64 of 68 groups and edges pass at each aged corner in every flavour, except R at 0.50 V, where 62 pass. The worst passing errors are -4.56% and -4.60% in R (0.70 and 0.50 V), -4.74% and -4.78% in L and -3.81% and -4.48% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.3% to 18.4% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The other two are NOR2xp33_R's A and B to Y rise at 0.50 V, which miss by -5.01% and -5.30% at 1522.2 ps and 0.509 fF and are dropped and listed the same way (design review M1). The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there is 9.6% to 21.9% (6.8 to 15.5 ps) in R at 0.70 V and 5.2% to 24.5% at 0.50 V, up to 25.7 ps in L and SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (SL at 0.70 V: +593.36%, 3.41 ps).
+
+The aged process-corner libraries are checked against the reference library of their own corner, ref_ff_0p77v_0c or ref_ss_0p63v_100c, in the same way. Each holds the same 70 groups and edges in every flavour, and each table is checked at 48 middles in R at FF and 42 in L and SL, and at 60 middles at SS in R and L and 54 in SL. The figures below come from the ``make release`` run of commit 5a298b8 (``reports/derates.md``). The table gives how many of the 70 were dropped at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R
+     - L
+     - SL
+   * - hdm_ff_0p77v_0c
+     - 4
+     - 4
+     - 1
+   * - idm_ff_0p77v_0c
+     - 35
+     - 31
+     - 4
+   * - hdm_ss_0p63v_100c
+     - 4
+     - 4
+     - 4
+   * - idm_ss_0p63v_100c
+     - 4
+     - 3
+     - 1
+
+Apart from IDM at FF in R and L, every derate that misses belongs to a default group of XOR2xp5, as at TT. Under HDM they miss by 6.0% to 18.2%, and under IDM at SS, whose shift is 0.3 times the TT shift, by only 5.3% to 7.9%. Under IDM at FF they miss by 11.6% to 24.0% in every flavour.
+
+Under IDM at FF the pair also misses on 31 fall edges in R, every fall edge of the other groups except XOR2xp5's A to Y when !B and B to Y when !A, and on 27 in L. The shift there is three times that of TT (66.8 mV in R and 50.9 mV in L at duty 0.5), and the corner is timed at 0 C. The weakened PMOS fights the NMOS less while the input ramps, so the aged fall delay drops below the fresh one as the input slows, and the drop grows faster than in proportion to the slew. INVx8_R at 5.76 fF falls in 12.92 ps aged against 16.28 ps fresh at 160 ps, and in 0.91 ps against 22.33 ps at 640 ps. A factor and a slew term cannot follow that curve, and the derated fresh table lies short of the aged run, which is optimistic for a late path. The worst point of 55 of the 58 lies at 226.3 ps, the middle of the 160 to 320 ps interval. The errors there are -6.5% to -8.5% in R (INVx8 A to Y fall -8.21% at 32.584 fF) and -5.0% to -6.6% in L. SL, whose shift is 34.8 mV, keeps all of these derates. Every dropped derate stands in ``signoff/pending`` by name with its figure, and the aged library carries no derate for that group and edge, so the per-edge timing of section 7.4 cannot be made on the chains of R and L at idm_ff_0p77v_0c.
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
