@@ -676,7 +676,9 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
+The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route still run at aged_tt_0p70v_100c alone, and the fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
+
+CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample, and writes it for the three slow corners (``build/reports/sample-ss-fresh.ref_ss_0p63v_100c.md`` and ``build/reports/sample-ss-aged.<corner>.md``). The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
 
 The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6, and the exchanged degradation factors in section 5.7.
 
@@ -689,7 +691,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at ref_ff_0p77v_0c and ref_ss_0p63v_100c, 21 libraries, with the aged tables of the four process corners that set the FF and SS grids, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 25 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
 The committed reports come from the release run on the step rule's decks (2026-12-21). Its characterisation ran as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone with an empty cache, pinned to two cores of its own (L and SL at commit 303a0d7, R at commit ff797c3, which differs from it in skipping pin capacitance at the corners that only set a grid, design review W3). Each flavour's sign-offs and signoff reports ran in its own clone after its characterisation. The three caches and libraries were then gathered into a clean clone of commit 2a7bbfd for the ageing report, the derate check, the chains, the mapping, the fan-out trend and the rings, and into R's clone for the release configurations, the slew range, the pairing, the second routes, the unequal-load checks and ``fax1-candidate-aged``. These are the steps of ``make release``, run in parts and in that order; the target was not run as one command. Sections 5.6, 7.4, 7.5 and 7.6 still give the figures of the earlier release runs that they name, on the fixed 2 ps step; the committed reports hold this run's. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
 
@@ -1007,13 +1009,15 @@ The full table of cases at the reference corner, written by ``make release``, fo
 7.4 The timed chain
 -------------------
 
-``epoch-arcs chain`` times a chain of five cells in OpenSTA with the aged library and compares it with the same chain at transistor level (architecture 10.3). The chain and its settings are the ``[chain]`` table of ``config/asap7.toml``: the CI chain is INVx8, NAND4xp25 (A), MAJIxp5 (A), NAND4xp25 (A), INVx8 in R at aged_tt_0p50v_100c; the release chain is INVx8, NAND4xp25 (A), AOI211xp5 (A1), MAJIxp5 (A), XOR2xp5 (A) in R, L and SL at aged_tt_0p70v_100c and aged_tt_0p50v_100c. Each stage's side inputs are held at the first sensitising state of its arc in discovery's order (NAND4xp25 B=1 C=1 D=1, AOI211xp5 A2=1 B=0 C=0, MAJIxp5 B=1 C=0, XOR2xp5 B=0, which makes XOR2xp5 the one stage that does not invert).
+``epoch-arcs chain`` times a chain of five cells in OpenSTA with the aged library and compares it with the same chain at transistor level (architecture 10.3). The chain and its settings are the ``[chain]`` table of ``config/asap7.toml``: the CI chain is INVx8, NAND4xp25 (A), MAJIxp5 (A), NAND4xp25 (A), INVx8 in R at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c; the release chain is INVx8, NAND4xp25 (A), AOI211xp5 (A1), MAJIxp5 (A), XOR2xp5 (A) in R, L and SL at the six aged corners, aged_tt_0p70v_100c, aged_tt_0p50v_100c, hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c. Each stage's side inputs are held at the first sensitising state of its arc in discovery's order (NAND4xp25 B=1 C=1 D=1, AOI211xp5 A2=1 B=0 C=0, MAJIxp5 B=1 C=0, XOR2xp5 B=0, which makes XOR2xp5 the one stage that does not invert).
 
 ``decks/chain.sp`` joins the aged netlists of the stages, each cell's netlist once, with the side inputs on the rails, 1 fF on each of the four nets between stages and 4 fF on the output. The input is a straight ramp of 20 ps from 10% to 90%, rising and then falling, and the arrival at every stage output is taken from the input's 50% point to the output's 50% point, the library's thresholds, with the arc deck's window rule (section 4.1): every stage output must settle within 1% of the supply, the window starts at 1000 ps and doubles. The deck runs through the pool and its cache.
 
 ``sta/chain.tcl`` reads the library, the chain's Verilog (each side input a port of its own), SPEF with the same 1 fF on each net between stages, the input slew, the output load and case analysis of the side inputs, and prints the latest and earliest arrival at every pin of the one path from the input for each input edge. SPEF puts each net's capacitance on the driver pin with a 0 ohm resistor to the load pin, and the chain reads each net's wire capacitance back from OpenSTA, because a net missing from the SPEF raises no warning (design review H3). OpenSTA then writes SDF with four digits, and a fresh OpenSTA run that reads the Verilog, the library and that SDF must give every stage's arrival within half a unit of the SDF's last digit a stage (design review H5). The gate is the path delay of each input edge: whichever of the latest and earliest arrival at the output lies further from ngspice must be within 10% of it. The command fails on a miss, on an OpenSTA warning or error, on a stage missing from a path, a missing SPEF net, an unparsed line or an SDF read back off its precision.
 
 Beside the aged library, the chain is timed three more ways with the fresh library of the same supply and reported without a gate: alone; with one flat late derate on every instance, the factor k that best fits every aged timing group of that corner and flavour (weighted least squares of aged = k x fresh over every grid point of every cell_rise and cell_fall table of the aged library against the same group of the fresh one, each point weighted by 1 / max(5% of the aged delay, 2 ps), the measure of the derate fit of section 5.6); and with each instance derated by its own arc's single factors, read from its timing group in the tied state of the aged library. OpenSTA 3.1.0 applies ``set_timing_derate -rise`` and ``-fall`` by the arc's input edge, so each output-edge factor goes to the input edge that makes it (design review U4); both derates are late only, as OpenSTA asks for ``-early`` or ``-late`` (design review H4). The report gives every stage's arrival in all four timings beside ngspice, and each stage's own delay with the flat derate's verdict, pessimistic or optimistic and by how much.
+
+Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
 The release chains below come from the ``make release`` run of commit 6eb3bdc (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
@@ -1126,6 +1130,214 @@ The release chains below come from the ``make release`` run of commit 6eb3bdc (`
      - 143.25 ps (+3.68%)
 
 The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0688) it is optimistic on five of ten stage edges, by as much as 6.67% (MAJIxp5 A to Y rising, 5.09 ps), and pessimistic on five, by as much as 12.42%; on the whole path it lands 2.59% short of ngspice on the rising input and 0.15% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
+
+The chains at the aged FF and SS corners come from the ``make release`` run of commit 5a298b8 (2026-12-21, on a warm cache, pinned to cores 6 and 7, ``reports/chain.<corner>.md``), and all twelve pass on both edges. As at TT, the gate's error is that of the earliest arrival in every chain, -4.58% (SL at hdm_ff_0p77v_0c, falling input) to -7.18% (R at hdm_ss_0p63v_100c, falling input), and the latest arrival lies 1.57% to 4.53% over ngspice. Arrivals at the output, with their errors against ngspice, and the fresh twin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - input
+     - ngspice, aged
+     - aged library, latest
+     - aged library, earliest
+     - ngspice, fresh twin
+     - fresh library
+     - fresh, flat derate
+   * - R at hdm_ff_0p77v_0c
+     - rise
+     - 101.05 ps
+     - 104.09 ps (+3.01%)
+     - 95.34 ps (-5.65%)
+     - 96.72 ps
+     - 99.84 ps
+     - 103.68 ps (+2.60%), k = 1.0385
+   * - R at hdm_ff_0p77v_0c
+     - fall
+     - 103.35 ps
+     - 106.76 ps (+3.30%)
+     - 97.34 ps (-5.81%)
+     - 99.31 ps
+     - 102.91 ps
+     - 106.87 ps (+3.41%), k = 1.0385
+   * - R at idm_ff_0p77v_0c
+     - rise
+     - 111.77 ps
+     - 114.55 ps (+2.48%)
+     - 105.22 ps (-5.86%)
+     - 96.72 ps
+     - 99.84 ps
+     - 108.31 ps (-3.10%), k = 1.0849
+   * - R at idm_ff_0p77v_0c
+     - fall
+     - 112.70 ps
+     - 115.64 ps (+2.61%)
+     - 105.34 ps (-6.53%)
+     - 99.31 ps
+     - 102.91 ps
+     - 111.65 ps (-0.93%), k = 1.0849
+   * - R at hdm_ss_0p63v_100c
+     - rise
+     - 236.75 ps
+     - 241.45 ps (+1.98%)
+     - 223.08 ps (-5.78%)
+     - 221.65 ps
+     - 226.45 ps
+     - 237.34 ps (+0.25%), k = 1.0481
+   * - R at hdm_ss_0p63v_100c
+     - fall
+     - 232.91 ps
+     - 236.55 ps (+1.57%)
+     - 216.19 ps (-7.18%)
+     - 221.48 ps
+     - 225.67 ps
+     - 236.52 ps (+1.55%), k = 1.0481
+   * - R at idm_ss_0p63v_100c
+     - rise
+     - 225.94 ps
+     - 230.74 ps (+2.13%)
+     - 212.78 ps (-5.82%)
+     - 221.65 ps
+     - 226.45 ps
+     - 230.21 ps (+1.89%), k = 1.0166
+   * - R at idm_ss_0p63v_100c
+     - fall
+     - 224.78 ps
+     - 228.80 ps (+1.79%)
+     - 209.18 ps (-6.94%)
+     - 221.48 ps
+     - 225.67 ps
+     - 229.42 ps (+2.07%), k = 1.0166
+   * - L at hdm_ff_0p77v_0c
+     - rise
+     - 80.69 ps
+     - 83.16 ps (+3.06%)
+     - 76.30 ps (-5.43%)
+     - 78.66 ps
+     - 81.20 ps
+     - 83.41 ps (+3.37%), k = 1.0271
+   * - L at hdm_ff_0p77v_0c
+     - fall
+     - 82.17 ps
+     - 85.57 ps (+4.14%)
+     - 78.14 ps (-4.90%)
+     - 80.09 ps
+     - 83.48 ps
+     - 85.75 ps (+4.36%), k = 1.0271
+   * - L at idm_ff_0p77v_0c
+     - rise
+     - 85.43 ps
+     - 87.70 ps (+2.66%)
+     - 80.47 ps (-5.81%)
+     - 78.66 ps
+     - 81.20 ps
+     - 86.62 ps (+1.40%), k = 1.0667
+   * - L at idm_ff_0p77v_0c
+     - fall
+     - 86.80 ps
+     - 90.16 ps (+3.87%)
+     - 82.26 ps (-5.23%)
+     - 80.09 ps
+     - 83.48 ps
+     - 89.05 ps (+2.60%), k = 1.0667
+   * - L at hdm_ss_0p63v_100c
+     - rise
+     - 169.75 ps
+     - 174.07 ps (+2.55%)
+     - 161.28 ps (-4.99%)
+     - 163.08 ps
+     - 167.57 ps
+     - 171.29 ps (+0.91%), k = 1.0222
+   * - L at hdm_ss_0p63v_100c
+     - fall
+     - 165.27 ps
+     - 170.65 ps (+3.25%)
+     - 155.92 ps (-5.66%)
+     - 159.98 ps
+     - 165.39 ps
+     - 169.06 ps (+2.30%), k = 1.0222
+   * - L at idm_ss_0p63v_100c
+     - rise
+     - 165.01 ps
+     - 169.44 ps (+2.69%)
+     - 156.89 ps (-4.92%)
+     - 163.08 ps
+     - 167.57 ps
+     - 169.10 ps (+2.48%), k = 1.0091
+   * - L at idm_ss_0p63v_100c
+     - fall
+     - 161.52 ps
+     - 166.93 ps (+3.35%)
+     - 152.58 ps (-5.54%)
+     - 159.98 ps
+     - 165.39 ps
+     - 166.90 ps (+3.33%), k = 1.0091
+   * - SL at hdm_ff_0p77v_0c
+     - rise
+     - 68.59 ps
+     - 70.84 ps (+3.29%)
+     - 65.05 ps (-5.15%)
+     - 67.75 ps
+     - 70.08 ps
+     - 71.31 ps (+3.96%), k = 1.0175
+   * - SL at hdm_ff_0p77v_0c
+     - fall
+     - 69.83 ps
+     - 73.00 ps (+4.53%)
+     - 66.64 ps (-4.58%)
+     - 68.87 ps
+     - 72.02 ps
+     - 73.28 ps (+4.93%), k = 1.0175
+   * - SL at idm_ff_0p77v_0c
+     - rise
+     - 70.47 ps
+     - 72.54 ps (+2.93%)
+     - 66.58 ps (-5.51%)
+     - 67.75 ps
+     - 70.08 ps
+     - 73.19 ps (+3.86%), k = 1.0444
+   * - SL at idm_ff_0p77v_0c
+     - fall
+     - 71.94 ps
+     - 75.03 ps (+4.30%)
+     - 68.54 ps (-4.72%)
+     - 68.87 ps
+     - 72.02 ps
+     - 75.22 ps (+4.56%), k = 1.0444
+   * - SL at hdm_ss_0p63v_100c
+     - rise
+     - 132.53 ps
+     - 136.44 ps (+2.95%)
+     - 126.30 ps (-4.70%)
+     - 129.72 ps
+     - 133.77 ps
+     - 135.99 ps (+2.61%), k = 1.0166
+   * - SL at hdm_ss_0p63v_100c
+     - fall
+     - 129.08 ps
+     - 133.64 ps (+3.54%)
+     - 122.44 ps (-5.14%)
+     - 126.85 ps
+     - 131.45 ps
+     - 133.63 ps (+3.53%), k = 1.0166
+   * - SL at idm_ss_0p63v_100c
+     - rise
+     - 130.55 ps
+     - 134.55 ps (+3.06%)
+     - 124.49 ps (-4.65%)
+     - 129.72 ps
+     - 133.77 ps
+     - 134.55 ps (+3.06%), k = 1.0058
+   * - SL at idm_ss_0p63v_100c
+     - fall
+     - 127.51 ps
+     - 132.07 ps (+3.58%)
+     - 120.98 ps (-5.12%)
+     - 126.85 ps
+     - 131.45 ps
+     - 132.21 ps (+3.69%), k = 1.0058
+
+On its latest arrival the fresh library times each fresh twin 1.9% to 4.6% over the twin's own ngspice run, about as the aged library times the aged run. The flat derate lands within -3.10% to +4.93% of ngspice on the whole path. It is least safe under IDM at FF, where the shift is largest: in R (k = 1.0849) it is optimistic on six of the ten stage edges, by as much as 12.15% (MAJIxp5 A to Y rising, 3.55 ps), and the path comes out 3.10% short on the rising input. In SL at hdm_ff_0p77v_0c and idm_ss_0p63v_100c it is pessimistic on all ten. The per-edge timing is missing from the chains of R and L at idm_ff_0p77v_0c, because the first stage's INVx8 fall derate was dropped there (section 5.6), and the report says so. On the other ten chains it lies 0.70% to 5.13% over ngspice on the path.
 
 In the CI run of section 8 (commit 6eb3bdc) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.81 ps (+3.21%) and 378.77 ps (+8.47%) under the flat derate of k = 1.0638 (fitted over the sample's five aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.38% (the fourth stage's NAND4xp25 falling, 34.90 ps), and optimistic on three: the last INVx8 rising by 13.89% (9.05 ps), MAJIxp5 rising by 4.69% and the second stage's NAND4xp25 rising by 2.11%. The SDF read back within 0.00008 ps.
 
