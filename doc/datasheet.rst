@@ -620,7 +620,7 @@ The ageing check is part of ``epoch-arcs age --report``. It computes each flavou
      - 34.761 mV
      - 3.476 mV
 
-Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit 10bc2d1 with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 7.3 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 24.4 s, with the fresh build's 50 objects from the compiler cache. Both ran while ``epoch-arcs sample`` shared the two cores. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, the threshold stage's nine sweeps written and read back with each card's current, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV), an IDM SS corner (6.679 mV) and an HDM SS corner (22.262 mV), and the report's figures at both ages.
+Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). The guardband comparison of section 7.8 does show the factors, as IDM's path degradation over HDM's (3.17 to 3.48 at FF and 0.284 to 0.295 at SS in the release run of commit 5a298b8), but it is not gated. This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit 10bc2d1 with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 7.3 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 24.4 s, with the fresh build's 50 objects from the compiler cache. Both ran while ``epoch-arcs sample`` shared the two cores. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, the threshold stage's nine sweeps written and read back with each card's current, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV), an IDM SS corner (6.679 mV) and an HDM SS corner (22.262 mV), and the report's figures at both ages.
 
 6 Job pool and cache
 ====================
@@ -1721,6 +1721,77 @@ Both of the paper's tendencies hold for every ring in every flavour at both supp
 The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one. The kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz. The configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
 
 CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 44 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``). R's whole matrix of 78 decks took 3 min 21 s cold on the same two cores in the same tree, and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
+
+7.8 Guardband comparison
+------------------------
+
+The guardband paper (Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI Degradation Considering Process Variations, sections IV and V) finds that IDM cuts the slow corner's ageing guardband to about a third of HDM's. ``epoch-arcs chain`` puts the same question to the timed chain of section 7.4. At FF and SS the chain is simulated on the aged netlists of each model and on the fresh netlists at the fresh twin, and each model's degradation is the path delay's (aged - fresh) / fresh in ngspice. TT is the aged corner at the kit's typical supply, aged_tt_0p70v_100c (``typical_corner`` of ``[chain]``), against fresh_tt_0p70v_100c, where both models give the same shift. Each process is timed at the kit's own supply and temperature for it (FF 0.77 V and 0 C, TT 0.70 V and 100 C, SS 0.63 V and 100 C), so a difference between processes also carries supply and temperature, while the two models at one process differ only in their factor on A (section 5.7). ``reports/guardband.md`` gives the path delays, the degradations in ngspice and in OpenSTA on the written libraries, IDM's degradation over HDM's beside the paper's figure, and for every stage edge the model that makes it slower. Stage delays within 0.02 ps (``same_within_ps``) are reported as equal, because between the chain deck's 2 ps step and a 0.25 ps step the HDM - IDM difference of a stage of the CI chain at SS moved by 0.013 ps at most. The report is not gated. The aged chains themselves are gated at 10% as in section 7.4.
+
+The table gives the path degradation in ngspice from the ``make release`` run of commit 5a298b8 (2026-12-21, ``reports/guardband.md``), with IDM's degradation over HDM's at FF and at SS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour, input
+     - FF, HDM
+     - FF, IDM
+     - TT
+     - SS, HDM
+     - SS, IDM
+     - IDM / HDM, FF
+     - IDM / HDM, SS
+   * - R, rise
+     - +4.47%
+     - +15.56%
+     - +5.29%
+     - +6.82%
+     - +1.94%
+     - 3.478
+     - 0.284
+   * - R, fall
+     - +4.07%
+     - +13.48%
+     - +4.34%
+     - +5.16%
+     - +1.49%
+     - 3.313
+     - 0.288
+   * - L, rise
+     - +2.57%
+     - +8.60%
+     - +3.14%
+     - +4.08%
+     - +1.18%
+     - 3.343
+     - 0.289
+   * - L, fall
+     - +2.60%
+     - +8.38%
+     - +2.74%
+     - +3.31%
+     - +0.96%
+     - 3.225
+     - 0.292
+   * - SL, rise
+     - +1.24%
+     - +4.02%
+     - +1.65%
+     - +2.16%
+     - +0.64%
+     - 3.242
+     - 0.295
+   * - SL, fall
+     - +1.41%
+     - +4.46%
+     - +1.44%
+     - +1.76%
+     - +0.52%
+     - 3.167
+     - 0.295
+
+At SS, IDM's path degradation is 0.284 to 0.295 of HDM's in every flavour and on both edges. The paper's ten-year ring losses give 0.33 to 0.34 over the four rings of its Table II, so on this path IDM cuts the slow corner's guardband to a little under the paper's third. At FF the ratio is 3.17 to 3.48, against the paper's 2.98 to 3.07. Both ratios lie beyond the factor on A (3 and 0.3), which says that over this range the path's degradation grows somewhat faster than the shift. The report's OpenSTA degradations on the written libraries give ratios of 0.28 to 0.30 at SS and 3.1 to 3.5 at FF. As a hand check, R's rising input at SS gives (236.75 - 221.65) / 221.65 = 6.81% under HDM and (225.94 - 221.65) / 221.65 = 1.94% under IDM, a ratio of 0.284. The degradations fall from R to L to SL, as the shifts do. Under HDM they grow from FF through TT to SS in every flavour and on both edges, which is the paper's HDM tendency, although the processes also differ in supply and temperature here.
+
+Per stage, every rising stage output is slower under the model with the larger shift, IDM at FF and HDM at SS, in every flavour, and so is XOR2xp5's falling output. The falling outputs of the first INVx8 and of NAND4xp25 are faster under the larger shift, or equal within 0.02 ps, because the weaker PMOS fights the pull-down less (section 5.6). AOI211xp5's and MAJIxp5's falling outputs go either way by flavour and process. The falling stage edges change by -14.1% to +14.6% against the fresh twin, and the rising ones by +0.7% to +35.3%.
 
 8 Budgets
 =========
