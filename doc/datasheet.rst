@@ -919,6 +919,103 @@ The next table gives each library's worst arcs errors against the span of signof
 
 Of the 20580 reference entries of the three flavours at ref_tt_0p70v_25c, 330 lie 25% or more from the kit (70, 105 and 155 in R, L and SL), against 327 of 19992 in the release on the fixed 2 ps step without INVx1. At ref_ff_0p77v_0c there are 373 (84, 123 and 166) and at ref_ss_0p63v_100c 300 (59, 89 and 152), of 20580 each. Most are XOR2xp5 output slews spread over every input slew (in R, 68 of the 70 at TT, 71 of the 84 at FF and all 59 at SS). Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
+The aged process-corner libraries were signed off in the ``make release`` run of commit 5a298b8 (2026-12-21), which ran on a warm cache pinned to cores 6 and 7 and ended with exit 0 after 14 min 36 s. ``signoff run signoff/release-corners-aged.toml`` ended SIGNOFF PASS in every flavour. signoff compared none of the four corners with the kit, which ships no aged tables, and each corner gives its reason by ``unlike_kit``. The configuration declares no planted fault. The table gives the items.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - liberty
+     - logic
+     - arcs
+     - reference
+   * - release-corners-aged-R
+     - 112 of 112
+     - 32 of 32
+     - 1292 of 1292
+     - not compared
+   * - release-corners-aged-L
+     - 112 of 112
+     - 32 of 32
+     - 1292 of 1292
+     - not compared
+   * - release-corners-aged-SL
+     - 112 of 112
+     - 32 of 32
+     - 1292 of 1292
+     - not compared
+
+The next table gives the worst arcs errors of each aged process-corner library against the span of signoff's own ngspice values (``reports/release-corners-aged-<flavour>.<corner>.md``), every one inside signoff's bound of 5% or 2 ps. The largest percentages are NAND2xp5 falls of 0.21 to 0.33 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - worst delay
+     - worst slew
+   * - R, hdm_ff_0p77v_0c
+     - -3.44% (-0.50 ps), MAJIxp5 C to Y when !A & B, rise, between points
+     - +3.21% (+0.80 ps), AOI211xp5 C to Y, rise, grid point
+   * - R, idm_ff_0p77v_0c
+     - -28.24% (-0.22 ps), NAND2xp5 A to Y, fall, between points
+     - +3.90% (+1.71 ps), MAJIxp5 C to Y when !A & B, rise, grid point
+   * - R, hdm_ss_0p63v_100c
+     - +2.17% (+1.17 ps), XOR2xp5 A to Y, fall, between points
+     - -2.44% (-9.40 ps), NAND2xp5 B to Y, fall, between points
+   * - R, idm_ss_0p63v_100c
+     - -2.34% (-0.74 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
+     - -2.42% (-1.77 ps), MAJIxp5 A to Y when B & !C, rise, between points
+   * - L, hdm_ff_0p77v_0c
+     - +4.64% (+0.94 ps), XOR2xp5 B to Y, fall, between points
+     - -1.88% (-1.16 ps), AOI211xp5 B to Y, fall, between points
+   * - L, idm_ff_0p77v_0c
+     - -10.89% (-0.30 ps), NAND2xp5 A to Y, fall, between points
+     - +3.04% (+0.49 ps), MAJIxp5 B to Y when !A & C, rise, grid point
+   * - L, hdm_ss_0p63v_100c
+     - -2.49% (-0.35 ps), INVx8 A to Y, fall, between points
+     - -2.08% (-0.60 ps), MAJIxp5 A to Y when B & !C, fall, between points
+   * - L, idm_ss_0p63v_100c
+     - -2.36% (-1.12 ps), NOR2xp33 A to Y, rise, between points
+     - -1.84% (-1.65 ps), MAJIxp5 A to Y, fall, between points
+   * - SL, hdm_ff_0p77v_0c
+     - -14.60% (-0.33 ps), NAND2xp5 A to Y, fall, between points
+     - -1.23% (-0.89 ps), AOI211xp5 C to Y when A1 & !A2 & !B, fall, between points
+   * - SL, idm_ff_0p77v_0c
+     - -79.99% (-0.21 ps), NAND2xp5 B to Y, fall, between points
+     - +1.97% (+0.44 ps), MAJIxp5 B to Y when !A & C, rise, between points
+   * - SL, hdm_ss_0p63v_100c
+     - +2.51% (+0.22 ps), MAJIxp5 C to Y when !A & B, fall, grid point
+     - -1.72% (-2.02 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
+   * - SL, idm_ss_0p63v_100c
+     - -2.23% (-2.60 ps), NAND2xp5 B to Y, rise, between points
+     - -2.16% (-2.23 ps), INVx1 A to Y, rise, between points
+
+The same run checked the aged netlists of the four new corners. Pairing held every one of the 93 gate-series sources of the 24 aged netlists at each corner to the table read off the netlist, under the configured and the unequal probabilities, and each agreed to the four printed decimals. The second route agreed within 0.024% on all 48 rows of each corner (eight cells in three flavours under two probability sets). Aged INVx8 rose slower than fresh in every flavour at every corner, by the amounts below (configured probabilities, then the unequal set, ``reports/second-route.<corner>.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R
+     - L
+     - SL
+   * - hdm_ff_0p77v_0c
+     - 5.45%, 5.78%
+     - 4.00%, 4.24%
+     - 2.83%, 3.00%
+   * - idm_ff_0p77v_0c
+     - 17.72%, 18.92%
+     - 12.45%, 13.23%
+     - 8.59%, 9.10%
+   * - hdm_ss_0p63v_100c
+     - 7.80%, 8.30%
+     - 4.98%, 5.28%
+     - 2.99%, 3.17%
+   * - idm_ss_0p63v_100c
+     - 2.23%, 2.36%
+     - 1.45%, 1.54%
+     - 0.89%, 0.94%
+
 7.3 FAx1, kept out of the libraries
 -----------------------------------
 
