@@ -919,7 +919,7 @@ The next table gives each library's worst arcs errors against the span of signof
 
 Of the 20580 reference entries of the three flavours at ref_tt_0p70v_25c, 330 lie 25% or more from the kit (70, 105 and 155 in R, L and SL), against 327 of 19992 in the release on the fixed 2 ps step without INVx1. At ref_ff_0p77v_0c there are 373 (84, 123 and 166) and at ref_ss_0p63v_100c 300 (59, 89 and 152), of 20580 each. Most are XOR2xp5 output slews spread over every input slew (in R, 68 of the 70 at TT, 71 of the 84 at FF and all 59 at SS). Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
-The aged process-corner libraries were signed off in the ``make release`` run of commit 5a298b8 (2026-12-21), which ran on a warm cache pinned to cores 6 and 7 and ended with exit 0 after 14 min 36 s. ``signoff run signoff/release-corners-aged.toml`` ended SIGNOFF PASS in every flavour. signoff compared none of the four corners with the kit, which ships no aged tables, and each corner gives its reason by ``unlike_kit``. The configuration declares no planted fault. The table gives the items.
+The aged process-corner libraries were signed off in the ``make release`` run of commit 5a298b8 (2026-12-21), which ran on a warm cache pinned to cores 6 and 7 and reached its last step without an error after 14 min 36 s. ``signoff run signoff/release-corners-aged.toml`` ended SIGNOFF PASS in every flavour. signoff compared none of the four corners with the kit, which ships no aged tables, and each corner gives its reason by ``unlike_kit``. The configuration declares no planted fault. The table gives the items.
 
 .. list-table::
    :header-rows: 1
@@ -2184,6 +2184,134 @@ The cold release was run as three flavour runs side by side, each ``epoch-arcs r
      - 97.4%
 
 Shares of 94% to 99% say that both workers are kept busy within a library and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
+
+The 18 libraries of the fast and slow corners were characterised cold at the code of commit 5a298b8 (2026-12-21, from about 10:22 UTC). Each flavour ran ``epoch-arcs --config build/pc.toml release --flavour F`` in a build folder of its own with an empty cache, with a configuration whose ``[release]`` corners are the six process corners alone, the three side by side, each pinned to two cores of its own with two workers (R on cores 0 and 1, L on 2 and 3, SL on 4 and 5). R took 1310.4 s by the command's own count (21 min 51 s of wall time), L 1184.5 s (19 min 45 s) and SL 1020.2 s (17 min 1 s). The table gives each library's share, summed over its ``characterise`` lines. R's reference FF library ran a second round of 28 decks (196 points, 19.7 s) to add the 640 ps row that its HDM-aged partner needed (section 4.2), and every other library ran in one round. Points count table points and pin capacitance runs, and ngspice's share is taken as in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - decks
+     - points
+     - wall time
+     - points a second
+     - ngspice's share
+   * - R, ref_ff_0p77v_0c
+     - 174
+     - 1854
+     - 146.7 s
+     - 12.64
+     - 98.9%
+   * - R, hdm_ff_0p77v_0c
+     - 174
+     - 1854
+     - 225.9 s
+     - 8.21
+     - 91.6%
+   * - R, idm_ff_0p77v_0c
+     - 146
+     - 1854
+     - 161.2 s
+     - 11.50
+     - 94.8%
+   * - R, ref_ss_0p63v_100c
+     - 146
+     - 2246
+     - 205.9 s
+     - 10.91
+     - 99.1%
+   * - R, hdm_ss_0p63v_100c
+     - 146
+     - 2246
+     - 319.0 s
+     - 7.04
+     - 73.9%
+   * - R, idm_ss_0p63v_100c
+     - 146
+     - 2246
+     - 240.2 s
+     - 9.35
+     - 98.7%
+   * - L, ref_ff_0p77v_0c
+     - 146
+     - 1658
+     - 126.1 s
+     - 13.15
+     - 99.1%
+   * - L, hdm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 184.5 s
+     - 8.99
+     - 85.2%
+   * - L, idm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 140.3 s
+     - 11.82
+     - 88.2%
+   * - L, ref_ss_0p63v_100c
+     - 174
+     - 2246
+     - 186.2 s
+     - 12.06
+     - 99.2%
+   * - L, hdm_ss_0p63v_100c
+     - 174
+     - 2246
+     - 279.9 s
+     - 8.02
+     - 74.3%
+   * - L, idm_ss_0p63v_100c
+     - 174
+     - 2246
+     - 257.1 s
+     - 8.74
+     - 93.4%
+   * - SL, ref_ff_0p77v_0c
+     - 146
+     - 1658
+     - 117.4 s
+     - 14.12
+     - 98.5%
+   * - SL, hdm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 152.7 s
+     - 10.86
+     - 92.3%
+   * - SL, idm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 146.8 s
+     - 11.29
+     - 82.0%
+   * - SL, ref_ss_0p63v_100c
+     - 146
+     - 2050
+     - 152.6 s
+     - 13.43
+     - 98.7%
+   * - SL, hdm_ss_0p63v_100c
+     - 146
+     - 2050
+     - 168.9 s
+     - 12.14
+     - 99.5%
+   * - SL, idm_ss_0p63v_100c
+     - 146
+     - 2050
+     - 271.8 s
+     - 7.54
+     - 67.4%
+   * - all 18 libraries
+     - 2768
+     - 35136
+     - 3483.2 s
+     - 10.09
+     - 89.0%
+
+The aged libraries take longer than their fresh twins on the same points, 7.0 to 12.1 points a second against 10.9 to 14.1, and six of the twelve keep ngspice busy for only 67% to 88% of the pool's wall time. The aged decks were not profiled one by one, so how much of that is slower transients and how much is one worker waiting at the end of a round was not measured. Every fresh library of this run is byte-identical to the one that the ``make release`` run of section 7.2 wrote from its warm cache, and every aged library differs from it only by the derates that the derate check dropped (three attributes for each of the 99 groups and edges dropped at these corners, section 5.6). At this speed one flavour's six process-corner libraries take 17 to 22 minutes of two cores, more than a third of CI's 60 minutes, against 33.1 minutes for the whole CI run of commit 2a7bbfd above. CI therefore holds the slow-corner slice of three cells in R (section 7.1).
 
 The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. A third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), wrote the reports again after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
 
