@@ -464,7 +464,7 @@ Two checks cover the netlists. Both take their shifts from ``tests/cases/gate_lo
 
 The table is read strictly. A garbled state, a state or device given twice, a row without its device, gate or states, or an unknown key fails with the cell and device named. Wherever the table meets a netlist (pairing, the second route and the discovery test), a PMOS of the cell with no row, a row for a device that the netlist lacks, a row for an NMOS, and rows for a cell that its flavour's kit netlist lacks or that is of no configured flavour all fail the same way.
 
-The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the eight cells in R, L and SL at both aged corners, and FAx1_R at aged_tt_0p50v_100c). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
+The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the eight cells in R, L and SL at the six aged corners, and FAx1_R at aged_tt_0p50v_100c; section 7.2 gives the four process corners). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
 
 The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at \|Vgs\| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every cell of the set, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF, FAx1 5.76 fF), the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. Each flavour of the set built at the corner is run and judged on its own INVx8, with the candidate cells built there (FAx1_R's A to CON with B = 1 and CI = 0 at aged_tt_0p50v_100c), and ``reports/second-route.<corner>.md`` has a section for each flavour under each probability set. The CI sample runs R at aged_tt_0p70v_100c. In a scratch build of the five cells in R, L and SL and FAx1_R at both aged corners (discovery, thresholds and ``age`` alone, then both checks), all 62 rows passed under both probability sets, with the largest difference 0.026% (XOR2xp5_SL at 0.70 V under the unequal set). Aged INVx8 rose slower than fresh by 6.2% to 13.6% in R, 4.2% to 7.8% in L and 2.7% to 4.4% in SL, the least at 0.70 V under the configured probabilities and the most at 0.50 V under the unequal set. The R rows equal those of the release run's reports.
 
