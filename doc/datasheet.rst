@@ -536,7 +536,7 @@ The aged process-corner libraries are checked against the reference library of t
 
 Apart from IDM at FF in R and L, every derate that misses belongs to a default group of XOR2xp5, as at TT. Under HDM they miss by 6.0% to 18.2%, and under IDM at SS, whose shift is 0.3 times the TT shift, by only 5.3% to 7.9%. Under IDM at FF they miss by 11.6% to 24.0% in every flavour.
 
-Under IDM at FF the pair also misses on 31 fall edges in R, every fall edge of the other groups except XOR2xp5's A to Y when !B and B to Y when !A, and on 27 in L. The shift there is three times that of TT (66.8 mV in R and 50.9 mV in L at duty 0.5), and the corner is timed at 0 C. The weakened PMOS fights the NMOS less while the input ramps, so the aged fall delay drops below the fresh one as the input slows, and the drop grows faster than in proportion to the slew. INVx8_R at 5.76 fF falls in 12.92 ps aged against 16.28 ps fresh at 160 ps, and in 0.91 ps against 22.33 ps at 640 ps. A factor and a slew term cannot follow that curve, and the derated fresh table lies short of the aged run, which is optimistic for a late path. The worst point of 55 of the 58 lies at 226.3 ps, the middle of the 160 to 320 ps interval. The errors there are -6.5% to -8.5% in R (INVx8 A to Y fall -8.21% at 32.584 fF) and -5.0% to -6.6% in L. SL, whose shift is 34.8 mV, keeps all of these derates. Every dropped derate stands in ``signoff/pending`` by name with its figure, and the aged library carries no derate for that group and edge, so the per-edge timing of section 7.4 cannot be made on the chains of R and L at idm_ff_0p77v_0c.
+Under IDM at FF the pair also misses on 31 fall edges in R and 27 in L. In R only two fall derates pass there, those of XOR2xp5's A to Y when !B and B to Y when !A. The shift there is three times that of TT (66.8 mV in R and 50.9 mV in L at duty 0.5), and the corner is timed at 0 C. The weakened PMOS fights the NMOS less while the input ramps, so the aged fall delay drops below the fresh one as the input slows, and the drop grows faster than in proportion to the slew. INVx8_R at 5.76 fF falls in 12.92 ps aged against 16.28 ps fresh at 160 ps, and in 0.91 ps against 22.33 ps at 640 ps. A factor and a slew term cannot follow that curve, and the derated fresh table lies short of the aged run, which is optimistic for a late path. The worst point of 55 of the 58 lies at 226.3 ps, the middle of the 160 to 320 ps interval. The errors there are -6.5% to -8.5% in R (INVx8 A to Y fall -8.21% at 32.584 fF) and -5.0% to -6.6% in L. SL, whose shift is 34.8 mV, keeps all of these derates. Every dropped derate stands in ``signoff/pending`` by name with its figure, and the aged library carries no derate for that group and edge, so the per-edge timing of section 7.4 cannot be made on the chains of R and L at idm_ff_0p77v_0c.
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
@@ -1228,7 +1228,7 @@ The release chains below come from the ``make release`` run of commit 6eb3bdc (`
 
 The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0688) it is optimistic on five of ten stage edges, by as much as 6.67% (MAJIxp5 A to Y rising, 5.09 ps), and pessimistic on five, by as much as 12.42%; on the whole path it lands 2.59% short of ngspice on the rising input and 0.15% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
 
-The chains at the aged FF and SS corners come from the ``make release`` run of commit 5a298b8 (2026-12-21, on a warm cache, pinned to cores 6 and 7, ``reports/chain.<corner>.md``), and all twelve pass on both edges. As at TT, the gate's error is that of the earliest arrival in every chain, -4.58% (SL at hdm_ff_0p77v_0c, falling input) to -7.18% (R at hdm_ss_0p63v_100c, falling input), and the latest arrival lies 1.57% to 4.53% over ngspice. Arrivals at the output, with their errors against ngspice, and the fresh twin:
+The chains at the aged FF and SS corners come from the ``make release`` run of commit 5a298b8 (2026-12-21, on a warm cache, pinned to cores 6 and 7, ``reports/chain.<corner>.md``), and all twelve pass on both edges. As at TT, the gate's error is that of the earliest arrival in every chain, -4.58% (SL at hdm_ff_0p77v_0c, falling input) to -7.18% (R at hdm_ss_0p63v_100c, falling input), and the latest arrival lies 1.57% to 4.53% over ngspice. The table gives the arrivals at the output with their errors against ngspice, beside the fresh twin.
 
 .. list-table::
    :header-rows: 1
@@ -1434,7 +1434,7 @@ The chains at the aged FF and SS corners come from the ``make release`` run of c
      - 131.45 ps
      - 132.21 ps (+3.69%), k = 1.0058
 
-On its latest arrival the fresh library times each fresh twin 1.9% to 4.6% over the twin's own ngspice run, about as the aged library times the aged run. The flat derate lands within -3.10% to +4.93% of ngspice on the whole path. It is least safe under IDM at FF, where the shift is largest: in R (k = 1.0849) it is optimistic on six of the ten stage edges, by as much as 12.15% (MAJIxp5 A to Y rising, 3.55 ps), and the path comes out 3.10% short on the rising input. In SL at hdm_ff_0p77v_0c and idm_ss_0p63v_100c it is pessimistic on all ten. The per-edge timing is missing from the chains of R and L at idm_ff_0p77v_0c, because the first stage's INVx8 fall derate was dropped there (section 5.6), and the report says so. On the other ten chains it lies 0.70% to 5.13% over ngspice on the path.
+On its latest arrival the fresh library times each fresh twin 1.9% to 4.6% over the twin's own ngspice run, about as the aged library times the aged run. The flat derate lands within -3.10% to +4.93% of ngspice on the whole path. It is least safe under IDM at FF, where the shift is largest. In R (k = 1.0849) it is optimistic on six of the ten stage edges, by as much as 12.15% (MAJIxp5 A to Y rising, 3.55 ps), and the path comes out 3.10% short on the rising input. In SL at hdm_ff_0p77v_0c and idm_ss_0p63v_100c it is pessimistic on all ten. The per-edge timing is missing from the chains of R and L at idm_ff_0p77v_0c, because the first stage's INVx8 fall derate was dropped there (section 5.6), and the report says so. On the other ten chains it lies 0.70% to 5.13% over ngspice on the path.
 
 In the CI run of section 8 (commit 6eb3bdc) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.81 ps (+3.21%) and 378.77 ps (+8.47%) under the flat derate of k = 1.0638 (fitted over the sample's five aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.38% (the fourth stage's NAND4xp25 falling, 34.90 ps), and optimistic on three: the last INVx8 rising by 13.89% (9.05 ps), MAJIxp5 rising by 4.69% and the second stage's NAND4xp25 rising by 2.11%. The SDF read back within 0.00008 ps.
 
@@ -2185,7 +2185,7 @@ The cold release was run as three flavour runs side by side, each ``epoch-arcs r
 
 Shares of 94% to 99% say that both workers are kept busy within a library and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
 
-The 18 libraries of the fast and slow corners were characterised cold at the code of commit 5a298b8 (2026-12-21, from about 10:22 UTC). Each flavour ran ``epoch-arcs --config build/pc.toml release --flavour F`` in a build folder of its own with an empty cache, with a configuration whose ``[release]`` corners are the six process corners alone, the three side by side, each pinned to two cores of its own with two workers (R on cores 0 and 1, L on 2 and 3, SL on 4 and 5). R took 1310.4 s by the command's own count (21 min 51 s of wall time), L 1184.5 s (19 min 45 s) and SL 1020.2 s (17 min 1 s). The table gives each library's share, summed over its ``characterise`` lines. R's reference FF library ran a second round of 28 decks (196 points, 19.7 s) to add the 640 ps row that its HDM-aged partner needed (section 4.2), and every other library ran in one round. Points count table points and pin capacitance runs, and ngspice's share is taken as in the table above.
+The 18 libraries of the fast and slow corners were characterised cold at the code of commit 5a298b8 (2026-12-21, from about 10:22 UTC). Each flavour ran ``epoch-arcs --config build/pc.toml release --flavour F`` in a build folder of its own with an empty cache, with a configuration whose ``[release]`` corners are the six process corners alone, the three side by side, each pinned to two cores of its own with two workers (R on cores 0 and 1, L on 2 and 3, SL on 4 and 5). R took 1310.4 s by the command's own count (21 min 51 s of wall time), L 1184.5 s (19 min 45 s) and SL 1020.2 s (17 min 1 s). The table gives each library's share, summed over its ``characterise`` lines. R's reference FF library ran a second round of 28 decks (196 points, 19.7 s) to add the 640 ps row that its aged partners needed (section 4.2), and every other library ran in one round. Points count table points and pin capacitance runs, and ngspice's share is taken as in the table above.
 
 .. list-table::
    :header-rows: 1
@@ -2311,7 +2311,7 @@ The 18 libraries of the fast and slow corners were characterised cold at the cod
      - 10.09
      - 89.0%
 
-The aged libraries take longer than their fresh twins on the same points, 7.0 to 12.1 points a second against 10.9 to 14.1, and six of the twelve keep ngspice busy for only 67% to 88% of the pool's wall time. The aged decks were not profiled one by one, so how much of that is slower transients and how much is one worker waiting at the end of a round was not measured. Every fresh library of this run is byte-identical to the one that the ``make release`` run of section 7.2 wrote from its warm cache, and every aged library differs from it only by the derates that the derate check dropped (three attributes for each of the 99 groups and edges dropped at these corners, section 5.6). At this speed one flavour's six process-corner libraries take 17 to 22 minutes of two cores, more than a third of CI's 60 minutes, against 33.1 minutes for the whole CI run of commit 2a7bbfd above. CI therefore holds the slow-corner slice of three cells in R (section 7.1).
+The aged libraries take longer than their fresh twins on the same points, 7.0 to 12.1 points a second against 10.9 to 14.1, and six of the twelve keep ngspice busy for only 67% to 88% of the pool's wall time. The aged decks were not profiled one by one, so how much of that is slower transients and how much is one worker waiting at the end of a round was not measured. Every fresh library of this run is byte-identical to the one that the ``make release`` run of commit 5a298b8 (section 7.2) wrote from its warm cache, and every aged library differs from it only by the derates that the derate check dropped (three attributes for each of the 99 groups and edges dropped at these corners, section 5.6). At this speed one flavour's six process-corner libraries take 17 to 22 minutes of two cores, about a third of CI's 60 minutes, against 33.1 minutes for the whole CI run of commit 2a7bbfd above. CI therefore holds the slow-corner slice of three cells in R (section 7.1).
 
 The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. A third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), wrote the reports again after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
 
