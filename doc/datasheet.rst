@@ -46,7 +46,7 @@ The stages below are built. Each reads the files of the stage before it from ``b
 
 The cells written so far are INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33 and INVx1 in the R, L and SL flavours at the five TT corners, 15 libraries, the aged ones with derates (section 5). NAND2xp5 and NOR2xp33 are there so that every library maps (section 7.5), and INVx1 so that the ring oscillators of section 7.7 have a small inverter whose stages sit near the first load index.
 
-The release also builds the eight cells of ``[release]`` at the kit's own fast and slow corners in the three flavours, fresh and ten years aged under each degradation model, 18 libraries more. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs the fresh ones off, one flavour a run, against the kit's FF and SS tables, and ``signoff/release-corners-aged.toml`` the aged ones on their aged netlists.
+The release also builds the eight cells of ``[release]`` at the kit's own fast and slow corners in the three flavours, fresh and ten years aged under each degradation model, 18 libraries more, so that it writes 33 libraries in all. Their supply and temperature are the ``nom_voltage`` and ``nom_temperature`` of the kit's ``_FF_`` and ``_SS_`` files, and their decks load ``7nm_FF.pm`` and ``7nm_SS.pm``. ``signoff/release-corners-fresh.toml`` signs the fresh ones off, one flavour a run, against the kit's FF and SS tables, and ``signoff/release-corners-aged.toml`` the aged ones on their aged netlists.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ The release also builds the eight cells of ``[release]`` at the kit's own fast a
      - 10 years, IDM
      - yes
 
-The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. It also builds INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c, the cells of the CI chain, so that CI times that chain at the slow corner under both models (section 7.1). FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -304,7 +304,7 @@ Legal loads drive slews past the kit's last slew index of 320 ps. The slew index
      - 905.1 ps (10 rows)
      - 847.4 ps at 905.1 ps
 
-The table below gives the shared index of each FF and SS group of the release run of section 8 (commit 303a0d7 in L and SL, ff797c3 in R), with the greatest output slew at the heaviest load of each library of the group. Only the reference library of each group is written; the aged ones set the grid. In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), and the HDM-aged FF tables (459.2 ps at 452.5 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
+The table below gives the shared index of each FF and SS group of the release run of section 8 (commit 303a0d7 in L and SL, ff797c3 in R), with the greatest output slew at the heaviest load of each library of the group. In that run only the reference library of each group was written, and the aged tables set the grid. The aged libraries are now written on the same index, which the libraries of the ``make release`` run of commit 5a298b8 carry in every flavour (section 7.2). In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), and the HDM-aged FF tables (459.2 ps at 452.5 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ The table below gives the shared index of each FF and SS group of the release ru
      - 905.1 ps (10 rows)
      - 826.2 ps at 905.1 ps (AOI211xp5)
 
-``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the five sample libraries and in the release on its 15 libraries and the four FAx1 candidates.
+``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the eight sample libraries and in the release on its 33 libraries and the four FAx1 candidates.
 
 4.3 Pin capacitance
 -------------------
@@ -464,14 +464,14 @@ Two checks cover the netlists. Both take their shifts from ``tests/cases/gate_lo
 
 The table is read strictly. A garbled state, a state or device given twice, a row without its device, gate or states, or an unknown key fails with the cell and device named. Wherever the table meets a netlist (pairing, the second route and the discovery test), a PMOS of the cell with no row, a row for a device that the netlist lacks, a row for an NMOS, and rows for a cell that its flavour's kit netlist lacks or that is of no configured flavour all fail the same way.
 
-The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the eight cells in R, L and SL at both aged corners, and FAx1_R at aged_tt_0p50v_100c). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
+The pairing check reads every ``VAGE_`` source of a written aged netlist and compares it with the shift that the table gives its device, within 0.1%. A device with no source, a source on a device with no expected shift, a source that does not drive its own device's gate, or a garbled source line fails. It covers every aged cell of the set at the corner in every flavour of the set, with the candidate cells built there (under ``make release`` the eight cells in R, L and SL at the six aged corners, and FAx1_R at aged_tt_0p50v_100c; section 7.2 gives the four process corners). A cell with an aged netlist but no rows fails by name, and so does any aged netlist under ``build/netlists/<corner>/`` whose cell has no rows. Under the configured probabilities the check reads the netlists that the sample or the release characterised. Under the unequal set it rediscovers every cell of the set in each flavour, with the candidates, writes their aged netlists with the same writer and checks those, so that a shift given to the wrong device shows in the netlist itself (design review T3). The CI sample is checked in R alone, as before.
 
 The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on every device whose model name begins with ``pmos``, with the shift from the table read off the netlist. In ngspice with the kit's OSDI model a pmos_rvt device with ``DELVTRAND = -0.02`` draws the drain current of one behind a 0.02 V gate-series source within one part in 10^5 at \|Vgs\| = 0.2 and 0.5 V and 100 C (``AgedNetlistKit.DelvtrandDrawsTheCurrentOfAGateSource``). For the first arc and state of every cell of the set, at the middle point of its kit grid (40 ps, 2.88 fF; INVx8 46.08 fF, FAx1 5.76 fF), the rise and fall delays through the gate-series sources and through DELVTRAND must agree within 0.5%, and aged INVx8 must rise slower than fresh. Each flavour of the set built at the corner is run and judged on its own INVx8, with the candidate cells built there (FAx1_R's A to CON with B = 1 and CI = 0 at aged_tt_0p50v_100c), and ``reports/second-route.<corner>.md`` has a section for each flavour under each probability set. The CI sample runs R at aged_tt_0p70v_100c. In a scratch build of the five cells in R, L and SL and FAx1_R at both aged corners (discovery, thresholds and ``age`` alone, then both checks), all 62 rows passed under both probability sets, with the largest difference 0.026% (XOR2xp5_SL at 0.70 V under the unequal set). Aged INVx8 rose slower than fresh by 6.2% to 13.6% in R, 4.2% to 7.8% in L and 2.7% to 4.4% in SL, the least at 0.70 V under the configured probabilities and the most at 0.50 V under the unequal set. The R rows equal those of the release run's reports.
 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner holds the eight cells in R, L and SL; in the CI sample it holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
+In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +493,12 @@ A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks
 
 Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables at 0.70 V (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
 
+The four aged process-corner libraries (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c) are built in the same way in R, L and SL. Their aged netlists carry the shift of section 5.7, the model's factor times the TT shift at the same duty. Their fresh twin is the reference library of the same process, supply and temperature (ref_ff_0p77v_0c or ref_ss_0p63v_100c), with which they share one slew index (section 4.2) and against which their derates are fitted and checked (section 5.6). One corner folder holds the libraries of all three flavours, so each derates file is named after its library, for example ``epoch_arcs_R_idm_ff_0p77v_0c.derates.csv``. The header comment gives the stress temperature (100 C) beside the timing temperature of the corner (0 C at FF), the model with its factor, and A after the factor (0.3 x 0.00383294 = 0.00114988 x Vth0 per s^n at idm_ss_0p63v_100c).
+
+The pin capacitance decks take up to 1000 Newton iterations for the direct operating point (``itl1``, 100 by default). At idm_ff_0p77v_0c the A1 and A2 decks of AOI211xp5_R with B = C = 1 cut the PMOS stack off on both sides, and the direct operating point needed more than 500 iterations (design review W3). A converged operating point does not depend on the limit, and R's libraries at ref_tt_0p70v_25c, fresh_tt_0p50v_100c, ref_ff_0p77v_0c and ref_ss_0p63v_100c, written again on the new decks, came out byte-identical.
+
+IDM at FF ages the most, three times the TT shift (66.786 mV in R). In the libraries of the ``make release`` run of commit 5a298b8, INVx8_R's ``cell_rise`` at 5.76 fF is 1.163 times fresh at 5 ps and 1.993 times at 640 ps, while its ``cell_fall`` at the same load drops to 0.041 times fresh at 640 ps (0.91 against 22.33 ps). Section 5.6 gives the effect of this on the derates.
+
 5.6 Derates
 -----------
 
@@ -500,7 +506,37 @@ Every aged timing group (each state's group and the default group) carries, for 
 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 64 of 68 groups and edges pass at each aged corner in every flavour, except R at 0.50 V, where 62 pass. The worst passing errors are -4.56% and -4.60% in R (0.70 and 0.50 V), -4.74% and -4.78% in L and -3.81% and -4.48% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.3% to 18.4% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The other two are NOR2xp33_R's A and B to Y rise at 0.50 V, which miss by -5.01% and -5.30% at 1522.2 ps and 0.509 fF and are dropped and listed the same way (design review M1). The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there is 9.6% to 21.9% (6.8 to 15.5 ps) in R at 0.70 V and 5.2% to 24.5% at 0.50 V, up to 25.7 ps in L and SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (SL at 0.70 V: +593.36%, 3.41 ps).
+In the release run (``reports/derates.md``, written by the ``make release`` run that section 7.2 names) 64 of 68 groups and edges pass at each aged TT corner in every flavour, except R at 0.50 V, where 62 pass. The worst passing errors are -4.56% and -4.60% in R (0.70 and 0.50 V), -4.74% and -4.78% in L and -3.81% and -4.48% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.3% to 18.4% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The other two are NOR2xp33_R's A and B to Y rise at 0.50 V, which miss by -5.01% and -5.30% at 1522.2 ps and 0.509 fF and are dropped and listed the same way (design review M1). The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there is 9.6% to 21.9% (6.8 to 15.5 ps) in R at 0.70 V and 5.2% to 24.5% at 0.50 V, up to 25.7 ps in L and SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (SL at 0.70 V: +593.36%, 3.41 ps).
+
+The aged process-corner libraries are checked against the reference library of their own corner, ref_ff_0p77v_0c or ref_ss_0p63v_100c, in the same way. Each holds the same 70 groups and edges in every flavour, and each table is checked at 48 middles in R at FF and 42 in L and SL, and at 60 middles at SS in R and L and 54 in SL. The figures below come from the ``make release`` run of commit 5a298b8 (``reports/derates.md``). The table gives how many of the 70 were dropped at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R
+     - L
+     - SL
+   * - hdm_ff_0p77v_0c
+     - 4
+     - 4
+     - 1
+   * - idm_ff_0p77v_0c
+     - 35
+     - 31
+     - 4
+   * - hdm_ss_0p63v_100c
+     - 4
+     - 4
+     - 4
+   * - idm_ss_0p63v_100c
+     - 4
+     - 3
+     - 1
+
+Apart from IDM at FF in R and L, every derate that misses belongs to a default group of XOR2xp5, as at TT. Under HDM they miss by 6.0% to 18.2%, and under IDM at SS, whose shift is 0.3 times the TT shift, by only 5.3% to 7.9%. Under IDM at FF they miss by 11.6% to 24.0% in every flavour.
+
+Under IDM at FF the pair also misses on 31 fall edges in R and 27 in L. In R only two fall derates pass there, those of XOR2xp5's A to Y when !B and B to Y when !A. The shift there is three times that of TT (66.8 mV in R and 50.9 mV in L at duty 0.5), and the corner is timed at 0 C. The weakened PMOS fights the NMOS less while the input ramps, so the aged fall delay drops below the fresh one as the input slows, and the drop grows faster than in proportion to the slew. INVx8_R at 5.76 fF falls in 12.92 ps aged against 16.28 ps fresh at 160 ps, and in 0.91 ps against 22.33 ps at 640 ps. A factor and a slew term cannot follow that curve, and the derated fresh table lies short of the aged run, which is optimistic for a late path. The worst point of 55 of the 58 lies at 226.3 ps, the middle of the 160 to 320 ps interval. The errors there are -6.5% to -8.5% in R (INVx8 A to Y fall -8.21% at 32.584 fF) and -5.0% to -6.6% in L. SL, whose shift is 34.8 mV, keeps all of these derates. Every dropped derate stands in ``signoff/pending`` by name with its figure, and the aged library carries no derate for that group and edge, so the per-edge timing of section 7.4 cannot be made on the chains of R and L at idm_ff_0p77v_0c.
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
@@ -584,7 +620,7 @@ The ageing check is part of ``epoch-arcs age --report``. It computes each flavou
      - 34.761 mV
      - 3.476 mV
 
-Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit 10bc2d1 with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 7.3 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 24.4 s, with the fresh build's 50 objects from the compiler cache. Both ran while ``epoch-arcs sample`` shared the two cores. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, the threshold stage's nine sweeps written and read back with each card's current, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV), an IDM SS corner (6.679 mV) and an HDM SS corner (22.262 mV), and the report's figures at both ages.
+Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). The guardband comparison of section 7.8 does show the factors, as IDM's path degradation over HDM's (3.17 to 3.48 at FF and 0.284 to 0.295 at SS in the release run of commit 5a298b8), but it is not gated. This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit 10bc2d1 with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 7.3 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 24.4 s, with the fresh build's 50 objects from the compiler cache. Both ran while ``epoch-arcs sample`` shared the two cores. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, the threshold stage's nine sweeps written and read back with each card's current, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV), an IDM SS corner (6.679 mV) and an HDM SS corner (22.262 mV), and the report's figures at both ages.
 
 6 Job pool and cache
 ====================
@@ -640,7 +676,9 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample. The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
+The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route still run at aged_tt_0p70v_100c alone, and the fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
+
+CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample, and writes it for the three slow corners (``build/reports/sample-ss-fresh.ref_ss_0p63v_100c.md`` and ``build/reports/sample-ss-aged.<corner>.md``). The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
 
 The ageing faults are declared in ``signoff/sample-aged.toml``, where their catch lives. ``shift_on_nmos`` moves the gate-series sources to the NMOS devices, and ``sign_flipped`` writes each source as the negative of its shift. The second route catches both (``epoch-arcs second-route``: the first disagrees by 5.8% to 7.9%, the second by 9.3% to 14.1%, and aged INVx8 then rises faster than fresh). ``shifts_rotated`` gives each PMOS the next device's shift, and ``stress_on_gate_high`` makes discovery record the gate-high states as stress. The pairing check under the unequal probabilities catches both (``epoch-arcs pairing``: NAND4xp25's A device carries 24.112 mV and 24.618 mV where its table gives 17.008 mV). Under 0.5 on every pin the rotated netlist still passed the second route, moving XOR2xp5's rise by 0.27%, which is the case of design review T3. The figures of the faulted runs are from local runs of the patched copies at commit d4e9422. The exchanged-derates fault, also declared there, is described in section 5.6, and the exchanged degradation factors in section 5.7.
 
@@ -653,7 +691,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at ref_ff_0p77v_0c and ref_ss_0p63v_100c, 21 libraries, with the aged tables of the four process corners that set the FF and SS grids, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 25 libraries, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at both aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at both aged corners (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``) and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
 The committed reports come from the release run on the step rule's decks (2026-12-21). Its characterisation ran as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone with an empty cache, pinned to two cores of its own (L and SL at commit 303a0d7, R at commit ff797c3, which differs from it in skipping pin capacitance at the corners that only set a grid, design review W3). Each flavour's sign-offs and signoff reports ran in its own clone after its characterisation. The three caches and libraries were then gathered into a clean clone of commit 2a7bbfd for the ageing report, the derate check, the chains, the mapping, the fan-out trend and the rings, and into R's clone for the release configurations, the slew range, the pairing, the second routes, the unequal-load checks and ``fax1-candidate-aged``. These are the steps of ``make release``, run in parts and in that order; the target was not run as one command. Sections 5.6, 7.4, 7.5 and 7.6 still give the figures of the earlier release runs that they name, on the fixed 2 ps step; the committed reports hold this run's. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
 
@@ -881,6 +919,103 @@ The next table gives each library's worst arcs errors against the span of signof
 
 Of the 20580 reference entries of the three flavours at ref_tt_0p70v_25c, 330 lie 25% or more from the kit (70, 105 and 155 in R, L and SL), against 327 of 19992 in the release on the fixed 2 ps step without INVx1. At ref_ff_0p77v_0c there are 373 (84, 123 and 166) and at ref_ss_0p63v_100c 300 (59, 89 and 152), of 20580 each. Most are XOR2xp5 output slews spread over every input slew (in R, 68 of the 70 at TT, 71 of the 84 at FF and all 59 at SS). Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
+The aged process-corner libraries were signed off in the ``make release`` run of commit 5a298b8 (2026-12-21), which ran on a warm cache pinned to cores 6 and 7 and reached its last step without an error after 14 min 36 s. ``signoff run signoff/release-corners-aged.toml`` ended SIGNOFF PASS in every flavour. signoff compared none of the four corners with the kit, which ships no aged tables, and each corner gives its reason by ``unlike_kit``. The configuration declares no planted fault. The table gives the items.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - liberty
+     - logic
+     - arcs
+     - reference
+   * - release-corners-aged-R
+     - 112 of 112
+     - 32 of 32
+     - 1292 of 1292
+     - not compared
+   * - release-corners-aged-L
+     - 112 of 112
+     - 32 of 32
+     - 1292 of 1292
+     - not compared
+   * - release-corners-aged-SL
+     - 112 of 112
+     - 32 of 32
+     - 1292 of 1292
+     - not compared
+
+The next table gives the worst arcs errors of each aged process-corner library against the span of signoff's own ngspice values (``reports/release-corners-aged-<flavour>.<corner>.md``), every one inside signoff's bound of 5% or 2 ps. The largest percentages are NAND2xp5 falls of 0.21 to 0.33 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - worst delay
+     - worst slew
+   * - R, hdm_ff_0p77v_0c
+     - -3.44% (-0.50 ps), MAJIxp5 C to Y when !A & B, rise, between points
+     - +3.21% (+0.80 ps), AOI211xp5 C to Y, rise, grid point
+   * - R, idm_ff_0p77v_0c
+     - -28.24% (-0.22 ps), NAND2xp5 A to Y, fall, between points
+     - +3.90% (+1.71 ps), MAJIxp5 C to Y when !A & B, rise, grid point
+   * - R, hdm_ss_0p63v_100c
+     - +2.17% (+1.17 ps), XOR2xp5 A to Y, fall, between points
+     - -2.44% (-9.40 ps), NAND2xp5 B to Y, fall, between points
+   * - R, idm_ss_0p63v_100c
+     - -2.34% (-0.74 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
+     - -2.42% (-1.77 ps), MAJIxp5 A to Y when B & !C, rise, between points
+   * - L, hdm_ff_0p77v_0c
+     - +4.64% (+0.94 ps), XOR2xp5 B to Y, fall, between points
+     - -1.88% (-1.16 ps), AOI211xp5 B to Y, fall, between points
+   * - L, idm_ff_0p77v_0c
+     - -10.89% (-0.30 ps), NAND2xp5 A to Y, fall, between points
+     - +3.04% (+0.49 ps), MAJIxp5 B to Y when !A & C, rise, grid point
+   * - L, hdm_ss_0p63v_100c
+     - -2.49% (-0.35 ps), INVx8 A to Y, fall, between points
+     - -2.08% (-0.60 ps), MAJIxp5 A to Y when B & !C, fall, between points
+   * - L, idm_ss_0p63v_100c
+     - -2.36% (-1.12 ps), NOR2xp33 A to Y, rise, between points
+     - -1.84% (-1.65 ps), MAJIxp5 A to Y, fall, between points
+   * - SL, hdm_ff_0p77v_0c
+     - -14.60% (-0.33 ps), NAND2xp5 A to Y, fall, between points
+     - -1.23% (-0.89 ps), AOI211xp5 C to Y when A1 & !A2 & !B, fall, between points
+   * - SL, idm_ff_0p77v_0c
+     - -79.99% (-0.21 ps), NAND2xp5 B to Y, fall, between points
+     - +1.97% (+0.44 ps), MAJIxp5 B to Y when !A & C, rise, between points
+   * - SL, hdm_ss_0p63v_100c
+     - +2.51% (+0.22 ps), MAJIxp5 C to Y when !A & B, fall, grid point
+     - -1.72% (-2.02 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
+   * - SL, idm_ss_0p63v_100c
+     - -2.23% (-2.60 ps), NAND2xp5 B to Y, rise, between points
+     - -2.16% (-2.23 ps), INVx1 A to Y, rise, between points
+
+The same run checked the aged netlists of the four new corners. Pairing held every one of the 93 gate-series sources of the 24 aged netlists at each corner to the table read off the netlist, under the configured and the unequal probabilities, and each agreed to the four printed decimals. The second route agreed within 0.024% on all 48 rows of each corner (eight cells in three flavours under two probability sets). Aged INVx8 rose slower than fresh in every flavour at every corner, by the amounts below (configured probabilities, then the unequal set, ``reports/second-route.<corner>.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R
+     - L
+     - SL
+   * - hdm_ff_0p77v_0c
+     - 5.45%, 5.78%
+     - 4.00%, 4.24%
+     - 2.83%, 3.00%
+   * - idm_ff_0p77v_0c
+     - 17.72%, 18.92%
+     - 12.45%, 13.23%
+     - 8.59%, 9.10%
+   * - hdm_ss_0p63v_100c
+     - 7.80%, 8.30%
+     - 4.98%, 5.28%
+     - 2.99%, 3.17%
+   * - idm_ss_0p63v_100c
+     - 2.23%, 2.36%
+     - 1.45%, 1.54%
+     - 0.89%, 0.94%
+
 7.3 FAx1, kept out of the libraries
 -----------------------------------
 
@@ -971,13 +1106,15 @@ The full table of cases at the reference corner, written by ``make release``, fo
 7.4 The timed chain
 -------------------
 
-``epoch-arcs chain`` times a chain of five cells in OpenSTA with the aged library and compares it with the same chain at transistor level (architecture 10.3). The chain and its settings are the ``[chain]`` table of ``config/asap7.toml``: the CI chain is INVx8, NAND4xp25 (A), MAJIxp5 (A), NAND4xp25 (A), INVx8 in R at aged_tt_0p50v_100c; the release chain is INVx8, NAND4xp25 (A), AOI211xp5 (A1), MAJIxp5 (A), XOR2xp5 (A) in R, L and SL at aged_tt_0p70v_100c and aged_tt_0p50v_100c. Each stage's side inputs are held at the first sensitising state of its arc in discovery's order (NAND4xp25 B=1 C=1 D=1, AOI211xp5 A2=1 B=0 C=0, MAJIxp5 B=1 C=0, XOR2xp5 B=0, which makes XOR2xp5 the one stage that does not invert).
+``epoch-arcs chain`` times a chain of five cells in OpenSTA with the aged library and compares it with the same chain at transistor level (architecture 10.3). The chain and its settings are the ``[chain]`` table of ``config/asap7.toml``: the CI chain is INVx8, NAND4xp25 (A), MAJIxp5 (A), NAND4xp25 (A), INVx8 in R at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c; the release chain is INVx8, NAND4xp25 (A), AOI211xp5 (A1), MAJIxp5 (A), XOR2xp5 (A) in R, L and SL at the six aged corners, aged_tt_0p70v_100c, aged_tt_0p50v_100c, hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c. Each stage's side inputs are held at the first sensitising state of its arc in discovery's order (NAND4xp25 B=1 C=1 D=1, AOI211xp5 A2=1 B=0 C=0, MAJIxp5 B=1 C=0, XOR2xp5 B=0, which makes XOR2xp5 the one stage that does not invert).
 
 ``decks/chain.sp`` joins the aged netlists of the stages, each cell's netlist once, with the side inputs on the rails, 1 fF on each of the four nets between stages and 4 fF on the output. The input is a straight ramp of 20 ps from 10% to 90%, rising and then falling, and the arrival at every stage output is taken from the input's 50% point to the output's 50% point, the library's thresholds, with the arc deck's window rule (section 4.1): every stage output must settle within 1% of the supply, the window starts at 1000 ps and doubles. The deck runs through the pool and its cache.
 
 ``sta/chain.tcl`` reads the library, the chain's Verilog (each side input a port of its own), SPEF with the same 1 fF on each net between stages, the input slew, the output load and case analysis of the side inputs, and prints the latest and earliest arrival at every pin of the one path from the input for each input edge. SPEF puts each net's capacitance on the driver pin with a 0 ohm resistor to the load pin, and the chain reads each net's wire capacitance back from OpenSTA, because a net missing from the SPEF raises no warning (design review H3). OpenSTA then writes SDF with four digits, and a fresh OpenSTA run that reads the Verilog, the library and that SDF must give every stage's arrival within half a unit of the SDF's last digit a stage (design review H5). The gate is the path delay of each input edge: whichever of the latest and earliest arrival at the output lies further from ngspice must be within 10% of it. The command fails on a miss, on an OpenSTA warning or error, on a stage missing from a path, a missing SPEF net, an unparsed line or an SDF read back off its precision.
 
 Beside the aged library, the chain is timed three more ways with the fresh library of the same supply and reported without a gate: alone; with one flat late derate on every instance, the factor k that best fits every aged timing group of that corner and flavour (weighted least squares of aged = k x fresh over every grid point of every cell_rise and cell_fall table of the aged library against the same group of the fresh one, each point weighted by 1 / max(5% of the aged delay, 2 ps), the measure of the derate fit of section 5.6); and with each instance derated by its own arc's single factors, read from its timing group in the tied state of the aged library. OpenSTA 3.1.0 applies ``set_timing_derate -rise`` and ``-fall`` by the arc's input edge, so each output-edge factor goes to the input edge that makes it (design review U4); both derates are late only, as OpenSTA asks for ``-early`` or ``-late`` (design review H4). The report gives every stage's arrival in all four timings beside ngspice, and each stage's own delay with the flat derate's verdict, pessimistic or optimistic and by how much.
+
+Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
 The release chains below come from the ``make release`` run of commit 6eb3bdc (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
@@ -1090,6 +1227,214 @@ The release chains below come from the ``make release`` run of commit 6eb3bdc (`
      - 143.25 ps (+3.68%)
 
 The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0688) it is optimistic on five of ten stage edges, by as much as 6.67% (MAJIxp5 A to Y rising, 5.09 ps), and pessimistic on five, by as much as 12.42%; on the whole path it lands 2.59% short of ngspice on the rising input and 0.15% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
+
+The chains at the aged FF and SS corners come from the ``make release`` run of commit 5a298b8 (2026-12-21, on a warm cache, pinned to cores 6 and 7, ``reports/chain.<corner>.md``), and all twelve pass on both edges. As at TT, the gate's error is that of the earliest arrival in every chain, -4.58% (SL at hdm_ff_0p77v_0c, falling input) to -7.18% (R at hdm_ss_0p63v_100c, falling input), and the latest arrival lies 1.57% to 4.53% over ngspice. The table gives the arrivals at the output with their errors against ngspice, beside the fresh twin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - input
+     - ngspice, aged
+     - aged library, latest
+     - aged library, earliest
+     - ngspice, fresh twin
+     - fresh library
+     - fresh, flat derate
+   * - R at hdm_ff_0p77v_0c
+     - rise
+     - 101.05 ps
+     - 104.09 ps (+3.01%)
+     - 95.34 ps (-5.65%)
+     - 96.72 ps
+     - 99.84 ps
+     - 103.68 ps (+2.60%), k = 1.0385
+   * - R at hdm_ff_0p77v_0c
+     - fall
+     - 103.35 ps
+     - 106.76 ps (+3.30%)
+     - 97.34 ps (-5.81%)
+     - 99.31 ps
+     - 102.91 ps
+     - 106.87 ps (+3.41%), k = 1.0385
+   * - R at idm_ff_0p77v_0c
+     - rise
+     - 111.77 ps
+     - 114.55 ps (+2.48%)
+     - 105.22 ps (-5.86%)
+     - 96.72 ps
+     - 99.84 ps
+     - 108.31 ps (-3.10%), k = 1.0849
+   * - R at idm_ff_0p77v_0c
+     - fall
+     - 112.70 ps
+     - 115.64 ps (+2.61%)
+     - 105.34 ps (-6.53%)
+     - 99.31 ps
+     - 102.91 ps
+     - 111.65 ps (-0.93%), k = 1.0849
+   * - R at hdm_ss_0p63v_100c
+     - rise
+     - 236.75 ps
+     - 241.45 ps (+1.98%)
+     - 223.08 ps (-5.78%)
+     - 221.65 ps
+     - 226.45 ps
+     - 237.34 ps (+0.25%), k = 1.0481
+   * - R at hdm_ss_0p63v_100c
+     - fall
+     - 232.91 ps
+     - 236.55 ps (+1.57%)
+     - 216.19 ps (-7.18%)
+     - 221.48 ps
+     - 225.67 ps
+     - 236.52 ps (+1.55%), k = 1.0481
+   * - R at idm_ss_0p63v_100c
+     - rise
+     - 225.94 ps
+     - 230.74 ps (+2.13%)
+     - 212.78 ps (-5.82%)
+     - 221.65 ps
+     - 226.45 ps
+     - 230.21 ps (+1.89%), k = 1.0166
+   * - R at idm_ss_0p63v_100c
+     - fall
+     - 224.78 ps
+     - 228.80 ps (+1.79%)
+     - 209.18 ps (-6.94%)
+     - 221.48 ps
+     - 225.67 ps
+     - 229.42 ps (+2.07%), k = 1.0166
+   * - L at hdm_ff_0p77v_0c
+     - rise
+     - 80.69 ps
+     - 83.16 ps (+3.06%)
+     - 76.30 ps (-5.43%)
+     - 78.66 ps
+     - 81.20 ps
+     - 83.41 ps (+3.37%), k = 1.0271
+   * - L at hdm_ff_0p77v_0c
+     - fall
+     - 82.17 ps
+     - 85.57 ps (+4.14%)
+     - 78.14 ps (-4.90%)
+     - 80.09 ps
+     - 83.48 ps
+     - 85.75 ps (+4.36%), k = 1.0271
+   * - L at idm_ff_0p77v_0c
+     - rise
+     - 85.43 ps
+     - 87.70 ps (+2.66%)
+     - 80.47 ps (-5.81%)
+     - 78.66 ps
+     - 81.20 ps
+     - 86.62 ps (+1.40%), k = 1.0667
+   * - L at idm_ff_0p77v_0c
+     - fall
+     - 86.80 ps
+     - 90.16 ps (+3.87%)
+     - 82.26 ps (-5.23%)
+     - 80.09 ps
+     - 83.48 ps
+     - 89.05 ps (+2.60%), k = 1.0667
+   * - L at hdm_ss_0p63v_100c
+     - rise
+     - 169.75 ps
+     - 174.07 ps (+2.55%)
+     - 161.28 ps (-4.99%)
+     - 163.08 ps
+     - 167.57 ps
+     - 171.29 ps (+0.91%), k = 1.0222
+   * - L at hdm_ss_0p63v_100c
+     - fall
+     - 165.27 ps
+     - 170.65 ps (+3.25%)
+     - 155.92 ps (-5.66%)
+     - 159.98 ps
+     - 165.39 ps
+     - 169.06 ps (+2.30%), k = 1.0222
+   * - L at idm_ss_0p63v_100c
+     - rise
+     - 165.01 ps
+     - 169.44 ps (+2.69%)
+     - 156.89 ps (-4.92%)
+     - 163.08 ps
+     - 167.57 ps
+     - 169.10 ps (+2.48%), k = 1.0091
+   * - L at idm_ss_0p63v_100c
+     - fall
+     - 161.52 ps
+     - 166.93 ps (+3.35%)
+     - 152.58 ps (-5.54%)
+     - 159.98 ps
+     - 165.39 ps
+     - 166.90 ps (+3.33%), k = 1.0091
+   * - SL at hdm_ff_0p77v_0c
+     - rise
+     - 68.59 ps
+     - 70.84 ps (+3.29%)
+     - 65.05 ps (-5.15%)
+     - 67.75 ps
+     - 70.08 ps
+     - 71.31 ps (+3.96%), k = 1.0175
+   * - SL at hdm_ff_0p77v_0c
+     - fall
+     - 69.83 ps
+     - 73.00 ps (+4.53%)
+     - 66.64 ps (-4.58%)
+     - 68.87 ps
+     - 72.02 ps
+     - 73.28 ps (+4.93%), k = 1.0175
+   * - SL at idm_ff_0p77v_0c
+     - rise
+     - 70.47 ps
+     - 72.54 ps (+2.93%)
+     - 66.58 ps (-5.51%)
+     - 67.75 ps
+     - 70.08 ps
+     - 73.19 ps (+3.86%), k = 1.0444
+   * - SL at idm_ff_0p77v_0c
+     - fall
+     - 71.94 ps
+     - 75.03 ps (+4.30%)
+     - 68.54 ps (-4.72%)
+     - 68.87 ps
+     - 72.02 ps
+     - 75.22 ps (+4.56%), k = 1.0444
+   * - SL at hdm_ss_0p63v_100c
+     - rise
+     - 132.53 ps
+     - 136.44 ps (+2.95%)
+     - 126.30 ps (-4.70%)
+     - 129.72 ps
+     - 133.77 ps
+     - 135.99 ps (+2.61%), k = 1.0166
+   * - SL at hdm_ss_0p63v_100c
+     - fall
+     - 129.08 ps
+     - 133.64 ps (+3.54%)
+     - 122.44 ps (-5.14%)
+     - 126.85 ps
+     - 131.45 ps
+     - 133.63 ps (+3.53%), k = 1.0166
+   * - SL at idm_ss_0p63v_100c
+     - rise
+     - 130.55 ps
+     - 134.55 ps (+3.06%)
+     - 124.49 ps (-4.65%)
+     - 129.72 ps
+     - 133.77 ps
+     - 134.55 ps (+3.06%), k = 1.0058
+   * - SL at idm_ss_0p63v_100c
+     - fall
+     - 127.51 ps
+     - 132.07 ps (+3.58%)
+     - 120.98 ps (-5.12%)
+     - 126.85 ps
+     - 131.45 ps
+     - 132.21 ps (+3.69%), k = 1.0058
+
+On its latest arrival the fresh library times each fresh twin 1.9% to 4.6% over the twin's own ngspice run, about as the aged library times the aged run. The flat derate lands within -3.10% to +4.93% of ngspice on the whole path. It is least safe under IDM at FF, where the shift is largest. In R (k = 1.0849) it is optimistic on six of the ten stage edges, by as much as 12.15% (MAJIxp5 A to Y rising, 3.55 ps), and the path comes out 3.10% short on the rising input. In SL at hdm_ff_0p77v_0c and idm_ss_0p63v_100c it is pessimistic on all ten. The per-edge timing is missing from the chains of R and L at idm_ff_0p77v_0c, because the first stage's INVx8 fall derate was dropped there (section 5.6), and the report says so. On the other ten chains it lies 0.70% to 5.13% over ngspice on the path.
 
 In the CI run of section 8 (commit 6eb3bdc) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.81 ps (+3.21%) and 378.77 ps (+8.47%) under the flat derate of k = 1.0638 (fitted over the sample's five aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.38% (the fourth stage's NAND4xp25 falling, 34.90 ps), and optimistic on three: the last INVx8 rising by 13.89% (9.05 ps), MAJIxp5 rising by 4.69% and the second stage's NAND4xp25 rising by 2.11%. The SDF read back within 0.00008 ps.
 
@@ -1474,6 +1819,77 @@ The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is abs
 
 CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 44 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``). R's whole matrix of 78 decks took 3 min 21 s cold on the same two cores in the same tree, and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
 
+7.8 Guardband comparison
+------------------------
+
+The guardband paper (Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI Degradation Considering Process Variations, sections IV and V) finds that IDM cuts the slow corner's ageing guardband to about a third of HDM's. ``epoch-arcs chain`` puts the same question to the timed chain of section 7.4. At FF and SS the chain is simulated on the aged netlists of each model and on the fresh netlists at the fresh twin, and each model's degradation is the path delay's (aged - fresh) / fresh in ngspice. TT is the aged corner at the kit's typical supply, aged_tt_0p70v_100c (``typical_corner`` of ``[chain]``), against fresh_tt_0p70v_100c, where both models give the same shift. Each process is timed at the kit's own supply and temperature for it (FF 0.77 V and 0 C, TT 0.70 V and 100 C, SS 0.63 V and 100 C), so a difference between processes also carries supply and temperature, while the two models at one process differ only in their factor on A (section 5.7). ``reports/guardband.md`` gives the path delays, the degradations in ngspice and in OpenSTA on the written libraries, IDM's degradation over HDM's beside the paper's figure, and for every stage edge the model that makes it slower. Stage delays within 0.02 ps (``same_within_ps``) are reported as equal, because between the chain deck's 2 ps step and a 0.25 ps step the HDM - IDM difference of a stage of the CI chain at SS moved by 0.013 ps at most. The report is not gated. The aged chains themselves are gated at 10% as in section 7.4.
+
+The table gives the path degradation in ngspice from the ``make release`` run of commit 5a298b8 (2026-12-21, ``reports/guardband.md``), with IDM's degradation over HDM's at FF and at SS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour, input
+     - FF, HDM
+     - FF, IDM
+     - TT
+     - SS, HDM
+     - SS, IDM
+     - IDM / HDM, FF
+     - IDM / HDM, SS
+   * - R, rise
+     - +4.47%
+     - +15.56%
+     - +5.29%
+     - +6.82%
+     - +1.94%
+     - 3.478
+     - 0.284
+   * - R, fall
+     - +4.07%
+     - +13.48%
+     - +4.34%
+     - +5.16%
+     - +1.49%
+     - 3.313
+     - 0.288
+   * - L, rise
+     - +2.57%
+     - +8.60%
+     - +3.14%
+     - +4.08%
+     - +1.18%
+     - 3.343
+     - 0.289
+   * - L, fall
+     - +2.60%
+     - +8.38%
+     - +2.74%
+     - +3.31%
+     - +0.96%
+     - 3.225
+     - 0.292
+   * - SL, rise
+     - +1.24%
+     - +4.02%
+     - +1.65%
+     - +2.16%
+     - +0.64%
+     - 3.242
+     - 0.295
+   * - SL, fall
+     - +1.41%
+     - +4.46%
+     - +1.44%
+     - +1.76%
+     - +0.52%
+     - 3.167
+     - 0.295
+
+At SS, IDM's path degradation is 0.284 to 0.295 of HDM's in every flavour and on both edges. The paper's ten-year ring losses give 0.33 to 0.34 over the four rings of its Table II, so on this path IDM cuts the slow corner's guardband to a little under the paper's third. At FF the ratio is 3.17 to 3.48, against the paper's 2.98 to 3.07. Both ratios lie beyond the factor on A (3 and 0.3), which says that over this range the path's degradation grows somewhat faster than the shift. The report's OpenSTA degradations on the written libraries give ratios of 0.28 to 0.30 at SS and 3.1 to 3.5 at FF. As a hand check, R's rising input at SS gives (236.75 - 221.65) / 221.65 = 6.81% under HDM and (225.94 - 221.65) / 221.65 = 1.94% under IDM, a ratio of 0.284. The degradations fall from R to L to SL, as the shifts do. Under HDM they grow from FF through TT to SS in every flavour and on both edges, which is the paper's HDM tendency, although the processes also differ in supply and temperature here.
+
+Per stage, every rising stage output is slower under the model with the larger shift, IDM at FF and HDM at SS, in every flavour, and so is XOR2xp5's falling output. The falling outputs of the first INVx8 and of NAND4xp25 are faster under the larger shift, or equal within 0.02 ps, because the weaker PMOS fights the pull-down less (section 5.6). AOI211xp5's and MAJIxp5's falling outputs go either way by flavour and process. The falling stage edges change by -14.1% to +14.6% against the fresh twin, and the rising ones by +0.7% to +35.3%.
+
 8 Budgets
 =========
 
@@ -1769,9 +2185,139 @@ The cold release was run as three flavour runs side by side, each ``epoch-arcs r
 
 Shares of 94% to 99% say that both workers are kept busy within a library and that the time goes into ngspice itself. FAx1_R at the operating point is the costliest library of the release: its SN output at 46.08 fF slews past 2560 ps, so its doubled index runs to 5120 ps, and its 1398 points at 0.50 V take 41 minutes, a quarter of R's run.
 
+The 18 libraries of the fast and slow corners were characterised cold at the code of commit 5a298b8 (2026-12-21, from about 10:22 UTC). Each flavour ran ``epoch-arcs --config build/pc.toml release --flavour F`` in a build folder of its own with an empty cache, with a configuration whose ``[release]`` corners are the six process corners alone, the three side by side, each pinned to two cores of its own with two workers (R on cores 0 and 1, L on 2 and 3, SL on 4 and 5). R took 1310.4 s by the command's own count (21 min 51 s of wall time), L 1184.5 s (19 min 45 s) and SL 1020.2 s (17 min 1 s). The table gives each library's share, summed over its ``characterise`` lines. R's reference FF library ran a second round of 28 decks (196 points, 19.7 s) to add the 640 ps row that its aged partners needed (section 4.2), and every other library ran in one round. Points count table points and pin capacitance runs, and ngspice's share is taken as in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - decks
+     - points
+     - wall time
+     - points a second
+     - ngspice's share
+   * - R, ref_ff_0p77v_0c
+     - 174
+     - 1854
+     - 146.7 s
+     - 12.64
+     - 98.9%
+   * - R, hdm_ff_0p77v_0c
+     - 174
+     - 1854
+     - 225.9 s
+     - 8.21
+     - 91.6%
+   * - R, idm_ff_0p77v_0c
+     - 146
+     - 1854
+     - 161.2 s
+     - 11.50
+     - 94.8%
+   * - R, ref_ss_0p63v_100c
+     - 146
+     - 2246
+     - 205.9 s
+     - 10.91
+     - 99.1%
+   * - R, hdm_ss_0p63v_100c
+     - 146
+     - 2246
+     - 319.0 s
+     - 7.04
+     - 73.9%
+   * - R, idm_ss_0p63v_100c
+     - 146
+     - 2246
+     - 240.2 s
+     - 9.35
+     - 98.7%
+   * - L, ref_ff_0p77v_0c
+     - 146
+     - 1658
+     - 126.1 s
+     - 13.15
+     - 99.1%
+   * - L, hdm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 184.5 s
+     - 8.99
+     - 85.2%
+   * - L, idm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 140.3 s
+     - 11.82
+     - 88.2%
+   * - L, ref_ss_0p63v_100c
+     - 174
+     - 2246
+     - 186.2 s
+     - 12.06
+     - 99.2%
+   * - L, hdm_ss_0p63v_100c
+     - 174
+     - 2246
+     - 279.9 s
+     - 8.02
+     - 74.3%
+   * - L, idm_ss_0p63v_100c
+     - 174
+     - 2246
+     - 257.1 s
+     - 8.74
+     - 93.4%
+   * - SL, ref_ff_0p77v_0c
+     - 146
+     - 1658
+     - 117.4 s
+     - 14.12
+     - 98.5%
+   * - SL, hdm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 152.7 s
+     - 10.86
+     - 92.3%
+   * - SL, idm_ff_0p77v_0c
+     - 146
+     - 1658
+     - 146.8 s
+     - 11.29
+     - 82.0%
+   * - SL, ref_ss_0p63v_100c
+     - 146
+     - 2050
+     - 152.6 s
+     - 13.43
+     - 98.7%
+   * - SL, hdm_ss_0p63v_100c
+     - 146
+     - 2050
+     - 168.9 s
+     - 12.14
+     - 99.5%
+   * - SL, idm_ss_0p63v_100c
+     - 146
+     - 2050
+     - 271.8 s
+     - 7.54
+     - 67.4%
+   * - all 18 libraries
+     - 2768
+     - 35136
+     - 3483.2 s
+     - 10.09
+     - 89.0%
+
+The aged libraries take longer than their fresh twins on the same points, 7.0 to 12.1 points a second against 10.9 to 14.1, and six of the twelve keep ngspice busy for only 67% to 88% of the pool's wall time. The aged decks were not profiled one by one, so how much of that is slower transients and how much is one worker waiting at the end of a round was not measured. Every fresh library of this run is byte-identical to the one that the ``make release`` run of commit 5a298b8 (section 7.2) wrote from its warm cache, and every aged library differs from it only by the derates that the derate check dropped (three attributes for each of the 99 groups and edges dropped at these corners, section 5.6). At this speed one flavour's six process-corner libraries take 17 to 22 minutes of two cores, about a third of CI's 60 minutes, against 33.1 minutes for the whole CI run of commit 2a7bbfd above. CI therefore holds the slow-corner slice of three cells in R (section 7.1).
+
 The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. A third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), wrote the reports again after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
 
 The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joined ``make release`` after that, each on the same cache. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain. ``make release`` of commit f8b910d characterised NAND2xp5 and NOR2xp33 in the 15 libraries, in 441.6 s of the pool's wall time over 16 characterisation runs (16 to 20 decks a library, and 4 more to bring L's fresh 0.70 V library to the slew index it shares with the aged one), and stopped with exit 2 after 763 s because two NOR2xp33_R derates missed and were not yet listed (design review M1). With them listed, ``make release`` of commit f6464f1 ended with exit 0 in 348 s. ``make release`` of commit 6eb3bdc, whose reports are committed, ended with exit 0 in 731 s beside a CI run on two other cores. It simulated the 36 fan-out decks (3.6 to 12.5 s each) and took every other deck from the cache, and every sign-off ended SIGNOFF PASS. Its steps were not timed one by one.
+
+``make release`` of commit 5a298b8, which writes the 33 libraries and signs off the aged process-corner libraries (section 7.2), ran on a warm cache pinned to cores 6 and 7 and took 14 min 36 s to its last step. Every characterisation deck and every derate check deck came from the cache. It simulated 12 chain decks at the four aged process corners and 12 on the fresh netlists at the four fresh twin corners, and the second-route decks that the cache did not hold. Its steps were not timed one by one.
 
 ``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (their row split, learning run, per-point windows and per-point steps, through the two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs). The one-process runs share one fixed window of 2540 ps, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), and take the same options, models and thresholds, each at the step that the rule gives for its point's own input slew and measured output slews, two processes at a time. Every one of the 168 delays agrees within 0.085 ps (0.07%). In three runs of commit 326f28f pinned to cores 6 and 7 (2026-12-21), the project's decks took 17.65, 17.57 and 15.03 s of wall time and 16.64, 16.07 and 14.01 s of ngspice process time, and one process a point 19.39, 17.89 and 16.39 s of wall time and 31.96, 28.23 and 30.16 s of process time. One process a point thus used 1.76 to 2.15 times the project's ngspice time (1.92 in the median run) and 1.02 to 1.10 times its wall time, although a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 
