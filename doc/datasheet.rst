@@ -676,7 +676,7 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route still run at aged_tt_0p70v_100c alone, and the fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
+The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route run at each of the sample's four aged corners. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
 
 CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample, and writes it for the three slow corners (``build/reports/sample-ss-fresh.ref_ss_0p63v_100c.md`` and ``build/reports/sample-ss-aged.<corner>.md``). The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
 
