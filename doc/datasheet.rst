@@ -506,7 +506,7 @@ Every aged timing group (each state's group and the default group) carries, for 
 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the release run (``reports/derates.md``, written by ``make release`` at commit 5a298b8, section 7.2) 66 of 70 groups and edges pass at each aged TT corner in every flavour, except R at 0.50 V, where 65 pass. The worst passing errors are -4.56% and -4.97% in R (0.70 and 0.50 V), -4.71% and -4.77% in L and -3.79% and -4.51% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.2% to 18.5% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The fifth in R at 0.50 V is NOR2xp33_R's B to Y rise, which misses by -5.29% at 1522.2 ps and 0.509 fF and is dropped and listed the same way (design review M1); its A to Y rise passes at -4.97%. The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Its worst error there runs from 8.6% to 32.4% of a group (6.0 to 16.3 ps) in R at 0.70 V and from 4.3% to 28.4% (10.5 to 51.1 ps) at 0.50 V, and up to 24.8 ps in L and 12.3 ps in SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (INVx1_SL fall at 0.70 V: -1256.45%, 3.88 ps).
+In the release run (``reports/derates.md``, written by ``make release`` at commit 5a298b8, section 7.2) 66 of 70 groups and edges pass at each aged TT corner in every flavour, except R at 0.50 V, where 65 pass. The worst passing errors are -4.56% and -4.97% in R (0.70 and 0.50 V), -4.71% and -4.77% in L and -3.79% and -4.51% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.2% to 18.5% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The fifth in R at 0.50 V is NOR2xp33_R's B to Y rise, which misses by -5.29% at 1522.2 ps and 0.509 fF and is dropped and listed the same way (design review M1); its A to Y rise passes at -4.97%. The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Group by group, its worst error there runs from 8.6% to 32.4% (6.0 to 16.3 ps) in R at 0.70 V and from 4.3% to 28.4% (10.5 to 51.1 ps) at 0.50 V, and up to 24.8 ps in L and 12.3 ps in SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (INVx1_SL fall at 0.70 V: -1256.45%, 3.88 ps).
 
 The aged process-corner libraries are checked against the reference library of their own corner, ref_ff_0p77v_0c or ref_ss_0p63v_100c, in the same way. Each holds the same 70 groups and edges in every flavour, and each table is checked at 48 middles in R at FF and 42 in L and SL, and at 60 middles at SS in R and L and 54 in SL. The figures below come from the ``make release`` run of commit 5a298b8 (``reports/derates.md``). The table gives how many of the 70 were dropped at each corner.
 
