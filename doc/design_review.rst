@@ -598,5 +598,5 @@ Writing the HDM- and IDM-aged libraries of the kit's FF and SS corners, checking
    * - X5
      - ``epoch-arcs release-configs`` holds the release's signoff configurations to ``[release]``, but nothing holds the four sample configurations to ``[sample]``. A corner added to the sample and left out of every sample configuration would be characterised and written in CI and never signed off.
      - medium
-     - Fixed. ``epoch-arcs release-configs`` also holds ``sample-fresh``, ``sample-ss-fresh``, ``sample-aged`` and ``sample-ss-aged`` to ``[sample]`` by the release's rules, read for R. Every sample corner must stand in exactly one configuration of its age, and each configuration must list the cells that ``[sample.cells_at]`` builds at its corners.
-     - ``epoch-arcs release-configs`` in CI, ``SampleConfigs.ProjectFilesAgree``, ``SampleConfigs.CornerInNoConfigurationIsNamed``, ``SampleConfigs.CornerInTwoConfigurationsIsNamedInEitherOrder``, ``SampleConfigs.CellsOtherThanTheCornersBuildFail``, ``SampleConfigs.ConditionsAndLibraryAreTheCorners``, ``SampleConfigs.FreshCornerWithANetlistOrAgedWithoutFails``, ``SampleConfigs.UnflavouredConfigurationOfASampleOfTwoFlavoursFails`` and ``SampleConfigs.MissingOrUnreadableFileFails``.
+     - Fixed. ``epoch-arcs release-configs`` also holds ``sample-fresh``, ``sample-ss-fresh``, ``sample-aged`` and ``sample-ss-aged`` to ``[sample]`` by the release's rules, read for R. Every sample corner must stand in exactly one configuration of its age, and each configuration must list the cells that ``[sample.cells_at]`` builds at its corners. Because CI runs them without ``-D``, a sample configuration with a ``[vars] flavour`` must default to the sample's flavour.
+     - ``epoch-arcs release-configs`` in CI, ``SampleConfigs.ProjectFilesAgree``, ``SampleConfigs.CornerInNoConfigurationIsNamed``, ``SampleConfigs.CornerInTwoConfigurationsIsNamedInEitherOrder``, ``SampleConfigs.CellsOtherThanTheCornersBuildFail``, ``SampleConfigs.ConditionsAndLibraryAreTheCorners``, ``SampleConfigs.FreshCornerWithANetlistOrAgedWithoutFails``, ``SampleConfigs.FlavouredConfigurationMustDefaultToTheSamplesFlavour``, ``SampleConfigs.UnflavouredConfigurationOfASampleOfTwoFlavoursFails`` and ``SampleConfigs.MissingOrUnreadableFileFails``.

@@ -670,6 +670,18 @@ TEST(SampleConfigs, UnflavouredConfigurationOfASampleOfTwoFlavoursFails) {
     EXPECT_TRUE(contains(text, "sample-fresh.toml: no [vars] flavour, but the sample builds 2 flavours")) << text;
 }
 
+// CI runs the sample's configurations without -D, so a [vars] flavour must
+// default to the sample's own; the check would otherwise hold R's files
+// while signoff ran another flavour's
+TEST(SampleConfigs, FlavouredConfigurationMustDefaultToTheSamplesFlavour) {
+    auto flavoured = [](const std::string& flavour) {
+        return changed(project_file("sample-ss-fresh.toml"), "kind = \"models\"", "kind = \"models\"\n\n[vars]\nflavour = \"" + flavour + "\"");
+    };
+    std::string text = failure_of([&] { sample_disagreements({{"sample-ss-fresh.toml", flavoured("L")}}); });
+    EXPECT_TRUE(contains(text, "sample-ss-fresh.toml: [vars] flavour is L, but it is run without -D for the sample's flavour R")) << text;
+    EXPECT_NO_THROW(sample_disagreements({{"sample-ss-fresh.toml", flavoured("R")}}));
+}
+
 TEST(SampleConfigs, MissingOrUnreadableFileFails) {
     std::string root = support::source_dir() + "/signoff/";
     std::string missing = support::source_dir() + "/tests/cases/no_such_sample.toml";

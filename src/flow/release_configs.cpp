@@ -34,6 +34,7 @@ struct SignoffCorner {
 struct SignoffConfiguration {
     std::string source;
     bool flavoured = false;  // [vars] flavour, so that make release can run it for each flavour
+    std::string default_flavour;
     std::vector<SignoffCorner> corners;
     std::vector<std::string> cells;
     std::optional<std::string> netlist;
@@ -64,6 +65,7 @@ SignoffConfiguration read_configuration(const SignoffText& file, bool needs_flav
     SignoffConfiguration read;
     read.source = file.source;
     read.flavoured = root["vars"]["flavour"].is_string();
+    if (read.flavoured) read.default_flavour = *root["vars"]["flavour"].value<std::string>();
     if (needs_flavour && !read.flavoured) throw Error(file.source + ": no [vars] flavour");
     const toml::array* corners = root["corner"].as_array();
     if (!corners || corners->empty()) throw Error(file.source + ": no [[corner]]");
@@ -364,6 +366,14 @@ std::vector<ConfigurationAgreement> check_set_configs(const Config& config, cons
         for (const SignoffConfiguration& read : *reads)
             if (!read.flavoured && set.flavours.size() > 1)
                 throw Error(read.source + ": no [vars] flavour, but the " + set.name + " builds " + std::to_string(set.flavours.size()) + " flavours");
+
+    // CI runs the sample's configurations without -D, so signoff takes their default flavour
+    if (!needs_flavour)
+        for (const auto* reads : {&fresh_reads, &aged_reads})
+            for (const SignoffConfiguration& read : *reads)
+                if (read.flavoured && (set.flavours.size() != 1 || read.default_flavour != set.flavours.front()))
+                    throw Error(read.source + ": [vars] flavour is " + read.default_flavour + ", but it is run without -D for the " + set.name +
+                                "'s flavour " + set.flavours.front());
 
     std::vector<ConfigurationAgreement> out;
     for (const std::string& flavour : set.flavours) {
