@@ -31,6 +31,8 @@ AGED_PROCESS_CORNERS := hdm_ff_0p77v_0c idm_ff_0p77v_0c hdm_ss_0p63v_100c idm_ss
 OPERATING := aged_tt_0p50v_100c
 GATE_LOW := tests/cases/gate_low.toml
 UNEQUAL := tests/cases/unequal_probabilities.toml
+# each line of the release prints its time (scripts/timed-recipe.sh)
+release: SHELL := scripts/timed-recipe.sh
 release: setup
 	$(BIN) release-configs
 	$(BIN) release
