@@ -1893,51 +1893,55 @@ Per stage, every rising stage output is slower under the model with the larger s
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 2a7bbfd on a clean clone (2026-12-21), pinned with taskset to two cores, while the three flavour runs of the release shared the machine's other cores. It ended with exit 0 after 1988 s, 33.1 minutes, against 3036 s for the CI run of commit 6eb3bdc with the fixed 2 ps step and one cell fewer. The step rule of section 4.1 saved most of that, in the characterisation (973 s against 1898 s) and the derate check (190 s against 431 s). INVx1 in the sample, the FF and SS thresholds, the degradation check and its fault and the rings of R at TT added about 3 minutes. The FF and SS libraries and the rings at FF and SS and in L and SL run under ``make release`` alone. In the release run one flavour's FF and SS groups took 865.3 s of characterisation (L: the two reference libraries and the four aged ones that set their grids), and R's ring matrix at FF and SS about 2.5 minutes more than its TT share, which would take this CI run to about 50 of its 60 minutes on a machine of this speed and past them on a slower one.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit a86a59e on a clean clone (2026-12-21), pinned with taskset to cores 2 and 3, while a second CI run (commit ebb2c02, cores 0 and 1) and ``make release`` (cores 6 and 7) shared the machine. It ended with exit 0 after 2376.6 s, 39.6 minutes; the run of ebb2c02 beside it took 2258.6 s. The CI run of 8fbb158, before the slow corner's slice, took 1936 s. The slice added about 290 s of characterisation (ref_ss_0p63v_100c 91.0 s and hdm_ss_0p63v_100c 101.0 s in the run of ebb2c02, three cells each), about 130 s of derate check at the two slow aged corners, 20 s of chains and fresh twin runs, 17 s of sign-off and, with the pairing check and the second route at all four aged corners, about 45 s there. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone: one flavour's six process-corner libraries took 1020 to 1310 s of cold characterisation (section 7.2) and the cold derate check of the four aged process corners 1594 s for three flavours, which would take this CI past its 60 minutes on this machine.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time
-   * - set-up, build with a cold ccache, unit tests (473)
-     - 484 s
+   * - set-up, build with a cold ccache, unit tests (494)
+     - 444 s
    * - discovery, three flavours
-     - 7 s
+     - 6 s
    * - discovery against the kit, 27 cells
-     - 2 s
+     - 1 s
    * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
      - 2 s
-   * - release configurations and candidate configurations against the configuration
+   * - release, candidate and sample signoff configurations against the configuration
      - 3 s
    * - characterise the sample (cold cache)
-     - 973 s
-   * - slew range of the five libraries
+     - 1101 s
+   * - slew range of the eight libraries
      - 0 s
    * - ageing model and duties, with the degradation check
-     - 5 s
-   * - aged netlist pairing, both probability sets
-     - 2 s
-   * - second route, both probability sets
-     - 11 s
-   * - derates at unseen points, both aged corners
-     - 190 s
-   * - timed chain (one deck, five OpenSTA runs)
      - 4 s
+   * - aged netlist pairing at four aged corners, both probability sets
+     - 9 s
+   * - second route at four aged corners, both probability sets
+     - 47 s
+   * - derates at unseen points, four aged corners
+     - 372 s
+   * - timed chain at four corners with the fresh twins, and the guardband report
+     - 26 s
    * - mapping onto the libraries (two libraries)
      - 1 s
    * - fan-out trend (twelve decks)
-     - 40 s
+     - 52 s
    * - ring oscillators, R at TT (18 decks)
-     - 70 s
+     - 72 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 78 s
+     - 88 s
    * - signoff run signoff/sample-aged.toml, with six faults
-     - 99 s
-   * - reference and 100 C reports
-     - 2 s
+     - 114 s
+   * - signoff run signoff/sample-ss-fresh.toml
+     - 7 s
+   * - signoff run signoff/sample-ss-aged.toml
+     - 10 s
+   * - reference, 100 C and slow corner reports
+     - 1 s
    * - second run from the cache
-     - 15 s
+     - 17 s
    * - open items
      - 0 s
 
@@ -2318,6 +2322,44 @@ The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 i
 The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joined ``make release`` after that, each on the same cache. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain. ``make release`` of commit f8b910d characterised NAND2xp5 and NOR2xp33 in the 15 libraries, in 441.6 s of the pool's wall time over 16 characterisation runs (16 to 20 decks a library, and 4 more to bring L's fresh 0.70 V library to the slew index it shares with the aged one), and stopped with exit 2 after 763 s because two NOR2xp33_R derates missed and were not yet listed (design review M1). With them listed, ``make release`` of commit f6464f1 ended with exit 0 in 348 s. ``make release`` of commit 6eb3bdc, whose reports are committed, ended with exit 0 in 731 s beside a CI run on two other cores. It simulated the 36 fan-out decks (3.6 to 12.5 s each) and took every other deck from the cache, and every sign-off ended SIGNOFF PASS. Its steps were not timed one by one.
 
 ``make release`` of commit 5a298b8, which writes the 33 libraries and signs off the aged process-corner libraries (section 7.2), ran on a warm cache pinned to cores 6 and 7 and took 14 min 36 s to its last step. Every characterisation deck and every derate check deck came from the cache. It simulated 12 chain decks at the four aged process corners and 12 on the fresh netlists at the four fresh twin corners, and the second-route decks that the cache did not hold. Its steps were not timed one by one.
+
+``make release`` now prints each recipe line's time (``scripts/timed-recipe.sh`` as the release's shell). It ran again at commit 9605034 in the same build on the same cores after the run above, so every deck came from the cache but for the signoff runs, and took 709.5 s; the committed ``reports/`` are this run's and give the same figures as the run of 5a298b8. The table gives its steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time, warm cache
+   * - set-up
+     - 1 s
+   * - release configurations
+     - 5 s
+   * - ``epoch-arcs release``, 33 libraries and 4 candidates from the cache
+     - 58 s
+   * - slew range
+     - 0 s
+   * - ageing report with the degradation check
+     - 11 s
+   * - pairing and second route at the six aged corners, both probability sets
+     - 123 s
+   * - derate check, three flavours at six aged corners
+     - 22 s
+   * - chains at six corners in three flavours with their fresh twins, and the guardband report
+     - 29 s
+   * - mapping
+     - 4 s
+   * - fan-out trend
+     - 2 s
+   * - rings
+     - 2 s
+   * - signoff: release-fresh, release-aged, release-corners-fresh, release-corners-aged and fax1-candidate in three flavours, with their reports
+     - 427 s
+   * - FAx1 at unequal loads, both corners
+     - 8 s
+   * - signoff fax1-candidate-aged
+     - 18 s
+
+The cold derate check of the four aged process corners ran before it at commit 2ccd534, three flavours each, in two builds side by side: hdm_ff_0p77v_0c and idm_ff_0p77v_0c in 659.5 s on cores 0 and 1, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in 934.5 s on cores 6 and 7.
 
 ``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (their row split, learning run, per-point windows and per-point steps, through the two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs). The one-process runs share one fixed window of 2540 ps, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), and take the same options, models and thresholds, each at the step that the rule gives for its point's own input slew and measured output slews, two processes at a time. Every one of the 168 delays agrees within 0.085 ps (0.07%). In three runs of commit 326f28f pinned to cores 6 and 7 (2026-12-21), the project's decks took 17.65, 17.57 and 15.03 s of wall time and 16.64, 16.07 and 14.01 s of ngspice process time, and one process a point 19.39, 17.89 and 16.39 s of wall time and 31.96, 28.23 and 30.16 s of process time. One process a point thus used 1.76 to 2.15 times the project's ngspice time (1.92 in the median run) and 1.02 to 1.10 times its wall time, although a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 
