@@ -185,10 +185,10 @@ int main(int argc, char** argv) {
     // compare-kit
     auto* compare_command = app.add_subcommand("compare-kit", "discovery against the kit's shipped TT Liberty");
     std::vector<std::string> compare_cells, compare_flavours;
-    std::string differences_path = "tests/cases/kit_differences.toml";
+    std::string differences_path;
     compare_command->add_option("cells", compare_cells, "cells by base name (default: every configured cell)");
     compare_command->add_option("--flavour", compare_flavours, "R, L or SL (default: all)");
-    compare_command->add_option("--differences", differences_path, "known and accepted differences")->capture_default_str();
+    compare_command->add_option("--differences", differences_path, "known and accepted differences (default: [kit] differences)");
 
     // threshold, age, pairing, second-route
     auto* threshold_command = app.add_subcommand("threshold", "constant-current threshold of every PMOS flavour at FF, TT and SS and 100 C");
@@ -294,18 +294,17 @@ int main(int argc, char** argv) {
             return pass ? 0 : 1;
         }
 
-        if (*compare_command) return compare_kit(config, compare_cells, compare_flavours, differences_path, std::cout);
+        if (*compare_command)
+            return compare_kit(config, compare_cells, compare_flavours, differences_path.empty() ? config.differences : differences_path, std::cout);
 
         if (*netlist_command) {
             SpiceLibrary library = SpiceLibrary::read(config.netlist(netlist_flavour));
-            std::cout << prepare_for_ngspice(library, cell_name(config, netlist_cell, netlist_flavour));
+            std::cout << prepare_for_ngspice(library, cell_name(config, netlist_cell, netlist_flavour), config.netlist_rules);
             return 0;
         }
 
         if (*discover_command) {
-            std::vector<std::string> flavours;
-            for (auto& [name, kind] : config.flavours) flavours.push_back(name);
-            for (const std::string& each_flavour : or_all(discover_flavours, flavours)) {
+            for (const std::string& each_flavour : or_all(discover_flavours, config.flavour_names())) {
                 for (const std::string& cell : or_all(discover_cells, config.cells)) {
                     Discovery found = discover_cell(config, paths, cell, each_flavour);
                     std::cout << (discover_json ? to_json(found).dump(1) + "\n" : describe(found)) << std::endl;

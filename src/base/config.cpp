@@ -112,21 +112,55 @@ Config Config::load(const std::string& path) {
     Config config;
     config.path = path;
 
-    const toml::table& kit = need_table(root, "kit", path);
-    config.netlist_pattern = need_string(kit, "netlist", path + " [kit]");
-    config.models_pattern = need_string(kit, "models", path + " [kit]");
-    config.osdi = need_string(kit, "osdi", path + " [kit]");
-    config.liberty_patterns = need_strings(kit, "liberty", path + " [kit]");
-    config.lef_pattern = need_string(kit, "lef", path + " [kit]");
-    // a pattern without the process would give every corner the TT header and grids
-    for (const std::string& pattern : config.liberty_patterns)
-        for (const char* key : {"{vt}", "{process}"})
-            if (pattern.find(key) == std::string::npos) throw Error(path + " [kit]: the liberty pattern " + pattern + " has no " + key);
+    // A configuration with [sample] and [release] builds libraries and needs
+    // every section below. One without them describes a kit for discovery
+    // and its comparison alone, and may leave out what only the build reads.
+    bool builds = root.contains("sample") || root.contains("release");
 
-    for (auto&& [key, value] : need_table(root, "flavours", path)) {
-        auto text = value.value<std::string>();
-        if (!text) throw Error(path + " [flavours]: " + std::string(key.str()) + " must name a threshold kind");
-        config.flavours[std::string(key.str())] = *text;
+    const toml::table& kit = need_table(root, "kit", path);
+    std::string at_kit = path + " [kit]";
+    config.netlist_pattern = need_string(kit, "netlist", at_kit);
+    config.models_pattern = need_string(kit, "models", at_kit);
+    if (builds || kit.contains("osdi")) config.osdi = need_string(kit, "osdi", at_kit);
+    config.liberty_patterns = need_strings(kit, "liberty", at_kit);
+    if (builds || kit.contains("lef")) config.lef_pattern = need_string(kit, "lef", at_kit);
+    if (kit.contains("differences")) config.differences = need_string(kit, "differences", at_kit);
+
+    // supply, bulk and device names; the defaults are the VDD and VSS ports
+    // and nmos_* and pmos_* models of a kit that names none
+    NetlistRules& rules = config.netlist_rules;
+    if (kit.contains("power")) rules.power = need_string(kit, "power", at_kit);
+    if (kit.contains("ground")) rules.ground = need_string(kit, "ground", at_kit);
+    if (kit.contains("bulks")) rules.bulks = need_strings(kit, "bulks", at_kit);
+    if (kit.contains("nmos")) rules.nmos = need_strings(kit, "nmos", at_kit);
+    if (kit.contains("pmos")) rules.pmos = need_strings(kit, "pmos", at_kit);
+    if (kit.contains("device_scale")) {
+        rules.device_scale = need_number(kit, "device_scale", at_kit);
+        if (!(rules.device_scale > 0)) throw Error(at_kit + ": device_scale must be above 0");
+    }
+    if (rules.power.empty() || rules.ground.empty() || lower(rules.power) == lower(rules.ground))
+        throw Error(at_kit + ": power and ground must be two ports");
+    for (const std::string& bulk : rules.bulks)
+        if (bulk.empty() || lower(bulk) == lower(rules.power) || lower(bulk) == lower(rules.ground))
+            throw Error(at_kit + ": the bulk pin '" + bulk + "' is empty or a supply");
+    if (rules.nmos.empty() || rules.pmos.empty()) throw Error(at_kit + ": nmos and pmos must each name a device");
+    for (const std::string& name : rules.nmos)
+        if (rules.channel(name) != Channel::n) throw Error(at_kit + ": " + name + " is named as nmos and pmos at once");
+
+    if (builds || root.contains("flavours")) {
+        for (auto&& [key, value] : need_table(root, "flavours", path)) {
+            auto text = value.value<std::string>();
+            if (!text) throw Error(path + " [flavours]: " + std::string(key.str()) + " must name a threshold kind");
+            config.flavours[std::string(key.str())] = *text;
+        }
+    }
+    // a pattern without the process would give every corner the TT header and grids
+    for (const std::string& pattern : config.liberty_patterns) {
+        if (pattern.find("{process}") == std::string::npos && pattern.find("{process_lower}") == std::string::npos)
+            throw Error(at_kit + ": the liberty pattern " + pattern + " has no {process} or {process_lower}");
+        bool has_vt = pattern.find("{vt}") != std::string::npos;
+        if (has_vt == config.flavours.empty())
+            throw Error(at_kit + ": the liberty pattern " + pattern + (has_vt ? " has {vt}, but the kit has no flavours" : " has no {vt}"));
     }
     config.cells = need_strings(need_table(root, "cells", path), "names", path + " [cells]");
 
@@ -178,6 +212,12 @@ Config Config::load(const std::string& path) {
         if (corner.age != "aged") continue;
         if (!corner.degradation.empty()) config.degradation_factor(corner.degradation, corner.process);
         else config.corner_factor(corner.name);
+    }
+
+    if (!builds) {
+        for (const char* key : {"characterise", "probabilities", "candidates", "unequal_loads", "chain", "mapping", "fanout", "rings"})
+            if (root.contains(key)) throw Error(path + ": [" + key + "] is read only by a configuration with [sample] and [release]");
+        return config;
     }
 
     const toml::table& run = need_table(root, "characterise", path);
@@ -418,7 +458,17 @@ const std::string flavour_infix = "_ASAP7_75t_";
 
 }  // namespace
 
-std::string Config::full_name(const std::string& cell, const std::string& flavour) const { return cell + flavour_infix + flavour; }
+std::vector<std::string> Config::flavour_names() const {
+    if (flavours.empty()) return {""};
+    std::vector<std::string> names;
+    for (const auto& [name, kind] : flavours) names.push_back(name);
+    return names;
+}
+
+std::string Config::full_name(const std::string& cell, const std::string& flavour) const {
+    if (flavours.empty()) return cell;
+    return cell + flavour_infix + flavour;
+}
 
 std::string Config::base_name(const std::string& cell) { return cell.substr(0, cell.find(flavour_infix)); }
 
@@ -432,11 +482,13 @@ std::string Config::models(const std::string& process) const {
 
 std::vector<std::string> Config::liberty(const std::string& flavour, const std::string& process) const {
     auto found = flavours.find(flavour);
-    if (found == flavours.end()) throw Error(path + ": unknown flavour " + flavour);
+    if (found == flavours.end() && !(flavours.empty() && flavour.empty())) throw Error(path + ": unknown flavour " + flavour);
     if (process.empty()) throw Error(path + ": no process for the shipped Liberty of " + flavour);
     std::vector<std::string> paths;
-    for (const std::string& pattern : liberty_patterns)
-        paths.push_back(expand_environment(substitute(substitute(pattern, "vt", found->second), "process", upper(process))));
+    for (const std::string& pattern : liberty_patterns) {
+        std::string filled = found == flavours.end() ? pattern : substitute(pattern, "vt", found->second);
+        paths.push_back(expand_environment(substitute(substitute(filled, "process", upper(process)), "process_lower", lower(process))));
+    }
     return paths;
 }
 

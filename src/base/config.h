@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "netlist/cell.h"
+
 namespace epoch {
 
 struct Corner {
@@ -129,7 +131,9 @@ struct Config {
     std::string osdi;
     std::vector<std::string> liberty_patterns;  // {vt} and {process}
     std::string lef_pattern;       // {flavour}
-    std::map<std::string, std::string> flavours;  // R -> RVT
+    std::map<std::string, std::string> flavours;  // R -> RVT; none for a kit of one library, whose cells are named in full
+    NetlistRules netlist_rules;    // supply, bulk and device names
+    std::string differences = "tests/cases/kit_differences.toml";  // accepted differences from the kit's Liberty
 
     std::vector<std::string> cells;   // base names, INVx8
     std::vector<Corner> corners;
@@ -167,6 +171,8 @@ struct Config {
     double corner_factor(const std::string& corner) const;
     // the candidates that the set's command builds in a flavour at a corner
     std::vector<std::string> candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const;
+    // every flavour by name, or one unnamed flavour for a kit without them
+    std::vector<std::string> flavour_names() const;
     std::string full_name(const std::string& cell, const std::string& flavour) const;
     // INVx8_ASAP7_75t_R -> INVx8; a base name stays as it is
     static std::string base_name(const std::string& cell);

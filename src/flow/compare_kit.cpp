@@ -44,11 +44,10 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
         std::string base = Config::base_name(cell);
         if (std::find(bases.begin(), bases.end(), base) == bases.end()) bases.push_back(base);
     }
-    std::vector<std::string> chosen = flavours;
-    if (chosen.empty())
-        for (auto& [name, kind] : config.flavours) chosen.push_back(name);
+    std::vector<std::string> chosen = flavours.empty() ? config.flavour_names() : flavours;
+    std::vector<std::string> known = config.flavour_names();
     for (const std::string& flavour : chosen)
-        if (!config.flavours.count(flavour)) throw Error(config.path + ": unknown flavour " + flavour);
+        if (std::find(known.begin(), known.end(), flavour) == known.end()) throw Error(config.path + ": unknown flavour " + flavour);
 
     // kit netlists, each read once
     std::map<std::string, SpiceLibrary> netlists;
@@ -58,7 +57,7 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
         return found->second;
     };
     auto discover_in = [&](const std::string& base, const std::string& flavour) {
-        return discover(flatten(netlist(flavour), config.full_name(base, flavour)));
+        return discover(flatten(netlist(flavour), config.full_name(base, flavour), config.netlist_rules));
     };
 
     // entries are checked against the pins of the first flavour compared
@@ -96,7 +95,9 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
     }
     std::size_t differences = static_cast<std::size_t>(review.differences);
     std::size_t unlisted = static_cast<std::size_t>(review.unlisted);
-    out << counted(review.cells.size(), "cell", "cells") << " in " << counted(chosen.size(), "flavour", "flavours") << ": " << agree
+    out << counted(review.cells.size(), "cell", "cells");
+    if (!config.flavours.empty()) out << " in " << counted(chosen.size(), "flavour", "flavours");
+    out << ": " << agree
         << " agree, " << counted(differences, "difference", "differences") << ", " << differences - unlisted << " listed, " << unlisted
         << " not listed, " << counted(review.stale.size(), "stale entry", "stale entries") << ": " << (review.passes() ? "PASS" : "FAIL")
         << std::endl;

@@ -24,12 +24,13 @@
 
 namespace epoch {
 
+// a kit without flavours keeps its files one folder up
 std::string discovery_path(const Paths& paths, const std::string& flavour, const std::string& cell) {
-    return paths.build + "/discover/" + flavour + "/" + cell + ".json";
+    return paths.build + "/discover/" + (flavour.empty() ? "" : flavour + "/") + cell + ".json";
 }
 
 std::string prepared_path(const Paths& paths, const std::string& flavour, const std::string& cell) {
-    return paths.build + "/netlist/" + flavour + "/" + cell + ".sp";
+    return paths.build + "/netlist/" + (flavour.empty() ? "" : flavour + "/") + cell + ".sp";
 }
 
 namespace {
@@ -71,9 +72,9 @@ LibraryTarget candidate_target(const Paths& paths, const std::string& cell, cons
 Discovery discover_cell(const Config& config, const Paths& paths, const std::string& cell, const std::string& flavour) {
     std::string name = cell_name(config, cell, flavour);
     SpiceLibrary library = SpiceLibrary::read(config.netlist(flavour));
-    Cell flat = flatten(library, name);
+    Cell flat = flatten(library, name, config.netlist_rules);
     Discovery found = discover(flat);
-    write_file_atomic(prepared_path(paths, flavour, name), prepare_for_ngspice(library, name));
+    write_file_atomic(prepared_path(paths, flavour, name), prepare_for_ngspice(library, name, config.netlist_rules));
     write_file_atomic(discovery_path(paths, flavour, name), to_json(found).dump(1) + "\n");
     return found;
 }

@@ -35,9 +35,48 @@ private:
     std::vector<int> parent_;
 };
 
-bool is_supply(const std::string& port, const char* name) { return lower(port) == name; }
+bool same_port(const std::string& port, const std::string& name) { return lower(port) == lower(name); }
+
+bool matches(const std::string& pattern, const std::string& model) {
+    std::string wanted = lower(pattern);
+    if (!wanted.empty() && wanted.back() == '*') return starts_with(model, wanted.substr(0, wanted.size() - 1));
+    return model == wanted;
+}
+
+std::string expected_models(const NetlistRules& rules) {
+    std::string text;
+    for (const std::vector<std::string>* names : {&rules.nmos, &rules.pmos})
+        for (const std::string& name : *names) text += (text.empty() ? "" : " or ") + name;
+    return text;
+}
+
+// w and l of an X device in the kit's unit; a missing or garbled one fails,
+// because the model wrapper would take its own default without a word
+std::pair<double, double> device_size(const Element& element, const std::string& where) {
+    double size[2] = {0, 0};
+    bool found[2] = {false, false};
+    for (auto& [key, value] : element.params) {
+        int k = key == "w" ? 0 : key == "l" ? 1 : -1;
+        if (k < 0) continue;
+        if (!parse_spice_number(value, size[k]) || !(size[k] > 0))
+            throw Error(where + ": " + element.name + ": " + key + "=" + value + " is not a size above 0");
+        found[k] = true;
+    }
+    for (int k : {0, 1})
+        if (!found[k]) throw Error(where + ": " + element.name + ": no " + (k ? "l" : "w") + " on the device " + element.model);
+    return {size[0], size[1]};
+}
 
 }  // namespace
+
+std::optional<Channel> NetlistRules::channel(const std::string& model) const {
+    std::string name = lower(model);
+    for (const std::string& pattern : nmos)
+        if (matches(pattern, name)) return Channel::n;
+    for (const std::string& pattern : pmos)
+        if (matches(pattern, name)) return Channel::p;
+    return std::nullopt;
+}
 
 int Cell::net_of(const std::string& port) const {
     auto found = port_net.find(port);
@@ -45,8 +84,9 @@ int Cell::net_of(const std::string& port) const {
     return found->second;
 }
 
-Cell flatten(const SpiceLibrary& library, const std::string& name) {
-    library.closure(name);  // a missing subcircuit fails here, with its line
+Cell flatten(const SpiceLibrary& library, const std::string& name, const NetlistRules& rules) {
+    auto is_device = [&](const std::string& model) { return rules.is_device(model); };
+    library.closure(name, is_device);  // a missing subcircuit fails here, with its line
     const Subckt& top = library.subckt(name);
 
     UnionFind merge;
@@ -91,11 +131,11 @@ Cell flatten(const SpiceLibrary& library, const std::string& name) {
                     entry.device.path = prefix + element.name;
                     entry.device.model = element.model;
                     entry.device.line = element.line;
-                    if (starts_with(element.model, "nmos_")) entry.device.channel = Channel::n;
-                    else if (starts_with(element.model, "pmos_")) entry.device.channel = Channel::p;
-                    else
-                        throw Error(library.where(element.line) + ": " + name + ": unknown model " + element.model +
-                                    " (expected nmos_* or pmos_*)");
+                    std::optional<Channel> channel = rules.channel(element.model);
+                    if (!channel)
+                        throw Error(library.where(element.line) + ": " + name + ": unknown model " + element.model + " (expected " +
+                                    expected_models(rules) + ")");
+                    entry.device.channel = *channel;
                     for (auto& [key, value] : element.params) {
                         if (key == "nfin") entry.device.fins = std::atoi(value.c_str());
                     }
@@ -104,6 +144,25 @@ Cell flatten(const SpiceLibrary& library, const std::string& name) {
                     break;
                 }
                 case 'x': {
+                    if (std::optional<Channel> channel = rules.channel(element.model)) {
+                        std::string where = library.where(element.line) + ": " + name;
+                        if (ids.size() != 4)
+                            throw Error(where + ": " + element.name + " gives " + std::to_string(ids.size()) + " nodes to the device " +
+                                        element.model + ", which takes drain, gate, source and bulk");
+                        if (!(rules.device_scale > 0))
+                            throw Error(where + ": " + element.name + ": the kit gives no device_scale for the w and l of " + element.model);
+                        auto [width, length] = device_size(element, where);
+                        Raw entry;
+                        entry.device.path = prefix + element.name;
+                        entry.device.model = element.model;
+                        entry.device.line = element.line;
+                        entry.device.channel = *channel;
+                        entry.device.width = width * rules.device_scale;
+                        entry.device.length = length * rules.device_scale;
+                        std::copy(ids.begin(), ids.end(), entry.nodes);
+                        raw.push_back(entry);
+                        break;
+                    }
                     const Subckt& inner = library.subckt(element.model);
                     if (inner.ports.size() != element.nodes.size())
                         throw Error(library.where(element.line) + ": " + name + ": " + element.name + " gives " +
@@ -158,23 +217,38 @@ Cell flatten(const SpiceLibrary& library, const std::string& name) {
             throw Error(library.where(line) + ": " + name + ": net " + cell.nets[n] + " reaches no device");
     }
 
-    // supplies, inputs and outputs
+    // supplies, bulks, inputs and outputs
+    std::string header = library.where(top.line) + ": " + name;
     for (const std::string& port : top.ports) {
-        if (is_supply(port, "vdd")) cell.vdd_port = port;
-        if (is_supply(port, "vss")) cell.vss_port = port;
+        if (same_port(port, rules.power)) cell.vdd_port = port;
+        if (same_port(port, rules.ground)) cell.vss_port = port;
     }
     if (cell.vdd_port.empty() || cell.vss_port.empty())
-        throw Error(library.where(top.line) + ": " + name + ": the ports hold no VDD and VSS");
+        throw Error(header + ": the ports hold no " + rules.power + " and " + rules.ground);
     cell.vdd = cell.port_net[cell.vdd_port];
     cell.vss = cell.port_net[cell.vss_port];
-    for (const std::string& port : top.ports) {
-        if (port == cell.vdd_port || port == cell.vss_port) continue;
-        int n = cell.port_net[port];
-        bool gate = false, channel = false;
+    for (const std::string& bulk : rules.bulks) {
+        auto port = std::find_if(top.ports.begin(), top.ports.end(), [&](const std::string& each) { return same_port(each, bulk); });
+        if (port == top.ports.end()) throw Error(header + ": the ports hold no bulk pin " + bulk);
+        cell.bulk_ports.push_back(*port);
+    }
+    auto touches = [&](int n, bool& gate, bool& channel) {
         for (const Device& device : cell.devices) {
             if (device.gate == n) gate = true;
             if (device.drain == n || device.source == n) channel = true;
         }
+    };
+    for (const std::string& port : cell.bulk_ports) {
+        bool gate = false, channel = false;
+        touches(cell.port_net[port], gate, channel);
+        if (gate || channel) throw Error(header + ": bulk pin " + port + " reaches a device " + (gate ? "gate" : "drain or source"));
+    }
+    for (const std::string& port : top.ports) {
+        if (port == cell.vdd_port || port == cell.vss_port) continue;
+        if (std::find(cell.bulk_ports.begin(), cell.bulk_ports.end(), port) != cell.bulk_ports.end()) continue;
+        int n = cell.port_net[port];
+        bool gate = false, channel = false;
+        touches(n, gate, channel);
         if (channel) cell.outputs.push_back(port);
         else if (gate) cell.inputs.push_back(port);
         else throw Error(library.where(top.line) + ": " + name + ": port " + port + " is neither input nor output");
@@ -185,14 +259,25 @@ Cell flatten(const SpiceLibrary& library, const std::string& name) {
     return cell;
 }
 
-std::string prepare_for_ngspice(const SpiceLibrary& library, const std::string& name) {
+std::string prepare_for_ngspice(const SpiceLibrary& library, const std::string& name, const NetlistRules& rules) {
     std::ostringstream out;
-    for (const std::string& key : library.closure(name)) {
+    auto is_device = [&](const std::string& model) { return rules.is_device(model); };
+    for (const std::string& key : library.closure(name, is_device)) {
         const Subckt& part = library.subckt(key);
         out << ".subckt " << part.name;
         for (const std::string& port : part.ports) out << ' ' << port;
         out << '\n';
         for (const Element& element : part.elements) {
+            if (element.kind == 'x' && rules.is_device(element.model)) {
+                auto [width, length] = device_size(element, library.where(element.line) + ": " + part.name);
+                out << element.name;
+                for (const std::string& n : element.nodes) out << ' ' << n;
+                out << ' ' << element.model << " w=" << general(width, 9) << " l=" << general(length, 9);
+                for (auto& [key_name, value] : element.params)
+                    if (key_name != "w" && key_name != "l") out << ' ' << key_name << '=' << value;
+                out << '\n';
+                continue;
+            }
             std::string element_name = element.name;
             if (element.kind == 'm' && std::tolower(static_cast<unsigned char>(element_name[0])) != 'n')
                 element_name = "N" + element_name;

@@ -165,7 +165,7 @@ Subckt SpiceLibrary::parse_block(const Block& block) const {
     return subckt;
 }
 
-std::vector<std::string> SpiceLibrary::closure(const std::string& name) const {
+std::vector<std::string> SpiceLibrary::closure(const std::string& name, const DeviceTest& is_device) const {
     std::vector<std::string> order;
     std::set<std::string> seen;
     std::function<void(const std::string&, const std::string&, int)> visit = [&](const std::string& wanted, const std::string& user,
@@ -174,13 +174,14 @@ std::vector<std::string> SpiceLibrary::closure(const std::string& name) const {
         if (seen.count(key)) return;
         if (!has(key)) {
             if (user.empty()) throw Error(source_ + ": no .subckt " + wanted);
-            throw Error(where(line) + ": " + user + ": instance of a missing subcircuit " + wanted);
+            throw Error(where(line) + ": " + user + ": instance of a missing subcircuit " + wanted +
+                        (is_device ? ", which is no device of the kit either" : ""));
         }
         seen.insert(key);
         const Subckt& part = subckt(key);
         order.push_back(key);
         for (const Element& element : part.elements) {
-            if (element.kind == 'x') visit(element.model, part.name, element.line);
+            if (element.kind == 'x' && !(is_device && is_device(element.model))) visit(element.model, part.name, element.line);
         }
     };
     visit(name, "", 0);

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -38,8 +39,10 @@ public:
     // the ports alone, read from the .subckt line
     std::vector<std::string> ports(const std::string& name) const;
 
-    // the subcircuit and every one under it, in the order first met
-    std::vector<std::string> closure(const std::string& name) const;
+    // the subcircuit and every one under it, in the order first met; an
+    // instance of a device subcircuit is a leaf
+    using DeviceTest = std::function<bool(const std::string& model)>;
+    std::vector<std::string> closure(const std::string& name, const DeviceTest& is_device = {}) const;
 
     const std::string& source() const { return source_; }
     std::string where(int line) const;
