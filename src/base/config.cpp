@@ -144,8 +144,8 @@ Config Config::load(const std::string& path) {
         if (bulk.empty() || lower(bulk) == lower(rules.power) || lower(bulk) == lower(rules.ground))
             throw Error(at_kit + ": the bulk pin '" + bulk + "' is empty or a supply");
     if (rules.nmos.empty() || rules.pmos.empty()) throw Error(at_kit + ": nmos and pmos must each name a device");
-    for (const std::string& name : rules.nmos)
-        if (rules.channel(name) != Channel::n) throw Error(at_kit + ": " + name + " is named as nmos and pmos at once");
+    for (const std::string& name : rules.pmos)
+        if (rules.channel(name) != Channel::p) throw Error(at_kit + ": " + name + " is named as nmos and pmos at once");
 
     if (builds || root.contains("flavours")) {
         for (auto&& [key, value] : need_table(root, "flavours", path)) {

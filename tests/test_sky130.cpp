@@ -1,0 +1,338 @@
+// ---------------------------------------------------------------------------
+// test_sky130.cpp  sky130 kit description, reader and discovery
+// ---------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "base/config.h"
+#include "base/error.h"
+#include "base/text.h"
+#include "discover/arcs.h"
+#include "flow/compare_kit.h"
+#include "netlist/cell.h"
+#include "netlist/spice_reader.h"
+#include "support.h"
+
+namespace {
+
+using epoch::Arc;
+using epoch::Cell;
+using epoch::Channel;
+using epoch::Config;
+using epoch::Discovery;
+using epoch::NetlistRules;
+using epoch::Sense;
+using epoch::SpiceLibrary;
+using epoch::support::contains;
+using epoch::support::failure_of;
+
+const std::string cases = std::string(EPOCH_SOURCE_DIR) + "/tests/cases/";
+
+const Config& sky130() {
+    static const Config config = Config::load(epoch::support::source_dir() + "/config/sky130.toml");
+    return config;
+}
+
+const SpiceLibrary& style_cells() {
+    static const SpiceLibrary library = SpiceLibrary::read(cases + "sky130_style.sp");
+    return library;
+}
+
+const SpiceLibrary& kit_cells() {
+    static const SpiceLibrary library = SpiceLibrary::read(sky130().netlist(""));
+    return library;
+}
+
+Discovery kit_discovery(const std::string& cell) {
+    return epoch::discover(epoch::flatten(kit_cells(), "sky130_fd_sc_hd__" + cell, sky130().netlist_rules));
+}
+
+// the sky130 configuration with texts replaced, or text added at its end
+Config load_sky130_edited(const std::vector<std::pair<std::string, std::string>>& edits, const std::string& added = "") {
+    std::string text = epoch::read_file(epoch::support::source_dir() + "/config/sky130.toml");
+    for (const auto& [from, to] : edits) {
+        size_t at = text.find(from);
+        if (at == std::string::npos) throw std::runtime_error("the configuration has no '" + from + "'");
+        text.replace(at, from.size(), to);
+    }
+    std::string path = epoch::support::scratch("sky130_config") + "/sky130.toml";
+    epoch::write_file_atomic(path, text + added);
+    return Config::load(path);
+}
+
+// arcs as "A->Y negative_unate 1"
+std::vector<std::string> arc_rows(const Discovery& found) {
+    std::vector<std::string> rows;
+    for (const Arc& arc : found.arcs)
+        rows.push_back(arc.related + "->" + arc.output + " " + epoch::sense_name(arc.sense) + " " + std::to_string(arc.states.size()));
+    return rows;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Kit description
+// ---------------------------------------------------------------------------
+
+TEST(Sky130Config, LoadsWithoutTheBuildSections) {
+    const Config& config = sky130();
+    EXPECT_TRUE(config.flavours.empty());
+    EXPECT_EQ(config.flavour_names(), std::vector<std::string>{""});
+    ASSERT_EQ(config.cells.size(), 9u);
+    EXPECT_EQ(config.cells.front(), "sky130_fd_sc_hd__inv_8");
+    EXPECT_EQ(config.full_name("sky130_fd_sc_hd__fa_1", ""), "sky130_fd_sc_hd__fa_1");
+    EXPECT_EQ(Config::base_name("sky130_fd_sc_hd__fa_1"), "sky130_fd_sc_hd__fa_1");
+    ASSERT_EQ(config.corners.size(), 2u);
+    EXPECT_EQ(config.corners[0].name, "ref_tt_1p80v_25c");
+    EXPECT_EQ(config.corners[1].name, "fresh_tt_1p80v_100c");
+    for (const epoch::Corner& corner : config.corners) {
+        EXPECT_DOUBLE_EQ(corner.supply, 1.80) << corner.name;
+        EXPECT_FALSE(corner.supply_from_header) << corner.name;
+        EXPECT_EQ(corner.process, "tt") << corner.name;
+    }
+    EXPECT_DOUBLE_EQ(config.corners[0].temperature, 25);
+    EXPECT_DOUBLE_EQ(config.corners[1].temperature, 100);
+    ASSERT_EQ(config.liberty("", "tt").size(), 1u);
+    EXPECT_TRUE(contains(config.liberty("", "tt")[0], "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")) << config.liberty("", "tt")[0];
+    EXPECT_TRUE(contains(failure_of([&] { config.liberty("R", "tt"); }), "unknown flavour R"));
+    EXPECT_TRUE(config.osdi.empty());
+    EXPECT_TRUE(config.sample.cells.empty());
+    EXPECT_TRUE(config.release.cells.empty());
+    EXPECT_EQ(config.differences, "tests/cases/sky130_kit_differences.toml");
+
+    const NetlistRules& rules = config.netlist_rules;
+    EXPECT_EQ(rules.power, "VPWR");
+    EXPECT_EQ(rules.ground, "VGND");
+    EXPECT_EQ(rules.bulks, (std::vector<std::string>{"VPB", "VNB"}));
+    EXPECT_DOUBLE_EQ(rules.device_scale, 1e-6);
+    EXPECT_EQ(rules.channel("sky130_fd_pr__nfet_01v8"), Channel::n);
+    EXPECT_EQ(rules.channel("SKY130_FD_PR__PFET_01V8_HVT"), Channel::p);
+    EXPECT_FALSE(rules.channel("sky130_fd_pr__pfet_01v8"));
+    EXPECT_FALSE(rules.channel("nmos_rvt"));
+}
+
+TEST(Sky130Config, Asap7StillNeedsEveryBuildSection) {
+    Config config = Config::load(epoch::support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.flavours.size(), 3u);
+    EXPECT_EQ(config.flavour_names(), (std::vector<std::string>{"L", "R", "SL"}));
+    EXPECT_EQ(config.full_name("INVx8", "R"), "INVx8_ASAP7_75t_R");
+    EXPECT_FALSE(config.osdi.empty());
+    EXPECT_FALSE(config.lef_pattern.empty());
+    EXPECT_EQ(config.sample.cells.size(), 8u);
+    EXPECT_EQ(config.differences, "tests/cases/kit_differences.toml");
+    EXPECT_EQ(config.netlist_rules.power, "VDD");
+    EXPECT_EQ(config.netlist_rules.ground, "VSS");
+    EXPECT_TRUE(config.netlist_rules.bulks.empty());
+
+    using epoch::support::load_project_edited;
+    for (const char* section : {"[chain]", "[mapping]", "[fanout]", "[candidates]", "[characterise]", "[probabilities]", "[flavours]"}) {
+        SCOPED_TRACE(section);
+        std::string renamed = std::string("[unread_") + (section + 1);
+        std::string message = failure_of([&] { load_project_edited("asap7_sections", {{section, renamed}}); });
+        EXPECT_TRUE(contains(message, section)) << message;
+    }
+    std::string message = failure_of([] { load_project_edited("asap7_sections", {{"osdi    =", "unread  ="}}); });
+    EXPECT_TRUE(contains(message, "osdi must be a string")) << message;
+    message = failure_of([] { load_project_edited("asap7_sections", {{"lef     =", "unread  ="}}); });
+    EXPECT_TRUE(contains(message, "lef must be a string")) << message;
+    message = failure_of([] { load_project_edited("asap7_sections", {{"_{vt}_{process}_nldm_220122", "_RVT_{process}_nldm_220122"}}); });
+    EXPECT_TRUE(contains(message, "has no {vt}")) << message;
+}
+
+TEST(Sky130Config, BuildSectionsWithoutASetOrAGarbledKitFail) {
+    std::string message = failure_of([] { load_sky130_edited({}, "\n[chain]\ninput_slew_ps = 20\n"); });
+    EXPECT_TRUE(contains(message, "[chain] is read only by a configuration with [sample] and [release]")) << message;
+    message = failure_of([] { load_sky130_edited({}, "\n[sample]\nflavours = []\ncells = []\ncorners = []\n"); });
+    EXPECT_TRUE(contains(message, "osdi must be a string")) << message;
+
+    const std::vector<std::pair<std::string, std::string>> garbled = {
+        {"ground       = \"VGND\"", "ground       = \"VPWR\""},
+        {"bulks        = [\"VPB\", \"VNB\"]", "bulks        = [\"VPB\", \"VGND\"]"},
+        {"device_scale = 1e-6", "device_scale = 0"},
+        {"device_scale = 1e-6", "device_scale = \"1u\""},
+        {"pmos         = [\"sky130_fd_pr__pfet_01v8_hvt\"]", "pmos         = [\"sky130_fd_pr__nfet_01v8\"]"},
+        {"pmos         = [\"sky130_fd_pr__pfet_01v8_hvt\"]", "pmos         = []"},
+        {"_{process_lower}_025C", "_{vt}_{process_lower}_025C"},
+        {"_{process_lower}_025C", "_tt_025C"},
+    };
+    for (const auto& [from, to] : garbled) {
+        SCOPED_TRACE(to);
+        message = failure_of([&] { load_sky130_edited({{from, to}}); });
+        EXPECT_TRUE(contains(message, "[kit]")) << message;
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Reader and ngspice preparation
+// ---------------------------------------------------------------------------
+
+TEST(Sky130Reader, XDevicesWithSizesAndBulkPins) {
+    Cell cell = epoch::flatten(style_cells(), "SKY_INV", sky130().netlist_rules);
+    EXPECT_EQ(cell.inputs, std::vector<std::string>{"A"});
+    EXPECT_EQ(cell.outputs, std::vector<std::string>{"Y"});
+    EXPECT_EQ(cell.vdd_port, "VPWR");
+    EXPECT_EQ(cell.vss_port, "VGND");
+    EXPECT_EQ(cell.bulk_ports, (std::vector<std::string>{"VPB", "VNB"}));
+    ASSERT_EQ(cell.devices.size(), 2u);
+    const epoch::Device& n = cell.devices[0];
+    const epoch::Device& p = cell.devices[1];
+    EXPECT_EQ(n.channel, Channel::n);
+    EXPECT_EQ(p.channel, Channel::p);
+    EXPECT_EQ(n.model, "sky130_fd_pr__nfet_01v8");
+    EXPECT_NEAR(n.width, 0.65e-6, 1e-15);
+    EXPECT_NEAR(n.length, 0.15e-6, 1e-15);
+    EXPECT_NEAR(p.width, 1.0e-6, 1e-15);
+    EXPECT_NEAR(p.length, 0.15e-6, 1e-15);
+    EXPECT_EQ(n.drain, cell.vss);
+    EXPECT_EQ(p.drain, cell.vdd);
+    EXPECT_EQ(n.bulk, cell.net_of("VNB"));
+    EXPECT_EQ(p.bulk, cell.net_of("VPB"));
+
+    Discovery found = epoch::discover(cell);
+    EXPECT_EQ(found.functions, std::vector<std::string>{"!A"});
+    EXPECT_EQ(arc_rows(found), std::vector<std::string>{"A->Y negative_unate 1"});
+}
+
+TEST(Sky130Reader, PreparedNetlistKeepsXDevicesInMicrometres) {
+    std::string text = epoch::prepare_for_ngspice(style_cells(), "SKY_INV", sky130().netlist_rules);
+    EXPECT_TRUE(contains(text, ".subckt SKY_INV A VGND VNB VPB VPWR Y\n")) << text;
+    EXPECT_TRUE(contains(text, "X0 vgnd a y vnb sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n")) << text;
+    EXPECT_TRUE(contains(text, "X1 vpwr a y vpb sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n")) << text;
+    EXPECT_FALSE(contains(text, "u ")) << text;
+
+    // the inner stage comes along, and no device subcircuit is looked for
+    text = epoch::prepare_for_ngspice(style_cells(), "SKY_NAND2", sky130().netlist_rules);
+    EXPECT_TRUE(contains(text, ".subckt SKY_PULLUP P VPWR VPB Y\n")) << text;
+    EXPECT_TRUE(contains(text, "sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n")) << text;
+    EXPECT_FALSE(contains(text, ".subckt sky130_fd_pr__")) << text;
+
+    Discovery found = epoch::discover(epoch::flatten(style_cells(), "SKY_NAND2", sky130().netlist_rules));
+    EXPECT_EQ(found.functions, std::vector<std::string>{"!A | !B"});
+    EXPECT_EQ(arc_rows(found), (std::vector<std::string>{"A->Y negative_unate 1", "B->Y negative_unate 1"}));
+}
+
+TEST(Sky130Reader, UnknownDeviceOrGarbledSizeFails) {
+    const std::string path = cases + "sky130_style.sp";
+    const NetlistRules& rules = sky130().netlist_rules;
+    struct Case {
+        const char* cell;
+        int line;
+        const char* says;
+    };
+    const std::vector<Case> failing = {
+        {"SKY_UNKNOWN", 24, "sky130_fd_pr__nfet_g5v0d10v5, which is no device of the kit either"},
+        {"SKY_GARBLED_W", 30, "w=abcu is not a size above 0"},
+        {"SKY_NO_L", 36, "no l on the device sky130_fd_pr__nfet_01v8"},
+    };
+    for (const Case& each : failing) {
+        SCOPED_TRACE(each.cell);
+        std::string where = path + ":" + std::to_string(each.line) + ":";
+        std::string message = failure_of([&] { epoch::flatten(style_cells(), each.cell, rules); });
+        EXPECT_TRUE(contains(message, where)) << message;
+        EXPECT_TRUE(contains(message, each.says)) << message;
+        message = failure_of([&] { epoch::prepare_for_ngspice(style_cells(), each.cell, rules); });
+        EXPECT_TRUE(contains(message, where)) << message;
+        EXPECT_TRUE(contains(message, each.says)) << message;
+    }
+
+    std::string message = failure_of([&] { epoch::flatten(style_cells(), "SKY_THREE_NODES", rules); });
+    EXPECT_TRUE(contains(message, path + ":49:")) << message;
+    EXPECT_TRUE(contains(message, "gives 3 nodes to the device sky130_fd_pr__nfet_01v8")) << message;
+
+    message = failure_of([&] { epoch::flatten(style_cells(), "SKY_BULK_ON_GATE", rules); });
+    EXPECT_TRUE(contains(message, "bulk pin VPB reaches a device gate")) << message;
+}
+
+TEST(Sky130Reader, ADescriptionThatDoesNotFitTheCellFails) {
+    // the ASAP7 defaults know no sky130_fd_pr__ device
+    std::string message = failure_of([] { epoch::flatten(style_cells(), "SKY_INV"); });
+    EXPECT_TRUE(contains(message, "sky130_fd_pr__nfet_01v8")) << message;
+
+    NetlistRules rules = sky130().netlist_rules;
+    rules.bulks.push_back("VNW");
+    message = failure_of([&] { epoch::flatten(style_cells(), "SKY_INV", rules); });
+    EXPECT_TRUE(contains(message, "the ports hold no bulk pin VNW")) << message;
+
+    // without its bulk pins VPB and VNB reach neither gate nor channel
+    rules = sky130().netlist_rules;
+    rules.bulks.clear();
+    message = failure_of([&] { epoch::flatten(style_cells(), "SKY_INV", rules); });
+    EXPECT_TRUE(contains(message, "port VNB is neither input nor output")) << message;
+
+    rules = sky130().netlist_rules;
+    rules.device_scale = 0;
+    message = failure_of([&] { epoch::flatten(style_cells(), "SKY_INV", rules); });
+    EXPECT_TRUE(contains(message, "no device_scale")) << message;
+
+    rules = sky130().netlist_rules;
+    rules.power = "VDD";
+    message = failure_of([&] { epoch::flatten(style_cells(), "SKY_INV", rules); });
+    EXPECT_TRUE(contains(message, "the ports hold no VDD and VGND")) << message;
+}
+
+// ---------------------------------------------------------------------------
+// Discovery of the kit's cells
+// ---------------------------------------------------------------------------
+
+TEST(Sky130Discovery, KitCellsAgainstHandExpectations) {
+    Discovery inverter = kit_discovery("inv_1");
+    EXPECT_EQ(inverter.inputs, std::vector<std::string>{"A"});
+    EXPECT_EQ(inverter.outputs, std::vector<std::string>{"Y"});
+    EXPECT_EQ(arc_rows(inverter), std::vector<std::string>{"A->Y negative_unate 1"});
+    EXPECT_EQ(inverter.pmos.size(), 1u);
+
+    Discovery nand = kit_discovery("nand2_1");
+    EXPECT_EQ(nand.functions, std::vector<std::string>{"!A | !B"});
+    EXPECT_EQ(arc_rows(nand), (std::vector<std::string>{"A->Y negative_unate 1", "B->Y negative_unate 1"}));
+
+    // Y = !((A1 & A2) | B1 | C1): A1 needs A2 high and B1, C1 low; B1 needs
+    // C1 low and A1 & A2 low, three states, and C1 the same with B1
+    Discovery aoi = kit_discovery("a211oi_1");
+    EXPECT_EQ(aoi.inputs, (std::vector<std::string>{"A1", "A2", "B1", "C1"}));
+    EXPECT_EQ(arc_rows(aoi), (std::vector<std::string>{"A1->Y negative_unate 1", "A2->Y negative_unate 1", "B1->Y negative_unate 3",
+                                                       "C1->Y negative_unate 3"}));
+
+    // the kit's majority does not invert, where ASAP7's MAJIxp5 does
+    Discovery majority = kit_discovery("maj3_1");
+    EXPECT_EQ(majority.outputs, std::vector<std::string>{"X"});
+    EXPECT_EQ(arc_rows(majority),
+              (std::vector<std::string>{"A->X positive_unate 2", "B->X positive_unate 2", "C->X positive_unate 2"}));
+}
+
+// FAx1's CON drives its SN stage; fa_1 drives SUM and COUT each from its own
+// inverter, so neither output reaches a gate inside the cell
+TEST(Sky130Discovery, FullAdderOutputsDriveNoGateInside) {
+    Cell cell = epoch::flatten(kit_cells(), "sky130_fd_sc_hd__fa_1", sky130().netlist_rules);
+    EXPECT_EQ(cell.inputs, (std::vector<std::string>{"A", "B", "CIN"}));
+    EXPECT_EQ(cell.outputs, (std::vector<std::string>{"COUT", "SUM"}));
+    EXPECT_EQ(cell.devices.size(), 28u);
+    for (const std::string& output : cell.outputs)
+        for (const epoch::Device& device : cell.devices) EXPECT_NE(device.gate, cell.net_of(output)) << output << " " << device.path;
+
+    Discovery found = epoch::discover(cell);
+    EXPECT_EQ(arc_rows(found), (std::vector<std::string>{"A->COUT positive_unate 2", "B->COUT positive_unate 2", "CIN->COUT positive_unate 2",
+                                                         "A->SUM non_unate 4", "B->SUM non_unate 4", "CIN->SUM non_unate 4"}));
+}
+
+TEST(Sky130Discovery, CompareKitPassesOnTheListedDifferencesAlone) {
+    std::ostringstream out;
+    int status = epoch::compare_kit(sky130(), {}, {}, cases + "sky130_kit_differences.toml", out);
+    std::string text = out.str();
+    EXPECT_EQ(status, 0) << text;
+    for (const char* cell : {"inv_8", "nand4_1", "nand2_1", "nor2_1", "inv_1"})
+        EXPECT_TRUE(contains(text, epoch::padded(std::string("sky130_fd_sc_hd__") + cell, 25) + " agrees\n")) << cell << "\n" << text;
+    EXPECT_TRUE(contains(text, "sky130_fd_sc_hd__fa_1     27 differences\n")) << text;
+    EXPECT_FALSE(contains(text, "NOT LISTED")) << text;
+    EXPECT_TRUE(contains(text, "9 cells: 5 agree, 49 differences, 49 listed, 0 not listed, 0 stale entries: PASS")) << text;
+
+    // with no list every one of them fails the comparison
+    std::string empty = epoch::support::scratch("sky130_compare") + "/none.toml";
+    epoch::write_file_atomic(empty, "");
+    out.str("");
+    EXPECT_EQ(epoch::compare_kit(sky130(), {}, {}, empty, out), 1);
+    EXPECT_TRUE(contains(out.str(), "49 not listed")) << out.str();
+}
