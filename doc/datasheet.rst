@@ -105,6 +105,36 @@ For ngspice the same circuit is written with its devices renamed ``N...`` (OSDI 
 
 A garbled line, a missing subcircuit, an unknown model, a port that is neither input nor output and a net that reaches no device each stop the reader with the file and line.
 
+2.1 sky130_fd_sc_hd
+-------------------
+
+The second kit is described by ``config/sky130.toml``, and every command takes it with ``--config config/sky130.toml``. The kit has one library and no flavours, so its cells are named in full (``sky130_fd_sc_hd__inv_1``) and their files land in ``build/discover/`` and ``build/netlist/`` without a flavour folder. The configuration names the supply, bulk and device names that the reader uses in place of ASAP7's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key of ``[kit]``
+     - sky130_fd_sc_hd
+     - ASAP7 (unset)
+   * - ``power``, ``ground``
+     - VPWR, VGND
+     - VDD, VSS
+   * - ``bulks``
+     - VPB, VNB
+     - none
+   * - ``nmos``, ``pmos``
+     - ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8_hvt``
+     - ``nmos_*``, ``pmos_*``
+   * - ``device_scale``
+     - 1e-6 m a unit of ``w`` and ``l``
+     - none (M devices take ``nfin``)
+
+Its devices are ``X`` instances of the model subcircuits, with drain, gate, source and bulk in that order. The combined models set ``.option scale=1.0u``, so the netlist's ``w=650000u`` (0.65) is a 0.65 um device. The probe deck ``tests/cases/probes/sky130_device_scale.sp`` (ngspice 45 at commit 93edba6, cores 2 and 3, 19.3 s wall) runs ``sky130_fd_pr__nfet_01v8`` from the models' ``tt`` section at 25 C with 1.80 V on gate and drain. For ``w=650000u l=150000u`` the inner BSIM4 device reads back W = 6.5e-07 m and L = 1.5e-07 m and draws 296.14 uA, the same as with ``w=0.65 l=0.15``, and ``w=1.3`` draws 630.94 uA. The prepared netlist writes each ``X`` device with its nodes and model and with ``w`` and ``l`` as plain numbers in micrometres (``w=0.65 l=0.15``). A device that lacks ``w`` or ``l`` stops the reader, because the model wrapper would take its own default of 1 um without a message, and so do a size that is not a number above 0, a device that is not four nodes and an ``X`` instance that is neither a subcircuit of the netlist nor a listed device.
+
+A bulk pin must reach device bulks only. It is neither an input nor an output, so discovery sees the signal pins alone.
+
+A configuration without ``[sample]`` and ``[release]`` describes a kit for discovery and its comparison alone. It may leave out ``[flavours]``, ``osdi`` and ``lef``, and it must leave out every section that only the build reads. ``config/asap7.toml`` has both sets, so it still needs every section.
+
 3 Arc discovery
 ===============
 
@@ -175,6 +205,53 @@ In CI the comparison covers the six cells in three flavours. Twelve of the 18 ce
    * - FAx1 (each flavour)
      - The kit has seven timing groups on SN related to the output CON, which discovery does not find.
      - Discovery finds arcs from input ports. OpenSTA reads such groups with warning 1212 (timing group from output port), and no warning is allowed. FAx1's SN timing at unequal output loads is checked separately, and FAx1 stays out of the libraries while that check misses.
+
+3.3 sky130_fd_sc_hd against its kit
+------------------------------------
+
+``epoch-arcs --config config/sky130.toml compare-kit`` compares the nine sky130 cells with ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and takes its accepted differences from ``tests/cases/sky130_kit_differences.toml``. Pins, functions and the set of arcs agree for every cell. The kit writes every timing group without a ``when``. An arc of several sensitising states has one group there, and a non-unate arc has two, one ``positive_unate`` and one ``negative_unate``. All 49 differences come from that convention, and all are listed. The table gives discovery and the comparison per cell, from the run at commit 93edba6 on cores 2 and 3 (0.58 s wall).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - arcs (sensitising states), sense
+     - differences from the kit
+   * - inv_8, inv_1
+     - Y = !A
+     - A to Y (1), negative
+     - none
+   * - nand4_1
+     - Y = !A | !B | !C | !D
+     - A, B, C, D to Y (1 each), negative
+     - none
+   * - nand2_1
+     - Y = !A | !B
+     - A, B to Y (1 each), negative
+     - none
+   * - nor2_1
+     - Y = !A & !B
+     - A, B to Y (1 each), negative
+     - none
+   * - a211oi_1
+     - Y = (!A1 & !B1 & !C1) | (!A2 & !B1 & !C1)
+     - A1, A2 to Y (1 each), B1, C1 to Y (3 each), negative
+     - 6, a ``when`` group for each state of B1 and C1
+   * - maj3_1
+     - X = (A & B) | (A & C) | (B & C)
+     - A, B, C to X (2 each), positive
+     - 6, a ``when`` group for each state
+   * - xor2_1
+     - X = (A & !B) | (!A & B)
+     - A, B to X (2 each), non-unate
+     - 10, per arc two ``when`` groups, a default group that is ``non_unate`` where the kit's two are unate, and the kit's two groups of one condition
+   * - fa_1
+     - COUT = maj(A, B, CIN), SUM = A ^ B ^ CIN
+     - A, B, CIN to COUT (2 each), positive; to SUM (4 each), non-unate
+     - 27, as for maj3_1 on COUT and as for xor2_1 on SUM, with four ``when`` groups an arc
+
+Two of these cells differ from their ASAP7 counterparts by design, and discovery shows it. The kit has no inverting majority, so maj3_1 is positive-unate where MAJIxp5 is negative-unate. fa_1 drives COUT and SUM each from an inverter of its own, and neither output reaches a gate inside the cell (``Sky130Discovery.FullAdderOutputsDriveNoGateInside``), whereas FAx1's CON drives its SN stage. Its kit library therefore has no COUT to SUM groups. Whether fa_1 meets the timed-path bound at unequal output loads has not been measured yet.
 
 4 Characterisation
 ==================
