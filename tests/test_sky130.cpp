@@ -107,6 +107,8 @@ TEST(Sky130Config, LoadsWithoutTheBuildSections) {
     const NetlistRules& rules = config.netlist_rules;
     EXPECT_EQ(rules.power, "VPWR");
     EXPECT_EQ(rules.ground, "VGND");
+    EXPECT_EQ(rules.nwell, "VPB");
+    EXPECT_EQ(rules.pwell, "VNB");
     EXPECT_EQ(rules.bulks, (std::vector<std::string>{"VPB", "VNB"}));
     EXPECT_DOUBLE_EQ(rules.device_scale, 1e-6);
     EXPECT_EQ(rules.channel("sky130_fd_pr__nfet_01v8"), Channel::n);
@@ -151,7 +153,9 @@ TEST(Sky130Config, BuildSectionsWithoutASetOrAGarbledKitFail) {
 
     const std::vector<std::pair<std::string, std::string>> garbled = {
         {"ground       = \"VGND\"", "ground       = \"VPWR\""},
-        {"bulks        = [\"VPB\", \"VNB\"]", "bulks        = [\"VPB\", \"VGND\"]"},
+        {"pwell        = \"VNB\"", "pwell        = \"VGND\""},
+        {"pwell        = \"VNB\"", "pwell        = \"VPB\""},
+        {"pwell        = \"VNB\"", "pwell        = \"\""},
         {"device_scale = 1e-6", "device_scale = 0"},
         {"device_scale = 1e-6", "device_scale = \"1u\""},
         {"pmos         = [\"sky130_fd_pr__pfet_01v8_hvt\"]", "pmos         = [\"sky130_fd_pr__nfet_01v8\"]"},

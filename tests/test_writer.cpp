@@ -227,3 +227,45 @@ TEST(Writer, KitSlewIndexNamesATemplateOfTheLibrary) {
     }
     EXPECT_EQ(library.child("lu_table_template", "delay_template_7x7"), nullptr);
 }
+
+TEST(Writer, PowerGroundAndBiasPinsOfTheKit) {
+    std::string text = write_liberty(info(), {cell()});
+    EXPECT_NE(text.find("  voltage_map (VDD, 0.7);\n  voltage_map (VSS, 0);\n  input_threshold"), std::string::npos) << text;
+    EXPECT_NE(text.find("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n"), std::string::npos) << text;
+    EXPECT_EQ(text.find("related_bias_pin"), std::string::npos);
+    EXPECT_EQ(text.find("well"), std::string::npos);
+
+    LibraryInfo sky = info();
+    sky.pins = PgPins{"VPWR", "VGND", "VPB", "VNB"};
+    sky.vdd = 1.8;
+    text = write_liberty(sky, {cell()});
+    EXPECT_EQ(text.find("VDD"), std::string::npos) << text;
+    EXPECT_EQ(text.find("VSS"), std::string::npos) << text;
+    LibertyGroup library = parse_liberty(text, "written");
+    const LibertyGroup* group = library.child("cell", "AND2_TEST");
+    ASSERT_NE(group, nullptr);
+    struct Expected {
+        const char* pin;
+        const char* type;
+        const char* bias;
+    };
+    for (const Expected& each : {Expected{"VPWR", "primary_power", "VPB"}, Expected{"VGND", "primary_ground", "VNB"},
+                                 Expected{"VPB", "nwell", nullptr}, Expected{"VNB", "pwell", nullptr}}) {
+        SCOPED_TRACE(each.pin);
+        const LibertyGroup* pin = group->child("pg_pin", each.pin);
+        ASSERT_NE(pin, nullptr);
+        EXPECT_EQ(*pin->attribute("pg_type"), each.type);
+        EXPECT_EQ(*pin->attribute("voltage_name"), each.pin);
+        if (each.bias) EXPECT_EQ(*pin->attribute("related_bias_pin"), each.bias);
+        else EXPECT_EQ(*pin->attribute("physical_connection"), "device_layer");
+    }
+    for (const char* name : {"A", "B", "Y"}) {
+        const LibertyGroup* pin = group->child("pin", name);
+        ASSERT_NE(pin, nullptr) << name;
+        EXPECT_EQ(*pin->attribute("related_power_pin"), "VPWR") << name;
+        EXPECT_EQ(*pin->attribute("related_ground_pin"), "VGND") << name;
+    }
+    EXPECT_NE(text.find("  voltage_map (VPWR, 1.8);\n  voltage_map (VGND, 0);\n  voltage_map (VPB, 1.8);\n  voltage_map (VNB, 0);\n"),
+              std::string::npos)
+        << text;
+}

@@ -298,6 +298,7 @@ int main(int argc, char** argv) {
             return compare_kit(config, compare_cells, compare_flavours, differences_path.empty() ? config.differences : differences_path, std::cout);
 
         if (*netlist_command) {
+            if (config.flavours.empty()) netlist_flavour.clear();
             SpiceLibrary library = SpiceLibrary::read(config.netlist(netlist_flavour));
             std::cout << prepare_for_ngspice(library, cell_name(config, netlist_cell, netlist_flavour), config.netlist_rules);
             return 0;

@@ -131,7 +131,12 @@ Config Config::load(const std::string& path) {
     NetlistRules& rules = config.netlist_rules;
     if (kit.contains("power")) rules.power = need_string(kit, "power", at_kit);
     if (kit.contains("ground")) rules.ground = need_string(kit, "ground", at_kit);
-    if (kit.contains("bulks")) rules.bulks = need_strings(kit, "bulks", at_kit);
+    for (auto [key, name] : {std::pair{"nwell", &rules.nwell}, std::pair{"pwell", &rules.pwell}}) {
+        if (!kit.contains(key)) continue;
+        *name = need_string(kit, key, at_kit);
+        if (name->empty()) throw Error(at_kit + ": " + key + " must name a pin");
+        rules.bulks.push_back(*name);
+    }
     if (kit.contains("nmos")) rules.nmos = need_strings(kit, "nmos", at_kit);
     if (kit.contains("pmos")) rules.pmos = need_strings(kit, "pmos", at_kit);
     if (kit.contains("device_scale")) {
@@ -141,8 +146,9 @@ Config Config::load(const std::string& path) {
     if (rules.power.empty() || rules.ground.empty() || lower(rules.power) == lower(rules.ground))
         throw Error(at_kit + ": power and ground must be two ports");
     for (const std::string& bulk : rules.bulks)
-        if (bulk.empty() || lower(bulk) == lower(rules.power) || lower(bulk) == lower(rules.ground))
-            throw Error(at_kit + ": the bulk pin '" + bulk + "' is empty or a supply");
+        if (lower(bulk) == lower(rules.power) || lower(bulk) == lower(rules.ground))
+            throw Error(at_kit + ": the bias pin " + bulk + " is a supply");
+    if (!rules.nwell.empty() && lower(rules.nwell) == lower(rules.pwell)) throw Error(at_kit + ": nwell and pwell must be two pins");
     if (rules.nmos.empty() || rules.pmos.empty()) throw Error(at_kit + ": nmos and pmos must each name a device");
     for (const std::string& name : rules.pmos)
         if (rules.channel(name) != Channel::p) throw Error(at_kit + ": " + name + " is named as nmos and pmos at once");
@@ -466,7 +472,7 @@ std::vector<std::string> Config::flavour_names() const {
 }
 
 std::string Config::full_name(const std::string& cell, const std::string& flavour) const {
-    if (flavours.empty()) return cell;
+    if (flavour.empty()) return cell;
     return cell + flavour_infix + flavour;
 }
 

@@ -173,6 +173,7 @@ struct Config {
     std::vector<std::string> candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const;
     // every flavour by name, or one unnamed flavour for a kit without them
     std::vector<std::string> flavour_names() const;
+    // the kit's name of a cell in a flavour; the unnamed flavour keeps it as it is
     std::string full_name(const std::string& cell, const std::string& flavour) const;
     // INVx8_ASAP7_75t_R -> INVx8; a base name stays as it is
     static std::string base_name(const std::string& cell);

@@ -235,6 +235,7 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
     LibraryInfo info;
     info.name = target.name;
     info.corner = corner_name;
+    info.pins = PgPins{config.netlist_rules.power, config.netlist_rules.ground, config.netlist_rules.nwell, config.netlist_rules.pwell};
     info.header = kit.header();
     info.vdd = corner_supply(corner, kit.header());
     info.temperature = corner.temperature;

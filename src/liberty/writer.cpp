@@ -130,8 +130,11 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
     w.line(1, "pulling_resistance_unit : \"" + header.pulling_resistance_unit + "\";");
     w.line(1, "time_unit : \"" + header.time_unit + "\";");
     w.line(1, "voltage_unit : \"" + header.voltage_unit + "\";");
-    w.line(1, "voltage_map (VDD, " + number(info.vdd) + ");");
-    w.line(1, "voltage_map (VSS, 0);");
+    const PgPins& pins = info.pins;
+    w.line(1, "voltage_map (" + pins.power + ", " + number(info.vdd) + ");");
+    w.line(1, "voltage_map (" + pins.ground + ", 0);");
+    if (!pins.nwell.empty()) w.line(1, "voltage_map (" + pins.nwell + ", " + number(info.vdd) + ");");
+    if (!pins.pwell.empty()) w.line(1, "voltage_map (" + pins.pwell + ", 0);");
     w.line(1, "input_threshold_pct_fall : " + number(header.input_threshold_fall) + ";");
     w.line(1, "input_threshold_pct_rise : " + number(header.input_threshold_rise) + ";");
     w.line(1, "output_threshold_pct_fall : " + number(header.output_threshold_fall) + ";");
@@ -191,14 +194,19 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
         const CellTables& tables = view->tables;
         w.line(1, "cell (" + found.cell + ") {");
         w.line(2, "area : " + general(view->area, 8) + ";");
-        w.line(2, "pg_pin (VDD) {");
-        w.line(3, "pg_type : primary_power;");
-        w.line(3, "voltage_name : \"VDD\";");
-        w.line(2, "}");
-        w.line(2, "pg_pin (VSS) {");
-        w.line(3, "pg_type : primary_ground;");
-        w.line(3, "voltage_name : \"VSS\";");
-        w.line(2, "}");
+        auto pg_pin = [&](const std::string& pin, const char* type, const std::string& bias) {
+            if (pin.empty()) return;
+            w.line(2, "pg_pin (" + pin + ") {");
+            w.line(3, std::string("pg_type : ") + type + ";");
+            if (!bias.empty()) w.line(3, "related_bias_pin : " + bias + ";");
+            if (type == std::string("nwell") || type == std::string("pwell")) w.line(3, "physical_connection : device_layer;");
+            w.line(3, "voltage_name : \"" + pin + "\";");
+            w.line(2, "}");
+        };
+        pg_pin(pins.power, "primary_power", pins.nwell);
+        pg_pin(pins.ground, "primary_ground", pins.pwell);
+        pg_pin(pins.nwell, "nwell", "");
+        pg_pin(pins.pwell, "pwell", "");
 
         for (size_t o = 0; o < found.outputs.size(); ++o) {
             const std::string& output = found.outputs[o];
@@ -208,8 +216,8 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             w.line(2, "pin (" + output + ") {");
             w.line(3, "direction : output;");
             w.line(3, "function : \"" + found.functions[o] + "\";");
-            w.line(3, "related_power_pin : VDD;");
-            w.line(3, "related_ground_pin : VSS;");
+            w.line(3, "related_power_pin : " + pins.power + ";");
+            w.line(3, "related_ground_pin : " + pins.ground + ";");
             if (heaviest > 0) w.line(3, "max_capacitance : " + general(heaviest / header.capacitance_scale, 6) + ";");
             for (size_t a = 0; a < tables.arcs.size(); ++a) {
                 const ArcTables& arc = tables.arcs[a];
@@ -251,8 +259,8 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
                 if (arc.related == input) slowest_input = std::max(slowest_input, arc.states.front().cell_rise.slews.back());
             w.line(2, "pin (" + input + ") {");
             w.line(3, "direction : input;");
-            w.line(3, "related_power_pin : VDD;");
-            w.line(3, "related_ground_pin : VSS;");
+            w.line(3, "related_power_pin : " + pins.power + ";");
+            w.line(3, "related_ground_pin : " + pins.ground + ";");
             auto farads = [&](double value) { return fixed(value / header.capacitance_scale, 5); };
             w.line(3, "capacitance : " + farads(std::max(range.rise_greatest, range.fall_greatest)) + ";");
             w.line(3, "rise_capacitance : " + farads(range.rise_greatest) + ";");

@@ -13,9 +13,17 @@
 
 namespace epoch {
 
+// the kit's power and ground pins; the bias pins are empty where the
+// devices sit on the supplies
+struct PgPins {
+    std::string power = "VDD", ground = "VSS";
+    std::string nwell, pwell;
+};
+
 struct LibraryInfo {
     std::string name;          // epoch_arcs_R_ref_tt_0p70v_25c
     std::string corner;
+    PgPins pins;
     double vdd = 0;
     double temperature = 0;
     LibraryHeader header;      // units, thresholds and template of the kit

@@ -18,7 +18,8 @@ enum class Channel { n, p };
 struct NetlistRules {
     std::string power = "VDD";
     std::string ground = "VSS";
-    std::vector<std::string> bulks;      // reach device bulks alone, never signals
+    std::string nwell, pwell;            // bias pins, empty where the devices sit on the supplies
+    std::vector<std::string> bulks;      // the bias pins: they reach device bulks alone, never signals
     std::vector<std::string> nmos = {"nmos_*"};  // an M model or an X subcircuit; a final * takes any tail
     std::vector<std::string> pmos = {"pmos_*"};
     double device_scale = 0;             // metres per unit of an X device's w and l; 0 where the kit has none
