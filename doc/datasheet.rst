@@ -119,7 +119,7 @@ The second kit is described by ``config/sky130.toml``, and every command takes i
    * - ``power``, ``ground``
      - VPWR, VGND
      - VDD, VSS
-   * - ``bulks``
+   * - ``nwell``, ``pwell``
      - VPB, VNB
      - none
    * - ``nmos``, ``pmos``
@@ -131,7 +131,9 @@ The second kit is described by ``config/sky130.toml``, and every command takes i
 
 Its devices are ``X`` instances of the model subcircuits, with drain, gate, source and bulk in that order. The combined models set ``.option scale=1.0u``, so the netlist's ``w=650000u`` (0.65) is a 0.65 um device. The probe deck ``tests/cases/probes/sky130_device_scale.sp`` (ngspice 45 at commit 93edba6, cores 2 and 3, 19.3 s wall) runs ``sky130_fd_pr__nfet_01v8`` from the models' ``tt`` section at 25 C with 1.80 V on gate and drain. For ``w=650000u l=150000u`` the inner BSIM4 device reads back W = 6.5e-07 m and L = 1.5e-07 m and draws 296.14 uA, the same as with ``w=0.65 l=0.15``, and ``w=1.3`` draws 630.94 uA. The prepared netlist writes each ``X`` device with its nodes and model and with ``w`` and ``l`` as plain numbers in micrometres (``w=0.65 l=0.15``). A device that lacks ``w`` or ``l`` stops the reader, because the model wrapper would take its own default of 1 um without a message, and so do a size that is not a number above 0, a device that is not four nodes and an ``X`` instance that is neither a subcircuit of the netlist nor a listed device.
 
-A bulk pin must reach device bulks only. It is neither an input nor an output, so discovery sees the signal pins alone.
+A bias pin (``nwell`` or ``pwell``) must reach device bulks only. It is neither an input nor an output, so discovery sees the signal pins alone. The Liberty writer takes the same names: a library of this kit carries ``pg_pin`` groups VPWR (``primary_power``, bias VPB), VGND (``primary_ground``, bias VNB), VPB (``nwell``) and VNB (``pwell``), as the kit's own library does, and every signal pin relates to VPWR and VGND. ASAP7's libraries keep VDD and VSS alone.
+
+A prepared netlist of this kit runs in ngspice as it is written. The probe deck ``tests/cases/probes/sky130_nand2_prepared.sp`` (ngspice 45 at commit 3448984, cores 2 and 3, 20.3 s wall) sweeps the prepared ``sky130_fd_sc_hd__nand2_1`` with the models' ``tt`` section at 25 C and 1.80 V, VPB tied to VPWR and VNB to VGND. Y is 1.80 V in the three input states with a low input and 1.9e-08 V with both inputs high.
 
 A configuration without ``[sample]`` and ``[release]`` describes a kit for discovery and its comparison alone. It may leave out ``[flavours]``, ``osdi`` and ``lef``, and it must leave out every section that only the build reads. ``config/asap7.toml`` has both sets, so it still needs every section.
 
