@@ -9,6 +9,7 @@
 #include "base/text.h"
 #include "spice/cache.h"
 #include "spice/models.h"
+#include "spice/pool.h"
 #include "support.h"
 
 using namespace epoch;
@@ -119,4 +120,16 @@ TEST(Cache, StoreAndFindRoundTrip) {
     EXPECT_EQ(*found, "@point 0 0\n@done\n");
     for (const auto& entry : std::filesystem::recursive_directory_iterator(std::filesystem::path(cache.path(digest)).parent_path()))
         EXPECT_EQ(entry.path().string().find(".tmp."), std::string::npos) << entry.path();
+}
+
+// keys of today's decks
+
+TEST(Cache, AsapDeckKeyIsPinned) {
+    std::map<std::string, std::string> cards = {
+        {"nmos_rvt", ".model nmos_rvt nmos level=72\n+ hfin = 3.2e-08"},
+        {"pmos_rvt", ".model pmos_rvt pmos level=72\n+ hfin = 3.2e-08"},
+    };
+    EXPECT_EQ(deck_digest(deck_r, cards_named(deck_r, cards), simulator()), "54d3d369381c61e60e4124694c02cd2e244f7cc3a12911faf3227ece48c19729");
+    EXPECT_EQ(Pool::spiceinit_text("/kit/bsimcmg.osdi"),
+              "* epoch-arcs worker start-up\nosdi /kit/bsimcmg.osdi\nset num_threads=1\nset noaskquit\n");
 }
