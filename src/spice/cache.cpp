@@ -50,7 +50,7 @@ Simulator Simulator::probe(const std::string& spiceinit, const std::string& osdi
         throw Error("ngspice -v printed no version: " + simulator.version_text.substr(0, 200));
     simulator.binary_digest = sha256_file(binary);
     simulator.spiceinit = spiceinit;
-    simulator.osdi_digest = sha256_file(osdi_path);
+    simulator.osdi_digest = osdi_path.empty() ? "none" : sha256_file(osdi_path);
     find_on_path(simulator.launch.front());
     return simulator;
 }
@@ -73,9 +73,11 @@ std::string canonical_deck(const std::string& deck) {
     return out;
 }
 
-std::string deck_digest(const std::string& deck, const std::map<std::string, std::string>& cards, const Simulator& simulator) {
+namespace {
+
+std::string digest_of(const std::string& deck, const std::string& models, const Simulator& simulator) {
     std::string parts = "deck " + sha256_hex(canonical_deck(deck)) + "\n";
-    for (const auto& [name, card] : cards) parts += "model " + name + " " + sha256_hex(card) + "\n";
+    parts += models;
     parts += "osdi " + simulator.osdi_digest + "\n";
     parts += "ngspice -v " + sha256_hex(simulator.version_text) + "\n";
     parts += "ngspice binary " + simulator.binary_digest + "\n";
@@ -84,6 +86,22 @@ std::string deck_digest(const std::string& deck, const std::map<std::string, std
     for (const std::string& word : simulator.launch) launch += word + " ";
     parts += "launch " + sha256_hex(launch) + "\n";
     return sha256_hex(parts);
+}
+
+}  // namespace
+
+std::string deck_digest(const std::string& deck, const std::map<std::string, std::string>& cards, const Simulator& simulator) {
+    std::string models;
+    for (const auto& [name, card] : cards) models += "model " + name + " " + sha256_hex(card) + "\n";
+    return digest_of(deck, models, simulator);
+}
+
+std::string section_deck_digest(const std::string& deck, const std::vector<ModelFile>& files, const Simulator& simulator) {
+    if (files.empty()) throw Error("a deck that loads a library section needs the section's files");
+    std::string models;
+    for (const ModelFile& file : files)
+        models += "model file " + file.name + " " + (file.section.empty() ? "whole" : "section " + file.section) + " " + file.digest + "\n";
+    return digest_of(deck, models, simulator);
 }
 
 std::string Cache::path(const std::string& digest) const { return folder_ + "/" + digest.substr(0, 2) + "/" + digest + ".out"; }

@@ -8,13 +8,15 @@
 #include <string>
 #include <vector>
 
+#include "spice/library.h"
+
 namespace epoch {
 
 struct Simulator {
     std::string version_text;   // the whole output of ngspice -v
     std::string binary_digest;  // SHA-256 of the ngspice binary
     std::string spiceinit;      // the workers' start-up file
-    std::string osdi_digest;    // SHA-256 of the compiled device model
+    std::string osdi_digest;    // SHA-256 of the compiled device model, or none
 
     // ngspice writes errors unbuffered and echoes through a buffer, so its
     // output is line-buffered to keep the two in the order they happened;
@@ -29,6 +31,9 @@ std::string canonical_deck(const std::string& deck);
 
 // deck, the model cards it names, and the simulator
 std::string deck_digest(const std::string& deck, const std::map<std::string, std::string>& cards, const Simulator& simulator);
+
+// deck, every text its library section reads, and the simulator
+std::string section_deck_digest(const std::string& deck, const std::vector<ModelFile>& files, const Simulator& simulator);
 
 // The raw output is stored, not parsed figures, so that a corrected
 // parser reads every entry afresh.

@@ -18,16 +18,35 @@
 #include "base/error.h"
 #include "base/process.h"
 #include "base/text.h"
+#include "spice/library.h"
 #include "spice/models.h"
 
 namespace epoch {
 
-std::string Pool::spiceinit_text(const std::string& osdi_path) {
-    return "* epoch-arcs worker start-up\n"
-           "osdi " + osdi_path + "\n"
-           "set num_threads=1\n"
-           "set noaskquit\n";
+std::string Pool::spiceinit_text(const std::string& osdi_path, const std::vector<std::string>& startup_lines) {
+    std::string text = "* epoch-arcs worker start-up\n";
+    if (!osdi_path.empty()) text += "osdi " + osdi_path + "\n";
+    for (const std::string& line : startup_lines) {
+        if (line.find('\n') != std::string::npos) throw Error("a start-up line holds a line break: '" + line + "'");
+        text += line + "\n";
+    }
+    return text + "set num_threads=1\n"
+                  "set noaskquit\n";
 }
+
+namespace {
+
+std::map<std::string, std::string> settings_cards(const PoolSettings& settings) {
+    if (!settings.model_section.empty()) return {};
+    return read_model_cards(settings.model_text, settings.model_source);
+}
+
+std::vector<ModelFile> settings_files(const PoolSettings& settings) {
+    if (settings.model_section.empty()) return {};
+    return section_files(settings.model_source, settings.model_section);
+}
+
+}  // namespace
 
 FolderLock::FolderLock(const std::string& folder) {
     std::string lock = folder + "/lock";
@@ -47,8 +66,9 @@ FolderLock::~FolderLock() {
 
 Pool::Pool(PoolSettings settings)
     : settings_(std::move(settings)),
-      simulator_(Simulator::probe(spiceinit_text(settings_.osdi_path), settings_.osdi_path)),
-      cards_(read_model_cards(settings_.model_text, settings_.model_source)),
+      simulator_(Simulator::probe(spiceinit_text(settings_.osdi_path, settings_.startup_lines), settings_.osdi_path)),
+      cards_(settings_cards(settings_)),
+      section_files_(settings_files(settings_)),
       cache_(settings_.cache_folder) {
     if (settings_.workers < 1) throw Error("the pool needs one worker or more");
     for (int worker = 0; worker < settings_.workers; ++worker) {
@@ -61,7 +81,10 @@ Pool::Pool(PoolSettings settings)
     }
 }
 
-std::string Pool::digest(const Job& job) const { return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_); }
+std::string Pool::digest(const Job& job) const {
+    if (!section_files_.empty()) return section_deck_digest(job.deck, section_files_, simulator_);
+    return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_);
+}
 
 std::string Pool::simulate(int worker, const Job& job, double& cpu_seconds) const {
     std::string folder = settings_.runs_folder + "/worker-" + std::to_string(worker + 1);

@@ -31,9 +31,11 @@ struct PoolSettings {
     std::string cache_folder;  // build/cache
     int workers = 2;
     int max_points = 64;
-    std::string osdi_path;
+    std::string osdi_path;     // empty where the kit needs no OSDI model
     std::string model_text;    // the model file the decks include
     std::string model_source;
+    std::string model_section;              // with it, model_source is a library read by section
+    std::vector<std::string> startup_lines; // the kit's own ngspice start-up settings
 };
 
 struct PoolTotals {
@@ -88,12 +90,13 @@ public:
     int workers() const { return settings_.workers; }
     std::string digest(const Job& job) const;
 
-    static std::string spiceinit_text(const std::string& osdi_path);
+    static std::string spiceinit_text(const std::string& osdi_path, const std::vector<std::string>& startup_lines = {});
 
 private:
     PoolSettings settings_;
     Simulator simulator_;
     std::map<std::string, std::string> cards_;
+    std::vector<ModelFile> section_files_;
     Cache cache_;
     PoolTotals totals_;
     std::vector<FolderLock> locks_;
