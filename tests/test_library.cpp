@@ -224,12 +224,22 @@ TEST(LibraryPool, SectionPoolKeysBySectionFiles) {
     settings.runs_folder = folder + "/runs";
     settings.cache_folder = folder + "/cache";
     settings.model_source = folder + "/lib.spice";
-    settings.model_section = "tt";
+    settings.model_sections = {"tt", "ff"};
     settings.startup_lines = {"set ngbehavior=hsa"};
     Pool pool(settings);
     Job job;
+    job.name = "test deck";
     job.deck = deck;
+    job.section = "tt";
     EXPECT_EQ(pool.digest(job), section_deck_digest(deck, section_files(folder + "/lib.spice", "tt"), pool.simulator()));
+    job.section = "ff";
+    EXPECT_EQ(pool.digest(job), section_deck_digest(deck, section_files(folder + "/lib.spice", "ff"), pool.simulator()));
+
+    // a deck must name a section the pool reads
+    job.section = "ss";
+    EXPECT_THROW(pool.digest(job), Error);
+    job.section = "";
+    EXPECT_THROW(pool.digest(job), Error);
     EXPECT_EQ(pool.simulator().osdi_digest, "none");
     EXPECT_EQ(read_file(folder + "/runs/worker-1/.spiceinit"), Pool::spiceinit_text("", {"set ngbehavior=hsa"}));
 }
@@ -248,5 +258,7 @@ TEST(LibraryPool, AsapPoolKeysByNamedCards) {
     auto cards = cards_named(job.deck, read_model_cards(settings.model_text, settings.model_source));
     ASSERT_EQ(cards.size(), 1u);
     EXPECT_EQ(pool.digest(job), deck_digest(job.deck, cards, pool.simulator()));
+    job.section = "tt";
+    EXPECT_THROW(pool.digest(job), Error);
     EXPECT_EQ(pool.simulator().spiceinit, Pool::spiceinit_text(settings.osdi_path));
 }

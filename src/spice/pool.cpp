@@ -37,13 +37,17 @@ std::string Pool::spiceinit_text(const std::string& osdi_path, const std::vector
 namespace {
 
 std::map<std::string, std::string> settings_cards(const PoolSettings& settings) {
-    if (!settings.model_section.empty()) return {};
+    if (!settings.model_sections.empty()) return {};
     return read_model_cards(settings.model_text, settings.model_source);
 }
 
-std::vector<ModelFile> settings_files(const PoolSettings& settings) {
-    if (settings.model_section.empty()) return {};
-    return section_files(settings.model_source, settings.model_section);
+std::map<std::string, std::vector<ModelFile>> settings_files(const PoolSettings& settings) {
+    std::map<std::string, std::vector<ModelFile>> files;
+    for (const std::string& section : settings.model_sections) {
+        if (files.count(lower(section))) throw Error(settings.model_source + ": section " + section + " is given twice");
+        files[lower(section)] = section_files(settings.model_source, section);
+    }
+    return files;
 }
 
 }  // namespace
@@ -82,8 +86,14 @@ Pool::Pool(PoolSettings settings)
 }
 
 std::string Pool::digest(const Job& job) const {
-    if (!section_files_.empty()) return section_deck_digest(job.deck, section_files_, simulator_);
-    return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_);
+    if (section_files_.empty()) {
+        if (!job.section.empty()) throw Error(job.name + ": the deck loads section " + job.section + ", but the pool reads no library");
+        return deck_digest(job.deck, cards_named(job.deck, cards_), simulator_);
+    }
+    auto files = section_files_.find(lower(job.section));
+    if (files == section_files_.end())
+        throw Error(job.name + ": the deck loads section '" + job.section + "', which the pool does not read from " + settings_.model_source);
+    return section_deck_digest(job.deck, files->second, simulator_);
 }
 
 std::string Pool::simulate(int worker, const Job& job, double& cpu_seconds) const {

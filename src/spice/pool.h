@@ -16,6 +16,7 @@ struct Job {
     std::string name;    // cell, arc and state, for messages
     std::string deck;    // whole deck, netlist inline
     int points = 0;      // table points the deck sweeps
+    std::string section; // library section the deck loads, where the pool reads by section
     // throws when the output is unusable; only outputs that pass are cached
     std::function<void(const std::string& output)> check;
 };
@@ -34,7 +35,7 @@ struct PoolSettings {
     std::string osdi_path;     // empty where the kit needs no OSDI model
     std::string model_text;    // the model file the decks include
     std::string model_source;
-    std::string model_section;              // with it, model_source is a library read by section
+    std::vector<std::string> model_sections; // with them, model_source is a library read by section
     std::vector<std::string> startup_lines; // the kit's own ngspice start-up settings
 };
 
@@ -96,7 +97,7 @@ private:
     PoolSettings settings_;
     Simulator simulator_;
     std::map<std::string, std::string> cards_;
-    std::vector<ModelFile> section_files_;
+    std::map<std::string, std::vector<ModelFile>> section_files_;
     Cache cache_;
     PoolTotals totals_;
     std::vector<FolderLock> locks_;
