@@ -12,6 +12,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "spice/deck.h"
+#include "spice/library.h"
 #include "spice/measure.h"
 #include "spice/models.h"
 
@@ -266,6 +267,84 @@ double measured_threshold(const std::string& output, const ThresholdSweep& sweep
         throw Error(label + ": the sweep runs from " + volts(points.front().vgs) + " to " + volts(points.back().vgs) + ", not from 0 to " +
                     volts(sweep.stop));
     return fit_threshold(points, sweep.current, label);
+}
+
+// ---------------------------------------------------------------------------
+// subcircuit device
+// ---------------------------------------------------------------------------
+
+double device_current(const DeviceSweep& sweep) {
+    if (!(sweep.width > 0) || !(sweep.length > 0) || !std::isfinite(sweep.width / sweep.length))
+        throw Error(sweep.device + ": the width and length must be above 0");
+    return current_per_square * sweep.width / sweep.length;
+}
+
+ThresholdSweep device_threshold_sweep(const DeviceSweep& sweep) {
+    ThresholdSweep out;
+    out.model = sweep.device;
+    out.process = sweep.section;
+    out.temperature = sweep.temperature;
+    out.length = sweep.length * sweep.scale;
+    out.vds = sweep.vds;
+    out.stop = sweep.stop;
+    out.step = sweep.step;
+    out.current = device_current(sweep);
+    return out;
+}
+
+Job device_threshold_job(const std::string& decks_folder, const DeviceSweep& sweep) {
+    ThresholdSweep plain = device_threshold_sweep(sweep);
+    std::string label = threshold_label(plain);
+    std::vector<std::string> words = split_words(sweep.device);
+    if (words.size() != 1 || words.front() != sweep.device) throw Error(label + ": the device name must be one word");
+    if (!std::isfinite(sweep.temperature)) throw Error(label + ": no temperature");
+    if (!(sweep.scale > 0)) throw Error(label + ": the instance scale must be above 0");
+    if (!(sweep.vds > 0)) throw Error(label + ": |Vds| must be above 0");
+    if (!(sweep.step > 0) || !(sweep.stop > sweep.step)) throw Error(label + ": the sweep must step above 0 and stop above one step");
+
+    std::map<std::string, std::string> values = {
+        {"models", section_load_line(sweep.library, sweep.section)},
+        {"temp",   deck_number(sweep.temperature)},
+        {"device", sweep.device},
+        {"width",  deck_number(sweep.width)},
+        {"length", deck_number(sweep.length)},
+        {"vds",    deck_number(sweep.vds)},
+        {"stop",   deck_number(sweep.stop)},
+        {"step",   deck_number(sweep.step)},
+    };
+    Job job;
+    job.name = label;
+    job.deck = fill_template(load_template(decks_folder, "vth_device.sp"), values, decks_folder + "/vth_device.sp");
+    job.points = 1;
+    job.section = sweep.section;
+    job.check = [sweep](const std::string& output) { measured_device_threshold(output, sweep); };
+    return job;
+}
+
+double reported_scale(const std::string& output, const std::string& label) {
+    const std::string marker = "scale is set to ";
+    double found = 0;
+    for (const std::string& raw : split(output, '\n')) {
+        std::string line = lower(trim(raw));
+        size_t at = line.find(marker);
+        if (!starts_with(line, "option scale") || at == std::string::npos) continue;
+        std::vector<std::string> words = split_words(line.substr(at + marker.size()));
+        double value = 0;
+        if (words.empty() || !parse_number(words.front(), value) || !(value > 0)) throw Error(label + ": garbled line '" + trim(raw) + "'");
+        if (found > 0 && value != found) throw Error(label + ": ngspice reports two instance scales, " + general(found, 6) + " and " + general(value, 6));
+        found = value;
+    }
+    return found > 0 ? found : 1.0;
+}
+
+double measured_device_threshold(const std::string& output, const DeviceSweep& sweep) {
+    ThresholdSweep plain = device_threshold_sweep(sweep);
+    std::string label = threshold_label(plain);
+    double scale = reported_scale(output, label);
+    if (std::abs(scale - sweep.scale) > 1e-9 * sweep.scale)
+        throw Error(label + ": ngspice scales instances by " + general(scale, 6) + ", not by the " + general(sweep.scale, 6) +
+                    " that the width and length are given in");
+    return measured_threshold(output, plain);
 }
 
 }  // namespace epoch

@@ -57,4 +57,40 @@ double fit_threshold(const std::vector<SweepPoint>& points, double current, cons
 // the output read, checked to cover exactly the sweep asked for, and fitted
 double measured_threshold(const std::string& output, const ThresholdSweep& sweep);
 
+// ---------------------------------------------------------------------------
+// subcircuit device in a library section
+// ---------------------------------------------------------------------------
+
+// Width and length are in the kit's instance units, which its library sets
+// with .option scale; volts and degrees C elsewhere.
+struct DeviceSweep {
+    std::string library;         // model file read by section
+    std::string section;
+    std::string device;          // PMOS subcircuit
+    double width       = 0;
+    double length      = 0;
+    double scale       = 1e-6;   // metres per instance unit
+    double temperature = 100;
+    double vds         = 0.05;
+    double stop        = 0;
+    double step        = 0.5e-3;
+};
+
+// 100 nA x W / L in amperes
+double device_current(const DeviceSweep& sweep);
+
+// the same sweep in the form that the reader and the fit take
+ThresholdSweep device_threshold_sweep(const DeviceSweep& sweep);
+
+// decks/vth_device.sp for one section, loading it once
+Job device_threshold_job(const std::string& decks_folder, const DeviceSweep& sweep);
+
+// the instance scale that ngspice reports, 1 where it reports none; two
+// different reports fail
+double reported_scale(const std::string& output, const std::string& label);
+
+// the output read and fitted; a scale other than the sweep's fails, since
+// the width and length would then not be what was asked for
+double measured_device_threshold(const std::string& output, const DeviceSweep& sweep);
+
 }  // namespace epoch

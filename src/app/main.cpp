@@ -14,6 +14,7 @@
 #include "flow/compare_kit.h"
 #include "flow/derate_before.h"
 #include "flow/derate_flow.h"
+#include "flow/device_threshold.h"
 #include "flow/fanout_flow.h"
 #include "flow/ring_flow.h"
 #include "flow/flow.h"
@@ -191,7 +192,20 @@ int main(int argc, char** argv) {
     compare_command->add_option("--differences", differences_path, "known and accepted differences")->capture_default_str();
 
     // threshold, age, pairing, second-route
-    auto* threshold_command = app.add_subcommand("threshold", "constant-current threshold of every PMOS flavour at FF, TT and SS and 100 C");
+    auto* threshold_command = app.add_subcommand("threshold", "constant-current threshold of every PMOS flavour at FF, TT and SS and 100 C, "
+                                                              "or with --library of one subcircuit PMOS per library section");
+    DeviceThresholds device_thresholds;
+    std::string startup_path;
+    auto* library_option = threshold_command->add_option("--library", device_thresholds.sweep.library, "model library read by section");
+    threshold_command->add_option("--section", device_thresholds.sections, "library sections, one deck each")->needs(library_option);
+    threshold_command->add_option("--device", device_thresholds.sweep.device, "PMOS subcircuit")->needs(library_option);
+    threshold_command->add_option("--width", device_thresholds.sweep.width, "W in the kit's instance units")->needs(library_option);
+    threshold_command->add_option("--length", device_thresholds.sweep.length, "L in the kit's instance units")->needs(library_option);
+    threshold_command->add_option("--scale", device_thresholds.sweep.scale, "metres per instance unit, the kit's .option scale")
+        ->capture_default_str()->needs(library_option);
+    threshold_command->add_option("--stop", device_thresholds.sweep.stop, "end of the |Vgs| sweep in volts")->needs(library_option);
+    threshold_command->add_option("--temperature", device_thresholds.sweep.temperature, "degrees C")->capture_default_str()->needs(library_option);
+    threshold_command->add_option("--startup", startup_path, "the kit's ngspice start-up file")->needs(library_option);
     auto* age_command = app.add_subcommand("age", "aged netlists of one flavour and corner, or with --report the ageing model's figures");
     std::string age_flavour, age_corner, age_output, age_run;
     std::vector<std::string> age_cells, age_probabilities;
@@ -314,6 +328,17 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        if (*threshold_command && !device_thresholds.sweep.library.empty()) {
+            DeviceThresholds settings = device_thresholds;
+            settings.sweep.library = expand_environment(settings.sweep.library);
+            if (!startup_path.empty()) settings.startup_lines = read_startup_lines(expand_environment(startup_path));
+            settings.workers = config.workers;
+            settings.max_points = config.max_points;
+            for (const SectionThreshold& threshold : device_threshold_stage(settings, paths))
+                std::cout << settings.sweep.device << " " << threshold.section << " " << fixed(threshold.vth * 1e3, 3) << " mV at "
+                          << fixed(threshold.current * 1e9, 1) << " nA, " << general(settings.sweep.temperature, 6) << " C" << std::endl;
+            return 0;
+        }
         if (*threshold_command) {
             PoolTotals totals;
             for (const Threshold& threshold : threshold_stage(config, paths, &totals))
