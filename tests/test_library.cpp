@@ -27,7 +27,7 @@ Simulator simulator() {
     return s;
 }
 
-const char* deck = "* deck\n.lib \"lib.spice\" tt\nx1 d g 0 0 pfet w=1 l=0.15\n";
+const char* deck = "* deck\n.lib \"/models/lib.spice\" tt\nx1 d g 0 0 pfet w=1 l=0.15\n";
 
 // a two-section library in the kit's layout
 std::string library_tree(const std::string& name) {
@@ -187,6 +187,7 @@ TEST(Library, LoadLine) {
     EXPECT_EQ(section_load_line("/pdk/sky130.lib.spice", "tt"), ".lib \"/pdk/sky130.lib.spice\" tt");
     EXPECT_THROW(section_load_line("/pdk/a\"b.spice", "tt"), Error);
     EXPECT_THROW(section_load_line("/pdk/sky130.lib.spice", "t t"), Error);
+    EXPECT_THROW(section_load_line("pdk/sky130.lib.spice", "tt"), Error);
 }
 
 // the kit's library
@@ -229,13 +230,17 @@ TEST(LibraryPool, SectionPoolKeysBySectionFiles) {
     Pool pool(settings);
     Job job;
     job.name = "test deck";
-    job.deck = deck;
+    job.deck = section_load_line(settings.model_source, "tt") + "\nx1 d g 0 0 pfet w=1 l=0.15\n";
     job.section = "tt";
-    EXPECT_EQ(pool.digest(job), section_deck_digest(deck, section_files(folder + "/lib.spice", "tt"), pool.simulator()));
-    job.section = "ff";
-    EXPECT_EQ(pool.digest(job), section_deck_digest(deck, section_files(folder + "/lib.spice", "ff"), pool.simulator()));
+    EXPECT_EQ(pool.digest(job), section_deck_digest(job.deck, section_files(folder + "/lib.spice", "tt"), pool.simulator()));
+    job.section = "TT";
+    EXPECT_EQ(pool.digest(job), section_deck_digest(job.deck, section_files(folder + "/lib.spice", "tt"), pool.simulator()));
 
-    // a deck must name a section the pool reads
+    // a deck must load the section it names, and one the pool reads
+    job.section = "ff";
+    EXPECT_THROW(pool.digest(job), Error);
+    job.deck = section_load_line(settings.model_source, "ff") + "\nx1 d g 0 0 pfet w=1 l=0.15\n";
+    EXPECT_EQ(pool.digest(job), section_deck_digest(job.deck, section_files(folder + "/lib.spice", "ff"), pool.simulator()));
     job.section = "ss";
     EXPECT_THROW(pool.digest(job), Error);
     job.section = "";

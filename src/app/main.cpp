@@ -330,7 +330,7 @@ int main(int argc, char** argv) {
 
         if (*threshold_command && !device_thresholds.sweep.library.empty()) {
             DeviceThresholds settings = device_thresholds;
-            settings.sweep.library = expand_environment(settings.sweep.library);
+            settings.sweep.library = std::filesystem::absolute(expand_environment(settings.sweep.library)).lexically_normal().string();
             if (!startup_path.empty()) settings.startup_lines = read_startup_lines(expand_environment(startup_path));
             settings.workers = config.workers;
             settings.max_points = config.max_points;

@@ -145,6 +145,8 @@ std::vector<ModelFile> section_files(const std::string& library, const std::stri
 
 std::string section_load_line(const std::string& library, const std::string& section) {
     if (library.find('"') != std::string::npos) throw Error(library + ": a model path may not hold a quote");
+    // decks run in the worker folders, where a relative path means something else
+    if (!fs::path(library).is_absolute()) throw Error(library + ": a deck loads its library by an absolute path");
     if (split_words(section).size() != 1) throw Error(library + ": the section must be one word, not '" + section + "'");
     return ".lib \"" + library + "\" " + section;
 }

@@ -93,6 +93,12 @@ std::string Pool::digest(const Job& job) const {
     auto files = section_files_.find(lower(job.section));
     if (files == section_files_.end())
         throw Error(job.name + ": the deck loads section '" + job.section + "', which the pool does not read from " + settings_.model_source);
+
+    // the files digested must be those the deck loads
+    std::string load = lower(section_load_line(settings_.model_source, job.section));
+    bool loads = false;
+    for (const std::string& line : split(job.deck, '\n')) loads = loads || lower(trim(line)) == load;
+    if (!loads) throw Error(job.name + ": the deck does not load section " + job.section + " of " + settings_.model_source);
     return section_deck_digest(job.deck, files->second, simulator_);
 }
 
