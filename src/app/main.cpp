@@ -330,6 +330,13 @@ int main(int argc, char** argv) {
 
         if (*threshold_command && !device_thresholds.sweep.library.empty()) {
             DeviceThresholds settings = device_thresholds;
+            std::string missing;
+            if (settings.sections.empty()) missing += " --section";
+            if (settings.sweep.device.empty()) missing += " --device";
+            if (!(settings.sweep.width > 0)) missing += " --width";
+            if (!(settings.sweep.length > 0)) missing += " --length";
+            if (!(settings.sweep.stop > 0)) missing += " --stop";
+            if (!missing.empty()) throw Error("threshold --library needs" + missing);
             settings.sweep.library = std::filesystem::absolute(expand_environment(settings.sweep.library)).lexically_normal().string();
             if (!startup_path.empty()) settings.startup_lines = read_startup_lines(expand_environment(startup_path));
             settings.workers = config.workers;
