@@ -68,7 +68,8 @@ public:
 
         std::error_code error;
         if (!fs::is_regular_file(file, error)) throw Error(from + ": no model file " + file.string());
-        std::vector<std::string> lines = split(read_file(file.string()), '\n');
+        std::string text = read_file(file.string());
+        std::vector<std::string> lines = split(text, '\n');
 
         ModelFile entry;
         entry.name = file.lexically_relative(folder_).string();
@@ -123,8 +124,6 @@ public:
         if (inside) throw Error(file.string() + ": a section is left open at the end of the file");
         if (!section.empty() && !found) throw Error(from + ": " + file.string() + " has no section " + section);
 
-        std::string text;
-        for (const std::string& raw : lines) text += raw + "\n";
         files[slot].digest = sha256_hex(section.empty() ? text : part);
     }
 
