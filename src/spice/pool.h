@@ -35,8 +35,8 @@ struct PoolSettings {
     std::string osdi_path;     // empty where the kit needs no OSDI model
     std::string model_text;    // the model file the decks include
     std::string model_source;
-    std::vector<std::string> model_sections; // with them, model_source is a library read by section
-    std::vector<std::string> startup_lines; // the kit's own ngspice start-up settings
+    std::vector<std::string> model_sections;  // with them, model_source is a library read by section
+    std::vector<std::string> startup_lines;   // the kit's own ngspice start-up settings
 };
 
 struct PoolTotals {
