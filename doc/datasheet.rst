@@ -505,6 +505,37 @@ The FF and SS cards' own currents matter at this precision. Read at TT's 352.5 n
 
 A second simulation checks one point: an operating point of the pmos_rvt device with \|Vgs\| at the fitted threshold draws the sweep's current within 0.5% (``ThresholdKit.OperatingPointAtTheFittedThresholdDrawsTheCurrent``), and the same holds for pmos_rvt at FF and SS with each card's own current (375.01 and 330.01 nA drawn, ``ThresholdKit.RvtFastBelowTypicalBelowSlow``). The fit also agrees with a straight-line interpolation of log \|Id\| between the bracketing points within 1 mV in every flavour (``ThresholdKit.FlavoursFallFromRvtToSlvt``).
 
+5.1.1 Threshold of the sky130 PMOS
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A BSIM4 card has no HFIN or TFIN, and the hvt threshold lies above ASAP7's 0.70 V sweep end (design review V4). ``decks/vth_device.sp`` therefore sweeps one ``sky130_fd_pr__pfet_01v8_hvt`` instance of W = 1 um and L = 0.15 um in \|Vgs\| from 0 to the kit's 1.80 V in 0.5 mV steps at \|Vds\| = 50 mV and 100 C, one deck a library section that loads the section once (``.lib "<file>" <section>``). The threshold is the \|Vgs\| at which \|Id\| reaches 100 nA x W / L, 666.7 nA. The kit's models set ``.option scale=1.0u`` (``libs.tech/combined/corners/all.spice``), so the deck writes ``w=1 l=0.15``, and the deck's output must report that scale or the run fails. ``[threshold]`` of ``config/sky130.toml`` gives the device, sections, W, L, sweep end and temperature, and ``epoch-arcs --config config/sky130.toml threshold`` runs them. The cache key of a section's deck covers every file that the section reads, followed through ``.include`` and ``.lib``, so a changed file re-runs only the decks of the sections that read it; in a copy of the kit a change to ``parameters_fet_ff.spice`` re-ran only ff, and one to ``models_fet.spice``, which every section reads, re-ran both sections tried. ASAP7's keys are unchanged (``Cache.AsapDeckKeyIsPinned``).
+
+The table gives the five thresholds from ``epoch-arcs --config config/sky130.toml threshold`` (cores 6 and 7, 57.0 s with a cold cache, 2026-12-21, while CI shared the machine) beside the figures measured while planning. ``DeviceThresholdKit.HvtCrossesInEverySection`` holds each within 1 mV of the plan, checks ff < tt < ss and fs < tt < sf, and runs an operating point at tt's threshold, which draws 666.67 nA within 0.5%; the same sweep ending at ASAP7's 0.70 V fails at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - threshold at 100 C
+     - planning figure
+   * - tt
+     - 747.432 mV
+     - 0.747 V
+   * - ff
+     - 667.652 mV
+     - 0.668 V
+   * - ss
+     - 827.545 mV
+     - 0.828 V
+   * - sf
+     - 839.785 mV
+     - 0.840 V
+   * - fs
+     - 641.301 mV
+     - 0.641 V
+
+Loading a section took 13.9 to 16.7 s of a one-point run here under a load average of about 17, against about 3.4 s measured while planning, so a sky130 deck must carry many points.
+
 5.2 Stress and recovery law
 ---------------------------
 

@@ -600,3 +600,38 @@ Writing the HDM- and IDM-aged libraries of the kit's FF and SS corners, checking
      - medium
      - Fixed. ``epoch-arcs release-configs`` also holds ``sample-fresh``, ``sample-ss-fresh``, ``sample-aged`` and ``sample-ss-aged`` to ``[sample]`` by the release's rules, read for R. Every sample corner must stand in exactly one configuration of its age, and each configuration must list the cells that ``[sample.cells_at]`` builds at its corners. Because CI runs them without ``-D``, a sample configuration with a ``[vars] flavour`` must default to the sample's flavour.
      - ``epoch-arcs release-configs`` in CI, ``SampleConfigs.ProjectFilesAgree``, ``SampleConfigs.CornerInNoConfigurationIsNamed``, ``SampleConfigs.CornerInTwoConfigurationsIsNamedInEitherOrder``, ``SampleConfigs.CellsOtherThanTheCornersBuildFail``, ``SampleConfigs.ConditionsAndLibraryAreTheCorners``, ``SampleConfigs.FreshCornerWithANetlistOrAgedWithoutFails``, ``SampleConfigs.FlavouredConfigurationMustDefaultToTheSamplesFlavour``, ``SampleConfigs.UnflavouredConfigurationOfASampleOfTwoFlavoursFails`` and ``SampleConfigs.MissingOrUnreadableFileFails``.
+
+14 Findings while starting the second kit
+=========================================
+
+Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with the kit and sweeping its PMOS threshold showed the cases below. Its libraries are not built yet; each case that bears on them stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - Y1
+     - The kit's netlist writes ``w=650000u l=150000u``. Read as SPICE numbers that is 0.65 m, but the combined models set ``.option scale=1.0u``, so the device is 0.65 um wide. A reader that took the suffix literally, or a deck that left out the kit's scale, would size every device a million times too large.
+     - high
+     - Fixed. ``[kit] device_scale`` gives the units, the prepared netlist writes ``w=0.65 l=0.15``, and the threshold deck fails unless ngspice reports the scale it expects. A probe read W = 6.5e-07 m back from the inner BSIM4 device.
+     - ``Sky130Reader.PreparedNetlistKeepsXDevicesInMicrometres``, ``DeviceThreshold.*`` and ``tests/cases/probes/sky130_device_scale.sp``.
+   * - Y2
+     - The kit's Liberty writes no ``when`` on any timing group and writes each non-unate arc as two default groups, one positive and one negative unate, so 49 of discovery's groups differ from it in form while functions, pins and arcs agree. The two differences that the specification names (maj3_1 non-inverting, fa_1's outputs) are not differences from the kit's Liberty at all.
+     - low
+     - Listed. ``tests/cases/sky130_kit_differences.toml`` holds the 49 with their reason; the two named ones are shown by tests against discovery.
+     - ``Sky130Discovery.CompareKitPassesOnTheListedDifferencesAlone``, ``Sky130Discovery.FullAdderOutputsDriveNoGateInside`` and the CI step "sky130 discovery against the kit".
+   * - Y3
+     - The deck templates and the chain, ring and fan-out decks tie nodes named ``vdd`` and ``vss``, the pool loads the BSIM-CMG OSDI, and ``[kit] liberty`` of ``config/sky130.toml`` names the 25 C file for every tt corner. None of that can characterise a sky130 library as it stands: the supplies VPWR, VGND, VPB and VNB would float, and fresh_tt_1p80v_100c would take the 25 C header.
+     - high
+     - Open. The threshold deck already loads its section and needs no OSDI; the table decks are the next part (``epoch-arcs:sky130:fresh-libraries``).
+     - The open item ``epoch-arcs:sky130:fresh-libraries``.
+   * - Y4
+     - The model digest follows an include from the including file's folder; ngspice may also find a file relative to its working folder, which the digest would miss. The scale check reads ngspice 45's wording of its scale message.
+     - low
+     - Not fixed. A file that the digest cannot find fails the run, and another wording fails the check; neither passes silently.
+     - ``Library.*`` and ``DeviceThreshold.*`` tests.

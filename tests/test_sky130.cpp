@@ -117,6 +117,33 @@ TEST(Sky130Config, LoadsWithoutTheBuildSections) {
     EXPECT_FALSE(rules.channel("nmos_rvt"));
 }
 
+TEST(Sky130Config, ThresholdSweepOfTheHvtCard) {
+    const Config& config = sky130();
+    ASSERT_TRUE(config.device_threshold);
+    const Config::DeviceThreshold& sweep = *config.device_threshold;
+    EXPECT_EQ(sweep.device, "sky130_fd_pr__pfet_01v8_hvt");
+    EXPECT_EQ(sweep.sections, (std::vector<std::string>{"tt", "ff", "ss", "sf", "fs"}));
+    EXPECT_DOUBLE_EQ(sweep.width, 1.0);
+    EXPECT_DOUBLE_EQ(sweep.length, 0.15);
+    EXPECT_DOUBLE_EQ(sweep.stop, 1.80);
+    EXPECT_DOUBLE_EQ(sweep.temperature, 100);
+    EXPECT_TRUE(contains(config.startup, "libs.tech/ngspice/spinit")) << config.startup;
+    EXPECT_FALSE(Config::load(epoch::support::source_dir() + "/config/asap7.toml").device_threshold);
+
+    // an NMOS card, no section, a width of 0 and a kit without units all fail
+    std::string message = failure_of([] { load_sky130_edited({{"device      = \"sky130_fd_pr__pfet_01v8_hvt\"", "device      = \"sky130_fd_pr__nfet_01v8\""}}); });
+    EXPECT_TRUE(contains(message, "sky130_fd_pr__nfet_01v8 is not a PMOS of [kit] pmos")) << message;
+    message = failure_of([] { load_sky130_edited({{"sections    = [\"tt\", \"ff\", \"ss\", \"sf\", \"fs\"]", "sections    = []"}}); });
+    EXPECT_TRUE(contains(message, "[threshold]: no section")) << message;
+    message = failure_of([] { load_sky130_edited({{"width_um    = 1.0", "width_um    = 0"}}); });
+    EXPECT_TRUE(contains(message, "width_um must be above 0")) << message;
+    message = failure_of([] { load_sky130_edited({{"device_scale = 1e-6\n", ""}}); });
+    EXPECT_TRUE(contains(message, "device_scale must give the units")) << message;
+    message = failure_of([] { load_sky130_edited({{"length_um   = 0.15\ntemperature = 100", "length_um   = 0.15"}}); });
+    EXPECT_TRUE(contains(message, "[threshold]")) << message;
+    EXPECT_TRUE(contains(message, "temperature")) << message;
+}
+
 TEST(Sky130Config, Asap7StillNeedsEveryBuildSection) {
     Config config = Config::load(epoch::support::source_dir() + "/config/asap7.toml");
     EXPECT_EQ(config.flavours.size(), 3u);

@@ -328,8 +328,24 @@ int main(int argc, char** argv) {
             return 0;
         }
 
-        if (*threshold_command && !device_thresholds.sweep.library.empty()) {
+        if (*threshold_command && (!device_thresholds.sweep.library.empty() || config.device_threshold)) {
             DeviceThresholds settings = device_thresholds;
+            // without --library the configuration's [threshold] and [kit] give the sweep
+            if (settings.sweep.library.empty()) {
+                const Config::DeviceThreshold& from = *config.device_threshold;
+                if (config.models_pattern.find('{') != std::string::npos)
+                    throw Error(config.path + ": [threshold] needs [kit] models to be one library read by section");
+                double units = 1e-6 / config.netlist_rules.device_scale;
+                settings.sweep.library = config.models_pattern;
+                settings.sweep.device = from.device;
+                settings.sweep.scale = config.netlist_rules.device_scale;
+                settings.sweep.width = from.width * units;
+                settings.sweep.length = from.length * units;
+                settings.sweep.stop = from.stop;
+                settings.sweep.temperature = from.temperature;
+                settings.sections = from.sections;
+                startup_path = config.startup;
+            }
             std::string missing;
             if (settings.sections.empty()) missing += " --section";
             if (settings.sweep.device.empty()) missing += " --device";

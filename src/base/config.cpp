@@ -125,6 +125,7 @@ Config Config::load(const std::string& path) {
     config.liberty_patterns = need_strings(kit, "liberty", at_kit);
     if (builds || kit.contains("lef")) config.lef_pattern = need_string(kit, "lef", at_kit);
     if (kit.contains("differences")) config.differences = need_string(kit, "differences", at_kit);
+    if (kit.contains("startup")) config.startup = need_string(kit, "startup", at_kit);
 
     // supply, bulk and device names; the defaults are the VDD and VSS ports
     // and nmos_* and pmos_* models of a kit that names none
@@ -218,6 +219,26 @@ Config Config::load(const std::string& path) {
         if (corner.age != "aged") continue;
         if (!corner.degradation.empty()) config.degradation_factor(corner.degradation, corner.process);
         else config.corner_factor(corner.name);
+    }
+
+    // one PMOS card swept by library section
+    if (const toml::table* sweep = root["threshold"].as_table()) {
+        std::string where = path + " [threshold]";
+        DeviceThreshold threshold;
+        threshold.device = need_string(*sweep, "device", where);
+        if (!rules.channel(threshold.device) || *rules.channel(threshold.device) != Channel::p)
+            throw Error(where + ": " + threshold.device + " is not a PMOS of [kit] pmos");
+        threshold.sections = need_strings(*sweep, "sections", where);
+        if (threshold.sections.empty()) throw Error(where + ": no section");
+        threshold.width = need_number(*sweep, "width_um", where);
+        threshold.length = need_number(*sweep, "length_um", where);
+        threshold.stop = need_number(*sweep, "sweep_end_v", where);
+        threshold.temperature = need_number(*sweep, "temperature", where);
+        for (auto [key, value] : {std::pair{"width_um", threshold.width}, std::pair{"length_um", threshold.length},
+                                  std::pair{"sweep_end_v", threshold.stop}})
+            if (!(value > 0)) throw Error(where + ": " + key + " must be above 0");
+        if (!(rules.device_scale > 0)) throw Error(where + ": [kit] device_scale must give the units of width_um and length_um");
+        config.device_threshold = threshold;
     }
 
     if (!builds) {

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -134,6 +135,18 @@ struct Config {
     std::map<std::string, std::string> flavours;  // R -> RVT; none for a kit of one library, whose cells are named in full
     NetlistRules netlist_rules;    // supply, bulk and device names
     std::string differences = "tests/cases/kit_differences.toml";  // accepted differences from the kit's Liberty
+    std::string startup;           // the kit's ngspice start-up file, where its models need one
+
+    // a kit whose PMOS threshold is swept on one device card by library
+    // section ([threshold]); ASAP7's flavours take the threshold stage instead
+    struct DeviceThreshold {
+        std::string device;
+        std::vector<std::string> sections;
+        double width = 0, length = 0;  // the kit's instance units
+        double stop = 0;               // volts, the |Vgs| sweep's end
+        double temperature = 100;      // C
+    };
+    std::optional<DeviceThreshold> device_threshold;
 
     std::vector<std::string> cells;   // base names, INVx8
     std::vector<Corner> corners;

@@ -40,7 +40,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs discover [CELL ...] [--flavour F]` | netlist preparation and arc discovery, printed and written to `build/discover/` |
 | `epoch-arcs netlist CELL --flavour F` | the cell as ngspice takes it |
 | `epoch-arcs threshold` | the constant-current threshold of pmos_rvt, pmos_lvt and pmos_slvt at 100 C with the FF, TT and SS model cards, each at its own card's criterion current (`decks/vth.sp`), to `build/ageing/thresholds.json` |
-| `epoch-arcs threshold --library FILE --section S ... --device D --width W --length L --stop V [--scale M] [--temperature T] [--startup FILE]` | the threshold of one subcircuit PMOS (sky130's `sky130_fd_pr__pfet_01v8_hvt`) at 100 nA x W / L and 50 mV, one deck a library section that loads the section once (`decks/vth_device.sp`), with W and L in the kit's instance units (`--scale`, 1e-6 by default), to `build/ageing/<device>.json`; a sweep that never reaches the current fails |
+| `epoch-arcs threshold --library FILE --section S ... --device D --width W --length L --stop V [--scale M] [--temperature T] [--startup FILE]` | with `--config config/sky130.toml` and no `--library`, the same from `[threshold]` and `[kit]` of that file; the threshold of one subcircuit PMOS (sky130's `sky130_fd_pr__pfet_01v8_hvt`) at 100 nA x W / L and 50 mV, one deck a library section that loads the section once (`decks/vth_device.sp`), with W and L in the kit's instance units (`--scale`, 1e-6 by default), to `build/ageing/<device>.json`; a sweep that never reaches the current fails |
 | `epoch-arcs age --flavour F --corner C [--cells ...]` | stress duty and threshold shift of every PMOS from the probabilities of `config/asap7.toml`, times the aged corner's degradation factor, and the aged netlists, to `build/netlists/<corner>/` |
 | `epoch-arcs age --report [--release] [--probabilities FILE ...] [--output FILE --run TEXT]` | thresholds at FF, TT and SS with their ratios to TT, the ageing model's recomputed figures beside the guardband paper's, the law at 1e8 s and ten years, each flavour's shift at duty 0.5 under HDM and IDM at every process corner beside its hand figure, and each PMOS's duty and shift; fails unless the figures are 8.909% and 8.642% and every process corner's shift is within 0.1% of its hand figure |
 | `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists of the sample (or with `--release`, the release set) in each of its flavours, with the candidates built at the corner, against the shift of its device in a table of gate-low states read off the netlist, 0.1%; a cell with an aged netlist and no rows fails; under each further probability set the netlists are written afresh |
