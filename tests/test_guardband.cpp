@@ -59,7 +59,7 @@ ChainResult made_up(const std::string& corner, const std::string& fresh_corner, 
     return result;
 }
 
-// TT, and SS under both models; every figure below is worked by hand from these
+// TT, and SS under both models; every figure below follows from these by arithmetic
 std::vector<ChainResult> made_up_results() {
     std::vector<EdgeArrivals> fresh_ss = {arrivals("rise", {40, 100}), arrivals("fall", {50, 120})};
     ChainResult typical = made_up("aged_tt_0p70v_100c", "fresh_tt_0p70v_100c", {arrivals("rise", {20, 50}), arrivals("fall", {25, 60})},
@@ -189,7 +189,7 @@ TEST(GuardbandReport, AMissingOrRepeatedChainFails) {
 
 // A second simulation: the fresh chain of one INVx8 at the SS twin is the
 // loads deck's circuit on the kit's SS card at 0.63 V and 100 C, set up here
-// by hand, so both must give the same delay on each edge (their windows
+// apart from the chain code, so both must give the same delay on each edge (their windows
 // differ, hence 1%). A run on the aged netlist, on another card, supply or
 // temperature, or with its edges exchanged is further off than that.
 TEST(GuardbandFreshRun, OneStageAtTheSlowTwinAgreesWithALoadsDeck) {

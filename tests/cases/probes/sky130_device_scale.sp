@@ -1,6 +1,6 @@
 * sky130_device_scale.sp: w and l of an X device under the combined models
 *
-* Run by hand with ngspice -b. The three drain currents and the inner
+* Run alone with ngspice -b. The three drain currents and the inner
 * device's W and L show how the models scale the kit's w=650000u.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 25

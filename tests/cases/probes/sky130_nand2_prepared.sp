@@ -1,6 +1,6 @@
 * sky130_nand2_prepared.sp: the prepared nand2_1 at its four input states
 *
-* Run by hand from the repository root with ngspice -b, after
+* Run alone from the repository root with ngspice -b, after
 * epoch-arcs --config config/sky130.toml discover sky130_fd_sc_hd__nand2_1.
 * The bias pins are tied to the supplies, VPB to VPWR and VNB to VGND.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
