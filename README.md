@@ -63,7 +63,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 
 The comparison with the kit reads the shipped Liberty for pins, output functions, arcs, `when` groups and timing senses. Functions and conditions are compared as truth tables over the cell's inputs. The differences that are known and accepted stand with their reasons in `tests/cases/kit_differences.toml`, and the command fails on any other difference and on an entry that no compared cell gives.
 
-The second kit, sky130_fd_sc_hd, is described by `config/sky130.toml`, and `epoch-arcs --config config/sky130.toml discover` and `compare-kit` run on its nine cells (full names, no flavours) against `sky130_fd_sc_hd__tt_025C_1v80.lib`, with its accepted differences in `tests/cases/sky130_kit_differences.toml`. Its libraries are not built yet, and the parts still missing stand in `signoff/pending`.
+The second kit, sky130_fd_sc_hd, is described by `config/sky130.toml`, and `epoch-arcs --config config/sky130.toml discover` and `compare-kit` run on its nine cells (full names, no flavours) against `sky130_fd_sc_hd__tt_025C_1v80.lib`, with its accepted differences in `tests/cases/sky130_kit_differences.toml`, and `threshold` sweeps its `sky130_fd_pr__pfet_01v8_hvt` in the five sections of `[threshold]`. Its libraries are not built yet, and the parts still missing stand in `signoff/pending`.
 
 ## 4 Layout
 
