@@ -18,7 +18,7 @@
 * second stop fails the point. Each try echoes its stop time, against which
 * the reader judges an ngspice failure at the very last step.
 
-.include "{{models}}"
+{{models}}
 .temp {{temp}}
 .param vdd={{vdd}} slew={{first_slew}} load={{first_load}} ramp={slew*{{ramp_per_slew}}} wrise=100p
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15

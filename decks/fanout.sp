@@ -10,7 +10,7 @@
 * Each try echoes its stop time. The driver's delay is timed for the rising
 * and the falling input, between the library's delay thresholds.
 
-.include "{{models}}"
+{{models}}
 .temp {{temp}}
 .param vdd={{vdd}} ramp={{ramp}} wrise={{window}}
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15

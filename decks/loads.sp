@@ -8,7 +8,7 @@
 * tenth of the maximum step (@retry), and a second stop fails. Each try echoes its stop time. Each output that
 * switches gives its delay for the rising and the falling input.
 
-.include "{{models}}"
+{{models}}
 .temp {{temp}}
 .param vdd={{vdd}} ramp={{ramp}} wrise={{window}}
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15

@@ -15,7 +15,7 @@
 * A2 decks with B = C = 1 at idm_ff_0p77v_0c need more than 500 iterations
 * to solve directly (design review W3).
 
-.include "{{models}}"
+{{models}}
 .temp {{temp}}
 .param vdd={{vdd}} slew={{slew}} load={{load}} ramp={slew*{{ramp_per_slew}}} wrise={{window}} wfall={{window}}
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 itl1=1000

@@ -11,7 +11,7 @@
 * once more with looser options and a tenth of the maximum step (@retry),
 * and a second stop fails.
 
-.include "{{models}}"
+{{models}}
 .temp {{temp}}
 .param vdd={{vdd}}
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15

@@ -44,7 +44,7 @@ TEST(ConfigCandidates, UnusableLoadsOrSlewFail) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("heavy_ff      = 46.08", "heavy_ff      = 0.72"); }), "heavy load above"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("input_slew_ps = 20", "input_slew_ps = 0"); }), "above 0"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("light_ff      = 0.72", "light_fF      = 0.72"); }), "light_ff must be a number"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("[unequal_loads]", "[unequal]"); }), "no [unequal_loads] table"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("[unequal_loads]", "[unequal]"); }), "unknown table [unequal]"));
 }
 
 // the reference corner keeps the loads decks' 500 ps window, and the

@@ -348,7 +348,7 @@ TEST(FanoutSettings, ProjectSettingsAndUnusableOnesFail) {
     EXPECT_TRUE(contains(failure_of([] { load_with("fanouts         = [2, 4, 8]", "fanouts         = [4]"); }), "at least two"));
     EXPECT_TRUE(contains(failure_of([] { load_with("cell            = \"INVx8\"", "cell            = \"INVx9\""); }), "unknown cell INVx9"));
     EXPECT_TRUE(contains(failure_of([] { load_with("max_step_ps     = 0.5", "max_step_ps     = 0"); }), "above 0"));
-    EXPECT_TRUE(contains(failure_of([] { load_with("[fanout]", "[fan_out]"); }), "no [fanout] table"));
+    EXPECT_TRUE(contains(failure_of([] { load_with("[fanout]", "[fan_out]"); }), "unknown table [fan_out]"));
 }
 
 TEST(FanoutSettings, EveryAgedCornerOfTheSetWithItsFreshTwin) {

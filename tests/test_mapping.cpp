@@ -443,7 +443,7 @@ TEST(MappingSettingsRead, CornerNotBuiltOrUnusableSettingsFail) {
     EXPECT_TRUE(contains(failure_of([&] { load_changed(corners, "corners        = []"); }), "no corner to map onto"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("input_slew_ps  = 20", "input_slew_ps  = 0"); }), "must be above 0"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("abc_script     = \"+strash;map\"", "abc_script     = \"\""); }), "must not be empty"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("[mapping]", "[mapped]"); }), "no [mapping] table"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("[mapping]", "[mapped]"); }), "unknown table [mapped]"));
 
     // the sample's first corners line, without fresh_tt_0p70v_100c
     std::string message = failure_of([&] {

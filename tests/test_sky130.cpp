@@ -12,7 +12,10 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "discover/arcs.h"
+#include "characterise/tables.h"
 #include "flow/compare_kit.h"
+#include "flow/flow.h"
+#include "kit/kit.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 #include "support.h"
@@ -64,6 +67,20 @@ Config load_sky130_edited(const std::vector<std::pair<std::string, std::string>>
     return Config::load(path);
 }
 
+// the sky130 configuration without its build sections: a kit description alone
+std::string kit_only_text() {
+    std::string text = epoch::read_file(epoch::support::source_dir() + "/config/sky130.toml");
+    size_t from = text.find("[characterise]"), to = text.find("# constant-current threshold");
+    if (from == std::string::npos || to == std::string::npos || to < from) throw std::runtime_error("config/sky130.toml has moved its sections");
+    return text.substr(0, from) + text.substr(to);
+}
+
+Config load_kit_only(const std::string& added = "") {
+    std::string path = epoch::support::scratch("sky130_config") + "/kit_only.toml";
+    epoch::write_file_atomic(path, kit_only_text() + added);
+    return Config::load(path);
+}
+
 // arcs as "A->Y negative_unate 1"
 std::vector<std::string> arc_rows(const Discovery& found) {
     std::vector<std::string> rows;
@@ -78,7 +95,7 @@ std::vector<std::string> arc_rows(const Discovery& found) {
 // Kit description
 // ---------------------------------------------------------------------------
 
-TEST(Sky130Config, LoadsWithoutTheBuildSections) {
+TEST(Sky130Config, KitCellsCornersAndSets) {
     const Config& config = sky130();
     EXPECT_TRUE(config.flavours.empty());
     EXPECT_EQ(config.flavour_names(), std::vector<std::string>{""});
@@ -96,12 +113,28 @@ TEST(Sky130Config, LoadsWithoutTheBuildSections) {
     }
     EXPECT_DOUBLE_EQ(config.corners[0].temperature, 25);
     EXPECT_DOUBLE_EQ(config.corners[1].temperature, 100);
-    ASSERT_EQ(config.liberty("", "tt").size(), 1u);
-    EXPECT_TRUE(contains(config.liberty("", "tt")[0], "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")) << config.liberty("", "tt")[0];
-    EXPECT_TRUE(contains(failure_of([&] { config.liberty("R", "tt"); }), "unknown flavour R"));
+    // each corner's header from the file of its own temperature
+    ASSERT_EQ(config.liberty("", "tt", 25).size(), 1u);
+    EXPECT_TRUE(contains(config.liberty("", "tt", 25)[0], "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")) << config.liberty("", "tt", 25)[0];
+    EXPECT_TRUE(contains(config.liberty("", "tt", 100)[0], "/lib/sky130_fd_sc_hd__tt_100C_1v80.lib")) << config.liberty("", "tt", 100)[0];
+    EXPECT_TRUE(contains(failure_of([&] { config.liberty("", "tt"); }), "needs the corner's temperature"));
+    EXPECT_TRUE(contains(failure_of([&] { config.liberty("", "tt", 25.5); }), "no three-digit file name"));
+    EXPECT_TRUE(contains(failure_of([&] { config.liberty("", "tt", -40); }), "no three-digit file name"));
+    EXPECT_TRUE(contains(failure_of([&] { config.liberty("R", "tt", 25); }), "unknown flavour R"));
     EXPECT_TRUE(config.osdi.empty());
-    EXPECT_TRUE(config.sample.cells.empty());
-    EXPECT_TRUE(config.release.cells.empty());
+    EXPECT_TRUE(config.models_by_section);
+    EXPECT_EQ(config.model_section("TT"), "tt");
+    EXPECT_EQ(config.kit_library, "sky130_fd_sc_hd");
+    EXPECT_TRUE(contains(config.lef(""), "/lef/sky130_fd_sc_hd.lef")) << config.lef("");
+
+    // the CI slice and the release, in the kit's one unnamed flavour
+    EXPECT_EQ(config.sample.flavours, std::vector<std::string>{""});
+    EXPECT_EQ(config.sample.cells, std::vector<std::string>{"sky130_fd_sc_hd__inv_1"});
+    EXPECT_EQ(config.sample.corners, std::vector<std::string>{"ref_tt_1p80v_25c"});
+    EXPECT_EQ(config.release.cells, config.cells);
+    EXPECT_EQ(config.release.corners, (std::vector<std::string>{"ref_tt_1p80v_25c", "fresh_tt_1p80v_100c"}));
+    EXPECT_TRUE(config.candidates.cells.empty());
+    EXPECT_TRUE(contains(failure_of([&] { config.need("chain"); }), "no [chain], which this command reads"));
     EXPECT_EQ(config.differences, "tests/cases/sky130_kit_differences.toml");
 
     const NetlistRules& rules = config.netlist_rules;
@@ -158,12 +191,16 @@ TEST(Sky130Config, Asap7StillNeedsEveryBuildSection) {
     EXPECT_TRUE(config.netlist_rules.bulks.empty());
 
     using epoch::support::load_project_edited;
+    // a misspelt section is refused, not taken for one left out
     for (const char* section : {"[chain]", "[mapping]", "[fanout]", "[candidates]", "[characterise]", "[probabilities]", "[flavours]"}) {
         SCOPED_TRACE(section);
         std::string renamed = std::string("[unread_") + (section + 1);
         std::string message = failure_of([&] { load_project_edited("asap7_sections", {{section, renamed}}); });
-        EXPECT_TRUE(contains(message, section)) << message;
+        EXPECT_TRUE(contains(message, "unknown table " + renamed)) << message;
     }
+    for (const char* section : {"chain", "mapping", "fanout", "candidates", "unequal_loads", "rings"}) config.need(section);
+    EXPECT_FALSE(config.models_by_section);
+    EXPECT_EQ(config.model_section("tt"), "");
     std::string message = failure_of([] { load_project_edited("asap7_sections", {{"osdi    =", "unread  ="}}); });
     EXPECT_TRUE(contains(message, "osdi must be a string")) << message;
     message = failure_of([] { load_project_edited("asap7_sections", {{"lef     =", "unread  ="}}); });
@@ -173,10 +210,24 @@ TEST(Sky130Config, Asap7StillNeedsEveryBuildSection) {
 }
 
 TEST(Sky130Config, BuildSectionsWithoutASetOrAGarbledKitFail) {
-    std::string message = failure_of([] { load_sky130_edited({}, "\n[chain]\ninput_slew_ps = 20\n"); });
+    Config kit = load_kit_only();
+    EXPECT_TRUE(kit.sample.cells.empty());
+    EXPECT_TRUE(kit.release.cells.empty());
+    std::string message = failure_of([] { load_kit_only("\n[chain]\ninput_slew_ps = 20\n"); });
     EXPECT_TRUE(contains(message, "[chain] is read only by a configuration with [sample] and [release]")) << message;
-    message = failure_of([] { load_sky130_edited({}, "\n[sample]\nflavours = []\ncells = []\ncorners = []\n"); });
+
+    // a build reads models whole with the OSDI, or by section; names its
+    // libraries without flavours; and lists none in its sets
+    message = failure_of([] { load_sky130_edited({{"models_by_section = true", "models_by_section = false"}}); });
     EXPECT_TRUE(contains(message, "osdi must be a string")) << message;
+    message = failure_of([] { load_sky130_edited({{"models_by_section = true", "models_by_section = 1"}}); });
+    EXPECT_TRUE(contains(message, "models_by_section is true or false")) << message;
+    message = failure_of([] { load_sky130_edited({{"library      = \"sky130_fd_sc_hd\"", ""}}); });
+    EXPECT_TRUE(contains(message, "[flavours]")) << message;
+    message = failure_of([] { load_sky130_edited({{"[sample]\n", "[sample]\nflavours = [\"R\"]\n"}}); });
+    EXPECT_TRUE(contains(message, "[sample]: the kit has no flavours to list")) << message;
+    message = failure_of([] { load_sky130_edited({}, "\n[nokit]\nname = 1\n"); });
+    EXPECT_TRUE(contains(message, "unknown table [nokit]")) << message;
 
     const std::vector<std::pair<std::string, std::string>> garbled = {
         {"ground       = \"VGND\"", "ground       = \"VPWR\""},
@@ -187,8 +238,8 @@ TEST(Sky130Config, BuildSectionsWithoutASetOrAGarbledKitFail) {
         {"device_scale = 1e-6", "device_scale = \"1u\""},
         {"pmos         = [\"sky130_fd_pr__pfet_01v8_hvt\"]", "pmos         = [\"sky130_fd_pr__nfet_01v8\"]"},
         {"pmos         = [\"sky130_fd_pr__pfet_01v8_hvt\"]", "pmos         = []"},
-        {"_{process_lower}_025C", "_{vt}_{process_lower}_025C"},
-        {"_{process_lower}_025C", "_tt_025C"},
+        {"_{process_lower}_{temperature}C", "_{vt}_{process_lower}_{temperature}C"},
+        {"_{process_lower}_{temperature}C", "_tt_{temperature}C"},
     };
     for (const auto& [from, to] : garbled) {
         SCOPED_TRACE(to);
@@ -366,4 +417,61 @@ TEST(Sky130Discovery, CompareKitPassesOnTheListedDifferencesAlone) {
     out.str("");
     EXPECT_EQ(epoch::compare_kit(sky130(), {}, {}, empty, out), 1);
     EXPECT_TRUE(contains(out.str(), "49 not listed")) << out.str();
+}
+
+// ---------------------------------------------------------------------------
+// Decks
+// ---------------------------------------------------------------------------
+
+TEST(Sky130Decks, SuppliesAndBulksAreRailsAndTheSectionIsLoadedOnce) {
+    const Config& config = sky130();
+    epoch::Paths paths;
+    paths.kit_library = config.kit_library;
+    std::string name = "sky130_fd_sc_hd__inv_1";
+    for (const char* corner : {"ref_tt_1p80v_25c", "fresh_tt_1p80v_100c"}) {
+        SCOPED_TRACE(corner);
+        epoch::KitLibrary kit = epoch::corner_kit(config, "", corner, {name});
+        epoch::DeckContext context = epoch::deck_context(config, paths, corner, kit);
+        EXPECT_EQ(context.section, "tt");
+        EXPECT_DOUBLE_EQ(context.header.time_scale, 1e-9);
+        EXPECT_DOUBLE_EQ(context.header.slew_lower_rise, 20);
+        EXPECT_DOUBLE_EQ(context.header.slew_upper_fall, 80);
+
+        epoch::CellContext cell;
+        cell.found = kit_discovery("inv_1");
+        cell.netlist = epoch::prepare_for_ngspice(kit_cells(), name, config.netlist_rules);
+        cell.ports = SpiceLibrary::parse(cell.netlist, "prepared").ports(name);
+        ASSERT_EQ(cell.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+
+        epoch::ArcSweep sweep;
+        epoch::Job job = epoch::arc_job(context, cell, cell.found.arcs.at(0), cell.found.arcs.at(0).states.at(0), {20e-12}, {5e-15}, 20e-12, sweep);
+        EXPECT_EQ(job.section, "tt");
+        EXPECT_TRUE(contains(job.deck, "\n.lib \"" + config.models("tt") + "\" tt\n")) << job.deck.substr(0, 400);
+        EXPECT_FALSE(contains(job.deck, ".include"));
+        EXPECT_TRUE(contains(job.deck, "\nxdut a vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n"));
+        std::string label;
+        epoch::Job cap = epoch::pin_cap_job(context, cell, 0, 0, 20e-12, 5e-15, 1e-9, label);
+        EXPECT_EQ(cap.section, "tt");
+        EXPECT_TRUE(contains(cap.deck, "\nxdut a vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n"));
+    }
+}
+
+TEST(Sky130Decks, ModelLineAndPortNodes) {
+    epoch::DeckContext context;
+    context.models_path = "/models/nokit.lib";
+    EXPECT_EQ(epoch::model_load_line(context), ".include \"/models/nokit.lib\"");
+    context.section = "tt";
+    EXPECT_EQ(epoch::model_load_line(context), ".lib \"/models/nokit.lib\" tt");
+    context.models_path = "models/nokit.lib";
+    EXPECT_THROW(epoch::model_load_line(context), epoch::Error);
+    context.section.clear();
+    context.models_path = "/models/no\"kit.lib";
+    EXPECT_THROW(epoch::model_load_line(context), epoch::Error);
+
+    // a port that no rule names keeps its own name
+    context.port_nodes = {{"vpwr", "vdd"}, {"vgnd", "vss"}};
+    EXPECT_EQ(epoch::port_node(context, "VPWR"), "vdd");
+    EXPECT_EQ(epoch::port_node(context, "VGND"), "vss");
+    EXPECT_EQ(epoch::port_node(context, "VPB"), "vpb");
+    EXPECT_EQ(epoch::port_node(context, "A"), "a");
 }

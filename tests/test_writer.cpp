@@ -269,3 +269,24 @@ TEST(Writer, PowerGroundAndBiasPinsOfTheKit) {
               std::string::npos)
         << text;
 }
+
+TEST(Writer, KitUnitsKeepTheSameResolution) {
+    // the same cell in ns and pF: 10 ps is 0.0100000 ns, 0.5 fF is 0.00050000 pF
+    LibraryInfo in_ns = info();
+    in_ns.header.time_unit = "1ns";
+    in_ns.header.time_scale = 1e-9;
+    in_ns.header.capacitive_load_unit = {"1", "pf"};
+    in_ns.header.capacitance_scale = 1e-12;
+    in_ns.header.template_index_1 = {0.005, 0.01};
+    in_ns.header.template_index_2 = {0.001, 0.002};
+    std::string ps = write_liberty(info(), {cell()}), ns = write_liberty(in_ns, {cell()});
+    EXPECT_NE(ps.find("\"10.0000, 11.0000\""), std::string::npos);
+    EXPECT_NE(ns.find("\"0.0100000, 0.0110000\""), std::string::npos);
+    EXPECT_NE(ps.find("rise_capacitance : 0.50000;"), std::string::npos);
+    EXPECT_NE(ns.find("rise_capacitance : 0.00050000;"), std::string::npos);
+
+    // a unit that is no power of ten above the base is refused
+    LibraryInfo odd = in_ns;
+    odd.header.time_scale = 2e-9;
+    EXPECT_THROW(write_liberty(odd, {cell()}), Error);
+}

@@ -51,6 +51,16 @@ std::vector<std::string> or_all(const std::vector<std::string>& given, const std
 
 }  // namespace
 
+namespace {
+
+// --flavour names one of the kit's flavours, and a kit without them takes none
+void check_flavour(const epoch::Config& config, const std::string& flavour) {
+    if (config.flavours.empty() && !flavour.empty()) throw epoch::Error(config.path + " has no flavours, so --flavour takes none");
+    if (!config.flavours.empty() && !config.flavours.count(flavour)) throw epoch::Error("--flavour is R, L or SL, not '" + flavour + "'");
+}
+
+}  // namespace
+
 int main(int argc, char** argv) {
     CLI::App app{"epoch-arcs: fresh and NBTI-aged Liberty for ASAP7 cells from the kit's transistor netlists"};
     app.require_subcommand(1);
@@ -80,7 +90,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> stage_cells;
     bool require_hits = false;
     for (auto* command : {characterise_command, write_command}) {
-        command->add_option("--flavour", flavour)->required();
+        command->add_option("--flavour", flavour, "R, L or SL; none for a kit without flavours");
         command->add_option("--corner", corner)->required();
     }
     characterise_command->add_option("--cells", stage_cells, "cells (default: every configured cell)");
@@ -297,6 +307,7 @@ int main(int argc, char** argv) {
         }
 
         Config config = Config::load(paths.config);
+        paths.kit_library = config.kit_library;
 
         if (*release_configs_command) {
             std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_configs, aged_configs);
@@ -493,6 +504,7 @@ int main(int argc, char** argv) {
             return pass ? 0 : 1;
         }
         if (*characterise_command) {
+            check_flavour(config, flavour);
             // library cells and candidates take slew indices of their own
             std::vector<std::string> library_cells, candidate_cells;
             for (const std::string& cell : or_all(stage_cells, config.cells)) {
@@ -514,6 +526,7 @@ int main(int argc, char** argv) {
         }
 
         if (*write_command) {
+            check_flavour(config, flavour);
             std::vector<std::string> cells = stage_cells.empty() ? default_write_cells(config, flavour, corner, candidates) : stage_cells;
             if (candidates) {
                 for (const std::string& path : write_candidates(config, paths, flavour, corner, cells)) std::cout << path << std::endl;
@@ -524,6 +537,7 @@ int main(int argc, char** argv) {
         }
 
         if (*chain_command) {
+            config.need("chain");
             const CellSet& set = chain_release ? config.release : config.sample;
             const ChainSet& chains = config.chain.of(set);
             bool guardband = has_model_corners(config, chains);
@@ -562,6 +576,7 @@ int main(int argc, char** argv) {
         }
 
         if (*map_command) {
+            config.need("mapping");
             if (!map_output.empty() && map_run.empty()) throw Error("--output needs --run, the run that made the report");
             const CellSet& set = map_release ? config.release : config.sample;
             std::vector<PendingRow> rows;
@@ -593,6 +608,7 @@ int main(int argc, char** argv) {
             return pass ? 0 : 1;
         }
         if (*fanout_command) {
+            config.need("fanout");
             const CellSet& set = fanout_release ? config.release : config.sample;
             std::vector<std::pair<std::string, std::string>> runs;
             for (const std::string& flavour_name : set.flavours)
@@ -605,6 +621,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (*rings_command) {
+            config.need("rings");
             RingSettings settings = load_ring_settings(config);
             RingSummary summary = ring_stage_flow(config, paths, settings, rings_release ? settings.release : settings.sample);
             for (const RingResult& result : summary.results) std::cout << ring_summary(result) << std::endl;
@@ -615,6 +632,7 @@ int main(int argc, char** argv) {
         }
 
         if (*unequal_command) {
+            config.need("unequal_loads");
             if (!unequal_output.empty() && unequal_run.empty()) throw Error("--output needs --run, the run that made the report");
             std::vector<PendingRow> rows;
             if (!unequal_pending.empty()) rows = read_pending(read_file(unequal_pending), unequal_pending);
@@ -650,8 +668,7 @@ int main(int argc, char** argv) {
             const CellSet& set = sample ? config.sample : config.release;
             auto start = std::chrono::steady_clock::now();
             int misses = 0;
-            std::vector<std::string> flavours;
-            for (auto& [name, kind] : config.flavours) flavours.push_back(name);
+            std::vector<std::string> flavours = config.flavour_names();
             std::vector<std::string> discovered = set.cells;
             discovered.insert(discovered.end(), config.candidates.cells.begin(), config.candidates.cells.end());
             for (const std::string& each_flavour : flavours)

@@ -6,6 +6,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdint>
 #include <optional>
 #include <tuple>
@@ -107,6 +108,16 @@ double Probabilities::of(const std::string& cell, const std::string& pin) const 
 
 Probabilities load_probabilities(const std::string& path) { return read_probabilities(parse_toml(path), path); }
 
+namespace {
+
+void read_candidates(const toml::table& root, Config& config);
+void read_unequal_loads(const toml::table& root, Config& config);
+void read_chain(const toml::table& root, Config& config);
+void read_mapping(const toml::table& root, Config& config);
+void read_fanout(const toml::table& root, Config& config);
+
+}  // namespace
+
 Config Config::load(const std::string& path) {
     toml::table root = parse_toml(path);
     Config config;
@@ -117,15 +128,31 @@ Config Config::load(const std::string& path) {
     // and its comparison alone, and may leave out what only the build reads.
     bool builds = root.contains("sample") || root.contains("release");
 
+    // a misspelt section would otherwise read as one left out
+    static const std::set<std::string> known = {"kit", "flavours", "cells", "corner", "degradation", "threshold", "characterise",
+                                                "sample", "release", "probabilities", "candidates", "unequal_loads", "chain",
+                                                "mapping", "fanout", "rings"};
+    for (auto&& [key, value] : root)
+        if (!known.count(std::string(key.str()))) throw Error(path + ": unknown table [" + std::string(key.str()) + "]");
+
     const toml::table& kit = need_table(root, "kit", path);
     std::string at_kit = path + " [kit]";
     config.netlist_pattern = need_string(kit, "netlist", at_kit);
     config.models_pattern = need_string(kit, "models", at_kit);
-    if (builds || kit.contains("osdi")) config.osdi = need_string(kit, "osdi", at_kit);
     config.liberty_patterns = need_strings(kit, "liberty", at_kit);
     if (builds || kit.contains("lef")) config.lef_pattern = need_string(kit, "lef", at_kit);
     if (kit.contains("differences")) config.differences = need_string(kit, "differences", at_kit);
     if (kit.contains("startup")) config.startup = need_string(kit, "startup", at_kit);
+    if (kit.contains("models_by_section")) {
+        const toml::value<bool>* flag = kit["models_by_section"].as_boolean();
+        if (!flag) throw Error(at_kit + ": models_by_section is true or false");
+        config.models_by_section = flag->get();
+        if (config.models_by_section && config.models_pattern.find("{process}") != std::string::npos)
+            throw Error(at_kit + ": a models file read by section names no {process}");
+    }
+    if (kit.contains("library")) config.kit_library = need_string(kit, "library", at_kit);
+    // a models file read by section holds its own device models; ASAP7's BSIM-CMG cards need the OSDI
+    if ((builds && !config.models_by_section) || kit.contains("osdi")) config.osdi = need_string(kit, "osdi", at_kit);
 
     // supply, bulk and device names; the defaults are the VDD and VSS ports
     // and nmos_* and pmos_* models of a kit that names none
@@ -154,7 +181,8 @@ Config Config::load(const std::string& path) {
     for (const std::string& name : rules.pmos)
         if (rules.channel(name) != Channel::p) throw Error(at_kit + ": " + name + " is named as nmos and pmos at once");
 
-    if (builds || root.contains("flavours")) {
+    // a kit of one library names its cells in full and has no [flavours]
+    if (root.contains("flavours") || (builds && !kit.contains("library"))) {
         for (auto&& [key, value] : need_table(root, "flavours", path)) {
             auto text = value.value<std::string>();
             if (!text) throw Error(path + " [flavours]: " + std::string(key.str()) + " must name a threshold kind");
@@ -170,6 +198,8 @@ Config Config::load(const std::string& path) {
             throw Error(at_kit + ": the liberty pattern " + pattern + (has_vt ? " has {vt}, but the kit has no flavours" : " has no {vt}"));
     }
     config.cells = need_strings(need_table(root, "cells", path), "names", path + " [cells]");
+    if (builds && config.flavours.empty() && config.kit_library.empty())
+        throw Error(at_kit + ": a kit without flavours names its library (library), which names the written ones");
 
     const toml::array* corners = root["corner"].as_array();
     if (!corners || corners->empty()) throw Error(path + ": no [[corner]]");
@@ -267,11 +297,17 @@ Config Config::load(const std::string& path) {
         const toml::table& table = need_table(root, key, path);
         std::string where = path + " [" + key + "]";
         set->name = key;
-        set->flavours = need_strings(table, "flavours", where);
+        // a kit without flavours builds its one library, the unnamed flavour
+        if (config.flavours.empty()) {
+            if (table.contains("flavours")) throw Error(where + ": the kit has no flavours to list");
+            set->flavours = {""};
+        } else {
+            set->flavours = need_strings(table, "flavours", where);
+        }
         set->cells = need_strings(table, "cells", where);
         set->corners = need_strings(table, "corners", where);
         for (const std::string& flavour : set->flavours)
-            if (!config.flavours.count(flavour)) throw Error(where + ": unknown flavour " + flavour);
+            if (!config.flavours.empty() && !config.flavours.count(flavour)) throw Error(where + ": unknown flavour " + flavour);
         for (const std::string& cell : set->cells)
             if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end()) throw Error(where + ": unknown cell " + cell);
         for (const std::string& corner : set->corners) config.corner(corner);
@@ -294,11 +330,33 @@ Config Config::load(const std::string& path) {
         narrower("cells_at", set->corners, "corner", set->cells, "cell", set->cells_at);
         narrower("corners_of", set->flavours, "flavour", set->corners, "corner", set->corners_of);
     }
-    config.probabilities = read_probabilities(root, path);
+    // the stated probabilities age the netlists; a kit with no aged corner has none yet
+    bool aged = std::any_of(config.corners.begin(), config.corners.end(), [](const Corner& corner) { return corner.age == "aged"; });
+    if (aged || root.contains("probabilities")) config.probabilities = read_probabilities(root, path);
     for (const auto& [cell, pins] : config.probabilities.cells)
         if (std::find(config.cells.begin(), config.cells.end(), cell) == config.cells.end())
             throw Error(path + " [probabilities]: unknown cell " + cell);
 
+    // the stages past the libraries, each read where its section stands;
+    // a command that needs one that is missing fails (Config::need)
+    for (const char* key : {"candidates", "unequal_loads", "chain", "mapping", "fanout", "rings"})
+        if (root.contains(key)) config.sections.insert(key);
+    if (config.sections.count("candidates")) read_candidates(root, config);
+    if (config.sections.count("unequal_loads")) read_unequal_loads(root, config);
+    if (config.sections.count("chain")) read_chain(root, config);
+    if (config.sections.count("mapping")) read_mapping(root, config);
+    if (config.sections.count("fanout")) read_fanout(root, config);
+    return config;
+}
+
+void Config::need(const std::string& section) const {
+    if (!sections.count(section)) throw Error(path + ": no [" + section + "], which this command reads");
+}
+
+namespace {
+
+void read_candidates(const toml::table& root, Config& config) {
+    const std::string& path = config.path;
     const toml::table& candidates = need_table(root, "candidates", path);
     config.candidates.cells = need_strings(candidates, "cells", path + " [candidates]");
     config.candidates.corners = need_strings(candidates, "corners", path + " [candidates]");
@@ -327,7 +385,10 @@ Config Config::load(const std::string& path) {
     config.candidates.sets = need_strings(candidates, "sets", path + " [candidates]");
     for (const std::string& set : config.candidates.sets)
         if (set != "sample" && set != "release") throw Error(path + " [candidates]: sets are sample or release, not " + set);
+}
 
+void read_unequal_loads(const toml::table& root, Config& config) {
+    const std::string& path = config.path;
     const toml::table& loads = need_table(root, "unequal_loads", path);
     std::string where = path + " [unequal_loads]";
     config.unequal_loads.cell = need_string(loads, "cell", where);
@@ -350,9 +411,12 @@ Config Config::load(const std::string& path) {
             config.unequal_loads.first_window_at[corner] = window;
         }
     }
+}
 
+void read_chain(const toml::table& root, Config& config) {
+    const std::string& path = config.path;
     const toml::table& chain = need_table(root, "chain", path);
-    where = path + " [chain]";
+    std::string where = path + " [chain]";
     config.chain.input_slew = need_number(chain, "input_slew_ps", where) * 1e-12;
     config.chain.net_cap = need_number(chain, "net_ff", where) * 1e-15;
     config.chain.output_load = need_number(chain, "output_load_ff", where) * 1e-15;
@@ -396,9 +460,12 @@ Config Config::load(const std::string& path) {
         }
         if (set->stages.empty() || set->flavours.empty() || set->corners.empty()) throw Error(at + ": a chain needs flavours, corners and stages");
     }
+}
 
+void read_mapping(const toml::table& root, Config& config) {
+    const std::string& path = config.path;
     const toml::table& mapping = need_table(root, "mapping", path);
-    where = path + " [mapping]";
+    std::string where = path + " [mapping]";
     config.mapping.top = need_string(mapping, "top", where);
     config.mapping.abc_script = need_string(mapping, "abc_script", where);
     config.mapping.corners = need_strings(mapping, "corners", where);
@@ -413,8 +480,12 @@ Config Config::load(const std::string& path) {
             if (std::find(set->corners.begin(), set->corners.end(), corner) == set->corners.end())
                 throw Error(where + ": " + corner + " is not a corner of [" + set->name + "]");
     }
+}
+
+void read_fanout(const toml::table& root, Config& config) {
+    const std::string& path = config.path;
     const toml::table& fanout = need_table(root, "fanout", path);
-    where = path + " [fanout]";
+    std::string where = path + " [fanout]";
     config.fanout.cell = need_string(fanout, "cell", where);
     if (std::find(config.cells.begin(), config.cells.end(), config.fanout.cell) == config.cells.end())
         throw Error(where + ": unknown cell " + config.fanout.cell);
@@ -432,8 +503,9 @@ Config Config::load(const std::string& path) {
     config.fanout.max_step = need_number(fanout, "max_step_ps", where) * 1e-12;
     if (!(config.fanout.input_slew > 0) || !(config.fanout.first_window > 0) || !(config.fanout.max_step > 0))
         throw Error(where + ": the slew, first window and maximum step must be above 0");
-    return config;
 }
+
+}  // namespace
 
 const ChainSet& ChainSettings::of(const CellSet& set) const {
     if (set.name == "sample") return sample;
@@ -507,13 +579,35 @@ std::string Config::models(const std::string& process) const {
     return expand_environment(substitute(models_pattern, "process", upper(process)));
 }
 
-std::vector<std::string> Config::liberty(const std::string& flavour, const std::string& process) const {
+std::string Config::model_section(const std::string& process) const {
+    if (!models_by_section) return {};
+    if (process.empty()) throw Error(path + ": no process, so no section of " + models_pattern);
+    return lower(process);
+}
+
+namespace {
+
+// 25 -> 025, 100 -> 100: the kit's file names carry whole degrees in three digits
+std::string temperature_digits(double celsius, const std::string& where) {
+    if (celsius != std::floor(celsius) || celsius < 0 || celsius > 999)
+        throw Error(where + ": the temperature " + general(celsius, 6) + " C has no three-digit file name");
+    std::string digits = std::to_string(static_cast<int>(celsius));
+    return std::string(3 - digits.size(), '0') + digits;
+}
+
+}  // namespace
+
+std::vector<std::string> Config::liberty(const std::string& flavour, const std::string& process, std::optional<double> temperature) const {
     auto found = flavours.find(flavour);
     if (found == flavours.end() && !(flavours.empty() && flavour.empty())) throw Error(path + ": unknown flavour " + flavour);
     if (process.empty()) throw Error(path + ": no process for the shipped Liberty of " + flavour);
     std::vector<std::string> paths;
     for (const std::string& pattern : liberty_patterns) {
         std::string filled = found == flavours.end() ? pattern : substitute(pattern, "vt", found->second);
+        if (filled.find("{temperature}") != std::string::npos) {
+            if (!temperature) throw Error(path + ": the liberty pattern " + pattern + " needs the corner's temperature");
+            filled = substitute(filled, "temperature", temperature_digits(*temperature, path + " [kit] liberty"));
+        }
         paths.push_back(expand_environment(substitute(substitute(filled, "process", upper(process)), "process_lower", lower(process))));
     }
     return paths;

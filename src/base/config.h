@@ -5,6 +5,7 @@
 
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -136,6 +137,8 @@ struct Config {
     NetlistRules netlist_rules;    // supply, bulk and device names
     std::string differences = "tests/cases/kit_differences.toml";  // accepted differences from the kit's Liberty
     std::string startup;           // the kit's ngspice start-up file, where its models need one
+    bool models_by_section = false;  // the models file is a library whose sections are the process corners
+    std::string kit_library;       // a kit without flavours: its library's name, which names the written ones
 
     // a kit whose PMOS threshold is swept on one device card by library
     // section ([threshold]); ASAP7's flavours take the threshold stage instead
@@ -172,7 +175,11 @@ struct Config {
     MappingSettings mapping;
     FanoutSettings fanout;
 
+    std::set<std::string> sections;  // the stage sections that stand in the file: chain, mapping, ...
+
     static Config load(const std::string& path);
+    // fails unless the stage section stands in the file
+    void need(const std::string& section) const;
 
     const Corner& corner(const std::string& name) const;
     const DegradationModel& degradation_model(const std::string& name) const;
@@ -192,8 +199,13 @@ struct Config {
     static std::string base_name(const std::string& cell);
     std::string netlist(const std::string& flavour) const;
     std::string models(const std::string& process) const;
-    // the shipped Liberty of a flavour at a process corner
-    std::vector<std::string> liberty(const std::string& flavour, const std::string& process) const;
+    // the section of models() that a deck at the process loads, or empty
+    // where it includes the file whole
+    std::string model_section(const std::string& process) const;
+    // the shipped Liberty of a flavour at a process corner, and where a
+    // pattern holds {temperature}, at a temperature (three digits, 025)
+    std::vector<std::string> liberty(const std::string& flavour, const std::string& process,
+                                     std::optional<double> temperature = std::nullopt) const;
     std::string lef(const std::string& flavour) const;
     std::string osdi_path() const;
 };

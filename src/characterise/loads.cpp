@@ -59,8 +59,10 @@ Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRu
     values["measures"] = measures;
     values.erase("ramp_per_slew");
 
-    return delay_job(label, fill_template(load_template(context.decks_folder, "loads.sp"), values, context.decks_folder + "/loads.sp"), edges,
-                     sweep);
+    Job job = delay_job(label, fill_template(load_template(context.decks_folder, "loads.sp"), values, context.decks_folder + "/loads.sp"), edges,
+                        sweep);
+    job.section = context.section;
+    return job;
 }
 
 Job delay_job(const std::string& label, const std::string& deck, const std::vector<EdgeExpected>& edges, LoadsSweep& sweep) {

@@ -11,6 +11,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "spice/deck.h"
+#include "spice/library.h"
 
 namespace epoch {
 
@@ -113,10 +114,21 @@ double point_step(const TimeStepRule& rule, double input_slew, double first_slew
     return std::clamp(rule.share * scale, rule.floor, rule.ceiling);
 }
 
+std::string model_load_line(const DeckContext& context) {
+    if (!context.section.empty()) return section_load_line(context.models_path, context.section);
+    if (context.models_path.find('"') != std::string::npos) throw Error(context.models_path + ": a model path may not hold a quote");
+    return ".include \"" + context.models_path + "\"";
+}
+
+std::string port_node(const DeckContext& context, const std::string& port) {
+    auto rail = context.port_nodes.find(lower(port));
+    return rail == context.port_nodes.end() ? node(port) : rail->second;
+}
+
 std::map<std::string, std::string> run_values(const DeckContext& context) {
     return {
         {"tries", std::to_string(context.tries)},
-        {"models", context.models_path},
+        {"models", model_load_line(context)},
         {"temp", general(context.temperature, 6)},
         {"vdd", general(context.vdd, 6)},
         {"step", seconds(context.max_step / 2)},
@@ -130,7 +142,7 @@ std::map<std::string, std::string> run_values(const DeckContext& context) {
 std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side) {
     const Discovery& found = cell.found;
     std::string ports;
-    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + node(port);
+    for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + port_node(context, port);
     std::map<std::string, std::string> values = run_values(context);
     values.insert({
         {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
@@ -205,6 +217,7 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     job.name = label;
     job.deck = deck;
     job.points = static_cast<int>(slews.size() * loads.size());
+    job.section = context.section;
     job.check = [sweep](const std::string& output) { read_arc_output(output, sweep); };
     return job;
 }
@@ -365,6 +378,7 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "pin_cap.sp"), values, context.decks_folder + "/pin_cap.sp");
+    job.section = context.section;
     job.points = 1;
     double vdd = context.vdd;
     std::string name = label;

@@ -93,6 +93,8 @@ double point_step(const TimeStepRule& rule, double input_slew, double first_slew
 struct DeckContext {
     std::string decks_folder;
     std::string models_path;
+    std::string section;      // the library section the decks load from models_path; empty where they include it whole
+    std::map<std::string, std::string> port_nodes;  // supply and bulk port, lower case -> vdd or vss; other ports keep their name
     double vdd = 0, temperature = 0;
     LibraryHeader header;
     TimeStepRule step_rule;   // table decks
@@ -121,6 +123,14 @@ double ramp_per_slew(const LibraryHeader& header);
 // first crossing would time the dip. The slews take the last crossings too.
 std::string delay_measure(const DeckContext& context, const std::string& name, const std::string& input, const std::string& input_edge,
                           const std::string& output, const std::string& output_edge);
+
+// the line that loads the models: .include of the whole file, or .lib of
+// one section
+std::string model_load_line(const DeckContext& context);
+
+// the deck's node of a cell port: a supply or bulk port's rail, else the
+// port's own name in lower case
+std::string port_node(const DeckContext& context, const std::string& port);
 
 // placeholders that every deck shares: models, temperature, supply, tries,
 // time steps and the looser options of a retried run

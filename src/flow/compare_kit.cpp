@@ -19,6 +19,14 @@ namespace epoch {
 
 namespace {
 
+// the kit's TT file of the first TT corner, the reference one, where the
+// file names carry a temperature
+double typical_temperature(const Config& config) {
+    for (const Corner& corner : config.corners)
+        if (corner.process == "tt") return corner.temperature;
+    throw Error(config.path + ": no tt corner, whose Liberty discovery is compared with");
+}
+
 // a column of at least width, always followed by a space
 std::string column(const std::string& text, std::size_t width) { return padded(text, width - 1) + " "; }
 
@@ -68,7 +76,7 @@ int compare_kit(const Config& config, const std::vector<std::string>& cells, con
     for (const std::string& flavour : chosen) {
         std::set<std::string> names;
         for (const std::string& base : bases) names.insert(config.full_name(base, flavour));
-        KitLibrary kit = KitLibrary::load(config.liberty(flavour, "tt"), names, "tt");
+        KitLibrary kit = KitLibrary::load(config.liberty(flavour, "tt", typical_temperature(config)), names, "tt");
         for (const std::string& base : bases) {
             ComparedCell cell;
             cell.flavour = flavour;

@@ -15,6 +15,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "characterise/tables.h"
+#include "flow/device_threshold.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
 #include "netlist/cell.h"
@@ -49,17 +50,28 @@ std::string cell_name(const Config& config, const std::string& cell, const std::
     return config.full_name(cell, flavour);
 }
 
+namespace {
+
+// a flavour names its libraries; a kit without flavours names them after its library
+std::string library_label(const Paths& paths, const std::string& flavour) {
+    if (!flavour.empty()) return flavour;
+    if (paths.kit_library.empty()) throw Error("a kit without flavours names its libraries by [kit] library");
+    return paths.kit_library;
+}
+
+}  // namespace
+
 LibraryTarget library_target(const Paths& paths, const std::string& flavour, const std::string& corner) {
     LibraryTarget target;
-    target.name = "epoch_arcs_" + flavour + "_" + corner;
+    target.name = "epoch_arcs_" + library_label(paths, flavour) + "_" + corner;
     target.path = paths.build + "/lib/" + corner + "/" + target.name + ".lib";
     return target;
 }
 
 LibraryTarget candidate_target(const Paths& paths, const std::string& cell, const std::string& flavour, const std::string& corner) {
     LibraryTarget target;
-    target.name = "epoch_arcs_" + Config::base_name(cell) + "_" + flavour + "_" + corner;
-    target.path = paths.build + "/candidates/" + corner + "/" + flavour + "/" + target.name + ".lib";
+    target.name = "epoch_arcs_" + Config::base_name(cell) + "_" + library_label(paths, flavour) + "_" + corner;
+    target.path = paths.build + "/candidates/" + corner + "/" + library_label(paths, flavour) + "/" + target.name + ".lib";
     target.note = {
         "",
         "candidate    " + Config::base_name(cell) + " alone, kept out of the written libraries while its",
@@ -80,8 +92,8 @@ Discovery discover_cell(const Config& config, const Paths& paths, const std::str
 }
 
 KitLibrary corner_kit(const Config& config, const std::string& flavour, const std::string& corner, const std::set<std::string>& names) {
-    const std::string& process = config.corner(corner).process;
-    return KitLibrary::load(config.liberty(flavour, process), names, process);
+    const Corner& at = config.corner(corner);
+    return KitLibrary::load(config.liberty(flavour, at.process, at.temperature), names, at.process);
 }
 
 namespace {
@@ -101,6 +113,10 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     DeckContext context;
     context.decks_folder = paths.decks;
     context.models_path = config.models(corner.process);
+    context.section = config.model_section(corner.process);
+    const NetlistRules& rules = config.netlist_rules;
+    for (const std::string& port : {rules.power, rules.nwell}) if (!port.empty()) context.port_nodes[lower(port)] = "vdd";
+    for (const std::string& port : {rules.ground, rules.pwell}) if (!port.empty()) context.port_nodes[lower(port)] = "vss";
     context.header = kit.header();
     context.vdd = corner_supply(corner, kit.header());
     context.temperature = corner.temperature;
@@ -141,7 +157,18 @@ PoolSettings pool_settings(const Config& config, const Paths& paths, const std::
 }
 
 PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context) {
-    return pool_settings(config, paths, context.models_path);
+    if (context.section.empty()) return pool_settings(config, paths, context.models_path);
+    // a library read by section: the pool reads the files of the decks' section, and no OSDI
+    PoolSettings settings;
+    settings.runs_folder = paths.build + "/runs";
+    settings.cache_folder = paths.build + "/cache";
+    settings.workers = config.workers;
+    settings.max_points = config.max_points;
+    settings.osdi_path = config.osdi_path();
+    settings.model_source = context.models_path;
+    settings.model_sections = {context.section};
+    if (!config.startup.empty()) settings.startup_lines = read_startup_lines(expand_environment(config.startup));
+    return settings;
 }
 
 std::string simulated_netlist_path(const Config& config, const Paths& paths, const std::string& flavour, const std::string& corner,

@@ -22,6 +22,7 @@ struct Paths {
     std::string decks = "decks";
     std::string sta = "sta";
     std::string synth = "synth";
+    std::string kit_library;  // names the libraries of a kit without flavours ([kit] library)
 };
 
 struct StageTotals {

@@ -23,6 +23,14 @@ std::string index_text(const std::vector<double>& values, double scale) {
 
 std::string number(double value) { return general(value, 10); }
 
+// Table values keep 1e-4 ps and capacitances 1e-5 fF whatever the unit:
+// four decimals in ps, seven in ns; five in fF, eight in pF.
+int decimals(double scale, double base, int at_base) {
+    double steps = std::log10(scale / base);
+    if (std::abs(steps - std::round(steps)) > 1e-9 || steps < 0) throw Error("a unit that is not a power of ten above its base");
+    return at_base + static_cast<int>(std::lround(steps));
+}
+
 class Writer {
 public:
     explicit Writer(const LibraryInfo& info) : info_(info) {}
@@ -47,7 +55,7 @@ public:
         for (size_t i = 0; i < table.slews.size(); ++i) {
             std::string row;
             for (size_t j = 0; j < table.loads.size(); ++j)
-                row += (j ? ", " : "") + fixed(table.at(i, j) / header.time_scale, 4);
+                row += (j ? ", " : "") + fixed(table.at(i, j) / header.time_scale, decimals(header.time_scale, 1e-12, 4));
             line(depth + 2, "\"" + row + "\"" + (i + 1 < table.slews.size() ? ", \\" : " \\"));
         }
         line(depth + 1, ");");
@@ -261,7 +269,7 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             w.line(3, "direction : input;");
             w.line(3, "related_power_pin : " + pins.power + ";");
             w.line(3, "related_ground_pin : " + pins.ground + ";");
-            auto farads = [&](double value) { return fixed(value / header.capacitance_scale, 5); };
+            auto farads = [&](double value) { return fixed(value / header.capacitance_scale, decimals(header.capacitance_scale, 1e-15, 5)); };
             w.line(3, "capacitance : " + farads(std::max(range.rise_greatest, range.fall_greatest)) + ";");
             w.line(3, "rise_capacitance : " + farads(range.rise_greatest) + ";");
             w.line(3, "rise_capacitance_range (" + farads(range.rise_least) + ", " + farads(range.rise_greatest) + ");");

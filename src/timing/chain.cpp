@@ -196,8 +196,10 @@ Job chain_job(const DeckContext& context, const std::vector<const CellContext*>&
         {"level_checks", checks},
         {"measures", measures},
     });
-    return delay_job(label, fill_template(load_template(context.decks_folder, "chain.sp"), values, context.decks_folder + "/chain.sp"), edges,
-                     sweep);
+    Job job = delay_job(label, fill_template(load_template(context.decks_folder, "chain.sp"), values, context.decks_folder + "/chain.sp"), edges,
+                        sweep);
+    job.section = context.section;
+    return job;
 }
 
 std::vector<EdgeArrivals> chain_spice_arrivals(const Chain& chain, const std::vector<EdgeDelay>& delays) {

@@ -117,8 +117,10 @@ Job fanout_job(const DeckContext& context, const CellContext& cell, const Fanout
     });
     std::string label = found.cell + " driving " + std::to_string(deck.fanout) + " of its own " + found.inputs.front() + " inputs, input slew " +
                         general(deck.slew * 1e12, 6) + " ps at " + context.corner;
-    return delay_job(label, fill_template(load_template(context.decks_folder, "fanout.sp"), values, context.decks_folder + "/fanout.sp"), edges,
-                     sweep);
+    Job job = delay_job(label, fill_template(load_template(context.decks_folder, "fanout.sp"), values, context.decks_folder + "/fanout.sp"), edges,
+                        sweep);
+    job.section = context.section;
+    return job;
 }
 
 EdgePair driver_delays(const std::vector<EdgeDelay>& delays, const std::string& output, const std::string& label) {

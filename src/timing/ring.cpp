@@ -166,6 +166,7 @@ Job ring_job(const DeckContext& context, const CellContext& cell, const RingCell
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "ring.sp"), values, context.decks_folder + "/ring.sp");
+    job.section = context.section;
     job.points = 1;
     double vdd = context.vdd;
     job.check = [label, deck, vdd](const std::string& text) { read_ring_output(text, label, deck, vdd); };
