@@ -3,6 +3,9 @@
 # ---------------------------------------------------------------------------
 BIN := build/cmake/epoch-arcs
 REF := ref_tt_0p70v_25c
+# the second kit, sky130_fd_sc_hd, fresh at tt and 1.80 V
+SKY130 := config/sky130.toml
+SKY130_CORNERS := ref_tt_1p80v_25c fresh_tt_1p80v_100c
 # the run that the release reports name, taken before any of them is written
 STAMP := commit $(shell git describe --always --dirty), $(shell date -u +%Y-%m-%d)
 RUN := $(STAMP), make release
@@ -17,6 +20,7 @@ setup:
 # main job: discovery, characterisation and Liberty of the CI sample
 sample: setup
 	$(BIN) sample
+	$(BIN) --config $(SKY130) sample
 
 # every cell, flavour and corner built so far, its own checks, signed off,
 # with its reports; the flavours are those of [release] in config/asap7.toml
@@ -71,6 +75,13 @@ release: setup
 	$(BIN) unequal-loads --flavour R --corner $(OPERATING) --pending signoff/pending \
 	    --run "$(RUN)" --output reports/unequal-loads.$(OPERATING).md
 	signoff run signoff/fax1-candidate-aged.toml
+	$(BIN) --config $(SKY130) release
+	signoff run signoff/sky130-release.toml
+	for corner in $(SKY130_CORNERS); do \
+	    $(BIN) --config $(SKY130) signoff-report build/signoff/sky130-release --corner $$corner \
+	        --run "$(RUN)" --output reports/sky130-release.$$corner.md || exit 1; \
+	    $(BIN) --config $(SKY130) unequal-loads --corner $$corner --pending signoff/pending \
+	        --run "$(RUN)" --output reports/unequal-loads.sky130.$$corner.md || exit 1; done
 
 # unit tests, some of which run ngspice
 check: setup

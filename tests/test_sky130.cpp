@@ -19,6 +19,7 @@
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
 #include "support.h"
+#include "timing/unequal_loads.h"
 
 namespace {
 
@@ -226,6 +227,12 @@ TEST(Sky130Config, BuildSectionsWithoutASetOrAGarbledKitFail) {
     EXPECT_TRUE(contains(message, "[flavours]")) << message;
     message = failure_of([] { load_sky130_edited({{"[sample]\n", "[sample]\nflavours = [\"R\"]\n"}}); });
     EXPECT_TRUE(contains(message, "[sample]: the kit has no flavours to list")) << message;
+    EXPECT_EQ(sky130().slew_splits, 2);
+    for (const char* splits : {"slew_splits    = 0", "slew_splits    = 9", "slew_splits    = 1.5"}) {
+        message = failure_of([&] { load_sky130_edited({{"slew_splits    = 2", splits}}); });
+        EXPECT_TRUE(contains(message, "slew_splits must be a whole number from 1 to 8")) << message;
+    }
+    EXPECT_EQ(load_sky130_edited({{"slew_splits    = 2\n", ""}}).slew_splits, 1);
     message = failure_of([] { load_sky130_edited({}, "\n[nokit]\nname = 1\n"); });
     EXPECT_TRUE(contains(message, "unknown table [nokit]")) << message;
 
@@ -474,4 +481,24 @@ TEST(Sky130Decks, ModelLineAndPortNodes) {
     EXPECT_EQ(epoch::port_node(context, "VGND"), "vss");
     EXPECT_EQ(epoch::port_node(context, "VPB"), "vpb");
     EXPECT_EQ(epoch::port_node(context, "A"), "a");
+}
+
+// fa_1's outputs each come from an inverter of their own, so every output's
+// arcs are run with the other output heavy and light
+
+TEST(Sky130UnequalLoads, EveryOutputOfTheFullAdderIsACase) {
+    Discovery found = kit_discovery("fa_1");
+    size_t states = 0;
+    for (const Arc& arc : found.arcs) states += arc.states.size();
+    EXPECT_EQ(states, 18u);  // three inputs to COUT in two states, to SUM in four
+    std::vector<epoch::PlannedRun> plan = epoch::plan_unequal_loads(found, 156.565e-15, 0.5e-15, 53.1329e-12);
+    ASSERT_EQ(plan.size(), 2 * states + 2);
+    for (size_t k = 0; k < 2 * states; ++k) {
+        EXPECT_FALSE(plan[k].equal);
+        ASSERT_EQ(plan[k].run.loads.size(), 2u);
+        EXPECT_DOUBLE_EQ(plan[k].run.loads[0] + plan[k].run.loads[1], 157.065e-15);
+    }
+    EXPECT_TRUE(plan[2 * states].equal && plan[2 * states + 1].equal);
+    EXPECT_TRUE(contains(failure_of([] { epoch::plan_unequal_loads(kit_discovery("inv_1"), 156.565e-15, 0.5e-15, 53.1329e-12); }),
+                         "one output"));
 }

@@ -282,3 +282,27 @@ TEST(PinCapDeck, CutOffStackSolvesDirectlyAtTheFastAgedCorner) {
         EXPECT_LT(reading.rise, 1e-15) << labels[k];
     }
 }
+
+// slew index split between the kit's points
+
+TEST(SplitSlews, GeometricMiddlesToATenthOfAPicosecond) {
+    std::vector<double> kit = {10e-12, 23.0506e-12, 53.1329e-12};
+    std::vector<double> halves = split_slews(kit, 2);
+    ASSERT_EQ(halves.size(), 5u);
+    EXPECT_DOUBLE_EQ(halves[0], 10e-12);
+    EXPECT_NEAR(halves[1], 15.2e-12, 1e-18);  // sqrt(10 x 23.0506) = 15.18
+    EXPECT_DOUBLE_EQ(halves[2], 23.0506e-12);
+    EXPECT_NEAR(halves[3], 35.0e-12, 1e-18);  // 34.996
+    EXPECT_DOUBLE_EQ(halves[4], 53.1329e-12);
+    std::vector<double> thirds = split_slews({10e-12, 80e-12}, 3);
+    ASSERT_EQ(thirds.size(), 4u);
+    EXPECT_NEAR(thirds[1], 20e-12, 1e-18);
+    EXPECT_NEAR(thirds[2], 40e-12, 1e-18);
+    EXPECT_EQ(split_slews(kit, 1), kit);
+}
+
+TEST(SplitSlews, NoPartOrAFallingIndexFails) {
+    EXPECT_THROW(split_slews({10e-12, 20e-12}, 0), Error);
+    EXPECT_THROW(split_slews({20e-12, 10e-12}, 2), Error);
+    EXPECT_THROW(split_slews({0, 10e-12}, 2), Error);
+}

@@ -87,6 +87,7 @@ Config unequal_config() {
     Config config;
     config.corners = {{"ref_tt_0p70v_25c", "tt", 0.7, false, 25, "fresh", ""}, {"aged_tt_0p50v_100c", "tt", 0.5, false, 100, "aged", ""}};
     config.unequal_loads.cell = "FAx1";
+    config.candidates.cells = {"FAx1"};
     return config;
 }
 
@@ -333,7 +334,7 @@ TEST(UnequalLoads, PlanCoversEveryStateThatMovesTheInnerOutput) {
     EXPECT_DOUBLE_EQ(plan[13].run.loads[0], 46.08e-15);
 
     KitCell nand("NAND4xp25_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
-    EXPECT_TRUE(contains(failure_of([&] { plan_unequal_loads(nand.cell.found, 46.08e-15, 0.72e-15, 20e-12); }), "no output drives a gate"));
+    EXPECT_TRUE(contains(failure_of([&] { plan_unequal_loads(nand.cell.found, 46.08e-15, 0.72e-15, 20e-12); }), "one output"));
     EXPECT_THROW(plan_unequal_loads(fa.cell.found, 0.72e-15, 46.08e-15, 20e-12), Error);
 }
 
@@ -374,6 +375,20 @@ TEST(UnequalInputs, AgedCornerPicksTheAgedNetlistAndItsCandidate) {
     EXPECT_EQ(reference.netlist, paths.build + "/netlist/R/FAx1_ASAP7_75t_R.sp");
     EXPECT_EQ(reference.candidate, paths.build + "/candidates/ref_tt_0p70v_25c/R/epoch_arcs_FAx1_R_ref_tt_0p70v_25c.lib");
     EXPECT_EQ(reference.written, paths.build + "/lib/ref_tt_0p70v_25c/epoch_arcs_R_ref_tt_0p70v_25c.lib");
+}
+
+// a cell that is no candidate is timed in the written library that holds it
+TEST(UnequalInputs, ALibraryCellIsTimedInTheWrittenLibrary) {
+    Paths paths = unequal_build("unequal-written");
+    Config config = unequal_config();
+    config.candidates.cells.clear();
+    std::string written = paths.build + "/lib/ref_tt_0p70v_25c/epoch_arcs_R_ref_tt_0p70v_25c.lib";
+    std::string message = failure_of([&] { unequal_loads_inputs(config, paths, "R", "ref_tt_0p70v_25c"); });
+    EXPECT_TRUE(contains(message, written + ": no library of FAx1_ASAP7_75t_R")) << message;
+    write_file_atomic(written, "library (written) { }\n");
+    UnequalInputs inputs = unequal_loads_inputs(config, paths, "R", "ref_tt_0p70v_25c");
+    EXPECT_EQ(inputs.candidate, written);
+    EXPECT_EQ(inputs.written, written);
 }
 
 TEST(UnequalInputs, MissingAgedNetlistFailsEvenWithThePreparedOneThere) {

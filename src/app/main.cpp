@@ -113,7 +113,7 @@ int main(int argc, char** argv) {
                                                                 "with one output heavy and the other light");
     std::vector<std::string> unequal_flavours;
     std::string unequal_corner, unequal_pending, unequal_output, unequal_run;
-    unequal_command->add_option("--flavour", unequal_flavours, "R, L or SL")->required();
+    unequal_command->add_option("--flavour", unequal_flavours, "R, L or SL; none for a kit without flavours");
     unequal_command->add_option("--corner", unequal_corner, "a corner of the candidate library; at an aged one ngspice simulates the aged netlist")
         ->required();
     unequal_command->add_option("--pending", unequal_pending,
@@ -638,7 +638,12 @@ int main(int argc, char** argv) {
             if (!unequal_pending.empty()) rows = read_pending(read_file(unequal_pending), unequal_pending);
             std::vector<UnequalReport> reports;
             bool pass = true;
+            if (unequal_flavours.empty()) {
+                if (!config.flavours.empty()) throw Error("unequal-loads needs --flavour");
+                unequal_flavours = {""};
+            }
             for (const std::string& each_flavour : unequal_flavours) {
+                if (!each_flavour.empty()) check_flavour(config, each_flavour);
                 UnequalReport report = unequal_loads_stage(config, paths, each_flavour, unequal_corner);
                 std::cout << format_unequal_loads(report);
                 if (!report.equal_pass()) {

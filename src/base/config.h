@@ -164,6 +164,7 @@ struct Config {
     double step_ceiling = 20e-12;
     double first_guess = 20e-12;
     double slew_ratio = 1.4142135623730951;  // step of the slew index past the kit's last slew
+    int slew_splits = 1;            // geometric steps in each interval of the kit's slew index
 
     // the CI sample and the release
     CellSet sample;

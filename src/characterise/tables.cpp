@@ -329,6 +329,20 @@ SlewAtHeaviestLoad greatest_slew_at_heaviest_load(const std::vector<StateWork>& 
 
 double slew_step(double base, double ratio, int step) { return std::round(base * std::pow(ratio, step) * 1e13) / 1e13; }
 
+std::vector<double> split_slews(const std::vector<double>& slews, int parts) {
+    if (parts < 1) throw Error("a slew interval is split into one part or more");
+    std::vector<double> out;
+    for (size_t k = 0; k < slews.size(); ++k) {
+        if (k > 0) {
+            if (!(slews[k] > slews[k - 1]) || !(slews[k - 1] > 0)) throw Error("a slew index must rise from above 0");
+            double step = std::pow(slews[k] / slews[k - 1], 1.0 / parts);
+            for (int part = 1; part < parts; ++part) out.push_back(std::round(slews[k - 1] * std::pow(step, part) / 1e-13) * 1e-13);
+        }
+        out.push_back(slews[k]);
+    }
+    return out;
+}
+
 std::vector<double> extend_slews(double base, double ratio, double last, double greatest, int limit) {
     if (!(base > 0) || !(ratio > 1)) throw Error("a slew index extends from a slew above 0 by a ratio above 1");
     int step = 0;
@@ -409,6 +423,7 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
                 item.tables.label = state_label(found, arc, state);
                 for (Table* table : {&item.tables.cell_rise, &item.tables.cell_fall, &item.tables.rise_transition, &item.tables.fall_transition}) {
                     for (double slew : grid.slews) table->slews.push_back(slew * header.time_scale);
+                    table->slews = split_slews(table->slews, context.slew_splits);
                     for (double load : grid.loads) table->loads.push_back(load * header.capacitance_scale);
                     table->values.assign(table->slews.size() * table->loads.size(), 0.0);
                 }

@@ -102,6 +102,7 @@ struct DeckContext {
     double first_guess = 20e-12;
     int tries = 4;
     double slew_ratio = 1.4142135623730951;
+    int slew_splits = 1;      // each interval of the kit's slew index split into this many geometric steps
     std::string corner;
 };
 
@@ -201,6 +202,10 @@ double slew_step(double base, double ratio, int step);
 // the slews past last, a step of the index past base, up to the first that
 // covers greatest; past the limit of steps from base an error
 std::vector<double> extend_slews(double base, double ratio, double last, double greatest, int limit);
+
+// the index with each interval split into parts geometric steps, the new
+// slews rounded to 0.1 ps; one part keeps it as it is
+std::vector<double> split_slews(const std::vector<double>& slews, int parts);
 
 // steps of ratio that take the index to 64 times the kit's last slew
 int slew_step_limit(double ratio);

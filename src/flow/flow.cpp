@@ -126,6 +126,7 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.first_guess = config.first_guess;
     context.tries = config.tries;
     context.slew_ratio = config.slew_ratio;
+    context.slew_splits = config.slew_splits;
     context.corner = corner_name;
     return context;
 }
@@ -343,8 +344,11 @@ UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, con
     inputs.cell = cell_name(config, config.unequal_loads.cell, flavour);
     inputs.aged = config.corner(corner_name).age == "aged";
     inputs.netlist = simulated_netlist_path(config, paths, flavour, corner_name, inputs.cell);
-    inputs.candidate = candidate_target(paths, inputs.cell, flavour, corner_name).path;
     inputs.written = library_target(paths, flavour, corner_name).path;
+    // a cell that no check keeps out is timed in the library that holds it
+    const std::vector<std::string>& kept_out = config.candidates.cells;
+    bool candidate = std::find(kept_out.begin(), kept_out.end(), Config::base_name(inputs.cell)) != kept_out.end();
+    inputs.candidate = candidate ? candidate_target(paths, inputs.cell, flavour, corner_name).path : inputs.written;
 
     if (!std::filesystem::exists(inputs.netlist)) {
         std::string stage = inputs.aged ? "epoch-arcs age or release" : "epoch-arcs discover, sample or release";
@@ -360,7 +364,8 @@ UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, con
         if (sources.empty()) throw Error(inputs.netlist + ": no VAGE_ source in " + inputs.cell + ", so it is not an aged netlist");
     }
     if (!std::filesystem::exists(inputs.candidate))
-        throw Error(inputs.candidate + ": no candidate library of " + inputs.cell + " at " + corner_name + "; build it first (epoch-arcs release)");
+        throw Error(inputs.candidate + ": no " + (candidate ? "candidate " : "") + "library of " + inputs.cell + " at " + corner_name +
+                    "; build it first (epoch-arcs release)");
     return inputs;
 }
 

@@ -78,8 +78,8 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
 struct UnequalInputs {
     std::string cell;       // full name
     std::string netlist;    // simulated by ngspice
-    std::string candidate;  // timed by OpenSTA
-    std::string written;    // the corner's written library, which must leave the cell out
+    std::string candidate;  // timed by OpenSTA: the candidate library, or the written one of a cell that is no candidate
+    std::string written;    // the corner's written library, which holds the cell only while the check passes
     bool aged = false;
 };
 
