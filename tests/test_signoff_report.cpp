@@ -26,7 +26,7 @@ const std::string header = "cell,arc,timing_type,table,index,own_ps,kit_ps";
 std::string fixture() { return support::source_dir() + "/tests/fixtures/signoff-sample"; }
 
 std::string row(const std::string& cell, double own, double kit) {
-    return cell + ",A-Y,combinational,cell_rise,0 0," + general(own, 12) + "," + general(kit, 12);
+    return cell + ",A-Y,combinational,cell_rise,0 0," + fixed(own, 4) + "," + fixed(kit, 4);
 }
 
 std::vector<ReferenceEntry> entries(const std::vector<std::string>& rows) {
@@ -107,6 +107,25 @@ TEST(SignoffReport, ErrorAgainstAHandFigure) {
     EXPECT_EQ(read[0].line, 2);
 }
 
+TEST(SignoffReport, RoundingOfThePrintedDigits) {
+    // 24.2281 against 32.4412, each to 1e-4 ps:
+    // 100 x (0.00005 / 32.4412 + 0.00005 x 24.2281 / 32.4412^2) = 0.00026923 %
+    auto read = entries({row("A_R", 24.2281, 32.4412)});
+    EXPECT_NEAR(read[0].rounding_pct, 0.00026923, 1e-8);
+    std::string text = header + "\nA_R,A-Y,combinational,cell_rise,0 0,24.23,3.24412e1\n";
+    auto coarse = read_reference_csv(text, "reference.csv");
+    // 24.23 to 0.01 ps, 3.24412e1 to 1e-4 ps
+    EXPECT_NEAR(coarse[0].rounding_pct, 100 * (0.005 / 32.4412 + 0.00005 * 24.23 / (32.4412 * 32.4412)), 1e-9);
+}
+
+TEST(SignoffReport, OneLabelForAKitWithoutFlavours) {
+    auto read = read_reference_csv(header + "\nsky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,10.0000,12.5000\n", "reference.csv",
+                                   "sky130_fd_sc_hd");
+    EXPECT_EQ(read[0].flavour, "sky130_fd_sc_hd");
+    EXPECT_NEAR(read[0].error_pct, 20, 1e-9);
+    EXPECT_THROW(read_reference_csv(header + "\nsky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,10,12.5\n", "reference.csv"), Error);
+}
+
 TEST(SignoffReport, FlavourFromTheSuffix) {
     EXPECT_EQ(flavour_of("INVx8_ASAP7_75t_R"), "R");
     EXPECT_EQ(flavour_of("INVx8_ASAP7_75t_L"), "L");
@@ -133,8 +152,17 @@ TEST(SignoffReport, MedianPerFlavourAndOverAll) {
     EXPECT_TRUE(contains(text, "| 3 to 5 | 1 | 1 |")) << text;
     EXPECT_TRUE(contains(text, "| 5 to 10 | 0 | 1 |")) << text;
 
-    result.median_pct = 3.0001;
-    EXPECT_TRUE(contains(failure_of([&] { format_signoff_report("out", corner, "run 1", result, read); }), "differs from signoff's 3.0001%"));
+    // the median entry, 103 against 100 printed to 1e-4 ps, can move by
+    // 100 x (0.00005 / 100 + 0.00005 x 103 / 100^2) = 0.0001015 %, and
+    // signoff's figure by half its fourth digit: 2.9998485 to 3.0001515 %
+    for (double inside : {3.00015, 2.99985}) {
+        result.median_pct = inside;
+        EXPECT_TRUE(contains(format_signoff_report("out", corner, "run 1", result, read), "agrees with the figure of signoff"));
+    }
+    result.median_pct = 3.00016;
+    EXPECT_TRUE(contains(failure_of([&] { format_signoff_report("out", corner, "run 1", result, read); }), "differs from signoff's 3.0002%"));
+    result.median_pct = 2.99984;
+    EXPECT_TRUE(contains(failure_of([&] { format_signoff_report("out", corner, "run 1", result, read); }), "differs from signoff's 2.9998%"));
     result.median_pct = 2.99996;
     EXPECT_NO_THROW(format_signoff_report("out", corner, "run 1", result, read));
 }
@@ -332,7 +360,9 @@ TEST(SignoffReport, TrimmedSampleFolder) {
     EXPECT_EQ(worst[1].slew->item, "NAND4xp25_ASAP7_75t_R/ref_tt_0p70v_25c/slew/C-Y/rise/between");
 
     // nine of 980 rows have another median than signoff's whole run, which the report refuses
-    EXPECT_TRUE(contains(failure_of([&] { signoff_report(folder, corner, "abc123 make sample"); }), "3.6939%, differs from signoff's 3.1836%"));
+    std::string message = failure_of([&] { signoff_report(folder, corner, "abc123 make sample"); });
+    EXPECT_TRUE(contains(message, "the median over all entries, 3.6939%")) << message;
+    EXPECT_TRUE(contains(message, "differs from signoff's 3.1836%")) << message;
 
     result.median_pct = 3.69393;
     std::string text = format_signoff_report(folder, corner, "abc123 make sample", result, read);

@@ -296,7 +296,8 @@ int main(int argc, char** argv) {
         }
 
         if (*report_command) {
-            std::string text = signoff_report(report_folder, report_corner, report_run);
+            Config config = Config::load(paths.config);
+            std::string text = signoff_report(report_folder, report_corner, report_run, config.flavours.empty() ? config.kit_library : "");
             if (report_output.empty()) {
                 std::cout << text << std::flush;
             } else {

@@ -44,6 +44,16 @@ std::string point_of(const ArcError& error) {
 // Reference table
 // ===========================================================================
 
+// half a unit of a printed number's last digit: 24.2281 -> 0.00005
+double half_last_digit(const std::string& text) {
+    std::string digits = text.substr(0, text.find_first_of("eE"));
+    size_t point = digits.find('.');
+    int decimals = point == std::string::npos ? 0 : static_cast<int>(digits.size() - point - 1);
+    double exponent = 0;
+    if (digits.size() < text.size()) parse_number(text.substr(digits.size() + 1), exponent);
+    return 0.5 * std::pow(10.0, exponent - decimals);
+}
+
 std::string flavour_of(const std::string& cell) {
     size_t cut = cell.rfind('_');
     std::string suffix = cut == std::string::npos ? "" : cell.substr(cut + 1);
@@ -52,7 +62,7 @@ std::string flavour_of(const std::string& cell) {
     throw Error("the cell " + cell + " ends in no flavour suffix (_R, _L or _SL)");
 }
 
-std::vector<ReferenceEntry> read_reference_csv(const std::string& text, const std::string& source) {
+std::vector<ReferenceEntry> read_reference_csv(const std::string& text, const std::string& source, const std::string& kit_library) {
     std::vector<std::string> lines = split(text, '\n');
     size_t first = 0;
     while (first < lines.size() && trim(lines[first]).empty()) ++first;
@@ -88,11 +98,13 @@ std::vector<ReferenceEntry> read_reference_csv(const std::string& text, const st
         if (!parse_number(fields[column["kit_ps"]], entry.kit_ps)) throw Error(where + ": kit_ps '" + fields[column["kit_ps"]] + "' is not a number");
         if (entry.kit_ps == 0) throw Error(where + ": kit_ps is zero, so the relative error has no value");
         try {
-            entry.flavour = flavour_of(entry.cell);
+            entry.flavour = kit_library.empty() ? flavour_of(entry.cell) : kit_library;
         } catch (const Error& error) {
             throw Error(where + ": " + error.what());
         }
         entry.error_pct = std::fabs(entry.own_ps - entry.kit_ps) * 100 / std::fabs(entry.kit_ps);
+        double own_step = half_last_digit(fields[column["own_ps"]]), kit_step = half_last_digit(fields[column["kit_ps"]]);
+        entry.rounding_pct = 100 * (own_step / std::fabs(entry.kit_ps) + kit_step * std::fabs(entry.own_ps) / (entry.kit_ps * entry.kit_ps));
         entries.push_back(entry);
     }
     if (entries.empty()) throw Error(source + ": a header and no entries");
@@ -267,6 +279,8 @@ void reference_sections(std::ostringstream& out, const std::string& folder, cons
     std::vector<std::string> flavours;
     for (const std::string& flavour : flavour_order)
         if (errors.count(flavour)) flavours.push_back(flavour);
+    for (const auto& [label, values] : errors)
+        if (std::find(flavours.begin(), flavours.end(), label) == flavours.end()) flavours.push_back(label);
     double overall = median(all);
 
     // median
@@ -277,11 +291,22 @@ void reference_sections(std::ostringstream& out, const std::string& folder, cons
     for (const std::string& flavour : flavours)
         out << "| " << flavour << " | " << errors[flavour].size() << " | " << fixed(median(errors[flavour]), 4) << " | |\n";
     out << "| all | " << all.size() << " | " << fixed(overall, 4) << " | " << fixed(result.median_pct, 4) << " |\n\n";
-    // a median apart from signoff's means this report reads the entries another way
-    if (std::fabs(overall - result.median_pct) >= 0.5e-4)
-        throw Error(folder + ": the median over all entries, " + fixed(overall, 4) + "%, differs from signoff's " + fixed(result.median_pct, 4) +
+    // A median apart from signoff's means this report reads the entries
+    // another way. The CSV prints each figure to a fixed number of digits,
+    // so signoff's median lies between the medians of every entry moved
+    // down and up by its own rounding; its figure is compared to four digits.
+    std::vector<double> lowest, highest;
+    for (const ReferenceEntry& entry : entries) {
+        lowest.push_back(entry.error_pct - entry.rounding_pct);
+        highest.push_back(entry.error_pct + entry.rounding_pct);
+    }
+    double low = median(lowest) - 0.5e-4, high = median(highest) + 0.5e-4;
+    if (result.median_pct < low || result.median_pct > high)
+        throw Error(folder + ": the median over all entries, " + fixed(overall, 4) + "% (" + fixed(low, 4) + "% to " + fixed(high, 4) +
+                    "% within the CSV's rounding), differs from signoff's " + fixed(result.median_pct, 4) +
                     "%, so the errors are not read as signoff reads them");
-    out << "The median over all entries agrees with the figure of signoff to four digits.\n\n";
+    out << "The median over all entries agrees with the figure of signoff to four digits, within the " << fixed(low, 4) << "% to "
+        << fixed(high, 4) << "% that the CSV's printed digits allow.\n\n";
 
     // histogram
     out << "## 2 Error histogram\n\n";
@@ -339,14 +364,14 @@ std::string format_signoff_report(const std::string& folder, const std::string& 
     return out.str();
 }
 
-std::string signoff_report(const std::string& folder, const std::string& corner, const std::string& run) {
+std::string signoff_report(const std::string& folder, const std::string& corner, const std::string& run, const std::string& kit_library) {
     namespace fs = std::filesystem;
     if (!fs::is_directory(folder)) throw Error(folder + ": no signoff out folder");
     std::string json_path = (fs::path(folder) / "report.json").string();
     std::string csv_path = (fs::path(folder) / "models" / ("reference." + corner + ".csv")).string();
     SignoffResult result = read_signoff_json(read_file(json_path), corner, json_path);
     std::vector<ReferenceEntry> entries;
-    if (result.not_compared.empty()) entries = read_reference_csv(read_file(csv_path), csv_path);
+    if (result.not_compared.empty()) entries = read_reference_csv(read_file(csv_path), csv_path, kit_library);
     return format_signoff_report(folder, corner, run, result, entries);
 }
 

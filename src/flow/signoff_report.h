@@ -20,10 +20,13 @@ struct ReferenceEntry {
     double own_ps = 0;
     double kit_ps = 0;
     double error_pct = 0;     // |own - kit| / |kit|
+    double rounding_pct = 0;  // how far the CSV's printed digits can move error_pct
     int line = 0;
 };
 
-std::vector<ReferenceEntry> read_reference_csv(const std::string& text, const std::string& source);
+// kit_library: the one label of every cell of a kit without flavours; empty
+// for ASAP7, whose cells end in their flavour
+std::vector<ReferenceEntry> read_reference_csv(const std::string& text, const std::string& source, const std::string& kit_library = "");
 
 // the middle value, or the mean of the two middle values
 double median(std::vector<double> values);
@@ -85,6 +88,6 @@ std::string format_signoff_report(const std::string& folder, const std::string& 
 // reads FOLDER/report.json and, at a corner compared with the kit,
 // FOLDER/models/reference.<corner>.csv; at a corner that signoff's
 // reference check notes as not compared, the arcs errors alone
-std::string signoff_report(const std::string& folder, const std::string& corner, const std::string& run);
+std::string signoff_report(const std::string& folder, const std::string& corner, const std::string& run, const std::string& kit_library = "");
 
 }  // namespace epoch
