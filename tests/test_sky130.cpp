@@ -18,6 +18,8 @@
 #include "kit/kit.h"
 #include "netlist/cell.h"
 #include "netlist/spice_reader.h"
+#include "spice/measure.h"
+#include "spice/pool.h"
 #include "support.h"
 #include "timing/unequal_loads.h"
 
@@ -501,4 +503,76 @@ TEST(Sky130UnequalLoads, EveryOutputOfTheFullAdderIsACase) {
     EXPECT_TRUE(plan[2 * states].equal && plan[2 * states + 1].equal);
     EXPECT_TRUE(contains(failure_of([] { epoch::plan_unequal_loads(kit_discovery("inv_1"), 156.565e-15, 0.5e-15, 53.1329e-12); }),
                          "one output"));
+}
+
+// Each input edge from its own operating point: nor2_1's A to Y rise at
+// 428.6 ps and 0.5 fF through the table deck against a deck written here
+// that holds A high at its operating point and lets it fall once. In
+// sequence, after A's rise, the PMOS stack's inner node is still at 0.74 V
+// and the rise slew reads 77.78 ps; from the operating point (0.48 V) it is
+// 74.2 ps, as in signoff's own run.
+
+TEST(Sky130Decks, EachEdgeFromItsOperatingPointAgainstAHandDeck) {
+    const Config& config = sky130();
+    ASSERT_TRUE(config.edges_from_operating_point);
+    epoch::Paths paths;
+    paths.kit_library = config.kit_library;
+    paths.decks = epoch::support::source_dir() + "/decks";
+    paths.build = epoch::support::scratch("sky130-op-deck");
+    std::string name = "sky130_fd_sc_hd__nor2_1";
+    epoch::KitLibrary kit = epoch::corner_kit(config, "", "ref_tt_1p80v_25c", {name});
+    epoch::DeckContext context = epoch::deck_context(config, paths, "ref_tt_1p80v_25c", kit);
+    ASSERT_TRUE(context.edges_from_operating_point);
+
+    epoch::CellContext cell;
+    cell.found = kit_discovery("nor2_1");
+    cell.netlist = epoch::prepare_for_ngspice(kit_cells(), name, config.netlist_rules);
+    cell.ports = SpiceLibrary::parse(cell.netlist, "prepared").ports(name);
+    const Arc& arc = cell.found.arcs.at(0);
+    ASSERT_EQ(arc.related, "A");
+    epoch::ArcSweep sweep;
+    epoch::Job table = epoch::arc_job(context, cell, arc, arc.states.at(0), {428.6e-12}, {0.5e-15}, 100e-12, sweep);
+    EXPECT_TRUE(contains(table.deck, "pwl(0 {vfrom} 10e-12 {vfrom} {10e-12+ramp} {vto})"));
+
+    // A falls over 428.6 / 0.6 ps from its operating point; 20% to 80% of 1.8 V is 0.36 to 1.44 V
+    epoch::Job hand;
+    hand.name = "nor2_1 A fall by hand";
+    hand.section = "tt";
+    hand.deck = "* nor2_1 A fall from its operating point\n" + epoch::model_load_line(context) + "\n.temp 25\n"
+                ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n" + cell.netlist +
+                "\nvvdd vdd 0 1.8\nvb b 0 0\nva a 0 pwl(0 1.8 100p 1.8 814.33333p 0)\n"
+                "xdut a b vss vss vdd vdd y sky130_fd_sc_hd__nor2_1\nvvss vss 0 0\ncl y 0 0.5f\n"
+                ".control\ntran 0.5p 8n 0 1p\n"
+                "meas tran d trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=last\n"
+                "meas tran s trig v(y) val=0.36 rise=last targ v(y) val=1.44 rise=last\n"
+                "echo \"@hand $&d $&s\"\nquit\n.endc\n.end\n";
+    hand.points = 1;
+    hand.check = [](const std::string& output) {
+        if (output.find("@hand ") == std::string::npos) throw epoch::Error("no @hand line");
+    };
+
+    epoch::Pool pool(epoch::pool_settings(config, paths, context));
+    std::vector<epoch::JobResult> results = pool.run({table, hand});
+    std::vector<epoch::PointReading> readings = epoch::read_arc_output(results[0].output, sweep);
+    ASSERT_EQ(readings.size(), 1u);
+    std::istringstream line(results[1].output.substr(results[1].output.find("@hand ") + 6));
+    double delay = 0, slew = 0;
+    line >> delay >> slew;
+    // the falling input is the deck's second edge, Y's rise
+    EXPECT_NEAR(readings[0].second_delay, delay, 0.001 * delay);
+    EXPECT_NEAR(readings[0].second_slew, slew, 0.005 * slew);
+    EXPECT_NEAR(slew, 74.2e-12, 0.5e-12);
+    EXPECT_NEAR(delay, 159.8e-12, 0.5e-12);
+}
+
+TEST(Sky130Decks, SettledChecksHoldEveryOutputAtTheEndOfEachRun) {
+    Discovery found = kit_discovery("fa_1");
+    // A rising with B=1 CIN=0 moves COUT and SUM; both are judged at the end of each run
+    std::string rise = epoch::settled_checks(found, 0, 0b010, 1.8, 0, false);
+    std::string fall = epoch::settled_checks(found, 0, 0b010, 1.8, 0, true);
+    for (const std::string& out : {std::string("cout"), std::string("sum")}) {
+        EXPECT_TRUE(contains(rise, "let vmid_" + out + " = v(" + out + ")[length(time) - 1]")) << rise;
+        EXPECT_TRUE(contains(fall, "let vend_" + out + " = v(" + out + ")[length(time) - 1]")) << fall;
+    }
+    EXPECT_NE(rise, fall);
 }

@@ -292,6 +292,11 @@ Config Config::load(const std::string& path) {
     if (!(config.step_ceiling >= config.step_floor)) throw Error(path + " [characterise]: step_ceiling_ps must not be under step_floor_ps");
     config.slew_ratio = need_number(run, "slew_ratio", path + " [characterise]");
     if (!(config.slew_ratio > 1)) throw Error(path + " [characterise]: slew_ratio must be above 1");
+    if (run.contains("edges_from_operating_point")) {
+        const toml::value<bool>* flag = run["edges_from_operating_point"].as_boolean();
+        if (!flag) throw Error(path + " [characterise]: edges_from_operating_point is true or false");
+        config.edges_from_operating_point = flag->get();
+    }
     if (run.contains("slew_splits")) {
         std::optional<int64_t> splits = run["slew_splits"].value_exact<int64_t>();
         if (!splits || *splits < 1 || *splits > 8) throw Error(path + " [characterise]: slew_splits must be a whole number from 1 to 8");

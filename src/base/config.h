@@ -165,6 +165,7 @@ struct Config {
     double first_guess = 20e-12;
     double slew_ratio = 1.4142135623730951;  // step of the slew index past the kit's last slew
     int slew_splits = 1;            // geometric steps in each interval of the kit's slew index
+    bool edges_from_operating_point = false;  // each input edge of a table deck from its own operating point
 
     // the CI sample and the release
     CellSet sample;

@@ -156,6 +156,20 @@ std::map<std::string, std::string> deck_values(const DeckContext& context, const
     return values;
 }
 
+std::string settled_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching, bool fallen) {
+    std::string out;
+    std::uint32_t raised = side | (std::uint32_t{1} << input);
+    for (size_t o = 0; o < found.outputs.size(); ++o) {
+        std::string name = node(found.outputs[o]);
+        bool high = fallen ? found.truth[o][side] : (static_cast<int>(o) == switching ? !found.truth[o][side] : found.truth[o][raised]);
+        std::string level = high ? general(vdd, 6) : "0";
+        std::string vector = (fallen ? "vend_" : "vmid_") + name;
+        out += "          let " + vector + " = v(" + name + ")[length(time) - 1]\n";
+        out += "          if abs(" + vector + " - " + level + ") > $tol\n            let settled = 0\n          end\n";
+    }
+    return out;
+}
+
 std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching) {
     std::string out;
     std::uint32_t raised = side | (std::uint32_t{1} << input);
@@ -208,9 +222,22 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     values["slews"] = list(slews);
     values["loads"] = list(loads);
     values["guess"] = seconds(guess);
-    values["measures"] = measures(context, arc, first_high, node(arc.related));
-    values["level_checks"] = level_checks(found, arc.related_index, state.side, context.vdd, arc.output_index);
-    std::string deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
+    std::string all_measures = measures(context, arc, first_high, node(arc.related));
+    std::string deck;
+    if (context.edges_from_operating_point) {
+        // d1 and s1 of the rising input, then d2 and s2 of the falling one
+        size_t cut = all_measures.find("\n    " + delay_measure(context, "d2", node(arc.related), "fall", node(arc.output), first_high ? "rise" : "fall"));
+        if (cut == std::string::npos) throw Error(label + ": the falling input's measures are not where the deck expects them");
+        values["rise_measures"] = all_measures.substr(0, cut);
+        values["fall_measures"] = all_measures.substr(cut + 5);
+        values["rise_checks"] = settled_checks(found, arc.related_index, state.side, context.vdd, arc.output_index, false);
+        values["fall_checks"] = settled_checks(found, arc.related_index, state.side, context.vdd, arc.output_index, true);
+        deck = fill_template(load_template(context.decks_folder, "arc_op.sp"), values, context.decks_folder + "/arc_op.sp");
+    } else {
+        values["measures"] = all_measures;
+        values["level_checks"] = level_checks(found, arc.related_index, state.side, context.vdd, arc.output_index);
+        deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
+    }
 
     sweep = ArcSweep{label, slews, loads, context.vdd, first_high};
     Job job;

@@ -103,6 +103,7 @@ struct DeckContext {
     int tries = 4;
     double slew_ratio = 1.4142135623730951;
     int slew_splits = 1;      // each interval of the kit's slew index split into this many geometric steps
+    bool edges_from_operating_point = false;  // table decks run each input edge from its own operating point (arc_op.sp)
     std::string corner;
 };
 
@@ -141,6 +142,10 @@ std::map<std::string, std::string> run_values(const DeckContext& context);
 // netlist, side sources of one input in one side state, ports, outputs
 // loaded by {load}, time steps and the looser options of a retried run
 std::map<std::string, std::string> deck_values(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side);
+
+// arc_op.sp: every output at its level at the end of the rising input's
+// transient, or with fallen, at the end of the falling input's
+std::string settled_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching, bool fallen);
 
 // ngspice lines that clear `settled` unless every output sits within $tol
 // of its level at $t2 (input high) and at the end (input low again). The

@@ -127,6 +127,7 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.tries = config.tries;
     context.slew_ratio = config.slew_ratio;
     context.slew_splits = config.slew_splits;
+    context.edges_from_operating_point = config.edges_from_operating_point;
     context.corner = corner_name;
     return context;
 }
