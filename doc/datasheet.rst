@@ -457,6 +457,42 @@ In states where a floating stack node drifts after the window (NAND4xp25 B with 
 
 A second route checks the least end of one range. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 8 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
 
+4.4 sky130_fd_sc_hd
+-------------------
+
+``config/sky130.toml`` builds sky130_fd_sc_hd libraries with the same stages. The kit has one library and no flavours, so its cells are named in full, its sets list no flavour, and its libraries are named after ``[kit] library`` (``epoch_arcs_sky130_fd_sc_hd_<corner>.lib``). The kit differs from ASAP7 in the points below, each taken from the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - ASAP7
+     - sky130_fd_sc_hd
+   * - models in a deck
+     - ``.include`` of the process's file, with the BSIM-CMG OSDI
+     - ``.lib "<combined>/sky130.lib.spice" tt`` once a deck (``[kit] models_by_section``), no OSDI, the kit's ``spinit`` in each worker's ``.spiceinit``
+   * - supply and bulk ports
+     - VDD, VSS
+     - VPWR and VPB on the deck's ``vdd`` rail, VGND and VNB on ``vss``
+   * - header and grids
+     - the process's files
+     - the file of the corner's process and temperature (``{temperature}``: ``tt_025C_1v80``, ``tt_100C_1v80``)
+   * - units and thresholds
+     - ps and fF, 50%, 10% to 90%
+     - ns and pF, 50%, 20% to 80% (a full ramp is the slew over 0.6)
+   * - slew index
+     - the kit's doubling index, extended by the square root of two
+     - the kit's index (10 ps to 1.5 ns, about 2.3 a step) with the geometric middle of each interval, extended by the square root of two
+   * - input edges of a table deck
+     - the falling edge after the rising one, in one transient (``decks/arc.sp``)
+     - each edge a transient of its own, from its operating point (``decks/arc_op.sp``)
+
+Table values are printed to 1e-4 ps and capacitances to 1e-5 fF whatever the unit, so seven decimals in ns and eight in pF. The load index is each cell's own (0.5 fF to 156.6 fF for fa_1, 0.5 fF to 181.3 fF for inv_1).
+
+The kit's slew index is too coarse for bilinear reading. On it, signoff's points between the grid points missed on nine items of the first build, by 5.0% to 7.9% (inv_8 A to Y fall at 202.4 ps and 14.56 fF read 38.21 ps against 41.05 ps), so ``[characterise] slew_splits = 2`` adds the middle of every interval (15.2, 35.0, 80.7, 185.9, 428.6 and 987.4 ps) under a template of its own size (design review Y5).
+
+A table deck of ``decks/arc.sp`` lets the falling input edge start from what the rising edge left inside the cell. A stack's inner node that the rising edge leaves floating drains only slowly: in nor2_1, 2.9 ns after A rises, the node between the two PMOS still sits at 0.74 V against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read a 77.78 ps slew against 74.2 ps from the operating point, where signoff starts its own run (74.58 ps). ``decks/arc_op.sp`` therefore runs each edge from its own operating point, with the windows, steps, retries and settling checks of ``decks/arc.sp`` (design review Y6). ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` holds its delay within 0.1% and its slew within 0.5% of a deck written in the test. ASAP7 keeps ``decks/arc.sp`` in this release, and the difference stands open there.
+
 5 Ageing
 ========
 
@@ -787,6 +823,8 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
 
 The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route run at each of the sample's four aged corners. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
+
+The sample of ``config/sky130.toml`` is sky130_fd_sc_hd__inv_1 fresh at ref_tt_1p80v_25c, which ``make sample`` builds after the ASAP7 sample. ``signoff run signoff/sky130-sample.toml`` signs it off with kit ``sky130hd`` and compares it with the kit's ``tt_025C_1v80`` tables, CI writes its report to ``build/reports/sky130-sample.ref_tt_1p80v_25c.md``, and the second run from the cache covers it too. One cell keeps the slice short (section 8); the other eight and the 100 C corner run under ``make release`` (section 7.9).
 
 CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample, and writes it for the three slow corners (``build/reports/sample-ss-fresh.ref_ss_0p63v_100c.md`` and ``build/reports/sample-ss-aged.<corner>.md``). The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
 

@@ -604,7 +604,7 @@ Writing the HDM- and IDM-aged libraries of the kit's FF and SS corners, checking
 14 Findings while starting the second kit
 =========================================
 
-Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with the kit and sweeping its PMOS threshold showed the cases below. Its libraries are not built yet; each case that bears on them stands open.
+Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with the kit, sweeping its PMOS threshold and building its fresh libraries at tt and 1.80 V showed the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -628,10 +628,25 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
    * - Y3
      - The deck templates and the chain, ring and fan-out decks tie nodes named ``vdd`` and ``vss``, the pool loads the BSIM-CMG OSDI, and ``[kit] liberty`` of ``config/sky130.toml`` names the 25 C file for every tt corner. None of that can characterise a sky130 library as it stands: the supplies VPWR, VGND, VPB and VNB would float, and fresh_tt_1p80v_100c would take the 25 C header.
      - high
-     - Open. The threshold deck already loads its section and needs no OSDI; the table decks are the next part (``epoch-arcs:sky130:fresh-libraries``).
-     - The open item ``epoch-arcs:sky130:fresh-libraries``.
+     - Fixed for the table, capacitance and loads decks. Each template takes its whole load line (``{{models}}``): ``.include`` of ASAP7's file, or ``.lib "<combined>" tt`` with ``[kit] models_by_section``, and the pool reads the files of that section with no OSDI. The cell's supply and bulk ports go on the deck's ``vdd`` and ``vss`` rails, and ``[kit] liberty`` takes the corner's temperature (``{temperature}``, 025 or 100). ASAP7's decks come out byte for byte as before; a second ``characterise --require-hits`` of R at ref_tt_0p70v_25c hit the cache for every deck. The chain, ring and fan-out decks still name the supply ports as nodes; they come with sky130's ageing (``epoch-arcs:sky130:ageing``).
+     - ``Sky130Decks.SuppliesAndBulksAreRailsAndTheSectionIsLoadedOnce``, ``Sky130Decks.ModelLineAndPortNodes``, ``Sky130Config.KitCellsCornersAndSets``, and signoff of ``signoff/sky130-sample.toml`` in CI.
    * - Y4
      - The model digest follows an include from the including file's folder; ngspice may also find a file relative to its working folder, which the digest would miss. The scale check reads ngspice 45's wording of its scale message.
      - low
      - Not fixed. A file that the digest cannot find fails the run, and another wording fails the check; neither passes silently.
      - ``Library.*`` and ``DeviceThreshold.*`` tests.
+   * - Y5
+     - The kit's slew index steps by about 2.3 (10 ps to 1.5 ns in six steps). On it, signoff's points between the grid points missed on nine items of the first build of both corners, by 5.0% to 7.9% (inv_8 A to Y fall at 202.4 ps and 14.56 fF: 38.21 ps against 41.05 ps) and by 2.7 ps on a delay near zero (a211oi_1 C1 to Y fall at 1075 ps and 0.78 fF).
+     - high
+     - Fixed. ``[characterise] slew_splits = 2`` puts the geometric middle of each of the kit's intervals into the index (15.2, 35.0, 80.7, 185.9, 428.6 and 987.4 ps), under a template of its own size, and the extension past 1.5 ns keeps its steps of the square root of two. The next build passed every arcs item at both corners.
+     - ``SplitSlews.*``, ``Sky130Config.BuildSectionsWithoutASetOrAGarbledKitFail`` and signoff of ``signoff/sky130-release.toml`` under ``make release``.
+   * - Y6
+     - The table deck drives the falling input edge after the rising one in the same transient, so the falling edge starts from the charge that the rising edge left inside the cell, not from the operating point at which signoff starts it. In nor2_1 the node between the two PMOS is at 0.74 V 2.9 ns after A rises, against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read 155.3 ps and a 77.78 ps slew in sequence, against 159.8 ps and 74.2 ps from the operating point (signoff 159.7 ps and 74.58 ps). Over nor2_1's A to Y tables the two ways differ by up to 6.3%. ASAP7's decks do the same; its grid points agree with signoff's runs within 3.46% (AOI211xp5_R C to Y rise at ref_ff_0p77v_0c, ``reports/release-corners-fresh-R.ref_ff_0p77v_0c.md``), and how much of that is this effect was not measured.
+     - medium
+     - Fixed for sky130: with ``[characterise] edges_from_operating_point``, ``decks/arc_op.sp`` runs each edge as a transient of its own from the operating point of its input's starting level, on the same windows, steps and retries. ASAP7 keeps ``decks/arc.sp`` in this issue, so that its libraries and reports stay as they are, and stands open as ``epoch-arcs:asap7:edges-from-operating-point``.
+     - ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` (the table deck within 0.1% in delay and 0.5% in slew of a deck written in the test that starts A high at its operating point), ``Sky130Decks.SettledChecksHoldEveryOutputAtTheEndOfEachRun``.
+   * - Y7
+     - The signoff report compared its median of the reference CSV with signoff's to half of the fourth digit, but the CSV prints each figure to 1e-4 ps, which moved the sky130 median (15.8683% against signoff's 15.8682%) by more than that. The report refused a folder that it reads correctly.
+     - low
+     - Fixed. Each entry carries the error that its printed digits can hide, and signoff's median must lie between the medians of every entry moved down and up by it, widened by half of the fourth digit. The bound follows the CSV's digits, so a CSV with more digits gets a tighter one.
+     - ``SignoffReport.RoundingOfThePrintedDigits``, ``SignoffReport.MedianPerFlavourAndOverAll`` (inside at 3.00015% and 2.99985%, refused at 3.00016% and 2.99984%).
