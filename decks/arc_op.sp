@@ -144,6 +144,10 @@ foreach slew $slews
         if $stopped = 0
           let vstart = v({{output}})[0]
           set vstart = "$&vstart"
+          if abs(vstart - {{start_level}}) > {{start_tolerance}}
+            echo "@start $i $j $vstart"
+            quit 1
+          end
           let settled = 1
 {{rise_checks}}
           if settled = 1

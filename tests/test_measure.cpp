@@ -74,6 +74,14 @@ TEST(Measure, UnsettledOrAbortedRunFails) {
     expect_error(point(0, 0) + "@run 0 1 1 5.5E-10\n@aborted 0 1 6.5E-11\n", "stopped early");
 }
 
+// arc_op.sp judges the starting level before it measures
+TEST(Measure, OutputOffItsStartingRailFails) {
+    expect_error(point(0, 0) + "@run 0 1 1 5.5E-10\n@start 0 1 0.2691\n", "at slew 5 ps, load 23.04 fF: the output starts at 0.2691 V, not within 10% of the upper rail");
+    expect_error("@run 0 0 1 8.3E-11\n@start 0 0 0.6911\n", "not within 10% of the lower rail", sweep(false));
+    expect_error("@run 0 0 1 8.3E-11\n@start 0 0\n", "garbled line");
+    expect_error("@run 0 0 1 8.3E-11\n@start 0 0 0.6x\n", "start level is not a number");
+}
+
 TEST(Measure, DeckThatDidNotFinishFails) {
     expect_error(point(0, 0) + point(0, 1) + point(1, 0) + point(1, 1), "did not finish");
     expect_error("", "did not finish");

@@ -232,6 +232,9 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
         values["fall_measures"] = all_measures.substr(cut + 5);
         values["rise_checks"] = settled_checks(found, arc.related_index, state.side, context.vdd, arc.output_index, false);
         values["fall_checks"] = settled_checks(found, arc.related_index, state.side, context.vdd, arc.output_index, true);
+        // the reader's bound on the starting level, here before any measure
+        values["start_level"] = first_high ? general(context.vdd, 6) : "0";
+        values["start_tolerance"] = general(0.1 * context.vdd, 6);
         deck = fill_template(load_template(context.decks_folder, "arc_op.sp"), values, context.decks_folder + "/arc_op.sp");
     } else {
         values["measures"] = all_measures;

@@ -117,6 +117,11 @@ std::vector<PointReading> read_arc_output(const std::string& output, const ArcSw
             throw Error(point_name(sweep, run_i, run_j) + ": the output does not switch and settle within 1% of the rail ('" + line + "')");
         if (tag == "@aborted")
             throw Error(point_name(sweep, run_i, run_j) + ": the transient stopped early, also with the looser options ('" + line + "')");
+        if (tag == "@start") {
+            if (words.size() != 4) throw Error(sweep.label + ": garbled line '" + line + "'");
+            throw Error(point_name(sweep, run_i, run_j) + ": the output starts at " + general(figure(words[3], "start level", sweep.label), 4) +
+                        " V, not within 10% of the " + (sweep.output_starts_high ? "upper" : "lower") + " rail");
+        }
         if (tag == "@retry") {
             if (words.size() != 5) throw Error(sweep.label + ": garbled line '" + line + "'");
             errors.retry(point_name(sweep, run_i, run_j));
