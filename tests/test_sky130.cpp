@@ -12,6 +12,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "discover/arcs.h"
+#include "characterise/loads.h"
 #include "characterise/tables.h"
 #include "flow/compare_kit.h"
 #include "flow/flow.h"
@@ -551,8 +552,18 @@ TEST(Sky130Decks, EachEdgeFromItsOperatingPointAgainstAHandDeck) {
         if (output.find("@hand ") == std::string::npos) throw epoch::Error("no @hand line");
     };
 
+    // the loads deck of the unequal-load check, on the same point
+    epoch::LoadsRun run;
+    run.input = 0;
+    run.side = 0;
+    run.loads = {0.5e-15};
+    run.slew = 428.6e-12;
+    epoch::LoadsSweep loads_sweep;
+    epoch::Job loads = epoch::loads_job(context, cell, run, 1e-9, loads_sweep);
+    EXPECT_TRUE(contains(loads.deck, "* loads_op.sp"));
+
     epoch::Pool pool(epoch::pool_settings(config, paths, context));
-    std::vector<epoch::JobResult> results = pool.run({table, hand});
+    std::vector<epoch::JobResult> results = pool.run({table, hand, loads});
     std::vector<epoch::PointReading> readings = epoch::read_arc_output(results[0].output, sweep);
     ASSERT_EQ(readings.size(), 1u);
     std::istringstream line(results[1].output.substr(results[1].output.find("@hand ") + 6));
@@ -563,6 +574,14 @@ TEST(Sky130Decks, EachEdgeFromItsOperatingPointAgainstAHandDeck) {
     EXPECT_NEAR(readings[0].second_slew, slew, 0.005 * slew);
     EXPECT_NEAR(slew, 74.2e-12, 0.5e-12);
     EXPECT_NEAR(delay, 159.8e-12, 0.5e-12);
+
+    std::vector<epoch::EdgeDelay> delays = epoch::read_loads_output(results[2].output, loads_sweep);
+    ASSERT_EQ(delays.size(), 2u);
+    for (const epoch::EdgeDelay& one : delays) {
+        SCOPED_TRACE(one.edge.input_edge);
+        double expected = one.edge.input_edge == "fall" ? readings[0].second_delay : readings[0].first_delay;
+        EXPECT_NEAR(one.delay, expected, 0.002 * expected);
+    }
 }
 
 TEST(Sky130Decks, SettledChecksHoldEveryOutputAtTheEndOfEachRun) {

@@ -43,24 +43,42 @@ Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRu
     std::vector<EdgeExpected> edges = loads_edges(found, run.input, run.side);
     if (edges.empty()) throw Error(label + ": no output switches");
 
-    std::string measures;
+    std::string measures, rise_measures, rise_echoes, fall_measures;
     for (size_t k = 0; k < edges.size(); ++k) {
         const EdgeExpected& edge = edges[k];
         std::string name = "d" + std::to_string(k);
-        measures += delay_measure(context, name, input, edge.input_edge, lower(edge.output), edge.output_edge) + "\n";
-        measures += "echo \"@delay " + edge.output + " " + edge.input_edge + " " + edge.output_edge + " $&" + name + "\"\n";
+        std::string measure = delay_measure(context, name, input, edge.input_edge, lower(edge.output), edge.output_edge) + "\n";
+        std::string tags = edge.output + " " + edge.input_edge + " " + edge.output_edge;
+        measures += measure + "echo \"@delay " + tags + " $&" + name + "\"\n";
+        // from the operating point, a rising input's delay is kept until its try has settled
+        if (edge.input_edge == "rise") {
+            rise_measures += "      " + measure + "      set " + name + " = \"$&" + name + "\"\n";
+            rise_echoes += "echo \"@delay " + tags + " $" + name + "\"\n";
+        } else {
+            fall_measures += measure + "echo \"@delay " + tags + " $&" + name + "\"\n";
+        }
     }
 
     std::map<std::string, std::string> values = deck_values(context, cell, run.input, run.side);
     values["load_caps"] = loads_text;
     values["ramp"] = general(run.slew * ramp_per_slew(context.header), 10);
     values["window"] = general(window, 10);
-    values["level_checks"] = level_checks(found, run.input, run.side, context.vdd);
-    values["measures"] = measures;
     values.erase("ramp_per_slew");
+    std::string deck_name = "loads.sp";
+    if (context.edges_from_operating_point) {
+        deck_name = "loads_op.sp";
+        values["rise_checks"] = settled_checks(found, run.input, run.side, context.vdd, -1, false);
+        values["fall_checks"] = settled_checks(found, run.input, run.side, context.vdd, -1, true);
+        values["rise_measures"] = rise_measures;
+        values["rise_echoes"] = rise_echoes;
+        values["fall_measures"] = fall_measures;
+    } else {
+        values["level_checks"] = level_checks(found, run.input, run.side, context.vdd);
+        values["measures"] = measures;
+    }
 
-    Job job = delay_job(label, fill_template(load_template(context.decks_folder, "loads.sp"), values, context.decks_folder + "/loads.sp"), edges,
-                        sweep);
+    Job job = delay_job(label, fill_template(load_template(context.decks_folder, deck_name), values, context.decks_folder + "/" + deck_name),
+                        edges, sweep);
     job.section = context.section;
     return job;
 }
