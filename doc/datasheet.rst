@@ -2038,6 +2038,45 @@ At SS, IDM's path degradation is 0.284 to 0.295 of HDM's in every flavour and on
 
 Per stage, every rising stage output is slower under the model with the larger shift, IDM at FF and HDM at SS, in every flavour, and so is XOR2xp5's falling output. The falling outputs of the first INVx8 and of NAND4xp25 are faster under the larger shift, or equal within 0.02 ps, because the weaker PMOS fights the pull-down less (section 5.6). AOI211xp5's and MAJIxp5's falling outputs go either way by flavour and process. The falling stage edges change by -14.1% to +14.6% against the fresh twin, and the rising ones by +0.7% to +35.3%.
 
+7.9 sky130_fd_sc_hd libraries
+-----------------------------
+
+``make release`` builds the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c (``epoch-arcs --config config/sky130.toml release``), signs both libraries off with ``signoff run signoff/sky130-release.toml`` (kit ``sky130hd``), writes a report a corner (``reports/sky130-release.<corner>.md``) and times fa_1 at unequal loads at both corners (``reports/unequal-loads.sky130.<corner>.md``). The kit ships tables at both temperatures, so signoff compares each library with the kit's tables of its own corner, ``tt_025C_1v80`` and ``tt_100C_1v80``.
+
+The table gives the cold build of both libraries (@COLDRUN@). A deck is one arc state's table in up to 64 points or one pin in one side state; points count table points and capacitance runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - library
+     - decks
+     - points
+     - wall time
+     - points/s
+@COLDROWS@
+
+The sign-off below is from the build of commit @SIGNRUN@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - sky130-release
+   * - liberty
+     - 62 of 62 items passed: OpenSTA and Yosys read both libraries, and conditions, pins, tables and senses agree with the other views.
+   * - logic
+     - 20 of 20 items passed.
+   * - arcs
+     - 1036 of 1036 items passed, at one grid point and one point between them of every delay and slew table. The worst item uses 96% of its bound (inv_8 A to Y fall between points at 234.1 ps and 14.56 fF: 40.13 ps against 42.16 ps, -4.81%).
+   * - reference
+     - The median error against the kit is 15.7236% at ref_tt_1p80v_25c and 16.2248% at fresh_tt_1p80v_100c, over 21476 entries each (bound 25%, a plain netlist).
+   * - verdict
+     - SIGNOFF PASS
+
+The libraries are faster than the kit's tables: the signed median of (own - kit) / kit is -15.1% at 25 C and -15.8% at 100 C, and -19.5% on ``cell_fall``, -12.7% on ``cell_rise``, -16.1% on ``fall_transition`` and -4.4% on ``rise_transition`` at 25 C. These come from the kit's schematic netlist, which carries no wiring capacitance, and signoff bounds the median of such a plain netlist at 25% rather than the 10% of an extracted one. fa_1 and maj3_1 lie furthest from the kit (medians of 20.7% and 17.5% at 25 C), nand2_1 nearest (7.8%). The reports give the histogram and each cell's worst arcs error.
+
+fa_1's COUT and SUM each come from an inverter of their own, so neither output drives a gate inside the cell. The unequal-load check therefore runs every output's arcs (18 arc states) with one output at the last load index (156.565 fF) and the other at the first (0.5 fF), both ways round, and with both at each end (``[unequal_loads]`` of ``config/sky130.toml``, input slew 53.1 ps). Its decks run each input edge from its own operating point (``decks/loads_op.sp``), as the table decks do. @UNEQUAL@ fa_1 is therefore written into both libraries, and ``epoch-arcs unequal-loads --pending`` would fail if it were missing from them.
+
 8 Budgets
 =========
 
