@@ -10,6 +10,7 @@
 #include <iostream>
 
 #include "flow/ageing_flow.h"
+#include "flow/benchmark_decks.h"
 #include "flow/chain_flow.h"
 #include "flow/compare_kit.h"
 #include "flow/derate_before.h"
@@ -98,6 +99,16 @@ int main(int argc, char** argv) {
     characterise_command->add_flag("--require-hits", require_hits, "fail unless every deck comes from the cache");
     bool candidates = false;
     write_command->add_flag("--candidate", candidates, "one candidate library per cell under build/candidates/");
+
+    // benchmark-decks
+    auto* benchmark_command = app.add_subcommand("benchmark-decks", "the first state of one arc as one table deck and as one deck a point, "
+                                                                    "with the workers' .spiceinit");
+    std::string benchmark_cell, benchmark_arc, benchmark_corner, benchmark_flavour, benchmark_output;
+    benchmark_command->add_option("--cell", benchmark_cell)->required();
+    benchmark_command->add_option("--arc", benchmark_arc, "RELATED->OUTPUT, as A->Y")->required();
+    benchmark_command->add_option("--corner", benchmark_corner, "a corner at which the cell is characterised")->required();
+    benchmark_command->add_option("--flavour", benchmark_flavour, "R, L or SL; none for a kit without flavours");
+    benchmark_command->add_option("--output", benchmark_output, "folder of the decks")->required();
 
     // sample
     auto* sample_command = app.add_subcommand("sample", "the CI sample: discovery, characterisation and libraries");
@@ -522,6 +533,15 @@ int main(int argc, char** argv) {
                 std::cerr << "epoch-arcs: " << totals.misses << " decks missed the cache" << std::endl;
                 return 1;
             }
+            return 0;
+        }
+
+        if (*benchmark_command) {
+            check_flavour(config, benchmark_flavour);
+            BenchmarkDecks decks = benchmark_stage(config, paths, benchmark_cell, benchmark_flavour, benchmark_arc, benchmark_corner);
+            write_benchmark_decks(decks, benchmark_output);
+            std::cout << decks.label << ": " << decks.slews.size() << " slews x " << decks.loads.size() << " loads, 1 table deck and "
+                      << decks.points.size() << " point decks in " << benchmark_output << std::endl;
             return 0;
         }
 
