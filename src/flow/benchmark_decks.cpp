@@ -144,8 +144,18 @@ BenchmarkDecks benchmark_stage(const Config& config, const Paths& paths, const s
     KitLibrary kit = corner_kit(config, flavour, corner, {name});
     DeckContext context = deck_context(config, paths, corner, kit);
     CellContext cell_deck = cell_context(paths, flavour, name);
-    BenchmarkDecks decks = benchmark_decks(context, cell_deck, arc, state.cell_rise.slews, state.cell_rise.loads, config.max_points,
-                                           point_guesses(state, context.header.slew_derate, context.first_guess));
+    // the first deck of the table as characterise splits it by slew rows
+    const std::vector<double>& slews = state.cell_rise.slews;
+    auto [first, last] = row_decks(0, slews.size(), state.cell_rise.loads.size(), config.max_points).front();
+    StateTables rows = state;
+    for (Table* table : {&rows.cell_rise, &rows.cell_fall, &rows.rise_transition, &rows.fall_transition}) {
+        size_t columns = table->loads.size();
+        table->slews.assign(slews.begin() + static_cast<std::ptrdiff_t>(first), slews.begin() + static_cast<std::ptrdiff_t>(last));
+        table->values.assign(table->values.begin() + static_cast<std::ptrdiff_t>(first * columns),
+                             table->values.begin() + static_cast<std::ptrdiff_t>(last * columns));
+    }
+    BenchmarkDecks decks = benchmark_decks(context, cell_deck, arc, rows.cell_rise.slews, rows.cell_rise.loads, config.max_points,
+                                           point_guesses(rows, context.header.slew_derate, context.first_guess));
     PoolSettings settings = pool_settings(config, paths, context);
     decks.spiceinit = Pool::spiceinit_text(settings.osdi_path, settings.startup_lines);
     return decks;
