@@ -48,7 +48,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs pairing --table FILE [--release] [--corner C] [--probabilities FILE ...]` | every `VAGE_` source of the aged netlists of the sample (or with `--release`, the release set) in each of its flavours, with the candidates built at the corner, against the shift of its device in a table of gate-low states read off the netlist, 0.1%; a cell with an aged netlist and no rows fails; under each further probability set the netlists are written afresh |
 | `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) in each flavour, with the candidates built at the corner, at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and each flavour's aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
-| `epoch-arcs benchmark-decks --cell C --arc A->Y --corner K [--flavour F] --output FOLDER` | for the first state of one arc, on the index of the cell's characterised table at the corner: the whole table as one deck filled as characterise fills it, one deck a point from the same template, each starting its windows from the table's figures at its point, the first point's deck cut to the model load (`load.sp`), the workers' `.spiceinit` and an index of the decks (`decks.txt`); `scripts/benchmark-sky130.sh` runs the table deck against one ngspice process a point and times both sides (datasheet section 5.1.2) |
+| `epoch-arcs benchmark-decks --cell C --arc A->Y --corner K [--flavour F] --output FOLDER` | for the first state of one arc, on the index of the cell's characterised table at the corner: the table's first deck as characterise splits it by slew rows (up to 64 points), filled as characterise fills it, one deck a point from the same template, each starting its windows from the table's figures at its point, the first point's deck cut to the model load (`load.sp`), the workers' `.spiceinit` and an index of the decks (`decks.txt`); `scripts/benchmark-sky130.sh` runs the table deck against one ngspice process a point and times both sides (datasheet section 5.1.2) |
 | `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
 | `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `<library>.derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
