@@ -2089,7 +2089,7 @@ The table gives the cold build of both libraries (@COLDRUN@). A deck is one arc 
      - points/s
 @COLDROWS@
 
-The sign-off below is from the build of commit @SIGNRUN@.
+The sign-off below is from ``signoff run signoff/sky130-release.toml`` on the libraries that ``epoch-arcs --config config/sky130.toml release`` built at commit ba3bd42 with six workers; the decks of later commits up to 971cbcc, whose reports ``reports/sky130-release.<corner>.md`` give it, are the same.
 
 .. list-table::
    :header-rows: 1
@@ -2109,7 +2109,7 @@ The sign-off below is from the build of commit @SIGNRUN@.
 
 The libraries are faster than the kit's tables: the signed median of (own - kit) / kit is -15.1% at 25 C and -15.8% at 100 C, and -19.5% on ``cell_fall``, -12.7% on ``cell_rise``, -16.1% on ``fall_transition`` and -4.4% on ``rise_transition`` at 25 C. These come from the kit's schematic netlist, which carries no wiring capacitance, and signoff bounds the median of such a plain netlist at 25% rather than the 10% of an extracted one. fa_1 and maj3_1 lie furthest from the kit (medians of 20.7% and 17.5% at 25 C), nand2_1 nearest (7.8%). The reports give the histogram and each cell's worst arcs error.
 
-fa_1's COUT and SUM each come from an inverter of their own, so neither output drives a gate inside the cell. The unequal-load check therefore runs every output's arcs (18 arc states) with one output at the last load index (156.565 fF) and the other at the first (0.5 fF), both ways round, and with both at each end (``[unequal_loads]`` of ``config/sky130.toml``, input slew 53.1 ps). Its decks run each input edge from its own operating point (``decks/loads_op.sp``), as the table decks do. @UNEQUAL@ fa_1 is therefore written into both libraries, and ``epoch-arcs unequal-loads --pending`` would fail if it were missing from them.
+fa_1's COUT and SUM each come from an inverter of their own, so neither output drives a gate inside the cell. The unequal-load check therefore runs every output's arcs (18 arc states) with one output at the last load index (156.565 fF) and the other at the first (0.5 fF), both ways round, and with both at each end (``[unequal_loads]`` of ``config/sky130.toml``, input slew 53.1 ps). Its decks run each input edge from its own operating point (``decks/loads_op.sp``), as the table decks do. At commit 971cbcc, on those libraries, every one of its 120 edges lay within the 10% bound at both corners: the worst was +5.29% at ref_tt_1p80v_25c and +5.12% at fresh_tt_1p80v_100c, both SUM rising after CIN falls with A = 1 and B = 0, COUT at 156.565 fF and SUM at 0.5 fF (ngspice 288.77 ps against OpenSTA's 304.04 ps at 25 C). The equal-load second simulations passed at 5% or 2 ps. fa_1 is therefore written into both libraries, and ``epoch-arcs unequal-loads --pending`` would fail if it were missing from them.
 
 8 Budgets
 =========
