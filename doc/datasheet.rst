@@ -577,11 +577,11 @@ Loading a section took 13.9 to 16.7 s of a one-point run here under a load avera
 
 A sky130 table deck loads its library section once (``.lib "<combined>" tt``) and sweeps every point of one arc state with ``alterparam``. The ``reset`` before each point rebuilds the circuit from the deck already read, and the library is not read again, so one table pays the model load once.
 
-``epoch-arcs --config config/sky130.toml benchmark-decks --cell sky130_fd_sc_hd__nand2_1 --arc 'A->Y' --corner ref_tt_1p80v_25c --output FOLDER`` writes the decks of the arc's first state (B=1) on the index of the cell's characterised table, which is the kit's 7 slews and 7 loads with the 2121.3 ps row that the slew range adds (56 points). The table deck is filled as characterise fills it, but as one deck. Its rows up to 1500 ps gave the characterised delays exactly, and its last row agreed within 0.007%, because characterise runs that row as a deck of its own. Each point deck is the same template with one slew and one load. A point deck has no neighbour to size its windows from, and from the 20 ps first guess the heaviest point (2121.3 ps, 166.6 fF) did not settle in four tries. Each point deck therefore starts its learning run from the greatest delay or output slew of the characterised table at its own point, which puts the point side at its cheapest. ``load.sp`` is the first point deck with its control section cut to an ``@done`` echo, so that ngspice loads the models and the circuit and runs nothing. The folder also holds the workers' ``.spiceinit`` (the kit's ``spinit`` settings and ``num_threads=1``).
+``epoch-arcs --config config/sky130.toml benchmark-decks --cell sky130_fd_sc_hd__nand2_1 --arc 'A->Y' --corner ref_tt_1p80v_25c --output FOLDER`` writes the decks of the arc's first state (B=1) on the index of the cell's characterised table. That table has 14 slews (the kit's seven, their six middles and the 2121.3 ps row of the slew range) and 7 loads, which characterise runs as two decks split by slew rows; the benchmark takes the first, 9 slews from 10 to 428.6 ps and 7 loads (63 points), filled as characterise fills it (``decks/arc_op.sp``, each input edge from its own operating point). Each point deck is the same template with one slew and one load. A point deck has no neighbour to size its windows from, and from the 20 ps first guess the heaviest point (2121.3 ps, 166.6 fF) did not settle in four tries. Each point deck therefore starts its learning run from the greatest delay or output slew of the characterised table at its own point, which puts the point side at its cheapest. ``load.sp`` is the first point deck with its control section cut to an ``@done`` echo, so that ngspice loads the models and the circuit and runs nothing. The folder also holds the workers' ``.spiceinit`` (the kit's ``spinit`` settings and ``num_threads=1``).
 
 ``scripts/benchmark-sky130.sh --core 6`` runs the table deck once, then the 56 point decks one after another and then ``load.sp``. Each is one ``ngspice -b`` process pinned to core 6 in the folder of that ``.spiceinit``, started as the pool starts it. The script fails on a non-zero exit, a missing ``@done``, a point that is missing, given twice or run at another slew or load, and a delay at its check point (122.5 ps and 9.13 fF unless ``--check`` names another) more than 0.1% off the table deck's. With ``--reuse``, ``--side table``, ``points`` or ``load`` runs one side alone on the decks already written.
 
-The table gives one run of ``taskset -c 6,7 scripts/benchmark-sky130.sh --core 6`` at commit fc55191 (2026-12-21, from 15:30 UTC) and the medians of three pairs of whole-process runs of ``scripts/benchmark-sky130.sh --reuse --side table --core 6`` and ``--reuse --side points --core 6``, taken in turn after one warm-up pair from 15:44 UTC on cores 6 and 7, with the ratio taken pair by pair. The model-load row compares ``load.sp`` with ``point-0-0.sp``, each run directly as one ngspice process on core 6, in three pairs with ``load.sp`` first from 15:37 UTC and five pairs with the point deck first from 15:40 UTC. Other sessions shared the machine at a load average of 4 to 9.
+The table gives one run of ``taskset -c 6,7 scripts/benchmark-sky130.sh --core 6`` at commit 971cbcc (2026-12-21, from 17:02 UTC, while a cold characterisation ran on cores 4 and 5 and signoff on cores 0 to 3) and the medians of @FBPAIRS@. An earlier run at commit fc55191, on the 56-point table of the kit's slews with ``decks/arc.sp``, gave a ratio of 35.97 (11.93 s against 429.27 s), and three whole-process pairs 34.5 to 37.5.
 
 .. list-table::
    :header-rows: 1
@@ -589,22 +589,22 @@ The table gives one run of ``taskset -c 6,7 scripts/benchmark-sky130.sh --core 6
    * - figure
      - script run
      - whole-process pairs, median
-   * - table deck, 1 deck of 56 points
-     - 11.93 s
-     - 14.91 s
-   * - one deck a point, 56 decks
-     - 429.27 s (5.82 to 11.43 s a deck)
-     - 514.32 s
+   * - table deck, 1 deck of 63 points
+     - 18.282 s
+     - @FBTABLE@
+   * - one deck a point, 63 decks
+     - 606.545 s (6.237 to 11.659 s a deck)
+     - @FBPOINTS@
    * - ratio, points over table
-     - 35.97
-     - 34.6 (34.5 to 37.5)
+     - 33.18
+     - @FBRATIO@
    * - model-load share, ``load.sp`` over ``point-0-0.sp``
-     - 106.4%
-     - 113% (``load.sp`` first), 93% (point deck first)
+     - 113.3% (9.330 s against 8.235 s)
+     -
 
-One process a point took 34.5 to 37.5 times the wall time of the table deck. The model-load share cannot be told apart from 100% at this machine's noise, since either deck ran slower when it came first in its pair. ngspice's own clock resolves it. With ``rusage elapsed`` printed at the start and at the end of the control section of a copy of a point deck, the control section, both transients and their measures included, took 0.118 to 0.124 s of 9.88 to 10.69 s at the first point (three runs), 0.135 s of 9.67 s at 122.5 ps and 9.13 fF, and 0.185 s of 9.27 s at 2121.3 ps and 166.6 fF. Loading the models and the circuit is thus about 98% of a one-point run, as planned (3.4 s of 3.5 s), although it took 8.5 to 10.2 s here against 3.4 s then.
+One process a point took 33.2 times the wall time of the table deck in the script's run. The model-load share cannot be told apart from 100% at this machine's noise, since either deck ran slower when it came first in its pair. ngspice's own clock resolves it. With ``rusage elapsed`` printed at the start and at the end of the control section of a copy of a point deck of commit fc55191, the control section, both transients and their measures included, took 0.118 to 0.124 s of 9.88 to 10.69 s at the first point (three runs), 0.135 s of 9.67 s at 122.5 ps and 9.13 fF, and 0.185 s of 9.27 s at 2121.3 ps and 166.6 fF. Loading the models and the circuit is thus about 98% of a one-point run, as planned (3.4 s of 3.5 s), although it took 8.5 to 10.2 s here against 3.4 s then.
 
-A second simulation checks the table deck's figures. At the check point the point deck gave 102.508 ps for the falling output and 136.440 ps for the rising one, against 102.521 and 136.442 ps from the table deck (0.013% and 0.0015%). Over all 112 delays the two sides agree within 0.104% or 0.28 ps, inside the halving rule's 0.2% or 0.1 ps of section 4.1. The largest share is at 1500 ps and 1.32 fF, where the output falls in 12.31 ps and the two differ by 0.013 ps. The sides take different windows and steps, because a point deck learns its own and the table deck takes them from the point before.
+A second simulation checks the table deck's figures. At the check point (122.5 ps and 9.13 fF) the point deck gave 71.9225 ps and 97.0618 ps, the same as the table deck to the printed digits, and over all 126 delays the two sides agree within 0.0338%, inside the halving rule's 0.2% or 0.1 ps of section 4.1. In the first version, whose decks ran the falling edge after the rising one, they agreed within 0.104%. The sides take different windows and steps, because a point deck learns its own and the table deck takes them from the point before.
 
 5.2 Stress and recovery law
 ---------------------------

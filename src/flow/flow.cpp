@@ -146,13 +146,22 @@ CellContext cell_context(const Paths& paths, const std::string& flavour, const s
     return cell;
 }
 
-PoolSettings pool_settings(const Config& config, const Paths& paths, const std::string& models_path) {
+namespace {
+
+PoolSettings worker_settings(const Config& config, const Paths& paths) {
     PoolSettings settings;
     settings.runs_folder = paths.build + "/runs";
     settings.cache_folder = paths.build + "/cache";
     settings.workers = config.workers;
     settings.max_points = config.max_points;
     settings.osdi_path = config.osdi_path();
+    return settings;
+}
+
+}  // namespace
+
+PoolSettings pool_settings(const Config& config, const Paths& paths, const std::string& models_path) {
+    PoolSettings settings = worker_settings(config, paths);
     settings.model_source = models_path;
     settings.model_text = read_file(models_path);
     return settings;
@@ -160,13 +169,8 @@ PoolSettings pool_settings(const Config& config, const Paths& paths, const std::
 
 PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context) {
     if (context.section.empty()) return pool_settings(config, paths, context.models_path);
-    // a library read by section: the pool reads the files of the decks' section, and no OSDI
-    PoolSettings settings;
-    settings.runs_folder = paths.build + "/runs";
-    settings.cache_folder = paths.build + "/cache";
-    settings.workers = config.workers;
-    settings.max_points = config.max_points;
-    settings.osdi_path = config.osdi_path();
+    // a library read by section: the pool reads the files of the decks' section
+    PoolSettings settings = worker_settings(config, paths);
     settings.model_source = context.models_path;
     settings.model_sections = {context.section};
     if (!config.startup.empty()) settings.startup_lines = read_startup_lines(expand_environment(config.startup));
