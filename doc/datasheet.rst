@@ -489,7 +489,7 @@ A second route checks the least end of one range. For NAND4xp25_R pin A, the sid
 
 Table values are printed to 1e-4 ps and capacitances to 1e-5 fF whatever the unit, so seven decimals in ns and eight in pF. The load index is each cell's own (0.5 fF to 156.6 fF for fa_1, 0.5 fF to 181.3 fF for inv_1).
 
-The kit's slew index is too coarse for bilinear reading. On it, signoff's points between the grid points missed on nine items of the first build, by 5.0% to 7.9% (inv_8 A to Y fall at 202.4 ps and 14.56 fF read 38.21 ps against 41.05 ps), so ``[characterise] slew_splits = 2`` adds the middle of every interval (15.2, 35.0, 80.7, 185.9, 428.6 and 987.4 ps) under a template of its own size (design review Y5).
+The kit's slew index is too coarse for bilinear reading. On it, signoff's points between the grid points missed on nine items of the first build, by 5.0% to 7.9% (inv_8 A to Y fall at 202.4 ps and 14.56 fF read 38.21 ps against 41.05 ps), so ``[characterise] slew_splits = 2`` adds the middle of every interval (15.2, 35.0, 80.7, 185.9, 428.6 and 988.0 ps) under a template of its own size (design review Y5).
 
 A table deck of ``decks/arc.sp`` lets the falling input edge start from what the rising edge left inside the cell. A stack's inner node that the rising edge leaves floating drains only slowly: in nor2_1, 2.9 ns after A rises, the node between the two PMOS still sits at 0.74 V against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read a 77.78 ps slew against 74.2 ps from the operating point, where signoff starts its own run (74.58 ps). ``decks/arc_op.sp`` therefore runs each edge from its own operating point, with the windows, steps, retries and settling checks of ``decks/arc.sp`` (design review Y6). ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` holds its delay within 0.1% and its slew within 0.5% of a deck written in the test. ASAP7 keeps ``decks/arc.sp`` in this release, and the difference stands open there.
 
@@ -581,7 +581,7 @@ A sky130 table deck loads its library section once (``.lib "<combined>" tt``) an
 
 ``scripts/benchmark-sky130.sh --core 6`` runs the table deck once, then the 56 point decks one after another and then ``load.sp``. Each is one ``ngspice -b`` process pinned to core 6 in the folder of that ``.spiceinit``, started as the pool starts it. The script fails on a non-zero exit, a missing ``@done``, a point that is missing, given twice or run at another slew or load, and a delay at its check point (122.5 ps and 9.13 fF unless ``--check`` names another) more than 0.1% off the table deck's. With ``--reuse``, ``--side table``, ``points`` or ``load`` runs one side alone on the decks already written.
 
-The table gives one run of ``taskset -c 6,7 scripts/benchmark-sky130.sh --core 6`` at commit 971cbcc (2026-12-21, from 17:02 UTC, while a cold characterisation ran on cores 4 and 5 and signoff on cores 0 to 3) and the medians of @FBPAIRS@. An earlier run at commit fc55191, on the 56-point table of the kit's slews with ``decks/arc.sp``, gave a ratio of 35.97 (11.93 s against 429.27 s), and three whole-process pairs 34.5 to 37.5.
+The table gives one run of ``taskset -c 6,7 scripts/benchmark-sky130.sh --core 6`` at commit 971cbcc (2026-12-21, from 17:02 UTC, while a cold characterisation ran on cores 4 and 5 and signoff on cores 0 to 3) and the medians of two whole-process pairs of ``scripts/benchmark-sky130.sh --reuse --side table --core 7`` and ``--reuse --side points --core 7``, taken in turn with no warm-up from 17:12 UTC, with the ratio taken pair by pair. An earlier run at commit fc55191, on the 56-point table of the kit's slews with ``decks/arc.sp``, gave a ratio of 35.97 (11.93 s against 429.27 s), and three whole-process pairs 34.5 to 37.5.
 
 .. list-table::
    :header-rows: 1
@@ -591,18 +591,18 @@ The table gives one run of ``taskset -c 6,7 scripts/benchmark-sky130.sh --core 6
      - whole-process pairs, median
    * - table deck, 1 deck of 63 points
      - 18.282 s
-     - @FBTABLE@
+     - 19.08 s
    * - one deck a point, 63 decks
      - 606.545 s (6.237 to 11.659 s a deck)
-     - @FBPOINTS@
+     - 633.84 s
    * - ratio, points over table
      - 33.18
-     - @FBRATIO@
+     - 33.2 (32.2 to 34.4)
    * - model-load share, ``load.sp`` over ``point-0-0.sp``
      - 113.3% (9.330 s against 8.235 s)
      -
 
-One process a point took 33.2 times the wall time of the table deck in the script's run. The model-load share cannot be told apart from 100% at this machine's noise, since either deck ran slower when it came first in its pair. ngspice's own clock resolves it. With ``rusage elapsed`` printed at the start and at the end of the control section of a copy of a point deck of commit fc55191, the control section, both transients and their measures included, took 0.118 to 0.124 s of 9.88 to 10.69 s at the first point (three runs), 0.135 s of 9.67 s at 122.5 ps and 9.13 fF, and 0.185 s of 9.27 s at 2121.3 ps and 166.6 fF. Loading the models and the circuit is thus about 98% of a one-point run, as planned (3.4 s of 3.5 s), although it took 8.5 to 10.2 s here against 3.4 s then.
+One process a point took 32.2 to 34.4 times the wall time of the table deck. The model-load share cannot be told apart from 100% at this machine's noise, since either deck ran slower when it came first in its pair. ngspice's own clock resolves it. With ``rusage elapsed`` printed at the start and at the end of the control section of a copy of a point deck of commit fc55191, the control section, both transients and their measures included, took 0.118 to 0.124 s of 9.88 to 10.69 s at the first point (three runs), 0.135 s of 9.67 s at 122.5 ps and 9.13 fF, and 0.185 s of 9.27 s at 2121.3 ps and 166.6 fF. Loading the models and the circuit is thus about 98% of a one-point run, as planned (3.4 s of 3.5 s), although it took 8.5 to 10.2 s here against 3.4 s then.
 
 A second simulation checks the table deck's figures. At the check point (122.5 ps and 9.13 fF) the point deck gave 71.9225 ps and 97.0618 ps, the same as the table deck to the printed digits, and over all 126 delays the two sides agree within 0.0338%, inside the halving rule's 0.2% or 0.1 ps of section 4.1. In the first version, whose decks ran the falling edge after the rising one, they agreed within 0.104%. The sides take different windows and steps, because a point deck learns its own and the table deck takes them from the point before.
 
@@ -2077,7 +2077,7 @@ Per stage, every rising stage output is slower under the model with the larger s
 
 ``make release`` builds the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c (``epoch-arcs --config config/sky130.toml release``), signs both libraries off with ``signoff run signoff/sky130-release.toml`` (kit ``sky130hd``), writes a report a corner (``reports/sky130-release.<corner>.md``) and times fa_1 at unequal loads at both corners (``reports/unequal-loads.sky130.<corner>.md``). The kit ships tables at both temperatures, so signoff compares each library with the kit's tables of its own corner, ``tt_025C_1v80`` and ``tt_100C_1v80``.
 
-The table gives the cold build of both libraries (@COLDRUN@). A deck is one arc state's table in up to 64 points or one pin in one side state; points count table points and capacitance runs.
+The table gives the cold build of both libraries: ``taskset -c 4,5 epoch-arcs --config config/sky130.toml --build FOLDER release`` at commit ba3bd42 with the configuration's two workers and an empty cache, from 16:17 UTC on 2026-12-21, while other runs shared the machine's other cores. The whole command took 4732.5 s. Its libraries are byte for byte those of the six-worker build. A deck is one arc state's rows in up to 64 points or one pin in one side state, and points count table points and capacitance runs. Each library holds 46 arc states of 14 slews (the kit's 7, their middles and 2121.3 ps) and 7 loads. Each state's first 13 rows run in two decks (9 and 4 rows) and the last row, added once the first rows show the slew that it must cover, in a third, 138 decks in all, beside 102 capacitance decks.
 
 .. list-table::
    :header-rows: 1
@@ -2087,7 +2087,16 @@ The table gives the cold build of both libraries (@COLDRUN@). A deck is one arc 
      - points
      - wall time
      - points/s
-@COLDROWS@
+   * - ref_tt_1p80v_25c
+     - 240
+     - 4610
+     - 2391.0 s
+     - 1.93
+   * - fresh_tt_1p80v_100c
+     - 240
+     - 4610
+     - 2340.1 s
+     - 1.97
 
 The sign-off below is from ``signoff run signoff/sky130-release.toml`` on the libraries that ``epoch-arcs --config config/sky130.toml release`` built at commit ba3bd42 with six workers; the decks of later commits up to 971cbcc, whose reports ``reports/sky130-release.<corner>.md`` give it, are the same.
 

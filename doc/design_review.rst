@@ -638,7 +638,7 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
    * - Y5
      - The kit's slew index steps by about 2.3 (10 ps to 1.5 ns in six steps). On it, signoff's points between the grid points missed on nine items of the first build of both corners, by 5.0% to 7.9% (inv_8 A to Y fall at 202.4 ps and 14.56 fF: 38.21 ps against 41.05 ps) and by 2.7 ps on a delay near zero (a211oi_1 C1 to Y fall at 1075 ps and 0.78 fF).
      - high
-     - Fixed. ``[characterise] slew_splits = 2`` puts the geometric middle of each of the kit's intervals into the index (15.2, 35.0, 80.7, 185.9, 428.6 and 987.4 ps), under a template of its own size, and the extension past 1.5 ns keeps its steps of the square root of two. The next build passed every arcs item at both corners.
+     - Fixed. ``[characterise] slew_splits = 2`` puts the geometric middle of each of the kit's intervals into the index (15.2, 35.0, 80.7, 185.9, 428.6 and 988.0 ps), under a template of its own size, and the extension past 1.5 ns keeps its steps of the square root of two. The next build passed every arcs item at both corners.
      - ``SplitSlews.*``, ``Sky130Config.BuildSectionsWithoutASetOrAGarbledKitFail`` and signoff of ``signoff/sky130-release.toml`` under ``make release``.
    * - Y6
      - The table deck drives the falling input edge after the rising one in the same transient, so the falling edge starts from the charge that the rising edge left inside the cell, not from the operating point at which signoff starts it. In nor2_1 the node between the two PMOS is at 0.74 V 2.9 ns after A rises, against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read 155.3 ps and a 77.78 ps slew in sequence, against 159.8 ps and 74.2 ps from the operating point (signoff 159.7 ps and 74.58 ps). Over nor2_1's A to Y tables the two ways differ by up to 6.3%. ASAP7's decks do the same. Its worst grid point against signoff's runs is AOI211xp5_R C to Y rise at ref_ff_0p77v_0c, 3.46% fast (``reports/release-corners-fresh-R.ref_ff_0p77v_0c.md``), and AOI211xp5_R characterised there from the operating point (a copy of ``config/asap7.toml`` with the switch set, at commit 138cb6b) moved that arc by up to 4.3% (C to Y rise with A1 = A2 = B = 0 at 5 ps and 0.36 fF, 9.249 ps in sequence against 9.664 ps).
