@@ -2175,6 +2175,8 @@ CI runs on a clean clone with an empty HOME and must end within 60 minutes on tw
    * - open items
      - 0 s
 
+The sky130 slice adds sky130_fd_sc_hd__inv_1 at ref_tt_1p80v_25c to ``make sample``: 4 decks and 99 points in 35.3 s cold on two cores (``taskset -c 0,1 epoch-arcs --config config/sky130.toml --build FOLDER sample`` at commit 14d92da, 2026-12-21), then ``signoff run signoff/sky130-sample.toml`` with its planted fault, and the cached second run. The whole library of nine cells at both corners would add 4732.5 s (section 7.9), so it runs under ``make release``.
+
 The step times move with the machine's load: the same decks took 274.8 s and 320.1 s at ref_tt_0p70v_25c and 686.4 s and 618.9 s at fresh_tt_0p50v_100c in two CI runs on this machine beside other runs. The CI run of commit c5e5d9e, which still characterised FAx1_R's candidate, took about 3907 s: the candidate alone took 1279 s (66 decks, 1272 points), and its sign-off and unequal-load check another 54 s. FAx1's candidate is therefore built by ``make release`` alone (design review E1), and CI keeps the five R cells at the three fresh corners and three of them at the two aged ones.
 
 The step rule of section 4.1 was timed on the CI sample's characterisation, cold, before and after the change, on the same two cores of this machine in one sitting (2026-12-21). ``/usr/bin/time -v taskset -c 0,1 build/cmake/epoch-arcs sample`` ran in a clean clone of commit d6f6d1d (a fixed 2 ps step) from 05:11 UTC and in one of commit 326f28f (the rule) from 05:54 UTC, each with an empty cache, while other sessions ran on the machine's other cores. Both ran the same decks and points, and both ended with exit 0. The table gives each library's figures from its ``characterise`` line, and the sample's from its last line; points count table points and pin capacitance runs. The whole command took 1766.67 s before and 857.48 s after (``/usr/bin/time``), 3436.1 s and 1627.4 s of user and system time.
