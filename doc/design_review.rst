@@ -628,7 +628,7 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
    * - Y3
      - The deck templates and the chain, ring and fan-out decks tie nodes named ``vdd`` and ``vss``, the pool loads the BSIM-CMG OSDI, and ``[kit] liberty`` of ``config/sky130.toml`` names the 25 C file for every tt corner. None of that can characterise a sky130 library as it stands: the supplies VPWR, VGND, VPB and VNB would float, and fresh_tt_1p80v_100c would take the 25 C header.
      - high
-     - Fixed for the table, capacitance and loads decks. Each template takes its whole load line (``{{models}}``): ``.include`` of ASAP7's file, or ``.lib "<combined>" tt`` with ``[kit] models_by_section``, and the pool reads the files of that section with no OSDI. The cell's supply and bulk ports go on the deck's ``vdd`` and ``vss`` rails, and ``[kit] liberty`` takes the corner's temperature (``{temperature}``, 025 or 100). ASAP7's decks come out byte for byte as before; a second ``characterise --require-hits`` of R at ref_tt_0p70v_25c hit the cache for every deck. The chain, ring and fan-out decks still name the supply ports as nodes; they come with sky130's ageing (``epoch-arcs:sky130:ageing``).
+     - Fixed for the table, capacitance and loads decks. Each template takes its whole load line (``{{models}}``): ``.include`` of ASAP7's file, or ``.lib "<combined>" tt`` with ``[kit] models_by_section``, and the pool reads the files of that section with no OSDI. The cell's supply and bulk ports go on the deck's ``vdd`` and ``vss`` rails, and ``[kit] liberty`` takes the corner's temperature (``{temperature}``, 025 or 100). ASAP7's decks come out byte for byte as before: ``epoch-arcs sample --require-hits`` with the code of the review mend that follows f62f9fb, run on the cache that e0fbb8c's CI left, hit every deck of the ASAP7 sample, and its libraries were byte-identical to that CI's, but for the aged 0.50 V one, from which that CI's derate check had dropped one derate. The chain, ring and fan-out decks still name the supply ports as nodes; they come with sky130's ageing (``epoch-arcs:sky130:ageing``).
      - ``Sky130Decks.SuppliesAndBulksAreRailsAndTheSectionIsLoadedOnce``, ``Sky130Decks.ModelLineAndPortNodes``, ``Sky130Config.KitCellsCornersAndSets``, and signoff of ``signoff/sky130-sample.toml`` in CI.
    * - Y4
      - The model digest follows an include from the including file's folder; ngspice may also find a file relative to its working folder, which the digest would miss. The scale check reads ngspice 45's wording of its scale message.

@@ -33,6 +33,14 @@ TEST(ConfigCandidates, ProjectConfigurationKeepsFAx1OutAndTimesItAtUnequalLoads)
     EXPECT_DOUBLE_EQ(config.unequal_loads.input_slew, 20e-12);
 }
 
+TEST(ConfigCandidates, ACandidateByBaseOrFullName) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_TRUE(config.is_candidate("FAx1"));
+    EXPECT_TRUE(config.is_candidate("FAx1_ASAP7_75t_L"));
+    EXPECT_FALSE(config.is_candidate("INVx8_ASAP7_75t_R"));
+    EXPECT_FALSE(Config::load(support::source_dir() + "/config/sky130.toml").is_candidate("sky130_fd_sc_hd__fa_1"));
+}
+
 TEST(ConfigCandidates, ACandidateThatIsAlsoALibraryCellFails) {
     std::string message = failure_of([] { load_changed("cells   = [\"FAx1\"]", "cells   = [\"MAJIxp5\"]"); });
     EXPECT_TRUE(contains(message, "a candidate and a library cell")) << message;

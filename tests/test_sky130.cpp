@@ -537,7 +537,7 @@ TEST(Sky130Decks, EachEdgeFromItsOperatingPointAgainstAHandDeck) {
 
     // A falls over 428.6 / 0.6 ps from its operating point; 20% to 80% of 1.8 V is 0.36 to 1.44 V
     epoch::Job hand;
-    hand.name = "nor2_1 A fall by hand";
+    hand.name = "nor2_1 A fall from its operating point, the test's own deck";
     hand.section = "tt";
     hand.deck = "* nor2_1 A fall from its operating point\n" + epoch::model_load_line(context) + "\n.temp 25\n"
                 ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n" + cell.netlist +

@@ -520,8 +520,7 @@ int main(int argc, char** argv) {
             // library cells and candidates take slew indices of their own
             std::vector<std::string> library_cells, candidate_cells;
             for (const std::string& cell : or_all(stage_cells, config.cells)) {
-                bool kept_out = std::count(config.candidates.cells.begin(), config.candidates.cells.end(), Config::base_name(cell)) > 0;
-                (kept_out ? candidate_cells : library_cells).push_back(cell);
+                (config.is_candidate(cell) ? candidate_cells : library_cells).push_back(cell);
             }
             StageTotals totals;
             for (const std::vector<std::string>* group : {&library_cells, &candidate_cells}) {
@@ -659,12 +658,9 @@ int main(int argc, char** argv) {
             if (!unequal_pending.empty()) rows = read_pending(read_file(unequal_pending), unequal_pending);
             std::vector<UnequalReport> reports;
             bool pass = true;
-            if (unequal_flavours.empty()) {
-                if (!config.flavours.empty()) throw Error("unequal-loads needs --flavour");
-                unequal_flavours = {""};
-            }
+            if (unequal_flavours.empty()) unequal_flavours = {""};
             for (const std::string& each_flavour : unequal_flavours) {
-                if (!each_flavour.empty()) check_flavour(config, each_flavour);
+                check_flavour(config, each_flavour);
                 UnequalReport report = unequal_loads_stage(config, paths, each_flavour, unequal_corner);
                 std::cout << format_unequal_loads(report);
                 if (!report.equal_pass()) {

@@ -567,6 +567,10 @@ const std::string flavour_infix = "_ASAP7_75t_";
 
 }  // namespace
 
+bool Config::is_candidate(const std::string& cell) const {
+    return std::find(candidates.cells.begin(), candidates.cells.end(), base_name(cell)) != candidates.cells.end();
+}
+
 std::vector<std::string> Config::flavour_names() const {
     if (flavours.empty()) return {""};
     std::vector<std::string> names;

@@ -193,6 +193,8 @@ struct Config {
     double corner_factor(const std::string& corner) const;
     // the candidates that the set's command builds in a flavour at a corner
     std::vector<std::string> candidates_built(const CellSet& set, const std::string& flavour, const std::string& corner) const;
+    // a cell (base or full name) kept out of the libraries as a candidate
+    bool is_candidate(const std::string& cell) const;
     // every flavour by name, or one unnamed flavour for a kit without them
     std::vector<std::string> flavour_names() const;
     // the kit's name of a cell in a flavour; the unnamed flavour keeps it as it is

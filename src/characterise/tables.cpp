@@ -55,7 +55,12 @@ std::string load_caps(const Discovery& found) {
     return out;
 }
 
-std::string measures(const DeckContext& context, const Arc& arc, bool first_high, const std::string& input) {
+// d1 and s1 of the rising input, and d2 and s2 of the falling one
+struct EdgeMeasures {
+    std::string rising, falling;
+};
+
+EdgeMeasures measures(const DeckContext& context, const Arc& arc, bool first_high, const std::string& input) {
     const LibraryHeader& header = context.header;
     std::string out_node = node(arc.output);
     auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
@@ -69,12 +74,10 @@ std::string measures(const DeckContext& context, const Arc& arc, bool first_high
         return "meas tran " + name + " trig v(" + out_node + ") val=" + from + " " + edge + "=last " + window + " targ v(" + out_node +
                ") val=" + to + " " + edge + "=last " + window;
     };
-    std::string text;
-    text += delay_measure(context, "d1", input, "rise", out_node, first) + "\n";
-    text += "    " + slew("s1", first, "to=$t2") + "\n";
-    text += "    " + delay_measure(context, "d2", input, "fall", out_node, second) + "\n";
-    text += "    " + slew("s2", second, "from=$t2");
-    return text;
+    EdgeMeasures out;
+    out.rising = delay_measure(context, "d1", input, "rise", out_node, first) + "\n    " + slew("s1", first, "to=$t2");
+    out.falling = delay_measure(context, "d2", input, "fall", out_node, second) + "\n    " + slew("s2", second, "from=$t2");
+    return out;
 }
 
 // A transient that ngspice stops short runs once more with these and a
@@ -156,13 +159,28 @@ std::map<std::string, std::string> deck_values(const DeckContext& context, const
     return values;
 }
 
+namespace {
+
+// an output's level once the input has risen (mid) and fallen again (end);
+// the arc's own output takes the other level of its side state
+struct OutputLevels {
+    std::string mid, end;
+};
+
+OutputLevels output_levels(const Discovery& found, int input, std::uint32_t side, double vdd, int switching, size_t o) {
+    std::uint32_t raised = side | (std::uint32_t{1} << input);
+    bool high_mid = static_cast<int>(o) == switching ? !found.truth[o][side] : found.truth[o][raised];
+    return {high_mid ? general(vdd, 6) : "0", found.truth[o][side] ? general(vdd, 6) : "0"};
+}
+
+}  // namespace
+
 std::string settled_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching, bool fallen) {
     std::string out;
-    std::uint32_t raised = side | (std::uint32_t{1} << input);
     for (size_t o = 0; o < found.outputs.size(); ++o) {
         std::string name = node(found.outputs[o]);
-        bool high = fallen ? found.truth[o][side] : (static_cast<int>(o) == switching ? !found.truth[o][side] : found.truth[o][raised]);
-        std::string level = high ? general(vdd, 6) : "0";
+        OutputLevels levels = output_levels(found, input, side, vdd, switching, o);
+        const std::string& level = fallen ? levels.end : levels.mid;
         std::string vector = (fallen ? "vend_" : "vmid_") + name;
         out += "          let " + vector + " = v(" + name + ")[length(time) - 1]\n";
         out += "          if abs(" + vector + " - " + level + ") > $tol\n            let settled = 0\n          end\n";
@@ -172,12 +190,10 @@ std::string settled_checks(const Discovery& found, int input, std::uint32_t side
 
 std::string level_checks(const Discovery& found, int input, std::uint32_t side, double vdd, int switching) {
     std::string out;
-    std::uint32_t raised = side | (std::uint32_t{1} << input);
     for (size_t o = 0; o < found.outputs.size(); ++o) {
         std::string name = node(found.outputs[o]);
-        bool high_mid = static_cast<int>(o) == switching ? !found.truth[o][side] : found.truth[o][raised];
-        std::string mid = high_mid ? general(vdd, 6) : "0";
-        std::string end = found.truth[o][side] ? general(vdd, 6) : "0";
+        OutputLevels levels = output_levels(found, input, side, vdd, switching, o);
+        const std::string &mid = levels.mid, &end = levels.end;
         out += "  meas tran vmid_" + name + " find v(" + name + ") at=$t2\n";
         out += "  let vend_" + name + " = v(" + name + ")[length(time) - 1]\n";
         out += "  if abs(vmid_" + name + " - " + mid + ") > $tol\n    let settled = 0\n  end\n";
@@ -222,14 +238,11 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
     values["slews"] = list(slews);
     values["loads"] = list(loads);
     values["guess"] = seconds(guess);
-    std::string all_measures = measures(context, arc, first_high, node(arc.related));
+    EdgeMeasures edges = measures(context, arc, first_high, node(arc.related));
     std::string deck;
     if (context.edges_from_operating_point) {
-        // d1 and s1 of the rising input, then d2 and s2 of the falling one
-        size_t cut = all_measures.find("\n    " + delay_measure(context, "d2", node(arc.related), "fall", node(arc.output), first_high ? "rise" : "fall"));
-        if (cut == std::string::npos) throw Error(label + ": the falling input's measures are not where the deck expects them");
-        values["rise_measures"] = all_measures.substr(0, cut);
-        values["fall_measures"] = all_measures.substr(cut + 5);
+        values["rise_measures"] = edges.rising;
+        values["fall_measures"] = edges.falling;
         values["rise_checks"] = settled_checks(found, arc.related_index, state.side, context.vdd, arc.output_index, false);
         values["fall_checks"] = settled_checks(found, arc.related_index, state.side, context.vdd, arc.output_index, true);
         // the reader's bound on the starting level, here before any measure
@@ -237,7 +250,7 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
         values["start_tolerance"] = general(0.1 * context.vdd, 6);
         deck = fill_template(load_template(context.decks_folder, "arc_op.sp"), values, context.decks_folder + "/arc_op.sp");
     } else {
-        values["measures"] = all_measures;
+        values["measures"] = edges.rising + "\n    " + edges.falling;
         values["level_checks"] = level_checks(found, arc.related_index, state.side, context.vdd, arc.output_index);
         deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
     }

@@ -197,9 +197,7 @@ StageTotals characterise_stage(const Config& config, const Paths& paths, const s
     DeckContext context = deck_context(config, paths, corner_name, kit);
 
     // a cell kept out of the libraries keeps the slew index of its candidate library
-    size_t kept_out = 0;
-    for (const std::string& cell : cells)
-        kept_out += std::count(config.candidates.cells.begin(), config.candidates.cells.end(), Config::base_name(cell));
+    size_t kept_out = static_cast<size_t>(std::count_if(cells.begin(), cells.end(), [&](const std::string& cell) { return config.is_candidate(cell); }));
     if (kept_out > 0 && kept_out < cells.size()) throw Error("candidate cells and library cells are characterised apart");
     if (kept_out > 0) context.slew_ratio = config.candidates.slew_ratio;
 
@@ -351,8 +349,7 @@ UnequalInputs unequal_loads_inputs(const Config& config, const Paths& paths, con
     inputs.netlist = simulated_netlist_path(config, paths, flavour, corner_name, inputs.cell);
     inputs.written = library_target(paths, flavour, corner_name).path;
     // a cell that no check keeps out is timed in the library that holds it
-    const std::vector<std::string>& kept_out = config.candidates.cells;
-    bool candidate = std::find(kept_out.begin(), kept_out.end(), Config::base_name(inputs.cell)) != kept_out.end();
+    bool candidate = config.is_candidate(inputs.cell);
     inputs.candidate = candidate ? candidate_target(paths, inputs.cell, flavour, corner_name).path : inputs.written;
 
     if (!std::filesystem::exists(inputs.netlist)) {
