@@ -48,6 +48,7 @@ release: setup
 	        --run "$(RUN)" --output reports/second-route.$$corner.md || exit 1; done
 	$(BIN) derate-check --release --pending signoff/pending --before reports/derates.doubled-grid.md \
 	    --run "$(RUN)" --output reports/derates.md
+	$(BIN) settled-points --cases tests/cases/settled_points.toml
 	$(BIN) chain --release --reports reports --run "$(RUN)"
 	$(BIN) map --release --pending signoff/pending --run "$(RUN)" --output reports/mapping.md
 	$(BIN) fanout --release --output reports/fanout.md --run "$(RUN)"

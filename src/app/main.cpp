@@ -23,6 +23,7 @@
 #include "flow/mapping_flow.h"
 #include "flow/pending.h"
 #include "flow/release_configs.h"
+#include "flow/settled_points.h"
 #include "flow/signoff_report.h"
 #include "base/config.h"
 #include "base/error.h"
@@ -174,6 +175,12 @@ int main(int argc, char** argv) {
     std::string pending_path = "signoff/pending";
     pending_command->add_option("file", pending_path)->capture_default_str();
 
+    // settled-points
+    auto* settled_command = app.add_subcommand("settled-points", "arc points of the written libraries and their derates against ngspice, "
+                                                                 "each input edge from the cell's operating point");
+    std::string settled_cases;
+    settled_command->add_option("--cases", settled_cases, "a file of [[point]] cases (tests/cases/settled_points.toml)")->required();
+
     // slew-range
     auto* slew_range_command = app.add_subcommand("slew-range", "output slews at max_capacitance against the library's max_transition");
     std::vector<std::string> slew_range_paths;
@@ -320,6 +327,13 @@ int main(int argc, char** argv) {
 
         Config config = Config::load(paths.config);
         paths.kit_library = config.kit_library;
+
+        if (*settled_command) {
+            std::vector<SettledEdge> edges = settled_points_stage(config, paths, read_settled_cases(read_file(settled_cases), settled_cases));
+            std::cout << format_settled_points(edges);
+            bool pass = std::all_of(edges.begin(), edges.end(), [](const SettledEdge& edge) { return edge.pass(); });
+            return pass ? 0 : 1;
+        }
 
         if (*release_configs_command) {
             std::vector<ConfigurationAgreement> agreements = check_release_config_files(config, paths, fresh_configs, aged_configs);

@@ -10,9 +10,9 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | --- | --- |
 | `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the eight R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at the two aged corners, with a derate pair per aged timing group and edge, and INVx8, NAND4xp25 and MAJIxp5 at the kit's slow corner, fresh (ref_ss_0p63v_100c) and ten years aged under each degradation model (hdm_ss_0p63v_100c, idm_ss_0p63v_100c)), and sky130_fd_sc_hd__inv_1 fresh at ref_tt_1p80v_25c (`config/sky130.toml`) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check with `reports/derates.md`, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`); then the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, signed off against the kit's `tt_025C_1v80` and `tt_100C_1v80` tables (`signoff/sky130-release.toml`, `reports/sky130-release.<corner>.md`) and fa_1 at unequal loads at both corners (`reports/unequal-loads.sky130.<corner>.md`). |
+| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check with `reports/derates.md`, the settled-point cases, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`); then the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, signed off against the kit's `tt_025C_1v80` and `tt_100C_1v80` tables (`signoff/sky130-release.toml`, `reports/sky130-release.<corner>.md`) and fa_1 at unequal loads at both corners (`reports/unequal-loads.sky130.<corner>.md`). |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit and the sky130_fd_sc_hd cells with theirs, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of the aged netlists' sources with a table of gate-low states read off the netlist and the DELVTRAND second route at each aged corner of the sample, checks every derate at unseen points, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, signs off sky130_fd_sc_hd__inv_1 at ref_tt_1p80v_25c against the kit's tables, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit and the sky130_fd_sc_hd cells with theirs, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of the aged netlists' sources with a table of gate-low states read off the netlist and the DELVTRAND second route at each aged corner of the sample, checks every derate at unseen points, runs the settled-point cases of `tests/cases/settled_points.toml` from the operating point, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, signs off sky130_fd_sc_hd__inv_1 at ref_tt_1p80v_25c against the kit's tables, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -50,6 +50,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
 | `epoch-arcs benchmark-decks --cell C --arc A->Y --corner K [--flavour F] --output FOLDER` | for the first state of one arc, on the index of the cell's characterised table at the corner: the table's first deck as characterise splits it by slew rows (up to 64 points), filled as characterise fills it, one deck a point from the same template, each starting its windows from the table's figures at its point, the first point's deck cut to the model load (`load.sp`), the workers' `.spiceinit` and an index of the decks (`decks.txt`); `scripts/benchmark-sky130.sh` runs the table deck against one ngspice process a point and times both sides (datasheet section 5.1.2) |
 | `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
+| `epoch-arcs settled-points --cases FILE` | each `[[point]]` of the file (`tests/cases/settled_points.toml`): one arc state of a written library at one slew and load, run in ngspice on the corner's simulated netlist with each input edge from the cell's operating point (`decks/loads_op.sp`, 0.25 ps maximum step), against the library's table read bilinearly and, at an aged corner, the derates on the fresh twin's table, 5% or 2 ps on both output edges; fails on a miss, on a missing library, cell, state or table, and on a derate missing from the library that its check did not drop |
 | `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `<library>.derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours; the corners of one process, supply and temperature are characterised in the same rounds, so that they share one slew index |
