@@ -261,9 +261,11 @@ Two of these cells differ from their ASAP7 counterparts by design, and discovery
 4.1 Decks
 ---------
 
-``decks/arc.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. The input rises at 10 ps and falls once the outputs have settled, so each point gives both output edges. The output must start within 10% of the supply from its rail.
+``decks/arc_op.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. Each point runs two transients, each from the operating point of the input's starting level, as signoff starts its own runs and as a chip holds an input for nanoseconds before it moves: in the first the input rises at 10 ps, in the second it falls at 10 ps, so each point gives both output edges (``[characterise] edges_from_operating_point`` in both kits' configurations). The output must start within 10% of the supply from its rail, or the deck stops before it measures (``@start``).
 
-Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. The first point of a deck has no neighbour, so it is run once from the first guess (20 ps for every delay and slew, or the row before plus the longer ramp in a deck that follows measured rows) to learn its delays and slews, and then run again and measured with windows made from them. Every output must sit within 1% of the supply of its level, from the truth table, when the input falls and at the end, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. A doubling on a measured point carries on to the points after it, because FAx1's SN settles after CON, and a doubling while learning does not. No failed run is given a default.
+An input that falls shortly after it has risen starts its edge from what the rising edge left inside the cell, not from the operating point. The sequence deck ``decks/arc.sp``, which no configuration now names, runs the falling input once the outputs have settled after the rising one in the same transient. A stack's inner node that the rising edge leaves floating is still far from its operating point then: MAJIxp5_R B to Y rise with A = 0 and C = 1 at aged_tt_0p50v_100c, 7.5 ps and 0.54 fF, read 29.31 ps in the library of commit b1cf502, against 31.43 ps from the operating point (design review Y6). ``epoch-arcs settled-points`` holds the written libraries to runs from the operating point at the points of ``tests/cases/settled_points.toml`` (section 7.1).
+
+Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. The first point of a deck has no neighbour, so it is run once from the first guess (20 ps for every delay and slew, or the row before plus the longer ramp in a deck that follows measured rows) to learn its delays and slews, and then run again and measured with windows made from them. Every output must sit within 1% of the supply of its level, from the truth table, at the end of each transient, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. A doubling on a measured point carries on to the points after it, because FAx1's SN settles after CON, and a doubling while learning does not. No failed run is given a default.
 
 The learning run exists because a first guess can let the output settle only just inside 1%. For NAND4xp25 A to Y (B=1 C=1 D=1) at 0.50 V, 100 C, 5 ps and 0.36 fF, Y sat 0.89% of the supply from the rail at the end of the first guess's window, and the rise that followed was timed 0.12 ps early (design review A3). At a maximum step of 0.2 ps the measured point and a second run with 2 ns windows agree within 0.0009 ps on that rise (14.9548 against 14.9557 ps), while the learning run alone is 0.13 ps early (``Characterise.FirstPointLearntAgreesWithAFullySettledRun``, which also bounds both slews and the fall delay to 0.01 ps). At the step that the decks take there, the rule's 2 ps floor, the same comparison differs by 0.0105 ps, because runs whose windows differ take different time points: fully settled runs with windows from 1.5 to 20 times the learnt ones gave 14.9296 to 14.9393 ps. ``tests/cases/probes/window_saving.sh`` runs the whole 7 x 7 table with per-point windows against one window for the table at the 2 ps step; in its run at commit 77beb92 every one of the 98 delays agreed within 0.0079 ps, the first point's rise within 0.0037 ps, and the learning runs added 0.19 ns to the 111.0 ns simulated (one window: 331.1 ns).
 
@@ -483,15 +485,12 @@ A second route checks the least end of one range. For NAND4xp25_R pin A, the sid
    * - slew index
      - the kit's doubling index, extended by the square root of two
      - the kit's index (10 ps to 1.5 ns, about 2.3 a step) with the geometric middle of each interval, extended by the square root of two
-   * - input edges of a table deck
-     - the falling edge after the rising one, in one transient (``decks/arc.sp``)
-     - each edge a transient of its own, from its operating point (``decks/arc_op.sp``)
 
 Table values are printed to 1e-4 ps and capacitances to 1e-5 fF whatever the unit, so seven decimals in ns and eight in pF. The load index is each cell's own (0.5 fF to 156.6 fF for fa_1, 0.5 fF to 181.3 fF for inv_1).
 
 The kit's slew index is too coarse for bilinear reading. On it, signoff's points between the grid points missed on nine items of the first build, by 5.0% to 7.9% (inv_8 A to Y fall at 202.4 ps and 14.56 fF read 38.21 ps against 41.05 ps), so ``[characterise] slew_splits = 2`` adds the middle of every interval (15.2, 35.0, 80.7, 185.9, 428.6 and 988.0 ps) under a template of its own size (design review Y5).
 
-A table deck of ``decks/arc.sp`` lets the falling input edge start from what the rising edge left inside the cell. A stack's inner node that the rising edge leaves floating drains only slowly: in nor2_1, 2.9 ns after A rises, the node between the two PMOS still sits at 0.74 V against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read a 77.78 ps slew against 74.2 ps from the operating point, where signoff starts its own run (74.58 ps). ``decks/arc_op.sp`` therefore runs each edge from its own operating point, with the windows, steps, retries and settling checks of ``decks/arc.sp`` (design review Y6). ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` holds its delay within 0.1% and its slew within 0.5% of a deck written in the test. ASAP7 keeps ``decks/arc.sp`` in this release, and the difference stands open there.
+The table decks run each input edge from its own operating point, as ASAP7's do (section 4.1). In nor2_1, 2.9 ns after A rises, the node between the two PMOS still sits at 0.74 V against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read a 77.78 ps slew with the falling input after the rising one, against 74.2 ps from the operating point, where signoff starts its own run (74.58 ps). ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` holds the table deck's delay within 0.1% and its slew within 0.5% of a deck written in the test.
 
 5 Ageing
 ========
@@ -1241,7 +1240,7 @@ FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref
 
 In signoff's liberty check OpenSTA read each candidate with no complaint. The candidates hold no CON to SN group, the difference from the kit that section 3.2 lists.
 
-``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising and falling), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
+``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads_op.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising and then falling, each edge from its operating point), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
 
 In every flavour the check misses, and FAx1 stays out. CON is within 10% in every case (the worst is -2.58%, R, B falling with A=1 CI=0 and SN heavy), and SN misses in all 24 of its cases. With CON heavy, OpenSTA reads SN's table at 0.72 fF, where the table's CON carried 0.72 fF too, and gives about a tenth of the transistor-level delay; with SN heavy, the table's CON carried 46.08 fF and OpenSTA gives two to three times the delay. The equal-load second simulation agrees within 0.98% in every flavour (R: SN rises in 36.64 ps in both at 0.72 fF, and in 866.23 ps in both at 46.08 fF).
 

@@ -643,8 +643,8 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
    * - Y6
      - The table deck drives the falling input edge after the rising one in the same transient, so the falling edge starts from the charge that the rising edge left inside the cell, not from the operating point at which signoff starts it. In nor2_1 the node between the two PMOS is at 0.74 V 2.9 ns after A rises, against 0.48 V at the operating point, and A to Y rise at 428.6 ps and 0.5 fF read 155.3 ps and a 77.78 ps slew in sequence, against 159.8 ps and 74.2 ps from the operating point (signoff 159.7 ps and 74.58 ps). Over nor2_1's A to Y tables the two ways differ by up to 6.3%. ASAP7's decks do the same. Its worst grid point against signoff's runs is AOI211xp5_R C to Y rise at ref_ff_0p77v_0c, 3.46% fast (``reports/release-corners-fresh-R.ref_ff_0p77v_0c.md``), and AOI211xp5_R characterised there from the operating point (a copy of ``config/asap7.toml`` with the switch set, at commit 138cb6b) moved that arc by up to 4.3% (C to Y rise with A1 = A2 = B = 0 at 5 ps and 0.36 fF, 9.249 ps in sequence against 9.664 ps).
      - medium
-     - Fixed for sky130: with ``[characterise] edges_from_operating_point``, ``decks/arc_op.sp`` runs each edge as a transient of its own from the operating point of its input's starting level, on the same windows, steps and retries. ASAP7 keeps ``decks/arc.sp`` in this issue, so that its libraries and reports stay as they are, and stands open as ``epoch-arcs:asap7:edges-from-operating-point``.
-     - ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` (the table deck within 0.1% in delay and 0.5% in slew of a deck written in the test that starts A high at its operating point), ``Sky130Decks.SettledChecksHoldEveryOutputAtTheEndOfEachRun``.
+     - Fixed in both kits: ``[characterise] edges_from_operating_point`` runs each edge of the table, derate-check and loads decks from its own operating point (``decks/arc_op.sp``, ``decks/loads_op.sp``). ASAP7's MAJIxp5_R B to Y rise had read 2.12 ps short at aged_tt_0p50v_100c.
+     - ``epoch-arcs settled-points`` on ``tests/cases/settled_points.toml`` in CI and ``make release``, ``Sky130Decks.EachEdgeFromItsOperatingPointAgainstAHandDeck`` (the table deck within 0.1% in delay and 0.5% in slew of a deck written in the test that starts A high at its operating point), ``Sky130Decks.SettledChecksHoldEveryOutputAtTheEndOfEachRun``.
    * - Y7
      - The signoff report compared its median of the reference CSV with signoff's to half of the fourth digit, but the CSV prints each figure to 1e-4 ps, which moved the sky130 median (15.8683% against signoff's 15.8682%) by more than that. The report refused a folder that it reads correctly.
      - low

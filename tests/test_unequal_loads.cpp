@@ -448,3 +448,15 @@ TEST(UnequalLoadsReport, NamesTheCornerAndTheAgedNetlist) {
     EXPECT_TRUE(contains(failure_of([] { format_unequal_loads(small_report("", true)); }), "names no simulated netlist"));
     EXPECT_TRUE(contains(failure_of([] { unequal_loads_markdown({small_report("", false)}, "commit abc"); }), "names no simulated netlist"));
 }
+
+// the report names the deck template that ran, and refuses two in one file
+
+TEST(UnequalLoadsReport, NamesTheDeckThatRan) {
+    UnequalReport from_op = small_report("build/netlist/R/FAx1_ASAP7_75t_R.sp", false);
+    from_op.deck = "decks/loads_op.sp";
+    EXPECT_TRUE(contains(unequal_loads_markdown({from_op}, "commit abc"), "in ngspice (decks/loads_op.sp)"));
+    UnequalReport in_sequence = from_op;
+    in_sequence.deck = "decks/loads.sp";
+    EXPECT_TRUE(contains(unequal_loads_markdown({in_sequence}, "commit abc"), "in ngspice (decks/loads.sp)"));
+    EXPECT_TRUE(contains(failure_of([&] { unequal_loads_markdown({from_op, in_sequence}, "commit abc"); }), "two deck templates"));
+}

@@ -61,6 +61,7 @@ struct UnequalReport {
     std::string cell, flavour, corner, library;
     std::string netlist;  // simulated by ngspice
     bool aged = false;    // the netlist carries the corner's threshold shifts
+    std::string deck = "decks/loads.sp";  // the template that ran, decks/loads_op.sp from the operating point
     std::vector<UnequalCase> unequal, equal;
 
     bool unequal_pass() const;

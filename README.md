@@ -63,11 +63,11 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors; at a corner that signoff did not compare with the kit, the worst arcs errors alone |
 | `epoch-arcs compare-kit [CELL ...] [--flavour F ...] [--differences FILE]` | discovery against the kit's TT Liberty, per cell and flavour |
-| `epoch-arcs unequal-loads --flavour F [...] --corner C [--pending FILE] [--output FILE --run TEXT]` | FAx1 with one output at 46.08 fF and the other at 0.72 fF, both ways round, in OpenSTA (`sta/arrivals.tcl`, candidate library) against ngspice (`decks/loads.sp`, at an aged corner on the aged netlist), 10% bound; fails on a miss, on a missing netlist or candidate library, or with `--pending` unless the missing cell stands there by name and its written library leaves it out |
+| `epoch-arcs unequal-loads --flavour F [...] --corner C [--pending FILE] [--output FILE --run TEXT]` | FAx1 with one output at 46.08 fF and the other at 0.72 fF, both ways round, in OpenSTA (`sta/arrivals.tcl`, candidate library) against ngspice (`decks/loads_op.sp`, each input edge from its operating point, at an aged corner on the aged netlist), 10% bound; fails on a miss, on a missing netlist or candidate library, or with `--pending` unless the missing cell stands there by name and its written library leaves it out |
 
 The comparison with the kit reads the shipped Liberty for pins, output functions, arcs, `when` groups and timing senses. Functions and conditions are compared as truth tables over the cell's inputs. The differences that are known and accepted stand with their reasons in `tests/cases/kit_differences.toml`, and the command fails on any other difference and on an entry that no compared cell gives.
 
-The second kit, sky130_fd_sc_hd, is described by `config/sky130.toml`, and the commands below take it with `--config config/sky130.toml` and no `--flavour`: `discover` and `compare-kit` run on its nine cells (full names, no flavours) against `sky130_fd_sc_hd__tt_025C_1v80.lib`, with its accepted differences in `tests/cases/sky130_kit_differences.toml`; `threshold` sweeps its `sky130_fd_pr__pfet_01v8_hvt` in the five sections of `[threshold]`; `sample` builds inv_1 at ref_tt_1p80v_25c and `release` the nine cells at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, written to `build/lib/<corner>/epoch_arcs_sky130_fd_sc_hd_<corner>.lib`; `unequal-loads --corner C` times fa_1 at unequal loads in that library. Its decks load the kit's combined models by section once a deck and run each input edge from its own operating point (`decks/arc_op.sp`). The ageing commands (`age`, `pairing`, `second-route`, `derate-check`) and `chain`, `map`, `fanout` and `rings` serve ASAP7 alone so far; sky130's ageing, its lower supply and its process corners stand in `signoff/pending`.
+The second kit, sky130_fd_sc_hd, is described by `config/sky130.toml`, and the commands below take it with `--config config/sky130.toml` and no `--flavour`: `discover` and `compare-kit` run on its nine cells (full names, no flavours) against `sky130_fd_sc_hd__tt_025C_1v80.lib`, with its accepted differences in `tests/cases/sky130_kit_differences.toml`; `threshold` sweeps its `sky130_fd_pr__pfet_01v8_hvt` in the five sections of `[threshold]`; `sample` builds inv_1 at ref_tt_1p80v_25c and `release` the nine cells at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, written to `build/lib/<corner>/epoch_arcs_sky130_fd_sc_hd_<corner>.lib`; `unequal-loads --corner C` times fa_1 at unequal loads in that library. Its decks load the kit's combined models by section once a deck and, as ASAP7's do, run each input edge from its own operating point (`decks/arc_op.sp`). The ageing commands (`age`, `pairing`, `second-route`, `derate-check`) and `chain`, `map`, `fanout` and `rings` serve ASAP7 alone so far; sky130's ageing, its lower supply and its process corners stand in `signoff/pending`.
 
 ## 4 Layout
 
