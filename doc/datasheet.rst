@@ -263,7 +263,7 @@ Two of these cells differ from their ASAP7 counterparts by design, and discovery
 
 ``decks/arc_op.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. Each point runs two transients, each from the operating point of the input's starting level, as signoff starts its own runs and as a chip holds an input for nanoseconds before it moves: in the first the input rises at 10 ps, in the second it falls at 10 ps, so each point gives both output edges (``[characterise] edges_from_operating_point`` in both kits' configurations). The output must start within 10% of the supply from its rail, or the deck stops before it measures (``@start``).
 
-An input that falls shortly after it has risen starts its edge from what the rising edge left inside the cell, not from the operating point. The sequence deck ``decks/arc.sp``, which no configuration now names, runs the falling input once the outputs have settled after the rising one in the same transient. A stack's inner node that the rising edge leaves floating is still far from its operating point then: MAJIxp5_R B to Y rise with A = 0 and C = 1 at aged_tt_0p50v_100c, 7.5 ps and 0.54 fF, read 29.31 ps in the library of commit b1cf502, against 31.43 ps from the operating point (design review Y6). ``epoch-arcs settled-points`` holds the written libraries to runs from the operating point at the points of ``tests/cases/settled_points.toml`` (section 7.1).
+An input that falls shortly after it has risen starts its edge from what the rising edge left inside the cell, not from the operating point. The sequence deck ``decks/arc.sp``, which no configuration now names, runs the falling input once the outputs have settled after the rising one in the same transient. A stack's inner node that the rising edge leaves floating is still far from its operating point then: MAJIxp5_R B to Y rise with A = 0 and C = 1 at aged_tt_0p50v_100c, at the grid point of 5 ps and 0.36 fF, measured 24.69 ps in the sequence deck (the library of commit b1cf502) and measures 27.00 ps in ``decks/arc_op.sp``, against 26.99 ps in the settled-point check's own run (design review Y6). ``epoch-arcs settled-points`` holds the written libraries to runs from the operating point at the points of ``tests/cases/settled_points.toml`` (section 7.1).
 
 Each point's windows come from the point run before it, scaled by the load step, or from the first point of the row before with the longer ramp added. The first point of a deck has no neighbour, so it is run once from the first guess (20 ps for every delay and slew, or the row before plus the longer ramp in a deck that follows measured rows) to learn its delays and slews, and then run again and measured with windows made from them. Every output must sit within 1% of the supply of its level, from the truth table, at the end of each transient, and the arc's own output must then be at the other rail, so a state that does not move it is refused. A window that falls short is doubled and the point run again, up to four tries, and then the point fails with the cell, arc, state, slew and load named. A doubling on a measured point carries on to the points after it, because FAx1's SN settles after CON, and a doubling while learning does not. No failed run is given a default.
 
@@ -828,7 +828,7 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the eight R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults, the exchanged-derates fault and the exchanged degradation factors. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of section 8 (commit 6eb3bdc).
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the eight R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults, the exchanged-derates fault and the exchanged degradation factors. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of commit b8e57af on a clean clone (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -837,25 +837,27 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - sample-fresh
      - sample-aged
    * - liberty
-     - 75 of 75 items passed. OpenSTA read the three libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
-     - 38 of 38 items passed, the defined derate attributes included.
+     - 84 of 84 items passed. OpenSTA read the three libraries with no complaint, Yosys read them, and conditions, pins, tables and senses agree with the other views.
+     - 44 of 44 items passed, the defined derate attributes included.
    * - logic
-     - 21 of 21 items passed.
-     - 10 of 10 items passed, on the aged netlists.
+     - 24 of 24 items passed.
+     - 12 of 12 items passed, on the aged netlists.
    * - arcs
-     - 942 of 942 items passed. Pin capacitances lie within signoff's factor of 1.35.
-     - 312 of 312 items passed.
+     - 969 of 969 items passed. Pin capacitances lie within signoff's factor of 1.35.
+     - 330 of 330 items passed.
    * - reference
-     - The median error against the kit's tables at ref_tt_0p70v_25c is 2.5189% over 6664 entries (bound 25%).
+     - The median error against the kit's tables at ref_tt_0p70v_25c is 2.5877% over 6860 entries (bound 25%).
      - not applicable (``unlike_kit``)
    * - faults
      - 1 of 1 caught: the MAJIxp5 side input.
-     - 5 of 5 caught: shift on NMOS, sign flipped, shifts rotated, stress on gate high, derates exchanged.
+     - 6 of 6 caught: shift on NMOS, sign flipped, shifts rotated, stress on gate high, derates exchanged, degradation factors exchanged.
    * - verdict
      - SIGNOFF PASS
      - SIGNOFF PASS
 
 The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route run at each of the sample's four aged corners. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
+
+After the derate check, CI runs ``epoch-arcs settled-points`` on the cases of ``tests/cases/settled_points.toml``, MAJIxp5_R B to Y with A = 0 and C = 1 at three points of aged_tt_0p50v_100c (7.5 ps and 0.54 fF, the grid point 5 ps and 0.36 fF, and 7.5 ps and 2.16 fF), at 120 ps and 0.54 fF at hdm_ss_0p63v_100c and at 7.5 ps and 0.54 fF at fresh_tt_0p50v_100c. Each case runs the cell from the operating point of each input level (``decks/loads_op.sp`` at a 0.25 ps maximum step) and holds the library's table, and at an aged corner the derates on the fresh twin's table, to 5% or 2 ps on both output edges. In the CI run of commit b8e57af every one of the ten edges passed. The library's largest error was -1.82% (43.45 against 44.25 ps, Y fall at hdm_ss_0p63v_100c) and the derates' -2.86% at the same point. ``make release`` runs the same cases on the release's libraries.
 
 The sample of ``config/sky130.toml`` is sky130_fd_sc_hd__inv_1 fresh at ref_tt_1p80v_25c, which ``make sample`` builds after the ASAP7 sample. ``signoff run signoff/sky130-sample.toml`` signs it off with kit ``sky130hd`` and compares it with the kit's ``tt_025C_1v80`` tables, CI writes its report to ``build/reports/sky130-sample.ref_tt_1p80v_25c.md``, and the second run from the cache covers it too. One cell keeps the slice short (section 8); the other eight and the 100 C corner run under ``make release`` (section 7.9).
 
@@ -2122,55 +2124,59 @@ fa_1's COUT and SUM each come from an inverter of their own, so neither output d
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit a86a59e on a clean clone (2026-12-21), pinned with taskset to cores 2 and 3, while a second CI run (commit ebb2c02, cores 0 and 1) and ``make release`` (cores 6 and 7) shared the machine. It ended with exit 0 after 2376.6 s, 39.6 minutes; the run of ebb2c02 beside it took 2258.6 s. The CI run of 8fbb158, before the slow corner's slice, took 1936 s. The slice added about 290 s of characterisation (ref_ss_0p63v_100c 91.0 s and hdm_ss_0p63v_100c 101.0 s in the run of ebb2c02, three cells each), about 130 s of derate check at the two slow aged corners, 20 s of chains and fresh twin runs, 17 s of sign-off and, with the pairing check and the second route at all four aged corners, about 45 s there. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone: one flavour's six process-corner libraries took 1020 to 1310 s of cold characterisation (section 7.2) and the cold derate check of the four aged process corners 1594 s for three flavours, which would take this CI past its 60 minutes on this machine.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit b8e57af on a clean clone (2026-12-22), pinned with taskset to cores 0 and 1 while a release build used cores 2 to 7. It ended with exit 0 after 1653.9 s, 27.6 minutes. The CI run of commit f62f9fb, with the same steps but for the settled points and with ASAP7 on the sequence decks, took 2763 s on the machine of 2026-12-21, so a whole run moves by two thirds between machines. The CI run of 8fbb158, before the slow corner's slice, took 1936 s. The slice added about 290 s of characterisation (ref_ss_0p63v_100c 91.0 s and hdm_ss_0p63v_100c 101.0 s in the run of ebb2c02, three cells each), about 130 s of derate check at the two slow aged corners, 20 s of chains and fresh twin runs, 17 s of sign-off and, with the pairing check and the second route at all four aged corners, about 45 s there. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone: one flavour's six process-corner libraries took 1020 to 1310 s of cold characterisation (section 7.2) and the cold derate check of the four aged process corners 1594 s for three flavours, which would take this CI past its 60 minutes on this machine.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time
-   * - set-up, build with a cold ccache, unit tests (494)
-     - 444 s
+   * - set-up, build with a cold ccache, unit tests (569)
+     - 379 s
    * - discovery, three flavours
-     - 6 s
-   * - discovery against the kit, 27 cells
-     - 1 s
-   * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
+     - 4 s
+   * - discovery against the kit, 27 cells, and sky130's nine
      - 2 s
+   * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
+     - 1 s
    * - release, candidate and sample signoff configurations against the configuration
-     - 3 s
-   * - characterise the sample (cold cache)
-     - 1101 s
+     - 2 s
+   * - characterise the sample (cold cache), with sky130_fd_sc_hd__inv_1
+     - 820 s
    * - slew range of the eight libraries
      - 0 s
    * - ageing model and duties, with the degradation check
-     - 4 s
+     - 3 s
    * - aged netlist pairing at four aged corners, both probability sets
-     - 9 s
+     - 6 s
    * - second route at four aged corners, both probability sets
-     - 47 s
+     - 33 s
    * - derates at unseen points, four aged corners
-     - 372 s
+     - 202 s
+   * - settled points (``epoch-arcs settled-points``, five cases)
+     - 3 s
    * - timed chain at four corners with the fresh twins, and the guardband report
-     - 26 s
+     - 12 s
    * - mapping onto the libraries (two libraries)
      - 1 s
    * - fan-out trend (twelve decks)
-     - 52 s
-   * - ring oscillators, R at TT (18 decks)
-     - 72 s
-   * - signoff run signoff/sample-fresh.toml, with its fault
-     - 88 s
-   * - signoff run signoff/sample-aged.toml, with six faults
-     - 114 s
-   * - signoff run signoff/sample-ss-fresh.toml
-     - 7 s
-   * - signoff run signoff/sample-ss-aged.toml
-     - 10 s
-   * - reference, 100 C and slow corner reports
-     - 1 s
-   * - second run from the cache
      - 17 s
+   * - ring oscillators, R at TT (18 decks)
+     - 28 s
+   * - signoff run signoff/sample-fresh.toml, with its fault
+     - 39 s
+   * - signoff run signoff/sample-aged.toml, with six faults
+     - 56 s
+   * - signoff run signoff/sample-ss-fresh.toml
+     - 6 s
+   * - signoff run signoff/sample-ss-aged.toml
+     - 6 s
+   * - signoff run signoff/sky130-sample.toml, with its fault
+     - 23 s
+   * - reference, 100 C, slow corner and sky130 reports
+     - 1 s
+   * - second run from the cache, both kits
+     - 10 s
    * - open items
      - 0 s
 
