@@ -650,7 +650,7 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the cold release run of section 8. In every library the greatest slew is AOI211xp5's A1 to Y rise (section 4.2).
+In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the libraries of the release run of commit b8e57af. The greatest slew at the heaviest load is AOI211xp5's A1 to Y rise in every library except L's fresh and aged libraries at 0.70 V, where NOR2xp33's B to Y rise lies 1.6 ps and 1.1 ps above it (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -668,7 +668,7 @@ In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L
      - 640 ps
      - 905.1 ps
 
-A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks split by slew rows: the kit's seven rows in one deck and the added rows of each round in another. In the CI sample, whose aged libraries lack AOI211xp5, the aged 0.50 V library reaches 1280 ps alone and adds 1810.2 ps to share the fresh index. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
+A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks split by slew rows: the kit's seven rows in one deck and the added rows of each round in another. In the CI sample, whose aged libraries lack AOI211xp5, the aged 0.50 V library reaches 1810.2 ps on its own, because NOR2xp33's A to Y rise gives 1354.88 ps at the heaviest load from a 320 ps input in the CI run of commit b8e57af. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
 
 Ageing slows every rising output and speeds some falling ones. Over all points of the three aged cells' tables at 0.70 V (runs of commit d4e9422 under ``make sample``), aged ``cell_rise`` is 1.058 to 1.644 times fresh and aged ``cell_fall`` 0.571 to 1.003 times. The fall gains most at the slowest ramp and lightest load (MAJIxp5 B to Y at 1280 ps and 0.36 fF falls in 20.77 ps aged against 36.35 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
 
@@ -676,7 +676,7 @@ The four aged process-corner libraries (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss
 
 The pin capacitance decks take up to 1000 Newton iterations for the direct operating point (``itl1``, 100 by default). At idm_ff_0p77v_0c the A1 and A2 decks of AOI211xp5_R with B = C = 1 cut the PMOS stack off on both sides, and the direct operating point needed more than 500 iterations (design review W3). A converged operating point does not depend on the limit, and R's libraries at ref_tt_0p70v_25c, fresh_tt_0p50v_100c, ref_ff_0p77v_0c and ref_ss_0p63v_100c, written again on the new decks, came out byte-identical.
 
-IDM at FF ages the most, three times the TT shift (66.786 mV in R). In the libraries of the ``make release`` run of commit 5a298b8, INVx8_R's ``cell_rise`` at 5.76 fF is 1.163 times fresh at 5 ps and 1.993 times at 640 ps, while its ``cell_fall`` at the same load drops to 0.041 times fresh at 640 ps (0.91 against 22.33 ps). Section 5.6 gives the effect of this on the derates.
+IDM at FF ages the most, three times the TT shift (66.786 mV in R). In the libraries of the release run of commit b8e57af, INVx8_R's ``cell_rise`` at 5.76 fF is 1.162 times fresh at 5 ps and 1.993 times at 640 ps, while its ``cell_fall`` at the same load drops to 0.041 times fresh at 640 ps (0.91 against 22.33 ps). Section 5.6 gives the effect of this on the derates.
 
 5.6 Derates
 -----------
@@ -685,9 +685,9 @@ Every aged timing group (each state's group and the default group) carries, for 
 
 ``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
-In the release run (``reports/derates.md``, written by ``make release`` at commit 5a298b8, section 7.2) 66 of 70 groups and edges pass at each aged TT corner in every flavour, except R at 0.50 V, where 65 pass. The worst passing errors are -4.56% and -4.97% in R (0.70 and 0.50 V), -4.71% and -4.77% in L and -3.79% and -4.51% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.2% to 18.5% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0179 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The fifth in R at 0.50 V is NOR2xp33_R's B to Y rise, which misses by -5.29% at 1522.2 ps and 0.509 fF and is dropped and listed the same way (design review M1); its A to Y rise passes at -4.97%. The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Group by group, its worst error there runs from 8.6% to 32.4% (6.0 to 16.3 ps) in R at 0.70 V and from 4.3% to 28.4% (10.5 to 51.1 ps) at 0.50 V, and up to 24.8 ps in L and 12.3 ps in SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (INVx1_SL fall at 0.70 V: -1256.45%, 3.88 ps).
+In the release run of commit b8e57af (``reports/derates.md``, section 7.2) 66 of 70 groups and edges pass at each aged TT corner in every flavour, except R at 0.50 V, where 65 pass. The worst passing errors are -4.56% and -4.89% in R (0.70 and 0.50 V), -4.71% and -4.77% in L and -3.79% and -4.51% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.2% to 18.5% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0178 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The fifth in R at 0.50 V is NOR2xp33_R's B to Y rise, which misses by -5.26% at 1522.2 ps and 0.509 fF and is dropped and listed the same way (design review M1); its A to Y rise passes at -4.89%. The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Group by group, its worst error there runs from 8.6% to 32.4% (6.0 to 16.3 ps) in R at 0.70 V and from 4.3% to 28.4% (10.5 to 51.0 ps) at 0.50 V, and up to 24.74 ps in L and 12.25 ps in SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (INVx1_SL fall at 0.70 V: -1256.47%, 3.88 ps).
 
-The aged process-corner libraries are checked against the reference library of their own corner, ref_ff_0p77v_0c or ref_ss_0p63v_100c, in the same way. Each holds the same 70 groups and edges in every flavour, and each table is checked at 48 middles in R at FF and 42 in L and SL, and at 60 middles at SS in R and L and 54 in SL. The figures below come from the ``make release`` run of commit 5a298b8 (``reports/derates.md``). The table gives how many of the 70 were dropped at each corner.
+The aged process-corner libraries are checked against the reference library of their own corner, ref_ff_0p77v_0c or ref_ss_0p63v_100c, in the same way. Each holds the same 70 groups and edges in every flavour, and each table is checked at 48 middles in R at FF and 42 in L and SL, and at 60 middles at SS in R and L and 54 in SL. The figures below come from the release run of commit b8e57af (``reports/derates.md``). The table gives how many of the 70 were dropped at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -701,7 +701,7 @@ The aged process-corner libraries are checked against the reference library of t
      - 4
      - 1
    * - idm_ff_0p77v_0c
-     - 35
+     - 36
      - 31
      - 4
    * - hdm_ss_0p63v_100c
@@ -713,9 +713,9 @@ The aged process-corner libraries are checked against the reference library of t
      - 3
      - 1
 
-Apart from IDM at FF in R and L, every derate that misses belongs to a default group of XOR2xp5, as at TT. Under HDM they miss by 6.0% to 18.2%, and under IDM at SS, whose shift is 0.3 times the TT shift, by only 5.3% to 7.9%. Under IDM at FF they miss by 11.6% to 24.0% in every flavour.
+Apart from IDM at FF in R and L, every derate that misses belongs to a default group of XOR2xp5, as at TT. Under HDM they miss by 6.0% to 18.2%, and under IDM at SS, whose shift is 0.3 times the TT shift, by only 5.3% to 7.9%. Under IDM at FF they miss by 11.6% to 24.1% in every flavour.
 
-Under IDM at FF the pair also misses on 31 fall edges in R and 27 in L. In R only two fall derates pass there, those of XOR2xp5's A to Y when !B and B to Y when !A. The shift there is three times that of TT (66.8 mV in R and 50.9 mV in L at duty 0.5), and the corner is timed at 0 C. The weakened PMOS fights the NMOS less while the input ramps, so the aged fall delay drops below the fresh one as the input slows, and the drop grows faster than in proportion to the slew. INVx8_R at 5.76 fF falls in 12.92 ps aged against 16.28 ps fresh at 160 ps, and in 0.91 ps against 22.33 ps at 640 ps. A factor and a slew term cannot follow that curve, and the derated fresh table lies short of the aged run, which is optimistic for a late path. The worst point of 55 of the 58 lies at 226.3 ps, the middle of the 160 to 320 ps interval. The errors there are -6.5% to -8.5% in R (INVx8 A to Y fall -8.21% at 32.584 fF) and -5.0% to -6.6% in L. SL, whose shift is 34.8 mV, keeps all of these derates. Every dropped derate stands in ``signoff/pending`` by name with its figure, and the aged library carries no derate for that group and edge, so the per-edge timing of section 7.4 cannot be made on the chains of R and L at idm_ff_0p77v_0c.
+Under IDM at FF the pair also misses on 32 fall edges in R and 27 in L. In R only one fall derate passes there, that of XOR2xp5's B to Y when !A. The shift there is three times that of TT (66.8 mV in R and 50.9 mV in L at duty 0.5), and the corner is timed at 0 C. The weakened PMOS fights the NMOS less while the input ramps, so the aged fall delay drops below the fresh one as the input slows, and the drop grows faster than in proportion to the slew. INVx8_R at 5.76 fF falls in 12.92 ps aged against 16.28 ps fresh at 160 ps, and in 0.91 ps against 22.33 ps at 640 ps. A factor and a slew term cannot follow that curve, and the derated fresh table lies short of the aged run, which is optimistic for a late path. The worst point of 55 of the 59 lies at 226.3 ps, the middle of the 160 to 320 ps interval. The errors there are -6.5% to -8.5% in R (INVx8 A to Y fall -8.21% at 32.584 fF) and -5.0% to -6.6% in L. SL, whose shift is 34.8 mV, keeps all of these derates. Every dropped derate stands in ``signoff/pending`` by name with its figure, and the aged library carries no derate for that group and edge, so the per-edge timing of section 7.4 cannot be made on the chains of R and L at idm_ff_0p77v_0c.
 
 On the doubled grid of commit e3e1992 six derates missed, all with the prediction short of the aged run, five of them at 1810 ps, the middle of the 1280 to 2560 ps interval (``reports/derates.doubled-grid.md``). On the grid of section 4.2 all six pass, and the report sets each beside its earlier figure.
 
@@ -739,16 +739,16 @@ On the doubled grid of commit e3e1992 six derates missed, all with the predictio
      - -4.37% at 7.1 ps, 16.292 fF
    * - NAND4xp25 C to Y rise, 0.50 V
      - -5.24% at 1810.2 ps, 0.509 fF
-     - -4.39% at 1522.2 ps, 0.509 fF
+     - -4.38% at 1522.2 ps, 0.509 fF
    * - NAND4xp25 D to Y rise, 0.50 V
      - -5.31% at 1810.2 ps, 0.509 fF
-     - -4.49% at 1522.2 ps, 0.509 fF
+     - -4.46% at 1522.2 ps, 0.509 fF
 
 The margins to the 5% bound are small, 0.4% to 0.6%, and the worst points moved to the light end of the slew axis and to the middle of the last interval.
 
-A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.013524 and c = -0.01534619 in the aged library. At 226.274 ps and 2.03647 fF (u = v = 0.414214 in the cell of 160 to 320 ps and 1.44 to 2.88 fF) the fresh library's corners 57.9822, 80.3522, 76.7982 and 106.283 ps interpolate to 67.2482 and 89.0112 ps along load and 76.2627 ps between them, and 1.013524 x 76.2627 - 0.01534619 x 226.274 = 73.822 ps, which is the report's 73.82 ps (the aged run gives 76.66 ps, -3.71%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
+A hand calculation checks one prediction. NAND4xp25 A to Y fall at 0.70 V has k = 1.013498 and c = -0.01533491 in the aged library. At 226.274 ps and 2.03647 fF (u = v = 0.414214 in the cell of 160 to 320 ps and 1.44 to 2.88 fF) the fresh library's corners 57.9768, 80.3491, 76.7703 and 106.266 ps interpolate to 67.2437 and 88.9879 ps along load and 76.2504 ps between them, and 1.013498 x 76.2504 - 0.01533491 x 226.274 = 73.810 ps, which is the report's 73.81 ps (the aged run gives 76.65 ps, -3.70%). ``DerateFit.PredictionAtAMiddleAgainstAHandCalculation`` and ``Bilinear.*`` check the arithmetic on a made-up table whose corners all differ.
 
-The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Only groups whose rise and fall derates both pass count, because a derate that misses is dropped from the library (design review M8). Over the CI sample's six aged cells on the step rule's decks it is NOR2xp33_R A to Y at aged_tt_0p50v_100c (77.04 ps past, in the CI run of section 8). On the fixed 2 ps step it was MAJIxp5 B to Y when !A & C (69.58 ps past), because NOR2xp33's A to Y rise derate missed by 0.01 points there and was dropped; on the new decks it passes at -4.97%. The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of NOR2xp33_R A to Y in the writer, and the check, which reads the written library, misses on them.
+The fault of the exchanged derates is chosen by rule: over every written group, the one whose rise and fall derates, exchanged, move a prediction by more than the bound plus both edges' worst residuals, by the widest margin. ``derate-check`` prints it. Only groups whose rise and fall derates both pass count, because a derate that misses is dropped from the library (design review M8). Over the CI sample's six aged cells on the step rule's decks it is NOR2xp33_R A to Y at aged_tt_0p50v_100c (77.13 ps past, in the CI run of commit b8e57af). On the fixed 2 ps step it was MAJIxp5 B to Y when !A & C (69.58 ps past), because NOR2xp33's A to Y rise derate missed by 0.01 points there and was dropped; on the new decks it passes at -4.89%. The fault is declared in the sample configuration, so ``tests/faults/derates_exchanged.patch`` exchanges the rise and fall derates of NOR2xp33_R A to Y in the writer, and the check, which reads the written library, misses on them.
 
 5.7 Process corners and degradation models
 ------------------------------------------
