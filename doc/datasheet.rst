@@ -1297,7 +1297,7 @@ Beside the aged library, the chain is timed three more ways with the fresh libra
 
 Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
-The release chains below come from the ``make release`` run of commit 6eb3bdc (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+The release chains below come from the release run of commit b8e57af (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -1313,103 +1313,103 @@ The release chains below come from the ``make release`` run of commit 6eb3bdc (`
    * - R at aged_tt_0p70v_100c
      - rise
      - 155.69 ps
-     - 159.48 ps (+2.43%)
-     - 147.19 ps (-5.46%)
-     - 151.87 ps (-2.46%)
-     - 157.35 ps (+1.07%), k = 1.0361
-     - 157.48 ps (+1.15%)
+     - 159.51 ps (+2.45%)
+     - 147.20 ps (-5.45%)
+     - 151.88 ps (-2.45%)
+     - 157.38 ps (+1.08%), k = 1.0362
+     - 157.50 ps (+1.16%)
    * - R at aged_tt_0p70v_100c
      - fall
      - 154.74 ps
-     - 159.17 ps (+2.86%)
-     - 145.15 ps (-6.20%)
-     - 152.87 ps (-1.21%)
-     - 158.40 ps (+2.36%), k = 1.0361
-     - 160.40 ps (+3.65%)
+     - 159.29 ps (+2.94%)
+     - 145.29 ps (-6.11%)
+     - 152.95 ps (-1.16%)
+     - 158.49 ps (+2.42%), k = 1.0362
+     - 160.50 ps (+3.72%)
    * - L at aged_tt_0p70v_100c
      - rise
      - 119.07 ps
-     - 122.66 ps (+3.02%)
+     - 122.68 ps (+3.03%)
      - 113.25 ps (-4.89%)
-     - 119.21 ps (+0.11%)
-     - 121.79 ps (+2.29%), k = 1.0217
-     - 120.96 ps (+1.59%)
+     - 119.22 ps (+0.12%)
+     - 121.82 ps (+2.31%), k = 1.0218
+     - 120.98 ps (+1.60%)
    * - L at aged_tt_0p70v_100c
      - fall
      - 117.70 ps
-     - 121.78 ps (+3.46%)
-     - 111.72 ps (-5.08%)
-     - 118.68 ps (+0.83%)
-     - 121.26 ps (+3.02%), k = 1.0217
-     - 122.17 ps (+3.80%)
+     - 121.80 ps (+3.48%)
+     - 111.75 ps (-5.06%)
+     - 118.69 ps (+0.83%)
+     - 121.28 ps (+3.04%), k = 1.0218
+     - 122.18 ps (+3.81%)
    * - SL at aged_tt_0p70v_100c
      - rise
      - 97.80 ps
-     - 100.97 ps (+3.24%)
-     - 93.08 ps (-4.83%)
-     - 99.46 ps (+1.69%)
-     - 101.21 ps (+3.48%), k = 1.0176
-     - 100.45 ps (+2.70%)
+     - 100.96 ps (+3.22%)
+     - 93.05 ps (-4.86%)
+     - 99.45 ps (+1.68%)
+     - 101.20 ps (+3.47%), k = 1.0176
+     - 100.44 ps (+2.69%)
    * - SL at aged_tt_0p70v_100c
      - fall
      - 97.16 ps
-     - 101.05 ps (+4.00%)
-     - 92.44 ps (-4.86%)
-     - 99.72 ps (+2.64%)
+     - 101.06 ps (+4.01%)
+     - 92.45 ps (-4.85%)
+     - 99.72 ps (+2.63%)
      - 101.48 ps (+4.44%), k = 1.0176
      - 101.48 ps (+4.44%)
    * - R at aged_tt_0p50v_100c
      - rise
      - 320.24 ps
-     - 322.60 ps (+0.74%)
-     - 298.03 ps (-6.93%)
-     - 291.88 ps (-8.86%)
-     - 311.95 ps (-2.59%), k = 1.0688
-     - 315.72 ps (-1.41%)
+     - 322.76 ps (+0.79%)
+     - 298.03 ps (-6.94%)
+     - 291.96 ps (-8.83%)
+     - 312.07 ps (-2.55%), k = 1.0689
+     - 315.80 ps (-1.39%)
    * - R at aged_tt_0p50v_100c
      - fall
      - 317.51 ps
-     - 319.45 ps (+0.61%)
-     - 290.29 ps (-8.57%)
-     - 297.54 ps (-6.29%)
-     - 318.00 ps (+0.15%), k = 1.0688
-     - 323.31 ps (+1.83%)
+     - 319.72 ps (+0.70%)
+     - 290.53 ps (-8.50%)
+     - 297.74 ps (-6.23%)
+     - 318.26 ps (+0.23%), k = 1.0689
+     - 323.61 ps (+1.92%)
    * - L at aged_tt_0p50v_100c
      - rise
      - 200.07 ps
-     - 204.40 ps (+2.16%)
-     - 188.84 ps (-5.61%)
-     - 192.70 ps (-3.69%)
-     - 199.73 ps (-0.17%), k = 1.0365
-     - 200.62 ps (+0.28%)
+     - 204.39 ps (+2.16%)
+     - 188.82 ps (-5.62%)
+     - 192.71 ps (-3.68%)
+     - 199.73 ps (-0.17%), k = 1.0364
+     - 200.64 ps (+0.28%)
    * - L at aged_tt_0p50v_100c
      - fall
      - 196.09 ps
-     - 200.65 ps (+2.33%)
-     - 182.72 ps (-6.82%)
-     - 192.30 ps (-1.93%)
-     - 199.31 ps (+1.64%), k = 1.0365
-     - 202.14 ps (+3.09%)
+     - 200.67 ps (+2.34%)
+     - 182.74 ps (-6.80%)
+     - 192.33 ps (-1.91%)
+     - 199.34 ps (+1.66%), k = 1.0364
+     - 202.19 ps (+3.11%)
    * - SL at aged_tt_0p50v_100c
      - rise
      - 141.02 ps
-     - 144.80 ps (+2.68%)
-     - 133.72 ps (-5.17%)
+     - 144.79 ps (+2.68%)
+     - 133.71 ps (-5.18%)
      - 140.57 ps (-0.32%)
-     - 143.48 ps (+1.74%), k = 1.0206
-     - 143.11 ps (+1.49%)
+     - 143.48 ps (+1.75%), k = 1.0207
+     - 143.12 ps (+1.49%)
    * - SL at aged_tt_0p50v_100c
      - fall
      - 138.16 ps
-     - 143.03 ps (+3.53%)
-     - 130.36 ps (-5.65%)
-     - 139.67 ps (+1.10%)
-     - 142.56 ps (+3.18%), k = 1.0206
-     - 143.25 ps (+3.68%)
+     - 143.01 ps (+3.51%)
+     - 130.35 ps (-5.65%)
+     - 139.68 ps (+1.10%)
+     - 142.57 ps (+3.20%), k = 1.0207
+     - 143.26 ps (+3.69%)
 
-The flat derate is pessimistic on most stages and optimistic on some in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten stage edges. At the operating point in R (k = 1.0688) it is optimistic on five of ten stage edges, by as much as 6.67% (MAJIxp5 A to Y rising, 5.09 ps), and pessimistic on five, by as much as 12.42%; on the whole path it lands 2.59% short of ngspice on the rising input and 0.15% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.48% to 21.77% slow across the six release chains (0.45 to 1.41 ps; design review H2).
+The flat derate is optimistic on three to five of the ten stage edges and pessimistic on the rest in every flavour and corner but SL at 0.70 V, where it is pessimistic on all ten. At the operating point in R (k = 1.0689) it is optimistic on five of ten stage edges, by as much as 6.66% (MAJIxp5 A to Y rising, 5.08 ps), and pessimistic on five, by as much as 12.43%; on the whole path it lands 2.55% short of ngspice on the rising input and 0.23% over on the falling one. The first INVx8 stage drives 1 fF and NAND4xp25's A pin, a load below INVx8's first load index of 5.76 fF that OpenSTA reaches by extrapolation, and the aged library times it 3.53% to 21.64% slow across the six release chains (0.45 to 1.42 ps; design review H2).
 
-The chains at the aged FF and SS corners come from the ``make release`` run of commit 5a298b8 (2026-12-21, on a warm cache, pinned to cores 6 and 7, ``reports/chain.<corner>.md``), and all twelve pass on both edges. As at TT, the gate's error is that of the earliest arrival in every chain, -4.58% (SL at hdm_ff_0p77v_0c, falling input) to -7.18% (R at hdm_ss_0p63v_100c, falling input), and the latest arrival lies 1.57% to 4.53% over ngspice. The table gives the arrivals at the output with their errors against ngspice, beside the fresh twin.
+The chains at the aged FF and SS corners come from the same run, and all twelve pass on both edges. As at TT, the gate's error is that of the earliest arrival in every chain, -4.57% (SL at hdm_ff_0p77v_0c, falling input) to -7.10% (R at hdm_ss_0p63v_100c, falling input), and the latest arrival lies 1.64% to 4.53% over ngspice. The table gives the arrivals at the output with their errors against ngspice, beside the fresh twin.
 
 .. list-table::
    :header-rows: 1
@@ -1425,199 +1425,199 @@ The chains at the aged FF and SS corners come from the ``make release`` run of c
    * - R at hdm_ff_0p77v_0c
      - rise
      - 101.05 ps
-     - 104.09 ps (+3.01%)
+     - 104.17 ps (+3.08%)
      - 95.34 ps (-5.65%)
      - 96.72 ps
-     - 99.84 ps
-     - 103.68 ps (+2.60%), k = 1.0385
+     - 99.91 ps
+     - 103.77 ps (+2.69%), k = 1.0387
    * - R at hdm_ff_0p77v_0c
      - fall
      - 103.35 ps
-     - 106.76 ps (+3.30%)
-     - 97.34 ps (-5.81%)
+     - 106.95 ps (+3.49%)
+     - 97.54 ps (-5.62%)
      - 99.31 ps
-     - 102.91 ps
-     - 106.87 ps (+3.41%), k = 1.0385
+     - 103.07 ps
+     - 107.05 ps (+3.58%), k = 1.0387
    * - R at idm_ff_0p77v_0c
      - rise
      - 111.77 ps
-     - 114.55 ps (+2.48%)
-     - 105.22 ps (-5.86%)
+     - 114.65 ps (+2.57%)
+     - 105.24 ps (-5.84%)
      - 96.72 ps
-     - 99.84 ps
-     - 108.31 ps (-3.10%), k = 1.0849
+     - 99.91 ps
+     - 108.45 ps (-2.97%), k = 1.0855
    * - R at idm_ff_0p77v_0c
      - fall
      - 112.70 ps
-     - 115.64 ps (+2.61%)
-     - 105.34 ps (-6.53%)
+     - 115.89 ps (+2.83%)
+     - 105.56 ps (-6.33%)
      - 99.31 ps
-     - 102.91 ps
-     - 111.65 ps (-0.93%), k = 1.0849
+     - 103.07 ps
+     - 111.87 ps (-0.73%), k = 1.0855
    * - R at hdm_ss_0p63v_100c
      - rise
      - 236.75 ps
-     - 241.45 ps (+1.98%)
+     - 241.54 ps (+2.02%)
      - 223.08 ps (-5.78%)
      - 221.65 ps
-     - 226.45 ps
-     - 237.34 ps (+0.25%), k = 1.0481
+     - 226.50 ps
+     - 237.45 ps (+0.29%), k = 1.0484
    * - R at hdm_ss_0p63v_100c
      - fall
      - 232.91 ps
-     - 236.55 ps (+1.57%)
-     - 216.19 ps (-7.18%)
+     - 236.74 ps (+1.64%)
+     - 216.38 ps (-7.10%)
      - 221.48 ps
-     - 225.67 ps
-     - 236.52 ps (+1.55%), k = 1.0481
+     - 225.80 ps
+     - 236.72 ps (+1.64%), k = 1.0484
    * - R at idm_ss_0p63v_100c
      - rise
      - 225.94 ps
-     - 230.74 ps (+2.13%)
-     - 212.78 ps (-5.82%)
+     - 230.79 ps (+2.15%)
+     - 212.74 ps (-5.84%)
      - 221.65 ps
-     - 226.45 ps
-     - 230.21 ps (+1.89%), k = 1.0166
+     - 226.50 ps
+     - 230.28 ps (+1.92%), k = 1.0167
    * - R at idm_ss_0p63v_100c
      - fall
      - 224.78 ps
-     - 228.80 ps (+1.79%)
-     - 209.18 ps (-6.94%)
+     - 228.95 ps (+1.86%)
+     - 209.32 ps (-6.88%)
      - 221.48 ps
-     - 225.67 ps
-     - 229.42 ps (+2.07%), k = 1.0166
+     - 225.80 ps
+     - 229.57 ps (+2.13%), k = 1.0167
    * - L at hdm_ff_0p77v_0c
      - rise
      - 80.69 ps
-     - 83.16 ps (+3.06%)
-     - 76.30 ps (-5.43%)
+     - 83.18 ps (+3.09%)
+     - 76.32 ps (-5.41%)
      - 78.66 ps
-     - 81.20 ps
-     - 83.41 ps (+3.37%), k = 1.0271
+     - 81.23 ps
+     - 83.44 ps (+3.41%), k = 1.0272
    * - L at hdm_ff_0p77v_0c
      - fall
      - 82.17 ps
-     - 85.57 ps (+4.14%)
-     - 78.14 ps (-4.90%)
+     - 85.64 ps (+4.23%)
+     - 78.24 ps (-4.78%)
      - 80.09 ps
-     - 83.48 ps
-     - 85.75 ps (+4.36%), k = 1.0271
+     - 83.53 ps
+     - 85.80 ps (+4.43%), k = 1.0272
    * - L at idm_ff_0p77v_0c
      - rise
      - 85.43 ps
-     - 87.70 ps (+2.66%)
-     - 80.47 ps (-5.81%)
+     - 87.72 ps (+2.68%)
+     - 80.47 ps (-5.80%)
      - 78.66 ps
-     - 81.20 ps
-     - 86.62 ps (+1.40%), k = 1.0667
+     - 81.23 ps
+     - 86.67 ps (+1.46%), k = 1.0671
    * - L at idm_ff_0p77v_0c
      - fall
      - 86.80 ps
-     - 90.16 ps (+3.87%)
-     - 82.26 ps (-5.23%)
+     - 90.27 ps (+3.99%)
+     - 82.38 ps (-5.09%)
      - 80.09 ps
-     - 83.48 ps
-     - 89.05 ps (+2.60%), k = 1.0667
+     - 83.53 ps
+     - 89.13 ps (+2.68%), k = 1.0671
    * - L at hdm_ss_0p63v_100c
      - rise
      - 169.75 ps
-     - 174.07 ps (+2.55%)
-     - 161.28 ps (-4.99%)
+     - 174.09 ps (+2.56%)
+     - 161.29 ps (-4.98%)
      - 163.08 ps
-     - 167.57 ps
-     - 171.29 ps (+0.91%), k = 1.0222
+     - 167.58 ps
+     - 171.32 ps (+0.93%), k = 1.0223
    * - L at hdm_ss_0p63v_100c
      - fall
      - 165.27 ps
-     - 170.65 ps (+3.25%)
-     - 155.92 ps (-5.66%)
+     - 170.66 ps (+3.26%)
+     - 155.94 ps (-5.65%)
      - 159.98 ps
-     - 165.39 ps
-     - 169.06 ps (+2.30%), k = 1.0222
+     - 165.40 ps
+     - 169.09 ps (+2.31%), k = 1.0223
    * - L at idm_ss_0p63v_100c
      - rise
      - 165.01 ps
-     - 169.44 ps (+2.69%)
-     - 156.89 ps (-4.92%)
+     - 169.48 ps (+2.71%)
+     - 156.91 ps (-4.91%)
      - 163.08 ps
-     - 167.57 ps
-     - 169.10 ps (+2.48%), k = 1.0091
+     - 167.58 ps
+     - 169.11 ps (+2.49%), k = 1.0092
    * - L at idm_ss_0p63v_100c
      - fall
      - 161.52 ps
-     - 166.93 ps (+3.35%)
-     - 152.58 ps (-5.54%)
+     - 166.95 ps (+3.36%)
+     - 152.61 ps (-5.52%)
      - 159.98 ps
-     - 165.39 ps
-     - 166.90 ps (+3.33%), k = 1.0091
+     - 165.40 ps
+     - 166.92 ps (+3.34%), k = 1.0092
    * - SL at hdm_ff_0p77v_0c
      - rise
      - 68.59 ps
      - 70.84 ps (+3.29%)
-     - 65.05 ps (-5.15%)
+     - 65.04 ps (-5.17%)
      - 67.75 ps
      - 70.08 ps
-     - 71.31 ps (+3.96%), k = 1.0175
+     - 71.30 ps (+3.96%), k = 1.0175
    * - SL at hdm_ff_0p77v_0c
      - fall
      - 69.83 ps
      - 73.00 ps (+4.53%)
-     - 66.64 ps (-4.58%)
+     - 66.64 ps (-4.57%)
      - 68.87 ps
-     - 72.02 ps
-     - 73.28 ps (+4.93%), k = 1.0175
+     - 72.04 ps
+     - 73.30 ps (+4.96%), k = 1.0175
    * - SL at idm_ff_0p77v_0c
      - rise
      - 70.47 ps
-     - 72.54 ps (+2.93%)
-     - 66.58 ps (-5.51%)
+     - 72.56 ps (+2.96%)
+     - 66.59 ps (-5.50%)
      - 67.75 ps
      - 70.08 ps
-     - 73.19 ps (+3.86%), k = 1.0444
+     - 73.20 ps (+3.87%), k = 1.0446
    * - SL at idm_ff_0p77v_0c
      - fall
      - 71.94 ps
-     - 75.03 ps (+4.30%)
-     - 68.54 ps (-4.72%)
+     - 75.06 ps (+4.33%)
+     - 68.56 ps (-4.70%)
      - 68.87 ps
-     - 72.02 ps
-     - 75.22 ps (+4.56%), k = 1.0444
+     - 72.04 ps
+     - 75.25 ps (+4.60%), k = 1.0446
    * - SL at hdm_ss_0p63v_100c
      - rise
      - 132.53 ps
      - 136.44 ps (+2.95%)
-     - 126.30 ps (-4.70%)
+     - 126.31 ps (-4.70%)
      - 129.72 ps
-     - 133.77 ps
-     - 135.99 ps (+2.61%), k = 1.0166
+     - 133.78 ps
+     - 136.01 ps (+2.63%), k = 1.0167
    * - SL at hdm_ss_0p63v_100c
      - fall
      - 129.08 ps
-     - 133.64 ps (+3.54%)
-     - 122.44 ps (-5.14%)
+     - 133.67 ps (+3.56%)
+     - 122.48 ps (-5.11%)
      - 126.85 ps
-     - 131.45 ps
-     - 133.63 ps (+3.53%), k = 1.0166
+     - 131.44 ps
+     - 133.63 ps (+3.53%), k = 1.0167
    * - SL at idm_ss_0p63v_100c
      - rise
      - 130.55 ps
-     - 134.55 ps (+3.06%)
-     - 124.49 ps (-4.65%)
+     - 134.56 ps (+3.07%)
+     - 124.50 ps (-4.64%)
      - 129.72 ps
-     - 133.77 ps
-     - 134.55 ps (+3.06%), k = 1.0058
+     - 133.78 ps
+     - 134.56 ps (+3.07%), k = 1.0058
    * - SL at idm_ss_0p63v_100c
      - fall
      - 127.51 ps
      - 132.07 ps (+3.58%)
-     - 120.98 ps (-5.12%)
+     - 120.99 ps (-5.11%)
      - 126.85 ps
-     - 131.45 ps
-     - 132.21 ps (+3.69%), k = 1.0058
+     - 131.44 ps
+     - 132.20 ps (+3.68%), k = 1.0058
 
-On its latest arrival the fresh library times each fresh twin 1.9% to 4.6% over the twin's own ngspice run, about as the aged library times the aged run. The flat derate lands within -3.10% to +4.93% of ngspice on the whole path. It is least safe under IDM at FF, where the shift is largest. In R (k = 1.0849) it is optimistic on six of the ten stage edges, by as much as 12.15% (MAJIxp5 A to Y rising, 3.55 ps), and the path comes out 3.10% short on the rising input. In SL at hdm_ff_0p77v_0c and idm_ss_0p63v_100c it is pessimistic on all ten. The per-edge timing is missing from the chains of R and L at idm_ff_0p77v_0c, because the first stage's INVx8 fall derate was dropped there (section 5.6), and the report says so. On the other ten chains it lies 0.70% to 5.13% over ngspice on the path.
+On its latest arrival the fresh library times each fresh twin 2.0% to 4.6% over the twin's own ngspice run, about as the aged library times the aged run. The flat derate lands within -2.97% to +4.96% of ngspice on the whole path. It is least safe under IDM at FF, where the shift is largest. In R (k = 1.0855) it is optimistic on six of the ten stage edges, by as much as 12.10% (MAJIxp5 A to Y rising, 3.54 ps), and the path comes out 2.97% short on the rising input. In SL at hdm_ff_0p77v_0c and idm_ss_0p63v_100c it is pessimistic on all ten. The per-edge timing is missing from the chains of R and L at idm_ff_0p77v_0c, because the derate check dropped fall derates of their stages there (section 5.6), of all five in R and of INVx8, NAND4xp25 and MAJIxp5 in L. The report names the first stage's dropped derate. On the other ten chains it lies 0.72% to 5.16% over ngspice on the path.
 
-In the CI run of section 8 (commit 6eb3bdc) the CI chain passed. For the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.62 ps latest (+6.18%) and 228.21 ps earliest (-0.54%); for the falling input 349.20 ps against 379.09 ps (+8.56%) and 361.21 ps (+3.44%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.61 ps (-2.98%) and 356.05 ps (+1.96%) alone, 236.81 ps (+3.21%) and 378.77 ps (+8.47%) under the flat derate of k = 1.0638 (fitted over the sample's five aged cells), and 240.09 ps (+4.64%) and 375.17 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.38% (the fourth stage's NAND4xp25 falling, 34.90 ps), and optimistic on three: the last INVx8 rising by 13.89% (9.05 ps), MAJIxp5 rising by 4.69% and the second stage's NAND4xp25 rising by 2.11%. The SDF read back within 0.00008 ps.
+In the CI run of commit b8e57af (section 8) the CI chain passed at all four corners. At aged_tt_0p50v_100c, for the rising input ngspice gives 229.45 ps at the output and OpenSTA with the aged library 243.61 ps latest (+6.17%) and 228.22 ps earliest (-0.54%); for the falling input 349.20 ps against 379.19 ps (+8.59%) and 361.17 ps (+3.43%). Here the gate's error is the latest arrival's, most of it from the fourth stage (design review H1). From the fresh library the output reads 222.58 ps (-2.99%) and 356.07 ps (+1.97%) alone, 236.81 ps (+3.21%) and 378.83 ps (+8.49%) under the flat derate of k = 1.0639 (fitted over the sample's six aged cells), and 240.06 ps (+4.62%) and 375.19 ps (+7.44%) under the per-edge factors. The flat derate is pessimistic on seven of the ten stage edges, by as much as 24.42% (the fourth stage's NAND4xp25 falling, 34.95 ps), and optimistic on three: the last INVx8 rising by 13.87% (9.04 ps), MAJIxp5 rising by 4.68% and the second stage's NAND4xp25 rising by 2.11%. The SDF read back within 0.00009 ps.
 
 7.5 Mapping onto the written libraries
 --------------------------------------
@@ -2005,7 +2005,7 @@ CI runs the rings of R at TT at both supplies, with both library comparisons, 18
 
 The guardband paper (Evaluation of FPGA Design Guardband Caused by Inhomogeneous NBTI Degradation Considering Process Variations, sections IV and V) finds that IDM cuts the slow corner's ageing guardband to about a third of HDM's. ``epoch-arcs chain`` puts the same question to the timed chain of section 7.4. At FF and SS the chain is simulated on the aged netlists of each model and on the fresh netlists at the fresh twin, and each model's degradation is the path delay's (aged - fresh) / fresh in ngspice. TT is the aged corner at the kit's typical supply, aged_tt_0p70v_100c (``typical_corner`` of ``[chain]``), against fresh_tt_0p70v_100c, where both models give the same shift. Each process is timed at the kit's own supply and temperature for it (FF 0.77 V and 0 C, TT 0.70 V and 100 C, SS 0.63 V and 100 C), so a difference between processes also carries supply and temperature, while the two models at one process differ only in their factor on A (section 5.7). ``reports/guardband.md`` gives the path delays, the degradations in ngspice and in OpenSTA on the written libraries, IDM's degradation over HDM's beside the paper's figure, and for every stage edge the model that makes it slower. Stage delays within 0.02 ps (``same_within_ps``) are reported as equal, because between the chain deck's 2 ps step and a 0.25 ps step the HDM - IDM difference of a stage of the CI chain at SS moved by 0.013 ps at most. The report is not gated. The aged chains themselves are gated at 10% as in section 7.4.
 
-The table gives the path degradation in ngspice from the ``make release`` run of commit 5a298b8 (2026-12-21, ``reports/guardband.md``), with IDM's degradation over HDM's at FF and at SS.
+The table gives the path degradation in ngspice from the release run of commit b8e57af (2026-12-22, ``reports/guardband.md``), with IDM's degradation over HDM's at FF and at SS.
 
 .. list-table::
    :header-rows: 1
