@@ -2556,11 +2556,11 @@ The aged libraries take longer than their fresh twins on the same points, 7.0 to
 
 The ``make release`` of commit b9d57bf on the gathered cache ended with exit 0 in 1385 s, the build with a cold compiler cache included. Every characterisation deck was a hit (release 28.2 s), and every sign-off ended SIGNOFF PASS (section 7.2); the simulated work was R's derate check, the second routes at both aged corners and the unequal-load checks. A second ``make release`` on the same clone took 317 s with every deck a hit, and ``epoch-arcs release --require-hits`` after it 29 s, exit 0. Every written file (``build/netlist``, ``discover``, ``ageing``, ``tables``, ``lib``, ``candidates``, ``netlists``, ``derates``) and every report was byte-identical to the first run's, except the verdict column of the 24 dropped derates in ``reports/derates.md``, which reads MISS on a clean build and "dropped, misses" once ``build/derates`` holds them. A third run on the same cache, ``make release`` of commit fd5559f (every deck a hit), wrote the reports again after the derate report gained the single factor's difference in ps (design review G6). The sign-offs take 1 to 30 s a check: the arcs check, which re-simulates, takes 26 to 30 s for each fresh configuration, 16 to 17 s for each aged one and 19 to 23 s for each candidate.
 
-The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joined ``make release`` after that, each on the same cache. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain. ``make release`` of commit f8b910d characterised NAND2xp5 and NOR2xp33 in the 15 libraries, in 441.6 s of the pool's wall time over 16 characterisation runs (16 to 20 decks a library, and 4 more to bring L's fresh 0.70 V library to the slew index it shares with the aged one), and stopped with exit 2 after 763 s because two NOR2xp33_R derates missed and were not yet listed (design review M1). With them listed, ``make release`` of commit f6464f1 ended with exit 0 in 348 s. ``make release`` of commit 6eb3bdc, whose reports are committed, ended with exit 0 in 731 s beside a CI run on two other cores. It simulated the 36 fan-out decks (3.6 to 12.5 s each) and took every other deck from the cache, and every sign-off ended SIGNOFF PASS. Its steps were not timed one by one.
+The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joined ``make release`` after that, each on the same cache. Cold, the six release chains took 20.8 s of wall time on two cores (``epoch-arcs chain --release`` of commit a554ae5 in a build folder of its own over the release's libraries, with an empty cache): each chain deck took 2.1 to 3.5 s in ngspice, and the rest is OpenSTA's five runs a chain. ``make release`` of commit f8b910d characterised NAND2xp5 and NOR2xp33 in the 15 libraries, in 441.6 s of the pool's wall time over 16 characterisation runs (16 to 20 decks a library, and 4 more to bring L's fresh 0.70 V library to the slew index it shares with the aged one), and stopped with exit 2 after 763 s because two NOR2xp33_R derates missed and were not yet listed (design review M1). With them listed, ``make release`` of commit f6464f1 ended with exit 0 in 348 s. ``make release`` of commit 6eb3bdc ended with exit 0 in 731 s beside a CI run on two other cores. It simulated the 36 fan-out decks (3.6 to 12.5 s each) and took every other deck from the cache, and every sign-off ended SIGNOFF PASS. Its steps were not timed one by one.
 
 ``make release`` of commit 5a298b8, which writes the 33 libraries and signs off the aged process-corner libraries (section 7.2), ran on a warm cache pinned to cores 6 and 7 and took 14 min 36 s to its last step. Every characterisation deck and every derate check deck came from the cache. It simulated 12 chain decks at the four aged process corners and 12 on the fresh netlists at the four fresh twin corners, and the second-route decks that the cache did not hold. Its steps were not timed one by one.
 
-``make release`` now prints each recipe line's time (``scripts/timed-recipe.sh`` as the release's shell). It ran again at commit 9605034 in the same build on the same cores after the run above, so every deck came from the cache but for the signoff runs, and took 709.5 s; the committed ``reports/`` are this run's and give the same figures as the run of 5a298b8. The table gives its steps.
+``make release`` now prints each recipe line's time (``scripts/timed-recipe.sh`` as the release's shell). It ran again at commit 9605034 in the same build on the same cores after the run above, so every deck came from the cache but for the signoff runs, and took 709.5 s; its reports gave the same figures as the run of 5a298b8. The table gives its steps.
 
 .. list-table::
    :header-rows: 1
@@ -2597,6 +2597,8 @@ The timed chains, NAND2xp5 and NOR2xp33, the mapping and the fan-out trend joine
      - 18 s
 
 The cold derate check of the four aged process corners ran before it at commit 2ccd534, three flavours each, in two builds side by side: hdm_ff_0p77v_0c and idm_ff_0p77v_0c in 659.5 s on cores 0 and 1, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in 934.5 s on cores 6 and 7.
+
+The committed ``reports/`` come from the release run of commit b8e57af (2026-12-22), whose decks run each input edge from its own operating point. Its characterisation ran cold as ``taskset -c 2-7 epoch-arcs --config COPY release``, where the copy of ``config/asap7.toml`` sets six workers, and took 2156.6 s for the 33 libraries and the four FAx1 candidates (FAx1_R at aged_tt_0p50v_100c alone 228.8 s), while a CI run used cores 0 and 1. The steps of ``make release`` after it, up to the sky130 steps, then ran in that order in the same build on the same cores, with six workers for the pooled steps, and took 1055 s in all: ``release --require-hits`` 34 s, the pairing checks and second routes 129 s, the cold derate check 536 s, the settled points 4 s, the chains 57 s, the mapping 2 s, the fan-out trend 19 s, the rings 92 s, the 16 sign-offs 4 to 13 s each and the unequal-load checks 38 s. The sky130 steps were not run, because sky130's decks, libraries and reports do not change with the ASAP7 decks.
 
 ``tests/cases/probes/one_process_per_point.sh`` times one table side by side in one run: NAND4xp25 A to Y with B = C = D = 1 at fresh_tt_0p50v_100c over the release's 12 x 7 grid (84 points to 1810.2 ps), once by the project's decks (their row split, learning run, per-point windows and per-point steps, through the two-worker pool with an empty cache) and once by one ngspice process a point and input edge (168 runs). The one-process runs share one fixed window of 2540 ps, chosen from four untimed sizing runs at the heaviest load and the first and last slews (1.3 times the latest settling, 1948.6 ps, plus 5 ps), and take the same options, models and thresholds, each at the step that the rule gives for its point's own input slew and measured output slews, two processes at a time. Every one of the 168 delays agrees within 0.085 ps (0.07%). In three runs of commit 326f28f pinned to cores 6 and 7 (2026-12-21), the project's decks took 17.65, 17.57 and 15.03 s of wall time and 16.64, 16.07 and 14.01 s of ngspice process time, and one process a point 19.39, 17.89 and 16.39 s of wall time and 31.96, 28.23 and 30.16 s of process time. One process a point thus used 1.76 to 2.15 times the project's ngspice time (1.92 in the median run) and 1.02 to 1.10 times its wall time, although a table's first round is one deck of 49 points that runs on one worker while the other waits (design review G4). In a library the workers are kept full by other tables, which is where the process-time ratio applies.
 
