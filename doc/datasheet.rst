@@ -799,7 +799,7 @@ The ageing check is part of ``epoch-arcs age --report``. It computes each flavou
      - 34.761 mV
      - 3.476 mV
 
-Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). The guardband comparison of section 7.8 does show the factors, as IDM's path degradation over HDM's (3.17 to 3.48 at FF and 0.284 to 0.295 at SS in the release run of commit 5a298b8), but it is not gated. This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit 10bc2d1 with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 7.3 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 24.4 s, with the fresh build's 50 objects from the compiler cache. Both ran while ``epoch-arcs sample`` shared the two cores. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, the threshold stage's nine sweeps written and read back with each card's current, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV), an IDM SS corner (6.679 mV) and an HDM SS corner (22.262 mV), and the report's figures at both ages.
+Every check that times an aged process-corner library compares it with transistor runs of the same aged netlists, so none of them would see a wrong factor (design review V3). The guardband comparison of section 7.8 does show the factors, as IDM's path degradation over HDM's (3.17 to 3.48 at FF and 0.284 to 0.295 at SS in the release run of commit b8e57af), but it is not gated. This check carries that case, with the fault ``degradation_factors_exchanged`` in ``signoff/sample-aged.toml``, which gives IDM's FF factor to SS and SS's to FF in the configuration. In a copy of the project at commit 10bc2d1 with the patch applied, ``scripts/fault-check.sh age --report --probabilities tests/cases/unequal_probabilities.toml`` on cores 2 and 3 exited 1 after 7.3 s with "degradation check: FAIL": R's IDM shift came out 6.679 mV at FF against 66.786 mV (-90.000%) and 66.786 mV at SS against 6.679 mV (+899.940%), and L and SL missed the same way. The unpatched copy passed the same command in 24.4 s, with the fresh build's 50 objects from the compiler cache. Both ran while ``epoch-arcs sample`` shared the two cores. The unit tests hold each model's shift at each process corner just inside and just past 0.1% on both sides in R and L, the exchanged factors (failing at IDM's FF and SS alone), a factor applied twice and a wrong HDM factor, a missing or unknown model and a missing flavour or threshold, the threshold stage's nine sweeps written and read back with each card's current, ``thresholds.json`` with a process missing, empty, garbled, negative or cut short, an aged header and INVx1_R's aged netlist at an IDM FF corner at 0 C (66.786 mV), an IDM SS corner (6.679 mV) and an HDM SS corner (22.262 mV), and the report's figures at both ages.
 
 6 Job pool and cache
 ====================
