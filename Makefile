@@ -46,7 +46,7 @@ release: setup
 	    $(BIN) pairing --release --corner $$corner --table $(GATE_LOW) --probabilities $(UNEQUAL) || exit 1; \
 	    $(BIN) second-route --release --corner $$corner --table $(GATE_LOW) --probabilities $(UNEQUAL) \
 	        --run "$(RUN)" --output reports/second-route.$$corner.md || exit 1; done
-	$(BIN) derate-check --release --pending signoff/pending --before reports/derates.doubled-grid.md \
+	$(BIN) derate-check --release --as-written --pending signoff/pending --before reports/derates.doubled-grid.md \
 	    --run "$(RUN)" --output reports/derates.md
 	$(BIN) settled-points --cases tests/cases/settled_points.toml
 	$(BIN) chain --release --reports reports --run "$(RUN)"

@@ -289,3 +289,28 @@ TEST(DropVerdict, ListedMissesPassAndEveryOtherRowMustMiss) {
                               true)
                     .pass);
 }
+
+// As written: a miss that the library still carries fails even when it is
+// listed, and a miss that the set command already dropped passes while listed.
+
+TEST(DropVerdict, AsWrittenAMissStillInTheLibraryFails) {
+    using epoch::judge_dropped;
+    epoch::DerateReport report;
+    report.corner = "aged_tt_0p50v_100c";
+    report.edges = {edge_check("INVx8_ASAP7_75t_R/A-Y/rise", 100e-12, 106e-12), edge_check("INVx8_ASAP7_75t_R/A-Y/fall", 100e-12, 104e-12)};
+    auto listed = rows({"epoch-arcs:derates:aged_tt_0p50v_100c/INVx8_ASAP7_75t_R/A-Y/rise"});
+
+    epoch::DropVerdict carried = judge_dropped(report, listed, true, true);
+    EXPECT_FALSE(carried.pass);
+    EXPECT_TRUE(contains(carried.message, "INVx8_ASAP7_75t_R/A-Y/rise: missed, and the library as written carries it")) << carried.message;
+    EXPECT_TRUE(contains(carried.message, "FAIL, 1 missed of 2")) << carried.message;
+    EXPECT_TRUE(judge_dropped(report, listed, true, false).pass);
+
+    report.edges.front().written = false;
+    EXPECT_TRUE(judge_dropped(report, listed, true, true).pass);
+    EXPECT_FALSE(judge_dropped(report, rows({}), true, true).pass);
+
+    // a written edge inside the bound passes as written
+    report.edges.front() = edge_check("INVx8_ASAP7_75t_R/A-Y/rise", 100e-12, 104.99e-12);
+    EXPECT_TRUE(judge_dropped(report, rows({}), true, true).pass);
+}

@@ -421,47 +421,41 @@ TEST(MappingVerdictRule, RowsNamingNoMappedLibraryAreStray) {
     std::vector<PendingRow> rows = {row("epoch-arcs:mapping:adder", "the adder is not built yet"),
                                     row("epoch-arcs:mapping:SL/aged_tt_0p50v_100c", "ABC could not map it"),
                                     row("epoch-arcs:mapping:SL/aged_tt_0p70v_100c", "ABC could not map it"),
+                                    row("epoch-arcs:mapping:SL/nokit_corner", "ABC could not map it"),
                                     row("epoch-arcs:chain:adder", "another check altogether")};
-    EXPECT_EQ(stray_mapping_rows(config, rows), (std::vector<std::string>{"epoch-arcs:mapping:adder", "epoch-arcs:mapping:SL/aged_tt_0p70v_100c"}));
+    EXPECT_EQ(stray_mapping_rows(config, rows), (std::vector<std::string>{"epoch-arcs:mapping:adder", "epoch-arcs:mapping:SL/nokit_corner"}));
 }
 
 TEST(MappingVerdictRule, LibrariesOfTheSampleAndTheRelease) {
     Config config = Config::load(support::source_dir() + "/config/asap7.toml");
     using Libraries = std::vector<std::pair<std::string, std::string>>;
-    EXPECT_EQ(mapping_libraries(config, config.sample), (Libraries{{"R", "ref_tt_0p70v_25c"}, {"R", "aged_tt_0p50v_100c"}}));
-    Libraries release = mapping_libraries(config, config.release);
-    ASSERT_EQ(release.size(), 6u);
-    EXPECT_EQ(release[5], (std::pair<std::string, std::string>{"SL", "aged_tt_0p50v_100c"}));
+    // every library that each set writes, the slow corner's slice included
+    Libraries sample = mapping_libraries(config.sample);
+    ASSERT_EQ(sample.size(), config.sample.corners.size());
+    EXPECT_EQ(sample.front(), (std::pair<std::string, std::string>{"R", "ref_tt_0p70v_25c"}));
+    EXPECT_EQ(sample.back(), (std::pair<std::string, std::string>{"R", "idm_ss_0p63v_100c"}));
+    Libraries release = mapping_libraries(config.release);
+    ASSERT_EQ(release.size(), 3 * config.release.corners.size());
+    EXPECT_EQ(release.back(), (std::pair<std::string, std::string>{"SL", "idm_ss_0p63v_100c"}));
     EXPECT_EQ(config.mapping.top, "adder4");
     EXPECT_EQ(config.mapping.abc_script, "+strash;map");
 }
 
-TEST(MappingSettingsRead, CornerNotBuiltOrUnusableSettingsFail) {
-    const std::string corners = "corners        = [\"ref_tt_0p70v_25c\", \"aged_tt_0p50v_100c\"]";
-    EXPECT_TRUE(contains(failure_of([&] { load_changed(corners, "corners        = [\"aged_tt_0p70v_100c\", \"nokit_corner\"]"); }),
-                         "no corner nokit_corner"));
-    EXPECT_TRUE(contains(failure_of([&] { load_changed(corners, "corners        = []"); }), "no corner to map onto"));
+TEST(MappingSettingsRead, UnusableOrUnknownSettingsFail) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("input_slew_ps  = 20", "input_slew_ps  = 0"); }), "must be above 0"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("abc_script     = \"+strash;map\"", "abc_script     = \"\""); }), "must not be empty"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("[mapping]", "[mapped]"); }), "unknown table [mapped]"));
-
-    // the sample's first corners line, without fresh_tt_0p70v_100c
-    std::string message = failure_of([&] {
-        load_edited({{"\"fresh_tt_0p70v_100c\", ", ""}, {corners, "corners        = [\"fresh_tt_0p70v_100c\"]"}});
-    });
-    EXPECT_TRUE(contains(message, "fresh_tt_0p70v_100c is not a corner of [sample]")) << message;
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_slew_ps  = 20", "input_slew_ps  = 20\ncorners = [\"ref_tt_0p70v_25c\"]"); }),
+                         "unknown key corners"));
 }
 
 TEST(MappingSettingsRead, FlavourBuiltAtFewerCornersMapsWhereItIsBuilt) {
-    // the sample builds R at the aged corner of [mapping] alone
-    // and its chain there alone
+    // the sample builds R at one aged corner alone, and its chain there alone
     Config config = load_edited({{"[sample.cells_at]", "[sample.corners_of]\nR = [\"aged_tt_0p50v_100c\"]\n\n[sample.cells_at]"},
                                  {"corners  = [\"aged_tt_0p50v_100c\", \"aged_tt_0p70v_100c\", \"hdm_ss_0p63v_100c\", \"idm_ss_0p63v_100c\"]",
                                   "corners  = [\"aged_tt_0p50v_100c\"]"}});
     using Libraries = std::vector<std::pair<std::string, std::string>>;
-    Libraries unbuilt;
-    EXPECT_EQ(mapping_libraries(config, config.sample, &unbuilt), (Libraries{{"R", "aged_tt_0p50v_100c"}}));
-    EXPECT_EQ(unbuilt, (Libraries{{"R", "ref_tt_0p70v_25c"}}));
+    EXPECT_EQ(mapping_libraries(config.sample), (Libraries{{"R", "aged_tt_0p50v_100c"}}));
 }
 
 TEST(MappingSettingsRead, MissingWrittenLibraryFails) {

@@ -269,6 +269,9 @@ int main(int argc, char** argv) {
     std::string derate_pending, derate_output, derate_run, derate_before;
     derate_command->add_option("--corner", derate_corners, "aged corners (default: the set's)");
     derate_command->add_flag("--release", check_release, "the release set's flavours and cells (default: the sample's)");
+    bool derate_as_written = false;
+    derate_command->add_flag("--as-written", derate_as_written,
+                             "judge each library as the set command wrote it: a derate that misses and is still written fails, and nothing is dropped");
     derate_command->add_option("--pending", derate_pending,
                                "open items: a miss is dropped from the library and passes while it stands there by name");
     derate_command->add_option("--output", derate_output, "Markdown report");
@@ -506,7 +509,7 @@ int main(int argc, char** argv) {
                     if (std::find(built.begin(), built.end(), each) == built.end()) continue;
                     DerateReport report = derate_check_stage(config, set, paths, flavour_name, each);
                     std::cout << format_derate_check(report);
-                    DropVerdict verdict = settle_dropped(config, set, paths, flavour_name, report, rows, !derate_pending.empty());
+                    DropVerdict verdict = settle_dropped(config, set, paths, flavour_name, report, rows, !derate_pending.empty(), derate_as_written);
                     std::cout << verdict.message;
                     pass = pass && verdict.pass;
                     reports.push_back(report);
@@ -620,12 +623,8 @@ int main(int argc, char** argv) {
                 std::cout << key << ": FAIL, names no library that the sample or the release maps onto" << std::endl;
                 pass = false;
             }
-            std::vector<std::pair<std::string, std::string>> unbuilt;
-            std::vector<std::pair<std::string, std::string>> libraries = mapping_libraries(config, set, &unbuilt);
-            for (const auto& [flavour_name, corner_name] : unbuilt)
-                std::cout << "mapping onto " << flavour_name << ", " << corner_name << ": the " << set.name
-                          << " set does not build that library" << std::endl;
-            if (libraries.empty()) throw Error("the " + set.name + " set builds no library of the corners of [mapping]");
+            std::vector<std::pair<std::string, std::string>> libraries = mapping_libraries(set);
+            if (libraries.empty()) throw Error("the " + set.name + " set writes no library");
             std::vector<MappingResult> results;
             for (const auto& [flavour_name, corner_name] : libraries) {
                 MappingResult result = mapping_stage(config, paths, flavour_name, corner_name);

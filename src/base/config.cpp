@@ -478,18 +478,13 @@ void read_mapping(const toml::table& root, Config& config) {
     std::string where = path + " [mapping]";
     config.mapping.top = need_string(mapping, "top", where);
     config.mapping.abc_script = need_string(mapping, "abc_script", where);
-    config.mapping.corners = need_strings(mapping, "corners", where);
     config.mapping.input_slew = need_number(mapping, "input_slew_ps", where) * 1e-12;
     config.mapping.output_load = need_number(mapping, "output_load_ff", where) * 1e-15;
     if (config.mapping.top.empty() || config.mapping.abc_script.empty()) throw Error(where + ": top and abc_script must not be empty");
     if (!(config.mapping.input_slew > 0) || !(config.mapping.output_load > 0)) throw Error(where + ": the slew and load must be above 0");
-    if (config.mapping.corners.empty()) throw Error(where + ": no corner to map onto");
-    for (const std::string& corner : config.mapping.corners) {
-        config.corner(corner);
-        for (const CellSet* set : {&config.sample, &config.release})
-            if (std::find(set->corners.begin(), set->corners.end(), corner) == set->corners.end())
-                throw Error(where + ": " + corner + " is not a corner of [" + set->name + "]");
-    }
+    for (auto&& [key, unused] : mapping)
+        if (key.str() != "top" && key.str() != "abc_script" && key.str() != "input_slew_ps" && key.str() != "output_load_ff")
+            throw Error(where + ": unknown key " + std::string(key.str()));
 }
 
 void read_fanout(const toml::table& root, Config& config) {

@@ -109,7 +109,6 @@ struct ChainSettings {
 struct MappingSettings {
     std::string top;           // the module, in TOP.v
     std::string abc_script;    // as abc -script takes it
-    std::vector<std::string> corners;
     double input_slew = 0;     // seconds at every input
     double output_load = 0;    // farads on every output
 };

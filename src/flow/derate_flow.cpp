@@ -264,7 +264,8 @@ DerateReport derate_check_stage(const Config& config, const CellSet& set, const 
 std::string pending_derate_key(const std::string& corner, const std::string& key) { return "epoch-arcs:derates:" + corner + "/" + key; }
 
 DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const DerateReport& report,
-                           const std::vector<PendingRow>& rows, bool with_rows) {
+                           const std::vector<PendingRow>& rows, bool with_rows, bool as_written) {
+    if (as_written) return judge_dropped(report, rows, with_rows, true);
     std::set<std::string> dropped = read_dropped(paths, report.corner);
     std::set<std::string> missed, passing;
     for (const EdgeCheck& edge : report.edges) (edge.pass() ? passing : missed).insert(edge.key);
@@ -279,7 +280,7 @@ DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths
     return judge_dropped(report, rows, with_rows);
 }
 
-DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows) {
+DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows, bool as_written) {
     DropVerdict verdict;
     std::set<std::string> missed, passing;
     for (const EdgeCheck& edge : report.edges) (edge.pass() ? passing : missed).insert(edge.key);
@@ -297,8 +298,16 @@ DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingR
 
     std::ostringstream out;
     verdict.pass = true;
+    std::set<std::string> carried;
+    for (const EdgeCheck& edge : report.edges)
+        if (as_written && edge.written && missed.count(edge.key)) carried.insert(edge.key);
     for (const std::string& key : missed) {
         bool stands = listed.count(key) > 0;
+        if (carried.count(key)) {
+            out << "  " << key << ": missed, and the library as written carries it\n";
+            verdict.pass = false;
+            continue;
+        }
         out << "  " << key << ": missed, dropped from the library" << (with_rows ? (stands ? ", listed" : ", NOT listed as " + pending_derate_key(report.corner, key)) : "")
             << "\n";
         verdict.pass = verdict.pass && with_rows && stands;
@@ -309,8 +318,8 @@ DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingR
             << "\n";
         verdict.pass = false;
     }
-    out << "derates at " << report.corner << ": " << (verdict.pass ? "PASS" : "FAIL") << ", " << missed.size() << " dropped of " << report.edges.size()
-        << "\n";
+    out << "derates at " << report.corner << ": " << (verdict.pass ? "PASS" : "FAIL") << ", " << missed.size() << (as_written ? " missed" : " dropped")
+        << " of " << report.edges.size() << "\n";
     verdict.message = out.str();
     return verdict;
 }

@@ -72,10 +72,12 @@ struct DropVerdict {
     bool pass = false;
     std::string message;
 };
+// As written, the library is judged as the set command left it: a miss
+// that it still carries fails, and nothing is dropped.
 DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour, const DerateReport& report,
-                           const std::vector<PendingRow>& rows, bool with_rows);
+                           const std::vector<PendingRow>& rows, bool with_rows, bool as_written = false);
 // the verdict alone: rows of cells that the report did not check stand aside
-DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows);
+DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows, bool as_written = false);
 std::string pending_derate_key(const std::string& corner, const std::string& key);
 
 // The group whose rise and fall derates, exchanged, move a prediction by

@@ -11,17 +11,10 @@
 
 namespace epoch {
 
-std::vector<std::pair<std::string, std::string>> mapping_libraries(const Config& config, const CellSet& set,
-                                                                   std::vector<std::pair<std::string, std::string>>* unbuilt) {
+std::vector<std::pair<std::string, std::string>> mapping_libraries(const CellSet& set) {
     std::vector<std::pair<std::string, std::string>> libraries;
-    for (const std::string& flavour : set.flavours) {
-        const std::vector<std::string>& built = set.corners_of_flavour(flavour);
-        for (const std::string& corner : config.mapping.corners) {
-            bool has = std::find(built.begin(), built.end(), corner) != built.end();
-            if (has) libraries.emplace_back(flavour, corner);
-            else if (unbuilt) unbuilt->emplace_back(flavour, corner);
-        }
-    }
+    for (const std::string& flavour : set.flavours)
+        for (const std::string& corner : set.corners_of_flavour(flavour)) libraries.emplace_back(flavour, corner);
     return libraries;
 }
 
@@ -64,7 +57,7 @@ std::vector<std::string> stray_mapping_rows(const Config& config, const std::vec
         if (row.name != "epoch-arcs" || row.check != "mapping") continue;
         bool known = false;
         for (const CellSet* set : {&config.sample, &config.release})
-            for (const auto& [flavour, corner] : mapping_libraries(config, *set)) known = known || row.item == flavour + "/" + corner;
+            for (const auto& [flavour, corner] : mapping_libraries(*set)) known = known || row.item == flavour + "/" + corner;
         if (!known) stray.push_back(row.key);
     }
     return stray;

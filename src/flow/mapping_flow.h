@@ -15,10 +15,8 @@
 
 namespace epoch {
 
-// each flavour of the set at each corner of [mapping] where the set builds
-// it, flavour first; the others, which have no library, go to unbuilt
-std::vector<std::pair<std::string, std::string>> mapping_libraries(const Config& config, const CellSet& set,
-                                                                   std::vector<std::pair<std::string, std::string>>* unbuilt = nullptr);
+// every library that the set writes, flavour first
+std::vector<std::pair<std::string, std::string>> mapping_libraries(const CellSet& set);
 
 // the design mapped onto build/lib/CORNER/epoch_arcs_FLAVOUR_CORNER.lib,
 // proved equal to its RTL and timed; a missing library fails
