@@ -876,7 +876,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports come from the release run on the step rule's decks (2026-12-21). Its characterisation ran as three flavour runs side by side, each ``epoch-arcs release --flavour F`` in a clean clone with an empty cache, pinned to two cores of its own (L and SL at commit 303a0d7, R at commit ff797c3, which differs from it in skipping pin capacitance at the corners that only set a grid, design review W3). Each flavour's sign-offs and signoff reports ran in its own clone after its characterisation. The three caches and libraries were then gathered into a clean clone of commit 2a7bbfd for the ageing report, the derate check, the chains, the mapping, the fan-out trend and the rings, and into R's clone for the release configurations, the slew range, the pairing, the second routes, the unequal-load checks and ``fax1-candidate-aged``. These are the steps of ``make release``, run in parts and in that order; the target was not run as one command. Sections 5.6, 7.4, 7.5 and 7.6 still give the figures of the earlier release runs that they name, on the fixed 2 ps step; the committed reports hold this run's. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
+The committed reports come from the release run of commit b8e57af (2026-12-22). Its characterisation ran cold as ``epoch-arcs release`` with six workers (a copy of ``config/asap7.toml`` with ``workers = 6``) on cores 2 to 7, in a clone whose decks and configuration equal those of b8e57af, and took 2156.6 s. ``epoch-arcs release --require-hits`` at b8e57af then took every deck from the cache. The steps of ``make release`` after it were run in parts and in that order in the same build folder, with six workers for the pooled steps, and the target was not run as one command. The sky130 steps were not run, because sky130's decks, libraries and reports do not change (section 7.9). The derate check failed once, on a miss that ``signoff/pending`` did not yet list (XOR2xp5_R A to Y fall with B = 0 at idm_ff_0p77v_0c, -5.38%). That row now stands in ``signoff/pending`` with every other derate row, and the check, run again on the same cache, passed at every corner in every flavour. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
 
 .. list-table::
    :header-rows: 1
@@ -890,32 +890,32 @@ The committed reports come from the release run on the step rule's decks (2026-1
      - 84 of 84
      - 24 of 24
      - 969 of 969
-     - 2.5249% over 6860 entries
+     - 2.5877% over 6860 entries
    * - release-fresh-L
      - 84 of 84
      - 24 of 24
      - 969 of 969
-     - 1.9822% over 6860 entries
+     - 2.0140% over 6860 entries
    * - release-fresh-SL
      - 84 of 84
      - 24 of 24
-     - 975 of 975
-     - 1.9370% over 6860 entries
+     - 981 of 981
+     - 1.9283% over 6860 entries
    * - release-corners-fresh-R
      - 56 of 56
      - 16 of 16
      - 646 of 646
-     - FF 1.9144%, SS 3.6798%
+     - FF 1.9112%, SS 3.6964%
    * - release-corners-fresh-L
      - 56 of 56
      - 16 of 16
      - 646 of 646
-     - FF 1.6038%, SS 2.8866%
+     - FF 1.5857%, SS 2.8979%
    * - release-corners-fresh-SL
      - 56 of 56
      - 16 of 16
      - 652 of 652
-     - FF 1.6460%, SS 2.6317%
+     - FF 1.6240%, SS 2.6399%
    * - release-aged-R, release-aged-L
      - 56 of 56
      - 16 of 16
@@ -930,7 +930,7 @@ The committed reports come from the release run on the step rule's decks (2026-1
      - 7 of 7
      - 2 of 2
      - 207 of 207
-     - 3.1358%
+     - 3.1854%
    * - fax1-candidate-L, fax1-candidate-SL
      - 7 of 7
      - 2 of 2
@@ -958,64 +958,64 @@ The reference median of each flavour and its histogram are in ``reports/release-
      - L, SS
      - SL, SS
    * - 0 to 1
-     - 1054
-     - 1566
-     - 1594
-     - 1546
-     - 2260
-     - 2240
-     - 766
-     - 1179
-     - 1105
+     - 1015
+     - 1523
+     - 1583
+     - 1514
+     - 2279
+     - 2243
+     - 706
+     - 1131
+     - 1099
    * - 1 to 2
-     - 1258
-     - 1880
-     - 1912
-     - 2024
-     - 1863
-     - 1611
-     - 775
-     - 989
-     - 1251
+     - 1228
+     - 1893
+     - 1931
+     - 2076
+     - 1859
+     - 1643
+     - 738
+     - 975
+     - 1244
    * - 2 to 3
-     - 1621
-     - 1243
-     - 1286
-     - 1383
-     - 938
-     - 1049
-     - 803
-     - 1530
-     - 1570
+     - 1646
+     - 1242
+     - 1280
+     - 1380
+     - 921
+     - 1006
+     - 810
+     - 1558
+     - 1578
    * - 3 to 5
-     - 1799
-     - 1375
-     - 1160
-     - 978
-     - 950
-     - 974
-     - 2115
-     - 1421
-     - 1816
+     - 1820
+     - 1408
+     - 1148
+     - 958
+     - 947
+     - 975
+     - 2193
+     - 1449
+     - 1820
    * - 5 to 10
-     - 847
-     - 446
-     - 534
-     - 616
-     - 507
-     - 597
-     - 2184
-     - 1423
-     - 744
+     - 863
+     - 441
+     - 541
+     - 617
+     - 509
+     - 601
+     - 2194
+     - 1427
+     - 745
    * - 10 to 25
-     - 211
-     - 245
-     - 219
-     - 229
-     - 219
-     - 223
-     - 158
-     - 229
+     - 218
+     - 248
+     - 222
+     - 231
+     - 222
+     - 226
+     - 159
+     - 231
      - 222
    * - over 25
      - 70
@@ -1024,7 +1024,7 @@ The reference median of each flavour and its histogram are in ``reports/release-
      - 84
      - 123
      - 166
-     - 59
+     - 60
      - 89
      - 152
 
@@ -1037,50 +1037,50 @@ The next table gives each library's worst arcs errors against the span of signof
      - worst delay
      - worst slew
    * - R, ref_tt_0p70v_25c
-     - -6.24% (-1.02 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - -2.80% (-1.17 ps), MAJIxp5 A to Y when !B & C, rise, between points
+     - -2.92% (-3.17 ps), INVx1 A to Y, rise, between points
+     - -2.73% (-1.97 ps), AOI211xp5 C to Y, fall, between points
    * - R, fresh_tt_0p70v_100c
-     - -2.34% (-1.14 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.08% (-1.11 ps), MAJIxp5 B to Y when A & !C, fall, between points
      - -2.70% (-1.67 ps), INVx1 A to Y, fall, between points
    * - R, aged_tt_0p70v_100c
-     - -2.82% (-0.65 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
+     - -2.41% (-1.06 ps), NAND2xp5 B to Y, fall, between points
      - -2.58% (-1.44 ps), NAND2xp5 B to Y, fall, between points
    * - R, fresh_tt_0p50v_100c
-     - -4.36% (-2.43 ps), MAJIxp5 B to Y when !A & C, rise, between points
-     - +3.60% (+1.73 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.21% (-3.00 ps), NOR2xp33 B to Y, rise, between points
+     - -2.44% (-1.64 ps), AOI211xp5 B to Y when !A1 & A2 & !C, fall, between points
    * - R, aged_tt_0p50v_100c
-     - -4.35% (-1.98 ps), MAJIxp5 B to Y when !A & C, rise, grid point
+     - -1.80% (-1.82 ps), NAND2xp5 A to Y, fall, between points
      - -2.60% (-13.72 ps), INVx1 A to Y, fall, between points
    * - R, ref_ff_0p77v_0c
      - +4.00% (+1.90 ps), XOR2xp5 A to Y, fall, between points
-     - +3.04% (+0.56 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, rise, grid point
+     - -2.67% (-1.69 ps), INVx1 A to Y, fall, between points
    * - R, ref_ss_0p63v_100c
      - -3.04% (-1.54 ps), INVx8 A to Y, rise, between points
      - -2.19% (-4.13 ps), INVx1 A to Y, fall, between points
    * - L, ref_tt_0p70v_25c
-     - -4.33% (-0.83 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -2.86% (-3.10 ps), NAND4xp25 A to Y, rise, between points
      - -2.65% (-2.60 ps), NAND2xp5 B to Y, rise, between points
    * - L, fresh_tt_0p70v_100c
      - +2.78% (+1.26 ps), XOR2xp5 B to Y, rise, between points
      - -2.07% (-2.12 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
    * - L, aged_tt_0p70v_100c
      - -2.32% (-1.58 ps), NOR2xp33 B to Y, rise, between points
-     - -2.49% (-0.79 ps), MAJIxp5 A to Y when !B & C, rise, between points
+     - -2.28% (-0.72 ps), MAJIxp5 A to Y when !B & C, rise, between points
    * - L, fresh_tt_0p50v_100c
      - -2.53% (-1.98 ps), INVx1 A to Y, fall, between points
      - -2.85% (-2.87 ps), NAND2xp5 A to Y, rise, between points
    * - L, aged_tt_0p50v_100c
      - -2.68% (-2.92 ps), INVx8 A to Y, fall, between points
-     - -2.16% (-4.55 ps), NAND2xp5 B to Y, rise, between points
+     - -2.17% (-4.57 ps), NAND2xp5 B to Y, rise, between points
    * - L, ref_ff_0p77v_0c
      - -8.65% (-0.27 ps), NAND2xp5 A to Y, fall, between points
      - -1.80% (-0.58 ps), INVx1 A to Y, fall, between points
    * - L, ref_ss_0p63v_100c
      - -2.39% (-0.33 ps), INVx8 A to Y, fall, between points
-     - -2.19% (-2.35 ps), NAND4xp25 D to Y, rise, between points
+     - -2.22% (-2.38 ps), NAND4xp25 D to Y, rise, between points
    * - SL, ref_tt_0p70v_25c
      - -2.98% (-0.92 ps), NAND2xp5 A to Y, fall, between points
-     - -1.85% (-2.02 ps), INVx1 A to Y, rise, between points
+     - -1.88% (-2.06 ps), INVx1 A to Y, rise, between points
    * - SL, fresh_tt_0p70v_100c
      - -7.32% (-0.22 ps), INVx8 A to Y, fall, between points
      - -1.85% (-1.64 ps), INVx1 A to Y, fall, between points
@@ -1089,20 +1089,20 @@ The next table gives each library's worst arcs errors against the span of signof
      - -1.84% (-1.99 ps), AOI211xp5 B to Y, fall, between points
    * - SL, fresh_tt_0p50v_100c
      - +4.77% (+1.55 ps), XOR2xp5 B to Y, fall, between points
-     - -1.89% (-0.93 ps), NAND2xp5 B to Y, rise, between points
+     - -1.90% (-0.93 ps), NAND2xp5 B to Y, rise, between points
    * - SL, aged_tt_0p50v_100c
      - -11.79% (-0.44 ps), NAND2xp5 A to Y, fall, between points
-     - -1.88% (-1.45 ps), AOI211xp5 B to Y when A1 & !A2 & !C, fall, between points
+     - -1.88% (-1.44 ps), AOI211xp5 B to Y when A1 & !A2 & !C, fall, between points
    * - SL, ref_ff_0p77v_0c
      - -12.98% (-0.23 ps), NAND4xp25 D to Y, fall, between points
      - -1.32% (-0.96 ps), AOI211xp5 C to Y, fall, between points
    * - SL, ref_ss_0p63v_100c
      - -3.71% (-0.49 ps), NAND2xp5 A to Y, fall, between points
-     - -1.72% (-1.90 ps), NOR2xp33 B to Y, fall, between points
+     - -1.72% (-1.89 ps), NOR2xp33 B to Y, fall, between points
 
-Of the 20580 reference entries of the three flavours at ref_tt_0p70v_25c, 330 lie 25% or more from the kit (70, 105 and 155 in R, L and SL), against 327 of 19992 in the release on the fixed 2 ps step without INVx1. At ref_ff_0p77v_0c there are 373 (84, 123 and 166) and at ref_ss_0p63v_100c 300 (59, 89 and 152), of 20580 each. Most are XOR2xp5 output slews spread over every input slew (in R, 68 of the 70 at TT, 71 of the 84 at FF and all 59 at SS). Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
+Of the 20580 reference entries of the three flavours at ref_tt_0p70v_25c, 330 lie 25% or more from the kit (70, 105 and 155 in R, L and SL), against 327 of 19992 in the release on the fixed 2 ps step without INVx1. At ref_ff_0p77v_0c there are 373 (84, 123 and 166) and at ref_ss_0p63v_100c 301 (60, 89 and 152), of 20580 each. Most are XOR2xp5 output slews spread over every input slew (in R, 68 of the 70 at TT, 70 of the 84 at FF and all 60 at SS). Their cause was not measured. The kit's tables were made with its PreDriver input waveform and ours with a straight ramp, and signoff's own ngspice runs, with a straight ramp, agree with ours within its bounds.
 
-The aged process-corner libraries were signed off in the ``make release`` run of commit 5a298b8 (2026-12-21), which ran on a warm cache pinned to cores 6 and 7 and reached its last step without an error after 14 min 36 s. ``signoff run signoff/release-corners-aged.toml`` ended SIGNOFF PASS in every flavour. signoff compared none of the four corners with the kit, which ships no aged tables, and each corner gives its reason by ``unlike_kit``. The configuration declares no planted fault. The table gives the items.
+In the release run of commit b8e57af, ``signoff run signoff/release-corners-aged.toml`` ended SIGNOFF PASS in every flavour. signoff compared none of the four corners with the kit, which ships no aged tables, and each corner gives its reason by ``unlike_kit``. The configuration declares no planted fault. The table gives the items.
 
 .. list-table::
    :header-rows: 1
@@ -1125,7 +1125,7 @@ The aged process-corner libraries were signed off in the ``make release`` run of
    * - release-corners-aged-SL
      - 112 of 112
      - 32 of 32
-     - 1292 of 1292
+     - 1298 of 1298
      - not compared
 
 The next table gives the worst arcs errors of each aged process-corner library against the span of signoff's own ngspice values (``reports/release-corners-aged-<flavour>.<corner>.md``), every one inside signoff's bound of 5% or 2 ps. The largest percentages are NAND2xp5 falls of 0.21 to 0.33 ps.
@@ -1137,23 +1137,23 @@ The next table gives the worst arcs errors of each aged process-corner library a
      - worst delay
      - worst slew
    * - R, hdm_ff_0p77v_0c
-     - -3.44% (-0.50 ps), MAJIxp5 C to Y when !A & B, rise, between points
-     - +3.21% (+0.80 ps), AOI211xp5 C to Y, rise, grid point
+     - -2.66% (-2.80 ps), INVx8 A to Y, fall, between points
+     - -2.42% (-2.08 ps), NAND4xp25 A to Y, fall, between points
    * - R, idm_ff_0p77v_0c
      - -28.24% (-0.22 ps), NAND2xp5 A to Y, fall, between points
-     - +3.90% (+1.71 ps), MAJIxp5 C to Y when !A & B, rise, grid point
+     - -2.88% (-1.85 ps), MAJIxp5 A to Y when !B & C, fall, between points
    * - R, hdm_ss_0p63v_100c
-     - +2.17% (+1.17 ps), XOR2xp5 A to Y, fall, between points
+     - +2.30% (+1.25 ps), XOR2xp5 A to Y, fall, between points
      - -2.44% (-9.40 ps), NAND2xp5 B to Y, fall, between points
    * - R, idm_ss_0p63v_100c
-     - -2.34% (-0.74 ps), AOI211xp5 C to Y when A1 & !A2 & !B, rise, grid point
-     - -2.42% (-1.77 ps), MAJIxp5 A to Y when B & !C, rise, between points
+     - -1.95% (-1.02 ps), INVx1 A to Y, fall, between points
+     - -2.43% (-1.78 ps), MAJIxp5 A to Y when B & !C, rise, between points
    * - L, hdm_ff_0p77v_0c
      - +4.64% (+0.94 ps), XOR2xp5 B to Y, fall, between points
      - -1.88% (-1.16 ps), AOI211xp5 B to Y, fall, between points
    * - L, idm_ff_0p77v_0c
      - -10.89% (-0.30 ps), NAND2xp5 A to Y, fall, between points
-     - +3.04% (+0.49 ps), MAJIxp5 B to Y when !A & C, rise, grid point
+     - -2.17% (-0.69 ps), INVx1 A to Y, fall, between points
    * - L, hdm_ss_0p63v_100c
      - -2.49% (-0.35 ps), INVx8 A to Y, fall, between points
      - -2.08% (-0.60 ps), MAJIxp5 A to Y when B & !C, fall, between points
@@ -1164,16 +1164,16 @@ The next table gives the worst arcs errors of each aged process-corner library a
      - -14.60% (-0.33 ps), NAND2xp5 A to Y, fall, between points
      - -1.23% (-0.89 ps), AOI211xp5 C to Y when A1 & !A2 & !B, fall, between points
    * - SL, idm_ff_0p77v_0c
-     - -79.99% (-0.21 ps), NAND2xp5 B to Y, fall, between points
-     - +1.97% (+0.44 ps), MAJIxp5 B to Y when !A & C, rise, between points
+     - -79.53% (-0.21 ps), NAND2xp5 B to Y, fall, between points
+     - -1.53% (-1.87 ps), INVx1 A to Y, fall, between points
    * - SL, hdm_ss_0p63v_100c
      - +2.51% (+0.22 ps), MAJIxp5 C to Y when !A & B, fall, grid point
      - -1.72% (-2.02 ps), AOI211xp5 C to Y when !A1 & !A2 & !B, fall, between points
    * - SL, idm_ss_0p63v_100c
      - -2.23% (-2.60 ps), NAND2xp5 B to Y, rise, between points
-     - -2.16% (-2.23 ps), INVx1 A to Y, rise, between points
+     - -2.14% (-2.21 ps), INVx1 A to Y, rise, between points
 
-The same run checked the aged netlists of the four new corners. Pairing held every one of the 93 gate-series sources of the 24 aged netlists at each corner to the table read off the netlist, under the configured and the unequal probabilities, and each agreed to the four printed decimals. The second route agreed within 0.024% on all 48 rows of each corner (eight cells in three flavours under two probability sets). Aged INVx8 rose slower than fresh in every flavour at every corner, by the amounts below (configured probabilities, then the unequal set, ``reports/second-route.<corner>.md``).
+The same run checked the aged netlists of the four new corners. Pairing held every one of the 93 gate-series sources of the 24 aged netlists at each corner to the table read off the netlist, under the configured and the unequal probabilities, and each agreed to the four printed decimals. The second route agreed within 0.034% on all 48 rows of each corner (eight cells in three flavours under two probability sets). Aged INVx8 rose slower than fresh in every flavour at every corner, by the amounts below (configured probabilities, then the unequal set, ``reports/second-route.<corner>.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1183,28 +1183,28 @@ The same run checked the aged netlists of the four new corners. Pairing held eve
      - L
      - SL
    * - hdm_ff_0p77v_0c
-     - 5.45%, 5.78%
-     - 4.00%, 4.24%
+     - 5.44%, 5.79%
+     - 4.00%, 4.23%
      - 2.83%, 3.00%
    * - idm_ff_0p77v_0c
-     - 17.72%, 18.92%
-     - 12.45%, 13.23%
-     - 8.59%, 9.10%
+     - 17.72%, 18.90%
+     - 12.45%, 13.21%
+     - 8.61%, 9.12%
    * - hdm_ss_0p63v_100c
-     - 7.80%, 8.30%
+     - 7.81%, 8.30%
      - 4.98%, 5.28%
-     - 2.99%, 3.17%
+     - 3.02%, 3.19%
    * - idm_ss_0p63v_100c
-     - 2.23%, 2.36%
+     - 2.24%, 2.37%
      - 1.45%, 1.54%
-     - 0.89%, 0.94%
+     - 0.88%, 0.93%
 
 7.3 FAx1, kept out of the libraries
 -----------------------------------
 
 FAx1's SN edge waits for CON to charge its own load in every state in which an input moves CON. The kit times this with timing groups on SN related to the output CON, which OpenSTA reads with "Warning 1212: timing group from output port", and the specification allows no warning. A three-dimensional table with ``related_output_pin`` is read with no warning, but OpenSTA's gate delay takes the other output's load as zero (a probe gave 4.1 ps whether the other output carried 1 fF or 50 fF; design review T1). No Liberty form that OpenSTA reads cleanly times SN at unequal loads, so FAx1 is characterised like every other cell, with both outputs at the table load, and checked at unequal loads. While that check misses, FAx1 stays out of the written libraries and stands in ``signoff/pending`` by name in each flavour, with its worst case.
 
-FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1301 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). At the operating point FAx1_R's SN slews past 2560 ps (3383.3 ps at 5120 ps input slew, CI to SN rise), so its aged candidate's index runs to 5120 ps in 11 rows. ``signoff run signoff/fax1-candidate.toml`` signs the candidate off under ``make release`` for each flavour of the release, with both outputs at the table load as the library states them. It ended SIGNOFF PASS in every flavour in the release run of section 7.2. FAx1's index stays doubled while it is kept out.
+FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref_tt_0p70v_25c/<flavour>/epoch_arcs_FAx1_<flavour>_ref_tt_0p70v_25c.lib``, on a slew index of its own: FAx1_R's SN rises in 1302 ps at the heaviest load and 1280 ps input slew, so the R index runs to 2560 ps; L and SL stop at 1280 ps (1021 and 910 ps at 640 ps). At the operating point FAx1_R's SN slews past 2560 ps (3383.5 ps at 5120 ps input slew, CI to SN rise), so its aged candidate's index runs to 5120 ps in 11 rows. ``signoff run signoff/fax1-candidate.toml`` signs the candidate off under ``make release`` for each flavour of the release, with both outputs at the table load as the library states them. It ended SIGNOFF PASS in every flavour in the release run of commit b8e57af (section 7.2). FAx1's index stays doubled while it is kept out.
 
 .. list-table::
    :header-rows: 1
@@ -1218,33 +1218,33 @@ FAx1 is written alone to a candidate library per flavour, ``build/candidates/ref
    * - R
      - 2560 ps
      - 7, 2, 207
-     - 3.1392%
-     - 3.29% (0.84 ps) under, B to CON when A & !CI, rise, grid point
-     - 8.66 ps (2.62%) under, CI to CON when A & !B, fall, between points
+     - 3.1854%
+     - 2.81% (11.28 ps) under, B to CON when !A & CI, rise, between points
+     - 7.96 ps (2.41%) under, CI to CON when A & !B, fall, between points
    * - L
      - 1280 ps
      - 7, 2, 213
-     - 2.5158%
-     - 2.47% (4.04 ps) under, CI to CON when A & !B, fall, between points
+     - 2.5170%
+     - 2.54% (4.15 ps) under, CI to CON when A & !B, fall, between points
      - 1.50 ps (2.60%) under, CI to SN when !A & !B, rise, between points
    * - SL
      - 1280 ps
      - 7, 2, 213
-     - 2.0680%
-     - 2.58% (1.08 ps) under, CI to CON when A & !B, fall, between points
-     - 2.26 ps (1.59%) under, CI to CON when A & !B, fall, between points
+     - 2.0198%
+     - 2.75% (1.15 ps) under, CI to CON when A & !B, fall, between points
+     - 2.17 ps (1.52%) under, CI to CON when A & !B, fall, between points
    * - R at aged_tt_0p50v_100c
      - 5120 ps
      - 7, 2, 195
      - not compared
-     - 2.69% (9.17 ps) under, CI to SN when A & B, rise, between points
-     - 3.48% (41.97 ps) under, CI to CON fall, between points
+     - 2.68% (25.52 ps) under, A to CON when B & !CI, rise, between points
+     - 3.40% (41.08 ps) under, CI to CON fall, between points
 
 In signoff's liberty check OpenSTA read each candidate with no complaint. The candidates hold no CON to SN group, the difference from the kit that section 3.2 lists.
 
-``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads_op.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising and then falling, each edge from its operating point), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
+``epoch-arcs unequal-loads`` takes every state in which A, B or CI moves CON (six states) and runs each twice, with 46.08 fF on CON and 0.72 fF on SN, and with the loads exchanged, at an input slew of 20 ps. Each run is the cell at transistor level in ``decks/loads_op.sp`` (side inputs tied, a straight ramp, one capacitor on each output, the input rising in one transient and falling in another, each from its operating point), and the same circuit in OpenSTA: ``sta/arrivals.tcl`` reads the candidate library, a one-instance Verilog netlist and the loads, holds the side inputs by case analysis and reports the latest and earliest arrival at each output for the rising and the falling input. Every output that the input moves is judged, CON as well as SN, against the bound of a timed path, 10% of the transistor-level delay, on whichever arrival lies further from it. A report with a warning, an unparsed line or a missing path fails the check, and so does a transistor run whose output never crosses or never settles. The same state is also run with both outputs at 0.72 fF and both at 46.08 fF, grid points of the table, as a second simulation of OpenSTA's figures, within 5% or 2 ps.
 
-In every flavour the check misses, and FAx1 stays out. CON is within 10% in every case (the worst is -2.58%, R, B falling with A=1 CI=0 and SN heavy), and SN misses in all 24 of its cases. With CON heavy, OpenSTA reads SN's table at 0.72 fF, where the table's CON carried 0.72 fF too, and gives about a tenth of the transistor-level delay; with SN heavy, the table's CON carried 46.08 fF and OpenSTA gives two to three times the delay. The equal-load second simulation agrees within 0.98% in every flavour (R: SN rises in 36.64 ps in both at 0.72 fF, and in 866.23 ps in both at 46.08 fF).
+In every flavour the check misses, and FAx1 stays out. CON is within 10% in every case (the worst is -0.64%, R, CI rising with A=0 B=1 and SN heavy), and SN misses in all 24 of its cases. With CON heavy, OpenSTA reads SN's table at 0.72 fF, where the table's CON carried 0.72 fF too, and gives about a tenth of the transistor-level delay; with SN heavy, the table's CON carried 46.08 fF and OpenSTA gives two to three times the delay. Every error of the equal-load second simulation prints as 0.00% in every flavour (R: SN rises in 36.64 ps in both at 0.72 fF, and in 866.23 ps in both at 46.08 fF).
 
 .. list-table::
    :header-rows: 1
@@ -1256,25 +1256,25 @@ In every flavour the check misses, and FAx1 stays out. CON is within 10% in ever
      - equal loads, worst
    * - R
      - 24 of 48
-     - +197.18%: CI falling, A=0 B=1, SN fall, 314.97 ps in ngspice, 936.04 ps in OpenSTA
-     - -91.23%: CI falling, A=1 B=0, SN fall, 454.52 against 39.85 ps
-     - -0.87%, CON rise with A falling, 0.72 fF
+     - +194.70%: CI falling, A=0 B=1, SN fall, 317.84 ps in ngspice, 936.69 ps in OpenSTA
+     - -91.15%: CI falling, A=1 B=0, SN fall, 454.78 against 40.23 ps
+     - 0.00% in all eight cases
    * - L
      - 24 of 48
-     - +181.32%: CI falling, A=0 B=1, SN fall, 251.84 against 708.47 ps
-     - -90.95%: CI falling, A=1 B=0, SN fall, 342.14 against 30.97 ps
-     - -0.98%, CON rise with A falling, 0.72 fF
+     - +179.35%: CI falling, A=0 B=1, SN fall, 253.81 against 709.02 ps
+     - -90.89%: CI falling, A=1 B=0, SN fall, 342.21 against 31.17 ps
+     - 0.00% in all eight cases
    * - SL
      - 24 of 48
-     - +166.83%: CI falling, A=0 B=1, SN fall, 216.14 against 576.73 ps
-     - -90.81%: A falling, B=0 CI=1, SN fall, 278.31 against 25.58 ps
-     - -0.71%, CON rise with A falling, 0.72 fF
+     - +165.15%: CI falling, A=0 B=1, SN fall, 217.68 against 577.18 ps
+     - -90.80%: A falling, B=0 CI=1, SN fall, 278.32 against 25.62 ps
+     - 0.00% in all eight cases
 
-The figures are from the release run of section 7.2, which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names, on decks with the learning run of section 4.1. They equal those of the earlier release runs, R's on the same decks and L's and SL's on the decks of commit 017c632.
+The figures are from the release run of commit b8e57af (section 7.2), which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names. Its candidates come from ``decks/arc_op.sp`` with the learning run of section 4.1, and its transistor-level runs from ``decks/loads_op.sp``, each input edge from its operating point.
 
 At the operating point, aged_tt_0p50v_100c, ``make release`` also builds FAx1_R's candidate, ``build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib``, from its aged netlist and without derates, because no fresh FAx1 library is built at 0.50 V. The check there simulates the aged netlist on which the candidate was characterised, ``build/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp``, which is also the file that signoff simulates through its ``netlist`` key, and OpenSTA reads the aged candidate. A missing netlist or library fails with its path, and so does a netlist with no ``VAGE_`` source. A miss passes only while FAx1_R's row stands in ``signoff/pending`` and the written library of that corner, ``build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib``, leaves FAx1 out. The report names the corner and the aged netlist. The loads decks there start from a window of 2 ns instead of 500 ps (``first_window_ps_at`` in ``config/asap7.toml``). With 46.08 fF on both outputs SN was still 7.6 mV short of the supply after 4 ns, the last window that four tries reach from 500 ps, and it settled within 1% only in the 8 ns window. The reference corner keeps its decks unchanged. FAx1 is built at no other 100 C corner while it misses, because a check of every flavour at every corner would add about four hours to the release for a cell that is left out (design review U5).
 
-At the operating point the check misses as it does at 25 C, and by more. In the release run of section 7.2, 24 of the 48 cases lie past 10%, all of them on SN. The worst is +244.05%, CI falling with A=0 and B=1, CON at 0.72 fF and SN at 46.08 fF, where SN falls in 643.48 ps in ngspice and in 2213.91 ps in OpenSTA, and with the loads exchanged -92.35% (CI falling, A=1 B=0: 1135.67 against 86.89 ps). CON stays within 3.17% in every case, and the equal-load second simulation agrees within 1.21%. The candidate itself signs off (``fax1-candidate-aged-R``, section 7.2), so its tables hold at equal loads; it is SN's dependence on CON's load that no form of the library can carry.
+At the operating point the check misses as it does at 25 C, and by more. In the release run of commit b8e57af, 24 of the 48 cases lie past 10%, all of them on SN. The worst is +241.03%, CI falling with A=0 and B=1, CON at 0.72 fF and SN at 46.08 fF, where SN falls in 649.50 ps in ngspice and in 2215.00 ps in OpenSTA, and with the loads exchanged -92.28% (CI falling, A=1 B=0: 1135.81 against 87.66 ps). CON stays within 0.89% in every case, and every error of the equal-load second simulation prints as 0.00%. The candidate itself signs off (``fax1-candidate-aged-R``, section 7.2), so its tables hold at equal loads; it is SN's dependence on CON's load that no form of the library can carry.
 
 The full table of cases at the operating point follows.
 
