@@ -331,7 +331,7 @@ A run in which ngspice notes that it started a transient operating point, becaus
 
 Each table uses ``index_2`` (loads) of the same cell's own table in the kit's Liberty of the corner's process, so INVx8 runs from 5.76 to 368.64 fF, INVx1 from 0.72 to 46.08 fF and the other cells from 0.36 to 23.04 fF. The eight cells of the release have the same ``index_1`` and ``index_2`` in the kit's TT, FF and SS files of every flavour, which ``ProcessCorners.HeadersAndGridsReadFromTheKit`` reads from the kit. ``max_capacitance`` is the last load index.
 
-Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index, and the release characterises them in the same rounds. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the cold release run of section 8, with the greatest output slew at the heaviest load over the whole table, which is AOI211xp5's A1 to Y rise in every library. The FF and SS indices stand in the second table, after it. FAx1's candidates stand in section 7.3.
+Legal loads drive slews past the kit's last slew index of 320 ps. The slew index of each library (one flavour at one corner) is therefore the kit's ``index_1`` extended in steps of the square root of two, each rounded to 0.1 ps (452.5, 640, 905.1, 1280, 1810.2, 2560 ps and on), until its last value covers the greatest output slew at the heaviest load of every cell in the library, and every input carries ``max_transition`` at the last slew. The kit doubles its slews, but at the slow end a doubled interval is too coarse for bilinear reading: on the doubled grid five 0.50 V rise derates missed their check by 5.1% to 5.7% at 1810 ps, the middle of the 1280 to 2560 ps interval (design review A4). The kit's seven rows are run first. Every step up to the greatest output slew seen so far is then run for every arc state of the library, in decks that start from the measured row before them, and the rows are judged again, because a slower input slows the output too. An extended table is written under a template of its own size, such as ``delay_template_10x7``. Fresh and aged libraries of one supply share one index, the further of the two, so that derates compare like points; the TT reference corner has its own. At FF and SS the reference library is also the fresh partner of the HDM- and IDM-aged libraries of its corner, so the three share one index, and the release characterises them in the same rounds. FAx1's candidate libraries keep the doubled index while FAx1 is kept out (``[candidates] slew_ratio`` in ``config/asap7.toml``). The limit is a count: 64 times the kit's last slew, 12 steps of the square root of two, past which characterisation fails. ``ExtendSlews.OnePicosecondEitherSideOfCovering`` holds the rule 1 ps either side of covering. The table shows the index of each TT library of the release, from the release run of commit b8e57af, with the greatest output slew at the heaviest load over the whole table. It is AOI211xp5's A1 to Y rise in every library except the three of L at 0.70 V, where NOR2xp33's B to Y rise is the greatest (AOI211xp5's A1 to Y rise gives 574.0, 696.1 and 707.7 ps there). The FF and SS indices stand in the second table, after it. FAx1's candidates stand in section 7.3.
 
 .. list-table::
    :header-rows: 1
@@ -341,51 +341,51 @@ Legal loads drive slews past the kit's last slew index of 320 ps. The slew index
      - greatest output slew at the heaviest load, and the input slew it follows
    * - R, ref_tt_0p70v_25c
      - 905.1 ps (10 rows)
-     - 708.5 ps at 905.1 ps
+     - 709.0 ps at 905.1 ps
    * - R, fresh_tt_0p70v_100c
      - 905.1 ps (10 rows)
-     - 779.7 ps at 905.1 ps
+     - 780.3 ps at 905.1 ps
    * - R, aged_tt_0p70v_100c
      - 905.1 ps (10 rows)
-     - 809.5 ps at 905.1 ps
+     - 810.0 ps at 905.1 ps
    * - R, fresh_tt_0p50v_100c
      - 1810.2 ps (12 rows)
-     - 1431.2 ps at 1810.2 ps
+     - 1431.6 ps at 1810.2 ps
    * - R, aged_tt_0p50v_100c
      - 1810.2 ps (12 rows)
-     - 1550.4 ps at 1810.2 ps
+     - 1550.7 ps at 1810.2 ps
    * - L, ref_tt_0p70v_25c
      - 640 ps (9 rows)
-     - 573.5 ps at 640 ps
+     - 574.4 ps at 640 ps
    * - L, fresh_tt_0p70v_100c
      - 905.1 ps (10 rows)
-     - 695.5 ps at 905.1 ps
+     - 697.8 ps at 905.1 ps
    * - L, aged_tt_0p70v_100c
      - 905.1 ps (10 rows)
-     - 706.9 ps at 905.1 ps
+     - 708.8 ps at 905.1 ps
    * - L, fresh_tt_0p50v_100c
      - 1280 ps (11 rows)
-     - 1053.3 ps at 1280 ps
+     - 1053.9 ps at 1280 ps
    * - L, aged_tt_0p50v_100c
      - 1280 ps (11 rows)
-     - 1099.0 ps at 1280 ps
+     - 1099.3 ps at 1280 ps
    * - SL, ref_tt_0p70v_25c
      - 640 ps (9 rows)
-     - 532.6 ps at 640 ps
+     - 533.1 ps at 640 ps
    * - SL, fresh_tt_0p70v_100c
      - 640 ps (9 rows)
-     - 599.7 ps at 640 ps
+     - 600.0 ps at 640 ps
    * - SL, aged_tt_0p70v_100c
      - 640 ps (9 rows)
-     - 603.3 ps at 640 ps
+     - 603.6 ps at 640 ps
    * - SL, fresh_tt_0p50v_100c
      - 905.1 ps (10 rows)
-     - 831.5 ps at 905.1 ps
+     - 832.1 ps at 905.1 ps
    * - SL, aged_tt_0p50v_100c
      - 905.1 ps (10 rows)
-     - 847.4 ps at 905.1 ps
+     - 847.8 ps at 905.1 ps
 
-The table below gives the shared index of each FF and SS group of the release run of section 8 (commit 303a0d7 in L and SL, ff797c3 in R), with the greatest output slew at the heaviest load of each library of the group. In that run only the reference library of each group was written, and the aged tables set the grid. The aged libraries are now written on the same index, which the libraries of the ``make release`` run of commit 5a298b8 carry in every flavour (section 7.2). In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), and the HDM-aged FF tables (459.2 ps at 452.5 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
+The table below gives the shared index of each FF and SS group of the release run of commit b8e57af, with the greatest output slew at the heaviest load of each library of the group. In R the FF reference library alone stopped at 452.5 ps (422.2 ps at 320 ps), while the HDM-aged FF tables (459.3 ps at 452.5 ps) and the IDM-aged ones (484.2 ps at 320 ps) took the group's index to 640 ps, so ref_ff_0p77v_0c was run again on the added row. Every other group ended where its reference library alone would have.
 
 .. list-table::
    :header-rows: 1
@@ -401,13 +401,13 @@ The table below gives the shared index of each FF and SS group of the release ru
      - 494.2 ps at 640 ps (AOI211xp5)
    * - R, idm_ff_0p77v_0c
      - 640 ps (9 rows)
-     - 530.1 ps at 640 ps (AOI211xp5)
+     - 530.0 ps at 640 ps (AOI211xp5)
    * - R, ref_ss_0p63v_100c
      - 1280 ps (11 rows)
      - 1153.5 ps at 1280 ps (AOI211xp5)
    * - R, hdm_ss_0p63v_100c
      - 1280 ps (11 rows)
-     - 1213.4 ps at 1280 ps (AOI211xp5)
+     - 1213.5 ps at 1280 ps (AOI211xp5)
    * - R, idm_ss_0p63v_100c
      - 1280 ps (11 rows)
      - 1170.2 ps at 1280 ps (AOI211xp5)
@@ -416,22 +416,22 @@ The table below gives the shared index of each FF and SS group of the release ru
      - 408.7 ps at 452.5 ps (NAND4xp25)
    * - L, hdm_ff_0p77v_0c
      - 452.5 ps (8 rows)
-     - 409.6 ps at 452.5 ps (AOI211xp5)
+     - 409.6 ps at 452.5 ps (NAND4xp25)
    * - L, idm_ff_0p77v_0c
      - 452.5 ps (8 rows)
      - 426.4 ps at 452.5 ps (AOI211xp5)
    * - L, ref_ss_0p63v_100c
      - 1280 ps (11 rows)
-     - 993.4 ps at 1280 ps (NOR2xp33)
+     - 993.3 ps at 1280 ps (NOR2xp33)
    * - L, hdm_ss_0p63v_100c
      - 1280 ps (11 rows)
-     - 1016.2 ps at 1280 ps (NOR2xp33)
+     - 1016.1 ps at 1280 ps (NOR2xp33)
    * - L, idm_ss_0p63v_100c
      - 1280 ps (11 rows)
-     - 999.7 ps at 1280 ps (NOR2xp33)
+     - 999.9 ps at 1280 ps (NOR2xp33)
    * - SL, ref_ff_0p77v_0c
      - 452.5 ps (8 rows)
-     - 392.6 ps at 452.5 ps (NAND4xp25)
+     - 392.5 ps at 452.5 ps (NAND4xp25)
    * - SL, hdm_ff_0p77v_0c
      - 452.5 ps (8 rows)
      - 392.2 ps at 452.5 ps (NAND4xp25)
@@ -440,13 +440,13 @@ The table below gives the shared index of each FF and SS group of the release ru
      - 392.0 ps at 452.5 ps (NAND4xp25)
    * - SL, ref_ss_0p63v_100c
      - 905.1 ps (10 rows)
-     - 824.0 ps at 905.1 ps (AOI211xp5)
+     - 823.6 ps at 905.1 ps (AOI211xp5)
    * - SL, hdm_ss_0p63v_100c
      - 905.1 ps (10 rows)
      - 832.4 ps at 905.1 ps (AOI211xp5)
    * - SL, idm_ss_0p63v_100c
      - 905.1 ps (10 rows)
-     - 826.2 ps at 905.1 ps (AOI211xp5)
+     - 826.3 ps at 905.1 ps (AOI211xp5)
 
 ``epoch-arcs slew-range`` reads every written library and fails where an output's greatest slew at ``max_capacitance`` (the column at that load, interpolated in load where it lies between two) exceeds the least ``max_transition`` of the library's inputs. It runs in CI on the eight sample libraries and in the release on its 33 libraries and the four FAx1 candidates.
 
@@ -1630,7 +1630,7 @@ In the CI run of commit b8e57af (section 8) the CI chain passed at all four corn
 
 The command fails when the proof finds a difference, and also when the check cannot run: Yosys cannot be started or stops, Yosys or OpenSTA warns, a file is missing, a cell count, proof line or verdict is missing or garbled, the mapped netlist holds a cell that the library lacks, or an output has no path. A mapping that ABC cannot make fails unless, with ``--pending``, it stands in ``signoff/pending`` as ``epoch-arcs:mapping:<flavour>/<corner>`` with ABC's message in its reason; a row for a mapping that is made and proved fails, and so does a row that names no library of the sample or the release. When ABC stops on a signal it leaves no error line of its own, and Yosys's line ("ABC failed with status B") is then taken as its message (design review M3).
 
-CI maps onto the sample's R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c, and ``make release`` onto every flavour of the release at both corners, writing ``reports/mapping.md``. The table gives the sample's mappings from the CI run of section 8 and the release's from the ``make release`` run of commit 6eb3bdc (``reports/mapping.md``), both on commit 6eb3bdc; the check took 2 s in CI. Every proof ended equal, and every longest path runs from b[0] to parity. The sample's aged library holds no XOR2xp5, so ABC builds the exclusive ORs there from NAND2xp5 and NOR2xp33.
+CI maps onto the sample's R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c, and ``make release`` onto every flavour of the release at both corners, writing ``reports/mapping.md``. The table gives the sample's mappings from the CI run and the release's from the release run, both of commit b8e57af (section 8 and ``reports/mapping.md``); the check took 1 s in CI. Every proof ended equal, and every longest path ends at parity, from b[0] in R and from a[0] in L and SL. The sample's aged library holds no XOR2xp5, so ABC builds the exclusive ORs there from NAND2xp5 and NOR2xp33.
 
 .. list-table::
    :header-rows: 1
@@ -1640,37 +1640,37 @@ CI maps onto the sample's R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c
      - area (um2)
      - longest path
    * - sample, R at ref_tt_0p70v_25c
-     - 22: INVx8 7, MAJIxp5 4, XOR2xp5 11
-     - 2.8723
-     - 225.55 ps
+     - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
+     - 2.1578
+     - 211.20 ps
    * - sample, R at aged_tt_0p50v_100c
-     - 68: INVx8 16, MAJIxp5 4, NAND2xp5 25, NAND4xp25 2, NOR2xp33 21
-     - 5.5987
-     - 803.95 ps
+     - 68: INVx1 16, MAJIxp5 4, NAND2xp5 25, NAND4xp25 2, NOR2xp33 21
+     - 3.9658
+     - 492.07 ps
    * - release, R at ref_tt_0p70v_25c
-     - 22: INVx8 7, MAJIxp5 4, XOR2xp5 11
-     - 2.8723
-     - 225.55 ps
+     - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
+     - 2.1578
+     - 211.20 ps
    * - release, R at aged_tt_0p50v_100c
-     - 22: INVx8 7, MAJIxp5 4, XOR2xp5 11
-     - 2.8723
-     - 521.28 ps
+     - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
+     - 2.1578
+     - 489.52 ps
    * - release, L at ref_tt_0p70v_25c
-     - 32: INVx8 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
-     - 3.6596
-     - 197.36 ps
+     - 32: INVx1 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
+     - 2.7410
+     - 161.55 ps
    * - release, L at aged_tt_0p50v_100c
-     - 35: INVx8 7, MAJIxp5 2, NAND2xp5 13, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
-     - 3.5721
-     - 354.83 ps
+     - 34: INVx1 9, MAJIxp5 3, NAND2xp5 10, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
+     - 2.7410
+     - 297.39 ps
    * - release, SL at ref_tt_0p70v_25c
-     - 32: INVx8 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
-     - 3.6596
-     - 171.10 ps
+     - 32: INVx1 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
+     - 2.7410
+     - 135.24 ps
    * - release, SL at aged_tt_0p50v_100c
-     - 32: INVx8 9, MAJIxp5 4, NAND2xp5 7, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
-     - 3.5867
-     - 294.53 ps
+     - 34: INVx1 9, MAJIxp5 3, NAND2xp5 10, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
+     - 2.7410
+     - 213.40 ps
 
 ABC warned on every library that it found no buffer cell, and the mapping needs none. The proof holds the mapping to the library's own functions, so a wrong ``function`` in a written library would pass it (design review M4); functions are checked against the kit by ``compare-kit`` (section 3.2) and by signoff's logic check.
 
@@ -1701,7 +1701,7 @@ The routing-structure paper (NBTI-Induced Delay Degradation Analysis of FPGA Rou
      - +4.85%
      - -2.81%
 
-The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the ``make release`` run of commit 6eb3bdc (``reports/fanout.md``).
+The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release run of commit b8e57af (``reports/fanout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1742,9 +1742,9 @@ The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the ``
      - -1.28%, -1.00%, -1.41%
      - mixed
 
-The rise degradation grows with fan-out at 0.50 V in R and L, as in the paper. At 0.70 V it is least at fan-out 4 in every flavour. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read every delay 2.2% to 28.0% slower than the real fan-out, the most in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed ``rise_capacitance``, ngspice gives the library's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads; ``tests/cases/probes/fanout.sh release`` on the libraries of the ``make release`` run of commit 81c224d, whose INVx8 tables are those of 6eb3bdc). The tables are therefore right, and the charge-over-swing pin capacitance loads the driver more than a switching gate does by its 50% point (design review H1 and M5). The libraries' own aged change lies up to 2.1 points under ngspice's at fan-out 8 (L at 0.70 V, rise: +3.62% against +5.74%; design review M6).
+The rise degradation grows with fan-out at 0.50 V in R and L, as in the paper. At 0.70 V it is least at fan-out 4 in every flavour. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read every delay 2.2% to 28.0% slower than the real fan-out, the most in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed ``rise_capacitance``, ngspice gives the library's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads; ``tests/cases/probes/fanout.sh release`` on the libraries of the ``make release`` run of commit 81c224d, whose INVx8 tables are those of 6eb3bdc). The tables are therefore right, and the charge-over-swing pin capacitance loads the driver more than a switching gate does by its 50% point (design review H1 and M5). The libraries' own aged change lies up to 2.1 points under ngspice's at fan-out 8 (L at 0.70 V, rise: +3.65% against +5.74%; design review M6).
 
-CI reports the trend of the R sample at both supplies, twelve decks in 39 s in the CI run of section 8. The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
+CI reports the trend of the R sample at both supplies, twelve decks in 17 s in the CI run of commit b8e57af (section 8). The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
 7.7 Ring oscillators
 --------------------
@@ -1791,7 +1791,7 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from the release run of section 8 (``epoch-arcs rings --release`` in a clean clone of commit 2a7bbfd, whose TT libraries came from the three flavour runs of that section, pinned to two cores, 635 s with every deck cold), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -4.87% (INVx1, SL, 0.70 V) to +4.78% (INVx1, R, 0.50 V) of ngspice, and the library's ten-year losses within 0.53 points of ngspice's (NAND2xp5, R, 0.70 V, 38% of its limit of 1.39 points). The CI run of section 8 gave the same six R rows. The table gives the comparisons.
+The figures below come from the release run of commit b8e57af (``epoch-arcs rings --release`` with six workers in that run's build folder, 92 s with all 234 decks cold), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -4.84% (INVx1, SL, 0.70 V) to +4.81% (INVx1, R, 0.50 V) of ngspice, and the library's ten-year losses within 0.52 points of ngspice's (NAND2xp5, R, 0.70 V, against a limit of 1.39 points). Nearest its limit is NAND2xp5 in SL at 0.70 V, 0.18 against 0.48 points. The CI run of commit b8e57af gave the same six R rows. The table gives the comparisons.
 
 .. list-table::
    :header-rows: 1
@@ -1805,99 +1805,99 @@ The figures below come from the release run of section 8 (``epoch-arcs rings --r
      - difference (limit)
    * - INVx1, R, 0.70 V
      - 7.248 GHz
-     - 7.176 GHz
-     - -0.98%
+     - 7.175 GHz
+     - -1.00%
      - 4.10%
-     - 3.79%
-     - -0.32 (1.37) points
+     - 3.75%
+     - -0.36 (1.37) points
    * - INVx1, R, 0.50 V
      - 3.701 GHz
-     - 3.878 GHz
-     - +4.78%
+     - 3.879 GHz
+     - +4.81%
      - 7.92%
-     - 8.01%
-     - +0.08 (2.64) points
+     - 8.04%
+     - +0.12 (2.64) points
    * - NAND2xp5, B = 1, R, 0.70 V
      - 4.887 GHz
      - 4.820 GHz
-     - -1.37%
+     - -1.36%
      - 4.17%
-     - 3.64%
-     - -0.53 (1.39) points
+     - 3.66%
+     - -0.52 (1.39) points
    * - NAND2xp5, B = 1, R, 0.50 V
      - 2.434 GHz
      - 2.486 GHz
      - +2.16%
      - 7.55%
-     - 7.21%
-     - -0.34 (2.52) points
+     - 7.22%
+     - -0.33 (2.52) points
    * - NOR2xp33, B = 0, R, 0.70 V
      - 3.133 GHz
-     - 3.141 GHz
-     - +0.25%
+     - 3.137 GHz
+     - +0.10%
      - 4.91%
-     - 4.63%
-     - -0.29 (1.64) points
+     - 4.70%
+     - -0.22 (1.64) points
    * - NOR2xp33, B = 0, R, 0.50 V
      - 1.553 GHz
-     - 1.614 GHz
-     - +3.97%
+     - 1.611 GHz
+     - +3.76%
      - 9.16%
-     - 8.82%
-     - -0.34 (3.05) points
+     - 8.90%
+     - -0.25 (3.05) points
    * - INVx1, L, 0.70 V
      - 9.286 GHz
      - 8.959 GHz
      - -3.52%
      - 2.57%
-     - 2.35%
-     - -0.21 (0.86) points
+     - 2.41%
+     - -0.16 (0.86) points
    * - INVx1, L, 0.50 V
      - 5.727 GHz
-     - 5.776 GHz
-     - +0.87%
+     - 5.779 GHz
+     - +0.92%
      - 4.79%
-     - 4.59%
-     - -0.20 (1.60) points
+     - 4.65%
+     - -0.15 (1.60) points
    * - NAND2xp5, B = 1, L, 0.70 V
      - 6.350 GHz
-     - 6.206 GHz
-     - -2.27%
+     - 6.203 GHz
+     - -2.31%
      - 2.67%
-     - 2.38%
-     - -0.29 (0.89) points
+     - 2.34%
+     - -0.33 (0.89) points
    * - NAND2xp5, B = 1, L, 0.50 V
      - 3.832 GHz
-     - 3.827 GHz
-     - -0.15%
+     - 3.825 GHz
+     - -0.18%
      - 4.74%
-     - 4.38%
-     - -0.37 (1.58) points
+     - 4.31%
+     - -0.43 (1.58) points
    * - NOR2xp33, B = 0, L, 0.70 V
      - 4.089 GHz
-     - 4.020 GHz
-     - -1.67%
+     - 4.019 GHz
+     - -1.69%
      - 3.11%
-     - 2.89%
-     - -0.23 (1.04) points
+     - 2.93%
+     - -0.18 (1.04) points
    * - NOR2xp33, B = 0, L, 0.50 V
      - 2.444 GHz
-     - 2.465 GHz
-     - +0.84%
+     - 2.464 GHz
+     - +0.79%
      - 5.63%
-     - 5.43%
-     - -0.20 (1.88) points
+     - 5.47%
+     - -0.16 (1.88) points
    * - INVx1, SL, 0.70 V
      - 11.139 GHz
-     - 10.597 GHz
-     - -4.87%
+     - 10.599 GHz
+     - -4.84%
      - 1.37%
-     - 1.27%
-     - -0.10 (0.46) points
+     - 1.24%
+     - -0.13 (0.46) points
    * - INVx1, SL, 0.50 V
      - 7.908 GHz
-     - 7.678 GHz
-     - -2.91%
+     - 7.681 GHz
+     - -2.88%
      - 2.54%
      - 2.32%
      - -0.22 (0.85) points
@@ -1906,29 +1906,29 @@ The figures below come from the release run of section 8 (``epoch-arcs rings --r
      - 7.457 GHz
      - -3.20%
      - 1.44%
-     - 1.23%
-     - -0.21 (0.48) points
+     - 1.26%
+     - -0.18 (0.48) points
    * - NAND2xp5, B = 1, SL, 0.50 V
      - 5.375 GHz
-     - 5.279 GHz
-     - -1.79%
+     - 5.277 GHz
+     - -1.83%
      - 2.58%
-     - 2.36%
-     - -0.22 (0.86) points
+     - 2.31%
+     - -0.27 (0.86) points
    * - NOR2xp33, B = 0, SL, 0.70 V
      - 4.984 GHz
      - 4.835 GHz
      - -2.99%
      - 1.69%
-     - 1.62%
-     - -0.06 (0.56) points
+     - 1.64%
+     - -0.05 (0.56) points
    * - NOR2xp33, B = 0, SL, 0.50 V
      - 3.448 GHz
      - 3.410 GHz
      - -1.10%
      - 3.04%
-     - 2.88%
-     - -0.16 (1.01) points
+     - 2.87%
+     - -0.17 (1.01) points
 
 The next table sets the fresh frequency and the frequency losses in R at 0.70 V, from the same run, beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
 
@@ -2000,7 +2000,7 @@ Both of the paper's tendencies hold for every ring in every flavour at both supp
 
 The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one. The kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz. The configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
 
-CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 44 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``). R's whole matrix of 78 decks took 3 min 21 s cold on the same two cores in the same tree, and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
+CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 28 s cold on two cores in the CI run of commit b8e57af (section 8). R's whole matrix of 78 decks took 3 min 21 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``), and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
 
 7.8 Guardband comparison
 ------------------------
