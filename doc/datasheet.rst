@@ -273,7 +273,7 @@ Delays are taken between the input and output thresholds of the kit header (50%)
 
 Each point's maximum time step follows that point's own time scale, the smallest of its input slew and the two output slews measured at the point that its windows come from (the point before it in the row, or the first point of the row before), or the first guess in the learning run. The step is 1/20 of that scale, never under 2 ps and never over 20 ps (``step_share``, ``step_floor_ps`` and ``step_ceiling_ps`` in ``[characterise]`` of ``config/asap7.toml``), and the deck echoes it for each point on an ``@step`` line. The faster of the input and output edges sets the step because a slow ramp can drive a fast output: NAND2xp5 A to Y at 0.50 V, 100 C, 452.5 ps and 0.36 fF falls in 79.6 ps. Halving the step must move no delay by more than 0.2% or 0.1 ps, whichever is larger.
 
-The share was chosen by measurement with ``tests/cases/probes/step_share.sh``, run at commit 326f28f pinned to two cores. The probe first finds where each supply's slew index ends, from AOI211xp5 A1 to Y at 23.04 fF, whose output slew at the heaviest load is the greatest in every library of the release (section 4.2). It gives the release's 1810.2 ps at 0.50 V and 905.1 ps at 0.70 V, and 1280 ps at 0.63 V and 452.5 ps at 0.77 V, whose corners have no library yet. It then runs NAND2xp5 A to Y at 5 ps, at 452.5 ps and at that last slew, each slew row a deck of its own, with 0.36 and 23.04 fF, at each supply at the conditions of its corner, for four shares and for half of each (share, floor and ceiling all halved). The table gives the largest delay change from halving, as a share of the allowed change.
+The share was chosen by measurement with ``tests/cases/probes/step_share.sh``, run at commit 326f28f pinned to two cores. The probe first finds where each supply's slew index ends, from AOI211xp5 A1 to Y at 23.04 fF, whose output slew at the heaviest load was the greatest in every library of the release then (section 4.2 gives the present ones). It gives the release's 1810.2 ps at 0.50 V and 905.1 ps at 0.70 V, and 1280 ps at 0.63 V and 452.5 ps at 0.77 V, whose corners have no library yet. It then runs NAND2xp5 A to Y at 5 ps, at 452.5 ps and at that last slew, each slew row a deck of its own, with 0.36 and 23.04 fF, at each supply at the conditions of its corner, for four shares and for half of each (share, floor and ceiling all halved). The table gives the largest delay change from halving, as a share of the allowed change.
 
 .. list-table::
    :header-rows: 1
@@ -320,9 +320,9 @@ The share was chosen by measurement with ``tests/cases/probes/step_share.sh``, r
 
 The first version of the rule took the time scale from the output slews of the windows' estimate, the neighbour's scaled by the load step, which doubles a light load's slew. With the decks of commit 6ca8b9f the same probe found 219 delays past the halving rule, by up to 184.4% of the allowed change (NOR2xp33 A to Y rise at 905.1 ps and 0.72 fF), 126 of them at 0.72 fF. The deck therefore takes the neighbour's slews as measured. In the rule's run of that library every output slew grows with the load, and only 44 first-column slews fall below the row before, by at most 0.5% and only at 10 and 20 ps, where the step is the floor. The neighbour's slews are thus no longer than the point's own where the share sets the step.
 
-The pin capacitance, loads and chain decks keep a fixed maximum step at the rule's floor, 2 ps. Their input slews are 5 to 20 ps, where the rule gives the floor anyway. The fan-out decks keep their own 0.5 ps (``[fanout] max_step_ps``, section 7.6), and ``decks/vth.sp`` is a DC sweep. The text of every table deck changed with the rule, so the first run after the change is cold for every arc deck (the tables, the derate check and the second route), while the pin capacitance, loads, chain and fan-out decks keep their text and their cache entries.
+The pin capacitance, loads and chain decks keep a fixed maximum step at the rule's floor, 2 ps. Their input slews are 5 to 20 ps, where the rule gives the floor anyway. The fan-out decks keep their own 0.5 ps (``[fanout] max_step_ps``, section 7.6), and ``decks/vth.sp`` is a DC sweep. The text of every table deck changed with the rule, so the first run after the change is cold for every arc deck (the tables, the derate check and the second route), while the pin capacitance, loads, chain and fan-out decks kept their text and their cache entries.
 
-ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at 6.325 ns, again the start of the falling input, under both option sets, and ran through at a tenth of the maximum step. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5`` and a tenth of the point's maximum step, as signoff runs its own a second time with looser options and a shorter step, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
+ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. In the sequence deck ``decks/arc.sp``, MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at 6.325 ns, again the start of the falling input, under both option sets, and ran through at a tenth of the maximum step. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5`` and a tenth of the point's maximum step, as signoff runs its own a second time with looser options and a shorter step, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
 
 A run in which ngspice notes that it started a transient operating point, because no direct method found the operating point, fails with the cell, state and point named.
 
@@ -650,7 +650,7 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the libraries of the release run of commit b8e57af. The greatest slew at the heaviest load is AOI211xp5's A1 to Y rise in every library except L's fresh and aged libraries at 0.70 V, where NOR2xp33's B to Y rise lies 1.6 ps and 1.1 ps above it (section 4.2).
+In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the libraries of the release run of commit b8e57af. The greatest slew at the heaviest load is AOI211xp5's A1 to Y rise in every library except L's three libraries at 0.70 V, where NOR2xp33's B to Y rise lies 0.5 ps (ref_tt_0p70v_25c), 1.6 ps (fresh) and 1.1 ps (aged) above it (section 4.2).
 
 .. list-table::
    :header-rows: 1
@@ -1272,7 +1272,7 @@ In every flavour the check misses, and FAx1 stays out. CON is within 10% in ever
 
 The figures are from the release run of commit b8e57af (section 7.2), which ``reports/unequal-loads.ref_tt_0p70v_25c.md`` names. Its candidates come from ``decks/arc_op.sp`` with the learning run of section 4.1, and its transistor-level runs from ``decks/loads_op.sp``, each input edge from its operating point.
 
-At the operating point, aged_tt_0p50v_100c, ``make release`` also builds FAx1_R's candidate, ``build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib``, from its aged netlist and without derates, because no fresh FAx1 library is built at 0.50 V. The check there simulates the aged netlist on which the candidate was characterised, ``build/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp``, which is also the file that signoff simulates through its ``netlist`` key, and OpenSTA reads the aged candidate. A missing netlist or library fails with its path, and so does a netlist with no ``VAGE_`` source. A miss passes only while FAx1_R's row stands in ``signoff/pending`` and the written library of that corner, ``build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib``, leaves FAx1 out. The report names the corner and the aged netlist. The loads decks there start from a window of 2 ns instead of 500 ps (``first_window_ps_at`` in ``config/asap7.toml``). With 46.08 fF on both outputs SN was still 7.6 mV short of the supply after 4 ns, the last window that four tries reach from 500 ps, and it settled within 1% only in the 8 ns window. The reference corner keeps its decks unchanged. FAx1 is built at no other 100 C corner while it misses, because a check of every flavour at every corner would add about four hours to the release for a cell that is left out (design review U5).
+At the operating point, aged_tt_0p50v_100c, ``make release`` also builds FAx1_R's candidate, ``build/candidates/aged_tt_0p50v_100c/R/epoch_arcs_FAx1_R_aged_tt_0p50v_100c.lib``, from its aged netlist and without derates, because no fresh FAx1 library is built at 0.50 V. The check there simulates the aged netlist on which the candidate was characterised, ``build/netlists/aged_tt_0p50v_100c/FAx1_ASAP7_75t_R.sp``, which is also the file that signoff simulates through its ``netlist`` key, and OpenSTA reads the aged candidate. A missing netlist or library fails with its path, and so does a netlist with no ``VAGE_`` source. A miss passes only while FAx1_R's row stands in ``signoff/pending`` and the written library of that corner, ``build/lib/aged_tt_0p50v_100c/epoch_arcs_R_aged_tt_0p50v_100c.lib``, leaves FAx1 out. The report names the corner and the aged netlist. The loads decks there start from a window of 2 ns instead of 500 ps (``first_window_ps_at`` in ``config/asap7.toml``). With 46.08 fF on both outputs SN was still 7.6 mV short of the supply after 4 ns, the last window that four tries reach from 500 ps, and it settled within 1% only in the 8 ns window; that was measured on the sequence deck ``decks/loads.sp`` and was not repeated on ``decks/loads_op.sp``. The reference corner keeps its decks unchanged. FAx1 is built at no other 100 C corner while it misses, because a check of every flavour at every corner would add about four hours to the release for a cell that is left out (design review U5).
 
 At the operating point the check misses as it does at 25 C, and by more. In the release run of commit b8e57af, 24 of the 48 cases lie past 10%, all of them on SN. The worst is +241.03%, CI falling with A=0 and B=1, CON at 0.72 fF and SN at 46.08 fF, where SN falls in 649.50 ps in ngspice and in 2215.00 ps in OpenSTA, and with the loads exchanged -92.28% (CI falling, A=1 B=0: 1135.81 against 87.66 ps). CON stays within 0.89% in every case, and every error of the equal-load second simulation prints as 0.00%. The candidate itself signs off (``fax1-candidate-aged-R``, section 7.2), so its tables hold at equal loads; it is SN's dependence on CON's load that no form of the library can carry.
 
@@ -2000,7 +2000,7 @@ Both of the paper's tendencies hold for every ring in every flavour at both supp
 
 The ASAP7 kit has no tri-state inverter, so the paper's fourth ring (TSI) is absent. The command searches for one and fails if it finds one. The kit netlists of the set's flavours hold 208 cell subcircuits each besides the parasitic ``PM_`` ones, and none is named with tri, tinv, tbuf or hiz. The configured Liberty files (INVBUF, SIMPLE and AO at TT) carry no ``three_state`` attribute. A wider search of every TT Liberty file of the kit's NLDM folder found no ``three_state`` attribute and no ``inout`` pin.
 
-CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 28 s cold on two cores in the CI run of commit b8e57af (section 8). R's whole matrix of 78 decks took 3 min 21 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``), and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's slowest runs leave about 7 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
+CI runs the rings of R at TT at both supplies, with both library comparisons, 18 decks in 28 s cold on two cores in the CI run of commit b8e57af (section 8). R's whole matrix of 78 decks took 3 min 21 s cold on two cores (``epoch-arcs rings`` on a build folder with no cache, the tree of commit 97764c0, ``taskset -c 4,5``), and 4 min 6 s in an earlier cold run of the deck without ``noinit``, which gives the same figures. CI's runs on a slower machine have taken up to 46 of their 60 minutes (section 8), so FF and SS run only under ``make release``, in every flavour (``reports/rings.md``). The unit tests cover the duties of the tied devices and the shifts against hand figures (R at duty 0.5 after 1e8 s, 7.150% of 257.611 mV; continuous stress 8.258%; the IDM factor of 3), a tied pin that the cell lacks or that stops the ring, the deck's five stages on their ring nets with the tied pin on its rail, the step halved, the reader on a missing, repeated, out-of-range, backward or garbled crossing, a stalled ring, an ngspice error and a short swing, the library ring on a made-up library whose tables differ in every entry (off the grid in both axes in the last and in the first interval, against hand calculations of 198.2143 and 100.8657 ps), a missing library, cell, pin or table, both gates just inside and just past each side, the worst gate and both tendencies with unequal values in both orders.
 
 7.8 Guardband comparison
 ------------------------
