@@ -77,6 +77,7 @@ release: setup
 	    --run "$(RUN)" --output reports/unequal-loads.$(OPERATING).md
 	signoff run signoff/fax1-candidate-aged.toml
 	$(BIN) --config $(SKY130) release
+	$(BIN) --config $(SKY130) map --release --pending signoff/pending --run "$(RUN)" --output reports/mapping.sky130.md
 	signoff run signoff/sky130-release.toml
 	for corner in $(SKY130_CORNERS); do \
 	    $(BIN) --config $(SKY130) signoff-report build/signoff/sky130-release --corner $$corner \

@@ -569,10 +569,10 @@ TEST(SampleConfigs, ProjectFilesAgree) {
                                                 {root + "sample-aged.toml", root + "sample-ss-aged.toml"});
     EXPECT_EQ(format_release_configs(agreements),
               "sample-fresh R: 3 corners, 8 cells, agrees\n"
-              "sample-ss-fresh R: 1 corner, 3 cells, agrees\n"
+              "sample-ss-fresh R: 1 corner, 4 cells, agrees\n"
               "fresh corners (sample-fresh, sample-ss-fresh) R: 4 corners, 8 cells, agrees\n"
               "sample-aged R: 2 corners, 6 cells, agrees\n"
-              "sample-ss-aged R: 2 corners, 3 cells, agrees\n"
+              "sample-ss-aged R: 2 corners, 4 cells, agrees\n"
               "aged corners (sample-aged, sample-ss-aged) R: 4 corners, 6 cells, agrees\n");
 }
 

@@ -133,7 +133,7 @@ TEST(Sky130Config, KitCellsCornersAndSets) {
 
     // the CI slice and the release, in the kit's one unnamed flavour
     EXPECT_EQ(config.sample.flavours, std::vector<std::string>{""});
-    EXPECT_EQ(config.sample.cells, std::vector<std::string>{"sky130_fd_sc_hd__inv_1"});
+    EXPECT_EQ(config.sample.cells, (std::vector<std::string>{"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"}));
     EXPECT_EQ(config.sample.corners, std::vector<std::string>{"ref_tt_1p80v_25c"});
     EXPECT_EQ(config.release.cells, config.cells);
     EXPECT_EQ(config.release.corners, (std::vector<std::string>{"ref_tt_1p80v_25c", "fresh_tt_1p80v_100c"}));

@@ -754,6 +754,21 @@ int main(int argc, char** argv) {
                                                              library_target(paths, each_flavour, each_corner))
                                   << std::endl;
                     }
+
+                    // a derate that misses at the unseen points leaves the library before it is used
+                    for (const std::string& each_corner : group) {
+                        if (config.corner(each_corner).age != "aged") continue;
+                        DerateReport report = derate_check_stage(config, set, paths, each_flavour, each_corner);
+                        settle_dropped(config, set, paths, each_flavour, report, {}, false);
+                        int missed = 0;
+                        for (const EdgeCheck& edge : report.edges) {
+                            if (edge.pass()) continue;
+                            std::cout << "  " << edge.key << ": misses at the unseen points, left out of the library" << std::endl;
+                            ++missed;
+                        }
+                        std::cout << "derates " << each_flavour << " " << each_corner << ": " << missed << " of " << report.edges.size()
+                                  << " left out" << std::endl;
+                    }
                 }
             }
             // cells kept out of the libraries, each in a library of its own
