@@ -683,7 +683,7 @@ IDM at FF ages the most, three times the TT shift (66.786 mV in R). In the libra
 
 Every aged timing group (each state's group and the default group) carries, for each output edge, a factor k and a slew term c, so that aged = k x fresh + c x slew. Both are fitted by Eigen least squares over every grid point of the fresh twin's and the aged table, each point weighted by 1 / max(5% of the aged delay, 2 ps), the check's own measure. The single factor (c = 0) is fitted the same way and written beside the pair. The aged library declares ``aged_cell_rise_derate``, ``aged_cell_rise_slew_term``, ``aged_cell_rise_scalar_derate`` and the three fall attributes with ``define`` and writes them in each timing group, and ``<library>.derates.csv`` beside it lists every pair with its worst weighted residual on the grid. The default group's fit uses the slowest state at each point of both tables.
 
-``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
+``epoch-arcs derate-check`` writes the aged library, reads the derates back from it and the fresh tables from the written fresh twin, and runs every arc state on the aged netlist at the geometric middle of every interval of its table, points that the fit never saw: in R 9 x 6 = 54 per table at 0.70 V and 11 x 6 = 66 at 0.50 V, fewer in L and SL, whose indices are shorter. The middles run in swept decks of whole slew rows up to the pool's 64 points, as the tables do, each cached on its own (design review U3), so a 0.50 V table takes a deck of ten rows and one of a single row. At each point the fresh table, interpolated bilinearly and derated, must lie within 5% or 2 ps, whichever is larger, of the direct aged run. A derate that misses is dropped (``build/derates/<corner>/dropped.json``), the library is written again without it, and the group and edge stand in ``signoff/pending`` by name with their measured error. ``epoch-arcs sample`` and ``release`` run this check on each aged library as soon as they have written it and its fresh twin, so the libraries of the main job carry no derate that misses. CI and ``make release`` then run ``derate-check --as-written``, which judges each library as the set command left it: a derate that misses and is still written fails, and nothing is dropped. The check fails on a miss that is not listed, on a listed derate that passes, and on a written library whose derate attribute is missing or garbled. The middles are rounded to six significant digits, the precision with which ngspice prints a point back.
 
 In the release run of commit b8e57af (``reports/derates.md``, section 7.2) 66 of 70 groups and edges pass at each aged TT corner in every flavour, except R at 0.50 V, where 65 pass. The worst passing errors are -4.56% and -4.89% in R (0.70 and 0.50 V), -4.71% and -4.77% in L and -3.79% and -4.51% in SL. Four that miss at each corner and flavour, 24 in all, are the default groups of XOR2xp5, rise and fall of A to Y and B to Y, by 13.1% to 15.6% in R, 11.2% to 18.5% in L and 6.0% to 14.4% in SL. A default group takes the slower of the arc's two states at each point, and XOR2xp5's two states have slew terms of opposite sign (R, A to Y rise at 0.70 V: -0.0194 and +0.0178 ps/ps), while each state's own group passes. The 24 are dropped from the aged libraries and stand in ``signoff/pending`` with their errors (design review E2). The fifth in R at 0.50 V is NOR2xp33_R's B to Y rise, which misses by -5.26% at 1522.2 ps and 0.509 fF and is dropped and listed the same way (design review M1); its A to Y rise passes at -4.89%. The single factor, reported and not gated, is judged at the point where it lies furthest past the same bound (design review G6). Group by group, its worst error there runs from 8.6% to 32.4% (6.0 to 16.3 ps) in R at 0.70 V and from 4.3% to 28.4% (10.5 to 51.0 ps) at 0.50 V, and up to 24.74 ps in L and 12.25 ps in SL. At a slow ramp and a light load the aged delay can be a fraction of a picosecond, so a single factor's few picoseconds there read as hundreds of percent (INVx1_SL fall at 0.70 V: -1256.47%, 3.88 ps).
 
@@ -855,11 +855,11 @@ Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.to
      - SIGNOFF PASS
      - SIGNOFF PASS
 
-The sample also holds a slice of the slow corner: INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. These are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route run at each of the sample's four aged corners. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
+The sample also holds a slice of the slow corner: INVx8, NAND4xp25, MAJIxp5 and NAND2xp5 in R at ref_ss_0p63v_100c and aged under each model at hdm_ss_0p63v_100c and idm_ss_0p63v_100c. The first three are the cells of the CI chain, so CI times that chain at SS under both models beside its fresh twin and writes the guardband comparison at TT and SS (section 7.8), and NAND2xp5 lets ABC map onto the slice's libraries (section 7.5). The derate check covers the two slow aged corners with the two TT ones. Two more configurations sign the slice off. ``signoff run signoff/sample-ss-fresh.toml`` compares ref_ss_0p63v_100c with the kit's SS tables on the kit's netlists, and ``signoff run signoff/sample-ss-aged.toml`` signs off both aged corners on their aged netlists, each with its ``unlike_kit`` reason. Neither declares a planted fault; the ageing faults and the exchanged degradation factors stay in ``signoff/sample-aged.toml``. In CI the pairing check and the second route run at each of the sample's four aged corners. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone, to keep CI within its 60 minutes (section 8).
 
 After the derate check, CI runs ``epoch-arcs settled-points`` on the cases of ``tests/cases/settled_points.toml``, MAJIxp5_R B to Y with A = 0 and C = 1 at three points of aged_tt_0p50v_100c (7.5 ps and 0.54 fF, the grid point 5 ps and 0.36 fF, and 7.5 ps and 2.16 fF), at 120 ps and 0.54 fF at hdm_ss_0p63v_100c and at 7.5 ps and 0.54 fF at fresh_tt_0p50v_100c. Each case runs the cell from the operating point of each input level (``decks/loads_op.sp`` at a 0.25 ps maximum step) and holds the library's table, and at an aged corner the derates on the fresh twin's table, to 5% or 2 ps on both output edges. In the CI run of commit b8e57af every one of the ten edges passed. The library's largest error was -1.82% (43.45 against 44.25 ps, Y fall at hdm_ss_0p63v_100c) and the derates' -2.86% at the same point. ``make release`` runs the same cases on the release's libraries.
 
-The sample of ``config/sky130.toml`` is sky130_fd_sc_hd__inv_1 fresh at ref_tt_1p80v_25c, which ``make sample`` builds after the ASAP7 sample. ``signoff run signoff/sky130-sample.toml`` signs it off with kit ``sky130hd`` and compares it with the kit's ``tt_025C_1v80`` tables, CI writes its report to ``build/reports/sky130-sample.ref_tt_1p80v_25c.md``, and the second run from the cache covers it too. One cell keeps the slice short (section 8); the other eight and the 100 C corner run under ``make release`` (section 7.9).
+The sample of ``config/sky130.toml`` is sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 fresh at ref_tt_1p80v_25c, which ``make sample`` builds after the ASAP7 sample. ``signoff run signoff/sky130-sample.toml`` signs it off with kit ``sky130hd`` and compares it with the kit's ``tt_025C_1v80`` tables, CI maps the adder onto it (section 7.5) and writes its report to ``build/reports/sky130-sample.ref_tt_1p80v_25c.md``, and the second run from the cache covers it too. ABC maps onto no library of fewer than three cell classes, so the slice holds the two gates beside the inverter and no more (section 8); the other six cells and the 100 C corner run under ``make release`` (section 7.9).
 
 CI prints ``epoch-arcs signoff-report`` for the reference corner and the four 100 C corners of the sample, and writes it for the three slow corners (``build/reports/sample-ss-fresh.ref_ss_0p63v_100c.md`` and ``build/reports/sample-ss-aged.<corner>.md``). The committed reports of each corner's worst arcs errors come from the release, whose libraries hold the same eight cells at every corner in every flavour (section 7.2).
 

@@ -650,3 +650,21 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
      - low
      - Fixed. Each entry carries the error that its printed digits can hide, and signoff's median must lie between the medians of every entry moved down and up by it, widened by half of the fourth digit. The bound follows the CSV's digits, so a CSV with more digits gets a tighter one.
      - ``SignoffReport.RoundingOfThePrintedDigits``, ``SignoffReport.MedianPerFlavourAndOverAll`` (inside at 3.00015% and 2.99985%, refused at 3.00016% and 2.99984%).
+
+15 Findings of the review after the second kit
+==============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - case
+     - severity
+     - status and fix
+     - covered by
+   * - Z1
+     - ``make sample`` wrote NOR2xp33_R's missing B to Y rise derate; ABC mapped nothing onto the slow-corner libraries.
+     - low
+     - Fixed. ``sample`` drops missing derates; the slices gained NAND2xp5, nand2_1 and nor2_1.
+     - ``derate-check --as-written``, ``map`` of every library.

@@ -8,11 +8,11 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 
 | command | does |
 | --- | --- |
-| `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the eight R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at the two aged corners, with a derate pair per aged timing group and edge, and INVx8, NAND4xp25 and MAJIxp5 at the kit's slow corner, fresh (ref_ss_0p63v_100c) and ten years aged under each degradation model (hdm_ss_0p63v_100c, idm_ss_0p63v_100c)), and sky130_fd_sc_hd__inv_1 fresh at ref_tt_1p80v_25c (`config/sky130.toml`) |
+| `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the eight R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at the two aged corners, with a derate pair per aged timing group and edge (a derate that misses at the unseen points left out), and INVx8, NAND4xp25, MAJIxp5 and NAND2xp5 at the kit's slow corner, fresh (ref_ss_0p63v_100c) and ten years aged under each degradation model (hdm_ss_0p63v_100c, idm_ss_0p63v_100c)), and sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 fresh at ref_tt_1p80v_25c (`config/sky130.toml`) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check with `reports/derates.md`, the settled-point cases, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`); then the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, signed off against the kit's `tt_025C_1v80` and `tt_100C_1v80` tables (`signoff/sky130-release.toml`, `reports/sky130-release.<corner>.md`) and fa_1 at unequal loads at both corners (`reports/unequal-loads.sky130.<corner>.md`). |
+| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check of the libraries as written with `reports/derates.md`, the settled-point cases, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every library of the release and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`); then the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, the adder mapped onto both (`reports/mapping.sky130.md`), signed off against the kit's `tt_025C_1v80` and `tt_100C_1v80` tables (`signoff/sky130-release.toml`, `reports/sky130-release.<corner>.md`) and fa_1 at unequal loads at both corners (`reports/unequal-loads.sky130.<corner>.md`). |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit and the sky130_fd_sc_hd cells with theirs, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of the aged netlists' sources with a table of gate-low states read off the netlist and the DELVTRAND second route at each aged corner of the sample, checks every derate at unseen points, runs the settled-point cases of `tests/cases/settled_points.toml` from the operating point, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto the R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, signs off sky130_fd_sc_hd__inv_1 at ref_tt_1p80v_25c against the kit's tables, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit and the sky130_fd_sc_hd cells with theirs, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of the aged netlists' sources with a table of gate-low states read off the netlist and the DELVTRAND second route at each aged corner of the sample, checks every derate at unseen points, runs the settled-point cases of `tests/cases/settled_points.toml` from the operating point, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto every library that the sample writes, sky130's included, and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, signs off sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 at ref_tt_1p80v_25c against the kit's tables, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -49,14 +49,14 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs second-route --table FILE [--release] [--corner C] [--probabilities FILE ...] [--output FILE --run TEXT]` | one arc of every cell of the sample (or with `--release`, the release set) in each flavour, with the candidates built at the corner, at one grid point, aged through the gate-series sources and through `DELVTRAND`, 0.5%, and each flavour's aged INVx8 rising slower than fresh |
 | `epoch-arcs characterise --flavour F --corner C` | tables through the pool, to `build/tables/` |
 | `epoch-arcs benchmark-decks --cell C --arc A->Y --corner K [--flavour F] --output FOLDER` | for the first state of one arc, on the index of the cell's characterised table at the corner: the table's first deck as characterise splits it by slew rows (up to 64 points), filled as characterise fills it, one deck a point from the same template, each starting its windows from the table's figures at its point, the first point's deck cut to the model load (`load.sp`), the workers' `.spiceinit` and an index of the decks (`decks.txt`); `scripts/benchmark-sky130.sh` runs the table deck against one ngspice process a point and times both sides (datasheet section 5.1.2) |
-| `epoch-arcs derate-check [--corner C ...] [--release] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
+| `epoch-arcs derate-check [--corner C ...] [--release] [--as-written] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library (`sample` and `release` run the same check on each aged library as they write it), with `--as-written` a miss that the library still carries fails instead, and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
 | `epoch-arcs settled-points --cases FILE` | each `[[point]]` of the file (`tests/cases/settled_points.toml`): one arc state of a written library at one slew and load, run in ngspice on the corner's simulated netlist with each input edge from the cell's operating point (`decks/loads_op.sp`, 0.25 ps maximum step), against the library's table read bilinearly and, at an aged corner, the derates on the fresh twin's table, 5% or 2 ps on both output edges; fails on a miss, on a missing library, cell, state or table, and on a derate missing from the library that its check did not drop |
 | `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `<library>.derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
 | `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
 | `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours; the corners of one process, supply and temperature are characterised in the same rounds, so that they share one slew index |
 | `epoch-arcs release-configs [--fresh FILE ...] [--aged FILE ...] [--candidates FILE ...] [--sample-fresh FILE ...] [--sample-aged FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml`, `signoff/release-corners-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-aged.toml` for each flavour: every fresh release corner in exactly one fresh configuration and every aged one in exactly one aged configuration, the library that the project writes at each, the corner's process, vdd and temp (a `nom_voltage` supply read from the header of its own process), the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; and `[sample]` against `signoff/sample-fresh.toml`, `signoff/sample-ss-fresh.toml`, `signoff/sample-aged.toml` and `signoff/sample-ss-aged.toml` by the same rules, read for R, with each configuration listing the cells that `[sample.cells_at]` builds at its corners; any disagreement fails |
 | `epoch-arcs chain [--release] --reports FOLDER --run TEXT` | the chain of `[chain]` in `config/asap7.toml` for the sample (or with `--release`, the release) at each of its flavours and aged corners: ngspice on the aged netlists (`decks/chain.sp`) against OpenSTA with the aged library, the chain's Verilog and SPEF (`sta/chain.tcl`), 10% of the path delay on each input edge; the SDF that OpenSTA writes is read back in a fresh run and must give the same arrivals within its printed precision; the fresh library alone, under one flat derate and under each arc's own single factors is reported beside it, and so is the same chain on the fresh netlists at the fresh twin (the fresh corner of the same process, supply and temperature) in ngspice and on the fresh library, with the degradation of the path and of each stage, in `FOLDER/chain.<corner>.md`. Where the set's corners include the degradation models, `FOLDER/guardband.md` gives the path degradation under HDM and IDM at FF, TT (`typical_corner` of `[chain]`) and SS, IDM's over HDM's beside the guardband paper's ratio, and for each stage edge the model that makes it slower (equal within `same_within_ps`); not gated. The command fails on a miss, an OpenSTA warning, a missing stage or SPEF net, an unparsed line, and on a set whose process corner has one model without the other |
-| `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto the written library of each flavour of the sample (or with `--release`, the release) at ref_tt_0p70v_25c and aged_tt_0p50v_100c, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
+| `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto every library that the sample (or with `--release`, the release) writes, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
 | `epoch-arcs fanout [--release] --output FILE --run TEXT` | INVx8 driving 2, 4 and 8 INVx8 inputs (`decks/fanout.sp`) in every flavour of the sample (or with `--release`, the release) at both 100 C supplies, fresh on the prepared netlist and aged on the aged netlist. The report sets the rise and fall delays and their aged change beside the same delays read from the written libraries at 20 ps and the loads' summed `rise_capacitance` or `fall_capacitance`, and says whether each trend runs the way of the routing-structure paper's. It is not gated and fails only when a run or lookup cannot be made |
 | `epoch-arcs rings [--release] --output FILE --run TEXT` | five-stage ring oscillators of INVx1, NAND2xp5 with B tied high and NOR2xp33 with B tied low (`decks/ring.sp`, `[rings]` in `config/asap7.toml`), with 1 fF on each ring net, fresh and aged under HDM and IDM after 1e8 s and ten years at both 100 C supplies; the sample runs R at TT, and `--release` every flavour at TT, FF and SS. Each PMOS is aged from its own duty in the ring. The report sets the frequencies and losses beside the guardband paper's Table II and says whether its two tendencies hold. It fails unless each fresh TT ring computed from the written fresh library is within 10% of the transistor ring's frequency and the ten-year TT loss from the aged library within a third of the transistor ring's loss, and on a ring that does not oscillate or an unparsed line |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
@@ -67,7 +67,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 
 The comparison with the kit reads the shipped Liberty for pins, output functions, arcs, `when` groups and timing senses. Functions and conditions are compared as truth tables over the cell's inputs. The differences that are known and accepted stand with their reasons in `tests/cases/kit_differences.toml`, and the command fails on any other difference and on an entry that no compared cell gives.
 
-The second kit, sky130_fd_sc_hd, is described by `config/sky130.toml`, and the commands below take it with `--config config/sky130.toml` and no `--flavour`: `discover` and `compare-kit` run on its nine cells (full names, no flavours) against `sky130_fd_sc_hd__tt_025C_1v80.lib`, with its accepted differences in `tests/cases/sky130_kit_differences.toml`; `threshold` sweeps its `sky130_fd_pr__pfet_01v8_hvt` in the five sections of `[threshold]`; `sample` builds inv_1 at ref_tt_1p80v_25c and `release` the nine cells at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, written to `build/lib/<corner>/epoch_arcs_sky130_fd_sc_hd_<corner>.lib`; `unequal-loads --corner C` times fa_1 at unequal loads in that library. Its decks load the kit's combined models by section once a deck and, as ASAP7's do, run each input edge from its own operating point (`decks/arc_op.sp`). The ageing commands (`age`, `pairing`, `second-route`, `derate-check`) and `chain`, `map`, `fanout` and `rings` serve ASAP7 alone so far; sky130's ageing, its lower supply and its process corners stand in `signoff/pending`.
+The second kit, sky130_fd_sc_hd, is described by `config/sky130.toml`, and the commands below take it with `--config config/sky130.toml` and no `--flavour`: `discover` and `compare-kit` run on its nine cells (full names, no flavours) against `sky130_fd_sc_hd__tt_025C_1v80.lib`, with its accepted differences in `tests/cases/sky130_kit_differences.toml`; `threshold` sweeps its `sky130_fd_pr__pfet_01v8_hvt` in the five sections of `[threshold]`; `sample` builds inv_1, nand2_1 and nor2_1 at ref_tt_1p80v_25c and `release` the nine cells at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, written to `build/lib/<corner>/epoch_arcs_sky130_fd_sc_hd_<corner>.lib`; `unequal-loads --corner C` times fa_1 at unequal loads in that library, and `map` maps the adder onto every library of the set. Its decks load the kit's combined models by section once a deck and, as ASAP7's do, run each input edge from its own operating point (`decks/arc_op.sp`). The ageing commands (`age`, `pairing`, `second-route`, `derate-check`) and `chain`, `fanout` and `rings` serve ASAP7 alone so far; sky130's ageing, its lower supply and its process corners stand in `signoff/pending`.
 
 ## 4 Layout
 
