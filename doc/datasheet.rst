@@ -828,7 +828,7 @@ A run that fails any check is not stored.
 7.1 The CI sample
 -----------------
 
-Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the eight R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults, the exchanged-derates fault and the exchanged degradation factors. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of commit b8e57af on a clean clone (2026-12-22).
+Two configurations sign off the CI sample. ``signoff run signoff/sample-fresh.toml`` takes the eight R cells at ref_tt_0p70v_25c, fresh_tt_0p70v_100c and fresh_tt_0p50v_100c on the kit's netlists, with the MAJIxp5 side-input fault. ``signoff run signoff/sample-aged.toml`` takes INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at aged_tt_0p70v_100c and aged_tt_0p50v_100c on the aged netlists of section 5.4, with the four ageing faults, the exchanged-derates fault and the exchanged degradation factors. The kit ships no tables at 100 C, so signoff compares only the reference corner with the kit, and the aged corners give their reason by ``unlike_kit``. The figures below are from the CI run of commit 7dd016d on a clean clone (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -874,7 +874,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 7.2 The release
 ---------------
 
-``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour against the report of the doubled grid (``reports/derates.md``), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every flavour's library at ref_tt_0p70v_25c and aged_tt_0p50v_100c (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
+``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour, on the libraries as written, against the report of the doubled grid (``reports/derates.md``), the settled points (section 7.1), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every library of the release (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
 The committed reports come from the release run of commit b8e57af (2026-12-22). Its characterisation ran cold as ``epoch-arcs release`` with six workers (a copy of ``config/asap7.toml`` with ``workers = 6``) on cores 2 to 7, in a clone whose decks and configuration equal those of b8e57af, and took 2156.6 s. ``epoch-arcs release --require-hits`` at b8e57af then took every deck from the cache. The steps of ``make release`` after it were run in parts and in that order in the same build folder, with six workers for the pooled steps, and the target was not run as one command. The sky130 steps were not run, because sky130's decks, libraries and reports do not change (section 7.9). The derate check failed once, on a miss that ``signoff/pending`` did not yet list (XOR2xp5_R A to Y fall with B = 0 at idm_ff_0p77v_0c, -5.38%). That row now stands in ``signoff/pending`` with every other derate row, and the check, run again on the same cache, passed at every corner in every flavour. Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
 
@@ -1630,7 +1630,7 @@ In the CI run of commit b8e57af (section 8) the CI chain passed at all four corn
 
 The command fails when the proof finds a difference, and also when the check cannot run: Yosys cannot be started or stops, Yosys or OpenSTA warns, a file is missing, a cell count, proof line or verdict is missing or garbled, the mapped netlist holds a cell that the library lacks, or an output has no path. A mapping that ABC cannot make fails unless, with ``--pending``, it stands in ``signoff/pending`` as ``epoch-arcs:mapping:<flavour>/<corner>`` with ABC's message in its reason; a row for a mapping that is made and proved fails, and so does a row that names no library of the sample or the release. When ABC stops on a signal it leaves no error line of its own, and Yosys's line ("ABC failed with status B") is then taken as its message (design review M3).
 
-CI maps onto the sample's R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c, and ``make release`` onto every flavour of the release at both corners, writing ``reports/mapping.md``. The table gives the sample's mappings from the CI run and the release's from the release run, both of commit b8e57af (section 8 and ``reports/mapping.md``); the check took 1 s in CI. Every proof ended equal, and every longest path ends at parity, from b[0] in R and from a[0] in L and SL. The sample's aged library holds no XOR2xp5, so ABC builds the exclusive ORs there from NAND2xp5 and NOR2xp33.
+CI maps onto every library that the sample writes, the eight R libraries and the sky130 one, and ``make release`` onto the 33 libraries of the release and the two of the sky130 release, writing ``reports/mapping.md`` and ``reports/mapping.sky130.md``. The mapping check fails on any library that it cannot map unless that library stands in the open items, and none does. The table gives the sample's mappings from the CI run of commit 7dd016d (the ASAP7 libraries 3 s, the sky130 one under 1 s). Every proof ended equal. The sample's aged libraries hold no XOR2xp5, so ABC builds the exclusive ORs there from NAND2xp5 and NOR2xp33, and the slow-corner libraries hold INVx8, NAND4xp25, MAJIxp5 and NAND2xp5 alone (section 7.1), which take 55 cells.
 
 .. list-table::
    :header-rows: 1
@@ -1643,34 +1643,40 @@ CI maps onto the sample's R libraries at ref_tt_0p70v_25c and aged_tt_0p50v_100c
      - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
      - 2.1578
      - 211.20 ps
+   * - sample, R at fresh_tt_0p70v_100c
+     - 34: INVx1 9, MAJIxp5 3, NAND2xp5 10, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
+     - 2.7410
+     - 218.77 ps
+   * - sample, R at aged_tt_0p70v_100c
+     - 60: INVx1 16, MAJIxp5 4, NAND2xp5 25, NAND4xp25 2, NOR2xp33 13
+     - 3.4992
+     - 234.35 ps
+   * - sample, R at fresh_tt_0p50v_100c
+     - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
+     - 2.1578
+     - 438.65 ps
    * - sample, R at aged_tt_0p50v_100c
      - 68: INVx1 16, MAJIxp5 4, NAND2xp5 25, NAND4xp25 2, NOR2xp33 21
      - 3.9658
      - 492.07 ps
-   * - release, R at ref_tt_0p70v_25c
-     - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
-     - 2.1578
-     - 211.20 ps
-   * - release, R at aged_tt_0p50v_100c
-     - 22: INVx1 7, MAJIxp5 4, XOR2xp5 11
-     - 2.1578
-     - 489.52 ps
-   * - release, L at ref_tt_0p70v_25c
-     - 32: INVx1 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
-     - 2.7410
-     - 161.55 ps
-   * - release, L at aged_tt_0p50v_100c
-     - 34: INVx1 9, MAJIxp5 3, NAND2xp5 10, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
-     - 2.7410
-     - 297.39 ps
-   * - release, SL at ref_tt_0p70v_25c
-     - 32: INVx1 9, MAJIxp5 4, NAND2xp5 6, NAND4xp25 1, NOR2xp33 1, XOR2xp5 11
-     - 2.7410
-     - 135.24 ps
-   * - release, SL at aged_tt_0p50v_100c
-     - 34: INVx1 9, MAJIxp5 3, NAND2xp5 10, NAND4xp25 1, NOR2xp33 1, XOR2xp5 10
-     - 2.7410
-     - 213.40 ps
+   * - sample, R at ref_ss_0p63v_100c
+     - 55: INVx8 18, MAJIxp5 4, NAND2xp5 31, NAND4xp25 2
+     - 5.0155
+     - 498.64 ps
+   * - sample, R at hdm_ss_0p63v_100c
+     - 55: INVx8 18, MAJIxp5 4, NAND2xp5 31, NAND4xp25 2
+     - 5.0155
+     - 534.42 ps
+   * - sample, R at idm_ss_0p63v_100c
+     - 55: INVx8 18, MAJIxp5 4, NAND2xp5 31, NAND4xp25 2
+     - 5.0155
+     - 508.78 ps
+   * - sample, sky130 at ref_tt_1p80v_25c
+     - 74: inv_1 20, nand2_1 34, nor2_1 20
+     - 277.7664
+     - 817.98 ps
+
+In the release (``epoch-arcs map --release`` at commit 7dd016d on the libraries of the release run of commit b8e57af, ``reports/mapping.md``) every one of the 33 mappings was made and proved equal: 22 to 34 cells over 2.1578 to 2.7410 um2, with longest paths from 102.46 ps (SL at ref_ff_0p77v_0c) to 489.52 ps (R at aged_tt_0p50v_100c), every one ending at parity. Section 7.9 gives the sky130 release's two.
 
 ABC warned on every library that it found no buffer cell, and the mapping needs none. The proof holds the mapping to the library's own functions, so a wrong ``function`` in a written library would pass it (design review M4); functions are checked against the kit by ``compare-kit`` (section 3.2) and by signoff's logic check.
 
@@ -2076,7 +2082,7 @@ Per stage, every rising stage output is slower under the model with the larger s
 7.9 sky130_fd_sc_hd libraries
 -----------------------------
 
-``make release`` builds the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c (``epoch-arcs --config config/sky130.toml release``), signs both libraries off with ``signoff run signoff/sky130-release.toml`` (kit ``sky130hd``), writes a report a corner (``reports/sky130-release.<corner>.md``) and times fa_1 at unequal loads at both corners (``reports/unequal-loads.sky130.<corner>.md``). The kit ships tables at both temperatures, so signoff compares each library with the kit's tables of its own corner, ``tt_025C_1v80`` and ``tt_100C_1v80``.
+``make release`` builds the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c (``epoch-arcs --config config/sky130.toml release``), signs both libraries off with ``signoff run signoff/sky130-release.toml`` (kit ``sky130hd``), writes a report a corner (``reports/sky130-release.<corner>.md``), times fa_1 at unequal loads at both corners (``reports/unequal-loads.sky130.<corner>.md``) and maps the adder onto both libraries (``reports/mapping.sky130.md``). The kit ships tables at both temperatures, so signoff compares each library with the kit's tables of its own corner, ``tt_025C_1v80`` and ``tt_100C_1v80``.
 
 The table gives the cold build of both libraries: ``taskset -c 4,5 epoch-arcs --config config/sky130.toml --build FOLDER release`` at commit ba3bd42 with the configuration's two workers and an empty cache, from 16:17 UTC on 2026-12-21, while other runs shared the machine's other cores. The whole command took 4732.5 s. Its libraries are byte for byte those of the six-worker build. A deck is one arc state's rows in up to 64 points or one pin in one side state, and points count table points and capacitance runs. Each library holds 46 arc states of 14 slews (the kit's 7, their middles and 2121.3 ps) and 7 loads. Each state's first 13 rows run in two decks (9 and 4 rows) and the last row, added once the first rows show the slew that it must cover, in a third, 138 decks in all, beside 102 capacitance decks.
 
@@ -2121,66 +2127,70 @@ The libraries are faster than the kit's tables: the signed median of (own - kit)
 
 fa_1's COUT and SUM each come from an inverter of their own, so neither output drives a gate inside the cell. The unequal-load check therefore runs every output's arcs (18 arc states) with one output at the last load index (156.565 fF) and the other at the first (0.5 fF), both ways round, and with both at each end (``[unequal_loads]`` of ``config/sky130.toml``, input slew 53.1 ps). Its decks run each input edge from its own operating point (``decks/loads_op.sp``), as the table decks do. At commit 971cbcc, on those libraries, every one of its 120 edges lay within the 10% bound at both corners: the worst was +5.29% at ref_tt_1p80v_25c and +5.12% at fresh_tt_1p80v_100c, both SUM rising after CIN falls with A = 1 and B = 0, COUT at 156.565 fF and SUM at 0.5 fF (ngspice 288.77 ps against OpenSTA's 304.04 ps at 25 C). The equal-load second simulations passed at 5% or 2 ps. fa_1 is therefore written into both libraries, and ``epoch-arcs unequal-loads --pending`` would fail if it were missing from them.
 
+The adder maps onto both libraries of the sky130 release (``epoch-arcs --config config/sky130.toml map --release`` at commit 7dd016d, ``reports/mapping.sky130.md``), on libraries built cold at that commit with six workers in 798.6 s. At ref_tt_1p80v_25c it took 45 cells (226.4672 um2) and at fresh_tt_1p80v_100c 41 cells (216.4576 um2), both proved equal to the RTL, with longest paths from carry_in to parity of 894.04 ps and 856.94 ps. ABC warned that it found no buffer cell and that fa_1 has two outputs, and used neither. CI maps onto the sample's library of inv_1, nand2_1 and nor2_1 (section 7.5).
+
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit b8e57af on a clean clone (2026-12-22), pinned with taskset to cores 0 and 1 while a release build used cores 2 to 7. It ended with exit 0 after 1653.9 s, 27.6 minutes. The CI run of commit f62f9fb, with the same steps but for the settled points and with ASAP7 on the sequence decks, took 2763 s on the machine of 2026-12-21, so a whole run moves by two thirds between machines. The CI run of 8fbb158, before the slow corner's slice, took 1936 s. The slice added about 290 s of characterisation (ref_ss_0p63v_100c 91.0 s and hdm_ss_0p63v_100c 101.0 s in the run of ebb2c02, three cells each), about 130 s of derate check at the two slow aged corners, 20 s of chains and fresh twin runs, 17 s of sign-off and, with the pairing check and the second route at all four aged corners, about 45 s there. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone: one flavour's six process-corner libraries took 1020 to 1310 s of cold characterisation (section 7.2) and the cold derate check of the four aged process corners 1594 s for three flavours, which would take this CI past its 60 minutes on this machine.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 7dd016d on a clean clone (2026-12-22), pinned with taskset to cores 0 and 1 while a sky130 release build used cores 2 to 7. It ended with exit 0 after 1500.9 s, 25.0 minutes; the run of commit b8e57af, which ran the derate check outside ``make sample`` and held three cells at the slow corner and one in the sky130 slice, took 1653.9 s beside the ASAP7 release build. The CI run of commit f62f9fb, with the same steps but for the settled points and with ASAP7 on the sequence decks, took 2763 s on the machine of 2026-12-21, so a whole run moves by two thirds between machines. The CI run of 8fbb158, before the slow corner's slice, took 1936 s. The slice added about 290 s of characterisation (ref_ss_0p63v_100c 91.0 s and hdm_ss_0p63v_100c 101.0 s in the run of ebb2c02, three cells each), about 130 s of derate check at the two slow aged corners, 20 s of chains and fresh twin runs, 17 s of sign-off and, with the pairing check and the second route at all four aged corners, about 45 s there. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone: one flavour's six process-corner libraries took 1020 to 1310 s of cold characterisation (section 7.2) and the cold derate check of the four aged process corners 1594 s for three flavours, which would take this CI past its 60 minutes on this machine.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time
-   * - set-up, build with a cold ccache, unit tests (569)
-     - 379 s
+   * - set-up, build with a cold ccache, unit tests (570)
+     - 316 s
    * - discovery, three flavours
-     - 4 s
+     - 3 s
    * - discovery against the kit, 27 cells, and sky130's nine
-     - 2 s
+     - 1 s
    * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
      - 1 s
    * - release, candidate and sample signoff configurations against the configuration
      - 2 s
-   * - characterise the sample (cold cache), with sky130_fd_sc_hd__inv_1
-     - 820 s
+   * - characterise the sample (cold cache) with its derate check, and the sky130 slice
+     - 961 s
    * - slew range of the eight libraries
      - 0 s
    * - ageing model and duties, with the degradation check
-     - 3 s
+     - 1 s
    * - aged netlist pairing at four aged corners, both probability sets
-     - 6 s
+     - 4 s
    * - second route at four aged corners, both probability sets
-     - 33 s
-   * - derates at unseen points, four aged corners
-     - 202 s
+     - 22 s
+   * - derates at unseen points as written, four aged corners (from the cache)
+     - 2 s
    * - settled points (``epoch-arcs settled-points``, five cases)
      - 3 s
    * - timed chain at four corners with the fresh twins, and the guardband report
-     - 12 s
-   * - mapping onto the libraries (two libraries)
-     - 1 s
+     - 10 s
+   * - mapping onto the eight libraries
+     - 3 s
+   * - mapping onto the sky130 library
+     - 0 s
    * - fan-out trend (twelve decks)
-     - 17 s
+     - 16 s
    * - ring oscillators, R at TT (18 decks)
      - 28 s
    * - signoff run signoff/sample-fresh.toml, with its fault
-     - 39 s
+     - 31 s
    * - signoff run signoff/sample-aged.toml, with six faults
-     - 56 s
+     - 49 s
    * - signoff run signoff/sample-ss-fresh.toml
-     - 6 s
+     - 4 s
    * - signoff run signoff/sample-ss-aged.toml
-     - 6 s
+     - 5 s
    * - signoff run signoff/sky130-sample.toml, with its fault
-     - 23 s
+     - 25 s
    * - reference, 100 C, slow corner and sky130 reports
      - 1 s
    * - second run from the cache, both kits
-     - 10 s
+     - 13 s
    * - open items
      - 0 s
 
-The sky130 slice adds sky130_fd_sc_hd__inv_1 at ref_tt_1p80v_25c to ``make sample``: 4 decks and 99 points in 35.3 s cold on two cores (``taskset -c 0,1 epoch-arcs --config config/sky130.toml --build FOLDER sample`` at commit 14d92da, 2026-12-21), then ``signoff run signoff/sky130-sample.toml`` with its planted fault, and the cached second run. The whole library of nine cells at both corners would add 4732.5 s (section 7.9), so it runs under ``make release``.
+The sky130 slice adds sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 at ref_tt_1p80v_25c to ``make sample``: 24 decks and 499 points in 75.1 s cold on two cores in the CI run of commit 7dd016d, then the mapping, ``signoff run signoff/sky130-sample.toml`` with its planted fault, and the cached second run. inv_1 alone took 4 decks and 99 points in 35.3 s (``taskset -c 0,1 epoch-arcs --config config/sky130.toml --build FOLDER sample`` at commit 14d92da, 2026-12-21), but ABC maps onto no library of fewer than three cell classes. The whole library of nine cells at both corners would add 4732.5 s on two cores (section 7.9), so it runs under ``make release``.
 
 The step times move with the machine's load: the same decks took 274.8 s and 320.1 s at ref_tt_0p70v_25c and 686.4 s and 618.9 s at fresh_tt_0p50v_100c in two CI runs on this machine beside other runs. The CI run of commit c5e5d9e, which still characterised FAx1_R's candidate, took about 3907 s: the candidate alone took 1279 s (66 decks, 1272 points), and its sign-off and unequal-load check another 54 s. FAx1's candidate is therefore built by ``make release`` alone (design review E1), and CI keeps the five R cells at the three fresh corners and three of them at the two aged ones.
 
