@@ -222,4 +222,20 @@ TEST(SettledStage, LibraryAgainstAHandFigureAndTheRunAgainstTheTableDeck) {
     EXPECT_EQ(edges[1].library_pass(), std::abs(edges[1].library - edges[1].ngspice) <= settled_bound(edges[1].ngspice));
 }
 
+// cases of two flavours at one corner each read their own flavour's kit file
+TEST(SettledStage, TwoFlavoursAtOneCorner) {
+    ScratchBuild build("settled-two-flavours");
+    discover_cell(build.config, build.paths, "NAND2xp5", "L");
+    write_file_atomic(build.library("ref_tt_0p70v_25c"), made_up_library);
+    std::string low = made_up_library;
+    low.replace(low.find("NAND2xp5_ASAP7_75t_R"), 20, "NAND2xp5_ASAP7_75t_L");
+    write_file_atomic(library_target(build.paths, "L", "ref_tt_0p70v_25c").path, low);
+    std::string text = std::string(one_point) + edited("flavour = \"R\"", "flavour = \"L\"");
+    std::vector<SettledEdge> edges = settled_points_stage(build.config, build.paths, read_settled_cases(text, "x.toml"));
+    ASSERT_EQ(edges.size(), 4u);
+    EXPECT_EQ(edges[0].point.flavour, "R");
+    EXPECT_EQ(edges[2].point.flavour, "L");
+    // the low threshold voltage flavour switches sooner
+    EXPECT_LT(edges[2].ngspice, edges[0].ngspice);
+}
 }  // namespace

@@ -94,22 +94,24 @@ std::vector<SettledEdge> settled_points_stage(const Config& config, const Paths&
     std::map<std::string, std::unique_ptr<LibraryFile>> libraries;
     std::vector<SettledEdge> out;
 
-    // one pool a corner, in the order the corners first appear
-    std::vector<std::string> corners;
-    for (const SettledCase& one : cases)
-        if (std::find(corners.begin(), corners.end(), one.corner) == corners.end()) corners.push_back(one.corner);
+    // one pool a corner and flavour, in the order they first appear
+    std::vector<std::pair<std::string, std::string>> groups;
+    for (const SettledCase& one : cases) {
+        std::pair<std::string, std::string> group{one.corner, one.flavour};
+        if (std::find(groups.begin(), groups.end(), group) == groups.end()) groups.push_back(group);
+    }
 
-    for (const std::string& corner_name : corners) {
+    for (const auto& [corner_name, flavour] : groups) {
         const Corner& corner = config.corner(corner_name);
         bool aged = corner.age == "aged";
         std::vector<const SettledCase*> at_corner;
         for (const SettledCase& one : cases)
-            if (one.corner == corner_name) at_corner.push_back(&one);
+            if (one.corner == corner_name && one.flavour == flavour) at_corner.push_back(&one);
 
         std::set<std::string> names;
         for (const SettledCase* one : at_corner) names.insert(cell_name(config, one->cell, one->flavour));
-        // the kit's header gives units and thresholds; every case of a corner shares it
-        KitLibrary kit = corner_kit(config, at_corner.front()->flavour, corner_name, names);
+        // the kit's header gives units and thresholds
+        KitLibrary kit = corner_kit(config, flavour, corner_name, names);
         DeckContext context = deck_context(config, paths, corner_name, kit);
         context.edges_from_operating_point = true;
         context.max_step = settled_max_step;
