@@ -52,7 +52,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs derate-check [--corner C ...] [--release] [--as-written] [--pending FILE] [--before REPORT] [--output FILE --run TEXT]` | writes each aged library, reads its derates and its fresh twin's tables back, and compares the derated, bilinearly interpolated fresh table with direct aged runs at the middle of every interval, 5% or 2 ps; a miss is dropped from the library (`sample` and `release` run the same check on each aged library as they write it), with `--as-written` a miss that the library still carries fails instead, and, with `--pending`, passes only while it stands there as `epoch-arcs:derates:CORNER/GROUP/EDGE`; prints the arc that the exchanged-derates fault takes by rule |
 | `epoch-arcs settled-points --cases FILE` | each `[[point]]` of the file (`tests/cases/settled_points.toml`): one arc state of a written library at one slew and load, run in ngspice on the corner's simulated netlist with each input edge from the cell's operating point (`decks/loads_op.sp`, 0.25 ps maximum step), against the library's table read bilinearly and, at an aged corner, the derates on the fresh twin's table, 5% or 2 ps on both output edges; fails on a miss, on a missing library, cell, state or table, and on a derate missing from the library that its check did not drop |
 | `epoch-arcs write --flavour F --corner C [--cells ...] [--candidate]` | the Liberty file and the simulated netlists, and at an aged corner the derates and `<library>.derates.csv`; with `--candidate`, one library a cell under `build/candidates/`. Without `--cells` it takes the release's cells at a corner where the release writes the flavour, else the sample's, and with `--candidate` the candidates that the release or else the sample builds there |
-| `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml` |
+| `epoch-arcs sample [--require-hits]` | all of the above for the CI sample of `config/asap7.toml`, with the derate check of each aged library once it and its fresh twin are written, which leaves out every derate that misses |
 | `epoch-arcs release [--require-hits] [--flavour F ...]` | the same for the release set of `config/asap7.toml`, or for some of its flavours; the corners of one process, supply and temperature are characterised in the same rounds, so that they share one slew index |
 | `epoch-arcs release-configs [--fresh FILE ...] [--aged FILE ...] [--candidates FILE ...] [--sample-fresh FILE ...] [--sample-aged FILE ...]` | the release set of `config/asap7.toml` against `signoff/release-fresh.toml`, `signoff/release-corners-fresh.toml`, `signoff/release-aged.toml` and `signoff/release-corners-aged.toml` for each flavour: every fresh release corner in exactly one fresh configuration and every aged one in exactly one aged configuration, the library that the project writes at each, the corner's process, vdd and temp (a `nom_voltage` supply read from the header of its own process), the same cells, and the aged netlists with `unlike_kit` at the aged corners only; and `[candidates]` against `signoff/fax1-candidate.toml` and `signoff/fax1-candidate-aged.toml` together, each candidate corner of a flavour in exactly one of them with its candidate library; and `[sample]` against `signoff/sample-fresh.toml`, `signoff/sample-ss-fresh.toml`, `signoff/sample-aged.toml` and `signoff/sample-ss-aged.toml` by the same rules, read for R, with each configuration listing the cells that `[sample.cells_at]` builds at its corners; any disagreement fails |
 | `epoch-arcs chain [--release] --reports FOLDER --run TEXT` | the chain of `[chain]` in `config/asap7.toml` for the sample (or with `--release`, the release) at each of its flavours and aged corners: ngspice on the aged netlists (`decks/chain.sp`) against OpenSTA with the aged library, the chain's Verilog and SPEF (`sta/chain.tcl`), 10% of the path delay on each input edge; the SDF that OpenSTA writes is read back in a fresh run and must give the same arrivals within its printed precision; the fresh library alone, under one flat derate and under each arc's own single factors is reported beside it, and so is the same chain on the fresh netlists at the fresh twin (the fresh corner of the same process, supply and temperature) in ngspice and on the fresh library, with the degradation of the path and of each stage, in `FOLDER/chain.<corner>.md`. Where the set's corners include the degradation models, `FOLDER/guardband.md` gives the path degradation under HDM and IDM at FF, TT (`typical_corner` of `[chain]`) and SS, IDM's over HDM's beside the guardband paper's ratio, and for each stage edge the model that makes it slower (equal within `same_within_ps`); not gated. The command fails on a miss, an OpenSTA warning, a missing stage or SPEF net, an unparsed line, and on a set whose process corner has one model without the other |
