@@ -94,7 +94,7 @@ The release also builds the eight cells of ``[release]`` at the kit's own fast a
      - 10 years, IDM
      - yes
 
-The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. It also builds INVx8, NAND4xp25 and MAJIxp5 in R at ref_ss_0p63v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c, the cells of the CI chain, so that CI times that chain at the slow corner under both models (section 7.1). FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
+The kit ships two ``SIMPLE_RVT_FF`` files, dated 211120 and 250407. Their unpacked text is the same, and the project reads the 211120 file, the date of every TT and SS ``SIMPLE`` file. The CI sample builds the eight in R at the reference and fresh 100 C corners and INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 in R at both aged corners. It also builds INVx8, NAND4xp25, MAJIxp5 and NAND2xp5 in R at ref_ss_0p63v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c, the cells of the CI chain, so that CI times that chain at the slow corner under both models, and NAND2xp5, so that ABC can map onto those libraries (section 7.1). FAx1 is characterised in the three flavours at the reference corner, and FAx1_R also at aged_tt_0p50v_100c on its aged netlist, each written to a candidate library of its own, and it stays out of the written libraries while its SN timing at unequal output loads misses (section 7.3).
 
 2 Netlist reader
 ================
@@ -650,7 +650,7 @@ The second route sets the BSIM-CMG instance parameter ``delvtrand = -shift`` on 
 5.5 The aged corners
 --------------------
 
-In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25 and MAJIxp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the libraries of the release run of commit b8e57af. The greatest slew at the heaviest load is AOI211xp5's A1 to Y rise in every library except L's three libraries at 0.70 V, where NOR2xp33's B to Y rise lies 0.5 ps (ref_tt_0p70v_25c), 1.6 ps (fresh) and 1.1 ps (aged) above it (section 4.2).
+In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L and SL. In the CI sample each aged TT corner holds INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1, each slow corner INVx8, NAND4xp25, MAJIxp5 and NAND2xp5, and each fresh 100 C corner the eight cells, because signoff judges every cell of a configuration at each of its corners. The fresh and the aged library of one supply share one slew index (section 4.2), the further that either needs, so that derates compare like points. The table gives the shared index of each flavour at both supplies, from the libraries of the release run of commit b8e57af. The greatest slew at the heaviest load is AOI211xp5's A1 to Y rise in every library except L's three libraries at 0.70 V, where NOR2xp33's B to Y rise lies 0.5 ps (ref_tt_0p70v_25c), 1.6 ps (fresh) and 1.1 ps (aged) above it (section 4.2).
 
 .. list-table::
    :header-rows: 1
