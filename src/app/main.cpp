@@ -758,16 +758,9 @@ int main(int argc, char** argv) {
                     // a derate that misses at the unseen points leaves the library before it is used
                     for (const std::string& each_corner : group) {
                         if (config.corner(each_corner).age != "aged") continue;
-                        DerateReport report = derate_check_stage(config, set, paths, each_flavour, each_corner);
-                        settle_dropped(config, set, paths, each_flavour, report, {}, false);
-                        int missed = 0;
-                        for (const EdgeCheck& edge : report.edges) {
-                            if (edge.pass()) continue;
-                            std::cout << "  " << edge.key << ": misses at the unseen points, left out of the library" << std::endl;
-                            ++missed;
-                        }
-                        std::cout << "derates " << each_flavour << " " << each_corner << ": " << missed << " of " << report.edges.size()
-                                  << " left out" << std::endl;
+                        std::vector<std::string> missed = leave_out_missed_derates(config, set, paths, each_flavour, each_corner);
+                        for (const std::string& key : missed) std::cout << "  " << key << ": misses at the unseen points, left out of the library\n";
+                        std::cout << "derates " << each_flavour << " " << each_corner << ": " << missed.size() << " left out" << std::endl;
                     }
                 }
             }

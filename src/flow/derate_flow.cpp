@@ -280,6 +280,16 @@ DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths
     return judge_dropped(report, rows, with_rows);
 }
 
+std::vector<std::string> leave_out_missed_derates(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour,
+                                                  const std::string& corner) {
+    DerateReport report = derate_check_stage(config, set, paths, flavour, corner);
+    settle_dropped(config, set, paths, flavour, report, {}, false);
+    std::vector<std::string> missed;
+    for (const EdgeCheck& edge : report.edges)
+        if (!edge.pass()) missed.push_back(edge.key);
+    return missed;
+}
+
 DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows, bool as_written) {
     DropVerdict verdict;
     std::set<std::string> missed, passing;

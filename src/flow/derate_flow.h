@@ -80,6 +80,12 @@ DropVerdict settle_dropped(const Config& config, const CellSet& set, const Paths
 DropVerdict judge_dropped(const DerateReport& report, const std::vector<PendingRow>& rows, bool with_rows, bool as_written = false);
 std::string pending_derate_key(const std::string& corner, const std::string& key);
 
+// The derate check at one aged corner as the set command runs it once the
+// corner's library and its fresh twin are written: every derate that misses
+// leaves the library. Returns the keys of the misses.
+std::vector<std::string> leave_out_missed_derates(const Config& config, const CellSet& set, const Paths& paths, const std::string& flavour,
+                                                  const std::string& corner);
+
 // The group whose rise and fall derates, exchanged, move a prediction by
 // more than the bound plus both edges' worst residuals, by the widest
 // margin over every written group of the reports whose two edges pass, so

@@ -9,7 +9,6 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
-#include <memory>
 #include <set>
 #include <sstream>
 
@@ -28,20 +27,10 @@ namespace {
 const std::set<std::string> case_keys = {"corner", "flavour", "cell", "related", "output", "side", "slew_ps", "load_ff"};
 
 // a written library read once however many cases name it
-struct LibraryFile {
-    std::string path;
-    LibertyGroup library;
-};
-
-const LibertyGroup& library_at(std::map<std::string, std::unique_ptr<LibraryFile>>& cache, const std::string& path) {
-    auto found = cache.find(path);
-    if (found == cache.end()) {
-        auto file = std::make_unique<LibraryFile>();
-        file->path = path;
-        file->library = parse_liberty(read_file(path), path);
-        found = cache.emplace(path, std::move(file)).first;
-    }
-    return found->second->library;
+const LibertyGroup& library_at(std::map<std::string, LibertyGroup>& libraries, const std::string& path) {
+    auto found = libraries.find(path);
+    if (found == libraries.end()) found = libraries.emplace(path, parse_liberty(read_file(path), path)).first;
+    return found->second;
 }
 
 }  // namespace
@@ -91,7 +80,7 @@ bool SettledEdge::derate_pass() const { return !derated || std::abs(derate - ngs
 
 std::vector<SettledEdge> settled_points_stage(const Config& config, const Paths& paths, const std::vector<SettledCase>& cases) {
     if (cases.empty()) throw Error("settled points: no case");
-    std::map<std::string, std::unique_ptr<LibraryFile>> libraries;
+    std::map<std::string, LibertyGroup> libraries;
     std::vector<SettledEdge> out;
 
     // one pool a corner and flavour, in the order they first appear
