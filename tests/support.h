@@ -47,6 +47,13 @@ inline std::string join_lines(const std::vector<std::string>& rows) {
 
 inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
+// how often part stands in text, overlaps counted
+inline size_t count_of(const std::string& text, const std::string& part) {
+    size_t count = 0;
+    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
+    return count;
+}
+
 // the project's configuration with texts replaced, each of text it holds,
 // loaded from the scratch folder named
 inline Config load_project_edited(const std::string& folder, const std::vector<std::pair<std::string, std::string>>& edits) {

@@ -517,7 +517,13 @@ TEST(ChainDeck, TiesSideInputsToTheRailsAndLoadsEveryNet) {
     EXPECT_EQ(job.deck.find(".subckt INVx8_ASAP7_75t_R", first + 1), std::string::npos);
     EXPECT_THROW(chain_job(inv.context, {&inv.cell, &nand.cell}, chain, ChainDeck{20e-12, 1e-15, 4e-15, 500e-12}, sweep), Error);
     EXPECT_THROW(chain_job(inv.context, {&inv.cell, &inv.cell, &inv.cell}, chain, ChainDeck{20e-12, 1e-15, 4e-15, 500e-12}, sweep), Error);
-    EXPECT_THROW(chain_job(inv.context, {&inv.cell, &nand.cell, &inv.cell}, chain, ChainDeck{20e-12, 1e-15, 0, 500e-12}, sweep), Error);
+    EXPECT_THROW(chain_job(inv.context, {&inv.cell, &nand.cell, &inv.cell}, chain, ChainDeck{20e-12, 1e-15, -1e-18, 500e-12}, sweep), Error);
+    EXPECT_THROW(chain_job(inv.context, {&inv.cell, &nand.cell, &inv.cell}, chain, ChainDeck{20e-12, -1e-18, 4e-15, 500e-12}, sweep), Error);
+    EXPECT_THROW(chain_job(inv.context, {&inv.cell, &nand.cell, &inv.cell}, chain, ChainDeck{0, 1e-15, 4e-15, 500e-12}, sweep), Error);
+    // ideal wires: no capacitor at all
+    Job ideal = chain_job(inv.context, {&inv.cell, &nand.cell, &inv.cell}, chain, ChainDeck{20e-12, 0, 0, 500e-12}, sweep);
+    EXPECT_TRUE(contains(ideal.deck, "* none: ideal wires\n")) << ideal.deck;
+    EXPECT_FALSE(contains(ideal.deck, "\nc_"));
 }
 
 // a second simulation: a chain of one NAND4xp25 stage is the loads deck's

@@ -21,6 +21,7 @@ namespace epoch {
 namespace {
 
 using support::contains;
+using support::count_of;
 using support::failure_of;
 
 std::string made_up_path() { return support::source_dir() + "/tests/cases/fanout_cells.lib"; }
@@ -40,12 +41,6 @@ std::string edited(const std::string& from, const std::string& to) {
     size_t at = text.find(from);
     if (at == std::string::npos) throw std::runtime_error("fanout_cells.lib has no '" + from + "'");
     return text.replace(at, from.size(), to);
-}
-
-size_t count_of(const std::string& text, const std::string& part) {
-    size_t count = 0;
-    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
-    return count;
 }
 
 std::vector<std::string> deck_output(const std::string& rise_fall, const std::string& fall_rise) {

@@ -24,6 +24,7 @@
 #include "flow/pending.h"
 #include "flow/release_configs.h"
 #include "flow/settled_points.h"
+#include "flow/fanout_paths.h"
 #include "flow/signoff_report.h"
 #include "base/config.h"
 #include "base/error.h"
@@ -174,6 +175,14 @@ int main(int argc, char** argv) {
     auto* pending_command = app.add_subcommand("pending", "print the open items and fail if an accuracy gate stands on them");
     std::string pending_path = "signoff/pending";
     pending_command->add_option("file", pending_path)->capture_default_str();
+
+    // fanout-paths
+    auto* fanout_paths_command = app.add_subcommand("fanout-paths", "two-stage paths into gate loads in OpenSTA with the written libraries "
+                                                                    "against ngspice, 10% on the latest arrival");
+    std::string fanout_paths_cases, fanout_paths_output, fanout_paths_run = "epoch-arcs fanout-paths";
+    fanout_paths_command->add_option("--cases", fanout_paths_cases, "a file of [[path]] cases (tests/cases/fanout_paths.toml)")->required();
+    fanout_paths_command->add_option("--output", fanout_paths_output, "a Markdown report");
+    fanout_paths_command->add_option("--run", fanout_paths_run, "the run reported (commit, date, command)");
 
     // settled-points
     auto* settled_command = app.add_subcommand("settled-points", "arc points of the written libraries and their derates against ngspice, "
@@ -330,6 +339,16 @@ int main(int argc, char** argv) {
 
         Config config = Config::load(paths.config);
         paths.kit_library = config.kit_library;
+
+        if (*fanout_paths_command) {
+            std::vector<FanoutPathResult> results =
+                fanout_paths_stage(config, paths, read_fanout_path_cases(read_file(fanout_paths_cases), fanout_paths_cases));
+            std::string report = format_fanout_paths(results, fanout_paths_run);
+            std::cout << report;
+            if (!fanout_paths_output.empty()) write_file_atomic(fanout_paths_output, report);
+            bool pass = std::all_of(results.begin(), results.end(), [](const FanoutPathResult& result) { return result.pass(); });
+            return pass ? 0 : 1;
+        }
 
         if (*settled_command) {
             std::vector<SettledEdge> edges = settled_points_stage(config, paths, read_settled_cases(read_file(settled_cases), settled_cases));

@@ -39,7 +39,13 @@ ChainStage chain_stage(const Discovery& found, const std::string& input, int num
 struct Chain {
     std::vector<ChainStage> stages;
     std::string input = "a", output = "y";
+    // gate loads on the output: each a cell's input on the output net, its
+    // side inputs held, its own output on a net of its own that nothing loads
+    std::vector<ChainStage> loads;
 };
+
+// the net a gate load drives: l1, l2 ...
+std::string load_net(size_t load);
 
 // the net a stage drives: n1, n2 ... between stages, the output on the last
 std::string stage_net(const Chain& chain, size_t stage);
@@ -51,8 +57,8 @@ std::string side_port(const ChainStage& stage, const std::string& pin);
 // each stage's output edge for an input edge, by the stages' senses
 std::vector<std::string> stage_edges(const Chain& chain, const std::string& input_edge);
 
-// a Verilog module named top: the chain's input and output, and a port of
-// its own for each side input
+// a Verilog module named top: the chain's input and output, a port of its
+// own for each side input, and each gate load on a wire of its own
 std::string chain_verilog(const Chain& chain, const std::string& top);
 
 // SPEF of the nets between stages: net_cap (farads) at the driver, and a
@@ -62,13 +68,14 @@ std::string chain_spef(const Chain& chain, const std::string& top, double net_ca
 // what the transistor-level run needs beyond the decks' context
 struct ChainDeck {
     double slew = 0;       // seconds, by the library's slew thresholds
-    double net_cap = 0;    // farads on each net between stages
-    double load = 0;       // farads on the output
+    double net_cap = 0;    // farads on each net between stages; 0 for ideal wires
+    double load = 0;       // farads on the output besides its gate loads; 0 for none
     double window = 0;     // seconds, the first window after each input edge
 };
 
 // decks/chain.sp for one chain; cells holds each stage's netlist and ports,
-// in the stages' order (a cell that stands twice is included once)
+// in the stages' order (a cell that stands twice is included once), and a
+// gate load's cell must be among them
 Job chain_job(const DeckContext& context, const std::vector<const CellContext*>& cells, const Chain& chain, const ChainDeck& deck,
               LoadsSweep& sweep);
 
