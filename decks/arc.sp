@@ -32,7 +32,7 @@ vvss vss 0 0
 {{side_sources}}
 
 * active input, rising at 10 ps and falling after the first window
-vin {{input}} 0 pwl(0 0 10e-12 0 {10e-12+ramp} {vdd} {10e-12+ramp+wrise} {vdd} {10e-12+2*ramp+wrise} 0)
+vin {{input}} 0 {{input_pwl}}
 
 xdut {{ports}} {{cell}}
 

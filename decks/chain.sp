@@ -25,7 +25,7 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * the chain's input, rising at 10 ps and falling after the first window
-vin {{input}} 0 pwl(0 0 10e-12 0 {10e-12+ramp} {vdd} {10e-12+ramp+wrise} {vdd} {10e-12+2*ramp+wrise} 0)
+vin {{input}} 0 {{input_pwl}}
 
 * the stages, side inputs on the rails
 {{stages}}

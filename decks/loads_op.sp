@@ -24,7 +24,7 @@ vvss vss 0 0
 {{side_sources}}
 
 * active input, from vfrom to vto at 10 ps
-vin {{input}} 0 pwl(0 {vfrom} 10e-12 {vfrom} {10e-12+ramp} {vto})
+vin {{input}} 0 {{input_pwl}}
 
 xdut {{ports}} {{cell}}
 

@@ -29,7 +29,7 @@ vvss vss 0 0
 {{side_sources}}
 
 * active input
-vin {{input}} 0 pwl(0 0 10e-12 0 {10e-12+ramp} {vdd} {10e-12+ramp+wrise} {vdd} {10e-12+2*ramp+wrise} 0)
+vin {{input}} 0 {{input_pwl}}
 
 xdut {{ports}} {{cell}}
 
@@ -92,9 +92,7 @@ while $done = 0
     end
   end
 end
-meas tran qrise integ i(vin) from=0 to=$t2
-meas tran qfall integ i(vin) from=$t2 to=$tstop
-echo "@charge $&qrise $&qfall"
+{{charge_measures}}
 echo "@done"
 quit
 .endc

@@ -112,11 +112,11 @@ TEST(FanoutPathReport, NamesItsRunAndEveryEdgeWithItsVerdict) {
     result.corner = "ref_tt_0p70v_25c";
     result.fanout = 4;
     result.slew = 40e-12;
-    result.edges = {{"rise", 20e-12, 22.3e-12, 19e-12}, {"fall", 20e-12, 21e-12, 19e-12}};
+    result.edges = {{"rise", 20e-12, 22.3e-12, 19e-12, 9e-12, 9.5e-12}, {"fall", 20e-12, 21e-12, 19e-12, 8e-12, 8.5e-12}};
     std::string text = format_fanout_paths({result}, "run X");
     EXPECT_TRUE(contains(text, "run X"));
-    EXPECT_TRUE(contains(text, "| rise | 20.00 | 22.30 | +11.50% | 19.00 | -5.00% | FAIL |")) << text;
-    EXPECT_TRUE(contains(text, "| fall | 20.00 | 21.00 | +5.00% | 19.00 | -5.00% | pass |")) << text;
+    EXPECT_TRUE(contains(text, "| rise | 9.00 | 9.50 | 20.00 | 22.30 | +11.50% | 19.00 | -5.00% | FAIL |")) << text;
+    EXPECT_TRUE(contains(text, "| fall | 8.00 | 8.50 | 20.00 | 21.00 | +5.00% | 19.00 | -5.00% | pass |")) << text;
     EXPECT_TRUE(contains(text, "0 of 1 paths pass."));
 }
 

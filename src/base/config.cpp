@@ -303,6 +303,32 @@ Config Config::load(const std::string& path) {
         config.slew_splits = static_cast<int>(*splits);
     }
 
+    if (run.contains("input_edge_cell")) {
+        std::string where = path + " [characterise]";
+        config.input_edge.cell = need_string(run, "input_edge_cell", where);
+        config.input_edge.flavour = run.contains("input_edge_flavour") ? need_string(run, "input_edge_flavour", where) : "";
+        std::optional<int64_t> fanout = run["input_edge_fanout"].value_exact<int64_t>();
+        if (!fanout || *fanout < 1) throw Error(where + ": input_edge_fanout must be a whole number from 1");
+        config.input_edge.fanout = static_cast<int>(*fanout);
+        config.input_edge.ramp = need_number(run, "input_edge_ramp_ps", where) * 1e-12;
+        if (!(config.input_edge.ramp > 0)) throw Error(where + ": input_edge_ramp_ps must be above 0");
+        if (std::find(config.cells.begin(), config.cells.end(), config.input_edge.cell) == config.cells.end())
+            throw Error(where + ": input_edge_cell " + config.input_edge.cell + " is not a cell of [cells]");
+    } else {
+        for (const char* key : {"input_edge_flavour", "input_edge_fanout", "input_edge_ramp_ps"})
+            if (run.contains(key)) throw Error(path + " [characterise]: " + key + " needs input_edge_cell");
+    }
+    if (run.contains("capacitance")) {
+        std::string kind = need_string(run, "capacitance", path + " [characterise]");
+        if (kind != "threshold" && kind != "whole edge")
+            throw Error(path + " [characterise]: capacitance is \"threshold\" or \"whole edge\", not \"" + kind + "\"");
+        config.threshold_capacitance = kind == "threshold";
+    }
+    if (run.contains("capacitance_slew_ps")) {
+        config.capacitance_slew = need_number(run, "capacitance_slew_ps", path + " [characterise]") * 1e-12;
+        if (!(config.capacitance_slew > 0)) throw Error(path + " [characterise]: capacitance_slew_ps must be above 0");
+    }
+
     for (auto [key, set] : {std::pair{"sample", &config.sample}, std::pair{"release", &config.release}}) {
         const toml::table& table = need_table(root, key, path);
         std::string where = path + " [" + key + "]";

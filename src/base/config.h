@@ -165,6 +165,20 @@ struct Config {
     double slew_ratio = 1.4142135623730951;  // step of the slew index past the kit's last slew
     int slew_splits = 1;            // geometric steps in each interval of the kit's slew index
     bool edges_from_operating_point = false;  // each input edge of a table deck from its own operating point
+    // every deck's input edge: the output edge of this cell (base name) in
+    // this flavour driving `fanout` copies of its input, itself driven by a
+    // copy of the cell from a straight ramp of ramp seconds; no cell: a
+    // straight ramp
+    struct InputEdge {
+        std::string cell, flavour;
+        int fanout = 0;
+        double ramp = 0;
+    } input_edge;
+    // pin capacitance: the charge up to the input threshold over the swing
+    // by then (true) or over each whole edge, at this input slew (0: the
+    // first of the table's index)
+    bool threshold_capacitance = false;
+    double capacitance_slew = 0;
 
     // the CI sample and the release
     CellSet sample;

@@ -61,10 +61,11 @@ Job loads_job(const DeckContext& context, const CellContext& cell, const LoadsRu
 
     std::map<std::string, std::string> values = deck_values(context, cell, run.input, run.side);
     values["load_caps"] = loads_text;
-    values["ramp"] = general(run.slew * ramp_per_slew(context.header), 10);
+    values["ramp"] = general(run.slew * ramp_per_slew(context), 10);
     values["window"] = general(window, 10);
     values.erase("ramp_per_slew");
     std::string deck_name = "loads.sp";
+    values["input_pwl"] = input_pwl(context, context.edges_from_operating_point);
     if (context.edges_from_operating_point) {
         deck_name = "loads_op.sp";
         values["rise_checks"] = settled_checks(found, run.input, run.side, context.vdd, -1, false);

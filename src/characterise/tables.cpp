@@ -37,6 +37,42 @@ double ramp_per_slew(const LibraryHeader& header) {
     return header.slew_derate / rise;
 }
 
+double ramp_per_slew(const DeckContext& context) {
+    if (!context.waveform.shaped()) return ramp_per_slew(context.header);
+    return std::max(slew_times(context.waveform.rise, context.header, true).back(),
+                    slew_times(context.waveform.fall, context.header, false).back());
+}
+
+std::string input_pwl(const DeckContext& context, bool one_edge) {
+    if (!context.waveform.shaped())
+        return one_edge ? "pwl(0 {vfrom} 10e-12 {vfrom} {10e-12+ramp} {vto})"
+                        : "pwl(0 0 10e-12 0 {10e-12+ramp} {vdd} {10e-12+ramp+wrise} {vdd} {10e-12+2*ramp+wrise} 0)";
+    const DriverWaveform& shape = context.waveform;
+    double whole = ramp_per_slew(context);
+    std::vector<double> rise = slew_times(shape.rise, context.header, true), fall = slew_times(shape.fall, context.header, false);
+    if (shape.rise.shares != shape.fall.shares) throw Error("the rising and falling input edges are read at different shares");
+    auto share = [](double value) { return general(value, 8); };
+    std::string out;
+    if (one_edge) {
+        // (vto - vfrom) / vdd is 1 on the rising edge and -1 on the falling one
+        out = "pwl(0 {vfrom} 10e-12 {vfrom}";
+        for (size_t k = 1; k < rise.size(); ++k) {
+            double mean = (rise[k] + fall[k]) / 2 / whole, half = (rise[k] - fall[k]) / 2 / whole;
+            out += "\n+ {10e-12+ramp*(" + share(mean) + (half < 0 ? "-" : "+") + share(std::abs(half)) + "*(vto-vfrom)/vdd)} " +
+                   (k + 1 == rise.size() ? std::string("{vto}") : "{vfrom+(vto-vfrom)*" + share(shape.rise.shares[k]) + "}");
+        }
+        return out + ")";
+    }
+    out = "pwl(0 0 10e-12 0";
+    for (size_t k = 1; k < rise.size(); ++k)
+        out += "\n+ {10e-12+ramp*" + share(rise[k] / whole) + "} " + (k + 1 == rise.size() ? std::string("{vdd}") : "{vdd*" + share(shape.rise.shares[k]) + "}");
+    out += "\n+ {10e-12+ramp+wrise} {vdd}";
+    for (size_t k = 1; k < fall.size(); ++k)
+        out += "\n+ {10e-12+ramp+wrise+ramp*" + share(fall[k] / whole) + "} " +
+               (k + 1 == fall.size() ? std::string("0") : "{vdd*" + share(1 - shape.fall.shares[k]) + "}");
+    return out + ")";
+}
+
 namespace {
 
 std::string side_sources(const Discovery& found, int input, std::uint32_t side) {
@@ -148,7 +184,7 @@ std::map<std::string, std::string> deck_values(const DeckContext& context, const
     for (const std::string& port : cell.ports) ports += (ports.empty() ? "" : " ") + port_node(context, port);
     std::map<std::string, std::string> values = run_values(context);
     values.insert({
-        {"ramp_per_slew", general(ramp_per_slew(context.header), 10)},
+        {"ramp_per_slew", general(ramp_per_slew(context), 10)},
         {"netlist", cell.netlist},
         {"side_sources", side_sources(found, input, side)},
         {"input", node(found.inputs.at(static_cast<size_t>(input)))},
@@ -248,10 +284,12 @@ Job arc_job(const DeckContext& context, const CellContext& cell, const Arc& arc,
         // the reader's bound on the starting level, here before any measure
         values["start_level"] = first_high ? general(context.vdd, 6) : "0";
         values["start_tolerance"] = general(0.1 * context.vdd, 6);
+        values["input_pwl"] = input_pwl(context, true);
         deck = fill_template(load_template(context.decks_folder, "arc_op.sp"), values, context.decks_folder + "/arc_op.sp");
     } else {
         values["measures"] = edges.rising + "\n    " + edges.falling;
         values["level_checks"] = level_checks(found, arc.related_index, state.side, context.vdd, arc.output_index);
+        values["input_pwl"] = input_pwl(context, false);
         deck = fill_template(load_template(context.decks_folder, "arc.sp"), values, context.decks_folder + "/arc.sp");
     }
 
@@ -309,7 +347,7 @@ std::vector<std::pair<size_t, size_t>> row_decks(size_t first, size_t rows, size
 std::vector<Job> row_jobs(const DeckContext& context, const std::vector<StateWork>& work, size_t first_row, int max_points,
                           std::vector<RowDeck>& planned) {
     std::vector<Job> jobs;
-    double per_slew = ramp_per_slew(context.header);
+    double per_slew = ramp_per_slew(context);
     for (size_t w = 0; w < work.size(); ++w) {
         const StateWork& item = work[w];
         const Table& shape = item.tables.cell_rise;
@@ -432,15 +470,88 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
     values["load"] = seconds(load);
     values["window"] = seconds(window);
     values["level_checks"] = level_checks(found, input, side, context.vdd);
+    values["input_pwl"] = input_pwl(context, false);
+    values["charge_measures"] = charge_measures(context, node(found.inputs.at(static_cast<size_t>(input))));
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "pin_cap.sp"), values, context.decks_folder + "/pin_cap.sp");
     job.section = context.section;
     job.points = 1;
-    double vdd = context.vdd;
+    CapacitanceSwings swings = capacitance_swings(context);
     std::string name = label;
-    job.check = [name, vdd](const std::string& output) { read_pin_cap_output(output, name, vdd); };
+    job.check = [name, swings](const std::string& output) { read_pin_cap_output(output, name, swings.rise, swings.fall); };
     return job;
+}
+
+Job driver_waveform_job(const DeckContext& context, const CellContext& cell, int fanout, double ramp) {
+    const Discovery& found = cell.found;
+    if (found.inputs.size() != 1 || found.outputs.size() != 1) throw Error(found.cell + ": the input edge's driver needs one input and one output");
+    if (fanout < 1 || !(ramp > 0)) throw Error(found.cell + ": the input edge's driver needs a fan-out from 1 and a ramp above 0");
+    if (!found.truth[0][0] || found.truth[0][1]) throw Error(found.cell + ": the input edge's driver must invert");
+    auto instance = [&](const std::string& name, const std::string& in, const std::string& out) {
+        std::string nodes;
+        for (const std::string& port : cell.ports) {
+            std::string rail = port_node(context, port);
+            if (rail == "vdd" || rail == "vss") nodes += " " + rail;
+            else if (lower(port) == lower(found.inputs[0])) nodes += " " + in;
+            else if (lower(port) == lower(found.outputs[0])) nodes += " " + out;
+            else throw Error(found.cell + ": port " + port + " is neither a pin nor a supply");
+        }
+        return name + nodes + " " + found.cell + "\n";
+    };
+    std::string stages = instance("xshape", "a", "b") + instance("xdriver", "b", "y");
+    for (int k = 1; k <= fanout; ++k) stages += instance("xload" + std::to_string(k), "y", "l" + std::to_string(k));
+    double window = 1e-9;
+    double rise_end = 10e-12 + ramp, fall_start = rise_end + window, fall_end = fall_start + ramp, stop = fall_end + window;
+    std::string measures;
+    const std::vector<double>& shares = waveform_shares();
+    for (size_t k = 0; k < shares.size(); ++k) {
+        std::string n = std::to_string(k);
+        measures += "meas tran r" + n + " when v(y)=" + general(context.vdd * shares[k], 8) + " rise=1\n";
+        measures += "echo \"@share rise " + n + " $&r" + n + "\"\n";
+        measures += "meas tran f" + n + " when v(y)=" + general(context.vdd * (1 - shares[k]), 8) + " fall=1 td=" + seconds(fall_start) + "\n";
+        measures += "echo \"@share fall " + n + " $&f" + n + "\"\n";
+    }
+    double step = 0.1e-12;
+    std::map<std::string, std::string> values = {
+        {"fanout", std::to_string(fanout)},
+        {"models", model_load_line(context)},
+        {"temp", general(context.temperature, 6)},
+        {"vdd", general(context.vdd, 6)},
+        {"netlist", cell.netlist},
+        {"rise_end", seconds(rise_end)},
+        {"fall_start", seconds(fall_start)},
+        {"fall_end", seconds(fall_end)},
+        {"stages", stages},
+        {"step", seconds(step / 2)},
+        {"stop", seconds(stop)},
+        {"max_step", seconds(step)},
+        {"measures", measures},
+    };
+    Job job;
+    job.name = found.cell + " driving " + std::to_string(fanout) + " of its inputs, the input edge at " + context.corner;
+    job.deck = fill_template(load_template(context.decks_folder, "driver_waveform.sp"), values, context.decks_folder + "/driver_waveform.sp");
+    job.section = context.section;
+    job.points = 1;
+    std::string name = job.name;
+    job.check = [name](const std::string& output) { read_driver_waveform_output(output, name); };
+    return job;
+}
+
+CapacitanceSwings capacitance_swings(const DeckContext& context) {
+    if (!context.threshold_capacitance) return {context.vdd, context.vdd};
+    return {context.vdd * context.header.input_threshold_rise / 100.0, context.vdd * (1 - context.header.input_threshold_fall / 100.0)};
+}
+
+std::string charge_measures(const DeckContext& context, const std::string& input) {
+    if (!context.threshold_capacitance)
+        return "meas tran qrise integ i(vin) from=0 to=$t2\nmeas tran qfall integ i(vin) from=$t2 to=$tstop\necho \"@charge $&qrise $&qfall\"";
+    auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
+    return "meas tran tqrise when v(" + input + ")=" + level(context.header.input_threshold_rise) + " rise=1\n" +
+           "meas tran qrise integ i(vin) from=0 to=$&tqrise\n" +
+           "meas tran tqfall when v(" + input + ")=" + level(context.header.input_threshold_fall) + " fall=1 td=$t2\n" +
+           "meas tran qfall integ i(vin) from=$t2 to=$&tqfall\n" +
+           "echo \"@charge $&qrise $&qfall\"";
 }
 
 std::vector<CellTables> characterise(const DeckContext& context, const std::vector<CellContext>& cells, const KitLibrary& kit,
@@ -533,7 +644,7 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
                     double delay = std::max(std::abs(tables.cell_rise.at(0, 0)), std::abs(tables.cell_fall.at(0, 0)));
                     double transition = std::max(tables.rise_transition.at(0, 0), tables.fall_transition.at(0, 0));
                     window = std::max(window, 1.3 * (delay + 2 * transition) + 5e-12);
-                    slew = tables.cell_rise.slews.front();
+                    slew = context.capacitance_slew > 0 ? context.capacitance_slew : tables.cell_rise.slews.front();
                     load = tables.cell_rise.loads.front();
                 }
             }
@@ -550,7 +661,8 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
     std::vector<JobResult> cap_results = pool.run(cap_jobs);
     for (size_t k = 0; k < cap_plans.size(); ++k) {
         const CapPlan& plan = cap_plans[k];
-        CapacitanceReading reading = read_pin_cap_output(cap_results[k].output, plan.label, context.vdd);
+        CapacitanceSwings swings = capacitance_swings(context);
+        CapacitanceReading reading = read_pin_cap_output(cap_results[k].output, plan.label, swings.rise, swings.fall);
         CellTables& tables = out[plan.cell];
         const std::string& pin = cells[plan.cell].found.inputs[static_cast<size_t>(plan.input)];
         auto found = std::find_if(tables.pins.begin(), tables.pins.end(), [&](const PinCapacitance& each) { return each.pin == pin; });

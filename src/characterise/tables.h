@@ -12,6 +12,7 @@
 #include <nlohmann/json.hpp>
 
 #include "discover/arcs.h"
+#include "characterise/waveform.h"
 #include "kit/kit.h"
 #include "spice/measure.h"
 #include "spice/pool.h"
@@ -105,6 +106,9 @@ struct DeckContext {
     int slew_splits = 1;      // each interval of the kit's slew index split into this many geometric steps
     bool edges_from_operating_point = false;  // table decks run each input edge from its own operating point (arc_op.sp)
     std::string corner;
+    DriverWaveform waveform;  // every deck's input edge; none: a straight ramp
+    bool threshold_capacitance = false;  // pin capacitance: the charge up to the input threshold over the swing by then
+    double capacitance_slew = 0;         // seconds, the input slew of the capacitance decks; 0: the table's first
 };
 
 struct CellContext {
@@ -115,6 +119,15 @@ struct CellContext {
 
 // the input ramp from 0 to the supply over the table slew it stands for
 double ramp_per_slew(const LibraryHeader& header);
+// the same for the context's input edge: the longer of its two edges
+double ramp_per_slew(const DeckContext& context);
+
+// The active input source's waveform, after "vin NODE 0 ", in terms of the
+// deck's parameters ramp (the whole edge, slew x ramp_per_slew) and vdd.
+// Two edges: rising at 10 ps and falling after wrise; one edge: from vfrom
+// to vto at 10 ps, its shape that of the rising edge where vto is above
+// vfrom. A straight ramp gives the decks' text as it has been.
+std::string input_pwl(const DeckContext& context, bool one_edge);
 
 // One delay measure: the input's first crossing of its threshold, on the
 // rising input or on the falling one after $t2, to the output's last
@@ -216,6 +229,22 @@ std::vector<double> split_slews(const std::vector<double>& slews, int parts);
 int slew_step_limit(double ratio);
 
 // one input pin in one side state, the outputs loaded
+// decks/driver_waveform.sp: the output edges of an inverting cell of one
+// input driving fanout copies of its input, itself driven by a copy from a
+// straight ramp of ramp seconds (read_driver_waveform_output reads it)
+Job driver_waveform_job(const DeckContext& context, const CellContext& cell, int fanout, double ramp);
+
+// the voltage over which a capacitance deck's charge is taken on each edge:
+// the supply, or with threshold_capacitance the swing up to the input threshold
+struct CapacitanceSwings {
+    double rise = 0, fall = 0;
+};
+CapacitanceSwings capacitance_swings(const DeckContext& context);
+
+// pin_cap.sp's charge measures of the input node: over each whole edge's
+// window, or up to the input's threshold crossing
+std::string charge_measures(const DeckContext& context, const std::string& input);
+
 Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side, double slew, double load,
                 double window, std::string& label);
 

@@ -159,6 +159,8 @@ std::vector<FanoutPathResult> fanout_paths_stage(const Config& config, const Pat
                     edge.ngspice = spice[e].latest.back();
                     edge.latest = sta[e].latest.back();
                     edge.earliest = sta[e].earliest.back();
+                    edge.first_ngspice = spice[e].latest.front();
+                    edge.first_latest = sta[e].latest.front();
                     result.edges.push_back(edge);
                 }
                 out.push_back(result);
@@ -177,13 +179,15 @@ std::string format_fanout_paths(const std::vector<FanoutPathResult>& results, co
         << "the netlists that the corner simulates), from the input's 50% crossing to the output's threshold. Bound: the latest "
         << "arrival within " << fixed(fanout_path_bound * 100, 0) << "% either way, the earliest no more than "
         << fixed(fanout_path_bound * 100, 0) << "% slow.\n\n"
-        << "| cell | state | flavour | corner | slew (ps) | fan-out | input | ngspice (ps) | latest (ps) | error | earliest (ps) | error | verdict |\n"
-        << "| --- | --- | --- | --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |\n";
+        << "The first stage's output is given too (ngspice against OpenSTA's latest arrival), not gated.\n\n"
+        << "| cell | state | flavour | corner | slew (ps) | fan-out | input | first stage ngspice (ps) | OpenSTA (ps) | ngspice (ps) | latest (ps) | error | earliest (ps) | error | verdict |\n"
+        << "| --- | --- | --- | --- | ---: | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n";
     int failed = 0;
     for (const FanoutPathResult& result : results) {
         for (const FanoutPathEdge& edge : result.edges) {
             out << "| " << result.cell << " | " << result.state << " | " << result.flavour << " | " << result.corner << " | "
-                << fixed(result.slew * 1e12, 1) << " | " << result.fanout << " | " << edge.input_edge << " | " << fixed(edge.ngspice * 1e12, 2)
+                << fixed(result.slew * 1e12, 1) << " | " << result.fanout << " | " << edge.input_edge << " | " << fixed(edge.first_ngspice * 1e12, 2)
+                << " | " << fixed(edge.first_latest * 1e12, 2) << " | " << fixed(edge.ngspice * 1e12, 2)
                 << " | " << fixed(edge.latest * 1e12, 2) << " | " << signed_percent(edge.latest_error()) << " | "
                 << fixed(edge.earliest * 1e12, 2) << " | " << signed_percent(edge.earliest_error()) << " | " << (edge.pass() ? "pass" : "FAIL")
                 << " |\n";

@@ -36,6 +36,7 @@ struct FanoutPathEdge {
     std::string input_edge;
     double ngspice = 0;                  // seconds, the port's 50% to the output's threshold
     double latest = 0, earliest = 0;     // seconds, OpenSTA
+    double first_ngspice = 0, first_latest = 0;  // seconds, the arrival at the first stage's output
     double latest_error() const;         // (OpenSTA - ngspice) / ngspice
     double earliest_error() const;
     bool pass() const;

@@ -129,7 +129,35 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.slew_splits = config.slew_splits;
     context.edges_from_operating_point = config.edges_from_operating_point;
     context.corner = corner_name;
+    context.threshold_capacitance = config.threshold_capacitance;
+    context.capacitance_slew = config.capacitance_slew;
+    if (!config.input_edge.cell.empty()) context.waveform = corner_waveform(config, paths, context);
     return context;
+}
+
+DriverWaveform corner_waveform(const Config& config, const Paths& paths, const DeckContext& context) {
+    const Config::InputEdge& edge = config.input_edge;
+    // one run a corner and build folder in each process; the pool's cache
+    // serves the next process
+    static std::map<std::string, DriverWaveform> made;
+    std::string key = paths.build + "|" + context.corner;
+    auto found = made.find(key);
+    if (found != made.end()) return found->second;
+    std::string name = cell_name(config, edge.cell, edge.flavour);
+    if (!std::filesystem::exists(discovery_path(paths, edge.flavour, name)))
+        throw Error("the input edge at " + context.corner + " needs " + name + " discovered (epoch-arcs discover " + edge.cell +
+                    (edge.flavour.empty() ? "" : " --flavour " + edge.flavour) + ")");
+    CellContext cell = cell_context(paths, edge.flavour, name);
+    DeckContext plain = context;
+    plain.waveform = DriverWaveform{};
+    Pool pool(pool_settings(config, paths, plain));
+    Job job = driver_waveform_job(plain, cell, edge.fanout, edge.ramp);
+    std::vector<JobResult> results = pool.run({job});
+    DriverWaveform waveform = read_driver_waveform_output(results.at(0).output, job.name);
+    waveform.source = name + " driving " + std::to_string(edge.fanout) + " of its inputs from a copy of itself on a " +
+                      general(edge.ramp * 1e12, 6) + " ps ramp, at " + context.corner + " (decks/driver_waveform.sp)";
+    made[key] = waveform;
+    return waveform;
 }
 
 CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name, const std::string& netlist_path) {
@@ -280,8 +308,17 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         "temperature  " + general(corner.temperature, 6) + " C",
         "age          " + corner.age,
         "thresholds   delay at " + general(info.header.input_threshold_rise, 4) + "% in and out, slew " +
-            general(info.header.slew_lower_rise, 4) + "% to " + general(info.header.slew_upper_rise, 4) + "%, straight input ramp",
+            general(info.header.slew_lower_rise, 4) + "% to " + general(info.header.slew_upper_rise, 4) + "%, " +
+            (config.input_edge.cell.empty() ? "straight input ramp" : "input edge of a gate"),
     };
+    if (!config.input_edge.cell.empty()) {
+        info.waveform = deck_context(config, paths, corner_name, kit).waveform;
+        info.comment.push_back("input edge   " + info.waveform.source + ",");
+        info.comment.push_back("             stretched to each slew (normalized_driver_waveform epoch_arcs_rise, epoch_arcs_fall)");
+    }
+    if (config.threshold_capacitance)
+        info.comment.push_back("capacitance  the charge up to the input threshold over the swing by then, at " +
+                               (config.capacitance_slew > 0 ? general(config.capacitance_slew * 1e12, 6) + " ps" : std::string("the first slew")));
     bool aged = corner.age == "aged";
     bool derated = aged && target.derates;
     info.aged = derated;

@@ -118,6 +118,9 @@ KitLibrary corner_kit(const Config& config, const std::string& flavour, const st
 // what the decks of one corner share, and one cell's discovery and netlist
 // (the prepared netlist unless another is named)
 DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner, const KitLibrary& kit);
+// the input edge of the decks at the context's corner, from [characterise]
+// input_edge_*: the driver deck run once a process through the pool
+DriverWaveform corner_waveform(const Config& config, const Paths& paths, const DeckContext& context);
 CellContext cell_context(const Paths& paths, const std::string& flavour, const std::string& name, const std::string& netlist_path = "");
 PoolSettings pool_settings(const Config& config, const Paths& paths, const DeckContext& context);
 PoolSettings pool_settings(const Config& config, const Paths& paths, const std::string& models_path);

@@ -193,6 +193,41 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
     }
     for (const auto& [slews, name] : w.extended) write_template(name, slews, header.time_scale);
 
+    // the input edge of every table: one waveform an edge, at each slew of
+    // the longest index, as times at shares of the swing made
+    if (info.waveform.shaped()) {
+        std::vector<double> index;
+        for (const CellView& cell : cells)
+            for (const ArcTables& arc : cell.tables.arcs)
+                for (const StateTables& state : arc.states)
+                    if (state.cell_rise.slews.size() > index.size()) index = state.cell_rise.slews;
+        if (index.empty()) throw Error("library " + info.name + " has no table to give a driver waveform an index");
+        const std::vector<double>& shares = info.waveform.rise.shares;
+        if (info.waveform.fall.shares != shares) throw Error("the rising and falling input edges are read at different shares");
+        w.line(1, "lu_table_template (driver_waveform_template) {");
+        w.line(2, "variable_1 : input_net_transition;");
+        w.line(2, "variable_2 : normalized_voltage;");
+        w.line(2, "index_1 (\"" + index_text(index, header.time_scale) + "\");");
+        w.line(2, "index_2 (\"" + index_text(shares, 1) + "\");");
+        w.line(1, "}");
+        for (const auto& [edge, shape] : {std::pair{"rise", &info.waveform.rise}, std::pair{"fall", &info.waveform.fall}}) {
+            std::vector<double> per_slew = slew_times(*shape, header, std::string(edge) == "rise");
+            w.line(1, "normalized_driver_waveform (driver_waveform_template) {");
+            w.line(2, std::string("driver_waveform_name : \"epoch_arcs_") + edge + "\";");
+            w.line(2, "index_1 (\"" + index_text(index, header.time_scale) + "\");");
+            w.line(2, "index_2 (\"" + index_text(shares, 1) + "\");");
+            std::string rows;
+            for (size_t i = 0; i < index.size(); ++i) {
+                std::vector<double> times;
+                for (double tau : per_slew) times.push_back(tau * index[i]);
+                rows += std::string(rows.empty() ? "" : ", \\\n" + std::string(9, ' ')) + "\"" +
+                        index_text(times, header.time_scale) + "\"";
+            }
+            w.line(2, "values (" + rows + ");");
+            w.line(1, "}");
+        }
+    }
+
     std::vector<const CellView*> ordered;
     for (const CellView& cell : cells) ordered.push_back(&cell);
     std::sort(ordered.begin(), ordered.end(), [](const CellView* a, const CellView* b) { return a->found.cell < b->found.cell; });
@@ -276,6 +311,10 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             w.line(3, "fall_capacitance : " + farads(range.fall_greatest) + ";");
             w.line(3, "fall_capacitance_range (" + farads(range.fall_least) + ", " + farads(range.fall_greatest) + ");");
             if (slowest_input > 0) w.line(3, "max_transition : " + general(slowest_input / header.time_scale, 6) + ";");
+            if (info.waveform.shaped()) {
+                w.line(3, "driver_waveform_rise : \"epoch_arcs_rise\";");
+                w.line(3, "driver_waveform_fall : \"epoch_arcs_fall\";");
+            }
             w.line(2, "}");
         }
         w.line(1, "}");

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterise/tables.h"
+#include "characterise/waveform.h"
 #include "derate/derate.h"
 #include "discover/arcs.h"
 #include "kit/kit.h"
@@ -29,6 +30,7 @@ struct LibraryInfo {
     LibraryHeader header;      // units, thresholds and template of the kit
     std::vector<std::string> comment;  // lines for the header comment
     bool aged = false;         // defines the derate attributes
+    DriverWaveform waveform;   // the tables' input edge; none: a straight ramp, and no driver waveform is written
 };
 
 // the derates of one written timing group; an edge that has none (a

@@ -242,6 +242,11 @@ void read_one_run(const std::string& output, const std::string& label, const std
 }  // namespace
 
 CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd) {
+    return read_pin_cap_output(output, label, vdd, vdd);
+}
+
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double rise_swing, double fall_swing) {
+    if (!(rise_swing > 0) || !(fall_swing > 0)) throw Error(label + ": a capacitance needs a swing above 0");
     bool seen = false;
     CapacitanceReading reading;
     read_one_run(output, label, "@charge", [&](const std::vector<std::string>& words, const std::string& line) {
@@ -250,8 +255,8 @@ CapacitanceReading read_pin_cap_output(const std::string& output, const std::str
         // the source delivers charge into the pin while the input rises, so
         // its own current is negative then
         double rising = figure(words[1], "rising charge", label), falling = figure(words[2], "falling charge", label);
-        reading.rise = -rising / vdd;
-        reading.fall = falling / vdd;
+        reading.rise = -rising / rise_swing;
+        reading.fall = falling / fall_swing;
         if (reading.rise <= 0 || reading.fall <= 0)
             throw Error(label + ": charge with the wrong sign ('" + line + "'), so the pin is not a plain input");
     });

@@ -36,6 +36,8 @@ struct CapacitanceReading {
 };
 
 CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd);
+// the same over the voltage each edge has swung by the end of its charge
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double rise_swing, double fall_swing);
 
 // one output edge that a loads deck measures
 struct EdgeExpected {

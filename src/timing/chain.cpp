@@ -220,7 +220,8 @@ Job chain_job(const DeckContext& context, const std::vector<const CellContext*>&
 
     std::map<std::string, std::string> values = run_values(context);
     values.insert({
-        {"ramp", general(deck.slew * ramp_per_slew(context.header), 10)},
+        {"ramp", general(deck.slew * ramp_per_slew(context), 10)},
+        {"input_pwl", input_pwl(context, false)},
         {"window", general(deck.window, 10)},
         {"netlists", netlists},
         {"input", chain.input},
