@@ -8,6 +8,7 @@
 #include "base/error.h"
 #include "base/text.h"
 #include "flow/fanout_paths.h"
+#include "flow/flow.h"
 #include "kit_cell.h"
 #include "support.h"
 #include "timing/chain.h"
@@ -230,8 +231,13 @@ TEST(FanoutPathFlow, AMissingLibraryOrNetlistOrAnUnknownCornerFails) {
     Config config = Config::load(support::source_dir() + "/config/asap7.toml");
     Paths paths;
     paths.build = support::scratch("fanout-paths-empty");
+    paths.decks = support::source_dir() + "/decks";
     std::vector<FanoutPathCase> cases = read_fanout_path_cases(one_path, "paths.toml");
-    EXPECT_TRUE(contains(failure_of([&] { fanout_paths_stage(config, paths, cases); }), "netlist"));
+    // the input edge's driver undiscovered, then the aged netlist missing
+    EXPECT_TRUE(contains(failure_of([&] { fanout_paths_stage(config, paths, cases); }), "needs INVx1_ASAP7_75t_R discovered"));
+    discover_cell(config, paths, "INVx1", "R");
+    cases[0].corners = {"aged_tt_0p70v_100c"};
+    EXPECT_TRUE(contains(failure_of([&] { fanout_paths_stage(config, paths, cases); }), "aged netlist"));
     cases[0].corners = {"nokit_corner"};
     EXPECT_THROW(fanout_paths_stage(config, paths, cases), Error);
 }

@@ -199,6 +199,7 @@ TEST(GuardbandFreshRun, OneStageAtTheSlowTwinAgreesWithALoadsDeck) {
     paths.build = support::scratch("guardband-fresh-build");
     paths.decks = support::source_dir() + "/decks";
     discover_cell(config, paths, "INVx8", "R");
+    discover_cell(config, paths, "INVx1", "R");  // the input edge's driver
     std::string twin = fresh_twin(config, "hdm_ss_0p63v_100c");
     EXPECT_EQ(twin, "ref_ss_0p63v_100c");
 
@@ -217,6 +218,8 @@ TEST(GuardbandFreshRun, OneStageAtTheSlowTwinAgreesWithALoadsDeck) {
     context.vdd = 0.63;
     context.temperature = 100;
     context.corner = "hand-built SS";
+    context.waveform = circuit.context.waveform;  // the configured input edge at the corner
+    ASSERT_TRUE(context.waveform.shaped());
     CellContext cell = circuit.cells.at("INVx8_ASAP7_75t_R");
     LoadsSweep sweep;
     Job loads = loads_job(context, cell, LoadsRun{0, cell.found.arc("A", "Y").states.front().side, {4e-15}, 20e-12}, 300e-12, sweep);
@@ -236,7 +239,8 @@ TEST(GuardbandFreshRun, OneStageAtTheSlowTwinAgreesWithALoadsDeck) {
         EXPECT_NEAR(chain[e].latest[0], delays[e].delay, 0.01 * delays[e].delay) << delays[e].edge.input_edge;
     }
     // the two edges differ by more than the 1%, so an exchange would show
-    EXPECT_GT(std::abs(delays[0].delay - delays[1].delay), 0.03 * delays[0].delay);
+    // (by 1.3% with the gate-shaped input edge)
+    EXPECT_GT(std::abs(delays[0].delay - delays[1].delay), 0.01 * delays[0].delay);
 }
 
 TEST(GuardbandFreshRun, AFreshNetlistWithAShiftOrAMissingAgedOneFails) {
@@ -246,6 +250,7 @@ TEST(GuardbandFreshRun, AFreshNetlistWithAShiftOrAMissingAgedOneFails) {
     paths.build = support::scratch("guardband-netlists-build");
     paths.decks = support::source_dir() + "/decks";
     discover_cell(config, paths, "INVx8", "R");
+    discover_cell(config, paths, "INVx1", "R");  // the input edge's driver
     const ChainSet& chain_set = config.chain.of(config.sample);
     EXPECT_TRUE(contains(failure_of([&] { chain_circuit(config, chain_set, paths, "R", "hdm_ss_0p63v_100c"); }), "needs the aged netlist"));
 

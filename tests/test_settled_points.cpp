@@ -154,6 +154,8 @@ struct ScratchBuild {
         paths.build = support::scratch(name);
         paths.decks = support::source_dir() + "/decks";
         discover_cell(config, paths, "NAND2xp5", "R");
+        // the input edge's driver (config [characterise] input_edge_cell)
+        discover_cell(config, paths, "INVx1", "R");
     }
     std::string library(const std::string& corner) const { return library_target(paths, "R", corner).path; }
 };
@@ -210,6 +212,9 @@ TEST(SettledStage, LibraryAgainstAHandFigureAndTheRunAgainstTheTableDeck) {
 
     support::KitCell nand("NAND2xp5_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
     nand.context.edges_from_operating_point = true;
+    nand.context.corner = "ref_tt_0p70v_25c";
+    nand.context.waveform = corner_waveform(build.config, build.paths, nand.context);  // the configured input edge
+    ASSERT_TRUE(nand.context.waveform.shaped());
     const Arc& arc = nand.cell.found.arc("A", "Y");
     ArcSweep sweep;
     Job table = arc_job(nand.context, nand.cell, arc, arc.states.front(), {15e-12}, {1.0e-15}, 20e-12, sweep);

@@ -107,7 +107,7 @@ void same_process(const Corner& corner, const KitLibrary& kit) {
 
 }  // namespace
 
-DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner_name, const KitLibrary& kit) {
+DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner_name, const KitLibrary& kit, bool input_edge) {
     const Corner& corner = config.corner(corner_name);
     same_process(corner, kit);
     DeckContext context;
@@ -131,8 +131,12 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.corner = corner_name;
     context.threshold_capacitance = config.threshold_capacitance;
     context.capacitance_slew = config.capacitance_slew;
-    if (!config.input_edge.cell.empty()) context.waveform = corner_waveform(config, paths, context);
+    if (input_edge) add_input_edge(config, paths, context);
     return context;
+}
+
+void add_input_edge(const Config& config, const Paths& paths, DeckContext& context) {
+    if (!config.input_edge.cell.empty()) context.waveform = corner_waveform(config, paths, context);
 }
 
 DriverWaveform corner_waveform(const Config& config, const Paths& paths, const DeckContext& context) {

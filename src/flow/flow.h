@@ -117,7 +117,10 @@ KitLibrary corner_kit(const Config& config, const std::string& flavour, const st
 
 // what the decks of one corner share, and one cell's discovery and netlist
 // (the prepared netlist unless another is named)
-DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner, const KitLibrary& kit);
+// with input_edge false the context keeps a straight ramp until
+// add_input_edge gives it the configured one (which runs its deck)
+DeckContext deck_context(const Config& config, const Paths& paths, const std::string& corner, const KitLibrary& kit, bool input_edge = true);
+void add_input_edge(const Config& config, const Paths& paths, DeckContext& context);
 // the input edge of the decks at the context's corner, from [characterise]
 // input_edge_*: the driver deck run once a process through the pool
 DriverWaveform corner_waveform(const Config& config, const Paths& paths, const DeckContext& context);

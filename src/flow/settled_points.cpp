@@ -101,7 +101,7 @@ std::vector<SettledEdge> settled_points_stage(const Config& config, const Paths&
         for (const SettledCase* one : at_corner) names.insert(cell_name(config, one->cell, one->flavour));
         // the kit's header gives units and thresholds
         KitLibrary kit = corner_kit(config, flavour, corner_name, names);
-        DeckContext context = deck_context(config, paths, corner_name, kit);
+        DeckContext context = deck_context(config, paths, corner_name, kit, false);
         context.edges_from_operating_point = true;
         context.max_step = settled_max_step;
         const LibraryHeader& header = context.header;
@@ -111,7 +111,7 @@ std::vector<SettledEdge> settled_points_stage(const Config& config, const Paths&
         std::string twin = aged ? fresh_twin(config, corner_name) : "";
         std::vector<CellContext> cells;
         cells.reserve(at_corner.size());
-        std::vector<Job> jobs;
+        std::vector<LoadsRun> runs;
         std::vector<LoadsSweep> sweeps(at_corner.size());
         std::vector<std::vector<SettledEdge>> planned(at_corner.size());
         for (size_t k = 0; k < at_corner.size(); ++k) {
@@ -159,8 +159,11 @@ std::vector<SettledEdge> settled_points_stage(const Config& config, const Paths&
             run.side = arc.states[static_cast<size_t>(state)].side;
             run.slew = one.slew;
             run.loads.assign(found.outputs.size(), one.load);
-            jobs.push_back(loads_job(context, cells.back(), run, settled_first_window, sweeps[k]));
+            runs.push_back(run);
         }
+        add_input_edge(config, paths, context);
+        std::vector<Job> jobs;
+        for (size_t k = 0; k < runs.size(); ++k) jobs.push_back(loads_job(context, cells[k], runs[k], settled_first_window, sweeps[k]));
         Pool pool(pool_settings(config, paths, context));
         std::vector<JobResult> results = pool.run(jobs);
 
