@@ -210,3 +210,31 @@ TEST(ConfigChain, TheTypicalCornerIsAnAgedTtCornerOfNoModel) {
     EXPECT_TRUE(contains(failure_of([&] { load_changed(typical, ""); }), "typical_corner"));
     EXPECT_TRUE(contains(failure_of([&] { load_changed("same_within_ps  = 0.02", "same_within_ps  = -0.01"); }), "same_within_ps"));
 }
+
+TEST(ConfigInputEdge, TheProjectsEdgeAndCapacitance) {
+    Config config = Config::load(support::source_dir() + "/config/asap7.toml");
+    EXPECT_EQ(config.input_edge.cell, "INVx1");
+    EXPECT_EQ(config.input_edge.flavour, "R");
+    EXPECT_EQ(config.input_edge.fanout, 1);
+    EXPECT_DOUBLE_EQ(config.input_edge.ramp, 20e-12);
+    EXPECT_TRUE(config.threshold_capacitance);
+    EXPECT_DOUBLE_EQ(config.capacitance_slew, 0);
+    // without the keys: a straight ramp and the whole edge's charge
+    Config plain = load_edited({{"input_edge_cell    = \"INVx1\"\ninput_edge_flavour = \"R\"\ninput_edge_fanout  = 1\ninput_edge_ramp_ps = 20\n", ""},
+                                {"capacitance        = \"threshold\"\n", ""}});
+    EXPECT_TRUE(plain.input_edge.cell.empty());
+    EXPECT_FALSE(plain.threshold_capacitance);
+}
+
+TEST(ConfigInputEdge, AnUnusableEdgeOrCapacitanceFails) {
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_fanout  = 1", "input_edge_fanout  = 0"); }), "input_edge_fanout"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_fanout  = 1", "input_edge_fanout  = 1.5"); }), "input_edge_fanout"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_ramp_ps = 20", "input_edge_ramp_ps = 0"); }), "above 0"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_ramp_ps = 20", ""); }), "input_edge_ramp_ps"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_cell    = \"INVx1\"", "input_edge_cell    = \"INVx2\""); }),
+                         "is not a cell of [cells]"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_cell    = \"INVx1\"\n", ""); }), "needs input_edge_cell"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance        = \"threshold\"", "capacitance        = \"half\""); }),
+                         "capacitance is"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance        = \"threshold\"", "capacitance_slew_ps = 0"); }), "above 0"));
+}

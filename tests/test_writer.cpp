@@ -6,8 +6,12 @@
 #include "base/error.h"
 #include "kit/reader.h"
 #include "liberty/writer.h"
+#include "base/text.h"
+#include "support.h"
+#include "timing/opensta.h"
 
 using namespace epoch;
+using support::contains;
 
 namespace {
 
@@ -289,4 +293,41 @@ TEST(Writer, KitUnitsKeepTheSameResolution) {
     LibraryInfo odd = in_ns;
     odd.header.time_scale = 2e-9;
     EXPECT_THROW(write_liberty(odd, {cell()}), Error);
+}
+
+// the input edge at each slew of the index: the made-up rising edge makes
+// 10% at 1 and 90% at 5 of its time units, so at 5 ps it is stretched by
+// 5 / 4 and its 50% point (time 2) lies at 2.5 ps; at 10 ps at 5 ps
+TEST(Writer, TheDriverWaveformAtEachSlewAndOnEveryInput) {
+    LibraryInfo shaped = info();
+    shaped.waveform.rise = EdgeShape{{0, 1, 2, 5, 9}, {0, 0.1, 0.5, 0.9, 1}};
+    shaped.waveform.fall = EdgeShape{{0, 2, 3, 4, 10}, {0, 0.1, 0.5, 0.9, 1}};
+    std::string text = write_liberty(shaped, {cell()});
+    LibertyGroup library = parse_liberty(text, "written");
+    std::vector<const LibertyGroup*> waveforms = library.children("normalized_driver_waveform");
+    ASSERT_EQ(waveforms.size(), 2u);
+    EXPECT_EQ(*waveforms[0]->attribute("driver_waveform_name"), "epoch_arcs_rise");
+    const auto* rise = waveforms[0]->complex_attribute("values");
+    ASSERT_NE(rise, nullptr);
+    ASSERT_EQ(rise->size(), 2u);
+    EXPECT_EQ((*rise)[0], "0, 1.25, 2.5, 6.25, 11.25");
+    EXPECT_EQ((*rise)[1], "0, 2.5, 5, 12.5, 22.5");
+    // falling: 10% made at 2 and 90% at 4, so stretched by 5 / 2 at 5 ps
+    const auto* fall = waveforms[1]->complex_attribute("values");
+    ASSERT_NE(fall, nullptr);
+    EXPECT_EQ((*fall)[0], "0, 5, 7.5, 10, 25");
+    const LibertyGroup* b = library.child("cell", "AND2_TEST")->child("pin", "B");
+    EXPECT_EQ(*b->attribute("driver_waveform_rise"), "epoch_arcs_rise");
+    EXPECT_EQ(*b->attribute("driver_waveform_fall"), "epoch_arcs_fall");
+    // a straight ramp writes none
+    EXPECT_EQ(write_liberty(info(), {cell()}).find("driver_waveform"), std::string::npos);
+    // OpenSTA reads it with no warning
+    std::string folder = support::scratch("writer-driver-waveform");
+    write_file_atomic(folder + "/shaped.lib", text);
+    std::string output = run_sta_case(folder, "read.tcl", "read_liberty " + folder + "/shaped.lib\nputs @done\n", "driver waveform",
+                                      [](const std::string& out) {
+                                          bool done = false;
+                                          for (const std::string& line : split(out, '\n')) sta_line_words(line, "driver waveform", done);
+                                      });
+    EXPECT_TRUE(contains(output, "@done"));
 }
