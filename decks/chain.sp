@@ -3,8 +3,8 @@
 * The path that sta/chain.tcl times (architecture 10.3): each stage is the
 * netlist its library was characterised on, its side inputs tied to the
 * supply rails at the arc's sensitising levels, a capacitor of its own on
-* every net between stages and the output load on the last. The input is a
-* straight ramp. Every stage output must sit within 1% of the supply of its
+* every net between stages and the output load on the last. The input is the
+* configured input edge. Every stage output must sit within 1% of the supply of its
 * level at the end of each window; a window starts at {{window}} and is
 * doubled, up to {{tries}} tries. A transient that ngspice stops short is
 * run once more with looser options and a tenth of the maximum step

@@ -2,7 +2,7 @@
 *
 * The driver and every load are instances of the same netlist, fresh or
 * aged alike, and the loads' outputs carry nothing but their own parasitics.
-* The driver's input is a straight ramp. The driver's output and every
+* The driver's input is the configured input edge. The driver's output and every
 * load's output must sit within 1% of the supply of its level at the end of
 * each window; a window starts at {{window}} and is doubled, up to {{tries}}
 * tries. A transient that ngspice stops short is run once more with looser

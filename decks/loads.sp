@@ -1,7 +1,7 @@
 * loads.sp: one cell with a load of its own on each output, one input rising and falling
 *
-* The circuit that sta/arrivals.tcl times: the side inputs tied, a straight
-* ramp on the input, a capacitor on each output. Every output must sit
+* The circuit that sta/arrivals.tcl times: the side inputs tied, the
+* configured input edge on the input, a capacitor on each output. Every output must sit
 * within 1% of the supply of its level at the end of each window; a window
 * starts at {{window}} and is doubled, up to {{tries}} tries. A transient
 * that ngspice stops short is run once more with looser options and a

@@ -261,7 +261,7 @@ Two of these cells differ from their ASAP7 counterparts by design, and discovery
 4.1 Decks
 ---------
 
-``decks/arc_op.sp`` sweeps the points of one table for one arc state in one ngspice run. The active input is a straight ramp whose full length is the table's slew times ``slew_derate_from_library`` over the share of the swing between the slew thresholds (1.25 for the kit's 10% and 90%). Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. Each point runs two transients, each from the operating point of the input's starting level, as signoff starts its own runs and as a chip holds an input for nanoseconds before it moves: in the first the input rises at 10 ps, in the second it falls at 10 ps, so each point gives both output edges (``[characterise] edges_from_operating_point`` in both kits' configurations). The output must start within 10% of the supply from its rail, or the deck stops before it measures (``@start``).
+``decks/arc_op.sp`` sweeps the points of one table for one arc state in one ngspice run. On ASAP7 the active input is the output edge of a gate: ``decks/driver_waveform.sp`` runs INVx1_R driving the A pin of one INVx1_R, itself driven by an INVx1_R from a 20 ps ramp, at each corner's models, supply and temperature, and reads each output edge as the times at which it has made 1%, 2%, 5%, 10%, 15%, 20%, 30% ... 80%, 85%, 90%, 95%, 98% and 99% of its swing (1% taken as the edge's start and 99% as its end; ``[characterise] input_edge_*`` in ``config/asap7.toml``). Each edge is stretched so that its slew thresholds lie one table slew times ``slew_derate_from_library`` apart, and the rising and falling inputs take the rising and falling edge. Every deck that is compared with the library takes the same edge (table, capacitance, chain, fan-out, settled-point and unequal-load decks), and each library carries it as ``normalized_driver_waveform`` groups ``epoch_arcs_rise`` and ``epoch_arcs_fall`` at each slew of its index, named by ``driver_waveform_rise`` and ``driver_waveform_fall`` on every input pin, which OpenSTA reads with no warning and signoff's own runs take as their input edge. A straight ramp, as ``config/sky130.toml`` keeps, has a full length of the table's slew times the derate over the share of the swing between the slew thresholds (1.25 for 10% and 90%). The gate's edge is not a ramp: at fresh_tt_0p50v_100c the rising edge of INVx1_R driving one INVx1 reaches 50% 0.27 slews after its 10% point and 90% 1.00 slews after it, with a slow tail after 80%: 80% to 85% takes 0.23 slews (the sample's library of that corner, written at commit c364f1c). Tables taken from a straight ramp read a gate-driven stage 4% to 7% fast at its real slew, which the whole-edge capacitance of the earlier libraries had offset (design review Z2). The edge of INVx1_R driving four INVx1 inputs was measured too; its longer tail read the ring of five INVx1_R at 0.70 V 11.1% slow and three fan-out paths at aged_tt_0p50v_100c 10.3% to 11.1% slow, and the edge into one input is the one taken. Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. Each point runs two transients, each from the operating point of the input's starting level, as signoff starts its own runs and as a chip holds an input for nanoseconds before it moves: in the first the input rises at 10 ps, in the second it falls at 10 ps, so each point gives both output edges (``[characterise] edges_from_operating_point`` in both kits' configurations). The output must start within 10% of the supply from its rail, or the deck stops before it measures (``@start``).
 
 An input that falls shortly after it has risen starts its edge from what the rising edge left inside the cell, not from the operating point. The sequence deck ``decks/arc.sp``, which no configuration now names, runs the falling input once the outputs have settled after the rising one in the same transient. A stack's inner node that the rising edge leaves floating is still far from its operating point then: MAJIxp5_R B to Y rise with A = 0 and C = 1 at aged_tt_0p50v_100c, at the grid point of 5 ps and 0.36 fF, measured 24.69 ps in the sequence deck (the library of commit b1cf502) and measures 27.00 ps in ``decks/arc_op.sp``, against 26.99 ps in the settled-point check's own run (design review Y6). ``epoch-arcs settled-points`` holds the written libraries to runs from the operating point at the points of ``tests/cases/settled_points.toml`` (section 7.1).
 
@@ -453,11 +453,11 @@ The table below gives the shared index of each FF and SS group of the release ru
 4.3 Pin capacitance
 -------------------
 
-``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers over each edge, divided by the supply, at the first slew and load of the pin's tables. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
+``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first slew and load of the pin's tables and with the input edge of section 4.1. That is the charge a driver delivers before its load's delay starts. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at ref_tt_0p70v_25c the library reads 0.4312 fF against 0.6145 fF over the whole swing in signoff's run (factor 1.43, past its 1.35), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 
-A second route checks the least end of one range. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 8 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
+A second route checks the least end of one range of the whole-edge form. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 8 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
 
 4.4 sky130_fd_sc_hd
 -------------------

@@ -99,7 +99,8 @@ TEST(ProcessCorners, SupplyOfEachCornerFromItsOwnProcess) {
     Paths paths;
     for (const auto& [corner, vdd] : std::vector<std::pair<std::string, double>>{
              {"ref_ff_0p77v_0c", 0.77}, {"idm_ff_0p77v_0c", 0.77}, {"ref_ss_0p63v_100c", 0.63}, {"hdm_ss_0p63v_100c", 0.63}}) {
-        DeckContext context = deck_context(config, paths, corner, corner_kit(config, "R", corner, {"INVx1_ASAP7_75t_R"}));
+        // the straight ramp: the supply and models are asked here, not the input edge
+        DeckContext context = deck_context(config, paths, corner, corner_kit(config, "R", corner, {"INVx1_ASAP7_75t_R"}), false);
         EXPECT_DOUBLE_EQ(context.vdd, vdd) << corner;
         EXPECT_DOUBLE_EQ(context.temperature, config.corner(corner).temperature) << corner;
         EXPECT_EQ(context.models_path, config.models(config.corner(corner).process)) << corner;
@@ -107,10 +108,10 @@ TEST(ProcessCorners, SupplyOfEachCornerFromItsOwnProcess) {
 
     // a TT header for an FF corner would give it 0.7 V
     KitLibrary tt = corner_kit(config, "R", "ref_tt_0p70v_25c", {"INVx1_ASAP7_75t_R"});
-    std::string message = failure_of([&] { deck_context(config, paths, "ref_ff_0p77v_0c", tt); });
+    std::string message = failure_of([&] { deck_context(config, paths, "ref_ff_0p77v_0c", tt, false); });
     EXPECT_TRUE(contains(message, "corner ref_ff_0p77v_0c is at process ff, but the shipped Liberty read for it is at tt")) << message;
     KitLibrary unstated = KitLibrary::load(config.liberty("R", "ff"), {"INVx1_ASAP7_75t_R"});
-    EXPECT_TRUE(contains(failure_of([&] { deck_context(config, paths, "ref_ff_0p77v_0c", unstated); }), "of no stated process"));
+    EXPECT_TRUE(contains(failure_of([&] { deck_context(config, paths, "ref_ff_0p77v_0c", unstated, false); }), "of no stated process"));
 }
 
 // files of two processes, or of two temperatures alone, are never one kit library

@@ -652,7 +652,7 @@ TEST(SampleConfigs, ConditionsAndLibraryAreTheCorners) {
 
 TEST(SampleConfigs, FreshCornerWithANetlistOrAgedWithoutFails) {
     std::string netlist = "netlist = \"build/netlists/{corner}/{cell}.sp\"\n";
-    std::string fresh = sample_disagreements({{"sample-ss-fresh.toml", project_file("sample-ss-fresh.toml") + netlist}});
+    std::string fresh = sample_disagreements({{"sample-ss-fresh.toml", changed(project_file("sample-ss-fresh.toml"), "[library]\n", "[library]\n" + netlist)}});
     EXPECT_TRUE(contains(fresh, "sample-ss-fresh R: [library] netlist given, but fresh corners simulate the kit's netlists")) << fresh;
 
     std::string ss_aged = project_file("sample-ss-aged.toml");

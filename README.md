@@ -1,6 +1,6 @@
 # epoch-arcs
 
-epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
+epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. On ASAP7 every deck that is compared with the library takes as its input the output edge of INVx1_R driving one INVx1 input, stretched to each slew (`decks/driver_waveform.sp`), which the library carries as `normalized_driver_waveform`, and a pin's capacitance is the charge up to the input's delay threshold over the swing by then; signoff's runs take that edge, and its charge-over-swing comparison of capacitance is declared as differing in each ASAP7 configuration. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
 
 ## 1 Set-up and use
 
@@ -10,9 +10,9 @@ Each command below does all set-up on a fresh Debian machine with the EDA tools 
 | --- | --- |
 | `make sample` | the main job: discovery, the PMOS thresholds at FF, TT and SS, aged netlists, characterisation and Liberty of the CI sample (the eight R cells at ref_tt_0p70v_25c and at the fresh 100 C corners of 0.70 and 0.50 V, INVx8, NAND4xp25, MAJIxp5, NAND2xp5, NOR2xp33 and INVx1 at the two aged corners, with a derate pair per aged timing group and edge (a derate that misses at the unseen points left out), and INVx8, NAND4xp25, MAJIxp5 and NAND2xp5 at the kit's slow corner, fresh (ref_ss_0p63v_100c) and ten years aged under each degradation model (hdm_ss_0p63v_100c, idm_ss_0p63v_100c)), and sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 fresh at ref_tt_1p80v_25c (`config/sky130.toml`) |
 | `make check` | the unit tests (GoogleTest), some of which run ngspice |
-| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check of the libraries as written with `reports/derates.md`, the settled-point cases, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every library of the release and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`); then the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, the adder mapped onto both (`reports/mapping.sky130.md`), signed off against the kit's `tt_025C_1v80` and `tt_100C_1v80` tables (`signoff/sky130-release.toml`, `reports/sky130-release.<corner>.md`) and fa_1 at unequal loads at both corners (`reports/unequal-loads.sky130.<corner>.md`). |
+| `make release` | the release set: the eight cells (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5, NAND2xp5, NOR2xp33, INVx1) in R, L and SL at the five TT corners (ref_tt_0p70v_25c, fresh and aged at 0.70 and 0.50 V and 100 C) and at the kit's FF and SS corners, fresh (ref_ff_0p77v_0c, ref_ss_0p63v_100c) and ten years aged under the homogeneous and the inhomogeneous degradation model (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c, idm_ss_0p63v_100c), 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R; then `epoch-arcs release-configs`, the slew-range check, pairing and the second route at all six aged corners, the derate check of the libraries as written with `reports/derates.md`, the settled-point cases, `signoff run signoff/release-fresh.toml`, `signoff/release-aged.toml`, `signoff/release-corners-fresh.toml` and `signoff/release-corners-aged.toml` for each flavour with a signoff report a corner (`reports/release-fresh-<flavour>.<corner>.md`, `reports/release-aged-<flavour>.<corner>.md`, `reports/release-corners-fresh-<flavour>.<corner>.md`, `reports/release-corners-aged-<flavour>.<corner>.md`), `reports/ageing.md`, `reports/second-route.<corner>.md`, the timed chain (INVx8, NAND4xp25, AOI211xp5, MAJIxp5, XOR2xp5) in every flavour at the six aged corners, each beside the same chain on the fresh netlists at its fresh twin (`reports/chain.<corner>.md`), and the guardband comparison of HDM and IDM at FF, TT and SS (`reports/guardband.md`), the 4-bit adder mapped onto every library of the release and proved equal to its RTL (`reports/mapping.md`), the fan-out trend of INVx8 in every flavour at both 100 C supplies (`reports/fanout.md`), the ring oscillators in every flavour at TT, FF and SS (`reports/rings.md`), the paths into gate loads of `tests/cases/fanout_paths.toml` on the release's R libraries (`reports/fanout-paths.md`), the FAx1 candidates signed off and FAx1 at unequal loads (`reports/unequal-loads.ref_tt_0p70v_25c.md`, and for FAx1_R on its aged netlist `reports/unequal-loads.aged_tt_0p50v_100c.md`); then the nine sky130_fd_sc_hd cells fresh at ref_tt_1p80v_25c and fresh_tt_1p80v_100c, the adder mapped onto both (`reports/mapping.sky130.md`), signed off against the kit's `tt_025C_1v80` and `tt_100C_1v80` tables (`signoff/sky130-release.toml`, `reports/sky130-release.<corner>.md`) and fa_1 at unequal loads at both corners (`reports/unequal-loads.sky130.<corner>.md`). |
 
-The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit and the sky130_fd_sc_hd cells with theirs, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of the aged netlists' sources with a table of gate-low states read off the netlist and the DELVTRAND second route at each aged corner of the sample, checks every derate at unseen points, runs the settled-point cases of `tests/cases/settled_points.toml` from the operating point, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto every library that the sample writes, sky130's included, and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, signs off sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 at ref_tt_1p80v_25c against the kit's tables, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
+The libraries land in `build/lib/<corner>/epoch_arcs_<flavour>_<corner>.lib`, and the netlists that were simulated in `build/netlists/<corner>/`; at an aged corner those are the aged netlists, with one gate-series source `VAGE_<device>` per PMOS. FAx1 is kept out of them while its SN timing at unequal output loads misses (architecture section 4); `make release` writes it alone to `build/candidates/<corner>/<flavour>/epoch_arcs_FAx1_<flavour>_<corner>.lib`, signs it off there and times it at unequal loads. CI runs `.ci/run`, which calls `make check`, compares discovery with the kit and the sky130_fd_sc_hd cells with theirs, checks that the release and sample configurations agree with the release set and the sample, runs the sample, checks its slew range, recomputes the ageing model's figures, checks the pairing of the aged netlists' sources with a table of gate-low states read off the netlist and the DELVTRAND second route at each aged corner of the sample, checks every derate at unseen points, runs the settled-point cases of `tests/cases/settled_points.toml` from the operating point, times the CI chain (INVx8, NAND4xp25, MAJIxp5, NAND4xp25, INVx8 in R) at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c in OpenSTA against its transistor-level run, beside the same chain on the fresh netlists at each corner's fresh twin, and writes the guardband comparison at TT and SS, maps the 4-bit adder onto every library that the sample writes, sky130's included, and proves it equal to its RTL, reports the fan-out trend of INVx8 in R at both 100 C supplies, runs the ring oscillators in R at TT at both 100 C supplies against the written libraries, times the paths into gate loads of `tests/cases/fanout_paths.toml` against ngspice, signs off the fresh and the aged sample with their planted faults and the sample's slow corner, fresh against the kit's SS tables and aged under both models, signs off sky130_fd_sc_hd__inv_1, nand2_1 and nor2_1 at ref_tt_1p80v_25c against the kit's tables, reports the reference error and the worst arcs errors at 100 C and at the slow corner, runs it again on the warm cache and prints the open items.
 
 ## 2 Sign-off
 
@@ -59,6 +59,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto every library that the sample (or with `--release`, the release) writes, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
 | `epoch-arcs fanout [--release] --output FILE --run TEXT` | INVx8 driving 2, 4 and 8 INVx8 inputs (`decks/fanout.sp`) in every flavour of the sample (or with `--release`, the release) at both 100 C supplies, fresh on the prepared netlist and aged on the aged netlist. The report sets the rise and fall delays and their aged change beside the same delays read from the written libraries at 20 ps and the loads' summed `rise_capacitance` or `fall_capacitance`, and says whether each trend runs the way of the routing-structure paper's. It is not gated and fails only when a run or lookup cannot be made |
 | `epoch-arcs rings [--release] --output FILE --run TEXT` | five-stage ring oscillators of INVx1, NAND2xp5 with B tied high and NOR2xp33 with B tied low (`decks/ring.sp`, `[rings]` in `config/asap7.toml`), with 1 fF on each ring net, fresh and aged under HDM and IDM after 1e8 s and ten years at both 100 C supplies; the sample runs R at TT, and `--release` every flavour at TT, FF and SS. Each PMOS is aged from its own duty in the ring. The report sets the frequencies and losses beside the guardband paper's Table II and says whether its two tendencies hold. It fails unless each fresh TT ring computed from the written fresh library is within 10% of the transistor ring's frequency and the ten-year TT loss from the aged library within a third of the transistor ring's loss, and on a ring that does not oscillate or an unparsed line |
+| `epoch-arcs fanout-paths --cases FILE [--output FILE --run TEXT]` | each `[[path]]` of the file (`tests/cases/fanout_paths.toml`): a cell's input driven by a port, one more copy of the cell on its output and that copy's output on the same pin of 2, 4 or 8 further copies with free outputs, side inputs on the rails, ideal wires, in OpenSTA with the written library (`sta/chain.tcl`) against ngspice on the netlists that the corner simulates (`decks/chain.sp`); the sample's INVx1 at its five TT corners and NAND4xp25 A at its three slow corners. The latest arrival must lie within 10% of ngspice on each input edge and the earliest no more than 10% slow; fails on a miss, a missing library or netlist, a failed run or an unparsed line |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors; at a corner that signoff did not compare with the kit, the worst arcs errors alone |
@@ -80,7 +81,7 @@ The repository is laid out by stage.
 | `src/ageing/` | threshold sweep and fit, NBTI law, stress duty, aged netlists and their pairing check |
 | `src/derate/` | derate pair and single factor fit, bilinear interpolation, the check's measure |
 | `src/spice/` | deck filling, pool, cache, measurement parser |
-| `src/characterise/` | tables, pin capacitance, and one cell at transistor level with a load of its own on each output |
+| `src/characterise/` | tables, pin capacitance, the input edge (`waveform.cpp`), and one cell at transistor level with a load of its own on each output |
 | `src/kit/` | shipped Liberty reader, kit header and grids, comparison with discovery |
 | `src/liberty/` | Liberty writer and the slew-range check of written libraries |
 | `src/timing/` | one cell timed in OpenSTA, the unequal-load check, the timed chain and its guardband comparison, the fan-out trend and the ring oscillators |
