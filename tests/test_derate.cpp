@@ -55,6 +55,22 @@ TEST(Bilinear, OneAxisOnTheGrid) {
     EXPECT_NEAR(bilinear(corners_apart(), 80e-12, 8e-15), 61e-12, 1e-18);
 }
 
+// Read on past the axes along the first or last interval, as OpenSTA does.
+// Under the first load: 15 ps is u = 0.5, 0.5 fF is v = -0.5 of 1..2; rows
+// 10 - 0.5 x 3 = 8.5 and 12 - 0.5 x 4 = 10; between them 9.25 ps. Past the
+// last slew and load: 110 ps is u = 1.5 of 20..80, 11 fF is v = 1.5 of
+// 2..8; rows 16 + 1.5 x 21 = 47.5 and 27 + 1.5 x 34 = 78; 47.5 + 1.5 x 30.5
+// = 93.25 ps. Inside, it is the bilinear reading.
+TEST(Bilinear, ExtrapolatedBelowTheFirstAndPastTheLastInterval) {
+    EXPECT_NEAR(bilinear_extrapolated(corners_apart(), 15e-12, 0.5e-15), 9.25e-12, 1e-18);
+    EXPECT_NEAR(bilinear_extrapolated(corners_apart(), 110e-12, 11e-15), 93.25e-12, 1e-18);
+    EXPECT_NEAR(bilinear_extrapolated(corners_apart(), 50e-12, 6.5e-15), 42.125e-12, 1e-18);
+    Table one_row = corners_apart();
+    one_row.slews = {10e-12};
+    one_row.values.resize(3);
+    EXPECT_THROW(bilinear_extrapolated(one_row, 10e-12, 1e-15), Error);
+}
+
 TEST(Bilinear, OutsideTheTableFails) {
     EXPECT_TRUE(contains(failure_of([] { bilinear(corners_apart(), 81e-12, 2e-15); }), "slew"));
     EXPECT_TRUE(contains(failure_of([] { bilinear(corners_apart(), 20e-12, 0.9e-15); }), "load"));

@@ -87,9 +87,14 @@ TEST(FanoutLoad, LibraryDelaysAtTheFanoutLoadAgainstAHandCalculation) {
     EXPECT_NEAR(delays.rise, 22.0833e-12, 1e-16);
     EXPECT_NEAR(delays.fall, 23.6667e-12, 1e-16);
 
-    // past the last load, or with a table missing, it fails
+    // fan-out 8: the rise at the last load of 10 fF, 2/3 x 30 + 1/3 x 50 =
+    // 36.6667 ps; the fall past it at 12 fF, read along the last interval
+    // (v = 1.25), 2/3 x (12 + 1.25 x 16) + 1/3 x (18 + 1.25 x 26) = 38.1667 ps
     EdgePair heavy = fanout_load(made_up.library, made_up.header, "INV", "A", 8, "fanout_cells.lib");
-    EXPECT_THROW(library_delays(made_up.library, made_up.header, "INV", "A", "Y", 20e-12, heavy, "fanout_cells.lib"), Error);
+    EdgePair past = library_delays(made_up.library, made_up.header, "INV", "A", "Y", 20e-12, heavy, "fanout_cells.lib");
+    EXPECT_NEAR(past.rise, 36.6667e-12, 1e-16);
+    EXPECT_NEAR(past.fall, 38.1667e-12, 1e-16);
+    // a table missing fails
     MadeUp no_fall(edited("cell_fall (delay_template_2x2)", "rise_transition (delay_template_2x2)"));
     EXPECT_TRUE(contains(failure_of([&] { library_delays(no_fall.library, no_fall.header, "INV", "A", "Y", 20e-12, load, "x.lib"); }),
                          "cell_fall is needed once, not 0 times"));

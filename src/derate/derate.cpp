@@ -115,6 +115,25 @@ std::pair<size_t, double> locate(const std::vector<double>& axis, double value, 
 
 }  // namespace
 
+namespace {
+
+// the interval of an axis nearest value, and the share of the way across,
+// below 0 or above 1 off the axis
+std::pair<size_t, double> locate_beyond(const std::vector<double>& axis, double value, const char* what) {
+    if (axis.size() < 2) throw Error(std::string("a table needs two points in ") + what);
+    size_t k = 0;
+    while (k + 2 < axis.size() && value > axis[k + 1]) ++k;
+    return {k, (value - axis[k]) / (axis[k + 1] - axis[k])};
+}
+
+}  // namespace
+
+double bilinear_extrapolated(const Table& table, double slew, double load) {
+    auto [i, u] = locate_beyond(table.slews, slew, "slew");
+    auto [j, v] = locate_beyond(table.loads, load, "load");
+    return (1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j + 1) + u * (1 - v) * table.at(i + 1, j) + u * v * table.at(i + 1, j + 1);
+}
+
 double bilinear(const Table& table, double slew, double load) {
     auto [i, u] = locate(table.slews, slew, "slew");
     auto [j, v] = locate(table.loads, load, "load");

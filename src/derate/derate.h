@@ -57,6 +57,9 @@ std::vector<double> interval_middles(const std::vector<double>& axis);
 
 // bilinear in slew and load inside the table's axes; a point outside fails
 double bilinear(const Table& table, double slew, double load);
+// the same, and off the axes along the first or last interval, as OpenSTA
+// reads a table beyond its index
+double bilinear_extrapolated(const Table& table, double slew, double load);
 
 // one unseen point: the fresh table interpolated and derated, against a
 // direct aged run

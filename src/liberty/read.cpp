@@ -41,6 +41,13 @@ double table_value(const LibertyGroup& timing, const LibraryHeader& header, cons
     return value;
 }
 
+double table_value_extrapolated(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, double slew, double load,
+                                const std::string& where) {
+    double value = bilinear_extrapolated(table_in(timing, header, kind, where), slew, load);
+    if (!(value > 0)) throw Error(where + " " + kind + " reads " + ps(value) + " ps, not above 0");
+    return value;
+}
+
 const LibertyGroup& timing_of(const LibertyGroup& library, const std::string& cell, const std::string& related, const std::string& output,
                               const std::string& when, const std::string& where) {
     const LibertyGroup* found_cell = library.child("cell", cell);

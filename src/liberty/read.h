@@ -22,6 +22,9 @@ Table table_in(const LibertyGroup& timing, const LibraryHeader& header, const st
 // not above 0 fails
 double table_value(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, double slew, double load,
                    const std::string& where);
+// the same, read on past the index along its first or last interval
+double table_value_extrapolated(const LibertyGroup& timing, const LibraryHeader& header, const std::string& kind, double slew, double load,
+                                const std::string& where);
 
 // the written timing group of an arc with the given when ("" for the
 // default or lone group); none, or two, fail

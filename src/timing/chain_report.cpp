@@ -106,7 +106,7 @@ std::string chain_markdown(const ChainResult& result) {
     out += "\nngspice simulates decks/chain.sp on ";
     for (size_t k = 0; k < result.netlists.size(); ++k) out += (k ? ", " : "") + result.netlists[k];
     out += ", with " + general(result.net_cap * 1e15, 6) + " fF on each net between stages, " + general(result.load * 1e15, 6) +
-           " fF on the output and a " + general(result.slew * 1e12, 6) + " ps input ramp (10% to 90%). OpenSTA reads " + result.aged_library +
+           " fF on the output and a " + general(result.slew * 1e12, 6) + " ps input edge (10% to 90%, the library's driver waveform). OpenSTA reads " + result.aged_library +
            ", the chain's Verilog, SPEF with the same " + general(result.net_cap * 1e15, 6) +
            " fF on each net between stages, and case analysis of the side inputs.\n\n";
 

@@ -173,7 +173,10 @@ EdgePair library_delays(const LibertyGroup& library, const LibraryHeader& header
                         const std::string& output, double slew, const EdgePair& load, const std::string& where) {
     const LibertyGroup& timing = timing_of(library, cell, related, output, "", where);
     std::string at = where + ": " + cell + " " + related + "->" + output;
-    return {table_value(timing, header, "cell_rise", slew, load.rise, at), table_value(timing, header, "cell_fall", slew, load.fall, at)};
+    // two INVx8 pins (5.4 fF) lie under INVx8's first load of 5.76 fF, where
+    // OpenSTA too reads along the first interval
+    return {table_value_extrapolated(timing, header, "cell_rise", slew, load.rise, at),
+            table_value_extrapolated(timing, header, "cell_fall", slew, load.fall, at)};
 }
 
 double aged_change(double fresh, double aged) {
@@ -251,11 +254,11 @@ std::string fanout_report(const std::vector<FanoutResult>& results, const std::s
     out += Config::base_name(first.cell) + " drives " + fanout_list(first.changes("rise", false)) +
            " instances of itself in turn, their inputs on its output and their outputs free (decks/fanout.sp). "
            "Driver and loads are all fresh, on the prepared kit netlist at the fresh corner, or all aged, on the aged netlist at the aged "
-           "corner. The driver's input is a straight " +
+           "corner. The driver's input is the library's input edge (its driver waveform) at " +
            general(first.slew * 1e12, 6) +
-           " ps ramp from 10% to 90%, and its rise and fall delays are taken between the library's delay thresholds. A change is "
+           " ps from 10% to 90%, and its rise and fall delays are taken between the library's delay thresholds. A change is "
            "(aged - fresh) / fresh of the delay of one output edge.\n\n";
-    out += "The same delays are read from the written fresh and aged libraries by bilinear lookup of the " + first.input + " to " + first.output +
+    out += "The same delays are read from the written fresh and aged libraries by bilinear lookup, read on along the first or last interval where a load lies off the index as OpenSTA reads it, of the " + first.input + " to " + first.output +
            " cell_rise and cell_fall tables at " + general(first.slew * 1e12, 6) +
            " ps. The load of a fan-out is the number of loads times the " + first.input +
            " pin's rise_capacitance for the rising output and its fall_capacitance for the falling output, each library its own, because "
