@@ -261,7 +261,7 @@ Two of these cells differ from their ASAP7 counterparts by design, and discovery
 4.1 Decks
 ---------
 
-``decks/arc_op.sp`` sweeps the points of one table for one arc state in one ngspice run. On ASAP7 the active input is the output edge of a gate: ``decks/driver_waveform.sp`` runs INVx1_R driving the A pin of one INVx1_R, itself driven by an INVx1_R from a 20 ps ramp, at each corner's models, supply and temperature, and reads each output edge as the times at which it has made 1%, 2%, 5%, 10%, 15%, 20%, 30% ... 80%, 85%, 90%, 95%, 98% and 99% of its swing (1% taken as the edge's start and 99% as its end; ``[characterise] input_edge_*`` in ``config/asap7.toml``). Each edge is stretched so that its slew thresholds lie one table slew times ``slew_derate_from_library`` apart, and the rising and falling inputs take the rising and falling edge. Every deck that is compared with the library takes the same edge (table, capacitance, chain, fan-out, settled-point and unequal-load decks), and each library carries it as ``normalized_driver_waveform`` groups ``epoch_arcs_rise`` and ``epoch_arcs_fall`` at each slew of its index, named by ``driver_waveform_rise`` and ``driver_waveform_fall`` on every input pin, which OpenSTA reads with no warning and signoff's own runs take as their input edge. A straight ramp, as ``config/sky130.toml`` keeps, has a full length of the table's slew times the derate over the share of the swing between the slew thresholds (1.25 for 10% and 90%). The gate's edge is not a ramp: at fresh_tt_0p50v_100c the rising edge of INVx1_R driving one INVx1 reaches 50% 0.27 slews after its 10% point and 90% 1.00 slews after it, with a slow tail after 80%: 80% to 85% takes 0.23 slews (the sample's library of that corner, written at commit c364f1c). Tables taken from a straight ramp read a gate-driven stage 4% to 7% fast at its real slew, which the whole-edge capacitance of the earlier libraries had offset (design review Z2). The edge of INVx1_R driving four INVx1 inputs was measured too; its longer tail read the ring of five INVx1_R at 0.70 V 11.1% slow and three fan-out paths at aged_tt_0p50v_100c 10.3% to 11.1% slow, and the edge into one input is the one taken. Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. Each point runs two transients, each from the operating point of the input's starting level, as signoff starts its own runs and as a chip holds an input for nanoseconds before it moves: in the first the input rises at 10 ps, in the second it falls at 10 ps, so each point gives both output edges (``[characterise] edges_from_operating_point`` in both kits' configurations). The output must start within 10% of the supply from its rail, or the deck stops before it measures (``@start``).
+``decks/arc_op.sp`` sweeps the points of one table for one arc state in one ngspice run. On ASAP7 the active input is the output edge of a gate: ``decks/driver_waveform.sp`` runs INVx1_R driving the A pin of one INVx1_R, itself driven by an INVx1_R from a 20 ps ramp, at each corner's models, supply and temperature, and reads each output edge as the times at which it has made 1%, 2%, 5%, 10%, 15%, 20%, 30% ... 80%, 85%, 90%, 95%, 98% and 99% of its swing (1% taken as the edge's start and 99% as its end; ``[characterise] input_edge_*`` in ``config/asap7.toml``). Each edge is stretched so that its slew thresholds lie one table slew times ``slew_derate_from_library`` apart, and the rising and falling inputs take the rising and falling edge. Every deck that is compared with the library takes the same edge (table, capacitance, chain, fan-out, settled-point and unequal-load decks), and each library carries it as ``normalized_driver_waveform`` groups ``epoch_arcs_rise`` and ``epoch_arcs_fall`` at each slew of its index, named by ``driver_waveform_rise`` and ``driver_waveform_fall`` on every input pin, which OpenSTA reads with no warning and signoff's own runs take as their input edge. A straight ramp, as ``config/sky130.toml`` keeps, has a full length of the table's slew times the derate over the share of the swing between the slew thresholds (1.25 for 10% and 90%). The gate's edge is not a ramp: at fresh_tt_0p50v_100c the rising edge of INVx1_R driving one INVx1 reaches 50% 0.27 slews after its 10% point and 90% 1.00 slews after it, with a slow tail after 80%: 80% to 85% takes 0.23 slews (the sample's library of that corner, written at commit c364f1c). Tables taken from a straight ramp read a gate-driven stage 4% to 7% fast at its real slew (design review Z2). The edge of INVx1_R driving four INVx1 inputs has a longer tail; with it the sample's libraries (commit c364f1c with ``input_edge_fanout = 4``) read the ring of five INVx1_R at 0.70 V 11.1% slow and three paths into gate loads at aged_tt_0p50v_100c 10.3% to 11.1% slow, so the edge into one input is the one taken. Side inputs are held at their sensitising levels, and every output carries the table's load; FAx1's CON and SN both carry it, which is also how signoff simulates the cell. No deck drives an output. Each point runs two transients, each from the operating point of the input's starting level, as signoff starts its own runs and as a chip holds an input for nanoseconds before it moves: in the first the input rises at 10 ps, in the second it falls at 10 ps, so each point gives both output edges (``[characterise] edges_from_operating_point`` in both kits' configurations). The output must start within 10% of the supply from its rail, or the deck stops before it measures (``@start``).
 
 An input that falls shortly after it has risen starts its edge from what the rising edge left inside the cell, not from the operating point. The sequence deck ``decks/arc.sp``, which no configuration now names, runs the falling input once the outputs have settled after the rising one in the same transient. A stack's inner node that the rising edge leaves floating is still far from its operating point then: MAJIxp5_R B to Y rise with A = 0 and C = 1 at aged_tt_0p50v_100c, at the grid point of 5 ps and 0.36 fF, measured 24.69 ps in the sequence deck (the library of commit b1cf502) and measures 27.00 ps in ``decks/arc_op.sp``, against 26.99 ps in the settled-point check's own run (design review Y6). ``epoch-arcs settled-points`` holds the written libraries to runs from the operating point at the points of ``tests/cases/settled_points.toml`` (section 7.1).
 
@@ -453,7 +453,7 @@ The table below gives the shared index of each FF and SS group of the release ru
 4.3 Pin capacitance
 -------------------
 
-``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first slew and load of the pin's tables and with the input edge of section 4.1. That is the charge a driver delivers before its load's delay starts. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at ref_tt_0p70v_25c the library reads 0.4312 fF against 0.6145 fF over the whole swing in signoff's run (factor 1.43, past its 1.35), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
+``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first load of the pin's tables and at 40 ps, the geometric middle of the kit's slew index from 5 to 320 ps (``capacitance_slew_ps``), with the input edge of section 4.1. The charge up to the threshold grows with the input slew, because the load's own output has moved further by then: taken at 5 ps, the first slew, it read INVx8's delays at fan-out 8 in the fan-out trend (section 7.6) up to 29% fast, and at 40 ps within 5% (sample runs of the libraries of commit c364f1c). That is the charge a driver delivers before its load's delay starts. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at fresh_tt_0p50v_100c the library reads 0.4143 fF against 0.5762 to 0.577 fF over the whole swing in signoff's run (factor 1.39, past its 1.35), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 
@@ -1797,7 +1797,7 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from the release run of commit b8e57af (``epoch-arcs rings --release`` with six workers in that run's build folder, 92 s with all 234 decks cold), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -4.84% (INVx1, SL, 0.70 V) to +4.81% (INVx1, R, 0.50 V) of ngspice, and the library's ten-year losses within 0.52 points of ngspice's (NAND2xp5, R, 0.70 V, against a limit of 1.39 points). Nearest its limit is NAND2xp5 in SL at 0.70 V, 0.18 against 0.48 points. The CI run of commit b8e57af gave the same six R rows. The table gives the comparisons.
+The figures below come from the release run of commit 176c435 (``epoch-arcs rings --release`` with five workers in that run's build folder, 98 s), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -1.80% (INVx1, R, 0.70 V) to +5.47% (NAND2xp5 B=1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.77 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33 B=0 in SL at 0.70 V, 0.20 against 0.56 points. Before the input edge and capacitance of sections 4.1 and 4.3 (the release of commit b8e57af) the fresh rings lay within -4.84% to +4.81%, with the whole-edge capacitance making up for the straight-ramp tables (design review Z2). The table gives the comparisons.
 
 .. list-table::
    :header-rows: 1
@@ -1811,130 +1811,130 @@ The figures below come from the release run of commit b8e57af (``epoch-arcs ring
      - difference (limit)
    * - INVx1, R, 0.70 V
      - 7.248 GHz
-     - 7.175 GHz
-     - -1.00%
+     - 7.118 GHz
+     - -1.80%
      - 4.10%
-     - 3.75%
-     - -0.36 (1.37) points
+     - 4.45%
+     - +0.34 (1.37) points
    * - INVx1, R, 0.50 V
      - 3.701 GHz
-     - 3.879 GHz
-     - +4.81%
+     - 3.646 GHz
+     - -1.50%
      - 7.92%
-     - 8.04%
-     - +0.12 (2.64) points
+     - 8.69%
+     - +0.77 (2.64) points
    * - NAND2xp5, B = 1, R, 0.70 V
      - 4.887 GHz
-     - 4.820 GHz
-     - -1.36%
+     - 4.916 GHz
+     - +0.60%
      - 4.17%
-     - 3.66%
-     - -0.52 (1.39) points
+     - 4.34%
+     - +0.16 (1.39) points
    * - NAND2xp5, B = 1, R, 0.50 V
      - 2.434 GHz
-     - 2.486 GHz
-     - +2.16%
+     - 2.433 GHz
+     - -0.03%
      - 7.55%
-     - 7.22%
-     - -0.33 (2.52) points
+     - 7.86%
+     - +0.31 (2.52) points
    * - NOR2xp33, B = 0, R, 0.70 V
      - 3.133 GHz
-     - 3.137 GHz
-     - +0.10%
+     - 3.089 GHz
+     - -1.42%
      - 4.91%
-     - 4.70%
-     - -0.22 (1.64) points
+     - 4.83%
+     - -0.08 (1.64) points
    * - NOR2xp33, B = 0, R, 0.50 V
      - 1.553 GHz
-     - 1.611 GHz
-     - +3.76%
+     - 1.527 GHz
+     - -1.68%
      - 9.16%
-     - 8.90%
-     - -0.25 (3.05) points
+     - 8.92%
+     - -0.24 (3.05) points
    * - INVx1, L, 0.70 V
      - 9.286 GHz
-     - 8.959 GHz
-     - -3.52%
+     - 9.340 GHz
+     - +0.59%
      - 2.57%
-     - 2.41%
-     - -0.16 (0.86) points
+     - 2.79%
+     - +0.22 (0.86) points
    * - INVx1, L, 0.50 V
      - 5.727 GHz
-     - 5.779 GHz
-     - +0.92%
+     - 5.838 GHz
+     - +1.95%
      - 4.79%
-     - 4.65%
-     - -0.15 (1.60) points
+     - 4.98%
+     - +0.19 (1.60) points
    * - NAND2xp5, B = 1, L, 0.70 V
      - 6.350 GHz
-     - 6.203 GHz
-     - -2.31%
+     - 6.460 GHz
+     - +1.74%
      - 2.67%
-     - 2.34%
-     - -0.33 (0.89) points
+     - 2.65%
+     - -0.02 (0.89) points
    * - NAND2xp5, B = 1, L, 0.50 V
      - 3.832 GHz
-     - 3.825 GHz
-     - -0.18%
+     - 3.977 GHz
+     - +3.77%
      - 4.74%
-     - 4.31%
-     - -0.43 (1.58) points
+     - 5.06%
+     - +0.31 (1.58) points
    * - NOR2xp33, B = 0, L, 0.70 V
      - 4.089 GHz
-     - 4.019 GHz
-     - -1.69%
+     - 4.066 GHz
+     - -0.56%
      - 3.11%
-     - 2.93%
-     - -0.18 (1.04) points
+     - 2.97%
+     - -0.14 (1.04) points
    * - NOR2xp33, B = 0, L, 0.50 V
      - 2.444 GHz
-     - 2.464 GHz
-     - +0.79%
+     - 2.510 GHz
+     - +2.70%
      - 5.63%
-     - 5.47%
-     - -0.16 (1.88) points
+     - 5.58%
+     - -0.04 (1.88) points
    * - INVx1, SL, 0.70 V
      - 11.139 GHz
-     - 10.599 GHz
-     - -4.84%
+     - 11.292 GHz
+     - +1.38%
      - 1.37%
-     - 1.24%
-     - -0.13 (0.46) points
+     - 1.35%
+     - -0.02 (0.46) points
    * - INVx1, SL, 0.50 V
      - 7.908 GHz
-     - 7.681 GHz
-     - -2.88%
+     - 8.238 GHz
+     - +4.17%
      - 2.54%
-     - 2.32%
-     - -0.22 (0.85) points
+     - 2.61%
+     - +0.07 (0.85) points
    * - NAND2xp5, B = 1, SL, 0.70 V
      - 7.703 GHz
-     - 7.457 GHz
-     - -3.20%
+     - 7.839 GHz
+     - +1.75%
      - 1.44%
-     - 1.26%
-     - -0.18 (0.48) points
+     - 1.42%
+     - -0.01 (0.48) points
    * - NAND2xp5, B = 1, SL, 0.50 V
      - 5.375 GHz
-     - 5.277 GHz
-     - -1.83%
+     - 5.669 GHz
+     - +5.47%
      - 2.58%
-     - 2.31%
-     - -0.27 (0.86) points
+     - 2.68%
+     - +0.10 (0.86) points
    * - NOR2xp33, B = 0, SL, 0.70 V
      - 4.984 GHz
-     - 4.835 GHz
-     - -2.99%
+     - 4.984 GHz
+     - 0.00%
      - 1.69%
-     - 1.64%
-     - -0.05 (0.56) points
+     - 1.49%
+     - -0.20 (0.56) points
    * - NOR2xp33, B = 0, SL, 0.50 V
      - 3.448 GHz
-     - 3.410 GHz
-     - -1.10%
+     - 3.586 GHz
+     - +4.02%
      - 3.04%
-     - 2.87%
-     - -0.17 (1.01) points
+     - 2.82%
+     - -0.22 (1.01) points
 
 The next table sets the fresh frequency and the frequency losses in R at 0.70 V, from the same run, beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
 
