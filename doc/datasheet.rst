@@ -453,7 +453,7 @@ The table below gives the shared index of each FF and SS group of the release ru
 4.3 Pin capacitance
 -------------------
 
-``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first load of the pin's tables and at 40 ps, the geometric middle of the kit's slew index from 5 to 320 ps (``capacitance_slew_ps``), with the input edge of section 4.1. The charge up to the threshold grows with the input slew, because the load's own output has moved further by then: taken at 5 ps, the first slew, it read INVx8's delays at fan-out 8 in the fan-out trend (section 7.6) up to 29% fast, and at 40 ps within 5% (sample runs of the libraries of commit c364f1c). That is the charge a driver delivers before its load's delay starts. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at fresh_tt_0p50v_100c the library reads 0.4143 fF against 0.5762 to 0.577 fF over the whole swing in signoff's run (factor 1.39, past its 1.35), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
+``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first load of the pin's tables and at 40 ps, the geometric middle of the kit's slew index from 5 to 320 ps (``capacitance_slew_ps``), with the input edge of section 4.1. The charge up to the threshold grows with the input slew, because the load's own output has moved further by then: taken at 5 ps, the first slew, it read INVx8's delays in the fan-out trend (section 7.6) up to 29.0% fast at fan-out 8 (SL, 0.70 V, the release libraries of commit 176c435), and at 40 ps up to 15.0% fast (section 7.6). That is the charge a driver delivers before its load's delay starts. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at fresh_tt_0p50v_100c the library reads 0.4143 fF against 0.5762 to 0.577 fF over the whole swing in signoff's run (factor 1.39, past its 1.35), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 
@@ -1291,7 +1291,7 @@ The full table of cases at the reference corner, written by ``make release``, fo
 
 ``epoch-arcs chain`` times a chain of five cells in OpenSTA with the aged library and compares it with the same chain at transistor level (architecture 10.3). The chain and its settings are the ``[chain]`` table of ``config/asap7.toml``: the CI chain is INVx8, NAND4xp25 (A), MAJIxp5 (A), NAND4xp25 (A), INVx8 in R at aged_tt_0p50v_100c, aged_tt_0p70v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c; the release chain is INVx8, NAND4xp25 (A), AOI211xp5 (A1), MAJIxp5 (A), XOR2xp5 (A) in R, L and SL at the six aged corners, aged_tt_0p70v_100c, aged_tt_0p50v_100c, hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c. Each stage's side inputs are held at the first sensitising state of its arc in discovery's order (NAND4xp25 B=1 C=1 D=1, AOI211xp5 A2=1 B=0 C=0, MAJIxp5 B=1 C=0, XOR2xp5 B=0, which makes XOR2xp5 the one stage that does not invert).
 
-``decks/chain.sp`` joins the aged netlists of the stages, each cell's netlist once, with the side inputs on the rails, 1 fF on each of the four nets between stages and 4 fF on the output. The input is a straight ramp of 20 ps from 10% to 90%, rising and then falling, and the arrival at every stage output is taken from the input's 50% point to the output's 50% point, the library's thresholds, with the arc deck's window rule (section 4.1): every stage output must settle within 1% of the supply, the window starts at 1000 ps and doubles. The deck runs through the pool and its cache.
+``decks/chain.sp`` joins the aged netlists of the stages, each cell's netlist once, with the side inputs on the rails, 1 fF on each of the four nets between stages and 4 fF on the output. The input is the input edge of section 4.1 at 20 ps from 10% to 90%, rising and then falling, and the arrival at every stage output is taken from the input's 50% point to the output's 50% point, the library's thresholds, with the arc deck's window rule (section 4.1): every stage output must settle within 1% of the supply, the window starts at 1000 ps and doubles. The deck runs through the pool and its cache.
 
 ``sta/chain.tcl`` reads the library, the chain's Verilog (each side input a port of its own), SPEF with the same 1 fF on each net between stages, the input slew, the output load and case analysis of the side inputs, and prints the latest and earliest arrival at every pin of the one path from the input for each input edge. SPEF puts each net's capacitance on the driver pin with a 0 ohm resistor to the load pin, and the chain reads each net's wire capacitance back from OpenSTA, because a net missing from the SPEF raises no warning (design review H3). OpenSTA then writes SDF with four digits, and a fresh OpenSTA run that reads the Verilog, the library and that SDF must give every stage's arrival within half a unit of the SDF's last digit a stage (design review H5). The gate is the path delay of each input edge: whichever of the latest and earliest arrival at the output lies further from ngspice must be within 10% of it. The command fails on a miss, on an OpenSTA warning or error, on a stage missing from a path, a missing SPEF net, an unparsed line or an SDF read back off its precision.
 
@@ -1299,7 +1299,7 @@ Beside the aged library, the chain is timed three more ways with the fresh libra
 
 Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
-The release chains below come from the release run of commit b8e57af (``reports/chain.<corner>.md``); each passes on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+In the release run of commit 50bcf4c, with the input edge and capacitance of sections 4.1 and 4.3, all 18 release chains pass on both edges, the gate's error lying from -7.25% to -5.04% (``reports/chain.<corner>.md``, ``reports/guardband.md``). The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -1685,9 +1685,9 @@ The unit tests of the mapping cover the cell-count reader on Yosys's ``stat`` ta
 7.6 The fan-out trend
 ---------------------
 
-``epoch-arcs fanout`` runs INVx8 driving 2, 4 and 8 instances of itself (``decks/fanout.sp``) in every flavour of the set at both 100 C supplies, fresh on the prepared kit netlist at the fresh corner and aged on the aged netlist at the aged corner, driver and loads alike. The loads' outputs carry only their own parasitics. The driver's input is a straight 20 ps ramp from 10% to 90%, and its rise and fall delays are taken between the library's 50% thresholds with the window rule of section 4.1, starting from 500 ps. The deck's maximum time step is 0.5 ps (``[fanout]`` in ``config/asap7.toml``), because the trend compares aged changes a few tenths of a percent apart: against a 0.2 ps run a change moves by up to 0.24% at the decks' 2 ps and by up to 0.07% at 0.5 ps (``tests/cases/probes/fanout.sh release``). A trend is therefore rising or falling only where every step between fan-outs exceeds 0.1% of change, and mixed otherwise. Every deck runs through the pool and its cache.
+``epoch-arcs fanout`` runs INVx8 driving 2, 4 and 8 instances of itself (``decks/fanout.sp``) in every flavour of the set at both 100 C supplies, fresh on the prepared kit netlist at the fresh corner and aged on the aged netlist at the aged corner, driver and loads alike. The loads' outputs carry only their own parasitics. The driver's input is the input edge of section 4.1 at 20 ps from 10% to 90%, and its rise and fall delays are taken between the library's 50% thresholds with the window rule of section 4.1, starting from 500 ps. The deck's maximum time step is 0.5 ps (``[fanout]`` in ``config/asap7.toml``), because the trend compares aged changes a few tenths of a percent apart: against a 0.2 ps run a change moves by up to 0.24% at the decks' 2 ps and by up to 0.07% at 0.5 ps (``tests/cases/probes/fanout.sh release``). A trend is therefore rising or falling only where every step between fan-outs exceeds 0.1% of change, and mixed otherwise. Every deck runs through the pool and its cache.
 
-The same delays are read from the written fresh and aged libraries by bilinear lookup of the A to Y ``cell_rise`` and ``cell_fall`` tables at 20 ps. The load is the number of loads times the A pin's ``rise_capacitance`` for the rising output and its ``fall_capacitance`` for the falling output, each library its own, because OpenSTA sums those attributes over a net's load pins for that edge. The trend is reported and not gated; the command fails only where a run or lookup cannot be made.
+The same delays are read from the written fresh and aged libraries by bilinear lookup of the A to Y ``cell_rise`` and ``cell_fall`` tables at 20 ps, read on along the first interval where two INVx8 pins lie under the tables' first load of 5.76 fF, as OpenSTA reads a table off its index. The load is the number of loads times the A pin's ``rise_capacitance`` for the rising output and its ``fall_capacitance`` for the falling output, each library its own, because OpenSTA sums those attributes over a net's load pins for that edge. The trend is reported and not gated; the command fails only where a run or lookup cannot be made.
 
 The routing-structure paper (NBTI-Induced Delay Degradation Analysis of FPGA Routing Structures, section 3.4) gives the changes below after ten years at 100 C, for a routing switch with level restorers driving 2, 4 or 8 inverters. Its rise degradation grows with fan-out and its fall change rises with fan-out.
 
@@ -1707,7 +1707,7 @@ The routing-structure paper (NBTI-Induced Delay Degradation Analysis of FPGA Rou
      - +4.85%
      - -2.81%
 
-The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release run of commit b8e57af (``reports/fanout.md``).
+The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release run of commit 50bcf4c (``reports/fanout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1718,37 +1718,37 @@ The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the re
      - fall
      - fall trend
    * - R, 0.70 V
-     - +6.49%, +5.84%, +6.44%
-     - mixed
-     - -0.78%, -0.93%, -1.61%
+     - +8.28%, +7.16%, +6.58%
+     - falling
+     - -0.92%, -1.09%, -1.55%
      - falling
    * - R, 0.50 V
-     - +9.50%, +10.44%, +11.48%
-     - rising, as in the paper
-     - -0.06%, -0.57%, -1.29%
+     - +12.23%, +10.73%, +11.53%
+     - mixed
+     - -0.24%, -0.63%, -1.22%
      - falling
    * - L, 0.70 V
-     - +5.31%, +4.43%, +5.74%
+     - +5.90%, +5.54%, +5.87%
      - mixed
-     - -1.55%, -1.27%, -1.53%
+     - -1.59%, -1.44%, -1.53%
      - mixed
    * - L, 0.50 V
-     - +5.89%, +6.74%, +7.75%
-     - rising, as in the paper
-     - -0.59%, -0.88%, -1.58%
+     - +8.70%, +7.86%, +7.82%
+     - mixed
+     - -0.80%, -1.11%, -1.49%
      - falling
    * - SL, 0.70 V
-     - +3.57%, +2.83%, +4.22%
+     - +3.72%, +3.62%, +4.32%
      - mixed
-     - -1.85%, -1.33%, -1.27%
-     - mixed
+     - -1.78%, -1.48%, -1.31%
+     - rising, as in the paper
    * - SL, 0.50 V
-     - +4.61%, +4.34%, +5.75%
+     - +5.42%, +5.26%, +5.58%
      - mixed
-     - -1.28%, -1.00%, -1.41%
+     - -1.25%, -1.35%, -1.44%
      - mixed
 
-The rise degradation grows with fan-out at 0.50 V in R and L, as in the paper. At 0.70 V it is least at fan-out 4 in every flavour. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read every delay 2.2% to 28.0% slower than the real fan-out, the most in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed ``rise_capacitance``, ngspice gives the library's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads; ``tests/cases/probes/fanout.sh release`` on the libraries of the ``make release`` run of commit 81c224d, whose INVx8 tables are those of 6eb3bdc). The tables are therefore right, and the charge-over-swing pin capacitance loads the driver more than a switching gate does by its 50% point (design review H1 and M5). The libraries' own aged change lies up to 2.1 points under ngspice's at fan-out 8 (L at 0.70 V, rise: +3.65% against +5.74%; design review M6).
+In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read the delays from 15.0% faster (SL, aged, 0.70 V, fan-out 8, rising output: 19.48 against 22.93 ps) to 2.5% slower (R, aged, 0.50 V, fan-out 2, falling output: 17.06 against 16.64 ps) than the real fan-out. A pin's capacitance is taken at a 40 ps input (section 4.3), and at fan-out 8 each load's input is far slower, so that its own output has moved further by the driver's 50% point and it draws more charge than the library gives it (design review M5). The libraries' own aged change lies within 0.39 points of ngspice's at fan-out 2 and from 1.74 points under it (SL at 0.70 V, fan-out 8, rise: +2.58% against +4.32%) to 0.75 points over it (R at 0.50 V, fan-out 8, fall) at the others (design review M6).
 
 CI reports the trend of the R sample at both supplies, twelve decks in 17 s in the CI run of commit b8e57af (section 8). The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
@@ -1797,7 +1797,7 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from the release run of commit 176c435 (``epoch-arcs rings --release`` with five workers in that run's build folder, 98 s), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -1.80% (INVx1, R, 0.70 V) to +5.47% (NAND2xp5 B=1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.77 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33 B=0 in SL at 0.70 V, 0.20 against 0.56 points. Before the input edge and capacitance of sections 4.1 and 4.3 (the release of commit b8e57af) the fresh rings lay within -4.84% to +4.81%, with the whole-edge capacitance making up for the straight-ramp tables (design review Z2). The table gives the comparisons.
+The figures below come from the release run of commit 50bcf4c (``epoch-arcs rings --release`` in that run's build folder; its 234 ring decks were first run cold in 98 s with five workers at commit 176c435, whose decks are the same), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -3.41% (INVx1, R, 0.70 V) to +3.11% (NAND2xp5, B = 1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.70 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33, B = 0 in SL at 0.70 V, 0.20 against 0.56 points. The table gives the comparisons.
 
 .. list-table::
    :header-rows: 1
@@ -1811,130 +1811,130 @@ The figures below come from the release run of commit 176c435 (``epoch-arcs ring
      - difference (limit)
    * - INVx1, R, 0.70 V
      - 7.248 GHz
-     - 7.118 GHz
-     - -1.80%
+     - 7.000 GHz
+     - -3.41%
      - 4.10%
-     - 4.45%
-     - +0.34 (1.37) points
+     - 4.23%
+     - +0.13 (1.37) points
    * - INVx1, R, 0.50 V
      - 3.701 GHz
-     - 3.646 GHz
-     - -1.50%
+     - 3.610 GHz
+     - -2.48%
      - 7.92%
-     - 8.69%
-     - +0.77 (2.64) points
+     - 8.63%
+     - +0.70 (2.64) points
    * - NAND2xp5, B = 1, R, 0.70 V
      - 4.887 GHz
-     - 4.916 GHz
-     - +0.60%
+     - 4.848 GHz
+     - -0.80%
      - 4.17%
-     - 4.34%
-     - +0.16 (1.39) points
+     - 4.30%
+     - +0.13 (1.39) points
    * - NAND2xp5, B = 1, R, 0.50 V
      - 2.434 GHz
-     - 2.433 GHz
-     - -0.03%
+     - 2.418 GHz
+     - -0.65%
      - 7.55%
      - 7.86%
-     - +0.31 (2.52) points
+     - +0.30 (2.52) points
    * - NOR2xp33, B = 0, R, 0.70 V
      - 3.133 GHz
-     - 3.089 GHz
-     - -1.42%
+     - 3.057 GHz
+     - -2.45%
      - 4.91%
-     - 4.83%
-     - -0.08 (1.64) points
+     - 4.68%
+     - -0.24 (1.64) points
    * - NOR2xp33, B = 0, R, 0.50 V
      - 1.553 GHz
-     - 1.527 GHz
-     - -1.68%
+     - 1.519 GHz
+     - -2.19%
      - 9.16%
-     - 8.92%
-     - -0.24 (3.05) points
+     - 8.84%
+     - -0.32 (3.05) points
    * - INVx1, L, 0.70 V
      - 9.286 GHz
-     - 9.340 GHz
-     - +0.59%
+     - 9.139 GHz
+     - -1.58%
      - 2.57%
-     - 2.79%
-     - +0.22 (0.86) points
+     - 2.75%
+     - +0.19 (0.86) points
    * - INVx1, L, 0.50 V
      - 5.727 GHz
-     - 5.838 GHz
-     - +1.95%
+     - 5.753 GHz
+     - +0.46%
      - 4.79%
-     - 4.98%
-     - +0.19 (1.60) points
+     - 4.88%
+     - +0.08 (1.60) points
    * - NAND2xp5, B = 1, L, 0.70 V
      - 6.350 GHz
-     - 6.460 GHz
-     - +1.74%
+     - 6.314 GHz
+     - -0.56%
      - 2.67%
      - 2.65%
      - -0.02 (0.89) points
    * - NAND2xp5, B = 1, L, 0.50 V
      - 3.832 GHz
-     - 3.977 GHz
-     - +3.77%
+     - 3.925 GHz
+     - +2.43%
      - 4.74%
-     - 5.06%
-     - +0.31 (1.58) points
+     - 5.00%
+     - +0.25 (1.58) points
    * - NOR2xp33, B = 0, L, 0.70 V
      - 4.089 GHz
-     - 4.066 GHz
-     - -0.56%
+     - 3.999 GHz
+     - -2.19%
      - 3.11%
-     - 2.97%
-     - -0.14 (1.04) points
+     - 2.82%
+     - -0.29 (1.04) points
    * - NOR2xp33, B = 0, L, 0.50 V
      - 2.444 GHz
-     - 2.510 GHz
-     - +2.70%
+     - 2.485 GHz
+     - +1.67%
      - 5.63%
-     - 5.58%
-     - -0.04 (1.88) points
+     - 5.44%
+     - -0.19 (1.88) points
    * - INVx1, SL, 0.70 V
      - 11.139 GHz
-     - 11.292 GHz
-     - +1.38%
+     - 10.976 GHz
+     - -1.46%
      - 1.37%
-     - 1.35%
-     - -0.02 (0.46) points
+     - 1.33%
+     - -0.04 (0.46) points
    * - INVx1, SL, 0.50 V
      - 7.908 GHz
-     - 8.238 GHz
-     - +4.17%
+     - 8.072 GHz
+     - +2.07%
      - 2.54%
-     - 2.61%
-     - +0.07 (0.85) points
+     - 2.50%
+     - -0.04 (0.85) points
    * - NAND2xp5, B = 1, SL, 0.70 V
      - 7.703 GHz
-     - 7.839 GHz
-     - +1.75%
+     - 7.642 GHz
+     - -0.80%
      - 1.44%
-     - 1.42%
-     - -0.01 (0.48) points
+     - 1.40%
+     - -0.03 (0.48) points
    * - NAND2xp5, B = 1, SL, 0.50 V
      - 5.375 GHz
-     - 5.669 GHz
-     - +5.47%
+     - 5.542 GHz
+     - +3.11%
      - 2.58%
-     - 2.68%
-     - +0.10 (0.86) points
+     - 2.69%
+     - +0.11 (0.86) points
    * - NOR2xp33, B = 0, SL, 0.70 V
      - 4.984 GHz
-     - 4.984 GHz
-     - 0.00%
+     - 4.889 GHz
+     - -1.91%
      - 1.69%
      - 1.49%
      - -0.20 (0.56) points
    * - NOR2xp33, B = 0, SL, 0.50 V
      - 3.448 GHz
-     - 3.586 GHz
-     - +4.02%
+     - 3.530 GHz
+     - +2.37%
      - 3.04%
-     - 2.82%
-     - -0.22 (1.01) points
+     - 2.75%
+     - -0.29 (1.01) points
 
 The next table sets the fresh frequency and the frequency losses in R at 0.70 V, from the same run, beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
 
@@ -2128,6 +2128,16 @@ The libraries are faster than the kit's tables: the signed median of (own - kit)
 fa_1's COUT and SUM each come from an inverter of their own, so neither output drives a gate inside the cell. The unequal-load check therefore runs every output's arcs (18 arc states) with one output at the last load index (156.565 fF) and the other at the first (0.5 fF), both ways round, and with both at each end (``[unequal_loads]`` of ``config/sky130.toml``, input slew 53.1 ps). Its decks run each input edge from its own operating point (``decks/loads_op.sp``), as the table decks do. At commit 971cbcc, on those libraries, every one of its 120 edges lay within the 10% bound at both corners: the worst was +5.29% at ref_tt_1p80v_25c and +5.12% at fresh_tt_1p80v_100c, both SUM rising after CIN falls with A = 1 and B = 0, COUT at 156.565 fF and SUM at 0.5 fF (ngspice 288.77 ps against OpenSTA's 304.04 ps at 25 C). The equal-load second simulations passed at 5% or 2 ps. fa_1 is therefore written into both libraries, and ``epoch-arcs unequal-loads --pending`` would fail if it were missing from them.
 
 The adder maps onto both libraries of the sky130 release (``epoch-arcs --config config/sky130.toml map --release`` at commit 7dd016d, ``reports/mapping.sky130.md``), on libraries built cold at that commit with six workers in 798.6 s. At ref_tt_1p80v_25c it took 45 cells (226.4672 um2) and at fresh_tt_1p80v_100c 41 cells (216.4576 um2), both proved equal to the RTL, with longest paths from carry_in to parity of 894.04 ps and 856.94 ps. ABC warned that it found no buffer cell and that fa_1 has two outputs, and used neither. CI maps onto the sample's library of inv_1, nand2_1 and nor2_1 (section 7.5).
+
+
+7.10 Paths into gate loads
+--------------------------
+
+``epoch-arcs fanout-paths --cases tests/cases/fanout_paths.toml`` times two-stage paths whose loads are gates, not capacitors: a cell's input driven by a port, one more copy of the cell on its output, and that copy's output on the same pin of 2, 4 or 8 further copies whose outputs are free, side inputs on the rails at the arc's first sensitising state, ideal wires. OpenSTA reads the written library and the path's Verilog (``sta/chain.tcl``, no SPEF, no load on the output port) and gives the latest and earliest arrival at the output for each input edge; ngspice runs the same circuit on the netlists that the corner simulates (``decks/chain.sp`` with the loads), the port driven by the library's input edge (section 4.1) at the case's slew. Each arrival is taken from the input's 50% point to the output's 50% point. The bound is issue 1's over whole timed paths: the latest arrival within 10% of ngspice either way, and the earliest no more than 10% slower on each edge; a faster earliest arrival is allowed, because a pin's capacitance range gives its least capacitance over its side states to the earliest path. The cases are INVx1_R A into one INVx1 and then 2, 4 or 8 INVx1 at the sample's five TT corners (40 ps at 0.70 V, 80 ps at 0.50 V), and NAND4xp25_R A with B = C = D = 1 into one NAND4xp25 and then 2 or 4 NAND4xp25 A pins at ref_ss_0p63v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c (40 ps). CI runs them on the sample's libraries and ``make release`` on the release's R libraries (``reports/fanout-paths.md``); a miss fails the command.
+
+In the release run of commit 50bcf4c all 21 paths pass. The latest arrivals of INVx1 lie within -0.88% (aged_tt_0p70v_100c, fan-out 8, input rising: 35.52 against 35.84 ps) and +4.77% (fresh_tt_0p50v_100c, fan-out 4, input falling: 52.73 against 50.33 ps), and those of NAND4xp25 within -2.50% and +1.44%. The earliest arrivals of NAND4xp25 lie 8.0% to 13.6% under ngspice (ref_ss_0p63v_100c, fan-out 4, input falling: 56.99 against 65.94 ps), from the held states' smaller capacitance, and those of INVx1 equal the latest. The report also gives the first stage's arrival in both tools, which is not gated.
+
+The unit tests cover the case file (a missing, garbled, empty or unknown key, a fan-out under 1, a slew not above 0), the bound just inside and just past 10% on the latest arrival either way and on the slow side of the earliest, each edge failing the path in both orders, the report against hand figures, the chain's Verilog, Tcl and deck with the loads and their side inputs, OpenSTA's arrival through an INV of ``tests/cases/chain_cells.lib`` into eight BUF pins (4.8 fF) against a hand calculation of the bilinear lookup in the last interval of both axes, the path deck of one INVx1 into four INVx1 loads against ``decks/fanout.sp`` as a second simulation (within 1%), and a missing driver discovery or aged netlist failing by name.
 
 8 Budgets
 =========

@@ -33,24 +33,9 @@ double relative(double sta, double spice) {
 }  // namespace
 
 std::vector<FanoutPathCase> read_fanout_path_cases(const std::string& text, const std::string& where) {
-    toml::table root;
-    try {
-        root = toml::parse(text, where);
-    } catch (const toml::parse_error& error) {
-        throw Error(where + ": " + std::string(error.description()));
-    }
-    for (auto&& [key, unused] : root)
-        if (key.str() != "path") throw Error(where + ": unknown table or key " + std::string(key.str()));
-    const toml::array* paths = root["path"].as_array();
-    if (!paths || paths->empty()) throw Error(where + ": no [[path]]");
-
     std::vector<FanoutPathCase> out;
-    for (size_t index = 0; index < paths->size(); ++index) {
-        const toml::table* table = (*paths)[index].as_table();
-        std::string at = where + " path " + std::to_string(index + 1);
-        if (!table) throw Error(at + ": not a table");
-        for (auto&& [key, unused] : *table)
-            if (!case_keys.count(std::string(key.str()))) throw Error(at + ": unknown key " + std::string(key.str()));
+    read_case_tables(text, where, "path", case_keys, [&](const toml::table& entry, const std::string& at) {
+        const toml::table* table = &entry;
         FanoutPathCase one;
         one.where = at;
         one.cell = need_string(*table, "cell", at);
@@ -71,7 +56,7 @@ std::vector<FanoutPathCase> read_fanout_path_cases(const std::string& text, cons
             one.fanouts.push_back(static_cast<int>(*value));
         }
         out.push_back(one);
-    }
+    });
     return out;
 }
 

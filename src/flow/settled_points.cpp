@@ -36,24 +36,9 @@ const LibertyGroup& library_at(std::map<std::string, LibertyGroup>& libraries, c
 }  // namespace
 
 std::vector<SettledCase> read_settled_cases(const std::string& text, const std::string& where) {
-    toml::table root;
-    try {
-        root = toml::parse(text, where);
-    } catch (const toml::parse_error& error) {
-        throw Error(where + ": " + std::string(error.description()));
-    }
-    for (auto&& [key, unused] : root)
-        if (key.str() != "point") throw Error(where + ": unknown table or key " + std::string(key.str()));
-    const toml::array* points = root["point"].as_array();
-    if (!points || points->empty()) throw Error(where + ": no [[point]]");
-
     std::vector<SettledCase> out;
-    for (size_t index = 0; index < points->size(); ++index) {
-        const toml::table* table = (*points)[index].as_table();
-        std::string at = where + " point " + std::to_string(index + 1);
-        if (!table) throw Error(at + ": not a table");
-        for (auto&& [key, unused] : *table)
-            if (!case_keys.count(std::string(key.str()))) throw Error(at + ": unknown key " + std::string(key.str()));
+    read_case_tables(text, where, "point", case_keys, [&](const toml::table& entry, const std::string& at) {
+        const toml::table* table = &entry;
         SettledCase one;
         one.where = at;
         one.corner = need_string(*table, "corner", at);
@@ -68,7 +53,7 @@ std::vector<SettledCase> read_settled_cases(const std::string& text, const std::
             if (trim(*name).empty()) throw Error(at + ": an empty name");
         if (!(one.slew > 0) || !(one.load > 0)) throw Error(at + ": slew_ps and load_ff must be above 0");
         out.push_back(one);
-    }
+    });
     return out;
 }
 
