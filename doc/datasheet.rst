@@ -876,7 +876,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour, on the libraries as written, against the report of the doubled grid (``reports/derates.md``), the settled points (section 7.1), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every library of the release (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed reports come from the release run of commit b8e57af (2026-12-22). Its characterisation ran cold as ``epoch-arcs release`` with six workers (a copy of ``config/asap7.toml`` with ``workers = 6``) on cores 2 to 7, in a clone whose decks and configuration equal those of b8e57af, and took 2156.6 s. ``epoch-arcs release --require-hits`` at b8e57af then took every deck from the cache. The steps of ``make release`` after it were run in parts and in that order in the same build folder, with six workers for the pooled steps, and the target was not run as one command. The sky130 steps were not run, because sky130's decks, libraries and reports do not change (section 7.9). The derate check failed once, on a miss that ``signoff/pending`` did not yet list (XOR2xp5_R A to Y fall with B = 0 at idm_ff_0p77v_0c, -5.38%). That row now stands in ``signoff/pending`` with every other derate row, and the check, run again on the same cache, passed at every corner in every flavour. ``reports/derates.md`` and ``reports/mapping.md`` were then written again at commit 7dd016d on the same libraries and cache, by ``derate-check --release --as-written`` (which passed, and whose verdicts read "dropped, misses" because the earlier run had dropped them) and by ``map --release`` over all 33 libraries, and ``reports/mapping.sky130.md`` on the sky130 release built at that commit (section 7.9). Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%).
+The committed ASAP7 reports come from the release run of commit 50bcf4c (2026-12-22). Its tables were characterised cold as ``epoch-arcs release`` with five workers (a copy of ``config/asap7.toml`` with ``workers = 5``) on cores 2 to 7, while a CI run held cores 0 and 1, in a clone at commit 176c435, whose table decks equal those of 50bcf4c, in 2992.2 s; at 50bcf4c ``epoch-arcs release`` with six workers then took every table deck from the cache and ran the capacitance decks at 40 ps anew, in 80.2 s. The steps of ``make release`` after it were run in parts and in that order in the same build folder (with the same copy of the configuration for the pooled steps), and the target was not run as one command; the sky130 steps were not run, because sky130's decks, libraries and reports do not change (section 7.9). The derate check passed at every corner in every flavour once ``signoff/pending`` held the derates that this run drops (81 rows, read off the check's output). Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%). The medians are larger than those of the straight input ramp (R at ref_tt_0p70v_25c: 4.29% against 2.59% in the release of commit b8e57af); the cause was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -889,60 +889,85 @@ The committed reports come from the release run of commit b8e57af (2026-12-22). 
    * - release-fresh-R
      - 84 of 84
      - 24 of 24
-     - 969 of 969
-     - 2.5877% over 6860 entries
+     - 912 of 912
+     - 4.2910% over 6860 entries
    * - release-fresh-L
      - 84 of 84
      - 24 of 24
-     - 969 of 969
-     - 2.0140% over 6860 entries
+     - 912 of 912
+     - 3.4469% over 6860 entries
    * - release-fresh-SL
      - 84 of 84
      - 24 of 24
-     - 981 of 981
-     - 1.9283% over 6860 entries
+     - 912 of 912
+     - 3.4171% over 6860 entries
    * - release-corners-fresh-R
      - 56 of 56
      - 16 of 16
-     - 646 of 646
-     - FF 1.9112%, SS 3.6964%
+     - 608 of 608
+     - FF 3.1284%, SS 5.7975%
    * - release-corners-fresh-L
      - 56 of 56
      - 16 of 16
-     - 646 of 646
-     - FF 1.5857%, SS 2.8979%
+     - 608 of 608
+     - FF 3.1190%, SS 4.9488%
    * - release-corners-fresh-SL
      - 56 of 56
      - 16 of 16
-     - 652 of 652
-     - FF 1.6240%, SS 2.6399%
-   * - release-aged-R, release-aged-L
+     - 608 of 608
+     - FF 3.6531%, SS 4.1200%
+   * - release-aged-R
      - 56 of 56
      - 16 of 16
-     - 646 of 646
+     - 608 of 608
+     - not compared (no aged kit tables)
+   * - release-aged-L
+     - 56 of 56
+     - 16 of 16
+     - 608 of 608
      - not compared (no aged kit tables)
    * - release-aged-SL
      - 56 of 56
      - 16 of 16
-     - 652 of 652
+     - 608 of 608
+     - not compared (no aged kit tables)
+   * - release-corners-aged-R
+     - 112 of 112
+     - 32 of 32
+     - 1216 of 1216
+     - not compared
+   * - release-corners-aged-L
+     - 112 of 112
+     - 32 of 32
+     - 1216 of 1216
+     - not compared
+   * - release-corners-aged-SL
+     - 112 of 112
+     - 32 of 32
+     - 1216 of 1216
      - not compared
    * - fax1-candidate-R
      - 7 of 7
      - 2 of 2
-     - 207 of 207
-     - 3.1854%
-   * - fax1-candidate-L, fax1-candidate-SL
+     - 198 of 198
+     - section 7.3
+   * - fax1-candidate-L
      - 7 of 7
      - 2 of 2
-     - 213 of 213
+     - 204 of 204
+     - section 7.3
+   * - fax1-candidate-SL
+     - 7 of 7
+     - 2 of 2
+     - 210 of 210
      - section 7.3
    * - fax1-candidate-aged-R
      - 7 of 7
      - 2 of 2
-     - 195 of 195
+     - 192 of 192
      - not compared
 
-The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
+The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms and the tables of worst arcs errors below were not written again from the run of commit 50bcf4c: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance; the reports hold the present ones. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,5 @@
 // ---------------------------------------------------------------------------
-// test_fanout_paths.cpp  paths into gate loads: the case file, the verdict,
-// the chain with its loads in Verilog, the deck and OpenSTA, and the deck
-// against the fan-out deck as a second simulation
+// test_fanout_paths.cpp  paths into gate loads
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 

@@ -1,7 +1,5 @@
 // ---------------------------------------------------------------------------
-// test_waveform.cpp  the tables' input edge: its stretch to a slew against
-// hand calculations, the driver deck's reading, the input source's text and
-// the source run in ngspice, and the threshold capacitance
+// test_waveform.cpp  the input edge and the threshold capacitance
 // ---------------------------------------------------------------------------
 #include <gtest/gtest.h>
 

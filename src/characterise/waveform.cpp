@@ -1,6 +1,5 @@
 // ---------------------------------------------------------------------------
-// waveform.cpp  the tables' input edge: a gate's output edge, stretched to
-// each slew of the index
+// waveform.cpp  the input edge of every deck
 // ---------------------------------------------------------------------------
 #include "characterise/waveform.h"
 

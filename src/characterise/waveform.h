@@ -1,6 +1,5 @@
 // ---------------------------------------------------------------------------
-// waveform.h  the tables' input edge: a gate's output edge, stretched to
-// each slew of the index
+// waveform.h  the input edge of every deck
 // ---------------------------------------------------------------------------
 #pragma once
 

@@ -1,6 +1,5 @@
 // ---------------------------------------------------------------------------
-// fanout_paths.cpp  two-stage paths into gate loads, timed in OpenSTA with
-// the written library against ngspice
+// fanout_paths.cpp  two-stage paths into gate loads against ngspice
 // ---------------------------------------------------------------------------
 #include "flow/fanout_paths.h"
 

@@ -1,6 +1,5 @@
 // ---------------------------------------------------------------------------
-// fanout_paths.h  two-stage paths into gate loads, timed in OpenSTA with the
-// written library against ngspice (issue 1's bound over whole timed paths)
+// fanout_paths.h  two-stage paths into gate loads against ngspice
 // ---------------------------------------------------------------------------
 #pragma once
 
