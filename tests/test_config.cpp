@@ -218,10 +218,10 @@ TEST(ConfigInputEdge, TheProjectsEdgeAndCapacitance) {
     EXPECT_EQ(config.input_edge.fanout, 1);
     EXPECT_DOUBLE_EQ(config.input_edge.ramp, 20e-12);
     EXPECT_TRUE(config.threshold_capacitance);
-    EXPECT_DOUBLE_EQ(config.capacitance_slew, 40e-12);
+    EXPECT_DOUBLE_EQ(config.capacitance_slew, 320e-12);
     // without the keys: a straight ramp and the whole edge's charge
     Config plain = load_edited({{"input_edge_cell    = \"INVx1\"\ninput_edge_flavour = \"R\"\ninput_edge_fanout  = 1\ninput_edge_ramp_ps = 20\n", ""},
-                                {"capacitance        = \"threshold\"\n", ""}, {"capacitance_slew_ps = 40\n", ""}});
+                                {"capacitance        = \"threshold\"\n", ""}, {"capacitance_slew_ps = 320\n", ""}});
     EXPECT_TRUE(plain.input_edge.cell.empty());
     EXPECT_FALSE(plain.threshold_capacitance);
 }
@@ -236,5 +236,5 @@ TEST(ConfigInputEdge, AnUnusableEdgeOrCapacitanceFails) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_cell    = \"INVx1\"\n", ""); }), "needs input_edge_cell"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance        = \"threshold\"", "capacitance        = \"half\""); }),
                          "capacitance is"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew_ps = 40", "capacitance_slew_ps = 0"); }), "above 0"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew_ps = 320", "capacitance_slew_ps = 0"); }), "above 0"));
 }
