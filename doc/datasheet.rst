@@ -876,7 +876,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour, on the libraries as written, against the report of the doubled grid (``reports/derates.md``), the settled points (section 7.1), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every library of the release (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed ASAP7 reports come from the release run of commit 50bcf4c (2026-12-22). Its tables were characterised cold as ``epoch-arcs release`` with five workers (a copy of ``config/asap7.toml`` with ``workers = 5``) on cores 2 to 7, while a CI run held cores 0 and 1, in a clone at commit 176c435, whose table decks equal those of 50bcf4c, in 2992.2 s; at 50bcf4c ``epoch-arcs release`` with six workers then took every table deck from the cache and ran the capacitance decks at 40 ps anew, in 80.2 s. The steps of ``make release`` after it were run in parts and in that order in the same build folder (with the same copy of the configuration for the pooled steps), and the target was not run as one command; the sky130 steps were not run, because sky130's decks, libraries and reports do not change (section 7.9). The derate check passed at every corner in every flavour once ``signoff/pending`` held the derates that this run drops (81 rows, read off the check's output). Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%). The medians are larger than those of the straight input ramp (R at ref_tt_0p70v_25c: 4.29% against 2.59% in the release of commit b8e57af); the cause was not measured.
+The committed ASAP7 reports come from the release run of commit 584ef1a (2026-12-22). Its tables were characterised cold as ``epoch-arcs release`` with five workers (a copy of ``config/asap7.toml`` with ``workers = 5``) on cores 2 to 7, while a CI run held cores 0 and 1, in a clone at commit 176c435, whose table decks equal those of 584ef1a, in 2992.2 s; at 584ef1a ``epoch-arcs release`` with six workers then took every table deck from the cache and ran the capacitance decks at 320 ps anew, in 116.4 s. The steps of ``make release`` after it were run in parts and in that order in the same build folder (with the same copy of the configuration for the pooled steps), and the target was not run as one command; the sky130 steps were not run, because sky130's libraries and reports do not change (section 7.9). The derate check passed at every corner in every flavour once ``signoff/pending`` held the derates that this run drops (81 rows, read off the check's output). Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%). The medians are larger than those of the straight input ramp (R at ref_tt_0p70v_25c: 4.29% against 2.59% in the release of commit b8e57af); the cause was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -967,7 +967,7 @@ The committed ASAP7 reports come from the release run of commit 50bcf4c (2026-12
      - 192 of 192
      - not compared
 
-The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms and the tables of worst arcs errors below were not written again from the run of commit 50bcf4c: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance; the reports hold the present ones. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
+The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms and the tables of worst arcs errors below were not written again from the run of commit 584ef1a: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance; the reports hold the present ones. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
 
 .. list-table::
    :header-rows: 1
@@ -1324,7 +1324,7 @@ Beside the aged library, the chain is timed three more ways with the fresh libra
 
 Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
-In the release run of commit 50bcf4c, with the input edge and capacitance of sections 4.1 and 4.3, all 18 release chains pass on both edges, the gate's error lying from -7.25% to -5.04% (``reports/chain.<corner>.md``, ``reports/guardband.md``). The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+In the release run of commit 584ef1a, with the input edge and capacitance of sections 4.1 and 4.3, all 18 release chains pass on both edges, the gate's error lying from -6.93% to -4.58% (``reports/chain.<corner>.md``, ``reports/guardband.md``). The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -1732,7 +1732,7 @@ The routing-structure paper (NBTI-Induced Delay Degradation Analysis of FPGA Rou
      - +4.85%
      - -2.81%
 
-The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release run of commit 50bcf4c (``reports/fanout.md``).
+The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release run of commit 584ef1a (``reports/fanout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1773,7 +1773,7 @@ The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the re
      - -1.25%, -1.35%, -1.44%
      - mixed
 
-In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read the delays from 15.0% faster (SL, aged, 0.70 V, fan-out 8, rising output: 19.48 against 22.93 ps) to 2.5% slower (R, aged, 0.50 V, fan-out 2, falling output: 17.06 against 16.64 ps) than the real fan-out. A pin's capacitance is taken at a 40 ps input (section 4.3), and at fan-out 8 each load's input is far slower, so that its own output has moved further by the driver's 50% point and it draws more charge than the library gives it (design review M5). The libraries' own aged change lies within 0.39 points of ngspice's at fan-out 2 and from 1.74 points under it (SL at 0.70 V, fan-out 8, rise: +2.58% against +4.32%) to 0.75 points over it (R at 0.50 V, fan-out 8, fall) at the others (design review M6).
+In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read the delays from -3.0% (SL, aged, 0.70 V, fan-out 8, rising output: 22.24 against 22.93 ps) to +8.1% (SL, aged, 0.70 V, fan-out 2, rising output: 9.12 against 8.44 ps) of the real fan-out. A pin's capacitance is taken at a 320 ps input (section 4.3), the greatest over the kit's slews, so that a load whose input is faster draws less charge than the library gives it (design review M5). The libraries' own aged change lies within 0.29 points of ngspice's at fan-out 2 and from 1.12 points under it (SL at 0.70 V, fan-out 8, rise: +3.20% against +4.32%) to 0.42 points over it (R at 0.50 V, fan-out 4, rise) at the others (design review M6).
 
 CI reports the trend of the R sample at both supplies, twelve decks in 17 s in the CI run of commit b8e57af (section 8). The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
@@ -1822,7 +1822,7 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from the release run of commit 50bcf4c (``epoch-arcs rings --release`` in that run's build folder; its 234 ring decks were first run cold in 98 s with five workers at commit 176c435, whose decks are the same), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -3.41% (INVx1, R, 0.70 V) to +3.11% (NAND2xp5, B = 1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.70 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33, B = 0 in SL at 0.70 V, 0.20 against 0.56 points. The table gives the comparisons.
+The figures below come from the release run of commit 584ef1a (``epoch-arcs rings --release`` in that run's build folder; its 234 ring decks were first run cold in 98 s with five workers at commit 176c435, whose ring decks are the same), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -5.01% (INVx1, R, 0.70 V) to +1.27% (NAND2xp5, B = 1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.64 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33, B = 0 in SL at 0.70 V, 0.22 against 0.56 points. The table gives the comparisons.
 
 .. list-table::
    :header-rows: 1
@@ -1836,130 +1836,130 @@ The figures below come from the release run of commit 50bcf4c (``epoch-arcs ring
      - difference (limit)
    * - INVx1, R, 0.70 V
      - 7.248 GHz
-     - 7.000 GHz
-     - -3.41%
+     - 6.885 GHz
+     - -5.01%
      - 4.10%
-     - 4.23%
-     - +0.13 (1.37) points
+     - 4.14%
+     - +0.03 (1.37) points
    * - INVx1, R, 0.50 V
      - 3.701 GHz
-     - 3.610 GHz
-     - -2.48%
+     - 3.565 GHz
+     - -3.68%
      - 7.92%
-     - 8.63%
-     - +0.70 (2.64) points
+     - 8.57%
+     - +0.64 (2.64) points
    * - NAND2xp5, B = 1, R, 0.70 V
      - 4.887 GHz
-     - 4.848 GHz
-     - -0.80%
+     - 4.747 GHz
+     - -2.86%
      - 4.17%
-     - 4.30%
-     - +0.13 (1.39) points
+     - 4.27%
+     - +0.10 (1.39) points
    * - NAND2xp5, B = 1, R, 0.50 V
      - 2.434 GHz
-     - 2.418 GHz
-     - -0.65%
+     - 2.392 GHz
+     - -1.70%
      - 7.55%
-     - 7.86%
-     - +0.30 (2.52) points
+     - 7.79%
+     - +0.24 (2.52) points
    * - NOR2xp33, B = 0, R, 0.70 V
      - 3.133 GHz
-     - 3.057 GHz
-     - -2.45%
+     - 3.024 GHz
+     - -3.51%
      - 4.91%
-     - 4.68%
-     - -0.24 (1.64) points
+     - 4.75%
+     - -0.17 (1.64) points
    * - NOR2xp33, B = 0, R, 0.50 V
      - 1.553 GHz
-     - 1.519 GHz
-     - -2.19%
+     - 1.503 GHz
+     - -3.24%
      - 9.16%
-     - 8.84%
-     - -0.32 (3.05) points
+     - 8.60%
+     - -0.55 (3.05) points
    * - INVx1, L, 0.70 V
      - 9.286 GHz
-     - 9.139 GHz
-     - -1.58%
+     - 8.920 GHz
+     - -3.94%
      - 2.57%
-     - 2.75%
-     - +0.19 (0.86) points
+     - 2.78%
+     - +0.21 (0.86) points
    * - INVx1, L, 0.50 V
      - 5.727 GHz
-     - 5.753 GHz
-     - +0.46%
+     - 5.664 GHz
+     - -1.09%
      - 4.79%
-     - 4.88%
-     - +0.08 (1.60) points
+     - 4.85%
+     - +0.06 (1.60) points
    * - NAND2xp5, B = 1, L, 0.70 V
      - 6.350 GHz
-     - 6.314 GHz
-     - -0.56%
+     - 6.209 GHz
+     - -2.21%
      - 2.67%
-     - 2.65%
-     - -0.02 (0.89) points
+     - 2.66%
+     - 0.00 (0.89) points
    * - NAND2xp5, B = 1, L, 0.50 V
      - 3.832 GHz
-     - 3.925 GHz
-     - +2.43%
+     - 3.841 GHz
+     - +0.23%
      - 4.74%
-     - 5.00%
-     - +0.25 (1.58) points
+     - 4.83%
+     - +0.08 (1.58) points
    * - NOR2xp33, B = 0, L, 0.70 V
      - 4.089 GHz
-     - 3.999 GHz
-     - -2.19%
+     - 3.952 GHz
+     - -3.34%
      - 3.11%
-     - 2.82%
-     - -0.29 (1.04) points
+     - 2.83%
+     - -0.28 (1.04) points
    * - NOR2xp33, B = 0, L, 0.50 V
      - 2.444 GHz
-     - 2.485 GHz
-     - +1.67%
+     - 2.453 GHz
+     - +0.37%
      - 5.63%
-     - 5.44%
-     - -0.19 (1.88) points
+     - 5.51%
+     - -0.12 (1.88) points
    * - INVx1, SL, 0.70 V
      - 11.139 GHz
-     - 10.976 GHz
-     - -1.46%
+     - 10.662 GHz
+     - -4.28%
      - 1.37%
-     - 1.33%
-     - -0.04 (0.46) points
+     - 1.38%
+     - +0.01 (0.46) points
    * - INVx1, SL, 0.50 V
      - 7.908 GHz
-     - 8.072 GHz
-     - +2.07%
+     - 7.883 GHz
+     - -0.31%
      - 2.54%
-     - 2.50%
-     - -0.04 (0.85) points
+     - 2.54%
+     - 0.00 (0.85) points
    * - NAND2xp5, B = 1, SL, 0.70 V
      - 7.703 GHz
-     - 7.642 GHz
-     - -0.80%
+     - 7.487 GHz
+     - -2.81%
      - 1.44%
-     - 1.40%
-     - -0.03 (0.48) points
+     - 1.47%
+     - +0.03 (0.48) points
    * - NAND2xp5, B = 1, SL, 0.50 V
      - 5.375 GHz
-     - 5.542 GHz
-     - +3.11%
+     - 5.443 GHz
+     - +1.27%
      - 2.58%
-     - 2.69%
-     - +0.11 (0.86) points
+     - 2.67%
+     - +0.09 (0.86) points
    * - NOR2xp33, B = 0, SL, 0.70 V
      - 4.984 GHz
-     - 4.889 GHz
-     - -1.91%
+     - 4.821 GHz
+     - -3.28%
      - 1.69%
-     - 1.49%
-     - -0.20 (0.56) points
+     - 1.47%
+     - -0.22 (0.56) points
    * - NOR2xp33, B = 0, SL, 0.50 V
      - 3.448 GHz
-     - 3.530 GHz
-     - +2.37%
+     - 3.488 GHz
+     - +1.16%
      - 3.04%
-     - 2.75%
-     - -0.29 (1.01) points
+     - 2.79%
+     - -0.25 (1.01) points
 
 The next table sets the fresh frequency and the frequency losses in R at 0.70 V, from the same run, beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
 
@@ -2160,7 +2160,7 @@ The adder maps onto both libraries of the sky130 release (``epoch-arcs --config 
 
 ``epoch-arcs fanout-paths --cases tests/cases/fanout_paths.toml`` times two-stage paths whose loads are gates, not capacitors: a cell's input driven by a port, one more copy of the cell on its output, and that copy's output on the same pin of 2, 4 or 8 further copies whose outputs are free, side inputs on the rails at the arc's first sensitising state, ideal wires. OpenSTA reads the written library and the path's Verilog (``sta/chain.tcl``, no SPEF, no load on the output port) and gives the latest and earliest arrival at the output for each input edge; ngspice runs the same circuit on the netlists that the corner simulates (``decks/chain.sp`` with the loads), the port driven by the library's input edge (section 4.1) at the case's slew. Each arrival is taken from the input's 50% point to the output's 50% point. The bound is issue 1's over whole timed paths: the latest arrival within 10% of ngspice either way, and the earliest no more than 10% slower on each edge; a faster earliest arrival is allowed, because a pin's capacitance range gives its least capacitance over its side states to the earliest path. The cases are INVx1_R A into one INVx1 and then 2, 4 or 8 INVx1 at the sample's five TT corners (40 ps at 0.70 V, 80 ps at 0.50 V), and NAND4xp25_R A with B = C = D = 1 into one NAND4xp25 and then 2 or 4 NAND4xp25 A pins at ref_ss_0p63v_100c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c (40 ps). CI runs them on the sample's libraries and ``make release`` on the release's R libraries (``reports/fanout-paths.md``); a miss fails the command.
 
-In the release run of commit 50bcf4c all 21 paths pass. The latest arrivals of INVx1 lie within -0.88% (aged_tt_0p70v_100c, fan-out 8, input rising: 35.52 against 35.84 ps) and +4.77% (fresh_tt_0p50v_100c, fan-out 4, input falling: 52.73 against 50.33 ps), and those of NAND4xp25 within -2.50% and +1.44%. The earliest arrivals of NAND4xp25 lie 8.0% to 13.6% under ngspice (ref_ss_0p63v_100c, fan-out 4, input falling: 56.99 against 65.94 ps), from the held states' smaller capacitance, and those of INVx1 equal the latest. The report also gives the first stage's arrival in both tools, which is not gated.
+In the release run of commit 584ef1a all 21 paths pass. The latest arrivals of INVx1 lie within +4.00% (aged_tt_0p70v_100c, fan-out 8, input rising: 37.27 against 35.84 ps) and +7.88% (fresh_tt_0p70v_100c, fan-out 4, input falling: 26.55 against 24.61 ps), and those of NAND4xp25 within +0.43% and +4.82%. The earliest arrivals of NAND4xp25 lie 7.2% to 12.5% under ngspice (ref_ss_0p63v_100c, fan-out 4, input falling: 57.69 against 65.94 ps), from the held states' smaller capacitance, and those of INVx1 equal the latest. The report also gives the first stage's arrival in both tools, which is not gated.
 
 The unit tests cover the case file (a missing, garbled, empty or unknown key, a fan-out under 1, a slew not above 0), the bound just inside and just past 10% on the latest arrival either way and on the slow side of the earliest, each edge failing the path in both orders, the report against hand figures, the chain's Verilog, Tcl and deck with the loads and their side inputs, OpenSTA's arrival through an INV of ``tests/cases/chain_cells.lib`` into eight BUF pins (4.8 fF) against a hand calculation of the bilinear lookup in the last interval of both axes, the path deck of one INVx1 into four INVx1 loads against ``decks/fanout.sp`` as a second simulation (within 1%), and a missing driver discovery or aged netlist failing by name.
 

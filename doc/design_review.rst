@@ -408,7 +408,7 @@ Adding NAND2xp5 and NOR2xp33 to every library, mapping a small design onto the l
    * - M5
      - Every delay that the libraries give INVx8 at fan-out 2, 4 and 8 (the tables at the loads' summed ``rise_capacitance`` or ``fall_capacitance``) reads 2.2% to 28.0% slower than ngspice with real INVx8 loads, the worst in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed pin capacitance, ngspice gives the table's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads). The cause is that of H1.
      - medium
-     - Open. With Z2 the libraries read these delays from 15.0% fast (SL, 0.70 V, fan-out 8, aged rise) to 2.5% slow: a pin's one capacitance, taken at 40 ps, cannot follow a load's slower input.
+     - Open. With Z2 the libraries read these delays from 3.0% fast to 8.1% slow (SL, 0.70 V, aged rise, fan-out 8 and 2): a pin's one capacitance, taken at 320 ps, cannot follow each load's input slew.
      - The library columns of ``reports/fanout.md`` and ``tests/cases/probes/fanout.sh``.
    * - M6
      - The libraries' own aged change at a fan-out differs from ngspice's with real aged loads, by up to 2.1 points at fan-out 8 (L at 0.70 V, rise: +3.62% against +5.74%), and the library's trend runs another way than ngspice's in 5 of 12 verdicts.
