@@ -453,7 +453,7 @@ The table below gives the shared index of each FF and SS group of the release ru
 4.3 Pin capacitance
 -------------------
 
-``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first load of the pin's tables and at 320 ps, the kit's slowest slew (``capacitance_slew_ps``), with the input edge of section 4.1. The charge up to the threshold grows with the input slew, because the load's own output has moved further by then, and a pin's ``capacitance`` is its greatest. In sample runs of the libraries of commit c364f1c (R), the CI chain's earliest arrival at aged_tt_0p50v_100c read -10.19%, -9.53%, -8.99% and -8.51% with the capacitance taken at 40, 80, 160 and 320 ps, and INVx8's delays at fan-out 2, 4 and 8 (section 7.6) read from -5.14% to +2.52% of ngspice at 40 ps and from +1.37% to +6.04% at 320 ps. That is the charge a driver delivers before its load's delay starts. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at aged_tt_0p50v_100c the library reads 0.421 fF falling against 0.5713 to 0.5722 fF over the whole swing in signoff's run (factor 1.36, past its 1.35; INVx8 A 1.36 there too), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
+``decks/pin_cap.sp`` takes the rise and fall capacitance of a pin as the charge its source delivers up to the input's delay threshold, divided by the swing by then (half the supply on ASAP7, ``[characterise] capacitance = "threshold"``), at the first load of the pin's tables and at 320 ps, the kit's slowest slew (``capacitance_slew_ps``), with the input edge of section 4.1. That is the charge a driver delivers before its load's delay starts. The charge up to the threshold grows with the input slew, because the load's own output has moved further by then, and a pin's ``capacitance`` is its greatest. In sample runs (R) at the code of commit 50bcf4c, with the capacitance slew set in a copy of the configuration, the CI chain's earliest arrival at aged_tt_0p50v_100c read -10.19%, -9.53%, -8.99% and -8.51% with the capacitance taken at 40, 80, 160 and 320 ps, and INVx8's delays at fan-out 2, 4 and 8 (section 7.6) read from -5.14% to +2.52% of ngspice at 40 ps and from +1.37% to +6.04% at 320 ps. The charge over the whole edge, which ``config/sky130.toml`` keeps, adds the gate charge above the threshold and the Miller charge of the load's switching output, most of which flows after the driver's 50% point; with it, two-stage paths into gate loads read 13% to 21% slow (design review Z2). On INVx1_R A at aged_tt_0p50v_100c the library reads 0.421 fF falling against 0.5713 to 0.5722 fF over the whole swing in signoff's run (factor 1.36, past its 1.35; INVx8 A 1.36 there too), so each ASAP7 signoff configuration declares the capacitance as differing (``[models] differs``) with that reason; the paths into gate loads of section 7.10 and the rings of section 7.7 time it instead, and ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToTheThreshold`` holds it to a 10 fF capacitor. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5). The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window. ``capacitance`` is the greatest of all, ``rise_capacitance`` and ``fall_capacitance`` the greatest of each edge, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and the greatest of each edge, as the kit's libraries carry them.
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 
