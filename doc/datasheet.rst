@@ -2167,61 +2167,71 @@ The unit tests cover the case file (a missing, garbled, empty or unknown key, a 
 8 Budgets
 =========
 
-CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 7dd016d on a clean clone (2026-12-22), pinned with taskset to cores 0 and 1 while a sky130 release build used cores 2 to 7. It ended with exit 0 after 1500.9 s, 25.0 minutes; the run of commit b8e57af, which ran the derate check outside ``make sample`` and held three cells at the slow corner and one in the sky130 slice, took 1653.9 s beside the ASAP7 release build. The CI run of commit f62f9fb, with the same steps but for the settled points and with ASAP7 on the sequence decks, took 2763 s on the machine of 2026-12-21, so a whole run moves by two thirds between machines. The CI run of 8fbb158, before the slow corner's slice, took 1936 s. The slice added about 290 s of characterisation (ref_ss_0p63v_100c 91.0 s and hdm_ss_0p63v_100c 101.0 s in the run of ebb2c02, three cells each), about 130 s of derate check at the two slow aged corners, 20 s of chains and fresh twin runs, 17 s of sign-off and, with the pairing check and the second route at all four aged corners, about 45 s there. The fast corner, the other cells at SS and the L and SL flavours run under ``make release`` alone: one flavour's six process-corner libraries took 1020 to 1310 s of cold characterisation (section 7.2) and the cold derate check of the four aged process corners 1594 s for three flavours, which would take this CI past its 60 minutes on this machine.
+CI runs on a clean clone with an empty HOME and must end within 60 minutes on two cores. The times below come from the CI run of commit 7d90f08 on a clean clone (2026-12-22), pinned with taskset to cores 0 and 1 while release signoff runs used cores 2 to 7. It ended with exit 0, and its steps took 1532 s in all, 25.5 minutes. The table gives each step's time.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - time
-   * - set-up, build with a cold ccache, unit tests (570)
-     - 316 s
+   * - set-up, build with a cold ccache, unit tests (595)
+     - 304 s
    * - discovery, three flavours
-     - 3 s
-   * - discovery against the kit, 27 cells, and sky130's nine
+     - 2 s
+   * - discovery against the kit
      - 1 s
-   * - gate-low table against the kit netlists (``tests/cases/gate_low.py --check``)
+   * - sky130 discovery against the kit
+     - 0 s
+   * - gate-low table against the kit
      - 1 s
-   * - release, candidate and sample signoff configurations against the configuration
+   * - signoff configurations agree
      - 2 s
    * - characterise the sample (cold cache) with its derate check, and the sky130 slice
-     - 961 s
-   * - slew range of the eight libraries
+     - 1014 s
+   * - slew range of every library
      - 0 s
-   * - ageing model and duties, with the degradation check
-     - 1 s
-   * - aged netlist pairing at four aged corners, both probability sets
-     - 4 s
-   * - second route at four aged corners, both probability sets
-     - 22 s
-   * - derates at unseen points as written, four aged corners (from the cache)
+   * - ageing model and duties
      - 2 s
-   * - settled points (``epoch-arcs settled-points``, five cases)
+   * - aged netlist pairing
      - 3 s
-   * - timed chain at four corners with the fresh twins, and the guardband report
+   * - second route for the shift
+     - 21 s
+   * - derates at unseen points
+     - 3 s
+   * - arc points from the operating point
+     - 3 s
+   * - timed chain
      - 10 s
-   * - mapping onto the eight libraries
+   * - mapping onto the libraries
      - 3 s
-   * - mapping onto the sky130 library
+   * - sky130 mapping onto its library
      - 0 s
-   * - fan-out trend (twelve decks)
+   * - fan-out trend
      - 16 s
-   * - ring oscillators, R at TT (18 decks)
-     - 28 s
-   * - signoff run signoff/sample-fresh.toml, with its fault
-     - 31 s
-   * - signoff run signoff/sample-aged.toml, with six faults
-     - 49 s
-   * - signoff run signoff/sample-ss-fresh.toml
+   * - ring oscillators
+     - 26 s
+   * - paths into gate loads (21 paths, ``epoch-arcs fanout-paths``)
+     - 10 s
+   * - signoff sample-fresh
+     - 33 s
+   * - signoff sample-aged
+     - 44 s
+   * - signoff sample-ss-fresh
+     - 2 s
+   * - signoff sample-ss-aged
      - 4 s
-   * - signoff run signoff/sample-ss-aged.toml
-     - 5 s
-   * - signoff run signoff/sky130-sample.toml, with its fault
-     - 25 s
-   * - reference, 100 C, slow corner and sky130 reports
-     - 1 s
-   * - second run from the cache, both kits
-     - 13 s
+   * - signoff sky130-sample
+     - 19 s
+   * - reference report
+     - 0 s
+   * - 100 C reports
+     - 0 s
+   * - slow corner reports
+     - 0 s
+   * - sky130 reference report
+     - 0 s
+   * - second run from the cache
+     - 9 s
    * - open items
      - 0 s
 
