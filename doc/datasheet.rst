@@ -670,7 +670,7 @@ In the release each aged corner, at TT, FF and SS, holds the eight cells in R, L
 
 A 0.50 V table holds 12 x 7 = 84 points, past the pool's 64, so it runs as decks split by slew rows: the kit's seven rows in one deck and the added rows of each round in another. In the CI sample, whose aged libraries lack AOI211xp5, the aged 0.50 V library reaches 1810.2 ps on its own, because NOR2xp33's A to Y rise gives 1354.88 ps at the heaviest load from a 320 ps input in the CI run of commit b8e57af. The header comment of an aged library gives the lifetime, the stress temperature, the law with A, B and n and the threshold of its flavour, and each cell's pin probabilities.
 
-Ageing slows every rising output and speeds some falling ones. Over all 1330 points of each edge in the six aged cells' tables at 0.70 V in the CI sample (aged_tt_0p70v_100c against fresh_tt_0p70v_100c, written by ``make sample`` in the CI run of commit b8e57af), aged ``cell_rise`` is 1.057 to 1.927 times fresh and aged ``cell_fall`` 0.548 to 1.003 times. The fall gains most at the slowest ramp and lightest load (NAND2xp5 A to Y at 905.1 ps and 0.36 fF falls in 12.98 ps aged against 23.69 ps fresh): the weaker PMOS moves the switching point, which a slow ramp reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
+Ageing slows every rising output and speeds some falling ones. Over all 1330 points of each edge in the six aged cells' tables at 0.70 V in the CI sample (aged_tt_0p70v_100c against fresh_tt_0p70v_100c, written by ``epoch-arcs sample`` at commit 293aca8), aged ``cell_rise`` is 1.061 to 1.552 times fresh and aged ``cell_fall`` 0.752 to 1.004 times. The fall gains most at the slowest input edge and lightest load (NAND2xp5 A to Y at 905.1 ps and 0.36 fF falls in 19.27 ps aged against 25.64 ps fresh): the weaker PMOS moves the switching point, which a slow input edge reaches earlier. A single factor per arc and edge cannot hold both ends, which is why each derate carries a slew term.
 
 The four aged process-corner libraries (hdm_ff_0p77v_0c, idm_ff_0p77v_0c, hdm_ss_0p63v_100c and idm_ss_0p63v_100c) are built in the same way in R, L and SL. Their aged netlists carry the shift of section 5.7, the model's factor times the TT shift at the same duty. Their fresh twin is the reference library of the same process, supply and temperature (ref_ff_0p77v_0c or ref_ss_0p63v_100c), with which they share one slew index (section 4.2) and against which their derates are fitted and checked (section 5.6). One corner folder holds the libraries of all three flavours, so each derates file is named after its library, for example ``epoch_arcs_R_idm_ff_0p77v_0c.derates.csv``. The header comment gives the stress temperature (100 C) beside the timing temperature of the corner (0 C at FF), the model with its factor, and A after the factor (0.3 x 0.00383294 = 0.00114988 x Vth0 per s^n at idm_ss_0p63v_100c).
 
