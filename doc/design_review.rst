@@ -674,7 +674,7 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
      - Fixed. Every deck takes a gate's output edge (``normalized_driver_waveform``); capacitance is taken up to the input threshold.
      - ``epoch-arcs fanout-paths``, ``rings``; ``InputSource`` and ``ThresholdCapacitance`` tests.
    * - Z3
-     - Six-cell chains whose nets carry free INVx8 inputs read 10.2% to 24.8% fast (sample libraries of 293aca8).
+     - Six-cell chains whose nets carry free INVx8 inputs read 10.2% to 24.8% fast.
      - high
      - Open. Input-edge rows from gate-loaded drivers broke rings, derates and settled points.
-     - Not gated on main; issue 44's chains fail.
+     - Branch issue-44's ``loaded_chains.toml`` on the sample of 293aca8; not gated on main.

@@ -243,3 +243,17 @@ TEST(ThresholdCapacitance, ALinearCapacitorReadsTheSameUpToTheThreshold) {
     EXPECT_GT(reading.fall, 10.0e-15);
     EXPECT_LT(reading.fall, 10.6e-15);
 }
+
+// the instance line that the driver deck and the fan-out deck share
+TEST(DriverWaveform, OneInstanceLineForACellOfOneInputAndOneOutput) {
+    support::KitCell inv("INVx1_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    EXPECT_EQ(single_pin_instance(inv.context, "xload3", inv.cell, "y", "l3"), "xload3 vss vdd y l3 INVx1_ASAP7_75t_R\n");
+    Job job = driver_waveform_job(inv.context, inv.cell, 2, 20e-12);
+    EXPECT_TRUE(contains(job.deck, "\nxshape vss vdd a b INVx1_ASAP7_75t_R\nxdriver vss vdd b y INVx1_ASAP7_75t_R\n")) << job.deck;
+    EXPECT_TRUE(contains(job.deck, "\nxload2 vss vdd y l2 INVx1_ASAP7_75t_R\n")) << job.deck;
+    support::KitCell nand("NAND2xp5_ASAP7_75t_R", support::kit_netlist("R"), 0.7, 25);
+    EXPECT_TRUE(contains(failure_of([&] { single_pin_instance(nand.context, "x", nand.cell, "a", "y"); }), "one input and one output"));
+    CellContext odd = inv.cell;
+    odd.ports.push_back("EN");
+    EXPECT_TRUE(contains(failure_of([&] { single_pin_instance(inv.context, "x", odd, "a", "y"); }), "port EN is neither a pin nor a supply"));
+}

@@ -483,21 +483,28 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
     return job;
 }
 
+std::string single_pin_instance(const DeckContext& context, const std::string& name, const CellContext& cell, const std::string& input_net,
+                                const std::string& output_net) {
+    const Discovery& found = cell.found;
+    if (found.inputs.size() != 1 || found.outputs.size() != 1) throw Error(found.cell + ": an instance here needs one input and one output");
+    std::string nodes;
+    for (const std::string& port : cell.ports) {
+        std::string rail = port_node(context, port);
+        if (rail == "vdd" || rail == "vss") nodes += " " + rail;
+        else if (lower(port) == lower(found.inputs[0])) nodes += " " + input_net;
+        else if (lower(port) == lower(found.outputs[0])) nodes += " " + output_net;
+        else throw Error(found.cell + ": port " + port + " is neither a pin nor a supply");
+    }
+    return name + nodes + " " + found.cell + "\n";
+}
+
 Job driver_waveform_job(const DeckContext& context, const CellContext& cell, int fanout, double ramp) {
     const Discovery& found = cell.found;
     if (found.inputs.size() != 1 || found.outputs.size() != 1) throw Error(found.cell + ": the input edge's driver needs one input and one output");
     if (fanout < 1 || !(ramp > 0)) throw Error(found.cell + ": the input edge's driver needs a fan-out from 1 and a ramp above 0");
     if (!found.truth[0][0] || found.truth[0][1]) throw Error(found.cell + ": the input edge's driver must invert");
     auto instance = [&](const std::string& name, const std::string& in, const std::string& out) {
-        std::string nodes;
-        for (const std::string& port : cell.ports) {
-            std::string rail = port_node(context, port);
-            if (rail == "vdd" || rail == "vss") nodes += " " + rail;
-            else if (lower(port) == lower(found.inputs[0])) nodes += " " + in;
-            else if (lower(port) == lower(found.outputs[0])) nodes += " " + out;
-            else throw Error(found.cell + ": port " + port + " is neither a pin nor a supply");
-        }
-        return name + nodes + " " + found.cell + "\n";
+        return single_pin_instance(context, name, cell, in, out);
     };
     std::string stages = instance("xshape", "a", "b") + instance("xdriver", "b", "y");
     for (int k = 1; k <= fanout; ++k) stages += instance("xload" + std::to_string(k), "y", "l" + std::to_string(k));
@@ -659,9 +666,9 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         }
     }
     std::vector<JobResult> cap_results = pool.run(cap_jobs);
+    CapacitanceSwings swings = capacitance_swings(context);
     for (size_t k = 0; k < cap_plans.size(); ++k) {
         const CapPlan& plan = cap_plans[k];
-        CapacitanceSwings swings = capacitance_swings(context);
         CapacitanceReading reading = read_pin_cap_output(cap_results[k].output, plan.label, swings.rise, swings.fall);
         CellTables& tables = out[plan.cell];
         const std::string& pin = cells[plan.cell].found.inputs[static_cast<size_t>(plan.input)];

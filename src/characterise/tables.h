@@ -229,6 +229,12 @@ std::vector<double> split_slews(const std::vector<double>& slews, int parts);
 int slew_step_limit(double ratio);
 
 // one input pin in one side state, the outputs loaded
+// an instance line of a cell of one input and one output: its supply and
+// bulk ports on the rails, its input and output on the given nets; any
+// other port fails
+std::string single_pin_instance(const DeckContext& context, const std::string& name, const CellContext& cell, const std::string& input_net,
+                                const std::string& output_net);
+
 // decks/driver_waveform.sp: the output edges of an inverting cell of one
 // input driving fanout copies of its input, itself driven by a copy from a
 // straight ramp of ramp seconds (read_driver_waveform_output reads it)

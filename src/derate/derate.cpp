@@ -102,43 +102,30 @@ std::vector<double> interval_middles(const std::vector<double>& axis) {
 
 namespace {
 
-// the interval of an axis that holds value, and the share of the way across
-std::pair<size_t, double> locate(const std::vector<double>& axis, double value, const char* what) {
+// the interval of an axis that holds value, and the share of the way
+// across; beyond the axis, the first or last interval, the share below 0 or
+// above 1 (as OpenSTA reads a table off its index), or else a failure
+std::pair<size_t, double> locate(const std::vector<double>& axis, double value, const char* what, bool beyond) {
     if (axis.size() < 2) throw Error(std::string("a table needs two points in ") + what);
     double tolerance = 1e-9 * (axis.back() - axis.front());
-    if (value < axis.front() - tolerance || value > axis.back() + tolerance)
+    if (!beyond && (value < axis.front() - tolerance || value > axis.back() + tolerance))
         throw Error(std::string("bilinear: ") + what + " " + general(value, 6) + " lies outside the table");
     size_t k = 0;
     while (k + 2 < axis.size() && value > axis[k + 1]) ++k;
     return {k, (value - axis[k]) / (axis[k + 1] - axis[k])};
 }
 
-}  // namespace
-
-namespace {
-
-// the interval of an axis nearest value, and the share of the way across,
-// below 0 or above 1 off the axis
-std::pair<size_t, double> locate_beyond(const std::vector<double>& axis, double value, const char* what) {
-    if (axis.size() < 2) throw Error(std::string("a table needs two points in ") + what);
-    size_t k = 0;
-    while (k + 2 < axis.size() && value > axis[k + 1]) ++k;
-    return {k, (value - axis[k]) / (axis[k + 1] - axis[k])};
+double bilinear_read(const Table& table, double slew, double load, bool beyond) {
+    auto [i, u] = locate(table.slews, slew, "slew", beyond);
+    auto [j, v] = locate(table.loads, load, "load", beyond);
+    return (1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j + 1) + u * (1 - v) * table.at(i + 1, j) + u * v * table.at(i + 1, j + 1);
 }
 
 }  // namespace
 
-double bilinear_extrapolated(const Table& table, double slew, double load) {
-    auto [i, u] = locate_beyond(table.slews, slew, "slew");
-    auto [j, v] = locate_beyond(table.loads, load, "load");
-    return (1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j + 1) + u * (1 - v) * table.at(i + 1, j) + u * v * table.at(i + 1, j + 1);
-}
+double bilinear_extrapolated(const Table& table, double slew, double load) { return bilinear_read(table, slew, load, true); }
 
-double bilinear(const Table& table, double slew, double load) {
-    auto [i, u] = locate(table.slews, slew, "slew");
-    auto [j, v] = locate(table.loads, load, "load");
-    return (1 - u) * (1 - v) * table.at(i, j) + (1 - u) * v * table.at(i, j + 1) + u * (1 - v) * table.at(i + 1, j) + u * v * table.at(i + 1, j + 1);
-}
+double bilinear(const Table& table, double slew, double load) { return bilinear_read(table, slew, load, false); }
 
 double DeratePoint::error() const { return (predicted - simulated) / simulated; }
 

@@ -20,21 +20,6 @@ namespace {
 
 std::string ff(double farads) { return fixed(farads * 1e15, 3); }
 
-// an instance of the cell with its pins on the given nets
-std::string instance(const std::string& name, const CellContext& cell, const std::string& input_net, const std::string& output_net) {
-    const Discovery& found = cell.found;
-    std::string nodes;
-    for (const std::string& port : cell.ports) {
-        std::string pin = lower(port);
-        if (pin == "vdd") nodes += " vdd";
-        else if (pin == "vss") nodes += " vss";
-        else if (pin == lower(found.inputs.front())) nodes += " " + input_net;
-        else if (pin == lower(found.outputs.front())) nodes += " " + output_net;
-        else throw Error(found.cell + ": port " + port + " of the subcircuit is not a pin of the cell");
-    }
-    return name + nodes + " " + found.cell + "\n";
-}
-
 // levels at $t2 (input high) and at the end (input low again)
 std::string net_checks(const std::string& net, bool high_mid, bool high_end, double vdd) {
     std::string mid = high_mid ? general(vdd, 6) : "0";
@@ -92,7 +77,7 @@ Job fanout_job(const DeckContext& context, const CellContext& cell, const Fanout
     std::string loads, checks = net_checks(output, output_at_high, output_at_low, context.vdd);
     for (int k = 1; k <= deck.fanout; ++k) {
         std::string net = output + "_load" + std::to_string(k);
-        loads += instance("xload" + std::to_string(k), cell, output, net);
+        loads += single_pin_instance(context, "xload" + std::to_string(k), cell, output, net);
         checks += net_checks(net, found.truth[0][output_at_high ? 1 : 0], found.truth[0][output_at_low ? 1 : 0], context.vdd);
     }
 
@@ -108,7 +93,7 @@ Job fanout_job(const DeckContext& context, const CellContext& cell, const Fanout
     values.insert({
         {"netlist", cell.netlist},
         {"input", input},
-        {"driver", instance("xdriver", cell, input, output)},
+        {"driver", single_pin_instance(context, "xdriver", cell, input, output)},
         {"loads", loads},
         {"ramp", general(deck.slew * ramp_per_slew(context), 10)},
         {"input_pwl", input_pwl(context, false)},
