@@ -53,7 +53,8 @@ release: setup
 	$(BIN) map --release --pending signoff/pending --run "$(RUN)" --output reports/mapping.md
 	$(BIN) fanout --release --output reports/fanout.md --run "$(RUN)"
 	$(BIN) rings --release --output reports/rings.md --run "$(RUN)"
-	$(BIN) fanout-paths --cases tests/cases/fanout_paths.toml --output reports/fanout-paths.md --run "$(RUN)"
+	$(BIN) fanout-paths --cases tests/cases/fanout_paths.toml --chains tests/cases/loaded_chains.toml --kit \
+	    --output reports/fanout-paths.md --run "$(RUN)"
 	for flavour in $(FLAVOURS); do \
 	    signoff run signoff/release-fresh.toml -D flavour=$$flavour || exit 1; \
 	    signoff run signoff/release-aged.toml -D flavour=$$flavour || exit 1; \

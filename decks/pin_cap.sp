@@ -1,12 +1,13 @@
 * pin_cap.sp: rise and fall input capacitance of one pin in one side state
 *
 * The input rises and falls once with every output loaded, its edges those
-* of the configured input edge. Each edge's charge is taken over the window
-* in which the pin's switching states let the output settle, or up to the
-* input's delay threshold, as configured, in every side state, switching
-* the outputs or holding them. Every output must sit within 1% of the
-* supply of its level at the end of each window; a short window is doubled,
-* up to {{tries}} times.
+* of the configured input edge. Each edge's charge is taken, as configured,
+* over the window in which the pin's switching states let the output
+* settle, up to the input's delay threshold, or up to the last switching
+* output's delay threshold, in every side state, switching the outputs or
+* holding them, and echoed with the input's swing by then. Every output
+* must sit within 1% of the supply of its level at the end of each window;
+* a short window is doubled, up to {{tries}} times.
 * A transient that ngspice stops short is run once more with looser
 * options and a tenth of the maximum step (@retry). Each try echoes its
 * stop time.

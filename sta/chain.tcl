@@ -14,7 +14,7 @@
 #   @done
 #
 # Set before sourcing this file:
-#   liberty, verilog, top    the library and the netlist
+#   liberty, verilog, top    the libraries, read in order, and the netlist
 #   spef                     a SPEF file, or empty
 #   sdf_in                   an SDF file to read instead of computing delays, or empty
 #   sdf_out, sdf_digits      an SDF file to write, or empty, and its digits
@@ -30,7 +30,9 @@
 # A derate is late only (OpenSTA 3.1.0 asks for -early or -late): it moves
 # the latest arrival, which the report compares, and leaves the earliest.
 
-read_liberty $liberty
+foreach file $liberty {
+    read_liberty $file
+}
 read_verilog $verilog
 link_design $top
 set_cmd_units -time ps -capacitance fF

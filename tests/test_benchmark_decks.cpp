@@ -78,7 +78,7 @@ void write_tables(const epoch::Paths& paths, const std::vector<double>& slews, c
         table->values.assign(slews.size() * loads.size(), 1e-11);
     }
     tables.arcs.push_back(epoch::ArcTables{"A", "Y", epoch::Sense::negative_unate, "del_1_7_7", {state}});
-    tables.pins.push_back(epoch::PinCapacitance{"A", {epoch::CapacitanceState{0, 2e-15, 2e-15}}});
+    tables.pins.push_back(epoch::PinCapacitance{"A", {epoch::CapacitanceState{0, 2e-15, 2e-15, 2e-15, 2e-15}}});
     epoch::write_file_atomic(paths.build + "/tables/" + corner + "/" + nand2 + ".json", epoch::to_json(tables).dump(1) + "\n");
 }
 

@@ -217,13 +217,19 @@ TEST(ConfigInputEdge, TheProjectsEdgeAndCapacitance) {
     EXPECT_EQ(config.input_edge.flavour, "R");
     EXPECT_EQ(config.input_edge.fanout, 1);
     EXPECT_DOUBLE_EQ(config.input_edge.ramp, 20e-12);
-    EXPECT_TRUE(config.threshold_capacitance);
-    EXPECT_DOUBLE_EQ(config.capacitance_slew, 320e-12);
+    EXPECT_EQ(config.capacitance, CapacitanceCharge::output_threshold);
+    ASSERT_TRUE(config.capacitance_least.has_value());
+    EXPECT_EQ(*config.capacitance_least, CapacitanceCharge::input_threshold);
+    EXPECT_TRUE(config.capacitance_last_slew);
+    EXPECT_DOUBLE_EQ(config.capacitance_slew, 0);
     // without the keys: a straight ramp and the whole edge's charge
     Config plain = load_edited({{"input_edge_cell    = \"INVx1\"\ninput_edge_flavour = \"R\"\ninput_edge_fanout  = 1\ninput_edge_ramp_ps = 20\n", ""},
-                                {"capacitance        = \"threshold\"\n", ""}, {"capacitance_slew_ps = 320\n", ""}});
+                                {"capacitance         = \"output threshold\"\n", ""}, {"capacitance_least   = \"input threshold\"\n", ""},
+                                {"capacitance_slew    = \"last\"\n", ""}});
     EXPECT_TRUE(plain.input_edge.cell.empty());
-    EXPECT_FALSE(plain.threshold_capacitance);
+    EXPECT_EQ(plain.capacitance, CapacitanceCharge::whole_edge);
+    EXPECT_FALSE(plain.capacitance_least.has_value());
+    EXPECT_FALSE(plain.capacitance_last_slew);
 }
 
 TEST(ConfigInputEdge, AnUnusableEdgeOrCapacitanceFails) {
@@ -234,7 +240,18 @@ TEST(ConfigInputEdge, AnUnusableEdgeOrCapacitanceFails) {
     EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_cell    = \"INVx1\"", "input_edge_cell    = \"INVx2\""); }),
                          "is not a cell of [cells]"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("input_edge_cell    = \"INVx1\"\n", ""); }), "needs input_edge_cell"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance        = \"threshold\"", "capacitance        = \"half\""); }),
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance         = \"output threshold\"", "capacitance         = \"half\""); }),
                          "capacitance is"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew_ps = 320", "capacitance_slew_ps = 0"); }), "above 0"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_least   = \"input threshold\"", "capacitance_least   = \"threshold\""); }),
+                         "capacitance_least is"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_least   = \"input threshold\"", "capacitance_least   = 1"); }),
+                         "capacitance_least"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew    = \"last\"", "capacitance_slew_ps = 0"); }), "above 0"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew    = \"last\"", "capacitance_slew    = \"slowest\""); }),
+                         "capacitance_slew is"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew    = \"last\"", "capacitance_slew    = \"last\"\ncapacitance_slew_ps = 320"); }),
+                         "both set"));
+    Config explicit_slew = load_edited({{"capacitance_slew    = \"last\"", "capacitance_slew_ps = 320"}});
+    EXPECT_DOUBLE_EQ(explicit_slew.capacitance_slew, 320e-12);
+    EXPECT_FALSE(explicit_slew.capacitance_last_slew);
 }

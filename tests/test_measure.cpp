@@ -131,22 +131,38 @@ TEST(Measure, SlewThatIsNotPositiveFails) {
 
 TEST(Measure, PinCapacitanceSignsAndEdges) {
     // rising input: the source delivers charge, so its current integrates negative
-    auto reading = read_pin_cap_output("@charge -2.8E-16 3.5E-16\n@done\n", "CELL pin A", 0.7);
+    auto reading = read_pin_cap_output("@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "CELL pin A");
     EXPECT_NEAR(reading.rise, 0.4e-15, 1e-21);
     EXPECT_NEAR(reading.fall, 0.5e-15, 1e-21);
-    auto swapped = read_pin_cap_output("@charge -3.5E-16 2.8E-16\n@done\n", "CELL pin A", 0.7);
+    auto swapped = read_pin_cap_output("@charge -3.5E-16 0.7 2.8E-16 0.7\n@done\n", "CELL pin A");
     EXPECT_NEAR(swapped.rise, 0.5e-15, 1e-21);
     EXPECT_NEAR(swapped.fall, 0.4e-15, 1e-21);
 }
 
 TEST(Measure, PinCapacitanceGarbledOrMissingFails) {
-    EXPECT_THROW(read_pin_cap_output("@charge 2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16\n@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 x\n@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 3.5E-16\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("Error: measure qrise\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("@unsettled 0.3 0.3\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge 2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0.7 3.5E-16\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0.7 x 0.7\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0.7 3.5E-16 0.7\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("Error: measure qrise\n@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@unsettled 0.3 0.3\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0 3.5E-16 0.7\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0.7 3.5E-16 -0.35\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0.7 3.5E-16 0.7\n@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"), Error);
+    // a tag asked for and not echoed
+    EXPECT_THROW(read_pin_cap_output("@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p", "@least"), Error);
+}
+
+TEST(Measure, PinCapacitanceOverEachEdgesOwnSwing) {
+    // 0.28 fC over 0.35 V rising and 0.35 fC over 0.5 V falling, each tag its own line
+    std::string output = "@charge -2.8E-16 0.35 3.5E-16 0.5\n@least -1.4E-16 0.35 2.1E-16 0.7\n@done\n";
+    CapacitanceReading greatest = read_pin_cap_output(output, "p", "@charge");
+    EXPECT_NEAR(greatest.rise, 0.8e-15, 1e-21);
+    EXPECT_NEAR(greatest.fall, 0.7e-15, 1e-21);
+    CapacitanceReading least = read_pin_cap_output(output, "p", "@least");
+    EXPECT_NEAR(least.rise, 0.4e-15, 1e-21);
+    EXPECT_NEAR(least.fall, 0.3e-15, 1e-21);
 }
 
 TEST(Measure, ErrorLinesAreFound) {
@@ -165,7 +181,7 @@ TEST(Measure, TransientOperatingPointFallbackFailsWithThePointNamed) {
     expect_error(point(0, 0) + point(0, 1) + run + point(1, 1) + "@done\n", "at slew 320 ps, load 0.36 fF: ngspice found no operating point directly");
     expect_error(point(0, 0) + "Transient op started\n" + point(0, 1) + point(1, 0) + point(1, 1) + "@done\n", "transient operating point");
 
-    EXPECT_THROW(read_pin_cap_output("Note: Transient op started\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_THROW(read_pin_cap_output("Note: Transient op started\n@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"), Error);
     EXPECT_TRUE(transient_op_fallback("Note: Transient op started"));
     EXPECT_FALSE(transient_op_fallback("Note: Starting dynamic gmin stepping"));
 }
@@ -196,9 +212,9 @@ TEST(Measure, FailureOnTheLastStepAloneIsPassedOver) {
     // an error after the last point
     expect_error(good() + "Error: no such vector\n", "no such vector");
 
-    EXPECT_NO_THROW(read_pin_cap_output("@run 1 5.547e-09\n" + at("5.547e-09") + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7));
-    EXPECT_THROW(read_pin_cap_output("@run 1 5.6e-09\n" + at("5.547e-09") + "@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
-    EXPECT_THROW(read_pin_cap_output("@run 1\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7), Error);
+    EXPECT_NO_THROW(read_pin_cap_output("@run 1 5.547e-09\n" + at("5.547e-09") + "@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"));
+    EXPECT_THROW(read_pin_cap_output("@run 1 5.6e-09\n" + at("5.547e-09") + "@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"), Error);
+    EXPECT_THROW(read_pin_cap_output("@run 1\n@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"), Error);
 }
 
 // a transient that stops short is run once more with looser options
@@ -223,8 +239,8 @@ TEST(Measure, TransientStoppedShortIsForgivenOnlyAfterARetry) {
                  "measure d1 failed");
     expect_error(first + "@run 1 1 1 9.72295E-10\n" + stop + "@retry 1 1\n" + rest + "@done\n", "garbled line");
 
-    EXPECT_NO_THROW(read_pin_cap_output("@run 1 5e-10\n" + stop + "@retry 1 4.6e-10\n@run 2 5e-10\n@charge -2.8E-16 3.5E-16\n@done\n", "p", 0.7));
-    EXPECT_THROW(read_pin_cap_output("@run 1 5e-10\nError: measure qrise failed\n@retry 1 4.6e-10\n@run 2 5e-10\n@charge -2.8E-16 3.5E-16\n@done\n",
-                                     "p", 0.7),
+    EXPECT_NO_THROW(read_pin_cap_output("@run 1 5e-10\n" + stop + "@retry 1 4.6e-10\n@run 2 5e-10\n@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n", "p"));
+    EXPECT_THROW(read_pin_cap_output("@run 1 5e-10\nError: measure qrise failed\n@retry 1 4.6e-10\n@run 2 5e-10\n@charge -2.8E-16 0.7 3.5E-16 0.7\n@done\n",
+                                     "p"),
                  Error);
 }

@@ -288,7 +288,7 @@ TEST(Characterise, PinCapacitanceMatchesTheCapacitorOnThePin) {
     std::string label;
     Job job = pin_cap_job(cap.context, cap.cell, 0, 0, 5e-12, 0.36e-15, 50e-12, label);
     Pool pool(pool_settings("pin-cap"));
-    CapacitanceReading reading = read_pin_cap_output(pool.run({job})[0].output, label, 0.7);
+    CapacitanceReading reading = read_pin_cap_output(pool.run({job})[0].output, label);
     EXPECT_GT(reading.rise, 10.0e-15);
     EXPECT_LT(reading.rise, 10.6e-15);
     EXPECT_GT(reading.fall, 10.0e-15);
@@ -348,7 +348,7 @@ TEST(Characterise, LeastRiseCapacitanceAgreesWithAConstantCurrent) {
     size_t least = 0;
     std::vector<double> rises;
     for (size_t k = 0; k < results.size(); ++k) {
-        rises.push_back(read_pin_cap_output(results[k].output, labels[k], 0.7).rise);
+        rises.push_back(read_pin_cap_output(results[k].output, labels[k]).rise);
         if (rises[k] < rises[least]) least = k;
     }
     // B=C=D=1 is the one state in which A moves Y

@@ -21,9 +21,9 @@ using support::failure_of;
 
 TEST(CapacitanceRange, LeastAndGreatestFromStatesInBothOrders) {
     // least rise and greatest fall come from one state, greatest rise and least fall from the other
-    CapacitanceState first{0b000, 0.31e-15, 0.52e-15};
-    CapacitanceState second{0b100, 0.49e-15, 0.29e-15};
-    CapacitanceState middle{0b010, 0.40e-15, 0.41e-15};
+    CapacitanceState first{0b000, 0.31e-15, 0.52e-15, 0.31e-15, 0.52e-15};
+    CapacitanceState second{0b100, 0.49e-15, 0.29e-15, 0.49e-15, 0.29e-15};
+    CapacitanceState middle{0b010, 0.40e-15, 0.41e-15, 0.40e-15, 0.41e-15};
     for (auto states : {std::vector<CapacitanceState>{first, middle, second}, std::vector<CapacitanceState>{second, middle, first}}) {
         CapacitanceRange range = capacitance_range(PinCapacitance{"A", states});
         EXPECT_DOUBLE_EQ(range.rise_least, 0.31e-15);
@@ -32,6 +32,21 @@ TEST(CapacitanceRange, LeastAndGreatestFromStatesInBothOrders) {
         EXPECT_DOUBLE_EQ(range.fall_greatest, 0.52e-15);
     }
     EXPECT_TRUE(contains(failure_of([] { capacitance_range(PinCapacitance{"B", {}}); }), "pin B"));
+}
+
+TEST(CapacitanceRange, LeastAndGreatestFromTheirOwnCharges) {
+    // the least from the smaller charge of each state, the greatest from the larger, in both orders
+    CapacitanceState held{0b000, 0.42e-15, 0.44e-15, 0.40e-15, 0.41e-15};
+    CapacitanceState switching{0b110, 0.58e-15, 0.57e-15, 0.47e-15, 0.46e-15};
+    for (auto states : {std::vector<CapacitanceState>{held, switching}, std::vector<CapacitanceState>{switching, held}}) {
+        CapacitanceRange range = capacitance_range(PinCapacitance{"A", states});
+        EXPECT_DOUBLE_EQ(range.rise_least, 0.40e-15);
+        EXPECT_DOUBLE_EQ(range.rise_greatest, 0.58e-15);
+        EXPECT_DOUBLE_EQ(range.fall_least, 0.41e-15);
+        EXPECT_DOUBLE_EQ(range.fall_greatest, 0.57e-15);
+    }
+    CapacitanceState upside{0b000, 0.40e-15, 0.44e-15, 0.41e-15, 0.41e-15};
+    EXPECT_TRUE(contains(failure_of([&] { capacitance_range(PinCapacitance{"C", {upside}}); }), "above the greatest"));
 }
 
 // decks by slew rows
@@ -277,7 +292,7 @@ TEST(PinCapDeck, CutOffStackSolvesDirectlyAtTheFastAgedCorner) {
     ASSERT_EQ(results.size(), 4u);
     for (size_t k = 0; k < results.size(); ++k) {
         for (const std::string& line : split(results[k].output, '\n')) EXPECT_FALSE(transient_op_fallback(line)) << labels[k];
-        CapacitanceReading reading = read_pin_cap_output(results[k].output, labels[k], 0.77);
+        CapacitanceReading reading = read_pin_cap_output(results[k].output, labels[k]);
         EXPECT_GT(reading.rise, 0.1e-15) << labels[k];
         EXPECT_LT(reading.rise, 1e-15) << labels[k];
     }

@@ -204,44 +204,75 @@ TEST(InputSource, TheShapedSourceInNgspiceHasTheSlewAndThresholdOfItsShape) {
 
 // --- the threshold capacitance -------------------------------------------------
 
-TEST(ThresholdCapacitance, SwingsAndMeasuresOfEachKind) {
+namespace {
+
+// Y = !(A & B), bit 0 of a vector is A
+Discovery nand2() {
+    Discovery found;
+    found.cell = "NAND2_TEST";
+    found.inputs = {"A", "B"};
+    found.outputs = {"Y"};
+    found.truth = {{true, true, true, false}};
+    return found;
+}
+
+}  // namespace
+
+TEST(ThresholdCapacitance, MeasuresOfEachCharge) {
     DeckContext context;
     context.header = thresholds();
     context.header.input_threshold_rise = 40;
     context.header.input_threshold_fall = 60;
+    context.header.output_threshold_rise = 45;
+    context.header.output_threshold_fall = 55;
     context.vdd = 0.7;
-    CapacitanceSwings whole = capacitance_swings(context);
-    EXPECT_DOUBLE_EQ(whole.rise, 0.7);
-    EXPECT_DOUBLE_EQ(whole.fall, 0.7);
-    EXPECT_TRUE(contains(charge_measures(context, "a"), "integ i(vin) from=$t2 to=$tstop"));
-    context.threshold_capacitance = true;
-    CapacitanceSwings up_to = capacitance_swings(context);
-    EXPECT_NEAR(up_to.rise, 0.28, 1e-12);  // 40% of 0.7 V
-    EXPECT_NEAR(up_to.fall, 0.28, 1e-12);  // from 0.7 V down to 60%
-    std::string text = charge_measures(context, "a");
-    EXPECT_TRUE(contains(text, "when v(a)=0.28 rise=1")) << text;
-    EXPECT_TRUE(contains(text, "when v(a)=0.42 fall=1 td=$t2")) << text;
-    EXPECT_THROW(read_pin_cap_output("@charge -1e-15 1e-15\n@done\n", "x", 0, 0.35), Error);
+    Discovery found = nand2();
+
+    std::string whole = charge_measures(context, found, 0, 0b10, CapacitanceCharge::whole_edge, "@charge");
+    EXPECT_TRUE(contains(whole, "integ i(vin) from=$t2 to=$tstop")) << whole;
+    EXPECT_TRUE(contains(whole, "echo \"@charge $&qchargerise 0.7 $&qchargefall 0.7\"")) << whole;
+
+    // 40% of 0.7 V rising, and from 0.7 V down to 60% falling
+    std::string input = charge_measures(context, found, 0, 0b10, CapacitanceCharge::input_threshold, "@least");
+    EXPECT_TRUE(contains(input, "when v(a)=0.28 rise=1")) << input;
+    EXPECT_TRUE(contains(input, "when v(a)=0.42 fall=1 td=$t2")) << input;
+    EXPECT_TRUE(contains(input, "echo \"@least $&qleastrise 0.28 $&qleastfall 0.28\"")) << input;
+
+    // B = 1: A's rise makes Y fall to 55%, its fall makes Y rise to 45%
+    std::string output = charge_measures(context, found, 0, 0b10, CapacitanceCharge::output_threshold, "@charge");
+    EXPECT_TRUE(contains(output, "when v(y)=0.385 cross=1\n")) << output;
+    EXPECT_TRUE(contains(output, "when v(y)=0.315 cross=1 td=$t2")) << output;
+    EXPECT_TRUE(contains(output, "find v(a) at=$&tchargerise")) << output;
+    EXPECT_TRUE(contains(output, "let vchargefall = 0.7 - vchargefall")) << output;
+    EXPECT_FALSE(contains(output, "v(a)=0.28")) << output;
+
+    // B = 0 holds Y, so the charge stops at the input's threshold
+    std::string held = charge_measures(context, found, 0, 0b00, CapacitanceCharge::output_threshold, "@charge");
+    EXPECT_TRUE(contains(held, "when v(a)=0.28 rise=1")) << held;
+    EXPECT_FALSE(contains(held, "v(y)")) << held;
 }
 
-// a second simulation: on a linear capacitor the charge up to the threshold
-// over the swing by then is the capacitor, as over the whole edge
-TEST(ThresholdCapacitance, ALinearCapacitorReadsTheSameUpToTheThreshold) {
+// a second simulation: on a linear capacitor the charge up to either
+// threshold over the swing by then is the capacitor, as over the whole edge
+TEST(ThresholdCapacitance, ALinearCapacitorReadsTheSameUpToEitherThreshold) {
     std::string path = support::source_dir() + "/tests/cases/cap_cell.sp";
     support::KitCell cap("CAPINV_TEST", path, 0.7, 25);
-    cap.context.threshold_capacitance = true;
+    cap.context.capacitance = CapacitanceCharge::output_threshold;
+    cap.context.capacitance_least = CapacitanceCharge::input_threshold;
     cap.context.waveform.rise = made_up();
     cap.context.waveform.fall = made_up();
     std::string label;
     Job job = pin_cap_job(cap.context, cap.cell, 0, 0, 20e-12, 0.36e-15, 50e-12, label);
     Pool pool(support::pool_settings("pin-cap-threshold"));
-    CapacitanceSwings swings = capacitance_swings(cap.context);
-    CapacitanceReading reading = read_pin_cap_output(pool.run({job})[0].output, label, swings.rise, swings.fall);
+    std::string output = pool.run({job})[0].output;
     // 10 fF on the pin and the gates of two one-fin devices (as the whole-edge test)
-    EXPECT_GT(reading.rise, 10.0e-15);
-    EXPECT_LT(reading.rise, 10.6e-15);
-    EXPECT_GT(reading.fall, 10.0e-15);
-    EXPECT_LT(reading.fall, 10.6e-15);
+    for (const char* tag : {"@charge", "@least"}) {
+        CapacitanceReading reading = read_pin_cap_output(output, label, tag);
+        EXPECT_GT(reading.rise, 10.0e-15) << tag;
+        EXPECT_LT(reading.rise, 10.6e-15) << tag;
+        EXPECT_GT(reading.fall, 10.0e-15) << tag;
+        EXPECT_LT(reading.fall, 10.6e-15) << tag;
+    }
 }
 
 // the instance line that the driver deck and the fan-out deck share

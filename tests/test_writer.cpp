@@ -72,8 +72,8 @@ CellView cell() {
     ArcTables tb{"B", "Y", Sense::positive_unate, "delay_template_2x2",
                  {state(0, 0, {10e-12, 11e-12, 12e-12, 13e-12}, 20e-12), state(1, 5e-12, {9e-12, 14e-12, 12.5e-12, 13e-12}, 30e-12)}};
     tables.arcs = {ta, tb};
-    tables.pins = {PinCapacitance{"A", {{0, 0.5e-15, 0.4e-15}, {2, 0.3e-15, 0.35e-15}}},
-                   PinCapacitance{"B", {{0, 0.45e-15, 0.6e-15}, {1, 0.4e-15, 0.5e-15}}}};
+    tables.pins = {PinCapacitance{"A", {{0, 0.5e-15, 0.4e-15, 0.5e-15, 0.4e-15}, {2, 0.3e-15, 0.35e-15, 0.3e-15, 0.35e-15}}},
+                   PinCapacitance{"B", {{0, 0.45e-15, 0.6e-15, 0.45e-15, 0.6e-15}, {1, 0.4e-15, 0.5e-15, 0.4e-15, 0.5e-15}}}};
     view.area = 0.08748;
     return view;
 }
@@ -175,7 +175,7 @@ CellView inverter(bool extended) {
     state.cell_rise = state.cell_fall = state.rise_transition = state.fall_transition = shape;
     view.tables.cell = "INV_TEST";
     view.tables.arcs = {ArcTables{"A", "Y", Sense::negative_unate, "delay_template_2x2", {state}}};
-    view.tables.pins = {PinCapacitance{"A", {{0, 0.45e-15, 0.52e-15}}}};
+    view.tables.pins = {PinCapacitance{"A", {{0, 0.45e-15, 0.52e-15, 0.45e-15, 0.52e-15}}}};
     view.area = 0.1;
     return view;
 }

@@ -177,10 +177,13 @@ int main(int argc, char** argv) {
     pending_command->add_option("file", pending_path)->capture_default_str();
 
     // fanout-paths
-    auto* fanout_paths_command = app.add_subcommand("fanout-paths", "two-stage paths into gate loads in OpenSTA with the written libraries "
-                                                                    "against ngspice, 10% on the latest arrival");
-    std::string fanout_paths_cases, fanout_paths_output, fanout_paths_run = "epoch-arcs fanout-paths";
-    fanout_paths_command->add_option("--cases", fanout_paths_cases, "a file of [[path]] cases (tests/cases/fanout_paths.toml)")->required();
+    auto* fanout_paths_command = app.add_subcommand("fanout-paths", "two-stage paths and loaded chains into gate loads in OpenSTA with the "
+                                                                    "written libraries against ngspice, 10% on the latest arrival");
+    std::string fanout_paths_cases, fanout_paths_chains, fanout_paths_output, fanout_paths_run = "epoch-arcs fanout-paths";
+    bool fanout_paths_kit = false;
+    fanout_paths_command->add_option("--cases", fanout_paths_cases, "a file of [[path]] cases (tests/cases/fanout_paths.toml)");
+    fanout_paths_command->add_option("--chains", fanout_paths_chains, "a file of [[chain]] cases (tests/cases/loaded_chains.toml)");
+    fanout_paths_command->add_flag("--kit", fanout_paths_kit, "time again with the kit's libraries at corners of the kit's conditions, not gated");
     fanout_paths_command->add_option("--output", fanout_paths_output, "a Markdown report");
     fanout_paths_command->add_option("--run", fanout_paths_run, "the run reported (commit, date, command)");
 
@@ -341,12 +344,21 @@ int main(int argc, char** argv) {
         paths.kit_library = config.kit_library;
 
         if (*fanout_paths_command) {
-            std::vector<FanoutPathResult> results =
-                fanout_paths_stage(config, paths, read_fanout_path_cases(read_file(fanout_paths_cases), fanout_paths_cases));
-            std::string report = format_fanout_paths(results, fanout_paths_run);
+            if (fanout_paths_cases.empty() && fanout_paths_chains.empty()) throw Error("fanout-paths needs --cases, --chains or both");
+            std::vector<FanoutPathCase> cases;
+            std::vector<LoadedChainCase> chains;
+            if (!fanout_paths_cases.empty()) cases = read_fanout_path_cases(read_file(fanout_paths_cases), fanout_paths_cases);
+            if (!fanout_paths_chains.empty()) chains = read_loaded_chains(read_file(fanout_paths_chains), fanout_paths_chains);
+            std::vector<FanoutPathResult> results;
+            std::vector<LoadedChainResult> chain_results;
+            if (!cases.empty()) results = fanout_paths_stage(config, paths, cases, fanout_paths_kit);
+            if (!chains.empty()) chain_results = loaded_chains_stage(config, paths, chains, fanout_paths_kit);
+            GateLoadBound bound = apply_gate_load_bound(results);
+            std::string report = format_fanout_report(results, chain_results, fanout_paths_run, bound);
             std::cout << report;
             if (!fanout_paths_output.empty()) write_file_atomic(fanout_paths_output, report);
-            bool pass = std::all_of(results.begin(), results.end(), [](const FanoutPathResult& result) { return result.pass(); });
+            bool pass = std::all_of(results.begin(), results.end(), [](const FanoutPathResult& result) { return result.pass(); }) &&
+                        std::all_of(chain_results.begin(), chain_results.end(), [](const LoadedChainResult& result) { return result.pass(); });
             return pass ? 0 : 1;
         }
 

@@ -18,6 +18,15 @@
 
 namespace epoch {
 
+std::string capacitance_charge_text(CapacitanceCharge charge) {
+    switch (charge) {
+        case CapacitanceCharge::whole_edge: return "over the whole edge";
+        case CapacitanceCharge::input_threshold: return "up to the input threshold";
+        case CapacitanceCharge::output_threshold: return "up to the output threshold";
+    }
+    return "";
+}
+
 std::string substitute(std::string text, const std::string& key, const std::string& value) {
     std::string token = "{" + key + "}";
     for (size_t at = text.find(token); at != std::string::npos; at = text.find(token, at + value.size()))
@@ -318,11 +327,21 @@ Config Config::load(const std::string& path) {
         for (const char* key : {"input_edge_flavour", "input_edge_fanout", "input_edge_ramp_ps"})
             if (run.contains(key)) throw Error(path + " [characterise]: " + key + " needs input_edge_cell");
     }
-    if (run.contains("capacitance")) {
-        std::string kind = need_string(run, "capacitance", path + " [characterise]");
-        if (kind != "threshold" && kind != "whole edge")
-            throw Error(path + " [characterise]: capacitance is \"threshold\" or \"whole edge\", not \"" + kind + "\"");
-        config.threshold_capacitance = kind == "threshold";
+    auto charge = [&](const char* key) {
+        std::string kind = need_string(run, key, path + " [characterise]");
+        if (kind == "whole edge") return CapacitanceCharge::whole_edge;
+        if (kind == "input threshold") return CapacitanceCharge::input_threshold;
+        if (kind == "output threshold") return CapacitanceCharge::output_threshold;
+        throw Error(path + " [characterise]: " + key + " is \"whole edge\", \"input threshold\" or \"output threshold\", not \"" + kind + "\"");
+    };
+    if (run.contains("capacitance")) config.capacitance = charge("capacitance");
+    if (run.contains("capacitance_least")) config.capacitance_least = charge("capacitance_least");
+    if (run.contains("capacitance_slew")) {
+        std::string slew = need_string(run, "capacitance_slew", path + " [characterise]");
+        if (slew != "first" && slew != "last")
+            throw Error(path + " [characterise]: capacitance_slew is \"first\" or \"last\", not \"" + slew + "\"");
+        if (run.contains("capacitance_slew_ps")) throw Error(path + " [characterise]: capacitance_slew and capacitance_slew_ps both set");
+        config.capacitance_last_slew = slew == "last";
     }
     if (run.contains("capacitance_slew_ps")) {
         config.capacitance_slew = need_number(run, "capacitance_slew_ps", path + " [characterise]") * 1e-12;

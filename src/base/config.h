@@ -13,6 +13,15 @@
 
 namespace epoch {
 
+// the charge a pin capacitance is taken from, over the input's swing by its end
+enum class CapacitanceCharge {
+    whole_edge,        // the whole edge, over the supply
+    input_threshold,   // up to the input's delay threshold
+    output_threshold,  // up to the cell's own output threshold; a state that holds the output takes the input's
+};
+std::string capacitance_charge_text(CapacitanceCharge charge);
+
+
 struct Corner {
     std::string name;
     std::string process;       // tt, ff or ss
@@ -174,11 +183,13 @@ struct Config {
         int fanout = 0;
         double ramp = 0;
     } input_edge;
-    // pin capacitance: the charge up to the input threshold over the swing
-    // by then (true) or over each whole edge, at this input slew (0: the
+    // pin capacitance: the charge that gives each range's greatest, and the
+    // one that gives its least where it differs, at this input slew (0: the
     // first of the table's index)
-    bool threshold_capacitance = false;
+    CapacitanceCharge capacitance = CapacitanceCharge::whole_edge;
+    std::optional<CapacitanceCharge> capacitance_least;
     double capacitance_slew = 0;
+    bool capacitance_last_slew = false;
 
     // the CI sample and the release
     CellSet sample;

@@ -450,13 +450,16 @@ double slew_to_cover(double greatest, double last, double least_last) {
 
 CapacitanceRange capacitance_range(const PinCapacitance& pin) {
     if (pin.states.empty()) throw Error("pin " + pin.pin + " has no measured capacitance");
-    CapacitanceRange range{pin.states.front().rise, pin.states.front().rise, pin.states.front().fall, pin.states.front().fall};
+    const CapacitanceState& first = pin.states.front();
+    CapacitanceRange range{first.least_rise, first.rise, first.least_fall, first.fall};
     for (const CapacitanceState& state : pin.states) {
-        range.rise_least = std::min(range.rise_least, state.rise);
+        range.rise_least = std::min(range.rise_least, state.least_rise);
         range.rise_greatest = std::max(range.rise_greatest, state.rise);
-        range.fall_least = std::min(range.fall_least, state.fall);
+        range.fall_least = std::min(range.fall_least, state.least_fall);
         range.fall_greatest = std::max(range.fall_greatest, state.fall);
     }
+    if (range.rise_least > range.rise_greatest || range.fall_least > range.fall_greatest)
+        throw Error("pin " + pin.pin + ": the least capacitance lies above the greatest");
     return range;
 }
 
@@ -471,15 +474,20 @@ Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, 
     values["window"] = seconds(window);
     values["level_checks"] = level_checks(found, input, side, context.vdd);
     values["input_pwl"] = input_pwl(context, false);
-    values["charge_measures"] = charge_measures(context, node(found.inputs.at(static_cast<size_t>(input))));
+    values["charge_measures"] = charge_measures(context, found, input, side, context.capacitance, "@charge");
+    if (context.capacitance_least)
+        values["charge_measures"] += "\n" + charge_measures(context, found, input, side, *context.capacitance_least, "@least");
     Job job;
     job.name = label;
     job.deck = fill_template(load_template(context.decks_folder, "pin_cap.sp"), values, context.decks_folder + "/pin_cap.sp");
     job.section = context.section;
     job.points = 1;
-    CapacitanceSwings swings = capacitance_swings(context);
     std::string name = label;
-    job.check = [name, swings](const std::string& output) { read_pin_cap_output(output, name, swings.rise, swings.fall); };
+    bool least = context.capacitance_least.has_value();
+    job.check = [name, least](const std::string& output) {
+        read_pin_cap_output(output, name, "@charge");
+        if (least) read_pin_cap_output(output, name, "@least");
+    };
     return job;
 }
 
@@ -545,20 +553,50 @@ Job driver_waveform_job(const DeckContext& context, const CellContext& cell, int
     return job;
 }
 
-CapacitanceSwings capacitance_swings(const DeckContext& context) {
-    if (!context.threshold_capacitance) return {context.vdd, context.vdd};
-    return {context.vdd * context.header.input_threshold_rise / 100.0, context.vdd * (1 - context.header.input_threshold_fall / 100.0)};
-}
-
-std::string charge_measures(const DeckContext& context, const std::string& input) {
-    if (!context.threshold_capacitance)
-        return "meas tran qrise integ i(vin) from=0 to=$t2\nmeas tran qfall integ i(vin) from=$t2 to=$tstop\necho \"@charge $&qrise $&qfall\"";
+std::string charge_measures(const DeckContext& context, const Discovery& found, int input, std::uint32_t side, CapacitanceCharge charge,
+                            const std::string& tag) {
+    std::string name = tag.substr(1), pin = node(found.inputs.at(static_cast<size_t>(input)));
     auto level = [&](double percent) { return general(context.vdd * percent / 100.0, 8); };
-    return "meas tran tqrise when v(" + input + ")=" + level(context.header.input_threshold_rise) + " rise=1\n" +
-           "meas tran qrise integ i(vin) from=0 to=$&tqrise\n" +
-           "meas tran tqfall when v(" + input + ")=" + level(context.header.input_threshold_fall) + " fall=1 td=$t2\n" +
-           "meas tran qfall integ i(vin) from=$t2 to=$&tqfall\n" +
-           "echo \"@charge $&qrise $&qfall\"";
+    std::string vdd = general(context.vdd, 8);
+    std::string q = "q" + name, t = "t" + name, v = "v" + name;
+
+    // the outputs that the pin's edge moves in this side state
+    std::uint32_t own = std::uint32_t{1} << input;
+    std::vector<size_t> switching;
+    for (size_t o = 0; o < found.outputs.size(); ++o)
+        if (found.truth.at(o).at(side) != found.truth.at(o).at(side | own)) switching.push_back(o);
+    if (charge == CapacitanceCharge::output_threshold && switching.empty()) charge = CapacitanceCharge::input_threshold;
+
+    if (charge == CapacitanceCharge::whole_edge)
+        return "meas tran " + q + "rise integ i(vin) from=0 to=$t2\nmeas tran " + q + "fall integ i(vin) from=$t2 to=$tstop\n" + "echo \"" + tag +
+               " $&" + q + "rise " + vdd + " $&" + q + "fall " + vdd + "\"";
+    if (charge == CapacitanceCharge::input_threshold)
+        return "meas tran " + t + "rise when v(" + pin + ")=" + level(context.header.input_threshold_rise) + " rise=1\n" + "meas tran " + q +
+               "rise integ i(vin) from=0 to=$&" + t + "rise\n" + "meas tran " + t + "fall when v(" + pin + ")=" +
+               level(context.header.input_threshold_fall) + " fall=1 td=$t2\n" + "meas tran " + q + "fall integ i(vin) from=$t2 to=$&" + t +
+               "fall\n" + "echo \"" + tag + " $&" + q + "rise " + level(context.header.input_threshold_rise) + " $&" + q + "fall " +
+               level(100 - context.header.input_threshold_fall) + "\"";
+
+    // up to the last switching output's threshold crossing, over the input's swing by then
+    std::string out;
+    for (bool rising : {true, false}) {
+        std::string edge = rising ? "rise" : "fall";
+        std::string end = t + edge;
+        for (size_t k = 0; k < switching.size(); ++k) {
+            size_t o = switching[k];
+            bool output_rises = found.truth[o][rising ? side | own : side] != 0;
+            std::string crossing = end + "_" + std::to_string(k);
+            out += "meas tran " + crossing + " when v(" + node(found.outputs[o]) + ")=" +
+                   level(output_rises ? context.header.output_threshold_rise : context.header.output_threshold_fall) + " cross=1" +
+                   (rising ? "" : " td=$t2") + "\n";
+            if (k == 0) out += "let " + end + " = " + crossing + "\n";
+            else out += "if " + crossing + " > " + end + "\n  let " + end + " = " + crossing + "\nend\n";
+        }
+        out += "meas tran " + q + edge + " integ i(vin) from=" + (rising ? "0" : "$t2") + " to=$&" + end + "\n";
+        out += "meas tran " + v + edge + " find v(" + pin + ") at=$&" + end + "\n";
+        if (!rising) out += "let " + v + edge + " = " + vdd + " - " + v + edge + "\n";
+    }
+    return out + "echo \"" + tag + " $&" + q + "rise $&" + v + "rise $&" + q + "fall $&" + v + "fall\"";
 }
 
 std::vector<CellTables> characterise(const DeckContext& context, const std::vector<CellContext>& cells, const KitLibrary& kit,
@@ -651,7 +689,9 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
                     double delay = std::max(std::abs(tables.cell_rise.at(0, 0)), std::abs(tables.cell_fall.at(0, 0)));
                     double transition = std::max(tables.rise_transition.at(0, 0), tables.fall_transition.at(0, 0));
                     window = std::max(window, 1.3 * (delay + 2 * transition) + 5e-12);
-                    slew = context.capacitance_slew > 0 ? context.capacitance_slew : tables.cell_rise.slews.front();
+                    slew = context.capacitance_slew > 0       ? context.capacitance_slew
+                           : context.capacitance_last_slew ? tables.cell_rise.slews.back()
+                                                           : tables.cell_rise.slews.front();
                     load = tables.cell_rise.loads.front();
                 }
             }
@@ -666,15 +706,15 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         }
     }
     std::vector<JobResult> cap_results = pool.run(cap_jobs);
-    CapacitanceSwings swings = capacitance_swings(context);
     for (size_t k = 0; k < cap_plans.size(); ++k) {
         const CapPlan& plan = cap_plans[k];
-        CapacitanceReading reading = read_pin_cap_output(cap_results[k].output, plan.label, swings.rise, swings.fall);
+        CapacitanceReading reading = read_pin_cap_output(cap_results[k].output, plan.label, "@charge");
+        CapacitanceReading least = context.capacitance_least ? read_pin_cap_output(cap_results[k].output, plan.label, "@least") : reading;
         CellTables& tables = out[plan.cell];
         const std::string& pin = cells[plan.cell].found.inputs[static_cast<size_t>(plan.input)];
         auto found = std::find_if(tables.pins.begin(), tables.pins.end(), [&](const PinCapacitance& each) { return each.pin == pin; });
         if (found == tables.pins.end()) found = tables.pins.insert(tables.pins.end(), PinCapacitance{pin, {}});
-        found->states.push_back(CapacitanceState{plan.side, reading.rise, reading.fall});
+        found->states.push_back(CapacitanceState{plan.side, reading.rise, reading.fall, least.rise, least.fall});
     }
     for (CellTables& tables : out)
         std::sort(tables.pins.begin(), tables.pins.end(), [](const PinCapacitance& a, const PinCapacitance& b) { return a.pin < b.pin; });
@@ -702,7 +742,12 @@ nlohmann::json to_json(const CellTables& tables) {
     json["pins"] = nlohmann::json::array();
     for (const PinCapacitance& pin : tables.pins) {
         nlohmann::json entry{{"pin", pin.pin}, {"states", nlohmann::json::array()}};
-        for (const CapacitanceState& state : pin.states) entry["states"].push_back({{"side", state.side}, {"rise", state.rise}, {"fall", state.fall}});
+        for (const CapacitanceState& state : pin.states)
+            entry["states"].push_back({{"side", state.side},
+                                       {"rise", state.rise},
+                                       {"fall", state.fall},
+                                       {"least_rise", state.least_rise},
+                                       {"least_fall", state.least_fall}});
         json["pins"].push_back(entry);
     }
     return json;
@@ -739,7 +784,8 @@ CellTables cell_tables_from_json(const nlohmann::json& json, const std::string& 
         for (const auto& entry : json.at("pins")) {
             PinCapacitance pin{entry.at("pin").get<std::string>(), {}};
             for (const auto& state : entry.at("states"))
-                pin.states.push_back(CapacitanceState{state.at("side").get<std::uint32_t>(), state.at("rise").get<double>(), state.at("fall").get<double>()});
+                pin.states.push_back(CapacitanceState{state.at("side").get<std::uint32_t>(), state.at("rise").get<double>(), state.at("fall").get<double>(),
+                                                      state.at("least_rise").get<double>(), state.at("least_fall").get<double>()});
             if (pin.states.empty()) throw Error("pin " + pin.pin + " has no capacitance state");
             tables.pins.push_back(pin);
         }

@@ -5,12 +5,14 @@
 
 #include <cstdint>
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
+#include "base/config.h"
 #include "discover/arcs.h"
 #include "characterise/waveform.h"
 #include "kit/kit.h"
@@ -46,7 +48,8 @@ struct ArcTables {
 // one side state of an input pin, switching the outputs or not
 struct CapacitanceState {
     std::uint32_t side = 0;  // an input vector whose own bit is 0
-    double rise = 0, fall = 0;
+    double rise = 0, fall = 0;              // toward the range's greatest
+    double least_rise = 0, least_fall = 0;  // toward its least
 };
 
 struct PinCapacitance {
@@ -107,8 +110,10 @@ struct DeckContext {
     bool edges_from_operating_point = false;  // table decks run each input edge from its own operating point (arc_op.sp)
     std::string corner;
     DriverWaveform waveform;  // every deck's input edge; none: a straight ramp
-    bool threshold_capacitance = false;  // pin capacitance: the charge up to the input threshold over the swing by then
-    double capacitance_slew = 0;         // seconds, the input slew of the capacitance decks; 0: the table's first
+    CapacitanceCharge capacitance = CapacitanceCharge::whole_edge;  // each pin's capacitance and its ranges' greatest
+    std::optional<CapacitanceCharge> capacitance_least;             // the ranges' least, where it differs
+    double capacitance_slew = 0;         // seconds, the input slew of the capacitance decks; 0: the table's first or last
+    bool capacitance_last_slew = false;  // the last slew of the tables' index, where the charge is greatest
 };
 
 struct CellContext {
@@ -240,16 +245,12 @@ std::string single_pin_instance(const DeckContext& context, const std::string& n
 // straight ramp of ramp seconds (read_driver_waveform_output reads it)
 Job driver_waveform_job(const DeckContext& context, const CellContext& cell, int fanout, double ramp);
 
-// the voltage over which a capacitance deck's charge is taken on each edge:
-// the supply, or with threshold_capacitance the swing up to the input threshold
-struct CapacitanceSwings {
-    double rise = 0, fall = 0;
-};
-CapacitanceSwings capacitance_swings(const DeckContext& context);
-
-// pin_cap.sp's charge measures of the input node: over each whole edge's
-// window, or up to the input's threshold crossing
-std::string charge_measures(const DeckContext& context, const std::string& input);
+// pin_cap.sp's measures of one charge on both edges, echoed as "TAG QRISE
+// SWING QFALL SWING": over each whole edge's window, up to the input's
+// threshold crossing, or up to the last crossing of a switching output's
+// threshold (the input's, in a side state that holds every output)
+std::string charge_measures(const DeckContext& context, const Discovery& found, int input, std::uint32_t side, CapacitanceCharge charge,
+                            const std::string& tag);
 
 Job pin_cap_job(const DeckContext& context, const CellContext& cell, int input, std::uint32_t side, double slew, double load,
                 double window, std::string& label);

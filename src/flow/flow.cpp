@@ -129,8 +129,10 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.slew_splits = config.slew_splits;
     context.edges_from_operating_point = config.edges_from_operating_point;
     context.corner = corner_name;
-    context.threshold_capacitance = config.threshold_capacitance;
+    context.capacitance = config.capacitance;
+    context.capacitance_least = config.capacitance_least;
     context.capacitance_slew = config.capacitance_slew;
+    context.capacitance_last_slew = config.capacitance_last_slew;
     if (input_edge) add_input_edge(config, paths, context);
     return context;
 }
@@ -320,9 +322,15 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         info.comment.push_back("input edge   " + info.waveform.source + ",");
         info.comment.push_back("             stretched to each slew (normalized_driver_waveform epoch_arcs_rise, epoch_arcs_fall)");
     }
-    if (config.threshold_capacitance)
-        info.comment.push_back("capacitance  the charge up to the input threshold over the swing by then, at " +
-                               (config.capacitance_slew > 0 ? general(config.capacitance_slew * 1e12, 6) + " ps" : std::string("the first slew")));
+    if (config.capacitance != CapacitanceCharge::whole_edge || config.capacitance_least) {
+        std::string slew = config.capacitance_slew > 0    ? general(config.capacitance_slew * 1e12, 6) + " ps"
+                           : config.capacitance_last_slew ? std::string("the last slew")
+                                                          : std::string("the first slew");
+        info.comment.push_back("capacitance  the charge " + capacitance_charge_text(config.capacitance) + ", at " + slew + ",");
+        if (config.capacitance_least)
+            info.comment.push_back("             the ranges' least " + capacitance_charge_text(*config.capacitance_least) + ",");
+        info.comment.push_back("             each over the input's swing by then");
+    }
     bool aged = corner.age == "aged";
     bool derated = aged && target.derates;
     info.aged = derated;

@@ -241,26 +241,23 @@ void read_one_run(const std::string& output, const std::string& label, const std
 
 }  // namespace
 
-CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd) {
-    return read_pin_cap_output(output, label, vdd, vdd);
-}
-
-CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double rise_swing, double fall_swing) {
-    if (!(rise_swing > 0) || !(fall_swing > 0)) throw Error(label + ": a capacitance needs a swing above 0");
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, const std::string& tag) {
     bool seen = false;
     CapacitanceReading reading;
-    read_one_run(output, label, "@charge", [&](const std::vector<std::string>& words, const std::string& line) {
-        if (words.size() != 3 || seen) throw Error(label + ": garbled line '" + line + "'");
+    read_one_run(output, label, tag, [&](const std::vector<std::string>& words, const std::string& line) {
+        if (words.size() != 5 || seen) throw Error(label + ": garbled line '" + line + "'");
         seen = true;
+        double rise_swing = figure(words[2], "rising swing", label), fall_swing = figure(words[4], "falling swing", label);
+        if (!(rise_swing > 0) || !(fall_swing > 0)) throw Error(label + ": a capacitance needs a swing above 0 ('" + line + "')");
         // the source delivers charge into the pin while the input rises, so
         // its own current is negative then
-        double rising = figure(words[1], "rising charge", label), falling = figure(words[2], "falling charge", label);
+        double rising = figure(words[1], "rising charge", label), falling = figure(words[3], "falling charge", label);
         reading.rise = -rising / rise_swing;
         reading.fall = falling / fall_swing;
         if (reading.rise <= 0 || reading.fall <= 0)
             throw Error(label + ": charge with the wrong sign ('" + line + "'), so the pin is not a plain input");
     });
-    if (!seen) throw Error(label + ": no @charge line");
+    if (!seen) throw Error(label + ": no " + tag + " line");
     return reading;
 }
 

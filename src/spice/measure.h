@@ -35,9 +35,9 @@ struct CapacitanceReading {
     double fall = 0;
 };
 
-CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double vdd);
-// the same over the voltage each edge has swung by the end of its charge
-CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, double rise_swing, double fall_swing);
+// the one "@TAG QRISE SWING QFALL SWING" line of a pin capacitance deck:
+// each edge's charge and the voltage the input has swung by its end
+CapacitanceReading read_pin_cap_output(const std::string& output, const std::string& label, const std::string& tag = "@charge");
 
 // one output edge that a loads deck measures
 struct EdgeExpected {

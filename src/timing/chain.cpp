@@ -35,11 +35,20 @@ void check_chain(const Chain& chain) {
     for (const std::vector<ChainStage>* group : {&chain.stages, &chain.loads})
         for (const ChainStage& stage : *group)
             if (!instances.insert(stage.instance).second) throw Error("the chain holds instance " + stage.instance + " twice");
+    for (const ChainStage& load : chain.loads)
+        if (load.on_stage < 0 || load.on_stage > static_cast<int>(chain.stages.size()))
+            throw Error("gate load " + load.instance + " sits on stage " + std::to_string(load.on_stage) + ", but the chain has " +
+                        std::to_string(chain.stages.size()) + " stages");
 }
 
-}  // namespace
+// the active input's index, the arc from it and that arc's index
+struct StageArc {
+    int input = 0;
+    const Arc* arc = nullptr;
+    int index = 0;
+};
 
-ChainStage chain_stage(const Discovery& found, const std::string& input, int number) {
+StageArc stage_arc(const Discovery& found, const std::string& input) {
     if (found.outputs.size() != 1) throw Error(found.cell + ": a chain stage needs a cell of one output");
     auto at = std::find(found.inputs.begin(), found.inputs.end(), input);
     if (at == found.inputs.end()) throw Error(found.cell + " has no input " + input);
@@ -48,24 +57,59 @@ ChainStage chain_stage(const Discovery& found, const std::string& input, int num
         const Arc& arc = found.arcs[a];
         if (arc.related_index != index) continue;
         if (arc.states.empty()) throw Error(found.cell + " " + input + "->" + arc.output + " has no sensitising state");
-        const ArcState& state = arc.states.front();
-        ChainStage stage;
-        stage.instance = "u" + std::to_string(number);
-        stage.cell = found.cell;
-        stage.input = input;
-        stage.output = arc.output;
-        for (size_t k = 0; k < found.inputs.size(); ++k)
-            if (static_cast<int>(k) != index) stage.held.emplace_back(found.inputs[k], static_cast<int>(state.side >> k & 1u));
-        stage.arc = static_cast<int>(a);
-        stage.state = 0;
-        stage.state_label = state_label(found, arc, state);
-        bool low = output_level(found, arc.output_index, state.side);
-        bool high = output_level(found, arc.output_index, state.side | (std::uint32_t{1} << index));
-        if (low == high) throw Error(found.cell + " " + input + "->" + arc.output + ": the output does not switch in state " + stage.state_label);
-        stage.inverting = low;
-        return stage;
+        return {index, &arc, static_cast<int>(a)};
     }
     throw Error(found.cell + ": no arc from " + input);
+}
+
+ChainStage stage_in_state(const Discovery& found, const StageArc& from, size_t state_index, int number) {
+    const Arc& arc = *from.arc;
+    const ArcState& state = arc.states.at(state_index);
+    ChainStage stage;
+    stage.instance = "u" + std::to_string(number);
+    stage.cell = found.cell;
+    stage.input = arc.related;
+    stage.output = arc.output;
+    for (size_t k = 0; k < found.inputs.size(); ++k)
+        if (static_cast<int>(k) != from.input) stage.held.emplace_back(found.inputs[k], static_cast<int>(state.side >> k & 1u));
+    stage.arc = from.index;
+    stage.state = static_cast<int>(state_index);
+    stage.state_label = state_label(found, arc, state);
+    bool low = output_level(found, arc.output_index, state.side);
+    bool high = output_level(found, arc.output_index, state.side | (std::uint32_t{1} << from.input));
+    if (low == high)
+        throw Error(found.cell + " " + arc.related + "->" + arc.output + ": the output does not switch in state " + stage.state_label);
+    stage.inverting = low;
+    return stage;
+}
+
+}  // namespace
+
+ChainStage chain_stage(const Discovery& found, const std::string& input, int number) {
+    return stage_in_state(found, stage_arc(found, input), 0, number);
+}
+
+ChainStage chain_stage(const Discovery& found, const std::string& input, int number, const HeldLevels& held) {
+    StageArc from = stage_arc(found, input);
+    const Arc& arc = *from.arc;
+    std::string name = found.cell + " " + input + "->" + arc.output;
+
+    // the side vector, every side input once
+    std::uint32_t side = 0;
+    std::set<std::string> seen;
+    for (const auto& [pin, level] : held) {
+        auto at = std::find(found.inputs.begin(), found.inputs.end(), pin);
+        if (at == found.inputs.end() || pin == input) throw Error(name + ": " + pin + " is not a side input of " + found.cell);
+        if (!seen.insert(pin).second) throw Error(name + ": side input " + pin + " is held twice");
+        if (level != 0 && level != 1) throw Error(name + ": side input " + pin + " is held at " + std::to_string(level) + ", not 0 or 1");
+        if (level) side |= std::uint32_t{1} << (at - found.inputs.begin());
+    }
+    for (const std::string& pin : found.inputs)
+        if (pin != input && !seen.count(pin)) throw Error(name + ": side input " + pin + " is not held");
+
+    for (size_t k = 0; k < arc.states.size(); ++k)
+        if (arc.states[k].side == side) return stage_in_state(found, from, k, number);
+    throw Error(name + " has no sensitising state " + side_label(found, from.input, side));
 }
 
 std::string stage_net(const Chain& chain, size_t stage) {
@@ -74,6 +118,13 @@ std::string stage_net(const Chain& chain, size_t stage) {
 }
 
 std::string load_net(size_t load) { return "l" + std::to_string(load + 1); }
+
+std::string load_input_net(const Chain& chain, size_t load) {
+    if (load >= chain.loads.size()) throw Error("no gate load " + std::to_string(load + 1) + " in the chain");
+    int on = chain.loads[load].on_stage;
+    if (on < 0 || on > static_cast<int>(chain.stages.size())) throw Error("gate load " + chain.loads[load].instance + " sits on no stage");
+    return on == 0 ? chain.output : stage_net(chain, static_cast<size_t>(on - 1));
+}
 
 std::string stage_input_net(const Chain& chain, size_t stage) { return stage == 0 ? chain.input : stage_net(chain, stage - 1); }
 
@@ -109,7 +160,7 @@ std::string chain_verilog(const Chain& chain, const std::string& top) {
     }
     for (size_t k = 0; k < chain.loads.size(); ++k) {
         const ChainStage& load = chain.loads[k];
-        std::string connections = "." + load.input + "(" + chain.output + ")";
+        std::string connections = "." + load.input + "(" + load_input_net(chain, k) + ")";
         for (const auto& [pin, level] : load.held) {
             std::string port = side_port(load, pin);
             ports += ", " + port;
@@ -121,7 +172,10 @@ std::string chain_verilog(const Chain& chain, const std::string& top) {
         instances += "  " + load.cell + " " + load.instance + " (" + connections + ");\n";
     }
     if (!wires.empty()) wires += ";\n";
-    std::string loads = chain.loads.empty() ? "" : " and " + std::to_string(chain.loads.size()) + " gate loads on its output";
+    bool on_output = std::all_of(chain.loads.begin(), chain.loads.end(), [&](const ChainStage& load) {
+        return load.on_stage == 0 || load.on_stage == static_cast<int>(chain.stages.size());
+    });
+    std::string loads = chain.loads.empty() ? "" : " and " + std::to_string(chain.loads.size()) + " gate loads" + (on_output ? " on its output" : "");
     return "// generated by epoch-arcs: a chain of " + std::to_string(chain.stages.size()) + " cells" + loads +
            ", each side input a port of its own for case analysis\n" + "module " + top + " (" + ports + ");\n" + declarations +
            wires + instances + "endmodule\n";
@@ -137,15 +191,27 @@ std::string chain_spef(const Chain& chain, const std::string& top, double net_ca
         "// generated by epoch-arcs: each net between stages, its capacitance at the driver\n\n";
     for (size_t k = 0; k + 1 < chain.stages.size(); ++k) {
         std::string driver = chain.stages[k].instance + ":" + chain.stages[k].output;
-        std::string load = chain.stages[k + 1].instance + ":" + chain.stages[k + 1].input;
-        out += "*D_NET " + stage_net(chain, k) + " " + ff(net_cap) + "\n*CONN\n*I " + driver + " O\n*I " + load + " I\n*CAP\n1 " + driver +
-               " " + ff(net_cap) + "\n*RES\n1 " + driver + " " + load + " 0\n*END\n\n";
+        std::vector<std::string> pins = {chain.stages[k + 1].instance + ":" + chain.stages[k + 1].input};
+        for (size_t g = 0; g < chain.loads.size(); ++g)
+            if (load_input_net(chain, g) == stage_net(chain, k)) pins.push_back(chain.loads[g].instance + ":" + chain.loads[g].input);
+        std::string connections, resistors;
+        for (size_t p = 0; p < pins.size(); ++p) {
+            connections += "*I " + pins[p] + " I\n";
+            resistors += std::to_string(p + 1) + " " + driver + " " + pins[p] + " 0\n";
+        }
+        out += "*D_NET " + stage_net(chain, k) + " " + ff(net_cap) + "\n*CONN\n*I " + driver + " O\n" + connections + "*CAP\n1 " + driver +
+               " " + ff(net_cap) + "\n*RES\n" + resistors + "*END\n\n";
     }
     return out;
 }
 
 Job chain_job(const DeckContext& context, const std::vector<const CellContext*>& cells, const Chain& chain, const ChainDeck& deck,
               LoadsSweep& sweep) {
+    return chain_job(context, cells, chain, deck, sweep, {});
+}
+
+Job chain_job(const DeckContext& context, const std::vector<const CellContext*>& cells, const Chain& chain, const ChainDeck& deck,
+              LoadsSweep& sweep, const std::vector<const CellContext*>& load_cells) {
     check_chain(chain);
     if (cells.size() != chain.stages.size()) throw Error("a chain deck needs one cell netlist per stage");
     if (!(deck.slew > 0) || !(deck.window > 0)) throw Error("the chain's slew and first window must be above 0");
@@ -183,9 +249,15 @@ Job chain_job(const DeckContext& context, const std::vector<const CellContext*>&
     }
     for (size_t k = 0; k < chain.loads.size(); ++k) {
         const ChainStage& load = chain.loads[k];
-        auto cell = std::find_if(cells.begin(), cells.end(), [&](const CellContext* one) { return one->found.cell == load.cell; });
-        if (cell == cells.end()) throw Error("gate load " + load.instance + " is " + load.cell + ", which no stage of the chain is");
-        stages += instance(load, **cell, chain.output, load_net(k));
+        auto same = [&](const CellContext* one) { return one->found.cell == load.cell; };
+        const CellContext* cell = nullptr;
+        for (const std::vector<const CellContext*>* group : {&cells, &load_cells}) {
+            auto at = std::find_if(group->begin(), group->end(), same);
+            if (!cell && at != group->end()) cell = *at;
+        }
+        if (!cell) throw Error("gate load " + load.instance + " is " + load.cell + ", which no stage of the chain is");
+        if (included.insert(load.cell).second) netlists += cell->netlist + "\n";
+        stages += instance(load, *cell, load_input_net(chain, k), load_net(k));
     }
     if (!chain.loads.empty()) label += " into " + std::to_string(chain.loads.size()) + " gate loads";
     label = "chain " + label + " at " + context.corner;
@@ -258,6 +330,12 @@ std::vector<EdgeArrivals> chain_spice_arrivals(const Chain& chain, const std::ve
     return out;
 }
 
+std::vector<std::string> run_libraries(const ChainStaRun& run) {
+    if (!run.libraries.empty() && !run.liberty.empty()) throw Error(run.label + ": liberty and libraries are not given together");
+    if (run.libraries.empty() && run.liberty.empty()) throw Error(run.label + ": no library");
+    return run.libraries.empty() ? std::vector<std::string>{run.liberty} : run.libraries;
+}
+
 std::string chain_case_tcl(const Chain& chain, const ChainStaRun& run, const std::string& script) {
     check_chain(chain);
     if (!(run.slew > 0)) throw Error(run.label + ": the input slew must be above 0");
@@ -280,8 +358,13 @@ std::string chain_case_tcl(const Chain& chain, const ChainStaRun& run, const std
     }
     for (const std::string input_edge : {"rise", "fall"}) edges += " {" + input_edge + " " + stage_edges(chain, input_edge).back() + "}";
     auto path = [](const std::string& file) { return file.empty() ? std::string("{}") : tcl_word(file); };
-    return "# generated by epoch-arcs: " + run.label + "\n" +
-           "set liberty " + tcl_word(run.liberty) + "\n" +
+    std::string libraries;
+    for (const std::string& file : run_libraries(run)) libraries += " " + tcl_word(file);
+    // Only the kit's runs suppress it, so that the written libraries stay
+    // held to no warning at all.
+    std::string suppressed = run.kit ? "# the kit's FAx1 CON-to-SN groups run from an output port (Warning 1212)\nsuppress_msg 1212\n" : "";
+    return "# generated by epoch-arcs: " + run.label + "\n" + suppressed +
+           "set liberty [list" + libraries + "]\n" +
            "set verilog " + tcl_word(run.verilog) + "\n" +
            "set top " + tcl_word(run.top) + "\n" +
            "set spef " + path(run.spef) + "\n" +
@@ -379,6 +462,7 @@ std::vector<EdgeArrivals> run_chain_sta(const Chain& chain, const ChainStaRun& r
     auto absolute = [](const std::string& file) { return file.empty() ? file : std::filesystem::absolute(file).string(); };
     ChainStaRun at = run;
     at.liberty = absolute(run.liberty);
+    for (std::string& file : at.libraries) file = absolute(file);
     at.verilog = absolute(run.verilog);
     at.spef = absolute(run.spef);
     at.sdf_in = absolute(run.sdf_in);

@@ -20,7 +20,8 @@ namespace epoch {
 constexpr double chain_bound = 0.10;
 
 // one cell of the chain: the arc from its active input to its one output,
-// in the first sensitising state of that arc in discovery's order
+// in the first sensitising state of that arc in discovery's order or in the
+// state of the levels held
 struct ChainStage {
     std::string instance;  // u1, u2 ...
     std::string cell;      // full name
@@ -30,22 +31,33 @@ struct ChainStage {
     int state = 0;         // index into that arc's states
     std::string state_label;   // B=1 C=1 D=1, or "-" for an arc of one input
     bool inverting = true; // the output falls when the input rises
+    int on_stage = 0;      // gate loads: the stage whose output net the input sits on, from 1; 0 for the chain's output
 };
+
+using HeldLevels = std::vector<std::pair<std::string, int>>;  // side input and its level, 0 or 1
 
 // the stage of a cell's arc from input; a cell with more than one output, an
 // unknown input or an input with no arc fails
 ChainStage chain_stage(const Discovery& found, const std::string& input, int number);
 
+// The same in the state whose side levels are exactly held. A side input
+// left out or held twice, a pin that is no side input, a level other than
+// 0 or 1, or a state that the arc lacks fails by name.
+ChainStage chain_stage(const Discovery& found, const std::string& input, int number, const HeldLevels& held);
+
 struct Chain {
     std::vector<ChainStage> stages;
     std::string input = "a", output = "y";
-    // gate loads on the output: each a cell's input on the output net, its
-    // side inputs held, its own output on a net of its own that nothing loads
+    // gate loads: each a cell's input on the output net or on the net of
+    // its on_stage, its side inputs held, its own output on a net of its own
+    // that nothing loads
     std::vector<ChainStage> loads;
 };
 
 // the net a gate load drives: l1, l2 ...
 std::string load_net(size_t load);
+// the net a gate load's input sits on
+std::string load_input_net(const Chain& chain, size_t load);
 
 // the net a stage drives: n1, n2 ... between stages, the output on the last
 std::string stage_net(const Chain& chain, size_t stage);
@@ -62,7 +74,8 @@ std::vector<std::string> stage_edges(const Chain& chain, const std::string& inpu
 std::string chain_verilog(const Chain& chain, const std::string& top);
 
 // SPEF of the nets between stages: net_cap (farads) at the driver, and a
-// resistor of 0 ohm to the load pin, so that both pins are annotated
+// resistor of 0 ohm to each load pin, the next stage's and any gate load's,
+// so that every pin is annotated
 std::string chain_spef(const Chain& chain, const std::string& top, double net_cap);
 
 // what the transistor-level run needs beyond the decks' context
@@ -75,9 +88,11 @@ struct ChainDeck {
 
 // decks/chain.sp for one chain; cells holds each stage's netlist and ports,
 // in the stages' order (a cell that stands twice is included once), and a
-// gate load's cell must be among them
+// gate load's cell must be among them or among load_cells
 Job chain_job(const DeckContext& context, const std::vector<const CellContext*>& cells, const Chain& chain, const ChainDeck& deck,
               LoadsSweep& sweep);
+Job chain_job(const DeckContext& context, const std::vector<const CellContext*>& cells, const Chain& chain, const ChainDeck& deck,
+              LoadsSweep& sweep, const std::vector<const CellContext*>& load_cells);
 
 // arrivals at each stage output for one input edge, seconds
 struct EdgeArrivals {
@@ -93,12 +108,17 @@ std::vector<EdgeArrivals> chain_spice_arrivals(const Chain& chain, const std::ve
 struct ChainStaRun {
     std::string label;
     std::string liberty, verilog, top = "chain";
+    std::vector<std::string> libraries;  // several files read in place of liberty, in order
+    bool kit = false;                    // the kit's own libraries, whose FAx1 groups OpenSTA warns of
     std::string spef, sdf_in, sdf_out;  // paths or empty
     int sdf_digits = 4;
     double slew = 0, load = 0, net_cap = 0;  // seconds, farads
     double flat = 0;                          // 0 for none
     std::vector<std::pair<double, double>> derates;  // per stage, -rise and -fall factors; empty for none
 };
+
+// the files a run reads: libraries, or liberty alone; none, or both, fails
+std::vector<std::string> run_libraries(const ChainStaRun& run);
 
 std::string chain_case_tcl(const Chain& chain, const ChainStaRun& run, const std::string& script);
 

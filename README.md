@@ -1,6 +1,6 @@
 # epoch-arcs
 
-epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. On ASAP7 every deck that is compared with the library takes as its input the output edge of INVx1_R driving one INVx1 input, stretched to each slew (`decks/driver_waveform.sp`), which the library carries as `normalized_driver_waveform`, and a pin's capacitance is the charge up to the input's delay threshold over the swing by then; signoff's runs take that edge, and its charge-over-swing comparison of capacitance is declared as differing in each ASAP7 configuration. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
+epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. On ASAP7 every deck that is compared with the library takes as its input the output edge of INVx1_R driving one INVx1 input, stretched to each slew (`decks/driver_waveform.sp`), which the library carries as `normalized_driver_waveform`, and a pin's capacitance range runs from the charge up to the input's delay threshold, which earliest arrivals take, to the charge until the cell's own output crosses its threshold, which latest arrivals take, each over the input's swing by then at the index's last slew; signoff's runs take that edge and compare the capacitance with their charge over the whole swing. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
 
 ## 1 Set-up and use
 
@@ -59,7 +59,7 @@ The stages can be run alone; each reads the files of the stage before it from `b
 | `epoch-arcs map [--release] [--pending FILE] [--output FILE --run TEXT]` | the design of `[mapping]` in `config/asap7.toml` (`synth/adder4.v`, a 4-bit adder with a parity output) mapped by Yosys with `abc -liberty LIB -script +strash;map` (`synth/map.tcl`) onto every library that the sample (or with `--release`, the release) writes, proved equal to its RTL by SAT over the cell functions of the same library (`synth/prove.tcl`) and timed in OpenSTA (`sta/longest_path.tcl`); prints the cell counts, the proof and the longest path; fails on a difference, an OpenSTA or Yosys warning, a missing file or an unparsed line, and on a mapping that ABC cannot make unless, with `--pending`, it stands there as `epoch-arcs:mapping:FLAVOUR/CORNER` with ABC's message |
 | `epoch-arcs fanout [--release] --output FILE --run TEXT` | INVx8 driving 2, 4 and 8 INVx8 inputs (`decks/fanout.sp`) in every flavour of the sample (or with `--release`, the release) at both 100 C supplies, fresh on the prepared netlist and aged on the aged netlist. The report sets the rise and fall delays and their aged change beside the same delays read from the written libraries at 20 ps and the loads' summed `rise_capacitance` or `fall_capacitance`, and says whether each trend runs the way of the routing-structure paper's. It is not gated and fails only when a run or lookup cannot be made |
 | `epoch-arcs rings [--release] --output FILE --run TEXT` | five-stage ring oscillators of INVx1, NAND2xp5 with B tied high and NOR2xp33 with B tied low (`decks/ring.sp`, `[rings]` in `config/asap7.toml`), with 1 fF on each ring net, fresh and aged under HDM and IDM after 1e8 s and ten years at both 100 C supplies; the sample runs R at TT, and `--release` every flavour at TT, FF and SS. Each PMOS is aged from its own duty in the ring. The report sets the frequencies and losses beside the guardband paper's Table II and says whether its two tendencies hold. It fails unless each fresh TT ring computed from the written fresh library is within 10% of the transistor ring's frequency and the ten-year TT loss from the aged library within a third of the transistor ring's loss, and on a ring that does not oscillate or an unparsed line |
-| `epoch-arcs fanout-paths --cases FILE [--output FILE --run TEXT]` | each `[[path]]` of the file (`tests/cases/fanout_paths.toml`): a cell's input driven by a port, one more copy of the cell on its output and that copy's output on the same pin of 2, 4 or 8 further copies with free outputs, side inputs on the rails, ideal wires, in OpenSTA with the written library (`sta/chain.tcl`) against ngspice on the netlists that the corner simulates (`decks/chain.sp`); the sample's INVx1 at its five TT corners and NAND4xp25 A at its three slow corners. The latest arrival must lie within 10% of ngspice on each input edge and the earliest no more than 10% slow; fails on a miss, a missing library or netlist, a failed run or an unparsed line |
+| `epoch-arcs fanout-paths [--cases FILE] [--chains FILE] [--kit] [--output FILE --run TEXT]` | each `[[path]]` of the cases (`tests/cases/fanout_paths.toml`): a cell's input driven by a port, one more copy of the cell on its output and that copy's output on the same pin of 2, 4 or 8 further copies with free outputs; and each `[[chain]]` of the chains (`tests/cases/loaded_chains.toml`): six cells into 5.76 fF with free gate loads on their nets. Side inputs on the rails, ideal wires, in OpenSTA with the written library (`sta/chain.tcl`) against ngspice on the netlists that the corner simulates (`decks/chain.sp`). With `--kit`, the corners at the kit's own conditions are timed again with the kit's libraries. The latest arrival must lie within 10% of ngspice on each input edge (the paths into gate loads: 20% where the kit's library misses 10% on one of them in the same run) and the earliest no more than 10% slow; fails on a miss, a missing library or netlist, a failed run or an unparsed line |
 | `epoch-arcs pending [FILE]` | prints the open items, and fails if an accuracy gate stands on them |
 | `epoch-arcs slew-range LIB [LIB ...]` | fails where an output's greatest slew at `max_capacitance` exceeds the library's least `max_transition` |
 | `epoch-arcs signoff-report FOLDER --corner C --run TEXT [--output FILE]` | a Markdown report of a signoff out folder: reference median error, error histogram and worst arcs errors; at a corner that signoff did not compare with the kit, the worst arcs errors alone |
