@@ -220,16 +220,17 @@ TEST(ConfigInputEdge, TheProjectsEdgeAndCapacitance) {
     EXPECT_EQ(config.capacitance, CapacitanceCharge::output_threshold);
     ASSERT_TRUE(config.capacitance_least.has_value());
     EXPECT_EQ(*config.capacitance_least, CapacitanceCharge::input_threshold);
-    EXPECT_TRUE(config.capacitance_last_slew);
-    EXPECT_DOUBLE_EQ(config.capacitance_slew, 0);
+    EXPECT_TRUE(config.capacitance_lightest_load);
+    EXPECT_DOUBLE_EQ(config.capacitance_slew, 320e-12);
     // without the keys: a straight ramp and the whole edge's charge
     Config plain = load_edited({{"input_edge_cell    = \"INVx1\"\ninput_edge_flavour = \"R\"\ninput_edge_fanout  = 1\ninput_edge_ramp_ps = 20\n", ""},
                                 {"capacitance         = \"output threshold\"\n", ""}, {"capacitance_least   = \"input threshold\"\n", ""},
-                                {"capacitance_slew    = \"last\"\n", ""}});
+                                {"capacitance_slew_ps = 320\n", ""}, {"capacitance_load    = \"lightest\"\n", ""}});
     EXPECT_TRUE(plain.input_edge.cell.empty());
     EXPECT_EQ(plain.capacitance, CapacitanceCharge::whole_edge);
     EXPECT_FALSE(plain.capacitance_least.has_value());
-    EXPECT_FALSE(plain.capacitance_last_slew);
+    EXPECT_FALSE(plain.capacitance_lightest_load);
+    EXPECT_DOUBLE_EQ(plain.capacitance_slew, 0);
 }
 
 TEST(ConfigInputEdge, AnUnusableEdgeOrCapacitanceFails) {
@@ -246,12 +247,9 @@ TEST(ConfigInputEdge, AnUnusableEdgeOrCapacitanceFails) {
                          "capacitance_least is"));
     EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_least   = \"input threshold\"", "capacitance_least   = 1"); }),
                          "capacitance_least"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew    = \"last\"", "capacitance_slew_ps = 0"); }), "above 0"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew    = \"last\"", "capacitance_slew    = \"slowest\""); }),
-                         "capacitance_slew is"));
-    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew    = \"last\"", "capacitance_slew    = \"last\"\ncapacitance_slew_ps = 320"); }),
-                         "both set"));
-    Config explicit_slew = load_edited({{"capacitance_slew    = \"last\"", "capacitance_slew_ps = 320"}});
-    EXPECT_DOUBLE_EQ(explicit_slew.capacitance_slew, 320e-12);
-    EXPECT_FALSE(explicit_slew.capacitance_last_slew);
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_slew_ps = 320", "capacitance_slew_ps = 0"); }), "above 0"));
+    EXPECT_TRUE(contains(failure_of([] { load_changed("capacitance_load    = \"lightest\"", "capacitance_load    = \"free\""); }),
+                         "capacitance_load is"));
+    Config first = load_changed("capacitance_load    = \"lightest\"", "capacitance_load    = \"first\"");
+    EXPECT_FALSE(first.capacitance_lightest_load);
 }

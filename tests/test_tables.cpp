@@ -34,6 +34,20 @@ TEST(CapacitanceRange, LeastAndGreatestFromStatesInBothOrders) {
     EXPECT_TRUE(contains(failure_of([] { capacitance_range(PinCapacitance{"B", {}}); }), "pin B"));
 }
 
+TEST(CapacitanceRange, TheLightestLoadOfEveryTableInBothOrders) {
+    auto cell = [](double first_load) {
+        CellTables tables;
+        StateTables state;
+        state.cell_rise.loads = {first_load, first_load * 2};
+        tables.arcs.push_back(ArcTables{"A", "Y", Sense::negative_unate, "t", {state}});
+        return tables;
+    };
+    CellTables light = cell(0.36e-15), heavy = cell(5.76e-15);
+    EXPECT_DOUBLE_EQ(lightest_table_load({light, heavy}), 0.36e-15);
+    EXPECT_DOUBLE_EQ(lightest_table_load({heavy, light}), 0.36e-15);
+    EXPECT_TRUE(contains(failure_of([] { lightest_table_load({}); }), "no table"));
+}
+
 TEST(CapacitanceRange, LeastAndGreatestFromTheirOwnCharges) {
     // the least from the smaller charge of each state, the greatest from the larger, in both orders
     CapacitanceState held{0b000, 0.42e-15, 0.44e-15, 0.40e-15, 0.41e-15};

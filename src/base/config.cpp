@@ -336,12 +336,11 @@ Config Config::load(const std::string& path) {
     };
     if (run.contains("capacitance")) config.capacitance = charge("capacitance");
     if (run.contains("capacitance_least")) config.capacitance_least = charge("capacitance_least");
-    if (run.contains("capacitance_slew")) {
-        std::string slew = need_string(run, "capacitance_slew", path + " [characterise]");
-        if (slew != "first" && slew != "last")
-            throw Error(path + " [characterise]: capacitance_slew is \"first\" or \"last\", not \"" + slew + "\"");
-        if (run.contains("capacitance_slew_ps")) throw Error(path + " [characterise]: capacitance_slew and capacitance_slew_ps both set");
-        config.capacitance_last_slew = slew == "last";
+    if (run.contains("capacitance_load")) {
+        std::string load = need_string(run, "capacitance_load", path + " [characterise]");
+        if (load != "first" && load != "lightest")
+            throw Error(path + " [characterise]: capacitance_load is \"first\" or \"lightest\", not \"" + load + "\"");
+        config.capacitance_lightest_load = load == "lightest";
     }
     if (run.contains("capacitance_slew_ps")) {
         config.capacitance_slew = need_number(run, "capacitance_slew_ps", path + " [characterise]") * 1e-12;

@@ -189,7 +189,7 @@ struct Config {
     CapacitanceCharge capacitance = CapacitanceCharge::whole_edge;
     std::optional<CapacitanceCharge> capacitance_least;
     double capacitance_slew = 0;
-    bool capacitance_last_slew = false;
+    bool capacitance_lightest_load = false;
 
     // the CI sample and the release
     CellSet sample;

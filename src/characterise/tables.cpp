@@ -448,6 +448,17 @@ double slew_to_cover(double greatest, double last, double least_last) {
     return least_last > last * (1 + 1e-9) ? least_last : greatest;
 }
 
+double lightest_table_load(const std::vector<CellTables>& cells) {
+    double lightest = 0;
+    for (const CellTables& cell : cells)
+        for (const ArcTables& arc : cell.arcs)
+            for (const StateTables& tables : arc.states)
+                if (!tables.cell_rise.loads.empty() && (lightest == 0 || tables.cell_rise.loads.front() < lightest))
+                    lightest = tables.cell_rise.loads.front();
+    if (!(lightest > 0)) throw Error("no table with a load to take the capacitance at");
+    return lightest;
+}
+
 CapacitanceRange capacitance_range(const PinCapacitance& pin) {
     if (pin.states.empty()) throw Error("pin " + pin.pin + " has no measured capacitance");
     const CapacitanceState& first = pin.states.front();
@@ -679,6 +690,7 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
     };
     std::vector<CapPlan> cap_plans;
     std::vector<Job> cap_jobs;
+    double lightest = context.capacitance_lightest_load ? lightest_table_load(out) : 0;
     for (size_t c = 0; c < cells.size(); ++c) {
         const Discovery& found = cells[c].found;
         for (size_t i = 0; i < found.inputs.size(); ++i) {
@@ -689,10 +701,8 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
                     double delay = std::max(std::abs(tables.cell_rise.at(0, 0)), std::abs(tables.cell_fall.at(0, 0)));
                     double transition = std::max(tables.rise_transition.at(0, 0), tables.fall_transition.at(0, 0));
                     window = std::max(window, 1.3 * (delay + 2 * transition) + 5e-12);
-                    slew = context.capacitance_slew > 0       ? context.capacitance_slew
-                           : context.capacitance_last_slew ? tables.cell_rise.slews.back()
-                                                           : tables.cell_rise.slews.front();
-                    load = tables.cell_rise.loads.front();
+                    slew = context.capacitance_slew > 0 ? context.capacitance_slew : tables.cell_rise.slews.front();
+                    load = context.capacitance_lightest_load ? lightest : tables.cell_rise.loads.front();
                 }
             }
             if (window == 0) throw Error(found.cell + ": input " + found.inputs[i] + " has no arc to time its capacitance window");

@@ -72,6 +72,9 @@ struct CellTables {
     std::vector<PinCapacitance> pins;
 };
 
+// the least first load of every table of these cells; none is an error
+double lightest_table_load(const std::vector<CellTables>& cells);
+
 nlohmann::json to_json(const CellTables& tables);
 CellTables cell_tables_from_json(const nlohmann::json& json, const std::string& source);
 
@@ -112,8 +115,8 @@ struct DeckContext {
     DriverWaveform waveform;  // every deck's input edge; none: a straight ramp
     CapacitanceCharge capacitance = CapacitanceCharge::whole_edge;  // each pin's capacitance and its ranges' greatest
     std::optional<CapacitanceCharge> capacitance_least;             // the ranges' least, where it differs
-    double capacitance_slew = 0;         // seconds, the input slew of the capacitance decks; 0: the table's first or last
-    bool capacitance_last_slew = false;  // the last slew of the tables' index, where the charge is greatest
+    double capacitance_slew = 0;         // seconds, the input slew of the capacitance decks; 0: the table's first
+    bool capacitance_lightest_load = false;  // outputs at the lightest load of the library's tables, not the pin's own first
 };
 
 struct CellContext {

@@ -132,7 +132,7 @@ DeckContext deck_context(const Config& config, const Paths& paths, const std::st
     context.capacitance = config.capacitance;
     context.capacitance_least = config.capacitance_least;
     context.capacitance_slew = config.capacitance_slew;
-    context.capacitance_last_slew = config.capacitance_last_slew;
+    context.capacitance_lightest_load = config.capacitance_lightest_load;
     if (input_edge) add_input_edge(config, paths, context);
     return context;
 }
@@ -323,10 +323,9 @@ std::string write_stage(const Config& config, const Paths& paths, const std::str
         info.comment.push_back("             stretched to each slew (normalized_driver_waveform epoch_arcs_rise, epoch_arcs_fall)");
     }
     if (config.capacitance != CapacitanceCharge::whole_edge || config.capacitance_least) {
-        std::string slew = config.capacitance_slew > 0    ? general(config.capacitance_slew * 1e12, 6) + " ps"
-                           : config.capacitance_last_slew ? std::string("the last slew")
-                                                          : std::string("the first slew");
-        info.comment.push_back("capacitance  the charge " + capacitance_charge_text(config.capacitance) + ", at " + slew + ",");
+        std::string slew = config.capacitance_slew > 0 ? general(config.capacitance_slew * 1e12, 6) + " ps" : std::string("the first slew");
+        std::string load = config.capacitance_lightest_load ? "the library's lightest load" : "the pin's first load";
+        info.comment.push_back("capacitance  the charge " + capacitance_charge_text(config.capacitance) + ", at " + slew + " and " + load + ",");
         if (config.capacitance_least)
             info.comment.push_back("             the ranges' least " + capacitance_charge_text(*config.capacitance_least) + ",");
         info.comment.push_back("             each over the input's swing by then");
