@@ -320,7 +320,7 @@ The share was chosen by measurement with ``tests/cases/probes/step_share.sh``, r
 
 The first version of the rule took the time scale from the output slews of the windows' estimate, the neighbour's scaled by the load step, which doubles a light load's slew. With the decks of commit 6ca8b9f the same probe found 219 delays past the halving rule, by up to 184.4% of the allowed change (NOR2xp33 A to Y rise at 905.1 ps and 0.72 fF), 126 of them at 0.72 fF. The deck therefore takes the neighbour's slews as measured. In the rule's run of that library every output slew grows with the load, and only 44 first-column slews fall below the row before, by at most 0.5% and only at 10 and 20 ps, where the step is the floor. The neighbour's slews are thus no longer than the point's own where the share sets the step.
 
-The pin capacitance, loads and chain decks keep a fixed maximum step at the rule's floor, 2 ps. The loads and chain decks take input slews of 5 to 20 ps, where the rule gives the floor anyway, and the pin capacitance decks take the index's last slew (section 4.3), where 2 ps is finer than the rule's step. The fan-out decks keep their own 0.5 ps (``[fanout] max_step_ps``, section 7.6), and ``decks/vth.sp`` is a DC sweep. The text of every table deck changed with the rule, so the first run after the change is cold for every arc deck (the tables, the derate check and the second route), while the pin capacitance, loads, chain and fan-out decks kept their text and their cache entries.
+The pin capacitance, loads and chain decks keep a fixed maximum step at the rule's floor, 2 ps. The loads and chain decks take input slews of 5 to 20 ps, where the rule gives the floor anyway, and the pin capacitance decks take 320 ps (section 4.3), where 2 ps is finer than the rule's step. The fan-out decks keep their own 0.5 ps (``[fanout] max_step_ps``, section 7.6), and ``decks/vth.sp`` is a DC sweep. The text of every table deck changed with the rule, so the first run after the change is cold for every arc deck (the tables, the derate check and the second route), while the pin capacitance, loads, chain and fan-out decks kept their text and their cache entries.
 
 ngspice can stop a transient short with "timestep too small" at a breakpoint of the input ramp under these options. In the sequence deck ``decks/arc.sp``, MAJIxp5_L B to Y at 80 ps and 5.76 fF stopped at 466 ps, the start of the falling input, and ran through with the ngspice default ``trtol=7``. FAx1_R CI to SN with A=1 B=0 at 2560 ps and 23.04 fF stopped at 6.325 ns, again the start of the falling input, under both option sets, and ran through at a tenth of the maximum step. A transient that stops short is therefore run once more with ``trtol=7 itl4=100 vntol=1e-5`` and a tenth of the point's maximum step, as signoff runs its own a second time with looser options and a shorter step, and a second stop fails the point. The same failure on the very last step, where the stop time meets ngspice's own time grid, leaves every figure up to the stop time in hand (XOR2xp5_R B to Y at 1280 ps and 5.76 fF stopped 1.2e-22 s before 6.20962 ns). The reader passes over that failure alone, when the time it names equals the try's stop time to one part in a million, and every other error line of a try fails the point. ngspice's standard output is line-buffered (``stdbuf -oL``) so that its error lines keep their place among the deck's own lines.
 
@@ -453,7 +453,7 @@ The table below gives the shared index of each FF and SS group of the release ru
 4.3 Pin capacitance
 -------------------
 
-``decks/pin_cap.sp`` drives each input pin with the input edge of section 4.1 at the last slew of the library's index (905.1 ps at 0.70 V, 1280 ps at 0.63 V and 1810.2 ps at 0.50 V in the sample), with every output at the first load of the pin's tables. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5), and takes two charges from the pin's source on each edge, each divided by the input's swing by the charge's end. The table gives the two (``[characterise] capacitance``, ``capacitance_least`` and ``capacitance_slew`` in ``config/asap7.toml``).
+``decks/pin_cap.sp`` drives each input pin with the input edge of section 4.1 at 320 ps, the slowest slew of the kit's own grids, with every output at 0.36 fF, the lightest load of the library's tables. It runs in every side state of the pin, switching the outputs or holding them (8 states a pin for NAND4xp25 and AOI211xp5, 4 for MAJIxp5, 2 for XOR2xp5), and takes two charges from the pin's source on each edge, each divided by the input's swing by the charge's end. The table gives the two (``[characterise] capacitance``, ``capacitance_least``, ``capacitance_slew_ps`` and ``capacitance_load`` in ``config/asap7.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,7 @@ The table below gives the shared index of each FF and SS group of the release ru
      - the least of each range, the least over the states
      - OpenSTA's earliest arrivals
 
-The rule is that a gate load holds its driver's net until its own output has crossed the delay threshold, the next point at which a path's arrival is taken, and the charge it draws by then is the capacitance of the latest arrival. A load's Miller charge flows while its output switches, so most of it comes after the driver's 50% point, where it slows the net's edge and the next stage, and the charge up to the input's threshold misses it (design review Z3). Both charges grow with the input slew, because the load's own output has moved further by each threshold, so both are taken at the index's last slew, where each is greatest, and the rule errs toward the later arrival. It is not chosen from the paths that time it: the paths into gate loads of section 7.10 read slow under it, as the kit's own libraries do. On INVx1_R A at aged_tt_0p50v_100c the range is 0.44589 to 0.54213 fF rising in the sample of commit 12563be, against 0.5713 to 0.5722 fF over the whole swing in signoff's run, and on INVx8_R A 3.26307 to 3.97801 fF against 4.181 to 4.182 fF. Signoff compares ``capacitance`` with the whole swing within its factor of 1.35, and every sample pin passes. The charge over the whole edge, which ``config/sky130.toml`` keeps for both ends of each range, adds the charge that flows after the last output has crossed.
+The rule is that a gate load holds its driver's net until its own output has crossed the delay threshold, the next point at which a path's arrival is taken, and the charge it draws by then is the capacitance of the latest arrival. A load's Miller charge flows while its output switches, so most of it comes after the driver's 50% point, where it slows the net's edge and the next stage, and the charge up to the input's threshold misses it (design review Z3). Both charges grow as the output crosses sooner, with a slower input or a lighter load, so they are taken at the kit's slowest slew and with the outputs at the library's lightest load, where a cell's own grid may start far heavier (5.76 fF for INVx8). The paths into gate loads of section 7.10 read slow under this capacitance, as they do under the kit's own libraries. On INVx1_R A at aged_tt_0p50v_100c the range is 0.42916 to 0.52224 fF rising in the sample of commit 560ecf1, against 0.5713 to 0.5722 fF over the whole swing in signoff's run, and on INVx8_R A 3.16652 to 3.91424 fF against 4.181 to 4.182 fF. Signoff compares ``capacitance`` with the whole swing within its factor of 1.35, and every sample pin passes. The charge over the whole edge, which ``config/sky130.toml`` keeps for both ends of each range, adds the charge that flows after the last output has crossed.
 
 ``ThresholdCapacitance.MeasuresOfEachCharge`` holds the deck's measures of each charge against hand-written levels, including a side state of NAND2 that holds its output. ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToEitherThreshold`` runs both charges on a 10 fF capacitor, which must read the same as over the whole edge, and ``CapacitanceRange.LeastAndGreatestFromTheirOwnCharges`` takes each end of a range from its own charge in both orders of the states. The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window.
 
@@ -1344,7 +1344,7 @@ Beside the aged library, the chain is timed three more ways with the fresh libra
 
 Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
-In the release run of commit 584ef1a, with the input edge of section 4.1 and the capacitance then taken up to the input's threshold alone, all 18 release chains pass on both edges, the gate's error lying from -6.93% to -4.58% (``reports/chain.<corner>.md``, ``reports/guardband.md``). The release was not run again with the capacitance of section 4.3. In the sample of commit 12563be the CI chain passes at its four corners: the latest arrivals read +5.93% (aged_tt_0p50v_100c, falling input) to +9.48% (aged_tt_0p70v_100c, rising input: 124.05 against 113.31 ps) of ngspice, and the earliest -7.38% (aged_tt_0p50v_100c, rising input: 213.32 against 230.31 ps) to -4.00%. The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+In the release run of commit 584ef1a, with the input edge of section 4.1 and the capacitance then taken up to the input's threshold alone, all 18 release chains pass on both edges, the gate's error lying from -6.93% to -4.58% (``reports/chain.<corner>.md``, ``reports/guardband.md``). The release was not run again with the capacitance of section 4.3. In the sample of commit 560ecf1 the CI chain passes at its four corners: the latest arrivals read +4.76% (aged_tt_0p50v_100c, falling input) to +9.00% (aged_tt_0p70v_100c, rising input: 123.50 against 113.31 ps) of ngspice, and the earliest -8.14% (aged_tt_0p50v_100c, rising input: 211.56 against 230.31 ps) to -3.94%. The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -1793,7 +1793,7 @@ The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the re
      - -1.25%, -1.35%, -1.44%
      - mixed
 
-In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read the delays from -3.0% (SL, aged, 0.70 V, fan-out 8, rising output: 22.24 against 22.93 ps) to +8.1% (SL, aged, 0.70 V, fan-out 2, rising output: 9.12 against 8.44 ps) of the real fan-out. Those figures are of the release run of commit 584ef1a, whose capacitance was taken up to the input's threshold at 320 ps. With the capacitance of section 4.3, the sample of commit 12563be reads the R delays 13.9% (aged, 0.50 V, fan-out 2, falling output: 18.96 against 16.64 ps) to 21.8% (aged, 0.50 V, fan-out 8, rising output: 51.45 against 42.25 ps) slow, because each load's free output crosses its threshold fast and a load whose input is faster than the index's last slew draws less charge by then than the library gives it. These are paths of the class of section 7.10, and the trend is not gated (design review M5). The libraries' own aged change lies within 0.29 points of ngspice's at fan-out 2 and from 1.12 points under it (SL at 0.70 V, fan-out 8, rise: +3.20% against +4.32%) to 0.42 points over it (R at 0.50 V, fan-out 4, rise) at the others (design review M6).
+In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read the delays from -3.0% (SL, aged, 0.70 V, fan-out 8, rising output: 22.24 against 22.93 ps) to +8.1% (SL, aged, 0.70 V, fan-out 2, rising output: 9.12 against 8.44 ps) of the real fan-out. Those figures are of the release run of commit 584ef1a, whose capacitance was taken up to the input's threshold at 320 ps. With the capacitance of section 4.3, the sample of commit 560ecf1 reads the R delays 13.3% (aged, 0.50 V, fan-out 2, falling output: 18.85 against 16.64 ps) to 20.4% (aged, 0.50 V, fan-out 8, rising output: 50.86 against 42.25 ps) slow, because a load's Miller charge that the capacitance counts for the next stage has no next stage to slow here. These are paths of the class of section 7.10, and the trend is not gated (design review M5). The libraries' own aged change lies within 0.29 points of ngspice's at fan-out 2 and from 1.12 points under it (SL at 0.70 V, fan-out 8, rise: +3.20% against +4.32%) to 0.42 points over it (R at 0.50 V, fan-out 4, rise) at the others (design review M6).
 
 CI reports the trend of the R sample at both supplies, twelve decks in 17 s in the CI run of commit b8e57af (section 8). The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
@@ -1842,7 +1842,7 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from the release run of commit 584ef1a (``epoch-arcs rings --release`` in that run's build folder; its 234 ring decks were first run cold in 98 s with five workers at commit 176c435, whose ring decks are the same), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -5.01% (INVx1, R, 0.70 V) to +1.27% (NAND2xp5, B = 1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.64 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33, B = 0 in SL at 0.70 V, 0.22 against 0.56 points. They were taken with the capacitance up to the input's threshold, and the release was not run again with that of section 4.3. In the sample of commit 12563be the six R rings lie within -9.68% (INVx1, 0.70 V: 6.546 against 7.248 GHz) to -5.59% (NAND2xp5, B = 1, 0.70 V) of ngspice, and the library's ten-year losses within 0.62 points of ngspice's (INVx1, 0.50 V, against a limit of 2.64 points). The table gives the comparisons of the release run.
+The figures below come from the release run of commit 584ef1a (``epoch-arcs rings --release`` in that run's build folder; its 234 ring decks were first run cold in 98 s with five workers at commit 176c435, whose ring decks are the same), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -5.01% (INVx1, R, 0.70 V) to +1.27% (NAND2xp5, B = 1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.64 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33, B = 0 in SL at 0.70 V, 0.22 against 0.56 points. They were taken with the capacitance up to the input's threshold, and the release was not run again with that of section 4.3. In the sample of commit 560ecf1 the six R rings lie within -9.35% (INVx1, 0.70 V: 6.570 against 7.248 GHz) to -4.99% (NOR2xp33, B = 0, 0.50 V) of ngspice, and the library's ten-year losses within 0.74 points of ngspice's (INVx1, 0.50 V, against a limit of 2.64 points). The table gives the comparisons of the release run.
 
 .. list-table::
    :header-rows: 1
@@ -2200,7 +2200,7 @@ The earliest arrival may be at most 10% slow on every path, and may be faster, b
 
 The class bound of the two-stage paths is a wider bound with a measured reason. These paths end on a net whose loads are gates with free outputs, so the Miller charge that the greatest capacitance counts for the next stage has no next stage to slow, and a library reads them slow. The kit's own libraries miss 10% on them too, and the command takes 20% for the class only when the kit's library misses 10% on one of its paths in the same run, and 10% otherwise. The loaded chains keep 10%, because the kit's libraries hold it on them.
 
-The figures below are of the sample of commit 12563be (``epoch-arcs sample`` and ``epoch-arcs fanout-paths --cases tests/cases/fanout_paths.toml --chains tests/cases/loaded_chains.toml --kit``, seven workers). The release was not run again with the capacitance of section 4.3, so ``reports/fanout-paths.md`` is still that of the release run of commit 584ef1a, before the loaded chains and the kit's figures, with the capacitance up to the input's threshold. The table gives each kind's range of latest-arrival errors beside the kit's.
+The figures below are of the sample of commit 560ecf1 (``epoch-arcs sample`` and ``epoch-arcs fanout-paths --cases tests/cases/fanout_paths.toml --chains tests/cases/loaded_chains.toml --kit``, seven workers). The release was not run again with the capacitance of section 4.3, so ``reports/fanout-paths.md`` is still that of the release run of commit 584ef1a, before the loaded chains and the kit's figures, with the capacitance up to the input's threshold. The table gives each kind's range of latest-arrival errors beside the kit's.
 
 .. list-table::
    :header-rows: 1
@@ -2211,37 +2211,37 @@ The figures below are of the sample of commit 12563be (``epoch-arcs sample`` and
      - latest arrival, kit's libraries
      - verdict
    * - INVx1 into INVx1, 30 edges
-     - +14.04% to +20.33%
-     - +6.06% to +9.68%
+     - +12.39% to +18.95%
+     - +4.78% to +8.48%
      - +21.24% to +28.17% (ref_tt_0p70v_25c)
-     - 27 pass, 3 fail
+     - all pass
    * - NAND4xp25 into NAND4xp25 A, 12 edges
-     - +9.69% to +17.87%
-     - -12.39% to -7.16%
+     - +7.57% to +14.56%
+     - -12.51% to -7.23%
      - +8.47% to +15.24% (ref_ss_0p63v_100c)
      - all pass
    * - light, 20 edges
-     - -2.46% to +2.62%
-     - -20.09% to -13.53%
+     - -4.20% to +1.85%
+     - -21.52% to -13.72%
      - +3.19% to +7.36%
      - all pass
    * - heavy, 20 edges
-     - -7.06% to -3.19%
-     - -25.28% to -19.33%
+     - -8.57% to -3.60%
+     - -26.96% to -19.42%
      - -3.21% to -0.94%
      - all pass
    * - slow-light, 12 edges
-     - +1.59% to +3.88%
-     - -15.00% to -13.38%
+     - +0.67% to +2.86%
+     - -15.65% to -14.09%
      - +2.58% to +6.56%
      - all pass
    * - slow-heavy, 12 edges
-     - -4.02% to -1.56%
-     - -20.20% to -17.86%
+     - -4.82% to -2.32%
+     - -21.05% to -18.67%
      - -2.85% to +0.93%
      - all pass
 
-Three paths miss their class bound, and the command fails on them in CI: INVx1 into 8 INVx1 at aged_tt_0p50v_100c with the input rising, 85.19 ps against 70.80 ps in ngspice (+20.33%), at fresh_tt_0p50v_100c with the input falling, 73.90 against 61.49 ps (+20.18%), and at fresh_tt_0p70v_100c with the input falling, 38.32 against 31.94 ps (+20.00%, past the bound in the unrounded figures). The kit's library reads the same INVx1 paths at ref_tt_0p70v_25c 21.24% to 28.17% slow. The worst loaded chain is heavy at aged_tt_0p50v_100c with the input rising at 40 ps, 1052.93 against 1132.93 ps (-7.06%). The report also gives the first stage's arrival of each two-stage path in both tools, which is not gated.
+Every path holds its bound. The nearest to their bounds are INVx1 into 8 INVx1 at fresh_tt_0p70v_100c with the input falling, 37.99 against 31.94 ps in ngspice (+18.95%, class bound 20%), and the heavy chain at aged_tt_0p50v_100c with the input rising at 40 ps, 1035.82 against 1132.93 ps (-8.57%). The kit's library reads the same INVx1 paths at ref_tt_0p70v_25c 21.24% to 28.17% slow, and the worst of them is the class bound's reason in the report. The report also gives the first stage's arrival of each two-stage path in both tools, which is not gated.
 
 The unit tests cover both case files (a missing, garbled, empty or unknown key, a fan-out under 1, a slew not above 0, a load under 0, a stage number out of range, and a stage's held levels that name no state of its arc, leave a side input out, hold one twice or hold a pin that is not a side input), the bound just inside and just past 10% and 20% on the latest arrival either way and 10% on the slow side of the earliest, the class bound just inside and just past the kit's 10% miss in both directions, the kit's worst edge in both orders, no kit figure keeping 10%, each edge failing a path or chain in both orders, the report against hand figures, the Verilog, Tcl and deck with loads on a middle net, OpenSTA's arrival through an INV of ``tests/cases/chain_cells.lib`` into eight BUF pins (4.8 fF) against a hand calculation of the bilinear lookup in the last interval of both axes and a hand sum of the load pins on a middle net, the kit's corners and files, warning 1212 passing a kit run alone, the path deck of one INVx1 into four INVx1 loads against ``decks/fanout.sp`` as a second simulation (within 1%), and a missing driver discovery, undiscovered cell or aged netlist failing by name.
 

@@ -348,7 +348,7 @@ Building the aged chain of architecture 10.3 showed one limit of the libraries' 
    * - H1
      - In the CI chain at aged_tt_0p50v_100c, the fourth stage (NAND4xp25 A to Y, driving u5's INVx8) takes 168.26 ps in OpenSTA and 143.14 ps in ngspice for the falling input, +17.5% (its output falls in 283 ps), and 102.03 ps against 93.00 ps for the rising one, +9.7%; the other stages lie within 6.1%. With u5 taken out and its A pin replaced by a capacitor of the library's 4.19042 fF beside the net's 1 fF, ngspice gives 170.59 ps for the same falling stage, 1.4% from OpenSTA. So the NAND4xp25 table is right, and INVx8's charge-over-swing pin capacitance loads the driver more than the slowly switching gate does by the driver's 50% point. The path still meets its bound (+8.56% on that edge).
      - medium
-     - Fixed in part. The earliest arrival takes the charge up to the input's threshold. The latest takes the charge up to the load's own output threshold (Z3), near the whole swing on INVx8, so the stage reads slow again, and the CI chain's latest arrival reads up to +9.48% (datasheet 7.4).
+     - Fixed in part. The earliest arrival takes the charge up to the input's threshold. The latest takes the charge up to the load's own output threshold (Z3), near the whole swing on INVx8, so the stage reads slow again, and the CI chain's latest arrival reads up to +9.00% (datasheet 7.4).
      - ``tests/cases/probes/chain_pin_cap.sh`` (run in the clone of the make release run of commit aa4608c, after it), and the stage rows of ``reports/chain.aged_tt_0p50v_100c.md``.
    * - H2
      - Both chains load INVx8 below its first load index of 5.76 fF, the kit's own grid: u1 drives 1 fF and NAND4xp25's A pin (1.47 fF at most), and the CI chain's u5 drives 4 fF. OpenSTA extrapolates there with no warning. In the CI chain at aged_tt_0p50v_100c, u1 is timed 5.63% slow (rising input) and 3.48% slow (falling input) against ngspice; in the release chain of R at aged_tt_0p70v_100c, 19.44% and 18.19% slow (6.37 ps against 7.61 ps, and 7.63 ps against 9.02 ps), where the fresh library reads 19.69% and 8.81% slow too.
@@ -408,7 +408,7 @@ Adding NAND2xp5 and NOR2xp33 to every library, mapping a small design onto the l
    * - M5
      - Every delay that the libraries give INVx8 at fan-out 2, 4 and 8 (the tables at the loads' summed ``rise_capacitance`` or ``fall_capacitance``) reads 2.2% to 28.0% slower than ngspice with real INVx8 loads, the worst in R at 0.50 V at fan-out 8, falling. With the loads replaced by a capacitor of their summed pin capacitance, ngspice gives the table's figure (R, aged, 0.50 V, fan-out 2: 21.518 ps against a lookup of 21.51 ps, and 17.909 ps with real loads). The cause is that of H1.
      - medium
-     - Open. With the capacitance of Z3 the R sample reads these delays 13.9% to 21.8% slow: the loads' free outputs cross fast, and the greatest charge is taken at the index's last slew. They are paths of the class of datasheet 7.10.
+     - Open. With the capacitance of Z3 the R sample reads these delays 13.3% to 20.4% slow: the loads' Miller charge, which the capacitance counts for a next stage, has none to slow. They are paths of the class of datasheet 7.10.
      - The library columns of ``reports/fanout.md`` and ``tests/cases/probes/fanout.sh``.
    * - M6
      - The libraries' own aged change at a fan-out differs from ngspice's with real aged loads, by up to 2.1 points at fan-out 8 (L at 0.70 V, rise: +3.62% against +5.74%), and the library's trend runs another way than ngspice's in 5 of 12 verdicts.
@@ -676,5 +676,5 @@ Describing sky130_fd_sc_hd, reading its netlist, comparing its discovery with th
    * - Z3
      - Six-cell chains whose nets carry free INVx8 inputs read 10.2% to 24.8% fast.
      - high
-     - Fixed: greatest capacitance up to the output threshold. Three INVx1 paths miss their 20% class bound (+20.33% worst).
+     - Fixed: latest arrivals take the charge up to the output threshold. Chains read -8.57% to +2.86%.
      - ``fanout-paths --chains --kit`` in CI.
