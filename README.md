@@ -1,6 +1,6 @@
 # epoch-arcs
 
-epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. On ASAP7 every deck that is compared with the library takes as its input the output edge of INVx1_R driving one INVx1 input, stretched to each slew (`decks/driver_waveform.sp`), which the library carries as `normalized_driver_waveform`, and a pin's capacitance range runs from the charge up to the input's delay threshold, which earliest arrivals take, to the charge until the cell's own output crosses its threshold, which latest arrivals take, each over the input's swing by then at the index's last slew; signoff's runs take that edge and compare the capacitance with their charge over the whole swing. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
+epoch-arcs writes fresh and NBTI-aged Liberty for ASAP7 standard cells from the kit's transistor netlists alone. It finds every timing arc of a cell by a switch-level evaluation, with its sensitising side states, timing sense, output function and `when` conditions, and the input states that hold each PMOS gate low. It then characterises delay, output slew and pin capacitance in ngspice 45 through a two-worker pool with a content-addressed cache, and writes one library per flavour and corner. On ASAP7 every deck that is compared with the library takes as its input the output edge of INVx1_R driving one INVx1 input, stretched to each slew (`decks/driver_waveform.sp`), which the library carries as `normalized_driver_waveform`, and a pin's capacitance range runs from the charge up to the input's delay threshold, which earliest arrivals take, to the charge until the cell's own output crosses its threshold, which latest arrivals take, each over the input's swing by then, at 320 ps and with the outputs at 0.36 fF; signoff's runs take that edge and compare the capacitance with their charge over the whole swing. The aim is NBTI-aged libraries with a derate per arc and edge, for sensor chips that run at low supply and 100 C for ten years. The fresh reference corner is built first, and it is compared with the kit's own tables.
 
 ## 1 Set-up and use
 
