@@ -473,11 +473,11 @@ The table below gives the shared index of each FF and SS group of the release ru
 
 The rule is that a gate load holds its driver's net until its own output has crossed the delay threshold, the next point at which a path's arrival is taken, and the charge it draws by then is the capacitance of the latest arrival. A load's Miller charge flows while its output switches, so most of it comes after the driver's 50% point, where it slows the net's edge and the next stage, and the charge up to the input's threshold misses it (design review Z3). Both charges grow as the output crosses sooner, with a slower input or a lighter load, so they are taken at the kit's slowest slew and with the outputs at the library's lightest load, where a cell's own grid may start far heavier (5.76 fF for INVx8). The paths into gate loads of section 7.10 read slow under this capacitance, as they do under the kit's own libraries. On INVx1_R A at aged_tt_0p50v_100c the range is 0.42916 to 0.52224 fF rising in the sample of commit 560ecf1, against 0.5713 to 0.5722 fF over the whole swing in signoff's run, and on INVx8_R A 3.16652 to 3.91424 fF against 4.181 to 4.182 fF. Signoff compares ``capacitance`` with the whole swing within its factor of 1.35, and every sample pin passes. The charge over the whole edge, which ``config/sky130.toml`` keeps for both ends of each range, adds the charge that flows after the last output has crossed.
 
-``ThresholdCapacitance.MeasuresOfEachCharge`` holds the deck's measures of each charge against hand-written levels, including a side state of NAND2 that holds its output. ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToEitherThreshold`` runs both charges on a 10 fF capacitor, which must read the same as over the whole edge, and ``CapacitanceRange.LeastAndGreatestFromTheirOwnCharges`` takes each end of a range from its own charge in both orders of the states. The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window.
+``ThresholdCapacitance.MeasuresOfEachCharge`` holds the deck's measures of each charge against hand-written levels, including a side state of NAND2 that holds its output. ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToEitherThreshold`` runs both charges on a 10 fF capacitor, which must read the same as over the whole edge, and ``CapacitanceRange.LeastAndGreatestFromTheirOwnCharges`` takes each end of a range from its own charge in both orders of the states. ``CapacitanceRange.TheLightestLoadOfEveryTableInBothOrders`` finds the library's lightest load in both orders of its cells. The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window.
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 
-A second route checks the least end of one range of the whole-edge form. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``).In the CI run of section 8 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
+A second route checks the least end of one range of the whole-edge form. For NAND4xp25_R pin A, the side state with the least rise capacitance holds the output, and a constant current of 20 uA, released at 10 ps from a switch that held the pin at 0 V, charges the pin to the supply (``tests/cases/pin_cap_current.sp``). The charge it delivers over the supply must agree within 5% (``Characterise.LeastRiseCapacitanceAgreesWithAConstantCurrent``). In the CI run of section 8 the least rise capacitance of pin A came from side B=0 C=1 D=1: 0.2822 fF by the ramp and 0.2831 fF by the constant current.
 
 4.4 sky130_fd_sc_hd
 -------------------

@@ -243,8 +243,10 @@ TEST(ThresholdCapacitance, MeasuresOfEachCharge) {
     EXPECT_TRUE(contains(output, "when v(y)=0.385 cross=1\n")) << output;
     EXPECT_TRUE(contains(output, "when v(y)=0.315 cross=1 td=$t2")) << output;
     EXPECT_TRUE(contains(output, "find v(a) at=$&tchargerise")) << output;
+    // the input's own crossing first, then the output's where it is later
+    EXPECT_TRUE(contains(output, "meas tran tchargerise when v(a)=0.28 rise=1\n")) << output;
+    EXPECT_TRUE(contains(output, "if tchargerise_0 > tchargerise\n  let tchargerise = tchargerise_0\nend")) << output;
     EXPECT_TRUE(contains(output, "let vchargefall = 0.7 - vchargefall")) << output;
-    EXPECT_FALSE(contains(output, "v(a)=0.28")) << output;
 
     // B = 0 holds Y, so the charge stops at the input's threshold
     std::string held = charge_measures(context, found, 0, 0b00, CapacitanceCharge::output_threshold, "@charge");

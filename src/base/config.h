@@ -17,7 +17,7 @@ namespace epoch {
 enum class CapacitanceCharge {
     whole_edge,        // the whole edge, over the supply
     input_threshold,   // up to the input's delay threshold
-    output_threshold,  // up to the cell's own output threshold; a state that holds the output takes the input's
+    output_threshold,  // up to the later of the cell's own output threshold and the input's; a state that holds the output takes the input's
 };
 std::string capacitance_charge_text(CapacitanceCharge charge);
 

@@ -588,11 +588,16 @@ std::string charge_measures(const DeckContext& context, const Discovery& found, 
                "fall\n" + "echo \"" + tag + " $&" + q + "rise " + level(context.header.input_threshold_rise) + " $&" + q + "fall " +
                level(100 - context.header.input_threshold_fall) + "\"";
 
-    // up to the last switching output's threshold crossing, over the input's swing by then
+    // up to the last switching output's threshold crossing, or the input's
+    // own where that comes later (a fast cell's output can cross first), over
+    // the input's swing by then
     std::string out;
     for (bool rising : {true, false}) {
         std::string edge = rising ? "rise" : "fall";
         std::string end = t + edge;
+        out += "meas tran " + end + " when v(" + pin + ")=" +
+               level(rising ? context.header.input_threshold_rise : context.header.input_threshold_fall) + (rising ? " rise=1" : " fall=1 td=$t2") +
+               "\n";
         for (size_t k = 0; k < switching.size(); ++k) {
             size_t o = switching[k];
             bool output_rises = found.truth[o][rising ? side | own : side] != 0;
@@ -600,8 +605,7 @@ std::string charge_measures(const DeckContext& context, const Discovery& found, 
             out += "meas tran " + crossing + " when v(" + node(found.outputs[o]) + ")=" +
                    level(output_rises ? context.header.output_threshold_rise : context.header.output_threshold_fall) + " cross=1" +
                    (rising ? "" : " td=$t2") + "\n";
-            if (k == 0) out += "let " + end + " = " + crossing + "\n";
-            else out += "if " + crossing + " > " + end + "\n  let " + end + " = " + crossing + "\nend\n";
+            out += "if " + crossing + " > " + end + "\n  let " + end + " = " + crossing + "\nend\n";
         }
         out += "meas tran " + q + edge + " integ i(vin) from=" + (rising ? "0" : "$t2") + " to=$&" + end + "\n";
         out += "meas tran " + v + edge + " find v(" + pin + ") at=$&" + end + "\n";

@@ -251,7 +251,8 @@ Job driver_waveform_job(const DeckContext& context, const CellContext& cell, int
 // pin_cap.sp's measures of one charge on both edges, echoed as "TAG QRISE
 // SWING QFALL SWING": over each whole edge's window, up to the input's
 // threshold crossing, or up to the last crossing of a switching output's
-// threshold (the input's, in a side state that holds every output)
+// threshold or the input's own, whichever is later (the input's alone in a
+// side state that holds every output)
 std::string charge_measures(const DeckContext& context, const Discovery& found, int input, std::uint32_t side, CapacitanceCharge charge,
                             const std::string& tag);
 
