@@ -463,7 +463,7 @@ The table below gives the shared index of each FF and SS group of the release ru
      - written as
      - timed by
    * - greatest
-     - the last switching output crosses its delay threshold; in a state that holds every output, the input crosses its own
+     - the last switching output or the input crosses its delay threshold, whichever is later; in a state that holds every output, the input crosses its own. A state whose later charge is the smaller, as where the output moves with the input and its Miller charge runs the other way, takes the least's charge here too
      - ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and the greatest of each ``rise_capacitance_range`` and ``fall_capacitance_range``, the greatest over the states
      - OpenSTA's latest arrivals, the rings
    * - least
@@ -473,7 +473,7 @@ The table below gives the shared index of each FF and SS group of the release ru
 
 The rule is that a gate load holds its driver's net until its own output has crossed the delay threshold, the next point at which a path's arrival is taken, and the charge it draws by then is the capacitance of the latest arrival. A load's Miller charge flows while its output switches, so most of it comes after the driver's 50% point, where it slows the net's edge and the next stage, and the charge up to the input's threshold misses it (design review Z3). Both charges grow as the output crosses sooner, with a slower input or a lighter load, so they are taken at the kit's slowest slew and with the outputs at the library's lightest load, where a cell's own grid may start far heavier (5.76 fF for INVx8). The paths into gate loads of section 7.10 read slow under this capacitance, as they do under the kit's own libraries. On INVx1_R A at aged_tt_0p50v_100c the range is 0.42916 to 0.52224 fF rising in the sample of commit 560ecf1, against 0.5713 to 0.5722 fF over the whole swing in signoff's run, and on INVx8_R A 3.16652 to 3.91424 fF against 4.181 to 4.182 fF. Signoff compares ``capacitance`` with the whole swing within its factor of 1.35, and every sample pin passes. The charge over the whole edge, which ``config/sky130.toml`` keeps for both ends of each range, adds the charge that flows after the last output has crossed.
 
-``ThresholdCapacitance.MeasuresOfEachCharge`` holds the deck's measures of each charge against hand-written levels, including a side state of NAND2 that holds its output. ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToEitherThreshold`` runs both charges on a 10 fF capacitor, which must read the same as over the whole edge, and ``CapacitanceRange.LeastAndGreatestFromTheirOwnCharges`` takes each end of a range from its own charge in both orders of the states. ``CapacitanceRange.TheLightestLoadOfEveryTableInBothOrders`` finds the library's lightest load in both orders of its cells. The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window.
+``ThresholdCapacitance.MeasuresOfEachCharge`` holds the deck's measures of each charge against hand-written levels, including a side state of NAND2 that holds its output. ``ThresholdCapacitance.ALinearCapacitorReadsTheSameUpToEitherThreshold`` runs both charges on a 10 fF capacitor, which must read the same as over the whole edge, and ``CapacitanceRange.LeastAndGreatestFromTheirOwnCharges`` takes each end of a range from its own charge in both orders of the states. ``CapacitanceRange.TheLightestLoadOfEveryTableInBothOrders`` finds the library's lightest load in both orders of its cells. ``CapacitanceRange.AStateTakesTheLargerChargeAsItsGreatestEitherWay`` holds a state's greatest to the larger of its two charges on each edge. The window of every state is the greatest over the pin's switching states of 1.3 times the delay plus two output slews, plus 5 ps, and every output must sit within 1% of the supply of its level at the end of each window.
 
 In states where a floating stack node drifts after the window (NAND4xp25 B with D = 0, MAJIxp5 A with B = C = 0), the charge still changes by about 1% when the window is doubled. The window does not count that drift.
 

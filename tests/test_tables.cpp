@@ -34,6 +34,20 @@ TEST(CapacitanceRange, LeastAndGreatestFromStatesInBothOrders) {
     EXPECT_TRUE(contains(failure_of([] { capacitance_range(PinCapacitance{"B", {}}); }), "pin B"));
 }
 
+TEST(CapacitanceRange, AStateTakesTheLargerChargeAsItsGreatestEitherWay) {
+    // rising: the later charge is the larger; falling: the one up to the input's threshold is
+    CapacitanceReading later{0.58e-15, 0.41e-15}, input{0.47e-15, 0.44e-15};
+    CapacitanceState state = capacitance_state(0b10, later, input);
+    EXPECT_EQ(state.side, 0b10u);
+    EXPECT_DOUBLE_EQ(state.rise, 0.58e-15);
+    EXPECT_DOUBLE_EQ(state.fall, 0.44e-15);
+    EXPECT_DOUBLE_EQ(state.least_rise, 0.47e-15);
+    EXPECT_DOUBLE_EQ(state.least_fall, 0.44e-15);
+    CapacitanceRange range = capacitance_range(PinCapacitance{"A", {state}});
+    EXPECT_LE(range.rise_least, range.rise_greatest);
+    EXPECT_LE(range.fall_least, range.fall_greatest);
+}
+
 TEST(CapacitanceRange, TheLightestLoadOfEveryTableInBothOrders) {
     auto cell = [](double first_load) {
         CellTables tables;

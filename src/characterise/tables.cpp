@@ -448,6 +448,10 @@ double slew_to_cover(double greatest, double last, double least_last) {
     return least_last > last * (1 + 1e-9) ? least_last : greatest;
 }
 
+CapacitanceState capacitance_state(std::uint32_t side, const CapacitanceReading& greatest, const CapacitanceReading& least) {
+    return CapacitanceState{side, std::max(greatest.rise, least.rise), std::max(greatest.fall, least.fall), least.rise, least.fall};
+}
+
 double lightest_table_load(const std::vector<CellTables>& cells) {
     double lightest = 0;
     for (const CellTables& cell : cells)
@@ -728,7 +732,7 @@ std::vector<CellTables> characterise(const DeckContext& context, const std::vect
         const std::string& pin = cells[plan.cell].found.inputs[static_cast<size_t>(plan.input)];
         auto found = std::find_if(tables.pins.begin(), tables.pins.end(), [&](const PinCapacitance& each) { return each.pin == pin; });
         if (found == tables.pins.end()) found = tables.pins.insert(tables.pins.end(), PinCapacitance{pin, {}});
-        found->states.push_back(CapacitanceState{plan.side, reading.rise, reading.fall, least.rise, least.fall});
+        found->states.push_back(capacitance_state(plan.side, reading, least));
     }
     for (CellTables& tables : out)
         std::sort(tables.pins.begin(), tables.pins.end(), [](const PinCapacitance& a, const PinCapacitance& b) { return a.pin < b.pin; });

@@ -72,6 +72,12 @@ struct CellTables {
     std::vector<PinCapacitance> pins;
 };
 
+// One state from its two charges. The greatest end takes the larger of the
+// two: where the output moves with the input, its Miller charge runs the
+// other way and the later charge can be the smaller, and where both end at
+// the input's crossing they differ only by the swing's interpolation.
+CapacitanceState capacitance_state(std::uint32_t side, const CapacitanceReading& greatest, const CapacitanceReading& least);
+
 // the least first load of every table of these cells; none is an error
 double lightest_table_load(const std::vector<CellTables>& cells);
 
