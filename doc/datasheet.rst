@@ -896,7 +896,7 @@ For the release on the new grid they cover the square-root-of-two steps to 0.1 p
 
 ``make release`` first checks that the release configurations agree with the release set (``epoch-arcs release-configs``), then characterises the eight cells in R, L and SL at the five TT corners and at the six FF and SS corners, fresh and aged under each model, 33 libraries, and FAx1 in its candidate libraries at ref_tt_0p70v_25c in every flavour and at aged_tt_0p50v_100c in R. It checks the slew range of the 37 libraries and candidates, writes ``reports/ageing.md`` with every flavour's duties and shifts, runs the pairing check and the second route at the six aged corners for every flavour (``reports/second-route.<corner>.md``) and the derate check of every flavour, on the libraries as written, against the report of the doubled grid (``reports/derates.md``), the settled points (section 7.1), times the release chain in every flavour at the six aged corners beside its fresh twin (``epoch-arcs chain --release``, ``reports/chain.<corner>.md``, section 7.4) and writes the guardband comparison (``reports/guardband.md``, section 7.8), maps the adder onto every library of the release (``epoch-arcs map --release``, ``reports/mapping.md``, section 7.5) and reports the fan-out trend of every flavour (``epoch-arcs fanout --release``, ``reports/fanout.md``, section 7.6). For each flavour it then runs ``signoff run signoff/release-fresh.toml`` and ``signoff run signoff/release-aged.toml`` with ``-D flavour=<flavour>``, writes one signoff report a corner (``reports/release-fresh-<flavour>.<corner>.md``, ``reports/release-aged-<flavour>.<corner>.md``), runs ``signoff run signoff/release-corners-fresh.toml`` for the FF and SS reference libraries and ``signoff run signoff/release-corners-aged.toml`` for the four aged ones on their aged netlists, with a report each (``reports/release-corners-fresh-<flavour>.<corner>.md``, ``reports/release-corners-aged-<flavour>.<corner>.md``), and signs off the flavour's FAx1 candidate. ``epoch-arcs release-configs`` holds every fresh release corner to exactly one of the two fresh configurations and every aged one to exactly one of the two aged configurations, and each corner's ``process``, ``vdd`` and ``temp`` to ``config/asap7.toml``, with a ``nom_voltage`` supply read from the header of the corner's own process. ``signoff-report`` gives the reference median and histogram wherever signoff's report holds the corner's ``kit_median_error`` figure, and the worst arcs errors alone where signoff's reference check notes the corner as not compared, whatever the corner's name. Last come the unequal-load check of section 7.3 in every flavour (``reports/unequal-loads.ref_tt_0p70v_25c.md``), the same check for FAx1_R at aged_tt_0p50v_100c (``reports/unequal-loads.aged_tt_0p50v_100c.md``) and ``signoff run signoff/fax1-candidate-aged.toml``. ``epoch-arcs release-configs`` also holds ``signoff/fax1-candidate.toml`` and ``signoff/fax1-candidate-aged.toml`` together to the candidate corners of ``config/asap7.toml``, each corner in exactly one of them with its candidate library alone. The reference report gives the median error against the kit and a histogram from signoff's ``models/reference.ref_tt_0p70v_25c.csv``; its median must equal signoff's own figure to four digits, or the report is refused.
 
-The committed ASAP7 reports come from the release run of commit 584ef1a (2026-12-22). Its tables were characterised cold as ``epoch-arcs release`` with five workers (a copy of ``config/asap7.toml`` with ``workers = 5``) on cores 2 to 7, while a CI run held cores 0 and 1, in a clone at commit 176c435, whose table decks equal those of 584ef1a, in 2992.2 s; at 584ef1a ``epoch-arcs release`` with six workers then took every table deck from the cache and ran the capacitance decks at 320 ps anew, in 116.4 s. The steps of ``make release`` after it were run in parts and in that order in the same build folder (with the same copy of the configuration for the pooled steps), and the target was not run as one command; the sky130 steps were not run, because sky130's libraries and reports do not change (section 7.9). The derate check passed at every corner in every flavour once ``signoff/pending`` held the derates that this run drops (81 rows, read off the check's output). Every configuration ended SIGNOFF PASS. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%). The medians are larger than those of the straight input ramp (R at ref_tt_0p70v_25c: 4.29% against 2.59% in the release of commit b8e57af); the cause was not measured.
+The committed ASAP7 reports come from the release run of commit 584ef1a (2026-12-22). Its tables were characterised cold as ``epoch-arcs release`` with five workers (a copy of ``config/asap7.toml`` with ``workers = 5``) on cores 2 to 7, while a CI run held cores 0 and 1, in a clone at commit 176c435, whose table decks equal those of 584ef1a, in 2992.2 s; at 584ef1a ``epoch-arcs release`` with six workers then took every table deck from the cache and ran the capacitance decks at 320 ps anew, in 116.4 s. The steps of ``make release`` after it were run in parts and in that order in the same build folder (with the same copy of the configuration for the pooled steps), and the target was not run as one command; the sky130 steps were not run, because sky130's libraries and reports do not change (section 7.9). The derate check passed at every corner in every flavour once ``signoff/pending`` held the derates that this run drops (81 rows, read off the check's output). Every configuration ended SIGNOFF PASS. At commit 7e77fb9 the release libraries were written again with the capacitance of section 4.3, by ``epoch-arcs release --flavour F`` for R, L and SL with six workers in a clone whose cache held the table decks of earlier attempts, and the steps of ``make release`` that read a pin capacitance were run after it: ``release-configs``, ``chain``, ``map``, ``fanout``, ``rings``, ``fanout-paths`` and every ASAP7 signoff configuration with its reports. Every configuration again ended SIGNOFF PASS, now with each pin's capacitance compared with signoff's whole-swing charge (38, 57 or 76 more arcs items, 3 for each FAx1 candidate), and the reference medians did not move. The age report, pairing, second route, derate check, settled points, unequal loads and the sky130 steps were not run again, because no pin capacitance enters them, and their reports are those of 584ef1a. The table gives the items of each, and the reference median of each compared corner against the kit's tables of that corner (bound 25%). The medians are larger than those of the straight input ramp (R at ref_tt_0p70v_25c: 4.29% against 2.59% in the release of commit b8e57af); the cause was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -909,82 +909,82 @@ The committed ASAP7 reports come from the release run of commit 584ef1a (2026-12
    * - release-fresh-R
      - 84 of 84
      - 24 of 24
-     - 912 of 912
+     - 969 of 969
      - 4.2910% over 6860 entries
    * - release-fresh-L
      - 84 of 84
      - 24 of 24
-     - 912 of 912
+     - 969 of 969
      - 3.4469% over 6860 entries
    * - release-fresh-SL
      - 84 of 84
      - 24 of 24
-     - 912 of 912
+     - 969 of 969
      - 3.4171% over 6860 entries
    * - release-corners-fresh-R
      - 56 of 56
      - 16 of 16
-     - 608 of 608
+     - 646 of 646
      - FF 3.1284%, SS 5.7975%
    * - release-corners-fresh-L
      - 56 of 56
      - 16 of 16
-     - 608 of 608
+     - 646 of 646
      - FF 3.1190%, SS 4.9488%
    * - release-corners-fresh-SL
      - 56 of 56
      - 16 of 16
-     - 608 of 608
+     - 646 of 646
      - FF 3.6531%, SS 4.1200%
    * - release-aged-R
      - 56 of 56
      - 16 of 16
-     - 608 of 608
+     - 646 of 646
      - not compared (no aged kit tables)
    * - release-aged-L
      - 56 of 56
      - 16 of 16
-     - 608 of 608
+     - 646 of 646
      - not compared (no aged kit tables)
    * - release-aged-SL
      - 56 of 56
      - 16 of 16
-     - 608 of 608
+     - 646 of 646
      - not compared (no aged kit tables)
    * - release-corners-aged-R
      - 112 of 112
      - 32 of 32
-     - 1216 of 1216
+     - 1292 of 1292
      - not compared
    * - release-corners-aged-L
      - 112 of 112
      - 32 of 32
-     - 1216 of 1216
+     - 1292 of 1292
      - not compared
    * - release-corners-aged-SL
      - 112 of 112
      - 32 of 32
-     - 1216 of 1216
+     - 1292 of 1292
      - not compared
    * - fax1-candidate-R
      - 7 of 7
      - 2 of 2
-     - 198 of 198
+     - 201 of 201
      - section 7.3
    * - fax1-candidate-L
      - 7 of 7
      - 2 of 2
-     - 204 of 204
+     - 207 of 207
      - section 7.3
    * - fax1-candidate-SL
      - 7 of 7
      - 2 of 2
-     - 210 of 210
+     - 213 of 213
      - section 7.3
    * - fax1-candidate-aged-R
      - 7 of 7
      - 2 of 2
-     - 192 of 192
+     - 195 of 195
      - not compared
 
 The reference median of each flavour and its histogram are in ``reports/release-fresh-<flavour>.ref_tt_0p70v_25c.md`` and ``reports/release-corners-fresh-<flavour>.<corner>.md``. The histograms and the tables of worst arcs errors below were not written again from the run of commit 584ef1a: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance; the reports hold the present ones. The histograms below count the entries of each flavour and corner by their error against the kit, 6860 entries each.
@@ -1344,7 +1344,7 @@ Beside the aged library, the chain is timed three more ways with the fresh libra
 
 Each chain is also simulated on the fresh netlists at its fresh twin, the fresh corner of the same models, supply and temperature (fresh_tt_0p70v_100c and fresh_tt_0p50v_100c at TT, ref_ff_0p77v_0c for both FF corners and ref_ss_0p63v_100c for both SS corners), and timed in OpenSTA on the fresh library with the same SPEF. The report gives the fresh path delay in ngspice beside the fresh library's, and the degradation (aged - fresh) / fresh of the path and of every stage in ngspice. None of this is gated, and a twin that is not at the aged corner's models, supply and temperature fails the command. The fresh run is the reference of the guardband comparison (section 7.8).
 
-In the release run of commit 584ef1a, with the input edge of section 4.1 and the capacitance then taken up to the input's threshold alone, all 18 release chains pass on both edges, the gate's error lying from -6.93% to -4.58% (``reports/chain.<corner>.md``, ``reports/guardband.md``). The release was not run again with the capacitance of section 4.3. In the sample of commit 560ecf1 the CI chain passes at its four corners: the latest arrivals read +4.76% (aged_tt_0p50v_100c, falling input) to +9.00% (aged_tt_0p70v_100c, rising input: 123.50 against 113.31 ps) of ngspice, and the earliest -8.14% (aged_tt_0p50v_100c, rising input: 211.56 against 230.31 ps) to -3.94%. The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
+In the release run of commit 584ef1a, with the input edge of section 4.1 and the capacitance then taken up to the input's threshold alone, all 18 release chains pass on both edges, the gate's error lying from -6.93% to -4.58% (``reports/chain.<corner>.md``, ``reports/guardband.md``). In the release steps run at commit 7e77fb9 (the release characterisation of R, L and SL with six workers, then ``chain --release``), all 18 release chains pass on both edges, the gate's error lying from -6.93% to -4.46%, again the earliest arrival's. In the sample of commit 560ecf1 the CI chain passes at its four corners: the latest arrivals read +4.76% (aged_tt_0p50v_100c, falling input) to +9.00% (aged_tt_0p70v_100c, rising input: 123.50 against 113.31 ps) of ngspice, and the earliest -8.14% (aged_tt_0p50v_100c, rising input: 211.56 against 230.31 ps) to -3.94%. The figures below and in section 7.8 were not written again from that run: they are of the release run of commit b8e57af, whose libraries took a straight input ramp and the whole-edge capacitance. In that run too each chain passed on both edges. The gate's error is that of the earliest arrival in every release chain: OpenSTA times the earliest arrival with the least capacitance of each pin's range over its states (NAND4xp25 A 0.27 fF against 0.47 fF at 0.50 V), which lies below the tied state's. Arrivals at the output, with their errors against ngspice:
 
 .. list-table::
    :header-rows: 1
@@ -1752,7 +1752,7 @@ The routing-structure paper (NBTI-Induced Delay Degradation Analysis of FPGA Rou
      - +4.85%
      - -2.81%
 
-The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release run of commit 584ef1a (``reports/fanout.md``).
+The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the release steps run at commit 7e77fb9 (``reports/fanout.md``).
 
 .. list-table::
    :header-rows: 1
@@ -1793,7 +1793,7 @@ The table gives the aged changes from ngspice at fan-out 2, 4 and 8, from the re
      - -1.25%, -1.35%, -1.44%
      - mixed
 
-In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). The libraries read the delays from -3.0% (SL, aged, 0.70 V, fan-out 8, rising output: 22.24 against 22.93 ps) to +8.1% (SL, aged, 0.70 V, fan-out 2, rising output: 9.12 against 8.44 ps) of the real fan-out. Those figures are of the release run of commit 584ef1a, whose capacitance was taken up to the input's threshold at 320 ps. With the capacitance of section 4.3, the sample of commit 560ecf1 reads the R delays 13.3% (aged, 0.50 V, fan-out 2, falling output: 18.85 against 16.64 ps) to 20.4% (aged, 0.50 V, fan-out 8, rising output: 50.86 against 42.25 ps) slow, because a load's Miller charge that the capacitance counts for the next stage has no next stage to slow here. These are paths of the class of section 7.10, and the trend is not gated (design review M5). The libraries' own aged change lies within 0.29 points of ngspice's at fan-out 2 and from 1.12 points under it (SL at 0.70 V, fan-out 8, rise: +3.20% against +4.32%) to 0.42 points over it (R at 0.50 V, fan-out 4, rise) at the others (design review M6).
+In no flavour and supply does the rise degradation grow with fan-out as in the paper's; at 0.70 V it falls with fan-out in R, and elsewhere it is mixed. The fall change of the inverter is small and falls with fan-out in R and L, against the paper, which credits its own fall gain to the level restorer (section 3.3 of the same paper). In the same run the libraries read the delays 4.3% (SL, fresh, 0.70 V, fan-out 8, rising output: 22.93 against 21.98 ps) to 20.4% (R, aged, 0.50 V, fan-out 8, rising output: 50.86 against 42.25 ps) slower than the real fan-out, because the capacitance of section 4.3 counts each load's Miller charge for a next stage that these loads do not drive. These are paths of the class of section 7.10, and the trend is not gated (design review M5). The libraries' own aged change lies within 1.12 points of ngspice's at fan-out 2 (SL at 0.70 V, rise: +4.84% against +3.72%) and from 1.78 points under it (L at 0.70 V, fan-out 8, rise: +4.09% against +5.87%) to 1.05 points over it (SL at 0.70 V, fan-out 4, rise) at the others (design review M6).
 
 CI reports the trend of the R sample at both supplies, twelve decks in 17 s in the CI run of commit b8e57af (section 8). The unit tests cover the summed load of four made-up A pins and the bilinear lookup at it against a hand calculation, the deck holding exactly its fan-out of load instances, the FO4 delays and aged rise change against a plain batch deck of the same circuit written by the test under ngspice's default integration (within 1%; 15.491 to 16.417 ps, +5.98%, against 15.545 to 16.456 ps, +5.86%), the readers on a missing, repeated or garbled delay or capacitance, and the trend's verdict with rising and falling changes in both orders and steps just under and just over 0.1%.
 
@@ -1842,7 +1842,7 @@ The deck's maximum time step is 0.5 ps, chosen by halving. From 0.5 to 0.25 ps t
 
 Each TT ring is also computed from the written libraries of its supply, which are the gates of the check. The period is the sum over the five stages of the ring input's ``cell_rise`` and ``cell_fall``, read bilinearly at the stage's load and input slew. The load of an edge is the next stage's ring-input ``rise_capacitance`` or ``fall_capacitance`` plus the 1 fF of wire, and the input slew of an edge is the previous stage's output transition of the opposite edge. The slews start from the table's first slew index and are taken round the ring until no stage's slew moves by more than 0.1 fs in one round, within 100 rounds, or the check fails. The fresh library ring must give the transistor ring's fresh TT frequency within 10%. The aged TT library (ten years, duty from probability 0.5 on every pin) must give the transistor ring's ten-year TT frequency loss within a third of that loss, a bound that a shift doubled or lost breaks. Note that the library's tied-input devices were aged at duty 0.5, where the transistor rings hold NAND2xp5's B device at duty 0 and NOR2xp33's at duty 1. A miss of either bound fails the command.
 
-The figures below come from the release run of commit 584ef1a (``epoch-arcs rings --release`` in that run's build folder; its 234 ring decks were first run cold in 98 s with five workers at commit 176c435, whose ring decks are the same), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -5.01% (INVx1, R, 0.70 V) to +1.27% (NAND2xp5, B = 1, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.64 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Nearest its limit is NOR2xp33, B = 0 in SL at 0.70 V, 0.22 against 0.56 points. They were taken with the capacitance up to the input's threshold, and the release was not run again with that of section 4.3. In the sample of commit 560ecf1 the six R rings lie within -9.35% (INVx1, 0.70 V: 6.570 against 7.248 GHz) to -4.99% (NOR2xp33, B = 0, 0.50 V) of ngspice, and the library's ten-year losses within 0.74 points of ngspice's (INVx1, 0.50 V, against a limit of 2.64 points). The table gives the comparisons of the release run.
+The figures below come from the release steps run at commit 7e77fb9 (``epoch-arcs rings --release`` on that commit's release libraries, six workers; its ring decks are those of commit 176c435, whose 234 decks were first run cold in 98 s with five workers), and they stand in ``reports/rings.md``. Every one of the 36 library comparisons passes. The fresh library rings lie within -9.35% (INVx1, R, 0.70 V: 6.570 against 7.248 GHz) to -0.42% (NOR2xp33, B = 0, SL, 0.50 V) of ngspice, and the library's ten-year losses within 0.74 points of ngspice's (INVx1, R, 0.50 V, against a limit of 2.64 points). Every ring reads slow, because each stage's load takes its pin's greatest capacitance (section 4.3), most of which the next stage draws only as its own output switches. The table gives the comparisons.
 
 .. list-table::
    :header-rows: 1
@@ -1856,130 +1856,130 @@ The figures below come from the release run of commit 584ef1a (``epoch-arcs ring
      - difference (limit)
    * - INVx1, R, 0.70 V
      - 7.248 GHz
-     - 6.885 GHz
-     - -5.01%
+     - 6.570 GHz
+     - -9.35%
      - 4.10%
-     - 4.14%
-     - +0.03 (1.37) points
+     - 4.21%
+     - +0.10 (1.37) points
    * - INVx1, R, 0.50 V
      - 3.701 GHz
-     - 3.565 GHz
-     - -3.68%
+     - 3.389 GHz
+     - -8.45%
      - 7.92%
-     - 8.57%
-     - +0.64 (2.64) points
+     - 8.66%
+     - +0.74 (2.64) points
    * - NAND2xp5, B = 1, R, 0.70 V
      - 4.887 GHz
-     - 4.747 GHz
-     - -2.86%
+     - 4.632 GHz
+     - -5.21%
      - 4.17%
-     - 4.27%
-     - +0.10 (1.39) points
+     - 4.29%
+     - +0.12 (1.39) points
    * - NAND2xp5, B = 1, R, 0.50 V
      - 2.434 GHz
-     - 2.392 GHz
-     - -1.70%
+     - 2.312 GHz
+     - -5.01%
      - 7.55%
-     - 7.79%
-     - +0.24 (2.52) points
+     - 7.83%
+     - +0.27 (2.52) points
    * - NOR2xp33, B = 0, R, 0.70 V
      - 3.133 GHz
-     - 3.024 GHz
-     - -3.51%
+     - 2.966 GHz
+     - -5.35%
      - 4.91%
-     - 4.75%
-     - -0.17 (1.64) points
+     - 4.79%
+     - -0.12 (1.64) points
    * - NOR2xp33, B = 0, R, 0.50 V
      - 1.553 GHz
-     - 1.503 GHz
-     - -3.24%
+     - 1.475 GHz
+     - -4.99%
      - 9.16%
-     - 8.60%
-     - -0.55 (3.05) points
+     - 8.88%
+     - -0.28 (3.05) points
    * - INVx1, L, 0.70 V
      - 9.286 GHz
-     - 8.920 GHz
-     - -3.94%
+     - 8.564 GHz
+     - -7.77%
      - 2.57%
      - 2.78%
      - +0.21 (0.86) points
    * - INVx1, L, 0.50 V
      - 5.727 GHz
-     - 5.664 GHz
-     - -1.09%
+     - 5.418 GHz
+     - -5.39%
      - 4.79%
-     - 4.85%
-     - +0.06 (1.60) points
+     - 4.91%
+     - +0.11 (1.60) points
    * - NAND2xp5, B = 1, L, 0.70 V
      - 6.350 GHz
-     - 6.209 GHz
-     - -2.21%
+     - 6.095 GHz
+     - -4.01%
      - 2.67%
-     - 2.66%
-     - 0.00 (0.89) points
+     - 2.65%
+     - -0.02 (0.89) points
    * - NAND2xp5, B = 1, L, 0.50 V
      - 3.832 GHz
-     - 3.841 GHz
-     - +0.23%
+     - 3.748 GHz
+     - -2.20%
      - 4.74%
-     - 4.83%
-     - +0.08 (1.58) points
+     - 4.80%
+     - +0.05 (1.58) points
    * - NOR2xp33, B = 0, L, 0.70 V
      - 4.089 GHz
-     - 3.952 GHz
-     - -3.34%
+     - 3.886 GHz
+     - -4.95%
      - 3.11%
-     - 2.83%
-     - -0.28 (1.04) points
+     - 2.88%
+     - -0.24 (1.04) points
    * - NOR2xp33, B = 0, L, 0.50 V
      - 2.444 GHz
-     - 2.453 GHz
-     - +0.37%
+     - 2.409 GHz
+     - -1.46%
      - 5.63%
-     - 5.51%
-     - -0.12 (1.88) points
+     - 5.55%
+     - -0.08 (1.88) points
    * - INVx1, SL, 0.70 V
      - 11.139 GHz
-     - 10.662 GHz
-     - -4.28%
+     - 10.360 GHz
+     - -6.99%
      - 1.37%
-     - 1.38%
-     - +0.01 (0.46) points
+     - 1.34%
+     - -0.03 (0.46) points
    * - INVx1, SL, 0.50 V
      - 7.908 GHz
-     - 7.883 GHz
-     - -0.31%
+     - 7.591 GHz
+     - -4.01%
      - 2.54%
-     - 2.54%
-     - 0.00 (0.85) points
+     - 2.56%
+     - +0.01 (0.85) points
    * - NAND2xp5, B = 1, SL, 0.70 V
      - 7.703 GHz
-     - 7.487 GHz
-     - -2.81%
+     - 7.399 GHz
+     - -3.95%
      - 1.44%
-     - 1.47%
-     - +0.03 (0.48) points
+     - 1.52%
+     - +0.08 (0.48) points
    * - NAND2xp5, B = 1, SL, 0.50 V
      - 5.375 GHz
-     - 5.443 GHz
-     - +1.27%
+     - 5.343 GHz
+     - -0.60%
      - 2.58%
      - 2.67%
      - +0.09 (0.86) points
    * - NOR2xp33, B = 0, SL, 0.70 V
      - 4.984 GHz
-     - 4.821 GHz
-     - -3.28%
+     - 4.756 GHz
+     - -4.59%
      - 1.69%
-     - 1.47%
-     - -0.22 (0.56) points
+     - 1.52%
+     - -0.17 (0.56) points
    * - NOR2xp33, B = 0, SL, 0.50 V
      - 3.448 GHz
-     - 3.488 GHz
-     - +1.16%
+     - 3.433 GHz
+     - -0.42%
      - 3.04%
-     - 2.79%
-     - -0.25 (1.01) points
+     - 2.82%
+     - -0.22 (1.01) points
 
 The next table sets the fresh frequency and the frequency losses in R at 0.70 V, from the same run, beside the paper's Table II, whose figures are given in parentheses (the paper's NAND and NOR rows beside NAND2xp5 and NOR2xp33). The report gives 0.50 V as well.
 
@@ -2200,7 +2200,7 @@ The earliest arrival may be at most 10% slow on every path, and may be faster, b
 
 The class bound of the two-stage paths is a wider bound with a measured reason. These paths end on a net whose loads are gates with free outputs, so the Miller charge that the greatest capacitance counts for the next stage has no next stage to slow, and a library reads them slow. The kit's own libraries miss 10% on them too, and the command takes 20% for the class only when the kit's library misses 10% on one of its paths in the same run, and 10% otherwise. The loaded chains keep 10%, because the kit's libraries hold it on them.
 
-The figures below are of the sample of commit 560ecf1 (``epoch-arcs sample`` and ``epoch-arcs fanout-paths --cases tests/cases/fanout_paths.toml --chains tests/cases/loaded_chains.toml --kit``, seven workers). The release was not run again with the capacitance of section 4.3, so ``reports/fanout-paths.md`` is still that of the release run of commit 584ef1a, before the loaded chains and the kit's figures, with the capacitance up to the input's threshold. The table gives each kind's range of latest-arrival errors beside the kit's.
+The figures below are of the sample of commit 560ecf1 (``epoch-arcs sample`` and ``epoch-arcs fanout-paths --cases tests/cases/fanout_paths.toml --chains tests/cases/loaded_chains.toml --kit``, seven workers). The release steps run at commit 7e77fb9 wrote ``reports/fanout-paths.md`` from the release's R libraries, with the same figures. The table gives each kind's range of latest-arrival errors beside the kit's.
 
 .. list-table::
    :header-rows: 1
