@@ -182,6 +182,13 @@ CellView inverter(bool extended) {
 
 }  // namespace
 
+TEST(Writer, AnUpsideDownRangeNamesItsCell) {
+    CellView view = inverter(false);
+    view.tables.pins = {PinCapacitance{"A", {{0, 0.45e-15, 0.52e-15, 0.46e-15, 0.52e-15}}}};
+    std::string failure = support::failure_of([&] { write_liberty(info(), {view}); });
+    EXPECT_TRUE(contains(failure, "INV_TEST: pin A: the least capacitance lies above the greatest")) << failure;
+}
+
 TEST(Writer, CapacitanceRangesAndTheGreatest) {
     CellView view = inverter(false);
     LibertyGroup library = parse_liberty(write_liberty(info(), {view}), "written");

@@ -296,7 +296,12 @@ std::string write_liberty(const LibraryInfo& info, const std::vector<CellView>& 
             if (pin->states.size() != found.truth.front().size() / 2)
                 throw Error(found.cell + ": input " + input + " has " + std::to_string(pin->states.size()) + " capacitance states, not " +
                             std::to_string(found.truth.front().size() / 2));
-            CapacitanceRange range = capacitance_range(*pin);
+            CapacitanceRange range;
+            try {
+                range = capacitance_range(*pin);
+            } catch (const Error& error) {
+                throw Error(found.cell + ": " + error.what());
+            }
             double slowest_input = 0;
             for (const ArcTables& arc : tables.arcs)
                 if (arc.related == input) slowest_input = std::max(slowest_input, arc.states.front().cell_rise.slews.back());
