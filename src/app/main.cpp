@@ -178,7 +178,7 @@ int main(int argc, char** argv) {
 
     // fanout-paths
     auto* fanout_paths_command = app.add_subcommand("fanout-paths", "two-stage paths and loaded chains into gate loads in OpenSTA with the "
-                                                                    "written libraries against ngspice, 10% on the latest arrival");
+                                                                    "written libraries against ngspice, on the latest and earliest arrival");
     std::string fanout_paths_cases, fanout_paths_chains, fanout_paths_output, fanout_paths_run = "epoch-arcs fanout-paths";
     bool fanout_paths_kit = false;
     fanout_paths_command->add_option("--cases", fanout_paths_cases, "a file of [[path]] cases (tests/cases/fanout_paths.toml)");

@@ -22,7 +22,7 @@ std::string capacitance_charge_text(CapacitanceCharge charge) {
     switch (charge) {
         case CapacitanceCharge::whole_edge: return "over the whole edge";
         case CapacitanceCharge::input_threshold: return "up to the input threshold";
-        case CapacitanceCharge::output_threshold: return "up to the output threshold";
+        case CapacitanceCharge::output_threshold: return "up to the later of the output's and the input's threshold";
     }
     return "";
 }

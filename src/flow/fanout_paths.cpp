@@ -331,7 +331,6 @@ Chain loaded_chain(const LoadedChainCase& one, const std::map<std::string, const
         ChainStage load = stage_of(one.loads[k], static_cast<int>(k + 1), at);
         load.instance = "g" + std::to_string(k + 1);
         load.on_stage = one.loads[k].stage;
-        if (load.on_stage < 1 || load.on_stage > static_cast<int>(chain.stages.size())) throw Error(at + ": no stage " + std::to_string(load.on_stage));
         chain.loads.push_back(load);
     }
     return chain;
@@ -467,8 +466,7 @@ std::vector<LoadedChainResult> loaded_chains_stage(const Config& config, const P
 // ---------------------------------------------------------------------------
 
 bool at_kit_conditions(const Corner& corner, const LibraryHeader& header) {
-    double supply = corner.supply_from_header ? header.nom_voltage : corner.supply;
-    return corner.age == "fresh" && std::abs(supply - header.nom_voltage) <= 1e-9 && std::abs(corner.temperature - header.nom_temperature) <= 1e-9;
+    return corner.age == "fresh" && std::abs(corner_supply(corner, header) - header.nom_voltage) <= 1e-9 && std::abs(corner.temperature - header.nom_temperature) <= 1e-9;
 }
 
 std::vector<std::string> kit_libraries(const Config& config, const std::string& flavour, const std::string& corner) {

@@ -40,10 +40,9 @@ std::string tables_path(const Paths& paths, const std::string& corner, const std
     return paths.build + "/tables/" + corner + "/" + cell + ".json";
 }
 
+}  // namespace
 
 double corner_supply(const Corner& corner, const LibraryHeader& header) { return corner.supply_from_header ? header.nom_voltage : corner.supply; }
-
-}  // namespace
 
 std::string cell_name(const Config& config, const std::string& cell, const std::string& flavour) {
     if (Config::base_name(cell) != cell) return cell;

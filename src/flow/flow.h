@@ -54,6 +54,9 @@ struct LibraryTarget {
     bool derates = true;  // at an aged corner, fitted against the fresh tables of the same supply
 };
 
+// the corner's supply: its own, or the nom_voltage of the kit's header
+double corner_supply(const Corner& corner, const LibraryHeader& header);
+
 // build/lib/CORNER/epoch_arcs_FLAVOUR_CORNER.lib, a written library
 LibraryTarget library_target(const Paths& paths, const std::string& flavour, const std::string& corner);
 
